@@ -1,0 +1,33 @@
+# slope-pair: the one entry point. `make setup signoff` (main job, default block), `make test` (what CI runs).
+PYTHON  := build/venv/bin/python
+BLOCK   ?= comparator
+export TMPDIR ?= /tmp
+
+.PHONY: setup signoff signoff-full test unmet clean
+
+setup: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Main job: schematic benches at the CI corners (30-sample Monte Carlo), layout, DRC on both decks, LVS,
+# extraction, the same benches after extraction, and the block's datasheet + layout PNG.
+signoff: setup
+	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners ci
+
+# Long sign-off form: all 45 corners and 200-sample Monte Carlo; writes the short report beside the datasheet.
+signoff-full: setup
+	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners full
+
+# The test command (CI runs exactly this). pytest's exit 5 (no test ran) is a failure.
+test: setup
+	@$(PYTHON) -m pytest; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "pytest ran no test: failing"; exit 1; fi; exit $$rc
+
+unmet: setup
+	@$(PYTHON) -m slope_pair unmet
+
+clean:
+	rm -rf build/runs build/results

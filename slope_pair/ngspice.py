@@ -1,0 +1,91 @@
+"""The one ngspice runner: a deck in a run folder, one thread, its log kept, failures as one-line errors.
+
+Benches are xschem testbenches with CACE{name} placeholders; the same text runs under CACE or here, where
+`substitute()` fills the placeholders from the spec's conditions.
+"""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from .errors import SlopePairError
+from .kit import require_kit, require_tool
+from .runs import write_atomic
+
+# ngspice-45 runs 2 OpenMP threads unless told; one thread a run keeps parallel workers from oversubscribing.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# Log lines that mean the run did not do what the deck asked, even when ngspice exits 0.
+FATAL = re.compile(
+    r"(Timestep too small|simulation\(s\) aborted|no such vector|Error: |error: |could not find a valid modelname"
+    r"|unknown subckt|Unknown model|singular matrix|is not a valid|MIF-ERROR|Fatal error)",
+    re.IGNORECASE,
+)
+PLACEHOLDER = re.compile(r"CACE\{([A-Za-z_][A-Za-z0-9_]*)(?:\|([^}]*))?\}")
+
+
+def substitute(text: str, values: dict) -> str:
+    """Fill CACE{name} (and CACE{name|default}) placeholders; an unknown name without a default is an error."""
+
+    def fill(match):
+        name, default = match.group(1), match.group(2)
+        if name in values:
+            return str(values[name])
+        if default is not None:
+            return default
+        raise SlopePairError(f"bench placeholder CACE{{{name}}} has no value")
+
+    return PLACEHOLDER.sub(fill, text)
+
+
+def model_lib_line(process: str) -> str:
+    return f".lib {require_kit().spice_lib} {process}"
+
+
+def run(deck: str, run_dir: Path, name: str = "bench") -> str:
+    """Run `deck` in batch mode inside run_dir; return the log text. Raises SlopePairError on any failure."""
+    ngspice = require_tool("ngspice")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    write_atomic(run_dir / ".spiceinit", SPICEINIT)
+    deck_file = run_dir / f"{name}.spice"
+    write_atomic(deck_file, deck)
+    log_file = run_dir / f"{name}.log"
+    proc = subprocess.run(
+        [ngspice, "-b", deck_file.name], cwd=run_dir, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    write_atomic(log_file, proc.stdout)
+    fatal = FATAL.search(proc.stdout)
+    if proc.returncode != 0 or fatal:
+        line = fatal.group(0) if fatal else f"exit {proc.returncode}"
+        context = next((l.strip() for l in proc.stdout.splitlines() if fatal and fatal.group(0) in l), line)
+        raise SlopePairError(f"ngspice failed in {deck_file}: {context} (log: {log_file})")
+    return proc.stdout
+
+
+def read_table(path: Path, columns: list) -> list:
+    """Read a whitespace table written by the bench (one row a line, `columns` numbers each) as dicts.
+
+    An absent, empty or malformed file, or a NaN, is a one-line error: a bench that wrote nothing never passes.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SlopePairError(f"bench wrote no result file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith(("#", "*")):
+            continue
+        if len(fields) != len(columns):
+            raise SlopePairError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)} ({' '.join(columns)})")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if any(not math.isfinite(v) for v in values):
+            raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
+        rows.append(dict(zip(columns, values)))
+    if not rows:
+        raise SlopePairError(f"bench result file {path} is empty")
+    return rows
