@@ -15,7 +15,7 @@ C {iopin.sym} -700 -120 0 0 {name=p6 lab=VSS}
 T {comparator_n: nFET-input StrongARM half. clkn low = reset (on_p, on_n, dn_p, dn_n precharged to VDD, tail off).} -720 -560 0 0 0.4 0.4 {}
 T {clkn high: on_p falls when inp > inn. Inputs are two parallel units a side (ABBA common centroid) + 2 dummies at VSS.} -720 -530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1A
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -37,7 +37,7 @@ C {lab_pin.sym} -60 300 0 0 {name=l15 sig_type=std_logic lab=inp}
 N 20 300 60 300 {lab=VSS}
 C {lab_pin.sym} 60 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MN1B
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -59,7 +59,7 @@ C {lab_pin.sym} 140 300 0 0 {name=l24 sig_type=std_logic lab=inp}
 N 220 300 260 300 {lab=VSS}
 C {lab_pin.sym} 260 300 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2B
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -81,7 +81,7 @@ C {lab_pin.sym} 340 300 0 0 {name=l33 sig_type=std_logic lab=inn}
 N 420 300 460 300 {lab=VSS}
 C {lab_pin.sym} 460 300 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN2A
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -103,7 +103,7 @@ C {lab_pin.sym} 540 300 0 0 {name=l42 sig_type=std_logic lab=inn}
 N 620 300 660 300 {lab=VSS}
 C {lab_pin.sym} 660 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 300 0 0 {name=MND1
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -125,7 +125,7 @@ C {lab_pin.sym} -260 300 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N -180 300 -140 300 {lab=VSS}
 C {lab_pin.sym} -140 300 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MND2
-W=4
+W=5
 L=1
 nf=1
 mult=1
@@ -147,8 +147,8 @@ C {lab_pin.sym} 740 300 0 0 {name=l60 sig_type=std_logic lab=VSS}
 N 820 300 860 300 {lab=VSS}
 C {lab_pin.sym} 860 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNtail
-W=1
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ N 320 500 360 500 {lab=VSS}
 C {lab_pin.sym} 360 500 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN3
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ N 120 100 160 100 {lab=VSS}
 C {lab_pin.sym} 160 100 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN4
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,8 +15,8 @@ C {iopin.sym} -700 -120 0 0 {name=p6 lab=VSS}
 T {comparator_p: pFET-input StrongARM half. clkpb high = reset (op_p, op_n, dp_p, dp_n discharged to VSS, tail off).} -720 -560 0 0 0.4 0.4 {}
 T {clkpb low: op_n rises when inp > inn. Inputs are two parallel units a side (ABBA common centroid) + 2 dummies at VDD.} -720 -530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1A
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,8 +37,8 @@ C {lab_pin.sym} -60 -100 0 0 {name=l15 sig_type=std_logic lab=inp}
 N 20 -100 60 -100 {lab=VDD}
 C {lab_pin.sym} 60 -100 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP1B
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ C {lab_pin.sym} 140 -100 0 0 {name=l24 sig_type=std_logic lab=inp}
 N 220 -100 260 -100 {lab=VDD}
 C {lab_pin.sym} 260 -100 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MP2B
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,8 +81,8 @@ C {lab_pin.sym} 340 -100 0 0 {name=l33 sig_type=std_logic lab=inn}
 N 420 -100 460 -100 {lab=VDD}
 C {lab_pin.sym} 460 -100 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP2A
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,8 +103,8 @@ C {lab_pin.sym} 540 -100 0 0 {name=l42 sig_type=std_logic lab=inn}
 N 620 -100 660 -100 {lab=VDD}
 C {lab_pin.sym} 660 -100 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MPD1
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,8 +125,8 @@ C {lab_pin.sym} -260 -100 0 0 {name=l51 sig_type=std_logic lab=VDD}
 N -180 -100 -140 -100 {lab=VDD}
 C {lab_pin.sym} -140 -100 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPD2
-W=4
-L=2
+W=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,7 +147,7 @@ C {lab_pin.sym} 740 -100 0 0 {name=l60 sig_type=std_logic lab=VDD}
 N 820 -100 860 -100 {lab=VDD}
 C {lab_pin.sym} 860 -100 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPtail
-W=2
+W=1
 L=0.5
 nf=1
 mult=1
@@ -170,7 +170,7 @@ N 320 -300 360 -300 {lab=VDD}
 C {lab_pin.sym} 360 -300 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP3
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ N 120 100 160 100 {lab=VDD}
 C {lab_pin.sym} 160 100 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MP4
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,8 +301,8 @@ C {lab_pin.sym} 640 300 0 0 {name=l123 sig_type=std_logic lab=clkpb}
 N 720 300 760 300 {lab=VSS}
 C {lab_pin.sym} 760 300 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MP9
-W=0.42
-L=0.15
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,8 +323,8 @@ C {lab_pin.sym} -360 100 0 0 {name=l132 sig_type=std_logic lab=clkpb}
 N -280 100 -240 100 {lab=VSS}
 C {lab_pin.sym} -240 100 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MP10
-W=0.42
-L=0.15
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,0 +1,979 @@
+# layout_lib.tcl -- shared Magic Tcl procedures for slope-pair block layouts (sky130A).
+#
+# A "row and channel" placer/router for small analog/digital blocks built from the kit's device
+# generators (magic::gencell sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8, no guard ring):
+#
+#   * devices sit in rows; every device in a row has the same type (n or p) and the same gate side:
+#     a row with gates "up" has its source/drain strips facing down, and the other way round;
+#   * each row carries a continuous substrate (n rows: psd) or well (p rows: nsd in nwell) tap strip
+#     on its source/drain side, under the source/drain stubs (tap on li1; stubs on met1 cross it);
+#   * between rows (and below the first / above the last row) lies a routing channel: every terminal
+#     is brought into the channel by a vertical met1 stub at the terminal's own x, and joins its net's
+#     horizontal met2 track through a via1.  Tracks are assigned by the constrained left-edge
+#     algorithm: nets with disjoint spans may share a track; where a stub from below and a stub from
+#     above overlap in x, the lower one's net must take the lower track.  A cyclic constraint is
+#     broken by splitting one net in that channel into a lower and an upper part joined by its riser;
+#   * a net present in more than one channel (or a port) gets one vertical met3 riser, with a via2
+#     onto each of its tracks; port risers run to the cell edge and carry the port label;
+#   * symmetry aids: "match" pairs get equal track spans in every channel, "mirror" pairs get risers
+#     placed mirror-symmetrically about the axis of an anchored (centred) device group.
+#
+# Nothing here is specific to one block: a block script gives a device table (type, size, nets), a
+# row table (order of devices) and the ports, then calls splay::build and splay::write_outputs.  All
+# geometry is computed in Magic internal units (5 nm = the sky130 manufacturing grid, so every shape
+# is on grid).  The clean result was checked with Magic drc(full) and the kit KLayout deck
+# (feol/beol/offgrid); the values below are the rule minima plus a margin.
+
+namespace eval splay {
+    variable U 200.0            ;# internal units per micron (checked in splay::init)
+
+    variable R
+    array set R {
+        stub_w        0.26
+        v1            0.26
+        v1_pad_h      0.32
+        v2            0.28
+        trk_w         0.28
+        trk_p         0.46
+        trk_ext       0.25
+        trk_min       0.60
+        trk_gap       0.30
+        ch_margin     0.34
+        riser_w       0.34
+        riser_p       0.70
+        riser_ext     0.20
+        diff_gap      0.34
+        group_gap     0.60
+        tap_gap       0.34
+        tap_h         0.41
+        tap_c         0.17
+        tap_li_h      0.33
+        tap_x0        0.20
+        tap_term_dx   0.45
+        mcon          0.17
+        nwell_enc     0.18
+        row_sep       0.70
+        stub_conflict 0.42
+        sd_overlap    0.10
+    }
+    # stub_w      met1 stub width (via1 0.15 + 2 x 0.055 enclosure)
+    # v1, v1_pad_h Magic via1 box (cut + enclosure) and its met1 pad height (+0.03 each end: via.5a)
+    # v2          Magic via2 box (0.20 cut + 2 x 0.04)
+    # trk_w       met2 track width (covers the via2 box)
+    # trk_p       track pitch: two 0.32 via pads from opposite sides on adjacent tracks keep 0.14
+    # trk_ext     track end beyond the outermost via centre (via enclosure 0.085 + margin)
+    # trk_min     shortest track (met2 min area); trk_gap: end-to-end gap of tracks sharing a line
+    # ch_margin   first/last track centre to the channel edge (pad half height + met1 spacing)
+    # riser_w/p   met3 riser width (via2 + 2 x 0.03) and minimum pitch (met3 spacing 0.30)
+    # riser_ext   riser end beyond its outermost via2
+    # diff_gap    diffusion to diffusion between neighbouring devices (difftap.3 0.27 + margin)
+    # tap_gap     device diffusion edge to tap strip (diff/tap spacing, poly end to tap)
+    # tap_h/c/li_h tap strip diffusion height, contact height, li height (licon.7 0.12, li.5 0.08)
+    # tap_x0, tap_term_dx  tap strip start and x of its met1 connection (left of every device)
+    # nwell_enc   nwell enclosure of the n-tap strip
+    # row_sep     minimum gap between the non-metal extents of neighbouring rows (nwell to n-diff)
+    # stub_conflict  two stubs closer than this (centre to centre) cannot share a y range
+    # sd_overlap  overlap of a stub into a source/drain strip
+    variable probes
+    array set probes {}
+    variable probedir ""
+}
+
+proc splay::i {um} {
+    variable U
+    return [expr {int(round($um * $U))}]
+}
+proc splay::um {iu} {
+    variable U
+    return [format %.3f [expr {$iu / $U}]]
+}
+proc splay::r {key} {
+    variable R
+    return [splay::i $R($key)]
+}
+
+# Paint one rectangle (internal units, any corner order).
+proc splay::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc splay::fail {msg} {
+    error "layout error: $msg"
+}
+
+# --------------------------------------------------------------------------------------------
+# Device probing: generate a device once in a scratch cell, save it, and read back its geometry
+# (diffusion box, source/drain met1 strips, gate met1 pads), relative to the point where gencell
+# puts the cell when the box is at that point.
+# --------------------------------------------------------------------------------------------
+
+proc splay::read_mag {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set scale 2
+    set layer ""
+    set rects [dict create]
+    set uses {}
+    set cur_use ""
+    foreach line [split $text \n] {
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> m n]} {
+            set scale [expr {2 * $m / $n}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> a b c d]} {
+            if {$layer ne "checkpaint"} {
+                dict lappend rects $layer [list [expr {$a*$scale}] [expr {$b*$scale}] \
+                                               [expr {$c*$scale}] [expr {$d*$scale}]]
+            }
+        } elseif {[regexp {^use\s+(\S+)\s+(\S+)} $line -> cdef inst]} {
+            set cur_use $cdef
+        } elseif {[regexp {^transform\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b c d e f]} {
+            lappend uses [list $cur_use [expr {$c*$scale}] [expr {$f*$scale}]]
+        }
+    }
+    return [list $rects $uses]
+}
+
+proc splay::bbox_of {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        if {$a < $x1} {set x1 $a}
+        if {$b < $y1} {set y1 $b}
+        if {$c > $x2} {set x2 $c}
+        if {$d > $y2} {set y2 $d}
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+# Group rectangles that touch or overlap into connected pieces; return the bounding box of each.
+proc splay::components {rects} {
+    set n [llength $rects]
+    for {set k 0} {$k < $n} {incr k} {set parent($k) $k}
+    proc ::splay::_find {arrname k} {
+        upvar $arrname p
+        while {$p($k) != $k} {set k $p($k)}
+        return $k
+    }
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $rects $a] ax1 ay1 ax2 ay2
+        for {set b [expr {$a+1}]} {$b < $n} {incr b} {
+            lassign [lindex $rects $b] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set ra [_find parent $a]; set rb [_find parent $b]
+                if {$ra != $rb} {set parent($ra) $rb}
+            }
+        }
+    }
+    set groups [dict create]
+    for {set k 0} {$k < $n} {incr k} {
+        dict lappend groups [_find parent $k] [lindex $rects $k]
+    }
+    set out {}
+    dict for {k rs} $groups {lappend out [bbox_of $rs]}
+    return $out
+}
+
+# Returns a dict: bbox, diff (boxes relative to the gencell anchor), sd (list of strip boxes, left to
+# right), gate (list of gate pad boxes).  Cached by generator + parameters.
+proc splay::probe {gen params} {
+    variable probes
+    variable probedir
+    set key [list $gen $params]
+    if {[info exists probes($key)]} {return $probes($key)}
+    if {$probedir eq ""} {splay::fail "splay::init was not called"}
+    load splay_probe -silent
+    box values 0 0 0 0
+    magic::gencell $gen splay_probe_dev {*}$params
+    set def [lindex [cellname list children splay_probe] 0]
+    set oldwd [pwd]
+    cd $probedir
+    save splay_probe
+    load $def -silent
+    save $def
+    load splay_probe -silent
+    cd $oldwd
+    lassign [read_mag $probedir/splay_probe.mag] dummy uses
+    lassign [lindex $uses 0] udef tx ty
+    lassign [read_mag $probedir/$def.mag] rects dummy
+    cellname delete splay_probe
+    cellname delete $def
+    file delete $probedir/splay_probe.mag $probedir/$def.mag
+
+    set all {}
+    dict for {layer rs} $rects {
+        foreach r $rs {lappend all $r}
+    }
+    set diffs {}
+    foreach layer {ndiff pdiff nmos pmos ndiffc pdiffc} {
+        if {[dict exists $rects $layer]} {foreach r [dict get $rects $layer] {lappend diffs $r}}
+    }
+    set m1 {}
+    if {[dict exists $rects metal1]} {set m1 [dict get $rects metal1]}
+    set mv [list]
+    foreach r $m1 {
+        lassign $r a b c d
+        lappend mv [list [expr {$a+$tx}] [expr {$b+$ty}] [expr {$c+$tx}] [expr {$d+$ty}]]
+    }
+    lassign [bbox_of $diffs] dx1 dy1 dx2 dy2
+    set diff [list [expr {$dx1+$tx}] [expr {$dy1+$ty}] [expr {$dx2+$tx}] [expr {$dy2+$ty}]]
+    lassign [bbox_of $all] bx1 by1 bx2 by2
+    set bbox [list [expr {$bx1+$tx}] [expr {$by1+$ty}] [expr {$bx2+$tx}] [expr {$by2+$ty}]]
+    set sd {}
+    set gate {}
+    lassign $diff dx1 dy1 dx2 dy2
+    foreach c [components $mv] {
+        lassign $c a b cc d
+        set cy [expr {($b + $d) / 2.0}]
+        if {$cy > $dy1 && $cy < $dy2} {lappend sd $c} else {lappend gate $c}
+    }
+    set sd [lsort -integer -index 0 $sd]
+    set gate [lsort -integer -index 0 $gate]
+    set res [dict create bbox $bbox diff $diff sd $sd gate $gate]
+    set probes($key) $res
+    return $res
+}
+
+proc splay::init {outdir} {
+    variable probedir
+    variable U
+    set probedir [file join $outdir .splay_probe]
+    file mkdir $probedir
+    units internal
+    snap internal
+    box values 0 0 0 0
+    box size 1um 1um
+    if {[lindex [box values] 2] - [lindex [box values] 0] != int($U)} {
+        splay::fail "Magic internal unit is not 5 nm (box of 1 um = [box values])"
+    }
+    box values 0 0 0 0
+}
+
+proc splay::finish_probes {} {
+    variable probedir
+    catch {file delete -force $probedir}
+}
+
+# --------------------------------------------------------------------------------------------
+# Channel track assignment: constrained left-edge algorithm.
+#   terms: list of {net x from}   (from = below | above)
+#   risers: dict net -> x
+# Returns dict net -> track index (0 = lowest), and the interval of each net.
+# --------------------------------------------------------------------------------------------
+proc splay::assign_tracks {chname terms risers {match {}}} {
+    set ext [r trk_ext]
+    set tmin [r trk_min]
+    set gap [r trk_gap]
+    set conf [r stub_conflict]
+    set lo [dict create]; set hi [dict create]
+    foreach t $terms {
+        lassign $t net x from
+        if {![dict exists $lo $net] || $x < [dict get $lo $net]} {dict set lo $net $x}
+        if {![dict exists $hi $net] || $x > [dict get $hi $net]} {dict set hi $net $x}
+    }
+    dict for {net x} $risers {
+        if {![dict exists $lo $net]} continue
+        if {$x < [dict get $lo $net]} {dict set lo $net $x}
+        if {$x > [dict get $hi $net]} {dict set hi $net $x}
+    }
+    # matched pairs: both nets get the union of their spans (equal track length, same overlaps)
+    foreach pr $match {
+        lassign $pr na nb
+        if {[dict exists $lo $na] && [dict exists $lo $nb]} {
+            set l [expr {min([dict get $lo $na], [dict get $lo $nb])}]
+            set h [expr {max([dict get $hi $na], [dict get $hi $nb])}]
+            foreach n [list $na $nb] {dict set lo $n $l; dict set hi $n $h}
+        }
+    }
+    set nets [dict keys $lo]
+    set iv [dict create]
+    foreach net $nets {
+        set a [expr {[dict get $lo $net] - $ext}]
+        set b [expr {[dict get $hi $net] + $ext}]
+        if {$b - $a < $tmin} {
+            set m [expr {($a + $b) / 2}]
+            set a [expr {$m - $tmin/2}]; set b [expr {$a + $tmin}]
+        }
+        dict set iv $net [list $a $b]
+    }
+    # vertical constraints: below-net must sit on a lower track than above-net
+    set below [dict create]   ;# net -> list of nets that must be lower
+    foreach net $nets {dict set below $net {}}
+    foreach ta $terms {
+        lassign $ta na xa fa
+        if {$fa ne "below"} continue
+        foreach tb $terms {
+            lassign $tb nb xb fb
+            if {$fb ne "above" || $na eq $nb} continue
+            if {abs($xa - $xb) < $conf} {
+                if {[lsearch -exact [dict get $below $nb] $na] < 0} {dict lappend below $nb $na}
+            }
+        }
+    }
+    set placed [dict create]
+    set unplaced $nets
+    set track 0
+    while {[llength $unplaced] > 0} {
+        set elig {}
+        foreach net $unplaced {
+            set ok 1
+            foreach p [dict get $below $net] {
+                if {![dict exists $placed $p]} {set ok 0; break}
+            }
+            if {$ok} {lappend elig [list $net {*}[dict get $iv $net]]}
+        }
+        if {[llength $elig] == 0} {
+            return [list cycle $unplaced]
+        }
+        set elig [lsort -integer -index 1 $elig]
+        set right -1000000000
+        set chosen {}
+        foreach e $elig {
+            lassign $e net a b
+            if {$a >= $right + $gap} {
+                lappend chosen $net
+                set right $b
+            }
+        }
+        foreach net $chosen {
+            dict set placed $net $track
+            set k [lsearch -exact $unplaced $net]
+            set unplaced [lreplace $unplaced $k $k]
+        }
+        incr track
+    }
+    return [list ok $placed $iv $track]
+}
+
+proc splay::_riser_free {risers x pitch} {
+    dict for {n rx} $risers {
+        if {abs($rx - $x) < $pitch} {return 0}
+    }
+    return 1
+}
+
+# --------------------------------------------------------------------------------------------
+# splay::build -- place and route a block.
+#   top   : cell name
+#   devs  : dict name -> {type n|p  gen GEN  params {w .. l .. nf ..}  nets {d g s}}
+#           w is the total width of the device (W of the schematic), l its length, nf fingers
+#   rows  : list (bottom to top) of dicts {type n|p  gate up|down  groups {{anchor DEVLIST} ...}}
+#           anchor: "left" = a plain group; any other word centres the group on an x shared by
+#           every group with the same anchor word (one anchored group a row; plain groups before
+#           it are packed leftwards from it, those after it rightwards).  A device name ending in "~" is
+#           mirrored (its source/drain nets swap sides), to draw mirror-symmetric pairs.
+#   opts  : dict with keys
+#           vdd, vss        : names of the well / substrate nets
+#           ports           : list of {name index use edge}   (edge = bottom | top)
+#           fault           : none | short | open | spacing
+#           fault_short     : list of preferred net pairs for the short fault
+#           fault_open      : {net kind} terminal whose stub is left out (kind = gate | sd)
+#           match           : list of net pairs routed alike (equal track spans; not split if avoidable)
+#           mirror          : list of {neta netb anchor}: risers placed mirror-symmetric about the axis
+#                             of the anchored groups named anchor
+# Returns a dict with the cell size and statistics.
+# --------------------------------------------------------------------------------------------
+proc splay::build {top devs rows opts} {
+    variable R
+    set vdd [dict get $opts vdd]
+    set vss [dict get $opts vss]
+    set fault none
+    if {[dict exists $opts fault]} {set fault [dict get $opts fault]}
+
+    # ---- 1. probe the devices ----
+    set geo [dict create]
+    set nrows [llength $rows]
+    for {set k 0} {$k < $nrows} {incr k} {
+        set row [lindex $rows $k]
+        set gside [dict get $row gate]
+        foreach grp [dict get $row groups] {
+            foreach dn [lindex $grp 1] {
+                set name [string trimright $dn ~]
+                if {![dict exists $devs $name]} {splay::fail "row $k: unknown device $name"}
+                set d [dict get $devs $name]
+                if {[dict get $d type] ne [dict get $row type]} {
+                    splay::fail "device $name ([dict get $d type]) placed in a [dict get $row type] row"
+                }
+                set p [dict get $d params]
+                if {$gside eq "up"} {set tb {topc 1 botc 0}} else {set tb {topc 0 botc 1}}
+                set fullp [dict merge {nf 1 m 1} $p {guard 0} $tb]
+                # below l = 0.26 um the generator alternates the gate contacts of a multi-finger
+                # device top and bottom; the row scheme needs every gate contact on one side
+                if {[dict get $fullp nf] > 1 && [dict get $fullp l] < 0.26} {
+                    splay::fail "device $name: nf > 1 needs l >= 0.26 um (gate contacts on one side)"
+                }
+                if {[dict get $fullp m] != 1} {splay::fail "device $name: m must be 1 (draw units as devices)"}
+                # w in the table is the total width (as W in the schematic); the generator takes
+                # the width of one finger
+                set nf [dict get $fullp nf]
+                set wf [expr {[dict get $fullp w] / double($nf)}]
+                if {abs($wf * 200 - round($wf * 200)) > 1e-6} {
+                    splay::fail "device $name: w/nf = $wf is not on the 5 nm grid"
+                }
+                dict set fullp w [format %g $wf]
+                dict set geo $name [dict create params $fullp \
+                    probe [splay::probe [dict get $d gen] $fullp] row $k \
+                    flip [expr {[string index $dn end] eq "~"}]]
+            }
+        }
+    }
+    dict for {name d} $devs {
+        if {![dict exists $geo $name]} {splay::fail "device $name is in no row"}
+    }
+    load $top -silent
+
+    # ---- 2. x placement ----
+    # Devices of a group sit side by side at diff_gap (diffusion to diffusion).  In a row with an
+    # anchored group, that group is centred on the anchor's axis (the largest need over its rows);
+    # groups before it are packed leftwards from it, groups after it rightwards.
+    set dgap [r diff_gap]
+    set ggap [r group_gap]
+    set x0 [expr {[r tap_x0] + [r tap_term_dx] + [r stub_w] + [i 1.1]}]
+    proc ::splay::_gw {geo list dgap} {
+        set w [expr {-$dgap}]
+        foreach dn $list {
+            lassign [dict get $geo [string trimright $dn ~] probe diff] a b c d
+            incr w [expr {$c - $a + $dgap}]
+        }
+        return $w
+    }
+    set anchors [dict create]
+    for {set k 0} {$k < $nrows} {incr k} {
+        set pre 0
+        foreach grp [dict get [lindex $rows $k] groups] {
+            lassign $grp anchor list
+            set w [_gw $geo $list $dgap]
+            if {$anchor eq "left"} {
+                incr pre [expr {$w + $ggap}]
+            } else {
+                set need [expr {$x0 + $pre + $w / 2}]
+                if {![dict exists $anchors $anchor] || [dict get $anchors $anchor] < $need} {
+                    dict set anchors $anchor $need
+                }
+                break
+            }
+        }
+    }
+    proc ::splay::_place {geoname list start dgap} {
+        upvar $geoname geo
+        set cur $start
+        foreach dn $list {
+            set name [string trimright $dn ~]
+            lassign [dict get $geo $name probe diff] a b c d
+            dict set geo $name px [expr {$cur - $a}]
+            set cur [expr {$cur + $c - $a + $dgap}]
+        }
+        return [expr {$cur - $dgap}]
+    }
+    set rowx1 {}
+    for {set k 0} {$k < $nrows} {incr k} {
+        set groups [dict get [lindex $rows $k] groups]
+        set ai -1
+        for {set j 0} {$j < [llength $groups]} {incr j} {
+            if {[lindex $groups $j 0] ne "left"} {
+                if {$ai >= 0} {splay::fail "row $k has more than one anchored group"}
+                set ai $j
+            }
+        }
+        if {$ai < 0} {
+            set cur $x0
+            foreach grp $groups {set cur [expr {[_place geo [lindex $grp 1] $cur $dgap] + $ggap}]}
+            lappend rowx1 [expr {$cur - $ggap}]
+            continue
+        }
+        lassign [lindex $groups $ai] anchor list
+        set w [_gw $geo $list $dgap]
+        set start [expr {[dict get $anchors $anchor] - $w / 2}]
+        set cur [expr {[_place geo $list $start $dgap] + $ggap}]
+        foreach grp [lrange $groups [expr {$ai + 1}] end] {
+            set cur [expr {[_place geo [lindex $grp 1] $cur $dgap] + $ggap}]
+        }
+        lappend rowx1 [expr {$cur - $ggap}]
+        set cur [expr {$start - $ggap}]
+        foreach grp [lreverse [lrange $groups 0 [expr {$ai - 1}]]] {
+            set gw [_gw $geo [lindex $grp 1] $dgap]
+            _place geo [lindex $grp 1] [expr {$cur - $gw}] $dgap
+            set cur [expr {$cur - $gw - $ggap}]
+        }
+    }
+
+    # ---- 3. terminals (x absolute, y relative to the row base) ----
+    # row base: diffusion bottoms (gate up) or diffusion tops (gate down) at y = 0.
+    set terms {}   ;# {net row side x y1 y2 kind dev}   side: gate|sd ; y1,y2 of the terminal metal
+    set rowinfo {}
+    for {set k 0} {$k < $nrows} {incr k} {
+        set row [lindex $rows $k]
+        set up [expr {[dict get $row gate] eq "up"}]
+        set mtop -1000000; set mbot 1000000; set ftop -1000000; set fbot 1000000
+        foreach grp [dict get $row groups] {
+            foreach dn [lindex $grp 1] {
+                set name [string trimright $dn ~]
+                set pr [dict get $geo $name probe]
+                lassign [dict get $pr diff] a b c d
+                set py [expr {$up ? -$b : -$d}]
+                dict set geo $name py $py
+                set px [dict get $geo $name px]
+                lassign [dict get $devs $name nets] nd ng ns
+                set sdn [list $nd $ns]
+                if {[dict get $geo $name flip]} {set sdn [list $ns $nd]}
+                set j 0
+                foreach s [dict get $pr sd] {
+                    lassign $s sx1 sy1 sx2 sy2
+                    lappend terms [list [lindex $sdn [expr {$j % 2}]] $k sd \
+                        [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] [expr {$sy2 + $py}] $name]
+                    incr j
+                    if {$sy1 + $py < $mbot} {set mbot [expr {$sy1 + $py}]}
+                    if {$sy2 + $py > $mtop} {set mtop [expr {$sy2 + $py}]}
+                }
+                foreach g [dict get $pr gate] {
+                    lassign $g gx1 gy1 gx2 gy2
+                    if {($up && $gy1 < $d) || (!$up && $gy2 > $b)} {
+                        splay::fail "device $name: a gate contact is on the source/drain side"
+                    }
+                    lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] \
+                        [expr {$gy1 + $py}] [expr {$gy2 + $py}] $name]
+                    if {$gy1 + $py < $mbot} {set mbot [expr {$gy1 + $py}]}
+                    if {$gy2 + $py > $mtop} {set mtop [expr {$gy2 + $py}]}
+                }
+                lassign [dict get $pr bbox] bx1 by1 bx2 by2
+                if {$by1 + $py < $fbot} {set fbot [expr {$by1 + $py}]}
+                if {$by2 + $py > $ftop} {set ftop [expr {$by2 + $py}]}
+            }
+        }
+        # tap strip on the source/drain side
+        set tg [r tap_gap]; set th [r tap_h]
+        if {$up} {
+            set ty2 [expr {-$tg}]; set ty1 [expr {$ty2 - $th}]
+        } else {
+            set ty1 $tg; set ty2 [expr {$ty1 + $th}]
+        }
+        set tx1 [r tap_x0]
+        set tx2 [expr {[lindex $rowx1 $k] + [i 0.1]}]
+        set tnet [expr {[dict get $row type] eq "n" ? $vss : $vdd}]
+        set ttx [expr {$tx1 + [r tap_term_dx] + ($up ? 0 : [i 0.5])}]
+        set tcy [expr {($ty1 + $ty2) / 2}]
+        set mh [expr {[r mcon] / 2 + [i 0.09]}]
+        lappend terms [list $tnet $k tap $ttx [expr {$tcy - $mh}] [expr {$tcy + $mh}] tap$k]
+        set enc [expr {[dict get $row type] eq "p" ? [r nwell_enc] : 0}]
+        if {$ty1 - $enc < $fbot} {set fbot [expr {$ty1 - $enc}]}
+        if {$ty2 + $enc > $ftop} {set ftop [expr {$ty2 + $enc}]}
+        if {$up} {
+            if {$tcy - $mh < $mbot} {set mbot [expr {$tcy - $mh}]}
+        } else {
+            if {$tcy + $mh > $mtop} {set mtop [expr {$tcy + $mh}]}
+        }
+        lappend rowinfo [dict create up $up mtop $mtop mbot $mbot ftop $ftop fbot $fbot \
+                             tap [list $tx1 $ty1 $tx2 $ty2] tnet $tnet]
+    }
+
+    # ---- 4. channels ----
+    # row k (gate up): gates -> channel k+1 (from below), sd/tap -> channel k (from above)
+    # row k (gate down): gates -> channel k (from above), sd/tap -> channel k+1 (from below)
+    set cterms [dict create]
+    for {set c 0} {$c <= $nrows} {incr c} {dict set cterms $c {}}
+    set tid 0
+    set tlist {}
+    foreach t $terms {
+        lassign $t net k kind x y1 y2 dev
+        set up [dict get [lindex $rowinfo $k] up]
+        set isgate [expr {$kind eq "gate"}]
+        if {$up == $isgate} {
+            set c [expr {$k + 1}]; set from below
+        } else {
+            set c $k; set from above
+        }
+        lappend tlist [list $tid $net $k $kind $x $y1 $y2 $dev $c $from]
+        dict lappend cterms $c [list $net $x $from $tid]
+        incr tid
+    }
+    # nets per channel, risers
+    set netch [dict create]
+    set netx [dict create]
+    foreach t $tlist {
+        lassign $t id net k kind x y1 y2 dev c from
+        if {![dict exists $netch $net] || [lsearch -exact [dict get $netch $net] $c] < 0} {
+            dict lappend netch $net $c
+        }
+        dict lappend netx $net $x
+    }
+    set portnets {}
+    foreach p [dict get $opts ports] {lappend portnets [lindex $p 0]}
+    foreach pn $portnets {
+        if {![dict exists $netch $pn]} {splay::fail "port $pn is connected to nothing"}
+    }
+    # Riser slots, then tracks.  A cyclic vertical constraint in a channel is broken by splitting one
+    # of its nets there into a lower part (terminals from below) and an upper part (terminals from
+    # above), both joined by the net's riser; a net without a riser gets one.
+    set cellx2 [expr {[tcl::mathfunc::max {*}$rowx1] + [i 0.2]}]
+    set rp [r riser_p]
+    set mirror {}
+    if {[dict exists $opts mirror]} {set mirror [dict get $opts mirror]}
+    set split [dict create]
+    set extra {}
+    set match {}
+    if {[dict exists $opts match]} {set match [dict get $opts match]}
+    set critical {}
+    foreach pr $match {lappend critical {*}$pr}
+    while 1 {
+        set need {}
+        dict for {net chs} $netch {
+            if {[llength $chs] > 1 || [lsearch -exact $portnets $net] >= 0 || [lsearch -exact $extra $net] >= 0} {
+                set xs [lsort -integer [dict get $netx $net]]
+                lappend need [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
+            }
+        }
+        # Riser x positions: any x at least one riser pitch from every other riser and inside
+        # [pitch/2, ...).  Mirrored pairs first (symmetric about their anchor axis), then the
+        # supply nets, then the rest, each as near its preferred x (median of its terminals) as free.
+        set risers [dict create]
+        set needd [dict create]
+        foreach e $need {dict set needd [lindex $e 0] [lindex $e 1]}
+        set step [i 0.05]
+        foreach mp $mirror {
+            lassign $mp na nb anchor
+            if {![dict exists $needd $na] || ![dict exists $needd $nb]} continue
+            set ax [dict get $anchors $anchor]
+            for {set d [expr {$rp / 2}]} {1} {incr d $step} {
+                set xa [expr {$ax - $d}]; set xb [expr {$ax + $d}]
+                if {$xa < $rp / 2} {splay::fail "no room for mirrored risers $na $nb"}
+                if {[_riser_free $risers $xa $rp] && [_riser_free $risers $xb $rp]} break
+            }
+            # the net whose terminals lie further left takes the left riser
+            if {[dict get $needd $na] <= [dict get $needd $nb]} {
+                dict set risers $na $xa; dict set risers $nb $xb
+            } else {
+                dict set risers $na $xb; dict set risers $nb $xa
+            }
+        }
+        set order {}
+        foreach e $need {
+            if {[dict exists $risers [lindex $e 0]]} continue
+            set pri [expr {[lsearch -exact [list $vdd $vss] [lindex $e 0]] >= 0 ? 0 : 1}]
+            lappend order [list $pri {*}$e]
+        }
+        set order [lsort -integer -index 0 $order]
+        foreach e $order {
+            lassign $e pri net pref
+            set pref [expr {max($pref, $rp / 2)}]
+            for {set d 0} {1} {incr d $step} {
+                if {[_riser_free $risers [expr {$pref - $d}] $rp] && $pref - $d >= $rp / 2} {
+                    set x [expr {$pref - $d}]; break
+                }
+                if {[_riser_free $risers [expr {$pref + $d}] $rp]} {set x [expr {$pref + $d}]; break}
+            }
+            dict set risers $net $x
+        }
+        set chtracks [dict create]
+        set chiv [dict create]
+        set chn [dict create]
+        set again 0
+        for {set c 0} {$c <= $nrows} {incr c} {
+            set sp {}
+            if {[dict exists $split $c]} {set sp [dict get $split $c]}
+            set ts {}
+            set sides [dict create]
+            foreach e [dict get $cterms $c] {
+                lassign $e net x from id
+                dict set sides $net $from 1
+                if {[lsearch -exact $sp $net] >= 0} {
+                    set net [expr {$from eq "below" ? "$net@b" : "$net@a"}]
+                }
+                lappend ts [list $net $x $from]
+            }
+            set rs [dict create]
+            dict for {net x} $risers {
+                if {[lsearch -exact [dict get $netch $net] $c] < 0} continue
+                if {[lsearch -exact $sp $net] >= 0} {
+                    dict set rs $net@b $x; dict set rs $net@a $x
+                } else {
+                    dict set rs $net $x
+                }
+            }
+            set res [splay::assign_tracks $c $ts $rs $match]
+            if {[lindex $res 0] eq "cycle"} {
+                # candidate to split: a net with terminals on both sides; prefer one that is not
+                # in a matched (symmetric) pair, then one that already has a riser
+                set cand ""; set cscore -1
+                foreach net [lindex $res 1] {
+                    if {[string match *@? $net]} continue
+                    if {[dict exists $sides $net below] && [dict exists $sides $net above]} {
+                        set score [expr {([lsearch -exact $critical $net] < 0 ? 2 : 0) + [dict exists $risers $net]}]
+                        if {$score > $cscore} {set cand $net; set cscore $score}
+                    }
+                }
+                if {$cand eq ""} {splay::fail "channel $c: cyclic vertical constraint among [lindex $res 1]"}
+                puts "splay: channel $c: net $cand split to break a cyclic constraint"
+                dict lappend split $c $cand
+                if {![dict exists $risers $cand]} {lappend extra $cand}
+                set again 1
+                break
+            }
+            lassign $res st placed iv ntr
+            dict set chtracks $c $placed
+            dict set chiv $c $iv
+            dict set chn $c $ntr
+        }
+        if {!$again} break
+    }
+
+    # ---- 5. y placement ----
+    set P [r trk_p]; set M [r ch_margin]
+    set chy [dict create]    ;# channel -> {ybot ytop}
+    set rowbase {}
+    set y 0
+    set prev_ftop ""
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set n [dict get $chn $c]
+        set h [expr {$n > 0 ? 2 * $M + ($n - 1) * $P : 2 * $M}]
+        dict set chy $c [list $y [expr {$y + $h}]]
+        set y [expr {$y + $h}]
+        if {$c == $nrows} break
+        set ri [lindex $rowinfo $c]
+        set base [expr {$y - [dict get $ri mbot]}]
+        if {$prev_ftop ne ""} {
+            set minbase [expr {$prev_ftop + [r row_sep] - [dict get $ri fbot]}]
+            if {$base < $minbase} {
+                set base $minbase
+                # stretch the channel below: keep tracks where they are, top grows
+                lassign [dict get $chy $c] a b
+                dict set chy $c [list $a [expr {$base + [dict get $ri mbot]}]]
+            }
+        }
+        lappend rowbase $base
+        set prev_ftop [expr {$base + [dict get $ri ftop]}]
+        set y [expr {$base + [dict get $ri mtop]}]
+    }
+    # track y
+    proc ::splay::_tracky {chy c t} {
+        set M [splay::r ch_margin]; set P [splay::r trk_p]
+        return [expr {[lindex [dict get $chy $c] 0] + $M + $t * $P}]
+    }
+    set celly1 0
+    set celly2 [lindex [dict get $chy $nrows] 1]
+    # cell x extent: rows and risers
+    set cellx1 0
+    dict for {net x} $risers {
+        if {$x + [r riser_p] / 2 > $cellx2} {set cellx2 [expr {$x + [r riser_p] / 2}]}
+    }
+
+    # ---- 6. paint ----
+    # devices
+    dict for {name g} $geo {
+        set k [dict get $g row]
+        set x [dict get $g px]
+        set y [expr {[lindex $rowbase $k] + [dict get $g py]}]
+        box values $x $y $x $y
+        magic::gencell [dict get $devs $name gen] $name {*}[dict get $g params]
+    }
+    # taps and wells
+    for {set k 0} {$k < $nrows} {incr k} {
+        set ri [lindex $rowinfo $k]
+        set base [lindex $rowbase $k]
+        lassign [dict get $ri tap] tx1 ty1 tx2 ty2
+        set ty1 [expr {$ty1 + $base}]; set ty2 [expr {$ty2 + $base}]
+        set isp [expr {[dict get [lindex $rows $k] type] eq "p"}]
+        set dl [expr {$isp ? "nsd" : "psd"}]
+        set cl [expr {$isp ? "nsc" : "psc"}]
+        splay::rect $dl $tx1 $ty1 $tx2 $ty2
+        set cy [expr {($ty1 + $ty2) / 2}]
+        set hc [expr {[r tap_c] / 2}]
+        set e [i 0.12]
+        splay::rect $cl [expr {$tx1 + $e}] [expr {$cy - $hc}] [expr {$tx2 - $e}] [expr {$cy - $hc + [r tap_c]}]
+        set hl [expr {[r tap_li_h] / 2}]
+        splay::rect locali [expr {$tx1 + $e - [i 0.08]}] [expr {$cy - $hl}] \
+            [expr {$tx2 - $e + [i 0.08]}] [expr {$cy - $hl + [r tap_li_h]}]
+        if {$isp} {
+            set nx1 [expr {$tx1 - [r nwell_enc]}]
+            set nx2 [expr {$tx2 + [r nwell_enc]}]
+            set ny1 [expr {$base + [dict get $ri fbot]}]
+            set ny2 [expr {$base + [dict get $ri ftop]}]
+            splay::rect nwell $nx1 $ny1 $nx2 $ny2
+        }
+    }
+    # stubs, vias, tracks, risers
+    set hw [expr {[r stub_w] / 2}]
+    set hv1 [expr {[r v1] / 2}]
+    set hp1 [expr {[r v1_pad_h] / 2}]
+    set hv2 [expr {[r v2] / 2}]
+    set htw [expr {[r trk_w] / 2}]
+    set hrw [expr {[r riser_w] / 2}]
+    set ov [r sd_overlap]
+    set stubs {}
+    set open_done 0
+    foreach t $tlist {
+        lassign $t id net k kind x y1 y2 dev c from
+        set base [lindex $rowbase $k]
+        set y1 [expr {$y1 + $base}]; set y2 [expr {$y2 + $base}]
+        set tkey $net
+        if {[dict exists $split $c] && [lsearch -exact [dict get $split $c] $net] >= 0} {
+            set tkey [expr {$from eq "below" ? "$net@b" : "$net@a"}]
+        }
+        set tr [dict get $chtracks $c $tkey]
+        set ty [_tracky $chy $c $tr]
+        # where the stub leaves the terminal metal
+        if {$kind eq "tap"} {
+            set cy [expr {($y1 + $y2) / 2}]
+            set mc [expr {[r mcon] / 2}]
+            splay::rect mcon [expr {$x - $mc}] [expr {$cy - $mc}] [expr {$x - $mc + [r mcon]}] [expr {$cy - $mc + [r mcon]}]
+            if {$from eq "above"} {set ys [expr {$y2}]} else {set ys [expr {$y1}]}
+        } elseif {$kind eq "gate"} {
+            set ys [expr {($y1 + $y2) / 2}]
+        } else {
+            if {$from eq "above"} {set ys [expr {$y1 + $ov}]} else {set ys [expr {$y2 - $ov}]}
+        }
+        if {$from eq "above"} {set ye [expr {$ty - $hp1}]} else {set ye [expr {$ty + $hp1}]}
+        if {$fault eq "open" && !$open_done && $net eq [lindex [dict get $opts fault_open] 0] \
+                && $kind eq [lindex [dict get $opts fault_open] 1]} {
+            set open_done 1
+            puts "splay: fault open: stub of $net at [um $x],[um $ty] ($dev $kind) left out"
+            continue
+        }
+        splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
+        splay::rect via1 [expr {$x - $hv1}] [expr {$ty - $hv1}] [expr {$x + $hv1}] [expr {$ty + $hv1}]
+        lappend stubs [list $net $c $from $x $ys $ye]
+    }
+    if {$fault eq "open" && !$open_done} {splay::fail "fault open: no terminal [dict get $opts fault_open]"}
+    set labelled [dict create]
+    foreach p [dict get $opts ports] {dict set labelled [lindex $p 0] 1}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        dict for {net tr} [dict get $chtracks $c] {
+            lassign [dict get $chiv $c $net] a b
+            set ty [_tracky $chy $c $tr]
+            splay::rect metal2 $a [expr {$ty - $htw}] $b [expr {$ty + $htw}]
+            # name every internal net once (readable extraction and LVS reports)
+            set base [regsub {@.$} $net {}]
+            if {![dict exists $labelled $base]} {
+                dict set labelled $base 1
+                box values $a [expr {$ty - $htw}] [expr {$a + [i 0.3]}] [expr {$ty + $htw}]
+                label $base c metal2
+            }
+        }
+    }
+    dict for {net rx} $risers {
+        set lo 1e18; set hi -1e18
+        foreach c [dict get $netch $net] {
+            foreach key [list $net $net@b $net@a] {
+                if {![dict exists $chtracks $c $key]} continue
+                set ty [_tracky $chy $c [dict get $chtracks $c $key]]
+                splay::rect via2 [expr {$rx - $hv2}] [expr {$ty - $hv2}] [expr {$rx + $hv2}] [expr {$ty + $hv2}]
+                if {$ty < $lo} {set lo $ty}
+                if {$ty > $hi} {set hi $ty}
+            }
+        }
+        set ry1 [expr {$lo - $hv2 - [r riser_ext]}]
+        set ry2 [expr {$hi + $hv2 + [r riser_ext]}]
+        set pidx [lsearch -exact -index 0 [dict get $opts ports] $net]
+        if {$pidx >= 0} {
+            set edge [lindex [dict get $opts ports] $pidx 3]
+            if {$edge eq "bottom"} {set ry1 $celly1} else {set ry2 $celly2}
+        }
+        splay::rect metal3 [expr {$rx - $hrw}] $ry1 [expr {$rx + $hrw}] $ry2
+        dict set risers $net [list $rx $ry1 $ry2]
+    }
+
+    # ---- 7. ports ----
+    foreach p [dict get $opts ports] {
+        lassign $p name idx use edge
+        lassign [dict get $risers $name] rx ry1 ry2
+        if {$edge eq "bottom"} {
+            box values [expr {$rx - $hrw}] $ry1 [expr {$rx + $hrw}] [expr {$ry1 + [i 0.5]}]
+        } else {
+            box values [expr {$rx - $hrw}] [expr {$ry2 - [i 0.5]}] [expr {$rx + $hrw}] $ry2
+        }
+        label $name c metal3
+        port make $idx
+        port use $use
+        if {$use eq "power" || $use eq "ground"} {port class inout} \
+        elseif {[lsearch -exact [dict get $opts outputs] $name] >= 0} {port class output} \
+        else {port class input}
+    }
+
+    # ---- 8. planted faults ----
+    if {$fault eq "short"} {
+        set done 0
+        foreach pair [concat [dict get $opts fault_short] {{* *}}] {
+            lassign $pair na nb
+            for {set c 0} {$c <= $nrows && !$done} {incr c} {
+                set trs [dict get $chtracks $c]
+                dict for {k1 t1} $trs {
+                    dict for {k2 t2} $trs {
+                        if {$done || $t2 != $t1 + 1} continue
+                        set n1 [regsub {@.$} $k1 {}]; set n2 [regsub {@.$} $k2 {}]
+                        if {$n1 eq $n2} continue
+                        if {[lsearch -exact [list $vdd $vss] $n1] >= 0 || [lsearch -exact [list $vdd $vss] $n2] >= 0} continue
+                        if {!(([string match $na $n1] && [string match $nb $n2]) || ([string match $nb $n1] && [string match $na $n2]))} continue
+                        lassign [dict get $chiv $c $k1] a1 b1
+                        lassign [dict get $chiv $c $k2] a2 b2
+                        set a [expr {max($a1, $a2)}]; set b [expr {min($b1, $b2)}]
+                        if {$b - $a < [i 0.6]} continue
+                        set xm [expr {($a + $b) / 2}]
+                        set ty1 [_tracky $chy $c $t1]; set ty2 [_tracky $chy $c $t2]
+                        splay::rect metal2 [expr {$xm - $htw}] $ty1 [expr {$xm + $htw}] $ty2
+                        puts "splay: fault short: met2 bridge $n1 - $n2 in channel $c at x=[um $xm]"
+                        set done 1
+                    }
+                }
+            }
+            if {$done} break
+        }
+        if {!$done} {splay::fail "fault short: no adjacent signal tracks found"}
+    }
+    if {$fault eq "spacing"} {
+        # narrow the gap between two neighbouring stubs of different nets to 0.12 um (met1.2 = 0.14)
+        set best ""
+        foreach s1 $stubs {
+            lassign $s1 n1 c1 f1 x1 ys1 ye1
+            foreach s2 $stubs {
+                lassign $s2 n2 c2 f2 x2 ys2 ye2
+                if {$c1 != $c2 || $f1 ne $f2 || $n1 eq $n2 || $x2 <= $x1} continue
+                set lo [expr {max(min($ys1,$ye1), min($ys2,$ye2))}]
+                set hi [expr {min(max($ys1,$ye1), max($ys2,$ye2))}]
+                if {$hi - $lo < [i 0.4]} continue
+                set gap [expr {$x2 - $x1 - 2 * $hw}]
+                if {$best eq "" || $gap < [lindex $best 0]} {set best [list $gap $x1 $x2 $lo $hi $n1 $n2]}
+            }
+        }
+        if {$best eq ""} {splay::fail "fault spacing: no stub pair found"}
+        lassign $best gap x1 x2 lo hi n1 n2
+        set xr [expr {$x2 - $hw - [i 0.12]}]
+        splay::rect metal1 [expr {$x1 + $hw - [i 0.01]}] $lo $xr [expr {$lo + [i 0.4]}]
+        puts "splay: fault spacing: met1 of $n1 widened to 0.12 um from $n2 at x=[um $xr]"
+    }
+
+    # statistics
+    set ntr 0
+    dict for {c n} $chn {incr ntr $n}
+    return [dict create width [um [expr {$cellx2 - $cellx1}]] height [um [expr {$celly2 - $celly1}]] \
+                tracks $ntr risers [dict size $risers] devices [dict size $geo] \
+                channels $chn rowlen [lmap x $rowx1 {um $x}] \
+                rowy [lmap b $rowbase {um $b}] chnets [dict map {c t} $chtracks {dict keys $t}]]
+}
+
+# --------------------------------------------------------------------------------------------
+# Write the cell, its device subcells and the GDS into outdir.  Everything is written into a
+# staging folder first and moved into place only once complete; stale .mag files are removed
+# (a stale top whose gencells were not rewritten reads back as empty devices).
+# --------------------------------------------------------------------------------------------
+proc splay::write_outputs {top outdir} {
+    set stage [file join $outdir .stage[pid]]
+    file delete -force $stage
+    file mkdir $stage
+    set oldwd [pwd]
+    cd $stage
+    load $top -silent
+    select top cell
+    writeall force
+    gds write $top.gds
+    cd $oldwd
+    set need [list $top.mag $top.gds]
+    foreach c [cellname list children $top] {lappend need $c.mag}
+    foreach f $need {
+        if {![file exists [file join $stage $f]]} {error "layout error: $f was not written"}
+    }
+    foreach f [glob -nocomplain -directory $outdir *.mag] {file delete $f}
+    foreach f [glob -directory $stage *] {file rename -force $f $outdir}
+    file delete -force $stage
+}

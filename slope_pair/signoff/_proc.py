@@ -1,0 +1,44 @@
+"""Run one external tool with its output captured to a log file: the only place the sign-off code starts processes.
+
+Every EDA tool here (Magic, netgen, KLayout, xschem) exits 0 on most failures, so callers judge success from the
+log and the files written; this helper only guarantees the log exists and a hang or a missing tool is a clear error.
+"""
+import os
+import subprocess
+from pathlib import Path
+
+from ..errors import SlopePairError
+from ..kit import require_tool
+
+# A hang is a failure, not a result: this bound is far above any run of a single block (minutes) and only stops a
+# tool that waits for input it will never get.
+HANG_LIMIT_S = 3600
+
+
+def run_logged(cmd: list, cwd: Path, log: Path, env: dict | None = None) -> tuple[int, str]:
+    """Run cmd in cwd with stdin closed; stdout+stderr go to log. Returns (exit code, log text)."""
+    exe = require_tool(cmd[0]) if os.sep not in cmd[0] else cmd[0]
+    full_env = dict(os.environ)
+    if env:
+        full_env.update({k: str(v) for k, v in env.items()})
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
+        handle.write("# " + " ".join(str(c) for c in [exe, *cmd[1:]]) + "\n")
+        handle.flush()
+        try:
+            proc = subprocess.run([exe, *[str(c) for c in cmd[1:]]], cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
+                                  stdout=handle, stderr=subprocess.STDOUT, timeout=HANG_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise SlopePairError(f"{Path(cmd[0]).name} hung (no exit after {HANG_LIMIT_S} s); log: {log}") from None
+    return proc.returncode, log.read_text(errors="replace")
+
+
+def last_error_line(text: str, patterns=("error", "fatal", "couldn't", "cannot", "can't", "failed")) -> str:
+    """The last log line naming an error, for a one-line failure message."""
+    for line in reversed(text.splitlines()):
+        low = line.lower()
+        if any(p in low for p in patterns):
+            return line.strip()
+    lines = [l.strip() for l in text.splitlines() if l.strip()]
+    return lines[-1] if lines else "(empty log)"

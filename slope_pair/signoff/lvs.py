@@ -1,0 +1,200 @@
+"""LVS: Magic extracts the layout netlist, xschem netlists the schematic, netgen compares them; a strict parser judges.
+
+netgen exits 0 whatever happens and says "Circuits match uniquely." even when device sizes differ, so the verdict is
+read from comp.out and comp.json (see parse_netgen), and the subcircuit port lists are checked against the block's.
+"""
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import xschem
+from ..errors import SlopePairError
+from ..kit import require_kit
+from ._proc import last_error_line, run_logged
+from .layout import LayoutBuild, as_block
+from .magic import load_cell_tcl, run_magic, tcl_quote
+
+MATCH_LINE = "Circuits match uniquely."
+FINAL_PREFIX = "Final result:"
+
+
+@dataclass(frozen=True)
+class LvsResult:
+    match: bool
+    reasons: list = field(default_factory=list)
+    comp_out: Path | None = None
+
+    def summary(self) -> str:
+        return "LVS match" if self.match else "LVS FAIL: " + "; ".join(self.reasons)
+
+
+# ---------------------------------------------------------------------------------------------------- extraction
+def extract_lvs_netlist(mag_dir: Path, cell: str, out_dir: Path) -> Path:
+    """Magic `ext2spice lvs` netlist of <mag_dir>/<cell>.mag (hierarchical) -> out_dir/<cell>.lvs.spice."""
+    out_dir = Path(out_dir).resolve()
+    ext_dir = out_dir / "ext"
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    spice = out_dir / f"{cell}.lvs.spice"
+    partial = out_dir / f".{cell}.lvs.partial.spice"
+    for old in (spice, partial):
+        old.unlink(missing_ok=True)
+    body = load_cell_tcl(mag_dir, cell) + f"""\
+extract path {tcl_quote(ext_dir)}
+extract all
+ext2spice lvs
+ext2spice -p {tcl_quote(ext_dir)} -o {tcl_quote(partial)}
+"""
+    run = run_magic(body, out_dir, f"extract_lvs_{cell}")
+    _require_subckt(partial, cell, f"magic extraction (log: {run.log})")
+    partial.rename(spice)
+    return spice
+
+
+# -------------------------------------------------------------------------------------------------------- netgen
+def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, out_dir: Path) -> tuple[Path, Path]:
+    """The one netgen runner: compare cell in the two netlists with the kit setup. Returns (comp.out, comp.json)
+    paths; either may be absent when netgen failed (the parser reports that)."""
+    kit = require_kit()
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    comp_out = out_dir / "comp.out"
+    comp_json = out_dir / "comp.json"
+    for old in (comp_out, comp_json):
+        old.unlink(missing_ok=True)
+    cmd = ["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {cell}",
+           f"{Path(schematic_spice).resolve()} {cell}", kit.netgen_setup, comp_out.name, "-json"]
+    code, text = run_logged(cmd, out_dir, out_dir / "netgen.log")
+    if code != 0 and not comp_out.is_file():
+        raise SlopePairError(f"netgen exited {code}: {last_error_line(text)} (log: {out_dir / 'netgen.log'})")
+    return comp_out, comp_json
+
+
+def parse_netgen(comp_out: Path, comp_json: Path, cell: str, ports) -> LvsResult:
+    """Pass only when: the last `Final result:` line says exactly `Circuits match uniquely.`; no property errors; no
+    pin list altered or unmatched; the top-cell JSON record has empty badnets, badelements and properties; and both
+    circuits' pins are exactly the block's ports. Every failed condition is one reason."""
+    comp_out, comp_json = Path(comp_out), Path(comp_json)
+    if not comp_out.is_file():
+        return LvsResult(False, [f"netgen wrote no {comp_out.name} (a wrong cell name or an unreadable netlist)"])
+    reasons = []
+    lines = [l.strip() for l in comp_out.read_text(errors="replace").splitlines()]
+    finals = [l[len(FINAL_PREFIX):].strip() for l in lines if l.startswith(FINAL_PREFIX)]
+    if not finals:
+        reasons.append("comp.out has no final result line")
+    elif finals[-1] != MATCH_LINE:
+        reasons.append(f"final result: {finals[-1]}")
+    if any("Property errors were found" in l or "with property errors" in l for l in lines):
+        reasons.append(f"property errors ({_property_lines(lines)})")
+    if any("altered to match" in l for l in lines):
+        reasons.append("pin lists altered to match")
+    if any("with port errors" in l for l in lines):
+        reasons.append("netgen found port errors")
+    # Any cell, not only the top: a subcell's pin that matches nothing still leaves "Circuits match uniquely." at the
+    # end once netgen has worked around it.
+    reasons += [f"pin mismatch in {owner}: layout {left!r} vs schematic {right!r}"
+                for owner, left, right in _pin_rows(lines) if left.startswith("(no") or right.startswith("(no")]
+    reasons += _json_reasons(comp_json, cell, ports)
+    return LvsResult(not reasons, reasons, comp_out)
+
+
+def _property_lines(lines: list) -> str:
+    """The first few property mismatches, as netgen states them (`<inst> vs. <inst>: w circuit1: 1.5 circuit2: 1`)."""
+    hits = []
+    for i, line in enumerate(lines):
+        if "circuit1:" in line and "circuit2:" in line:
+            owner = lines[i - 1] if i and lines[i - 1].endswith(":") else ""
+            hits.append(" ".join(f"{owner} {line}".split()))
+    return "; ".join(hits[:4]) or "see comp.out"
+
+
+def _pin_rows(lines: list) -> list:
+    """(cell, layout pin, schematic pin) rows of every `Subcircuit pins:` table in comp.out."""
+    rows = []
+    for i, line in enumerate(lines):
+        if line != "Subcircuit pins:" or i + 3 >= len(lines):
+            continue
+        header = lines[i + 1].split("|")[0].split()
+        owner = header[2] if len(header) >= 3 and header[:2] == ["Circuit", "1:"] else "?"
+        for row in lines[i + 3:]:
+            if row.startswith("---") or "|" not in row:
+                break
+            left, right = row.split("|", 1)
+            rows.append((owner, left.strip(), right.strip()))
+    return rows
+
+
+def _json_reasons(comp_json: Path, cell: str, ports) -> list:
+    if not comp_json.is_file():
+        return [f"netgen wrote no {comp_json.name}"]
+    try:
+        records = json.loads(comp_json.read_text())
+    except json.JSONDecodeError as exc:
+        return [f"{comp_json.name} is not JSON ({exc.msg}, line {exc.lineno})"]
+    tops = [r for r in records if isinstance(r, dict) and [str(n).lower() for n in r.get("name", [])] == [cell.lower()] * 2]
+    if not tops:
+        return [f"{comp_json.name} has no record for cell {cell}"]
+    top = tops[-1]
+    reasons = []
+    for key in ("badnets", "badelements", "properties"):
+        if top.get(key):
+            reasons.append(f"top cell {key}: {len(top[key])} entries")
+    pins = top.get("pins")
+    if not pins or len(pins) != 2:
+        reasons.append("top cell record lists no pins")
+    else:
+        want = sorted(ports)
+        for side, names in zip(("layout", "schematic"), pins):
+            got = sorted(str(n) for n in names)
+            if got != want:
+                extra = sorted(set(got) - set(want))
+                lost = sorted(set(want) - set(got))
+                reasons.append(f"{side} pins differ from the block's ports (extra {extra}, missing {lost})")
+    return reasons
+
+
+# --------------------------------------------------------------------------------------------- netlist port lists
+def subckt_ports(spice: Path, cell: str) -> list:
+    """The port list of `.subckt <cell>` in a SPICE file (continuation lines joined); raises if there is none."""
+    joined = []
+    for raw in Path(spice).read_text(errors="replace").splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise SlopePairError(f"{Path(spice).name} holds no `.subckt {cell}`")
+
+
+def _require_subckt(spice: Path, cell: str, what: str) -> None:
+    if not Path(spice).is_file():
+        raise SlopePairError(f"{what} wrote no netlist {Path(spice).name}")
+    subckt_ports(spice, cell)
+
+
+def port_order_reasons(spice: Path, cell: str, ports, side: str) -> list:
+    got = subckt_ports(spice, cell)
+    return [] if got == list(ports) else [f"{side} subckt ports {got} are not the block's {list(ports)}"]
+
+
+# ------------------------------------------------------------------------------------------------------ the gate
+def check_lvs(block, layout: LayoutBuild, out_dir: Path, schematic: Path | None = None) -> LvsResult:
+    """Full LVS of a built layout against the block's schematic (or `schematic`, an .sch or a .spice netlist)."""
+    block = as_block(block)
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    layout_spice = extract_lvs_netlist(layout.mag_dir, layout.cell, out_dir)
+    source = Path(schematic) if schematic else block.schematic
+    if source.suffix == ".sch":
+        schematic_spice = xschem.netlist(source, out_dir / "schematic", lvs=True)
+    else:
+        schematic_spice = source
+    _require_subckt(schematic_spice, block.cell, "schematic netlister")
+    comp_out, comp_json = run_netgen(layout_spice, schematic_spice, block.cell, out_dir)
+    result = parse_netgen(comp_out, comp_json, block.cell, block.ports)
+    reasons = list(result.reasons)
+    reasons += port_order_reasons(layout_spice, block.cell, block.ports, "layout")
+    reasons += port_order_reasons(schematic_spice, block.cell, block.ports, "schematic")
+    return LvsResult(not reasons, reasons, comp_out)
