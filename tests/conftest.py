@@ -11,3 +11,11 @@ def pytest_sessionstart(session):
         require_kit()
     except NoKit as exc:
         pytest.exit(str(exc), returncode=3)
+
+
+@pytest.fixture(scope="session")
+def comparator_views():
+    """The comparator's layout, checks and extraction, each built once a session (build/runs/test/comparator/)."""
+    from slope_pair.flow import BlockViews
+
+    return BlockViews("comparator", "test/comparator")

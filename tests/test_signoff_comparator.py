@@ -1,23 +1,14 @@
 """Sign-off of the comparator pair: the clean layout passes every gate, and each planted fault fails its gate.
 
-Each layout (clean and every fault) is built once a session under build/runs/test/signoff_comparator/<fault>/, and
-each check on it runs once; the tests only read the cached results. Without the kit every test raises NoKit (`nokit`).
+Each layout (clean and every fault) is built once a session (conftest's comparator_views, build/runs/test/comparator/),
+and each check on it runs once; the tests only read the cached results. Without the kit the run reports `nokit`.
 """
-import functools
-
 import pytest
 
-from slope_pair.blocks import load_block
-from slope_pair.kit import require_kit
-from slope_pair.runs import run_dir
-from slope_pair.signoff.drc import klayout_drc, magic_drc
-from slope_pair.signoff.layout import NO_FAULT, build_layout
-from slope_pair.signoff.lvs import check_lvs, subckt_ports
-from slope_pair.signoff.pex import pex_block
+from slope_pair.signoff.layout import NO_FAULT
+from slope_pair.signoff.lvs import subckt_ports
 from slope_pair.signoff.render import render_png
 from slope_pair.xschem import netlist
-
-RUN_ROOT = "test/signoff_comparator"
 
 # The gate each planted fault must fail (block.yaml names the gate; this says how it must show).
 FAULT_EXPECTATIONS = {
@@ -28,47 +19,9 @@ FAULT_EXPECTATIONS = {
 }
 
 
-class ComparatorViews:
-    """Lazily built, cached views and check results of the comparator, one run folder a fault.
-
-    Every cached method takes the fault positionally and always gets it (no defaults): functools.cache keys
-    `f()` and `f("none")` apart, and a second build would wipe the first one's folder.
-    """
-
-    def __init__(self):
-        require_kit()  # raises NoKit: every test then reports `nokit`
-        self.block = load_block("comparator")
-
-    def folder(self, fault):
-        return run_dir(f"{RUN_ROOT}/{fault}", fresh=False)
-
-    @functools.cache
-    def layout(self, fault):
-        run_dir(f"{RUN_ROOT}/{fault}", fresh=True)
-        return build_layout(self.block, f"{RUN_ROOT}/{fault}", fault)
-
-    @functools.cache
-    def magic_drc(self, fault):
-        built = self.layout(fault)
-        return magic_drc(built.mag_dir, built.cell, self.folder(fault) / "drc")
-
-    @functools.cache
-    def klayout_drc(self, fault):
-        built = self.layout(fault)
-        return klayout_drc(built.gds, built.cell, self.folder(fault) / "drc")
-
-    @functools.cache
-    def lvs(self, fault):
-        return check_lvs(self.block, self.layout(fault), self.folder(fault) / "lvs")
-
-    @functools.cache
-    def pex(self, mode):
-        return pex_block(self.block, self.layout(NO_FAULT), self.folder(NO_FAULT) / "pex", mode)
-
-
 @pytest.fixture(scope="module")
-def views():
-    return ComparatorViews()
+def views(comparator_views):
+    return comparator_views
 
 
 # ------------------------------------------------------------------------------------------------ clean layout

@@ -10,9 +10,10 @@ C {opin.sym} -300 -160 0 0 {name=p1 lab=Y}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p3 lab=VSS}
 T {sp_inv: static inverter, Y = NOT A (our own, from kit nfet/pfet)} -320 -300 0 0 0.4 0.4 {}
+T {pFET L=0.2: pfet_01v8 at L=0.15 leaks ~50 nA/um off at ff/85C; L=0.2 ~0.1 nA/um} -320 -270 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MP
 W=0.84
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,13 +26,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 20 -150 20 -180 {lab=VDD}
-C {lab_pin.sym} 20 -180 3 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -180 3 1 {name=l8 sig_type=std_logic lab=VDD}
 N 20 -90 20 -60 {lab=Y}
-C {lab_pin.sym} 20 -60 3 0 {name=l9 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 -60 3 0 {name=l10 sig_type=std_logic lab=Y}
 N -20 -120 -60 -120 {lab=A}
-C {lab_pin.sym} -60 -120 0 0 {name=l11 sig_type=std_logic lab=A}
+C {lab_pin.sym} -60 -120 0 0 {name=l12 sig_type=std_logic lab=A}
 N 20 -120 60 -120 {lab=VDD}
-C {lab_pin.sym} 60 -120 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 -120 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN
 W=0.42
 L=0.15
@@ -47,10 +48,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 20 90 20 60 {lab=Y}
-C {lab_pin.sym} 20 60 3 1 {name=l16 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 60 3 1 {name=l17 sig_type=std_logic lab=Y}
 N 20 150 20 180 {lab=VSS}
-C {lab_pin.sym} 20 180 3 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 180 3 0 {name=l19 sig_type=std_logic lab=VSS}
 N -20 120 -60 120 {lab=A}
-C {lab_pin.sym} -60 120 0 0 {name=l20 sig_type=std_logic lab=A}
+C {lab_pin.sym} -60 120 0 0 {name=l21 sig_type=std_logic lab=A}
 N 20 120 60 120 {lab=VSS}
-C {lab_pin.sym} 60 120 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 120 0 1 {name=l23 sig_type=std_logic lab=VSS}

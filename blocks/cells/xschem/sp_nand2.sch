@@ -13,7 +13,7 @@ C {iopin.sym} -300 -40 0 0 {name=p4 lab=VSS}
 T {sp_nand2: Y = NOT (A AND B); A drives the nFET next to Y} -320 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPA
 W=0.84
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ N 20 -160 60 -160 {lab=VDD}
 C {lab_pin.sym} 60 -160 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MPB
 W=0.84
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,8 +12,8 @@ C {iopin.sym} -300 -80 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -40 0 0 {name=p4 lab=VSS}
 T {sp_nor2: Y = NOT (A OR B); A drives the pFET next to Y} -320 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MPB
-W=1.0
-L=0.15
+W=1
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,8 +34,8 @@ C {lab_pin.sym} -60 -240 0 0 {name=l12 sig_type=std_logic lab=B}
 N 20 -240 60 -240 {lab=VDD}
 C {lab_pin.sym} 60 -240 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPA
-W=1.0
-L=0.15
+W=1
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
