@@ -1,10 +1,15 @@
 """A block's views and its main job. BlockViews builds each view (layout, checks, extraction) once, in its own
 run folder, for the CLI and the tests alike."""
 import functools
+import sys
 
 from .blocks import load_block
+from .errors import SlopePairError
+from .report import datasheet
+from .runs import write_atomic
 from .kit import require_kit
 from .runs import run_dir
+from .signoff.render import render_png
 from .signoff.drc import klayout_drc, magic_drc
 from .signoff.layout import NO_FAULT, build_layout
 from .signoff.lvs import check_lvs
@@ -56,9 +61,67 @@ class BlockViews:
         return pex_block(self.block, self.layout(NO_FAULT), self.folder(NO_FAULT) / "pex", mode)
 
 
+def gates(spec: Spec, row_id: str) -> bool:
+    """Does a miss of this row fail CI? Binding rows do, unless declared unmet before the first release."""
+    row = spec.rows[row_id]
+    return row.binding and (bool(spec.release) or not row.unmet)
+
+
+def _measure(block_name: str):
+    """The block's bench suite: measure(view, dut_netlist, corner_set, samples, spec=...) -> results with verdicts."""
+    if block_name == "comparator":
+        from .benches.comparator import measure_comparator
+
+        return measure_comparator
+    raise SlopePairError(f"block `{block_name}` has no bench suite yet")
+
+
 def signoff(block_name: str, corner_set: str) -> int:
-    require_kit()
-    raise NotImplementedError
+    """The main job: benches on the schematic, layout, DRC (both decks), LVS, C extraction, the same benches on the
+    extracted netlist, then the datasheet and layout PNG in the block's folder and the unmet list. Returns the exit
+    status: non-zero when a sign-off gate fails or a measured binding row misses without being declared unmet."""
+    spec = Spec()
+    views = BlockViews(block_name, f"signoff/{block_name}")
+    block = views.block
+    measure = _measure(block_name)
+    samples = spec.samples[corner_set]
+    steps, failures = {}, []
+
+    def step(name, ok, text):
+        steps[name] = text
+        print(f"[{'ok' if ok else 'FAIL'}] {name}: {text}", flush=True)
+        if not ok:
+            failures.append(name)
+
+    results = {}
+    for view, dut in (("schematic", lambda: views.schematic_netlist(False)), ("extracted", lambda: views.pex("c"))):
+        if view == "extracted":
+            for fault_free_check in ("magic_drc", "klayout_drc"):
+                res = getattr(views, fault_free_check)(NO_FAULT)
+                step(f"DRC ({'Magic drc(full)' if fault_free_check == 'magic_drc' else 'KLayout sky130A_mr.drc'})",
+                     res.count == 0, res.summary())
+            lvs = views.lvs(NO_FAULT)
+            step("LVS (Magic extraction + netgen, pins and sizes)", lvs.match, lvs.summary())
+        res = measure(view, dut(), corner_set, samples, spec=spec)
+        results[view] = res
+        misses = [v for _, v, binding in res.verdicts if binding and not v.passed and gates(spec, v.row)]
+        step(f"benches, {view} view ({corner_set} corners, {samples} draws)", not misses,
+             f"{len(res.verdicts)} figures, {len(misses)} binding misses, {res.seconds:.0f} s")
+
+    built = views.layout(NO_FAULT)
+    png = render_png(built.gds, block.folder / "layout.png", cell=built.cell, width=900, height=1100)
+    step("layout PNG", True, str(png.relative_to(block.folder.parent.parent)))
+
+    stored = load_results(block_name)
+    sheet = block.folder / ("datasheet.md" if corner_set == "ci" else f"datasheet_{corner_set}.md")
+    write_atomic(sheet, datasheet(spec, block, stored, steps, corner_set, samples))
+    print(f"datasheet: {sheet}")
+    entries = unmet_list(spec, stored)
+    print(format_unmet(entries))
+    if failures:
+        print("signoff FAILED: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
 
 
 def print_unmet() -> int:

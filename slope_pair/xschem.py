@@ -16,10 +16,14 @@ from .signoff._proc import last_error_line, run_logged
 PROJECT_XSCHEMRC = BLOCKS / "xschemrc"
 
 
-def netlist(sch: Path, out_dir: Path, lvs: bool) -> Path:
+def netlist(sch: Path, out_dir: Path, lvs: bool, testbench: bool = False) -> Path:
     """Netlist schematic `sch` into out_dir/<stem>.spice (top cell as `.subckt <stem>`); lvs=True gives the LVS
     netlist (device W L nf m only). Raises SlopePairError (one line) when xschem fails, a symbol is missing, or the
-    subcircuit is not written."""
+    subcircuit is not written.
+
+    testbench=True netlists a bench the way CACE does: the top level stays a deck (no .subckt wrapper), only the kit's
+    rc is read and xschem runs in out_dir, so a DUT symbol copied there as type=primitive resolves ahead of the
+    project's subcircuit symbol (the bench then includes the DUT netlist by path)."""
     kit = require_kit()
     sch = Path(sch).resolve()
     if not sch.is_file():
@@ -34,12 +38,12 @@ def netlist(sch: Path, out_dir: Path, lvs: bool) -> Path:
 
     # One rc file: the kit's (it reads PDK_ROOT), then ours. Sourcing keeps [info script] right in each file.
     rc_lines = [f"source {{{kit.xschemrc}}}"]
-    if PROJECT_XSCHEMRC.is_file():
+    if PROJECT_XSCHEMRC.is_file() and not testbench:
         rc_lines.append(f"source {{{PROJECT_XSCHEMRC}}}")
     rcfile = out_dir / f"{cell}.xschemrc"
     write_atomic(rcfile, "\n".join(rc_lines) + "\n")
 
-    settings = ["set top_is_subckt 1", f"set lvs_netlist {1 if lvs else 0}",
+    settings = [f"set top_is_subckt {0 if testbench else 1}", f"set lvs_netlist {1 if lvs else 0}",
                 "set bespice_listen_port {}"]  # the kit rc opens a TCP listener otherwise
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile, "--tcl", "; ".join(settings),
            "-o", out_dir, "-N", partial_name, sch]
@@ -54,7 +58,7 @@ def netlist(sch: Path, out_dir: Path, lvs: bool) -> Path:
     if missing:
         partial.replace(out_dir / f"{cell}.failed.spice")
         raise SlopePairError(f"xschem netlist of {sch.name} has a missing symbol: {missing[0]}")
-    if not any(l.split()[:2] == [".subckt", cell] for l in body.splitlines() if l.strip()):
+    if not testbench and not any(l.split()[:2] == [".subckt", cell] for l in body.splitlines() if l.strip()):
         partial.replace(out_dir / f"{cell}.failed.spice")
         raise SlopePairError(f"xschem netlist of {sch.name} holds no `.subckt {cell}`")
     os.replace(partial, final)

@@ -5,10 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {comparator_pair: offset Monte Carlo bench (slope-pair). Driven by CACE and by slope_pair.benches.comparator.} -920 -760 0 0 0.4 0.4 {}
-T {Per draw (mc_source), each half's offset by (i) bisection, one clock cycle a step, and (ii) a slow ramp of inp - inn.} -920 -720 0 0 0.3 0.3 {}
-T {Vos = (inp - inn) at which the decision flips: outp = 1 for inp - inn > Vos. inp = cm + dif/2, inn = cm - dif/2.} -920 -690 0 0 0.3 0.3 {}
-T {Writes CACE\{filename\}_CACE\{N\}.data (sigmas) and ..._samples.data (every draw) into CACE\{simpath\}.} -920 -660 0 0 0.3 0.3 {}
+T {comparator_pair: offset Monte Carlo bench (slope-pair; run by CACE and by slope_pair.benches.comparator)} -1300 -900 0 0 0.4 0.4 {}
+T {Per draw (mc_source after setseed), four offsets: nFET and pFET half at vcm_mid (the same draw), nFET half at} -1300 -865 0 0 0.3 0.3 {}
+T {vcm_n_hi, pFET half at vcm_p_lo; each by (i) bisection, one clock cycle a step, and, for the first ramp_samples} -1300 -837 0 0 0.3 0.3 {}
+T {draws, (ii) a slow ramp of inp - inn through ramp_cycles cycles. Sign: Vos is the (inp - inn) at which the} -1300 -809 0 0 0.3 0.3 {}
+T {decision flips, outp = 1 for inp - inn > Vos. Writes CACE\{filename\}_CACE\{N\}.data (sigmas: n, p, (n - p) in LSB,} -1300 -781 0 0 0.3 0.3 {}
+T {the four sigmas, invalid draws, draws) and CACE\{filename\}_CACE\{N\}_samples.data (every draw) in CACE\{simpath\}.} -1300 -753 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -450 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1280 -480 0 0 {name=l_vdd_1280_480 sig_type=std_logic lab=vdd}
@@ -92,39 +94,40 @@ C {lab_pin.sym} -140 80 0 0 {name=l_sel_140_80 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 140 -80 0 1 {name=l_outp_140_80 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 140 0 0 1 {name=l_outn_140_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 140 80 0 1 {name=l_done_140_80 sig_type=std_logic lab=done}
-C {code_shown.sym} 700 -600 0 0 {name=MODELS only_toplevel=false value="** models, DUT and corner
+C {code_shown.sym} 700 -700 0 0 {name=MODELS only_toplevel=false value="** models, DUT, corner and numerics
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+** reltol 3e-5: the default 1e-3 moves a decision's threshold by mV (see slope_pair/benches/comparator.py)
+.option reltol=CACE\{reltol\}
 .param vdd=CACE\{vdd\} tlow=CACE\{t_reset\} thigh=CACE\{t_eval\} tedge=100p tper=\{tlow+thigh\}
 .param span=CACE\{bisect_span\} csar=1n twin=2n
 .param rspan=CACE\{ramp_span\} nramp=CACE\{ramp_cycles\}
 .save v(outp) v(outn) v(done) v(acc)
 "}
-C {code_shown.sym} 700 -420 0 0 {name=CONTROL only_toplevel=false value=".control
+C {code_shown.sym} 700 -440 0 0 {name=CONTROL only_toplevel=false value=".control
 * ---- the conditions again, as vectors (the same placeholders as the .param lines)
 let vdd = CACE\{vdd\}
+let half = vdd / 2
 let tlow = CACE\{t_reset\}
 let thigh = CACE\{t_eval\}
-let tper = tlow + thigh
 let tedge = 100p
-let tread = tper - 1n
+let tper = tlow + thigh
 let tmax = CACE\{t_max_step\}
 let span = CACE\{bisect_span\}
 let nstep = CACE\{bisect_steps\}
-let rspan = CACE\{ramp_span\}
-let nramp = CACE\{ramp_cycles\}
-let rampall = CACE\{ramp_all\}
-let nsamp = CACE\{samples\}
-let lsb = vdd / 2^CACE\{lsb_bits\}
-let half = vdd / 2
 let res = 2 * span / 2^nstep
-let rstep = 2 * rspan / nramp
-let tstopr = (nramp + 1) * tper
 let tstopb = (nstep + 1) * tper
 let tendb = tstopb - 0.2n
+let rspan = CACE\{ramp_span\}
+let nramp = CACE\{ramp_cycles\}
+let rstep = 2 * rspan / nramp
+let tstopr = (nramp + 1) * tper
+let nrs = CACE\{ramp_samples\}
+let nsamp = CACE\{samples\}
+let lsb = vdd / 2^CACE\{lsb_bits\}
 * ---- the four measurements of a draw: half (sel) and common mode (fraction of VDD)
-* m = 0: nFET half at mid-rail, 1: pFET half at mid-rail (same draw), 2: nFET half high, 3: pFET half low
+* m = 0: nFET half at mid-rail, 1: pFET half at mid-rail (the same draw), 2: nFET half high, 3: pFET half low
 let msel = vector(4)
 let mvcm = vector(4)
 let msel[0] = 1
@@ -135,33 +138,32 @@ let mvcm[0] = CACE\{vcm_mid\}
 let mvcm[1] = CACE\{vcm_mid\}
 let mvcm[2] = CACE\{vcm_n_hi\}
 let mvcm[3] = CACE\{vcm_p_lo\}
-* ---- results of the current draw (b = bisection, r = ramp, ok = valid, nu = undecided steps)
+* ---- results of the current draw: b bisection, r ramp, ok valid, nu undecided cycles of the bisection
 let vb = vector(4)
 let vr = vector(4)
-let okb = vector(4)
-let okr = vector(4)
-let nu = vector(4)
+let okbv = vector(4)
+let okrv = vector(4)
+let nuv = vector(4)
 * ---- bisection offsets of every draw, for the summary
 let bn_mid = vector(nsamp)
 let bp_mid = vector(nsamp)
 let bn_hi = vector(nsamp)
 let bp_lo = vector(nsamp)
+let nbadv = 0 * vector(4)
 let nbad = 0
 let k = 0
 let m = 0
-let s = 0
 let c = 0
-let lo = 0
-let hi = 0
-let mid = 0
+let x = 0
+let nu = 0
+let okb = 0
 let dp = 0
 let dn = 0
+let tc = 0
 let dnow = 0
 let dprev = 0
 let ntr = 0
 let cfirst = 0
-let tc = 0
-let x = 0
 let vselv = 0
 let vcmv = 0
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_samples.data
@@ -175,33 +177,35 @@ while k < nsamp
     alter vsel dc = $&vselv
     alter vcm dc = $&vcmv
     alter vds dc = 0
-    * -- (i) bisection in one transient: a warm-up cycle, then nstep SAR cycles; v(acc) ends at the estimate
+    * -- (i) bisection, one clock cycle a step
     alter vpat_en dc = 0
     alter vsar_en dc = 1
     tran 1n $&tstopb 0 $&tmax
     meas tran x find v(acc) at=$&tendb
-    let vb[m] = x
-    let nu[m] = 0
+    let nu = 0
     let c = 1
     while c <= nstep
       let tc = (c + 1) * tper - 1n
       meas tran dp find v(outp) at=$&tc
       meas tran dn find v(outn) at=$&tc
       if dp < half and dn < half
-        let nu[m] = nu[m] + 1
+        let nu = nu + 1
       end
       let c = c + 1
     end
     destroy all
-    let okb[m] = 1
-    if abs(vb[m]) > span - 2 * res or nu[m] > 2
-      let okb[m] = 0
+    alter vsar_en dc = 0
+    let okb = 1
+    if abs(x) > span - 2 * res or nu > 2
+      let okb = 0
     end
-    * -- (ii) slow ramp of inp - inn from -ramp_span to +ramp_span over ramp_cycles cycles (after a warm-up cycle)
+    let vb[m] = x
+    let nuv[m] = nu
+    let okbv[m] = okb
+    * -- (ii) slow ramp of inp - inn from -ramp_span to +ramp_span, ramp_cycles cycles after a warm-up cycle
     let vr[m] = 0
-    let okr[m] = 0
-    if rampall > 0 or m < 2
-      alter vsar_en dc = 0
+    let okrv[m] = 0
+    if k < nrs
       alter vpat_en dc = 1
       tran 1n $&tstopr 0 $&tmax
       let c = 1
@@ -225,9 +229,11 @@ while k < nsamp
         let c = c + 1
       end
       destroy all
+      alter vpat_en dc = 0
       if ntr = 1 and cfirst > 1
-        let okr[m] = 1
+        let okrv[m] = 1
       end
+      * the input at the clock rise of the first cycle deciding outp, less half a step
       let vr[m] = -rspan + 2 * rspan * ((cfirst - 1) * tper + tlow + tedge / 2) / (nramp * tper) - rstep / 2
     end
     let m = m + 1
@@ -236,44 +242,54 @@ while k < nsamp
   let bp_mid[k] = vb[1]
   let bn_hi[k] = vb[2]
   let bp_lo[k] = vb[3]
-  if okb[0] = 0 or okb[1] = 0 or okb[2] = 0 or okb[3] = 0
-    let nbad = nbad + 1
-  end
+  let nbadv = nbadv + 1 - okbv
   let r0 = vb[0]
   let r1 = vr[0]
-  let r2 = okb[0]
-  let r3 = okr[0]
-  let r4 = nu[0]
+  let r2 = okbv[0]
+  let r3 = okrv[0]
+  let r4 = nuv[0]
   let r5 = vb[1]
   let r6 = vr[1]
-  let r7 = okb[1]
-  let r8 = okr[1]
-  let r9 = nu[1]
+  let r7 = okbv[1]
+  let r8 = okrv[1]
+  let r9 = nuv[1]
   let r10 = vb[2]
   let r11 = vr[2]
-  let r12 = okb[2]
-  let r13 = okr[2]
-  let r14 = nu[2]
+  let r12 = okbv[2]
+  let r13 = okrv[2]
+  let r14 = nuv[2]
   let r15 = vb[3]
   let r16 = vr[3]
-  let r17 = okb[3]
-  let r18 = okr[3]
-  let r19 = nu[3]
+  let r17 = okbv[3]
+  let r18 = okrv[3]
+  let r19 = nuv[3]
   echo $&k $&r0 $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12 $&r13 $&r14 $&r15 $&r16 $&r17 $&r18 $&r19 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_samples.data
   let k = k + 1
 end
-* ---- summary (the row CACE reads): sample sigmas; 1 V when any draw's search hit its end (a half did not decide)
+* ---- summary, the row CACE reads: sample sigmas (n - 1); 1 (V or LSB, far past any limit) for a measurement
+* with a draw whose search was not valid (a half that did not decide, or an offset beyond the search span)
+let nbad = nbadv[0] + nbadv[1] + nbadv[2] + nbadv[3]
 let snm = 1
 let spm = 1
 let snh = 1
 let spl = 1
 let sdf = 1
-if nbad = 0
-  let snm = stddev(bn_mid)
-  let spm = stddev(bp_mid)
-  let snh = stddev(bn_hi)
-  let spl = stddev(bp_lo)
-  let sdf = stddev(bn_mid - bp_mid) / lsb
+if nsamp > 1
+  if nbadv[0] = 0
+    let snm = stddev(bn_mid)
+  end
+  if nbadv[1] = 0
+    let spm = stddev(bp_mid)
+  end
+  if nbadv[2] = 0
+    let snh = stddev(bn_hi)
+  end
+  if nbadv[3] = 0
+    let spl = stddev(bp_lo)
+  end
+  if nbadv[0] = 0 and nbadv[1] = 0
+    let sdf = stddev(bn_mid - bp_mid) / lsb
+  end
 end
 let sn = snm
 if snh > snm

@@ -1,0 +1,91 @@
+"""One bench run: an xschem bench template with CACE{name} placeholders, netlisted, filled and run by ngspice.
+
+The same template runs under CACE. To give the same deck, this does what CACE 2.13 does for an ngspice parameter
+(cace/parameter/parameter_ngspice.py): the template and a copy of the DUT symbol marked `type=primitive` go into the
+run folder, xschem netlists the bench there with the kit's rc only (so the DUT is one instance line, not a subcircuit
+expansion), and the bench includes the DUT netlist by path (CACE{DUT_path}). The reserved names are CACE's:
+PDK_ROOT, PDK, DUT_path, DUT_name, simpath (the run folder), filename (the template's stem), N (0 here; the index of
+the condition set under CACE), jobs. A bench writes its results to CACE{simpath}/CACE{filename}_CACE{N}.data, the
+file CACE reads (one row a line, space-separated), and may write side files next to it.
+"""
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ngspice, xschem
+from ..errors import SlopePairError
+from ..kit import PDK_NAME, require_kit
+from ..runs import write_atomic
+
+RESERVED = ("PDK_ROOT", "PDK", "DUT_path", "DUT_name", "simpath", "filename", "N", "jobs")
+
+
+@dataclass(frozen=True)
+class BenchRun:
+    run_dir: Path
+    name: str  # the template's stem = CACE{filename}
+    N: int
+    deck: Path  # the filled deck ngspice ran
+    log: str
+
+    def result_file(self, suffix: str = "") -> Path:
+        """CACE{simpath}/CACE{filename}_CACE{N}<suffix>.data; suffix '' is the file CACE reads."""
+        return self.run_dir / f"{self.name}_{self.N}{suffix}.data"
+
+
+def primitive_symbol(symbol: Path, dest_dir: Path) -> Path:
+    """Copy the DUT symbol into dest_dir as a primitive (CACE's conversion), so netlisting stops at its pins."""
+    symbol = Path(symbol)
+    if not symbol.is_file():
+        raise SlopePairError(f"no DUT symbol {symbol}")
+    text = symbol.read_text()
+    if "type=subcircuit" not in text:
+        raise SlopePairError(f"DUT symbol {symbol} is not type=subcircuit; CACE could not use it either")
+    out = Path(dest_dir) / symbol.name
+    write_atomic(out, text.replace("type=subcircuit", "type=primitive"))
+    return out
+
+
+def netlist_bench(template: Path, run_dir: Path, dut_symbol: Path) -> Path:
+    """Netlist the bench template inside run_dir, the DUT as a primitive instance; returns the netlist path."""
+    template = Path(template)
+    if template.suffix != ".sch" or not template.is_file():
+        raise SlopePairError(f"no xschem bench template {template}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    copy = run_dir / template.name
+    shutil.copyfile(template, copy)
+    primitive_symbol(dut_symbol, run_dir)
+    return xschem.netlist(copy, run_dir, lvs=False, testbench=True)
+
+
+def run_bench(template: Path, run_dir: Path, values: dict, dut_netlist: Path, dut_symbol: Path, N: int = 0) -> BenchRun:
+    """Netlist `template` in run_dir, fill its placeholders from `values` (plus the reserved names), run ngspice."""
+    kit = require_kit()
+    dut_netlist = Path(dut_netlist).resolve()
+    if not dut_netlist.is_file():
+        raise SlopePairError(f"no DUT netlist {dut_netlist}")
+    clash = sorted(set(values) & set(RESERVED))
+    if clash:
+        raise SlopePairError(f"bench value `{clash[0]}` is a reserved CACE name; the runner sets it")
+    run_dir = Path(run_dir).resolve()
+    name = Path(template).stem
+    text = netlist_bench(template, run_dir, dut_symbol).read_text()
+    reserved = {
+        "PDK_ROOT": kit.root, "PDK": PDK_NAME, "DUT_path": dut_netlist, "DUT_name": Path(dut_symbol).stem,
+        "simpath": run_dir, "filename": name, "N": N, "jobs": 1,
+    }
+    deck = ngspice.substitute(text, {**values, **reserved})
+    log = ngspice.run(deck, run_dir, name=f"{name}_filled")
+    return BenchRun(run_dir, name, N, run_dir / f"{name}_filled.spice", log)
+
+
+def fmt(value) -> str:
+    """A number as a bench placeholder value: plain SPICE-readable text, exact for the floats we pass."""
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(value)
+    return str(value)

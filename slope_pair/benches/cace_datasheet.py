@@ -1,0 +1,160 @@
+"""The comparator's CACE datasheet, written from spec/spec.yaml and the bench settings in comparator.py.
+
+One source of truth: the limits and corners come from the spec table, the method settings from comparator.py, so
+CACE and our driver run the same benches with the same numbers. CACE evaluates a parameter's conditions as a product,
+so each (bench, corner) is one parameter with the corner's process, temperature and supply fixed.
+
+Binding rows fail CACE (exit 2) when missed; stretch rows carry their limit with `fail: false`, as they gate nothing.
+CACE runs the quick forms: static current, decisions, and a short offset Monte Carlo (CACE_OFFSET_SAMPLES draws, no
+ramps, seeded like our first offset job of the corner, so its draws are the first of ours); the Monte Carlo figures
+of record (30 or 200 draws a corner) come from slope_pair.benches.comparator.
+
+    python -m slope_pair.benches.cace_datasheet --write   # regenerate blocks/comparator/cace/comparator_pair.yaml
+    python -m slope_pair.benches.cace_datasheet --check   # exit 1 when the file is not what the spec gives
+"""
+import argparse
+import sys
+
+import yaml
+
+from .. import BLOCKS
+from ..errors import SlopePairError
+from ..ngspice import SPICEINIT
+from ..runs import write_atomic
+from ..spec import Spec
+from . import comparator as C
+
+CACE_DIR = BLOCKS / "comparator" / "cace"
+DATASHEET = CACE_DIR / "comparator_pair.yaml"
+SPICEINIT_FILE = CACE_DIR / "spiceinit"  # CACE's own .spiceinit lacks num_threads=1
+CACE_OFFSET_SAMPLES = 4
+
+# Each CACE parameter family: its bench, the columns of the file CACE reads (None = not a result) and the spec row
+# each named result is held to.
+FAMILIES = {
+    "static_current": {
+        "template": C.STATIC_TB, "mismatch": False,
+        "variables": [None, "i_static", "i_static_gmin_check", "i_static_tran"],
+        "rows": {"i_static": "cmp.static_current", "i_static_tran": "cmp.static_current"},
+        "what": "static supply current, clock stopped low, per sel (operating point and transient average)",
+    },
+    "decisions": {
+        "template": C.DECISION_TB, "mismatch": False,
+        "variables": ["decision_errors", "decision_time", "energy_per_decision", None],
+        "rows": {"decision_errors": "cmp.decision_errors", "decision_time": "cmp.decision_time",
+                 "energy_per_decision": "cmp.energy_per_decision"},
+        "what": "decisions 1 mV apart over the vcm grid: wrong ones, worst clk-to-done time, energy at mid-rail",
+    },
+    "offset_mc": {
+        "template": C.OFFSET_TB, "mismatch": True,
+        "variables": ["sigma_n", "sigma_p", "sigma_diff", None, None, None, None, "invalid_searches", None],
+        "rows": {"sigma_n": "cmp.offset_sigma_n", "sigma_p": "cmp.offset_sigma_p",
+                 "sigma_diff": "cmp.offset_sigma_diff"},
+        "what": f"offset sigma by bisection, a short Monte Carlo of {CACE_OFFSET_SAMPLES} draws (ours: 30 or 200)",
+    },
+}
+
+PINS = {
+    "VDD": ("power", "inout", "supply"), "VSS": ("ground", "inout", "ground"),
+    "inp": ("signal", "input", "positive input"), "inn": ("signal", "input", "negative input"),
+    "clk": ("signal", "input", "clock: low = reset, high = decide"),
+    "sel": ("signal", "input", "1 = nFET half decides, 0 = pFET half"),
+    "outp": ("signal", "output", "1 when inp > inn"), "outn": ("signal", "output", "1 when inp < inn"),
+    "done": ("signal", "output", "outp OR outn"),
+}
+
+
+def bench_values(family: str, corner, spec: Spec) -> dict:
+    """Every placeholder of the family's bench (not CACE's reserved names), as strings."""
+    values = {**C.corner_values(corner, mismatch=FAMILIES[family]["mismatch"])}
+    if family == "static_current":
+        values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.IDLE_BISECT, **C.STATIC}))
+    elif family == "decisions":
+        values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.DECISION}))
+        values.update(C._values(C.decision_conditions(spec)))
+    else:
+        values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.OFFSET}))
+        values.update(C._values(C.offset_conditions(spec)))
+        values.update({"samples": str(CACE_OFFSET_SAMPLES), "seed": str(C.job_seed(spec.seed, corner.name, 0)),
+                       "ramp_samples": "0", "lsb_bits": str(spec.lsb_bits)})
+    return values
+
+
+def limit_entry(row) -> dict:
+    """The row's limits; a stretch row gates nothing (spec.yaml), so CACE shows its limit with `fail: false`."""
+    entry = {}
+    for side, value in (("minimum", row.min), ("maximum", row.max)):
+        if value is not None:
+            entry[side] = {"value": value} if row.binding else {"value": value, "fail": False}
+    return entry
+
+
+def datasheet(spec: Spec = None) -> dict:
+    spec = spec or Spec()
+    corners = spec.corner_set("ci")
+    params = {}
+    for family, fam in FAMILIES.items():
+        for corner in corners:
+            rows = {var: spec.rows[row_id] for var, row_id in fam["rows"].items()}
+            if any(corner.name not in r.corners or "schematic" not in r.views for r in rows.values()):
+                continue
+            params[f"{family}_{corner.name}"] = {
+                "display": f"{family.replace('_', ' ')} at {corner.name}",
+                "description": (f"{fam['what']}; corner {corner.name} ({corner.process}, {corner.temp:g} degC, "
+                                f"{corner.vdd:g} V); spec rows " + ", ".join(sorted({r.id for r in rows.values()}))),
+                "spec": {var: {"display": f"{row.id} ({row.unit})", **limit_entry(row)} for var, row in rows.items()},
+                "tool": {"ngspice": {
+                    "template": fam["template"].name, "format": "ascii", "suffix": ".data",
+                    "variables": list(fam["variables"]), "spiceinit_path": f"cace/{SPICEINIT_FILE.name}"}},
+                "conditions": {name: {"typical": value} for name, value in bench_values(family, corner, spec).items()},
+            }
+    return {
+        "name": "comparator_pair",
+        "description": "Rail-to-rail clocked comparator pair (nFET and pFET StrongARM halves, chosen by sel) of slope-pair",
+        "PDK": "sky130A",
+        "cace_format": 5.2,
+        "authorship": {"designer": "slope-pair", "company": "slope-pair", "license": "Apache-2.0"},
+        "paths": {"root": "..", "schematic": "xschem", "templates": "cace/templates",
+                  "netlist": "../../build/cace/comparator/netlist", "runs": "../../build/cace/comparator/runs"},
+        "pins": {name: {"display": name, "description": desc, "type": kind, "direction": direction}
+                 for name, (kind, direction, desc) in PINS.items()},
+        "default_conditions": {},
+        "parameters": params,
+    }
+
+
+HEADER = ("# GENERATED by `python -m slope_pair.benches.cace_datasheet --write` from spec/spec.yaml (limits, corners)\n"
+          "# and slope_pair/benches/comparator.py (bench settings). Do not edit; tests check it is up to date.\n"
+          "# Run from this folder: cace comparator_pair.yaml -s schematic --no-progress-bar --no-plot -j 2\n")
+
+
+def text(spec: Spec = None) -> str:
+    return HEADER + yaml.safe_dump(datasheet(spec), sort_keys=False, default_flow_style=False, width=118)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    group = parser.add_mutually_exclusive_group(required=True)
+    group.add_argument("--write", action="store_true")
+    group.add_argument("--check", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        wanted = text()
+    except SlopePairError as exc:
+        print(str(exc), file=sys.stderr)
+        return exc.exit_code
+    if args.write:
+        write_atomic(DATASHEET, wanted)
+        write_atomic(SPICEINIT_FILE, SPICEINIT)
+        print(f"wrote {DATASHEET}")
+        return 0
+    stale = [p for p, want in ((DATASHEET, wanted), (SPICEINIT_FILE, SPICEINIT))
+             if not p.is_file() or p.read_text() != want]
+    if stale:
+        print(f"out of date: {stale[0]} (run python -m slope_pair.benches.cace_datasheet --write)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

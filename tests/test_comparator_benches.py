@@ -1,0 +1,140 @@
+"""The comparator pair's benches on the schematic view at the CI corners: figures recorded, every binding row within
+its limit, every figure confirmed by a second method, and a mis-sized input pair caught by the offset row.
+
+One run of all benches (spec samples.ci draws a corner) is shared by the tests of this module.
+"""
+import math
+
+import numpy as np
+import pytest
+
+from slope_pair.benches import comparator as C
+from slope_pair.kit import require_kit
+from slope_pair.runs import run_dir
+from slope_pair.spec import Spec, load_results
+
+SPEC = Spec()
+CI = SPEC.corner_sets["ci"]
+MEASURED = ["cmp.offset_sigma_n", "cmp.offset_sigma_p", "cmp.offset_sigma_diff", "cmp.static_current",
+            "cmp.decision_errors", "cmp.decision_time", "cmp.energy_per_decision"]
+
+
+@pytest.fixture(scope="module")
+def dut():
+    require_kit()
+    return C.schematic_netlist()
+
+
+@pytest.fixture(scope="module")
+def results(dut):
+    res = C.measure_comparator("schematic", dut, "ci", record=True, spec=SPEC)
+    print("\n" + C.format_results(res, SPEC))
+    return res
+
+
+@pytest.fixture(scope="module")
+def checks(results):
+    out = C.cross_checks(results, SPEC)
+    for name, (ok, detail) in out.items():
+        print(f"  {'agree' if ok else 'DISAGREE'}: {name}: {detail}")
+    return out
+
+
+def test_every_comparator_row_is_measured_and_recorded_at_every_ci_corner(results):
+    measured = {(corner, v.row) for corner, v, _ in results.verdicts}
+    assert measured == {(c, r) for c in CI for r in MEASURED}
+    stored = {(r["corner"], r["row"]) for r in load_results("comparator") if r["view"] == "schematic"}
+    assert measured <= stored
+    for corner, verdict, _ in results.verdicts:
+        stored_value = [r["value"] for r in load_results("comparator")
+                        if (r["view"], r["corner"], r["row"]) == ("schematic", corner, verdict.row)][0]
+        assert stored_value == verdict.value or (math.isinf(stored_value) and math.isinf(verdict.value))
+
+
+def test_every_binding_row_meets_its_limit(results):
+    failed = [f"{corner}: {v.text}" for corner, v, binding in results.verdicts if binding and not v.passed]
+    assert not failed, "binding rows missed:\n" + "\n".join(failed)
+
+
+def test_stretch_rows_are_printed_not_gated(results):
+    stretch = [(corner, v) for corner, v, binding in results.verdicts if not binding]
+    for corner, v in stretch:
+        print(f"  stretch {corner}: {'pass' if v.passed else 'MISS'} {v.text}")
+    assert {v.row for _, v in stretch} == {r for r in MEASURED if not SPEC.rows[r].binding}
+
+
+def test_offset_bisection_agrees_with_ramp_for_every_ramped_draw(results, checks):
+    for corner in CI:
+        ok, detail = checks[f"{corner}: offset bisection vs ramp"]
+        assert ok, f"{corner}: {detail}"
+        res = results.offset[corner]
+        # every job ramps its first draw(s); a measurement whose bisection is valid there must have its pairs
+        assert not C.ramp_misses(res), f"{corner}: {C.ramp_misses(res)}"
+        pairs = C.offset_checks(res)
+        assert len(pairs) >= 2, f"{corner}: only {len(pairs)} bisection/ramp pairs"
+
+
+def test_offset_sigma_written_by_the_bench_equals_the_one_computed_here(checks):
+    for corner in CI:
+        ok, detail = checks[f"{corner}: offset sigma, bench vs python"]
+        assert ok, f"{corner}: {detail}"
+
+
+def test_offset_diff_is_taken_per_draw_over_both_halves(results):
+    # sigma(Vos,n - Vos,p) must come from the two halves measured on the same draw (one row of the bench's table).
+    for corner in CI:
+        res = results.offset[corner]
+        n, p = res.offsets(0), res.offsets(1)
+        assert len(n) == len(p) == results.samples
+        lsb = SPEC.lsb(SPEC.corners[corner].vdd)
+        if res.valid(0).all() and res.valid(1).all():
+            assert res.sigma_diff_lsb(lsb) == pytest.approx(np.std(n - p, ddof=1) / lsb)
+
+
+def test_static_current_operating_point_agrees_with_transient_average(checks):
+    for corner in CI:
+        for what in ("static op vs transient", "static op vs gmin check"):
+            ok, detail = checks[f"{corner}: {what}"]
+            assert ok, f"{corner} {what}: {detail}"
+
+
+def test_decision_time_from_meas_agrees_with_waveform_crossings(checks):
+    for corner in CI:
+        ok, detail = checks[f"{corner}: decision time meas vs waveform"]
+        assert ok, f"{corner}: {detail}"
+
+
+def test_energy_per_cycle_agrees_with_average_supply_current(checks):
+    for corner in CI:
+        ok, detail = checks[f"{corner}: energy integral vs average"]
+        assert ok, f"{corner}: {detail}"
+
+
+def test_decision_errors_agree_with_bisection_offsets(checks):
+    for corner in CI:
+        ok, detail = checks[f"{corner}: decision errors vs bisection"]
+        assert ok, f"{corner}: {detail}"
+
+
+def test_missized_input_pair_fails_the_offset_row(dut, results):
+    """The input units' W and L / 4 (area / 16): the same first draws as the real run's first tt job must give an
+    offset sigma past the limit, and well above the real one."""
+    corner = SPEC.corners["tt"]
+    folder = run_dir("schematic/offset/tt_missized_dut")
+    shrunk, changed = C.shrink_input_pair(dut, folder / "comparator_pair_missized.spice")
+    assert changed >= 4  # both halves' input units
+    draws = 8
+    seed = C.job_seed(SPEC.seed, "tt", 0)
+    bad = C.offset_bench("schematic", shrunk, corner, draws, SPEC, ramp_samples=0, condition="missized", seed=seed)
+    good = results.offset["tt"]
+    first = np.array([r["k"] for r in good.jobs[0].samples]) < draws  # the same draws of the real run's first job
+    failed = []
+    for row, ms in (("cmp.offset_sigma_n", (0, 2)), ("cmp.offset_sigma_p", (1, 3))):
+        verdict = SPEC.check(row, bad.figures(SPEC.lsb(corner.vdd))[row])
+        print(f"  missized: {verdict.text}")
+        if not verdict.passed:
+            failed.append(row)
+        for m in ms:
+            real = np.array([r[f"vb{m}"] for r in good.jobs[0].samples])[first]
+            assert bad.sigma(m) > 2 * np.std(real, ddof=1), f"{row} m={m}: shrinking the pair did not raise sigma"
+    assert failed, "a mis-sized input pair passed both offset rows"
