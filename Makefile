@@ -3,7 +3,7 @@ PYTHON  := build/venv/bin/python
 BLOCK   ?= comparator
 export TMPDIR ?= /tmp
 
-.PHONY: setup signoff signoff-full test unmet clean
+.PHONY: setup signoff signoff-long signoff-full test unmet clean
 
 setup: build/venv/.installed
 
@@ -17,9 +17,13 @@ build/venv/.installed: requirements.txt
 signoff: setup
 	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners ci
 
-# Long sign-off form: all 45 corners and 200-sample Monte Carlo; writes the short report beside the datasheet.
+# Long sign-off forms, each writing its short report beside the datasheet:
+# 200-draw Monte Carlo at the CI corners, and every one of the 45 corners at the CI draw count.
+signoff-long: setup
+	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners ci --samples full
+
 signoff-full: setup
-	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners full
+	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners full --samples ci
 
 # The test command (CI runs exactly this). pytest's exit 5 (no test ran) is a failure.
 test: setup

@@ -11,14 +11,16 @@ def main(argv=None) -> int:
     p_signoff = sub.add_parser("signoff", help="benches, layout, DRC, LVS, extraction, benches again, datasheet")
     p_signoff.add_argument("block", help="a folder under blocks/, e.g. comparator")
     p_signoff.add_argument("--corners", default="ci", choices=["ci", "full"],
-                           help="corner set and Monte Carlo form of the spec table (default ci)")
+                           help="corner set of the spec table: ci (3 corners) or full (45); default ci")
+    p_signoff.add_argument("--samples", default="ci", choices=["ci", "full"],
+                           help="Monte Carlo form of the spec table: ci (30 draws a corner) or full (200); default ci")
     sub.add_parser("unmet", help="print the unmet list from the stored results")
     args = parser.parse_args(argv)
     try:
         if args.command == "signoff":
             from .flow import signoff
 
-            return signoff(args.block, args.corners)
+            return signoff(args.block, args.corners, args.samples)
         if args.command == "unmet":
             from .flow import print_unmet
 

@@ -76,7 +76,7 @@ def _measure(block_name: str):
     raise SlopePairError(f"block `{block_name}` has no bench suite yet")
 
 
-def signoff(block_name: str, corner_set: str) -> int:
+def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") -> int:
     """The main job: benches on the schematic, layout, DRC (both decks), LVS, C extraction, the same benches on the
     extracted netlist, then the datasheet and layout PNG in the block's folder and the unmet list. Returns the exit
     status: non-zero when a sign-off gate fails or a measured binding row misses without being declared unmet."""
@@ -84,7 +84,7 @@ def signoff(block_name: str, corner_set: str) -> int:
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
     measure = _measure(block_name)
-    samples = spec.samples[corner_set]
+    samples = spec.samples[sample_form]
     steps, failures = {}, []
 
     def step(name, ok, text):
@@ -112,12 +112,15 @@ def signoff(block_name: str, corner_set: str) -> int:
     png = render_png(built.gds, block.folder / "layout.png", cell=built.cell, width=900, height=1100)
     step("layout PNG", True, str(png.relative_to(block.folder.parent.parent)))
 
-    stored = load_results(block_name)
-    sheet = block.folder / ("datasheet.md" if corner_set == "ci" else f"datasheet_{corner_set}.md")
-    write_atomic(sheet, datasheet(spec, block, stored, steps, corner_set, samples))
+    # The datasheet and its unmet list show this run's figures only (build/results may hold other forms' runs).
+    figures = [{"row": v.row, "view": view, "corner": corner, "value": v.value}
+               for view, res in results.items() for corner, v, _ in res.verdicts]
+    # The CI form is the block's datasheet; a long form writes its own short report beside it.
+    suffix = "" if (corner_set, sample_form) == ("ci", "ci") else f"_{corner_set}_corners_{samples}_draws"
+    sheet = block.folder / f"datasheet{suffix}.md"
+    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples))
     print(f"datasheet: {sheet}")
-    entries = unmet_list(spec, stored)
-    print(format_unmet(entries))
+    print(format_unmet(unmet_list(spec, figures)))
     if failures:
         print("signoff FAILED: " + "; ".join(failures), file=sys.stderr)
         return 1

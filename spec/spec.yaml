@@ -124,6 +124,19 @@ rows:
     views: [schematic, extracted]
     conditions: {vcm_fraction: 0.5}
 
+  - id: cmp.offset_systematic
+    what: largest mismatch-free (nominal) offset over vcm 5 %..95 % of VDD, with the half the MSB selects
+    unit: LSB
+    binding: false
+    # The systematic offset (layout asymmetry, the pFET/nFET hand-over) moves with the common mode, so it adds
+    # straight to the converter's INL; it may take half of adc.inl's +-1 LSB, the DAC the other half.
+    max: 0.5
+    brief: (derived) half of adc.inl's +-1 LSB
+    statistic: worst over the vcm grid, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {vcm_fraction: [0.05, 0.95], vcm_points: 19}
+
   - id: cmp.decision_errors
     what: wrong decisions for inputs 1 mV apart over vcm 5 %..95 % of VDD, with the half the MSB selects
     unit: count

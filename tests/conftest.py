@@ -19,3 +19,24 @@ def comparator_views():
     from slope_pair.flow import BlockViews
 
     return BlockViews("comparator", "test/comparator")
+
+
+@pytest.fixture(scope="session")
+def comparator_results(comparator_views):
+    """comparator_results(view) -> the comparator's bench results on that view at the CI corners, run once a session
+    and recorded in build/results (the unmet list reads them)."""
+    import functools
+
+    from slope_pair.benches import comparator as C
+    from slope_pair.spec import Spec
+
+    spec = Spec()
+
+    @functools.cache
+    def run(view):
+        dut = comparator_views.schematic_netlist(False) if view == "schematic" else comparator_views.pex("c")
+        res = C.measure_comparator(view, dut, "ci", record=True, spec=spec)
+        print("\n" + C.format_results(res, spec))
+        return res
+
+    return run

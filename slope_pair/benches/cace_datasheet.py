@@ -40,10 +40,11 @@ FAMILIES = {
     },
     "decisions": {
         "template": C.DECISION_TB, "mismatch": False,
-        "variables": ["decision_errors", "decision_time", "energy_per_decision", None],
+        "variables": ["decision_errors", "decision_time", "energy_per_decision", None, "offset_systematic"],
         "rows": {"decision_errors": "cmp.decision_errors", "decision_time": "cmp.decision_time",
-                 "energy_per_decision": "cmp.energy_per_decision"},
-        "what": "decisions 1 mV apart over the vcm grid: wrong ones, worst clk-to-done time, energy at mid-rail",
+                 "energy_per_decision": "cmp.energy_per_decision", "offset_systematic": "cmp.offset_systematic"},
+        "what": "decisions 1 mV apart over the vcm grid: wrong ones, worst clk-to-done time, energy at mid-rail, "
+                "largest nominal offset",
     },
     "offset_mc": {
         "template": C.OFFSET_TB, "mismatch": True,
@@ -72,6 +73,7 @@ def bench_values(family: str, corner, spec: Spec) -> dict:
     elif family == "decisions":
         values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.DECISION}))
         values.update(C._values(C.decision_conditions(spec)))
+        values["lsb_bits"] = str(spec.lsb_bits)
     else:
         values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.OFFSET}))
         values.update(C._values(C.offset_conditions(spec)))

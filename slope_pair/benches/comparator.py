@@ -86,7 +86,7 @@ OFFSET_COLUMNS = ["k"] + [f"{q}{m}" for m in range(4) for q in ("vb", "vr", "okb
 OFFSET_SUMMARY = ["sigma_n", "sigma_p", "sigma_diff", "sigma_n_mid", "sigma_p_mid", "sigma_n_hi", "sigma_p_lo",
                   "n_invalid", "n_samples"]  # n_invalid: (draw, measurement) searches that were not valid
 STATIC_COLUMNS = ["sel", "i_op", "i_op_check", "i_tran"]
-DECISION_SUMMARY = ["errors", "t_worst", "energy", "decisions"]
+DECISION_SUMMARY = ["errors", "t_worst", "energy", "decisions", "offset_systematic"]
 CYCLE_COLUMNS = ["j", "f", "vsel", "c", "sign", "dp", "dn", "ok", "tclk", "tdone", "td"]
 POINT_COLUMNS = ["j", "f", "vsel", "vos", "okb", "nu", "e1", "e2", "e3", "e4"]
 MEASUREMENTS = ("n_mid", "p_mid", "n_hi", "p_lo")  # m = 0..3 in the offset bench
@@ -211,10 +211,25 @@ class DecisionResult:
     waves: list = field(repr=False)  # per grid point: dict of numpy columns from the _wave file
     run_dir: Path = None
     seconds: float = 0.0
+    lsb_bits: int = 8
 
     def figures(self) -> dict:
         return {"cmp.decision_errors": self.summary["errors"], "cmp.decision_time": self.summary["t_worst"],
-                "cmp.energy_per_decision": self.summary["energy"]}
+                "cmp.energy_per_decision": self.summary["energy"],
+                "cmp.offset_systematic": self.summary["offset_systematic"]}
+
+    def systematic_offset_lsb(self) -> float:
+        """The same figure from the grid points in Python: largest |nominal offset| / LSB; inf if a search failed."""
+        if any(p["okb"] < 0.5 for p in self.points):
+            return math.inf
+        return max(abs(p["vos"]) for p in self.points) / (self.corner.vdd / 2 ** self.lsb_bits)
+
+    def nominal_offset(self, fraction: float) -> float:
+        """The grid point's nominal offset at vcm = fraction x VDD (the half the MSB selects there)."""
+        point = min(self.points, key=lambda p: abs(p["f"] - fraction))
+        if abs(point["f"] - fraction) > 1e-6:
+            raise SlopePairError(f"the decision grid has no point at vcm = {fraction} VDD")
+        return point["vos"] if point["okb"] > 0.5 else math.inf
 
 
 # ---------------------------------------------------------------- benches
@@ -278,7 +293,7 @@ def static_bench(view: str, dut: Path, corner: Corner, spec: Spec) -> StaticResu
 
 def decision_bench(view: str, dut: Path, corner: Corner, spec: Spec) -> DecisionResult:
     values = {**corner_values(corner, mismatch=False), **_values({**CLOCK, **NUMERICS, **LOAD, **DECISION}),
-              **_values(decision_conditions(spec))}
+              **_values(decision_conditions(spec)), "lsb_bits": str(spec.lsb_bits)}
     start = time.time()
     run = run_bench(DECISION_TB, run_dir(f"{view}/decision/{corner.name}"), values, dut, _symbol())
     summary = ngspice.read_table(run.result_file(), DECISION_SUMMARY)[0]
@@ -287,7 +302,7 @@ def decision_bench(view: str, dut: Path, corner: Corner, spec: Spec) -> Decision
     waves = read_waves(run.result_file("_wave"))
     if len(waves) != len(points) or len(cycles) != len(points) * DECISION_CYCLES:
         raise SlopePairError(f"decision bench wrote {len(points)} points, {len(cycles)} cycles, {len(waves)} waveforms")
-    return DecisionResult(corner, summary, cycles, points, waves, run.run_dir, time.time() - start)
+    return DecisionResult(corner, summary, cycles, points, waves, run.run_dir, time.time() - start, spec.lsb_bits)
 
 
 def read_waves(path: Path) -> list:
@@ -526,7 +541,8 @@ def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", sam
         figures.update(decision[corner.name].figures())
         for row_id, value in figures.items():
             row = spec.rows[row_id]
-            if corner.name not in row.corners or view not in row.views:
+            # A row's `corners` are those CI must measure; a longer form checks every corner it runs.
+            if view not in row.views:
                 continue
             verdict = spec.check(row_id, value)
             verdicts.append((corner.name, verdict, row.binding))
@@ -602,7 +618,34 @@ def cross_checks(res: ComparatorResults, spec: Spec) -> dict:
         errors = decision_error_checks(dec, vin)
         out[f"{name}: decision errors vs bisection"] = (errors["ok"], f"counted {errors['counted']}, predicted "
                                                         f"{errors['predicted']}, {errors['skipped']} marginal points")
+        mine = dec.systematic_offset_lsb()
+        bench = dec.summary["offset_systematic"]
+        same = (math.isinf(mine) and bench >= 999) or abs(mine - bench) <= 1e-4 * max(mine, 1e-3)
+        out[f"{name}: systematic offset, bench vs python"] = (same, f"bench {bench:.4g} LSB, python {mine:.4g} LSB")
+        if name in res.offset:
+            rows = systematic_offset_checks(dec, res.offset[name])
+            out[f"{name}: systematic offset vs Monte Carlo mean"] = (all(r[4] for r in rows), "; ".join(
+                f"{label}: nominal {nom * 1e3:.3f} mV, MC mean {mean * 1e3:.3f} mV (tol {tol * 1e3:.2f})"
+                for label, nom, mean, tol, _ in rows))
     return out
+
+
+def systematic_offset_checks(dec: DecisionResult, off: OffsetResult) -> list:
+    """The decision bench's nominal offset (one mismatch-free search) against the offset bench's Monte Carlo mean
+    at the same common mode and half: they differ by the mean's standard error (4 sigma / sqrt(N) allowed) plus the
+    two searches' resolutions. Catches a swapped sign or a factor of 2 of any offset above ~1-4 mV.
+    Rows: (measurement, nominal, MC mean, tolerance, ok)."""
+    rows = []
+    for m, fraction in ((0, 0.5), (2, 0.75), (3, 0.25)):  # n_mid, n_hi, p_lo: the half the MSB selects there
+        nominal = dec.nominal_offset(fraction)
+        if not off.valid(m).all() or math.isinf(nominal):
+            rows.append((MEASUREMENTS[m], nominal, math.inf, 0.0, False))
+            continue
+        values = off.offsets(m)
+        mean = float(np.mean(values))
+        tol = 4 * float(np.std(values, ddof=1)) / math.sqrt(len(values)) + 0.3e-3
+        rows.append((MEASUREMENTS[m], nominal, mean, tol, abs(nominal - mean) <= tol))
+    return rows
 
 
 def schematic_netlist() -> Path:

@@ -3,7 +3,6 @@
 Neither tool's exit code says whether the layout is clean: both runners count the error boxes in the report.
 The parsers are kept apart from the runners so they can be tested on stored reports.
 """
-import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field

@@ -10,7 +10,7 @@ T {Nominal devices. For vcm_points common modes from vcm_min to vcm_max (fractio
 T {selects (sel = 1 for vcm >= VDD/2): a warm-up cycle, then inputs +vin, -vin, +vin, -vin apart, one a cycle.} -1300 -837 0 0 0.3 0.3 {}
 T {Decision time = clk rise (50 %) to done rise (50 %). Energy = VDD x supply charge over one clock cycle (mid-reset} -1300 -809 0 0 0.3 0.3 {}
 T {to mid-reset). Then the point's offset by bisection. Writes CACE\{filename\}_CACE\{N\}.data (wrong decisions, worst} -1300 -781 0 0 0.3 0.3 {}
-T {decision time, energy at energy_vcm, decisions) and _cycles, _points, _wave (.data) in CACE\{simpath\}.} -1300 -753 0 0 0.3 0.3 {}
+T {decision time, energy at energy_vcm, decisions, systematic offset in LSB) and _cycles, _points, _wave (.data) in CACE\{simpath\}.} -1300 -753 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -450 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1280 -480 0 0 {name=l_vdd_1280_480 sig_type=std_logic lab=vdd}
@@ -124,6 +124,8 @@ let fmin = CACE\{vcm_min\}
 let fmax = CACE\{vcm_max\}
 let npts = CACE\{vcm_points\}
 let fen = CACE\{energy_vcm\}
+let lsb = vdd / 2^CACE\{lsb_bits\}
+let vsys = 0
 let ncyc = 4
 let tstopd = (ncyc + 1) * tper + tlow
 let nerr = 0
@@ -261,14 +263,23 @@ while j < npts
     if abs(x) > span - 2 * res or nu > 2
       let okb = 0
     end
+  * systematic offset: the largest nominal offset over the grid; a search that did not settle counts as 1000 LSB
+  if okb < 0.5
+    let vsys = 1000 * lsb
+  end
+  if abs(x) > vsys
+    let vsys = abs(x)
+  end
   echo $&j $&f $&vselv $&x $&okb $&nu $&e1 $&e2 $&e3 $&e4 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_points.data
   let j = j + 1
 end
-* ---- summary, the row CACE reads: wrong or missing decisions, worst decision time, energy at energy_vcm
+* ---- summary, the row CACE reads: wrong or missing decisions, worst decision time, energy at energy_vcm,
+* decisions made, and the largest nominal (systematic) offset over the grid in LSB
 if nmid < 1
   let emid = 1
 end
 let ntot = npts * ncyc
-echo $&nerr $&tdw $&emid $&ntot > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let vsysl = vsys / lsb
+echo $&nerr $&tdw $&emid $&ntot $&vsysl > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
