@@ -71,10 +71,8 @@ IDLE_BISECT = {"bisect_span": OFFSET["bisect_span"], "bisect_steps": OFFSET["bis
 
 # Agreement the cross-checks require (tight enough to catch a factor of 2, a swapped sign or edge, min for max).
 NUMERIC_SLACK = 0.15e-3  # V: numerical spread of one threshold at reltol 3e-5, with margin
-STATIC_AGREE = 0.05  # op vs transient average, relative ...
-# ... plus a floor of 1 % of the row's limit: at ss_cold the pA leakage settles over milliseconds after clocking,
-# so the transient average 10 us .. 20 us is tens of pA above the operating point there, far below the limit.
-STATIC_FLOOR = 0.01
+STATIC_AGREE = 0.02  # op vs transient average (from the op, clock held low), relative; seen: within 0.2 %
+STATIC_FLOOR = 0.0  # ... with no absolute floor: both agree down to the pA of ss_cold
 GMIN_AGREE = 0.01  # op at gmin vs gmin_check: within 1 % of the row's limit
 TIME_AGREE = 2e-12  # s, meas vs waveform crossings
 ENERGY_WINDOW_AGREE = 0.005  # ngspice integ vs trapezoid over the same window, relative
@@ -327,7 +325,7 @@ def read_waves(path: Path) -> list:
 
 
 # ---------------------------------------------------------------- the mis-sized input pair (a planted fault)
-_FET = re.compile(r"sky130_fd_pr__[np]fet_01v8\b")
+_FET = re.compile(r"sky130_fd_pr__[np]fet_01v8(?:_lvt|_hvt)?\b")
 
 
 def shrink_input_pair(netlist: Path, out: Path, factor: float = 4.0) -> tuple:

@@ -7,7 +7,7 @@ S {}
 E {}
 T {comparator_pair: static current bench (slope-pair; run by CACE and by slope_pair.benches.comparator)} -1300 -900 0 0 0.4 0.4 {}
 T {Clock stopped low (reset), inp = inn = vcm_fraction x VDD, sel = 0 then 1, nominal devices, gmin lowered.} -1300 -865 0 0 0.3 0.3 {}
-T {(i) operating point (at gmin and at gmin_check); (ii) a transient of three clock cycles, then the clock stays low:} -1300 -837 0 0 0.3 0.3 {}
+T {(i) operating point (at gmin and at gmin_check); (ii) a transient from that point with the clock held low:} -1300 -837 0 0 0.3 0.3 {}
 T {the supply current averaged from t_average_from to t_static_end. Current drawn from VDD, in A, positive.} -1300 -809 0 0 0.3 0.3 {}
 T {Writes CACE\{filename\}_CACE\{N\}.data: a row per sel: sel, I(op), I(op at gmin_check), I(transient average).} -1300 -781 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} -1040 160 0 0 {name=l_cm_1040_160 sig_type=std_logic lab=cm}
 C {lab_pin.sym} -1080 110 0 0 {name=l_dif_1080_110 sig_type=std_logic lab=dif}
 C {gnd.sym} -1080 150 0 0 {name=gEinncm lab=GND}
 T {clock (low = reset) and half select (1 = nFET half)} -1300 260 0 0 0.3 0.3 {}
-C {vsource.sym} -1280 400 0 0 {name=Vclk value="pwl(0 0 \{tlow\} 0 \{tlow+tedge\} \{vdd\} \{tper\} \{vdd\} \{tper+tedge\} 0 \{tper+tlow\} 0 \{tper+tlow+tedge\} \{vdd\} \{2*tper\} \{vdd\} \{2*tper+tedge\} 0 \{2*tper+tlow\} 0 \{2*tper+tlow+tedge\} \{vdd\} \{3*tper\} \{vdd\} \{3*tper+tedge\} 0)" savecurrent=false}
+C {vsource.sym} -1280 400 0 0 {name=Vclk value="0" savecurrent=false}
 C {lab_pin.sym} -1280 370 0 0 {name=l_clk_1280_370 sig_type=std_logic lab=clk}
 C {gnd.sym} -1280 430 0 0 {name=gVclkm lab=GND}
 C {vsource.sym} -1160 400 0 0 {name=Vsel value="0" savecurrent=false}
@@ -129,7 +129,9 @@ let vselv = 0
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 alter vcm dc = $&vcmv
 alter vds dc = 0
-* the clock makes three cycles, then stays low (reset); inputs at the common mode, no differential
+* the clock is held low (reset) throughout; inputs at the common mode, no differential. The transient starts
+* from the operating point: after clocking, pA leakage re-settles the floating tail nodes over milliseconds, so a
+* microsecond window after clock activity would measure that settling, not the static current.
 foreach sel 0 1
   let vselv = $sel * vdd
   alter vsel dc = $&vselv
@@ -143,7 +145,7 @@ foreach sel 0 1
   let iop2 = -i(vdd)
   destroy all
   option gmin=CACE\{gmin\}
-  * (ii) transient: three clock cycles, then the average supply current over the stopped-clock window
+  * (ii) transient: the average supply current over the window, integrated by the transient engine
   tran 1n $&tend 0 $&tmax
   meas tran iavg avg i(vdd) from=$&tfrom to=$&tend
   let itr = -iavg
