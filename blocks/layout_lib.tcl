@@ -16,7 +16,11 @@
 #   * a net present in more than one channel (or a port) gets one vertical met3 riser, with a via2
 #     onto each of its tracks; port risers run to the cell edge and carry the port label;
 #   * symmetry aids: "match" pairs get equal track spans in every channel, "mirror" pairs get risers
-#     placed mirror-symmetrically about the axis of an anchored (centred) device group.
+#     placed mirror-symmetrically about the axis of an anchored (centred) device group; "shield"
+#     channels draw each matched pair as adjacent tracks between two supply tracks; "symspan" nets
+#     span their mirror image; "riser_x"/"keepout" keep other risers on the axis or off the core;
+#   * the finished cell is flat (the device generators' subcells are flattened into it) so that
+#     Magic's ext2spice gives every source/drain its own junction area (see splay::write_outputs).
 #
 # Nothing here is specific to one block: a block script gives a device table (type, size, nets), a
 # row table (order of devices) and the ports, then calls splay::build and splay::write_outputs.  All
@@ -208,7 +212,7 @@ proc splay::probe {gen params} {
         foreach r $rs {lappend all $r}
     }
     set diffs {}
-    foreach layer {ndiff pdiff nmos pmos ndiffc pdiffc} {
+    foreach layer {ndiff pdiff nmos pmos nmoslvt pmoslvt ndiffc pdiffc} {
         if {[dict exists $rects $layer]} {foreach r [dict get $rects $layer] {lappend diffs $r}}
     }
     set m1 {}
@@ -263,7 +267,7 @@ proc splay::finish_probes {} {
 #   risers: dict net -> x
 # Returns dict net -> track index (0 = lowest), and the interval of each net.
 # --------------------------------------------------------------------------------------------
-proc splay::assign_tracks {chname terms risers {match {}}} {
+proc splay::assign_tracks {chname terms risers {match {}} {order {}} {shield {}} {symm {}}} {
     set ext [r trk_ext]
     set tmin [r trk_min]
     set gap [r trk_gap]
@@ -288,6 +292,14 @@ proc splay::assign_tracks {chname terms risers {match {}}} {
             foreach n [list $na $nb] {dict set lo $n $l; dict set hi $n $h}
         }
     }
+    # symmetric nets: the track spans the mirror image of its extent too (a common-mode net such as
+    # a clock or a tail then crosses the stubs of both sides of the core alike)
+    dict for {n ax} $symm {
+        if {![dict exists $lo $n]} continue
+        set l [dict get $lo $n]; set h [dict get $hi $n]
+        dict set lo $n [expr {min($l, 2 * $ax - $h)}]
+        dict set hi $n [expr {max($h, 2 * $ax - $l)}]
+    }
     set nets [dict keys $lo]
     set iv [dict create]
     foreach net $nets {
@@ -299,9 +311,31 @@ proc splay::assign_tracks {chname terms risers {match {}}} {
         }
         dict set iv $net [list $a $b]
     }
+    if {[llength $order] > 0} {
+        return [splay::order_tracks $chname $terms $risers $iv $order $symm]
+    }
+    # Shielded symmetric mode: each matched pair present here is packed as one unit and drawn as
+    # four adjacent tracks  shield | a | b | shield, so both members see the same neighbours.
+    set unit [dict create]     ;# net -> unit name
+    set first [dict create]    ;# pair unit -> {a b} in track order
+    if {$shield ne ""} {
+        foreach pr $match {
+            lassign $pr na nb
+            if {![dict exists $iv $na] || ![dict exists $iv $nb]} continue
+            dict set unit $na "$na|$nb"; dict set unit $nb "$na|$nb"
+            dict set first "$na|$nb" [list $na $nb]
+        }
+    }
+    proc ::splay::_unit {unitd net} {expr {[dict exists $unitd $net] ? [dict get $unitd $net] : $net}}
     # vertical constraints: below-net must sit on a lower track than above-net
-    set below [dict create]   ;# net -> list of nets that must be lower
-    foreach net $nets {dict set below $net {}}
+    set below [dict create]   ;# net (or unit) -> list of nets (units) that must be lower
+    set units {}
+    foreach net $nets {
+        set u [_unit $unit $net]
+        if {![dict exists $below $u]} {dict set below $u {}; lappend units $u}
+        if {$u ne $net} {dict set iv $u [dict get $iv $net]}
+    }
+    set intra [dict create]
     foreach ta $terms {
         lassign $ta na xa fa
         if {$fa ne "below"} continue
@@ -309,10 +343,18 @@ proc splay::assign_tracks {chname terms risers {match {}}} {
             lassign $tb nb xb fb
             if {$fb ne "above" || $na eq $nb} continue
             if {abs($xa - $xb) < $conf} {
-                if {[lsearch -exact [dict get $below $nb] $na] < 0} {dict lappend below $nb $na}
+                set ua [_unit $unit $na]; set ub [_unit $unit $nb]
+                if {$ua eq $ub} {
+                    if {[dict exists $intra $ua] && [dict get $intra $ua] ne [list $na $nb]} {
+                        splay::fail "channel $chname: pair $ua has vertical constraints both ways"
+                    }
+                    dict set intra $ua [list $na $nb]
+                    dict set first $ua [list $na $nb]
+                } elseif {[lsearch -exact [dict get $below $ub] $ua] < 0} {dict lappend below $ub $ua}
             }
         }
     }
+    set nets $units
     set placed [dict create]
     set unplaced $nets
     set track 0
@@ -345,7 +387,126 @@ proc splay::assign_tracks {chname terms risers {match {}}} {
         }
         incr track
     }
-    return [list ok $placed $iv $track]
+    if {$shield eq ""} {return [list ok $placed $iv $track]}
+    set slots {}
+    for {set t 0} {$t < $track} {incr t} {
+        set here {}
+        dict for {u k} $placed {if {$k == $t} {lappend here $u}}
+        set pa {}; set pb {}; set single {}
+        foreach u $here {
+            if {[dict exists $first $u]} {
+                lappend pa [lindex [dict get $first $u] 0]; lappend pb [lindex [dict get $first $u] 1]
+            } else {lappend single $u}
+        }
+        if {[llength $pa] == 0} {lappend slots $single; continue}
+        if {[lindex $slots end] ne "=$shield"} {lappend slots "=$shield"}
+        lappend slots [concat $pa $single] $pb "=$shield"
+    }
+    foreach u [dict keys $first] {dict unset iv $u}
+    # a shield next to the shield net's own track (which spans every neighbour) is redundant
+    proc ::splay::_covers {iv real slot} {
+        lassign [dict get $iv $real] ra rb
+        foreach n $slot {
+            if {[string index $n 0] eq "="} {return 0}
+            lassign [dict get $iv $n] a b
+            if {$a < $ra || $b > $rb} {return 0}
+        }
+        return 1
+    }
+    set out {}
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        set sl [lindex $slots $k]
+        if {$sl eq "=$shield" && [dict exists $iv $shield]} {
+            set prev [lindex $slots [expr {$k-1}]]; set next [lindex $slots [expr {$k+1}]]
+            if {($prev eq [list $shield] && $k > 0 && [_covers $iv $shield $next]) ||
+                ($next eq [list $shield] && [_covers $iv $shield $prev])} continue
+        }
+        lappend out $sl
+    }
+    return [splay::order_tracks $chname $terms $risers $iv $out $symm]
+}
+
+# Explicit track order for one channel (used where symmetry matters more than channel height):
+#   order: list of slots, bottom to top; a slot is a list of nets sharing one track (disjoint spans).
+#   "=NET" is a shield: an extra track of NET (a supply) without stubs, spanning the union of its
+#   neighbouring slots and NET's riser, which joins it by a via2.  Shields give the two members of a
+#   differential pair the same neighbours, so that their coupling is equal.
+#   Every net of the channel must be listed; a vertical constraint the order breaks is an error.
+proc splay::order_tracks {chname terms risers iv order {symm {}}} {
+    set conf [r stub_conflict]
+    set placed [dict create]
+    set t 0
+    foreach slot $order {
+        foreach net $slot {
+            if {[string index $net 0] eq "="} continue
+            if {![dict exists $iv $net]} {splay::fail "channel $chname: ordered net $net has no terminal or riser here"}
+            if {[dict exists $placed $net]} {splay::fail "channel $chname: net $net ordered twice"}
+            dict set placed $net $t
+        }
+        incr t
+    }
+    dict for {net x} $iv {
+        if {![dict exists $placed $net]} {splay::fail "channel $chname: net $net is missing from the track order"}
+    }
+    # nets sharing a slot must not overlap
+    foreach slot $order {
+        set ivs {}
+        foreach net $slot {if {[string index $net 0] ne "="} {lappend ivs [dict get $iv $net]}}
+        set ivs [lsort -integer -index 0 $ivs]
+        for {set k 1} {$k < [llength $ivs]} {incr k} {
+            if {[lindex $ivs $k 0] < [lindex $ivs [expr {$k-1}] 1] + [r trk_gap]} {
+                splay::fail "channel $chname: nets of slot {$slot} overlap"
+            }
+        }
+    }
+    # vertical constraints
+    foreach ta $terms {
+        lassign $ta na xa fa
+        if {$fa ne "below"} continue
+        foreach tb $terms {
+            lassign $tb nb xb fb
+            if {$fb ne "above" || $na eq $nb} continue
+            if {abs($xa - $xb) < $conf && [dict get $placed $na] >= [dict get $placed $nb]} {
+                splay::fail "channel $chname: order puts $na (from below) above $nb (from above) at x=[um $xa]"
+            }
+        }
+    }
+    # shields
+    set t 0
+    set nsh [dict create]
+    foreach slot $order {
+        if {[llength $slot] == 1 && [string index [lindex $slot 0] 0] eq "="} {
+            set net [string range [lindex $slot 0] 1 end]
+            set a 1000000000; set b -1000000000
+            foreach k [list [expr {$t-1}] [expr {$t+1}]] {
+                if {$k < 0 || $k >= [llength $order]} continue
+                foreach n [lindex $order $k] {
+                    if {[string index $n 0] eq "="} continue
+                    lassign [dict get $iv $n] na nb
+                    if {$na < $a} {set a $na}
+                    if {$nb > $b} {set b $nb}
+                }
+            }
+            if {![dict exists $risers $net]} {splay::fail "channel $chname: shield net $net has no riser"}
+            set rx [dict get $risers $net]
+            set e [r trk_ext]
+            if {$rx - $e < $a} {set a [expr {$rx - $e}]}
+            if {$rx + $e > $b} {set b [expr {$rx + $e}]}
+            if {[dict exists $symm $net]} {
+                # a shield of a symmetric supply spans its mirror image too
+                set ax [dict get $symm $net]
+                lassign [list [expr {min($a, 2 * $ax - $b)}] [expr {max($b, 2 * $ax - $a)}]] a b
+            }
+            dict incr nsh $net
+            set key $net@[dict get $nsh $net]
+            dict set placed $key $t
+            dict set iv $key [list $a $b]
+        } elseif {[lsearch -glob $slot =*] >= 0} {
+            splay::fail "channel $chname: a shield must have a slot of its own"
+        }
+        incr t
+    }
+    return [list ok $placed $iv $t]
 }
 
 proc splay::_riser_free {risers x pitch} {
@@ -361,7 +522,7 @@ proc splay::_riser_free {risers x pitch} {
 #   devs  : dict name -> {type n|p  gen GEN  params {w .. l .. nf ..}  nets {d g s}}
 #           w is the total width of the device (W of the schematic), l its length, nf fingers
 #   rows  : list (bottom to top) of dicts {type n|p  gate up|down  groups {{anchor DEVLIST} ...}}
-#           anchor: "left" = a plain group; any other word centres the group on an x shared by
+#           anchor: "left" or "right" = a plain group; any other word centres the group on an x shared by
 #           every group with the same anchor word (one anchored group a row; plain groups before
 #           it are packed leftwards from it, those after it rightwards).  A device name ending in "~" is
 #           mirrored (its source/drain nets swap sides), to draw mirror-symmetric pairs.
@@ -374,6 +535,14 @@ proc splay::_riser_free {risers x pitch} {
 #           match           : list of net pairs routed alike (equal track spans; not split if avoidable)
 #           mirror          : list of {neta netb anchor}: risers placed mirror-symmetric about the axis
 #                             of the anchored groups named anchor
+#           riser_x         : dict net -> riser x: a number (um), "axis:ANCHOR" (a common-mode net on
+#                             the symmetry axis) or "right" (beyond the right end of the rows)
+#           keepout         : {ANCHOR half_width_um}: the other risers stay that far off the axis
+#           shield          : dict channel -> supply net: in that channel every matched pair gets
+#                             adjacent tracks between two shield tracks of the supply (S a b S)
+#           symspan         : list of net ANCHOR: the net's tracks span their own mirror image too
+#           order           : dict channel -> explicit track order (see splay::order_tracks)
+#   SP_DUMP set in the environment prints every channel's tracks and constraints.
 # Returns a dict with the cell size and statistics.
 # --------------------------------------------------------------------------------------------
 proc splay::build {top devs rows opts} {
@@ -446,7 +615,7 @@ proc splay::build {top devs rows opts} {
         foreach grp [dict get [lindex $rows $k] groups] {
             lassign $grp anchor list
             set w [_gw $geo $list $dgap]
-            if {$anchor eq "left"} {
+            if {$anchor in {left right}} {
                 incr pre [expr {$w + $ggap}]
             } else {
                 set need [expr {$x0 + $pre + $w / 2}]
@@ -473,7 +642,7 @@ proc splay::build {top devs rows opts} {
         set groups [dict get [lindex $rows $k] groups]
         set ai -1
         for {set j 0} {$j < [llength $groups]} {incr j} {
-            if {[lindex $groups $j 0] ne "left"} {
+            if {[lindex $groups $j 0] ni {left right}} {
                 if {$ai >= 0} {splay::fail "row $k has more than one anchored group"}
                 set ai $j
             }
@@ -632,6 +801,23 @@ proc splay::build {top devs rows opts} {
         set needd [dict create]
         foreach e $need {dict set needd [lindex $e 0] [lindex $e 1]}
         set step [i 0.05]
+        # fixed risers first: {net x_um} or {net axis:ANCHOR} (a common-mode net on the symmetry axis)
+        if {[dict exists $opts riser_x]} {
+            dict for {net pos} [dict get $opts riser_x] {
+                if {![dict exists $needd $net]} continue
+                if {[string match axis:* $pos]} {
+                    set x [dict get $anchors [string range $pos 5 end]]
+                } elseif {$pos eq "right"} {
+                    # beyond the right end of every row (and of a symmetric track's mirror image)
+                    set ax [expr {[llength [dict values $anchors]] ? [lindex [dict values $anchors] 0] : 0}]
+                    set x [expr {max($cellx2, 2 * $ax) + $rp / 2}]
+                } else {
+                    set x [i $pos]
+                }
+                if {![_riser_free $risers $x $rp]} {splay::fail "fixed riser of $net at [um $x] collides"}
+                dict set risers $net $x
+            }
+        }
         foreach mp $mirror {
             lassign $mp na nb anchor
             if {![dict exists $needd $na] || ![dict exists $needd $nb]} continue
@@ -655,14 +841,25 @@ proc splay::build {top devs rows opts} {
             lappend order [list $pri {*}$e]
         }
         set order [lsort -integer -index 0 $order]
+        # keepout {ANCHOR half_width_um}: the other risers stay off the symmetric core (a riser over
+        # one side of the core would couple to that side's nodes only)
+        set ko {}
+        if {[dict exists $opts keepout]} {
+            lassign [dict get $opts keepout] kan khw
+            set kax [dict get $anchors $kan]
+            set ko [list [expr {$kax - [i $khw]}] [expr {$kax + [i $khw]}]]
+        }
+        proc ::splay::_ko_ok {ko x} {
+            if {[llength $ko] == 0} {return 1}
+            expr {$x <= [lindex $ko 0] || $x >= [lindex $ko 1]}
+        }
         foreach e $order {
             lassign $e pri net pref
             set pref [expr {max($pref, $rp / 2)}]
             for {set d 0} {1} {incr d $step} {
-                if {[_riser_free $risers [expr {$pref - $d}] $rp] && $pref - $d >= $rp / 2} {
-                    set x [expr {$pref - $d}]; break
-                }
-                if {[_riser_free $risers [expr {$pref + $d}] $rp]} {set x [expr {$pref + $d}]; break}
+                set xl [expr {$pref - $d}]; set xr [expr {$pref + $d}]
+                if {$xl >= $rp / 2 && [_riser_free $risers $xl $rp] && [_ko_ok $ko $xl]} {set x $xl; break}
+                if {[_riser_free $risers $xr $rp] && [_ko_ok $ko $xr]} {set x $xr; break}
             }
             dict set risers $net $x
         }
@@ -692,7 +889,31 @@ proc splay::build {top devs rows opts} {
                     dict set rs $net $x
                 }
             }
-            set res [splay::assign_tracks $c $ts $rs $match]
+            set ord {}
+            if {[dict exists $opts order] && [dict exists [dict get $opts order] $c]} {
+                set ord [dict get $opts order $c]
+                # a shield's net needs its riser in this channel
+                foreach slot $ord {
+                    foreach n $slot {
+                        if {[string index $n 0] ne "="} continue
+                        set sn [string range $n 1 end]
+                        if {[dict exists $risers $sn]} {dict set rs $sn [dict get $risers $sn]}
+                    }
+                }
+            }
+            set shn {}
+            if {[dict exists $opts shield] && [dict exists [dict get $opts shield] $c]} {
+                set shn [dict get $opts shield $c]
+                if {[dict exists $risers $shn]} {dict set rs $shn [dict get $risers $shn]}
+            }
+            set symm [dict create]
+            if {[dict exists $opts symspan]} {
+                foreach {sn san} [dict get $opts symspan] {
+                    set sx [dict get $anchors $san]
+                    foreach k [list $sn $sn@b $sn@a] {dict set symm $k $sx}
+                }
+            }
+            set res [splay::assign_tracks $c $ts $rs $match $ord $shn $symm]
             if {[lindex $res 0] eq "cycle"} {
                 # candidate to split: a net with terminals on both sides; prefer one that is not
                 # in a matched (symmetric) pair, then one that already has a riser
@@ -717,6 +938,40 @@ proc splay::build {top devs rows opts} {
             dict set chn $c $ntr
         }
         if {!$again} break
+    }
+
+    if {[info exists ::env(SP_DUMP)]} {
+        # debug: every channel's nets with their sides, track and span (um), and the riser x
+        for {set c 0} {$c <= $nrows} {incr c} {
+            set sides [dict create]
+            foreach e [dict get $cterms $c] {dict set sides [lindex $e 0] [lindex $e 2] 1}
+            set drows {}
+            dict for {net tr} [dict get $chtracks $c] {
+                lassign [dict get $chiv $c $net] a b
+                set bn [regsub {@(a|b|[0-9]+)$} $net {}]
+                set sd [expr {[dict exists $sides $bn] ? [dict keys [dict get $sides $bn]] : "-"}]
+                set rx [expr {[dict exists $risers $bn] ? [um [dict get $risers $bn]] : "-"}]
+                lappend drows [list $tr $net $sd [um $a] [um $b] $rx]
+            }
+            foreach r [lsort -integer -index 0 $drows] {puts "DUMP ch $c $r"}
+        }
+        dict for {an ax} $anchors {puts "DUMP anchor $an [um $ax]"}
+        for {set c 0} {$c <= $nrows} {incr c} {
+            set cons {}
+            foreach ta [dict get $cterms $c] {
+                lassign $ta na xa fa
+                if {$fa ne "below"} continue
+                foreach tb [dict get $cterms $c] {
+                    lassign $tb nb xb fb
+                    if {$fb ne "above" || $na eq $nb || abs($xa - $xb) >= [r stub_conflict]} continue
+                    if {[lsearch -exact $cons "$na<$nb"] < 0} {lappend cons "$na<$nb"}
+                }
+            }
+            puts "DUMP cons $c $cons"
+            set tl {}
+            foreach ta [dict get $cterms $c] {lassign $ta na xa fa; lappend tl "$na:[um $xa]:[string index $fa 0]"}
+            puts "DUMP terms $c [lsort $tl]"
+        }
     }
 
     # ---- 5. y placement ----
@@ -802,6 +1057,9 @@ proc splay::build {top devs rows opts} {
     set hrw [expr {[r riser_w] / 2}]
     set ov [r sd_overlap]
     set stubs {}
+    set vias1 {}
+    set partner [dict create]
+    foreach pr $match {lassign $pr na nb; dict set partner $na $nb; dict set partner $nb $na}
     set open_done 0
     foreach t $tlist {
         lassign $t id net k kind x y1 y2 dev c from
@@ -825,6 +1083,28 @@ proc splay::build {top devs rows opts} {
             if {$from eq "above"} {set ys [expr {$y1 + $ov}]} else {set ys [expr {$y2 - $ov}]}
         }
         if {$from eq "above"} {set ye [expr {$ty - $hp1}]} else {set ye [expr {$ty + $hp1}]}
+        # In a shielded pair (adjacent tracks), the stub of the nearer member runs on over its
+        # partner's track (met1 over met2, no via), so both members' stubs have the same length and
+        # each crosses the other's track: otherwise the farther member's longer stubs couple more to
+        # the neighbouring stubs (tail, supply).  Not where the partner has a stub from the other side
+        # within reach (they would touch).
+        if {[dict exists $partner $net] && [dict exists $opts shield] && [dict exists [dict get $opts shield] $c]} {
+            set pn [dict get $partner $net]
+            if {[dict exists $chtracks $c $pn] && [dict exists $chtracks $c $tkey]} {
+                set tp [dict get $chtracks $c $pn]; set tself [dict get $chtracks $c $tkey]
+                set other [expr {$from eq "below" ? "above" : "below"}]
+                set clash 0
+                foreach e [dict get $cterms $c] {
+                    lassign $e en ex ef
+                    if {($en eq $pn || $en eq $net) && $ef eq $other && abs($ex - $x) < [r stub_conflict]} {set clash 1}
+                }
+                if {!$clash && $from eq "below" && $tp == $tself + 1} {
+                    set ye [expr {[_tracky $chy $c $tp] + $hp1}]
+                } elseif {!$clash && $from eq "above" && $tp == $tself - 1} {
+                    set ye [expr {[_tracky $chy $c $tp] - $hp1}]
+                }
+            }
+        }
         if {$fault eq "open" && !$open_done && $net eq [lindex [dict get $opts fault_open] 0] \
                 && $kind eq [lindex [dict get $opts fault_open] 1]} {
             set open_done 1
@@ -832,7 +1112,20 @@ proc splay::build {top devs rows opts} {
             continue
         }
         splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
-        splay::rect via1 [expr {$x - $hv1}] [expr {$ty - $hv1}] [expr {$x + $hv1}] [expr {$ty + $hv1}]
+        # two stubs of one net meeting its track from opposite sides a notch apart: one via, and a
+        # met1 bridge over the pad height (a narrow same-net gap would break met1/via1 spacing)
+        set near ""
+        foreach v $vias1 {
+            lassign $v vk vx
+            if {$vk eq "$c/$tkey" && abs($vx - $x) < [r stub_conflict] && $vx != $x} {set near $vx; break}
+        }
+        if {$near ne ""} {
+            splay::rect metal1 [expr {min($x, $near) - $hw}] [expr {$ty - $hp1}] \
+                [expr {max($x, $near) + $hw}] [expr {$ty + $hp1}]
+        } else {
+            splay::rect via1 [expr {$x - $hv1}] [expr {$ty - $hv1}] [expr {$x + $hv1}] [expr {$ty + $hv1}]
+            lappend vias1 [list $c/$tkey $x]
+        }
         lappend stubs [list $net $c $from $x $ys $ye]
     }
     if {$fault eq "open" && !$open_done} {splay::fail "fault open: no terminal [dict get $opts fault_open]"}
@@ -844,7 +1137,7 @@ proc splay::build {top devs rows opts} {
             set ty [_tracky $chy $c $tr]
             splay::rect metal2 $a [expr {$ty - $htw}] $b [expr {$ty + $htw}]
             # name every internal net once (readable extraction and LVS reports)
-            set base [regsub {@.$} $net {}]
+            set base [regsub {@(a|b|[0-9]+)$} $net {}]
             if {![dict exists $labelled $base]} {
                 dict set labelled $base 1
                 box values $a [expr {$ty - $htw}] [expr {$a + [i 0.3]}] [expr {$ty + $htw}]
@@ -854,8 +1147,12 @@ proc splay::build {top devs rows opts} {
     }
     dict for {net rx} $risers {
         set lo 1e18; set hi -1e18
-        foreach c [dict get $netch $net] {
-            foreach key [list $net $net@b $net@a] {
+        for {set c 0} {$c <= $nrows} {incr c} {
+            set keys [list $net $net@b $net@a]
+            foreach k [dict keys [dict get $chtracks $c] $net@*] {
+                if {[regexp {@[0-9]+$} $k]} {lappend keys $k}
+            }
+            foreach key $keys {
                 if {![dict exists $chtracks $c $key]} continue
                 set ty [_tracky $chy $c [dict get $chtracks $c $key]]
                 splay::rect via2 [expr {$rx - $hv2}] [expr {$ty - $hv2}] [expr {$rx + $hv2}] [expr {$ty + $hv2}]
@@ -901,7 +1198,7 @@ proc splay::build {top devs rows opts} {
                 dict for {k1 t1} $trs {
                     dict for {k2 t2} $trs {
                         if {$done || $t2 != $t1 + 1} continue
-                        set n1 [regsub {@.$} $k1 {}]; set n2 [regsub {@.$} $k2 {}]
+                        set n1 [regsub {@(a|b|[0-9]+)$} $k1 {}]; set n2 [regsub {@(a|b|[0-9]+)$} $k2 {}]
                         if {$n1 eq $n2} continue
                         if {[lsearch -exact [list $vdd $vss] $n1] >= 0 || [lsearch -exact [list $vdd $vss] $n2] >= 0} continue
                         if {!(([string match $na $n1] && [string match $nb $n2]) || ([string match $nb $n1] && [string match $na $n2]))} continue
@@ -943,7 +1240,10 @@ proc splay::build {top devs rows opts} {
         puts "splay: fault spacing: met1 of $n1 widened to 0.12 um from $n2 at x=[um $xr]"
     }
 
-    # statistics
+    # statistics (the size is the painted bounding box: symmetric tracks may reach past the rows)
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set cellx1 $bx1; set cellx2 $bx2; set celly1 $by1; set celly2 $by2
     set ntr 0
     dict for {c n} $chn {incr ntr $n}
     return [dict create width [um [expr {$cellx2 - $cellx1}]] height [um [expr {$celly2 - $celly1}]] \
@@ -953,9 +1253,9 @@ proc splay::build {top devs rows opts} {
 }
 
 # --------------------------------------------------------------------------------------------
-# Write the cell, its device subcells and the GDS into outdir.  Everything is written into a
-# staging folder first and moved into place only once complete; stale .mag files are removed
-# (a stale top whose gencells were not rewritten reads back as empty devices).
+# Write the cell (device subcells flattened into it, see below) and the GDS into outdir.  Everything
+# is written into a staging folder first and moved into place only once complete; stale .mag files
+# are removed (a stale top whose gencells were not rewritten reads back as empty devices).
 # --------------------------------------------------------------------------------------------
 proc splay::write_outputs {top outdir} {
     set stage [file join $outdir .stage[pid]]
@@ -963,13 +1263,28 @@ proc splay::write_outputs {top outdir} {
     file mkdir $stage
     set oldwd [pwd]
     cd $stage
+    # Flatten the device subcells into the top cell.  Magic 8.3's ext2spice reads a terminal's own
+    # area/perimeter from the device record only for the FIRST instance of each subcell def (it
+    # truncates the attribute string as it parses it), and gives the node's full area to one more
+    # terminal: that instance's source/drain junctions were counted twice (e.g. 21.5 um2 on dp_n
+    # against 15.0 um2 on dp_p), a large systematic offset of the extracted comparator.  With every
+    # device in one flat cell each terminal gets exactly its own diffusion.
     load $top -silent
     select top cell
-    writeall force
+    set kids [cellname list children $top]
+    if {[llength $kids] > 0} {
+        flatten ${top}__flat
+        load ${top}__flat -silent
+        cellname delete $top
+        foreach k $kids {catch {cellname delete $k}}
+        cellname rename ${top}__flat $top
+        load $top -silent
+        select top cell
+    }
+    save $top
     gds write $top.gds
     cd $oldwd
     set need [list $top.mag $top.gds]
-    foreach c [cellname list children $top] {lappend need $c.mag}
     foreach f $need {
         if {![file exists [file join $stage $f]]} {error "layout error: $f was not written"}
     }

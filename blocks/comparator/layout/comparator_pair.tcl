@@ -4,34 +4,48 @@
 #   SP_OUT=<dir> SP_FAULT=<none|missize_input|short|open|spacing> \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #           blocks/comparator/layout/comparator_pair.tcl
-# Writes <dir>/comparator_pair.mag, the device subcells (*.mag) and <dir>/comparator_pair.gds.
+# Writes <dir>/comparator_pair.mag (flat: the device subcells are flattened into it, see
+# splay::write_outputs) and <dir>/comparator_pair.gds.
 #
-# Every transistor comes from the kit generators (sky130_fd_pr__nfet_01v8 / pfet_01v8, no guard
-# ring); placement, taps and routing are done by blocks/layout_lib.tcl (rows of devices, met1 stubs,
-# one met2 track a net in each channel, met3 risers between channels).  Floor plan, bottom to top:
+# Every transistor comes from the kit generators (sky130_fd_pr__nfet_01v8 / pfet_01v8, and
+# pfet_01v8_lvt for the pFET half's input units, dummies and latch pair MP3/MP4; no guard ring);
+# placement, taps and routing are done by blocks/layout_lib.tcl (rows of devices, met1 stubs,
+# met2 tracks in channels, met3 risers between channels).  Floor plan, bottom to top, every row
+# centred on ONE axis (anchor CORE) shared by both halves:
 #
 #   channel 0  : sources/drains of row 0
-#   row 0  (n) : nFET-half core  MN3 MND1 MN1A MN2A MN2B MN1B MND2 MN4, then MNtail and the clock
-#                gating nFETs (XIselb XNclkn XIclkn XNclkp)
+#   row 0  (n) : XIselb_MN | nFET-half core MN3 MND1 MN1A~ MN2A MN2B~ MN1B MND2 MN4~ | MNtail~ and the
+#                clock gating nFETs (XNclkn XIclkn XNclkp)
 #   channel 1  : gates of rows 0 and 1  (inp, inn, on_p, on_n, clkn ...)
-#   row 1  (p) : nFET-half loads MN9 MN7 MN5 MN6 MN8 MN10, then the clock gating and output logic pFETs
+#   row 1  (p) : XNoutp XIopn | nFET-half loads MN9 MN7 MN5 MN6~ MN8~ MN10~ | XIopp XNoutn (mirrored),
+#                then the clock gating and done pFETs and MPtail
 #   channel 2  : sources/drains of rows 1 and 2
-#   row 2  (n) : pFET-half loads MP9 MP7 MP5 MP6 MP8 MP10, then the output logic nFETs
+#   row 2  (n) : XNoutp XIopn | pFET-half loads MP10 MP8 MP6 MP5~ MP7~ MP9~ | XIopp XNoutn, done nFETs
 #   channel 3  : gates of rows 2 and 3
-#   row 3  (p) : pFET-half core  MP3 MPD1 MP1A MP2A MP2B MP1B MPD2 MP4, then MPtail, XNdone/XIdone pFETs
+#   row 3  (p) : pFET-half core  MP4 MPD1 MP1A~ MP2A~ MP2B~ MP1B~ MPD2 MP3~ (all pfet_01v8_lvt)
 #   channel 4  : sources/drains of row 3
 # Inputs, clock, select and supplies leave at the bottom edge on met3, outp/outn/done at the top.
 #
-# The input pairs are common-centroid A B B A with a dummy at each end; the cross-coupled pairs and
-# the reset switches of each half are mirror-symmetric about the axis of their input pair (rows 0/1
-# share one axis, rows 2/3 another).  The pairs inp/inn, on_p/on_n, dn_p/dn_n, op_p/op_n, dp_p/dp_n
-# get equal track spans in each channel and risers mirrored about their half's axis.
+# Symmetry (the extracted comparator's systematic offset follows every capacitance imbalance of the
+# differential nodes): the left half holds on_p, op_n, dn_p, dp_n, op_nb, outp and the right half
+# their mirror nets on_n, op_p, dn_n, dp_p, op_pb, outn.  The input pairs are common-centroid
+# A B B A with a dummy at each end; the units are oriented so that every drain strip has the same
+# neighbours (n: ntail | dn_p dn_n | ntail ..., p: all units with sources at both ends).  In every
+# channel each differential pair has adjacent tracks of equal span between two supply shield tracks
+# (S a b S), so both nets see the same neighbours and the same crossings; clocks, tails and supplies
+# span symmetrically about the axis; the pairs' risers are mirrored, ptail's riser is on the axis,
+# VDD/VSS risers sit at the left edge and done's beyond the right edge, and every other riser keeps
+# 8 um off the axis (off the cores).
 
 # =====================================================================================
 # SIZES -- the one table of transistor sizes (um).  Keep in step with the schematic
 # (blocks/comparator/xschem, blocks/cells/xschem).  w is the total width W of one device as in the
 # schematic (the generator gets w/nf a finger; nf > 1 needs l >= 0.26).  Each input transistor is
 # drawn as two parallel units: MNin/MPin give ONE unit; the dummies take the unit size.
+# Keys listed in LVT are drawn as sky130_fd_pr__pfet_01v8_lvt (see the comparator README: the pFET
+# half needs the low-Vth pair to reach mid-rail at ss/-40 C/1.62 V, and a low-Vth latch pair so the
+# input pair stays in saturation until MP3/MP4 turn on).  The logic pFETs use L = 0.2 (off-state
+# leakage at ff/85 C), as in blocks/cells/xschem.
 # =====================================================================================
 set SIZES {
     MNin    {w 5    l 1    nf 1}
@@ -39,19 +53,20 @@ set SIZES {
     MNlat   {w 2    l 1    nf 1}
     MNld    {w 1    l 0.5  nf 1}
     MNrst   {w 0.42 l 0.15 nf 1}
-    MPin    {w 10   l 1    nf 2}
-    MPtail  {w 1    l 0.5  nf 1}
-    MPlat   {w 2    l 1    nf 1}
+    MPin    {w 35   l 1    nf 4}
+    MPtail  {w 0.42 l 1    nf 1}
+    MPlat   {w 4    l 1    nf 1}
     MPld    {w 1    l 0.5  nf 1}
     MPrsto  {w 0.42 l 0.15 nf 1}
     MPrstd  {w 1    l 0.5  nf 1}
     INVn    {w 0.42 l 0.15 nf 1}
-    INVp    {w 0.84 l 0.15 nf 1}
+    INVp    {w 0.84 l 0.2  nf 1}
     NANDn   {w 0.84 l 0.15 nf 1}
-    NANDp   {w 0.84 l 0.15 nf 1}
+    NANDp   {w 0.84 l 0.2  nf 1}
     NORn    {w 0.42 l 0.15 nf 1}
-    NORp    {w 1.0  l 0.15 nf 1}
+    NORp    {w 1.0  l 0.2  nf 1}
 }
+set LVT {MPin MPlat}
 # MNin/MPin: MN1A MN1B MN2A MN2B MND1 MND2 / MP1A ... MPD2     MNtail/MPtail: tail switches
 # MNlat: MN3 MN4 (n, cross-coupled)   MNld: MN5 MN6 (p, cross-coupled)   MNrst: MN7..MN10 (p reset)
 # MPlat: MP3 MP4 (p, cross-coupled)   MPld: MP5 MP6 (n, cross-coupled)
@@ -158,6 +173,10 @@ if {[catch {
     foreach {name spec} $DEVICES {
         lassign $spec type key nets
         set gen [expr {$type eq "n" ? "sky130::sky130_fd_pr__nfet_01v8" : "sky130::sky130_fd_pr__pfet_01v8"}]
+        if {[lsearch -exact $LVT [string trimright $key F]] >= 0} {
+            if {$type ne "p"} {error "layout error: $name: only pFETs are drawn low-Vth"}
+            append gen _lvt
+        }
         dict set devs $name [dict create type $type gen $gen params [dict get $sz $key] nets $nets]
     }
 
@@ -167,19 +186,22 @@ if {[catch {
     # -------------------------------------------------------------------------------------
     set ROWS [list \
         [dict create type n gate up groups {
-            {NCORE {MN3 MND1 MN1A MN2A MN2B~ MN1B~ MND2 MN4~}}
-            {left  {MNtail XIselb_MN XNclkn_MNA XNclkn_MNB XIclkn_MN XNclkp_MNA XNclkp_MNB}}}] \
+            {left  {XIselb_MN}}
+            {CORE  {MN3 MND1 MN1A~ MN2A MN2B~ MN1B MND2 MN4~}}
+            {right {MNtail~ XNclkn_MNA XNclkn_MNB XIclkn_MN XNclkp_MNA XNclkp_MNB}}}] \
         [dict create type p gate down groups {
-            {NCORE {MN9 MN7 MN5 MN6~ MN8~ MN10~}}
-            {left  {XIselb_MP XNclkn_MPA XNclkn_MPB XIclkn_MP XNclkp_MPA XNclkp_MPB
-                    XIopn_MP XIopp_MP XNoutp_MPA XNoutp_MPB XNoutn_MPA XNoutn_MPB XNdone_MPB}}}] \
+            {left  {XNoutp_MPB XNoutp_MPA XIopn_MP}}
+            {CORE  {MN9 MN7 MN5 MN6~ MN8~ MN10~}}
+            {right {XIopp_MP~ XNoutn_MPA~ XNoutn_MPB~}}
+            {right {XIselb_MP XNclkn_MPA XNclkn_MPB XIclkn_MP XNclkp_MPA XNclkp_MPB
+                    XNdone_MPB XNdone_MPA XIdone_MP MPtail}}}] \
         [dict create type n gate up groups {
-            {PCORE {MP9 MP7 MP5 MP6~ MP8~ MP10~}}
-            {left  {XIopn_MN XIopp_MN XNoutp_MNA XNoutp_MNB XNoutn_MNA XNoutn_MNB
-                    XNdone_MNA XNdone_MNB XIdone_MN}}}] \
+            {left  {XNoutp_MNA XNoutp_MNB XIopn_MN}}
+            {CORE  {MP10 MP8 MP6 MP5~ MP7~ MP9~}}
+            {right {XIopp_MN~ XNoutn_MNB~ XNoutn_MNA~}}
+            {right {XNdone_MNA XNdone_MNB XIdone_MN}}}] \
         [dict create type p gate down groups {
-            {PCORE {MP3 MPD1 MP1A MP2A MP2B~ MP1B~ MPD2 MP4~}}
-            {left  {MPtail XNdone_MPA XIdone_MP}}}] \
+            {CORE  {MP4 MPD1 MP1A~ MP2A~ MP2B~ MP1B~ MPD2 MP3~}}}] \
     ]
 
     set PORTS {
@@ -204,8 +226,15 @@ if {[catch {
         outputs {outp outn done} fault $bfault \
         fault_short {{outp outn} {on_p on_n} {op_p op_n} {* *}} \
         fault_open {outp sd} \
-        match {{inp inn} {on_p on_n} {dn_p dn_n} {op_p op_n} {dp_p dp_n} {outp outn}} \
-        mirror {{dn_p dn_n NCORE} {inp inn NCORE} {on_p on_n NCORE} {dp_p dp_n PCORE} {op_p op_n PCORE}}]]
+        match {{inp inn} {on_p on_n} {dn_p dn_n} {op_p op_n} {dp_p dp_n} {outp outn} {op_nb op_pb}} \
+        shield {0 VSS 1 VSS 2 VDD 3 VDD 4 VDD} \
+        riser_x {VSS 0.35 VDD 1.05 ptail axis:CORE done right} \
+        keepout {CORE 8.0} \
+        symspan {clkn CORE clkpb CORE ntail CORE ptail CORE inp CORE inn CORE on_p CORE on_n CORE
+                 dn_p CORE dn_n CORE op_p CORE op_n CORE dp_p CORE dp_n CORE op_nb CORE op_pb CORE
+                 outp CORE outn CORE VDD CORE VSS CORE} \
+        mirror {{dn_p dn_n CORE} {inp inn CORE} {on_p on_n CORE} {dp_n dp_p CORE} {op_n op_p CORE}
+                {op_nb op_pb CORE} {outp outn CORE}}]]
     splay::finish_probes
 
     splay::write_outputs $top $outdir
