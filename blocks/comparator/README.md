@@ -313,28 +313,37 @@ nfet_01v8 has no GIDL.
 
 ## Layout
 
-`layout/comparator_pair.tcl` (library `../layout_lib.tcl`) draws four rows. The pFET-half core row
-(MP3 MPD1 MP1A MP2A MP2B MP1B MPD2 MP4) is entirely `sky130::sky130_fd_pr__pfet_01v8_lvt` gencells. It is an ABBA
-common centroid with a dummy at each end, the input units being 35/1 in 4 fingers. MPtail moved to row 1 so that
-the wide low-Vth row sets the cell width alone. The size table in the script matches the schematic (LVS compares
-W and L of every device, the low-Vth ones included; the logic pFETs are L = 0.2). Cell size:
-**40.45 × 42.08 µm** (1702 µm²; it was 28.79 × 36.49 µm with the pfet_01v8 pair). Magic drc(full) and the kit
-KLayout deck (feol, beol, offgrid) report 0. LVS (Magic extraction + netgen) gives `Circuits match uniquely.` with
-no property errors. The four planted faults still fail their gates (`tests/test_signoff_comparator.py`,
-16 tests). `missize_input` widens the nFET input units MN1A/MN1B/MN2A/MN2B by 0.5 µm, so netgen reports w 5.5
-against 5.
+`layout/comparator_pair.tcl` (shared procedures in `../layout_lib.tcl`) draws the cell from the kit's device
+generators and its own channel routing: rows of devices with tap strips, met1 stubs to met2 tracks (one a net),
+met3 risers. Cell size **43.46 x 60.02 um**.
 
-## Verification decks
+Floor plan, chosen for the systematic offset (row `cmp.offset_systematic`), which follows any imbalance of the
+load on the integrating nodes (dn, dp) and the latch nodes (on, op), scaled by the input pair's overdrive:
+- One symmetry axis for both halves: the left side carries on_p, op_n, dn_p, dp_n, op_nb, outp, the right side
+  their mirror nets; the output logic is mirrored left/right.
+- Input rows: ABBA common centroid with a dummy at each end (n row `MND1 MN1A MN2A MN2B MN1B MND2`, units
+  flipped so every drain has the same neighbours; p row all `pfet_01v8_lvt`, 35/1 in 4 fingers).
+- Every differential pair runs on two adjacent met2 tracks between two supply shield tracks, with equal spans;
+  clocks, tails and supplies span symmetrically about the axis; pair risers are mirrored.
+- The one piece of balancing metal: the stub of the pair net on the track nearer the devices runs on over its
+  partner's track (no via), so both stubs have equal length.
+- Device subcells are flattened into the top cell before saving: Magic 8.3's ext2spice gave the first instance of
+  each repeated device subcell the whole net's junction area (dp_p 15.0 vs dp_n 21.5 um^2 before; 11.31/11.31
+  after), an extraction error larger than the routing's.
 
-Scratch benches live in the run folders (not committed). `build/runs/circuit-v2/` holds:
-- `bench.py`: MC bisection.
-- `sens.py`: sensitivities.
-- `func.py`: ±1 mV at 5/25/50/75/95 % VDD, unselected half, charge.
-- `range.py`: decision time against vcm, 500 ns clock.
-- `static.py`, `hand.py`.
-- `gen_sch.py` with `sizes_v2_final.json`: regenerates these .sch/.sym files (`flow.sh sizes.json NETDIR
-  /work/main/blocks`).
-- `dev/`: device Vsg and low-Vth mismatch decks.
-- `summarize.py`: builds the tables above.
+After C extraction the nominal offset stays within 0.41 mV over 5 %..95 % of VDD at the three CI corners (it was
+beyond 8 mV before this floor plan). Per pair, the total extracted load now differs by at most 0.2 fF
+(on 32.4/32.4 fF, dn 17.4/17.5, op 41.2/41.2, dp 30.8/31.2). The price: shields and mirrored spans add load, so
+decisions are slower and cost more energy after extraction (see `datasheet.md`).
 
-The first design's benches are in `build/runs/circuit/`.
+Sign-off (`make signoff`, `tests/test_signoff_comparator.py`): Magic drc(full) and the kit KLayout deck (feol,
+beol, offgrid, floating_met) report 0; LVS (Magic extraction + netgen) matches uniquely with no property errors
+and the ports in order; each planted fault fails its gate (`missize_input` widens MN1A/MN1B/MN2A/MN2B by 0.5 um:
+netgen reports w 5.5 against 5).
+
+## Benches
+
+The committed benches are `cace/templates/*.sch` (xschem, CACE placeholders), driven by CACE
+(`cace/comparator_pair.yaml`) or by `slope_pair.benches.comparator` (`python -m slope_pair.benches.comparator
+--help`). The hand-analysis numbers above (sensitivities, device-pair Monte Carlo) came from one-off decks during
+sizing; the figures of record are those in `datasheet.md`.
