@@ -72,12 +72,6 @@ def test_offset_bisection_agrees_with_ramp_for_every_ramped_draw(results, checks
         assert len(pairs) >= 2, f"{corner}: only {len(pairs)} bisection/ramp pairs"
 
 
-def test_offset_sigma_written_by_the_bench_equals_the_one_computed_here(checks):
-    for corner in CI:
-        ok, detail = checks[f"{corner}: offset sigma, bench vs python"]
-        assert ok, f"{corner}: {detail}"
-
-
 def test_offset_diff_is_taken_per_draw_over_both_halves(results):
     # sigma(Vos,n - Vos,p) must come from the two halves measured on the same draw (one row of the bench's table).
     for corner in CI:
@@ -89,33 +83,26 @@ def test_offset_diff_is_taken_per_draw_over_both_halves(results):
             assert res.sigma_diff_lsb(lsb) == pytest.approx(np.std(n - p, ddof=1) / lsb)
 
 
-def test_static_current_operating_point_agrees_with_transient_average(checks):
+# Each figure's second, independent method (slope_pair.benches.comparator.cross_checks), at every CI corner.
+SECOND_METHODS = [
+    "offset sigma, bench vs python",  # the sigma ngspice writes vs numpy on the written draws
+    "static op vs transient",  # operating point vs transient average of the supply current
+    "static op vs gmin check",  # the figure does not move with gmin
+    "decision time meas vs waveform",  # ngspice meas vs crossings found in Python
+    "energy integral vs average",  # one cycle's supply charge vs the 4-cycle mean current x period
+    "decision errors vs bisection",  # counted vs predicted from each grid point's nominal offset
+    "systematic offset, bench vs python",  # the bench's worst |offset| vs Python over the written grid
+    "systematic offset vs Monte Carlo mean",  # nominal offset vs the offset bench's Monte Carlo mean
+]
+
+
+@pytest.mark.parametrize("what", SECOND_METHODS)
+def test_second_method_agrees_at_every_corner(checks, what):
     for corner in CI:
-        for what in ("static op vs transient", "static op vs gmin check"):
-            ok, detail = checks[f"{corner}: {what}"]
-            assert ok, f"{corner} {what}: {detail}"
+        ok, detail = checks[f"{corner}: {what}"]
+        assert ok, f"{corner} {what}: {detail}"
 
 
-def test_decision_time_from_meas_agrees_with_waveform_crossings(checks):
-    for corner in CI:
-        ok, detail = checks[f"{corner}: decision time meas vs waveform"]
-        assert ok, f"{corner}: {detail}"
-
-
-def test_energy_per_cycle_agrees_with_average_supply_current(checks):
-    for corner in CI:
-        ok, detail = checks[f"{corner}: energy integral vs average"]
-        assert ok, f"{corner}: {detail}"
-
-
-def test_decision_errors_agree_with_bisection_offsets(checks):
-    for corner in CI:
-        ok, detail = checks[f"{corner}: decision errors vs bisection"]
-        assert ok, f"{corner}: {detail}"
-
-
-def test_systematic_offset_agrees_with_python_and_with_the_monte_carlo_mean(checks):
-    for corner in CI:
-        for what in ("systematic offset, bench vs python", "systematic offset vs Monte Carlo mean"):
-            ok, detail = checks[f"{corner}: {what}"]
-            assert ok, f"{corner} {what}: {detail}"
+def test_every_second_method_is_tested(checks):
+    kinds = {name.split(": ", 1)[1] for name in checks}
+    assert kinds == set(SECOND_METHODS) | {"offset bisection vs ramp"}

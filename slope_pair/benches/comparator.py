@@ -328,9 +328,15 @@ def read_waves(path: Path) -> list:
 _FET = re.compile(r"sky130_fd_pr__[np]fet_01v8(?:_lvt|_hvt)?\b")
 
 
+# Shortest channel each input-pair device type has a model for (the kit's bins).
+_MIN_L = {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8_lvt": 0.35,
+          "sky130_fd_pr__pfet_01v8_hvt": 0.15}
+
+
 def shrink_input_pair(netlist: Path, out: Path, factor: float = 4.0) -> tuple:
-    """Copy a DUT netlist with every FET whose gate is `inp` or `inn` given W/factor and L/factor (area / factor^2,
-    so the input pair's mismatch sigma x factor). Returns (path, number of devices changed)."""
+    """Copy a DUT netlist with every FET whose gate is `inp` or `inn` given gate area / factor^2 (so the input pair's
+    mismatch sigma x factor): L / factor, held at the device's shortest modelled L, and W making up the rest.
+    Returns (path, number of devices changed)."""
     lines = []
     for line in Path(netlist).read_text().splitlines():  # join continuation lines: W and L may sit on either
         if line.startswith("+") and lines:
@@ -340,13 +346,18 @@ def shrink_input_pair(netlist: Path, out: Path, factor: float = 4.0) -> tuple:
     changed = 0
     for i, line in enumerate(lines):
         fields = line.split()
-        if fields and fields[0][0] in "xXmM" and len(fields) > 5 and _FET.search(line) and fields[2] in ("inp", "inn"):
-            def scale(match):
-                return f"{match.group(1)}={float(match.group(2)) / factor:.6g}"
-            new = re.sub(r"\b([WL])=([0-9.eE+-]+)(?=\s|$)", scale, line)
-            if new != line:
-                changed += 1
-                lines[i] = new
+        fet = _FET.search(line)
+        if not (fields and fields[0][0] in "xXmM" and len(fields) > 5 and fet and fields[2] in ("inp", "inn")):
+            continue
+        sizes = dict(re.findall(r"\b([WL])=([0-9.eE+-]+)(?=\s|$)", line))
+        if set(sizes) != {"W", "L"}:
+            raise SlopePairError(f"input-pair FET without numeric W and L in {netlist}: {fields[0]}")
+        w, l = float(sizes["W"]), float(sizes["L"])
+        new_l = max(l / factor, _MIN_L[fet.group(0)])
+        new_w = w * l / (factor ** 2 * new_l)
+        new = re.sub(r"\bW=[0-9.eE+-]+(?=\s|$)", f"W={new_w:.6g}", line)
+        lines[i] = re.sub(r"\bL=[0-9.eE+-]+(?=\s|$)", f"L={new_l:.6g}", new)
+        changed += 1
     if not changed:
         raise SlopePairError(f"no input-pair FET (gate inp/inn) found in {netlist}")
     write_atomic(Path(out), "\n".join(lines) + "\n")
