@@ -5,6 +5,7 @@ The klayout module lives in the EDA Python ($PYTHON_EXE), not in the project ven
 import os
 from pathlib import Path
 
+from .. import BUILD
 from ..errors import MissingTool, SlopePairError
 from ..kit import require_kit
 from ..runs import write_atomic
@@ -45,10 +46,13 @@ def render_png(gds: Path, png: Path, cell: str = "", width: int = 1600, height: 
     png.parent.mkdir(parents=True, exist_ok=True)
     partial = png.with_name(f".{png.stem}.partial.png")
     partial.unlink(missing_ok=True)
-    script = png.with_name(f"{png.stem}.render.py")
+    # The drawing script and its log are build output: keep them under build/, whatever folder the PNG goes to.
+    work = BUILD / "runs" / "render"
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / f"{png.stem}.render.py"
     write_atomic(script, _DRAW)
-    log = png.with_name(f"{png.stem}.render.log")
-    code, text = run_logged([python, script, gds, kit.klayout_lyp, partial, cell, width, height], png.parent, log)
+    log = work / f"{png.stem}.render.log"
+    code, text = run_logged([python, script, gds, kit.klayout_lyp, partial, cell, width, height], work, log)
     if code != 0 or not partial.is_file() or partial.stat().st_size == 0:
         raise SlopePairError(f"layout render failed (exit {code}): {last_error_line(text)} (log: {log})")
     os.replace(partial, png)
