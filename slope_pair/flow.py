@@ -118,7 +118,8 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     # The CI form is the block's datasheet; a long form writes its own short report beside it.
     suffix = "" if (corner_set, sample_form) == ("ci", "ci") else f"_{corner_set}_corners_{samples}_draws"
     sheet = block.folder / f"datasheet{suffix}.md"
-    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples))
+    command = f"python -m slope_pair signoff {block_name} --corners {corner_set} --samples {sample_form}"
+    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command))
     print(f"datasheet: {sheet}")
     print(format_unmet(unmet_list(spec, figures)))
     if failures:
