@@ -96,7 +96,7 @@ mis-sized in the schematic (the offset rows of the spec check). Each parser is a
 checks the EDA tools are on PATH, runs `make test`, and prints the unmet list. It passes with an empty HOME.
 A run where the kit is missing reports `nokit` and fails.
 
-Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`): 21 min 47 s
+Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`): 19 min 39 s and 21 min 47 s in two runs
 (set-up 1 min; the comparator benches before and after extraction at the three CI corners with 30 Monte Carlo
 draws each, about 7 and 10 min; CACE on the schematic 2.5 min; layout, DRC, LVS, extraction and the planted faults
 about 1 min). ngspice runs two jobs at a time there; on more cores the corner runner uses them all (`SP_JOBS`
