@@ -34,6 +34,17 @@ def run_logged(cmd: list, cwd: Path, log: Path, env: dict | None = None) -> tupl
     return proc.returncode, log.read_text(errors="replace")
 
 
+def fresh_outputs(out_dir: Path, final_name: str, partial_name: str) -> tuple[Path, Path, Path]:
+    """(out_dir, final, partial) with out_dir made and both files gone: a tool writes `partial`, the caller renames it
+    to `final` once checked, so a reader never takes a stale or half-written result for a new one."""
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    final, partial = out_dir / final_name, out_dir / partial_name
+    for old in (final, partial):
+        old.unlink(missing_ok=True)
+    return out_dir, final, partial
+
+
 def last_error_line(text: str, patterns=("error", "fatal", "couldn't", "cannot", "can't", "failed")) -> str:
     """The last log line naming an error, for a one-line failure message."""
     for line in reversed(text.splitlines()):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ..errors import SlopePairError
 from ..kit import require_kit
-from ._proc import last_error_line, run_logged
+from ._proc import fresh_outputs, last_error_line, run_logged
 from .magic import load_cell_tcl, run_magic, tcl_quote
 
 # Magic marks an error on the outside of the failing edge, so an error at the cell's edge lies outside its bounding
@@ -43,12 +43,7 @@ class DrcResult:
 # ---------------------------------------------------------------------------------------------------------- Magic
 def magic_drc(mag_dir: Path, cell: str, out_dir: Path) -> DrcResult:
     """Run Magic's full DRC on <mag_dir>/<cell>.mag (whole hierarchy); report in out_dir/<cell>.magic_drc.txt."""
-    out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    report = out_dir / f"{cell}.magic_drc.txt"
-    partial = out_dir / f".{report.name}.partial"
-    for old in (report, partial):
-        old.unlink(missing_ok=True)
+    out_dir, report, partial = fresh_outputs(out_dir, f"{cell}.magic_drc.txt", f".{cell}.magic_drc.txt.partial")
     body = load_cell_tcl(mag_dir, cell) + f"""\
 box grow c {MAGIC_DRC_HALO_UM}um
 drc euclidean on
@@ -106,12 +101,7 @@ def klayout_drc(gds: Path, cell: str, out_dir: Path) -> DrcResult:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise SlopePairError(f"no GDS {gds}")
-    out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    report = out_dir / f"{cell}.lyrdb"
-    partial = out_dir / f".{cell}.partial.lyrdb"
-    for old in (report, partial):
-        old.unlink(missing_ok=True)
+    out_dir, report, partial = fresh_outputs(out_dir, f"{cell}.lyrdb", f".{cell}.partial.lyrdb")
     cmd = ["klayout", "-b", "-r", kit.klayout_drc_deck, "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
            "-rd", f"report={partial}"]
     for name, value in KLAYOUT_DECK_SWITCHES.items():

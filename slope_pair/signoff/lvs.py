@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import xschem
 from ..errors import SlopePairError
 from ..kit import require_kit
-from ._proc import last_error_line, run_logged
+from ._proc import fresh_outputs, last_error_line, run_logged
 from .layout import LayoutBuild, as_block
 from .magic import load_cell_tcl, run_magic, tcl_quote
 
@@ -31,13 +31,9 @@ class LvsResult:
 # ---------------------------------------------------------------------------------------------------- extraction
 def extract_lvs_netlist(mag_dir: Path, cell: str, out_dir: Path) -> Path:
     """Magic `ext2spice lvs` netlist of <mag_dir>/<cell>.mag (hierarchical) -> out_dir/<cell>.lvs.spice."""
-    out_dir = Path(out_dir).resolve()
+    out_dir, spice, partial = fresh_outputs(out_dir, f"{cell}.lvs.spice", f".{cell}.lvs.partial.spice")
     ext_dir = out_dir / "ext"
     ext_dir.mkdir(parents=True, exist_ok=True)
-    spice = out_dir / f"{cell}.lvs.spice"
-    partial = out_dir / f".{cell}.lvs.partial.spice"
-    for old in (spice, partial):
-        old.unlink(missing_ok=True)
     body = load_cell_tcl(mag_dir, cell) + f"""\
 extract path {tcl_quote(ext_dir)}
 extract all

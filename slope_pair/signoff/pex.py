@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ..errors import SlopePairError
 from ..runs import write_atomic
+from ._proc import fresh_outputs
 from .layout import LayoutBuild, as_block
 from .lvs import subckt_ports
 from .magic import load_cell_tcl, run_magic, tcl_quote
@@ -35,16 +36,12 @@ def extract_parasitics(mag_dir: Path, cell: str, out_dir: Path, ports, mode: str
     """Extract <mag_dir>/<cell>.mag into out_dir/<cell>.pex_<mode>.spice holding `.subckt <cell> <ports...>`."""
     if mode not in MODES:
         raise SlopePairError(f"unknown extraction mode `{mode}` (use one of {', '.join(MODES)})")
-    out_dir = Path(out_dir).resolve()
+    out_dir, final, partial = fresh_outputs(out_dir, f"{cell}.pex_{mode}.spice", f".{cell}.pex_{mode}.partial.spice")
     work = out_dir / f"ext_{mode}"
     work.mkdir(parents=True, exist_ok=True)
     for old in work.iterdir():
         if old.is_file():
             old.unlink()
-    final = out_dir / f"{cell}.pex_{mode}.spice"
-    partial = out_dir / f".{cell}.pex_{mode}.partial.spice"
-    for old in (final, partial):
-        old.unlink(missing_ok=True)
     flat = f"{cell}_flat"
     if mode == "c":
         body = load_cell_tcl(mag_dir, cell) + f"""\
