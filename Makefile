@@ -3,7 +3,7 @@ PYTHON  := build/venv/bin/python
 BLOCK   ?= comparator
 export TMPDIR ?= /tmp
 
-.PHONY: setup signoff signoff-long signoff-full test unmet clean
+.PHONY: setup signoff signoff-long signoff-full test test-fast mutants unmet clean
 
 setup: build/venv/.installed
 
@@ -29,6 +29,15 @@ signoff-full: setup
 test: setup
 	@$(PYTHON) -m pytest; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "pytest ran no test: failing"; exit 1; fi; exit $$rc
+
+# The quick subset for development: everything but the simulator and layout-flow tests (marker `slow`).
+test-fast: setup
+	@$(PYTHON) -m pytest -m "not slow"; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "pytest ran no test: failing"; exit 1; fi; exit $$rc
+
+# Every known mutant of the gates, each in a fresh clone of the committed tree through `make test`; writes the report.
+mutants: setup
+	$(PYTHON) -m slope_pair.mutants --report tests/mutants_report.md
 
 unmet: setup
 	@$(PYTHON) -m slope_pair unmet

@@ -182,7 +182,8 @@ proc splay::components {rects} {
 }
 
 # Returns a dict: bbox, diff (boxes relative to the gencell anchor), sd (list of strip boxes, left to
-# right), gate (list of gate pad boxes).  Cached by generator + parameters.
+# right), gate (list of gate pad boxes), poly (bounding box of all its poly).  Cached by generator +
+# parameters.
 proc splay::probe {gen params} {
     variable probes
     variable probedir
@@ -236,7 +237,16 @@ proc splay::probe {gen params} {
     }
     set sd [lsort -integer -index 0 $sd]
     set gate [lsort -integer -index 0 $gate]
-    set res [dict create bbox $bbox diff $diff sd $sd gate $gate]
+    # every poly piece (gates, necks, contact pads): the planted poly_spacing fault measures from it
+    set polys {}
+    foreach layer {poly polycont nmos pmos nmoslvt pmoslvt} {
+        if {![dict exists $rects $layer]} continue
+        foreach r [dict get $rects $layer] {
+            lassign $r a b c d
+            lappend polys [list [expr {$a+$tx}] [expr {$b+$ty}] [expr {$c+$tx}] [expr {$d+$ty}]]
+        }
+    }
+    set res [dict create bbox $bbox diff $diff sd $sd gate $gate poly [bbox_of $polys]]
     set probes($key) $res
     return $res
 }
@@ -529,9 +539,11 @@ proc splay::_riser_free {risers x pitch} {
 #   opts  : dict with keys
 #           vdd, vss        : names of the well / substrate nets
 #           ports           : list of {name index use edge}   (edge = bottom | top)
-#           fault           : none | short | open | spacing
+#           fault           : none | short | open | spacing | poly_spacing
 #           fault_short     : list of preferred net pairs for the short fault
 #           fault_open      : {net kind} terminal whose stub is left out (kind = gate | sd)
+#           fault_poly      : device beside whose gate poly the poly_spacing fault is drawn
+#                             (default: the first device of the first row)
 #           match           : list of net pairs routed alike (equal track spans; not split if avoidable)
 #           mirror          : list of {neta netb anchor}: risers placed mirror-symmetric about the axis
 #                             of the anchored groups named anchor
@@ -1238,6 +1250,30 @@ proc splay::build {top devs rows opts} {
         set xr [expr {$x2 - $hw - [i 0.12]}]
         splay::rect metal1 [expr {$x1 + $hw - [i 0.01]}] $lo $xr [expr {$lo + [i 0.4]}]
         puts "splay: fault spacing: met1 of $n1 widened to 0.12 um from $n2 at x=[um $xr]"
+    }
+    if {$fault eq "poly_spacing"} {
+        # A FEOL fault: a floating poly bar 0.17 um from a device's poly (poly.2 = 0.21), on the gate
+        # side in the field just past the diffusion (0.10 um off it: poly.4 = 0.075), so it makes no
+        # transistor and breaks no rule but the poly spacing.
+        if {[dict exists $opts fault_poly]} {
+            set dev [dict get $opts fault_poly]
+        } else {
+            set dev [string trimright [lindex [dict get [lindex $rows 0] groups] 0 1 0] ~]
+        }
+        if {![dict exists $geo $dev]} {splay::fail "fault poly_spacing: no device $dev"}
+        set g [dict get $geo $dev]
+        set dx [dict get $g px]
+        set dy [expr {[lindex $rowbase [dict get $g row]] + [dict get $g py]}]
+        lassign [dict get $g probe poly] px1 py1 px2 py2
+        lassign [dict get $g probe diff] fx1 fy1 fx2 fy2
+        set x1 [expr {$dx + $px2 + [i 0.17]}]
+        if {[dict get [lindex $rows [dict get $g row]] gate] eq "up"} {
+            set y1 [expr {$dy + $fy2 + [i 0.10]}]
+        } else {
+            set y1 [expr {$dy + $fy1 - [i 0.10] - [i 0.30]}]
+        }
+        splay::rect poly $x1 $y1 [expr {$x1 + [i 0.15]}] [expr {$y1 + [i 0.30]}]
+        puts "splay: fault poly_spacing: poly bar 0.17 um right of the poly of $dev at x=[um $x1],y=[um $y1]"
     }
 
     # statistics (the size is the painted bounding box: symmetric tracks may reach past the rows)

@@ -14,7 +14,7 @@ from .signoff.drc import klayout_drc, magic_drc
 from .signoff.layout import NO_FAULT, build_layout
 from .signoff.lvs import check_lvs
 from .signoff.pex import pex_block
-from .spec import Spec, format_unmet, load_results, unmet_list
+from .spec import Spec, check_release, format_unmet, load_results, unmet_list
 from .xschem import netlist
 
 
@@ -61,29 +61,30 @@ class BlockViews:
         return pex_block(self.block, self.layout(NO_FAULT), self.folder(NO_FAULT) / "pex", mode)
 
 
-def gates(spec: Spec, row_id: str) -> bool:
-    """Does a miss of this row fail CI? Binding rows do, unless declared unmet before the first release."""
-    row = spec.rows[row_id]
-    return row.binding and (bool(spec.release) or not row.unmet)
-
-
-def _measure(block_name: str):
-    """The block's bench suite: measure(view, dut_netlist, corner_set, samples, spec=...) -> results with verdicts."""
+def _suite(block_name: str, long_form: bool):
+    """The block's bench suite: (measure(view, dut_netlist, corner_set, samples, spec) -> results with verdicts,
+    cross_checks(results, spec) -> the second methods' agreements)."""
     if block_name == "comparator":
-        from .benches.comparator import measure_comparator
+        from .benches.comparator import SHORT_RAMP_SAMPLES, measure_comparator
+        from .benches.comparator_checks import cross_checks
 
-        return measure_comparator
+        ramps = None if long_form else SHORT_RAMP_SAMPLES  # the long form ramps every draw
+
+        def measure(view, dut, corner_set, samples, spec):
+            return measure_comparator(view, dut, corner_set, samples, spec=spec, ramp_samples=ramps)
+
+        return measure, cross_checks
     raise SlopePairError(f"block `{block_name}` has no bench suite yet")
 
 
 def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") -> int:
     """The main job: benches on the schematic, layout, DRC (both decks), LVS, C extraction, the same benches on the
     extracted netlist, then the datasheet and layout PNG in the block's folder and the unmet list. Returns the exit
-    status: non-zero when a sign-off gate fails or a measured binding row misses without being declared unmet."""
+    status: non-zero when a sign-off gate fails or a measured binding row misses (Spec.gates)."""
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
-    measure = _measure(block_name)
+    measure, cross_checks = _suite(block_name, long_form=sample_form == "full")
     samples = spec.samples[sample_form]
     steps, failures = {}, []
 
@@ -102,11 +103,16 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
                      res.count == 0, res.summary())
             lvs = views.lvs(NO_FAULT)
             step("LVS (Magic extraction + netgen, pins and sizes)", lvs.match, lvs.summary())
-        res = measure(view, dut(), corner_set, samples, spec=spec)
+        res = measure(view, dut(), corner_set, samples, spec)
         results[view] = res
-        misses = [v for _, v, binding in res.verdicts if binding and not v.passed and gates(spec, v.row)]
+        misses = [v for _, v, _ in res.verdicts if not v.passed and spec.gates(v.row)]
         step(f"benches, {view} view ({corner_set} corners, {samples} draws)", not misses,
-             f"{len(res.verdicts)} figures, {len(misses)} binding misses, {res.seconds:.0f} s")
+             f"{len(res.verdicts)} figures, {len(misses)} binding misses")
+        checks = cross_checks(res, spec)
+        disagree = [c for c in checks if not c.ok]
+        step(f"second methods, {view} view", bool(checks) and not disagree,
+             f"{len(checks) - len(disagree)} of {len(checks)} agree"
+             + (f"; first disagreeing: {disagree[0].name}: {disagree[0].detail}" if disagree else ""))
 
     built = views.layout(NO_FAULT)
     png = render_png(built.gds, block.folder / "layout.png", cell=built.cell, width=900, height=1100)
@@ -122,6 +128,10 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command))
     print(f"datasheet: {sheet}")
     print(format_unmet(unmet_list(spec, figures)))
+    try:
+        check_release(spec, figures)
+    except SlopePairError as exc:
+        step("release", False, str(exc))
     if failures:
         print("signoff FAILED: " + "; ".join(failures), file=sys.stderr)
         return 1
@@ -129,6 +139,9 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
 
 
 def print_unmet() -> int:
+    """The unmet list from the stored results; fails when the table names a release the list does not allow."""
     spec = Spec()
-    print(format_unmet(unmet_list(spec, load_results())))
+    results = load_results()
+    print(format_unmet(unmet_list(spec, results)))
+    check_release(spec, results)
     return 0

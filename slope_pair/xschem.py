@@ -5,6 +5,7 @@ top cell comes out commented; both are checked here, so a netlist returned by ne
 """
 import os
 from pathlib import Path
+from typing import Sequence
 
 from . import BLOCKS
 from .errors import SlopePairError
@@ -16,14 +17,18 @@ from .signoff._proc import last_error_line, run_logged
 PROJECT_XSCHEMRC = BLOCKS / "xschemrc"
 
 
-def netlist(sch: Path, out_dir: Path, lvs: bool, testbench: bool = False) -> Path:
+def netlist(sch: Path, out_dir: Path, lvs: bool, testbench: bool = False, library_dirs: Sequence[Path] = ()) -> Path:
     """Netlist schematic `sch` into out_dir/<stem>.spice (top cell as `.subckt <stem>`); lvs=True gives the LVS
     netlist (device W L nf m only). Raises SlopePairError (one line) when xschem fails, a symbol is missing, or the
     subcircuit is not written.
 
     testbench=True netlists a bench the way CACE does: the top level stays a deck (no .subckt wrapper), only the kit's
     rc is read and xschem runs in out_dir, so a DUT symbol copied there as type=primitive resolves ahead of the
-    project's subcircuit symbol (the bench then includes the DUT netlist by path)."""
+    project's subcircuit symbol (the bench then includes the DUT netlist by path).
+
+    library_dirs go AHEAD of every other symbol folder, so an edited copy of a block's schematics (a planted
+    schematic fault) is netlisted instead of the originals: xschem resolves a bare `comparator_n.sym` by
+    XSCHEM_LIBRARY_PATH alone, never from the top schematic's own folder. Without them the rc is as it always was."""
     kit = require_kit()
     sch = Path(sch).resolve()
     if not sch.is_file():
@@ -40,6 +45,13 @@ def netlist(sch: Path, out_dir: Path, lvs: bool, testbench: bool = False) -> Pat
     rc_lines = [f"source {{{kit.xschemrc}}}"]
     if PROJECT_XSCHEMRC.is_file() and not testbench:
         rc_lines.append(f"source {{{PROJECT_XSCHEMRC}}}")
+    if library_dirs:
+        dirs = [Path(d).resolve() for d in library_dirs]
+        unusable = [d for d in dirs if not d.is_dir() or any(c in str(d) for c in "{}\\")]
+        if unusable:
+            raise SlopePairError(f"symbol folder missing or not usable in a Tcl list: {unusable[0]}")
+        rc_lines.append(f"set XSCHEM_LIBRARY_PATH [join [list {' '.join(f'{{{d}}}' for d in dirs)} "
+                        f"$XSCHEM_LIBRARY_PATH] :]")
     rcfile = out_dir / f"{cell}.xschemrc"
     write_atomic(rcfile, "\n".join(rc_lines) + "\n")
 

@@ -1,13 +1,23 @@
-# slope-pair specification: the ONE table of limits and corners. Every row of the brief stays here.
+# slope-pair specification: the ONE table of limits, corners and deliverables. Every row of the brief stays here.
 #
-# A row:  id, what, unit, binding (brief rows) or stretch, limit(s) `min` and/or `max` (inclusive), the
-#         `statistic` the bench reports, the `corners` set it is held at, `views` it is held on (schematic =
-#         pre-layout, extracted = post-layout C extraction), `brief` = the brief's figure, printed beside the limit.
-#         A limit may be revised once, by at most a factor of 2 (6 dB), for a written engineering reason
-#         (`revised: {from: <brief limit>, reason: ...}`); tests/test_spec.py holds that rule.
-#         `unmet: <reason>` declares a row that cannot be met or measured yet; it is printed in the unmet list.
-#         Until the first release a binding row may sit on the unmet list; from `release` on, a binding miss fails CI.
-#         A stretch row is measured and printed and gates nothing; a stretch miss is printed in the unmet list.
+# A row:  id, what, unit, binding (the brief's six rows) or stretch, its `limit` with the sense written out, the
+#         `statistic` the bench reports, the `corners` set it is held at, the `views` it is held on (schematic =
+#         pre-layout, extracted = post-layout C extraction), `brief` = the brief's words, printed beside the limit.
+#         Senses (slope_pair.spec.Spec.check is the one checker):
+#           below: X      value <  X   (strict: a value equal to X fails)
+#           at_most: X    value <= X
+#           at_least: X   value >= X
+#           within: [A,B] A <= value <= B
+#         A limit never changes. A binding row holds the brief's figure; a stretch row's limit is derived once from
+#         the hand analysis in its `derivation` and is never eased (tests/test_spec.py holds every limit).
+#         `needs: [deliverable ids]` names what must be built before a row can be measured (printed in the unmet
+#         list); a row whose needs are all built must drop `needs` and be measured.
+#         `out_of_reach: {analysis, attempts (three or more, each with its figure), best}` is the only way a row may
+#         stand at a release; nothing else waives a row. A binding row that misses fails CI, always.
+#         A stretch row that misses is printed in the unmet list and gates nothing else.
+# deliverables: every cell, view and fault of the brief. One leaves the unmet list only by naming, in `test`, the
+#         test or tests (file::function) that prove it; a test fails when a named test does not exist.
+# release: no release is cut while the unmet list holds any row or deliverable, except out_of_reach rows.
 release: null            # no release cut yet (first release = extracted SAR + matched models)
 
 supply:
@@ -35,42 +45,40 @@ rows:
     what: differential non-linearity, worst code
     unit: LSB
     binding: true
-    min: -0.5
-    max: 0.5
-    brief: within +-0.5 LSB
+    limit: {within: [-0.5, 0.5]}
+    brief: DNL within +-0.5 LSB
     statistic: worst code over Monte Carlo, mean +- 3 sigma
     corners: full
     views: [schematic, extracted]
-    unmet: the DAC and SAR logic are not built yet (later issue); the comparator's share is cmp.offset_sigma_diff
+    needs: [dac.schematic, sar_logic.netlist, sar.layout]
 
   - id: adc.inl
     what: integral non-linearity, worst code
     unit: LSB
     binding: true
-    min: -1.0
-    max: 1.0
-    brief: within +-1 LSB
+    limit: {within: [-1.0, 1.0]}
+    brief: INL within +-1 LSB
     statistic: worst code over Monte Carlo, mean +- 3 sigma
     corners: full
     views: [schematic, extracted]
-    unmet: the DAC and SAR logic are not built yet (later issue)
+    needs: [dac.schematic, sar_logic.netlist, sar.layout]
 
   - id: adc.input_range
     what: input range as a fraction of VDD
     unit: VDD
     binding: true
-    min: 0.90
-    brief: at least 90 % of VDD
+    limit: {at_least: 0.90}
+    brief: input range at least 90 % of VDD
     statistic: span of codes 0..255 transitions, worst corner
     corners: full
     views: [schematic, extracted]
-    unmet: the SAR is not built yet; the comparator pair alone decides correctly over cmp.decision_errors' 5 %..95 %
+    needs: [dac.schematic, sar_logic.netlist, sar.layout]
 
   - id: cmp.offset_sigma_n
     what: input-referred offset sigma of the nFET half (sel=1), at vcm = 0.75 VDD and 0.5 VDD
     unit: V
     binding: true
-    max: 3.0e-3
+    limit: {below: 3.0e-3}
     brief: comparator offset sigma below 3 mV per half
     statistic: sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes
     corners: ci
@@ -81,7 +89,7 @@ rows:
     what: input-referred offset sigma of the pFET half (sel=0), at vcm = 0.25 VDD and 0.5 VDD
     unit: V
     binding: true
-    max: 3.0e-3
+    limit: {below: 3.0e-3}
     brief: comparator offset sigma below 3 mV per half
     statistic: sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes
     corners: ci
@@ -92,32 +100,32 @@ rows:
     what: static supply current of the whole converter, idle (clocks stopped)
     unit: A
     binding: true
-    max: 100.0e-9
-    brief: below 100 nA
+    limit: {below: 100.0e-9}
+    brief: static current below 100 nA
     statistic: worst corner, nominal devices
     corners: full
     views: [schematic, extracted]
-    unmet: the whole converter is not built yet; the comparator's share is cmp.static_current
+    needs: [dac.schematic, sar_logic.netlist, sar.layout, tdc.schematic, tdc.layout, buffer.array, buffer.layout]
 
   - id: buffer.retention
     what: gain-cell retention time at the hot corner (gate leakage not modelled by the kit)
     unit: s
     binding: true
-    min: 1.0e-3
-    brief: at least 1 ms at the hot corner
+    limit: {at_least: 1.0e-3}
+    brief: gain-cell retention of at least 1 ms at the hot corner
     statistic: worst cell, worst stored level
     corners: [ff_hot]
     views: [schematic, extracted]
-    unmet: the gain-cell buffer is not built yet (later issue)
+    needs: [buffer.gain_cell, buffer.layout]
 
   # ---------------------------------------------------------------- stretch rows: comparator pair
   - id: cmp.offset_sigma_diff
     what: sigma of Vos,n - Vos,p at mid-rail (sets the DNL step at mid-scale)
     unit: LSB
     binding: false
-    # Hand analysis: the mid-scale code width moves by (Vos,n - Vos,p); holding that step within the
-    # +-0.5 LSB DNL row at 3 sigma needs sigma <= 0.5/3 LSB.
-    max: 0.1667
+    limit: {at_most: 0.1667}
+    derivation: the mid-scale code width moves by (Vos,n - Vos,p); holding that step within the +-0.5 LSB DNL row
+      at 3 sigma needs sigma <= 0.5/3 LSB.
     brief: (derived) DNL within +-0.5 LSB at 3 sigma
     statistic: sample sigma over the Monte Carlo, same samples for both halves
     corners: ci
@@ -128,9 +136,9 @@ rows:
     what: largest mismatch-free (nominal) offset over vcm 5 %..95 % of VDD, with the half the MSB selects
     unit: LSB
     binding: false
-    # The systematic offset (layout asymmetry, the pFET/nFET hand-over) moves with the common mode, so it adds
-    # straight to the converter's INL; it may take half of adc.inl's +-1 LSB, the DAC the other half.
-    max: 0.5
+    limit: {at_most: 0.5}
+    derivation: the systematic offset (layout asymmetry, the pFET/nFET hand-over) moves with the common mode, so it
+      adds straight to the converter's INL; it may take half of adc.inl's +-1 LSB, the DAC the other half.
     brief: (derived) half of adc.inl's +-1 LSB
     statistic: worst over the vcm grid, nominal devices
     corners: ci
@@ -141,7 +149,9 @@ rows:
     what: wrong decisions for inputs 1 mV apart over vcm 5 %..95 % of VDD, with the half the MSB selects
     unit: count
     binding: false
-    max: 0
+    limit: {at_most: 0}
+    derivation: every SAR decision above 1 mV (0.14 LSB) must be right over the whole input range, or a code is
+      missed.
     brief: (derived) rail-to-rail decisions
     statistic: count over the vcm grid, both signs, nominal devices
     corners: ci
@@ -152,9 +162,9 @@ rows:
     what: clk rise to done rise, inputs 1 mV apart, worst over the vcm grid
     unit: s
     binding: false
-    # A 100 kS/s conversion of 9 decisions at a 1 MHz clock leaves a 500 ns high phase; the comparator
-    # may take half of it.
-    max: 250.0e-9
+    limit: {at_most: 250.0e-9}
+    derivation: a 100 kS/s conversion of 9 decisions at a 1 MHz clock leaves a 500 ns high phase; the comparator
+      may take half of it.
     brief: (derived) 100 kS/s with a 1 MHz SAR clock
     statistic: worst over the vcm grid, nominal devices
     corners: ci
@@ -165,11 +175,11 @@ rows:
     what: supply energy per decision (one clock cycle), inputs 1 mV apart, at mid-rail
     unit: J
     binding: false
-    # 9 decisions per conversion should stay below an 8-bit MIM DAC's switching energy (~256 x 8 fF x VDD^2,
-    # about 7 pJ), so <= 1 pJ a decision.
-    max: 1.0e-12
+    limit: {at_most: 1.0e-12}
+    derivation: 9 decisions per conversion should stay below an 8-bit MIM DAC's switching energy (about 256 x 8 fF
+      x VDD^2, 7 pJ), so at most 1 pJ a decision.
     brief: (derived) below the DAC's switching energy
-    statistic: worst over the corners, nominal devices
+    statistic: worst of four cycles, nominal devices
     corners: ci
     views: [schematic, extracted]
     conditions: {vin_diff: 1.0e-3, vcm_fraction: 0.5}
@@ -178,8 +188,8 @@ rows:
     what: static current of the idle comparator pair, clock stopped low
     unit: A
     binding: false
-    # The comparator may take a tenth of the converter's 100 nA static budget.
-    max: 10.0e-9
+    limit: {at_most: 10.0e-9}
+    derivation: the comparator may take a tenth of the converter's 100 nA static budget.
     brief: (derived) a tenth of adc.static_current's 100 nA
     statistic: worst over sel = 0/1 and the inputs at 0.5 VDD, nominal devices
     corners: ci
@@ -190,42 +200,193 @@ rows:
     what: largest difference between a transistor-level code and the behavioural model's, ECG-like cases
     unit: LSB
     binding: false
-    max: 1
+    limit: {at_most: 1}
+    derivation: the brief's own figure, every code within 1 LSB of the model.
     brief: every code within 1 LSB of the model
     statistic: worst code over tests/cases/
     corners: [tt]
     views: [extracted]
-    unmet: the SAR and the behavioural model are not built yet (later issue)
+    needs: [model.behavioural, model.ecg_cases, sar.layout, sar.replay]
 
   - id: tdc.counter_bits
     what: TDC counter width, cleared by each event
     unit: bit
     binding: false
-    min: 10
+    limit: {at_least: 10}
+    derivation: the brief's own figure, a 10-bit counter (1024 time steps between events).
     brief: 10-bit counter
     statistic: design value, checked by a transistor-level count
     corners: ci
     views: [extracted]
-    unmet: the TDC is not built yet (later issue)
+    needs: [tdc.schematic, tdc.layout]
 
   - id: buffer.words
     what: gain-cell buffer words of 18 bits (8-bit voltage + 10-bit time)
     unit: word
     binding: false
-    min: 8
+    limit: {at_least: 8}
+    derivation: the brief's own figure, about 8 words of 18 bits (8-bit code + 10-bit time).
     brief: about 8 words of 18 bits
     statistic: design value, checked by the write-and-read pattern test
     corners: ci
     views: [extracted]
-    unmet: the gain-cell buffer is not built yet (later issue)
+    needs: [buffer.array, buffer.layout, buffer.pattern_test]
 
   - id: buffer.pattern_errors
     what: bit errors in the transistor-level write-and-read pattern test
     unit: count
     binding: false
-    max: 0
+    limit: {at_most: 0}
+    derivation: the brief's own figure, the buffer passes a write-and-read pattern test.
     brief: the buffer passes a write-and-read pattern test
     statistic: count over the pattern, all corners
     corners: ci
     views: [extracted]
-    unmet: the gain-cell buffer is not built yet (later issue)
+    needs: [buffer.array, buffer.layout, buffer.pattern_test]
+
+# ---------------------------------------------------------------- deliverables: every cell, view and fault of the brief
+# `test: null` = not built yet (printed in the unmet list).
+deliverables:
+  # comparator pair (blocks/comparator)
+  - id: comparator.schematic
+    what: comparator pair schematic with its benches
+    test: tests/test_comparator_benches.py::test_every_comparator_row_is_measured_and_recorded_at_every_ci_corner
+  - id: comparator.layout
+    what: comparator pair layout (DRC both decks, LVS pins and sizes)
+    test: [tests/test_signoff_comparator.py::test_clean_layout_magic_drc_is_zero,
+           tests/test_signoff_comparator.py::test_clean_layout_klayout_drc_is_zero,
+           tests/test_signoff_comparator.py::test_clean_layout_lvs_matches_pins_and_sizes]
+  - id: comparator.fault.schematic_missize
+    what: comparator input pair mis-sized in the schematic (offset rows)
+    test: tests/test_comparator_schematic_fault.py::test_missized_input_pair_fails_both_offset_rows
+  - id: comparator.fault.missize
+    what: comparator input pair mis-sized in the layout (LVS)
+    test: tests/test_signoff_comparator.py::test_fault_missize_input_fails_lvs_with_a_property_error
+  - id: comparator.fault.short
+    what: comparator layout net shorted (LVS)
+    test: tests/test_signoff_comparator.py::test_fault_short_fails_lvs_naming_both_nets
+  - id: comparator.fault.open
+    what: comparator layout net opened (LVS)
+    test: tests/test_signoff_comparator.py::test_fault_open_fails_lvs_naming_the_net
+  - id: comparator.fault.spacing
+    what: comparator metal spacing cut (DRC both decks)
+    test: [tests/test_signoff_comparator.py::test_fault_spacing_fails_magic_drc,
+           tests/test_signoff_comparator.py::test_fault_spacing_fails_klayout_beol_check]
+  - id: comparator.fault.poly_spacing
+    what: comparator poly spacing cut (FEOL, DRC both decks)
+    test: [tests/test_signoff_comparator.py::test_fault_poly_spacing_fails_magic_drc,
+           tests/test_signoff_comparator.py::test_fault_poly_spacing_fails_klayout_feol_check]
+  - id: comparator.fault.offgrid
+    what: comparator shape off the manufacturing grid (KLayout off-grid)
+    test: tests/test_signoff_comparator.py::test_fault_offgrid_fails_klayout_offgrid_check
+  # behavioural view
+  - id: model.behavioural
+    what: Python behavioural view (extrema sampler, Bezier reconstruction, SAR, TDC, buffer)
+    test: null
+  - id: model.ecg_cases
+    what: bursty ECG-like waveforms synthesised in tests/cases/
+    test: null
+  # SAR ADC
+  - id: dac.schematic
+    what: 8-bit MIM charge-redistribution DAC schematic
+    test: null
+  - id: dac.layout
+    what: DAC layout (DRC, LVS)
+    test: null
+  - id: sar_logic.netlist
+    what: SAR logic (MSB-selected comparator half, extrema-enhanced skip)
+    test: null
+  - id: sar_logic.layout
+    what: SAR logic layout (standard cells through a flow; DRC, LVS)
+    test: null
+  - id: sar.layout
+    what: the SAR laid out whole (DAC, comparator pair, logic; DRC, LVS, extraction)
+    test: null
+  - id: sar.replay
+    what: transistor replay of tests/cases/ against the model, every code within 1 LSB
+    test: null
+  - id: sar.mutant.flipped_msb_select
+    what: a flipped MSB select fails the replay
+    test: null
+  - id: sar.mutant.halved_msb_cap
+    what: a halved MSB capacitor fails the replay
+    test: null
+  # TDC
+  - id: tdc.schematic
+    what: current-starved ring oscillator and 10-bit counter cleared by each event
+    test: null
+  - id: tdc.layout
+    what: TDC layout (DRC, LVS, extraction)
+    test: null
+  # gain-cell buffer
+  - id: buffer.gain_cell
+    what: 2T/3T gain cell
+    test: null
+  - id: buffer.array
+    what: gain-cell array of 8 words x 18 bits with its periphery
+    test: null
+  - id: buffer.layout
+    what: buffer layout (DRC, LVS, extraction)
+    test: null
+  - id: buffer.pattern_test
+    what: transistor-level write-and-read pattern test of the buffer
+    test: null
+  # views for integration
+  - id: view.lef
+    what: LEF of the converter block
+    test: null
+  - id: view.liberty
+    what: Liberty of the converter block (each entry type checked by simulation)
+    test: null
+  - id: view.verilog
+    what: Verilog model of the converter block
+    test: null
+  # planted faults of each later block (a key device mis-sized, a net shorted, a net opened, a spacing cut)
+  - id: dac.fault.missize
+    what: DAC key device mis-sized
+    test: null
+  - id: dac.fault.short
+    what: DAC net shorted
+    test: null
+  - id: dac.fault.open
+    what: DAC net opened
+    test: null
+  - id: dac.fault.spacing
+    what: DAC spacing cut
+    test: null
+  - id: sar_logic.fault.missize
+    what: SAR logic key device mis-sized
+    test: null
+  - id: sar_logic.fault.short
+    what: SAR logic net shorted
+    test: null
+  - id: sar_logic.fault.open
+    what: SAR logic net opened
+    test: null
+  - id: sar_logic.fault.spacing
+    what: SAR logic spacing cut
+    test: null
+  - id: tdc.fault.missize
+    what: TDC key device mis-sized
+    test: null
+  - id: tdc.fault.short
+    what: TDC net shorted
+    test: null
+  - id: tdc.fault.open
+    what: TDC net opened
+    test: null
+  - id: tdc.fault.spacing
+    what: TDC spacing cut
+    test: null
+  - id: buffer.fault.missize
+    what: buffer key device mis-sized
+    test: null
+  - id: buffer.fault.short
+    what: buffer net shorted
+    test: null
+  - id: buffer.fault.open
+    what: buffer net opened
+    test: null
+  - id: buffer.fault.spacing
+    what: buffer spacing cut
+    test: null

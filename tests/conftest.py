@@ -13,6 +13,11 @@ def pytest_sessionstart(session):
         pytest.exit(str(exc), returncode=3)
 
 
+def pytest_collection_modifyitems(session, config, items):
+    # The quick tests first: a broken checker or parser fails within seconds, before the benches start.
+    items.sort(key=lambda item: item.get_closest_marker("slow") is not None)
+
+
 @pytest.fixture(scope="session")
 def comparator_views():
     """The comparator's layout, checks and extraction, each built once a session (build/runs/test/comparator/)."""

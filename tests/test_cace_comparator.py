@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
 import yaml
 
 from slope_pair import BUILD, REPO
@@ -54,7 +55,7 @@ def test_every_cace_limit_equals_the_spec_rows_limit_and_corner():
                 if side in entry:
                     assert entry[side].get("fail", True) is row.binding, f"{name} {variable} {side} fail"
             covered.add((row.id, corner_name))
-    wanted = {(r.id, c) for r in SPEC.rows.values() if r.id.startswith("cmp.") and not r.unmet
+    wanted = {(r.id, c) for r in SPEC.rows.values() if r.id.startswith("cmp.") and not r.needs
               and "schematic" in r.views for c in r.corners if c in SPEC.corner_sets["ci"]}
     assert covered == wanted
 
@@ -95,6 +96,7 @@ def test_bench_netlists_connect_the_dut_in_port_order():
     assert subckt and subckt[0][2:] == list(block.ports)
 
 
+@pytest.mark.slow
 def test_cace_passes_on_the_schematic():
     require_kit()
     runs = run_dir("schematic/cace")

@@ -5,18 +5,33 @@ and each check on it runs once; the tests only read the cached results. Without 
 """
 import pytest
 
+from slope_pair.blocks import load_block
 from slope_pair.signoff.layout import NO_FAULT
 from slope_pair.signoff.lvs import subckt_ports
 from slope_pair.signoff.render import render_png
 from slope_pair.xschem import netlist
 
+pytestmark = pytest.mark.slow
+
 # The gate each planted fault must fail (block.yaml names the gate; this says how it must show).
 FAULT_EXPECTATIONS = {
     "missize_input": "lvs property error",
-    "short": "lvs fails",
-    "open": "lvs fails",
-    "spacing": "drc on both decks",
+    "short": "lvs fails; netgen names both bridged nets (block.yaml nets)",
+    "open": "lvs fails; netgen names the opened net (block.yaml nets)",
+    "spacing": "drc on both decks; KLayout BEOL m1.2",
+    "poly_spacing": "drc on both decks; KLayout FEOL poly.2 (fails if the deck's feol switch is off)",
+    "offgrid": "KLayout drc only, m2_OFFGRID (planted in the GDS: Magic cannot draw off its 5 nm grid, and its DRC "
+               "reads the clean .mag)",
 }
+# Read without the kit, at collection: the faults of each gate as block.yaml declares them.
+BLOCK_FAULTS = load_block("comparator").layout_faults
+LVS_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "lvs")
+LVS_FAULTS_WITH_NETS = sorted(name for name in LVS_FAULTS if BLOCK_FAULTS[name].nets)
+DRC_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "drc")
+# Front-end categories of the kit deck's FEOL section (wells, implants, diffusion and tap, poly, local contacts):
+# none is reported unless the deck runs with feol=1.
+KLAYOUT_FEOL_PREFIXES = ("dnwell.", "nwell.", "pwde.", "hvtp.", "hvtr.", "lvtn.", "ncm.", "difftap.", "tunm.", "poly.",
+                         "rpm.", "urpm.", "npc.", "nsdm.", "psdm.", "licon.", "thkox.", "ldntm.")
 
 
 @pytest.fixture(scope="module")
@@ -78,25 +93,72 @@ def test_fault_missize_input_fails_lvs_with_a_property_error(views):
     assert any(r.startswith("property errors") for r in result.reasons), result.summary()
 
 
-def test_fault_short_fails_lvs(views):
+def test_fault_short_fails_lvs_naming_both_nets(views):
+    nets = views.block.layout_faults["short"].nets
+    assert set(nets) == {"outp", "outn"}  # the script's first choice of adjacent signal tracks (see its build log)
     result = views.lvs("short")
     assert not result.match, result.summary()
+    assert set(nets) <= set(result.bad_nets), result.summary()
 
 
-def test_fault_open_fails_lvs(views):
+def test_fault_open_fails_lvs_naming_the_net(views):
+    nets = views.block.layout_faults["open"].nets
+    assert nets == ("outp",)  # fault_open in the layout script: one outp source/drain stub left out
     result = views.lvs("open")
     assert not result.match, result.summary()
+    assert set(nets) <= set(result.bad_nets), result.summary()
+
+
+@pytest.mark.parametrize("fault", LVS_FAULTS_WITH_NETS)
+def test_lvs_fault_names_the_nets_block_yaml_declares(views, fault):
+    result = views.lvs(fault)
+    assert not result.match
+    assert set(BLOCK_FAULTS[fault].nets) <= set(result.bad_nets), result.summary()
+    for net in BLOCK_FAULTS[fault].nets:
+        assert net in result.summary()
 
 
 def test_fault_spacing_fails_magic_drc(views):
-    assert views.magic_drc("spacing").count >= 1
+    result = views.magic_drc("spacing")
+    assert any("(met1.2)" in rule for rule in result.by_rule), result.summary()
 
 
-def test_fault_spacing_fails_klayout_drc(views):
-    assert views.klayout_drc("spacing").count >= 1
+def test_fault_spacing_fails_klayout_beol_check(views):
+    result = views.klayout_drc("spacing")
+    assert "m1.2" in result.by_rule, result.summary()
 
 
-@pytest.mark.parametrize("fault", ["missize_input", "short", "open"])
+def test_fault_poly_spacing_fails_magic_drc(views):
+    result = views.magic_drc("poly_spacing")
+    assert any("(poly.2)" in rule for rule in result.by_rule), result.summary()
+
+
+def test_fault_poly_spacing_fails_klayout_feol_check(views):
+    result = views.klayout_drc("poly_spacing")
+    assert "poly.2" in result.by_rule, result.summary()
+    assert any(rule.startswith(KLAYOUT_FEOL_PREFIXES) for rule in result.by_rule), result.summary()
+
+
+def test_fault_offgrid_fails_klayout_offgrid_check(views):
+    # Only KLayout's deck can see it: the fault is put into the GDS after Magic writes it (Magic draws nothing finer
+    # than its 5 nm grid), and Magic's DRC reads the .mag.
+    result = views.klayout_drc("offgrid")
+    assert "m2_OFFGRID" in result.by_rule, result.summary()
+
+
+@pytest.mark.parametrize("fault", DRC_FAULTS)
+def test_drc_fault_shows_on_the_decks_block_yaml_declares(views, fault):
+    declared = BLOCK_FAULTS[fault]
+    magic, klayout = views.magic_drc(fault), views.klayout_drc(fault)
+    if "magic" in declared.decks:
+        assert magic.count >= 1, magic.summary()
+    else:
+        assert magic.count == 0, magic.summary()  # a GDS-only fault: the .mag Magic checks is the clean one
+    assert ("klayout" in declared.decks) == (klayout.count >= 1), klayout.summary()
+    assert set(declared.klayout_rules) <= set(klayout.by_rule), klayout.summary()
+
+
+@pytest.mark.parametrize("fault", LVS_FAULTS)
 def test_lvs_faults_are_drc_clean(views, fault):
     # An LVS fault must be seen by LVS, not hidden behind a DRC error the layout script drew by accident.
     assert views.magic_drc(fault).count == 0, views.magic_drc(fault).summary()

@@ -1,15 +1,24 @@
-"""The sign-off parsers on stored real outputs (tests/cases/signoff/README.md): clean passes, one step past fails."""
+"""The sign-off parsers on stored real outputs (tests/cases/signoff/README.md): clean passes, one step past fails.
+Also the LVS gate itself (check_lvs) on the small inverter test cell, where a check lies outside netgen's parser.
+"""
 import shutil
 
 import pytest
 
 from slope_pair import REPO
+from slope_pair.blocks import Block, parse_layout_faults
 from slope_pair.errors import SlopePairError
+from slope_pair.runs import run_dir
 from slope_pair.signoff.drc import parse_lyrdb, parse_magic_drc
-from slope_pair.signoff.lvs import parse_netgen, subckt_ports
+from slope_pair.signoff.layout import run_layout_script
+from slope_pair.signoff.lvs import check_lvs, parse_netgen, subckt_ports
+from slope_pair.xschem import netlist
 
 CASES = REPO / "tests" / "cases" / "signoff"
 INV_PORTS = ["VDD", "VSS", "A", "Y"]
+# The inverter test cell as a block (it has no datasheet and no declared faults).
+INV_BLOCK = Block(name="inv_cell", folder=CASES, cell="inv_cell", schematic=CASES / "inv_cell.sch",
+                  layout_script=CASES / "inv_cell.tcl", cace_datasheet=None, ports=tuple(INV_PORTS), layout_faults={})
 
 
 # ------------------------------------------------------------------------------------------------ Magic DRC report
@@ -87,6 +96,12 @@ def _netgen(case, cell="inv_cell", ports=INV_PORTS, folder=None):
     return parse_netgen(folder / "comp.out", folder / "comp.json", cell, ports)
 
 
+def _named_bad_nets(result) -> set:
+    """The nets a failed result's reasons name as bad (what a reader of the summary sees)."""
+    prefix = "nets netgen reports as bad:"
+    return {n for r in result.reasons if r.startswith(prefix) for n in r[len(prefix):].strip().split(", ")}
+
+
 def test_netgen_clean_matches():
     result = _netgen("clean")
     assert result.match, result.reasons
@@ -114,10 +129,29 @@ def test_netgen_match_with_ports_other_than_the_blocks_fails():
     assert any("layout pins differ" in r for r in result.reasons)
 
 
-def test_netgen_short_fails():
+def test_netgen_short_fails_and_names_both_nets():
     result = _netgen("short")
     assert not result.match
     assert any(r.startswith("final result: Top level cell failed pin matching") for r in result.reasons)
+    assert {"A", "Y"} <= set(result.bad_nets), result.bad_nets  # the fault shorts A to Y
+    assert {"A", "Y"} <= _named_bad_nets(result), result.reasons
+
+
+def test_netgen_open_fails_and_names_the_opened_net():
+    result = _netgen("open")
+    assert not result.match
+    assert "A" in result.bad_nets, result.bad_nets  # the gate strip of A is cut: the pFET gate floats
+    assert "A" in _named_bad_nets(result), result.reasons
+
+
+def test_netgen_verdict_is_the_last_final_result_line():
+    # One netgen session compared the subcell (a match) and then the top cell (a fault) into one comp.out.
+    lines = (CASES / "netgen" / "two_final_results" / "comp.out").read_text().splitlines()
+    finals = [l for l in lines if l.startswith("Final result:")]
+    assert len(finals) == 2 and finals[0] == "Final result: Circuits match uniquely."  # the case is what it claims
+    result = _netgen("two_final_results", cell="buf")
+    assert not result.match
+    assert "final result: Top level cell failed pin matching." in result.reasons, result.reasons
 
 
 def test_netgen_missing_comp_out_fails(tmp_path):
@@ -144,3 +178,54 @@ def test_subckt_ports_reads_continuation_lines(tmp_path):
     assert subckt_ports(spice, "top") == INV_PORTS
     with pytest.raises(SlopePairError, match="holds no `.subckt other`"):
         subckt_ports(spice, "other")
+
+
+# ------------------------------------------------------------------------------------------------ block.yaml faults
+def test_layout_faults_read_both_forms():
+    faults = parse_layout_faults({"missize": "lvs", "short": {"gate": "lvs", "nets": ["a", "b"]},
+                                  "cut": {"gate": "drc", "klayout_rules": ["poly.2"]}}, "test")
+    assert faults["missize"].gate == "lvs" and faults["missize"].nets == ()
+    assert faults["short"].nets == ("a", "b")
+    assert faults["cut"].decks == ("magic", "klayout") and faults["cut"].planted_in == "script"
+
+
+@pytest.mark.parametrize("raw", [
+    {"f": "erc"},
+    {"f": {"gate": "lvs", "net": ["a"]}},
+    {"f": {"gate": "lvs", "nets": "a"}},
+    {"f": {"gate": "lvs", "klayout_rules": ["m1.2"]}},
+    {"f": {"gate": "drc", "nets": ["a"]}},
+    {"f": {"gate": "drc", "decks": ["calibre"]}},
+    # Magic's DRC reads the .mag, never the GDS: a fault put into the GDS cannot be claimed for it
+    {"f": {"gate": "drc", "decks": ["magic", "klayout"], "planted_in": "gds"}},
+])
+def test_layout_faults_refuse_what_no_gate_can_check(raw):
+    with pytest.raises(SlopePairError, match="layout fault `f`"):
+        parse_layout_faults(raw, "test")
+
+
+# ------------------------------------------------------------------------------------------------ check_lvs (real run)
+@pytest.fixture(scope="module")
+def inv_layout():
+    return run_layout_script(INV_BLOCK.layout_script, INV_BLOCK.cell, run_dir("test/inv_cell") / "layout")
+
+
+@pytest.mark.slow
+def test_check_lvs_fails_on_schematic_ports_in_another_order(inv_layout):
+    out = run_dir("test/inv_cell/port_order")
+    schematic = netlist(INV_BLOCK.schematic, out / "schematic", lvs=True)
+    assert subckt_ports(schematic, INV_BLOCK.cell) == INV_PORTS
+    in_order = check_lvs(INV_BLOCK, inv_layout, out / "in_order", schematic=schematic)
+    assert in_order.match, in_order.summary()
+
+    # Same pins, another order: netgen pairs pins by name and matches; a bench connects them by position.
+    reordered_ports = ["A", "Y", "VDD", "VSS"]
+    header = f".subckt {INV_BLOCK.cell} {' '.join(INV_PORTS)}"
+    text = schematic.read_text()
+    assert text.count(header) == 1
+    reordered = out / "inv_cell_reordered.spice"
+    reordered.write_text(text.replace(header, f".subckt {INV_BLOCK.cell} {' '.join(reordered_ports)}"))
+    result = check_lvs(INV_BLOCK, inv_layout, out / "reordered", schematic=reordered)
+    assert not result.match
+    assert result.reasons == [f"schematic subckt ports {reordered_ports} are not the block's {INV_PORTS}"], \
+        result.summary()

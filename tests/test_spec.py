@@ -1,67 +1,100 @@
-"""The spec table and its one checker: every limit has a case just past it, on each side, that must fail."""
+"""The spec table and its one checker: every limit held at its figure, a case just past it on each side, the gates,
+the deliverables, the unmet list and the release rule."""
+import copy
 import math
 
 import pytest
+import yaml
 
-from slope_pair.spec import Spec, format_unmet, unmet_list
+from slope_pair.errors import SlopePairError
+from slope_pair.spec import (SENSES, Spec, check_release, format_unmet, release_blockers, named_test_exists,
+                             unmet_list)
 
 SPEC = Spec()
-BRIEF_ROWS = {
-    "adc.dnl", "adc.inl", "adc.input_range", "cmp.offset_sigma_n", "cmp.offset_sigma_p",
-    "adc.static_current", "buffer.retention",
+
+# The brief's binding rows, as the brief words them: DNL within +-0.5 LSB; INL within +-1 LSB; input range at least
+# 90 % of VDD; comparator offset sigma below 3 mV per half; static current below 100 nA; gain-cell retention of at
+# least 1 ms at the hot corner. Written here by hand, not read from spec.yaml, so a limit that moves fails.
+BRIEF = {
+    "adc.dnl": ("within", -0.5, 0.5),
+    "adc.inl": ("within", -1.0, 1.0),
+    "adc.input_range": ("at_least", 0.90, None),
+    "cmp.offset_sigma_n": ("below", None, 3e-3),
+    "cmp.offset_sigma_p": ("below", None, 3e-3),
+    "adc.static_current": ("below", None, 100e-9),
+    "buffer.retention": ("at_least", 1e-3, None),
 }
+# The stretch rows' limits as their hand analysis set them once (spec.yaml `derivation`). Never eased.
+STRETCH = {
+    "cmp.offset_sigma_diff": ("at_most", None, 0.1667),
+    "cmp.offset_systematic": ("at_most", None, 0.5),
+    "cmp.decision_errors": ("at_most", None, 0.0),
+    "cmp.decision_time": ("at_most", None, 250e-9),
+    "cmp.energy_per_decision": ("at_most", None, 1e-12),
+    "cmp.static_current": ("at_most", None, 10e-9),
+    "model.code_agreement": ("at_most", None, 1.0),
+    "tdc.counter_bits": ("at_least", 10.0, None),
+    "buffer.words": ("at_least", 8.0, None),
+    "buffer.pattern_errors": ("at_most", None, 0.0),
+}
+FROZEN = {**BRIEF, **STRETCH}
 
 
-def _just_past(limit, direction):
-    """A value a hair beyond the limit: 1e-6 relative (or absolute at zero) in `direction` (+1 above, -1 below)."""
-    step = abs(limit) * 1e-6 if limit else 1e-9
-    return limit + direction * step
+# ------------------------------------------------------------------------------------------------ limits
+def test_binding_rows_are_exactly_the_brief_rows():
+    assert {r.id for r in SPEC.rows.values() if r.binding} == set(BRIEF)
+    assert {r.id for r in SPEC.rows.values() if not r.binding} == set(STRETCH)
 
 
-LIMIT_CASES = [(row.id, side) for row in SPEC.rows.values() for side in ("min", "max") if getattr(row, side) is not None]
-
-
-@pytest.mark.parametrize("row_id,side", LIMIT_CASES)
-def test_just_past_each_limit_fails_and_the_limit_itself_passes(row_id, side):
+@pytest.mark.parametrize("row_id", sorted(FROZEN))
+def test_every_limit_and_sense_is_the_one_written_here(row_id):
     row = SPEC.rows[row_id]
-    limit = getattr(row, side)
-    outward = +1 if side == "max" else -1
-    assert not SPEC.check(row_id, _just_past(limit, outward)).passed
-    assert SPEC.check(row_id, limit).passed
-    assert SPEC.check(row_id, _just_past(limit, -outward)).passed or (row.min is not None and row.max is not None
-                                                                          and row.min == row.max)
+    assert (row.sense, row.min, row.max) == FROZEN[row_id]
+
+
+def _edges(row_id):
+    """(value, passes?) at the written figure itself and one floating-point step to either side of it."""
+    sense, low, high = FROZEN[row_id]
+    cases = []
+    if high is not None:  # an upper limit
+        cases += [(high, sense != "below"), (math.nextafter(high, math.inf), False),
+                  (math.nextafter(high, -math.inf), True)]
+    if low is not None:  # a lower limit
+        cases += [(low, True), (math.nextafter(low, -math.inf), False), (math.nextafter(low, math.inf), True)]
+    return cases
+
+
+EDGE_CASES = [(row_id, value, ok) for row_id in sorted(FROZEN) for value, ok in _edges(row_id)]
+
+
+@pytest.mark.parametrize("row_id,value,ok", EDGE_CASES)
+def test_the_figure_itself_and_one_step_past_it(row_id, value, ok):
+    # `below` is strict: the figure itself fails; `at_most`, `at_least` and `within` hold it. One floating-point step
+    # outward fails, one inward passes, so a limit moved by any amount fails here.
+    assert SPEC.check(row_id, value).passed is ok, f"{row_id} at {value!r}"
+
+
+def test_below_rows_fail_at_equality_and_print_strict():
+    assert not SPEC.check("cmp.offset_sigma_n", 3.000e-3).passed
+    assert not SPEC.check("adc.static_current", 100e-9).passed
+    assert SPEC.rows["cmp.offset_sigma_n"].limit_text() == "< 3 mV"
+    assert SPEC.rows["adc.static_current"].limit_text() == "< 100 nA"
+    assert SPEC.rows["adc.dnl"].limit_text() == "within +-0.5 LSB"
+    assert SPEC.rows["buffer.retention"].limit_text() == ">= 1 ms"
+    assert SPEC.rows["cmp.decision_time"].limit_text() == "<= 250 ns"
 
 
 @pytest.mark.parametrize("row_id", sorted(SPEC.rows))
-@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf"), None, "3 mV"])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf"), None, "3 mV", "0.001"])
 def test_non_numbers_never_pass(row_id, bad):
     assert not SPEC.check(row_id, bad).passed
 
 
-def test_binding_rows_are_exactly_the_brief_rows():
-    assert {r.id for r in SPEC.rows.values() if r.binding} == BRIEF_ROWS
-
-
-def test_the_brief_limits_are_held():
-    rows = SPEC.rows
-    assert (rows["adc.dnl"].min, rows["adc.dnl"].max) == (-0.5, 0.5)
-    assert (rows["adc.inl"].min, rows["adc.inl"].max) == (-1.0, 1.0)
-    assert rows["adc.input_range"].min == 0.90
-    assert rows["cmp.offset_sigma_n"].max == rows["cmp.offset_sigma_p"].max == 3.0e-3
-    assert rows["adc.static_current"].max == 100e-9
-    assert rows["buffer.retention"].min == 1e-3 and rows["buffer.retention"].corners == ("ff_hot",)
-
-
-def test_revised_limits_move_once_by_at_most_a_factor_of_two_and_keep_the_brief_figure():
+def test_every_row_prints_the_brief_and_every_stretch_row_its_derivation():
     for row in SPEC.rows.values():
         assert row.brief, f"{row.id} prints no brief figure"
-        if not row.revised:
-            continue
-        assert set(row.revised) == {"from", "reason"}, f"{row.id}: a revision is one `from` and one `reason`"
-        assert len(row.revised["reason"].split()) >= 8, f"{row.id}: the reason must be written out"
-        new = row.max if row.max is not None else row.min
-        old = float(row.revised["from"])
-        assert old and new and abs(math.log2(abs(new / old))) <= 1.0 + 1e-12, f"{row.id}: more than a factor of 2"
+        if not row.binding:
+            assert len(row.derivation.split()) >= 8, f"{row.id}: the hand analysis must be written out"
 
 
 def test_corners_ci_are_typical_and_the_two_extremes():
@@ -69,18 +102,203 @@ def test_corners_ci_are_typical_and_the_two_extremes():
     assert ci == {"tt": ("tt", 27, 1.80), "ss_cold": ("ss", -40, 1.62), "ff_hot": ("ff", 85, 1.98)}
     full = {(c.process, c.temp, c.vdd) for c in SPEC.corner_set("full")}
     assert len(full) == 45 and ("fs", 85, 1.62) in full and ("sf", -40, 1.98) in full
+    assert SPEC.rows["buffer.retention"].corners == ("ff_hot",)
 
 
-def test_unmet_list_holds_declared_rows_misses_and_unmeasured_rows():
+# ------------------------------------------------------------------------------------------------ the table refuses
+def _table(tmp_path, change):
+    """A copy of the real table, changed by `change(raw)`, loaded as a Spec."""
+    raw = copy.deepcopy(SPEC.raw)
+    change(raw)
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(raw, sort_keys=False))
+    return Spec(path)
+
+
+def _row(raw, row_id):
+    return next(r for r in raw["rows"] if r["id"] == row_id)
+
+
+@pytest.mark.parametrize("key,value", [
+    ("unmet", "the comparator is not built yet"),  # nothing declares a binding row met or waived
+    ("revised", {"from": 3e-3, "reason": "eased for a written engineering reason of more than eight words"}),
+    ("max", 6e-3),  # a limit without its sense
+])
+def test_a_binding_row_cannot_be_declared_unmet_revised_or_limited_without_a_sense(tmp_path, key, value):
+    with pytest.raises(SlopePairError, match=f"unknown key `{key}`"):
+        _table(tmp_path, lambda raw: _row(raw, "cmp.offset_sigma_n").update({key: value}))
+
+
+@pytest.mark.parametrize("limit", [{"below": 3e-3, "at_most": 3e-3}, {"under": 3e-3}, {"within": [1, 0]},
+                                   {"below": float("nan")}, {"below": "3 mV"}, {"within": [0.5]}])
+def test_malformed_limits_are_refused(tmp_path, limit):
+    with pytest.raises(SlopePairError):
+        _table(tmp_path, lambda raw: _row(raw, "cmp.offset_sigma_n").update({"limit": limit}))
+
+
+def test_a_stretch_row_needs_its_derivation(tmp_path):
+    with pytest.raises(SlopePairError, match="derivation"):
+        _table(tmp_path, lambda raw: _row(raw, "cmp.decision_time").pop("derivation"))
+
+
+def test_needs_must_name_a_deliverable_and_go_once_built(tmp_path):
+    with pytest.raises(SlopePairError, match="not a deliverable"):
+        _table(tmp_path, lambda raw: _row(raw, "adc.dnl").update({"needs": ["no.such.thing"]}))
+    with pytest.raises(SlopePairError, match="drop `needs`"):
+        _table(tmp_path, lambda raw: _row(raw, "cmp.decision_time").update({"needs": ["comparator.layout"]}))
+
+
+def test_deliverables_have_id_what_test_only(tmp_path):
+    with pytest.raises(SlopePairError, match="keys are id, what, test"):
+        _table(tmp_path, lambda raw: raw["deliverables"][0].update({"built": True}))
+    with pytest.raises(SlopePairError, match="appears twice"):
+        _table(tmp_path, lambda raw: raw["deliverables"].append(dict(raw["deliverables"][0])))
+
+
+OUT_OF_REACH = {
+    "analysis": " ".join(["word"] * 30),
+    "attempts": [{"what": "first", "figure": 0.21}, {"what": "second", "figure": 0.19}, {"what": "third", "figure": 0.18}],
+    "best": 0.18,
+}
+
+
+@pytest.mark.parametrize("change,why", [
+    (lambda o: o.update({"analysis": "too short"}), "written out"),
+    (lambda o: o["attempts"].pop(), "three or more attempts"),
+    (lambda o: o["attempts"][0].pop("figure"), "three or more attempts"),
+    (lambda o: o.update({"best": 0.1}), "meets the limit"),
+    (lambda o: o.pop("best"), "exactly analysis, attempts, best"),
+])
+def test_out_of_reach_needs_analysis_three_attempts_and_a_missing_best(tmp_path, change, why):
+    oor = copy.deepcopy(OUT_OF_REACH)
+    change(oor)
+    with pytest.raises(SlopePairError, match=why):
+        _table(tmp_path, lambda raw: _row(raw, "cmp.offset_sigma_diff").update({"out_of_reach": oor}))
+
+
+# ------------------------------------------------------------------------------------------------ gates
+def test_every_binding_row_gates_and_no_stretch_row_does():
+    for row in SPEC.rows.values():
+        assert SPEC.gates(row.id) is row.binding, row.id
+    assert SENSES == ("below", "at_most", "at_least", "within")
+
+
+def test_only_a_row_shown_out_of_reach_stands_aside(tmp_path):
+    oor = dict(OUT_OF_REACH, best=3.2e-3, attempts=[{"what": w, "figure": 3.3e-3} for w in "abc"])
+    spec = _table(tmp_path, lambda raw: _row(raw, "cmp.offset_sigma_p").update({"out_of_reach": oor}))
+    assert not spec.gates("cmp.offset_sigma_p") and spec.gates("cmp.offset_sigma_n")
+
+
+# ------------------------------------------------------------------------------------------------ deliverables
+BRIEF_DELIVERABLES = {
+    "model.behavioural", "model.ecg_cases", "dac.schematic", "dac.layout", "sar_logic.netlist", "sar_logic.layout",
+    "sar.layout", "sar.replay", "sar.mutant.flipped_msb_select", "sar.mutant.halved_msb_cap", "tdc.schematic",
+    "tdc.layout", "buffer.gain_cell", "buffer.array", "buffer.layout", "buffer.pattern_test", "view.lef",
+    "view.liberty", "view.verilog", "comparator.schematic", "comparator.layout",
+} | {f"{block}.fault.{kind}" for block in ("comparator", "dac", "sar_logic", "tdc", "buffer")
+     for kind in ("missize", "short", "open", "spacing")}
+
+
+def test_the_deliverables_cover_every_cell_view_and_fault_of_the_brief():
+    assert BRIEF_DELIVERABLES <= set(SPEC.deliverables)
+
+
+def test_every_deliverable_marked_built_names_a_test_that_exists():
+    for item in SPEC.deliverables.values():
+        for ref in item.tests:
+            assert named_test_exists(ref), f"{item.id}: no test {ref}"
+
+
+def test_named_test_exists_reads_the_file():
+    assert named_test_exists("tests/test_spec.py::test_named_test_exists_reads_the_file")
+    assert named_test_exists("tests/test_spec.py::test_the_figure_itself_and_one_step_past_it[adc.dnl-0.5-True]")
+    for ref in ("tests/test_spec.py::test_no_such_thing", "tests/nothing.py::test_x", "tests/test_spec.py",
+                "tests/test_spec.py::_table", "", None):
+        assert not named_test_exists(ref), ref
+
+
+# ------------------------------------------------------------------------------------------------ unmet list
+def _met_everywhere(spec):
+    """A result meeting every row at every corner and view it is held to."""
+    out = []
+    for row in spec.rows.values():
+        value = {"below": (row.max or 1.0) * 0.5 if row.max else -1.0, "at_most": row.max,
+                 "at_least": row.min, "within": 0.0}[row.sense]
+        out += [{"row": row.id, "view": v, "corner": c, "value": value} for v in row.views for c in row.corners]
+    return out
+
+
+def _all_built(raw):
+    for item in raw["deliverables"]:
+        item["test"] = "tests/test_spec.py::test_named_test_exists_reads_the_file"
+    for row in raw["rows"]:
+        row.pop("needs", None)
+
+
+def test_unmet_list_holds_misses_unmeasured_rows_and_unbuilt_deliverables():
     row = SPEC.rows["cmp.offset_sigma_n"]
     good = [{"row": row.id, "view": v, "corner": c, "value": 1e-3} for v in row.views for c in row.corners]
-    entries = dict((r.id, why) for r, why in unmet_list(SPEC, good))
+    entries = {e.id: e for e in unmet_list(SPEC, good)}
     assert "cmp.offset_sigma_n" not in entries
-    assert "adc.dnl" in entries and "not yet measurable" in entries["adc.dnl"]
-    bad = good[:-1] + [{**good[-1], "value": 3.1e-3}]
-    entries = dict((r.id, why) for r, why in unmet_list(SPEC, bad))
-    assert "missed" in entries["cmp.offset_sigma_n"] and "3.1 mV" in entries["cmp.offset_sigma_n"]
-    entries = dict((r.id, why) for r, why in unmet_list(SPEC, good[:-1]))
-    assert "not measured" in entries["cmp.offset_sigma_n"]
-    text = format_unmet(unmet_list(SPEC, good))
-    assert text.splitlines()[1].startswith("  [BINDING]")
+    assert "not measured" in entries["adc.dnl"].text and "needs dac.schematic" in entries["adc.dnl"].text
+    assert entries["dac.schematic"].kind == "deliverable" and "not built" in entries["dac.schematic"].text
+    bad = good[:-1] + [{**good[-1], "value": 3.0e-3}]  # equal to a `below` limit: a miss
+    entries = {e.id: e for e in unmet_list(SPEC, bad)}
+    assert "missed" in entries["cmp.offset_sigma_n"].text and "3 mV" in entries["cmp.offset_sigma_n"].text
+    entries = {e.id: e for e in unmet_list(SPEC, good[:-1])}
+    assert "not measured" in entries["cmp.offset_sigma_n"].text
+    lines = format_unmet(unmet_list(SPEC, good)).splitlines()
+    assert lines[1].startswith("  [BINDING]") and any(l.startswith("  [not built]") for l in lines)
+
+
+def test_unmet_list_is_empty_only_when_everything_is_built_and_met(tmp_path):
+    spec = _table(tmp_path, _all_built)
+    results = _met_everywhere(spec)
+    assert unmet_list(spec, results) == []
+    assert format_unmet([]).splitlines()[1] == "  (empty)"
+    assert [e.id for e in unmet_list(spec, results[1:])] == [results[0]["row"]]
+
+
+def test_a_deliverable_naming_a_missing_test_stays_on_the_list(tmp_path):
+    def change(raw):
+        _all_built(raw)
+        raw["deliverables"][0]["test"] = "tests/test_spec.py::test_that_was_never_written"
+
+    spec = _table(tmp_path, change)
+    entries = unmet_list(spec, _met_everywhere(spec))
+    assert [e.id for e in entries] == [spec.raw["deliverables"][0]["id"]]
+    assert "does not exist" in entries[0].text
+
+
+# ------------------------------------------------------------------------------------------------ release rule
+def test_no_release_while_the_list_holds_a_row_or_a_deliverable(tmp_path):
+    spec = _table(tmp_path, lambda raw: raw.update({"release": "v0.1"}))
+    with pytest.raises(SlopePairError, match="cannot be cut"):
+        check_release(spec, _met_everywhere(spec))  # deliverables not built
+    built = _table(tmp_path, lambda raw: (_all_built(raw), raw.update({"release": "v0.1"})))
+    results = _met_everywhere(built)
+    check_release(built, results)  # everything built and met: the release stands
+    with pytest.raises(SlopePairError, match="first: cmp.offset_sigma_n"):
+        check_release(built, [r if r["row"] != "cmp.offset_sigma_n" else {**r, "value": 3e-3} for r in results])
+
+
+def test_only_out_of_reach_rows_may_stand_at_a_release(tmp_path):
+    oor = dict(OUT_OF_REACH, best=0.3)
+
+    def change(raw):
+        _all_built(raw)
+        raw["release"] = "v0.1"
+        _row(raw, "cmp.offset_sigma_diff")["out_of_reach"] = oor
+
+    spec = _table(tmp_path, change)
+    results = [r if r["row"] != "cmp.offset_sigma_diff" else {**r, "value": 0.3} for r in _met_everywhere(spec)]
+    entries = unmet_list(spec, results)
+    assert [e.id for e in entries] == ["cmp.offset_sigma_diff"] and entries[0].out_of_reach
+    assert "best figure 0.3 LSB after 3 recorded attempts" in entries[0].text
+    assert release_blockers(spec, results) == []
+    check_release(spec, results)
+
+
+def test_the_table_names_no_release_while_deliverables_are_unbuilt():
+    assert release_blockers(SPEC, []) and not SPEC.release
+    check_release(SPEC, [])

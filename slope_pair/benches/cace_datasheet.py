@@ -36,7 +36,8 @@ FAMILIES = {
         "template": C.STATIC_TB, "mismatch": False,
         "variables": [None, "i_static", "i_static_gmin_check", "i_static_tran"],
         "rows": {"i_static": "cmp.static_current", "i_static_tran": "cmp.static_current"},
-        "what": "static supply current, clock stopped low, per sel (operating point and transient average)",
+        "what": "static supply current, clock stopped low, per sel (operating point; and a transient that clocks four "
+                "cycles and idles, averaged late in the idle)",
     },
     "decisions": {
         "template": C.DECISION_TB, "mismatch": False,
@@ -51,7 +52,8 @@ FAMILIES = {
         "variables": ["sigma_n", "sigma_p", "sigma_diff", None, None, None, None, "invalid_searches", None],
         "rows": {"sigma_n": "cmp.offset_sigma_n", "sigma_p": "cmp.offset_sigma_p",
                  "sigma_diff": "cmp.offset_sigma_diff"},
-        "what": f"offset sigma by bisection, a short Monte Carlo of {CACE_OFFSET_SAMPLES} draws (ours: 30 or 200)",
+        "what": f"offset sigma by bisection, checked by fixed inputs, a short Monte Carlo of {CACE_OFFSET_SAMPLES} draws "
+                "(ours: 30 or 200)",
     },
 }
 
@@ -83,7 +85,9 @@ def bench_values(family: str, corner, spec: Spec) -> dict:
 
 
 def limit_entry(row) -> dict:
-    """The row's limits; a stretch row gates nothing (spec.yaml), so CACE shows its limit with `fail: false`."""
+    """The row's limits; a stretch row gates nothing (spec.yaml), so CACE shows its limit with `fail: false`.
+    CACE's minimum and maximum are inclusive: a `below` row's strict limit is held by Spec.check in our own benches
+    (a figure exactly at the limit is a measure-zero event for CACE's simulated figures)."""
     entry = {}
     for side, value in (("minimum", row.min), ("maximum", row.max)):
         if value is not None:

@@ -1,18 +1,18 @@
 """Run one external tool with its output captured to a log file: the only place the sign-off code starts processes.
 
 Every EDA tool here (Magic, netgen, KLayout, xschem) exits 0 on most failures, so callers judge success from the
-log and the files written; this helper only guarantees the log exists and a hang or a missing tool is a clear error.
+log and the files written; this helper only guarantees the log exists and a missing tool is a clear error. No run is
+bounded in seconds (the project bounds work by counts); stdin is closed, so a tool asking for input reads end-of-file.
 """
 import os
 import subprocess
 from pathlib import Path
 
-from ..errors import SlopePairError
+from ..errors import MissingTool
 from ..kit import require_tool
 
-# A hang is a failure, not a result: this bound is far above any run of a single block (minutes) and only stops a
-# tool that waits for input it will never get.
-HANG_LIMIT_S = 3600
+# The EDA Python that holds the klayout module (the project venv does not).
+DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
 
 
 def run_logged(cmd: list, cwd: Path, log: Path, env: dict | None = None) -> tuple[int, str]:
@@ -26,12 +26,17 @@ def run_logged(cmd: list, cwd: Path, log: Path, env: dict | None = None) -> tupl
     with open(log, "w") as handle:
         handle.write("# " + " ".join(str(c) for c in [exe, *cmd[1:]]) + "\n")
         handle.flush()
-        try:
-            proc = subprocess.run([exe, *[str(c) for c in cmd[1:]]], cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
-                                  stdout=handle, stderr=subprocess.STDOUT, timeout=HANG_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise SlopePairError(f"{Path(cmd[0]).name} hung (no exit after {HANG_LIMIT_S} s); log: {log}") from None
+        proc = subprocess.run([exe, *[str(c) for c in cmd[1:]]], cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
+                              stdout=handle, stderr=subprocess.STDOUT)
     return proc.returncode, log.read_text(errors="replace")
+
+
+def klayout_python() -> str:
+    """The Python holding the klayout module ($PYTHON_EXE, or the EDA default); MissingTool if it is absent."""
+    python = os.environ.get("PYTHON_EXE", DEFAULT_PYTHON_EXE)
+    if not Path(python).is_file():
+        raise MissingTool(f"missing tool: PYTHON_EXE={python} (the Python holding the klayout module)")
+    return python
 
 
 def fresh_outputs(out_dir: Path, final_name: str, partial_name: str) -> tuple[Path, Path, Path]:

@@ -5,6 +5,7 @@ from pathlib import Path
 from ..blocks import Block, load_block
 from ..errors import SlopePairError
 from ..runs import run_dir
+from .gds_faults import GDS_FAULTS
 from .magic import run_magic, tcl_quote
 
 NO_FAULT = "none"
@@ -27,14 +28,22 @@ def build_layout(block, run_name: str, fault: str | None = None) -> LayoutBuild:
     """Run the block's layout script into build/runs/<run_name>/layout/ (made fresh) and return the views.
 
     The script contract: `SP_OUT=<dir> SP_FAULT=<none|fault>`; it writes <dir>/<cell>.mag (+ subcells) and
-    <dir>/<cell>.gds. Fails with a one-line SlopePairError if the script fails or either view is missing or empty.
+    <dir>/<cell>.gds. A fault declared `planted_in: gds` (one Magic cannot draw) is then put into the GDS here; the
+    script draws the clean layout for it. Fails with a one-line SlopePairError if the script fails, either view is
+    missing or empty, or the fault cannot be planted.
     """
     block = as_block(block)
     fault = fault or NO_FAULT
     if fault != NO_FAULT and fault not in block.layout_faults:
         known = ", ".join(sorted(block.layout_faults)) or "none"
         raise SlopePairError(f"block {block.name} has no layout fault `{fault}` (known: {known})")
-    return run_layout_script(block.layout_script, block.cell, run_dir(run_name, fresh=False) / "layout", fault)
+    built = run_layout_script(block.layout_script, block.cell, run_dir(run_name, fresh=False) / "layout", fault)
+    if fault != NO_FAULT and block.layout_faults[fault].planted_in == "gds":
+        if fault not in GDS_FAULTS:
+            raise SlopePairError(f"block {block.name}: no GDS planter for fault `{fault}` "
+                                 f"(known: {', '.join(sorted(GDS_FAULTS))})")
+        GDS_FAULTS[fault](built.gds, built.cell, built.mag_dir)
+    return built
 
 
 def run_layout_script(script: Path, cell: str, out_dir: Path, fault: str = NO_FAULT) -> LayoutBuild:

@@ -23,6 +23,9 @@ class LvsResult:
     match: bool
     reasons: list = field(default_factory=list)
     comp_out: Path | None = None
+    # Nets netgen reports as bad in the top cell (comp.json `badnets`), layout and schematic names together, sorted:
+    # what a failure is about, so a planted short or open can be checked for its cause.
+    bad_nets: tuple = ()
 
     def summary(self) -> str:
         return "LVS match" if self.match else "LVS FAIL: " + "; ".join(self.reasons)
@@ -89,8 +92,9 @@ def parse_netgen(comp_out: Path, comp_json: Path, cell: str, ports) -> LvsResult
     # end once netgen has worked around it.
     reasons += [f"pin mismatch in {owner}: layout {left!r} vs schematic {right!r}"
                 for owner, left, right in _pin_rows(lines) if left.startswith("(no") or right.startswith("(no")]
-    reasons += _json_reasons(comp_json, cell, ports)
-    return LvsResult(not reasons, reasons, comp_out)
+    json_reasons, bad_nets = _json_reasons(comp_json, cell, ports)
+    reasons += json_reasons
+    return LvsResult(not reasons, reasons, comp_out, bad_nets)
 
 
 def _property_lines(lines: list) -> str:
@@ -119,21 +123,25 @@ def _pin_rows(lines: list) -> list:
     return rows
 
 
-def _json_reasons(comp_json: Path, cell: str, ports) -> list:
+def _json_reasons(comp_json: Path, cell: str, ports) -> tuple[list, tuple]:
+    """(reasons, bad net names) from the top cell's record of comp.json."""
     if not comp_json.is_file():
-        return [f"netgen wrote no {comp_json.name}"]
+        return [f"netgen wrote no {comp_json.name}"], ()
     try:
         records = json.loads(comp_json.read_text())
     except json.JSONDecodeError as exc:
-        return [f"{comp_json.name} is not JSON ({exc.msg}, line {exc.lineno})"]
+        return [f"{comp_json.name} is not JSON ({exc.msg}, line {exc.lineno})"], ()
     tops = [r for r in records if isinstance(r, dict) and [str(n).lower() for n in r.get("name", [])] == [cell.lower()] * 2]
     if not tops:
-        return [f"{comp_json.name} has no record for cell {cell}"]
+        return [f"{comp_json.name} has no record for cell {cell}"], ()
     top = tops[-1]
     reasons = []
     for key in ("badnets", "badelements", "properties"):
         if top.get(key):
             reasons.append(f"top cell {key}: {len(top[key])} entries")
+    bad_nets = _bad_net_names(top.get("badnets") or [])
+    if bad_nets:
+        reasons.append(f"nets netgen reports as bad: {', '.join(bad_nets)}")
     pins = top.get("pins")
     if not pins or len(pins) != 2:
         reasons.append("top cell record lists no pins")
@@ -145,7 +153,23 @@ def _json_reasons(comp_json: Path, cell: str, ports) -> list:
                 extra = sorted(set(got) - set(want))
                 lost = sorted(set(want) - set(got))
                 reasons.append(f"{side} pins differ from the block's ports (extra {extra}, missing {lost})")
-    return reasons
+    return reasons, bad_nets
+
+
+# netgen's placeholder for the side of a mismatch that has no net.
+_NO_NET = "(no matching net)"
+
+
+def _bad_net_names(badnets: list) -> tuple:
+    """Net names of comp.json `badnets`: a list of mismatch groups, each [layout side, schematic side], each side a
+    list of [net name, fanout list]. Both sides' names, sorted, without netgen's "(no matching net)"."""
+    names = set()
+    for group in badnets:
+        for side in group if isinstance(group, list) else []:
+            for entry in side if isinstance(side, list) else []:
+                if isinstance(entry, list) and entry and isinstance(entry[0], str) and entry[0] != _NO_NET:
+                    names.add(entry[0])
+    return tuple(sorted(names))
 
 
 # --------------------------------------------------------------------------------------------- netlist port lists
@@ -191,6 +215,8 @@ def check_lvs(block, layout: LayoutBuild, out_dir: Path, schematic: Path | None 
     comp_out, comp_json = run_netgen(layout_spice, schematic_spice, block.cell, out_dir)
     result = parse_netgen(comp_out, comp_json, block.cell, block.ports)
     reasons = list(result.reasons)
+    # netgen pairs pins by name, so it matches a subcircuit whose pins are in another order; a bench instantiates
+    # the block by position, so the order is checked here.
     reasons += port_order_reasons(layout_spice, block.cell, block.ports, "layout")
     reasons += port_order_reasons(schematic_spice, block.cell, block.ports, "schematic")
-    return LvsResult(not reasons, reasons, comp_out)
+    return LvsResult(not reasons, reasons, comp_out, result.bad_nets)

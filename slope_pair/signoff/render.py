@@ -6,12 +6,10 @@ import os
 from pathlib import Path
 
 from .. import BUILD
-from ..errors import MissingTool, SlopePairError
+from ..errors import SlopePairError
 from ..kit import require_kit
 from ..runs import write_atomic
-from ._proc import last_error_line, run_logged
-
-DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
+from ._proc import klayout_python, last_error_line, run_logged
 
 _DRAW = """\
 import sys
@@ -39,9 +37,7 @@ def render_png(gds: Path, png: Path, cell: str = "", width: int = 1600, height: 
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise SlopePairError(f"no GDS {gds}")
-    python = os.environ.get("PYTHON_EXE", DEFAULT_PYTHON_EXE)
-    if not Path(python).is_file():
-        raise MissingTool(f"missing tool: PYTHON_EXE={python} (the Python holding the klayout module)")
+    python = klayout_python()
     png = Path(png).resolve()
     png.parent.mkdir(parents=True, exist_ok=True)
     partial = png.with_name(f".{png.stem}.partial.png")

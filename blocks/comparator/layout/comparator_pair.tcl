@@ -1,11 +1,14 @@
 # comparator_pair.tcl -- layout of the rail-to-rail clocked comparator pair (sky130A, Magic Tcl).
 #
 # Run (batch):
-#   SP_OUT=<dir> SP_FAULT=<none|missize_input|short|open|spacing> \
+#   SP_OUT=<dir> SP_FAULT=<none|missize_input|short|open|spacing|poly_spacing|offgrid> \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #           blocks/comparator/layout/comparator_pair.tcl
 # Writes <dir>/comparator_pair.mag (flat: the device subcells are flattened into it, see
 # splay::write_outputs) and <dir>/comparator_pair.gds.
+# Fault offgrid draws the clean layout: Magic cannot draw below the 5 nm grid (scalegrid is refused:
+# "Grid scaling is finer than limit set by the process"), so slope_pair.signoff.layout plants it in
+# the GDS after this script (see block.yaml).
 #
 # Every transistor comes from the kit generators (sky130_fd_pr__nfet_01v8 / pfet_01v8, and
 # pfet_01v8_lvt for the pFET half's input units, dummies and latch pair MP3/MP4; no guard ring);
@@ -82,8 +85,9 @@ if {[catch {
     set outdir [file normalize $env(SP_OUT)]
     set fault none
     if {[info exists env(SP_FAULT)] && $env(SP_FAULT) ne ""} {set fault $env(SP_FAULT)}
-    if {[lsearch -exact {none missize_input short open spacing} $fault] < 0} {
-        error "layout error: SP_FAULT=$fault is not one of none missize_input short open spacing"
+    set known_faults {none missize_input short open spacing poly_spacing offgrid}
+    if {[lsearch -exact $known_faults $fault] < 0} {
+        error "layout error: SP_FAULT=$fault is not one of $known_faults"
     }
     file mkdir $outdir
     cd $outdir
@@ -220,12 +224,13 @@ if {[catch {
     # Build
     # -------------------------------------------------------------------------------------
     splay::init $outdir
-    set bfault [expr {$fault eq "missize_input" ? "none" : $fault}]
+    set bfault [expr {$fault in {missize_input offgrid} ? "none" : $fault}]
     cellname rename (UNNAMED) $top
     set stats [splay::build $top $devs $ROWS [dict create vdd VDD vss VSS ports $PORTS \
         outputs {outp outn done} fault $bfault \
         fault_short {{outp outn} {on_p on_n} {op_p op_n} {* *}} \
         fault_open {outp sd} \
+        fault_poly MN3 \
         match {{inp inn} {on_p on_n} {dn_p dn_n} {op_p op_n} {dp_p dp_n} {outp outn} {op_nb op_pb}} \
         shield {0 VSS 1 VSS 2 VDD 3 VDD 4 VDD} \
         riser_x {VSS 0.35 VDD 1.05 ptail axis:CORE done right} \

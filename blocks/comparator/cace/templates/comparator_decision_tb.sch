@@ -9,8 +9,9 @@ T {comparator_pair: decision bench (slope-pair; run by CACE and by slope_pair.be
 T {Nominal devices. For vcm_points common modes from vcm_min to vcm_max (fractions of VDD), with the half the MSB} -1300 -865 0 0 0.3 0.3 {}
 T {selects (sel = 1 for vcm >= VDD/2): a warm-up cycle, then inputs +vin, -vin, +vin, -vin apart, one a cycle.} -1300 -837 0 0 0.3 0.3 {}
 T {Decision time = clk rise (50 %) to done rise (50 %). Energy = VDD x supply charge over one clock cycle (mid-reset} -1300 -809 0 0 0.3 0.3 {}
-T {to mid-reset). Then the point's offset by bisection. Writes CACE\{filename\}_CACE\{N\}.data (wrong decisions, worst} -1300 -781 0 0 0.3 0.3 {}
-T {decision time, energy at energy_vcm, decisions, systematic offset in LSB) and _cycles, _points, _wave (.data) in CACE\{simpath\}.} -1300 -753 0 0 0.3 0.3 {}
+T {to mid-reset). With search = 1, the point's offset by bisection, then fixed inputs at it -+ check_delta (n, p).} -1300 -781 0 0 0.3 0.3 {}
+T {Writes CACE\{filename\}_CACE\{N\}.data (wrong decisions, worst decision time, energy at energy_vcm, decisions,} -1300 -753 0 0 0.3 0.3 {}
+T {systematic offset in LSB) and _cycles, _points, _wave (.data) in CACE\{simpath\}.} -1300 -725 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -450 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1280 -480 0 0 {name=l_vdd_1280_480 sig_type=std_logic lab=vdd}
@@ -21,7 +22,7 @@ C {gnd.sym} -1160 -420 0 0 {name=gVssm lab=GND}
 C {vsource.sym} -1040 -450 0 0 {name=Vcm value="0" savecurrent=false}
 C {lab_pin.sym} -1040 -480 0 0 {name=l_cm_1040_480 sig_type=std_logic lab=cm}
 C {gnd.sym} -1040 -420 0 0 {name=gVcmm lab=GND}
-T {differential input: dif = Vds + pat_en x pattern + acc} -900 -580 0 0 0.3 0.3 {}
+T {differential input: dif = Vds + pat_en x pattern + chk_en x check pattern + acc} -900 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -880 -450 0 0 {name=Vds value="0" savecurrent=false}
 C {lab_pin.sym} -880 -480 0 0 {name=l_difs_880_480 sig_type=std_logic lab=difs}
 C {gnd.sym} -880 -420 0 0 {name=gVdsm lab=GND}
@@ -31,9 +32,15 @@ C {gnd.sym} -760 -420 0 0 {name=gVpatm lab=GND}
 C {vsource.sym} -640 -450 0 0 {name=Vpat_en value="0" savecurrent=false}
 C {lab_pin.sym} -640 -480 0 0 {name=l_pat_en_640_480 sig_type=std_logic lab=pat_en}
 C {gnd.sym} -640 -420 0 0 {name=gVpat_enm lab=GND}
-C {asrc.sym} -520 -450 0 0 {name=Bpat function="v=v(pat_en)*v(pat)"}
+C {asrc.sym} -520 -450 0 0 {name=Bpat function="v=v(pat_en)*v(pat)+v(chk_en)*v(chk)"}
 C {lab_pin.sym} -520 -480 0 0 {name=l_difp_520_480 sig_type=std_logic lab=difp}
 C {lab_pin.sym} -520 -420 0 0 {name=l_difs_520_420 sig_type=std_logic lab=difs}
+C {vsource.sym} -240 -450 0 0 {name=Vchk value="pwl(0 1 \{tper+tlow/2-tedge\} 1 \{tper+tlow/2\} -1 \{2*tper+tlow/2-tedge\} -1 \{2*tper+tlow/2\} 1)" savecurrent=false}
+C {lab_pin.sym} -240 -480 0 0 {name=l_chk_240_480 sig_type=std_logic lab=chk}
+C {gnd.sym} -240 -420 0 0 {name=gVchkm lab=GND}
+C {vsource.sym} -120 -450 0 0 {name=Vchk_en value="0" savecurrent=false}
+C {lab_pin.sym} -120 -480 0 0 {name=l_chk_en_120_480 sig_type=std_logic lab=chk_en}
+C {gnd.sym} -120 -420 0 0 {name=gVchk_enm lab=GND}
 C {vcvs.sym} -360 -450 0 0 {name=Esar value=1}
 C {lab_pin.sym} -360 -480 0 0 {name=l_dif_360_480 sig_type=std_logic lab=dif}
 C {lab_pin.sym} -360 -420 0 0 {name=l_difp_360_420 sig_type=std_logic lab=difp}
@@ -47,7 +54,7 @@ C {gnd.sym} -1280 -150 0 0 {name=gVsar_enm lab=GND}
 C {vsource.sym} -1160 -180 0 0 {name=Vwin value="pulse(0 1 \{tper+tper-twin-0.6n\} 100p 100p \{twin-100p\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} -1160 -210 0 0 {name=l_win_1160_210 sig_type=std_logic lab=win}
 C {gnd.sym} -1160 -150 0 0 {name=gVwinm lab=GND}
-C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,floor(time/tper))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
+C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,min(floor(time/tper),60))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
 C {gnd.sym} -1040 -210 0 0 {name=gBsarp lab=GND}
 C {lab_pin.sym} -1040 -150 0 0 {name=l_acc_1040_150 sig_type=std_logic lab=acc}
 C {capa.sym} -920 -180 0 0 {name=Csar m=1 value=\{csar\}}
@@ -124,6 +131,13 @@ let fmin = CACE\{vcm_min\}
 let fmax = CACE\{vcm_max\}
 let npts = CACE\{vcm_points\}
 let fen = CACE\{energy_vcm\}
+let search = CACE\{search\}
+let dchk = CACE\{check_delta\}
+let tstopf = 3 * tper
+let f0 = 0.5
+let f1 = 0.5
+let f2 = 0.5
+let dd = 0
 let lsb = vdd / 2^CACE\{lsb_bits\}
 let vsys = 0
 let ncyc = 4
@@ -161,7 +175,10 @@ set appendwrite
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_cycles.data
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_points.data
 while j < npts
-  let f = fmin + j * (fmax - fmin) / (npts - 1)
+  let f = fmin
+  if npts > 1
+    let f = fmin + j * (fmax - fmin) / (npts - 1)
+  end
   * the half the MSB selects: nFET half for vcm >= VDD/2
   let vselv = 0
   if f > 0.5 - 1e-9
@@ -241,12 +258,19 @@ while j < npts
     end
     let nmid = nmid + 1
   end
-  * -- the same point's offset by bisection (nominal devices), to predict which 1 mV decisions may fail
+  * -- the same point's offset by bisection (nominal devices), to predict which 1 mV decisions may fail, then the
+  * offset held fixed +- check_delta with no feedback: the three decisions (1 = p, 0 = n, 0.5 = neither or both)
+  let x = 0
+  let okb = 0
+  let nu = 0
+  let f0 = 0.5
+  let f1 = 0.5
+  let f2 = 0.5
+  if search > 0.5
     alter vpat_en dc = 0
     alter vsar_en dc = 1
     tran 1n $&tstopb 0 $&tmax
     meas tran x find v(acc) at=$&tendb
-    let nu = 0
     let c = 1
     while c <= nstep
       let tc = (c + 1) * tper - 1n
@@ -263,6 +287,36 @@ while j < npts
     if abs(x) > span - 2 * res or nu > 2
       let okb = 0
     end
+    alter vds dc = $&x
+    alter vchk_en dc = $&dchk
+    tran 1n $&tstopf 0 $&tmax
+    let c = 0
+    while c < 3
+      let tc = (c + 1) * tper - 1n
+      meas tran dp find v(outp) at=$&tc
+      meas tran dn find v(outn) at=$&tc
+      let dd = 0.5
+      if dp > half and dn < half
+        let dd = 1
+      end
+      if dn > half and dp < half
+        let dd = 0
+      end
+      if c = 0
+        let f0 = dd
+      end
+      if c = 1
+        let f1 = dd
+      end
+      if c = 2
+        let f2 = dd
+      end
+      let c = c + 1
+    end
+    destroy all
+    alter vchk_en dc = 0
+    alter vds dc = 0
+  end
   * systematic offset: the largest nominal offset over the grid; a search that did not settle counts as 1000 LSB
   if okb < 0.5
     let vsys = 1000 * lsb
@@ -270,7 +324,7 @@ while j < npts
   if abs(x) > vsys
     let vsys = abs(x)
   end
-  echo $&j $&f $&vselv $&x $&okb $&nu $&e1 $&e2 $&e3 $&e4 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_points.data
+  echo $&j $&f $&vselv $&x $&okb $&nu $&f0 $&f1 $&f2 $&e1 $&e2 $&e3 $&e4 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_points.data
   let j = j + 1
 end
 * ---- summary, the row CACE reads: wrong or missing decisions, worst decision time, energy at energy_vcm,

@@ -7,10 +7,11 @@ S {}
 E {}
 T {comparator_pair: offset Monte Carlo bench (slope-pair; run by CACE and by slope_pair.benches.comparator)} -1300 -900 0 0 0.4 0.4 {}
 T {Per draw (mc_source after setseed), four offsets: nFET and pFET half at vcm_mid (the same draw), nFET half at} -1300 -865 0 0 0.3 0.3 {}
-T {vcm_n_hi, pFET half at vcm_p_lo; each by (i) bisection, one clock cycle a step, and, for the first ramp_samples} -1300 -837 0 0 0.3 0.3 {}
-T {draws, (ii) a slow ramp of inp - inn through ramp_cycles cycles. Sign: Vos is the (inp - inn) at which the} -1300 -809 0 0 0.3 0.3 {}
-T {decision flips, outp = 1 for inp - inn > Vos. Writes CACE\{filename\}_CACE\{N\}.data (sigmas: n, p, (n - p) in LSB,} -1300 -781 0 0 0.3 0.3 {}
-T {the four sigmas, invalid draws, draws) and CACE\{filename\}_CACE\{N\}_samples.data (every draw) in CACE\{simpath\}.} -1300 -753 0 0 0.3 0.3 {}
+T {vcm_n_hi, pFET half at vcm_p_lo; each by (i) bisection, one clock cycle a step, checked by (ii) fixed inputs: a warm-up} -1300 -837 0 0 0.3 0.3 {}
+T {cycle at Vos + d, then Vos - d and Vos + d (d = check_delta) must decide n, p; and, for the first ramp_samples draws,} -1300 -809 0 0 0.3 0.3 {}
+T {(iii) a slow ramp of inp - inn through ramp_cycles cycles. Sign: Vos is the (inp - inn) at which the decision flips,} -1300 -781 0 0 0.3 0.3 {}
+T {outp = 1 for inp - inn > Vos. Writes CACE\{filename\}_CACE\{N\}.data (sigmas: n, p, (n - p) in LSB, the four sigmas,} -1300 -753 0 0 0.3 0.3 {}
+T {invalid searches, draws) and CACE\{filename\}_CACE\{N\}_samples.data (every draw) in CACE\{simpath\}.} -1300 -725 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -450 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1280 -480 0 0 {name=l_vdd_1280_480 sig_type=std_logic lab=vdd}
@@ -21,7 +22,7 @@ C {gnd.sym} -1160 -420 0 0 {name=gVssm lab=GND}
 C {vsource.sym} -1040 -450 0 0 {name=Vcm value="0" savecurrent=false}
 C {lab_pin.sym} -1040 -480 0 0 {name=l_cm_1040_480 sig_type=std_logic lab=cm}
 C {gnd.sym} -1040 -420 0 0 {name=gVcmm lab=GND}
-T {differential input: dif = Vds + pat_en x pattern + acc} -900 -580 0 0 0.3 0.3 {}
+T {differential input: dif = Vds + pat_en x pattern + chk_en x check pattern + acc} -900 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -880 -450 0 0 {name=Vds value="0" savecurrent=false}
 C {lab_pin.sym} -880 -480 0 0 {name=l_difs_880_480 sig_type=std_logic lab=difs}
 C {gnd.sym} -880 -420 0 0 {name=gVdsm lab=GND}
@@ -31,9 +32,15 @@ C {gnd.sym} -760 -420 0 0 {name=gVpatm lab=GND}
 C {vsource.sym} -640 -450 0 0 {name=Vpat_en value="0" savecurrent=false}
 C {lab_pin.sym} -640 -480 0 0 {name=l_pat_en_640_480 sig_type=std_logic lab=pat_en}
 C {gnd.sym} -640 -420 0 0 {name=gVpat_enm lab=GND}
-C {asrc.sym} -520 -450 0 0 {name=Bpat function="v=v(pat_en)*v(pat)"}
+C {asrc.sym} -520 -450 0 0 {name=Bpat function="v=v(pat_en)*v(pat)+v(chk_en)*v(chk)"}
 C {lab_pin.sym} -520 -480 0 0 {name=l_difp_520_480 sig_type=std_logic lab=difp}
 C {lab_pin.sym} -520 -420 0 0 {name=l_difs_520_420 sig_type=std_logic lab=difs}
+C {vsource.sym} -240 -450 0 0 {name=Vchk value="pwl(0 1 \{tper+tlow/2-tedge\} 1 \{tper+tlow/2\} -1 \{2*tper+tlow/2-tedge\} -1 \{2*tper+tlow/2\} 1)" savecurrent=false}
+C {lab_pin.sym} -240 -480 0 0 {name=l_chk_240_480 sig_type=std_logic lab=chk}
+C {gnd.sym} -240 -420 0 0 {name=gVchkm lab=GND}
+C {vsource.sym} -120 -450 0 0 {name=Vchk_en value="0" savecurrent=false}
+C {lab_pin.sym} -120 -480 0 0 {name=l_chk_en_120_480 sig_type=std_logic lab=chk_en}
+C {gnd.sym} -120 -420 0 0 {name=gVchk_enm lab=GND}
 C {vcvs.sym} -360 -450 0 0 {name=Esar value=1}
 C {lab_pin.sym} -360 -480 0 0 {name=l_dif_360_480 sig_type=std_logic lab=dif}
 C {lab_pin.sym} -360 -420 0 0 {name=l_difp_360_420 sig_type=std_logic lab=difp}
@@ -47,7 +54,7 @@ C {gnd.sym} -1280 -150 0 0 {name=gVsar_enm lab=GND}
 C {vsource.sym} -1160 -180 0 0 {name=Vwin value="pulse(0 1 \{tper+tper-twin-0.6n\} 100p 100p \{twin-100p\} \{tper\})" savecurrent=false}
 C {lab_pin.sym} -1160 -210 0 0 {name=l_win_1160_210 sig_type=std_logic lab=win}
 C {gnd.sym} -1160 -150 0 0 {name=gVwinm lab=GND}
-C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,floor(time/tper))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
+C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,min(floor(time/tper),60))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
 C {gnd.sym} -1040 -210 0 0 {name=gBsarp lab=GND}
 C {lab_pin.sym} -1040 -150 0 0 {name=l_acc_1040_150 sig_type=std_logic lab=acc}
 C {capa.sym} -920 -180 0 0 {name=Csar m=1 value=\{csar\}}
@@ -119,6 +126,8 @@ let nstep = CACE\{bisect_steps\}
 let res = 2 * span / 2^nstep
 let tstopb = (nstep + 1) * tper
 let tendb = tstopb - 0.2n
+let dchk = CACE\{check_delta\}
+let tstopf = 3 * tper
 let rspan = CACE\{ramp_span\}
 let nramp = CACE\{ramp_cycles\}
 let rstep = 2 * rspan / nramp
@@ -138,12 +147,17 @@ let mvcm[0] = CACE\{vcm_mid\}
 let mvcm[1] = CACE\{vcm_mid\}
 let mvcm[2] = CACE\{vcm_n_hi\}
 let mvcm[3] = CACE\{vcm_p_lo\}
-* ---- results of the current draw: b bisection, r ramp, ok valid, nu undecided cycles of the bisection
+* ---- results of the current draw: b bisection, ok valid, nu undecided cycles of the bisection, f the three
+* fixed-input decisions (1 = p, 0 = n, 0.5 = none or both), r ramp, okr ramp valid
 let vb = vector(4)
-let vr = vector(4)
 let okbv = vector(4)
-let okrv = vector(4)
 let nuv = vector(4)
+let f0v = vector(4)
+let f1v = vector(4)
+let f2v = vector(4)
+let vr = vector(4)
+let okrv = vector(4)
+let row = vector(32)
 * ---- bisection offsets of every draw, for the summary
 let bn_mid = vector(nsamp)
 let bp_mid = vector(nsamp)
@@ -160,6 +174,7 @@ let okb = 0
 let dp = 0
 let dn = 0
 let tc = 0
+let dd = 0
 let dnow = 0
 let dprev = 0
 let ntr = 0
@@ -177,8 +192,9 @@ while k < nsamp
     alter vsel dc = $&vselv
     alter vcm dc = $&vcmv
     alter vds dc = 0
-    * -- (i) bisection, one clock cycle a step
     alter vpat_en dc = 0
+    alter vchk_en dc = 0
+    * -- (i) bisection, one clock cycle a step
     alter vsar_en dc = 1
     tran 1n $&tstopb 0 $&tmax
     meas tran x find v(acc) at=$&tendb
@@ -202,7 +218,38 @@ while k < nsamp
     let vb[m] = x
     let nuv[m] = nu
     let okbv[m] = okb
-    * -- (ii) slow ramp of inp - inn from -ramp_span to +ramp_span, ramp_cycles cycles after a warm-up cycle
+    * -- (ii) fixed inputs, no feedback: Vos + d, Vos - d, Vos + d in three cycles; each decision as 1 (p), 0 (n)
+    * or 0.5 (neither or both outputs high)
+    alter vds dc = $&x
+    alter vchk_en dc = $&dchk
+    tran 1n $&tstopf 0 $&tmax
+    let c = 0
+    while c < 3
+      let tc = (c + 1) * tper - 1n
+      meas tran dp find v(outp) at=$&tc
+      meas tran dn find v(outn) at=$&tc
+      let dd = 0.5
+      if dp > half and dn < half
+        let dd = 1
+      end
+      if dn > half and dp < half
+        let dd = 0
+      end
+      if c = 0
+        let f0v[m] = dd
+      end
+      if c = 1
+        let f1v[m] = dd
+      end
+      if c = 2
+        let f2v[m] = dd
+      end
+      let c = c + 1
+    end
+    destroy all
+    alter vchk_en dc = 0
+    alter vds dc = 0
+    * -- (iii) slow ramp of inp - inn from -ramp_span to +ramp_span, ramp_cycles cycles after a warm-up cycle
     let vr[m] = 0
     let okrv[m] = 0
     if k < nrs
@@ -243,27 +290,22 @@ while k < nsamp
   let bn_hi[k] = vb[2]
   let bp_lo[k] = vb[3]
   let nbadv = nbadv + 1 - okbv
-  let r0 = vb[0]
-  let r1 = vr[0]
-  let r2 = okbv[0]
-  let r3 = okrv[0]
-  let r4 = nuv[0]
-  let r5 = vb[1]
-  let r6 = vr[1]
-  let r7 = okbv[1]
-  let r8 = okrv[1]
-  let r9 = nuv[1]
-  let r10 = vb[2]
-  let r11 = vr[2]
-  let r12 = okbv[2]
-  let r13 = okrv[2]
-  let r14 = nuv[2]
-  let r15 = vb[3]
-  let r16 = vr[3]
-  let r17 = okbv[3]
-  let r18 = okrv[3]
-  let r19 = nuv[3]
-  echo $&k $&r0 $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12 $&r13 $&r14 $&r15 $&r16 $&r17 $&r18 $&r19 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_samples.data
+  * one line a draw: k, then per measurement m: vb okb nu f0 f1 f2 vr okr
+  let mrow = 0
+  let m = 0
+  while m < 4
+    let mrow = 8 * m
+    let row[mrow] = vb[m]
+    let row[mrow + 1] = okbv[m]
+    let row[mrow + 2] = nuv[m]
+    let row[mrow + 3] = f0v[m]
+    let row[mrow + 4] = f1v[m]
+    let row[mrow + 5] = f2v[m]
+    let row[mrow + 6] = vr[m]
+    let row[mrow + 7] = okrv[m]
+    let m = m + 1
+  end
+  echo $&k $&row >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_samples.data
   let k = k + 1
 end
 * ---- summary, the row CACE reads: sample sigmas (n - 1); 1 (V or LSB, far past any limit) for a measurement
@@ -291,6 +333,7 @@ if nsamp > 1
     let sdf = stddev(bn_mid - bp_mid) / lsb
   end
 end
+* each half's figure: the worse (larger) of its two common modes
 let sn = snm
 if snh > snm
   let sn = snh

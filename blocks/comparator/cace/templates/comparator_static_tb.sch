@@ -7,9 +7,10 @@ S {}
 E {}
 T {comparator_pair: static current bench (slope-pair; run by CACE and by slope_pair.benches.comparator)} -1300 -900 0 0 0.4 0.4 {}
 T {Clock stopped low (reset), inp = inn = vcm_fraction x VDD, sel = 0 then 1, nominal devices, gmin lowered.} -1300 -865 0 0 0.3 0.3 {}
-T {(i) operating point (at gmin and at gmin_check); (ii) a transient from that point with the clock held low:} -1300 -837 0 0 0.3 0.3 {}
-T {the supply current averaged from t_average_from to t_static_end. Current drawn from VDD, in A, positive.} -1300 -809 0 0 0.3 0.3 {}
-T {Writes CACE\{filename\}_CACE\{N\}.data: a row per sel: sel, I(op), I(op at gmin_check), I(transient average).} -1300 -781 0 0 0.3 0.3 {}
+T {(i) operating point (at gmin and at gmin_check); (ii) a transient that clocks the cell four cycles and then idles with} -1300 -837 0 0 0.3 0.3 {}
+T {the clock low to t_idle_end: the supply current averaged from t_average_from (floating nodes re-settle for ms).} -1300 -809 0 0 0.3 0.3 {}
+T {Current drawn from VDD, in A, positive. Writes CACE\{filename\}_CACE\{N\}.data: a row per sel: sel, I(op), I(op at} -1300 -781 0 0 0.3 0.3 {}
+T {gmin_check), I(transient average).} -1300 -753 0 0 0.3 0.3 {}
 T {supplies and common mode} -1300 -580 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -450 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1280 -480 0 0 {name=l_vdd_1280_480 sig_type=std_logic lab=vdd}
@@ -38,15 +39,14 @@ C {lab_pin.sym} -360 -480 0 0 {name=l_dif_360_480 sig_type=std_logic lab=dif}
 C {lab_pin.sym} -360 -420 0 0 {name=l_difp_360_420 sig_type=std_logic lab=difp}
 C {lab_pin.sym} -400 -470 0 0 {name=l_acc_400_470 sig_type=std_logic lab=acc}
 C {gnd.sym} -400 -430 0 0 {name=gEsarcm lab=GND}
-T {bisection, one clock cycle a step (a SAR in the bench): after the decision of cycle c >= 1,} -1300 -320 0 0 0.3 0.3 {}
-T {acc moves by span / 2^c, down if outp = 1; the window closes 0.5 ns before the clock falls} -1300 -295 0 0 0.3 0.3 {}
+T {bisection elements (idle here: no window, so the 1 s idle takes no breakpoint every cycle)} -1300 -320 0 0 0.3 0.3 {}
 C {vsource.sym} -1280 -180 0 0 {name=Vsar_en value="0" savecurrent=false}
 C {lab_pin.sym} -1280 -210 0 0 {name=l_sar_en_1280_210 sig_type=std_logic lab=sar_en}
 C {gnd.sym} -1280 -150 0 0 {name=gVsar_enm lab=GND}
-C {vsource.sym} -1160 -180 0 0 {name=Vwin value="pulse(0 1 \{tper+tper-twin-0.6n\} 100p 100p \{twin-100p\} \{tper\})" savecurrent=false}
+C {vsource.sym} -1160 -180 0 0 {name=Vwin value="0" savecurrent=false}
 C {lab_pin.sym} -1160 -210 0 0 {name=l_win_1160_210 sig_type=std_logic lab=win}
 C {gnd.sym} -1160 -150 0 0 {name=gVwinm lab=GND}
-C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,floor(time/tper))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
+C {asrc.sym} -1040 -180 0 0 {name=Bsar function="i=v(sar_en)*v(win)*csar*span/pow(2,min(floor(time/tper),60))/twin*(v(outp) > vdd/2 ? -1 : 1)"}
 C {gnd.sym} -1040 -210 0 0 {name=gBsarp lab=GND}
 C {lab_pin.sym} -1040 -150 0 0 {name=l_acc_1040_150 sig_type=std_logic lab=acc}
 C {capa.sym} -920 -180 0 0 {name=Csar m=1 value=\{csar\}}
@@ -66,8 +66,8 @@ C {lab_pin.sym} -1040 100 0 0 {name=l_inn_1040_100 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -1040 160 0 0 {name=l_cm_1040_160 sig_type=std_logic lab=cm}
 C {lab_pin.sym} -1080 110 0 0 {name=l_dif_1080_110 sig_type=std_logic lab=dif}
 C {gnd.sym} -1080 150 0 0 {name=gEinncm lab=GND}
-T {clock (low = reset) and half select (1 = nFET half)} -1300 260 0 0 0.3 0.3 {}
-C {vsource.sym} -1280 400 0 0 {name=Vclk value="0" savecurrent=false}
+T {clock: four cycles, then low (reset); half select (1 = nFET half)} -1300 260 0 0 0.3 0.3 {}
+C {vsource.sym} -1280 400 0 0 {name=Vclk value="pwl(0 0 \{tlow\} 0 \{tlow+tedge\} \{vdd\} \{tper\} \{vdd\} \{tper+tedge\} 0 \{1*tper+tlow\} 0 \{1*tper+tlow+tedge\} \{vdd\} \{2*tper\} \{vdd\} \{2*tper+tedge\} 0 \{2*tper+tlow\} 0 \{2*tper+tlow+tedge\} \{vdd\} \{3*tper\} \{vdd\} \{3*tper+tedge\} 0 \{3*tper+tlow\} 0 \{3*tper+tlow+tedge\} \{vdd\} \{4*tper\} \{vdd\} \{4*tper+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -1280 370 0 0 {name=l_clk_1280_370 sig_type=std_logic lab=clk}
 C {gnd.sym} -1280 430 0 0 {name=gVclkm lab=GND}
 C {vsource.sym} -1160 400 0 0 {name=Vsel value="0" savecurrent=false}
@@ -120,8 +120,9 @@ let res = 2 * span / 2^nstep
 let tstopb = (nstep + 1) * tper
 let tendb = tstopb - 0.2n
 let vcmv = CACE\{vcm_fraction\} * vdd
-let tend = CACE\{t_static_end\}
+let tend = CACE\{t_idle_end\}
 let tfrom = CACE\{t_average_from\}
+let tidle = CACE\{t_idle_max_step\}
 let iop = 0
 let iop2 = 0
 let itr = 0
@@ -129,9 +130,7 @@ let vselv = 0
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 alter vcm dc = $&vcmv
 alter vds dc = 0
-* the clock is held low (reset) throughout; inputs at the common mode, no differential. The transient starts
-* from the operating point: after clocking, pA leakage re-settles the floating tail nodes over milliseconds, so a
-* microsecond window after clock activity would measure that settling, not the static current.
+* inputs at the common mode, no differential. The clock is low at the operating point (the pwl starts low).
 foreach sel 0 1
   let vselv = $sel * vdd
   alter vsel dc = $&vselv
@@ -145,10 +144,13 @@ foreach sel 0 1
   let iop2 = -i(vdd)
   destroy all
   option gmin=CACE\{gmin\}
-  * (ii) transient: the average supply current over the window, integrated by the transient engine
-  tran 1n $&tend 0 $&tmax
-  meas tran iavg avg i(vdd) from=$&tfrom to=$&tend
-  let itr = -iavg
+  * (ii) transient: four clock cycles, then idle; the average supply current over the late window, from the charge
+  * the supply delivered (integ of the current), with steps up to t_idle_max_step once the clock has stopped
+  tran 1n $&tend 0 $&tidle
+  let qv = integ(i(vdd))
+  meas tran qa find qv at=$&tfrom
+  meas tran qb find qv at=$&tend
+  let itr = -(qb - qa) / (tend - tfrom)
   destroy all
   echo $sel $&iop $&iop2 $&itr >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end

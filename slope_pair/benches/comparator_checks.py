@@ -1,0 +1,334 @@
+"""The comparator's second methods: each reported figure against the same figure rebuilt from an independent
+simulation or method (slope_pair.benches.comparator's module notes list them).
+
+Every check is a pure function of numbers returning slope_pair.agree.Agreement, so tests/test_agreement.py feeds each
+one planted numbers just inside and just past its tolerance; `cross_checks()` gathers the numbers from a run. The
+rebuilt figures aggregate (sigma, worst over common modes, cycles or points) with their own code, not the code that
+made the reported figure, so a min taken for a max, a factor of 2 or a swapped sign shows as a disagreement.
+"""
+import math
+
+import numpy as np
+
+from ..agree import Agreement, close, every, sample_sigma
+from .comparator import (DECISION, DECISION_CYCLES, MARGINAL, MEASUREMENTS, NUMERIC_SLACK, OFFSET, ComparatorResults,
+                         OffsetResult, decision_conditions)
+
+# Tolerances, each tight enough to catch a factor of 2, a swapped sign or edge, and min for max.
+EXACT = 1e-9  # a figure recomputed here from the same verified numbers: floating-point agreement
+BENCH_PRINT = 2e-5  # a figure ngspice printed (six significant digits) against the same figure computed here
+STATIC_GMIN_AGREE = 0.01  # op at gmin vs gmin_check: within 1 % of the row's limit
+STATIC_AGREE = 0.02  # op vs the clocked-then-idle transient, relative (seen within 0.3 %)
+TIME_AGREE = 2e-12  # s, ngspice meas vs waveform crossings
+ENERGY_WINDOW_AGREE = 0.005  # ngspice integ vs trapezoid here over the same window, relative
+# Worst cycle at the SAR clock vs worst cycle at twice its period, relative. Seen: +0.2 to +0.5 % at tt and ss_cold
+# (the floating nFET tail recharges further in the longer reset), +1.2 % (extracted) and +2.6 % (schematic) at ff_hot
+# (the latched cell leaks about 12 nA through the longer evaluation). The spread between cycles (1.2-4 %) is below
+# this tolerance, so a best cycle taken for the worst is caught by the exact check against the bench's own cycles.
+ENERGY_SECOND_AGREE = 0.035
+SYSTEMATIC_MC_SIGMAS = 4  # nominal offset vs the Monte Carlo mean: 4 standard errors ...
+SYSTEMATIC_MC_FLOOR = 0.3e-3  # ... plus the two searches' resolutions (V)
+# Decisions expected at Vos - d (after a p decision) and Vos + d (after an n decision). The first of the three cycles,
+# at Vos + d straight after the operating point, is a warm-up and is not judged: the first decision after a long idle
+# differs from a clocked one (at ff_hot by more than 0.1 mV for some nFET-half draws; README).
+FIXED_INPUT_PATTERN = (0.0, 1.0)
+
+
+# ---------------------------------------------------------------- waveform helpers
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times where v crosses level (linear interpolation between the written points)."""
+    above = v > level
+    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def integrate(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Integral of y over [t0, t1]: the running trapezoid sum, interpolated at the ends. (Interpolating y itself at
+    the ends would not do: at the 25 ns steps of a quiet reset phase the trapezoid method makes the supply current
+    ring +-3 uA from point to point while the charge, its integral, stays exact.)"""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        return math.nan
+    running = np.concatenate(([0.0], np.cumsum((t[1:] - t[:-1]) * (y[1:] + y[:-1]) / 2)))
+    return float(np.interp(t1, t, running) - np.interp(t0, t, running))
+
+
+def cycle_energies(wave: dict, vdd: float, clock: dict, cycles: int = DECISION_CYCLES) -> list:
+    """VDD x supply charge of each decision cycle c = 1..cycles, mid-reset to mid-reset, from a written waveform."""
+    tper = clock["t_reset"] + clock["t_eval"]
+    t, i = wave["time"], -wave["i(vdd)"]  # current drawn from VDD, positive
+    out = []
+    for c in range(1, cycles + 1):
+        t0 = c * tper + clock["t_reset"] / 2
+        out.append(vdd * integrate(t, i, t0, t0 + tper))
+    return out
+
+
+def decision_times(wave: dict, vdd: float, clock: dict, cycles: int = DECISION_CYCLES) -> list:
+    """Clock rise (50 %) to done rise (50 %) of each cycle c = 1..cycles, found in the written waveform; a cycle
+    without a done rise in its high phase counts as the whole high phase (as the bench counts it)."""
+    tper = clock["t_reset"] + clock["t_eval"]
+    t = wave["time"]
+    out = []
+    for c in range(1, cycles + 1):
+        clk = crossings(t, wave["v(clk)"], vdd / 2, rising=True)
+        clk = clk[(clk > c * tper) & (clk < (c + 1) * tper)]
+        if not len(clk):
+            out.append(math.nan)
+            continue
+        done = crossings(t, wave["v(done)"], vdd / 2, rising=True)
+        done = done[(done > clk[0]) & (done < (c + 1) * tper - 1e-9)]
+        out.append(float(done[0] - clk[0]) if len(done) else clock["t_eval"])
+    return out
+
+
+# ---------------------------------------------------------------- offset
+def fixed_input_check(name: str, cases) -> Agreement:
+    """cases: (label, search valid, f0, f1, f2). Each valid search's offset, held fixed +- d with no feedback after a
+    warm-up cycle (f0, not judged), must decide n at Vos - d and p at Vos + d; an invalid search fails here too."""
+    return every(name, [(label, bool(valid) and (f1, f2) == FIXED_INPUT_PATTERN)
+                        for label, valid, f0, f1, f2 in cases], detail=f"at Vos +- {OFFSET['check_delta'] * 1e3:g} mV")
+
+
+def rebuild_offset_figures(offsets: dict, valid: dict, lsb: float) -> dict:
+    """The three offset rows from per-measurement draws (m -> list of offsets, m -> list of valid flags), with this
+    module's own sigma and aggregation: each half the larger sigma of its two common modes, the difference at mid-rail
+    taken draw by draw. An invalid draw or fewer than two draws gives inf."""
+
+    def sigma(m):
+        return sample_sigma(offsets[m]) if offsets[m] and all(valid[m]) else math.inf
+
+    def worse(a, b):
+        return a if a >= b else b
+
+    if all(valid[0]) and all(valid[1]) and len(offsets[0]) == len(offsets[1]):
+        diff = sample_sigma([n - p for n, p in zip(offsets[0], offsets[1])]) / lsb
+    else:
+        diff = math.inf
+    return {"cmp.offset_sigma_n": worse(sigma(0), sigma(2)), "cmp.offset_sigma_p": worse(sigma(1), sigma(3)),
+            "cmp.offset_sigma_diff": diff}
+
+
+def offset_figure_checks(prefix: str, reported: dict, offsets: dict, valid: dict, lsb: float,
+                         rel: float = EXACT) -> list:
+    """Each reported offset row against the same row rebuilt from the draws' offsets (every one verified by the
+    fixed-input check), within `rel`."""
+    rebuilt = rebuild_offset_figures(offsets, valid, lsb)
+    if set(reported) != set(rebuilt):
+        return [Agreement(f"{prefix}", False, f"reported rows {sorted(reported)}, rebuilt {sorted(rebuilt)}")]
+    return [close(f"{prefix} [{row}]", reported[row], rebuilt[row], rel=rel) for row in sorted(rebuilt)]
+
+
+def bench_summary_checks(prefix: str, summary: dict, offsets: dict, valid: dict, lsb: float) -> list:
+    """The sigmas ngspice wrote in a job's summary (the row CACE reads) against the same job's draws rebuilt here."""
+    rebuilt = rebuild_offset_figures(offsets, valid, lsb)
+    pairs = [("sigma_n", rebuilt["cmp.offset_sigma_n"]), ("sigma_p", rebuilt["cmp.offset_sigma_p"]),
+             ("sigma_diff", rebuilt["cmp.offset_sigma_diff"])]
+    pairs += [(f"sigma_{name}", sample_sigma(offsets[m]) if all(valid[m]) else math.inf)
+              for m, name in enumerate(MEASUREMENTS)]
+    return [close(f"{prefix} [{key}]", summary[key], value, rel=BENCH_PRINT) for key, value in pairs]
+
+
+def ramp_check(name: str, cases, step: float, interval: float) -> Agreement:
+    """cases: (label, bisection offset, valid, ramp offset, ramp valid). Every ramped draw whose bisection offset lies
+    inside the ramp's span must have flipped once, at the bisection offset within half a ramp step, half the bisection
+    interval and the numerical slack."""
+    limit = step / 2 + interval / 2 + NUMERIC_SLACK
+    items = []
+    for label, vb, ok_b, vr, ok_r in cases:
+        if not ok_b:
+            items.append((f"{label}: bisection not valid", False))
+        elif abs(vb) >= OFFSET["ramp_span"] - step:
+            continue  # outside what the ramp can see
+        else:
+            items.append((f"{label}: bisection {vb * 1e3:.3f} mV, ramp {vr * 1e3:.3f} mV",
+                          bool(ok_r) and abs(vb - vr) <= limit))
+    return every(name, items, detail=f"within {limit * 1e3:.3f} mV")
+
+
+def offset_checks(corner: str, res: OffsetResult, lsb: float) -> list:
+    col = res.column
+    fixed = [(f"{meas} draw {k}", col(f"okb{m}")[k] > 0.5, col(f"f0{m}")[k], col(f"f1{m}")[k], col(f"f2{m}")[k])
+             for k in range(len(res.samples)) for m, meas in enumerate(MEASUREMENTS)]
+    offsets = {m: [float(v) for v in res.offsets(m)] for m in range(4)}
+    valid = {m: [bool(v) for v in res.valid(m)] for m in range(4)}
+    out = [fixed_input_check(f"{corner}: offset fixed inputs", fixed)]
+    out += offset_figure_checks(f"{corner}: offset figure vs verified draws", res.figures(lsb), offsets, valid, lsb)
+    for job in res.jobs:
+        job_offsets = {m: [r[f"vb{m}"] for r in job.samples] for m in range(4)}
+        job_valid = {m: [r[f"okb{m}"] > 0.5 for r in job.samples] for m in range(4)}
+        out += bench_summary_checks(f"{corner}: offset bench summary vs draws [job {job.job}]", job.summary,
+                                    job_offsets, job_valid, lsb)
+    ramped = []
+    for job in res.jobs:
+        for r in job.samples[:job.ramp_samples]:
+            for m, meas in enumerate(MEASUREMENTS):
+                ramped.append((f"{meas} job {job.job} draw {int(r['k'])}", r[f"vb{m}"], r[f"okb{m}"] > 0.5,
+                               r[f"vr{m}"], r[f"okr{m}"] > 0.5))
+    step = 2 * OFFSET["ramp_span"] / OFFSET["ramp_cycles"]
+    interval = 2 * OFFSET["bisect_span"] / 2 ** OFFSET["bisect_steps"]
+    out.append(ramp_check(f"{corner}: offset ramp", ramped, step, interval))
+    return out
+
+
+# ---------------------------------------------------------------- static current
+def static_checks(corner: str, rows: list, reported: float, limit: float) -> list:
+    """rows: dicts sel, i_op, i_op_check, i_tran. Each current drawn from VDD must be positive; the operating point must
+    not move with gmin; the clocked-then-idle transient must agree with the operating point; and the reported figure
+    (the worse sel) must equal the worse sel rebuilt from the transient's own numbers."""
+    out = [every(f"{corner}: static current drawn from VDD is positive",
+                 [(f"sel {int(r['sel'])} {key} {r[key]:.3e} A", r[key] > 0) for r in rows for key in ("i_op", "i_tran")])]
+    out.append(every(f"{corner}: static op vs gmin check",
+                     [(f"sel {int(r['sel'])}: {r['i_op']:.3e} / {r['i_op_check']:.3e} A",
+                       abs(r["i_op_check"] - r["i_op"]) <= STATIC_GMIN_AGREE * limit) for r in rows]))
+    out += [close(f"{corner}: static op vs clocked transient [sel {int(r['sel'])}]", r["i_op"], r["i_tran"],
+                  rel=STATIC_AGREE, unit=" A") for r in rows]
+    rebuilt = -math.inf
+    for r in rows:  # the worse of the two sel states, by the transient
+        rebuilt = r["i_tran"] if r["i_tran"] > rebuilt else rebuilt
+    if not rows:
+        rebuilt = math.nan
+    out.append(close(f"{corner}: static figure vs worst transient", reported, rebuilt, rel=STATIC_AGREE, unit=" A"))
+    return out
+
+
+# ---------------------------------------------------------------- decision time, energy, errors, systematic offset
+def decision_time_checks(corner: str, reported_worst: float, meas: list, found: list) -> list:
+    """meas / found: the bench's and the waveform's decision time of every cycle. Each cycle must agree, and the
+    reported worst must be the worst found in the waveforms."""
+    out = [every(f"{corner}: decision time meas vs waveform",
+                 [(f"cycle {i}: {a * 1e9:.3f} / {b * 1e9:.3f} ns", abs(a - b) <= TIME_AGREE)
+                  for i, (a, b) in enumerate(zip(meas, found))] if len(meas) == len(found) else [])]
+    worst = max(found) if found and all(math.isfinite(v) for v in found) else math.nan
+    out.append(close(f"{corner}: decision time worst vs waveform worst", reported_worst, worst, abs_=TIME_AGREE,
+                     unit=" s"))
+    return out
+
+
+def energy_checks(corner: str, reported: float, bench_cycles: list, wave_cycles: list, second_cycles: list) -> list:
+    """reported: the figure (worst cycle at the energy point); bench_cycles: the bench's four cycle energies there;
+    wave_cycles: the same four integrated here from the same waveform; second_cycles: the four cycles of the second
+    run at twice the clock period, integrated here from its waveform. Each window must agree; the reported figure must
+    be the worst of the bench's cycles and the worst of the second run's."""
+    out = [every(f"{corner}: energy integral vs trapezoid",
+                 [(f"cycle {c + 1}: {a:.4g} / {b:.4g} J", abs(a - b) <= ENERGY_WINDOW_AGREE * abs(a))
+                  for c, (a, b) in enumerate(zip(bench_cycles, wave_cycles))]
+                 if len(bench_cycles) == len(wave_cycles) else [])]
+
+    def worst(values):
+        best = -math.inf
+        for v in values:
+            if not math.isfinite(v):
+                return math.nan
+            best = v if v > best else best
+        return best if values else math.nan
+
+    out.append(close(f"{corner}: energy figure vs worst bench cycle", reported, worst(bench_cycles), rel=BENCH_PRINT,
+                     unit=" J"))
+    out.append(close(f"{corner}: energy figure vs worst cycle at twice the period", reported, worst(second_cycles),
+                     rel=ENERGY_SECOND_AGREE, unit=" J"))
+    return out
+
+
+def systematic_checks(corner: str, reported_lsb: float, points: list, lsb: float) -> list:
+    """points: dicts vos, okb, f0, f1, f2 of the grid. The reported figure must be the largest |offset| of the grid in
+    LSB (a search that did not settle counts as 1000 LSB, as the bench counts it), and each point's offset, held fixed
+    +- check_delta with no feedback after a warm-up cycle, must decide n, then p."""
+    out = [every(f"{corner}: systematic offset fixed inputs",
+                 [(f"vcm {p['f']:.3f}: {p['vos'] * 1e6:.1f} uV", p["okb"] > 0.5 and
+                   (p["f1"], p["f2"]) == FIXED_INPUT_PATTERN) for p in points],
+                 detail=f"at Vos +- {DECISION['check_delta'] * 1e6:g} uV")]
+    rebuilt = math.nan
+    if points:
+        rebuilt = 0.0
+        for p in points:
+            size = abs(p["vos"]) / lsb if p["okb"] > 0.5 else 1000.0
+            rebuilt = size if size > rebuilt else rebuilt
+    out.append(close(f"{corner}: systematic offset vs grid rebuilt", reported_lsb, rebuilt, rel=BENCH_PRINT,
+                     abs_=1e-6, unit=" LSB"))
+    return out
+
+
+def systematic_vs_monte_carlo(corner: str, cases: list) -> Agreement:
+    """cases: (measurement, nominal offset, Monte Carlo offsets of that measurement). The nominal offset (one
+    mismatch-free search) and the Monte Carlo mean at the same common mode and half differ by the mean's standard
+    error (SYSTEMATIC_MC_SIGMAS of them allowed) plus the two searches' resolutions: this catches a swapped sign or a
+    factor of 2 of any offset above a few mV."""
+    items = []
+    for label, nominal, draws in cases:
+        if len(draws) < 2 or not math.isfinite(nominal):
+            items.append((f"{label}: no nominal offset or too few draws", False))
+            continue
+        mean = sum(draws) / len(draws)
+        tol = SYSTEMATIC_MC_SIGMAS * sample_sigma(draws) / math.sqrt(len(draws)) + SYSTEMATIC_MC_FLOOR
+        items.append((f"{label}: nominal {nominal * 1e3:.3f} mV, mean {mean * 1e3:.3f} mV (tol {tol * 1e3:.2f})",
+                      abs(nominal - mean) <= tol))
+    return every(f"{corner}: systematic offset vs Monte Carlo mean", items)
+
+
+def decision_error_check(corner: str, reported: float, points: list, cycles: list, vin: float) -> list:
+    """Wrong or missing decisions counted vs predicted from each grid point's nominal offset: +vin is wrong when
+    Vos >= vin, -vin when Vos <= -vin; a point whose search did not settle predicts every decision wrong. Points within
+    MARGINAL of the threshold are left out of both. The reported figure must be the count over all cycles."""
+    counted = predicted = 0
+    items = []
+    for p in points:
+        mine = [c for c in cycles if int(c["j"]) == int(p["j"])]
+        wrong = sum(1 for c in mine if c["ok"] < 0.5)
+        if p["okb"] < 0.5:
+            expect = len(mine)
+        elif abs(abs(p["vos"]) - vin) < MARGINAL:
+            continue
+        else:
+            expect = sum(1 for c in mine if (c["sign"] > 0 and p["vos"] >= vin) or (c["sign"] < 0 and p["vos"] <= -vin))
+        counted += wrong
+        predicted += expect
+        items.append((f"vcm {p['f']:.3f}: {wrong} wrong, {expect} predicted", wrong == expect and len(mine) > 0))
+    total = sum(1 for c in cycles if c["ok"] < 0.5)
+    return [every(f"{corner}: decision errors vs prediction", items),
+            close(f"{corner}: decision errors figure vs count", reported, float(total) if cycles else math.nan)]
+
+
+# ---------------------------------------------------------------- a whole run
+def cross_checks(res: ComparatorResults, spec) -> list:
+    """Every agreement of a run, per corner (a list of Agreement named `<corner>: <check>`)."""
+    limit = spec.rows["cmp.static_current"].max
+    conditions = decision_conditions(spec)
+    out = []
+    for name, off in res.offset.items():
+        out += offset_checks(name, off, spec.lsb(spec.corners[name].vdd))
+    for name, st in res.static.items():
+        out += static_checks(name, st.rows, st.figure(), limit)
+    for name, dec in res.decision.items():
+        vdd = dec.corner.vdd
+        meas, found = [], []
+        for point, wave in zip(dec.points, dec.waves):
+            mine = [c for c in dec.cycles if int(c["j"]) == int(point["j"])]
+            meas += [c["td"] for c in sorted(mine, key=lambda c: c["c"])]
+            found += decision_times(wave, vdd, dec.clock)
+        out += decision_time_checks(name, dec.figures()["cmp.decision_time"], meas, found)
+        point = [p for p in dec.points if abs(p["f"] - conditions["energy_vcm"]) < 1e-6]
+        energy_run = res.energy.get(name)
+        if len(point) == 1 and energy_run is not None:
+            wave = dec.waves[dec.points.index(point[0])]
+            bench_cycles = [point[0][f"e{c}"] for c in range(1, DECISION_CYCLES + 1)]
+            second = cycle_energies(energy_run.waves[0], vdd, energy_run.clock)
+            out += energy_checks(name, dec.figures()["cmp.energy_per_decision"], bench_cycles,
+                                 cycle_energies(wave, vdd, dec.clock), second)
+        else:
+            out.append(Agreement(f"{name}: energy", False, "no single energy point or no second energy run"))
+        out += systematic_checks(name, dec.figures()["cmp.offset_systematic"], dec.points, dec.lsb)
+        out += decision_error_check(name, dec.figures()["cmp.decision_errors"], dec.points, dec.cycles,
+                                    conditions["vin_diff"])
+        if name in res.offset:
+            off = res.offset[name]
+            cases = []
+            for m, fraction in ((0, 0.5), (2, 0.75), (3, 0.25)):  # the half the MSB selects there
+                draws = [float(v) for v in off.offsets(m)] if off.valid(m).all() else []
+                cases.append((MEASUREMENTS[m], dec.nominal_offset(fraction), draws))
+            out.append(systematic_vs_monte_carlo(name, cases))
+    return out
+
+
+def check_kind(name: str) -> str:
+    """A check's kind: its name without the corner and any [part] ('offset fixed inputs', ...)."""
+    return name.split(": ", 1)[1].split(" [", 1)[0]

@@ -10,6 +10,10 @@ On a fresh machine (the project's machine image: ngspice, xschem, Magic, netgen,
     make setup signoff          # set up, then sign off the default block (the comparator pair): benches, layout, DRC, LVS, extraction, benches again, datasheet
     make test                   # the test suite; CI (.ci/run) runs exactly this, then prints the unmet list
 
+Set-up needs `python3 -m venv` (Debian: python3-venv) and the Python package index (PyPI) for the pinned packages of
+`requirements.txt`. For development, `make test-fast` runs the quick subset (every test but those marked `slow`,
+which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays what CI runs.
+
 `make signoff` writes `blocks/<block>/datasheet.md` and `blocks/<block>/layout.png`; everything else it builds
 (netlists, GDS, extraction, logs, waveforms, results) goes under `build/`, which git ignores.
 
@@ -26,18 +30,28 @@ The figures per corner, before and after extraction, are in [blocks/comparator/d
 
 ## The spec table and the unmet list
 
-`spec/spec.yaml` is the one table of limits and corners; every row of the brief is in it, with the brief's figure
-printed beside its limit. `slope_pair.spec.Spec.check` is the one checker every gate uses (inclusive limits; NaN,
-infinite or missing never passes). A row is **binding** (the brief's six) or **stretch**.
+`spec/spec.yaml` is the one table of limits, corners and deliverables; every row of the brief is in it, with the
+brief's words printed beside its limit. `slope_pair.spec.Spec.check` is the one checker every gate uses. Each limit
+states its sense: `below` is strict (3.000 mV fails "below 3 mV"; datasheets print `< 3 mV`), `at_most`, `at_least`
+and `within` are inclusive; NaN, infinity, a string or a missing figure never passes. A row is **binding** (the
+brief's six) or **stretch**; a stretch row's limit is derived once from the hand analysis in its `derivation`.
+A limit never changes: `tests/test_spec.py` holds every row's sense and figure, written there by hand, and checks the
+figure itself and one floating-point step to either side of it, so a limit moved by any amount fails. There is no
+revision mechanism and no waiver: the table refuses `unmet:`, `revised:` or a limit without its sense.
 
 The **unmet list** (`make unmet`, printed at the end of every CI run and in each datasheet) holds:
-- rows declared `unmet:` in the table, with the reason (not measurable until a later block exists);
 - rows measured and missing their limit, with the corner and view;
-- rows not measured at a corner and view the table holds them to.
+- rows not measured at a corner and view the table holds them to, with what they need that is not built
+  (`needs:`, deliverable ids);
+- every deliverable of the brief not built (`deliverables:` in the table: each cell, view, planted fault and mutant,
+  for every block). A deliverable leaves the list only by naming the test (`file::function`) that proves it, and a
+  test fails when a named test does not exist.
 
-Gating: a measured binding row that misses fails the tests and the sign-off, unless it is declared unmet, which is
-allowed only before the first release (`release:` in the table). Stretch rows are measured and printed and gate
-nothing. No release is cut while the unmet list holds a binding row.
+Gating (`Spec.gates`): every binding row that misses fails the tests and the sign-off. Stretch rows are measured and
+printed and gate nothing. Release rule (`spec.check_release`, tested): no release while the list holds any row or
+deliverable; the only row that may stand at a release carries `out_of_reach:` with a written analysis, three or more
+recorded attempts with their figures, and its best figure, which must itself miss (the table refuses less). A
+`release:` named in the table while the list blocks it fails `make unmet`, and so CI.
 
 Corners: CI holds `tt` (27 °C, 1.80 V), `ss_cold` (ss, −40 °C, 1.62 V) and `ff_hot` (ff, 85 °C, 1.98 V, the hot
 corner); `make signoff-full` runs all 45 (tt ss ff sf fs × −40 27 85 °C × 1.62 1.80 1.98 V). In the kit's combined
@@ -58,12 +72,34 @@ files run two ways:
   counts: the 30-draw (CI) and 200-draw (make) Monte Carlo, and every bench on the **extracted** netlist, which
   CACE would re-extract with its own settings.
 
-Every reported figure is measured a second, independent way and the two are compared tightly enough to catch a
-factor of 2, a swapped sign or edge, and min for max: the offset by binary search and by a slow ramp on the same
-draws; the static current by an operating point and by a transient average; the decision time by ngspice `meas`
-and by crossings found in Python in the written waveform; the energy by integrating the supply charge of one cycle
-and by the mean supply current over four cycles; the decision errors by counting and by predicting them from each
-point's nominal offset.
+Every reported figure is measured a second, independent way, in another simulation or by another method over the
+same draws, and the reported figure (after its aggregation over common modes, cycles, grid points and draws) is
+compared with the figure rebuilt from the second method's own numbers by separate code (`slope_pair.agree`,
+`slope_pair.benches.comparator_checks`):
+
+| figure | reported by | second method |
+|---|---|---|
+| offset sigma (n, p, n − p) | bisection, one clock cycle a step (±12.8 mV in 9 steps, 50 µV) | on every draw, the found offset held fixed with no feedback: after a warm-up cycle, Vos − 0.1 mV must decide n and Vos + 0.1 mV p; the three rows rebuilt from those verified draws; the sigmas ngspice wrote (CACE's row) against the same draws; a ramp (±10 mV, 2 mV a cycle) on the first draw of each job, every draw in the long form |
+| static current | operating point, clock low | a transient that clocks the cell four cycles and then idles 1 s, averaged over its last 0.9 s (within 0.3 % at every CI corner); both must be positive |
+| decision time | ngspice `meas`, worst over the grid | crossings found in Python in the written waveform, every cycle, worst against worst |
+| energy per decision | ngspice `integ`, worst of four cycles | a trapezoid of the same waveform per cycle (0.5 %); the worst of the bench's own cycles (exact); a second run at twice the clock period, integrated from its own waveform, worst against worst (3.5 %) |
+| systematic offset | bisection to 2 µV at each grid point | the found offset held fixed −/+ 0.1 mV must decide n, p at every point; the worst rebuilt from the grid; the Monte Carlo mean |
+| decision errors | counted | predicted from each point's nominal offset |
+
+Every check is a pure function of numbers; `tests/test_agreement.py` feeds each one planted numbers just inside and
+just past its tolerance, and no check passes on an empty set. Tolerances and why:
+- 0.1 mV for the fixed inputs: four times the bisection interval's half; the numerical spread of a threshold between
+  reltol 3e-5, 1e-5 and 3e-6 is below 1 µV, but at ff_hot a threshold moves with the previous decision by more than
+  20 µV (a ±20 µV check failed at 4 of 19 grid points of the schematic). The first decision after the operating point
+  (a long idle) is not judged: at ff_hot it sits more than 0.1 mV away for some nFET-half draws (4 of 120 in the
+  schematic run), which the SAR issue must keep in mind for its first (MSB) decision after an idle.
+- 3.5 % for the energy at twice the period: measured +0.2 to +0.5 % at tt and ss_cold (the floating nFET tail
+  recharges further in the longer reset) and +1.2 % (extracted) to +2.6 % (schematic) at ff_hot (about 12 nA of
+  leakage through the longer evaluation). That is above the 1.2–4 % spread between the four cycles, so a best cycle
+  taken for the worst is caught by the exact comparison with the bench's own cycles.
+- 2 % for the static current's two methods (seen within 0.3 %); 2 ps for decision times; six printed digits
+  (2e-5 relative) where ngspice printed a figure; floating point (1e-9) where Python rebuilds from the same verified
+  numbers.
 
 ## Sign-off steps (one runner each, in `slope_pair/signoff/`)
 
@@ -74,10 +110,26 @@ point's nominal offset.
 | LVS | Magic extraction + netgen with the kit setup, against xschem's LVS netlist | final line `Circuits match uniquely.`, no property errors (W, L), pin lists equivalent, ports in block order, empty bad nets/elements in netgen's JSON |
 | extraction | Magic, C (`extract do capacitance/coupling`, `cthresh 0`); RC (`extresist`) is also built and checked | the netlist holds the block's subckt with its ports in order |
 
-Planted faults (each must fail its gate in CI): the input pair mis-sized in the layout (LVS property error), a
-short between two signal nets (LVS), an opened net (LVS), a spacing cut (DRC on both decks), and the input pair
-mis-sized in the schematic (the offset rows of the spec check). Each parser is also tested on stored tool outputs
-(`tests/cases/signoff/`), where a single error must fail.
+Planted faults, declared in `blocks/<block>/block.yaml` (each must fail its gate in CI, for its cause):
+
+| fault | how | must fail |
+|---|---|---|
+| `missize_input` | nFET input units drawn 0.5 µm wider | LVS, property error |
+| `short` | met2 bridge between the adjacent outp and outn tracks | LVS, naming outp and outn |
+| `open` | outp's met1 stub to a source/drain left out | LVS, naming outp |
+| `spacing` (BEOL) | a met1 stub widened to 0.12 µm from its neighbour | Magic met1.2 and KLayout m1.2 |
+| `poly_spacing` (FEOL) | a poly bar 0.17 µm beside a gate (rule 0.21) | Magic poly.2 and KLayout poly.2 (so `feol` must be on) |
+| `offgrid` | one met2 edge moved 1 nm off the 5 nm grid in the GDS (Magic cannot draw it) | KLayout m2_OFFGRID (so `offgrid` must be on) |
+| `missize_input_pair` (schematic) | an edited copy of the xschem schematics: both halves' input units at gate area / 16 | both offset rows |
+
+Each parser is also tested on stored tool outputs (`tests/cases/signoff/`), where a single error must fail: among
+them an opened net, and a netgen log whose first `Final result` says match and whose last does not. A real LVS run
+of a small cell whose schematic lists the same pins in another order must fail on the port order (netgen itself
+pairs pins by name).
+
+Known mutants of the gates (`slope_pair/mutants.py`, `make mutants`): each is applied to a fresh clone of the
+committed tree and run through `make test`; every one must be killed. The last run's report is
+[tests/mutants_report.md](tests/mutants_report.md).
 
 ## Make targets
 
@@ -88,6 +140,8 @@ mis-sized in the schematic (the offset rows of the spec check). Each parser is a
 | `make signoff-long` | 200-draw Monte Carlo at the CI corners; writes `datasheet_ci_corners_200_draws.md` |
 | `make signoff-full` | all 45 corners; writes `datasheet_full_corners_30_draws.md` |
 | `make test` | the test suite (pytest); exit 5 (no test ran) is a failure |
+| `make test-fast` | the quick subset (not `slow`), for development |
+| `make mutants` | every known mutant in a fresh clone through `make test`; writes `tests/mutants_report.md` |
 | `make unmet` | the unmet list from the stored results |
 
 ## CI
@@ -107,7 +161,7 @@ overrides).
 | path | what |
 |---|---|
 | `spec/spec.yaml` | the one spec table |
-| `slope_pair/` | the one Python package: spec checker and unmet list (`spec.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), benches (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`) |
+| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
 | `blocks/cells/` | our own small gates drawn from kit transistors |
 | `blocks/layout_lib.tcl` | shared Magic placement and routing procedures |

@@ -338,12 +338,31 @@ decisions are slower and cost more energy after extraction (see `datasheet.md`).
 
 Sign-off (`make signoff`, `tests/test_signoff_comparator.py`): Magic drc(full) and the kit KLayout deck (feol,
 beol, offgrid, floating_met) report 0; LVS (Magic extraction + netgen) matches uniquely with no property errors
-and the ports in order; each planted fault fails its gate (`missize_input` widens MN1A/MN1B/MN2A/MN2B by 0.5 um:
-netgen reports w 5.5 against 5).
+and the ports in order; each planted fault of `block.yaml` fails its gate for its cause: `missize_input` widens
+MN1A/MN1B/MN2A/MN2B by 0.5 um (netgen reports w 5.5 against 5); `short` bridges outp and outn (netgen names both);
+`open` leaves out outp's stub (netgen names outp); `spacing` cuts a met1 spacing (met1.2 / m1.2 on both decks);
+`poly_spacing` puts a poly bar 0.17 um beside MN3's gate (poly.2 on both decks, a FEOL rule); `offgrid` moves one
+met2 edge 1 nm off the grid in the GDS (KLayout's m2_OFFGRID; Magic cannot draw below its 5 nm grid). The schematic
+fault `missize_input_pair` edits a copy of the xschem schematics (input units at gate area / 16) and must fail both
+offset rows.
 
 ## Benches
 
 The committed benches are `cace/templates/*.sch` (xschem, CACE placeholders), driven by CACE
 (`cace/comparator_pair.yaml`) or by `slope_pair.benches.comparator` (`python -m slope_pair.benches.comparator
---help`). The hand-analysis numbers above (sensitivities, device-pair Monte Carlo) came from one-off decks during
+--help`). Each figure's second, independent method is listed in the top README (Benches) and in
+`slope_pair/benches/comparator.py`.
+
+Findings of the second methods (worth keeping in mind for the SAR):
+- The threshold remembers the previous decision: at ff_hot a fixed input 20 uV from the bisection's offset decided
+  the wrong way after an opposite decision at 4 of 19 grid points (schematic), so the fixed-input checks hold the
+  offset -/+ 0.1 mV. The bisection's offset lies between the two histories' thresholds.
+- The first decision after the operating point (a long idle) can sit more than 0.1 mV away from the clocked offset at
+  ff_hot (nFET half, 4 of 120 measurements): the SAR's MSB decision after an idle is such a decision.
+- The energy of a decision grows with the clock period: +0.2 to +0.5 % at 2 us instead of 1 us at tt and ss_cold
+  (the floating nFET tail recharges further during the longer reset), +1.2 % (extracted) to +2.6 % (schematic) at
+  ff_hot, where the latched cell leaks about 12 nA through the longer evaluation.
+- After clocking, the static current takes about a second to settle to its operating-point value at ss_cold (3.4,
+  1.41, 1.272 and 1.269 pA at 1 ms, 10 ms, 100 ms and 1 s against 1.273 pA): the clocked half's tail node
+  re-settles through pA leakage. The hand-analysis numbers above (sensitivities, device-pair Monte Carlo) came from one-off decks during
 sizing; the figures of record are those in `datasheet.md`.

@@ -14,7 +14,27 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | klayout_cut.lyrdb.xml | first 20000 bytes of the one-error report | parse error (malformed XML) |
 | netgen/clean | LVS of the clean inverter | match |
 | netgen/property_error | fault `missize_input` (nFET W 1.5 vs 1) | fail: property error, final line still "Circuits match uniquely." |
-| netgen/short | fault `short` (A shorted to Y) | fail |
+| netgen/short | fault `short` (A shorted to Y) | fail; comp.json badnets name A and Y |
 | netgen/subcell_pin_mismatch | netgen on two netlists of cell `buf` (two inverters): the extracted clean inverter, and its xschem netlist with an extra unconnected pin EN on the inverter (netlists not kept: no extracted netlist is committed) | fail: subcell pin unmatched, final line still "Circuits match uniquely." |
+| netgen/open | LVS of the inverter with fault `open` (the met1 gate strip cut above the nFET gate contact: the pFET gate floats, label A sits on no metal) | fail: "Top level cell failed pin matching."; comp.json badnets name A |
+| netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
+
+netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
+then `run_netgen` (comp.out and comp.json as written).
+
+netgen/two_final_results: netgen writes one `Final result` line an `lvs` command and truncates its log at each
+`lvs`, so the second compare is logged by resuming the first's log. Netlists (not kept): layout side = the extracted
+clean inverter followed by
+`.subckt buf VDD VSS A Y` / `X1 VDD VSS A mid inv_cell` / `X2 VDD VSS A Y inv_cell` / `.ends` (the fault: X2's input on
+A instead of mid); schematic side = xschem's LVS netlist of inv_cell.sch followed by the same `buf` with
+`X2 VDD VSS mid Y inv_cell`. Script, run as `netgen -batch source two.tcl` (SETUP = the kit's sky130A_setup.tcl):
+
+    lvs "layout_buf.spice inv_cell" "schematic_buf.spice inv_cell" SETUP comp.out -json
+    netgen::log file comp.out
+    netgen::log resume
+    lvs "layout_buf.spice buf" "schematic_buf.spice buf" SETUP nolog.out -json
+    netgen::log end
+
+comp.out is as written; comp.json is the second compare's JSON (netgen names it after the log, nolog.json).
 
 The `.lyrdb` reports are stored as `.lyrdb.xml` because the repository ignores `*.lyrdb` build outputs.
