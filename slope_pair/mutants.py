@@ -6,7 +6,7 @@ when the test command fails, and survives when it passes. One survivor means a g
 Each mutant is a literal text edit (file, old text, new text) of the committed tree; a mutant whose old text is not
 found is reported as `stale` and fails the run, so the list cannot rot silently when the code moves. Clones go to
 build/mutants/<name>/ (one run folder a worker); each clone's tests run with `pytest -x` (PYTEST_ADDOPTS), so a killed
-mutant stops at its first failing test. Bounded by counts: every mutant runs once, `--parallel` at a time.
+mutant stops at its first failing test, and without tests/test_mutants.py (which fails in any mutated clone). Bounded by counts: every mutant runs once, `--parallel` at a time.
 """
 import argparse
 import os
@@ -94,7 +94,10 @@ def run_one(mutant: Mutant, jobs: int) -> tuple:
         apply(mutant, clone)
     except SlopePairError as exc:
         return mutant.name, "stale", str(exc)
-    env = dict(os.environ, SP_JOBS=str(jobs), PYTEST_ADDOPTS="-x -p no:cacheprovider", TMPDIR="/tmp")
+    # tests/test_mutants.py checks that every mutant still applies to the tree, so in a mutated clone it fails by
+    # construction: it is left out, and a mutant counts as killed only by the gates' own tests.
+    env = dict(os.environ, SP_JOBS=str(jobs), TMPDIR="/tmp",
+               PYTEST_ADDOPTS="-x -p no:cacheprovider --ignore=tests/test_mutants.py")
     log = clone / "build" / "mutant.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
