@@ -13,9 +13,20 @@ def pytest_sessionstart(session):
         pytest.exit(str(exc), returncode=3)
 
 
+# Slow modules, cheapest first: the sign-off flows take about 2 minutes on 2 cores, CACE about 4, the benches about 16.
+SLOW_ORDER = ("test_signoff_parsers", "test_signoff_comparator", "test_cace_comparator", "test_comparator_benches",
+              "test_comparator_schematic_fault")
+
+
 def pytest_collection_modifyitems(session, config, items):
-    # The quick tests first: a broken checker or parser fails within seconds, before the benches start.
-    items.sort(key=lambda item: item.get_closest_marker("slow") is not None)
+    # The quick tests first, so a broken checker or parser fails within seconds; then the slow ones, cheapest first.
+    def order(item):
+        if item.get_closest_marker("slow") is None:
+            return (0, 0)
+        module = item.module.__name__.rsplit(".", 1)[-1]
+        return (1, SLOW_ORDER.index(module) if module in SLOW_ORDER else len(SLOW_ORDER))
+
+    items.sort(key=order)
 
 
 @pytest.fixture(scope="session")

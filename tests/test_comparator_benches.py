@@ -9,6 +9,7 @@ import math
 import numpy as np
 import pytest
 
+from slope_pair.benches import comparator as C
 from slope_pair.benches import comparator_checks as K
 from slope_pair.spec import Spec, load_results
 
@@ -89,6 +90,14 @@ def test_offset_diff_is_taken_per_draw_over_both_halves(results):
         assert len(n) == len(p) == results.samples
         lsb = SPEC.lsb(SPEC.corners[corner].vdd)
         assert res.sigma_diff_lsb(lsb) == pytest.approx(np.std(n - p, ddof=1) / lsb)
+
+
+def test_systematic_offset_is_resolved_finer_than_the_figure(results):
+    # The grid's bisection interval must be finer than the largest offset it reports, at every corner.
+    resolution = 2 * C.DECISION["bisect_span"] / 2 ** C.DECISION["bisect_steps"]
+    for corner in CI:
+        figure = results.decision[corner].figures()["cmp.offset_systematic"] * SPEC.lsb(SPEC.corners[corner].vdd)
+        assert figure > resolution, f"{corner}: {figure * 1e6:.2f} uV against a {resolution * 1e6:.2f} uV interval"
 
 
 @pytest.mark.parametrize("kind", SECOND_METHODS)

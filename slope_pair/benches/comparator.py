@@ -15,7 +15,7 @@ another method over the same draws, and the two are compared in slope_pair.bench
   decision time    ngspice `meas` over the vcm grid, the worst  vs  crossings found here in the written waveform
   energy           ngspice integ() of the supply current, the   vs  a second run at twice the clock period,
                    worst of four cycles                             integrated here from its own waveform
-  systematic       bisection to 2 uV at each grid point         vs  fixed inputs at the found offset -+ 0.1 mV at
+  systematic       bisection to 0.5 uV at each grid point       vs  fixed inputs at the found offset -+ 0.1 mV at
   offset                                                            each point; and the Monte Carlo mean
   decision errors  wrong decisions counted                      vs  errors predicted from each point's offset
 
@@ -69,11 +69,12 @@ FAULT_OFFSET = {**OFFSET, "bisect_span": 51.2e-3, "bisect_steps": 11}
 # samples.ci draws a corner) ramps the first draw of each job, the long form (samples.full) every draw.
 SHORT_RAMP_SAMPLES = 1
 DRAWS_PER_JOB = 25  # at least two jobs a corner (both CI cores busy), at most this many draws a job
-# Decisions over the vcm grid; each grid point's nominal offset by bisection +-4 mV in 12 steps (2 uV final interval,
-# against 0.2-0.7 uV of numerical spread between reltol 3e-5, 1e-5 and 3e-6), then checked by fixed inputs at the
-# offset +- 0.1 mV: at ff_hot the threshold moves with the previous decision by more than 20 uV (a +-20 uV check failed
-# at 4 of 19 points), so the check uses the offset bench's margin. `search` 0 skips both (the energy run).
-DECISION = {"bisect_span": 4e-3, "bisect_steps": 12, "check_delta": 0.1e-3, "search": 1}
+# Decisions over the vcm grid; each grid point's nominal offset by bisection +-4 mV in 14 steps (0.49 uV final
+# interval: finer than the figure it gives, which on the symmetric schematic is a few uV, and at the numerical spread
+# of a threshold, 0.2-0.7 uV between reltol 3e-5, 1e-5 and 3e-6), then checked by fixed inputs at the offset -+ 0.1 mV:
+# at ff_hot the threshold moves with the previous decision by more than 20 uV (a -+20 uV check failed at 4 of 19
+# points), so the check uses the offset bench's margin. `search` 0 skips both (the energy run).
+DECISION = {"bisect_span": 4e-3, "bisect_steps": 14, "check_delta": 0.1e-3, "search": 1}
 DECISION_CYCLES = 4  # +vin, -vin, +vin, -vin after a warm-up cycle
 MSB_THRESHOLD = 0.5  # sel = 1 (nFET half) for vcm >= 0.5 VDD
 # The second energy measurement: the same four decisions at the energy point with twice the clock period.

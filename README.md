@@ -83,7 +83,7 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | static current | operating point, clock low | a transient that clocks the cell four cycles and then idles 1 s, averaged over its last 0.9 s (within 0.3 % at every CI corner); both must be positive |
 | decision time | ngspice `meas`, worst over the grid | crossings found in Python in the written waveform, every cycle, worst against worst |
 | energy per decision | ngspice `integ`, worst of four cycles | a trapezoid of the same waveform per cycle (0.5 %); the worst of the bench's own cycles (exact); a second run at twice the clock period, integrated from its own waveform, worst against worst (3.5 %) |
-| systematic offset | bisection to 2 µV at each grid point | the found offset held fixed −/+ 0.1 mV must decide n, p at every point; the worst rebuilt from the grid; the Monte Carlo mean |
+| systematic offset | bisection to 0.49 µV at each grid point (finer than the figure) | the found offset held fixed −/+ 0.1 mV must decide n, p at every point; the worst rebuilt from the grid; the Monte Carlo mean |
 | decision errors | counted | predicted from each point's nominal offset |
 
 Every check is a pure function of numbers; `tests/test_agreement.py` feeds each one planted numbers just inside and
@@ -150,11 +150,19 @@ committed tree and run through `make test`; every one must be killed. The last r
 checks the EDA tools are on PATH, runs `make test`, and prints the unmet list. It passes with an empty HOME.
 A run where the kit is missing reports `nokit` and fails.
 
-Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`): 19 min 39 s and 21 min 47 s in two runs
-(set-up 1 min; the comparator benches before and after extraction at the three CI corners with 30 Monte Carlo
-draws each, about 7 and 10 min; CACE on the schematic 2.5 min; layout, DRC, LVS, extraction and the planted faults
-about 1 min). ngspice runs two jobs at a time there; on more cores the corner runner uses them all (`SP_JOBS`
-overrides).
+Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`, with other work on the
+machine's remaining cores): 23 min 15 s (set-up 0.5 min; the quick tests 5 s; CACE on the schematic about 4 min; the
+comparator benches with their second methods before and after extraction at the three CI corners, 30 Monte Carlo
+draws each, about 16 min; the schematic fault's Monte Carlo 0.5 min; layout, DRC, LVS, extraction and the six planted
+layout faults about 2 min). ngspice runs two jobs at a time there; on more cores the corner runner uses them all
+(`SP_JOBS` overrides). pytest runs the quick tests first (`tests/conftest.py`), so a broken checker fails in seconds.
+
+Budgets in CI (2 cores), by block:
+
+| block | budget | what it buys |
+|---|---|---|
+| spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
+| comparator | 24 min | CACE on the schematic; benches and second methods on both views at 3 corners x 30 draws; the schematic fault; layout, both DRC decks, LVS, C and RC extraction, six layout faults |
 
 ## Repository layout
 
