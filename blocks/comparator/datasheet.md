@@ -40,9 +40,9 @@ Limit <= 0.5 LSB (brief: (derived) half of adc.inl's +-1 LSB); statistic: worst 
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.0002992 LSB ok | 0.04346 LSB ok |
-| ss_cold | 0.0002768 LSB ok | 0.04185 LSB ok |
-| ff_hot | 0.004755 LSB ok | 0.04592 LSB ok |
+| tt | 0.0003339 LSB ok | 0.04357 LSB ok |
+| ss_cold | 0.0002382 LSB ok | 0.04189 LSB ok |
+| ff_hot | 0.00466 LSB ok | 0.04595 LSB ok |
 
 ### cmp.decision_errors (stretch): wrong decisions for inputs 1 mV apart over vcm 5 %..95 % of VDD, with the half the MSB selects
 
