@@ -1,4 +1,4 @@
-Mutants of commit 436fb5a, each applied to a fresh clone and run through `make test` (pytest -x):
+Mutants of commit 2dea5ef, each applied to a fresh clone and run through `make test` (pytest -x):
 
 | mutant | what | verdict | first failing test |
 |---|---|---|---|
