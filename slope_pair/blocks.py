@@ -1,5 +1,5 @@
 """A block is one folder under blocks/ with a block.yaml naming its cell, schematic, layout script and ports."""
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -26,6 +26,16 @@ class LayoutFault:
 
 
 @dataclass(frozen=True)
+class SchematicFault:
+    """A fault planted in a copy of the block's schematics (block.yaml `schematic_faults`, slope_pair.schematic_faults):
+    each named device gets gate area / sigma_factor^2, so its mismatch sigma x sigma_factor."""
+
+    name: str
+    sigma_factor: float
+    devices: dict  # cell (schematic stem) -> tuple of instance names
+
+
+@dataclass(frozen=True)
 class Block:
     name: str
     folder: Path
@@ -35,6 +45,7 @@ class Block:
     cace_datasheet: Path
     ports: tuple
     layout_faults: dict  # fault name -> LayoutFault
+    schematic_faults: dict = field(default_factory=dict)  # fault name -> SchematicFault
 
 
 def load_block(name: str) -> Block:
@@ -52,7 +63,26 @@ def load_block(name: str) -> Block:
         cace_datasheet=folder / cfg["cace_datasheet"],
         ports=tuple(cfg["ports"]),
         layout_faults=parse_layout_faults(cfg.get("layout_faults") or {}, f"{cfg_file.name} of block {name}"),
+        schematic_faults=parse_schematic_faults(cfg.get("schematic_faults") or {}, f"{cfg_file.name} of block {name}"),
     )
+
+
+def parse_schematic_faults(raw: dict, where: str) -> dict:
+    """{name: SchematicFault} from block.yaml's `schematic_faults`: each {sigma_factor > 1, devices: {cell: [name]}}."""
+    if not isinstance(raw, dict):
+        raise SlopePairError(f"{where}: schematic_faults must be a mapping of fault name to fault")
+    faults = {}
+    for name, entry in raw.items():
+        try:
+            factor = float(entry["sigma_factor"])
+            devices = {str(cell): tuple(str(d) for d in names) for cell, names in entry["devices"].items()}
+        except (TypeError, KeyError, ValueError, AttributeError):
+            raise SlopePairError(f"{where}: schematic fault `{name}` needs a numeric sigma_factor and "
+                                 f"devices: {{cell: [device, ...]}}") from None
+        if factor <= 1 or not devices or not all(devices.values()):
+            raise SlopePairError(f"{where}: schematic fault `{name}` needs sigma_factor > 1 and named devices")
+        faults[str(name)] = SchematicFault(str(name), factor, devices)
+    return faults
 
 
 def parse_layout_faults(raw: dict, where: str) -> dict:

@@ -125,13 +125,13 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     suffix = "" if (corner_set, sample_form) == ("ci", "ci") else f"_{corner_set}_corners_{samples}_draws"
     sheet = block.folder / f"datasheet{suffix}.md"
     command = f"python -m slope_pair signoff {block_name} --corners {corner_set} --samples {sample_form}"
-    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command))
-    print(f"datasheet: {sheet}")
-    print(format_unmet(unmet_list(spec, figures)))
     try:
         check_release(spec, figures)
     except SlopePairError as exc:
         step("release", False, str(exc))
+    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command))
+    print(f"datasheet: {sheet}")
+    print(format_unmet(unmet_list(spec, figures)))
     if failures:
         print("signoff FAILED: " + "; ".join(failures), file=sys.stderr)
         return 1

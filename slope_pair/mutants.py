@@ -21,6 +21,7 @@ from . import BUILD, REPO
 from .errors import SlopePairError
 from .runs import write_atomic
 
+OFFSET_TB = "blocks/comparator/cace/templates/comparator_offset_tb.sch"
 STATIC_TB = "blocks/comparator/cace/templates/comparator_static_tb.sch"
 DECISION_TB = "blocks/comparator/cace/templates/comparator_decision_tb.sch"
 
@@ -36,6 +37,10 @@ MUTANTS = (
     Mutant("offset_sigma_min_for_max", "1. each half's offset sigma aggregated over its common modes with min, not max",
            (("slope_pair/benches/comparator.py", 'max(self.sigma(0), self.sigma(2))', 'min(self.sigma(0), self.sigma(2))', 1),
             ("slope_pair/benches/comparator.py", 'max(self.sigma(1), self.sigma(3))', 'min(self.sigma(1), self.sigma(3))', 1))),
+    Mutant("offset_draws_doubled_in_bench", "1. every draw's offset reported 2x by the bench (figures, summary and lines)",
+           ((OFFSET_TB, "    let vb[m] = x\n", "    let vb[m] = 2 * x\n", 1),)),
+    Mutant("offset_draws_read_doubled", "1. every draw's offset read back 2x (the reported figures follow)",
+           (("slope_pair/benches/comparator.py", 'return self.column(f"vb{m}")', 'return 2 * self.column(f"vb{m}")', 1),)),
     Mutant("static_sign_flipped", "2. the static current's sign flipped in the bench (op, gmin check and transient)",
            ((STATIC_TB, "let iop = -i(vdd)", "let iop = i(vdd)", 1),
             (STATIC_TB, "let iop2 = -i(vdd)", "let iop2 = i(vdd)", 1),

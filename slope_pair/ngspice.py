@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from .errors import SlopePairError
-from .kit import require_kit, require_tool
+from .kit import require_tool
 from .runs import write_atomic
 
 # ngspice-45 runs 2 OpenMP threads unless told; one thread a run keeps parallel workers from oversubscribing.
@@ -36,10 +36,6 @@ def substitute(text: str, values: dict) -> str:
         raise SlopePairError(f"bench placeholder CACE{{{name}}} has no value")
 
     return PLACEHOLDER.sub(fill, text)
-
-
-def model_lib_line(process: str) -> str:
-    return f".lib {require_kit().spice_lib} {process}"
 
 
 def run(deck: str, run_dir: Path, name: str = "bench") -> str:

@@ -1,7 +1,5 @@
 """The block's short datasheet: each spec row per corner, before and after extraction, and the sign-off summary."""
-from pathlib import Path
 
-from .runs import write_atomic
 from .spec import VIEWS, Spec, _fmt, format_unmet, unmet_list
 
 
@@ -42,6 +40,3 @@ def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, 
     lines += ["## Unmet list (whole project)", "", "```", format_unmet(unmet_list(spec, results)), "```", ""]
     return "\n".join(lines)
 
-
-def write_datasheet(path: Path, text: str) -> None:
-    write_atomic(path, text)

@@ -17,9 +17,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from . import BLOCKS
+from .blocks import SchematicFault, load_block  # noqa: F401 (SchematicFault is the type of schematic_faults())
 from .errors import SlopePairError
 from .runs import write_atomic
 from .xschem import netlist
@@ -29,13 +28,6 @@ SHORTEST_L = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet
               "pfet_01v8_lvt": 0.35}
 # Narrowest finger the kit models for each of those types (um), so a shrunk device still falls in a model bin.
 NARROWEST_FINGER_W = 0.42
-
-
-@dataclass(frozen=True)
-class SchematicFault:
-    name: str
-    sigma_factor: float
-    devices: dict  # cell (schematic stem) -> tuple of instance names
 
 
 @dataclass(frozen=True)
@@ -49,30 +41,8 @@ class Instance:
 
 # ------------------------------------------------------------------ the faults of a block
 def schematic_faults(block: str) -> dict:
-    """The block's schematic faults by name, from `schematic_faults:` in blocks/<block>/block.yaml."""
-    cfg_file = BLOCKS / block / "block.yaml"
-    if not cfg_file.is_file():
-        raise SlopePairError(f"unknown block `{block}`: no {cfg_file}")
-    raw = yaml.safe_load(cfg_file.read_text()).get("schematic_faults") or {}
-    faults = {}
-    for name, entry in raw.items():
-        try:
-            factor = float(entry["sigma_factor"])
-            devices = {str(cell): tuple(str(d) for d in names) for cell, names in entry["devices"].items()}
-        except (TypeError, KeyError, ValueError, AttributeError):
-            raise SlopePairError(f"{cfg_file}: schematic fault `{name}` needs a numeric sigma_factor and "
-                                 f"devices: {{cell: [device, ...]}}") from None
-        if factor <= 1 or not devices or not all(devices.values()):
-            raise SlopePairError(f"{cfg_file}: schematic fault `{name}` needs sigma_factor > 1 and named devices")
-        faults[str(name)] = SchematicFault(str(name), factor, devices)
-    return faults
-
-
-def _block_schematic(block: str) -> Path:
-    cfg_file = BLOCKS / block / "block.yaml"
-    if not cfg_file.is_file():
-        raise SlopePairError(f"unknown block `{block}`: no {cfg_file}")
-    return BLOCKS / block / yaml.safe_load(cfg_file.read_text())["schematic"]
+    """The block's schematic faults by name (block.yaml `schematic_faults`, read by slope_pair.blocks)."""
+    return load_block(block).schematic_faults
 
 
 # ------------------------------------------------------------------ xschem's file format
@@ -213,7 +183,7 @@ def plant_schematic_fault(block: str, fault: str, out_dir: Path) -> Path:
     if fault not in faults:
         raise SlopePairError(f"unknown schematic fault `{fault}` for block {block} (known: {', '.join(faults)})")
     planted = faults[fault]
-    top = _block_schematic(block)
+    top = load_block(block).schematic
     src = top.parent
     out_dir = Path(out_dir).resolve()
     if out_dir == BLOCKS.resolve() or BLOCKS.resolve() in out_dir.parents:

@@ -252,10 +252,6 @@ def _check_out_of_reach(row: Row) -> None:
         raise SlopePairError(f"spec row {row.id}: out_of_reach best {best} meets the limit; the row is not out of reach")
 
 
-def _num(value):
-    return None if value is None else float(value)
-
-
 # ------------------------------------------------------------------ results and the unmet list
 RESULTS = BUILD / "results"
 

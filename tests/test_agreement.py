@@ -251,3 +251,42 @@ def test_decision_errors_counted_against_prediction():
     wrong = [dict(c, ok=1.0) for c in cycles]  # the predicted errors did not happen
     assert not K.decision_error_check("tt", 0.0, points, wrong, vin)[0].ok
     assert not any(a.ok for a in K.decision_error_check("tt", 0.0, [], [], vin))
+
+
+def _job(n=30):
+    """One planted offset job: the lines a bench would write (every fixed-input decision n then p; the first draw
+    ramped at its bisection offset) and the summary ngspice would print for them."""
+    offsets = _draws(n=n)
+    rows = []
+    for k in range(n):
+        row = {"k": float(k)}
+        for m in range(4):
+            row.update({f"vb{m}": offsets[m][k], f"okb{m}": 1.0, f"nu{m}": 0.0, f"f0{m}": 1.0, f"f1{m}": 0.0,
+                        f"f2{m}": 1.0, f"vr{m}": offsets[m][k] if k == 0 else 0.0, f"okr{m}": 1.0 if k == 0 else 0.0})
+        rows.append(row)
+    fig = K.rebuild_offset_figures(offsets, {m: [True] * n for m in range(4)}, LSB)
+    summary = {"sigma_n": fig["cmp.offset_sigma_n"], "sigma_p": fig["cmp.offset_sigma_p"],
+               "sigma_diff": fig["cmp.offset_sigma_diff"], "n_invalid": 0.0, "n_samples": float(n)}
+    summary.update({f"sigma_{name}": np.std(offsets[m], ddof=1) for m, name in enumerate(C.MEASUREMENTS)})
+    return C.OffsetJob("tt", 0, 1, rows, summary, None, ramp_samples=1)
+
+
+def test_offset_checks_rebuild_from_the_lines_the_bench_wrote():
+    res = C.collect_offset(None, [_job()])
+    assert all(a.ok for a in K.offset_checks("tt", res, LSB)), [a for a in K.offset_checks("tt", res, LSB) if not a.ok]
+
+    class ReadTwice(C.OffsetResult):  # the offsets read back 2x: the reported figures follow, the bench's lines do not
+        def offsets(self, m):
+            return 2 * super().offsets(m)
+
+    doubled = ReadTwice(res.corner, res.jobs, res.samples)
+    bad = [a.name for a in K.offset_checks("tt", doubled, LSB) if not a.ok]
+    assert sorted(bad) == [f"tt: offset figure vs verified draws [{row}]" for row in
+                           ("cmp.offset_sigma_diff", "cmp.offset_sigma_n", "cmp.offset_sigma_p")]
+
+
+def test_offset_checks_need_every_fixed_input_decision():
+    job = _job()
+    job.samples[7]["f2" + "1"] = 0.0  # draw 7, pFET half at mid-rail: Vos + d decided n
+    bad = [a for a in K.offset_checks("tt", C.collect_offset(None, [job]), LSB) if not a.ok]
+    assert [a.name for a in bad] == ["tt: offset fixed inputs"] and "p_mid job 0 draw 7" in bad[0].detail

@@ -26,7 +26,6 @@ FAULT_EXPECTATIONS = {
 # Read without the kit, at collection: the faults of each gate as block.yaml declares them.
 BLOCK_FAULTS = load_block("comparator").layout_faults
 LVS_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "lvs")
-LVS_FAULTS_WITH_NETS = sorted(name for name in LVS_FAULTS if BLOCK_FAULTS[name].nets)
 DRC_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "drc")
 # Front-end categories of the kit deck's FEOL section (wells, implants, diffusion and tap, poly, local contacts):
 # none is reported unless the deck runs with feol=1.
@@ -99,6 +98,7 @@ def test_fault_short_fails_lvs_naming_both_nets(views):
     result = views.lvs("short")
     assert not result.match, result.summary()
     assert set(nets) <= set(result.bad_nets), result.summary()
+    assert all(net in result.summary() for net in nets)  # the cause is printed, not only stored
 
 
 def test_fault_open_fails_lvs_naming_the_net(views):
@@ -107,15 +107,7 @@ def test_fault_open_fails_lvs_naming_the_net(views):
     result = views.lvs("open")
     assert not result.match, result.summary()
     assert set(nets) <= set(result.bad_nets), result.summary()
-
-
-@pytest.mark.parametrize("fault", LVS_FAULTS_WITH_NETS)
-def test_lvs_fault_names_the_nets_block_yaml_declares(views, fault):
-    result = views.lvs(fault)
-    assert not result.match
-    assert set(BLOCK_FAULTS[fault].nets) <= set(result.bad_nets), result.summary()
-    for net in BLOCK_FAULTS[fault].nets:
-        assert net in result.summary()
+    assert all(net in result.summary() for net in nets)
 
 
 def test_fault_spacing_fails_magic_drc(views):

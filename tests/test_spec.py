@@ -222,8 +222,8 @@ def _met_everywhere(spec):
     """A result meeting every row at every corner and view it is held to."""
     out = []
     for row in spec.rows.values():
-        value = {"below": (row.max or 1.0) * 0.5 if row.max else -1.0, "at_most": row.max,
-                 "at_least": row.min, "within": 0.0}[row.sense]
+        value = {"below": row.max / 2, "at_most": row.max, "at_least": row.min,
+                 "within": (row.min + row.max) / 2}[row.sense]
         out += [{"row": row.id, "view": v, "corner": c, "value": value} for v in row.views for c in row.corners]
     return out
 

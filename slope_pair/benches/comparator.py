@@ -76,7 +76,6 @@ DRAWS_PER_JOB = 25  # at least two jobs a corner (both CI cores busy), at most t
 # points), so the check uses the offset bench's margin. `search` 0 skips both (the energy run).
 DECISION = {"bisect_span": 4e-3, "bisect_steps": 14, "check_delta": 0.1e-3, "search": 1}
 DECISION_CYCLES = 4  # +vin, -vin, +vin, -vin after a warm-up cycle
-MSB_THRESHOLD = 0.5  # sel = 1 (nFET half) for vcm >= 0.5 VDD
 # The second energy measurement: the same four decisions at the energy point with twice the clock period.
 ENERGY_CLOCK = {"t_reset": 1000e-9, "t_eval": 1000e-9}
 # Static current: inputs at mid-rail; gmin far below the default 1e-12 S (which adds about 50 pA here at ss_cold),

@@ -145,25 +145,28 @@ def ramp_check(name: str, cases, step: float, interval: float) -> Agreement:
     return every(name, items, detail=f"within {limit * 1e3:.3f} mV")
 
 
+def _draw_columns(rows: list) -> tuple:
+    """(offsets, valid) by measurement m from the rows as the bench wrote them (not through OffsetResult, whose
+    accessors make the reported figure)."""
+    return ({m: [float(r[f"vb{m}"]) for r in rows] for m in range(4)},
+            {m: [r[f"okb{m}"] > 0.5 for r in rows] for m in range(4)})
+
+
 def offset_checks(corner: str, res: OffsetResult, lsb: float) -> list:
-    col = res.column
-    fixed = [(f"{meas} draw {k}", col(f"okb{m}")[k] > 0.5, col(f"f0{m}")[k], col(f"f1{m}")[k], col(f"f2{m}")[k])
-             for k in range(len(res.samples)) for m, meas in enumerate(MEASUREMENTS)]
-    offsets = {m: [float(v) for v in res.offsets(m)] for m in range(4)}
-    valid = {m: [bool(v) for v in res.valid(m)] for m in range(4)}
+    """The fixed-input check of every draw, the reported rows against the rows rebuilt from the bench's own lines, the
+    bench's summary of each job against that job's lines, and the ramped draws."""
+    rows = [r for job in res.jobs for r in job.samples]
+    fixed = [(f"{meas} job {job.job} draw {int(r['k'])}", r[f"okb{m}"] > 0.5, r[f"f0{m}"], r[f"f1{m}"], r[f"f2{m}"])
+             for job in res.jobs for r in job.samples for m, meas in enumerate(MEASUREMENTS)]
     out = [fixed_input_check(f"{corner}: offset fixed inputs", fixed)]
+    offsets, valid = _draw_columns(rows)
     out += offset_figure_checks(f"{corner}: offset figure vs verified draws", res.figures(lsb), offsets, valid, lsb)
     for job in res.jobs:
-        job_offsets = {m: [r[f"vb{m}"] for r in job.samples] for m in range(4)}
-        job_valid = {m: [r[f"okb{m}"] > 0.5 for r in job.samples] for m in range(4)}
         out += bench_summary_checks(f"{corner}: offset bench summary vs draws [job {job.job}]", job.summary,
-                                    job_offsets, job_valid, lsb)
-    ramped = []
-    for job in res.jobs:
-        for r in job.samples[:job.ramp_samples]:
-            for m, meas in enumerate(MEASUREMENTS):
-                ramped.append((f"{meas} job {job.job} draw {int(r['k'])}", r[f"vb{m}"], r[f"okb{m}"] > 0.5,
-                               r[f"vr{m}"], r[f"okr{m}"] > 0.5))
+                                    *_draw_columns(job.samples), lsb)
+    ramped = [(f"{meas} job {job.job} draw {int(r['k'])}", r[f"vb{m}"], r[f"okb{m}"] > 0.5, r[f"vr{m}"],
+               r[f"okr{m}"] > 0.5)
+              for job in res.jobs for r in job.samples[:job.ramp_samples] for m, meas in enumerate(MEASUREMENTS)]
     step = 2 * OFFSET["ramp_span"] / OFFSET["ramp_cycles"]
     interval = 2 * OFFSET["bisect_span"] / 2 ** OFFSET["bisect_steps"]
     out.append(ramp_check(f"{corner}: offset ramp", ramped, step, interval))

@@ -169,6 +169,7 @@ let k = 0
 let m = 0
 let c = 0
 let x = 0
+let xf = 0
 let nu = 0
 let okb = 0
 let dp = 0
@@ -219,8 +220,10 @@ while k < nsamp
     let nuv[m] = nu
     let okbv[m] = okb
     * -- (ii) fixed inputs, no feedback: Vos + d, Vos - d, Vos + d in three cycles; each decision as 1 (p), 0 (n)
-    * or 0.5 (neither or both outputs high)
-    alter vds dc = $&x
+    * or 0.5 (neither or both outputs high). Vos is the offset as reported (vb), so a reported offset that is not
+    * the one found fails here.
+    let xf = vb[m]
+    alter vds dc = $&xf
     alter vchk_en dc = $&dchk
     tran 1n $&tstopf 0 $&tmax
     let c = 0
