@@ -222,8 +222,10 @@ def _met_everywhere(spec):
     """A result meeting every row at every corner and view it is held to."""
     out = []
     for row in spec.rows.values():
-        value = {"below": row.max / 2, "at_most": row.max, "at_least": row.min,
-                 "within": (row.min + row.max) / 2}[row.sense]
+        if row.sense == "within":
+            value = (row.min + row.max) / 2
+        else:
+            value = row.max / 2 if row.sense == "below" else (row.max if row.sense == "at_most" else row.min)
         out += [{"row": row.id, "view": v, "corner": c, "value": value} for v in row.views for c in row.corners]
     return out
 
