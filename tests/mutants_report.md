@@ -1,8 +1,10 @@
-Mutants of commit 2dea5ef, each applied to a fresh clone and run through `make test` (pytest -x):
+Mutants of commit 6bb36d8, each applied to a fresh clone and run through `make test` (pytest -x):
 
 | mutant | what | verdict | first failing test |
 |---|---|---|---|
 | offset_sigma_min_for_max | 1. each half's offset sigma aggregated over its common modes with min, not max | killed | FAILED tests/test_agreement.py::test_offset_figure_check_catches_min_for_max_and_a_factor_of_two |
+| offset_draws_doubled_in_bench | 1. every draw's offset reported 2x by the bench (figures, summary and lines) | killed | FAILED tests/test_cace_comparator.py::test_cace_passes_on_the_schematic - Ass... |
+| offset_draws_read_doubled | 1. every draw's offset read back 2x (the reported figures follow) | killed | FAILED tests/test_agreement.py::test_offset_figure_check_catches_min_for_max_and_a_factor_of_two |
 | static_sign_flipped | 2. the static current's sign flipped in the bench (op, gmin check and transient) | killed | FAILED tests/test_comparator_benches.py::test_second_method_agrees_at_every_corner[schematic-static current drawn from VDD is positive] |
 | decision_time_min_for_max | 3. the worst decision time taken as the minimum (reads 0 s) | killed | FAILED tests/test_comparator_benches.py::test_second_method_agrees_at_every_corner[schematic-decision time worst vs waveform worst] |
 | energy_best_for_worst | 4. the energy window's worst cycle taken as the best | killed | FAILED tests/test_comparator_benches.py::test_second_method_agrees_at_every_corner[schematic-energy figure vs worst bench cycle] |
