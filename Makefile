@@ -3,7 +3,8 @@ PYTHON  := build/venv/bin/python
 BLOCK   ?= comparator
 export TMPDIR ?= /tmp
 
-.PHONY: setup signoff signoff-long signoff-full test test-fast mutants unmet clean
+.PHONY: setup signoff signoff-long signoff-full test test-fast mutants unmet model bench-model model-linearity cases \
+        clean
 
 setup: build/venv/.installed
 
@@ -41,6 +42,25 @@ mutants: setup
 
 unmet: setup
 	@$(PYTHON) -m slope_pair unmet
+
+# The behavioural view on one case (a file, or a name in tests/cases/model/): sampler, SAR, TDC, buffer,
+# reconstruction; writes build/model/<case>/{events.csv,summary.txt,plot.png}. MODEL_ARGS: --sampler front_end,
+# --corner ss_cold, --no-skip, --mutant NAME, --chip-seed N.
+CASE ?= ecg_full_range
+model: setup
+	$(PYTHON) -m slope_pair model $(CASE) $(MODEL_ARGS)
+
+# The model's throughput on every committed case and its real-time factor on the longest (a benchmark, not a test).
+bench-model: setup
+	$(PYTHON) -m slope_pair.model.bench
+
+# DNL, INL, input range and the DNL yield that today's comparator figures imply (Monte Carlo of the SAR model).
+model-linearity: setup
+	$(PYTHON) -m slope_pair.model.transfer
+
+# Regenerate the committed cases (tests/cases/model/) from their seeded recipes; `--check` is what the tests run.
+cases: setup
+	$(PYTHON) -m slope_pair.model.ecg --write
 
 clean:
 	rm -rf build/runs build/results

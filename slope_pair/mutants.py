@@ -24,6 +24,7 @@ from .runs import write_atomic
 OFFSET_TB = "blocks/comparator/cace/templates/comparator_offset_tb.sch"
 STATIC_TB = "blocks/comparator/cace/templates/comparator_static_tb.sch"
 DECISION_TB = "blocks/comparator/cace/templates/comparator_decision_tb.sch"
+MODEL = "slope_pair/model/"
 
 
 @dataclass(frozen=True)
@@ -74,6 +75,28 @@ MUTANTS = (
              '    reasons += port_order_reasons(schematic_spice, block.cell, block.ports, "schematic")\n', "", 1),)),
     Mutant("klayout_feol_offgrid_off", "8. KLayout's FEOL and off-grid checks switched off",
            (("slope_pair/signoff/drc.py", '{"feol": 1, "beol": 1, "offgrid": 1,', '{"feol": 0, "beol": 1, "offgrid": 0,', 1),)),
+    # The behavioural view: each a fault the model's agreement with the thesis or with itself must catch.
+    Mutant("model_skip_mode_inverted", "model: the skip's mode taken from the wrong extremum (max for min)",
+           ((MODEL + "sar.py", "mode = (kind == MIN).astype(np.int64)", "mode = (kind == MAX).astype(np.int64)", 1),)),
+    Mutant("model_select_inverted", "model: the MSB selects the wrong comparator half in the model itself",
+           ((MODEL + "sar.py", 'return sel == (0 if self.params.mutant == "flipped_msb_select" else 1)',
+             'return sel == (1 if self.params.mutant == "flipped_msb_select" else 0)', 1),)),
+    Mutant("model_bezier_flattened", "model: the Bezier segment's voltage polynomial cut to a lower order",
+           ((MODEL + "reconstruct.py", "(ve[k + 1] - ve[k]) * s * s * (3.0 - 2.0 * s)",
+             "(ve[k + 1] - ve[k]) * s * (3.0 - 2.0 * s)", 1),)),
+    Mutant("model_ser_10log", "model: SER in dB as 10 log10 of the amplitude ratio (half the figure)",
+           ((MODEL + "reconstruct.py", "ser_db=20.0 * float(np.log10(ratio))", "ser_db=10.0 * float(np.log10(ratio))", 1),)),
+    Mutant("model_tdc_rounds", "model: the TDC counter rounds instead of counting whole periods",
+           ((MODEL + "tdc.py", "periods = np.floor(dt * f + _FLOOR_EPS)", "periods = np.round(dt * f)", 1),)),
+    Mutant("model_prominence_halved", "model: the ideal sampler's minimum prominence halved",
+           ((MODEL + "sampler.py", "DEFAULT_MIN_PROMINENCE_V = 0.05", "DEFAULT_MIN_PROMINENCE_V = 0.025", 1),)),
+    Mutant("model_endpoint_fit_off_by_one", "model: the endpoint-fit LSB divided by one step too many",
+           ((MODEL + "transfer.py", "lsb_fit = (t[-1] - t[0]) / (size - 2)", "lsb_fit = (t[-1] - t[0]) / (size - 1)", 1),)),
+    Mutant("model_buffer_full_keeps_writing", "model: a full buffer overwrites instead of dropping the newest",
+           ((MODEL + "buffer.py", "        if self.full:\n            self._dropped_since_read += 1",
+             "        if False:\n            self._dropped_since_read += 1", 1),)),
+    Mutant("model_case_seed_changed", "model: a committed case's generator seed changed",
+           ((MODEL + "ecg.py", "seed=1101,", "seed=1111,", 1),)),
 )
 
 

@@ -282,10 +282,20 @@ deliverables:
   # behavioural view
   - id: model.behavioural
     what: Python behavioural view (extrema sampler, Bezier reconstruction, SAR, TDC, buffer)
-    test: null
+    test: [tests/test_model_sampler.py::test_ideal_tone_gives_two_events_a_period_alternating_at_the_true_extrema,
+           tests/test_model_sampler.py::test_front_end_defaults_find_the_ideal_events_of_clean_ecg,
+           tests/test_model_reconstruct.py::test_table_4_1_is_reproduced_on_the_test_tones,
+           tests/test_model_sar.py::test_ideal_sar_is_the_floor_quantiser,
+           tests/test_model_sar.py::test_skip_reproduces_the_thesis_16_7_percent_at_10_bits,
+           tests/test_model_transfer.py::test_dnl_of_code_127_is_the_offset_difference,
+           tests/test_model_tdc_buffer.py::test_overflow_saturates_at_all_ones_and_flags,
+           tests/test_model_tdc_buffer.py::test_word_held_past_retention_reads_lost_without_refresh,
+           tests/test_model_pipeline.py::test_command_figures_rebuilt_from_its_own_csv,
+           tests/test_model_pipeline.py::test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases]
   - id: model.ecg_cases
     what: bursty ECG-like waveforms synthesised in tests/cases/
-    test: null
+    test: [tests/test_model_cases.py::test_committed_file_regenerates_byte_for_byte,
+           tests/test_model_cases.py::test_at_least_six_ecg_cases_and_both_tones]
   # SAR ADC
   - id: dac.schematic
     what: 8-bit MIM charge-redistribution DAC schematic

@@ -22,7 +22,8 @@ which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays
 | block | schematic | layout | DRC (Magic full + KLayout FEOL/BEOL/off-grid) | LVS (pins, sizes) | benches after extraction |
 |---|---|---|---|---|---|
 | comparator pair (`blocks/comparator`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
-| DAC, SAR logic, TDC, buffer, behavioural model | later issues | | | | |
+| behavioural model (`slope_pair/model`) | Python view, tested (below) | | | | |
+| DAC, SAR logic, TDC, buffer | later issues | | | | |
 
 The figures per corner, before and after extraction, are in [blocks/comparator/datasheet.md](blocks/comparator/datasheet.md)
 (CI form, 30 draws a corner) and [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
@@ -101,6 +102,69 @@ just past its tolerance, and no check passes on an empty set. Tolerances and why
   (2e-5 relative) where ngspice printed a figure; floating point (1e-9) where Python rebuilds from the same verified
   numbers.
 
+## The behavioural view (`slope_pair/model/`)
+
+Every later transistor bench is checked code by code against this model, so it carries what the transistors have:
+per-half comparator offsets, each half's measured common-mode window, DAC weights and MIM mismatch, the top-plate
+parasitic's gain, seeded comparator noise, and the brief's mutants. `make model CASE=<case>` (or
+`python -m slope_pair model CASE [--sampler front_end] [--corner ss_cold] [--no-skip] [--mutant NAME] [--chip-seed N]`)
+runs case → sampler → SAR → TDC → buffer → reconstruction and writes `build/model/<case>/` (`events.csv`: time, held
+voltage, type, code, counter, overflow, SAR steps, DAC capacitance switched, stored, lost; `summary.txt`; `plot.png`:
+input, extrema, Bézier reconstruction from the codes, codes); it prints the events and their rate, SER per
+reconstruction, the SAR's steps and the DAC energy the skip saves.
+
+| module | what | conventions and choices |
+|---|---|---|
+| `waveform` | the case format and its reader | CSV, `#` comments, a header naming `time_s` and `vin_V`; every bad input (empty, missing column, non-numeric, NaN/inf, time not increasing, a voltage outside 0..VDD, under 3 samples, over 32 MiB, checked before reading) is one line `file:line: why`, exit 2, nothing written |
+| `ecg` | the seeded generator of `tests/cases/model/` | 7 ECG-like cases (PQRST as Gaussians, HRV, 150–170 bpm runs, a 2.4 s pause and dropped beats, wide ectopic beats, wander, EMG-like bursts, 50 Hz hum, one case from 5 % to 95 % of VDD) and the thesis's two tones; each under 300 kB, regenerated bit for bit by a test (`make cases`); see `tests/cases/model/README.md` |
+| `sampler` | events (time, held voltage, max/min) | ideal: the derivative's zero crossings located by a parabola, with a 50 mV (7 LSB) minimum prominence (below the smallest P wave, above the cases' noise peaks); front end (section 6.3.1, Fig. 6.5): asymmetric envelope (attack 1 ms, decay 100 ms), comparator 50 mV with 10 mV hysteresis, pulse, sample-and-hold, each locator armed by the other (events alternate) |
+| `sar` | the 8-bit SAR | inp = held input, inn = DAC; bit = 1 iff vin − vdac ≥ Vos + noise (the benches' sign); the nFET half decides the MSB, sel = MSB; each half decides only while its stronger input reaches its measured edge (nFET: max(vin, vdac), pFET: min(vin, vdac); `blocks/comparator/cm_window.md`), else it gives no decision and the logic's timeout loads 0; Vdac = VDD·Σ b_i C_i / (C_total + C_p); binary or 4+4 bridge; skip exactly as section 7.2.2's pseudo-code; mutants `flipped_msb_select`, `halved_msb_cap`, `bit_order_swap`, `stuck_bit` (bit 1 at 1), `comparator_polarity_swap` |
+| `transfer` | code edges, DNL, INL (endpoint fit), input range, Monte Carlo | edges exactly (each decision's threshold) and by a 64-points-an-LSB ramp, compared; range = (min(T255 + LSB, VDD) − max(T1 − LSB, 0)) / VDD |
+| `tdc` | ring counter | 1 kHz at tt (0.62× ss_cold, 1.39× ff_hot: hand estimates until the TDC exists), count = floor(Δt·f), cleared and phase-reset by each event, saturates at 1023 = overflow; decoded at (count + ½)/f |
+| `buffer` | 8 × 18-bit FIFO | drops the newest pair when full (counted; the receiver is told the time chain broke); the radio wakes at full after 2 ms; refresh every 0.5 ms; a word held past the 1 ms retention reads back lost |
+| `reconstruct` | ZOH, linear, Bézier (eqs. 4.1, 4.2) | SER by eq. 4.3 after normalising gain (> 0), DC and delay (section 4.4); FOM by eq. 4.4 with SER in dB, as Table 4.1 computes it |
+| `pipeline`, `bench` | the `model` command, `make bench-model` | a case written for 1.8 V is scaled by VDD/1.8 at another corner |
+
+**Table 4.1 reproduced** (ideal extrema sampling of the committed tones; `tests/test_model_reconstruct.py`):
+
+| case | Ns (S/s), thesis → model | SER ZOH / linear / Bézier (dB), thesis | model |
+|---|---|---|---|
+| 100 Hz | 201.01 → 200.02 | 7.19 / 17.99 / 24.40 | 7.21 / 18.37 / 24.66 |
+| 200 Hz + 2 kHz | 4001.1 → 4000.4 | 8.47 / 17.38 / 25.34 | 8.47 / 17.67 / 25.91 |
+
+A continuous sine gives 18.40 dB (linear) and 24.66 dB (Bézier) exactly, so the model follows the equations; the
+thesis's figures sit 0.3–0.6 dB lower, likely from its discretisation.
+
+**The DNL yield today's comparator implies** (`make model-linearity`: 2000 chips a corner, spec seed; offsets from
+the 200-draw comparator datasheet, the worse view; MIM units 4 × 4 µm, 0.12 %): σ(Vos,n − Vos,p) = 0.351 / 0.379 /
+0.292 LSB at tt / ss_cold / ff_hot gives a worst |DNL| of 0.29 ± 0.65 / 0.32 ± 0.70 / 0.24 ± 0.54 LSB (mean ± 3σ),
+so `adc.dnl` fails its statistic at every corner, and a yield on both binding rows of **83.0 / 79.3 / 89.5 %**. The
+code-127 step is the whole story: DAC mismatch adds about 0.02 LSB; INL stays within ±0.5 LSB. Issue 7's trim is
+the cure.
+
+**The skip** (section 7.2.2), counted as the thesis counts Fig. 7.5 (per evaluated step the capacitance of the bit
+under test): over all consistent (previous, current) pairs of uniform codes, 10 bits save 0.504 steps and **16.7 %**
+(the thesis's figure; its text's "0.6 steps" does not come out of either count), 8 bits 0.512 steps and 16.9 %. On
+the committed ECG cases at tt (ideal sampler): 0.38–0.64 steps and 12–22 % of the DAC's switching energy; with the
+front end 0.9–1.6 steps and 21–31 % (its held values lie closer to the previous extremum).
+
+**Throughput** (`make bench-model`, the whole job with three reconstructions and six SERs): about 1.8 × 10^5 input
+samples a second on the 1 kHz ECG cases, **178× real time** on the longest (15 s).
+
+Findings the later issues inherit:
+- **Retention vs. the radio:** the binding row asks 1 ms of retention; ECG extrema lie 10 ms to 1 s apart and the
+  radio's 2 ms latency alone exceeds it, so without refresh every word is lost. The buffer must refresh (about 2000
+  cycles a second at the 0.5 ms period); its energy will likely dominate the buffer's.
+- **TDC rate:** a 1 kHz ring would need about 0.2 pA of starve current; the TDC should run its ring at 0.1–1 MHz
+  behind a prescaler that the event also resets. The 2.4 s pause overflows the 10-bit counter (1.023 s), as intended.
+- **Flipped MSB select:** the halves' measured windows reach far (tt: nFET half down to 0.229 VDD, pFET half up to
+  0.882 VDD; ff_hot pFET to 0.996 VDD), so the mutant moves codes only for extrema near the rails: of the committed
+  cases only `ecg_full_range` (5 %–95 % of VDD) shows it, by more than 1 LSB at every CI corner. The transistor
+  replay must keep that case.
+- **Noise and the prominence:** noise whose peak-to-peak passes the 50 mV prominence floods events (EMG bursts of
+  40 mV rms raised `ecg_wander_emg`'s rate from 7.5 to 43 events a second); the front end must band-limit before the extrema locator
+  (thesis 7.2.1). The cases carry 10 mV rms bursts and 20 mV hum, which add at most 7 % events.
+
 ## Sign-off steps (one runner each, in `slope_pair/signoff/`)
 
 | step | tool | pass when |
@@ -143,6 +207,10 @@ committed tree and run through `make test`; every one must be killed. The last r
 | `make test-fast` | the quick subset (not `slow`), for development |
 | `make mutants` | every known mutant in a fresh clone through `make test`; writes `tests/mutants_report.md` |
 | `make unmet` | the unmet list from the stored results |
+| `make model [CASE=ecg_full_range] [MODEL_ARGS=...]` | the behavioural view on one case; writes `build/model/<case>/` |
+| `make bench-model` | the model's throughput on every committed case, real-time factor on the longest |
+| `make model-linearity` | DNL, INL, input range and the DNL yield today's comparator implies (2000 chips a corner) |
+| `make cases` | regenerate `tests/cases/model/` from the seeded recipes |
 
 ## CI
 
@@ -163,18 +231,19 @@ Budgets in CI (2 cores), by block:
 | block | budget | what it buys |
 |---|---|---|
 | spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
-| comparator | 24 min | CACE on the schematic; benches and second methods on both views at 3 corners x 30 draws; the schematic fault; layout, both DRC decks, LVS, C and RC extraction, six layout faults |
+| behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), the command and its bad inputs, every mutant on the committed cases |
+| comparator | 25 min | the common-mode window at tt (0.6 min); CACE on the schematic; benches and second methods on both views at 3 corners x 30 draws; the schematic fault; layout, both DRC decks, LVS, C and RC extraction, six layout faults |
 
 ## Repository layout
 
 | path | what |
 |---|---|
 | `spec/spec.yaml` | the one spec table |
-| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`) |
+| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
 | `blocks/cells/` | our own small gates drawn from kit transistors |
 | `blocks/layout_lib.tcl` | shared Magic placement and routing procedures |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (`tests/cases/model/`: the model's ECG-like cases and tones), `tests/fixtures/` files taken from elsewhere |
 
 ## Notes
 

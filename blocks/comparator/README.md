@@ -11,6 +11,7 @@ reset and draws no current. The decisions of both halves are merged into `outp`/
 | `xschem/comparator_pair.sch/.sym` | top cell: clock gating, the two halves, output merge, `done` |
 | `xschem/comparator_n.sch/.sym` | nFET-input StrongARM half |
 | `xschem/comparator_p.sch/.sym` | pFET-input StrongARM half |
+| `cm_window.md` | each half's common-mode window with `sel` forced, per CI corner, and the stronger-input rule at large differentials (`python -m slope_pair.benches.comparator_window --write`; bench template `cace/templates/comparator_window_tb.sch`) |
 | `../cells/xschem/sp_inv, sp_nand2, sp_nor2 (.sch/.sym)` | our own static gates (pins A, B, Y, VDD, VSS) |
 | `../xschemrc` | sources the kit's xschemrc, then adds `blocks/cells/xschem` and `blocks/comparator/xschem` |
 
