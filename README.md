@@ -193,7 +193,9 @@ pairs pins by name).
 
 Known mutants of the gates (`slope_pair/mutants.py`, `make mutants`): each is applied to a fresh clone of the
 committed tree and run through `make test`; every one must be killed. The last run's report is
-[tests/mutants_report.md](tests/mutants_report.md).
+[tests/mutants_report.md](tests/mutants_report.md); the behavioural view's nine (`model_*`: the skip's mode, the
+half select, the Bezier polynomial, SER in dB, the TDC's floor, the prominence, the endpoint fit, the buffer's full
+policy, a case's seed) are in [tests/mutants_report_model.md](tests/mutants_report_model.md): 9 of 9 killed.
 
 ## Make targets
 
