@@ -221,8 +221,10 @@ checks the EDA tools are on PATH, runs `make test`, and prints the unmet list. I
 A run where the kit is missing reports `nokit` and fails.
 
 Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`): 16 min 0 s and
-20 min 55 s on an otherwise idle machine, 23 min 15 s and 25 min 46 s with other work on its remaining six cores
-(set-up 0.5 min; the quick tests 5 s; CACE on the schematic about 4 min; the
+20 min 55 s on an otherwise idle machine, 23 min 15 s and 25 min 46 s with other work on its remaining six cores;
+with the behavioural view and the window bench (671 tests), 21 min 43 s with the model's mutants running on the other
+cores (set-up 0.5 min; the quick tests, the model's included, about 1 min; the window bench at tt 0.6 min; CACE on
+the schematic about 4 min; the
 comparator benches with their second methods before and after extraction at the three CI corners, 30 Monte Carlo
 draws each, about 16 min; the schematic fault's Monte Carlo 0.5 min; layout, DRC, LVS, extraction and the six planted
 layout faults about 2 min). ngspice runs two jobs at a time there; on more cores the corner runner uses them all
