@@ -2,6 +2,10 @@
 PYTHON  := build/venv/bin/python
 BLOCK   ?= comparator
 export TMPDIR ?= /tmp
+# numpy's BLAS spreads even a 15k-element dot product over every core: its sums then depend on the core count, and
+# beside other work its threads spin (the SER fit ran 15x slower). One thread, as every ngspice run has: the same
+# figures on every machine.
+export OPENBLAS_NUM_THREADS ?= 1
 
 .PHONY: setup signoff signoff-long signoff-full test test-fast mutants unmet model bench-model model-linearity cases \
         clean

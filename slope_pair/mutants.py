@@ -97,6 +97,10 @@ MUTANTS = (
              "        if False:\n            self._dropped_since_read += 1", 1),)),
     Mutant("model_case_seed_changed", "model: a committed case's generator seed changed",
            ((MODEL + "ecg.py", "seed=1101,", "seed=1111,", 1),)),
+    Mutant("model_range_best_for_worst", "model: the linearity report's worst input range taken as the best chip's",
+           ((MODEL + "transfer.py", "mc.input_range.min():.4f", "mc.input_range.max():.4f", 1),)),
+    Mutant("model_sigma_population", "model: the Monte Carlo's 3 sigma from the population formula (ddof 0)",
+           ((MODEL + "transfer.py", "3 * np.std(values, ddof=1)", "3 * np.std(values, ddof=0)", 1),)),
 )
 
 

@@ -2,6 +2,7 @@
 
 Every gate in the project that compares a figure with a limit goes through `check()`.
 """
+import functools
 import itertools
 import json
 import math
@@ -138,6 +139,7 @@ class Spec:
         self.seed = int(raw["monte_carlo"]["seed"])
         self.samples = dict(raw["monte_carlo"]["samples"])
         self.lsb_bits = int(raw["supply"]["lsb_bits"])
+        self.nominal_vdd = float(raw["supply"]["nominal_vdd"])
         self.corners = {n: Corner(n, c["process"], float(c["temp"]), float(c["vdd"])) for n, c in raw["corners"].items()}
         self.corner_sets = {}
         for set_name, members in raw["corner_sets"].items():
@@ -230,6 +232,13 @@ class Spec:
         recorded attempts, best figure) stands aside. Stretch rows are printed in the unmet list."""
         row = self.rows[row_id]
         return row.binding and row.out_of_reach is None
+
+
+@functools.cache
+def project_spec() -> Spec:
+    """The project's table (spec/spec.yaml), read once a process: the one source the models take their supply,
+    resolution, corners and limits from."""
+    return Spec()
 
 
 def _check_out_of_reach(row: Row) -> None:

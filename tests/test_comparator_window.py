@@ -123,10 +123,10 @@ def test_large_checks_pass_the_rule_and_catch_planted_errors():
 
 
 @pytest.mark.slow
-def test_tt_windows_agree_with_their_ramp_and_the_committed_report():
+def test_tt_windows_agree_with_their_ramp_and_the_committed_report(comparator_views):
     committed = W.committed_edges()["tt"]
     committed_large = W.committed_large()["corners"]["tt"]
-    dut = W.schematic_dut("test/cmwindow/dut")
+    dut = comparator_views.schematic_netlist(False)  # the session's one schematic netlist
     results = W.measure_windows(dut, [SPEC.corners["tt"]], SPEC, prefix="test/cmwindow")
     checks = [c for res in results for c in W.window_checks(res) + W.large_checks(res)]
     print("\n" + W.format_results(results, checks))

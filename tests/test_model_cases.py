@@ -15,7 +15,6 @@ from slope_pair.model.waveform import VDD, Waveform, format_case, read_case, tim
 
 ECG_CASES = [name for name, recipe in ecg.CASES.items() if isinstance(recipe, ecg.EcgRecipe)]
 FILES = [f"{name}.csv" for name in ecg.CASES] + ["README.md"]
-MAX_CASE_SIZE = 300_000  # bytes, the issue's limit for a committed case
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +57,7 @@ def test_at_least_six_ecg_cases_and_both_tones():
 
 @pytest.mark.parametrize("name", list(ecg.CASES))
 def test_case_is_small(name):
-    assert (ecg.CASES_DIR / f"{name}.csv").stat().st_size < MAX_CASE_SIZE
+    assert (ecg.CASES_DIR / f"{name}.csv").stat().st_size < ecg.MAX_FILE_BYTES
 
 
 @pytest.mark.parametrize("name", list(ecg.CASES))
@@ -131,6 +130,18 @@ def test_failed_write_leaves_the_earlier_file_and_no_partial_one(tmp_path):
         write_case(path, bad)
     assert path.read_bytes() == before
     assert [p.name for p in tmp_path.iterdir()] == ["keep.csv"]
+
+
+@pytest.mark.parametrize("t,v,why", [
+    ([0.0, 0.001], [0.9, 0.9], "2 samples; a case needs at least 3"),
+    ([0.0, 0.002, 0.001], [0.9, 0.9, 0.9], "times are not strictly increasing"),
+    ([0.0, 0.001, 0.002], [0.9, 0.9], "1-D arrays of one length"),
+    ([0.0, 0.001, 0.002], [0.9, np.inf, 0.9], "NaN or an infinity"),
+])
+def test_writer_refuses_what_the_reader_would(tmp_path, t, v, why):
+    with pytest.raises(SlopePairError, match=f"case 'bad': .*{why}") as info:
+        write_case(tmp_path / "bad.csv", Waveform("bad", np.array(t), np.array(v)))
+    assert "\n" not in str(info.value) and not any(tmp_path.iterdir())
 
 
 # ------------------------------------------------------------------------- features, found in the files' samples
@@ -245,10 +256,14 @@ def test_emg_noise_comes_in_its_bursts_only(cases):
     bursts = ecg.CASES["ecg_wander_emg"].emg_bursts
     inside = np.array([any(a + 0.05 <= s and s + 0.1 <= b - 0.05 for a, b in bursts) for s in start])
     outside = np.array([all(s + 0.1 <= a - 0.2 or s >= b + 0.2 for a, b in bursts) for s in start])
-    # 10 mV rms (0.02 mV at the 0.5 V/mV gain) of 20-150 Hz noise leaves about 5 mV rms above 60 Hz in a burst
-    assert rms[inside].min() > 0.004 and rms[outside].max() < 0.001
+    # 10 mV rms (0.02 mV at the 0.5 V/mV gain) of 20-150 Hz noise: sqrt(90/130) of it, 8.3 mV rms, lies above 60 Hz.
+    # Over all the bursts' windows it is within 10 % of that (measured 0.96 of it: 2x or 0.5x the level fails); each
+    # window holds over 4 mV (measured 5.4 to 12); the ECG alone leaves under 0.5 mV (measured 0.28 mV, the QRS).
+    level = 0.5 * 0.02 * np.sqrt((150 - 60) / (150 - 20))
+    assert np.sqrt(np.mean(rms[inside] ** 2)) == pytest.approx(level, rel=0.10)
+    assert rms[inside].min() > 0.004 and rms[outside].max() < 0.0005
     for name in ("ecg_sinus_hrv", "ecg_pauses_dropped", "ecg_ectopic", "ecg_fast_burst"):
-        assert high_rms(name)[0].max() < 0.002, name
+        assert high_rms(name)[0].max() < 0.0005, name
 
 
 @pytest.mark.parametrize("name", ECG_CASES)

@@ -2,8 +2,8 @@
 outputs, its figures rebuilt independently from what it wrote, the brief's mutants on the committed cases, bad input
 as one-line errors with nothing written, and atomic outputs."""
 import csv
+import dataclasses
 import math
-import os
 import subprocess
 import sys
 
@@ -12,7 +12,7 @@ import pytest
 
 from slope_pair import REPO
 from slope_pair.errors import SlopePairError
-from slope_pair.model import ecg, pipeline, sampler, sar, tdc
+from slope_pair.model import ecg, pipeline, reconstruct, sampler, sar, tdc
 from slope_pair.model.pipeline import ModelConfig, run_case
 from slope_pair.model.waveform import MAX_CASE_BYTES, Waveform, format_case, read_case
 
@@ -30,15 +30,29 @@ def waves():
     return {name: read_case(ecg.CASES_DIR / f"{name}.csv") for name in ecg.CASES}
 
 
-@pytest.fixture(scope="module")
-def command_run(tmp_path_factory):
-    """The command on the full-range case (it reaches both ends of the range), its outputs read back."""
-    out = tmp_path_factory.mktemp("model_out")
-    proc = _cli("ecg_full_range", "--out", str(out))
+def _command(case, out):
+    """The command on a case, its stdout and its events.csv rows."""
+    proc = _cli(case, "--out", str(out))
     assert proc.returncode == 0, proc.stderr
     with open(out / "events.csv") as handle:
         rows = list(csv.DictReader(handle))
     return proc, out, rows
+
+
+@pytest.fixture(scope="module")
+def command_run(tmp_path_factory):
+    """The command on the full-range case (it reaches both ends of the range), its outputs read back."""
+    return _command("ecg_full_range", tmp_path_factory.mktemp("model_out"))
+
+
+@pytest.fixture(scope="module")
+def pause_run(tmp_path_factory):
+    """The command on the case whose 2.4 s pause overflows the TDC."""
+    return _command("ecg_pauses_dropped", tmp_path_factory.mktemp("model_pause"))
+
+
+def _printed(stdout: str, start: str) -> str:
+    return next(line for line in stdout.splitlines() if line.startswith(start))
 
 
 # ---------------------------------------------------------------------------------------------- the command
@@ -67,10 +81,10 @@ def test_command_figures_rebuilt_from_its_own_csv(command_run, waves):
     assert line.startswith(f"events: {len(rows)} ({kinds.count('max')} max, {kinds.count('min')} min), "
                            f"{len(rows) / (wave.t[-1] - wave.t[0]):.2f} per second")
     assert all(a != b for a, b in zip(kinds, kinds[1:]))  # extrema alternate
-    # The TDC counter: whole ring periods (1 kHz at tt) since the previous event, saturating at 1023.
+    # The TDC counter: whole ring periods (1 kHz at tt) since the previous event, saturating at 1023 (times are
+    # written to 1 ns, far inside a count).
     dt = np.diff(np.concatenate(([wave.t[0]], t)))
-    expected = np.minimum(np.floor(dt * 1000.0 + 1e-6), 1023)
-    assert np.all(np.abs(counter - expected) <= 1) and np.mean(counter == expected) > 0.95  # t printed to 1 us
+    assert np.array_equal(counter, np.minimum(np.floor(dt * 1000.0 + 1e-6), 1023))
     # Codes: nominal devices at tt quantise the held voltage as floor(v / LSB).
     v = np.array([float(r["v_held_V"]) for r in rows])
     assert np.array_equal(codes, np.clip(np.floor(v / (1.8 / 256) + 1e-9), 0, 255).astype(int))
@@ -90,6 +104,48 @@ def test_command_figures_rebuilt_from_its_own_csv(command_run, waves):
     saved = 1 - cap.sum() / (255 * len(cap))
     assert f"{steps.mean():.3f} steps a conversion of 8" in proc.stdout
     assert f"{100 * saved:.1f} % of the DAC's switching energy saved by the skip" in proc.stdout
+
+
+def test_command_ser_rebuilt_from_its_own_csv(command_run, waves):
+    """The printed SER of each reconstruction, rebuilt from the written rows: from the events (time, held voltage),
+    and from the codes at the same times (bin centres), normalised with the events' delay as the command does, and
+    never better than with a delay of their own."""
+    proc, _, rows = command_run
+    wave = waves["ecg_full_range"]
+    t = np.array([float(r["t_s"]) for r in rows])
+    held = np.array([float(r["v_held_V"]) for r in rows])
+    volts = (np.array([int(r["code"]) for r in rows]) + 0.5) * 1.8 / 256
+    for method in ("zoh", "linear", "bezier"):
+        events = reconstruct.ser(wave.t, wave.v, t, held, method)
+        codes = reconstruct.ser(wave.t, wave.v, t, volts, method, events.delay)
+        assert codes.ser_db <= reconstruct.ser(wave.t, wave.v, t, volts, method).ser_db + 1e-9
+        printed = _printed(proc.stdout, f"  {method} ").split()
+        assert printed == [method, f"{events.ser_db:.2f}", f"{codes.ser_db:.2f}"]
+
+
+def test_command_tdc_and_buffer_lines_rebuilt_from_its_own_csv(pause_run, waves):
+    """The TDC line (overflows, breaks of the time chain, the decoder's error inside each unbroken stretch) and the
+    buffer line, rebuilt from the rows of the case whose pause overflows the counter."""
+    proc, _, rows = pause_run
+    t0 = waves["ecg_pauses_dropped"].t[0]
+    t = np.array([float(r["t_s"]) for r in rows])
+    counter = np.array([int(r["counter"]) for r in rows])
+    overflow = np.array([int(r["overflow"]) for r in rows])
+    assert overflow.sum() == 1 and np.array_equal(overflow, counter == 1023)
+    # Decode as a receiver does: (count + 1/2) periods an interval, an overflow counted as its 1023 periods and
+    # starting a new stretch; each stretch judged from its own first event.
+    decoded = t0 + np.cumsum(np.where(overflow == 1, 1023.0, counter + 0.5) / 1000.0)
+    error = decoded - t
+    stretch = np.cumsum(overflow)
+    within = max(np.max(np.abs(error[stretch == s] - error[stretch == s][0])) for s in np.unique(stretch))
+    assert 0 < within < len(rows) * 0.5e-3  # at most half a period an interval
+    line = _printed(proc.stdout, "TDC:")
+    assert line == (f"TDC: 1000.0 Hz, {overflow.sum()} overflows; time chain broken {overflow.sum()} times; decoded "
+                    f"times within {1e3 * within:.3f} ms of the events inside each unbroken stretch")
+    stored = sum(int(r["stored"]) for r in rows)
+    lost = sum(int(r["lost"]) for r in rows)
+    assert _printed(proc.stdout, "buffer:").startswith(
+        f"buffer: {stored} stored, {len(rows) - stored} dropped, {lost} lost, ")
 
 
 def test_command_is_reproducible(command_run, tmp_path):
@@ -129,6 +185,27 @@ def test_a_monte_carlo_chip_moves_codes_only_by_its_offsets(waves):
     nominal = run_case(wave, ModelConfig(skip=False)).codes.astype(int)
     worst = (abs(chip.vos_n) + abs(chip.vos_p)) / chip.lsb + 0.01  # plus the DAC's 0.12 % units
     assert 0 < np.count_nonzero(drawn != nominal) and np.max(np.abs(drawn - nominal)) <= math.ceil(worst)
+
+
+def test_a_slow_radio_drops_pairs_and_keep_time_keeps_the_time_chain(waves):
+    """With a radio that answers late, the full buffer drops pairs. Under drop_newest each event's counter is its own
+    interval and the chain breaks at each drop; under drop_newest_keep_time a dropped event does not clear the TDC
+    (counter -1), the next stored counter spans the dropped intervals, and the chain holds."""
+    from slope_pair.model.buffer import BufferPolicy
+
+    wave = waves["ecg_fast_burst"]
+    slow = BufferPolicy(radio_latency=0.4)
+    dropping = run_case(wave, ModelConfig(buffer_policy=slow))
+    keeping = run_case(wave, ModelConfig(buffer_policy=dataclasses.replace(slow, full="drop_newest_keep_time")))
+    dropped = ~dropping.buffer_run.stored_mask
+    assert dropped.sum() > 0 and dropping.figures["time_chain_breaks"] > 0
+    assert np.array_equal(dropped, ~keeping.buffer_run.stored_mask)
+    assert np.all(keeping.counter[dropped] == -1) and np.all(dropping.counter >= 0)
+    whole = tdc.count_intervals(dropping.events.t, 1000.0, wave.t[0]).count
+    assert np.array_equal(dropping.counter, whole)
+    stored = np.flatnonzero(~dropped)
+    spans = tdc.count_intervals(dropping.events.t[stored], 1000.0, wave.t[0]).count
+    assert np.array_equal(keeping.counter[stored], spans) and keeping.figures["time_chain_breaks"] == 0
 
 
 # ---------------------------------------------------------------------------------------------- the brief's mutants
@@ -253,4 +330,3 @@ def test_a_failed_write_leaves_the_earlier_outputs_whole(tmp_path, waves, monkey
 def test_run_case_refuses_an_unknown_sampler():
     with pytest.raises(SlopePairError, match="unknown sampler"):
         ModelConfig(sampler="nokit")
-    assert os.path.exists(ecg.CASES_DIR / "ecg_full_range.csv")

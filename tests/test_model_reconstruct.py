@@ -173,6 +173,35 @@ def test_the_normaliser_removes_a_planted_gain_offset_and_delay(method):
     assert 10 * np.log10(np.var(x) / no_delay) < 25
 
 
+def test_a_given_delay_skips_the_search_and_refits_only_gain_and_offset():
+    # The pipeline's second reconstruction (from the codes, at the events' times) takes the first one's delay.
+    te, ve = random_events()
+    t = fine_time(te)
+    span = result_span(te)
+    gain, offset, delay = 0.7, 0.2, 0.37 * span
+    x = np.nan_to_num(offset + gain * linear(te, ve, t - delay), nan=offset + gain * 0.9)
+    searched = ser(t, x, te, ve, "linear")
+    assert ser(t, x, te, ve, "linear", searched.delay) == searched  # the search's own fit, figure for figure
+    planted = ser(t, x, te, ve, "linear", delay)
+    assert planted.delay == delay and planted.samples == searched.samples
+    assert planted.gain == pytest.approx(gain, rel=1e-9) and planted.offset == pytest.approx(offset, abs=1e-9)
+    assert planted.ser_db > 150
+    # Given a wrong delay it does not search: it keeps that delay and fits gain and offset there by least squares.
+    window = (t >= te[0] + span) & (t <= te[-1] - span)
+    late = ser(t, x, te, ve, "linear", 0.0)
+    slope, intercept = np.polyfit(linear(te, ve, t[window]), x[window], 1)
+    assert late.delay == 0.0 and late.ser_db < 25
+    assert late.gain == pytest.approx(slope, rel=1e-9) and late.offset == pytest.approx(intercept, rel=1e-9)
+    # The planted delay with its sign swapped fits worse than no reconstruction: gain 0, SER 1 (0 dB).
+    early = ser(t, x, te, ve, "linear", -delay)
+    assert early.delay == -delay and early.gain == 0.0 and early.ser_db == pytest.approx(0.0, abs=1e-9)
+    # The search's own bounds hold: +-1 median event interval.
+    assert ser(t, x, te, ve, "linear", -span).delay == -span
+    for bad in (1.001 * span, -1.001 * span, float("nan"), float("inf")):
+        with pytest.raises(SlopePairError, match="outside the searched"):
+            ser(t, x, te, ve, "linear", bad)
+
+
 def test_the_normaliser_never_inverts_the_reconstruction():
     # An inverted tone fits best at gain -1; with gain > 0 the search finds it a whole event interval away instead.
     te = (np.arange(60) + 0.5) / 200.0  # extrema of a 100 Hz sine, max first
@@ -189,10 +218,23 @@ def test_the_normaliser_never_inverts_the_reconstruction():
     (dict(te=[1e-3]), "1 events"),
     (dict(te=[1e-3, 1e-3, 2e-3]), "not strictly increasing"),
     (dict(te=[1e-3, 2e-3, 3e-3]), "leave 0 input samples"),
+    (dict(ve=[0.9, np.nan, 0.9]), "events: times or values hold a NaN"),
+    (dict(ve=[0.9, 1.0]), "events: times and values must be 1-D arrays of one length"),
+    (dict(x=np.full(99, 0.9)), "SER input: times and values must be 1-D arrays of one length"),
+    (dict(x=np.where(np.arange(100) == 50, np.nan, 0.9)), "SER input: times or values hold a NaN"),
 ])
 def test_ser_bad_input_is_a_one_line_error(args, why):
     t = np.arange(100) * 1e-5
     te = np.asarray(args.get("te", [1e-4, 5e-4, 9e-4]))
-    ve = 0.9 + 0.1 * np.arange(len(te))
-    with pytest.raises(SlopePairError, match=why):
-        ser(t, 0.9 + 0 * t, te, ve, args.get("method", "linear"))
+    ve = np.asarray(args.get("ve", 0.9 + 0.1 * np.arange(len(te))))
+    with pytest.raises(SlopePairError, match=why) as info:
+        ser(t, args.get("x", 0.9 + 0 * t), te, ve, args.get("method", "linear"))
+    assert "\n" not in str(info.value)
+
+
+def test_bezier_curve_needs_a_point_a_segment():
+    te, ve = random_events()
+    with pytest.raises(SlopePairError, match="points_per_segment 0 must be >= 1"):
+        bezier_curve(te, ve, points_per_segment=0)
+    tt, vv = bezier_curve(te, ve, points_per_segment=1)  # one point a segment: the events themselves
+    assert np.array_equal(tt, te) and np.array_equal(vv, ve)

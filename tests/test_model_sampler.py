@@ -5,6 +5,7 @@ import pytest
 
 from slope_pair import REPO
 from slope_pair.errors import SlopePairError
+from slope_pair.model import ecg
 from slope_pair.model.sampler import (DEFAULT_MIN_PROMINENCE_V, DEFAULT_THRESHOLD_V, MAX, MIN, events_per_second,
                                       front_end_extrema, ideal_extrema)
 from slope_pair.model.waveform import Waveform, read_case
@@ -96,6 +97,28 @@ def test_ideal_prominence_keeps_a_tone_through_seeded_noise_below_it():
     assert len(ideal_extrema(noisy, min_prominence=0.0)) > 2000  # without it, the noise floods the events
 
 
+# Events a beat that the default prominence keeps: sinus P, the dip before Q, R, S, T and the dip after T; a dropped
+# beat's P and the dip after it; an ectopic beat's wide R, its negative part, the rise between it and the inverted T,
+# and that T (no P wave).
+EVENTS_A_BEAT = {"sinus": 6, "dropped": 2, "ectopic": 4}
+
+
+@pytest.mark.parametrize("name", ["ecg_sinus_hrv", "ecg_pauses_dropped", "ecg_ectopic", "ecg_mains_hum"])
+def test_ideal_default_prominence_keeps_every_wave_of_the_ecg_and_none_of_the_hum(name):
+    # Every wave, the 75 mV P waves included (at 100 mV a quarter to a third of the events go); and the hum's 41 mV
+    # wiggles add none. The record ends on the last T wave, before the input rises out of the dip after it.
+    wave = read_case(CASES / f"{name}.csv")
+    beats = ecg.beats(name)
+    ev = ideal_extrema(wave)
+    assert len(ev) == sum(EVENTS_A_BEAT[beat.kind] for beat in beats) - 1
+    assert alternates(ev) and ev.kind[0] == MAX and ev.kind[-1] == MAX
+    # The first event is the first P wave and the last the last T wave (the hum moves a peak by up to 6 ms, a cycle
+    # lengthened by a dropped beat moves the T wave by 23 ms; their neighbouring events are 0.1 s or more away).
+    first_p = beats[0].t + ecg.SINUS_P.at_s * (0.8 + 0.2 * beats[0].rr)  # the PR scaling of ecg._beat_waves
+    assert ev.t[0] == pytest.approx(first_p, abs=0.01)
+    assert ev.t[-1] == pytest.approx(beats[-1].t + ecg.SINUS_T.at_s * np.sqrt(beats[-1].rr), abs=0.03)
+
+
 @pytest.mark.parametrize("kwargs,why", [
     (dict(min_prominence=-0.01), "must be >= 0"),
 ])
@@ -108,6 +131,7 @@ def test_ideal_bad_arguments_are_one_line_errors(kwargs, why):
     ([0.0, 1.0], [0.5, 0.6], "2 samples"),
     ([0.0, 1.0, 1.0], [0.5, 0.6, 0.5], "not strictly increasing"),
     ([0.0, 1.0, 2.0], [0.5, np.nan, 0.5], "NaN"),
+    ([0.0, 1.0, 2.0], [0.5, 0.6], "1-D arrays of one length"),
 ])
 def test_samplers_reject_bad_waveforms(t, v, why):
     wave = Waveform("bad", np.array(t), np.array(v))
@@ -147,10 +171,12 @@ def test_front_end_defaults_agree_with_the_ideal_sampler_on_clean_tones():
 @pytest.mark.parametrize("name", ["ecg_sinus_hrv", "ecg_fast_burst", "ecg_pauses_dropped"])
 def test_front_end_defaults_find_the_ideal_events_of_clean_ecg(name):
     # The decay is slow enough for 75 mV P waves (60 ms loses them) and re-arms at 170 bpm (150 ms does not).
+    # Each front-end event is the ideal one's, late: the same count and the same kinds in order.
     wave = read_case(CASES / f"{name}.csv")
     ideal, fe = ideal_extrema(wave), front_end_extrema(wave)
     assert alternates(fe)
-    assert len(fe) == pytest.approx(len(ideal), rel=0.03)
+    assert len(fe) == len(ideal) and np.array_equal(fe.kind, ideal.kind)
+    assert np.all(fe.t > ideal.t)
 
 
 def test_front_end_burst_below_threshold_does_not_fire_and_above_it_does():

@@ -9,8 +9,9 @@ from slope_pair import REPO
 from slope_pair.errors import SlopePairError
 from slope_pair.model.sampler import MAX, MIN
 from slope_pair.model.sar import (MUTANTS, STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_WINDOWS, SarParams,
-                                  convert, convert_sequence, dac_weights, draw_chip, mim_unit_sigma, nominal_caps,
-                                  today, today_view)
+                                  convert, convert_sequence, dac_weights, draw_chip, in_window, mim_unit_sigma,
+                                  nominal_caps, today, today_view)
+from slope_pair.spec import Spec
 
 IDEAL = SarParams()
 LSB = IDEAL.lsb
@@ -114,7 +115,8 @@ def test_bridge_weights_equal_the_network_solution():
                    IDEAL.with_(dac="bridge", bridge_error=0.05, cp_lsb_ratio=0.1, cp_ratio=0.03)):
         np.testing.assert_allclose(dac_weights(params, nominal_caps(params)), _nodal_weights(params), rtol=1e-12)
     # A bridge capacitor 5 % high makes every LSB-side bit heavier than 1/16 of its twin.
-    w = dac_weights(IDEAL.with_(dac="bridge", bridge_error=0.05), nominal_caps(IDEAL.with_(dac="bridge", bridge_error=0.05)))
+    heavy = IDEAL.with_(dac="bridge", bridge_error=0.05)
+    w = dac_weights(heavy, nominal_caps(heavy))
     assert w[3] / w[7] > 1 / 16 * 1.04
 
 
@@ -198,6 +200,10 @@ def test_bad_parameters_are_refused_in_one_line():
         convert(IDEAL, 0.5, prev_code=3, prev_kind=2)
     with pytest.raises(SlopePairError):
         convert(IDEAL, 0.5, prev_code=3)
+    for kinds in ([MIN, MAX, 0], [MIN, MAX, 2], [5]):  # every event's kind, the last and a lone one included
+        with pytest.raises(SlopePairError, match="every kind") as err:
+            convert_sequence(IDEAL, np.full(len(kinds), 0.5), kinds)
+        assert "\n" not in str(err.value)
 
 
 def consistent_pairs(bits):
@@ -206,9 +212,21 @@ def consistent_pairs(bits):
     return prev, cur
 
 
+def skipped_bits(prev, cur, kind, bits):
+    """The bits the skip loads without a decision, in closed form: extrema mode lasts down to the highest bit where
+    the two codes differ (there the current extremum's bit is the mode, so the decision ends it), and skips above it
+    the previous code's bits equal to the mode (1 after a minimum, 0 after a maximum); equal codes: all of those."""
+    above = prev ^ cur
+    for shift in (1, 2, 4, 8):  # smear the highest differing bit down: the bits at and below it
+        above |= above >> shift
+    above = (2 ** bits - 1) & ~above
+    return above & (prev if kind == MIN else ~prev)
+
+
 def skip_savings(bits):
     """Steps saved and DAC capacitance saved (fraction) by the skip, over all consistent pairs with equal weight,
-    for both kinds (previous min -> current >= previous; previous max -> current <= previous)."""
+    for both kinds (previous min -> current >= previous; previous max -> current <= previous). Every pair's steps
+    and capacitance are checked against the closed form of `skipped_bits` first."""
     params = SarParams(bits=bits)
     prev, cur = consistent_pairs(bits)
     full_cap = 2 ** bits - 1
@@ -216,6 +234,9 @@ def skip_savings(bits):
     for kind, p, c in ((MIN, prev, cur), (MAX, cur, prev)):
         result = convert(params, (c + 0.5) * params.lsb, prev_code=p, prev_kind=kind)
         assert np.array_equal(result.codes, c)
+        skipped = skipped_bits(p, c, kind, bits)
+        assert np.array_equal(result.cap_units, full_cap - skipped)
+        assert np.array_equal(result.steps, bits - sum((skipped >> n) & 1 for n in range(bits)))
         figures.append((bits - result.steps.mean(), 1 - result.cap_units.mean() / full_cap))
     return figures
 
@@ -325,7 +346,8 @@ def test_today_figures_are_the_committed_datasheet():
 
 def test_today_params():
     params = today("tt")
-    assert today_view("tt") == "extracted" and today_view("ff_hot") == "schematic"
+    assert today_view("tt") == "extracted" and today_view("ss_cold") == "extracted"
+    assert today_view("ff_hot") == "schematic"
     sigma_diff = TODAY_COMPARATOR["cmp.offset_sigma_diff"]["tt"]["extracted"] * 1.8 / 256
     assert np.hypot(params.vos_sigma_n, params.vos_sigma_p) == pytest.approx(sigma_diff, rel=1e-12)
     assert params.vos_sigma_p / params.vos_sigma_n == pytest.approx(1.978 / 1.752)
@@ -336,6 +358,19 @@ def test_today_params():
         today("nokit_corner")
     with pytest.raises(SlopePairError):
         today("tt", "layout")
+    spec = Spec()
+    assert list(TODAY_WINDOWS) == spec.corner_sets["ci"]
+    for corner in TODAY_WINDOWS:
+        vdd = spec.corners[corner].vdd
+        for view in ("schematic", "extracted"):
+            params = today(corner, view)
+            assert params.vdd == vdd and params.lsb == spec.lsb(vdd)
+            s_n, s_p = (TODAY_COMPARATOR[row][corner][view] for row in ("cmp.offset_sigma_n", "cmp.offset_sigma_p"))
+            sigma_diff = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][view] * vdd / 256
+            assert np.hypot(params.vos_sigma_n, params.vos_sigma_p) == pytest.approx(sigma_diff, rel=1e-12)
+            assert params.vos_sigma_p / params.vos_sigma_n == pytest.approx(s_p / s_n, rel=1e-12)
+            assert (params.window_n_low, params.window_p_high) == TODAY_WINDOWS[corner]
+        assert today(corner) == today(corner, today_view(corner))
 
 
 def test_today_windows_are_the_committed_transistor_measurement():
@@ -343,3 +378,25 @@ def test_today_windows_are_the_committed_transistor_measurement():
 
     edges = committed_edges()
     assert {corner: (edges[corner]["n"]["edge"], edges[corner]["p"]["edge"]) for corner in edges} == TODAY_WINDOWS
+
+
+def test_window_rule_is_the_transistors_at_large_differential():
+    """in_window (the rule every conversion uses) against each large-differential point simulated at transistor level
+    (blocks/comparator/cm_window.md): the strong input 0.01 VDD inside or outside the edge, the weak one at the rail
+    or halfway, both input orders; the mean of the inputs or the weaker input would miss points here."""
+    from slope_pair.benches.comparator_window import committed_large
+
+    run = 0
+    for corner, halves in committed_large()["corners"].items():
+        params = today(corner)
+        for half, points in halves.items():
+            for name, point in points.items():
+                if point["verdict"] == "skipped":  # an input outside the rails: not simulated
+                    continue
+                assert point["verdict"] in ("decides", "none"), (corner, half, name)
+                strong, weak = point["strong"] * params.vdd, point["weak"] * params.vdd
+                for a, b in ((strong, weak), (weak, strong)):
+                    decides = bool(in_window(params, half == "n", a, b))
+                    assert decides == (point["verdict"] == "decides"), (corner, half, name)
+                run += 1
+    assert run == 28

@@ -3,6 +3,7 @@ policy, wake read-out, retention and refresh)."""
 import numpy as np
 import pytest
 
+from slope_pair import REPO
 from slope_pair.errors import SlopePairError
 from slope_pair.model import buffer, tdc
 from slope_pair.spec import Spec
@@ -56,19 +57,28 @@ def test_first_event_counts_from_the_enable_time():
 
 def test_ring_factors_match_the_hand_analysis_and_slow_down_when_cold():
     spec = Spec()
-    for corner in spec.corner_set("ci"):
-        assert tdc.RING_FACTOR[corner.name] == pytest.approx(tdc.ring_factor(corner.temp, corner.vdd), abs=0.01)
-    assert tdc.RING_FACTOR["tt"] == 1.0
-    assert 0.55 < tdc.RING_FACTOR["ss_cold"] < 0.7  # cold: fewer counts for the same interval
-    assert 1.3 < tdc.RING_FACTOR["ff_hot"] < 1.5
-    # Each term with its sense: colder is slower, a lower supply (smaller swing, same current) is faster.
-    assert tdc.ring_factor(-40, 1.80) < 1 < tdc.ring_factor(85, 1.80)
+    # The factors printed in the module doc and the README, at the corners of the spec table.
+    assert {c.name: tdc.RING_FACTOR[c.name] for c in spec.corner_set("ci")} == {"tt": 1.0, "ss_cold": 0.62,
+                                                                                   "ff_hot": 1.39}
+    # Every corner of the table has one, at that corner's temperature and supply (the table is the one source).
+    assert set(tdc.RING_FACTOR) == set(spec.corners)
+    for corner in spec.corners.values():
+        assert tdc.RING_FACTOR[corner.name] == round(tdc.ring_factor(corner.temp, corner.vdd), 2)
+    tt = spec.corners["tt"]
+    assert tdc.ring_factor(tt.temp, tt.vdd) == 1.0
+    # The hand analysis by term: mobility (233.15 / 300.15)^1.5 = 0.68462; resistor (R(27) / R(-40))^2 = 0.81072
+    # with R(T) = 1 + tc1 (T - 27) + tc2 (T - 27)^2; supply 1.80 / 1.62. Colder is slower, a lower supply (smaller
+    # swing, same current) is faster.
+    assert tdc.ring_factor(-40, 1.80) == pytest.approx(0.68462 * 0.81072, rel=1e-4)
     assert tdc.ring_factor(27, 1.62) == pytest.approx(1.80 / 1.62)
+    assert tdc.ring_factor(-40, 1.62) == pytest.approx(0.68462 * 0.81072 * 1.80 / 1.62, rel=1e-4)  # ss_cold 0.6167
+    assert tdc.ring_factor(85, 1.98) == pytest.approx(1.38842, rel=1e-4)  # ff_hot
     rates = {c: tdc.corner_frequency(c, F) for c in ("ss_cold", "tt", "ff_hot")}
     assert rates["ss_cold"] == pytest.approx(620.0)
     counts = {c: int(counts_of([0.1], rates[c]).count[0]) for c in rates}
     assert counts == {"ss_cold": 62, "tt": 100, "ff_hot": 139}
-    with pytest.raises(SlopePairError, match="no ring factor"):
+    assert tdc.corner_frequency("sf_m40_1v62", F) == rates["ss_cold"]  # a full-set corner at ss_cold's T and VDD
+    with pytest.raises(SlopePairError, match="not a corner of the spec table"):
         tdc.corner_frequency("nokit_corner")
 
 
@@ -115,9 +125,9 @@ def test_decode_marks_where_an_overflow_breaks_the_chain():
     (lambda: tdc.count_intervals([0.2, 0.1], F), "strictly increasing"),
     (lambda: tdc.count_intervals([0.1], 0.0), "positive frequency"),
     (lambda: tdc.count_intervals([np.nan], F), "finite"),
-    (lambda: tdc.decode_times(np.array([1024]), F), "outside 0..1023"),
-    (lambda: tdc.decode_times(np.array([-1]), F), "outside 0..1023"),
-    (lambda: tdc.decode_times(np.array([1.5]), F), "integers"),
+    (lambda: tdc.decode_times(np.array([1024]), F), "count 1024 outside 0..1023"),
+    (lambda: tdc.decode_times(np.array([-1]), F), "count -1 outside 0..1023"),
+    (lambda: tdc.decode_times(np.array([1.5]), F), "counts must be integers"),
     (lambda: tdc.decode_times(np.array([1, 2]), F, breaks=[True]), "breaks has shape"),
 ])
 def test_tdc_bad_input_is_one_line_error(call, message):
@@ -235,6 +245,11 @@ def test_keep_time_policy_keeps_the_time_chain_through_drops():
     run = buffer.run_buffer(t, np.arange(20), policy=keep, f=f)
     assert run.dropped == 6
     assert run.counts[8:14].tolist() == [-1] * 6  # the dropped events neither read nor clear the TDC
+    # 100 ms from the enable, then 0.3 ms steps; the first word after the drops spans them: 7 x 0.3 ms = 21 periods.
+    assert run.counts[run.stored_mask].tolist() == [1000] + [3] * 7 + [21] + [3] * 5
+    # The same counts as a TDC that only the stored events clear.
+    assert np.array_equal(run.counts[run.stored_mask], tdc.count_intervals(t[run.stored_mask], f).count)
+    assert np.array_equal(buffer.received(run.readouts, keep).counts, run.counts[run.stored_mask])
     got = buffer.received(run.readouts, keep)
     assert not got.breaks.any()
     dec = tdc.decode_times(got.counts, f, breaks=got.breaks)
@@ -243,6 +258,12 @@ def test_keep_time_policy_keeps_the_time_chain_through_drops():
     # the last dropped event (0.35 ms at the midpoint) instead of the 2.1 ms since the last stored one.
     plain = buffer.BufferPolicy()
     lossy = buffer.run_buffer(t, np.arange(20), policy=plain, f=f)
+    # Every event reads and clears the TDC, the dropped ones too: the counts are count_intervals' own, and giving
+    # them makes the same run as giving the rate.
+    assert np.array_equal(lossy.counts, tdc.count_intervals(t, f).count)
+    given = buffer.run_buffer(t, np.arange(20), tdc.count_intervals(t, f).count, plain)
+    assert [r.words.tolist() for r in given.readouts] == [r.words.tolist() for r in lossy.readouts]
+    assert np.array_equal(given.counts, lossy.counts) and np.array_equal(given.stored_mask, lossy.stored_mask)
     got = buffer.received(lossy.readouts, plain)
     dec = tdc.decode_times(got.counts, f, breaks=got.breaks)
     assert dec.segment.tolist() == [0] * 8 + [1] * 6
@@ -286,6 +307,84 @@ def test_refresh_slower_than_retention_loses_words():
     assert buf.wake(0.0091).lost.tolist() == [True]
 
 
+def reference_refresh(t0, period, retention, t_written, t_read):
+    """Refresh totals and lost flags counted apart from the buffer's bookkeeping: word i is stored from t_written[i]
+    until t_read[i]. Ticks t0 + k * period (k >= 1) come after any operation at the same instant, so a tick refreshes
+    word i when t_written[i] <= tick < t_read[i], and counts as a cycle when it refreshes any word. A word is lost
+    when any gap between its write, its refreshes and its read exceeds the retention."""
+    t_written, t_read = np.asarray(t_written, dtype=float), np.asarray(t_read, dtype=float)
+    k = np.arange(1, int(np.ceil((t_read.max() - t0) / period)) + 2)
+    ticks = t0 + k * period
+    held = (t_written[:, None] <= ticks[None, :]) & (ticks[None, :] < t_read[:, None])
+    fill = held.sum(axis=0)
+    lost = [np.diff(np.concatenate(([tw], ticks[h], [tr]))).max() > retention
+            for tw, tr, h in zip(t_written, t_read, held)]
+    return int(np.count_nonzero(fill)), int(fill.sum()), np.array(lost)
+
+
+@pytest.mark.parametrize("period", [0.37e-3, 0.5e-3, 0.9999e-3, 1.3e-3])
+def test_refresh_totals_and_losses_match_an_independent_tick_count(period):
+    rng = np.random.default_rng(61)
+    t0, retention = 0.0132, 1.0e-3
+    buf = buffer.GainCellBuffer(buffer.BufferPolicy(t0=t0, retention=retention, refresh_period=period,
+                                                    radio_latency=100.0))
+    # Operations 0..3 periods apart, a quarter of them exactly on a tick (the tick comes after the operation).
+    times = t0 + np.cumsum(rng.uniform(0.0, 3.0, 600)) * period
+    on_tick = rng.random(600) < 0.25
+    times[on_tick] = t0 + np.ceil((times[on_tick] - t0) / period) * period
+    times = np.maximum.accumulate(times)
+    written, read, lost = [], [], []
+    for t, is_wake in zip(times, rng.random(600) < 0.3):
+        if is_wake:
+            out = buf.wake(t)
+            read += [t] * len(out.words)
+            lost += out.lost.tolist()
+        elif buf.write(t, 1, 1):
+            written.append(t)
+    out = buf.wake(times[-1] + 0.5 * period)
+    read += [times[-1] + 0.5 * period] * len(out.words)
+    lost += out.lost.tolist()
+    cycles, words, ref_lost = reference_refresh(t0, period, retention, written, read)
+    assert (buf.refresh_cycles, buf.words_refreshed) == (cycles, words)
+    assert lost == ref_lost.tolist()
+    assert 0 < cycles < words  # the case exercises both counts
+
+
+def test_full_buffer_refreshes_at_the_stated_peak_rate():
+    # The module doc's ceiling: 8 words held for 1 s at the default 0.5 ms period, 2000 cycles and 16000 words.
+    buf = buffer.GainCellBuffer(buffer.BufferPolicy(radio_latency=100.0))
+    for k in range(8):
+        buf.write(0.10001 + 1e-6 * k, k, k)
+    assert not buf.wake(1.10001).lost.any()
+    assert (buf.refresh_cycles, buf.words_refreshed) == (2000, 16000)
+
+
+def test_refresh_of_the_committed_72_bpm_case():
+    # The module doc's figures: ecg_sinus_hrv through the ideal sampler at tt, the buffer's default policy.
+    from slope_pair.model import sampler
+    from slope_pair.model.waveform import read_case
+
+    wave = read_case(REPO / "tests" / "cases" / "model" / "ecg_sinus_hrv.csv")
+    events = sampler.ideal_extrema(wave)
+    policy = buffer.BufferPolicy(t0=float(wave.t[0]))
+    run = buffer.run_buffer(events.t, np.zeros(len(events.t), dtype=int), policy=policy, f=F, t_end=float(wave.t[-1]))
+    assert (run.events, run.stored, run.wakes, run.lost) == (83, 83, 11, 0)
+    assert (run.refresh_cycles, run.words_refreshed) == (21250, 83990)
+    t_read = np.concatenate([[r.t] * len(r.words) for r in run.readouts])
+    cycles, words, lost = reference_refresh(policy.t0, policy.refresh_period, policy.retention,
+                                            events.t[run.stored_mask], t_read)
+    assert (run.refresh_cycles, run.words_refreshed) == (cycles, words) and not lost.any()
+
+
+def test_design_constants_meet_the_spec_table():
+    spec = Spec()
+    assert spec.check("tdc.counter_bits", tdc.COUNTER_BITS).passed
+    assert spec.check("buffer.words", buffer.WORDS).passed
+    assert buffer.CODE_BITS == spec.lsb_bits == 8
+    assert buffer.RETENTION == spec.rows["buffer.retention"].min == 1.0e-3  # the worst cell the binding row allows
+    assert spec.check("buffer.retention", buffer.RETENTION).passed
+
+
 def test_run_totals_are_conserved():
     rng = np.random.default_rng(20261216)
     t = np.cumsum(rng.uniform(0.002, 0.3, 300))
@@ -313,6 +412,12 @@ def test_run_totals_are_conserved():
     (lambda: buffer.run_buffer([0.1], [1], [2], buffer.BufferPolicy(full="drop_newest_keep_time")), "give f"),
     (lambda: buffer.run_buffer([0.1], [1]), "counts or its rate"),
     (lambda: buffer.run_buffer([0.1, 0.2], [1], [2, 3]), "2 event times but 1 codes"),
+    # Both policies check the times the same way when they make the counts.
+    (lambda: buffer.run_buffer([0.1, 0.1], [1, 2], f=F), "strictly increasing"),
+    (lambda: buffer.run_buffer([0.1, 0.1], [1, 2], policy=buffer.BufferPolicy(full="drop_newest_keep_time"), f=F),
+     "strictly increasing"),
+    (lambda: buffer.run_buffer([0.2, 0.1], [1, 2], policy=buffer.BufferPolicy(full="drop_newest_keep_time"), f=F),
+     "strictly increasing"),
 ])
 def test_buffer_bad_input_is_one_line_error(make, message):
     with pytest.raises(SlopePairError, match=message) as info:

@@ -1,14 +1,16 @@
 """The SAR's static transfer (slope_pair.model.transfer): exact edges against a ramp, DNL/INL with the endpoint
 fit, input range, Monte Carlo statistics, and the report of today's comparator figures."""
 import math
+import re
 
 import numpy as np
 import pytest
 
 from slope_pair.errors import SlopePairError
-from slope_pair.model.sar import SarParams, draw_chip, today
-from slope_pair.model.transfer import (code_edges, input_range, linearity, main, monte_carlo, offset_only_dnl_yield,
-                                       input_span, ramp_inputs, report)
+from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_WINDOWS, SarParams, draw_chip, today
+from slope_pair.model.transfer import (MonteCarlo, code_edges, input_range, linearity, main, monte_carlo,
+                                       offset_only_dnl_yield, report)
+from slope_pair.spec import Spec
 
 IDEAL = SarParams()
 LSB = IDEAL.lsb
@@ -165,21 +167,120 @@ def test_monte_carlo_is_seeded_and_the_ramp_method_agrees():
     assert np.array_equal(first.dnl_max, again.dnl_max) and first.seed == 3
     assert not np.array_equal(first.dnl_max, monte_carlo(params, 50, seed=4).dnl_max)
     ramp = monte_carlo(params, 50, seed=3, method="ramp", points_per_lsb=64)
-    np.testing.assert_allclose(ramp.dnl_mid, first.dnl_mid, atol=2 / 64)  # each width within one ramp step
+    # Each edge within half a ramp step, so each width within one step (1/64 LSB) over an LSB_fit within 1 % of LSB.
+    np.testing.assert_allclose(ramp.dnl_mid, first.dnl_mid, rtol=0, atol=1.02 / 64)
+    np.testing.assert_allclose(ramp.dnl_max, first.dnl_max, rtol=0, atol=1.02 / 64)
     with pytest.raises(SlopePairError):
         monte_carlo(params, 1)
 
 
-def test_report_prints_every_ci_corner_and_its_dnl_yield(capsys):
+def test_monte_carlo_statistics_of_planted_chips():
+    # Four chips: 0 inside both rows, 1 exactly on every limit (inclusive: passes), 2 with a DNL below -0.5, 3 with
+    # its DNL inside but an INL of 1.2.
+    zeros = np.zeros(4)
+    mc = MonteCarlo(IDEAL, 4, 0, "exact", vos_n=zeros, vos_p=zeros,
+                    dnl_min=np.array([-0.2, -0.5, -0.6, -0.1]), dnl_max=np.array([0.1, 0.5, 0.2, 0.3]),
+                    inl_min=np.array([-0.3, -1.0, -0.2, -0.4]), inl_max=np.array([0.4, 1.0, 0.1, 1.2]),
+                    dnl_mid=zeros, input_range=np.ones(4))
+    assert mc.dnl_worst.tolist() == [0.2, 0.5, 0.6, 0.3]
+    assert mc.inl_worst.tolist() == [0.4, 1.0, 0.2, 1.2]
+    assert mc.dnl_yield() == 0.75 and mc.binding_yield() == 0.5
+    mean, three_sigma = mc.mean_3sigma(np.array([1.0, 2.0, 3.0, 4.0]))
+    assert mean == 2.5 and three_sigma == pytest.approx(3 * math.sqrt(5 / 3), rel=1e-12)  # sample sigma: 5 / (n - 1)
+    assert offset_only_dnl_yield(0.5) == pytest.approx(0.6826894921370859, rel=1e-12)  # P(|Z| <= 1)
+    assert offset_only_dnl_yield(0.25, 0.5) == pytest.approx(0.9544997361036416, rel=1e-12)  # P(|Z| <= 2)
+
+
+# The view of the larger sigma(Vos,n - Vos,p) in the committed datasheet, per CI corner.
+WORSE_VIEW = {"tt": "extracted", "ss_cold": "extracted", "ff_hot": "schematic"}
+NUMBER = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+def report_table(text):
+    """{corner: {column: cell}} of the report's table (columns are separated by two or more spaces)."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("corner "))
+    header = re.split(r"\s{2,}", lines[start])
+    table = {}
+    for line in lines[start + 1:]:
+        if not line:
+            break
+        cells = re.split(r"\s{2,}", line)
+        assert len(cells) == len(header), line
+        table[cells[0]] = dict(zip(header, cells))
+    return table
+
+
+def independent_figures(corner, view, chips, seed):
+    """The report's figures for one corner, computed without slope_pair.model: each chip drawn in draw_chip's
+    order (Vos,n, Vos,p, then the 8 capacitors and the termination) from one generator, all chips at once; the
+    edges in closed form T_k = Vdac(k) + Vos of k's half (today's windows never bind: every nFET trial sits above
+    0.5 VDD - 1 LSB, every pFET trial below 0.5 VDD); DNL, INL (endpoint fit), range and yields by their definitions."""
+    window_n_low, window_p_high = TODAY_WINDOWS[corner]
+    assert window_n_low < 0.45 and window_p_high > 0.55
+    spec = Spec()
+    vdd = spec.corners[corner].vdd
+    lsb = spec.lsb(vdd)
+    sigma_lsb = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][view]
+    s_n, s_p = (TODAY_COMPARATOR[row][corner][view] for row in ("cmp.offset_sigma_n", "cmp.offset_sigma_p"))
+    sigma_n = sigma_lsb * lsb * s_n / math.hypot(s_n, s_p)
+    sigma_p = sigma_lsb * lsb * s_p / math.hypot(s_n, s_p)
+    z = np.random.default_rng(seed).standard_normal((chips, 11))
+    nominal = np.array([1, 2, 4, 8, 16, 32, 64, 128, 1.0])
+    caps = nominal + 4.7e-3 / 4 * np.sqrt(nominal) * z[:, 2:]  # MIM 4 x 4 um: 4.7e-3 / sqrt(16) a unit
+    weights = caps[:, :8] / caps.sum(axis=1, keepdims=True)
+    k = np.arange(1, 256)
+    edges = vdd * weights @ ((k[:, None] >> np.arange(8)) & 1).T
+    edges += np.where(k >= 128, sigma_n * z[:, :1], sigma_p * z[:, 1:2])
+    fit = (edges[:, -1] - edges[:, 0]) / 254
+    dnl = np.maximum(np.diff(edges, axis=1) / fit[:, None] - 1, -1)
+    inl = (edges - edges[:, :1]) / fit[:, None] - np.arange(255)
+    worst_dnl, worst_inl = np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
+    span = (np.minimum(edges[:, -1] + fit, vdd) - np.maximum(edges[:, 0] - fit, 0)) / vdd
+    d_row, i_row = spec.rows["adc.dnl"], spec.rows["adc.inl"]
+    dnl_ok = (dnl.min(axis=1) >= d_row.min) & (dnl.max(axis=1) <= d_row.max)
+    inl_ok = (inl.min(axis=1) >= i_row.min) & (inl.max(axis=1) <= i_row.max)
+    return {"VDD": [vdd], "sigma_diff": [sigma_lsb * lsb * 1e3, sigma_lsb],
+            "worst |DNL| mean +- 3s": [worst_dnl.mean(), 3 * worst_dnl.std(ddof=1)],
+            "worst |INL| mean +- 3s": [worst_inl.mean(), 3 * worst_inl.std(ddof=1)],
+            "range worst": [span.min()], "DNL yield": [100 * dnl_ok.mean()],
+            "binding yield": [100 * (dnl_ok & inl_ok).mean()],
+            "offset-only": [100 * math.erf(d_row.max / (sigma_lsb * math.sqrt(2)))]}
+
+
+def assert_report_is_recomputed(text, views, chips, seed):
+    """Every figure of the report's table equals the independent computation to the last printed digit."""
+    table = report_table(text)
+    assert list(table) == list(views)
+    for corner, view in views.items():
+        row = table[corner]
+        assert row["view"] == view
+        for column, values in independent_figures(corner, view, chips, seed).items():
+            printed = NUMBER.findall(row[column])
+            assert len(printed) == len(values), (corner, column, row[column])
+            for number, value in zip(printed, values):
+                decimals = len(number.partition(".")[2])
+                assert abs(float(number) - value) <= 0.5 * 10 ** -decimals + 1e-9, (corner, column, number, value)
+
+
+def test_report_figures_are_recomputed_independently(capsys):
     assert main(["--chips", "200", "--seed", "5"]) == 0
     out = capsys.readouterr().out
     assert "200 chips a corner, seed 5" in out
-    for corner in ("tt", "ss_cold", "ff_hot"):
-        line = next(line for line in out.splitlines() if line.startswith(corner + " "))
-        yields = [float(cell) for cell in line.split() if cell.replace(".", "").isdigit() and "." in cell][-3:]
-        dnl_yield, binding_yield, offset_only = yields
-        assert binding_yield <= dnl_yield and abs(dnl_yield - offset_only) < 10  # per cent, 200 chips
-    assert "0.3511 LSB" in out and "0.3788 LSB" in out and "0.2915 LSB" in out
+    assert list(WORSE_VIEW) == Spec().corner_sets["ci"]
+    assert_report_is_recomputed(out, WORSE_VIEW, 200, 5)
+
+
+def test_report_uses_the_requested_view():
+    text = report(["ss_cold", "tt"], chips=60, seed=1, view="schematic")
+    assert_report_is_recomputed(text, {"ss_cold": "schematic", "tt": "schematic"}, 60, 1)
+
+
+def test_report_refuses_bad_input_in_one_line(capsys):
+    assert main(["--chips", "1", "--corner", "tt"]) == SlopePairError.exit_code
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("error: monte_carlo: chips must be") and captured.err.count("\n") == 1
 
 
 def test_today_dnl_yield_matches_the_offset_step_alone():
@@ -189,8 +290,3 @@ def test_today_dnl_yield_matches_the_offset_step_alone():
         mc = monte_carlo(today(corner), chips=1000, seed=1)
         assert abs(mc.dnl_yield() - offset_only_dnl_yield(sigma_lsb * 253 / 254)) < 0.04
         assert np.all(mc.input_range > 0.98)
-
-
-def test_report_uses_the_requested_view():
-    text = report(["tt"], chips=20, seed=1, view="schematic")
-    assert "0.3289 LSB" in text and "schematic" in text

@@ -438,12 +438,13 @@ def format_results(res: ComparatorResults, spec: Spec) -> str:
     return "\n".join(lines)
 
 
-def schematic_netlist() -> Path:
-    """The comparator schematic netlisted for simulation into build/runs/schematic/dut/."""
+def schematic_netlist(folder: str = "schematic/dut") -> Path:
+    """The comparator schematic netlisted for simulation into build/runs/<folder>/ (a bench's own folder: a rebuild
+    empties it)."""
     from .. import xschem
 
     block = load_block(BLOCK)
-    return xschem.netlist(block.schematic, run_dir("schematic/dut"), lvs=False)
+    return xschem.netlist(block.schematic, run_dir(folder), lvs=False)
 
 
 def main(argv=None) -> int:

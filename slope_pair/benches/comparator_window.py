@@ -54,7 +54,8 @@ from ..kit import require_kit
 from ..runs import run_dir, write_atomic
 from ..spec import Corner, Spec
 from .bench import fmt, run_bench
-from .comparator import CLOCK, LOAD, NUMERICS, TEMPLATES, _symbol, corner_values, read_waves
+from .comparator import (CLOCK, LOAD, NUMERICS, TEMPLATES, _symbol, _values, corner_values, read_waves,
+                         schematic_netlist)
 from .comparator_checks import crossings
 
 WINDOW_TB = TEMPLATES / "comparator_window_tb.sch"
@@ -146,9 +147,13 @@ def large_specs(half: str, margin: float = LARGE_MARGIN) -> list:
 
 
 def rule_decides(half: str, a: float, b: float, edge: float) -> bool:
-    """The stronger-input rule of the behavioural model: the nFET half decides iff max(a, b) >= edge, the pFET half
-    iff min(a, b) <= edge (inputs and edge as fractions of VDD)."""
-    return max(a, b) >= edge if half == "n" else min(a, b) <= edge
+    """The behavioural model's rule (slope_pair.model.sar.in_window, the one copy) for one half with its edge at
+    `edge`: the nFET half decides iff max(a, b) >= edge, the pFET half iff min(a, b) <= edge (inputs and edge as
+    fractions of VDD). The report is refused when the transistors disagree with it, so the model's rule is checked."""
+    from ..model.sar import SarParams, in_window
+
+    params = SarParams(vdd=1.0, window_n_low=edge if half == "n" else 0.0, window_p_high=edge if half == "p" else 1.0)
+    return bool(in_window(params, half == "n", a, b))
 
 
 @dataclass
@@ -279,7 +284,7 @@ def window_bench(dut: Path, corner: Corner, half: str, spec: Spec, folder: str =
     large = large_specs(half) if large is None else list(large)
     vin = half_vin(spec, corner.vdd)
     values = {**corner_values(corner, mismatch=False),
-              **{k: fmt(v) for k, v in {**CLOCK, **NUMERICS, **LOAD, **WINDOW}.items()},
+              **_values({**CLOCK, **NUMERICS, **LOAD, **WINDOW}),
               "vin_diff": fmt(vin), "t_fast": fmt(t_fast(spec)), "sel": fmt(cfg["sel"]),
               "f_in": fmt(cfg["f_in"]), "f_out": fmt(cfg["f_out"])}
     if large:
@@ -684,14 +689,6 @@ def format_results(results: list, checks: list) -> str:
     return "\n".join(lines)
 
 
-def schematic_dut(folder: str = "cmwindow/dut") -> Path:
-    """The comparator schematic netlisted for simulation into build/runs/<folder>/ (a folder of this bench's own)."""
-    from .. import xschem
-    from ..blocks import load_block
-
-    return xschem.netlist(load_block("comparator").schematic, run_dir(folder), lvs=False)
-
-
 def main(argv=None) -> int:
     import argparse
     import sys
@@ -712,7 +709,7 @@ def main(argv=None) -> int:
             raise SlopePairError(f"unknown corner `{unknown[0]}`")
         if args.write and list(names) != list(spec.corner_sets["ci"]):
             raise SlopePairError("--write reports the CI corners; leave out --corners")
-        dut = schematic_dut(f"{args.runs}/dut")
+        dut = schematic_netlist(f"{args.runs}/dut")
         start = time.perf_counter()
         results = measure_windows(dut, [spec.corners[n] for n in names], spec, prefix=args.runs)
         seconds = time.perf_counter() - start

@@ -30,9 +30,11 @@ back) every stored word at t0 + k * refresh_period, with the period below the re
 binding 1 ms, so a word is never held more than 0.5 ms unrefreshed). A refresh of
 a word already held longer than the retention writes back a decayed value, so it stays lost. The refresh clock is
 gated off while the buffer is empty. refresh_cycles and words_refreshed are counted for the energy budget: at the
-default period that is up to 2000 cycles and 16000 word refreshes per second (a 72 bpm ECG-like stream of 8
-extrema a beat: ~1300 cycles and ~6000 word refreshes per second, ~600 refreshes per stored word), likely the
-buffer's dominant energy once the gain cell is sized; a longer retention or more frequent read-outs trade against it.
+default period that is up to 2000 cycles and 16000 word refreshes per second (the committed 72 bpm case
+ecg_sinus_hrv, 83 extrema in 12 s: 1771 cycles and 7000 word refreshes per second, ~1000 refreshes per stored word,
+as the buffer is seldom empty between fill-triggered read-outs; the other committed ECG cases 1670-1790 cycles and
+6200-7700 word refreshes per second), likely the buffer's dominant energy once the gain cell is sized; a longer
+retention or more frequent read-outs trade against it.
 """
 import math
 from dataclasses import dataclass
@@ -41,26 +43,17 @@ import numpy as np
 
 from slope_pair.errors import SlopePairError
 from slope_pair.model import tdc
+from slope_pair.spec import project_spec
 
-WORDS = 8
-CODE_BITS = 8
+_SPEC = project_spec()
+WORDS = 8  # the design's size, the least the spec row buffer.words allows
+CODE_BITS = _SPEC.lsb_bits  # the ADC's resolution
 COUNT_BITS = tdc.COUNTER_BITS
 WORD_BITS = CODE_BITS + COUNT_BITS  # 18
 CODE_MAX = 2 ** CODE_BITS - 1
 WORD_MAX = 2 ** WORD_BITS - 1
-RETENTION = 1.0e-3  # s: the binding row buffer.retention (>= 1 ms at ff_hot), the worst cell the spec allows
+RETENTION = _SPEC.rows["buffer.retention"].min  # s: the binding row's limit (1 ms at ff_hot), the worst cell allowed
 FULL_POLICIES = ("drop_newest", "drop_newest_keep_time")
-
-
-def _ints(name: str, values, top: int) -> np.ndarray:
-    a = np.asarray(values)
-    if a.size and not np.issubdtype(a.dtype, np.integer):
-        raise SlopePairError(f"buffer: {name}s must be integers, got {a.dtype}")
-    a = a.astype(np.int64)
-    if a.size and (a.min() < 0 or a.max() > top):
-        bad = int(a.min()) if a.min() < 0 else int(a.max())
-        raise SlopePairError(f"buffer: {name} {bad} outside 0..{top}")
-    return a
 
 
 def _duration(name: str, value, allow_zero: bool = False) -> None:
@@ -72,8 +65,8 @@ def _duration(name: str, value, allow_zero: bool = False) -> None:
 
 def pack_words(codes, counts) -> np.ndarray:
     """18-bit words code << 10 | count (uint32 array; 0-d for scalars); any value out of range is an error."""
-    c = _ints("code", codes, CODE_MAX)
-    n = _ints("count", counts, tdc.COUNT_FULL)
+    c = tdc.integer_array("buffer", "code", codes, CODE_MAX)
+    n = tdc.integer_array("buffer", "count", counts, tdc.COUNT_FULL)
     if c.shape != n.shape:
         raise SlopePairError(f"buffer: {c.size} codes but {n.size} counts")
     return ((c << COUNT_BITS) | n).astype(np.uint32)
@@ -81,7 +74,7 @@ def pack_words(codes, counts) -> np.ndarray:
 
 def unpack_words(words) -> tuple:
     """(codes, counts) of 18-bit words; a word outside 0..2**18 - 1 is an error."""
-    w = _ints("word", words, WORD_MAX)
+    w = tdc.integer_array("buffer", "word", words, WORD_MAX)
     return w >> COUNT_BITS, w & tdc.COUNT_FULL
 
 
@@ -272,7 +265,8 @@ def run_buffer(event_times, codes, counts=None, policy: BufferPolicy = BufferPol
     """Drive a GainCellBuffer with events (times in s, 8-bit codes) and their TDC counts.
 
     counts: per event, as count_intervals gives them (every event clears the TDC); or None with f (Hz) given, and
-    then the counts are made here, which drop_newest_keep_time needs (a dropped event does not clear the TDC).
+    then the TDC's counts are made here (either policy; drop_newest_keep_time needs it, since under that policy a
+    dropped event does not clear the TDC).
     t_end: wakes due up to t_end are made (default: the last event plus the radio latency); with flush, the words
     still stored at t_end are read in a final `flush` read-out."""
     t = np.asarray(event_times, dtype=float)
@@ -283,19 +277,20 @@ def run_buffer(event_times, codes, counts=None, policy: BufferPolicy = BufferPol
     if counts is None:
         if f is None:
             raise SlopePairError("buffer: give the TDC counts or its rate f")
+        # The counts of a TDC that every event clears; made under either policy, since it also checks the times
+        # (finite, strictly increasing, none before t0) for the spanning counts below.
+        counts = tdc.count_intervals(t, f, policy.t0).count
     elif keep_time:
         raise SlopePairError("buffer: drop_newest_keep_time makes its own counts; give f instead of counts")
     else:
         counts = np.asarray(counts)
         if counts.shape != t.shape:
             raise SlopePairError(f"buffer: {t.size} event times but {counts.size} counts")
-    if counts is None and not keep_time:
-        counts = tdc.count_intervals(t, f, policy.t0).count
 
     buf = GainCellBuffer(policy)
     readouts, stored = [], np.zeros(len(t), dtype=bool)
     read_counts = np.full(len(t), -1, dtype=np.int64)
-    t_clear = policy.t0  # the TDC's last clear, for drop_newest_keep_time
+    t_clear = policy.t0  # the TDC's last clear, for drop_newest_keep_time's counts that span dropped events
 
     def wakes_until(limit):
         while (due := buf.next_wake()) is not None and due[0] <= limit:

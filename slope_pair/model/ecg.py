@@ -21,8 +21,9 @@ from ..runs import write_atomic
 from .waveform import MAX_CASE_BYTES, MIN_SAMPLES, VDD, Waveform, format_case
 
 CASES_DIR = REPO / "tests" / "cases" / "model"
-LOW, HIGH = 0.09, 1.71  # V: 5 % and 95 % of VDD, the window every case stays inside
+LOW, HIGH = 0.05 * VDD, 0.95 * VDD  # V, the window every case stays inside
 GENERATOR = "python -m slope_pair.model.ecg --write"
+MAX_FILE_BYTES = 300_000  # the limit for a committed case file
 
 # Heart-rate variability, as fractions of the RR interval at hrv = 1.
 RSA_DEPTH = 0.04  # respiratory sinus arrhythmia, at the breathing rate (0.2-0.3 Hz)
@@ -288,7 +289,7 @@ def generate(name: str) -> Waveform:
         else:
             v = recipe.baseline_V + recipe.gain_V_per_mV * mv
     if v.min() < LOW or v.max() > HIGH:
-        raise SlopePairError(f"case {name}: spans {v.min():.4f}..{v.max():.4f} V, outside {LOW}..{HIGH} V; "
+        raise SlopePairError(f"case {name}: spans {v.min():.4f}..{v.max():.4f} V, outside {LOW:g}..{HIGH:g} V; "
                              "lower the gain or move the baseline")
     return Waveform(name, t, v)
 
@@ -363,7 +364,7 @@ def readme_text(sizes: dict) -> str:
         "it exercises, mapping to volts), the header `time_s,vin_V`, then one row a sample (time with the fewest",
         "decimals that are exact, voltage to 1 uV). Every case stays within "
         f"{LOW:.2f}..{HIGH:.2f} V (5 %..95 % of VDD = {VDD:g} V);",
-        "`ecg_full_range` reaches both ends. Each file is under 300 kB.",
+        f"`ecg_full_range` reaches both ends. Each file is under {MAX_FILE_BYTES // 1000} kB.",
         "",
         "| case | exercises | sample rate | duration | size |",
         "|---|---|---|---|---|",

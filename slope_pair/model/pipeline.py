@@ -14,6 +14,7 @@ VDD / 1.8 (the front end's output is referred to the supply, so the case keeps i
 The SAR is today's design at that corner (comparator windows measured, binary DAC) with nominal devices, unless a
 Monte Carlo chip is asked for (`chip_seed`), which draws both comparator offsets and every DAC capacitor.
 """
+import dataclasses
 import os
 import sys
 import tempfile
@@ -30,7 +31,7 @@ from .waveform import VDD as VDD_NOMINAL
 from .waveform import Waveform, read_case
 
 SAMPLERS = ("ideal", "front_end")
-# Inputs longer than this print a progress line a stage (the model runs about a million samples a second).
+# Inputs longer than this print a progress line a stage (the whole job runs about 1.8e5 samples a second).
 PROGRESS_SAMPLES = 200_000
 OUT_ROOT = BUILD / "model"
 
@@ -70,12 +71,13 @@ class CaseRun:
     config: ModelConfig
     wave: Waveform  # at the corner's supply
     vdd: float
+    lsb: float
     events: sampler.Events
     codes: np.ndarray
     steps: np.ndarray  # comparator decisions clocked a conversion (skip on)
     cap_units: np.ndarray  # DAC capacitance switched a conversion, unit capacitors (skip on)
     full_cap_units: np.ndarray  # the same conversions without the skip
-    counts: tdc.TdcCounts
+    counter: np.ndarray  # the count the TDC read at each event (-1: not read, an event dropped under keep_time)
     buffer_run: buf.BufferRun
     received: buf.Received
     decoded: tdc.DecodedTimes  # the received words' times
@@ -107,35 +109,30 @@ def sample(wave: Waveform, kind: str) -> sampler.Events:
 
 def run_case(wave: Waveform, config: ModelConfig = ModelConfig()) -> CaseRun:
     """Model one case end to end (see the module docstring)."""
-    vdd = sar.today(config.corner).vdd
-    wave = scale_to_corner(wave, vdd)
+    chip = sar_chip(config)
+    wave = scale_to_corner(wave, chip.params.vdd)
     _progress(wave, f"{len(wave.t)} samples, {config.sampler} sampler")
     events = sample(wave, config.sampler)
 
     _progress(wave, f"{len(events)} events: SAR, TDC, buffer")
-    chip = sar_chip(config)
     conv = sar.convert_sequence(chip, events.v, events.kind, skip=config.skip)
     full = sar.convert_sequence(chip, events.v, events.kind, skip=False)
     f_ring = tdc.corner_frequency(config.corner)
-    t0 = float(wave.t[0])
-    policy = config.buffer_policy
-    if policy.t0 != t0:
-        policy = buf.BufferPolicy(**{**policy.__dict__, "t0": t0})
-    counts = tdc.count_intervals(events.t, f_ring, t0)
-    if policy.full == "drop_newest_keep_time":
-        run = buf.run_buffer(events.t, conv.codes, policy=policy, f=f_ring, t_end=float(wave.t[-1]))
-    else:
-        run = buf.run_buffer(events.t, conv.codes, counts.count, policy, t_end=float(wave.t[-1]))
+    t0, t_end = float(wave.t[0]), float(wave.t[-1])
+    policy = dataclasses.replace(config.buffer_policy, t0=t0)
+    # The buffer runs the TDC at the ring's rate: under either full policy it knows which events clear the counter.
+    run = buf.run_buffer(events.t, conv.codes, policy=policy, f=f_ring, t_end=t_end)
     got = buf.received(run.readouts, policy)
     decoded = tdc.decode_times(got.counts, f_ring, t0, breaks=got.breaks)
-    stored_index = np.flatnonzero(run.stored_mask)[:len(got.codes)]
+    stored_index = np.flatnonzero(run.stored_mask)
+    if len(stored_index) != len(got.codes):  # every stored word is read: the run ends with a flush
+        raise AssertionError(f"{len(stored_index)} words stored but {len(got.codes)} read")
 
     _progress(wave, "reconstruction and SER")
-    lsb = vdd / 2 ** 8
     ser_events, ser_codes = {}, {}
     usable = ~got.lost
     t_true = events.t[stored_index][usable]
-    v_codes = (got.codes[usable] + 0.5) * lsb  # the centre of each code's bin (the ideal SAR is a floor quantiser)
+    v_codes = code_volts(got.codes[usable], chip.lsb)
     for method in reconstruct.METHODS:
         ser_events[method] = reconstruct.ser(wave.t, wave.v, events.t, events.v, method)
         if len(t_true) == len(events):
@@ -144,14 +141,18 @@ def run_case(wave: Waveform, config: ModelConfig = ModelConfig()) -> CaseRun:
         elif len(t_true) >= 4:
             ser_codes[method] = reconstruct.ser(wave.t, wave.v, t_true, v_codes, method)
 
-    figures = _figures(wave, events, conv, full, counts, run, got, decoded, stored_index, f_ring)
-    return CaseRun(config, wave, vdd, events, conv.codes, conv.steps, conv.cap_units, full.cap_units, counts, run,
-                   got, decoded, stored_index, ser_events, ser_codes, figures)
+    figures = _figures(wave, events, conv, full, chip.params.bits, run, decoded, stored_index, f_ring)
+    return CaseRun(config, wave, chip.params.vdd, chip.lsb, events, conv.codes, conv.steps, conv.cap_units, full.cap_units,
+                   run.counts, run, got, decoded, stored_index, ser_events, ser_codes, figures)
 
 
-def _figures(wave, events, conv, full, counts, run, got, decoded, stored_index, f_ring) -> dict:
+def code_volts(codes, lsb: float) -> np.ndarray:
+    """The receiver's voltage of a code: the centre of its bin (the ideal SAR is a floor quantiser)."""
+    return (np.asarray(codes) + 0.5) * lsb
+
+
+def _figures(wave, events, conv, full, bits, run, decoded, stored_index, f_ring) -> dict:
     n = len(events)
-    bits = 8
     time_error = decoded.t - events.t[stored_index]
     # Within each unbroken stretch of the time chain the error is the decoder's own; a break (overflow, dropped
     # pair) shifts everything after it by an unknown amount, so each stretch is judged from its own first word.
@@ -171,7 +172,7 @@ def _figures(wave, events, conv, full, counts, run, got, decoded, stored_index, 
         "dac_energy_saved": float(1.0 - conv.cap_units.sum() / full.cap_units.sum()),
         "codes_changed_by_skip": int(np.count_nonzero(conv.codes != full.codes)),
         "tdc_rate_hz": f_ring,
-        "tdc_overflows": int(counts.overflow.sum()),
+        "tdc_overflows": int(np.count_nonzero(run.counts == tdc.COUNT_FULL)),
         "stored": run.stored,
         "dropped": run.dropped,
         "lost": run.lost,
@@ -194,8 +195,9 @@ def events_csv(run: CaseRun) -> str:
     lost[run.stored_index] = run.received.lost
     rows = [",".join(CSV_COLUMNS)]
     for i in range(len(run.events)):
-        rows.append(f"{i},{run.events.t[i]:.6f},{run.events.v[i]:.6f},{sampler.KIND_NAMES[int(run.events.kind[i])]},"
-                    f"{int(run.codes[i])},{int(run.counts.count[i])},{int(run.counts.overflow[i])},"
+        # Times to 1 ns, so the counter can be rebuilt from the file itself (1 kHz ring: 1 ms a count).
+        rows.append(f"{i},{run.events.t[i]:.9f},{run.events.v[i]:.6f},{sampler.KIND_NAMES[int(run.events.kind[i])]},"
+                    f"{int(run.codes[i])},{int(run.counter[i])},{int(run.counter[i] == tdc.COUNT_FULL)},"
                     f"{int(run.steps[i])},{int(run.cap_units[i])},{int(run.buffer_run.stored_mask[i])},{int(lost[i])}")
     return "\n".join(rows) + "\n"
 
@@ -211,7 +213,8 @@ def summary(run: CaseRun) -> str:
         f"events: {f['events']} ({f['maxima']} max, {f['minima']} min), {f['events_per_s']:.2f} per second",
         f"SAR: {f['steps_mean']:.3f} steps a conversion of 8 ({f['steps_skipped_mean']:.3f} skipped); DAC "
         f"capacitance switched {f['cap_units_mean']:.1f} of {f['full_cap_units_mean']:.1f} units a conversion: "
-        f"{100 * f['dac_energy_saved']:.1f} % of the DAC's switching energy saved by the skip",
+        f"{100 * f['dac_energy_saved']:.1f} % of the DAC's switching energy saved by the skip; "
+        f"{f['codes_changed_by_skip']} codes differ from the full search",
         f"TDC: {f['tdc_rate_hz']:.1f} Hz, {f['tdc_overflows']} overflows; time chain broken {f['time_chain_breaks']} "
         f"times; decoded times within {1e3 * f['time_error_within_stretch_max_s']:.3f} ms of the events "
         f"inside each unbroken stretch",
@@ -233,13 +236,12 @@ def plot_png(run: CaseRun, path: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    lsb = run.vdd / 2 ** 8
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(12, 6.5), sharex=True, height_ratios=(3, 1.4))
     try:
         top.plot(run.wave.t, run.wave.v, color="0.6", lw=0.8, label="input")
         usable = ~run.received.lost
         t_true = run.events.t[run.stored_index][usable]
-        v_codes = (run.received.codes[usable] + 0.5) * lsb
+        v_codes = code_volts(run.received.codes[usable], run.lsb)
         if len(t_true) >= 2:
             t_rec, v_rec = reconstruct.bezier_curve(t_true, v_codes)
             top.plot(t_rec, v_rec, color="tab:blue", lw=1.0, label="Bezier from the codes")

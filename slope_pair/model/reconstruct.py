@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import SlopePairError
+from .waveform import MIN_SAMPLES, checked_series
 
 # The delay search of the SER normaliser: a grid over +-1 median event interval (step 1/32 interval) on at most
 # DELAY_GRID_SAMPLES evenly strided input samples, then a golden-section search on every sample within one grid
@@ -19,17 +20,7 @@ DELAY_REFINE_STEPS = 20
 
 
 def _check_events(te, ve) -> tuple[np.ndarray, np.ndarray]:
-    te = np.asarray(te, dtype=float)
-    ve = np.asarray(ve, dtype=float)
-    if te.ndim != 1 or te.shape != ve.shape:
-        raise SlopePairError(f"event times and values must be 1-D arrays of one length, got {te.shape} and {ve.shape}")
-    if len(te) < 2:
-        raise SlopePairError(f"{len(te)} events: a reconstruction needs at least 2")
-    if not (np.all(np.isfinite(te)) and np.all(np.isfinite(ve))):
-        raise SlopePairError("event times or values hold a NaN or an infinity")
-    if np.any(np.diff(te) <= 0):
-        raise SlopePairError("event times are not strictly increasing")
-    return te, ve
+    return checked_series(te, ve, "events", "events", 2, "a reconstruction")
 
 
 def _segments(te, t):
@@ -44,7 +35,10 @@ def _segments(te, t):
 
 def zoh(te, ve, t) -> np.ndarray:
     """Zero-order hold: each event's value held until the next event (the last event holds at its own time)."""
-    te, ve = _check_events(te, ve)
+    return _zoh(*_check_events(te, ve), t)
+
+
+def _zoh(te, ve, t) -> np.ndarray:
     k, u, inside = _segments(te, t)
     r = np.where(u >= 1.0, ve[k + 1], ve[k])
     return np.where(inside, r, np.nan)
@@ -52,7 +46,10 @@ def zoh(te, ve, t) -> np.ndarray:
 
 def linear(te, ve, t) -> np.ndarray:
     """Linear interpolation from event to event."""
-    te, ve = _check_events(te, ve)
+    return _linear(*_check_events(te, ve), t)
+
+
+def _linear(te, ve, t) -> np.ndarray:
     k, u, inside = _segments(te, t)
     return np.where(inside, ve[k] + u * (ve[k + 1] - ve[k]), np.nan)
 
@@ -88,7 +85,10 @@ def bezier(te, ve, t) -> np.ndarray:
     y^3 + 0.75 y = u - 1/2 for the fraction u of the segment's duration: a depressed cubic with one real root,
     solved by Cardano's formula, so no curve points are interpolated.
     """
-    te, ve = _check_events(te, ve)
+    return _bezier(*_check_events(te, ve), t)
+
+
+def _bezier(te, ve, t) -> np.ndarray:
     k, u, inside = _segments(te, t)
     q = u - 0.5
     root = np.sqrt(0.25 * q * q + 0.75 ** 3 / 27.0)
@@ -98,12 +98,14 @@ def bezier(te, ve, t) -> np.ndarray:
 
 
 METHODS = {"zoh": zoh, "linear": linear, "bezier": bezier}
+# The same without the input checks, for the SER's delay search, which rebuilds checked events some 90 times.
+_UNCHECKED = {"zoh": _zoh, "linear": _linear, "bezier": _bezier}
 
 
 @dataclass(frozen=True)
 class SerResult:
     """SER (eq. 4.3) after normalising amplitude, DC and delay (section 4.4): the input is fitted as
-    gain * r(t - delay) + offset, with gain > 0, over the samples where r is defined for every delay searched."""
+    gain * r(t - delay) + offset, with gain >= 0, over the samples where r is defined for every delay searched."""
     method: str
     ser: float  # sqrt(mean((x - mean x)^2) / MSE), an amplitude ratio
     ser_db: float  # 20 log10(ser)
@@ -131,35 +133,31 @@ def ser(t, x, te, ve, method: str, delay: float = None) -> SerResult:
 
     The MSE is "normalized for constant amplitude, DC offset, and delay error" (section 4.4): the delay d is searched
     over +-1 median event interval (a grid on a strided subset, then golden-section refinement on all samples) and,
-    for each d, gain > 0 and offset by least squares. The figure is taken over the input samples with
+    for each d, gain >= 0 and offset by least squares. The figure is taken over the input samples with
     te[0] + D <= t <= te[-1] - D (D the search range), so every delay is judged on the same samples.
     SER = sqrt(mean((x - mean x)^2) / MSE): eq. 4.3 with the DC removed, as the normalisation removes it from the
     error; ser_db = 20 log10(SER).
     delay: given, the search is skipped and only gain and offset are fitted (for a second reconstruction at the
-    same event times, whose delay is the first's; the MSE can only be larger than a searched one's).
+    same event times, whose delay is the first's; the MSE is no smaller than a search would find).
     """
     if method not in METHODS:
         raise SlopePairError(f"unknown reconstruction `{method}`: expected one of {', '.join(METHODS)}")
-    rebuild = METHODS[method]
+    rebuild = _UNCHECKED[method]
     te, ve = _check_events(te, ve)
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.shape != x.shape or t.ndim != 1:
-        raise SlopePairError(f"input t and x must be 1-D arrays of one length, got {t.shape} and {x.shape}")
+    t, x = checked_series(t, x, "SER input", "samples", MIN_SAMPLES, "the SER")
     span = float(np.median(np.diff(te)))
     window = (t >= te[0] + span) & (t <= te[-1] - span)
     if np.count_nonzero(window) < 3:
         raise SlopePairError(f"{len(te)} events leave {np.count_nonzero(window)} input samples to judge the "
                              f"reconstruction on (the delay search trims one event interval from each end)")
     tw, xw = t[window], x[window]
-
-    def cost(shift, stride=1):
-        return _fit(xw[::stride], rebuild(te, ve, tw[::stride] - shift))[0]
-
     if delay is not None:
         if not np.isfinite(delay) or abs(delay) > span:
             raise SlopePairError(f"delay {delay!r} s is outside the searched +-{span:.6g} s")
         return _result(method, xw, rebuild(te, ve, tw - delay), float(delay))
+
+    def cost(shift, stride=1):
+        return _fit(xw[::stride], rebuild(te, ve, tw[::stride] - shift))[0]
 
     grid = np.linspace(-span, span, DELAY_GRID_POINTS)
     stride = -(-len(xw) // DELAY_GRID_SAMPLES)

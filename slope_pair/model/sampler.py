@@ -8,16 +8,17 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import SlopePairError
-from .waveform import Waveform
+from .waveform import MIN_SAMPLES, Waveform, checked_series
 
 MAX, MIN = 1, -1  # Events.kind
 KIND_NAMES = {MAX: "max", MIN: "min"}
 
 # Smallest swing the ideal sampler treats as an extremum: 50 mV, 7 LSB of 1.8 V / 256 = 7.03 mV. The smallest waves
 # the reconstruction must keep swing 70-75 mV in the ECG cases (the P wave, 0.15 mV at 0.5 V/mV), so the prominence
-# stays 30 % below them. It removes every wiggle of a few LSB; the EMG-like bursts (tens of mV rms) and 50 Hz hum
-# (60 mV peak to peak) of the noisy cases swing as much as a P wave, so no prominence that keeps the P wave removes
-# them: it thins them (a 15 s case with 4.5 s of bursts: 65 events/s at 7 mV, 43 at 50 mV; ~7 without bursts).
+# stays 30 % below them (at 100 mV the clean cases lose a quarter to a third of their events). It removes every
+# wiggle of a few LSB and most of the committed cases' noise: all of the 50 Hz hum (41 mV peak to peak;
+# ecg_mains_hum: 94 events/s at 7 mV, 6.4 at 50 mV), and the EMG-like bursts (10 mV rms, 76 mV peak to peak) but
+# for a few of their largest swings (ecg_wander_emg: 51 events/s at 7 mV, 8.1 at 50 mV, 7.5 without its bursts).
 # The tones swing 0.68 V or more between extrema, so it does not touch them.
 DEFAULT_MIN_PROMINENCE_V = 0.05
 
@@ -56,17 +57,7 @@ def events_per_second(events: Events, wave: Waveform) -> float:
 
 
 def _check_wave(wave: Waveform) -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(wave.t, dtype=float)
-    v = np.asarray(wave.v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise SlopePairError(f"{wave.name}: t and v must be 1-D arrays of one length, got {t.shape} and {v.shape}")
-    if len(t) < 3:
-        raise SlopePairError(f"{wave.name}: {len(t)} samples, an extremum needs at least 3")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SlopePairError(f"{wave.name}: t or v holds a NaN or an infinity")
-    if np.any(np.diff(t) <= 0):
-        raise SlopePairError(f"{wave.name}: t is not strictly increasing")
-    return t, v
+    return checked_series(wave.t, wave.v, wave.name, "samples", MIN_SAMPLES, "an extremum")
 
 
 def _local_extrema(t: np.ndarray, v: np.ndarray):

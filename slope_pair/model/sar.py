@@ -31,13 +31,15 @@ Conventions (every later transistor bench is compared with these):
               thesis counts it for Fig. 7.5: per evaluated step, the nominal capacitance of the bit under test,
               2^n units, whatever the array (binary or bridge).
 """
-import functools
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from ..errors import SlopePairError
+from ..spec import project_spec as spec_table
 from .sampler import MAX, MIN
+from .waveform import VDD
+
 
 MUTANTS = ("flipped_msb_select", "halved_msb_cap", "bit_order_swap", "stuck_bit", "comparator_polarity_swap")
 
@@ -102,8 +104,8 @@ class SarParams:
     parasitic as a fraction of the array's total capacitance seen from the output.
     mutant: None or one of MUTANTS.
     """
-    vdd: float = 1.8
-    bits: int = 8
+    vdd: float = VDD  # the spec's nominal supply
+    bits: int = spec_table().lsb_bits
     dac: str = "binary"
     unit_sigma: float = 0.0
     cp_ratio: float = 0.0
@@ -270,9 +272,7 @@ class Chip:
             decided = vin >= threshold
             if p.mutant == "comparator_polarity_swap":
                 decided = ~decided  # outp and outn swapped
-            in_window = np.where(n_half, np.maximum(vin, vdac) >= p.window_n_low * p.vdd,
-                                 np.minimum(vin, vdac) <= p.window_p_high * p.vdd)
-            bit = np.where(in_window, decided.astype(np.int64), p.timeout_decision)
+            bit = np.where(in_window(p, n_half, vin, vdac), decided.astype(np.int64), p.timeout_decision)
             bit = np.where(skipped, mode, bit)
             evaluated = ~skipped
             extrema &= ~(evaluated & (bit == mode))
@@ -280,6 +280,13 @@ class Chip:
             steps += evaluated
             cap_units += evaluated * 2.0 ** n
         return Conversion(code.reshape(shape), steps.reshape(shape), cap_units.reshape(shape))
+
+
+def in_window(params: SarParams, n_half, a, b) -> np.ndarray:
+    """True where the selected half decides inputs a, b (V): the stronger-input rule of the module docstring, the nFET
+    half while max(a, b) >= window_n_low * VDD, the pFET half while min(a, b) <= window_p_high * VDD."""
+    return np.where(n_half, np.maximum(a, b) >= params.window_n_low * params.vdd,
+                    np.minimum(a, b) <= params.window_p_high * params.vdd)
 
 
 def _previous(params: SarParams, vin: np.ndarray, prev_code, prev_kind):
@@ -344,13 +351,14 @@ def convert_sequence(sar, v, kind, skip: bool = True, rng=None) -> Conversion:
     kind = np.asarray(kind).ravel().astype(np.int64)
     if kind.shape != v.shape:
         raise SlopePairError(f"convert_sequence: {v.size} values but {kind.size} kinds")
+    if not np.isin(kind, (MAX, MIN)).all():
+        raise SlopePairError(f"convert_sequence: every kind must be {MAX} (max) or {MIN} (min)")
     z = chip._noise_draws(v.size, rng)
     none = np.zeros(v.size, dtype=np.int64)
     result = chip._search(v, none, none, z, v.shape)
     if not skip or v.size < 2:
         return result
     prev_kind = np.concatenate(([0], kind[:-1]))
-    _previous(chip.params, v, none, prev_kind)  # validates the kinds
     for _ in range(v.size):
         prev = np.concatenate(([0], result.codes[:-1]))
         again = chip._search(v, prev, prev_kind, z, v.shape)
@@ -365,31 +373,24 @@ def today(corner: str, view: str = "worse") -> SarParams:
     TODAY_COMPARATOR, windows from TODAY_WINDOWS, binary DAC of W x L = UNIT_W_UM x UNIT_L_UM MIM units.
 
     view: 'schematic', 'extracted' or 'worse' (the view with the larger sigma(Vos,n - Vos,p) at that corner).
-    sigma(Vos,n - Vos,p) is the datasheet's mid-rail figure; it is split into sigma_n, sigma_p in the ratio of the
-    per-half rows (the halves are independent: sigma_n^2 + sigma_p^2 = sigma_diff^2). Offset means are 0 (the
-    measured systematic offset is below 0.05 LSB).
+    sigma(Vos,n - Vos,p) is the datasheet's mid-rail figure, in the spec's LSB at that corner's VDD; it is split into
+    sigma_n, sigma_p in the ratio of the per-half rows (the halves are independent: sigma_n^2 + sigma_p^2 =
+    sigma_diff^2). Offset means are 0 (the measured systematic offset is below 0.05 LSB).
     """
     if corner not in TODAY_WINDOWS:
         raise SlopePairError(f"today: unknown corner {corner!r} (known: {', '.join(TODAY_WINDOWS)})")
     if view not in TODAY_VIEWS:
         raise SlopePairError(f"today: view must be one of {', '.join(TODAY_VIEWS)}, not {view!r}")
     view = today_view(corner) if view == "worse" else view
-    vdd = _corner_vdd(corner)
-    sigma_diff = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][view] * vdd / 2 ** 8
+    vdd = spec_table().corners[corner].vdd
+    sigma_diff = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][view] * spec_table().lsb(vdd)
     s_n = TODAY_COMPARATOR["cmp.offset_sigma_n"][corner][view]
     s_p = TODAY_COMPARATOR["cmp.offset_sigma_p"][corner][view]
     window_n_low, window_p_high = TODAY_WINDOWS[corner]
     return SarParams(vdd=vdd, unit_sigma=mim_unit_sigma(),
-                     vos_sigma_n=sigma_diff * s_n / np.hypot(s_n, s_p), vos_sigma_p=sigma_diff * s_p / np.hypot(s_n, s_p),
+                     vos_sigma_n=sigma_diff * s_n / np.hypot(s_n, s_p),
+                     vos_sigma_p=sigma_diff * s_p / np.hypot(s_n, s_p),
                      window_n_low=window_n_low, window_p_high=window_p_high)
-
-
-@functools.cache
-def _corner_vdd(corner: str) -> float:
-    """A corner's VDD from the spec table (read once: the table is the one source of corners)."""
-    from ..spec import Spec
-
-    return Spec().corners[corner].vdd
 
 
 def today_view(corner: str) -> str:

@@ -24,8 +24,9 @@ Count rate, from hand analysis (F_NOMINAL = 1.0 kHz):
 PVT spread of the count rate (estimates until the TDC is built and simulated; RING_FACTOR):
   A starved stage's delay is C * (VDD/2) / I, so the period of an N-stage ring is N C VDD / I and f = I / (N C VDD).
   Assumed bias: the starve current is mirrored from a constant-gm (beta-multiplier) reference, I ~ 1/(mu R^2),
-  with R the kit's xhigh_po poly resistor (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K^2 about 30 degC, from
-  sky130_fd_pr__res_xhigh_po__base). To first order such a current does not depend on the threshold voltage, the
+  with R the kit's xhigh_po poly resistor (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K^2 from
+  sky130_fd_pr__res_xhigh_po__base, whose `tnom = 30.0` is commented out, so ngspice applies them about its default
+  TNOM of 27 degC). To first order such a current does not depend on the threshold voltage, the
   main quantity the ss/ff corners move; the mobility-oxide spread between process corners (~10 %) and the node
   capacitance's corner dependence (< 5 %) are neglected. So f/f_tt = (T/T_tt)^1.5 (mobility ~ T^-1.5)
   * (R(T_tt)/R(T))^2 * (VDD_tt/VDD), giving tt 1.00, ss_cold 0.62, ff_hot 1.39 (see ring_factor).
@@ -45,17 +46,15 @@ from dataclasses import dataclass
 import numpy as np
 
 from slope_pair.errors import SlopePairError
+from slope_pair.spec import project_spec
 
 COUNTER_BITS = 10
 COUNT_FULL = 2 ** COUNTER_BITS - 1  # 1023: the saturated code, "1023 periods or more"
 F_NOMINAL = 1.0e3  # Hz: the counter's rate at tt (1 ms step, 1.023 s full scale)
 
-# Count-rate factor f/f_tt per CI corner: ring_factor() at the corner's temperature and supply, rounded (estimates).
-RING_FACTOR = {"tt": 1.00, "ss_cold": 0.62, "ff_hot": 1.39}
-
-_T_TT = 27.0  # degC of the tt corner
-_VDD_TT = 1.80
-_RES_TC1, _RES_TC2, _RES_TNOM = -1.47e-3, 2.7e-6, 30.0  # sky130 xhigh_po poly resistor temperature coefficients
+_CORNERS = project_spec().corners  # the spec table is the one source of corner temperatures and supplies
+# sky130 xhigh_po poly resistor temperature coefficients, about ngspice's default TNOM (see the module doc)
+_RES_TC1, _RES_TC2, _RES_TNOM = -1.47e-3, 2.7e-6, 27.0
 # Tolerance on dt * f before the floor: float rounding of event times (ulp of 10 s ~ 2e-15 s) must not move an
 # interval that is an exact multiple of the period down a count; 1e-9 period is 1 ps at 1 kHz, far below anything
 # a ring edge can resolve.
@@ -68,26 +67,32 @@ def ring_factor(temp_c: float, vdd: float) -> float:
         d = temp - _RES_TNOM
         return 1.0 + _RES_TC1 * d + _RES_TC2 * d * d
 
-    mobility_current = ((temp_c + 273.15) / (_T_TT + 273.15)) ** 1.5
-    resistor_current = (resistance(_T_TT) / resistance(temp_c)) ** 2
-    return float(mobility_current * resistor_current * (_VDD_TT / vdd))
+    tt = _CORNERS["tt"]
+    mobility_current = ((temp_c + 273.15) / (tt.temp + 273.15)) ** 1.5
+    resistor_current = (resistance(tt.temp) / resistance(temp_c)) ** 2
+    return float(mobility_current * resistor_current * (tt.vdd / vdd))
+
+
+# Count-rate factor f/f_tt at each corner of the spec table: ring_factor() at its temperature and supply, rounded to
+# two digits (the hand estimate is no better, and the corner rates stay round figures: 620 Hz at ss_cold).
+RING_FACTOR = {name: round(ring_factor(c.temp, c.vdd), 2) for name, c in _CORNERS.items()}
 
 
 def corner_frequency(corner: str, f_nominal: float = F_NOMINAL) -> float:
-    """The counter's rate (Hz) at a CI corner: f_nominal * RING_FACTOR[corner]."""
+    """The counter's rate (Hz) at a corner of the spec table: f_nominal * RING_FACTOR[corner]."""
     if corner not in RING_FACTOR:
-        raise SlopePairError(f"tdc: no ring factor for corner {corner!r} (known: {', '.join(RING_FACTOR)})")
+        raise SlopePairError(f"tdc: no ring factor for corner {corner!r}: not a corner of the spec table")
     return _positive("f_nominal", f_nominal) * RING_FACTOR[corner]
 
 
 @dataclass(frozen=True)
 class TdcCounts:
-    """One count per event: count (int64, 0..COUNT_FULL) and overflow (bool, True where count == COUNT_FULL)."""
+    """One count per event: count (int64, 0..COUNT_FULL); overflow (bool) is the saturated code itself."""
     count: np.ndarray
-    overflow: np.ndarray
 
-    def __len__(self) -> int:
-        return len(self.count)
+    @property
+    def overflow(self) -> np.ndarray:
+        return self.count == COUNT_FULL
 
 
 def count_intervals(event_times, f: float = F_NOMINAL, t0: float = 0.0) -> TdcCounts:
@@ -106,15 +111,14 @@ def count_intervals(event_times, f: float = F_NOMINAL, t0: float = 0.0) -> TdcCo
         k = int(np.argmax(dt[1:] <= 0)) + 1
         raise SlopePairError(f"tdc: event times must be strictly increasing (event {k} at {t[k]!r} s)")
     periods = np.floor(dt * f + _FLOOR_EPS)
-    overflow = periods >= COUNT_FULL
-    return TdcCounts(np.minimum(periods, COUNT_FULL).astype(np.int64), overflow)
+    return TdcCounts(np.minimum(periods, COUNT_FULL).astype(np.int64))
 
 
 def interval_estimate(count, f: float = F_NOMINAL, midpoint: bool = True) -> np.ndarray:
     """Interval (s) a count stands for: (count + 1/2)/f (unbiased) or count/f (the lower edge). A saturated count
     gives its lower bound COUNT_FULL/f either way, the only thing the code says."""
     f = _positive("f", f)
-    c = _counts_array(count)
+    c = integer_array("tdc", "count", count, COUNT_FULL)
     est = (c + (0.5 if midpoint else 0.0)) / f
     return np.where(c >= COUNT_FULL, COUNT_FULL / f, est)
 
@@ -133,7 +137,7 @@ def decode_times(counts, f: float = F_NOMINAL, t0: float = 0.0, breaks=None, mid
     """Invert count_intervals: t_k = t0 + sum of interval_estimate over events 0..k. counts: a TdcCounts or an int
     array (overflow = the saturated code). breaks: optional bool per event, True where the interval before it is
     unknown for another reason (pairs the buffer dropped just before it); such an event starts a new segment too."""
-    c = _counts_array(counts.count if isinstance(counts, TdcCounts) else counts)
+    c = integer_array("tdc", "count", counts.count if isinstance(counts, TdcCounts) else counts, COUNT_FULL)
     overflow = c >= COUNT_FULL
     broken = overflow.copy()
     if breaks is not None:
@@ -145,14 +149,16 @@ def decode_times(counts, f: float = F_NOMINAL, t0: float = 0.0, breaks=None, mid
     return DecodedTimes(t, overflow, np.cumsum(broken).astype(np.int64))
 
 
-def _counts_array(count) -> np.ndarray:
-    c = np.asarray(count)
-    if c.size and not np.issubdtype(c.dtype, np.integer):
-        raise SlopePairError(f"tdc: counts must be integers, got {c.dtype}")
-    c = c.astype(np.int64)
-    if c.size and (c.min() < 0 or c.max() > COUNT_FULL):
-        raise SlopePairError(f"tdc: a count outside 0..{COUNT_FULL} ({int(c.min())}..{int(c.max())})")
-    return c
+def integer_array(owner: str, name: str, values, top: int) -> np.ndarray:
+    """values as int64, every one an integer in 0..top; else a one-line error naming owner and name."""
+    a = np.asarray(values)
+    if a.size and not np.issubdtype(a.dtype, np.integer):
+        raise SlopePairError(f"{owner}: {name}s must be integers, got {a.dtype}")
+    a = a.astype(np.int64)
+    if a.size and (a.min() < 0 or a.max() > top):
+        bad = int(a.min()) if a.min() < 0 else int(a.max())
+        raise SlopePairError(f"{owner}: {name} {bad} outside 0..{top}")
+    return a
 
 
 def _positive(name: str, value: float) -> float:

@@ -16,7 +16,7 @@ import numpy as np
 
 from ..errors import SlopePairError
 from .sar import (STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_VIEWS, TODAY_WINDOWS, UNIT_L_UM, UNIT_W_UM, Chip,
-                  SarParams, as_chip, draw_chip, mim_unit_sigma, today, today_view)
+                  SarParams, as_chip, draw_chip, mim_unit_sigma, spec_table, today, today_view)
 
 # Inputs are considered from 32 LSB below ground to 32 LSB above VDD (the held input never leaves the rails by
 # more); both methods report an edge beyond that span at its end.
@@ -176,9 +176,7 @@ def input_range(edges: np.ndarray, vdd: float) -> float:
 
 def spec_limits():
     """(DNL low, high), (INL low, high) of spec rows adc.dnl and adc.inl (the binding rows)."""
-    from ..spec import Spec
-
-    rows = Spec().rows
+    rows = spec_table().rows
     return (rows["adc.dnl"].min, rows["adc.dnl"].max), (rows["adc.inl"].min, rows["adc.inl"].max)
 
 
@@ -212,19 +210,20 @@ class MonteCarlo:
         """(mean, 3 * sample sigma) of a per-chip figure (the spec's statistic)."""
         return float(np.mean(values)), float(3 * np.std(values, ddof=1))
 
-    def dnl_yield(self, dnl_limits=None) -> float:
-        """Fraction of chips with every DNL within dnl_limits (default: spec row adc.dnl)."""
-        return float(np.mean(self._within(self.dnl_min, self.dnl_max, dnl_limits or spec_limits()[0])))
+    def dnl_yield(self) -> float:
+        """Fraction of chips with every DNL within spec row adc.dnl."""
+        return float(np.mean(self._passes("adc.dnl", self.dnl_min, self.dnl_max)))
 
-    def binding_yield(self, dnl_limits=None, inl_limits=None) -> float:
-        """Fraction of chips with every DNL and every INL within the limits (default: the binding rows adc.dnl and
-        adc.inl)."""
-        dnl_ok = self._within(self.dnl_min, self.dnl_max, dnl_limits or spec_limits()[0])
-        return float(np.mean(dnl_ok & self._within(self.inl_min, self.inl_max, inl_limits or spec_limits()[1])))
+    def binding_yield(self) -> float:
+        """Fraction of chips with every DNL and every INL within the binding rows adc.dnl and adc.inl."""
+        return float(np.mean(self._passes("adc.dnl", self.dnl_min, self.dnl_max)
+                             & self._passes("adc.inl", self.inl_min, self.inl_max)))
 
     @staticmethod
-    def _within(lowest: np.ndarray, highest: np.ndarray, limits) -> np.ndarray:
-        return (lowest >= limits[0]) & (highest <= limits[1])
+    def _passes(row_id: str, lowest: np.ndarray, highest: np.ndarray) -> np.ndarray:
+        """Per chip: the row's own limit test (spec Row.passes) holds for its lowest and its highest code."""
+        row = spec_table().rows[row_id]
+        return np.array([row.passes(low) and row.passes(high) for low, high in zip(lowest, highest)], dtype=bool)
 
 
 def monte_carlo(params: SarParams, chips: int = 2000, seed: int = None, method: str = "exact",
@@ -233,10 +232,7 @@ def monte_carlo(params: SarParams, chips: int = 2000, seed: int = None, method: 
     numpy.random.default_rng(seed) (default: spec/spec.yaml's monte_carlo.seed) and measure each one's edges.
     'exact' leaves comparator noise out; 'ramp' (points_per_lsb points an LSB) converts with noise from the same rng.
     """
-    if seed is None:
-        from ..spec import Spec
-
-        seed = Spec().seed
+    seed = spec_table().seed if seed is None else seed
     if not (isinstance(chips, (int, np.integer)) and chips >= 2):
         raise SlopePairError(f"monte_carlo: chips must be an integer >= 2, not {chips!r}")
     rng = np.random.default_rng(seed)
@@ -262,10 +258,7 @@ def offset_only_dnl_yield(sigma_diff_lsb: float, dnl_limit: float = 0.5) -> floa
 
 def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse") -> str:
     """What today's comparator figures (TODAY_COMPARATOR) imply for the converter, one block per CI corner."""
-    from ..spec import Spec
-
-    spec = Spec()
-    seed = spec.seed if seed is None else seed
+    seed = spec_table().seed if seed is None else seed
     corners = list(TODAY_WINDOWS) if corners is None else corners
     (d_lo, d_hi), (i_lo, i_hi) = spec_limits()
     lines = [
@@ -287,7 +280,8 @@ def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse
         mc = monte_carlo(params, chips, seed)
         dnl_mean, dnl_3s = mc.mean_3sigma(mc.dnl_worst)
         inl_mean, inl_3s = mc.mean_3sigma(mc.inl_worst)
-        rows.append((corner, chosen, f"{params.vdd:.2f} V", f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB",
+        rows.append((corner, chosen, f"{params.vdd:.2f} V",
+                     f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB",
                      f"{dnl_mean:.3f} +- {dnl_3s:.3f} LSB", f"{inl_mean:.3f} +- {inl_3s:.3f} LSB",
                      f"{mc.input_range.min():.4f} VDD", f"{100 * mc.dnl_yield():.1f} %",
                      f"{100 * mc.binding_yield():.1f} %", f"{100 * offset_only_dnl_yield(sigma_lsb, d_hi):.1f} %"))
@@ -295,7 +289,7 @@ def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse
     for row in [header] + rows:
         lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines.append("")
-    lines.append("offset-only = P(|N(0, sigma_diff)| <= 0.5 LSB): the mid-scale step alone, for comparison.")
+    lines.append(f"offset-only = P(|N(0, sigma_diff)| <= {d_hi:g} LSB): the mid-scale step alone, for comparison.")
     return "\n".join(lines)
 
 

@@ -15,8 +15,9 @@ import numpy as np
 
 from ..errors import SlopePairError
 from ..runs import write_atomic
+from ..spec import project_spec
 
-VDD = 1.8  # V, the supply the case voltages are bounded by
+VDD = project_spec().nominal_vdd  # V, the spec's nominal supply: the case voltages are bounded by it
 TIME, VIN = "time_s", "vin_V"
 MAX_CASE_BYTES = 32 * 2**20  # checked before reading: a 1e6-sample case takes about 20 MB
 MIN_SAMPLES = 3  # the fewest that can hold an extremum between two neighbours
@@ -33,6 +34,23 @@ class Waveform:
     @property
     def duration(self) -> float:
         return float(self.t[-1] - self.t[0])
+
+
+def checked_series(t, v, what: str, noun: str, at_least: int, purpose: str) -> tuple[np.ndarray, np.ndarray]:
+    """(t, v) as float arrays, or a one-line SlopePairError starting with `what`: not 1-D arrays of one length,
+    fewer than `at_least` points ("{n} {noun}; {purpose} needs at least {at_least}"), a NaN or an infinity, times
+    not strictly increasing. The one check of a waveform's samples and of a list of events."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise SlopePairError(f"{what}: times and values must be 1-D arrays of one length, got {t.shape} and {v.shape}")
+    if len(t) < at_least:
+        raise SlopePairError(f"{what}: {len(t)} {noun}; {purpose} needs at least {at_least}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise SlopePairError(f"{what}: times or values hold a NaN or an infinity")
+    if np.any(np.diff(t) <= 0):
+        raise SlopePairError(f"{what}: times are not strictly increasing")
+    return t, v
 
 
 # ------------------------------------------------------------------------------------------------------- writer
@@ -53,13 +71,9 @@ def format_case(waveform: Waveform, comments=()) -> str:
     Numbers are printed with fixed decimals (voltage 1 uV, time the fewest decimals that are exact), so the text of
     a regenerated case is the same byte for byte on every host.
     """
-    t = np.asarray(waveform.t, dtype=float)
-    v = np.asarray(waveform.v, dtype=float)
     where = f"case {waveform.name!r}"
-    if t.ndim != 1 or t.shape != v.shape:
-        raise SlopePairError(f"{where}: t and v must be 1-D arrays of one length, got {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SlopePairError(f"{where}: NaN or infinite sample")
+    # The reader's checks of the samples: no file is written that it would refuse for their count, NaNs or times.
+    t, v = checked_series(waveform.t, waveform.v, where, "samples", MIN_SAMPLES, "a case")
     lines = []
     for comment in comments:
         if "\n" in comment or "\r" in comment:

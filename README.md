@@ -138,8 +138,10 @@ thesis's figures sit 0.3–0.6 dB lower, likely from its discretisation.
 **The DNL yield today's comparator implies** (`make model-linearity`: 2000 chips a corner, spec seed; offsets from
 the 200-draw comparator datasheet, the worse view; MIM units 4 × 4 µm, 0.12 %): σ(Vos,n − Vos,p) = 0.351 / 0.379 /
 0.292 LSB at tt / ss_cold / ff_hot gives a worst |DNL| of 0.29 ± 0.65 / 0.32 ± 0.70 / 0.24 ± 0.54 LSB (mean ± 3σ),
-so `adc.dnl` fails its statistic at every corner, and a yield on both binding rows of **83.0 / 79.3 / 89.5 %**. The
-code-127 step is the whole story: DAC mismatch adds about 0.02 LSB; INL stays within ±0.5 LSB. Issue 7's trim is
+so `adc.dnl` fails its statistic at every corner, and a yield on both binding rows of **83.0 / 79.3 / 89.5 %**
+(the statistic is taken over each chip's worst |DNL|; the signed per-chip extremes give mean + 3σ of the largest DNL
+0.79 / 0.85 / 0.66 LSB, so the row fails either way). The code-127 step is the whole story: DAC mismatch adds about
+0.02 LSB, and the worst |INL| stays at 0.47 / 0.51 / 0.39 LSB (mean + 3σ), well inside ±1 LSB. Issue 7's trim is
 the cure.
 
 **The skip** (section 7.2.2), counted as the thesis counts Fig. 7.5 (per evaluated step the capacitance of the bit
@@ -148,13 +150,15 @@ under test): over all consistent (previous, current) pairs of uniform codes, 10 
 the committed ECG cases at tt (ideal sampler): 0.38–0.64 steps and 12–22 % of the DAC's switching energy; with the
 front end 0.9–1.6 steps and 21–31 % (its held values lie closer to the previous extremum).
 
-**Throughput** (`make bench-model`, the whole job with three reconstructions and six SERs): about 1.8 × 10^5 input
-samples a second on the 1 kHz ECG cases, **178× real time** on the longest (15 s).
+**Throughput** (`make bench-model`, the whole job with three reconstructions and six SERs, one BLAS thread):
+about 1.3 × 10^5 input samples a second on the 1 kHz ECG cases, **about 130× real time** on the longest (15 s),
+alike on two cores (`taskset -c 0,1`) and on eight; the three delay searches of the SER take nine tenths of it.
 
 Findings the later issues inherit:
 - **Retention vs. the radio:** the binding row asks 1 ms of retention; ECG extrema lie 10 ms to 1 s apart and the
-  radio's 2 ms latency alone exceeds it, so without refresh every word is lost. The buffer must refresh (about 2000
-  cycles a second at the 0.5 ms period); its energy will likely dominate the buffer's.
+  radio's 2 ms latency alone exceeds it, so without refresh every word is lost. The buffer must refresh: at the
+  0.5 ms period the ECG cases take 1670–1790 refresh cycles and 6200–7700 word refreshes a second (2000 and 16000 at
+  most); its energy will likely dominate the buffer's.
 - **TDC rate:** a 1 kHz ring would need about 0.2 pA of starve current; the TDC should run its ring at 0.1–1 MHz
   behind a prescaler that the event also resets. The 2.4 s pause overflows the 10-bit counter (1.023 s), as intended.
 - **Flipped MSB select:** the halves' measured windows reach far (tt: nFET half down to 0.229 VDD, pFET half up to
