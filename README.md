@@ -197,9 +197,10 @@ pairs pins by name).
 
 Known mutants of the gates (`slope_pair/mutants.py`, `make mutants`): each is applied to a fresh clone of the
 committed tree and run through `make test`; every one must be killed. The last run's report is
-[tests/mutants_report.md](tests/mutants_report.md); the behavioural view's nine (`model_*`: the skip's mode, the
+[tests/mutants_report.md](tests/mutants_report.md); the behavioural view's eleven (`model_*`: the skip's mode, the
 half select, the Bezier polynomial, SER in dB, the TDC's floor, the prominence, the endpoint fit, the buffer's full
-policy, a case's seed) are in [tests/mutants_report_model.md](tests/mutants_report_model.md): 9 of 9 killed.
+policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
+[tests/mutants_report_model.md](tests/mutants_report_model.md): 11 of 11 killed.
 
 ## Make targets
 
@@ -226,8 +227,8 @@ A run where the kit is missing reports `nokit` and fails.
 
 Measured on a fresh clone with an empty HOME and two cores (`taskset -c 0,1 bash .ci/run`): 16 min 0 s and
 20 min 55 s on an otherwise idle machine, 23 min 15 s and 25 min 46 s with other work on its remaining six cores;
-with the behavioural view and the window bench (671 tests), 21 min 43 s with the model's mutants running on the other
-cores (set-up 0.5 min; the quick tests, the model's included, about 1 min; the window bench at tt 0.6 min; CACE on
+with the behavioural view and the window bench, 21 min 43 s (671 tests) and, after its review, 23 min 14 s (704
+tests), each with the model's mutants running on the other cores (set-up 0.5 min; the quick tests, the model's included, about 1 min; the window bench at tt 0.6 min; CACE on
 the schematic about 4 min; the
 comparator benches with their second methods before and after extraction at the three CI corners, 30 Monte Carlo
 draws each, about 16 min; the schematic fault's Monte Carlo 0.5 min; layout, DRC, LVS, extraction and the six planted
