@@ -120,17 +120,18 @@ rows:
 
   # ---------------------------------------------------------------- stretch rows: comparator pair
   - id: cmp.offset_sigma_diff
-    what: sigma of Vos,n - Vos,p at mid-rail (sets the DNL step at mid-scale)
+    what: sigma of Vos,n - Vos,p at mid-rail after each half's trim calibration (sets the DNL step at mid-scale)
     unit: LSB
     binding: false
     limit: {at_most: 0.1667}
     derivation: the mid-scale code width moves by (Vos,n - Vos,p); holding that step within the +-0.5 LSB DNL row
-      at 3 sigma needs sigma <= 0.5/3 LSB.
+      at 3 sigma needs sigma <= 0.5/3 LSB. Measured on the residual offsets, each half calibrated per draw by the
+      procedure of blocks/comparator/README.md (inputs tied at mid-rail, 6-bit search, 3 votes a step).
     brief: (derived) DNL within +-0.5 LSB at 3 sigma
-    statistic: sample sigma over the Monte Carlo, same samples for both halves
+    statistic: sample sigma over the Monte Carlo, same samples for both halves, each calibrated at its corner
     corners: ci
     views: [schematic, extracted]
-    conditions: {vcm_fraction: 0.5}
+    conditions: {vcm_fraction: 0.5, trim_bits: 6, votes: 3}
 
   - id: cmp.offset_systematic
     what: largest mismatch-free (nominal) offset over vcm 5 %..95 % of VDD, with the half the MSB selects
@@ -194,6 +195,79 @@ rows:
     statistic: worst over sel = 0/1 and the inputs at 0.5 VDD, nominal devices
     corners: ci
     views: [schematic, extracted]
+
+  - id: cmp.energy_per_decision_p
+    what: supply energy per decision (one clock cycle) of the pFET half (sel = 0), inputs 1 mV apart, worst over
+      its common-mode range 5 % .. 50 % of VDD
+    unit: J
+    binding: false
+    limit: {at_most: 1.0e-12}
+    derivation: the same budget as cmp.energy_per_decision (9 decisions below the DAC's switching energy); the
+      pFET half makes every lower-half decision, so it is held to the nFET half's figure.
+    brief: (derived) as cmp.energy_per_decision, for the half that decides the lower half
+    statistic: worst of four cycles and of the decision grid's points below mid-rail, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {vin_diff: 1.0e-3, vcm_fraction: [0.05, 0.5]}
+
+  - id: cmp.input_capacitance
+    what: capacitance seen at each comparator input (inp, inn), worst over the pair's states (reset, evaluating,
+      decided; sel = 0 and 1) and the common mode
+    unit: F
+    binding: false
+    limit: {at_most: 50.0e-15}
+    derivation: DAC plan (blocks/comparator/README.md, "DAC plan and the input capacitance") - a binary array of
+      256 sky130_fd_pr__cap_mim_m3_1 units of 2 x 2 um (about 8 fF each, C_total about 2.05 pF); the top-plate
+      parasitic C_p divides the DAC's output by 1 + C_p/C_total, so an input range of at least 97 % of VDD needs
+      C_p <= 3 % of C_total = 61 fF; the top-plate reset switch and routing take about 11 fF, which leaves 50 fF
+      for the comparator input on the top plate.
+    brief: (derived) input range at least 97 % of VDD from the DAC plan
+    statistic: largest small-signal input capacitance over inputs, states and common modes, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {vcm_fraction: [0.05, 0.5, 0.95]}
+
+  - id: cmp.trim_step
+    what: largest step of either half's trim at mid-rail (between adjacent codes), nominal devices
+    unit: LSB
+    binding: false
+    limit: {at_most: 0.2}
+    derivation: the calibration leaves each half's residual uniform over one step (sigma = step / sqrt(12)); giving
+      the quantisation of both halves a quarter of cmp.offset_sigma_diff's variance, 2 step^2 / 12 <= (0.1667 /
+      2)^2, needs step <= 0.204 LSB, taken as 0.2 LSB.
+    brief: (derived) a quarter of cmp.offset_sigma_diff's variance
+    statistic: worst over both halves and all 63 code steps, from each bit's measured weight
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {vcm_fraction: 0.5, trim_bits: 6}
+
+  - id: cmp.trim_range
+    what: trim range of the weaker half and direction at mid-rail, in units of that half's untrimmed offset sigma
+    unit: sigma
+    binding: false
+    limit: {at_least: 4.0}
+    derivation: the trim must cancel any offset within +-4 sigma of the untrimmed spread (all but 6e-5 of the chips);
+      a chip beyond the range keeps offset - range as its residual.
+    brief: (derived) +-4 sigma of the untrimmed offset
+    statistic: min over halves and both directions of |Vos(code 0 or 63) - Vos(code 32)| (nominal devices) divided by
+      the half's Monte Carlo sigma at mid-rail, same corner and view
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {vcm_fraction: 0.5, trim_bits: 6}
+
+  - id: cmp.extraction_ratio
+    what: extracted / schematic ratio of the decision time and of the energy per decision (both halves' energy rows),
+      the larger of the three
+    unit: ratio
+    binding: false
+    limit: {at_most: 1.5}
+    derivation: the brief asks every ratio above 1.5 to be explained; the layout is held to it (local wiring, no
+      full-length tracks), so parasitics cost at most half again in speed and energy.
+    brief: (derived) the brief's 1.5 for a figure after extraction
+    statistic: largest of decision_time, energy_per_decision and energy_per_decision_p, extracted over schematic, same
+      corner
+    corners: ci
+    views: [extracted]
 
   # ---------------------------------------------------------------- stretch rows: later blocks
   - id: model.code_agreement
@@ -279,6 +353,15 @@ deliverables:
   - id: comparator.fault.offgrid
     what: comparator shape off the manufacturing grid (KLayout off-grid)
     test: tests/test_signoff_comparator.py::test_fault_offgrid_fails_klayout_offgrid_check
+  - id: comparator.fault.trim_missing
+    what: the comparator trim's largest element left out of the layout (LVS)
+    test: null
+  - id: comparator.fault.trim_stuck
+    what: the comparator trim's largest bit stuck in the schematic (the residual row fails)
+    test: null
+  - id: model.calibration
+    what: the comparator trim calibration in the behavioural view
+    test: null
   # behavioural view
   - id: model.behavioural
     what: Python behavioural view (extrema sampler, Bezier reconstruction, SAR, TDC, buffer)

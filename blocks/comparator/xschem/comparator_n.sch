@@ -344,3 +344,21 @@ N 880 100 840 100 {lab=clkn}
 C {lab_pin.sym} 840 100 0 0 {name=l141 sig_type=std_logic lab=clkn}
 N 920 100 960 100 {lab=VDD}
 C {lab_pin.sym} 960 100 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {ipin.sym} -700 -80 0 0 {name=pt0 lab=t0}
+C {ipin.sym} -700 -40 0 0 {name=pt1 lab=t1}
+C {ipin.sym} -700 0 0 0 {name=pt2 lab=t2}
+C {ipin.sym} -700 40 0 0 {name=pt3 lab=t3}
+C {ipin.sym} -700 80 0 0 {name=pt4 lab=t4}
+C {ipin.sym} -700 120 0 0 {name=pt5 lab=t5}
+T {6-bit trim (README: trim and calibration): MOS capacitors on dn_p / dn_n} 1100 0 0 0 0.3 0.3 {}
+C {trim_n.sym} 1300 200 0 0 {name=XT}
+C {lab_pin.sym} 1200 125 0 0 {name=lt1 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 1200 155 0 0 {name=lt2 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1200 185 0 0 {name=lt3 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1200 215 0 0 {name=lt4 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 1200 245 0 0 {name=lt5 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 1200 275 0 0 {name=lt6 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 1400 160 0 1 {name=lt7 sig_type=std_logic lab=dn_p}
+C {lab_pin.sym} 1400 240 0 1 {name=lt8 sig_type=std_logic lab=dn_n}
+C {lab_pin.sym} 1300 80 3 1 {name=lt9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 320 3 0 {name=lt10 sig_type=std_logic lab=VSS}

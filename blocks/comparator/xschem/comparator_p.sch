@@ -13,10 +13,10 @@ C {opin.sym} -700 -220 0 0 {name=p4 lab=op_n}
 C {iopin.sym} -700 -160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -700 -120 0 0 {name=p6 lab=VSS}
 T {comparator_p: pFET-input StrongARM half. clkpb high = reset (op_p, op_n, dp_p, dp_n discharged to VSS, tail off).} -720 -560 0 0 0.4 0.4 {}
-T {clkpb low: op_n rises when inp > inn. Inputs are two parallel units a side (ABBA common centroid) + 2 dummies at VDD.} -720 -530 0 0 0.4 0.4 {}
+T {clkpt: the tail's own gate, low from the clock edge until the decision (comparator_pair turns the tail off once done rises). clkpb low: op_n rises when inp > inn. Inputs are two parallel units a side (ABBA common centroid) + 2 dummies at VDD.} -720 -530 0 0 0.4 0.4 {}
 T {Input units, dummies and latch MP3/MP4 are pfet_01v8_lvt: with pfet_01v8 (|Vth| ~1.17 V at ss/-40C) the half cannot decide near VDD/2 at 1.62 V (README).} -720 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1A
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -38,7 +38,7 @@ C {lab_pin.sym} -60 -100 0 0 {name=l16 sig_type=std_logic lab=inp}
 N 20 -100 60 -100 {lab=VDD}
 C {lab_pin.sym} 60 -100 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MP1B
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -60,7 +60,7 @@ C {lab_pin.sym} 140 -100 0 0 {name=l25 sig_type=std_logic lab=inp}
 N 220 -100 260 -100 {lab=VDD}
 C {lab_pin.sym} 260 -100 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MP2B
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -82,7 +82,7 @@ C {lab_pin.sym} 340 -100 0 0 {name=l34 sig_type=std_logic lab=inn}
 N 420 -100 460 -100 {lab=VDD}
 C {lab_pin.sym} 460 -100 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MP2A
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -104,7 +104,7 @@ C {lab_pin.sym} 540 -100 0 0 {name=l43 sig_type=std_logic lab=inn}
 N 620 -100 660 -100 {lab=VDD}
 C {lab_pin.sym} 660 -100 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -100 0 0 {name=MPD1
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} -260 -100 0 0 {name=l52 sig_type=std_logic lab=VDD}
 N -180 -100 -140 -100 {lab=VDD}
 C {lab_pin.sym} -140 -100 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=MPD2
-W=35
+W=28
 L=1
 nf=4
 mult=1
@@ -165,8 +165,8 @@ N 320 -330 320 -360 {lab=VDD}
 C {lab_pin.sym} 320 -360 3 1 {name=l66 sig_type=std_logic lab=VDD}
 N 320 -270 320 -240 {lab=ptail}
 C {lab_pin.sym} 320 -240 3 0 {name=l68 sig_type=std_logic lab=ptail}
-N 280 -300 240 -300 {lab=clkpb}
-C {lab_pin.sym} 240 -300 0 0 {name=l70 sig_type=std_logic lab=clkpb}
+N 280 -300 240 -300 {lab=clkpt}
+C {lab_pin.sym} 240 -300 0 0 {name=l70 sig_type=std_logic lab=clkpt}
 N 320 -300 360 -300 {lab=VDD}
 C {lab_pin.sym} 360 -300 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MP3
@@ -345,3 +345,22 @@ N 880 100 840 100 {lab=clkpb}
 C {lab_pin.sym} 840 100 0 0 {name=l142 sig_type=std_logic lab=clkpb}
 N 920 100 960 100 {lab=VSS}
 C {lab_pin.sym} 960 100 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {ipin.sym} -700 -80 0 0 {name=pt0 lab=t0}
+C {ipin.sym} -700 -40 0 0 {name=pt1 lab=t1}
+C {ipin.sym} -700 0 0 0 {name=pt2 lab=t2}
+C {ipin.sym} -700 40 0 0 {name=pt3 lab=t3}
+C {ipin.sym} -700 80 0 0 {name=pt4 lab=t4}
+C {ipin.sym} -700 120 0 0 {name=pt5 lab=t5}
+T {6-bit trim (README: trim and calibration): MOS capacitors on dp_p / dp_n} 1100 0 0 0 0.3 0.3 {}
+C {trim_p.sym} 1300 200 0 0 {name=XT}
+C {lab_pin.sym} 1200 125 0 0 {name=lt1 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 1200 155 0 0 {name=lt2 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1200 185 0 0 {name=lt3 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1200 215 0 0 {name=lt4 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 1200 245 0 0 {name=lt5 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 1200 275 0 0 {name=lt6 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 1400 160 0 1 {name=lt7 sig_type=std_logic lab=dp_p}
+C {lab_pin.sym} 1400 240 0 1 {name=lt8 sig_type=std_logic lab=dp_n}
+C {lab_pin.sym} 1300 80 3 1 {name=lt9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 320 3 0 {name=lt10 sig_type=std_logic lab=VSS}
+C {ipin.sym} -700 180 0 0 {name=pclkpt lab=clkpt}
