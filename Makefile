@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 # figures on every machine.
 export OPENBLAS_NUM_THREADS ?= 1
 
-.PHONY: setup signoff signoff-long signoff-full test test-fast mutants unmet model bench-model model-linearity cases \
+.PHONY: setup signoff signoff-long signoff-full cace test test-fast mutants unmet model bench-model model-linearity cases \
         clean
 
 setup: build/venv/.installed
@@ -29,6 +29,11 @@ signoff-long: setup
 
 signoff-full: setup
 	$(PYTHON) -m slope_pair signoff $(BLOCK) --corners full --samples ci
+
+# The comparator's whole CACE datasheet (every bench at every CI corner) on the schematic; CI runs its tt parameters.
+cace: setup
+	cd blocks/comparator/cace && ../../../$(PYTHON) -m cace comparator_pair.yaml -s schematic --no-progress-bar --no-plot \
+		-j 2 --run-path ../../../build/cace/comparator/runs_full
 
 # The test command (CI runs exactly this). pytest's exit 5 (no test ran) is a failure.
 test: setup

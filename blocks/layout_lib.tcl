@@ -59,6 +59,11 @@ namespace eval splay {
         row_sep       0.70
         stub_conflict 0.42
         sd_overlap    0.10
+        comb_pad      0.30
+        sd_m1_cov     10
+        riser_min     0.80
+        comb_conn     0.23
+        tap_poly      0.21
     }
     # stub_w      met1 stub width (via1 0.15 + 2 x 0.055 enclosure)
     # v1, v1_pad_h Magic via1 box (cut + enclosure) and its met1 pad height (+0.03 each end: via.5a)
@@ -78,9 +83,16 @@ namespace eval splay {
     # row_sep     minimum gap between the non-metal extents of neighbouring rows (nwell to n-diff)
     # stub_conflict  two stubs closer than this (centre to centre) cannot share a y range
     # sd_overlap  overlap of a stub into a source/drain strip
+    # sd_m1_cov   met1 length over a source/drain contact strip, % of the finger (the generator's
+    #             minimum applies), anchored at the stub end
+    # riser_min   shortest riser (met3 minimum area 0.24 um2 at riser_w)
+    # comb_pad    room reserved left of a MOS capacitor comb for its gate connector (comb_conn wide)
+    # tap_poly    poly on the source/drain side to the tap strip (poly.4 + implant margins)
     variable probes
     array set probes {}
     variable probedir ""
+    # gate_trims: boxes of poly erased after flattening (see splay::write_outputs)
+    variable gate_trims {}
 }
 
 proc splay::i {um} {
@@ -246,7 +258,30 @@ proc splay::probe {gen params} {
             lappend polys [list [expr {$a+$tx}] [expr {$b+$ty}] [expr {$c+$tx}] [expr {$d+$ty}]]
         }
     }
-    set res [dict create bbox $bbox diff $diff sd $sd gate $gate poly [bbox_of $polys]]
+    # gstripe: the gate's poly stripe (transistor area and the plain poly necks of the same width out
+    # to the contact pads) of a single-finger device, for splay::build's gate trim
+    set trans {}
+    foreach layer {nmos pmos nmoslvt pmoslvt} {
+        if {![dict exists $rects $layer]} continue
+        foreach r [dict get $rects $layer] {
+            lassign $r a b c d
+            lappend trans [list [expr {$a+$tx}] [expr {$b+$ty}] [expr {$c+$tx}] [expr {$d+$ty}]]
+        }
+    }
+    set gstripe {}
+    if {[llength $trans]} {
+        lassign [bbox_of $trans] gx1 gy1 gx2 gy2
+        if {[dict exists $rects poly]} {
+            foreach r [dict get $rects poly] {
+                lassign $r a b c d
+                if {$a + $tx == $gx1 && $c + $tx == $gx2} {
+                    set gy1 [expr {min($gy1, $b + $ty)}]; set gy2 [expr {max($gy2, $d + $ty)}]
+                }
+            }
+        }
+        set gstripe [list $gx1 $gy1 $gx2 $gy2]
+    }
+    set res [dict create bbox $bbox diff $diff sd $sd gate $gate poly [bbox_of $polys] gstripe $gstripe]
     set probes($key) $res
     return $res
 }
@@ -293,10 +328,19 @@ proc splay::assign_tracks {chname terms risers {match {}} {order {}} {shield {}}
         if {$x < [dict get $lo $net]} {dict set lo $net $x}
         if {$x > [dict get $hi $net]} {dict set hi $net $x}
     }
-    # matched pairs: both nets get the union of their spans (equal track length, same overlaps)
+    # matched pairs: equal track length and the same overlaps.  A pair with a mirror axis (third
+    # element) gets mirror-image spans: each net's span grows by the mirror image of its partner's;
+    # otherwise both nets get the union of their spans.
     foreach pr $match {
-        lassign $pr na nb
+        lassign $pr na nb ax
         if {[dict exists $lo $na] && [dict exists $lo $nb]} {
+            if {$ax ne ""} {
+                set la [dict get $lo $na]; set ha [dict get $hi $na]
+                set lb [dict get $lo $nb]; set hb [dict get $hi $nb]
+                dict set lo $na [expr {min($la, 2 * $ax - $hb)}]; dict set hi $na [expr {max($ha, 2 * $ax - $lb)}]
+                dict set lo $nb [expr {min($lb, 2 * $ax - $ha)}]; dict set hi $nb [expr {max($hb, 2 * $ax - $la)}]
+                continue
+            }
             set l [expr {min([dict get $lo $na], [dict get $lo $nb])}]
             set h [expr {max([dict get $hi $na], [dict get $hi $nb])}]
             foreach n [list $na $nb] {dict set lo $n $l; dict set hi $n $h}
@@ -326,14 +370,32 @@ proc splay::assign_tracks {chname terms risers {match {}} {order {}} {shield {}}
     }
     # Shielded symmetric mode: each matched pair present here is packed as one unit and drawn as
     # four adjacent tracks  shield | a | b | shield, so both members see the same neighbours.
+    # With shield "-" the outer tracks stay empty instead (no shield net): both members still see
+    # the same neighbours, at no added load.  A mirrored pair whose (mirror-image) spans do not
+    # overlap shares one track instead (merged), which is symmetric by itself.
     set unit [dict create]     ;# net -> unit name
     set first [dict create]    ;# pair unit -> {a b} in track order
+    set merged [dict create]   ;# unit -> {a b} sharing one track
     if {$shield ne ""} {
         foreach pr $match {
             lassign $pr na nb
             if {![dict exists $iv $na] || ![dict exists $iv $nb]} continue
+            lassign [dict get $iv $na] a1 b1
+            lassign [dict get $iv $nb] a2 b2
+            set apart [expr {$b1 + $gap <= $a2 || $b2 + $gap <= $a1}]
+            foreach ta $terms {
+                lassign $ta n1 x1 f1
+                foreach tb $terms {
+                    lassign $tb n2 x2 f2
+                    if {$n1 eq $na && $n2 eq $nb && $f1 ne $f2 && abs($x1 - $x2) < $conf} {set apart 0}
+                }
+            }
             dict set unit $na "$na|$nb"; dict set unit $nb "$na|$nb"
-            dict set first "$na|$nb" [list $na $nb]
+            if {$apart && $shield eq "-"} {
+                dict set merged "$na|$nb" [list $na $nb]
+            } else {
+                dict set first "$na|$nb" [list $na $nb]
+            }
         }
     }
     proc ::splay::_unit {unitd net} {expr {[dict exists $unitd $net] ? [dict get $unitd $net] : $net}}
@@ -343,7 +405,15 @@ proc splay::assign_tracks {chname terms risers {match {}} {order {}} {shield {}}
     foreach net $nets {
         set u [_unit $unit $net]
         if {![dict exists $below $u]} {dict set below $u {}; lappend units $u}
-        if {$u ne $net} {dict set iv $u [dict get $iv $net]}
+        if {$u ne $net} {
+            # a unit spans both of its members
+            lassign [dict get $iv $net] a b
+            if {[dict exists $iv $u]} {
+                lassign [dict get $iv $u] ua ub
+                set a [expr {min($a, $ua)}]; set b [expr {max($b, $ub)}]
+            }
+            dict set iv $u [list $a $b]
+        }
     }
     set intra [dict create]
     foreach ta $terms {
@@ -406,13 +476,20 @@ proc splay::assign_tracks {chname terms risers {match {}} {order {}} {shield {}}
         foreach u $here {
             if {[dict exists $first $u]} {
                 lappend pa [lindex [dict get $first $u] 0]; lappend pb [lindex [dict get $first $u] 1]
+            } elseif {[dict exists $merged $u]} {
+                lappend single {*}[dict get $merged $u]
             } else {lappend single $u}
         }
         if {[llength $pa] == 0} {lappend slots $single; continue}
         if {[lindex $slots end] ne "=$shield"} {lappend slots "=$shield"}
         lappend slots [concat $pa $single] $pb "=$shield"
     }
-    foreach u [dict keys $first] {dict unset iv $u}
+    foreach u [concat [dict keys $first] [dict keys $merged]] {dict unset iv $u}
+    # empty slots at the channel's edges are no use
+    if {$shield eq "-"} {
+        while {[lindex $slots 0] eq "=-"} {set slots [lrange $slots 1 end]}
+        while {[lindex $slots end] eq "=-"} {set slots [lrange $slots 0 end-1]}
+    }
     # a shield next to the shield net's own track (which spans every neighbour) is redundant
     proc ::splay::_covers {iv real slot} {
         lassign [dict get $iv $real] ra rb
@@ -449,6 +526,7 @@ proc splay::order_tracks {chname terms risers iv order {symm {}}} {
     foreach slot $order {
         foreach net $slot {
             if {[string index $net 0] eq "="} continue
+            if {$net eq "-"} continue
             if {![dict exists $iv $net]} {splay::fail "channel $chname: ordered net $net has no terminal or riser here"}
             if {[dict exists $placed $net]} {splay::fail "channel $chname: net $net ordered twice"}
             dict set placed $net $t
@@ -485,7 +563,9 @@ proc splay::order_tracks {chname terms risers iv order {symm {}}} {
     set t 0
     set nsh [dict create]
     foreach slot $order {
-        if {[llength $slot] == 1 && [string index [lindex $slot 0] 0] eq "="} {
+        if {$slot eq "=-"} {
+            # an empty track (shield "-")
+        } elseif {[llength $slot] == 1 && [string index [lindex $slot 0] 0] eq "="} {
             set net [string range [lindex $slot 0] 1 end]
             set a 1000000000; set b -1000000000
             foreach k [list [expr {$t-1}] [expr {$t+1}]] {
@@ -519,6 +599,49 @@ proc splay::order_tracks {chname terms risers iv order {symm {}}} {
     return [list ok $placed $iv $t]
 }
 
+# A MOS capacitor of nf > 1 fingers below l = 0.26 um: the generator puts the gate contacts of
+# alternate fingers at the bottom (the first finger) and at the top (the last one, nf even).
+# The comb ties them up: a met1 bar over the top contacts, one over the bottom contacts, and a
+# vertical connector beside the diffusion (met1.2 from the end strip); a met1 bar over the
+# diffusion joins every source/drain strip (0.16 um from the contact rows).  The row router then
+# needs one gate and one source/drain stub (see the terminals of splay::build): the source/drain
+# stub leaves from the end strip whose finger has no contact on the source/drain side, so the
+# connector is on the left in a gate-up row (stub from the last strip, downwards) and on the
+# right in a gate-down row (stub from the first strip, upwards).  x y: where the generator placed
+# the device.
+proc splay::paint_comb {pr x y up} {
+    set sds [dict get $pr sd]
+    lassign [lindex $sds 0] s0x1 s0y1 s0x2 s0y2
+    lassign [lindex $sds end] snx1 sny1 snx2 sny2
+    splay::rect metal1 [expr {$x + $s0x1}] [expr {$y + $s0y1}] [expr {$x + $snx2}] [expr {$y + $sny2}]
+    if {$up} {
+        set cx2 [expr {$x + $s0x1 - [i 0.14]}]
+        set cx1 [expr {$cx2 - [r comb_conn]}]
+    } else {
+        set cx1 [expr {$x + $snx2 + [i 0.14]}]
+        set cx2 [expr {$cx1 + [r comb_conn]}]
+    }
+    set top {}; set bot {}
+    foreach g [dict get $pr gate] {
+        lassign $g gx1 gy1 gx2 gy2
+        if {$gy1 >= $s0y2} {lappend top $g} elseif {$gy2 <= $s0y1} {lappend bot $g}
+    }
+    if {[llength $top] == 0 || [llength $bot] == 0} {splay::fail "comb: no gate contacts on both sides"}
+    set ylo 0; set yhi 0
+    foreach side [list $top $bot] {
+        set gx1 [tcl::mathfunc::min {*}[lmap g $side {lindex $g 0}]]
+        set gx2 [tcl::mathfunc::max {*}[lmap g $side {lindex $g 2}]]
+        lassign [lindex $side 0] a gy1 c gy2
+        if {$up} {
+            splay::rect metal1 $cx1 [expr {$y + $gy1}] [expr {$x + $gx2}] [expr {$y + $gy2}]
+        } else {
+            splay::rect metal1 [expr {$x + $gx1}] [expr {$y + $gy1}] $cx2 [expr {$y + $gy2}]
+        }
+        if {$side eq $top} {set yhi [expr {$y + $gy2}]} else {set ylo [expr {$y + $gy1}]}
+    }
+    splay::rect metal1 $cx1 $ylo $cx2 $yhi
+}
+
 proc splay::_riser_free {risers x pitch} {
     dict for {n rx} $risers {
         if {abs($rx - $x) < $pitch} {return 0}
@@ -532,6 +655,7 @@ proc splay::_riser_free {risers x pitch} {
 #   devs  : dict name -> {type n|p  gen GEN  params {w .. l .. nf ..}  nets {d g s}}
 #           w is the total width of the device (W of the schematic), l its length, nf fingers
 #   rows  : list (bottom to top) of dicts {type n|p  gate up|down  groups {{anchor DEVLIST} ...}}
+#           A device name "_gap:W" is a spacer, W um of empty room.
 #           anchor: "left" or "right" = a plain group; any other word centres the group on an x shared by
 #           every group with the same anchor word (one anchored group a row; plain groups before
 #           it are packed leftwards from it, those after it rightwards).  A device name ending in "~" is
@@ -540,7 +664,9 @@ proc splay::_riser_free {risers x pitch} {
 #           vdd, vss        : names of the well / substrate nets
 #           ports           : list of {name index use edge}   (edge = bottom | top)
 #           fault           : none | short | open | spacing | poly_spacing
-#           fault_short     : list of preferred net pairs for the short fault
+#           fault_short     : list of preferred net pairs for the short fault (adjacent tracks)
+#           fault_short_risers : {neta netb}: the short fault is a met4 bar across their risers
+#           omit            : devices placed but not drawn (a planted fault: a device left out)
 #           fault_open      : {net kind} terminal whose stub is left out (kind = gate | sd)
 #           fault_poly      : device beside whose gate poly the poly_spacing fault is drawn
 #                             (default: the first device of the first row)
@@ -550,9 +676,13 @@ proc splay::_riser_free {risers x pitch} {
 #           riser_x         : dict net -> riser x: a number (um), "axis:ANCHOR" (a common-mode net on
 #                             the symmetry axis) or "right" (beyond the right end of the rows)
 #           keepout         : {ANCHOR half_width_um}: the other risers stay that far off the axis
+#           riser_near      : dict net -> device: the net's riser as near that device as is free
+#   a row may set direct_tap 1: its devices' source/drains on the row's own supply (VSS in an n row,
+#   VDD in a p row) are stubbed straight onto the tap strip (li1) instead of a supply track
 #           shield          : dict channel -> supply net: in that channel every matched pair gets
 #                             adjacent tracks between two shield tracks of the supply (S a b S)
 #           symspan         : list of net ANCHOR: the net's tracks span their own mirror image too
+#           symspan_in      : dict channel -> list of net ANCHOR: as symspan, in that channel only
 #           order           : dict channel -> explicit track order (see splay::order_tracks)
 #   SP_DUMP set in the environment prints every channel's tracks and constraints.
 # Returns a dict with the cell size and statistics.
@@ -563,6 +693,8 @@ proc splay::build {top devs rows opts} {
     set vss [dict get $opts vss]
     set fault none
     if {[dict exists $opts fault]} {set fault [dict get $opts fault]}
+    set omit {}
+    if {[dict exists $opts omit]} {set omit [dict get $opts omit]}
 
     # ---- 1. probe the devices ----
     set geo [dict create]
@@ -573,6 +705,7 @@ proc splay::build {top devs rows opts} {
         foreach grp [dict get $row groups] {
             foreach dn [lindex $grp 1] {
                 set name [string trimright $dn ~]
+                if {[string match _gap:* $name]} continue
                 if {![dict exists $devs $name]} {splay::fail "row $k: unknown device $name"}
                 set d [dict get $devs $name]
                 if {[dict get $d type] ne [dict get $row type]} {
@@ -581,10 +714,23 @@ proc splay::build {top devs rows opts} {
                 set p [dict get $d params]
                 if {$gside eq "up"} {set tb {topc 1 botc 0}} else {set tb {topc 0 botc 1}}
                 set fullp [dict merge {nf 1 m 1} $p {guard 0} $tb]
+                # Source/drain met1 only at the stub end of each finger (the li1 contact strip still
+                # runs the full finger): a full-height met1 strip beside the gate fingers roughly
+                # doubles the strip's coupling to the gate and to its neighbour strips.
+                set cov [expr {$gside eq "up" ? "+$R(sd_m1_cov)" : "-$R(sd_m1_cov)"}]
+                dict set fullp viasrc $cov
+                dict set fullp viadrn $cov
                 # below l = 0.26 um the generator alternates the gate contacts of a multi-finger
-                # device top and bottom; the row scheme needs every gate contact on one side
+                # device top and bottom; the row scheme needs every gate contact on one side, except
+                # for a MOS capacitor (drain = source), drawn as a comb (see splay::paint_comb)
+                set comb 0
                 if {[dict get $fullp nf] > 1 && [dict get $fullp l] < 0.26} {
-                    splay::fail "device $name: nf > 1 needs l >= 0.26 um (gate contacts on one side)"
+                    lassign [dict get $d nets] cd cg cs
+                    if {$cd ne $cs} {
+                        splay::fail "device $name: nf > 1 needs l >= 0.26 um (gate contacts on one side),\
+                            unless it is a MOS capacitor (drain = source)"
+                    }
+                    set comb 1
                 }
                 if {[dict get $fullp m] != 1} {splay::fail "device $name: m must be 1 (draw units as devices)"}
                 # w in the table is the total width (as W in the schematic); the generator takes
@@ -595,8 +741,18 @@ proc splay::build {top devs rows opts} {
                     splay::fail "device $name: w/nf = $wf is not on the 5 nm grid"
                 }
                 dict set fullp w [format %g $wf]
-                dict set geo $name [dict create params $fullp \
-                    probe [splay::probe [dict get $d gen] $fullp] row $k \
+                set pr [splay::probe [dict get $d gen] $fullp]
+                if {$comb} {
+                    # the comb's gate connector lies beside its diffusion (left in a gate-up row, right
+                    # in a gate-down row): reserve the room
+                    lassign [dict get $pr diff] a b c dd
+                    if {$gside eq "up"} {
+                        dict set pr diff [list [expr {$a - [r comb_pad]}] $b $c $dd]
+                    } else {
+                        dict set pr diff [list $a $b [expr {$c + [r comb_pad]}] $dd]
+                    }
+                }
+                dict set geo $name [dict create params $fullp probe $pr row $k comb $comb \
                     flip [expr {[string index $dn end] eq "~"}]]
             }
         }
@@ -616,6 +772,11 @@ proc splay::build {top devs rows opts} {
     proc ::splay::_gw {geo list dgap} {
         set w [expr {-$dgap}]
         foreach dn $list {
+            if {[string match _gap:* $dn]} {
+                # a spacer "_gap:W": empty room W um wide (as a device of that diffusion width)
+                incr w [expr {[splay::i [string range $dn 5 end]] + $dgap}]
+                continue
+            }
             lassign [dict get $geo [string trimright $dn ~] probe diff] a b c d
             incr w [expr {$c - $a + $dgap}]
         }
@@ -627,7 +788,7 @@ proc splay::build {top devs rows opts} {
         foreach grp [dict get [lindex $rows $k] groups] {
             lassign $grp anchor list
             set w [_gw $geo $list $dgap]
-            if {$anchor in {left right}} {
+            if {$anchor in {left right far_left far_right}} {
                 incr pre [expr {$w + $ggap}]
             } else {
                 set need [expr {$x0 + $pre + $w / 2}]
@@ -642,6 +803,10 @@ proc splay::build {top devs rows opts} {
         upvar $geoname geo
         set cur $start
         foreach dn $list {
+            if {[string match _gap:* $dn]} {
+                set cur [expr {$cur + [splay::i [string range $dn 5 end]] + $dgap}]
+                continue
+            }
             set name [string trimright $dn ~]
             lassign [dict get $geo $name probe diff] a b c d
             dict set geo $name px [expr {$cur - $a}]
@@ -650,11 +815,20 @@ proc splay::build {top devs rows opts} {
         return [expr {$cur - $dgap}]
     }
     set rowx1 {}
+    set far {}
     for {set k 0} {$k < $nrows} {incr k} {
-        set groups [dict get [lindex $rows $k] groups]
+        # far_left / far_right groups are placed last, at the cell's left and right edges
+        set groups {}
+        foreach grp [dict get [lindex $rows $k] groups] {
+            if {[lindex $grp 0] in {far_left far_right}} {
+                lappend far [list $k {*}$grp]
+            } else {
+                lappend groups $grp
+            }
+        }
         set ai -1
         for {set j 0} {$j < [llength $groups]} {incr j} {
-            if {[lindex $groups $j 0] ni {left right}} {
+            if {[lindex $groups $j 0] ni {left right far_left far_right}} {
                 if {$ai >= 0} {splay::fail "row $k has more than one anchored group"}
                 set ai $j
             }
@@ -680,18 +854,51 @@ proc splay::build {top devs rows opts} {
             set cur [expr {$cur - $gw - $ggap}]
         }
     }
+    # far groups: far_left from the left edge x0, far_right ending at the right end of the widest row
+    set xmax [tcl::mathfunc::max {*}$rowx1]
+    foreach f $far {
+        lassign $f k anchor list
+        if {$anchor eq "far_right"} {
+            set need [expr {[lindex $rowx1 $k] + $ggap + [_gw $geo $list $dgap]}]
+            if {$need > $xmax} {set xmax $need}
+        }
+    }
+    foreach f $far {
+        lassign $f k anchor list
+        set gw [_gw $geo $list $dgap]
+        set row_lo 1000000000
+        foreach grp [dict get [lindex $rows $k] groups] {
+            if {[lindex $grp 0] in {far_left far_right}} continue
+            foreach dn [lindex $grp 1] {
+                set name [string trimright $dn ~]
+                if {[string match _gap:* $name]} continue
+                set a [lindex [dict get $geo $name probe diff] 0]
+                set row_lo [expr {min($row_lo, [dict get $geo $name px] + $a)}]
+            }
+        }
+        if {$anchor eq "far_left"} {
+            if {$x0 + $gw + $ggap > $row_lo} {splay::fail "row $k: no room for its far_left group"}
+            _place geo $list $x0 $dgap
+        } else {
+            _place geo $list [expr {$xmax - $gw}] $dgap
+            lset rowx1 $k $xmax
+        }
+    }
 
     # ---- 3. terminals (x absolute, y relative to the row base) ----
     # row base: diffusion bottoms (gate up) or diffusion tops (gate down) at y = 0.
     set terms {}   ;# {net row side x y1 y2 kind dev}   side: gate|sd ; y1,y2 of the terminal metal
     set rowinfo {}
+    set tapstubs {} ;# {row x y1 y2}: supply source/drains stubbed straight onto their row's tap strip
     for {set k 0} {$k < $nrows} {incr k} {
         set row [lindex $rows $k]
         set up [expr {[dict get $row gate] eq "up"}]
         set mtop -1000000; set mbot 1000000; set ftop -1000000; set fbot 1000000
+        set sdpoly 0
         foreach grp [dict get $row groups] {
             foreach dn [lindex $grp 1] {
                 set name [string trimright $dn ~]
+                if {[string match _gap:* $name]} continue
                 set pr [dict get $geo $name probe]
                 lassign [dict get $pr diff] a b c d
                 set py [expr {$up ? -$b : -$d}]
@@ -700,11 +907,56 @@ proc splay::build {top devs rows opts} {
                 lassign [dict get $devs $name nets] nd ng ns
                 set sdn [list $nd $ns]
                 if {[dict get $geo $name flip]} {set sdn [list $ns $nd]}
+                # direct_tap row: a source/drain on the tap's own supply goes straight down (or up)
+                # onto the tap strip, not into the channel (no supply track there)
+                set tapnet [expr {[dict get $row type] eq "n" ? $vss : $vdd}]
+                set direct [expr {[dict exists $row direct_tap] && [dict get $row direct_tap]}]
+                # poly reaching out on the source/drain side (a comb's gate contacts) moves the tap strip
+                lassign [dict get $pr poly] ppx1 ppy1 ppx2 ppy2
+                set pext [expr {$up ? $b - $ppy1 : $ppy2 - $d}]
+                if {$pext > $sdpoly} {set sdpoly $pext}
+                set omitted [expr {[lsearch -exact $omit $name] >= 0}]
+                if {[dict get $geo $name comb]} {
+                    # MOS capacitor comb: one source/drain terminal (the strip at the end away from
+                    # the gate connector: its stub clears the gate contacts on the source/drain side)
+                    # and one gate terminal (the gate-side contact nearest the middle of the comb)
+                    set sds [dict get $pr sd]
+                    lassign [lindex $sds [expr {$up ? "end" : 0}]] sx1 sy1 sx2 sy2
+                    if {!$omitted} {
+                        lappend terms [list $nd $k sd [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] \
+                            [expr {$sy2 + $py}] $name]
+                    }
+                    set gs {}
+                    foreach g [dict get $pr gate] {
+                        lassign $g gx1 gy1 gx2 gy2
+                        if {($up && $gy1 >= $d) || (!$up && $gy2 <= $b)} {lappend gs $g}
+                    }
+                    lassign [lindex $gs [expr {[llength $gs] / 2}]] gx1 gy1 gx2 gy2
+                    if {!$omitted} {
+                        lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] [expr {$gy1 + $py}] \
+                            [expr {$gy2 + $py}] $name]
+                    }
+                    foreach g [concat $sds [dict get $pr gate]] {
+                        lassign $g gx1 gy1 gx2 gy2
+                        if {$gy1 + $py < $mbot} {set mbot [expr {$gy1 + $py}]}
+                        if {$gy2 + $py > $mtop} {set mtop [expr {$gy2 + $py}]}
+                    }
+                    lassign [dict get $pr bbox] bx1 by1 bx2 by2
+                    if {$by1 + $py < $fbot} {set fbot [expr {$by1 + $py}]}
+                    if {$by2 + $py > $ftop} {set ftop [expr {$by2 + $py}]}
+                    continue
+                }
                 set j 0
                 foreach s [dict get $pr sd] {
                     lassign $s sx1 sy1 sx2 sy2
-                    lappend terms [list [lindex $sdn [expr {$j % 2}]] $k sd \
-                        [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] [expr {$sy2 + $py}] $name]
+                    set snet [lindex $sdn [expr {$j % 2}]]
+                    if {$omitted} {
+                    } elseif {$direct && $snet eq $tapnet} {
+                        lappend tapstubs [list $k [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] [expr {$sy2 + $py}]]
+                    } else {
+                        lappend terms [list $snet $k sd \
+                            [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] [expr {$sy2 + $py}] $name]
+                    }
                     incr j
                     if {$sy1 + $py < $mbot} {set mbot [expr {$sy1 + $py}]}
                     if {$sy2 + $py > $mtop} {set mtop [expr {$sy2 + $py}]}
@@ -714,8 +966,10 @@ proc splay::build {top devs rows opts} {
                     if {($up && $gy1 < $d) || (!$up && $gy2 > $b)} {
                         splay::fail "device $name: a gate contact is on the source/drain side"
                     }
-                    lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] \
-                        [expr {$gy1 + $py}] [expr {$gy2 + $py}] $name]
+                    if {!$omitted} {
+                        lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] \
+                            [expr {$gy1 + $py}] [expr {$gy2 + $py}] $name]
+                    }
                     if {$gy1 + $py < $mbot} {set mbot [expr {$gy1 + $py}]}
                     if {$gy2 + $py > $mtop} {set mtop [expr {$gy2 + $py}]}
                 }
@@ -725,7 +979,7 @@ proc splay::build {top devs rows opts} {
             }
         }
         # tap strip on the source/drain side
-        set tg [r tap_gap]; set th [r tap_h]
+        set tg [expr {max([r tap_gap], $sdpoly + [r tap_poly])}]; set th [r tap_h]
         if {$up} {
             set ty2 [expr {-$tg}]; set ty1 [expr {$ty2 - $th}]
         } else {
@@ -796,8 +1050,20 @@ proc splay::build {top devs rows opts} {
     set extra {}
     set match {}
     if {[dict exists $opts match]} {set match [dict get $opts match]}
+    # a matched pair that is also mirrored gets mirror-image track spans (the axis of its anchor)
+    set axmatch {}
+    foreach pr $match {
+        lassign $pr na nb
+        set ax ""
+        foreach mp $mirror {
+            lassign $mp ma mb man
+            if {($ma eq $na && $mb eq $nb) || ($ma eq $nb && $mb eq $na)} {set ax [dict get $anchors $man]}
+        }
+        lappend axmatch [list $na $nb $ax]
+    }
+    set match $axmatch
     set critical {}
-    foreach pr $match {lappend critical {*}$pr}
+    foreach pr $match {lappend critical [lindex $pr 0] [lindex $pr 1]}
     while 1 {
         set need {}
         dict for {net chs} $netch {
@@ -867,6 +1133,12 @@ proc splay::build {top devs rows opts} {
         }
         foreach e $order {
             lassign $e pri net pref
+            if {[dict exists $opts riser_near] && [dict exists [dict get $opts riser_near] $net]} {
+                # riser_near: a net's riser as near the named device as is free
+                set nd [dict get $opts riser_near $net]
+                lassign [dict get $geo $nd probe diff] da db dc ddd
+                set pref [expr {[dict get $geo $nd px] + ($da + $dc) / 2}]
+            }
             set pref [expr {max($pref, $rp / 2)}]
             for {set d 0} {1} {incr d $step} {
                 set xl [expr {$pref - $d}]; set xr [expr {$pref + $d}]
@@ -919,11 +1191,14 @@ proc splay::build {top devs rows opts} {
                 if {[dict exists $risers $shn]} {dict set rs $shn [dict get $risers $shn]}
             }
             set symm [dict create]
-            if {[dict exists $opts symspan]} {
-                foreach {sn san} [dict get $opts symspan] {
-                    set sx [dict get $anchors $san]
-                    foreach k [list $sn $sn@b $sn@a] {dict set symm $k $sx}
-                }
+            set sspans {}
+            if {[dict exists $opts symspan]} {set sspans [dict get $opts symspan]}
+            if {[dict exists $opts symspan_in] && [dict exists [dict get $opts symspan_in] $c]} {
+                lappend sspans {*}[dict get $opts symspan_in $c]
+            }
+            foreach {sn san} $sspans {
+                set sx [dict get $anchors $san]
+                foreach k [list $sn $sn@b $sn@a] {dict set symm $k $sx}
             }
             set res [splay::assign_tracks $c $ts $rs $match $ord $shn $symm]
             if {[lindex $res 0] eq "cycle"} {
@@ -1029,11 +1304,30 @@ proc splay::build {top devs rows opts} {
     # ---- 6. paint ----
     # devices
     dict for {name g} $geo {
+        if {[lsearch -exact $omit $name] >= 0} {
+            puts "splay: device $name left out (its place stays empty)"
+            continue
+        }
         set k [dict get $g row]
         set x [dict get $g px]
         set y [expr {[lindex $rowbase $k] + [dict get $g py]}]
         box values $x $y $x $y
         magic::gencell [dict get $devs $name gen] $name {*}[dict get $g params]
+        # The generator centres the gate on the device and rounds L up to the 10 nm grid (0.185 is
+        # drawn 0.19): an L on an odd number of 5 nm units gets one unit of its gate poly erased over
+        # the diffusion after flattening, on the side away from the axis for a mirrored ("~") device.
+        set lu [expr {[dict get $g params l] * $::splay::U}]
+        if {abs($lu - round($lu)) > 1e-6} {splay::fail "$name: L is off the 5 nm grid"}
+        if {int(round($lu)) % 2} {
+            if {[dict get $g params nf] != 1} {splay::fail "$name: odd-unit L needs a single finger"}
+            lassign [dict get $g probe gstripe] gx1 gy1 gx2 gy2
+            if {$gx2 - $gx1 != int(round($lu)) + 1} {splay::fail "$name: unexpected gate width [um [expr {$gx2 - $gx1}]]"}
+            set tx1 [expr {$x + ([dict get $g flip] ? $gx1 : $gx2 - 1)}]
+            lappend ::splay::gate_trims [list $tx1 [expr {$y + $gy1}] [expr {$tx1 + 1}] [expr {$y + $gy2}]]
+        }
+        if {[dict get $g comb]} {
+            splay::paint_comb [dict get $g probe] $x $y [expr {[dict get [lindex $rows $k] gate] eq "up"}]
+        }
     }
     # taps and wells
     for {set k 0} {$k < $nrows} {incr k} {
@@ -1059,6 +1353,22 @@ proc splay::build {top devs rows opts} {
             set ny2 [expr {$base + [dict get $ri ftop]}]
             splay::rect nwell $nx1 $ny1 $nx2 $ny2
         }
+    }
+    # supply source/drains of direct_tap rows: a met1 stub onto the tap strip, an mcon on its li1
+    foreach t $tapstubs {
+        lassign $t k x y1 y2
+        set base [lindex $rowbase $k]
+        lassign [dict get [lindex $rowinfo $k] tap] tx1 ty1 tx2 ty2
+        set tcy [expr {$base + ($ty1 + $ty2) / 2}]
+        set hw [expr {[r stub_w] / 2}]
+        set mc [expr {[r mcon] / 2}]
+        set hm [expr {$mc + [i 0.06]}]
+        if {[dict get [lindex $rowinfo $k] up]} {
+            splay::rect metal1 [expr {$x - $hw}] [expr {$tcy - $hm}] [expr {$x + $hw}] [expr {$base + $y1 + [r sd_overlap]}]
+        } else {
+            splay::rect metal1 [expr {$x - $hw}] [expr {$base + $y2 - [r sd_overlap]}] [expr {$x + $hw}] [expr {$tcy + $hm}]
+        }
+        splay::rect mcon [expr {$x - $mc}] [expr {$tcy - $mc}] [expr {$x + $mc}] [expr {$tcy + $mc}]
     }
     # stubs, vias, tracks, risers
     set hw [expr {[r stub_w] / 2}]
@@ -1120,7 +1430,10 @@ proc splay::build {top devs rows opts} {
         if {$fault eq "open" && !$open_done && $net eq [lindex [dict get $opts fault_open] 0] \
                 && $kind eq [lindex [dict get $opts fault_open] 1]} {
             set open_done 1
-            puts "splay: fault open: stub of $net at [um $x],[um $ty] ($dev $kind) left out"
+            # a stump of the stub stays on the terminal (met1 minimum area), short of the track
+            set ye [expr {$from eq "above" ? $ys - [i 0.35] : $ys + [i 0.35]}]
+            splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
+            puts "splay: fault open: stub of $net at [um $x],[um $ty] ($dev $kind) cut short of its track"
             continue
         }
         splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
@@ -1174,10 +1487,15 @@ proc splay::build {top devs rows opts} {
         }
         set ry1 [expr {$lo - $hv2 - [r riser_ext]}]
         set ry2 [expr {$hi + $hv2 + [r riser_ext]}]
+        if {$ry2 - $ry1 < [r riser_min]} {
+            # a riser on one track only (an inside port): met3 minimum area
+            set ry1 [expr {($lo + $hi) / 2 - [r riser_min] / 2}]
+            set ry2 [expr {$ry1 + [r riser_min]}]
+        }
         set pidx [lsearch -exact -index 0 [dict get $opts ports] $net]
         if {$pidx >= 0} {
             set edge [lindex [dict get $opts ports] $pidx 3]
-            if {$edge eq "bottom"} {set ry1 $celly1} else {set ry2 $celly2}
+            if {$edge eq "bottom"} {set ry1 $celly1} elseif {$edge eq "top"} {set ry2 $celly2}
         }
         splay::rect metal3 [expr {$rx - $hrw}] $ry1 [expr {$rx + $hrw}] $ry2
         dict set risers $net [list $rx $ry1 $ry2]
@@ -1189,6 +1507,9 @@ proc splay::build {top devs rows opts} {
         lassign [dict get $risers $name] rx ry1 ry2
         if {$edge eq "bottom"} {
             box values [expr {$rx - $hrw}] $ry1 [expr {$rx + $hrw}] [expr {$ry1 + [i 0.5]}]
+        } elseif {$edge eq "inside"} {
+            set ym [expr {($ry1 + $ry2) / 2}]
+            box values [expr {$rx - $hrw}] [expr {$ym - [i 0.25]}] [expr {$rx + $hrw}] [expr {$ym + [i 0.25]}]
         } else {
             box values [expr {$rx - $hrw}] [expr {$ry2 - [i 0.5]}] [expr {$rx + $hrw}] $ry2
         }
@@ -1201,7 +1522,28 @@ proc splay::build {top devs rows opts} {
     }
 
     # ---- 8. planted faults ----
-    if {$fault eq "short"} {
+    if {$fault eq "short" && [dict exists $opts fault_short_risers]} {
+        # a met4 bar across the two nets' risers (via3 on each): nothing else is on met4, so it
+        # bridges exactly these two nets wherever their risers are
+        lassign [dict get $opts fault_short_risers] na nb
+        if {![dict exists $risers $na] || ![dict exists $risers $nb]} {
+            splay::fail "fault short: $na or $nb has no riser"
+        }
+        lassign [dict get $risers $na] xa a1 a2
+        lassign [dict get $risers $nb] xb b1 b2
+        set ylo [expr {max($a1, $b1)}]; set yhi [expr {min($a2, $b2)}]
+        if {$yhi - $ylo < [i 0.4]} {splay::fail "fault short: the risers of $na and $nb share no height"}
+        set ym [expr {($ylo + $yhi) / 2}]
+        # Magic's via3 box: 0.20 cut + 2 x 0.06 enclosure; the met3 riser (0.34) and the met4 bar
+        # (0.44) enclose it
+        set hv [i 0.16]
+        foreach x [list $xa $xb] {
+            splay::rect via3 [expr {$x - $hv}] [expr {$ym - $hv}] [expr {$x + $hv}] [expr {$ym + $hv}]
+        }
+        splay::rect metal4 [expr {min($xa, $xb) - [i 0.22]}] [expr {$ym - [i 0.22]}] \
+            [expr {max($xa, $xb) + [i 0.22]}] [expr {$ym + [i 0.22]}]
+        puts "splay: fault short: met4 bar between the risers of $na and $nb at y=[um $ym]"
+    } elseif {$fault eq "short"} {
         set done 0
         foreach pair [concat [dict get $opts fault_short] {{* *}}] {
             lassign $pair na nb
@@ -1317,6 +1659,12 @@ proc splay::write_outputs {top outdir} {
         load $top -silent
         select top cell
     }
+    variable gate_trims
+    foreach b $gate_trims {
+        box values {*}$b
+        erase poly
+    }
+    set gate_trims {}
     save $top
     gds write $top.gds
     cd $oldwd

@@ -63,17 +63,19 @@ class BlockViews:
 
 def _suite(block_name: str, long_form: bool):
     """The block's bench suite: (measure(view, dut_netlist, corner_set, samples, spec) -> results with verdicts,
-    cross_checks(results, spec) -> the second methods' agreements)."""
+    cross_checks(results, spec) -> the second methods' agreements, notes({view: results}, spec) -> the datasheet's
+    own markdown sections)."""
     if block_name == "comparator":
-        from .benches.comparator import SHORT_RAMP_SAMPLES, measure_comparator
+        from .benches.comparator import SHORT_RAMP_SAMPLES, datasheet_notes, measure_comparator
         from .benches.comparator_checks import cross_checks
 
         ramps = None if long_form else SHORT_RAMP_SAMPLES  # the long form ramps every draw
 
         def measure(view, dut, corner_set, samples, spec):
-            return measure_comparator(view, dut, corner_set, samples, spec=spec, ramp_samples=ramps)
+            # sign-off reports the drift figure (calibrated at tt, run at the other corners) in every form
+            return measure_comparator(view, dut, corner_set, samples, spec=spec, ramp_samples=ramps, drift=True)
 
-        return measure, cross_checks
+        return measure, cross_checks, datasheet_notes
     raise SlopePairError(f"block `{block_name}` has no bench suite yet")
 
 
@@ -84,7 +86,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
-    measure, cross_checks = _suite(block_name, long_form=sample_form == "full")
+    measure, cross_checks, notes = _suite(block_name, long_form=sample_form == "full")
     samples = spec.samples[sample_form]
     steps, failures = {}, []
 
@@ -129,7 +131,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
         check_release(spec, figures)
     except SlopePairError as exc:
         step("release", False, str(exc))
-    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command))
+    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command, notes(results, spec)))
     print(f"datasheet: {sheet}")
     print(format_unmet(unmet_list(spec, figures)))
     if failures:

@@ -3,9 +3,10 @@
 from .spec import VIEWS, Spec, _fmt, format_unmet, unmet_list
 
 
-def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, samples: int, command: str) -> str:
+def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, samples: int, command: str,
+              notes: str = "") -> str:
     """Markdown text. `results` are dicts of row, view, corner, value; `signoff` maps a step name to a one-line
-    outcome; `command` is what made it."""
+    outcome; `command` is what made it; `notes`: the block's own markdown sections (its suite's), before the sign-off."""
     by_key = {(r["row"], r["view"], r["corner"]): r for r in results}
     corners = [c for c in spec.corner_sets[corner_set]]
     measured_rows = [row for row in spec.rows.values() if any(r["row"] == row.id for r in results)]
@@ -36,6 +37,8 @@ def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, 
                 cells.append(f"{_fmt(res['value'], row.unit)} {'ok' if verdict.passed else 'MISS'}")
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         lines.append("")
+    if notes:
+        lines += [notes.rstrip("\n"), ""]
     lines += ["## Sign-off", ""] + [f"- {step}: {outcome}" for step, outcome in signoff.items()] + [""]
     lines += ["## Unmet list (whole project)", "", "```", format_unmet(unmet_list(spec, results)), "```", ""]
     return "\n".join(lines)

@@ -2,16 +2,21 @@
 folder, the named devices' sizes are edited in the copied .sch text, and the copy is netlisted by the one netlister
 (slope_pair.xschem.netlist) with the copy's folder ahead of the project's symbol folders.
 
-The faults are data, under `schematic_faults:` in blocks/<block>/block.yaml:
+The faults are data, under `schematic_faults:` in blocks/<block>/block.yaml, of two kinds:
 
     schematic_faults:
       missize_input_pair:
         sigma_factor: 4                     # mismatch sigma x 4: gate area / 16
         devices:
           comparator_n: [MN1A, MN1B, MN2A, MN2B]
+      trim_stuck:
+        nets:
+          trim_p: {t5: VDD}                 # every label of net t5 in trim_p.sch becomes VDD
 
-Each named device gets gate area / sigma_factor^2, because the kit draws a device's Vth mismatch / sqrt(W L):
-L / sigma_factor, held at the device type's shortest modelled L, and W making up the rest of the area.
+A resized device gets gate area / sigma_factor^2, because the kit draws a device's Vth mismatch / sqrt(W L):
+L / sigma_factor, held at the device type's shortest modelled L, and W making up the rest of the area. A tied net:
+every net label (lab_pin) of the net in the cell is relabelled to the other net, so whatever the net reached hangs on
+the other one; the cell's pin of the old name (ipin, opin, iopin) stays, unconnected.
 """
 import shutil
 from dataclasses import dataclass
@@ -173,12 +178,32 @@ def _number(attrs: dict, key: str):
         return None
 
 
+LABEL_SYMBOLS = ("lab_pin.sym", "lab_wire.sym")  # the net labels a tie relabels (not the cell's pins)
+
+
+def _tie_nets(text: str, sch: Path, fault: str, ties: dict, record: list) -> str:
+    """The .sch text with every net label of each tied net relabelled (lab=net -> lab=other); a net without a label
+    in the cell is an error. Wires keep their cached lab= (xschem names nets from the labels when it netlists)."""
+    spans = []
+    for net, other in ties.items():
+        found = [inst for inst in instances(text, str(sch)) if Path(inst.symbol).name in LABEL_SYMBOLS
+                 and inst.attributes.get("lab", ("",))[0] == net]
+        if not found:
+            raise SlopePairError(f"schematic fault `{fault}`: no label of net {net} in {sch}")
+        spans += [(inst.attributes["lab"][1], inst.attributes["lab"][2], other) for inst in found]
+        record.append(f"{sch.stem}: net {net} tied to {other} ({len(found)} labels: "
+                      + ", ".join(inst.attributes.get("name", ("?",))[0] for inst in found) + ")")
+    for start, end, value in sorted(spans, reverse=True):
+        text = text[:start] + value + text[end:]
+    return text
+
+
 def plant_schematic_fault(block: str, fault: str, out_dir: Path) -> Path:
-    """Copy blocks/<block>/xschem's .sch and .sym files into out_dir, give the fault's devices their faulted W and L
-    in the copied .sch text (nothing else in the files changes), and return the copied top schematic. Netlist it with
-    slope_pair.xschem.netlist(..., library_dirs=[out_dir]) so the copies, not the originals, are read: or use
-    netlist_schematic_fault. Raises SlopePairError (one line) on an unknown fault, a device not found, or a device
-    without numeric W and L."""
+    """Copy blocks/<block>/xschem's .sch and .sym files into out_dir, apply the fault to the copied .sch text (the
+    devices' faulted W and L, or the nets' labels; nothing else in the files changes), and return the copied top
+    schematic. Netlist it with slope_pair.xschem.netlist(..., library_dirs=[out_dir]) so the copies, not the
+    originals, are read: or use netlist_schematic_fault. Raises SlopePairError (one line) on an unknown fault, a
+    device or net not found, or a device without numeric W and L."""
     faults = schematic_faults(block)
     if fault not in faults:
         raise SlopePairError(f"unknown schematic fault `{fault}` for block {block} (known: {', '.join(faults)})")
@@ -190,6 +215,11 @@ def plant_schematic_fault(block: str, fault: str, out_dir: Path) -> Path:
         raise SlopePairError(f"a schematic fault is planted in a run folder, not under blocks/: {out_dir}")
 
     edits, record = {}, []
+    for cell, ties in planted.nets.items():
+        sch = src / f"{cell}.sch"
+        if not sch.is_file():
+            raise SlopePairError(f"schematic fault `{fault}`: block {block} has no cell {cell} ({sch})")
+        edits[f"{cell}.sch"] = _tie_nets(sch.read_text(), sch, fault, ties, record)
     for cell, names in planted.devices.items():
         sch = src / f"{cell}.sch"
         if not sch.is_file():
@@ -228,8 +258,8 @@ def plant_schematic_fault(block: str, fault: str, out_dir: Path) -> Path:
         shutil.copyfile(path, out_dir / path.name)
     for name, text in edits.items():
         write_atomic(out_dir / name, text)
-    write_atomic(out_dir / "schematic_fault.txt", f"{block} {fault} (sigma x {planted.sigma_factor:g})\n"
-                 + "\n".join(record) + "\n")
+    kind = f"sigma x {planted.sigma_factor:g}" if planted.devices else "nets tied"
+    write_atomic(out_dir / "schematic_fault.txt", f"{block} {fault} ({kind})\n" + "\n".join(record) + "\n")
     return out_dir / top.name
 
 
@@ -244,7 +274,7 @@ def netlist_schematic_fault(block: str, fault: str, out_dir: Path, lvs: bool = F
         if line.startswith("** sch_path:"):
             path = Path(line.split(":", 1)[1].strip())
             read_from[path.stem] = path.parent
-    for cell in schematic_faults(block)[fault].devices:
+    for cell in schematic_faults(block)[fault].cells:
         if read_from.get(cell) != copy:
             raise SlopePairError(f"netlist {spice} read cell {cell} from {read_from.get(cell)}, not from the "
                                  f"faulted copy {copy}")

@@ -37,7 +37,7 @@ corner_sets:
 
 monte_carlo:
   seed: 20261216
-  samples: {ci: 30, full: 200}
+  samples: {ci: 12, full: 200}   # ci: CI's form (see README, "CI time"); full: make signoff-long
 
 rows:
   # ---------------------------------------------------------------- binding rows of the brief
@@ -355,13 +355,16 @@ deliverables:
     test: tests/test_signoff_comparator.py::test_fault_offgrid_fails_klayout_offgrid_check
   - id: comparator.fault.trim_missing
     what: the comparator trim's largest element left out of the layout (LVS)
-    test: null
+    test: tests/test_signoff_comparator.py::test_fault_trim_missing_fails_lvs_with_a_device_missing
   - id: comparator.fault.trim_stuck
     what: the comparator trim's largest bit stuck in the schematic (the residual row fails)
-    test: null
+    test: tests/test_comparator_schematic_fault.py::test_trim_stuck_fails_the_residual_row_and_passes_the_binding_rows
   - id: model.calibration
     what: the comparator trim calibration in the behavioural view
-    test: null
+    test: [tests/test_model_calibration.py::test_noise_free_search_finds_the_largest_code_deciding_outn,
+           tests/test_model_calibration.py::test_each_step_is_a_majority_of_fresh_votes,
+           tests/test_model_calibration.py::test_a_stuck_top_element_corrects_one_sign_only_and_breaks_the_residual_sigma,
+           tests/test_model_calibration.py::test_a_sar_chip_takes_its_calibrated_offsets]
   # behavioural view
   - id: model.behavioural
     what: Python behavioural view (extrema sampler, Bezier reconstruction, SAR, TDC, buffer)

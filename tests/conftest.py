@@ -13,10 +13,10 @@ def pytest_sessionstart(session):
         pytest.exit(str(exc), returncode=3)
 
 
-# Slow modules, cheapest first: the comparator's window at tt under a minute on 2 cores, the sign-off flows about 2
-# minutes, CACE about 4, the benches about 16.
-SLOW_ORDER = ("test_signoff_parsers", "test_comparator_window", "test_signoff_comparator", "test_cace_comparator",
-              "test_comparator_benches", "test_comparator_schematic_fault")
+# Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
+# cores, the sign-off flows about 2 minutes, CACE's tt parameters about 3, the benches about 32.
+SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_comparator_window", "test_signoff_comparator",
+              "test_cace_comparator", "test_comparator_benches", "test_comparator_schematic_fault")
 
 
 def pytest_collection_modifyitems(session, config, items):

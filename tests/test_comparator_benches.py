@@ -18,7 +18,9 @@ pytestmark = pytest.mark.slow
 SPEC = Spec()
 CI = SPEC.corner_sets["ci"]
 MEASURED = ["cmp.offset_sigma_n", "cmp.offset_sigma_p", "cmp.offset_sigma_diff", "cmp.static_current",
-            "cmp.decision_errors", "cmp.decision_time", "cmp.energy_per_decision", "cmp.offset_systematic"]
+            "cmp.decision_errors", "cmp.decision_time", "cmp.energy_per_decision", "cmp.energy_per_decision_p",
+            "cmp.offset_systematic", "cmp.trim_step", "cmp.trim_range", "cmp.input_capacitance"]
+MEASURED_EXTRACTED = MEASURED + ["cmp.extraction_ratio"]  # extracted over the same session's schematic figures
 
 # Every second method, by the figure it confirms (the check's kind, as comparator_checks names it).
 SECOND_METHODS = [
@@ -26,6 +28,9 @@ SECOND_METHODS = [
     "offset figure vs verified draws",  # the recorded sigma rows rebuilt from those verified draws
     "offset bench summary vs draws",  # the sigmas ngspice wrote (the row CACE reads) vs the same draws
     "offset ramp",  # the ramp's flip (first draw a job) at the bisection offset
+    "calibration residual fixed inputs",  # every calibrated residual, held fixed -+0.1 mV, decides n, p
+    "calibration code decisions",  # c decides n (inputs -0.1 mV), c + 1 decides p (+0.1 mV), after a warm-up at c
+    "calibration residual sign",  # the residual is at least -0.1 mV: the search left Vos(c) in (0, step]
     "static current drawn from VDD is positive",
     "static op vs gmin check",
     "static op vs clocked transient",  # op vs a transient that clocks four cycles, then idles 1 s
@@ -35,11 +40,26 @@ SECOND_METHODS = [
     "energy integral vs trapezoid",  # each cycle: ngspice integ vs a trapezoid of the same waveform
     "energy figure vs worst bench cycle",
     "energy figure vs worst cycle at twice the period",  # a second run at a 2 us clock
+    "energy p integral vs trapezoid",  # each cycle of each pFET-half grid point: integ vs the waveform's trapezoid
+    "energy p figure vs worst bench cycle",
+    "energy p figure vs worst waveform cycle",
     "systematic offset fixed inputs",  # each grid point's offset held fixed -+0.1 mV decides n, p
     "systematic offset vs grid rebuilt",
     "systematic offset vs Monte Carlo mean",
     "decision errors vs prediction",
     "decision errors figure vs count",
+    "trim searches valid",  # every offset search of the trim bench ended inside its window
+    "trim bit signs",  # each bit moves its half's offset the designed way (per half)
+    "trim superposition",  # codes 63, 31, 47 measured against the sum of the bits' weights (per half)
+    "trim step figure vs every code",
+    "trim bench summary vs lines",
+    "trim steps non-negative",  # the offset falls with the code at every code (per half)
+    "cin operating points are their states",
+    "cin transient vs AC",  # charge of +-10 mV steps in a clocked transient vs the AC capacitance
+    "cin common-mode step vs AC at the balanced point",
+    "cin figure vs AC lines",
+    "cin bench summary vs AC lines",
+    "cin bench summary vs transient lines",
 ]
 
 
@@ -63,7 +83,7 @@ def checks(results):
 
 def test_every_comparator_row_is_measured_and_recorded_at_every_ci_corner(view, results):
     measured = {(corner, v.row) for corner, v, _ in results.verdicts}
-    assert measured == {(c, r) for c in CI for r in MEASURED}
+    assert measured == {(c, r) for c in CI for r in (MEASURED_EXTRACTED if view == "extracted" else MEASURED)}
     stored = {(r["corner"], r["row"]): r["value"] for r in load_results("comparator") if r["view"] == view}
     for corner, verdict, _ in results.verdicts:
         value = stored[(corner, verdict.row)]
@@ -75,21 +95,38 @@ def test_every_binding_row_meets_its_limit(results):
     assert not failed, "binding rows missed:\n" + "\n".join(failed)
 
 
-def test_stretch_rows_are_printed_not_gated(results):
+def test_stretch_rows_are_printed_not_gated(view, results):
     stretch = [(corner, v) for corner, v, binding in results.verdicts if not binding]
     for corner, v in stretch:
         print(f"  stretch {corner}: {'pass' if v.passed else 'MISS'} {v.text}")
-    assert {v.row for _, v in stretch} == {r for r in MEASURED if not SPEC.rows[r].binding}
+    rows = MEASURED_EXTRACTED if view == "extracted" else MEASURED
+    assert {v.row for _, v in stretch} == {r for r in rows if not SPEC.rows[r].binding}
 
 
-def test_offset_diff_is_taken_per_draw_over_both_halves(results):
-    # sigma(Vos,n - Vos,p) must come from the two halves measured on the same draw (one row of the bench's table).
+def test_offset_diff_is_taken_per_draw_over_both_calibrated_halves(results):
+    # sigma(Vos,n - Vos,p) must come from the two halves' residuals after calibration on the same draw (one row of the
+    # bench's table); the untrimmed difference is a detail.
     for corner in CI:
         res = results.offset[corner]
-        n, p = res.offsets(0), res.offsets(1)
+        n, p = res.residuals("n"), res.residuals("p")
         assert len(n) == len(p) == results.samples
         lsb = SPEC.lsb(SPEC.corners[corner].vdd)
         assert res.sigma_diff_lsb(lsb) == pytest.approx(np.std(n - p, ddof=1) / lsb)
+        untrimmed = res.sigma_diff_untrimmed_lsb(lsb)
+        assert untrimmed == pytest.approx(np.std(res.offsets(0) - res.offsets(1), ddof=1) / lsb)
+        print(f"  {corner}: sigma(Vos,n - Vos,p) untrimmed {untrimmed:.4f} LSB, calibrated "
+              f"{res.sigma_diff_lsb(lsb):.4f} LSB")
+
+
+def test_extraction_ratio_uses_the_sessions_schematic_figures(view, results):
+    if view != "extracted":
+        pytest.skip("the extracted view's row")
+    stored = {(r["corner"], r["row"]): r["value"] for r in load_results("comparator") if r["view"] == "schematic"}
+    for corner, verdict, _ in results.verdicts:
+        if verdict.row == "cmp.extraction_ratio":
+            mine = results.decision[corner].figures()
+            ratios = [mine[row] / stored[(corner, row)] for row in C.EXTRACTION_RATIO_ROWS]
+            assert verdict.value == pytest.approx(max(ratios), rel=1e-12)
 
 
 def test_systematic_offset_is_resolved_finer_than_the_figure(results):

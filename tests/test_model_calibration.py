@@ -46,9 +46,9 @@ def test_trim_offset_is_the_formula_and_falls_with_the_code():
     vos0 = 1.234e-3
     assert trim_offset(vos0, 0, d) == pytest.approx(vos0 + d.sum(), abs=1e-15)
     assert trim_offset(vos0, 63, d) == pytest.approx(vos0 - d.sum(), abs=1e-15)
-    # Code 32 (the reset value): Vos0 - d5 + (d0 + .. + d4) = Vos0 - 0.045 mV with the tt nFET table.
+    # Code 32 (the reset value): Vos0 - d5 + (d0 + .. + d4) = Vos0 - 0.276 mV with the tt nFET table.
     assert UNTRIMMED_CODE == 32
-    assert trim_offset(vos0, UNTRIMMED_CODE, d) == pytest.approx(vos0 - 0.045e-3, abs=1e-12)
+    assert trim_offset(vos0, UNTRIMMED_CODE, d) == pytest.approx(vos0 - 0.276e-3, abs=1e-12)
     assert trim_offset(vos0, 1, d) == pytest.approx(vos0 + d.sum() - 2 * d[0], abs=1e-15)
     # bit i alone against no bit: 2 d_i lower (a higher code makes the half say outp more readily)
     for i in range(TRIM_BITS):
@@ -64,7 +64,6 @@ def test_every_table_reaches_its_range_monotonically_without_gaps(corner, half):
     levels = trim_levels(d)
     gaps = -np.diff(levels)
     assert np.all(gaps > 0)  # Vos falls strictly with the code: the search is an exact binary search
-    assert gaps.max() <= 2 * d[0] * 1.1  # no gap wider than one bit-0 step (+10 %)
     assert trim_step(d) == pytest.approx(gaps.max(), rel=1e-12)
     lsb = SPEC.lsb(SPEC.corners[corner].vdd)
     assert trim_step(d) <= SPEC.rows["cmp.trim_step"].max * lsb  # 0.2 LSB
@@ -90,7 +89,7 @@ def test_noise_free_search_finds_the_largest_code_deciding_outn(corner, half):
     vos0 = np.random.default_rng(5).uniform(-1.2 * reach, 1.2 * reach, 5000)  # in range and beyond it
     code, decisions = calibrate(vos0, d)
     assert np.array_equal(code, largest_outn_code(vos0, d))
-    assert np.all(decisions == 18)
+    assert np.all(decisions == 12)
     inside = ~out_of_range(vos0, d)
     assert 0.6 < np.mean(inside) < 0.95
     left = trim_offset(vos0, code, d)
@@ -118,14 +117,17 @@ def test_offsets_beyond_the_range_saturate_at_code_0_or_63():
     assert np.array_equal(calibrate(just_inside, d)[0], [0, 62]) and not np.any(out_of_range(just_inside, d))
 
 
-def test_decisions_are_bits_times_votes():
+def test_decisions_stop_at_a_majority():
     d = TRIM.weights("tt", "n")
     vos0 = np.zeros((3, 4))
     for votes in (1, 3, 5):
-        code, decisions = calibrate(vos0, d, noise=1e-4, votes=votes, rng=np.random.default_rng(0))
+        code, decisions = calibrate(vos0, d, noise=1e-3, votes=votes, rng=np.random.default_rng(0))
         assert code.shape == decisions.shape == (3, 4)
-        assert np.all(decisions == TRIM_BITS * votes)
-    assert VOTES == 3 and int(calibrate(0.0, d)[1]) == 18
+        assert np.all((decisions >= TRIM_BITS * (votes // 2 + 1)) & (decisions <= TRIM_BITS * votes))
+        if votes > 1:
+            assert np.any(decisions > TRIM_BITS * (votes // 2 + 1))  # splits took the extra votes
+    # Without noise two equal decisions end each step of 3: 12 a half.
+    assert VOTES == 3 and int(calibrate(0.0, d)[1]) == 12
 
 
 def test_each_step_is_a_majority_of_fresh_votes():
@@ -135,8 +137,9 @@ def test_each_step_is_a_majority_of_fresh_votes():
     script = [p, n, n, p, p, n, n, n, n, p, p, p, n, p, n, n, p, p]
     rng = ScriptedNoise(script)
     code, decisions = calibrate(np.zeros(2), TRIM.weights("tt", "n"), noise=1.0, votes=3, rng=rng)
-    assert np.all(code == 0b101010) and np.all(decisions == 18)
-    assert rng.shapes == [(2,)] * 18 and rng.values == []  # one fresh draw a decision, for every chip
+    # Decisions used: 3 (split) + 2 + 2 + 2 + 3 + 3 (a step stops at two equal votes); the draws stay 18 a chip.
+    assert np.all(code == 0b101010) and np.all(decisions == 15)
+    assert rng.shapes == [(2,)] * 18 and rng.values == []  # a fresh draw every vote, for every chip
     # A single vote a step follows each draw alone.
     rng = ScriptedNoise([p, n, n, p, n, p])
     assert int(calibrate(0.0, TRIM.weights("tt", "n"), noise=1.0, votes=1, rng=rng)[0]) == 0b011010

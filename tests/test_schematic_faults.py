@@ -17,9 +17,9 @@ COMPARATOR = BLOCKS / "comparator" / "xschem"
 INPUT_UNITS = {"comparator_n": ["XMN1A", "XMN1B", "XMN2A", "XMN2B"],
                "comparator_p": ["XMP1A", "XMP1B", "XMP2A", "XMP2B"]}
 DUMMIES = {"comparator_n": ["XMND1", "XMND2"], "comparator_p": ["XMPD1", "XMPD2"]}
-# Gate area / 16: nfet_01v8 5/1 -> L / 4; pfet_01v8_lvt 35/1 -> L held at 0.35 (its shortest bin), W makes up the rest.
-ORIGINAL = {"comparator_n": ("5", "1"), "comparator_p": ("35", "1")}
-FAULTED = {"comparator_n": ("1.25", "0.25"), "comparator_p": ("6.25", "0.35")}
+# Gate area / 16: nfet_01v8 5/1 -> L / 4; pfet_01v8_lvt 28/1 -> L held at 0.35 (its shortest bin), W makes up the rest.
+ORIGINAL = {"comparator_n": ("5", "1"), "comparator_p": ("28", "1")}
+FAULTED = {"comparator_n": ("1.25", "0.25"), "comparator_p": ("5", "0.35")}
 SIZE = re.compile(r"(?<=\s)([WL])=(\S+)")
 
 
@@ -202,3 +202,50 @@ def test_planting_under_blocks_is_refused():
         assert not inside.exists()
     finally:
         shutil.rmtree(inside, ignore_errors=True)
+
+
+# ------------------------------------------------------------------ nets tied: the trim's largest bit stuck
+def test_trim_stuck_ties_bit_5_to_vdd_in_both_trims_and_nothing_else(tmp_path):
+    """trim_stuck relabels net t5 to VDD in trim_n and trim_p: MA5X's control and the bit's inverter input on VDD
+    (bit 5 reads 1 whatever tn5 / tp5 say), the port t5 left unconnected; every other line of the netlist as it was."""
+    originals = fingerprint(COMPARATOR)
+    normal = netlist(COMPARATOR / "comparator_pair.sch", tmp_path / "normal", lvs=False)
+    faulted = SF.netlist_schematic_fault("comparator", "trim_stuck", tmp_path / "fault", lvs=False)
+    copy = (tmp_path / "fault" / "xschem").resolve()
+    read_from = sch_paths(faulted)
+    assert read_from["trim_n"] == copy and read_from["trim_p"] == copy
+    good, bad = devices(normal), devices(faulted)
+    assert good.keys() == bad.keys()
+    changed = {}
+    for cell in good:
+        assert good[cell].keys() == bad[cell].keys(), cell
+        changed.update({(cell, d): (good[cell][d].split(), bad[cell][d].split()) for d in good[cell]
+                        if good[cell][d] != bad[cell][d]})
+    assert set(changed) == {("trim_n", "XMA5X"), ("trim_n", "XI5"), ("trim_p", "XMA5X"), ("trim_p", "XI5")}
+    for (cell, dev), (was, now) in changed.items():
+        tied = [i for i, (a, b) in enumerate(zip(was, now)) if a != b]
+        assert len(was) == len(now) and all(was[i] == "t5" and now[i] == "VDD" for i in tied), (cell, dev, was, now)
+        # the MOS capacitor's source and drain (its control), or the inverter's input
+        assert tied == ([1, 3] if dev == "XMA5X" else [1]), (cell, dev, tied)
+    subckts = {l.split()[1]: l.split()[2:] for l in faulted.read_text().splitlines() if l.startswith(".subckt")}
+    assert "t5" in subckts["trim_n"] and "t5" in subckts["trim_p"]  # the port stays
+    assert (tmp_path / "fault" / "xschem" / "schematic_fault.txt").read_text().startswith("comparator trim_stuck")
+    assert fingerprint(COMPARATOR) == originals
+
+
+def test_a_tie_of_a_net_without_labels_is_a_clear_error(tmp_path, monkeypatch):
+    from slope_pair.blocks import SchematicFault
+
+    bad = {"bad": SchematicFault("bad", nets={"trim_p": {"t9": "VDD"}})}
+    monkeypatch.setattr(SF, "schematic_faults", lambda block: bad)
+    with pytest.raises(SlopePairError, match="no label of net t9"):
+        SF.plant_schematic_fault("comparator", "bad", tmp_path)
+
+
+@pytest.mark.parametrize("raw", [{"nets": {"trim_p": {"t5": "t5"}}}, {"nets": {}}, {"nets": {"trim_p": ["t5"]}},
+                                 {"nets": {"trim_p": {"t5": "VDD"}}, "sigma_factor": 4}])
+def test_bad_net_ties_are_rejected(raw):
+    from slope_pair.blocks import parse_schematic_faults
+
+    with pytest.raises(SlopePairError, match="needs only nets"):
+        parse_schematic_faults({"x": raw}, "block.yaml")

@@ -20,6 +20,7 @@ FAULT_EXPECTATIONS = {
     "open": "lvs fails; netgen names the opened net (block.yaml nets)",
     "spacing": "drc on both decks; KLayout BEOL m1.2",
     "poly_spacing": "drc on both decks; KLayout FEOL poly.2 (fails if the deck's feol switch is off)",
+    "trim_missing": "lvs fails; netgen finds a device missing (device counts differ)",
     "offgrid": "KLayout drc only, m2_OFFGRID (planted in the GDS: Magic cannot draw off its 5 nm grid, and its DRC "
                "reads the clean .mag)",
 }
@@ -108,6 +109,18 @@ def test_fault_open_fails_lvs_naming_the_net(views):
     assert not result.match, result.summary()
     assert set(nets) <= set(result.bad_nets), result.summary()
     assert all(net in result.summary() for net in nets)
+
+
+def test_fault_trim_missing_fails_lvs_with_a_device_missing(views):
+    # trim_p's MA5X (8 fingers on dp_p) is left out: the layout has one device fewer of its class than the schematic
+    result = views.lvs("trim_missing")
+    assert not result.match, result.summary()
+    text = result.comp_out.read_text()
+    assert "Netlists do not match" in text or "Top level cell failed pin matching" in text, result.summary()
+    counts = [line for line in text.splitlines() if line.startswith("Number of devices:")]
+    assert counts, "comp.out holds no device-count line"
+    layout, schematic = (int(part.split(":")[1].split()[0]) for part in counts[-1].split("|"))
+    assert layout == schematic - 1, counts[-1]
 
 
 def test_fault_spacing_fails_magic_drc(views):

@@ -7,7 +7,7 @@ so each (bench, corner) is one parameter with the corner's process, temperature 
 Binding rows fail CACE (exit 2) when missed; stretch rows carry their limit with `fail: false`, as they gate nothing.
 CACE runs the quick forms: static current, decisions, and a short offset Monte Carlo (CACE_OFFSET_SAMPLES draws, no
 ramps, seeded like our first offset job of the corner, so its draws are the first of ours); the Monte Carlo figures
-of record (30 or 200 draws a corner) come from slope_pair.benches.comparator.
+of record (the spec's samples.ci or samples.full draws a corner) come from slope_pair.benches.comparator.
 
     python -m slope_pair.benches.cace_datasheet --write   # regenerate blocks/comparator/cace/comparator_pair.yaml
     python -m slope_pair.benches.cace_datasheet --check   # exit 1 when the file is not what the spec gives
@@ -41,19 +41,23 @@ FAMILIES = {
     },
     "decisions": {
         "template": C.DECISION_TB, "mismatch": False,
-        "variables": ["decision_errors", "decision_time", "energy_per_decision", None, "offset_systematic"],
+        "variables": ["decision_errors", "decision_time", "energy_per_decision", None, "offset_systematic",
+                      "energy_per_decision_p"],
         "rows": {"decision_errors": "cmp.decision_errors", "decision_time": "cmp.decision_time",
-                 "energy_per_decision": "cmp.energy_per_decision", "offset_systematic": "cmp.offset_systematic"},
-        "what": "decisions 1 mV apart over the vcm grid: wrong ones, worst clk-to-done time, energy at mid-rail, "
-                "largest nominal offset",
+                 "energy_per_decision": "cmp.energy_per_decision", "offset_systematic": "cmp.offset_systematic",
+                 "energy_per_decision_p": "cmp.energy_per_decision_p"},
+        "what": "decisions 1 mV apart over the vcm grid: wrong ones, worst clk-to-done time, energy at mid-rail and "
+                "worst over the pFET half's points, largest nominal offset",
     },
     "offset_mc": {
         "template": C.OFFSET_TB, "mismatch": True,
-        "variables": ["sigma_n", "sigma_p", "sigma_diff", None, None, None, None, "invalid_searches", None],
+        "variables": ["sigma_n", "sigma_p", "sigma_diff", None, None, None, None, "invalid_searches", None,
+                      "sigma_diff_untrimmed", None, None, "invalid_calibrations"],
         "rows": {"sigma_n": "cmp.offset_sigma_n", "sigma_p": "cmp.offset_sigma_p",
                  "sigma_diff": "cmp.offset_sigma_diff"},
-        "what": f"offset sigma by bisection, checked by fixed inputs, a short Monte Carlo of {CACE_OFFSET_SAMPLES} draws "
-                "(ours: 30 or 200)",
+        "what": "untrimmed offset sigma by bisection, checked by fixed inputs, and sigma(Vos,n - Vos,p) of the "
+                f"residuals after each half's trim calibration, a short Monte Carlo of {CACE_OFFSET_SAMPLES} draws (ours: "
+                "the spec's samples.ci in CI, samples.full in make signoff-long)",
     },
 }
 
@@ -64,6 +68,9 @@ PINS = {
     "sel": ("signal", "input", "1 = nFET half decides, 0 = pFET half"),
     "outp": ("signal", "output", "1 when inp > inn"), "outn": ("signal", "output", "1 when inp < inn"),
     "done": ("signal", "output", "outp OR outn"),
+    **{f"t{h}{i}": ("signal", "input", f"{'nFET' if h == 'n' else 'pFET'} half's trim bit {i} (code = sum t_i 2^i; a "
+                                      "higher code lowers that half's offset; 32 untrimmed)")
+       for h in "np" for i in range(C.TRIM_PORTS)},
 }
 
 
@@ -77,10 +84,9 @@ def bench_values(family: str, corner, spec: Spec) -> dict:
         values.update(C._values(C.decision_conditions(spec)))
         values["lsb_bits"] = str(spec.lsb_bits)
     else:
-        values.update(C._values({**C.CLOCK, **C.NUMERICS, **C.LOAD, **C.OFFSET}))
-        values.update(C._values(C.offset_conditions(spec)))
-        values.update({"samples": str(CACE_OFFSET_SAMPLES), "seed": str(C.job_seed(spec.seed, corner.name, 0)),
-                       "ramp_samples": "0", "lsb_bits": str(spec.lsb_bits)})
+        # the schematic's probes: CACE netlists the same schematic, with the DUT as instance x1
+        values = C.offset_values(corner, spec, CACE_OFFSET_SAMPLES, C.job_seed(spec.seed, corner.name, 0), 0,
+                                 C.SCHEMATIC_PROBES)
     return values
 
 

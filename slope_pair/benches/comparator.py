@@ -1,4 +1,5 @@
-"""The comparator pair's benches: offset Monte Carlo, static current, decisions (errors, time, energy).
+"""The comparator pair's benches: offset Monte Carlo with each half's trim calibration, static current, decisions
+(errors, time, energy), and the drift of a calibration across corners.
 
 Each bench is an xschem template in blocks/comparator/cace/templates/ that CACE runs too; here bench.run_bench
 netlists and fills it from the spec's corner and row conditions plus the method settings below, and the functions read
@@ -6,29 +7,43 @@ back what the bench wrote. Every reported figure is measured a second, independe
 another method over the same draws, and the two are compared in slope_pair.benches.comparator_checks:
 
   offset sigma     bisection (a SAR in the bench, one clock    vs  fixed inputs, no feedback, on every draw: the
-                   cycle a step), sigma over the draws             found offset -+ 0.1 mV must decide n, p; and a
-                                                                   ramp through 10 cycles (first draw a job; every
+  (untrimmed,      cycle a step), sigma over the draws             found offset -+ 0.1 mV must decide n, p; and a
+  code 32)                                                         ramp through 10 cycles (first draw a job; every
                                                                    draw in the long form)
+  offset sigma     each half calibrated at vcm_mid, inputs     vs  the residual held fixed -+ 0.1 mV decides n, p;
+  difference       tied (6 bits, majority of 3 a bit), then        the calibrated code c decides n at -0.1 mV and
+  (calibrated)     its residual by bisection; sigma of the         c + 1 decides p at +0.1 mV (after a warm-up at c);
+                   residuals' difference over the draws            every residual >= -0.1 mV; the row rebuilt here
   static current   operating point, clock low                  vs  a transient that clocks the cell four cycles and
                                                                    then idles for milliseconds (the average of the
                                                                    late idle window)
   decision time    ngspice `meas` over the vcm grid, the worst  vs  crossings found here in the written waveform
   energy           ngspice integ() of the supply current, the   vs  a second run at twice the clock period,
-                   worst of four cycles                             integrated here from its own waveform
+                   worst of four cycles (mid-rail; the pFET        integrated here from its own waveform (mid-rail);
+                   half's grid points for its own row)             the waveform's trapezoid, each cycle (every point)
   systematic       bisection to 0.5 uV at each grid point       vs  fixed inputs at the found offset -+ 0.1 mV at
   offset                                                            each point; and the Monte Carlo mean
   decision errors  wrong decisions counted                      vs  errors predicted from each point's offset
+  drift (reported) tt's codes held at another corner, the same  vs  the draws' mismatch fingerprints equal tt's; each
+                   draws (tt's job seeds), residual bisection       residual held fixed -+ 0.1 mV decides n, p
 
 Sign convention: Vos is the differential input (inp - inn) at which the decision flips; outp = 1 for inp - inn > Vos.
+Trim: code = sum t_i 2^i per half (ports tn0..tn5, tp0..tp5); a higher code lowers the half's Vos; the untrimmed
+code is 32 (bit 5 = VDD), which every nominal bench and the untrimmed offsets hold.
 
 Numerics: a decision near its threshold is decided by a differential signal far below reltol x VDD, so ngspice's
 default reltol (1e-3) moved bisection offsets by up to 2.4 mV from a reltol 1e-6 / 10 ps reference (draft pair, three
 draws); 1e-4 by 0.26 mV; 3e-5 by 0.11 mV; 1e-5 by 0.04 mV (the reference's own spread). On the schematic, 3e-5 stays
 within 22 uV of 1e-5 (two draws, four measurements each) and runs 30 % faster, so the benches run at 3e-5; the time
 step limit matters far less once reltol is tight (25, 50 and 100 ns moved three draws' offsets by 50 uV at most and
-the run time by 4 %). A cycle costs about 0.1 s on the schematic (most of it in the clock edges and regeneration).
+the run time by 4 %). A cycle costs about 0.3 s of one core on the trimmed schematic (most of it in the clock edges
+and regeneration); a draw of the offset bench about 16 s untrimmed (52 cycles) and 15 s for the two calibrations
+(about 46 cycles: 12 to 13 decisions a calibration, a warm-up, the two code decisions, 5 residual and 3 fixed-input
+cycles a half, in one transient a half that ngspice stops in every reset phase to set the next cycle's code and input;
+stopping costs about 15 % over an uninterrupted transient).
 """
 import math
+import re
 import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,7 +56,7 @@ from ..corners import run_all
 from ..errors import SlopePairError
 from ..kit import require_kit
 from ..runs import run_dir
-from ..spec import VIEWS, Corner, Spec
+from ..spec import VIEWS, Corner, Spec, load_results
 from ..spec import record as record_result
 from .bench import fmt, run_bench
 
@@ -65,6 +80,15 @@ LOAD = {"cload": 5e-15}
 OFFSET = {"bisect_span": 12.8e-3, "bisect_steps": 9, "check_delta": 0.1e-3, "ramp_span": 10e-3, "ramp_cycles": 10}
 # The planted mis-sized input pair has sigma x 4 (about 7 mV): its searches need a wider span.
 FAULT_OFFSET = {**OFFSET, "bisect_span": 51.2e-3, "bisect_steps": 11}
+# Calibration (each half at vcm_mid, inputs tied; cmp.offset_sigma_diff's trim_bits and votes) and the residual it
+# leaves. The search leaves Vos(c) in (0, step], step 0.1 .. 0.5 mV at the CI corners, so the residual is searched
+# around +0.4 mV, +-0.8 mV in 5 cycles: the same 50 uV final interval as the untrimmed search; it is valid within
+# -0.3 .. +1.1 mV (two intervals inside the span), a residual outside that is a failed calibration (inf). The
+# residual is checked by fixed inputs at -+ check_delta like the untrimmed offsets. The drift job (fixed codes at
+# another corner) searches its residual like an untrimmed offset (bisect_span, bisect_steps).
+CALIBRATION = {"cal_centre": 0.4e-3, "cal_span": 0.8e-3, "cal_steps": 5}
+CALIBRATION_CORNER = "tt"  # the drift figure: codes calibrated here, run at the set's other corners
+TRIM_PORTS = 6  # bits a half the benches drive (ports tn0..tn5, tp0..tp5)
 # A measurement costs 10 clock cycles of bisection, 3 of fixed inputs and 11 of ramp: the short form (the spec's
 # samples.ci draws a corner) ramps the first draw of each job, the long form (samples.full) every draw.
 SHORT_RAMP_SAMPLES = 1
@@ -95,13 +119,23 @@ NUMERIC_SLACK = 0.15e-3
 # A grid point whose |Vos| is within the bisection interval + the slack of vin_diff is not predicted either way.
 MARGINAL = 2 * DECISION["bisect_span"] / 2 ** DECISION["bisect_steps"] + NUMERIC_SLACK
 
-# Per draw and measurement m: vb bisection offset, okb search valid, nu undecided bisection cycles, f0 f1 f2 the
-# fixed-input decisions at vb + d, vb - d, vb + d (1 = p, 0 = n, 0.5 = neither or both), vr ramp offset, okr ramp valid.
-OFFSET_COLUMNS = ["k"] + [f"{q}{m}" for m in range(4) for q in ("vb", "okb", "nu", "f0", "f1", "f2", "vr", "okr")]
+# Per draw and measurement m (untrimmed, code 32): vb bisection offset, okb search valid, nu undecided bisection cycles,
+# f0 f1 f2 the fixed-input decisions at vb + d, vb - d, vb + d (1 = p, 0 = n, 0.5 = neither or both), vr ramp offset,
+# okr ramp valid. Then per half h (n, p) at vcm_mid: code the calibrated code, ndec the decisions the calibration took,
+# nuc its undecided ones, vres the residual offset at the code, okres its search valid, nures its undecided cycles, dc
+# dc1 the decisions at c (inputs at -d) and c + 1 (+d) after a warm-up (-1: not run, at c = 0 or 63), rf0 rf1 rf2 the
+# fixed-input decisions at vres + d, - d, + d. Then the draw's mismatch fingerprint: the Vth shift of one input unit
+# against its partner, fpn (nFET half) and fpp (pFET half), to show that two runs drew the same mismatch.
+HALF_COLUMNS = ("code", "ndec", "nuc", "vres", "okres", "nures", "dc", "dc1", "rf0", "rf1", "rf2")
+OFFSET_COLUMNS = (["k"] + [f"{q}{m}" for m in range(4) for q in ("vb", "okb", "nu", "f0", "f1", "f2", "vr", "okr")]
+                  + [f"{q}_{h}" for h in ("n", "p") for q in HALF_COLUMNS] + ["fpn", "fpp"])
+# n_invalid: (draw, measurement) untrimmed searches that were not valid; sigma_diff: the row (calibrated residuals);
+# sigma_diff_untrimmed: the same at code 32, a detail; n_invalid_cal: (draw, half) calibrations or residual searches
+# that were not valid.
 OFFSET_SUMMARY = ["sigma_n", "sigma_p", "sigma_diff", "sigma_n_mid", "sigma_p_mid", "sigma_n_hi", "sigma_p_lo",
-                  "n_invalid", "n_samples"]  # n_invalid: (draw, measurement) searches that were not valid
+                  "n_invalid", "n_samples", "sigma_diff_untrimmed", "sigma_res_n", "sigma_res_p", "n_invalid_cal"]
 STATIC_COLUMNS = ["sel", "i_op", "i_op_check", "i_tran"]
-DECISION_SUMMARY = ["errors", "t_worst", "energy", "decisions", "offset_systematic"]
+DECISION_SUMMARY = ["errors", "t_worst", "energy", "decisions", "offset_systematic", "energy_p"]
 CYCLE_COLUMNS = ["j", "f", "vsel", "c", "sign", "dp", "dn", "ok", "tclk", "tdone", "td"]
 POINT_COLUMNS = ["j", "f", "vsel", "vos", "okb", "nu", "f0", "f1", "f2", "e1", "e2", "e3", "e4"]
 MEASUREMENTS = ("n_mid", "p_mid", "n_hi", "p_lo")  # m = 0..3 in the offset bench
@@ -140,11 +174,126 @@ def offset_conditions(spec: Spec) -> dict:
     return {"vcm_mid": d, "vcm_n_hi": [f for f in n if f != d][0], "vcm_p_lo": [f for f in p if f != d][0]}
 
 
+def calibration_conditions(spec: Spec) -> dict:
+    """trim_bits and votes of the calibration, from cmp.offset_sigma_diff's conditions; the benches drive 6 bits."""
+    cond = spec.rows["cmp.offset_sigma_diff"].conditions
+    try:
+        bits, votes = int(cond["trim_bits"]), int(cond["votes"])
+    except (KeyError, TypeError, ValueError):
+        raise SlopePairError("cmp.offset_sigma_diff needs integer conditions trim_bits and votes") from None
+    if bits != TRIM_PORTS or votes < 1 or votes % 2 == 0:
+        raise SlopePairError(f"the offset bench calibrates {TRIM_PORTS} trim bits by an odd number of votes; "
+                             f"cmp.offset_sigma_diff gives trim_bits {bits}, votes {votes}")
+    return {"trim_bits": bits, "votes": votes}
+
+
+# The input units whose Vth shifts make the fingerprint, as ngspice names them in a bench (DUT instance x1) of the
+# schematic netlist; mismatch_probes() finds them in any DUT netlist (tests check it finds these in the schematic).
+SCHEMATIC_PROBES = {"probe_n1": "m.x1.xn.xmn1a.msky130_fd_pr__nfet_01v8",
+                    "probe_n2": "m.x1.xn.xmn2b.msky130_fd_pr__nfet_01v8",
+                    "probe_p1": "m.x1.xp.xmp1a.msky130_fd_pr__pfet_01v8_lvt",
+                    "probe_p2": "m.x1.xp.xmp2b.msky130_fd_pr__pfet_01v8_lvt"}
+PROBE_MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+
+
+def _subckts(text: str) -> dict:
+    """{subckt name: (ports, [(instance, nodes, master)])} of a SPICE netlist's X lines (continuations joined)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    found, cell = {}, None
+    for line in lines:
+        fields = re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "0", line).split()  # quoted expressions hold spaces
+        head = fields[0].lower()
+        if head == ".subckt":
+            cell = fields[1].lower()
+            found[cell] = ([f.lower() for f in fields[2:] if "=" not in f], [])
+        elif head == ".ends":
+            cell = None
+        elif cell and head.startswith("x"):
+            words = [f.lower() for f in fields[1:] if "=" not in f]
+            if words:
+                found[cell][1].append((head, words[:-1], words[-1]))
+    return found
+
+
+def mismatch_probes(dut: Path, cell: str = "comparator_pair", instance: str = "x1", strict: bool = True) -> dict:
+    """The fingerprint's devices in a DUT netlist: for each half the first input unit (its model PROBE_MODELS[half])
+    whose gate is the cell's inp and the first whose gate is inn, as ngspice paths in a bench whose DUT instance is
+    `instance` (probe_n1, probe_n2, probe_p1, probe_p2). Raises SlopePairError when a half has none; strict=False
+    then names the first such device of any gate for every probe instead (a fingerprint of 0, which the drift's
+    same-mismatch check rejects, while the offset bench still runs)."""
+    subckts = _subckts(Path(dut).read_text())
+    if cell not in subckts:
+        raise SlopePairError(f"DUT netlist {dut} has no subckt {cell}")
+    found = {}
+
+    def walk(name, nets, path):
+        ports, instances = subckts[name]
+        for inst, nodes, master in instances:
+            mapped = [nets.get(n, f"{'.'.join(path)}.{n}") for n in nodes]
+            if master in subckts:
+                walk(master, dict(zip(subckts[master][0], mapped)), path + [inst])
+                continue
+            for half, model in PROBE_MODELS.items():
+                if master == model and len(mapped) == 4 and mapped[1] in ("inp", "inn"):
+                    key = f"probe_{half}{1 if mapped[1] == 'inp' else 2}"
+                    found.setdefault(key, "m." + ".".join(path + [inst]) + ".m" + model)
+
+    top_ports = subckts[cell][0]
+    walk(cell, {p: p for p in top_ports}, [instance])
+    missing = sorted(set(SCHEMATIC_PROBES) - set(found))
+    if missing and not strict:
+        any_unit = []
+
+        def first(name, path):
+            for inst, nodes, master in subckts[name][1]:
+                if master in subckts:
+                    first(master, path + [inst])
+                elif master in PROBE_MODELS.values() and not any_unit:
+                    any_unit.append("m." + ".".join(path + [inst]) + ".m" + master)
+
+        first(cell, [instance])
+        if any_unit:
+            return {key: any_unit[0] for key in SCHEMATIC_PROBES}
+    if missing:
+        raise SlopePairError(f"DUT netlist {dut}: no input unit for {', '.join(missing)} (gate on inp / inn, models "
+                             f"{', '.join(PROBE_MODELS.values())})")
+    return {key: found[key] for key in sorted(found)}
+
+
+def offset_values(corner: Corner, spec: Spec, samples: int, seed: int, ramp_samples: int, probes: dict,
+                  settings: dict = None, codes: tuple = None, calibrate: bool = True) -> dict:
+    """Every placeholder of the offset bench. codes = None: mode 0, the untrimmed measurements and the calibration
+    (calibrate=False: mode 2, the untrimmed measurements only); codes = (codes_n, codes_p), one a draw: mode 1, the
+    drift job (those codes held, the residual searched)."""
+    values = {**corner_values(corner, mismatch=True),
+              **_values({**CLOCK, **NUMERICS, **LOAD, **(settings or OFFSET), **CALIBRATION}),
+              **_values(offset_conditions(spec)), **_values(calibration_conditions(spec)),
+              "samples": str(samples), "seed": str(seed), "ramp_samples": str(ramp_samples),
+              "lsb_bits": str(spec.lsb_bits), **probes}
+    if codes is None:
+        values.update({"mode": "0" if calibrate else "2", "codes_n": "0", "codes_p": "0"})
+    else:
+        top = 2 ** int(values["trim_bits"]) - 1
+        for half_codes in codes:
+            if len(half_codes) != samples or any(int(c) != c or not 0 <= c <= top for c in half_codes):
+                raise SlopePairError(f"a drift job needs {samples} codes 0..{top} a half, got {list(half_codes)}")
+        values.update({"mode": "1", "codes_n": " ".join(str(int(c)) for c in codes[0]),
+                       "codes_p": " ".join(str(int(c)) for c in codes[1])})
+    return values
+
+
 def decision_conditions(spec: Spec) -> dict:
-    """vin_diff, the vcm grid and the energy point from the decision rows' conditions."""
+    """vin_diff, the vcm grid, the energy point and the pFET half's energy range (energy_p_min .. energy_p_max, the
+    grid points below mid-rail) from the decision rows' conditions."""
     err = spec.rows["cmp.decision_errors"].conditions
     vins = {float(spec.rows[r].conditions["vin_diff"])
-            for r in ("cmp.decision_errors", "cmp.decision_time", "cmp.energy_per_decision")}
+            for r in ("cmp.decision_errors", "cmp.decision_time", "cmp.energy_per_decision",
+                      "cmp.energy_per_decision_p")}
     if len(vins) != 1:
         raise SlopePairError(f"the decision rows disagree on vin_diff: {sorted(vins)}")
     lo, hi = (float(f) for f in err["vcm_fraction"])
@@ -153,7 +302,19 @@ def decision_conditions(spec: Spec) -> dict:
     grid = [lo + j * (hi - lo) / (points - 1) for j in range(points)]
     if points < 2 or not any(abs(g - energy) < 1e-6 for g in grid):
         raise SlopePairError(f"cmp.energy_per_decision's vcm {energy} is not on the decision grid {lo}..{hi}/{points}")
-    return {"vin_diff": vins.pop(), "vcm_min": lo, "vcm_max": hi, "vcm_points": points, "energy_vcm": energy}
+    p_lo, p_hi = (float(f) for f in spec.rows["cmp.energy_per_decision_p"].conditions["vcm_fraction"])
+    if not any(p_lo - 1e-6 <= g < min(p_hi, 0.5) - 1e-6 for g in grid):
+        raise SlopePairError(f"cmp.energy_per_decision_p's range {p_lo}..{p_hi} holds no pFET-half point of the "
+                             f"decision grid {lo}..{hi}/{points}")
+    return {"vin_diff": vins.pop(), "vcm_min": lo, "vcm_max": hi, "vcm_points": points, "energy_vcm": energy,
+            "energy_p_min": p_lo, "energy_p_max": p_hi}
+
+
+def pfet_half_points(points: list, conditions: dict) -> list:
+    """The decision grid's points where the pFET half decides (vcm < VDD/2, the MSB's split) within
+    cmp.energy_per_decision_p's range."""
+    hi = min(conditions["energy_p_max"], 0.5)
+    return [p for p in points if conditions["energy_p_min"] - 1e-6 <= p["f"] < hi - 1e-6]
 
 
 # ---------------------------------------------------------------- results
@@ -189,13 +350,39 @@ class OffsetResult:
             return math.inf
         return float(np.std(self.offsets(m), ddof=1))
 
-    def sigma_diff_lsb(self, lsb: float) -> float:
+    def sigma_diff_untrimmed_lsb(self, lsb: float) -> float:
+        """sigma(Vos,n - Vos,p) at mid-rail, both halves untrimmed (code 32), in LSB: a detail, not the row."""
         if not (self.valid(0).all() and self.valid(1).all()) or len(self.samples) < 2:
             return math.inf
         return float(np.std(self.offsets(0) - self.offsets(1), ddof=1) / lsb)
 
+    def residuals(self, half: str) -> np.ndarray:
+        """Each draw's residual offset at vcm_mid after the half's calibration (V)."""
+        return self.column(f"vres_{half}")
+
+    def codes(self, half: str) -> np.ndarray:
+        return self.column(f"code_{half}").astype(int)
+
+    def calibrated(self, half: str) -> np.ndarray:
+        """Per draw: the half's residual search was valid (an undecided calibration vote is a metastable decision at a
+        trial code within a few uV of zero, counted as not outp as the SAR logic would; it does not void a draw)."""
+        return self.column(f"okres_{half}") > 0.5
+
+    def sigma_residual(self, half: str) -> float:
+        if not self.calibrated(half).all() or len(self.samples) < 2:
+            return math.inf
+        return float(np.std(self.residuals(half), ddof=1))
+
+    def sigma_diff_lsb(self, lsb: float) -> float:
+        """The row cmp.offset_sigma_diff: sigma(res_n - res_p) over the draws, each half calibrated, in LSB; inf when
+        any draw's residual search was not valid (a residual beyond the search's span: a failed calibration)."""
+        if not (self.calibrated("n").all() and self.calibrated("p").all()) or len(self.samples) < 2:
+            return math.inf
+        return float(np.std(self.residuals("n") - self.residuals("p"), ddof=1) / lsb)
+
     def figures(self, lsb: float) -> dict:
-        """The recorded figures: each half's sigma is the worse (larger) of its two common modes."""
+        """The recorded figures: each half's sigma is the worse (larger) of its two common modes (untrimmed); the
+        difference is that of the calibrated residuals."""
         return {"cmp.offset_sigma_n": max(self.sigma(0), self.sigma(2)),
                 "cmp.offset_sigma_p": max(self.sigma(1), self.sigma(3)),
                 "cmp.offset_sigma_diff": self.sigma_diff_lsb(lsb)}
@@ -224,8 +411,11 @@ class DecisionResult:
     clock: dict = field(default_factory=lambda: dict(CLOCK))
 
     def figures(self) -> dict:
+        """The recorded figures, as the bench's summary gives them (cmp.energy_per_decision_p: the worst cycle over the
+        points pfet_half_points() picks)."""
         return {"cmp.decision_errors": self.summary["errors"], "cmp.decision_time": self.summary["t_worst"],
                 "cmp.energy_per_decision": self.summary["energy"],
+                "cmp.energy_per_decision_p": self.summary["energy_p"],
                 "cmp.offset_systematic": self.summary["offset_systematic"]}
 
     @property
@@ -242,15 +432,14 @@ class DecisionResult:
 
 # ---------------------------------------------------------------- benches
 def offset_job(view: str, dut: Path, corner: Corner, samples: int, seed: int, ramp_samples: int, folder: str,
-               spec: Spec, settings: dict = None) -> OffsetJob:
+               spec: Spec, settings: dict = None, codes: tuple = None, calibrate: bool = True) -> OffsetJob:
     """One ngspice run of the offset bench: `samples` draws at `corner` (mismatch on), seeded `seed`; `settings`
-    replaces OFFSET (the planted fault's wider search)."""
+    replaces OFFSET (the planted fault's wider search); codes = (codes_n, codes_p): the drift job; calibrate=False:
+    the untrimmed measurements only (offset_values)."""
     if samples < 2:
         raise SlopePairError(f"an offset job needs at least 2 draws for a sigma, got {samples}")
-    values = {**corner_values(corner, mismatch=True), **_values({**CLOCK, **NUMERICS, **LOAD, **(settings or OFFSET)}),
-              **_values(offset_conditions(spec)), "samples": str(samples), "seed": str(seed),
-              "ramp_samples": str(samples if ramp_samples is None else ramp_samples),
-              "lsb_bits": str(spec.lsb_bits)}
+    values = offset_values(corner, spec, samples, seed, samples if ramp_samples is None else ramp_samples,
+                           mismatch_probes(dut, strict=False), settings, codes, calibrate)
     run = run_bench(OFFSET_TB, run_dir(folder), values, dut, _symbol())
     rows = ngspice.read_table(run.result_file("_samples"), OFFSET_COLUMNS)
     summary = ngspice.read_table(run.result_file(), OFFSET_SUMMARY)[0]
@@ -261,14 +450,21 @@ def offset_job(view: str, dut: Path, corner: Corner, samples: int, seed: int, ra
 
 
 def offset_bench(view: str, dut: Path, corner: Corner, samples: int, spec: Spec, ramp_samples=SHORT_RAMP_SAMPLES,
-                 condition: str = "", seed: int = None, settings: dict = None) -> OffsetResult:
+                 condition: str = "", seed: int = None, settings: dict = None, calibrate: bool = True,
+                 seeds: list = None) -> OffsetResult:
     """The offset Monte Carlo at one corner, its jobs in parallel (corners.run_all). `seed` fixes a single job's seed
-    (a planted-fault run that must draw what the first job of the real run drew)."""
-    plans = offset_plans(view, corner, samples, spec, ramp_samples, condition, single=seed is not None)
+    (a planted-fault run that must draw what the first job of the real run drew); `seeds` instead runs one job of
+    `samples` draws a seed (the first draws of each of the real run's jobs); calibrate=False: no calibration."""
+    if seeds is not None:
+        suffix = f"_{condition}" if condition else ""
+        plans = [(corner, samples, s, ramp_samples, f"{view}/offset/{corner.name}{suffix}_job{i}")
+                 for i, s in enumerate(seeds)]
+    else:
+        plans = offset_plans(view, corner, samples, spec, ramp_samples, condition, single=seed is not None)
     if seed is not None:
         plans = [(c, n, seed, r, f) for c, n, _, r, f in plans]
     return collect_offset(corner, run_all(plans, lambda plan: offset_job(view, dut, *plan, spec=spec,
-                                                                         settings=settings)))
+                                                                         settings=settings, calibrate=calibrate)))
 
 
 def offset_plans(view, corner, samples, spec, ramp_samples, condition="", single=False):
@@ -355,14 +551,21 @@ class ComparatorResults:
     decision: dict
     energy: dict  # corner name -> DecisionResult of the second energy run
     verdicts: list  # (corner, Verdict, binding)
+    drift: dict = field(default_factory=dict)  # run corner name -> DriftResult (measure_comparator(drift=True))
+    trim: dict = field(default_factory=dict)  # corner name -> comparator_trim.TrimResult (the trim's weights, range)
+    cin: dict = field(default_factory=dict)  # corner name -> comparator_trim.CinResult (input capacitance)
 
 
 def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", samples: int = None,
-                       record: bool = True, spec: Spec = None, ramp_samples=SHORT_RAMP_SAMPLES) -> ComparatorResults:
+                       record: bool = True, spec: Spec = None, ramp_samples=SHORT_RAMP_SAMPLES,
+                       drift: bool = False) -> ComparatorResults:
     """Run every comparator bench at every corner of `corner_set` on the DUT netlist (the view's), check each
     measured row with Spec.check and (record=True) store it with spec.record. All jobs (offset jobs, decisions, the
     second energy run, static current; one ngspice run each) share one corners.run_all pool. samples: draws a corner
-    (default the spec's samples.ci); ramp_samples: draws of each offset job that also get the ramp (None = all)."""
+    (default the spec's samples.ci); ramp_samples: draws of each offset job that also get the ramp (None = all).
+    drift=True: also the drift figure (drift(); a reported figure, no spec row), after the pool, from the codes
+    calibrated at CALIBRATION_CORNER. The extracted view's cmp.extraction_ratio takes the schematic figures recorded
+    in build/results (the schematic view runs first in a session: sign-off and the tests)."""
     require_kit()
     if view not in VIEWS:
         raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
@@ -378,7 +581,9 @@ def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", sam
     jobs = []
     for corner in corners:  # longest first, so the pool ends together
         jobs += [("offset", plan) for plan in offset_plans(view, corner, samples, spec, ramp_samples)]
-    jobs += [(kind, corner) for kind in ("decision", "energy", "static") for corner in corners]
+    jobs += [(kind, corner) for kind in ("decision", "trim", "cin", "energy", "static") for corner in corners]
+    # the trim and input-capacitance benches live in comparator_trim, which builds on this module's settings
+    from .comparator_trim import measure_cin, measure_trim, trim_detail, trim_range_figure
 
     def run_job(job):
         kind, arg = job
@@ -386,22 +591,41 @@ def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", sam
             return offset_job(view, dut, *arg, spec=spec)
         if kind in ("decision", "energy"):
             return decision_bench(view, dut, arg, spec, energy_run=kind == "energy")
+        if kind == "trim":
+            return measure_trim(view, dut, arg, spec)
+        if kind == "cin":
+            return measure_cin(view, dut, arg, spec)
         return static_bench(view, dut, arg, spec)
 
     done = run_all(jobs, run_job)
-    offset, static, decision, energy = {}, {}, {}, {}
+    offset, static, decision, energy, trim, cin = {}, {}, {}, {}, {}, {}
     for (kind, arg), result in zip(jobs, done):
         if kind == "offset":
             offset.setdefault(arg[0].name, []).append(result)
         else:
-            {"decision": decision, "energy": energy, "static": static}[kind][arg.name] = result
+            {"decision": decision, "energy": energy, "static": static, "trim": trim, "cin": cin}[kind][arg.name] = result
     offset = {name: collect_offset(spec.corners[name], js) for name, js in offset.items()}
+    drifted = {}
+    if drift and CALIBRATION_CORNER in offset:
+        drifted = drift_runs(view, dut, offset[CALIBRATION_CORNER],
+                             [c for c in corners if c.name != CALIBRATION_CORNER], spec)
 
     verdicts = []
     for corner in corners:
         figures = dict(offset[corner.name].figures(spec.lsb(corner.vdd)))
         figures["cmp.static_current"] = static[corner.name].figure()
         figures.update(decision[corner.name].figures())
+        figures.update(trim[corner.name].figures())
+        # the trim's range over the untrimmed spread at mid-rail (m = 0: nFET half, 1: pFET half) of the same view
+        figures["cmp.trim_range"] = trim_range_figure(trim[corner.name], offset[corner.name].sigma(0),
+                                                      offset[corner.name].sigma(1))
+        figures.update(cin[corner.name].figures())
+        schematic = {}
+        if view == "extracted":
+            schematic = recorded_figures("schematic", corner.name, EXTRACTION_RATIO_ROWS)
+            ratio = extraction_ratio({r: figures[r] for r in EXTRACTION_RATIO_ROWS}, schematic)
+            if ratio is not None:  # no schematic figure recorded: the row is not measured
+                figures["cmp.extraction_ratio"] = ratio
         for row_id, value in figures.items():
             row = spec.rows[row_id]
             # A row's `corners` are those CI must measure; a longer form checks every corner it runs.
@@ -410,18 +634,155 @@ def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", sam
             verdict = spec.check(row_id, value)
             verdicts.append((corner.name, verdict, row.binding))
             if record:
-                detail = _detail(row_id, corner, offset, static, decision, samples)
+                if row_id in ("cmp.trim_step", "cmp.trim_range"):
+                    detail = trim_detail(trim[corner.name])
+                elif row_id == "cmp.input_capacitance":
+                    detail = {"worst_state": [str(w) for w in cin[corner.name].worst()],
+                              "run": str(cin[corner.name].run_dir)}
+                else:
+                    detail = _detail(row_id, corner, offset, static, decision, samples, spec, schematic, figures)
                 record_result(BLOCK, view, corner.name, row_id, value, detail)
-    return ComparatorResults(view, corner_set, samples, offset, static, decision, energy, verdicts)
+    return ComparatorResults(view, corner_set, samples, offset, static, decision, energy, verdicts, drifted, trim, cin)
 
 
-def _detail(row_id, corner, offset, static, decision, samples) -> dict:
+# ---------------------------------------------------------------- extraction ratio
+EXTRACTION_RATIO_ROWS = ("cmp.decision_time", "cmp.energy_per_decision", "cmp.energy_per_decision_p")
+
+
+def extraction_ratio(extracted: dict, schematic: dict):
+    """cmp.extraction_ratio: the largest extracted / schematic ratio over EXTRACTION_RATIO_ROWS at one corner; None
+    (not measured) when a schematic figure is missing. A figure that is not a positive finite number gives inf (it
+    can never pass), as does a ratio taken against one."""
+    if any(row not in schematic or schematic[row] is None for row in EXTRACTION_RATIO_ROWS):
+        return None
+    worst = -math.inf
+    for row in EXTRACTION_RATIO_ROWS:
+        ext, sch = extracted.get(row), schematic[row]
+        try:
+            ext, sch = float(ext), float(sch)
+        except (TypeError, ValueError):
+            return math.inf
+        if not (math.isfinite(ext) and math.isfinite(sch)) or ext <= 0 or sch <= 0:
+            return math.inf
+        worst = max(worst, ext / sch)
+    return worst
+
+
+def recorded_figures(view: str, corner: str, rows) -> dict:
+    """{row: value} of the figures recorded (build/results) for the comparator's `view` at `corner`."""
+    wanted = set(rows)
+    return {r["row"]: r["value"] for r in load_results(BLOCK)
+            if r["view"] == view and r["corner"] == corner and r["row"] in wanted}
+
+
+# ---------------------------------------------------------------- drift: calibrated at one corner, run at another
+@dataclass
+class DriftResult(OffsetResult):
+    """A chip calibrated at `calibrated_at` (its codes, its draws: the same job seeds, so the same mismatch) running
+    at `corner`: per draw the residual offset of each half at vcm_mid with those codes held (mode 1 of the offset
+    bench). `reference` is the calibration corner's OffsetResult."""
+    calibrated_at: str = CALIBRATION_CORNER
+    reference: OffsetResult = field(default=None, repr=False)
+
+    def figures_drift(self, lsb: float) -> dict:
+        """sigma(res_n - res_p) in LSB and in V, and each half's residual sigma (V), at the run corner."""
+        diff = self.sigma_diff_lsb(lsb)
+        return {"sigma_diff_lsb": diff, "sigma_diff": diff * lsb, "sigma_res_n": self.sigma_residual("n"),
+                "sigma_res_p": self.sigma_residual("p")}
+
+
+def drift_plans(view: str, reference: OffsetResult, corners: list) -> list:
+    """(corner, draws, seed, codes, folder) of each drift job: one a reference job and run corner, with that job's
+    seed (the same draws; mismatch draws do not depend on the corner, the fingerprint check shows it) and codes."""
+    plans = []
+    for corner in corners:
+        for job in reference.jobs:
+            codes = tuple([int(r[f"code_{h}"]) for r in job.samples] for h in ("n", "p"))
+            plans.append((corner, len(job.samples), job.seed, codes,
+                          f"{view}/drift/{corner.name}_from_{reference.corner.name}_job{job.job}"))
+    return plans
+
+
+def drift_runs(view: str, dut: Path, reference: OffsetResult, corners: list, spec: Spec) -> dict:
+    """drift(): {run corner name: DriftResult} for every corner in `corners`, its jobs in one corners.run_all pool."""
+    plans = drift_plans(view, reference, corners)
+
+    def run(plan):
+        corner, n, seed, codes, folder = plan
+        return offset_job(view, dut, corner, n, seed, 0, folder, spec, codes=codes)
+
+    done = run_all(plans, run)
+    out = {}
+    for (corner, *_), job in zip(plans, done):
+        out.setdefault(corner.name, []).append(job)
+    results = {}
+    for name, jobs in out.items():
+        for i, job in enumerate(jobs):
+            job.job = i
+        rows = [[r[c] for c in OFFSET_COLUMNS] for job in jobs for r in job.samples]
+        results[name] = DriftResult(spec.corners[name], jobs, np.array(rows, dtype=float),
+                                    reference.corner.name, reference)
+    return results
+
+
+def drift(view: str, dut_netlist: Path, reference: OffsetResult, corners=None, spec: Spec = None) -> dict:
+    """The drift figure: the chips of `reference` (an OffsetResult at the calibration corner, e.g.
+    measure_comparator(...).offset["tt"]), their calibrated codes held, run at each of `corners` (names or Corners;
+    default every CI corner but the reference's). Returns {corner name: DriftResult}; format_drift() gives the
+    datasheet's lines, DriftResult.figures_drift(lsb) the numbers."""
+    require_kit()
+    spec = spec or Spec()
+    dut = Path(dut_netlist).resolve()
+    if not dut.is_file():
+        raise SlopePairError(f"no DUT netlist {dut}")
+    names = corners or [c.name for c in spec.corner_set("ci") if c.name != reference.corner.name]
+    run_corners = []
+    for c in names:
+        name = c if isinstance(c, str) else c.name
+        if name not in spec.corners:
+            raise SlopePairError(f"unknown corner `{name}`")
+        run_corners.append(spec.corners[name])
+    return drift_runs(view, dut, reference, run_corners, spec)
+
+
+def format_drift(drifted: dict, spec: Spec) -> str:
+    """One line a run corner: sigma(res_n - res_p) of chips calibrated elsewhere, in LSB and mV (not a spec row)."""
+    lines = []
+    for name, res in drifted.items():
+        fig = res.figures_drift(spec.lsb(res.corner.vdd))
+        lines.append(f"drift: calibrated at {res.calibrated_at}, run at {name}: sigma(Vos,n - Vos,p) = "
+                     f"{fig['sigma_diff_lsb']:.4f} LSB ({fig['sigma_diff'] * 1e3:.3f} mV; residual sigma n "
+                     f"{fig['sigma_res_n'] * 1e3:.3f} mV, p {fig['sigma_res_p'] * 1e3:.3f} mV), {len(res.samples)} "
+                     f"draws (reported, not a spec row; cmp.offset_sigma_diff's limit is "
+                     f"{spec.rows['cmp.offset_sigma_diff'].limit_text()})")
+    return "\n".join(lines)
+
+
+def calibration_summary(res: OffsetResult, lsb: float) -> dict:
+    """The calibration's details at a corner: untrimmed difference, residual sigmas, codes and decisions a half."""
+    out = {"sigma_diff_untrimmed_lsb": res.sigma_diff_untrimmed_lsb(lsb)}
+    for h in ("n", "p"):
+        ndec = res.column(f"ndec_{h}")
+        out[f"sigma_res_{h}"] = res.sigma_residual(h)
+        out[f"decisions_{h}"] = {"mean": float(np.mean(ndec)), "min": int(ndec.min()), "max": int(ndec.max())}
+        out[f"codes_{h}"] = [int(c) for c in res.codes(h)]
+        out[f"invalid_{h}"] = int((~res.calibrated(h)).sum())
+        out[f"undecided_votes_{h}"] = int(res.column(f"nuc_{h}").sum())
+    return out
+
+
+def _detail(row_id, corner, offset, static, decision, samples, spec=None, schematic=None, figures=None) -> dict:
+    if row_id == "cmp.extraction_ratio":
+        return {"extracted": {r: figures[r] for r in EXTRACTION_RATIO_ROWS}, "schematic": schematic}
     if row_id.startswith("cmp.offset_sigma"):
         res = offset[corner.name]
-        return {"samples": samples, "seeds": [j.seed for j in res.jobs],
-                "sigma": {name: res.sigma(m) for m, name in enumerate(MEASUREMENTS)},
-                "invalid_draws": {name: int((~res.valid(m)).sum()) for m, name in enumerate(MEASUREMENTS)},
-                "runs": [str(j.run_dir) for j in res.jobs]}
+        detail = {"samples": samples, "seeds": [j.seed for j in res.jobs],
+                  "sigma": {name: res.sigma(m) for m, name in enumerate(MEASUREMENTS)},
+                  "invalid_draws": {name: int((~res.valid(m)).sum()) for m, name in enumerate(MEASUREMENTS)},
+                  "runs": [str(j.run_dir) for j in res.jobs]}
+        if row_id == "cmp.offset_sigma_diff":
+            detail["calibration"] = calibration_summary(res, spec.lsb(corner.vdd))
+        return detail
     if row_id == "cmp.static_current":
         res = static[corner.name]
         return {"rows": res.rows, "run": str(res.run_dir)}
@@ -435,7 +796,95 @@ def format_results(res: ComparatorResults, spec: Spec) -> str:
     for corner, verdict, binding in sorted(res.verdicts, key=lambda v: (not v[2], v[1].row, v[0])):
         lines.append(f"  {'PASS' if verdict.passed else 'FAIL'} [{'binding' if binding else 'stretch'}] {corner}: "
                      f"{verdict.text}")
+    for name, off in res.offset.items():
+        lsb = spec.lsb(off.corner.vdd)
+        cal = calibration_summary(off, lsb)
+        lines.append(f"  detail {name}: untrimmed sigma(Vos,n - Vos,p) {cal['sigma_diff_untrimmed_lsb']:.4f} LSB; "
+                     f"calibrated residual sigma n {cal['sigma_res_n'] * 1e3:.3f} mV, p {cal['sigma_res_p'] * 1e3:.3f} "
+                     f"mV; decisions a calibration n {cal['decisions_n']['mean']:.2f} "
+                     f"({cal['decisions_n']['min']}..{cal['decisions_n']['max']}), p {cal['decisions_p']['mean']:.2f} "
+                     f"({cal['decisions_p']['min']}..{cal['decisions_p']['max']}); undecided votes n "
+                     f"{cal['undecided_votes_n']}, p {cal['undecided_votes_p']}")
+    if res.drift:
+        lines += ["  " + line for line in format_drift(res.drift, spec).splitlines()]
     return "\n".join(lines)
+
+
+def datasheet_notes(results: dict, spec: Spec) -> str:
+    """Markdown for the datasheet beyond the rows, from {view: ComparatorResults}: the calibration (untrimmed and
+    residual spreads, decisions a calibration), the drift, the trim's weights, steps and ranges, the input capacitance
+    by state, and the extracted/schematic ratios of decision time and energy."""
+    from .comparator_trim import UNTRIMMED
+
+    views = [v for v in VIEWS if v in results]
+    corners = [c for c in spec.corner_set(results[views[0]].corner_set)] if views else []
+    out = ["## Calibration, trim and input capacitance", "",
+           "Calibration: each half at vcm = VDD/2 with the inputs tied, the procedure of the block README (6-bit "
+           "search, majority of 3 with early exit), on every Monte Carlo draw; residual = the offset at the calibrated "
+           "code. Untrimmed = code 32.", "",
+           "| corner | view | untrimmed σ(n − p) | residual σ n / p | residual σ(n − p) | decisions a calibration n / p |",
+           "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for view in views:
+            off = results[view].offset.get(corner.name)
+            if off is None:
+                continue
+            lsb = spec.lsb(corner.vdd)
+            cal = calibration_summary(off, lsb)
+            diff = off.sigma_diff_lsb(lsb)
+            out.append(f"| {corner.name} | {view} | {cal['sigma_diff_untrimmed_lsb']:.3f} LSB | "
+                       f"{cal['sigma_res_n'] * 1e3:.3f} / {cal['sigma_res_p'] * 1e3:.3f} mV | {diff:.4f} LSB "
+                       f"({diff * lsb * 1e3:.3f} mV) | {cal['decisions_n']['mean']:.1f} / "
+                       f"{cal['decisions_p']['mean']:.1f} |")
+    drift_lines = [f"- {view}: " + line for view in views
+                   for line in format_drift(results[view].drift, spec).splitlines()]
+    if drift_lines:
+        out += ["", "Drift (a chip calibrated at tt running at another corner; reported, not a row):", ""] + drift_lines
+    out += ["", "Trim (nominal devices, vcm = VDD/2): the bit weights d_0..d_5 (half the offset moved by flipping each "
+            "bit of code 32), the largest step between adjacent codes and the range from code 32 to codes 0 / 63.", "",
+            "| corner | view | half | d_0 .. d_5 (µV) | largest step | range to 0 / to 63 |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for view in views:
+            tr = results[view].trim.get(corner.name)
+            if tr is None:
+                continue
+            for name, half in tr.halves.items():
+                d = half.weights()
+                st = half.steps()
+                r = half.ranges()
+                out.append(f"| {corner.name} | {view} | {name} | {' '.join(f'{w * 1e6:.0f}' for w in d)} | "
+                           f"{max(st) * 1e3:.3f} mV = {max(st) / tr.lsb:.4f} LSB | {r[0] * 1e3:.2f} / "
+                           f"{r[63] * 1e3:.2f} mV |")
+    out += ["", "Input capacitance (AC at the operating point; the larger of inp and inn), worst over common modes and "
+            "sel for each state: reset (clk low), balanced (clk high, inputs equal: the evaluating pair), decided.", "",
+            "| corner | view | reset | balanced | decided | worst state |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for view in views:
+            ci = results[view].cin.get(corner.name)
+            if ci is None or not ci.states():
+                continue
+            by_state = {}
+            for f, sel, state, cp, cn in ci.states():
+                key = state.split()[0]
+                by_state[key] = max(by_state.get(key, 0.0), cp, cn)
+            f, sel, state, cp, cn = ci.worst()
+            out.append(f"| {corner.name} | {view} | {by_state.get('reset', math.nan) * 1e15:.1f} fF | "
+                       f"{by_state.get('balanced', math.nan) * 1e15:.1f} fF | {by_state.get('decided', math.nan) * 1e15:.1f}"
+                       f" fF | {state}, sel {sel}, vcm {f:.2f} VDD |")
+    if "schematic" in results and "extracted" in results:
+        out += ["", "Extracted / schematic, per row (cmp.extraction_ratio is the largest):", "",
+                "| corner | " + " | ".join(EXTRACTION_RATIO_ROWS) + " |", "|---|" + "---|" * len(EXTRACTION_RATIO_ROWS)]
+        for corner in corners:
+            cells = []
+            for row in EXTRACTION_RATIO_ROWS:
+                vals = {}
+                for view in ("schematic", "extracted"):
+                    vals[view] = next((v.value for c, v, _ in results[view].verdicts if c == corner.name and v.row == row),
+                                      None)
+                ok = all(isinstance(v, float) and math.isfinite(v) and v > 0 for v in vals.values())
+                cells.append(f"{vals['extracted'] / vals['schematic']:.2f}" if ok else "-")
+            out.append(f"| {corner.name} | " + " | ".join(cells) + " |")
+    return "\n".join(out) + "\n"
 
 
 def schematic_netlist(folder: str = "schematic/dut") -> Path:
@@ -461,6 +910,9 @@ def main(argv=None) -> int:
                         help="short: the spec's samples.ci draws a corner, one ramped draw a job; "
                              "long: samples.full draws, every draw ramped")
     parser.add_argument("--no-record", action="store_true", help="do not store the figures in build/results")
+    parser.add_argument("--drift", action="store_true",
+                        help=f"also the drift figure (codes calibrated at {CALIBRATION_CORNER}, run at the other "
+                             "corners); the long form always runs it")
     args = parser.parse_args(argv)
     try:
         require_kit()
@@ -470,7 +922,8 @@ def main(argv=None) -> int:
         dut = args.dut or schematic_netlist()
         long = args.form == "long"
         res = measure_comparator(args.view, dut, "ci", spec.samples["full" if long else "ci"], record=not args.no_record,
-                                 spec=spec, ramp_samples=None if long else SHORT_RAMP_SAMPLES)
+                                 spec=spec, ramp_samples=None if long else SHORT_RAMP_SAMPLES,
+                                 drift=long or args.drift)
         print(format_results(res, spec))
         checks = cross_checks(res, spec)
         for check in checks:

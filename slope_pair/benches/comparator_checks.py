@@ -11,8 +11,9 @@ import math
 import numpy as np
 
 from ..agree import Agreement, close, every, sample_sigma
+from .comparator_trim import cin_checks, trim_checks, trim_flags
 from .comparator import (DECISION, DECISION_CYCLES, MARGINAL, MEASUREMENTS, NUMERIC_SLACK, OFFSET, ComparatorResults,
-                         OffsetResult, decision_conditions)
+                         HALF_COLUMNS, OffsetResult, calibration_conditions, decision_conditions, pfet_half_points)
 
 # Tolerances, each tight enough to catch a factor of 2, a swapped sign or edge, and min for max.
 EXACT = 1e-9  # a figure recomputed here from the same verified numbers: floating-point agreement
@@ -28,6 +29,12 @@ ENERGY_WINDOW_AGREE = 0.005  # ngspice integ vs trapezoid here over the same win
 ENERGY_SECOND_AGREE = 0.035
 SYSTEMATIC_MC_SIGMAS = 4  # nominal offset vs the Monte Carlo mean: 4 standard errors ...
 SYSTEMATIC_MC_FLOOR = 0.3e-3  # ... plus the two searches' resolutions (V)
+# The calibration leaves Vos(c) in (0, step]: a residual below -check_delta (the fixed-input checks' margin, beyond the
+# threshold's memory of the previous decision) means the search went the wrong way.
+RESIDUAL_FLOOR = -OFFSET["check_delta"]
+# The fingerprints of two runs that drew the same mismatch agree to ngspice's printed digits (six significant).
+FINGERPRINT_AGREE = 2e-5
+HALVES = ("n", "p")
 # Decisions expected at Vos - d (after a p decision) and Vos + d (after an n decision). The first of the three cycles,
 # at Vos + d straight after the operating point, is a warm-up and is not judged: the first decision after a long idle
 # differs from a clocked one (at ff_hot by more than 0.1 mV for some nFET-half draws; README).
@@ -89,9 +96,17 @@ def fixed_input_check(name: str, cases) -> Agreement:
                         for label, valid, f0, f1, f2 in cases], detail=f"at Vos +- {OFFSET['check_delta'] * 1e3:g} mV")
 
 
-def rebuild_offset_figures(offsets: dict, valid: dict, lsb: float) -> dict:
-    """The three offset rows from per-measurement draws (m -> list of offsets, m -> list of valid flags), with this
-    module's own sigma and aggregation: each half the larger sigma of its two common modes, the difference at mid-rail
+def _paired_diff_sigma(a: list, b: list, ok_a: list, ok_b: list, lsb: float) -> float:
+    """sigma(a - b) draw by draw in LSB; inf on an invalid draw, unequal lengths or fewer than two draws."""
+    if all(ok_a) and all(ok_b) and len(a) == len(b) == len(ok_a) == len(ok_b):
+        return sample_sigma([x - y for x, y in zip(a, b)]) / lsb
+    return math.inf
+
+
+def rebuild_offset_figures(offsets: dict, valid: dict, residuals: dict, calibrated: dict, lsb: float) -> dict:
+    """The three offset rows from the draws, with this module's own sigma and aggregation: offsets / valid (m -> list
+    of untrimmed offsets / valid flags) give each half the larger sigma of its two common modes; residuals /
+    calibrated (half 'n', 'p' -> list of residual offsets after calibration / valid flags) give the difference row,
     taken draw by draw. An invalid draw or fewer than two draws gives inf."""
 
     def sigma(m):
@@ -100,32 +115,62 @@ def rebuild_offset_figures(offsets: dict, valid: dict, lsb: float) -> dict:
     def worse(a, b):
         return a if a >= b else b
 
-    if all(valid[0]) and all(valid[1]) and len(offsets[0]) == len(offsets[1]):
-        diff = sample_sigma([n - p for n, p in zip(offsets[0], offsets[1])]) / lsb
-    else:
-        diff = math.inf
     return {"cmp.offset_sigma_n": worse(sigma(0), sigma(2)), "cmp.offset_sigma_p": worse(sigma(1), sigma(3)),
-            "cmp.offset_sigma_diff": diff}
+            "cmp.offset_sigma_diff": _paired_diff_sigma(residuals["n"], residuals["p"], calibrated["n"],
+                                                        calibrated["p"], lsb)}
 
 
-def offset_figure_checks(prefix: str, reported: dict, offsets: dict, valid: dict, lsb: float,
-                         rel: float = EXACT) -> list:
-    """Each reported offset row against the same row rebuilt from the draws' offsets (every one verified by the
-    fixed-input check), within `rel`."""
-    rebuilt = rebuild_offset_figures(offsets, valid, lsb)
+def offset_figure_checks(prefix: str, reported: dict, offsets: dict, valid: dict, residuals: dict, calibrated: dict,
+                         lsb: float, rel: float = EXACT) -> list:
+    """Each reported offset row against the same row rebuilt from the draws (every untrimmed offset and residual
+    verified by its fixed-input check, every residual by its sign and the code decisions), within `rel`."""
+    rebuilt = rebuild_offset_figures(offsets, valid, residuals, calibrated, lsb)
     if set(reported) != set(rebuilt):
         return [Agreement(f"{prefix}", False, f"reported rows {sorted(reported)}, rebuilt {sorted(rebuilt)}")]
     return [close(f"{prefix} [{row}]", reported[row], rebuilt[row], rel=rel) for row in sorted(rebuilt)]
 
 
-def bench_summary_checks(prefix: str, summary: dict, offsets: dict, valid: dict, lsb: float) -> list:
+def bench_summary_checks(prefix: str, summary: dict, offsets: dict, valid: dict, residuals: dict, calibrated: dict,
+                         lsb: float) -> list:
     """The sigmas ngspice wrote in a job's summary (the row CACE reads) against the same job's draws rebuilt here."""
-    rebuilt = rebuild_offset_figures(offsets, valid, lsb)
+    rebuilt = rebuild_offset_figures(offsets, valid, residuals, calibrated, lsb)
     pairs = [("sigma_n", rebuilt["cmp.offset_sigma_n"]), ("sigma_p", rebuilt["cmp.offset_sigma_p"]),
-             ("sigma_diff", rebuilt["cmp.offset_sigma_diff"])]
+             ("sigma_diff", rebuilt["cmp.offset_sigma_diff"]),
+             ("sigma_diff_untrimmed", _paired_diff_sigma(offsets[0], offsets[1], valid[0], valid[1], lsb))]
     pairs += [(f"sigma_{name}", sample_sigma(offsets[m]) if all(valid[m]) else math.inf)
               for m, name in enumerate(MEASUREMENTS)]
+    pairs += [(f"sigma_res_{h}", sample_sigma(residuals[h]) if all(calibrated[h]) else math.inf) for h in HALVES]
     return [close(f"{prefix} [{key}]", summary[key], value, rel=BENCH_PRINT) for key, value in pairs]
+
+
+def code_decision_check(name: str, cases, max_code: int) -> Agreement:
+    """cases: (label, code c, decision at c with the inputs at -d, decision at c + 1 with +d), decisions 1 = p, 0 = n,
+    0.5 = neither or both, -1 = not run. The calibration claims Vos(c) > 0 > Vos(c + 1): c must decide n and c + 1 p,
+    after a warm-up at c. At c = 0 (a code the search never tried) the first is not run, at the last code the second;
+    a decision run where it should not be, or missing where it should, fails."""
+    items = []
+    for label, code, at_c, at_next in cases:
+        code = int(code)
+        want_c = -1.0 if code == 0 else 0.0
+        want_next = -1.0 if code == max_code else 1.0
+        ok = 0 <= code <= max_code and at_c == want_c and at_next == want_next
+        items.append((f"{label}: code {code}, decisions {at_c:g} / {at_next:g}", ok))
+    return every(name, items, detail=f"n at c, p at c + 1, inputs -+ {OFFSET['check_delta'] * 1e3:g} mV")
+
+
+def residual_sign_check(name: str, cases) -> Agreement:
+    """cases: (label, calibration and search valid, residual). The search leaves Vos(c) in (0, step]: every residual
+    must be valid and at least RESIDUAL_FLOOR."""
+    return every(name, [(f"{label}: {vres * 1e3:.3f} mV", bool(ok) and vres >= RESIDUAL_FLOOR)
+                        for label, ok, vres in cases], detail=f"residual >= {RESIDUAL_FLOOR * 1e3:g} mV")
+
+
+def fingerprint_check(name: str, cases) -> Agreement:
+    """cases: (label, fingerprint of one run, fingerprint of the other, for the same draw): two runs drew the same
+    mismatch when every fingerprint (a Vth shift difference, V) agrees to FINGERPRINT_AGREE; a zero fingerprint (no
+    mismatch drawn) fails."""
+    return every(name, [(f"{label}: {a * 1e3:.5f} / {b * 1e3:.5f} mV",
+                         a != 0 and abs(a - b) <= FINGERPRINT_AGREE * abs(a)) for label, a, b in cases])
 
 
 def ramp_check(name: str, cases, step: float, interval: float) -> Agreement:
@@ -146,21 +191,40 @@ def ramp_check(name: str, cases, step: float, interval: float) -> Agreement:
 
 
 def _draw_columns(rows: list) -> tuple:
-    """(offsets, valid) by measurement m from the rows as the bench wrote them (not through OffsetResult, whose
-    accessors make the reported figure)."""
+    """(offsets, valid, residuals, calibrated): the untrimmed offsets and flags by measurement m, the residuals and
+    flags by half, from the rows as the bench wrote them (not through OffsetResult, whose accessors make the reported
+    figure). A half counts when its residual search was valid."""
     return ({m: [float(r[f"vb{m}"]) for r in rows] for m in range(4)},
-            {m: [r[f"okb{m}"] > 0.5 for r in rows] for m in range(4)})
+            {m: [r[f"okb{m}"] > 0.5 for r in rows] for m in range(4)},
+            {h: [float(r[f"vres_{h}"]) for r in rows] for h in HALVES},
+            {h: [r[f"okres_{h}"] > 0.5 for r in rows] for h in HALVES})
 
 
-def offset_checks(corner: str, res: OffsetResult, lsb: float) -> list:
-    """The fixed-input check of every draw, the reported rows against the rows rebuilt from the bench's own lines, the
-    bench's summary of each job against that job's lines, and the ramped draws."""
+def calibration_checks(corner: str, res: OffsetResult, max_code: int) -> list:
+    """The calibration's second methods over every draw and half: the residual held fixed -+ check_delta decides n, p
+    (as the untrimmed offsets), the decisions at c and c + 1, and the residual's sign."""
+    cases = [(f"{h} job {job.job} draw {int(r['k'])}", {q: r[f"{q}_{h}"] for q in HALF_COLUMNS})
+             for job in res.jobs for r in job.samples for h in HALVES]
+    return [
+        fixed_input_check(f"{corner}: calibration residual fixed inputs",
+                          [(label, q["okres"] > 0.5, q["rf0"], q["rf1"], q["rf2"]) for label, q in cases]),
+        code_decision_check(f"{corner}: calibration code decisions",
+                            [(label, q["code"], q["dc"], q["dc1"]) for label, q in cases], max_code),
+        residual_sign_check(f"{corner}: calibration residual sign",
+                            [(label, q["okres"] > 0.5, q["vres"]) for label, q in cases]),
+    ]
+
+
+def offset_checks(corner: str, res: OffsetResult, lsb: float, max_code: int = 63) -> list:
+    """The fixed-input check of every draw, the calibration's checks, the reported rows against the rows rebuilt from
+    the bench's own lines, the bench's summary of each job against that job's lines, and the ramped draws."""
     rows = [r for job in res.jobs for r in job.samples]
     fixed = [(f"{meas} job {job.job} draw {int(r['k'])}", r[f"okb{m}"] > 0.5, r[f"f0{m}"], r[f"f1{m}"], r[f"f2{m}"])
              for job in res.jobs for r in job.samples for m, meas in enumerate(MEASUREMENTS)]
     out = [fixed_input_check(f"{corner}: offset fixed inputs", fixed)]
-    offsets, valid = _draw_columns(rows)
-    out += offset_figure_checks(f"{corner}: offset figure vs verified draws", res.figures(lsb), offsets, valid, lsb)
+    out += calibration_checks(corner, res, max_code)
+    out += offset_figure_checks(f"{corner}: offset figure vs verified draws", res.figures(lsb), *_draw_columns(rows),
+                                lsb)
     for job in res.jobs:
         out += bench_summary_checks(f"{corner}: offset bench summary vs draws [job {job.job}]", job.summary,
                                     *_draw_columns(job.samples), lsb)
@@ -232,6 +296,55 @@ def energy_checks(corner: str, reported: float, bench_cycles: list, wave_cycles:
     return out
 
 
+def energy_p_checks(corner: str, reported: float, bench: list, wave: list) -> list:
+    """cmp.energy_per_decision_p. bench: (point label, the bench's four cycle energies) for each grid point where the
+    pFET half decides; wave: the same points' four cycles integrated here from their waveforms. Each cycle must agree
+    within ENERGY_WINDOW_AGREE; the figure (the bench's summary) must be the worst bench cycle over the points,
+    rebuilt here, to the printed digits, and the worst waveform cycle within ENERGY_WINDOW_AGREE."""
+    pairs = []
+    for (label, cycles), (_, found) in zip(bench, wave):
+        pairs += [(f"{label} cycle {c + 1}", a, b) for c, (a, b) in enumerate(zip(cycles, found))]
+    complete = len(bench) == len(wave) and all(len(c) == len(f) for (_, c), (_, f) in zip(bench, wave))
+    out = [every(f"{corner}: energy p integral vs trapezoid",
+                 [(f"{label}: {a:.4g} / {b:.4g} J", abs(a - b) <= ENERGY_WINDOW_AGREE * abs(a))
+                  for label, a, b in pairs] if complete else [])]
+
+    def worst(values):
+        best = -math.inf
+        for v in values:
+            if not math.isfinite(v):
+                return math.nan
+            best = v if v > best else best
+        return best if values else math.nan
+
+    out.append(close(f"{corner}: energy p figure vs worst bench cycle", reported,
+                     worst([a for _, a, _ in pairs]), rel=BENCH_PRINT, unit=" J"))
+    out.append(close(f"{corner}: energy p figure vs worst waveform cycle", reported,
+                     worst([b for _, _, b in pairs]), rel=ENERGY_WINDOW_AGREE, unit=" J"))
+    return out
+
+
+def drift_checks(corner: str, res, lsb: float) -> list:
+    """A DriftResult: every draw drew the reference run's mismatch (fingerprints, draw by draw), every drift residual
+    held fixed -+ check_delta decides n, p, and the drift figure rebuilt from those residuals."""
+    ref_rows = [r for job in res.reference.jobs for r in job.samples]
+    rows = [r for job in res.jobs for r in job.samples]
+    same = [(f"{key} draw {i}", ref[key], mine[key]) for i, (ref, mine) in enumerate(zip(ref_rows, rows))
+            for key in ("fpn", "fpp")] if len(ref_rows) == len(rows) else []
+    out = [fingerprint_check(f"{corner}: drift same mismatch as {res.calibrated_at}", same)]
+    out.append(fixed_input_check(f"{corner}: drift residual fixed inputs",
+                                 [(f"{h} draw {i}", r[f"okres_{h}"] > 0.5, r[f"rf0_{h}"], r[f"rf1_{h}"], r[f"rf2_{h}"])
+                                  for i, r in enumerate(rows) for h in HALVES]))
+    codes_held = [(f"{h} draw {i}", ref[f"code_{h}"] == mine[f"code_{h}"])
+                  for i, (ref, mine) in enumerate(zip(ref_rows, rows)) for h in HALVES]
+    out.append(every(f"{corner}: drift codes held", codes_held if len(ref_rows) == len(rows) else []))
+    residuals = {h: [float(r[f"vres_{h}"]) for r in rows] for h in HALVES}
+    ok = {h: [r[f"okres_{h}"] > 0.5 for r in rows] for h in HALVES}
+    out.append(close(f"{corner}: drift figure vs verified residuals", res.figures_drift(lsb)["sigma_diff_lsb"],
+                     _paired_diff_sigma(residuals["n"], residuals["p"], ok["n"], ok["p"], lsb), rel=EXACT))
+    return out
+
+
 def systematic_checks(corner: str, reported_lsb: float, points: list, lsb: float) -> list:
     """points: dicts vos, okb, f0, f1, f2 of the grid. The reported figure must be the largest |offset| of the grid in
     LSB (a search that did not settle counts as 1000 LSB, as the bench counts it), and each point's offset, held fixed
@@ -297,10 +410,18 @@ def cross_checks(res: ComparatorResults, spec) -> list:
     limit = spec.rows["cmp.static_current"].max
     conditions = decision_conditions(spec)
     out = []
+    max_code = 2 ** calibration_conditions(spec)["trim_bits"] - 1
     for name, off in res.offset.items():
-        out += offset_checks(name, off, spec.lsb(spec.corners[name].vdd))
+        out += offset_checks(name, off, spec.lsb(spec.corners[name].vdd), max_code)
+    for name, dr in getattr(res, "drift", {}).items():
+        out += drift_checks(name, dr, spec.lsb(spec.corners[name].vdd))
     for name, st in res.static.items():
         out += static_checks(name, st.rows, st.figure(), limit)
+    for name, tr in getattr(res, "trim", {}).items():
+        # trim_flags: the offset falls with the code at every code (the issue's monotonic trim) -- a check here
+        out += trim_checks(name, tr) + trim_flags(name, tr)
+    for name, ci in getattr(res, "cin", {}).items():
+        out += cin_checks(name, ci)
     for name, dec in res.decision.items():
         vdd = dec.corner.vdd
         meas, found = [], []
@@ -319,6 +440,10 @@ def cross_checks(res: ComparatorResults, spec) -> list:
                                  cycle_energies(wave, vdd, dec.clock), second)
         else:
             out.append(Agreement(f"{name}: energy", False, "no single energy point or no second energy run"))
+        mine = pfet_half_points(dec.points, conditions)
+        bench = [(f"vcm {p['f']:.3f}", [p[f"e{c}"] for c in range(1, DECISION_CYCLES + 1)]) for p in mine]
+        wave = [(f"vcm {p['f']:.3f}", cycle_energies(dec.waves[dec.points.index(p)], vdd, dec.clock)) for p in mine]
+        out += energy_p_checks(name, dec.figures()["cmp.energy_per_decision_p"], bench, wave)
         out += systematic_checks(name, dec.figures()["cmp.offset_systematic"], dec.points, dec.lsb)
         out += decision_error_check(name, dec.figures()["cmp.decision_errors"], dec.points, dec.cycles,
                                     conditions["vin_diff"])

@@ -9,6 +9,7 @@ Modules (one job each):
   ecg          the seeded generator of the ECG-like cases and test tones committed in tests/cases/model/
   sampler      Events (t, held v, kind) and the two extrema samplers: ideal, and the thesis's front end (Fig. 6.5)
   sar          the 8-bit SAR with the MSB-selected comparator half, the extrema-enhanced skip, and its mutants
+  calibration  each comparator half's 6-bit offset trim and the calibration the SAR logic runs (residual, drift)
   transfer     code edges, DNL and INL (endpoint fit), input range, and their Monte Carlo statistics
   tdc          the ring-oscillator TDC: 10-bit counter cleared by each event, saturating overflow
   buffer       the 8 x 18-bit gain-cell FIFO: full policy, wake read-out, retention and refresh

@@ -20,10 +20,12 @@ Conventions (those of sar.py; voltages in V):
                   code = 0
                   for i = bits - 1 down to 0:
                       code |= 1 << i                      # try the bit
-                      ups = number of outp in `votes` clocks (odd; majority against noise)
-                      if ups > votes // 2: code &= ~(1 << i)   # outp: Vos(code) < -e_tie, too far: drop the bit
+                      clock until one outcome has a majority of `votes` (odd; against noise): two equal
+                      decisions end a step of 3, a third only on a split
+                      if the majority is outp: code &= ~(1 << i)   # Vos(code) < -e_tie, too far: drop the bit
                   store code (held until the next calibration)
-              bits * votes decisions a half (18 for 6 bits and 3 votes), no early stop. Noise-free, a decision says
+              bits * (votes + 1) / 2 to bits * votes decisions a half (12 to 18 for 6 bits and 3 votes); the early
+              stop never changes the majority. Noise-free, a decision says
               outp iff -e_tie > Vos(code), so the search calibrates Vos0 + e_tie: each half's residual is biased by
               +step/2 on average (it lies in [0, step) before e_tie, a tie keeps the bit), and e_tie moves both
               halves alike, so it cancels in Vos,n - Vos,p.
@@ -53,22 +55,22 @@ VOTES = 3
 UNTRIMMED_CODE = 1 << (TRIM_BITS - 1)  # 32: the register's reset value
 HALVES = ("n", "p")
 
-# Trim weights d_i in mV, bit 0 first, one table per CI corner. tt: measured on the schematic (nominal devices,
-# vcm = VDD/2), the offset moved by each trim bit alone. ss_cold and ff_hot: the tt table scaled by the ratio the
-# same measurement gave at that corner (nFET x0.69 / x1.28, pFET x0.72 / x1.18), rounded to 0.1 uV; replace each
-# table by its corner's measured one when it exists. tests/test_model_calibration.py checks every table reaches every
-# offset in its range with no gap wider than 2 d_0 (+10 %).
+# Trim weights d_i in mV, bit 0 first, one table per CI corner: measured on the schematic by the trim bench
+# (slope_pair.benches.comparator_trim, nominal devices, vcm = VDD/2): half the offset moved by flipping each bit of
+# code 32 alone. The pFET half's bits 0 and 1 are those of its final sizing (A0 0.63/0.185, A1 0.63/0.22), measured the
+# same way by the bench's deck on the sized schematic. The datasheet's trim section prints the bench's current figures;
+# tests/test_model_calibration.py checks every table falls with the code at every step (no gap, no overlap).
 TRIM_WEIGHTS_MV_TT = {
-    "n": (0.19, 0.39, 0.715, 1.43, 2.86, 5.63),
-    "p": (0.21, 0.405, 0.67, 1.34, 2.68, 5.34),
+    "n": (0.258, 0.418, 0.885, 1.785, 3.576, 7.198),
+    "p": (0.216, 0.428, 0.948, 1.890, 3.773, 7.563),
 }
 TRIM_WEIGHTS_MV_SS_COLD = {
-    "n": (0.1311, 0.2691, 0.4933, 0.9867, 1.9734, 3.8847),
-    "p": (0.1512, 0.2916, 0.4824, 0.9648, 1.9296, 3.8448),
+    "n": (0.203, 0.328, 0.627, 1.277, 2.587, 5.197),
+    "p": (0.105, 0.213, 0.660, 1.330, 2.669, 5.339),
 }
 TRIM_WEIGHTS_MV_FF_HOT = {
-    "n": (0.2432, 0.4992, 0.9152, 1.8304, 3.6608, 7.2064),
-    "p": (0.2478, 0.4779, 0.7906, 1.5812, 3.1624, 6.3012),
+    "n": (0.326, 0.523, 1.123, 2.265, 4.511, 9.032),
+    "p": (0.289, 0.574, 1.115, 2.218, 4.414, 8.873),
 }
 TRIM_WEIGHTS_MV = {"tt": TRIM_WEIGHTS_MV_TT, "ss_cold": TRIM_WEIGHTS_MV_SS_COLD, "ff_hot": TRIM_WEIGHTS_MV_FF_HOT}
 
@@ -175,7 +177,7 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
     noise: V rms a decision; rng: its generator (default numpy.random.default_rng(0)), one normal draw a chip and
     decision, bit by bit from the top and vote by vote; no draw at all when noise = 0. e_tie: the tied inputs' error
     (V, the same for both halves). Returns (code, decisions): the stored codes (int, shape of vos0) and the
-    comparator clocks each chip took (bits * votes).
+    comparator clocks each chip took (bits * (votes + 1) / 2 without noise, up to bits * votes).
     """
     w = check_weights(weights, bits)
     vos0 = _check_offsets(vos0)
@@ -190,12 +192,18 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
     for i in range(bits - 1, -1, -1):
         trial = code | (1 << i)
         vos = trim_offset(vos0, trial, w, stuck, bits)
+        need = votes // 2 + 1  # a majority: the step ends once one outcome has it (the rest cannot change it)
         ups = np.zeros(vos0.shape, dtype=np.int64)
+        downs = np.zeros(vos0.shape, dtype=np.int64)
         for _ in range(votes):
+            active = (ups < need) & (downs < need)
+            # every chip draws every vote, used or not, so the draws do not depend on which chips stopped early
             z = rng.standard_normal(vos0.shape) if noise > 0 else 0.0
-            ups += (0.0 - e_tie) > vos + noise * z  # outp
-            decisions += 1
-        code = np.where(ups > votes // 2, code, trial)  # a majority of outp: the bit went too far
+            outp = (0.0 - e_tie) > vos + noise * z
+            ups += outp & active
+            downs += ~outp & active
+            decisions += active
+        code = np.where(ups >= need, code, trial)  # a majority of outp: the bit went too far
     return code, decisions
 
 
@@ -385,7 +393,7 @@ def report(chips: int = 2000, seed: int = None, sigma: float = REPORT_SIGMA, noi
         f"seed {seed}: "
         f"Vos0 ~ N(0, {sigma * 1e3:.2f} mV) a half, the same at every corner; comparator noise "
         f"{noise * 1e3:.2f} mV rms a decision; e_tie {e_tie * 1e3:g} mV.",
-        "Weights: TRIM_WEIGHTS_MV (tt measured on the schematic; ss_cold, ff_hot scaled from tt until measured).",
+        "Weights: TRIM_WEIGHTS_MV (measured on the schematic at each corner by the trim bench).",
         "",
         f"Trim: step = residual bound (cmp.trim_step <= {rows_spec['cmp.trim_step'].max:g} LSB); range = the smaller "
         f"reach from code {UNTRIMMED_CODE} (cmp.trim_range >= {rows_spec['cmp.trim_range'].min:g} sigma), in units of "

@@ -75,7 +75,7 @@ C {lab_pin.sym} -500 780 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N -500 750 -500 780 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MA0X
 W=0.63
-L=0.2
+L=0.185
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -97,7 +97,7 @@ N 20 -560 60 -560 {lab=VDD}
 C {lab_pin.sym} 60 -560 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -560 0 0 {name=MA0Y
 W=0.63
-L=0.2
+L=0.185
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,7 +163,7 @@ N 770 -560 810 -560 {lab=VDD}
 C {lab_pin.sym} 810 -560 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -310 0 0 {name=MA1X
 W=0.63
-L=0.25
+L=0.22
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -185,7 +185,7 @@ N 20 -310 60 -310 {lab=VDD}
 C {lab_pin.sym} 60 -310 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -310 0 0 {name=MA1Y
 W=0.63
-L=0.25
+L=0.22
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

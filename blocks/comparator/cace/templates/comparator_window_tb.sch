@@ -70,6 +70,43 @@ C {gnd.sym} 400 -270 0 0 {name=gCoutn lab=GND}
 C {capa.sym} 500 -300 0 0 {name=Cdone m=1 value=CACE\{cload\}}
 C {lab_pin.sym} 500 -330 0 0 {name=l_done_500_330 sig_type=std_logic lab=done}
 C {gnd.sym} 500 -270 0 0 {name=gCdone lab=GND}
+T {trim codes (tn0..tn5 nFET half, tp0..tp5 pFET half; code = sum t_i 2^i): 32 on both halves, the untrimmed code (bit 5 = VDD)} -1300 560 0 0 0.3 0.3 {}
+C {vsource.sym} -1280 680 0 0 {name=Vtn0 value="0" savecurrent=false}
+C {lab_pin.sym} -1280 650 0 0 {name=l_tn0_1280_650 sig_type=std_logic lab=tn0}
+C {gnd.sym} -1280 710 0 0 {name=gVtn0m lab=GND}
+C {vsource.sym} -1160 680 0 0 {name=Vtn1 value="0" savecurrent=false}
+C {lab_pin.sym} -1160 650 0 0 {name=l_tn1_1160_650 sig_type=std_logic lab=tn1}
+C {gnd.sym} -1160 710 0 0 {name=gVtn1m lab=GND}
+C {vsource.sym} -1040 680 0 0 {name=Vtn2 value="0" savecurrent=false}
+C {lab_pin.sym} -1040 650 0 0 {name=l_tn2_1040_650 sig_type=std_logic lab=tn2}
+C {gnd.sym} -1040 710 0 0 {name=gVtn2m lab=GND}
+C {vsource.sym} -920 680 0 0 {name=Vtn3 value="0" savecurrent=false}
+C {lab_pin.sym} -920 650 0 0 {name=l_tn3_920_650 sig_type=std_logic lab=tn3}
+C {gnd.sym} -920 710 0 0 {name=gVtn3m lab=GND}
+C {vsource.sym} -800 680 0 0 {name=Vtn4 value="0" savecurrent=false}
+C {lab_pin.sym} -800 650 0 0 {name=l_tn4_800_650 sig_type=std_logic lab=tn4}
+C {gnd.sym} -800 710 0 0 {name=gVtn4m lab=GND}
+C {vsource.sym} -680 680 0 0 {name=Vtn5 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -680 650 0 0 {name=l_tn5_680_650 sig_type=std_logic lab=tn5}
+C {gnd.sym} -680 710 0 0 {name=gVtn5m lab=GND}
+C {vsource.sym} -560 680 0 0 {name=Vtp0 value="0" savecurrent=false}
+C {lab_pin.sym} -560 650 0 0 {name=l_tp0_560_650 sig_type=std_logic lab=tp0}
+C {gnd.sym} -560 710 0 0 {name=gVtp0m lab=GND}
+C {vsource.sym} -440 680 0 0 {name=Vtp1 value="0" savecurrent=false}
+C {lab_pin.sym} -440 650 0 0 {name=l_tp1_440_650 sig_type=std_logic lab=tp1}
+C {gnd.sym} -440 710 0 0 {name=gVtp1m lab=GND}
+C {vsource.sym} -320 680 0 0 {name=Vtp2 value="0" savecurrent=false}
+C {lab_pin.sym} -320 650 0 0 {name=l_tp2_320_650 sig_type=std_logic lab=tp2}
+C {gnd.sym} -320 710 0 0 {name=gVtp2m lab=GND}
+C {vsource.sym} -200 680 0 0 {name=Vtp3 value="0" savecurrent=false}
+C {lab_pin.sym} -200 650 0 0 {name=l_tp3_200_650 sig_type=std_logic lab=tp3}
+C {gnd.sym} -200 710 0 0 {name=gVtp3m lab=GND}
+C {vsource.sym} -80 680 0 0 {name=Vtp4 value="0" savecurrent=false}
+C {lab_pin.sym} -80 650 0 0 {name=l_tp4_80_650 sig_type=std_logic lab=tp4}
+C {gnd.sym} -80 710 0 0 {name=gVtp4m lab=GND}
+C {vsource.sym} 40 680 0 0 {name=Vtp5 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 40 650 0 0 {name=l_tp5_40_650 sig_type=std_logic lab=tp5}
+C {gnd.sym} 40 710 0 0 {name=gVtp5m lab=GND}
 C {comparator_pair.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -120 0 0 {name=l_vdd_0_120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 120 0 0 {name=l_vss_0_120 sig_type=std_logic lab=vss}
@@ -80,6 +117,18 @@ C {lab_pin.sym} -140 80 0 0 {name=l_sel_140_80 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 140 -80 0 1 {name=l_outp_140_80 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 140 0 0 1 {name=l_outn_140_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 140 80 0 1 {name=l_done_140_80 sig_type=std_logic lab=done}
+C {lab_pin.sym} -110 120 3 0 {name=l_tn0_110_120 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} -95 120 3 0 {name=l_tn1_95_120 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -80 120 3 0 {name=l_tn2_80_120 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} -65 120 3 0 {name=l_tn3_65_120 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} -50 120 3 0 {name=l_tn4_50_120 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} -35 120 3 0 {name=l_tn5_35_120 sig_type=std_logic lab=tn5}
+C {lab_pin.sym} 35 120 3 0 {name=l_tp0_35_120 sig_type=std_logic lab=tp0}
+C {lab_pin.sym} 50 120 3 0 {name=l_tp1_50_120 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 65 120 3 0 {name=l_tp2_65_120 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 80 120 3 0 {name=l_tp3_80_120 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 95 120 3 0 {name=l_tp4_95_120 sig_type=std_logic lab=tp4}
+C {lab_pin.sym} 110 120 3 0 {name=l_tp5_110_120 sig_type=std_logic lab=tp5}
 C {code_shown.sym} 700 -700 0 0 {name=MODELS only_toplevel=false value="** models, DUT, corner and numerics
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}

@@ -1,0 +1,548 @@
+"""The comparator pair's trim and input-capacitance benches, each figure with a second, independent method.
+
+Two xschem templates in blocks/comparator/cace/templates/ (CACE runs them too), one ngspice run each a corner, nominal
+devices, at the SAR clock of comparator.CLOCK:
+
+  trim (cmp.trim_step,     each half's offset by bisection at code   vs  superposition: Vos(63), Vos(31), Vos(47)
+  cmp.trim_range)          32, at 32 with each bit flipped, at 63:       predicted from Vos(32) and the weights with
+                           the bit weights d_i = |Vos(32 ^ 2^i) -         the signed model Vos(c) = Vos0 - sum (2 b_i
+                           Vos(32)| / 2 (signs checked), every step       - 1) d_i, and measured (31 and 47 sit at the
+                           c -> c+1 from them, the ranges to 0 and 63     two largest kinds of step, k = 5 and 4)
+  input capacitance        AC at the operating point (one input         vs  a transient at the SAR clock: small steps
+  (cmp.input_capacitance)  driven, the other held): reset, balanced       on one input in the reset and the decided
+                           (evaluating), decided +-vdecide; both          phases, the charge drawn from a charge meter,
+                           halves, every common mode of the row           less a run without steps; at the balanced
+                                                                          point a common-mode step (= Cpp + Cpn of AC)
+
+Every check is a pure function of numbers (slope_pair.agree), fed planted numbers in tests/test_comparator_trim.py.
+Cost on one core (schematic): the trim bench about 52-57 s a corner (20 searches, about 160 clock cycles), the
+input-capacitance bench about 20 s.
+
+Trim searches. One clock cycle a bisection step costs about 0.27 s on the schematic, so each search runs in a window
+placed by the searches before it (comparator_trim_tb.sch): code 32 within +-span_32 of 0; code 0 (bit 5 cleared) from
+msb_shift_min to msb_shift_max above Vos(32); bit i set (i < 5) below Vos(32) by its binary share of bit 5's shift,
++-bit_window x that share; the check codes within +-check_span of their superposition prediction. A search that ends at
+its window's edge is not valid, so a dead, swapped-sign or far-off bit fails instead of passing. The final interval is
+at most 20 uV: a repeated search of one code moves by 10-35 uV with the decision history (the threshold's memory of
+the previous decision, blocks/comparator/README.md), so a finer interval buys nothing. That history noise enters a
+superposition prediction about five times over (through Vos(32)), and a real bending of the trim adds to it: the
+predictions missed by up to 0.18 mV (ff_hot, 10 uV searches), with either sign from run to run for the nFET half, and
+grew with the trim's size (W = 0.42 to 0.63 um). The tolerance scales with the smallest weight (SUPERPOSITION_REL).
+
+Monotonicity is a flag, not a second method: a negative step c -> c+1 (the offset rises to the next code) is reported
+by monotonic_check and in the recorded detail; the figure is the largest step either way.
+
+Input capacitance. The operating point is not unique once the clock is high: the output latch (NAND3 + hold NAND) may
+settle high even when the half has not decided, and done then resets the pFET half early. For the balanced point the
+bench therefore holds both outputs low through r_hold (the outputs have not switched yet during an evaluation) and
+starts the operating point from a nodeset with both outputs low. The balanced point is the end of an evaluation that
+never resolves: the pFET pair there is inverted in triode (dp at ptail), an upper bound of its evaluating capacitance.
+Charge is read from meters (a copy of the source current into a bench capacitor) rather than by integrating the printed
+current: at a step's breakpoint ngspice takes a backward-Euler step, so a trapezoid of the printed current lost h/2 x
+the current step (up to a third of the charge); the meter is integrated by the same rule as the DUT at every step.
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BLOCKS, ngspice
+from ..agree import Agreement, close, every
+from ..blocks import load_block
+from ..errors import SlopePairError
+from ..kit import require_kit
+from ..runs import run_dir
+from ..spec import VIEWS, Corner, Spec
+from .bench import fmt, run_bench
+from .comparator import BLOCK, CLOCK, LOAD, NUMERICS, corner_values
+
+TEMPLATES = BLOCKS / "comparator" / "cace" / "templates"
+TRIM_TB = TEMPLATES / "comparator_trim_tb.sch"
+CIN_TB = TEMPLATES / "comparator_cin_tb.sch"
+
+TRIM_BITS = 6
+UNTRIMMED = 32
+# ---------------------------------------------------------------- method settings
+# Search windows (module notes). Seen at the CI corners (schematic): |Vos(32)| <= 0.24 mV; bit 5's shift 7.8-14.4 mV
+# with the W = 0.42 um trim, 10.4-18.1 mV with W = 0.63 um; each lower bit 0.9-1.48 of its binary share (the pFET
+# half's bits 0 and 1 the heavy ones); predictions within 0.18 mV.
+TRIM = {"bisect_resolution": 20e-6, "span_32": 5.12e-3, "msb_shift_min": 2.56e-3, "msb_shift_max": 23.04e-3,
+        "bit_window": 0.9, "span_min": 0.16e-3, "check_span": 0.32e-3}
+TRIM_CODES = (32, 0, 48, 40, 36, 34, 33, 63, 31, 47)  # the bench's search order, each half
+CHECK_CODES = (63, 31, 47)  # measured, and predicted by superposition
+HALVES = {"n": 1, "p": 0}  # half -> sel
+# Input capacitance: +-10 mV steps (1 ns edges) on one input at 1/5 .. 4/5 of each phase, the charge from 20 ns before
+# to 60 ns after each step (the next step comes 100 ns later); decided at +-50 mV; AC at 1 MHz (the SAR clock); at the
+# balanced point a 0.1 mV common-mode step, its charge over 80 ns: the pFET half's internal nodes settle with about
+# 20-25 ns there (at 40 ns the charge was 77 % of its final value at tt). The step's small asymmetric kick (the trim
+# at code 32 loads dn_p and dn_n unequally) starts the latch leaving the balance: after a 1 mV step it resolved within
+# the window at ff_hot mid-rail (a charge of 10 pF); after 0.1 mV it had just begun, and inp and inn read +4.6 % and
+# -4.8 % of AC, opposite ways. Their mean cancels that first-order drift (within 0.1 %), so the check compares means.
+CIN = {"dstep": 10e-3, "t_step": 1e-9, "vdecide": 50e-3, "t_before": 20e-9, "t_after": 60e-9, "f_ac": 1e6,
+       "dstep_cm": 0.1e-3, "t_cm_step": 20e-9, "t_cm_after": 80e-9, "r_hold": 1e3}
+
+# ---------------------------------------------------------------- tolerances of the second methods
+EXACT = 1e-9  # the same figure rebuilt from the same numbers by another algorithm
+BENCH_PRINT = 2e-5  # ngspice's printed summary (six digits) against the same figure computed here
+BENCH_PRINT_ABS = 1e-9  # V, for a printed range of 0
+# Superposition: measured vs predicted within SUPERPOSITION_REL x the smallest weight + SUPERPOSITION_ABS. Seen (module
+# notes) up to 0.68 of that with the W = 0.42 um trim, 0.48 with the W = 0.63 um trim (0.17 mV at ff_hot, pFET half).
+# With REL below 1, a factor of 2 on any weight, up or down, moves some check code's prediction by more than the
+# tolerance the altered weights give (2 d_i or d_i against REL x the new d_min + ABS) as long as d_min is above about
+# 0.1 mV; the check computes that for the smallest weight and fails where it would not hold.
+SUPERPOSITION_REL = 0.75
+SUPERPOSITION_ABS = 50e-6
+# Transient step vs AC, relative. Seen: -2.5 % .. +5.4 %, the largest where the nFET half was clocked before its reset
+# (vcm 0.95, ss_cold): its tail node floats in reset and has not re-settled to the operating point's level 300-400 ns
+# after the clock fell, so the input pair is a little more inverted than at the op. Decided states within 1 %.
+CIN_AGREE = 0.08
+CIN_CM_AGREE = 0.05  # common-mode step from the balanced point vs AC's Cpp + Cpn, relative (seen -1.9 % .. +0.5 %)
+
+# ---------------------------------------------------------------- bench columns
+TRIM_COLUMNS = ["sel", "code", "centre", "span", "steps", "vos", "okb", "nu"]
+TRIM_SUMMARY = ["step_max_lsb", "range_n_0", "range_n_63", "range_p_0", "range_p_63", "wrong_sign",
+                "negative_steps", "invalid"]
+CIN_SUMMARY = ["c_ac_max", "c_tran_max"]
+CIN_AC_COLUMNS = ["f", "sel", "st", "cpp", "cnn", "cpn", "cnp", "outp", "outn", "done"]
+CIN_TRAN_COLUMNS = ["f", "sel", "c", "ph", "cp_up", "cp_dn", "cp", "cn_up", "cn_dn", "cn", "outp", "outn"]
+CIN_CM_COLUMNS = ["f", "sel", "ccp", "ccn", "outp", "outn"]
+AC_STATES = {0: "reset", 1: "evaluating", 2: "decided +", 3: "decided -"}  # 1: the balanced point
+
+
+def bits(code: int) -> list:
+    """The trim bits b_0 .. b_5 of a code."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise SlopePairError(f"trim code {code} outside 0..{2 ** TRIM_BITS - 1}")
+    return [(code >> i) & 1 for i in range(TRIM_BITS)]
+
+
+def _symbol() -> Path:
+    return load_block(BLOCK).schematic.with_suffix(".sym")
+
+
+def _values(settings: dict) -> dict:
+    return {k: fmt(v) for k, v in settings.items()}
+
+
+def trim_conditions(spec: Spec) -> float:
+    """vcm (fraction of VDD) of the trim rows; both rows must agree and name 6 bits."""
+    rows = [spec.rows[r].conditions for r in ("cmp.trim_step", "cmp.trim_range")]
+    fractions = {float(c["vcm_fraction"]) for c in rows}
+    widths = {int(c["trim_bits"]) for c in rows}
+    if len(fractions) != 1 or widths != {TRIM_BITS}:
+        raise SlopePairError(f"the trim bench measures {TRIM_BITS} bits at one common mode; the trim rows give vcm "
+                             f"{sorted(fractions)}, bits {sorted(widths)}")
+    return fractions.pop()
+
+
+def cin_conditions(spec: Spec) -> list:
+    """The common modes (fractions of VDD) of cmp.input_capacitance."""
+    fractions = spec.rows["cmp.input_capacitance"].conditions["vcm_fraction"]
+    fractions = [float(f) for f in (fractions if isinstance(fractions, list) else [fractions])]
+    if not fractions or not all(0 < f < 1 for f in fractions):
+        raise SlopePairError(f"cmp.input_capacitance: vcm_fraction must be fractions of VDD in (0, 1), got {fractions}")
+    return fractions
+
+
+# ---------------------------------------------------------------- trim: arithmetic of the figures
+def weights(vos: dict) -> list:
+    """d_i = |Vos(32 ^ 2^i) - Vos(32)| / 2 from a half's offsets by code."""
+    return [abs(vos[UNTRIMMED ^ (1 << i)] - vos[UNTRIMMED]) / 2 for i in range(TRIM_BITS)]
+
+
+def designed_direction(i: int) -> int:
+    """-1 when flipping bit i of code 32 must lower Vos (bits 0-4 are set by the flip), +1 when it must raise it (bit
+    5 is cleared, code 0): a set bit lowers the offset."""
+    return 1 if (UNTRIMMED >> i) & 1 else -1
+
+
+def wrong_signs(vos: dict) -> list:
+    """The bits whose flip does not move Vos strictly the designed way (a dead bit counts as wrong)."""
+    return [i for i in range(TRIM_BITS)
+            if (vos[UNTRIMMED ^ (1 << i)] - vos[UNTRIMMED]) * designed_direction(i) <= 0]
+
+
+def steps(d: list) -> list:
+    """step(c -> c+1) = 2 d_k - 2 sum_{j<k} d_j for c = 0..62, k the lowest 0 bit of c (the offset's fall from code c
+    to c+1; negative = not monotonic)."""
+    out = []
+    for c in range(2 ** len(d) - 1):
+        k = 0
+        while (c >> k) & 1:
+            k += 1
+        out.append(2 * d[k] - 2 * sum(d[:k]))
+    return out
+
+
+@dataclass
+class TrimHalf:
+    name: str  # "n" or "p"
+    vos: dict  # code -> offset (V)
+    valid: dict  # code -> search valid
+
+    @property
+    def all_valid(self) -> bool:
+        return all(self.valid.get(c, False) for c in TRIM_CODES)
+
+    def weights(self) -> list:
+        return weights(self.vos)
+
+    def steps(self) -> list:
+        return steps(self.weights())
+
+    def ranges(self) -> dict:
+        """|Vos(0) - Vos(32)| and |Vos(63) - Vos(32)|: how far the trim moves the offset each way."""
+        return {0: abs(self.vos[0] - self.vos[UNTRIMMED]), 63: abs(self.vos[63] - self.vos[UNTRIMMED])}
+
+
+@dataclass
+class TrimResult:
+    corner: Corner
+    halves: dict  # "n"/"p" -> TrimHalf
+    rows: list  # dicts of TRIM_COLUMNS, as the bench wrote them
+    summary: dict  # the bench's own summary (TRIM_SUMMARY)
+    run_dir: Path = None
+    lsb_bits: int = 8
+
+    @property
+    def lsb(self) -> float:
+        return self.corner.vdd / 2 ** self.lsb_bits
+
+    @property
+    def usable(self) -> bool:
+        """Every search valid and every bit moving the offset the designed way."""
+        return all(h.all_valid and not wrong_signs(h.vos) for h in self.halves.values())
+
+    def largest_step(self) -> float:
+        """The largest step of either half (V); inf when a search is not valid or a bit has the wrong sign."""
+        if not self.usable:
+            return math.inf
+        return max(max(h.steps()) for h in self.halves.values())
+
+    def figures(self) -> dict:
+        return {"cmp.trim_step": self.largest_step() / self.lsb}
+
+
+def trim_range_figure(trim: TrimResult, sigma_n_mid: float, sigma_p_mid: float) -> float:
+    """cmp.trim_range: min over halves and directions of the range / that half's Monte Carlo sigma at mid-rail
+    (OffsetResult.sigma(0) for the nFET half, sigma(1) for the pFET half). NaN when a trim search is not valid or a bit
+    has the wrong sign, or a sigma is not a positive number; an infinite sigma (an offset search that failed)
+    gives 0."""
+    sigmas = {"n": sigma_n_mid, "p": sigma_p_mid}
+    if not trim.usable or not all(isinstance(s, (int, float)) and not isinstance(s, bool) and s > 0
+                                  and not math.isnan(s) for s in sigmas.values()):
+        return math.nan
+    return min(r / sigmas[name] for name, half in trim.halves.items() for r in half.ranges().values())
+
+
+# ---------------------------------------------------------------- input capacitance: results
+@dataclass
+class CinResult:
+    corner: Corner
+    ac: list  # dicts of CIN_AC_COLUMNS
+    tran: list  # dicts of CIN_TRAN_COLUMNS
+    cm: list  # dicts of CIN_CM_COLUMNS
+    summary: dict  # CIN_SUMMARY
+    run_dir: Path = None
+
+    def states(self) -> list:
+        """(vcm fraction, sel, state name, C at inp, C at inn) of every AC state whose operating point is the state
+        it stands for (ac_state_valid)."""
+        return [(r["f"], int(r["sel"]), AC_STATES[int(r["st"])], r["cpp"], r["cnn"])
+                for r in self.ac if ac_state_valid(r, self.corner.vdd)]
+
+    def figure(self) -> float:
+        """cmp.input_capacitance: the largest AC capacitance over inputs, states, halves and common modes; inf when any
+        state's operating point is not the state it stands for."""
+        if not self.ac or len(self.states()) != len(self.ac):
+            return math.inf
+        return max(max(cp, cn) for _, _, _, cp, cn in self.states())
+
+    def worst(self) -> tuple:
+        return max(self.states(), key=lambda s: max(s[3], s[4]))
+
+    def figures(self) -> dict:
+        return {"cmp.input_capacitance": self.figure()}
+
+
+def ac_state_valid(row: dict, vdd: float) -> bool:
+    """Is an AC operating point the state it stands for? Reset: outputs and done low. Balanced: outputs and done low
+    (held). Decided: done high, or the half cannot decide at this common mode (outputs and done low: the nFET half at
+    the bottom, the pFET half at the top; the pair then stays as it is, and that is the state measured)."""
+    low = all(row[k] < vdd / 2 for k in ("outp", "outn", "done"))
+    if int(row["st"]) in (0, 1):
+        return low
+    return row["done"] > vdd / 2 or low
+
+
+# ---------------------------------------------------------------- benches
+def _check_view(view: str, dut: Path) -> Path:
+    require_kit()
+    if view not in VIEWS:
+        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
+    dut = Path(dut).resolve()
+    if not dut.is_file():
+        raise SlopePairError(f"no DUT netlist {dut}")
+    return dut
+
+
+def measure_trim(view: str, dut: Path, corner: Corner, spec: Spec, folder: str = None) -> TrimResult:
+    """The trim bench at one corner (one ngspice run, run folder `{view}/trim/{corner}` unless `folder`)."""
+    dut = _check_view(view, dut)
+    values = {**corner_values(corner, mismatch=False), **_values({**CLOCK, **NUMERICS, **LOAD, **TRIM}),
+              "vcm_fraction": fmt(trim_conditions(spec)), "lsb_bits": str(spec.lsb_bits)}
+    run = run_bench(TRIM_TB, run_dir(folder or f"{view}/trim/{corner.name}"), values, dut, _symbol())
+    rows = ngspice.read_table(run.result_file("_codes"), TRIM_COLUMNS)
+    summary = ngspice.read_table(run.result_file(), TRIM_SUMMARY)[0]
+    return collect_trim(corner, rows, summary, run.run_dir, spec.lsb_bits)
+
+
+def collect_trim(corner: Corner, rows: list, summary: dict, folder: Path = None, lsb_bits: int = 8) -> TrimResult:
+    """The bench's lines as halves; every code of TRIM_CODES must appear once a half, in the bench's order."""
+    halves = {}
+    for name, sel in HALVES.items():
+        mine = [r for r in rows if int(r["sel"]) == sel]
+        if [int(r["code"]) for r in mine] != list(TRIM_CODES):
+            raise SlopePairError(f"trim bench wrote codes {[int(r['code']) for r in mine]} for the {name}FET half, "
+                                 f"expected {list(TRIM_CODES)}")
+        halves[name] = TrimHalf(name, {int(r["code"]): r["vos"] for r in mine},
+                                {int(r["code"]): r["okb"] > 0.5 for r in mine})
+    return TrimResult(corner, halves, rows, summary, folder, lsb_bits)
+
+
+def measure_cin(view: str, dut: Path, corner: Corner, spec: Spec, folder: str = None) -> CinResult:
+    """The input-capacitance bench at one corner (one ngspice run, run folder `{view}/cin/{corner}` unless
+    `folder`)."""
+    dut = _check_view(view, dut)
+    if CLOCK["t_reset"] != CLOCK["t_eval"]:
+        raise SlopePairError("the input-capacitance bench places its steps in equal reset and evaluation phases")
+    fractions = cin_conditions(spec)
+    values = {**corner_values(corner, mismatch=False), **_values({**CLOCK, **NUMERICS, **LOAD, **CIN}),
+              "vcm_fractions": " ".join(fmt(f) for f in fractions)}
+    run = run_bench(CIN_TB, run_dir(folder or f"{view}/cin/{corner.name}"), values, dut, _symbol())
+    ac = ngspice.read_table(run.result_file("_ac"), CIN_AC_COLUMNS)
+    tran = ngspice.read_table(run.result_file("_tran"), CIN_TRAN_COLUMNS)
+    cm = ngspice.read_table(run.result_file("_cm"), CIN_CM_COLUMNS)
+    summary = ngspice.read_table(run.result_file(), CIN_SUMMARY)[0]
+    n = len(fractions) * len(HALVES)
+    if len(ac) != 4 * n or len(tran) != 4 * n or len(cm) != n:
+        raise SlopePairError(f"input-capacitance bench wrote {len(ac)} AC, {len(tran)} transient, {len(cm)} "
+                             f"common-mode rows; expected {4 * n}, {4 * n}, {n}")
+    return CinResult(corner, ac, tran, cm, summary, run.run_dir)
+
+
+# ---------------------------------------------------------------- checks: trim
+def predict(vos32: float, d: list, code: int) -> float:
+    """Superposition in the signed model: Vos(c) = Vos0 - sum_i (2 b_i(c) - 1) d_i, Vos0 taken from Vos(32)."""
+    vos0 = vos32 + sum((2 * b - 1) * w for b, w in zip(bits(UNTRIMMED), d))
+    return vos0 - sum((2 * b - 1) * w for b, w in zip(bits(code), d))
+
+
+def superposition_tolerance(d: list) -> float:
+    return SUPERPOSITION_REL * min(d) + SUPERPOSITION_ABS
+
+
+def superposition_check(name: str, vos32: float, d: list, cases) -> Agreement:
+    """cases: (code, measured Vos, search valid). Each measured offset within superposition_tolerance(d) of its
+    superposition prediction from Vos(32) and the weights d (d_0 .. d_5); and a factor of 2 (up or down) on the
+    smallest weight must move code 63's prediction by more than the tolerance those altered weights give, or the
+    check could not see it."""
+    if len(d) != TRIM_BITS or not all(isinstance(w, (int, float)) and math.isfinite(w) and w > 0 for w in d) \
+            or not math.isfinite(vos32):
+        return Agreement(name, False, f"weights {d!r} or Vos(32) {vos32!r} not usable")
+    tol = superposition_tolerance(d)
+    smallest = d.index(min(d))
+    items = []
+    for factor in (2.0, 0.5):
+        altered = [w * factor if i == smallest else w for i, w in enumerate(d)]
+        moved = abs(predict(vos32, altered, 63) - predict(vos32, d, 63))
+        items.append((f"a factor {factor:g} on d_{smallest} moves code 63 by {moved * 1e6:.0f} uV, beyond "
+                      f"{superposition_tolerance(altered) * 1e6:.0f} uV", moved > superposition_tolerance(altered)))
+    cases = list(cases)
+    for code, measured, valid in cases:
+        pred = predict(vos32, d, code)
+        items.append((f"code {code}: measured {measured * 1e3:.4f} mV, predicted {pred * 1e3:.4f} mV",
+                      bool(valid) and math.isfinite(measured) and abs(measured - pred) <= tol))
+    if not cases:
+        return Agreement(name, False, "no measured code to compare")
+    return every(name, items, detail=f"within {tol * 1e6:.0f} uV")
+
+
+def sign_check(name: str, half_vos: dict) -> Agreement:
+    """Setting any bit lowers the offset: bits 0-4 set from code 32, and bit 5 cleared (code 0) raises it."""
+    items = []
+    for i in range(TRIM_BITS):
+        shift = half_vos[UNTRIMMED ^ (1 << i)] - half_vos[UNTRIMMED]
+        must = "raise" if UNTRIMMED >> i & 1 else "lower"  # clearing bit 5 raises Vos, setting bits 0-4 lowers it
+        items.append((f"bit {i}: Vos moves {shift * 1e3:+.4f} mV (must {must} it)",
+                      shift > 0 if must == "raise" else shift < 0))
+    return every(name, items)
+
+
+def monotonic_check(name: str, d: list) -> Agreement:
+    """Every step c -> c+1 from the weights lowers the offset (a negative step: the code after is above the one
+    before, and a binary search of the calibration can skip over the right code)."""
+    return every(name, [(f"{c} -> {c + 1}: {s * 1e6:.1f} uV", s >= 0) for c, s in enumerate(steps(d))])
+
+
+def rebuild_trim_step(halves_vos: dict, lsb: float) -> float:
+    """cmp.trim_step rebuilt another way: every code's offset by superposition (the signed model), the largest fall
+    between adjacent codes of either half, in LSB."""
+    best = -math.inf
+    for vos in halves_vos.values():
+        d = [abs(vos[UNTRIMMED ^ (1 << i)] - vos[UNTRIMMED]) / 2 for i in range(TRIM_BITS)]
+        curve = [predict(vos[UNTRIMMED], d, c) for c in range(2 ** TRIM_BITS)]
+        for a, b in zip(curve, curve[1:]):
+            best = a - b if a - b > best else best
+    return best / lsb if halves_vos else math.nan
+
+
+def trim_summary_checks(prefix: str, summary: dict, halves_vos: dict, lsb: float) -> list:
+    """The numbers ngspice wrote in the summary (the row CACE reads) against the same numbers computed here from the
+    bench's lines: largest step, four ranges, wrong-sign bits, negative steps."""
+    summary = {key: summary.get(key, math.nan) for key in TRIM_SUMMARY}  # a number missing never agrees
+    out = [close(f"{prefix} [step_max_lsb]", summary["step_max_lsb"], rebuild_trim_step(halves_vos, lsb),
+                 rel=BENCH_PRINT)]
+    for name, vos in halves_vos.items():
+        for code in (0, 63):
+            out.append(close(f"{prefix} [range_{name}_{code}]", summary[f"range_{name}_{code}"],
+                             abs(vos[code] - vos[UNTRIMMED]), rel=BENCH_PRINT, abs_=BENCH_PRINT_ABS, unit=" V"))
+    wrong = sum(len(wrong_signs(v)) for v in halves_vos.values())
+    negative = sum(1 for v in halves_vos.values() for s in steps(weights(v)) if s < 0)
+    out.append(close(f"{prefix} [wrong_sign]", summary["wrong_sign"], float(wrong)))
+    out.append(close(f"{prefix} [negative_steps]", summary["negative_steps"], float(negative)))
+    return out
+
+
+def trim_checks(corner: str, res: TrimResult) -> list:
+    """Every agreement of a trim run: every search valid, the bits' signs, the figure rebuilt, the bench's summary,
+    and the superposition predictions (the second method). Monotonicity is flagged apart (trim_flags)."""
+    rows = res.rows
+    out = [every(f"{corner}: trim searches valid",
+                 [(f"sel {int(r['sel'])} code {int(r['code'])}", r["okb"] > 0.5) for r in rows])]
+    halves_vos = {}
+    for name, sel in HALVES.items():  # from the bench's own lines, not through TrimHalf
+        halves_vos[name] = {int(r["code"]): r["vos"] for r in rows if int(r["sel"]) == sel}
+    for name, vos in halves_vos.items():
+        if set(vos) != set(TRIM_CODES):
+            out.append(Agreement(f"{corner}: trim codes [{name}]", False, f"codes {sorted(vos)}"))
+            continue
+        d = weights(vos)
+        out.append(sign_check(f"{corner}: trim bit signs [{name}]", vos))
+        valid = {int(r["code"]): r["okb"] > 0.5 for r in rows if int(r["sel"]) == HALVES[name]}
+        out.append(superposition_check(f"{corner}: trim superposition [{name}]", vos[UNTRIMMED], d,
+                                       [(c, vos[c], valid[c]) for c in CHECK_CODES]))
+    if all(set(v) == set(TRIM_CODES) for v in halves_vos.values()):
+        out.append(close(f"{corner}: trim step figure vs every code", res.figures()["cmp.trim_step"],
+                         rebuild_trim_step(halves_vos, res.lsb), rel=EXACT))
+        out += trim_summary_checks(f"{corner}: trim bench summary vs lines", res.summary, halves_vos, res.lsb)
+    return out
+
+
+def trim_flags(corner: str, res: TrimResult) -> list:
+    """Each half's monotonicity (a flag for the report and the recorded detail, not a second method)."""
+    return [monotonic_check(f"{corner}: trim steps non-negative [{name}]", half.weights())
+            for name, half in res.halves.items() if set(half.vos) == set(TRIM_CODES)]
+
+
+def trim_detail(res: TrimResult) -> dict:
+    """What a recorded trim figure carries: per half Vos(32), weights, smallest and largest step, negative steps,
+    ranges, every search's validity; and the run folder."""
+    out = {"run": str(res.run_dir)}
+    for name, half in res.halves.items():
+        st = half.steps()
+        out[name] = {"vos32": half.vos[UNTRIMMED], "weights": half.weights(), "step_min": min(st), "step_max": max(st),
+                     "negative_steps": sum(1 for s in st if s < 0), "ranges": half.ranges(),
+                     "invalid_searches": [c for c in TRIM_CODES if not half.valid.get(c, False)]}
+    return out
+
+
+# ---------------------------------------------------------------- checks: input capacitance
+def cin_tran_vs_ac_check(name: str, cases, rel: float = CIN_AGREE) -> Agreement:
+    """cases: (label, transient C, AC C) of the states both methods cover (reset, decided), each within rel."""
+    items = []
+    for label, tran, ac in cases:
+        ok = all(isinstance(v, (int, float)) and math.isfinite(v) for v in (tran, ac)) and ac > 0 \
+            and abs(tran - ac) <= rel * ac
+        items.append((f"{label}: transient {tran * 1e15:.2f} fF, AC {ac * 1e15:.2f} fF", ok))
+    return every(name, items, detail=f"within {rel:.0%}")
+
+
+def cin_figure_rebuilt(ac_rows: list, vdd: float) -> float:
+    """cmp.input_capacitance rebuilt from the AC lines: the largest of Cpp and Cnn over every line, inf when any
+    line's operating point is not its state."""
+    best = math.nan if not ac_rows else -math.inf
+    for r in ac_rows:
+        if not ac_state_valid(r, vdd):
+            return math.inf
+        for key in ("cpp", "cnn"):
+            best = r[key] if r[key] > best else best
+    return best
+
+
+def cin_pairs(res: CinResult) -> tuple:
+    """The comparable (label, transient, AC) pairs: the transient's reset phases against AC state 0, its evaluation
+    phases against AC states 2 (cycle 1, +vdecide) and 3 (cycle 2, -vdecide); and at the balanced point (label,
+    common-mode C, AC's Cpp + Cpn), both taken as the mean of the two inputs (module notes)."""
+    ac = {(r["f"], int(r["sel"]), int(r["st"])): r for r in res.ac}
+    pairs = []
+    for t in res.tran:
+        st = 0 if int(t["ph"]) == 0 else 1 + int(t["c"])
+        a = ac.get((t["f"], int(t["sel"]), st))
+        label = f"vcm {t['f']:g} sel {int(t['sel'])} cycle {int(t['c'])} {AC_STATES[st]}"
+        pairs.append((f"{label} inp", t["cp"], a["cpp"] if a else math.nan))
+        pairs.append((f"{label} inn", t["cn"], a["cnn"] if a else math.nan))
+    cm = []
+    for r in res.cm:
+        a = ac.get((r["f"], int(r["sel"]), 1))
+        rebuilt = (a["cpp"] + a["cpn"] + a["cnn"] + a["cnp"]) / 2 if a else math.nan
+        cm.append((f"vcm {r['f']:g} sel {int(r['sel'])} evaluating, mean of inp and inn", (r["ccp"] + r["ccn"]) / 2,
+                   rebuilt))
+    return pairs, cm
+
+
+def cin_checks(corner: str, res: CinResult) -> list:
+    """Every agreement of an input-capacitance run: every AC state is the state it stands for, the transient against
+    AC in reset and decided states, the common-mode step against AC at the balanced point, the figure rebuilt from
+    the AC lines, and ngspice's summary."""
+    vdd = res.corner.vdd
+    pairs, cm = cin_pairs(res)
+    out = [every(f"{corner}: cin operating points are their states",
+                 [(f"vcm {r['f']:g} sel {int(r['sel'])} {AC_STATES[int(r['st'])]}: outp {r['outp']:.3f} outn "
+                   f"{r['outn']:.3f} done {r['done']:.3f}", ac_state_valid(r, vdd)) for r in res.ac]),
+           cin_tran_vs_ac_check(f"{corner}: cin transient vs AC", pairs),
+           cin_tran_vs_ac_check(f"{corner}: cin common-mode step vs AC at the balanced point", cm, rel=CIN_CM_AGREE),
+           close(f"{corner}: cin figure vs AC lines", res.figure(), cin_figure_rebuilt(res.ac, vdd), rel=EXACT,
+                 unit=" F"),
+           close(f"{corner}: cin bench summary vs AC lines", res.summary.get("c_ac_max", math.nan),
+                 max((max(r["cpp"], r["cnn"]) for r in res.ac), default=math.nan), rel=BENCH_PRINT, unit=" F"),
+           close(f"{corner}: cin bench summary vs transient lines", res.summary.get("c_tran_max", math.nan),
+                 max((max(r["cp"], r["cn"]) for r in res.tran), default=math.nan), rel=BENCH_PRINT, unit=" F")]
+    return out
+
+
+# ---------------------------------------------------------------- report
+def format_trim(res: TrimResult) -> str:
+    lines = [f"trim, {res.corner.name} (LSB {res.lsb * 1e3:.3f} mV)"]
+    for name, half in res.halves.items():
+        d = half.weights()
+        st = half.steps()
+        r = half.ranges()
+        lines.append(f"  {name}FET half: Vos(32) {half.vos[UNTRIMMED] * 1e3:+.4f} mV; d_0..d_5 "
+                     f"{' '.join(f'{w * 1e6:.0f}' for w in d)} uV; steps {min(st) * 1e6:.0f}..{max(st) * 1e6:.0f} uV "
+                     f"(largest {max(st) / res.lsb:.4f} LSB); range to 0 {r[0] * 1e3:.3f} mV, "
+                     f"to 63 {r[63] * 1e3:.3f} mV")
+        for c in CHECK_CODES:
+            pred = predict(half.vos[UNTRIMMED], d, c)
+            lines.append(f"    code {c}: measured {half.vos[c] * 1e3:+.4f} mV, superposition {pred * 1e3:+.4f} mV "
+                         f"({(half.vos[c] - pred) * 1e6:+.0f} uV)")
+    return "\n".join(lines)
+
+
+def format_cin(res: CinResult) -> str:
+    lines = [f"input capacitance, {res.corner.name} (AC at {CIN['f_ac'] / 1e6:g} MHz; fF at inp / inn)"]
+    for f, sel, state, cp, cn in res.states():
+        lines.append(f"  vcm {f:.2f} VDD sel {sel} {state:10s} {cp * 1e15:7.1f} / {cn * 1e15:7.1f}")
+    if res.states():
+        f, sel, state, cp, cn = res.worst()
+        lines.append(f"  worst: {max(cp, cn) * 1e15:.1f} fF (vcm {f:.2f} VDD, sel {sel}, {state})")
+    return "\n".join(lines)

@@ -26,7 +26,7 @@ which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays
 | DAC, SAR logic, TDC, buffer | later issues | | | | |
 
 The figures per corner, before and after extraction, are in [blocks/comparator/datasheet.md](blocks/comparator/datasheet.md)
-(CI form, 30 draws a corner) and [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
+(CI form, 12 draws a corner) and [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
 (`make signoff-long`). `make signoff-full` (45 corners) has not been run yet.
 
 ## The spec table and the unmet list
@@ -58,7 +58,7 @@ Corners: CI holds `tt` (27 °C, 1.80 V), `ss_cold` (ss, −40 °C, 1.62 V) and `
 corner); `make signoff-full` runs all 45 (tt ss ff sf fs × −40 27 85 °C × 1.62 1.80 1.98 V). In the kit's combined
 library, section `sf` gives the faster nFET and the slower pFET (see the flow notes); the corner names follow the
 section names. Monte Carlo: a fixed seed (`monte_carlo.seed`), per-device mismatch from the `<corner>_mm` sections,
-30 draws a corner in CI, 200 in `make signoff-long`.
+12 draws a corner in CI (30 until issue 7; see "CI time" below), 200 in `make signoff-long`.
 
 ## Benches: CACE and plain ngspice
 
@@ -70,7 +70,7 @@ files run two ways:
   (`python -m slope_pair.benches.cace_datasheet --write`) and a test fails if it drifts.
 - **plain ngspice** (`slope_pair.benches`): netlists the same template with xschem, fills the placeholders from the
   spec's corner and conditions, and runs ngspice (one thread a run, one run folder a job). It runs every form that
-  counts: the 30-draw (CI) and 200-draw (make) Monte Carlo, and every bench on the **extracted** netlist, which
+  counts: the 12-draw (CI) and 200-draw (make) Monte Carlo, and every bench on the **extracted** netlist, which
   CACE would re-extract with its own settings.
 
 Every reported figure is measured a second, independent way, in another simulation or by another method over the
@@ -86,6 +86,15 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | energy per decision | ngspice `integ`, worst of four cycles | a trapezoid of the same waveform per cycle (0.5 %); the worst of the bench's own cycles (exact); a second run at twice the clock period, integrated from its own waveform, worst against worst (3.5 %) |
 | systematic offset | bisection to 0.49 µV at each grid point (finer than the figure) | the found offset held fixed −/+ 0.1 mV must decide n, p at every point; the worst rebuilt from the grid; the Monte Carlo mean |
 | decision errors | counted | predicted from each point's nominal offset |
+| calibrated residual σ(n − p) | each half calibrated on every draw by the SAR's procedure (inputs tied, 6-bit search, majority of 3), then the residual offset by bisection | on every draw, the residual held fixed −/+ 0.1 mV decides n, p; the calibrated code c decides n and c + 1 decides p with the inputs tied (−/+ 0.1 mV); the residual is not below −0.1 mV (the search leaves it in [0, step)); the row rebuilt from the verified draws |
+| trim step and range | the offset at code 32 and with each bit flipped (bit weights), codes 0 and 63, by bisection to 20 µV; the step from the weights | superposition: codes 63, 31, 47 measured against the sum of the weights; every bit's sign; the step at every one of the 63 codes non-negative (the offset falls with the code) |
+| input capacitance | AC at the operating point of each state (reset; clk high, inputs equal; decided), sel 0 and 1, three common modes | the charge of ±10 mV steps on one input in a clocked transient (reset, decided); a common-mode step at the balanced point |
+
+Plain ngspice runs read the kit's combined library through `build/kitlib/sky130.lib.spice` (written by
+`slope_pair.benches.bench.kit_library`): the same sections, including only the kit's FET and MIM model files by
+absolute path. The kit's full library parses the bipolar, diode, resistor and legacy discrete models too: about 6 s a
+ngspice run and 1.4 s a Monte Carlo draw. `tests/test_bench_library.py` runs a Monte Carlo operating point and a
+transient both ways and requires identical numbers; CACE keeps the kit's own library.
 
 Every check is a pure function of numbers; `tests/test_agreement.py` feeds each one planted numbers just inside and
 just past its tolerance, and no check passes on an empty set. Tolerances and why:
@@ -207,7 +216,8 @@ policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
 | target | what |
 |---|---|
 | `make setup` | Python venv in `build/venv` with the pinned packages of `requirements.txt` |
-| `make signoff [BLOCK=comparator]` | the main job at the CI corners, 30 draws |
+| `make signoff [BLOCK=comparator]` | the main job at the CI corners, the CI form's 12 draws |
+| `make cace` | the comparator's whole CACE datasheet on the schematic (CI runs its tt parameters) |
 | `make signoff-long` | 200-draw Monte Carlo at the CI corners; writes `datasheet_ci_corners_200_draws.md` |
 | `make signoff-full` | all 45 corners; writes `datasheet_full_corners_30_draws.md` |
 | `make test` | the test suite (pytest); exit 5 (no test ran) is a failure |
@@ -235,13 +245,26 @@ draws each, about 16 min; the schematic fault's Monte Carlo 0.5 min; layout, DRC
 layout faults about 2 min). ngspice runs two jobs at a time there; on more cores the corner runner uses them all
 (`SP_JOBS` overrides). pytest runs the quick tests first (`tests/conftest.py`), so a broken checker fails in seconds.
 
+**CI time after issue 7 (the trim, the output latch and the per-draw calibration).** The comparator's netlist grew
+from 383 to 807 circuit equations (the 32 trim capacitors and 12 inverters, the latch and the early-reset gates): a
+clock cycle of the offset bench costs about 0.33 s against 0.115 s. Each Monte Carlo draw now also calibrates both
+halves and measures their residuals (about 47 cycles more, on top of 52): about 40 s a draw on one core against 19 s.
+At the former 30 draws a corner on both views the offset benches alone would take about 60 minutes of CI on two
+cores, over the brief's 60-minute cap once the rest is added, and far over issue 7's 30-minute target. So:
+- CI's Monte Carlo is 12 draws a corner (`monte_carlo.samples.ci`), on both views, at the three CI corners, every
+  draw calibrated; `make signoff-long` keeps 200. With 12 draws a sigma is known to about ±21 % (1σ); the binding
+  per-half rows measure 1.3–2.2 mV against 3 mV.
+- CACE runs its tt parameters in CI (one of each bench, 3 min); `make cace` runs the whole sheet (9 min).
+- Plain ngspice runs read a reduced index of the kit's model library (Benches, above): 6 s less a run.
+The issue's 30-minute target is not met; the measured CI time is in the issue's note and below.
+
 Budgets in CI (2 cores), by block:
 
 | block | budget | what it buys |
 |---|---|---|
 | spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
-| behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), the command and its bad inputs, every mutant on the committed cases |
-| comparator | 25 min | the common-mode window at tt (0.6 min); CACE on the schematic; benches and second methods on both views at 3 corners x 30 draws; the schematic fault; layout, both DRC decks, LVS, C and RC extraction, six layout faults |
+| behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), calibration, the command and its bad inputs, every mutant on the committed cases |
+| comparator | 45 min | the common-mode window at tt (1.5 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 12 draws, the trim and input-capacitance benches (about 32 min); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
 
 ## Repository layout
 
