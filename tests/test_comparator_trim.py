@@ -221,9 +221,20 @@ def test_trim_summary_check_allows_six_printed_digits_and_no_more():
     summary = _summary(halves)
     printed = {k: float(f"{v:.6g}") for k, v in summary.items()}
     assert all(a.ok for a in T.trim_summary_checks("tt", printed, halves, LSB))
-    for key in ("step_max_lsb", "range_n_0", "range_n_63", "range_p_0", "range_p_63"):
+    for key in ("range_n_0", "range_n_63", "range_p_0", "range_p_63"):
         bad = dict(summary, **{key: summary[key] * (1 + T.BENCH_PRINT * 1.01) + T.BENCH_PRINT_ABS})
         assert [a.ok for a in T.trim_summary_checks("tt", bad, halves, LSB) if a.name.endswith(f"[{key}]")] == [False]
+    # the step combines printed offsets: its tolerance adds STEP_PRINT_TERMS half-units of the largest offset
+    vmax = max(abs(v) for vos in halves.values() for v in vos.values())
+    step_tol = T.BENCH_PRINT * summary["step_max_lsb"] + T.STEP_PRINT_TERMS * T.PRINT_HALF_UNIT * vmax / LSB
+    assert step_tol < 0.01 * summary["step_max_lsb"]  # still far below the step: a factor of 2 is caught
+    for factor, ok in ((0.99, True), (1.01, False)):
+        planted = dict(summary, step_max_lsb=summary["step_max_lsb"] + factor * step_tol)
+        assert [a.ok for a in T.trim_summary_checks("tt", planted, halves, LSB)
+                if a.name.endswith("[step_max_lsb]")] == [ok]
+    # offsets printed to six digits (as the bench's lines are): the step rebuilt from them still agrees
+    lines = {h: {c: float(f"{v:.6g}") for c, v in vos.items()} for h, vos in halves.items()}
+    assert all(a.ok for a in T.trim_summary_checks("tt", summary, lines, LSB))
     for key in ("wrong_sign", "negative_steps"):
         bad = dict(summary, **{key: 1.0})
         assert [a.ok for a in T.trim_summary_checks("tt", bad, halves, LSB) if a.name.endswith(f"[{key}]")] == [False]

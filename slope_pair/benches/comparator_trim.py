@@ -84,6 +84,8 @@ CIN = {"dstep": 10e-3, "t_step": 1e-9, "vdecide": 50e-3, "t_before": 20e-9, "t_a
 EXACT = 1e-9  # the same figure rebuilt from the same numbers by another algorithm
 BENCH_PRINT = 2e-5  # ngspice's printed summary (six digits) against the same figure computed here
 BENCH_PRINT_ABS = 1e-9  # V, for a printed range of 0
+PRINT_HALF_UNIT = 5e-6  # half a unit of the sixth printed digit, relative
+STEP_PRINT_TERMS = 24  # printed offsets a step combines, at most: 2 x (6 weights + 6 references to code 32)
 # Superposition: measured vs predicted within SUPERPOSITION_REL x the smallest weight + SUPERPOSITION_ABS. Seen (module
 # notes) up to 0.68 of that with the W = 0.42 um trim, 0.48 with the W = 0.63 um trim (0.17 mV at ff_hot, pFET half).
 # With REL below 1, a factor of 2 on any weight, up or down, moves some check code's prediction by more than the
@@ -400,8 +402,13 @@ def trim_summary_checks(prefix: str, summary: dict, halves_vos: dict, lsb: float
     """The numbers ngspice wrote in the summary (the row CACE reads) against the same numbers computed here from the
     bench's lines: largest step, four ranges, wrong-sign bits, negative steps."""
     summary = {key: summary.get(key, math.nan) for key in TRIM_SUMMARY}  # a number missing never agrees
+    # The lines print each offset to six digits (half a unit: 5e-6 of it). A step combines up to STEP_PRINT_TERMS
+    # printed offsets (d_k and the lower weights, each a difference against code 32), so the rebuilt step can be off
+    # by that many half-units of the largest offset: about 2e-4 LSB, far below any step (0.03-0.1 LSB), so a factor
+    # of 2 or the smallest step for the largest still fails.
+    vmax = max((abs(v) for vos in halves_vos.values() for v in vos.values()), default=math.nan)
     out = [close(f"{prefix} [step_max_lsb]", summary["step_max_lsb"], rebuild_trim_step(halves_vos, lsb),
-                 rel=BENCH_PRINT)]
+                 rel=BENCH_PRINT, abs_=STEP_PRINT_TERMS * PRINT_HALF_UNIT * vmax / lsb)]
     for name, vos in halves_vos.items():
         for code in (0, 63):
             out.append(close(f"{prefix} [range_{name}_{code}]", summary[f"range_{name}_{code}"],
