@@ -260,6 +260,25 @@ mid-rail went from 407 to 489 fJ (tt) and from 587 to 696 fJ (ff_hot). The "afte
 (trim at code 32, 28/1 pFET units); the rows of record are in the datasheet.
 Row cmp.energy_per_decision_p (≤ 1 pJ, the nFET row's figure) holds the pFET half over its whole common-mode range.
 
+## Open after issue 7: the extracted view's second methods (blocks the issue)
+
+The 30-draw sign-off (`datasheet.md`: the form the CI had before its draws went to 12) meets every binding row and the
+residual row on both views, but on the extracted netlist five second methods disagree, so `make signoff` and the
+extracted half of `tests/test_comparator_benches.py` fail:
+- calibration residual sign (ss_cold, one pFET draw at −0.275 mV): the draw's offset lies beyond the extracted trim's
+  range (±5.3 mV at ss_cold; the trim's weights are 40 % smaller after extraction, where its nodes carry the wiring);
+  the check should treat a code at a rail as a range failure (row cmp.trim_range, which misses there), not a search
+  failure.
+- trim superposition (ss_cold, pFET): d_0 is 63 µV after extraction, so a factor of 2 on it falls inside the
+  check's own tolerance and the check refuses itself.
+- input capacitance, transient vs AC in the pFET half's decided state (tt, ff_hot) and the common-mode step at the
+  balanced point (6–10 % against 5 %): since the early reset the pFET half does not rest in a decided state, so the
+  AC operating point for it is not a state the circuit holds.
+- systematic offset, fixed inputs at ff_hot, 0.05 VDD: the pFET half's offset there is −3.2 mV after extraction, with
+  a memory larger than the check's 0.1 mV.
+The root of the last one, and of the stretch misses on decision errors (4 / 2 / 6 wrong decisions at 1 mV, all at low
+common mode), is the pFET half's layout asymmetry (README "Layout": the op pair couples unequally to the logic).
+
 ## Known defect: the pFET half's upper window edge (since issue 7)
 
 The common-mode window bench (`cm_window.md`, sel forced) finds the pFET half's upper edge ragged at tt: the scan

@@ -10,9 +10,9 @@ Limit < 3 mV (brief: comparator offset sigma below 3 mV per half); statistic: sa
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 1.134 mV ok | 2.035 mV ok |
-| ss_cold | 1.936 mV ok | 1.507 mV ok |
-| ff_hot | 1.751 mV ok | 1.977 mV ok |
+| tt | 1.665 mV ok | 2.052 mV ok |
+| ss_cold | 1.665 mV ok | 1.587 mV ok |
+| ff_hot | 1.41 mV ok | 1.723 mV ok |
 
 ### cmp.offset_sigma_p (binding): input-referred offset sigma of the pFET half (sel=0), at vcm = 0.25 VDD and 0.5 VDD
 
@@ -20,19 +20,19 @@ Limit < 3 mV (brief: comparator offset sigma below 3 mV per half); statistic: sa
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 1.91 mV ok | 1.858 mV ok |
-| ss_cold | 1.753 mV ok | 1.651 mV ok |
-| ff_hot | 1.776 mV ok | 2.159 mV ok |
+| tt | 1.924 mV ok | 2.164 mV ok |
+| ss_cold | 1.326 mV ok | 2.332 mV ok |
+| ff_hot | 1.656 mV ok | 2.004 mV ok |
 
-### cmp.offset_sigma_diff (stretch): sigma of Vos,n - Vos,p at mid-rail (sets the DNL step at mid-scale)
+### cmp.offset_sigma_diff (stretch): sigma of Vos,n - Vos,p at mid-rail after each half's trim calibration (sets the DNL step at mid-scale)
 
-Limit <= 0.1667 LSB (brief: (derived) DNL within +-0.5 LSB at 3 sigma); statistic: sample sigma over the Monte Carlo, same samples for both halves.
+Limit <= 0.1667 LSB (brief: (derived) DNL within +-0.5 LSB at 3 sigma); statistic: sample sigma over the Monte Carlo, same samples for both halves, each calibrated at its corner.
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.3123 LSB MISS | 0.3741 LSB MISS |
-| ss_cold | 0.4646 LSB MISS | 0.328 LSB MISS |
-| ff_hot | 0.2693 LSB MISS | 0.3104 LSB MISS |
+| tt | 0.02714 LSB ok | 0.02246 LSB ok |
+| ss_cold | 0.03732 LSB ok | 0.025 LSB ok |
+| ff_hot | 0.02983 LSB ok | 0.01393 LSB ok |
 
 ### cmp.offset_systematic (stretch): largest mismatch-free (nominal) offset over vcm 5 %..95 % of VDD, with the half the MSB selects
 
@@ -40,9 +40,9 @@ Limit <= 0.5 LSB (brief: (derived) half of adc.inl's +-1 LSB); statistic: worst 
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.0003339 LSB ok | 0.04357 LSB ok |
-| ss_cold | 0.0002382 LSB ok | 0.04189 LSB ok |
-| ff_hot | 0.00466 LSB ok | 0.04595 LSB ok |
+| tt | 0.05082 LSB ok | 0.3127 LSB ok |
+| ss_cold | 0.06488 LSB ok | 0.2611 LSB ok |
+| ff_hot | 0.06443 LSB ok | 0.4113 LSB ok |
 
 ### cmp.decision_errors (stretch): wrong decisions for inputs 1 mV apart over vcm 5 %..95 % of VDD, with the half the MSB selects
 
@@ -50,9 +50,9 @@ Limit <= 0 count (brief: (derived) rail-to-rail decisions); statistic: count ove
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0 count ok | 0 count ok |
-| ss_cold | 0 count ok | 0 count ok |
-| ff_hot | 0 count ok | 0 count ok |
+| tt | 0 count ok | 4 count MISS |
+| ss_cold | 0 count ok | 2 count MISS |
+| ff_hot | 0 count ok | 6 count MISS |
 
 ### cmp.decision_time (stretch): clk rise to done rise, inputs 1 mV apart, worst over the vcm grid
 
@@ -60,9 +60,9 @@ Limit <= 250 ns (brief: (derived) 100 kS/s with a 1 MHz SAR clock); statistic: w
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 21.14 ns ok | 56.05 ns ok |
-| ss_cold | 26.23 ns ok | 94.51 ns ok |
-| ff_hot | 18.42 ns ok | 38.15 ns ok |
+| tt | 21.64 ns ok | 35.78 ns ok |
+| ss_cold | 29.48 ns ok | 58.02 ns ok |
+| ff_hot | 17.78 ns ok | 23.59 ns ok |
 
 ### cmp.energy_per_decision (stretch): supply energy per decision (one clock cycle), inputs 1 mV apart, at mid-rail
 
@@ -70,9 +70,9 @@ Limit <= 1 pJ (brief: (derived) below the DAC's switching energy); statistic: wo
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 382.7 fJ ok | 961.5 fJ ok |
-| ss_cold | 265.2 fJ ok | 713.9 fJ ok |
-| ff_hot | 562.7 fJ ok | 1.357 pJ MISS |
+| tt | 511.2 fJ ok | 912.8 fJ ok |
+| ss_cold | 367.2 fJ ok | 691.6 fJ ok |
+| ff_hot | 725.3 fJ ok | 1.233 pJ MISS |
 
 ### cmp.static_current (stretch): static current of the idle comparator pair, clock stopped low
 
@@ -80,19 +80,125 @@ Limit <= 10 nA (brief: (derived) a tenth of adc.static_current's 100 nA); statis
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 5.223 pA ok | 5.552 pA ok |
-| ss_cold | 1.081 pA ok | 1.35 pA ok |
-| ff_hot | 1.276 nA ok | 1.276 nA ok |
+| tt | 9.913 pA ok | 10.92 pA ok |
+| ss_cold | 2.28 pA ok | 3.273 pA ok |
+| ff_hot | 2.336 nA ok | 2.355 nA ok |
+
+### cmp.energy_per_decision_p (stretch): supply energy per decision (one clock cycle) of the pFET half (sel = 0), inputs 1 mV apart, worst over its common-mode range 5 % .. 50 % of VDD
+
+Limit <= 1 pJ (brief: (derived) as cmp.energy_per_decision, for the half that decides the lower half); statistic: worst of four cycles and of the decision grid's points below mid-rail, nominal devices.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 658.8 fJ ok | 1.282 pJ MISS |
+| ss_cold | 441.1 fJ ok | 996.4 fJ ok |
+| ff_hot | 990.2 fJ ok | 1.672 pJ MISS |
+
+### cmp.input_capacitance (stretch): capacitance seen at each comparator input (inp, inn), worst over the pair's states (reset, evaluating, decided; sel = 0 and 1) and the common mode
+
+Limit <= 50 fF (brief: (derived) input range at least 97 % of VDD from the DAC plan); statistic: largest small-signal input capacitance over inputs, states and common modes, nominal devices.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 454.2 fF MISS | 484.9 fF MISS |
+| ss_cold | 453.9 fF MISS | 473 fF MISS |
+| ff_hot | 453.4 fF MISS | 487.4 fF MISS |
+
+### cmp.trim_step (stretch): largest step of either half's trim at mid-rail (between adjacent codes), nominal devices
+
+Limit <= 0.2 LSB (brief: (derived) a quarter of cmp.offset_sigma_diff's variance); statistic: worst over both halves and all 63 code steps, from each bit's measured weight.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 0.09452 LSB ok | 0.0498 LSB ok |
+| ss_cold | 0.1196 LSB ok | 0.05885 LSB ok |
+| ff_hot | 0.0842 LSB ok | 0.05067 LSB ok |
+
+### cmp.trim_range (stretch): trim range of the weaker half and direction at mid-rail, in units of that half's untrimmed offset sigma
+
+Limit >= 4 sigma (brief: (derived) +-4 sigma of the untrimmed offset); statistic: min over halves and both directions of |Vos(code 0 or 63) - Vos(code 32)| (nominal devices) divided by the half's Monte Carlo sigma at mid-rail, same corner and view.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 7.7 sigma ok | 3.869 sigma MISS |
+| ss_cold | 6.05 sigma ok | 2.267 sigma MISS |
+| ff_hot | 11.05 sigma ok | 5.151 sigma ok |
+
+### cmp.extraction_ratio (stretch): extracted / schematic ratio of the decision time and of the energy per decision (both halves' energy rows), the larger of the three
+
+Limit <= 1.5 ratio (brief: (derived) the brief's 1.5 for a figure after extraction); statistic: largest of decision_time, energy_per_decision and energy_per_decision_p, extracted over schematic, same corner.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | - | 1.946 ratio MISS |
+| ss_cold | - | 2.259 ratio MISS |
+| ff_hot | - | 1.7 ratio MISS |
+
+## Calibration, trim and input capacitance
+
+Calibration: each half at vcm = VDD/2 with the inputs tied, the procedure of the block README (6-bit search, majority of 3 with early exit), on every Monte Carlo draw; residual = the offset at the calibrated code. Untrimmed = code 32.
+
+| corner | view | untrimmed σ(n − p) | residual σ n / p | residual σ(n − p) | decisions a calibration n / p |
+|---|---|---|---|---|---|
+| tt | schematic | 0.314 LSB | 0.122 / 0.161 mV | 0.0271 LSB (0.191 mV) | 12.0 / 12.0 |
+| tt | extracted | 0.424 LSB | 0.098 / 0.098 mV | 0.0225 LSB (0.158 mV) | 12.0 / 12.0 |
+| ss_cold | schematic | 0.325 LSB | 0.121 / 0.177 mV | 0.0373 LSB (0.236 mV) | 12.0 / 12.0 |
+| ss_cold | extracted | 0.479 LSB | 0.077 / 0.129 mV | 0.0250 LSB (0.158 mV) | 12.0 / 12.0 |
+| ff_hot | schematic | 0.216 LSB | 0.147 / 0.160 mV | 0.0298 LSB (0.231 mV) | 12.1 / 12.0 |
+| ff_hot | extracted | 0.291 LSB | 0.088 / 0.100 mV | 0.0139 LSB (0.108 mV) | 12.0 / 12.0 |
+
+Drift (a chip calibrated at tt running at another corner; reported, not a row):
+
+- schematic: drift: calibrated at tt, run at ss_cold: sigma(Vos,n - Vos,p) = 0.1014 LSB (0.641 mV; residual sigma n 0.443 mV, p 0.634 mV), 30 draws (reported, not a spec row; cmp.offset_sigma_diff's limit is <= 0.1667 LSB)
+- schematic: drift: calibrated at tt, run at ff_hot: sigma(Vos,n - Vos,p) = 0.0750 LSB (0.580 mV; residual sigma n 0.427 mV, p 0.405 mV), 30 draws (reported, not a spec row; cmp.offset_sigma_diff's limit is <= 0.1667 LSB)
+- extracted: drift: calibrated at tt, run at ss_cold: sigma(Vos,n - Vos,p) = 0.1523 LSB (0.964 mV; residual sigma n 0.557 mV, p 0.761 mV), 30 draws (reported, not a spec row; cmp.offset_sigma_diff's limit is <= 0.1667 LSB)
+- extracted: drift: calibrated at tt, run at ff_hot: sigma(Vos,n - Vos,p) = 0.0937 LSB (0.725 mV; residual sigma n 0.485 mV, p 0.475 mV), 30 draws (reported, not a spec row; cmp.offset_sigma_diff's limit is <= 0.1667 LSB)
+
+Trim (nominal devices, vcm = VDD/2): the bit weights d_0..d_5 (half the offset moved by flipping each bit of code 32), the largest step between adjacent codes and the range from code 32 to codes 0 / 63.
+
+| corner | view | half | d_0 .. d_5 (µV) | largest step | range to 0 / to 63 |
+|---|---|---|---|---|---|
+| tt | schematic | n | 258 418 885 1785 3576 7198 | 0.551 mV = 0.0783 LSB | 14.40 / 13.96 mV |
+| tt | schematic | p | 214 426 949 1889 3786 7596 | 0.665 mV = 0.0945 LSB | 15.19 / 14.58 mV |
+| tt | extracted | n | 156 258 550 1098 2195 4407 | 0.313 mV = 0.0445 LSB | 8.81 / 8.54 mV |
+| tt | extracted | p | 124 244 543 1086 2168 4337 | 0.350 mV = 0.0498 LSB | 8.67 / 8.34 mV |
+| ss_cold | schematic | n | 203 328 627 1277 2587 5197 | 0.405 mV = 0.0640 LSB | 10.39 / 10.07 mV |
+| ss_cold | schematic | p | 107 210 660 1335 2670 5361 | 0.757 mV = 0.1196 LSB | 10.72 / 9.97 mV |
+| ss_cold | extracted | n | 123 199 390 786 1569 3143 | 0.245 mV = 0.0387 LSB | 6.29 / 6.12 mV |
+| ss_cold | extracted | p | 63 111 353 713 1409 2803 | 0.372 mV = 0.0589 LSB | 5.61 / 5.27 mV |
+| ff_hot | schematic | n | 326 523 1123 2265 4511 9032 | 0.651 mV = 0.0842 LSB | 18.06 / 17.58 mV |
+| ff_hot | schematic | p | 282 566 1102 2217 4435 8900 | 0.593 mV = 0.0767 LSB | 17.80 / 17.34 mV |
+| ff_hot | extracted | n | 196 323 694 1388 2774 5524 | 0.392 mV = 0.0507 LSB | 11.05 / 10.70 mV |
+| ff_hot | extracted | p | 167 339 651 1306 2604 5200 | 0.343 mV = 0.0444 LSB | 10.40 / 10.14 mV |
+
+Input capacitance (AC at the operating point; the larger of inp and inn), worst over common modes and sel for each state: reset (clk low), balanced (clk high, inputs equal: the evaluating pair), decided.
+
+| corner | view | reset | balanced | decided | worst state |
+|---|---|---|---|---|---|
+| tt | schematic | 137.2 fF | nan fF | 201.7 fF | evaluating, sel 0, vcm 0.05 VDD |
+| tt | extracted | 167.1 fF | nan fF | 484.9 fF | decided +, sel 0, vcm 0.05 VDD |
+| ss_cold | schematic | 152.1 fF | nan fF | 215.8 fF | evaluating, sel 0, vcm 0.05 VDD |
+| ss_cold | extracted | 182.0 fF | nan fF | 245.6 fF | evaluating, sel 0, vcm 0.05 VDD |
+| ff_hot | schematic | 127.2 fF | nan fF | 192.2 fF | evaluating, sel 0, vcm 0.05 VDD |
+| ff_hot | extracted | 157.2 fF | nan fF | 221.9 fF | evaluating, sel 0, vcm 0.05 VDD |
+
+Extracted / schematic, per row (cmp.extraction_ratio is the largest):
+
+| corner | cmp.decision_time | cmp.energy_per_decision | cmp.energy_per_decision_p |
+|---|---|---|---|
+| tt | 1.65 | 1.79 | 1.95 |
+| ss_cold | 1.97 | 1.88 | 2.26 |
+| ff_hot | 1.33 | 1.70 | 1.69 |
 
 ## Sign-off
 
-- benches, schematic view (ci corners, 30 draws): 24 figures, 0 binding misses
-- second methods, schematic view: 102 of 102 agree
+- benches, schematic view (ci corners, 30 draws): 36 figures, 0 binding misses
+- second methods, schematic view: 207 of 209 agree; first disagreeing: tt: trim bench summary vs lines [step_max_lsb]: reported 0.094524, rebuilt 0.0945176, difference 6.38e-06 (tolerance 1.89e-06)
 - DRC (Magic drc(full)): 0 DRC errors
 - DRC (KLayout sky130A_mr.drc): 0 DRC errors
 - LVS (Magic extraction + netgen, pins and sizes): LVS match
-- benches, extracted view (ci corners, 30 draws): 24 figures, 0 binding misses
-- second methods, extracted view: 102 of 102 agree
+- benches, extracted view (ci corners, 30 draws): 39 figures, 0 binding misses
+- second methods, extracted view: 201 of 209 agree; first disagreeing: ss_cold: calibration residual sign: 59 of 60 agree; first disagreeing: p job 1 draw 2: -0.275 mV (residual >= -0.1 mV)
 - layout PNG: blocks/comparator/layout.png
 
 ## Unmet list (whole project)
@@ -104,14 +210,16 @@ UNMET LIST (rows of spec/spec.yaml not met or not measured, deliverables not bui
   [BINDING] adc.input_range: not measured at any of its 90 corner/view pairs (needs dac.schematic, sar_logic.netlist, sar.layout: not built)
   [BINDING] adc.static_current: not measured at any of its 90 corner/view pairs (needs dac.schematic, sar_logic.netlist, sar.layout, tdc.schematic, tdc.layout, buffer.array, buffer.layout: not built)
   [BINDING] buffer.retention: not measured at schematic/ff_hot, extracted/ff_hot (needs buffer.gain_cell, buffer.layout: not built)
-  [stretch] cmp.offset_sigma_diff: missed (limit <= 0.1667 LSB): schematic/tt: 0.3123 LSB, schematic/ss_cold: 0.4646 LSB, schematic/ff_hot: 0.2693 LSB, extracted/tt: 0.3741 LSB, extracted/ss_cold: 0.328 LSB, extracted/ff_hot: 0.3104 LSB
-  [stretch] cmp.energy_per_decision: missed (limit <= 1 pJ): extracted/ff_hot: 1.357 pJ
-  [stretch] model.code_agreement: not measured at extracted/tt (needs model.behavioural, model.ecg_cases, sar.layout, sar.replay: not built)
+  [stretch] cmp.decision_errors: missed (limit <= 0 count): extracted/tt: 4 count, extracted/ss_cold: 2 count, extracted/ff_hot: 6 count
+  [stretch] cmp.energy_per_decision: missed (limit <= 1 pJ): extracted/ff_hot: 1.233 pJ
+  [stretch] cmp.energy_per_decision_p: missed (limit <= 1 pJ): extracted/tt: 1.282 pJ, extracted/ff_hot: 1.672 pJ
+  [stretch] cmp.input_capacitance: missed (limit <= 50 fF): schematic/tt: 454.2 fF, schematic/ss_cold: 453.9 fF, schematic/ff_hot: 453.4 fF, extracted/tt: 484.9 fF, extracted/ss_cold: 473 fF, extracted/ff_hot: 487.4 fF
+  [stretch] cmp.trim_range: missed (limit >= 4 sigma): extracted/tt: 3.869 sigma, extracted/ss_cold: 2.267 sigma
+  [stretch] cmp.extraction_ratio: missed (limit <= 1.5 ratio): extracted/tt: 1.946 ratio, extracted/ss_cold: 2.259 ratio, extracted/ff_hot: 1.7 ratio
+  [stretch] model.code_agreement: not measured at extracted/tt (needs sar.layout, sar.replay: not built)
   [stretch] tdc.counter_bits: not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot (needs tdc.schematic, tdc.layout: not built)
   [stretch] buffer.words: not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot (needs buffer.array, buffer.layout, buffer.pattern_test: not built)
   [stretch] buffer.pattern_errors: not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot (needs buffer.array, buffer.layout, buffer.pattern_test: not built)
-  [not built] model.behavioural: not built: Python behavioural view (extrema sampler, Bezier reconstruction, SAR, TDC, buffer)
-  [not built] model.ecg_cases: not built: bursty ECG-like waveforms synthesised in tests/cases/
   [not built] dac.schematic: not built: 8-bit MIM charge-redistribution DAC schematic
   [not built] dac.layout: not built: DAC layout (DRC, LVS)
   [not built] sar_logic.netlist: not built: SAR logic (MSB-selected comparator half, extrema-enhanced skip)
