@@ -118,15 +118,20 @@ def test_offset_diff_is_taken_per_draw_over_both_calibrated_halves(results):
               f"{res.sigma_diff_lsb(lsb):.4f} LSB")
 
 
-def test_extraction_ratio_uses_the_sessions_schematic_figures(view, results):
-    if view != "extracted":
-        pytest.skip("the extracted view's row")
+def test_extraction_ratio_uses_the_sessions_schematic_figures(comparator_results):
+    # the extracted view's row, over the schematic figures this session recorded (the schematic view runs first)
+    schematic = comparator_results("schematic")
+    extracted = comparator_results("extracted")
     stored = {(r["corner"], r["row"]): r["value"] for r in load_results("comparator") if r["view"] == "schematic"}
-    for corner, verdict, _ in results.verdicts:
+    ratios = [v for _, v, _ in extracted.verdicts if v.row == "cmp.extraction_ratio"]
+    assert {c for c, v, _ in extracted.verdicts if v.row == "cmp.extraction_ratio"} == set(CI)
+    assert not any(v.row == "cmp.extraction_ratio" for _, v, _ in schematic.verdicts)
+    for corner, verdict, _ in extracted.verdicts:
         if verdict.row == "cmp.extraction_ratio":
-            mine = results.decision[corner].figures()
-            ratios = [mine[row] / stored[(corner, row)] for row in C.EXTRACTION_RATIO_ROWS]
-            assert verdict.value == pytest.approx(max(ratios), rel=1e-12)
+            mine = extracted.decision[corner].figures()
+            expected = max(mine[row] / stored[(corner, row)] for row in C.EXTRACTION_RATIO_ROWS)
+            assert verdict.value == pytest.approx(expected, rel=1e-12)
+    assert ratios
 
 
 def test_systematic_offset_is_resolved_finer_than_the_figure(results):

@@ -329,6 +329,13 @@ class OffsetJob:
     ramp_samples: int = 0  # the first draws of the job that also ran the ramp
 
 
+def _valid_sigma(values: np.ndarray, valid: np.ndarray) -> float:
+    """Sample sigma (n - 1) of per-draw values; inf when any draw is not valid or there are fewer than two."""
+    if not np.all(valid) or len(values) < 2:
+        return math.inf
+    return float(np.std(values, ddof=1))
+
+
 @dataclass
 class OffsetResult:
     corner: Corner
@@ -346,15 +353,11 @@ class OffsetResult:
 
     def sigma(self, m: int) -> float:
         """Sample sigma (n - 1) of the bisection offsets; inf when any draw's search was not valid."""
-        if not self.valid(m).all() or len(self.samples) < 2:
-            return math.inf
-        return float(np.std(self.offsets(m), ddof=1))
+        return _valid_sigma(self.offsets(m), self.valid(m))
 
     def sigma_diff_untrimmed_lsb(self, lsb: float) -> float:
         """sigma(Vos,n - Vos,p) at mid-rail, both halves untrimmed (code 32), in LSB: a detail, not the row."""
-        if not (self.valid(0).all() and self.valid(1).all()) or len(self.samples) < 2:
-            return math.inf
-        return float(np.std(self.offsets(0) - self.offsets(1), ddof=1) / lsb)
+        return _valid_sigma(self.offsets(0) - self.offsets(1), self.valid(0) & self.valid(1)) / lsb
 
     def residuals(self, half: str) -> np.ndarray:
         """Each draw's residual offset at vcm_mid after the half's calibration (V)."""
@@ -369,16 +372,13 @@ class OffsetResult:
         return self.column(f"okres_{half}") > 0.5
 
     def sigma_residual(self, half: str) -> float:
-        if not self.calibrated(half).all() or len(self.samples) < 2:
-            return math.inf
-        return float(np.std(self.residuals(half), ddof=1))
+        return _valid_sigma(self.residuals(half), self.calibrated(half))
 
     def sigma_diff_lsb(self, lsb: float) -> float:
         """The row cmp.offset_sigma_diff: sigma(res_n - res_p) over the draws, each half calibrated, in LSB; inf when
         any draw's residual search was not valid (a residual beyond the search's span: a failed calibration)."""
-        if not (self.calibrated("n").all() and self.calibrated("p").all()) or len(self.samples) < 2:
-            return math.inf
-        return float(np.std(self.residuals("n") - self.residuals("p"), ddof=1) / lsb)
+        both = self.calibrated("n") & self.calibrated("p")
+        return _valid_sigma(self.residuals("n") - self.residuals("p"), both) / lsb
 
     def figures(self, lsb: float) -> dict:
         """The recorded figures: each half's sigma is the worse (larger) of its two common modes (untrimmed); the
@@ -814,7 +814,7 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
     """Markdown for the datasheet beyond the rows, from {view: ComparatorResults}: the calibration (untrimmed and
     residual spreads, decisions a calibration), the drift, the trim's weights, steps and ranges, the input capacitance
     by state, and the extracted/schematic ratios of decision time and energy."""
-    from .comparator_trim import UNTRIMMED
+    from .comparator_trim import half_summary
 
     views = [v for v in VIEWS if v in results]
     corners = [c for c in spec.corner_set(results[views[0]].corner_set)] if views else []
@@ -849,12 +849,9 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
             if tr is None:
                 continue
             for name, half in tr.halves.items():
-                d = half.weights()
-                st = half.steps()
-                r = half.ranges()
+                d, step, r = half_summary(half)
                 out.append(f"| {corner.name} | {view} | {name} | {' '.join(f'{w * 1e6:.0f}' for w in d)} | "
-                           f"{max(st) * 1e3:.3f} mV = {max(st) / tr.lsb:.4f} LSB | {r[0] * 1e3:.2f} / "
-                           f"{r[63] * 1e3:.2f} mV |")
+                           f"{step * 1e3:.3f} mV = {step / tr.lsb:.4f} LSB | {r[0] * 1e3:.2f} / {r[63] * 1e3:.2f} mV |")
     out += ["", "Input capacitance (AC at the operating point; the larger of inp and inn), worst over common modes and "
             "sel for each state: reset (clk low), balanced (clk high, inputs equal: the evaluating pair), decided.", "",
             "| corner | view | reset | balanced | decided | worst state |", "|---|---|---|---|---|---|"]

@@ -88,6 +88,17 @@ def decision_times(wave: dict, vdd: float, clock: dict, cycles: int = DECISION_C
     return out
 
 
+def _worst_cycle(values) -> float:
+    """The largest of a list of cycle energies, by a plain loop (not max(), which the figure under test used); nan when
+    the list is empty or any value is not finite."""
+    best = -math.inf
+    for v in values:
+        if not math.isfinite(v):
+            return math.nan
+        best = v if v > best else best
+    return best if values else math.nan
+
+
 # ---------------------------------------------------------------- offset
 def fixed_input_check(name: str, cases) -> Agreement:
     """cases: (label, search valid, f0, f1, f2). Each valid search's offset, held fixed +- d with no feedback after a
@@ -281,18 +292,10 @@ def energy_checks(corner: str, reported: float, bench_cycles: list, wave_cycles:
                   for c, (a, b) in enumerate(zip(bench_cycles, wave_cycles))]
                  if len(bench_cycles) == len(wave_cycles) else [])]
 
-    def worst(values):
-        best = -math.inf
-        for v in values:
-            if not math.isfinite(v):
-                return math.nan
-            best = v if v > best else best
-        return best if values else math.nan
-
-    out.append(close(f"{corner}: energy figure vs worst bench cycle", reported, worst(bench_cycles), rel=BENCH_PRINT,
-                     unit=" J"))
-    out.append(close(f"{corner}: energy figure vs worst cycle at twice the period", reported, worst(second_cycles),
-                     rel=ENERGY_SECOND_AGREE, unit=" J"))
+    out.append(close(f"{corner}: energy figure vs worst bench cycle", reported, _worst_cycle(bench_cycles),
+                     rel=BENCH_PRINT, unit=" J"))
+    out.append(close(f"{corner}: energy figure vs worst cycle at twice the period", reported,
+                     _worst_cycle(second_cycles), rel=ENERGY_SECOND_AGREE, unit=" J"))
     return out
 
 
@@ -309,18 +312,10 @@ def energy_p_checks(corner: str, reported: float, bench: list, wave: list) -> li
                  [(f"{label}: {a:.4g} / {b:.4g} J", abs(a - b) <= ENERGY_WINDOW_AGREE * abs(a))
                   for label, a, b in pairs] if complete else [])]
 
-    def worst(values):
-        best = -math.inf
-        for v in values:
-            if not math.isfinite(v):
-                return math.nan
-            best = v if v > best else best
-        return best if values else math.nan
-
     out.append(close(f"{corner}: energy p figure vs worst bench cycle", reported,
-                     worst([a for _, a, _ in pairs]), rel=BENCH_PRINT, unit=" J"))
+                     _worst_cycle([a for _, a, _ in pairs]), rel=BENCH_PRINT, unit=" J"))
     out.append(close(f"{corner}: energy p figure vs worst waveform cycle", reported,
-                     worst([b for _, _, b in pairs]), rel=ENERGY_WINDOW_AGREE, unit=" J"))
+                     _worst_cycle([b for _, _, b in pairs]), rel=ENERGY_WINDOW_AGREE, unit=" J"))
     return out
 
 

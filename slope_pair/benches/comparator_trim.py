@@ -528,15 +528,18 @@ def cin_checks(corner: str, res: CinResult) -> list:
 
 
 # ---------------------------------------------------------------- report
+def half_summary(half: TrimHalf) -> tuple:
+    """(weights d_0..d_5, largest step, ranges {0: ..., 63: ...}) of one half, in V: what the reports print."""
+    return half.weights(), max(half.steps()), half.ranges()
+
+
 def format_trim(res: TrimResult) -> str:
     lines = [f"trim, {res.corner.name} (LSB {res.lsb * 1e3:.3f} mV)"]
     for name, half in res.halves.items():
-        d = half.weights()
-        st = half.steps()
-        r = half.ranges()
+        d, step, r = half_summary(half)
         lines.append(f"  {name}FET half: Vos(32) {half.vos[UNTRIMMED] * 1e3:+.4f} mV; d_0..d_5 "
-                     f"{' '.join(f'{w * 1e6:.0f}' for w in d)} uV; steps {min(st) * 1e6:.0f}..{max(st) * 1e6:.0f} uV "
-                     f"(largest {max(st) / res.lsb:.4f} LSB); range to 0 {r[0] * 1e3:.3f} mV, "
+                     f"{' '.join(f'{w * 1e6:.0f}' for w in d)} uV; steps {min(half.steps()) * 1e6:.0f}.."
+                     f"{step * 1e6:.0f} uV (largest {step / res.lsb:.4f} LSB); range to 0 {r[0] * 1e3:.3f} mV, "
                      f"to 63 {r[63] * 1e3:.3f} mV")
         for c in CHECK_CODES:
             pred = predict(half.vos[UNTRIMMED], d, c)
