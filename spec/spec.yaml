@@ -269,6 +269,112 @@ rows:
     corners: ci
     views: [extracted]
 
+  # ---------------------------------------------------------------- stretch rows: DAC and sample-and-hold (blocks/dac)
+  # The analysis behind each limit: blocks/dac/README.md, "Hand analysis". The DAC and the hold array are two equal
+  # binary MIM arrays with both top plates reset to VDD, so the code edges sit at k VDD / 256 whatever the top-plate
+  # parasitic; the rows below take what the converter's binding rows leave to them.
+  - id: dac.dnl
+    what: DNL of the DAC and sample-and-hold with an ideal comparator (the edge where vhold equals vdac(k)), worst code
+    unit: LSB
+    binding: false
+    limit: {within: [-0.25, 0.25]}
+    derivation: the converter's worst DNL is at code 128, where the DAC's MSB step and the comparator's hand-over step
+      (Vos,n - Vos,p, row cmp.offset_sigma_diff) add; adc.dnl's +-0.5 LSB split in halves gives the DAC +-0.25 LSB.
+    brief: (derived) half of adc.dnl's +-0.5 LSB
+    statistic: worst code over Monte Carlo, mean + 3 sigma of each draw's worst |DNL| (bit weights every draw, settled
+      levels on the first, agreeing code by code)
+    corners: ci
+    views: [schematic, extracted]
+
+  - id: dac.inl
+    what: INL (endpoint fit) of the DAC and sample-and-hold with an ideal comparator, worst code
+    unit: LSB
+    binding: false
+    limit: {within: [-0.5, 0.5]}
+    derivation: adc.inl's +-1 LSB split in halves, the DAC's half and the comparator's systematic offset's half (row
+      cmp.offset_systematic, at most 0.5 LSB).
+    brief: (derived) half of adc.inl's +-1 LSB
+    statistic: worst code over Monte Carlo, mean + 3 sigma of each draw's worst |INL|
+    corners: ci
+    views: [schematic, extracted]
+
+  - id: dac.gain_error
+    what: full-scale gain error of the DAC against the held input, LSB of the endpoint fit / ideal LSB - 1
+    unit: ratio
+    binding: false
+    limit: {within: [-0.03, 0.03]}
+    derivation: a gain error takes its size off the input range at the top; the issue's goal of an input range of at
+      least 97 % of VDD (adc.input_range binds 90 %) leaves 3 %.
+    brief: (derived) input range at least 97 % of VDD
+    statistic: worst over the Monte Carlo draws
+    corners: ci
+    views: [schematic, extracted]
+
+  - id: dac.sh_pedestal
+    what: offset of the held input against the DAC's levels, |T_1 / LSB - 1| (the reset devices' charge injection at
+      the sample)
+    unit: LSB
+    binding: false
+    limit: {at_most: 0.5}
+    derivation: the pedestal moves every edge alike, so adc.dnl and adc.inl (endpoint fit) do not see it and
+      adc.input_range loses it at one end (0.2 % of VDD); the behavioural view carries none, so it must stay within
+      half of model.code_agreement's 1 LSB.
+    brief: (derived) half of the model's 1-LSB code agreement
+    statistic: nominal devices
+    corners: ci
+    views: [schematic, extracted]
+
+  - id: dac.sh_droop
+    what: change of vhold - vdac over one conversion's hold time, referred to the input, worst of the bench's states
+    unit: LSB
+    binding: false
+    limit: {at_most: 0.1}
+    derivation: droop between the MSB and the LSB decisions moves late edges against early ones (DNL at the major
+      carries); dac.dnl's 0.25 LSB less the mismatch's 0.13 LSB (hand analysis, mean + 3 sigma) leaves 0.12 LSB.
+    brief: (derived) dac.dnl's budget beyond mismatch
+    statistic: worst state, nominal devices
+    corners: [ff_hot]
+    views: [schematic, extracted]
+    conditions: {t_hold: 10.0e-6}
+
+  - id: dac.settling_time
+    what: time after a code edge until both top plates stay within half an LSB (at the top plate) of their final
+      level, worst code
+    unit: s
+    binding: false
+    limit: {at_most: 250.0e-9}
+    derivation: the SAR clock of cmp.decision_time (1 MHz, 500 ns phases); a trial is set after a decision and must
+      settle before the next rising edge; the DAC takes half of that low phase.
+    brief: (derived) settling to 1/2 LSB within the SAR step
+    statistic: worst over the 256 codes and both nodes, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+
+  - id: dac.energy_per_conversion
+    what: supply energy of the DAC's switching in one plain SAR conversion (no skip), averaged over codes
+    unit: J
+    binding: false
+    limit: {at_most: 3.0e-12}
+    derivation: the issue's aim; with nine comparator decisions of at most 1 pJ each (cmp.energy_per_decision) a
+      conversion then stays near 12 pJ, the thesis's order for its SAR.
+    brief: (derived) the issue's 3 pJ at tt
+    statistic: average over codes, nominal devices, transistor level
+    corners: [tt]
+    views: [schematic, extracted]
+
+  - id: dac.area
+    what: area of the DAC and sample-and-hold cell (bounding box)
+    unit: um2
+    binding: false
+    limit: {at_most: 6000}
+    derivation: 512 units of 1.25 um at the capm rule pitch of 2.73 um with a ring of dummies (34 x 18 positions) take
+      4560 um^2; switches and wiring add 30 %.
+    brief: (derived) the unit size the DNL and energy rows allow
+    statistic: layout bounding box
+    corners: [tt]
+    views: [extracted]
+    needs: [dac.layout]
+
   # ---------------------------------------------------------------- stretch rows: later blocks
   - id: model.code_agreement
     what: largest difference between a transistor-level code and the behavioural model's, ECG-like cases
@@ -449,6 +555,12 @@ deliverables:
     test: null
   - id: dac.fault.spacing
     what: DAC spacing cut
+    test: null
+  - id: dac.fault.halved_msb_schematic
+    what: DAC MSB capacitor halved in the schematic (dac.dnl fails)
+    test: null
+  - id: dac.fault.halved_msb_layout
+    what: DAC MSB capacitor halved in the layout (LVS fails)
     test: null
   - id: sar_logic.fault.missize
     what: SAR logic key device mis-sized

@@ -165,11 +165,32 @@ def test_code_decision_check_needs_n_at_c_and_p_at_c_plus_one():
 def test_residual_sign_check_at_its_floor():
     floor = K.RESIDUAL_FLOOR
     assert floor == -C.OFFSET["check_delta"]
-    assert K.residual_sign_check("x", [("n", True, 0.2e-3), ("p", True, floor * (1 - 1e-9))]).ok
-    assert not K.residual_sign_check("x", [("n", True, 0.2e-3), ("p", True, floor * (1 + 1e-6))]).ok
-    assert not K.residual_sign_check("x", [("n", False, 0.2e-3)]).ok  # an invalid search
-    assert not K.residual_sign_check("x", [("n", True, -0.3e-3)]).ok  # the search went the wrong way
+
+    def case(vres, ok=True, code=17, untrimmed=-3e-3, half="p"):
+        return ("d", ok, vres, code, untrimmed, half)
+
+    assert K.residual_sign_check("x", [case(0.2e-3), case(floor * (1 - 1e-9))]).ok
+    assert not K.residual_sign_check("x", [case(0.2e-3), case(floor * (1 + 1e-6))]).ok
+    assert not K.residual_sign_check("x", [case(0.2e-3, ok=False)]).ok  # an invalid search
+    assert not K.residual_sign_check("x", [case(-0.3e-3)]).ok  # the search went the wrong way
     assert not K.residual_sign_check("x", []).ok
+
+
+def test_residual_sign_check_lets_a_draw_beyond_the_trim_end_at_code_0_only_when_the_trim_ran_out():
+    ranges = {"n": 6e-3, "p": 5e-3}
+    reach = K.RAN_OUT_FRACTION * ranges["p"]
+    ran_out = ("p draw", True, -0.3e-3, 0, -0.3e-3 - reach * (1 + 1e-6), "p")
+    assert K.residual_sign_check("x", [ran_out], ranges).ok
+    assert not K.residual_sign_check("x", [ran_out]).ok  # without the trim's range no negative residual passes
+    short = ("p draw", True, -0.3e-3, 0, -0.3e-3 - reach * (1 - 1e-6), "p")  # raised by less than the trim's reach
+    assert not K.residual_sign_check("x", [short], ranges).ok
+    stuck = ("p draw", True, -2.0e-3, 0, -2.0e-3, "p")  # bit 5 stuck: code 0 moved nothing
+    assert not K.residual_sign_check("x", [stuck], ranges).ok
+    elsewhere = ("p draw", True, -0.3e-3, 1, -0.3e-3 - 2 * reach, "p")  # only code 0 is never tried by the search
+    assert not K.residual_sign_check("x", [elsewhere], ranges).ok
+    other_half = ("n draw", True, -0.3e-3, 0, -0.3e-3 - reach * 1.01, "n")  # judged against its own half's range
+    assert not K.residual_sign_check("x", [other_half], ranges).ok
+    assert not K.residual_sign_check("x", [("p draw", False, -0.3e-3, 0, -9e-3, "p")], ranges).ok  # invalid search
 
 
 def test_fingerprint_check_at_its_tolerance():

@@ -75,8 +75,11 @@ def test_trim_stuck_fails_the_residual_row_and_passes_the_binding_rows(comparato
         r = bad_rows[i]
         assert r[f"okres_{h}"] < 0.5 or r[f"vres_{h}"] < K.RESIDUAL_FLOOR, f"{h} draw {i} was trimmed up"
         assert int(r[f"code_{h}"]) == 0, f"{h} draw {i}: every trial should have said outp"
-    sign = [a for a in K.calibration_checks("tt", bad, 63) if a.name.endswith("residual sign")]
-    assert len(sign) == 1 and not sign[0].ok
+    # with the good cell's trim ranges too: a stuck bit 5 is no draw beyond the trim's reach (code 0 moved nothing)
+    ranges = {h: half.ranges()[0] for h, half in results.trim["tt"].halves.items()}
+    for known in (None, ranges):
+        sign = [a for a in K.calibration_checks("tt", bad, 63, known) if a.name.endswith("residual sign")]
+        assert len(sign) == 1 and not sign[0].ok
     print(f"  trim_stuck: {len(stuck)} of {2 * len(bad_rows)} halves could not be trimmed; {sign[0].detail}")
     for h, m in (("n", 0), ("p", 1)):  # a half drawn positive still calibrates
         for i, r in enumerate(bad_rows):

@@ -175,14 +175,21 @@ def test_superposition_check_at_and_past_its_tolerance():
     assert not T.superposition_check("x", vos[32], [0.0] + D[1:], _cases(vos)).ok
 
 
-def test_superposition_check_fails_where_it_could_not_see_a_factor_of_two_on_the_smallest_weight():
-    # doubling d_0 (d_1 above 2 d_0) moves code 63's prediction by 2 d_0, against REL x 2 d_0 + ABS: invisible below
-    # d_0 = ABS / (2 - 2 REL); halving it (d_0 against REL x d_0 / 2 + ABS) fails lower, below ABS / (1 - REL / 2)
-    edge = T.SUPERPOSITION_ABS / (2 - 2 * T.SUPERPOSITION_REL)
-    assert edge > T.SUPERPOSITION_ABS / (1 - T.SUPERPOSITION_REL / 2)
-    for d0, sees in ((_past(edge), True), (_inside(edge), False)):
-        small = [d0] + D[1:]
-        assert T.superposition_check("x", model(32, small), small, _cases(half_vos(small))).ok is sees
+def test_superposition_check_allows_an_unseen_weight_error_only_when_it_cannot_double_or_halve_the_figure():
+    # the extracted pFET half at ss_cold: d_0 = 53 uV is below what superposition resolves, but twice or half of it
+    # takes the largest step to 0.72 or 1.14 of itself: no factor of 2 on the figure hides there
+    small = [53e-6, 111e-6, 353e-6, 705e-6, 1409e-6, 2803e-6]
+    res = T.superposition_check("x", model(32, small), small, _cases(half_vos(small)))
+    assert res.ok, res.detail
+    # a binary trim of 40 uV steps: every step is 2 d_0, so doubling d_0 doubles the figure, and the predictions move
+    # by 80 uV against a tolerance of 110 uV: the check must refuse itself
+    binary = [40e-6 * 2 ** i for i in range(6)]
+    assert max(T.steps(binary)) == pytest.approx(80e-6)
+    res = T.superposition_check("x", model(32, binary), binary, _cases(half_vos(binary)))
+    assert not res.ok and "factor 2 on d_0" in res.detail, res.detail
+    # the same trim at twice the size: a factor of 2 on d_0 is seen, so the check passes
+    big = [w * 4 for w in binary]
+    assert T.superposition_check("x", model(32, big), big, _cases(half_vos(big))).ok
 
 
 @pytest.mark.parametrize("i", range(6))
@@ -286,9 +293,21 @@ def test_trim_range_figure_is_the_weakest_half_and_direction_in_sigmas():
 
 
 # ------------------------------------------------------------------------------------------------ input capacitance
-def _ac_row(f, sel, st, cpp, cnn, cross=-1e-15, outp=0.0, outn=0.0, done=0.0):
+def _ac_row(f, sel, st, cpp, cnn, cross=-1e-15, outp=0.0, outn=0.0, done=0.0, latch=(0.0, 0.0, 1.8, 1.8)):
+    """latch: op_p, op_n, on_p, on_n at the operating point (default: the reset levels)."""
+    opp, opn, onp, onn = latch
     return {"f": f, "sel": float(sel), "st": float(st), "cpp": cpp, "cnn": cnn, "cpn": cross, "cnp": cross,
-            "outp": outp, "outn": outn, "done": done}
+            "outp": outp, "outn": outn, "done": done, "opp": opp, "opn": opn, "onp": onp, "onn": onn}
+
+
+def _latch(sel, st, decides):
+    """The latch nodes a valid state has: balanced (st 1) both nodes of each half equal; decided, the nFET half
+    resolved its way (on_p low for +), the pFET half reset by done; otherwise the reset levels."""
+    if st == 1:
+        return (0.74, 0.74, 0.72, 0.72)
+    if st >= 2 and decides and sel == 1:
+        return (0.0, 0.0, 0.0, 1.8) if st == 2 else (0.0, 0.0, 1.8, 0.0)
+    return (0.0, 0.0, 1.8, 1.8)
 
 
 def cin_result(scale=1.0):
@@ -303,20 +322,28 @@ def cin_result(scale=1.0):
             # the nFET half cannot decide at the bottom, the pFET half at the top: outputs and done stay low
             decides = not ((sel == 1 and f < 0.1) or (sel == 0 and f > 0.9))
             for st in range(4):
-                done = 1.8 if st >= 2 and decides else 0.0
-                ac.append(_ac_row(f, sel, st, c[st], c[st] * 0.99, cross=cross if st == 1 else -1e-15, done=done,
-                                  outp=done))
+                won = st >= 2 and decides
+                ac.append(_ac_row(f, sel, st, c[st], c[st] * 0.99, cross=cross if st == 1 else -1e-15,
+                                  outp=1.8 if won and st == 2 else 0.0, outn=1.8 if won and st == 3 else 0.0,
+                                  done=1.8 if won else 0.0, latch=_latch(sel, st, decides)))
             for cyc in (1, 2):
                 for ph in (0, 1):
                     st = 0 if ph == 0 else 1 + cyc
+                    won = ph == 1 and decides
                     cp, cn = c[st] * scale, c[st] * 0.99 * scale
                     tran.append({"f": f, "sel": float(sel), "c": float(cyc), "ph": float(ph), "cp_up": cp,
-                                 "cp_dn": cp, "cp": cp, "cn_up": cn, "cn_dn": cn, "cn": cn, "outp": 0.0, "outn": 0.0})
+                                 "cp_dn": cp, "cp": cp, "cn_up": cn, "cn_dn": cn, "cn": cn,
+                                 "outp": 1.8 if won and cyc == 1 else 0.0, "outn": 1.8 if won and cyc == 2 else 0.0,
+                                 "t_settle": (20e-9 if won else 0.0) if ph == 1 else 1e-9})
             cm.append({"f": f, "sel": float(sel), "ccp": (c[1] + cross) * scale, "ccn": (c[1] * 0.99 + cross) * scale,
-                       "outp": 0.0, "outn": 0.0})
+                       "outp": 0.0, "outn": 0.0, "latch0": 1e-6, "latch1": -1e-6})
     summary = {"c_ac_max": max(max(r["cpp"], r["cnn"]) for r in ac),
                "c_tran_max": max(max(r["cp"], r["cn"]) for r in tran)}
     return T.CinResult(CORNER, ac, tran, cm, summary)
+
+
+def _ac(res, f, sel, st):
+    return next(r for r in res.ac if r["f"] == f and int(r["sel"]) == sel and int(r["st"]) == st)
 
 
 def test_every_cin_check_agrees_on_a_consistent_planted_run():
@@ -374,15 +401,91 @@ def test_cin_common_mode_check_compares_the_mean_of_both_inputs_with_cpp_plus_cp
 
 def test_cin_figure_is_the_largest_valid_state_and_fails_on_a_wrong_operating_point():
     res = cin_result()
-    assert res.figure() == T.cin_figure_rebuilt(res.ac, 1.8) == max(max(r["cpp"], r["cnn"]) for r in res.ac)
+    assert res.figure() == T.cin_figure_rebuilt(res.ac, res.tran, 1.8) == max(max(r["cpp"], r["cnn"]) for r in res.ac)
     # the evaluating (balanced) point with an output high: done resets the pFET half, not the state meant
     res.ac[1]["outp"] = 1.8
     assert not T.ac_state_valid(res.ac[1], 1.8)
-    assert math.isinf(res.figure()) and math.isinf(T.cin_figure_rebuilt(res.ac, 1.8))
+    assert math.isinf(res.figure()) and math.isinf(T.cin_figure_rebuilt(res.ac, res.tran, 1.8))
     assert not SPEC.check("cmp.input_capacitance", res.figure()).passed
     checks = {c.name.split(": ", 1)[1]: c.ok for c in T.cin_checks("tt", res)}
     assert not checks["cin operating points are their states"]
-    assert math.isnan(T.cin_figure_rebuilt([], 1.8))
+    assert math.isnan(T.cin_figure_rebuilt([], [], 1.8))
+
+
+def test_cin_balanced_point_must_have_its_latch_unresolved():
+    # the extracted view's first balanced points: a resolved pFET latch, its output held at 0.05-0.16 V by r_hold
+    res = cin_result()
+    row = _ac(res, 0.05, 0, 1)
+    assert T.ac_state_valid(row, 1.8)
+    edge = T.LATCH_BALANCE * 1.8
+    for split, valid in ((_inside(edge), True), (_past(edge), False), (1.8, False)):
+        row["opp"], row["opn"] = 0.74 + split, 0.74
+        assert T.ac_state_valid(row, 1.8) is valid
+    # the nFET half is judged by its own latch nodes, not by the pFET half's
+    row = _ac(res, 0.5, 1, 1)
+    row["opp"], row["opn"] = 1.8, 0.0
+    assert T.ac_state_valid(row, 1.8)
+    row["onp"], row["onn"] = 1.8, 0.0
+    assert not T.ac_state_valid(row, 1.8)
+
+
+def test_cin_decided_state_must_be_the_one_the_transient_reached():
+    res = cin_result()
+    for f, sel, st in ((0.05, 0, 2), (0.5, 0, 3), (0.5, 1, 2), (0.95, 1, 3), (0.05, 1, 2), (0.95, 0, 3)):
+        row = _ac(res, f, sel, st)
+        assert T.ac_state_valid(row, 1.8, T.decided_phase(res.tran, row)), (f, sel, st)
+        assert not T.ac_state_valid(row, 1.8), "a decided state without its transient line is not valid"
+
+    def valid_after(f, sel, st, **changed):
+        res = cin_result()
+        row = _ac(res, f, sel, st)
+        row.update(changed)
+        return T.ac_state_valid(row, 1.8, T.decided_phase(res.tran, row))
+
+    # the extracted pFET half at tt, 0.05 VDD: its "decided +" operating point was its balanced point, outputs low
+    assert not valid_after(0.05, 0, 2, outp=0.0, done=0.0, opp=0.745, opn=0.745)
+    # the output latch set both ways, or the wrong way
+    assert not valid_after(0.5, 0, 2, outn=1.8)
+    assert not valid_after(0.5, 0, 3, outp=1.8, outn=0.0)
+    # the pFET half not reset after its decision (done high but its latch nodes up)
+    assert not valid_after(0.5, 0, 2, opn=1.8)
+    # the nFET half's latch unresolved, or resolved the other way, behind a set output
+    assert not valid_after(0.5, 1, 2, onp=0.72, onn=0.72)
+    assert not valid_after(0.5, 1, 2, onp=1.8, onn=0.0)
+    # where the transient did not decide, an operating point with an output set is not the state
+    assert not valid_after(0.05, 1, 2, outp=1.8, done=1.8)
+    assert not valid_after(0.95, 0, 3, outn=1.8, done=1.8)
+    # and where the transient decided the wrong way there is no state to stand for
+    res = cin_result()
+    phase = next(t for t in res.tran if t["f"] == 0.5 and int(t["sel"]) == 0 and int(t["c"]) == 1 and int(t["ph"]) == 1)
+    phase["outp"], phase["outn"] = 0.0, 1.8
+    assert not T.ac_state_valid(_ac(res, 0.5, 0, 2), 1.8, phase)
+    checks = {c.name.split(": ", 1)[1]: c.ok for c in T.cin_checks("tt", res)}
+    assert not checks["cin operating points are their states"] and math.isinf(res.figure())
+
+
+def test_cin_steps_must_come_after_the_phase_settled():
+    # the pFET half at 0.95 VDD, ff_hot, extracted, decided 181 ns after the clock: steps at 100 ns saw it evaluating
+    edge = T.CIN["t_first"] - T.CIN["t_before"]
+    for t_settle, agrees in ((_inside(edge), True), (edge, False), (181e-9 + edge, False)):
+        res = cin_result()
+        phase = next(t for t in res.tran if t["f"] == 0.5 and int(t["sel"]) == 0 and int(t["c"]) == 2
+                     and int(t["ph"]) == 1)
+        phase["t_settle"] = t_settle
+        pairs, _ = T.cin_pairs(res)
+        assert T.cin_tran_vs_ac_check("x", pairs).ok is agrees
+        if not agrees:
+            assert "done settled" in T.cin_tran_vs_ac_check("x", pairs).detail
+
+
+def test_cin_step_times_fit_in_a_phase():
+    # four steps a phase, each window opening after the last one's step and closing before the clock's next edge
+    from slope_pair.benches.comparator import CLOCK
+
+    c = T.CIN
+    assert 0 < c["t_before"] < c["t_first"] and c["t_after"] < c["t_gap"]
+    assert c["t_first"] + 3 * c["t_gap"] + c["t_after"] < min(CLOCK["t_reset"], CLOCK["t_eval"])
+    assert c["t_cm_max_step"] < min(c["t_cm_after_n"], c["t_cm_after_p"])
 
 
 class _CinReported(T.CinResult):
@@ -394,7 +497,7 @@ class _CinReported(T.CinResult):
 
 def test_cin_figure_check_catches_a_figure_off_the_ac_lines():
     res = cin_result()
-    rebuilt = T.cin_figure_rebuilt(res.ac, 1.8)
+    rebuilt = T.cin_figure_rebuilt(res.ac, res.tran, 1.8)
 
     def figure_check(planted):
         wrong = _CinReported(res.corner, res.ac, res.tran, res.cm, res.summary)

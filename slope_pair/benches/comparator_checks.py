@@ -32,6 +32,10 @@ SYSTEMATIC_MC_FLOOR = 0.3e-3  # ... plus the two searches' resolutions (V)
 # The calibration leaves Vos(c) in (0, step]: a residual below -check_delta (the fixed-input checks' margin, beyond the
 # threshold's memory of the previous decision) means the search went the wrong way.
 RESIDUAL_FLOOR = -OFFSET["check_delta"]
+# A draw beyond the trim's reach ends at code 0 with its offset raised by the whole trim (clearing bit 5): about the
+# trim bench's range to code 0 at that corner, give or take the draw's own trim capacitor and pair mismatch (a few %).
+# A stuck or dead bit 5 raises it by about nothing, a dead lower bit not at all (code 0 clears only bit 5).
+RAN_OUT_FRACTION = 0.75
 # The fingerprints of two runs that drew the same mismatch agree to ngspice's printed digits (six significant).
 FINGERPRINT_AGREE = 2e-5
 HALVES = ("n", "p")
@@ -169,11 +173,24 @@ def code_decision_check(name: str, cases, max_code: int) -> Agreement:
     return every(name, items, detail=f"n at c, p at c + 1, inputs -+ {OFFSET['check_delta'] * 1e3:g} mV")
 
 
-def residual_sign_check(name: str, cases) -> Agreement:
-    """cases: (label, calibration and search valid, residual). The search leaves Vos(c) in (0, step]: every residual
-    must be valid and at least RESIDUAL_FLOOR."""
-    return every(name, [(f"{label}: {vres * 1e3:.3f} mV", bool(ok) and vres >= RESIDUAL_FLOOR)
-                        for label, ok, vres in cases], detail=f"residual >= {RESIDUAL_FLOOR * 1e3:g} mV")
+def residual_sign_check(name: str, cases, ranges: dict = None) -> Agreement:
+    """cases: (label, calibration and search valid, residual, code, untrimmed offset of that half at the same common
+    mode, half). The search leaves Vos(c) in (0, step] wherever the trim reaches zero: every residual must be valid
+    and at least RESIDUAL_FLOOR. The one exception is code 0, the code the search never tried: a draw whose offset lies
+    below the trim's reach ends there with Vos(0) < 0, and that is right only when the trim really ran out, i.e. code
+    0 raised the offset by at least RAN_OUT_FRACTION of the trim's range to code 0 at that corner (ranges: half ->
+    |Vos(0) - Vos(32)| of the trim bench). A stuck or dead bit 5 moves it by about nothing and fails; without
+    ranges every negative residual fails."""
+    items = []
+    for label, ok, vres, code, untrimmed, half in cases:
+        text = f"{label}: {vres * 1e3:.3f} mV"
+        good = bool(ok) and vres >= RESIDUAL_FLOOR
+        if bool(ok) and not good and int(code) == 0 and ranges and half in ranges:
+            shift, reach = vres - untrimmed, RAN_OUT_FRACTION * ranges[half]
+            text += f" at code 0, raised by {shift * 1e3:.3f} mV (trim ran out if >= {reach * 1e3:.3f} mV)"
+            good = math.isfinite(shift) and shift >= reach > 0
+        items.append((text, good))
+    return every(name, items, detail=f"residual >= {RESIDUAL_FLOOR * 1e3:g} mV")
 
 
 def fingerprint_check(name: str, cases) -> Agreement:
@@ -211,29 +228,32 @@ def _draw_columns(rows: list) -> tuple:
             {h: [r[f"okres_{h}"] > 0.5 for r in rows] for h in HALVES})
 
 
-def calibration_checks(corner: str, res: OffsetResult, max_code: int) -> list:
+def calibration_checks(corner: str, res: OffsetResult, max_code: int, trim_ranges: dict = None) -> list:
     """The calibration's second methods over every draw and half: the residual held fixed -+ check_delta decides n, p
-    (as the untrimmed offsets), the decisions at c and c + 1, and the residual's sign."""
-    cases = [(f"{h} job {job.job} draw {int(r['k'])}", {q: r[f"{q}_{h}"] for q in HALF_COLUMNS})
+    (as the untrimmed offsets), the decisions at c and c + 1, and the residual's sign (trim_ranges: half -> the trim
+    bench's range to code 0 at this corner, for draws beyond the trim's reach)."""
+    untrimmed = {h: f"vb{MEASUREMENTS.index(f'{h}_mid')}" for h in HALVES}  # where each half calibrates
+    cases = [(f"{h} job {job.job} draw {int(r['k'])}", h, r[untrimmed[h]], {q: r[f"{q}_{h}"] for q in HALF_COLUMNS})
              for job in res.jobs for r in job.samples for h in HALVES]
     return [
         fixed_input_check(f"{corner}: calibration residual fixed inputs",
-                          [(label, q["okres"] > 0.5, q["rf0"], q["rf1"], q["rf2"]) for label, q in cases]),
+                          [(label, q["okres"] > 0.5, q["rf0"], q["rf1"], q["rf2"]) for label, _, _, q in cases]),
         code_decision_check(f"{corner}: calibration code decisions",
-                            [(label, q["code"], q["dc"], q["dc1"]) for label, q in cases], max_code),
+                            [(label, q["code"], q["dc"], q["dc1"]) for label, _, _, q in cases], max_code),
         residual_sign_check(f"{corner}: calibration residual sign",
-                            [(label, q["okres"] > 0.5, q["vres"]) for label, q in cases]),
+                            [(label, q["okres"] > 0.5, q["vres"], q["code"], vb, h) for label, h, vb, q in cases],
+                            trim_ranges),
     ]
 
 
-def offset_checks(corner: str, res: OffsetResult, lsb: float, max_code: int = 63) -> list:
+def offset_checks(corner: str, res: OffsetResult, lsb: float, max_code: int = 63, trim_ranges: dict = None) -> list:
     """The fixed-input check of every draw, the calibration's checks, the reported rows against the rows rebuilt from
     the bench's own lines, the bench's summary of each job against that job's lines, and the ramped draws."""
     rows = [r for job in res.jobs for r in job.samples]
     fixed = [(f"{meas} job {job.job} draw {int(r['k'])}", r[f"okb{m}"] > 0.5, r[f"f0{m}"], r[f"f1{m}"], r[f"f2{m}"])
              for job in res.jobs for r in job.samples for m, meas in enumerate(MEASUREMENTS)]
     out = [fixed_input_check(f"{corner}: offset fixed inputs", fixed)]
-    out += calibration_checks(corner, res, max_code)
+    out += calibration_checks(corner, res, max_code, trim_ranges)
     out += offset_figure_checks(f"{corner}: offset figure vs verified draws", res.figures(lsb), *_draw_columns(rows),
                                 lsb)
     for job in res.jobs:
@@ -406,8 +426,11 @@ def cross_checks(res: ComparatorResults, spec) -> list:
     conditions = decision_conditions(spec)
     out = []
     max_code = 2 ** calibration_conditions(spec)["trim_bits"] - 1
+    trim = getattr(res, "trim", {})
     for name, off in res.offset.items():
-        out += offset_checks(name, off, spec.lsb(spec.corners[name].vdd), max_code)
+        ranges = {h: half.ranges()[0] for h, half in trim[name].halves.items()} \
+            if name in trim and trim[name].usable else None
+        out += offset_checks(name, off, spec.lsb(spec.corners[name].vdd), max_code, ranges)
     for name, dr in getattr(res, "drift", {}).items():
         out += drift_checks(name, dr, spec.lsb(spec.corners[name].vdd))
     for name, st in res.static.items():

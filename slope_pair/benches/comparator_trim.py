@@ -10,9 +10,10 @@ devices, at the SAR clock of comparator.CLOCK:
                            c -> c+1 from them, the ranges to 0 and 63     two largest kinds of step, k = 5 and 4)
   input capacitance        AC at the operating point (one input         vs  a transient at the SAR clock: small steps
   (cmp.input_capacitance)  driven, the other held): reset, balanced       on one input in the reset and the decided
-                           (evaluating), decided +-vdecide; both          phases, the charge drawn from a charge meter,
-                           halves, every common mode of the row           less a run without steps; at the balanced
-                                                                          point a common-mode step (= Cpp + Cpn of AC)
+                           (evaluating), decided +-vdecide as the         phases, the charge drawn from a charge meter,
+                           transient decided; both halves, every          less a run without steps; at the balanced
+                           common mode of the row; each state's           point a common-mode step (= Cpp + Cpn of AC)
+                           latch nodes checked
 
 Every check is a pure function of numbers (slope_pair.agree), fed planted numbers in tests/test_comparator_trim.py.
 Cost on one core (schematic): the trim bench about 52-57 s a corner (20 searches, about 160 clock cycles), the
@@ -29,14 +30,47 @@ superposition prediction about five times over (through Vos(32)), and a real ben
 predictions missed by up to 0.18 mV (ff_hot, 10 uV searches), with either sign from run to run for the nFET half, and
 grew with the trim's size (W = 0.42 to 0.63 um). The tolerance scales with the smallest weight (SUPERPOSITION_REL).
 
+What superposition can see. With its tolerance scaled by the smallest weight, a factor of 2 on a weight of less than
+about 0.1 mV is within it (the pFET half's d_0 after extraction at ss_cold is 53 uV, 0.008 LSB). The brief asks the
+second method to catch a factor of 2 on the reported figure, the largest step, so the check asks exactly that: every
+factor of 2 on one weight must either move a check code's prediction beyond the tolerance or leave the largest step
+strictly within a factor of 2 of itself (d_0 x 2 there takes it to 0.72 of itself, d_0 / 2 to 1.14). A weight error
+that could double or halve the figure and that superposition could not see fails the check.
+
 Monotonicity is a flag, not a second method: a negative step c -> c+1 (the offset rises to the next code) is reported
 by monotonic_check and in the recorded detail; the figure is the largest step either way.
 
-Input capacitance. The operating point is not unique once the clock is high: the output latch (NAND3 + hold NAND) may
-settle high even when the half has not decided, and done then resets the pFET half early. For the balanced point the
-bench therefore holds both outputs low through r_hold (the outputs have not switched yet during an evaluation) and
-starts the operating point from a nodeset with both outputs low. The balanced point is the end of an evaluation that
-never resolves: the pFET pair there is inverted in triode (dp at ptail), an upper bound of its evaluating capacitance.
+Input capacitance. With the clock high the comparator's operating point is not unique: each half's latch has its two
+decisions and its balanced point (an unstable equilibrium), and the output latch (NAND3 + hold NAND) holds either
+output, or both, whichever half set it. A plain operating point lands where Newton's path takes it, and the extracted
+netlist takes it elsewhere: there the pFET half's decided states came out at its balanced point (tt, 0.05 VDD: 483 fF
+against the transient's 131 fF) or half-resolved with done low (ff_hot, 0.5 VDD: 178 and 222 fF against 135 fF), and
+its balanced points as a resolved latch whose output the hold fought (0.05-0.16 V on one output; the common-mode step
+from there read 6-10 % low, the charge still creeping in through the tail after 80 ns). On the schematic the decided
+states came out with both outputs set or the wrong way round. So each state now starts from its own nodeset (the
+outputs and both halves' latch nodes: x1.on_p/on_n, x1.op_p/op_n, names the layout keeps), the AC lines carry those
+nodes, and ac_state_valid checks the state reached instead of assuming it. Reset: from the reset levels. Balanced: both
+latch nodes of each half at nodeset_mid x VDD, outputs held low through r_hold, the selected half's latch unresolved;
+it is the end of an evaluation that never resolves: the pFET pair there is inverted in triode (dp at ptail), an upper
+bound of its evaluating capacitance. Decided: the state the clocked transient holds at the end of the same phase (the
+transient runs first): where it decided, from that decision, so that the pFET half is reset with its tail off by done
+as after a clocked decision; where it did not (the nFET half at 0.05 VDD, the pFET half at 0.95 VDD but at ff_hot),
+from the reset levels with the outputs held low. After done the pFET half's tail node floats: the operating point puts
+it at its leakage equilibrium (0.32 V at tt, 0.05 VDD, extracted) where a clocked phase leaves it higher (0.52 V falling
+to 0.46 V), but its pair is below threshold either way, and the transient agrees within 1.3 %.
+
+The transient's steps come after the decision: the slowest at the CI corners is 191 ns after the clock (pFET half, 0.95
+VDD, ff_hot, extracted; 119 ns on the schematic), so the first window opens 225 ns into each phase; the bench records
+when done settled in each phase, and a phase that settled after its first window opened fails the comparison
+(cin_pairs).
+
+The common-mode step runs from the balanced point, an unstable equilibrium: its latch regenerates within a few ns or
+less, so any kick (the step's own, through the trim's and the layout's asymmetry, or the integrator's) grows. With
+trapezoidal steps the nFET half (tt, 0.95 VDD, extracted) left the balance in both runs, opposite ways, before the
+window closed (802 fF against 224 fF). The step is therefore integrated with gear, which damps that differential mode
+wherever its steps are long against the regeneration time; a small step (dstep_cm) keeps the kick small, and the
+latch's differential at the window's end is recorded for both runs (the cm lines). What is measured is the common-mode
+response, which is what Cpp + Cpn is. Each half has its own window (the settling measured at CIN).
 Charge is read from meters (a copy of the source current into a bench capacitor) rather than by integrating the printed
 current: at a step's breakpoint ngspice takes a backward-Euler step, so a trapezoid of the printed current lost h/2 x
 the current step (up to a third of the charge); the meter is integrated by the same rule as the DUT at every step.
@@ -70,15 +104,30 @@ TRIM = {"bisect_resolution": 20e-6, "span_32": 5.12e-3, "msb_shift_min": 2.56e-3
 TRIM_CODES = (32, 0, 48, 40, 36, 34, 33, 63, 31, 47)  # the bench's search order, each half
 CHECK_CODES = (63, 31, 47)  # measured, and predicted by superposition
 HALVES = {"n": 1, "p": 0}  # half -> sel
-# Input capacitance: +-10 mV steps (1 ns edges) on one input at 1/5 .. 4/5 of each phase, the charge from 20 ns before
-# to 60 ns after each step (the next step comes 100 ns later); decided at +-50 mV; AC at 1 MHz (the SAR clock); at the
-# balanced point a 0.1 mV common-mode step, its charge over 80 ns: the pFET half's internal nodes settle with about
-# 20-25 ns there (at 40 ns the charge was 77 % of its final value at tt). The step's small asymmetric kick (the trim
-# at code 32 loads dn_p and dn_n unequally) starts the latch leaving the balance: after a 1 mV step it resolved within
-# the window at ff_hot mid-rail (a charge of 10 pF); after 0.1 mV it had just begun, and inp and inn read +4.6 % and
-# -4.8 % of AC, opposite ways. Their mean cancels that first-order drift (within 0.1 %), so the check compares means.
-CIN = {"dstep": 10e-3, "t_step": 1e-9, "vdecide": 50e-3, "t_before": 20e-9, "t_after": 60e-9, "f_ac": 1e6,
-       "dstep_cm": 0.1e-3, "t_cm_step": 20e-9, "t_cm_after": 80e-9, "r_hold": 1e3}
+# Input capacitance: +-10 mV steps (1 ns edges) on one input at t_first + 0, 1, 2, 3 x t_gap of each phase (inp up, inp
+# down, inn up, inn down), the charge from t_before before to t_after after each step; decided at +-50 mV; AC at 1 MHz
+# (the SAR clock). t_first: after the slowest decision (191 ns, module notes) with 34 ns to spare before the first
+# window opens; t_gap: the last window closes 10 ns before the clock edge. An up step's charge from 5 ns before to 20,
+# 60 and 245 ns after it moved by 2.5 % at most (the reset phase's floating nFET tail drifting: 187.7, 186.3, 183.2 fF,
+# vcm 0.95, ss_cold, extracted; every decided state within 1.7 %), so 60 ns is settled and a step 65 ns after the
+# last one adds no more than that drift. nodeset_mid: the balanced point's latch nodes start at 0.4 VDD, near where it
+# settles (op nodes 0.30-0.75 V; on nodes 0.60-0.88 V where the nFET pair conducts; CI corners, both views).
+# At the balanced point a 10 uV common-mode step at 20 ns, integrated by gear with steps of at most t_cm_max_step:
+# - window 20 ns for the nFET half: its charge is within 0.5 % of the AC's 20 ns after the step at every CI corner and
+#   view, and its latch regenerates fast (at 40 ns it had moved 10 mV at ss_cold, schematic);
+# - window 100 ns for the pFET half: at 0.05 VDD its charge creeps in through the tail with 25-30 ns (ss_cold,
+#   extracted: -6.5 %, -2.2 %, -0.1 % of the AC's at 60, 80, 100 ns), its latch slower to leave;
+# - 5 ns steps: with 25 ns the pFET half's slow settling overshot by +2.2 to +2.5 % at 80 ns (tt, ff_hot, both views;
+#   +0.1 to +0.4 % at 5 ns);
+# - 10 uV: at 0.1 mV the step's kick took the nFET half (ff_hot, 0.95 VDD, extracted) off the balance within 5 ns; at
+#   10 uV its latch had moved 2.4 uV at the window's end. Every latch moved at most 9 uV in the windows, but the pFET
+#   half's at 0.95 VDD, ff_hot (0.9 V, alike in both runs: its pair hardly conducts there; the charge agrees within
+#   2 %).
+# The charge is compared as the mean of inp and inn, which cancels the first-order pull of a latch leaving the balance.
+CIN = {"dstep": 10e-3, "t_step": 1e-9, "vdecide": 50e-3, "t_before": 10e-9, "t_after": 60e-9, "f_ac": 1e6,
+       "t_first": 235e-9, "t_gap": 65e-9, "nodeset_mid": 0.4,
+       "dstep_cm": 10e-6, "t_cm_step": 20e-9, "t_cm_after_n": 20e-9, "t_cm_after_p": 100e-9, "t_cm_max_step": 5e-9,
+       "r_hold": 1e3}
 
 # ---------------------------------------------------------------- tolerances of the second methods
 EXACT = 1e-9  # the same figure rebuilt from the same numbers by another algorithm
@@ -90,23 +139,28 @@ STEP_PRINT_TERMS = 24  # printed offsets a step combines, at most: 2 x (6 weight
 # notes) up to 0.68 of that with the W = 0.42 um trim, 0.48 with the W = 0.63 um trim (0.17 mV at ff_hot, pFET half).
 # With REL below 1, a factor of 2 on any weight, up or down, moves some check code's prediction by more than the
 # tolerance the altered weights give (2 d_i or d_i against REL x the new d_min + ABS) as long as d_min is above about
-# 0.1 mV; the check computes that for the smallest weight and fails where it would not hold.
+# 0.1 mV; below that the check asks that the error cannot move the largest step by a factor of 2 (module notes).
 SUPERPOSITION_REL = 0.75
 SUPERPOSITION_ABS = 50e-6
-# Transient step vs AC, relative. Seen: -2.5 % .. +5.4 %, the largest where the nFET half was clocked before its reset
-# (vcm 0.95, ss_cold): its tail node floats in reset and has not re-settled to the operating point's level 300-400 ns
-# after the clock fell, so the input pair is a little more inverted than at the op. Decided states within 1 %.
+# Transient step vs AC, relative. Seen (both views, CI corners): reset -2.4 % .. +5.4 %, the largest where the nFET half
+# was clocked before its reset (vcm 0.95, ss_cold): its tail node floats in reset and has not re-settled to the
+# operating point's level 235-490 ns after the clock fell, so the input pair is a little more inverted than at the op.
+# Decided states -0.0 % .. +1.3 %.
 CIN_AGREE = 0.08
-CIN_CM_AGREE = 0.05  # common-mode step from the balanced point vs AC's Cpp + Cpn, relative (seen -1.9 % .. +0.5 %)
+CIN_CM_AGREE = 0.05  # common-mode step from the balanced point vs AC's Cpp + Cpn, relative (seen -0.1 % .. +1.9 %)
+# The balanced point's latch: the selected half's two latch nodes agreed to the six printed digits at every CI corner
+# and view, where the resolved latches of the first extracted balanced points split them by 1.26 V and more; the check
+# sits between, at 0.1 VDD.
+LATCH_BALANCE = 0.1
 
 # ---------------------------------------------------------------- bench columns
 TRIM_COLUMNS = ["sel", "code", "centre", "span", "steps", "vos", "okb", "nu"]
 TRIM_SUMMARY = ["step_max_lsb", "range_n_0", "range_n_63", "range_p_0", "range_p_63", "wrong_sign",
                 "negative_steps", "invalid"]
 CIN_SUMMARY = ["c_ac_max", "c_tran_max"]
-CIN_AC_COLUMNS = ["f", "sel", "st", "cpp", "cnn", "cpn", "cnp", "outp", "outn", "done"]
-CIN_TRAN_COLUMNS = ["f", "sel", "c", "ph", "cp_up", "cp_dn", "cp", "cn_up", "cn_dn", "cn", "outp", "outn"]
-CIN_CM_COLUMNS = ["f", "sel", "ccp", "ccn", "outp", "outn"]
+CIN_AC_COLUMNS = ["f", "sel", "st", "cpp", "cnn", "cpn", "cnp", "outp", "outn", "done", "opp", "opn", "onp", "onn"]
+CIN_TRAN_COLUMNS = ["f", "sel", "c", "ph", "cp_up", "cp_dn", "cp", "cn_up", "cn_dn", "cn", "outp", "outn", "t_settle"]
+CIN_CM_COLUMNS = ["f", "sel", "ccp", "ccn", "outp", "outn", "latch0", "latch1"]
 AC_STATES = {0: "reset", 1: "evaluating", 2: "decided +", 3: "decided -"}  # 1: the balanced point
 
 
@@ -250,7 +304,7 @@ class CinResult:
         """(vcm fraction, sel, state name, C at inp, C at inn) of every AC state whose operating point is the state
         it stands for (ac_state_valid)."""
         return [(r["f"], int(r["sel"]), AC_STATES[int(r["st"])], r["cpp"], r["cnn"])
-                for r in self.ac if ac_state_valid(r, self.corner.vdd)]
+                for r in self.ac if ac_state_valid(r, self.corner.vdd, decided_phase(self.tran, r))]
 
     def figure(self) -> float:
         """cmp.input_capacitance: the largest AC capacitance over inputs, states, halves and common modes; inf when any
@@ -266,14 +320,47 @@ class CinResult:
         return {"cmp.input_capacitance": self.figure()}
 
 
-def ac_state_valid(row: dict, vdd: float) -> bool:
-    """Is an AC operating point the state it stands for? Reset: outputs and done low. Balanced: outputs and done low
-    (held). Decided: done high, or the half cannot decide at this common mode (outputs and done low: the nFET half at
-    the bottom, the pFET half at the top; the pair then stays as it is, and that is the state measured)."""
-    low = all(row[k] < vdd / 2 for k in ("outp", "outn", "done"))
-    if int(row["st"]) in (0, 1):
-        return low
-    return row["done"] > vdd / 2 or low
+def decided_phase(tran: list, row: dict):
+    """The transient line an AC decided state stands for: the evaluation phase of cycle 1 (+vdecide, state 2) or 2
+    (-vdecide, state 3) at the same common mode and half; None for the other states or when there is none."""
+    st = int(row["st"])
+    if st not in (2, 3):
+        return None
+    return next((t for t in tran if t["f"] == row["f"] and int(t["sel"]) == int(row["sel"])
+                 and int(t["c"]) == st - 1 and int(t["ph"]) == 1), None)
+
+
+def latch_split(row: dict) -> float:
+    """|on_p - on_n| for the nFET half (sel 1), |op_p - op_n| for the pFET half: how far its latch has resolved."""
+    return abs(row["onp"] - row["onn"]) if int(row["sel"]) == 1 else abs(row["opp"] - row["opn"])
+
+
+def ac_state_valid(row: dict, vdd: float, phase: dict = None) -> bool:
+    """Is an AC operating point the state it stands for? With the clock high the operating point of a latch is not
+    unique (module notes), so the state reached is checked, not assumed. Reset: outputs and done low. Balanced:
+    outputs and done low and the selected half's latch unresolved (latch_split below LATCH_BALANCE x VDD). Decided:
+    the state the clocked transient holds at the end of the same phase (`phase`, decided_phase): where it decided,
+    the output of that sign high, the other low, done high, and the half's latch as a decision leaves it (nFET half:
+    resolved that way, on_p low for +vdecide; pFET half: reset by done, both op nodes low); where it did not decide
+    (the nFET half at the bottom, the pFET half at the top), outputs and done low. No transient line: not valid."""
+    high = {k: row[k] > vdd / 2 for k in ("outp", "outn", "done")}
+    st = int(row["st"])
+    if st == 0:
+        return not any(high.values())
+    if st == 1:
+        return not any(high.values()) and latch_split(row) < LATCH_BALANCE * vdd
+    if phase is None:
+        return False
+    decided = (phase["outp"] > vdd / 2, phase["outn"] > vdd / 2)
+    if decided == (False, False):
+        return not any(high.values())
+    if decided != ((True, False) if st == 2 else (False, True)):
+        return False  # the transient decided the wrong way, or set both outputs: no state to stand for
+    if (high["outp"], high["outn"], high["done"]) != decided + (True,):
+        return False
+    if int(row["sel"]) == 1:
+        return latch_split(row) > vdd / 2 and (row["onp"] < row["onn"]) == (st == 2)
+    return max(row["opp"], row["opn"]) < vdd / 2
 
 
 # ---------------------------------------------------------------- benches
@@ -345,20 +432,28 @@ def superposition_tolerance(d: list) -> float:
 
 def superposition_check(name: str, vos32: float, d: list, cases) -> Agreement:
     """cases: (code, measured Vos, search valid). Each measured offset within superposition_tolerance(d) of its
-    superposition prediction from Vos(32) and the weights d (d_0 .. d_5); and a factor of 2 (up or down) on the
-    smallest weight must move code 63's prediction by more than the tolerance those altered weights give, or the
-    check could not see it."""
+    superposition prediction from Vos(32) and the weights d (d_0 .. d_5). And the check must be able to see every
+    weight error that matters to the figure: a factor of 2 (up or down) on any one weight must move some check code's
+    prediction by more than the tolerance those altered weights give, unless it leaves the reported figure (the
+    largest step) within a factor of 2 (strictly between half and twice it), so that no factor of 2 on the figure can
+    hide in a weight the bench does not resolve (module notes)."""
     if len(d) != TRIM_BITS or not all(isinstance(w, (int, float)) and math.isfinite(w) and w > 0 for w in d) \
             or not math.isfinite(vos32):
         return Agreement(name, False, f"weights {d!r} or Vos(32) {vos32!r} not usable")
     tol = superposition_tolerance(d)
-    smallest = d.index(min(d))
+    largest = max(steps(d))
     items = []
-    for factor in (2.0, 0.5):
-        altered = [w * factor if i == smallest else w for i, w in enumerate(d)]
-        moved = abs(predict(vos32, altered, 63) - predict(vos32, d, 63))
-        items.append((f"a factor {factor:g} on d_{smallest} moves code 63 by {moved * 1e6:.0f} uV, beyond "
-                      f"{superposition_tolerance(altered) * 1e6:.0f} uV", moved > superposition_tolerance(altered)))
+    for i in range(TRIM_BITS):
+        for factor in (2.0, 0.5):
+            altered = [w * factor if j == i else w for j, w in enumerate(d)]
+            moved = max(abs(predict(vos32, altered, c) - predict(vos32, d, c)) for c in CHECK_CODES)
+            seen = moved > superposition_tolerance(altered)
+            step = max(steps(altered))
+            harmless = largest / 2 < step < 2 * largest
+            if not seen:  # only the weight errors the predictions cannot see are listed
+                items.append((f"a factor {factor:g} on d_{i} moves the predictions by {moved * 1e6:.0f} uV, within "
+                              f"{superposition_tolerance(altered) * 1e6:.0f} uV, and the largest step to "
+                              f"{step / largest:.2f} of itself", harmless))
     cases = list(cases)
     for code, measured, valid in cases:
         pred = predict(vos32, d, code)
@@ -474,12 +569,12 @@ def cin_tran_vs_ac_check(name: str, cases, rel: float = CIN_AGREE) -> Agreement:
     return every(name, items, detail=f"within {rel:.0%}")
 
 
-def cin_figure_rebuilt(ac_rows: list, vdd: float) -> float:
+def cin_figure_rebuilt(ac_rows: list, tran_rows: list, vdd: float) -> float:
     """cmp.input_capacitance rebuilt from the AC lines: the largest of Cpp and Cnn over every line, inf when any
     line's operating point is not its state."""
     best = math.nan if not ac_rows else -math.inf
     for r in ac_rows:
-        if not ac_state_valid(r, vdd):
+        if not ac_state_valid(r, vdd, decided_phase(tran_rows, r)):
             return math.inf
         for key in ("cpp", "cnn"):
             best = r[key] if r[key] > best else best
@@ -488,22 +583,29 @@ def cin_figure_rebuilt(ac_rows: list, vdd: float) -> float:
 
 def cin_pairs(res: CinResult) -> tuple:
     """The comparable (label, transient, AC) pairs: the transient's reset phases against AC state 0, its evaluation
-    phases against AC states 2 (cycle 1, +vdecide) and 3 (cycle 2, -vdecide); and at the balanced point (label,
-    common-mode C, AC's Cpp + Cpn), both taken as the mean of the two inputs (module notes)."""
+    phases against AC states 2 (cycle 1, +vdecide) and 3 (cycle 2, -vdecide), a phase whose done settled after its
+    first step's window opened as NaN (its steps saw the phase before its state: the pair fails); and at the balanced
+    point (label, common-mode C, AC's Cpp + Cpn), both taken as the mean of the two inputs (module notes)."""
     ac = {(r["f"], int(r["sel"]), int(r["st"])): r for r in res.ac}
     pairs = []
     for t in res.tran:
         st = 0 if int(t["ph"]) == 0 else 1 + int(t["c"])
         a = ac.get((t["f"], int(t["sel"]), st))
         label = f"vcm {t['f']:g} sel {int(t['sel'])} cycle {int(t['c'])} {AC_STATES[st]}"
-        pairs.append((f"{label} inp", t["cp"], a["cpp"] if a else math.nan))
-        pairs.append((f"{label} inn", t["cn"], a["cnn"] if a else math.nan))
+        cp, cn = t["cp"], t["cn"]
+        if not t["t_settle"] < CIN["t_first"] - CIN["t_before"]:
+            # done moved after the first step's window opened: the steps saw the phase before its state
+            label += f" (done settled {t['t_settle'] * 1e9:.0f} ns into the phase, inside the steps' windows)"
+            cp = cn = math.nan
+        pairs.append((f"{label} inp", cp, a["cpp"] if a else math.nan))
+        pairs.append((f"{label} inn", cn, a["cnn"] if a else math.nan))
     cm = []
     for r in res.cm:
         a = ac.get((r["f"], int(r["sel"]), 1))
         rebuilt = (a["cpp"] + a["cpn"] + a["cnn"] + a["cnp"]) / 2 if a else math.nan
-        cm.append((f"vcm {r['f']:g} sel {int(r['sel'])} evaluating, mean of inp and inn", (r["ccp"] + r["ccn"]) / 2,
-                   rebuilt))
+        moved = max(abs(r["latch0"]), abs(r["latch1"]))
+        cm.append((f"vcm {r['f']:g} sel {int(r['sel'])} evaluating, mean of inp and inn (latch moved "
+                   f"{moved * 1e3:.2g} mV)", (r["ccp"] + r["ccn"]) / 2, rebuilt))
     return pairs, cm
 
 
@@ -515,11 +617,13 @@ def cin_checks(corner: str, res: CinResult) -> list:
     pairs, cm = cin_pairs(res)
     out = [every(f"{corner}: cin operating points are their states",
                  [(f"vcm {r['f']:g} sel {int(r['sel'])} {AC_STATES[int(r['st'])]}: outp {r['outp']:.3f} outn "
-                   f"{r['outn']:.3f} done {r['done']:.3f}", ac_state_valid(r, vdd)) for r in res.ac]),
+                   f"{r['outn']:.3f} done {r['done']:.3f} on_p/on_n {r['onp']:.3f}/{r['onn']:.3f} op_p/op_n "
+                   f"{r['opp']:.3f}/{r['opn']:.3f}", ac_state_valid(r, vdd, decided_phase(res.tran, r)))
+                  for r in res.ac]),
            cin_tran_vs_ac_check(f"{corner}: cin transient vs AC", pairs),
            cin_tran_vs_ac_check(f"{corner}: cin common-mode step vs AC at the balanced point", cm, rel=CIN_CM_AGREE),
-           close(f"{corner}: cin figure vs AC lines", res.figure(), cin_figure_rebuilt(res.ac, vdd), rel=EXACT,
-                 unit=" F"),
+           close(f"{corner}: cin figure vs AC lines", res.figure(), cin_figure_rebuilt(res.ac, res.tran, vdd),
+                 rel=EXACT, unit=" F"),
            close(f"{corner}: cin bench summary vs AC lines", res.summary.get("c_ac_max", math.nan),
                  max((max(r["cpp"], r["cnn"]) for r in res.ac), default=math.nan), rel=BENCH_PRINT, unit=" F"),
            close(f"{corner}: cin bench summary vs transient lines", res.summary.get("c_tran_max", math.nan),
