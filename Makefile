@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 # figures on every machine.
 export OPENBLAS_NUM_THREADS ?= 1
 
-.PHONY: setup signoff signoff-long signoff-full cace test test-fast mutants unmet model bench-model model-linearity cases \
+.PHONY: setup signoff signoff-long signoff-full cace cace-dac test test-fast mutants unmet model bench-model model-linearity cases \
         clean
 
 setup: build/venv/.installed
@@ -34,6 +34,11 @@ signoff-full: setup
 cace: setup
 	cd blocks/comparator/cace && ../../../$(PYTHON) -m cace comparator_pair.yaml -s schematic --no-progress-bar --no-plot \
 		-j 2 --run-path ../../../build/cace/comparator/runs_full
+
+# The DAC's whole CACE datasheet on the schematic; CI runs its tt parameters.
+cace-dac: setup
+	cd blocks/dac/cace && ../../../$(PYTHON) -m cace dac_sh.yaml -s schematic --no-progress-bar --no-plot \
+		-j 2 --run-path ../../../build/cace/dac/runs_full
 
 # The test command (CI runs exactly this). pytest's exit 5 (no test ran) is a failure.
 test: setup

@@ -14,7 +14,7 @@ from .signoff.drc import klayout_drc, magic_drc
 from .signoff.layout import NO_FAULT, build_layout
 from .signoff.lvs import check_lvs
 from .signoff.pex import pex_block
-from .spec import Spec, check_release, format_unmet, load_results, unmet_list
+from .spec import Spec, check_release, format_unmet, load_results, record, unmet_list
 from .xschem import netlist
 
 
@@ -64,7 +64,7 @@ class BlockViews:
 def _suite(block_name: str, long_form: bool):
     """The block's bench suite: (measure(view, dut_netlist, corner_set, samples, spec) -> results with verdicts,
     cross_checks(results, spec) -> the second methods' agreements, notes({view: results}, spec) -> the datasheet's
-    own markdown sections)."""
+    own markdown sections, draws(spec) -> the Monte Carlo draws a corner the suite runs in that form)."""
     if block_name == "comparator":
         from .benches.comparator import SHORT_RAMP_SAMPLES, datasheet_notes, measure_comparator
         from .benches.comparator_checks import cross_checks
@@ -75,7 +75,15 @@ def _suite(block_name: str, long_form: bool):
             # sign-off reports the drift figure (calibrated at tt, run at the other corners) in every form
             return measure_comparator(view, dut, corner_set, samples, spec=spec, ramp_samples=ramps, drift=True)
 
-        return measure, cross_checks, datasheet_notes
+        return measure, cross_checks, datasheet_notes, lambda spec: spec.samples["full" if long_form else "ci"]
+    if block_name == "dac":
+        from .benches.dac import DAC_SAMPLES, cross_checks, datasheet_notes, measure_dac
+
+        def measure(view, dut, corner_set, samples, spec):
+            # the DAC's own draw counts (issue 8: 30 a corner in CI, 200 in the long form; an AC draw costs 0.1 s)
+            return measure_dac(view, dut, corner_set, DAC_SAMPLES["full" if long_form else "ci"], spec=spec)
+
+        return measure, cross_checks, datasheet_notes, lambda spec: DAC_SAMPLES["full" if long_form else "ci"]
     raise SlopePairError(f"block `{block_name}` has no bench suite yet")
 
 
@@ -86,8 +94,8 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
-    measure, cross_checks, notes = _suite(block_name, long_form=sample_form == "full")
-    samples = spec.samples[sample_form]
+    measure, cross_checks, notes, draws = _suite(block_name, long_form=sample_form == "full")
+    samples = draws(spec)
     steps, failures = {}, []
 
     def step(name, ok, text):
@@ -123,6 +131,21 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     # The datasheet and its unmet list show this run's figures only (build/results may hold other forms' runs).
     figures = [{"row": v.row, "view": view, "corner": corner, "value": v.value}
                for view, res in results.items() for corner, v, _ in res.verdicts]
+    area_row = f"{block_name}.area"
+    if area_row in spec.rows:  # the laid-out cell's bounding box, two readers (slope_pair.signoff.area)
+        from .signoff.area import area_um2, mag_bbox_um, magic_bbox_um
+
+        work = views.folder(NO_FAULT) / "area"
+        work.mkdir(parents=True, exist_ok=True)
+        by_magic, by_mag = magic_bbox_um(built, work), mag_bbox_um(built.mag_dir / f"{built.cell}.mag")
+        size = max(by_magic[2] - by_magic[0], by_magic[3] - by_magic[1])
+        agree = all(abs(a - b) <= 1e-6 * size for a, b in zip(by_magic, by_mag))
+        value = area_um2(by_magic)
+        step("area (Magic's box of the GDS vs the .mag rectangles)", agree,
+             f"{by_magic[2] - by_magic[0]:.2f} x {by_magic[3] - by_magic[1]:.2f} um = {value:.0f} um2")
+        for corner in spec.rows[area_row].corners:
+            record(block_name, "extracted", corner, area_row, value, {"bbox_um": list(by_magic)})
+            figures.append({"row": area_row, "view": "extracted", "corner": corner, "value": value})
     # The CI form is the block's datasheet; a long form writes its own short report beside it.
     suffix = "" if (corner_set, sample_form) == ("ci", "ci") else f"_{corner_set}_corners_{samples}_draws"
     sheet = block.folder / f"datasheet{suffix}.md"

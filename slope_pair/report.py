@@ -40,6 +40,11 @@ def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, 
     if notes:
         lines += [notes.rstrip("\n"), ""]
     lines += ["## Sign-off", ""] + [f"- {step}: {outcome}" for step, outcome in signoff.items()] + [""]
-    lines += ["## Unmet list (whole project)", "", "```", format_unmet(unmet_list(spec, results)), "```", ""]
+    # Only this block's rows and deliverables (those sharing a prefix with a figure of this run): the figures here are
+    # this run's, so the other blocks' rows would read "not measured"; `make unmet` prints the whole project's list.
+    prefixes = {r["row"].split(".")[0] for r in results}
+    mine = [e for e in unmet_list(spec, results) if e.id.split(".")[0] in prefixes]
+    lines += ["## Unmet list (this block's rows and deliverables; the whole project's: `make unmet`)", "", "```",
+              format_unmet(mine), "```", ""]
     return "\n".join(lines)
 

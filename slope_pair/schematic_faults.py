@@ -14,7 +14,9 @@ The faults are data, under `schematic_faults:` in blocks/<block>/block.yaml, of 
           trim_p: {t5: VDD}                 # every label of net t5 in trim_p.sch becomes VDD
 
 A resized device gets gate area / sigma_factor^2, because the kit draws a device's Vth mismatch / sqrt(W L):
-L / sigma_factor, held at the device type's shortest modelled L, and W making up the rest of the area. A tied net:
+L / sigma_factor, held at the device type's shortest modelled L, and W making up the rest of the area. A resized MIM
+capacitor gets its effective area (W + dw)(L + dw) / sigma_factor^2, the area the kit's capacitance and mismatch
+(sigma / sqrt of that area) follow: each effective side / sigma_factor, so sigma_factor sqrt(2) halves it. A tied net:
 every net label (lab_pin) of the net in the cell is relabelled to the other net, so whatever the net reached hangs on
 the other one; the cell's pin of the old name (ipin, opin, iopin) stays, unconnected.
 """
@@ -33,6 +35,8 @@ SHORTEST_L = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet
               "pfet_01v8_lvt": 0.35}
 # Narrowest finger the kit models for each of those types (um), so a shrunk device still falls in a model bin.
 NARROWEST_FINGER_W = 0.42
+# MIM capacitors and their edge term dw (um; the combined library's sw_cap_mim_dw): C = ca (W + dw)(L + dw).
+MIM_DW = {"cap_mim_m3_1": 0.15}
 
 
 @dataclass(frozen=True)
@@ -164,7 +168,14 @@ def instances(text: str, source: str = "schematic") -> list:
 
 # ------------------------------------------------------------------ planting
 def faulted_size(w: float, l: float, device_type: str, sigma_factor: float) -> tuple:
-    """(W, L) with gate area W*L / sigma_factor^2: L / sigma_factor, held at the type's shortest modelled L."""
+    """(W, L) with gate area W*L / sigma_factor^2: L / sigma_factor, held at the type's shortest modelled L; for a MIM
+    capacitor, each effective side (W + dw, L + dw) / sigma_factor."""
+    if device_type in MIM_DW:
+        dw = MIM_DW[device_type]
+        new_w, new_l = (w + dw) / sigma_factor - dw, (l + dw) / sigma_factor - dw
+        if new_w <= 0 or new_l <= 0:
+            raise SlopePairError(f"a {device_type} of {w:g} x {l:g} um cannot shrink its area by {sigma_factor:g}^2")
+        return new_w, new_l
     if device_type not in SHORTEST_L:
         raise SlopePairError(f"no shortest modelled L known for device type `{device_type}`")
     new_l = max(l / sigma_factor, SHORTEST_L[device_type])
@@ -242,7 +253,7 @@ def plant_schematic_fault(block: str, fault: str, out_dir: Path) -> Path:
             device_type = attrs.get("model", (Path(matches[0].symbol).stem,))[0]
             new_w, new_l = faulted_size(w, l, device_type, planted.sigma_factor)
             fingers = _number(attrs, "nf") or 1
-            if new_w / fingers < NARROWEST_FINGER_W - 1e-9:
+            if device_type not in MIM_DW and new_w / fingers < NARROWEST_FINGER_W - 1e-9:
                 raise SlopePairError(f"schematic fault `{fault}`: {name} would be {new_w:.6g}/{new_l:.6g} in "
                                      f"{fingers:g} fingers, narrower than the kit models ({NARROWEST_FINGER_W} um)")
             spans += [(attrs["W"][1], attrs["W"][2], f"{new_w:.6g}"), (attrs["L"][1], attrs["L"][2], f"{new_l:.6g}")]

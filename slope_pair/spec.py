@@ -274,6 +274,22 @@ def record(block: str, view: str, corner: str, row_id: str, value: float, detail
     return path
 
 
+def mark_unverified(spec: "Spec", block: str, view: str, corner: str, row_id: str, reason: str) -> Path:
+    """A stretch row's recorded figure whose second method disagrees: kept, but marked unverified, so the unmet list
+    holds it (not measured until a second method confirms it). A binding row cannot be marked: its figure must be
+    confirmed or the run fails."""
+    row = spec.rows.get(row_id)
+    if row is None or row.binding:
+        raise SlopePairError(f"{row_id}: only a stretch row's figure can stand unverified")
+    path = RESULTS / block / view / corner / f"{row_id}.json"
+    if not path.is_file():
+        raise SlopePairError(f"{row_id}: no figure recorded at {view}/{corner} to mark unverified")
+    data = json.loads(path.read_text())
+    data["detail"] = {**data.get("detail", {}), "unverified": str(reason).splitlines()[0]}
+    write_atomic(path, json.dumps(data, indent=1))
+    return path
+
+
 def load_results(block: str = None) -> list:
     """Every stored result as dicts with block, view, corner, row, value."""
     out = []
@@ -319,15 +335,23 @@ def unmet_list(spec: Spec, results: list) -> list:
         by_row.setdefault(res["row"], []).append(res)
     rows = []
     for row in spec.rows.values():
-        misses = []
-        measured = {(r["view"], r["corner"]) for r in by_row.get(row.id, [])}
-        for res in by_row.get(row.id, []):
+        misses, unverified = [], []
+        # a figure taken where the row is not held (a bench that measures at more corners than the row) is a report,
+        # not a verdict of the row
+        held = [r for r in by_row.get(row.id, []) if r["view"] in row.views and r["corner"] in row.corners]
+        measured = {(r["view"], r["corner"]) for r in held}
+        for res in held:
             if not spec.check(row.id, res["value"]).passed:
                 misses.append(f"{res['view']}/{res['corner']}: {_fmt(res['value'], row.unit)}")
+            elif (res.get("detail") or {}).get("unverified"):  # a pass its second method does not confirm
+                unverified.append(f"{res['view']}/{res['corner']}: {_fmt(res['value'], row.unit)} "
+                                  f"({res['detail']['unverified']})")
         missing = [f"{v}/{c}" for v in row.views for c in row.corners if (v, c) not in measured]
         parts = []
         if misses:
             parts.append(f"missed (limit {row.limit_text()}): " + ", ".join(misses))
+        if unverified:
+            parts.append("unverified (its second method disagrees): " + ", ".join(unverified))
         if missing:
             unbuilt = [n for n in row.needs if not spec.deliverables[n].tests]
             why = f" (needs {', '.join(unbuilt)}: not built)" if unbuilt else ""

@@ -278,8 +278,9 @@ rows:
     unit: LSB
     binding: false
     limit: {within: [-0.25, 0.25]}
-    derivation: the converter's worst DNL is at code 128, where the DAC's MSB step and the comparator's hand-over step
-      (Vos,n - Vos,p, row cmp.offset_sigma_diff) add; adc.dnl's +-0.5 LSB split in halves gives the DAC +-0.25 LSB.
+    derivation: adc.dnl's +-0.5 LSB split in halves, the DAC's half and the comparator's (the hand-over step Vos,n - Vos,p
+      of row cmp.offset_sigma_diff at code 128, its noise, the droop); the DAC's major carry falls on code 127, next to
+      the hand-over, so the halves are a budget each code must keep, not a sum at one code.
     brief: (derived) half of adc.dnl's +-0.5 LSB
     statistic: worst code over Monte Carlo, mean + 3 sigma of each draw's worst |DNL| (bit weights every draw, settled
       levels on the first, agreeing code by code)
@@ -342,7 +343,7 @@ rows:
       level, worst code
     unit: s
     binding: false
-    limit: {at_most: 250.0e-9}
+    limit: {at_most: 2.5e-7}
     derivation: the SAR clock of cmp.decision_time (1 MHz, 500 ns phases); a trial is set after a decision and must
       settle before the next rising edge; the DAC takes half of that low phase.
     brief: (derived) settling to 1/2 LSB within the SAR step
@@ -373,7 +374,6 @@ rows:
     statistic: layout bounding box
     corners: [tt]
     views: [extracted]
-    needs: [dac.layout]
 
   # ---------------------------------------------------------------- stretch rows: later blocks
   - id: model.code_agreement
@@ -479,7 +479,7 @@ deliverables:
            tests/test_model_reconstruct.py::test_table_4_1_is_reproduced_on_the_test_tones,
            tests/test_model_sar.py::test_ideal_sar_is_the_floor_quantiser,
            tests/test_model_sar.py::test_skip_reproduces_the_thesis_16_7_percent_at_10_bits,
-           tests/test_model_transfer.py::test_dnl_of_code_127_is_the_offset_difference,
+           tests/test_model_transfer.py::test_dnl_of_code_128_is_the_offset_difference,
            tests/test_model_tdc_buffer.py::test_overflow_saturates_at_all_ones_and_flags,
            tests/test_model_tdc_buffer.py::test_word_held_past_retention_reads_lost_without_refresh,
            tests/test_model_pipeline.py::test_command_figures_rebuilt_from_its_own_csv,
@@ -491,10 +491,13 @@ deliverables:
   # SAR ADC
   - id: dac.schematic
     what: 8-bit MIM charge-redistribution DAC schematic
-    test: null
+    test: [tests/test_dac.py::test_every_dac_row_is_measured_recorded_and_agrees_with_its_second_method]
   - id: dac.layout
     what: DAC layout (DRC, LVS)
-    test: null
+    test: [tests/test_signoff_dac.py::test_clean_layout_magic_drc_is_zero,
+           tests/test_signoff_dac.py::test_clean_layout_klayout_drc_is_zero,
+           tests/test_signoff_dac.py::test_clean_layout_lvs_matches_pins_and_sizes,
+           tests/test_signoff_dac.py::test_pex_netlist_has_the_block_subckt_and_ports]
   - id: sar_logic.netlist
     what: SAR logic (MSB-selected comparator half, extrema-enhanced skip)
     test: null
@@ -546,22 +549,22 @@ deliverables:
   # planted faults of each later block (a key device mis-sized, a net shorted, a net opened, a spacing cut)
   - id: dac.fault.missize
     what: DAC key device mis-sized
-    test: null
+    test: [tests/test_signoff_dac.py::test_fault_missize_fails_lvs_with_a_property_error]
   - id: dac.fault.short
     what: DAC net shorted
-    test: null
+    test: [tests/test_signoff_dac.py::test_fault_short_fails_lvs_naming_both_nets]
   - id: dac.fault.open
     what: DAC net opened
-    test: null
+    test: [tests/test_signoff_dac.py::test_fault_open_fails_lvs_naming_the_net]
   - id: dac.fault.spacing
     what: DAC spacing cut
-    test: null
+    test: [tests/test_signoff_dac.py::test_fault_spacing_fails_both_decks_on_capm_spacing]
   - id: dac.fault.halved_msb_schematic
     what: DAC MSB capacitor halved in the schematic (dac.dnl fails)
-    test: null
+    test: [tests/test_dac.py::test_halved_msb_capacitor_fails_dac_dnl]
   - id: dac.fault.halved_msb_layout
     what: DAC MSB capacitor halved in the layout (LVS fails)
-    test: null
+    test: [tests/test_signoff_dac.py::test_fault_halved_msb_fails_lvs_with_half_the_msb_units]
   - id: sar_logic.fault.missize
     what: SAR logic key device mis-sized
     test: null

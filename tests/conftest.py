@@ -14,9 +14,11 @@ def pytest_sessionstart(session):
 
 
 # Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
-# cores, the sign-off flows about 2 minutes, CACE's tt parameters about 3, the benches about 32.
-SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_comparator_window", "test_signoff_comparator",
-              "test_cace_comparator", "test_comparator_benches", "test_comparator_schematic_fault")
+# cores, the sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
+# benches about 40.
+SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_signoff_dac", "test_comparator_window",
+              "test_signoff_comparator", "test_cace_comparator", "test_dac", "test_comparator_benches",
+              "test_comparator_schematic_fault")
 
 
 def pytest_collection_modifyitems(session, config, items):

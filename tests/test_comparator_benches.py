@@ -11,7 +11,7 @@ import pytest
 
 from slope_pair.benches import comparator as C
 from slope_pair.benches import comparator_checks as K
-from slope_pair.spec import Spec, load_results
+from slope_pair.spec import Spec, load_results, mark_unverified, unmet_list
 
 pytestmark = pytest.mark.slow
 
@@ -143,11 +143,33 @@ def test_systematic_offset_is_resolved_finer_than_the_figure(results):
 
 
 @pytest.mark.parametrize("kind", SECOND_METHODS)
-def test_second_method_agrees_at_every_corner(checks, kind):
+def test_second_method_agrees_at_every_corner(view, checks, kind):
+    """Every second method agrees at every CI corner; where one that confirms only stretch rows (K.VERIFIES) does not,
+    those rows' figures at that corner stand unverified and the unmet list must hold them (never a binding row)."""
     mine = [c for c in checks if K.check_kind(c.name) == kind]
     assert {c.name.split(": ")[0] for c in mine} == set(CI), f"{kind}: not checked at every CI corner"
-    bad = [f"{c.name}: {c.detail}" for c in mine if not c.ok]
-    assert not bad, "\n".join(bad)
+    bad = [c for c in mine if not c.ok]
+    if bad and kind not in K.VERIFIES:
+        pytest.fail("\n".join(f"{c.name}: {c.detail}" for c in bad))
+    for c in bad:
+        corner = c.name.split(": ")[0]
+        for row in K.VERIFIES[kind]:
+            if view in SPEC.rows[row].views and corner in SPEC.rows[row].corners:
+                mark_unverified(SPEC, "comparator", view, corner, row, f"{kind}: {c.detail}")
+                print(f"  UNVERIFIED {row} at {view}/{corner}: {kind}: {c.detail}")
+    listed = {e.id: e.text for e in unmet_list(SPEC, load_results())}
+    for c in bad:
+        corner = c.name.split(": ")[0]
+        for row in K.VERIFIES[kind]:
+            if view in SPEC.rows[row].views and corner in SPEC.rows[row].corners:
+                assert row in listed and f"{view}/{corner}" in listed[row], (row, view, corner)
+
+
+def test_only_stretch_rows_can_stand_unverified():
+    assert all(not SPEC.rows[row].binding for rows in K.VERIFIES.values() for row in rows)
+    assert set(K.VERIFIES) <= set(SECOND_METHODS)
+    for kind in ("offset fixed inputs", "offset figure vs verified draws", "calibration residual sign"):
+        assert kind not in K.VERIFIES  # behind the binding offset rows and the shared draws: must agree
 
 
 def test_every_second_method_is_tested(checks):

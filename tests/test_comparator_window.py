@@ -122,13 +122,10 @@ def test_large_checks_pass_the_rule_and_catch_planted_errors():
     assert all(row["matches"] for row in rows.values())
 
 
-# Known defect since issue 7 (blocks/comparator/README.md, "Known defect: the pFET half's upper window edge"): with
-# the output latch, the pFET half's upper window edge is ragged at tt (the scan fails from 0.760 VDD and works again
-# at 0.773 VDD; the large-differential points 0.01 VDD outside it decide) because the latch can capture a common-mode
-# rise of op_p and op_n; the committed report still holds the edges before issue 7, which the behavioural view uses.
-# Strict: the day this test passes again, it fails here, and the report must be rewritten.
+# The window at tt, measured again in CI against the committed report (its edges are the behavioural view's). After
+# issue 7 it was ragged at the benches' old 25 ns largest time step, a simulator artifact (blocks/comparator/README.md,
+# "The window edges and the simulator's time step"); at 5 ns it is clean.
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="pFET half's upper window edge ragged since the output latch (README)")
 def test_tt_windows_agree_with_their_ramp_and_the_committed_report(comparator_views):
     committed = W.committed_edges()["tt"]
     committed_large = W.committed_large()["corners"]["tt"]

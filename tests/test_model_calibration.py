@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 from slope_pair.errors import SlopePairError
-from slope_pair.model.calibration import (HALVES, TRIM, TRIM_BITS, TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES, TrimParams,
-                                          calibrate, calibrate_chip, calibrate_pair, calibrated_offsets, check_weights,
-                                          corner_figures, main, out_of_range, report, residual, trim_levels,
-                                          trim_offset, trim_range, trim_step)
-from slope_pair.model.sar import SarParams, draw_chip
+from slope_pair.model.calibration import (CAL_CODE, HALVES, TRIM, TRIM_BITS, TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES,
+                                          TrimParams, calibrate, calibrate_chip, calibrate_pair, calibrated_offsets,
+                                          check_weights, corner_figures, main, out_of_range, report, residual,
+                                          tie_decides, tie_level, trim_levels, trim_offset, trim_range, trim_step)
+from slope_pair.model.sar import TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
 from slope_pair.model.transfer import code_edges
 from slope_pair.spec import Spec
 
@@ -261,15 +261,55 @@ def test_a_sar_chip_takes_its_calibrated_offsets():
     assert 0 <= trimmed.vos_p < trim_step(TRIM.weights("tt", "p"))
     assert (trimmed.vos_n, trimmed.vos_p) == calibrated_offsets(params, chip.vos_n, chip.vos_p)
     assert dataclasses.replace(chip, vos_n=trimmed.vos_n, vos_p=trimmed.vos_p).vos_n == trimmed.vos_n
-    # The code-127 step is LSB + (Vos,n - Vos,p): calibrated, within one trim step of the ideal LSB.
-    width, untrimmed_width = np.diff(code_edges(trimmed))[127], np.diff(code_edges(chip))[127]
-    assert width == pytest.approx(params.lsb + trimmed.vos_n - trimmed.vos_p, abs=1e-15)
+    # The hand-over code 128 is LSB + (Vos,p - Vos,n) / g wide (g = 1 here): calibrated, within one trim step of
+    # the ideal LSB.
+    width, untrimmed_width = np.diff(code_edges(trimmed))[128], np.diff(code_edges(chip))[128]
+    assert width == pytest.approx(params.lsb + trimmed.vos_p - trimmed.vos_n, abs=1e-15)
     assert abs(width - params.lsb) < 0.42e-3 and abs(untrimmed_width - params.lsb) > 0.9e-3
     # The comparator noise of the SarParams, seeded by its noise_seed.
     noisy = params.with_(noise_n=3e-4, noise_p=3e-4, noise_seed=5)
     first = calibrated_offsets(noisy, np.full(500, chip.vos_n), np.full(500, chip.vos_p))
     again = calibrated_offsets(noisy, np.full(500, chip.vos_n), np.full(500, chip.vos_p))
     assert np.array_equal(first[0], again[0]) and np.unique(first[0]).size > 1
+
+
+def test_the_calibration_ties_the_inputs_at_the_dacs_calibration_level():
+    """Code 255 on the DAC with vdac tied to vhold: both at VDD (1 - g 255/512), the halves' hand-over level (0.578 VDD
+    today; the DAC bench measured 0.5802 / 0.5798 / 0.5804 VDD), not mid-rail; both halves decide there at every CI
+    corner."""
+    assert CAL_CODE == 255
+    for corner in TODAY_WINDOWS:
+        params = today(corner)
+        level = tie_level(params)
+        assert level == pytest.approx(params.vdd * (1 - TODAY_DAC_G[corner] * 255 / 512), rel=1e-12)
+        assert abs(level / params.vdd - 0.5802) < 0.003  # the bench's level within 0.3 % of VDD
+        # half an LSB of the comparator's inputs above the MSB trial's level (code 255 of 512 against 128 of 256)
+        assert level / params.vdd - (1 - params.g / 2) == pytest.approx(params.g / 512, rel=1e-9)
+        assert tie_decides(params, level) == (True, True)
+    # A drawn chip's own arrays: the DAC's step shared by both nodes, C_p on each.
+    params = today("tt").with_(unit_sigma=0.01, seed=2)
+    chip = draw_chip(params)
+    c_p = params.top_plate_cp * 256
+    expected = params.vdd - params.vdd * chip.caps[:8].sum() / (chip.caps.sum() + chip.hold_caps.sum() + 2 * c_p)
+    assert tie_level(params, chip.caps, chip.hold_caps) == pytest.approx(expected, rel=1e-14)
+    assert tie_level(SarParams(), code=0) == SarParams().vdd
+
+
+def test_a_half_outside_its_window_at_the_tie_level_keeps_every_trim_bit():
+    # A window that excludes the tie level (0.578 VDD): that half gives no decision, the search counts it as outn and
+    # keeps every bit (code 63); the other half calibrates as usual.
+    params = today("tt").with_(window_n_low=0.6, vos_sigma_n=0.0, vos_sigma_p=0.0)
+    level = tie_level(params)
+    assert tie_decides(params, level) == (False, True)
+    vos_n, vos_p = calibrated_offsets(params, 1e-3, -1e-3)
+    d_n, d_p = TRIM.weights("tt", "n"), TRIM.weights("tt", "p")
+    assert vos_n == pytest.approx(float(trim_offset(1e-3, 63, d_n)))
+    assert 0 <= vos_p < trim_step(d_p)
+    # At today's windows the same chip calibrates both halves; at the old mid-rail level it would too (the level
+    # matters where a window edge lies between the two).
+    assert tie_decides(params.with_(window_n_low=0.55), level) == (True, True)
+    assert tie_decides(params.with_(window_n_low=0.55), params.vdd / 2) == (False, True)
+    assert calibrate(0.0, d_n, decides=False)[0] == 63
 
 
 def test_bad_input_is_refused_in_one_line():
@@ -307,6 +347,8 @@ def test_bad_input_is_refused_in_one_line():
         lambda: calibrate_pair(0.0, np.nan),
         lambda: calibrated_offsets("tt", 0.0, 0.0),
         lambda: calibrate_chip(SarParams()),
+        lambda: tie_level("tt"),
+        lambda: tie_level(SarParams(), code=256),
         lambda: corner_figures(chips=1),
         lambda: corner_figures(chips=10, sigma=-1e-3),
     ]

@@ -183,7 +183,9 @@ def test_a_monte_carlo_chip_moves_codes_only_by_its_offsets(waves):
     assert chip.vos_n != 0 and chip.vos_p != 0
     drawn = run_case(wave, ModelConfig(chip_seed=7, skip=False)).codes.astype(int)
     nominal = run_case(wave, ModelConfig(skip=False)).codes.astype(int)
-    worst = (abs(chip.vos_n) + abs(chip.vos_p)) / chip.lsb + 0.01  # plus the DAC's 0.12 % units
+    # Each edge moves by the deciding half's offset over g and by the chip's level error (both arrays' mismatch).
+    nominal_levels = np.arange(256) * chip.lsb
+    worst = (max(abs(chip.vos_n), abs(chip.vos_p)) / chip.g + np.max(np.abs(chip.levels - nominal_levels))) / chip.lsb
     assert 0 < np.count_nonzero(drawn != nominal) and np.max(np.abs(drawn - nominal)) <= math.ceil(worst)
 
 
@@ -222,15 +224,34 @@ def _codes(wave, corner, mutant=None):
 @pytest.mark.parametrize("mutant", sar.MUTANTS)
 def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, mutant, corner):
     """Each mutant moves codes on the committed cases by more than the 1 LSB the transistor replay allows. The
-    flipped MSB select shows only where a half is starved (past its measured window), which the full-range case
-    reaches at every corner; the others show on every ECG case."""
+    flipped MSB select shows only where the half chosen the wrong way round is starved (past its measured window): the
+    comparator sees VDD - g v (0.15 .. 1.0 VDD), so that happens below vin = (1 - W_p) / g and above (1 - W_n) / g only
+    (README, "Flipped MSB select"). The full-range case (5 .. 95 % of VDD) reaches past one of them at tt and ss_cold;
+    at ff_hot the windows reach 0.018 and 0.968 VDD, inside no case, and a flipped select converts right there. The
+    test holds that physics both ways: killed exactly where the case reaches a starved span. The others show on every
+    ECG case."""
     worst = {}
     for name in ECG_CASES:
         good, bad = _codes(waves[name], corner), _codes(waves[name], corner, mutant)
         worst[name] = int(np.max(np.abs(bad - good)))
-    assert worst["ecg_full_range"] > 1
     if mutant != "flipped_msb_select":
+        assert worst["ecg_full_range"] > 1
         assert min(worst.values()) > 1, worst
+        return
+    params = sar.today(corner)
+    g = 1 / (1 + params.top_plate_cp)
+    starved_below, starved_above = (1 - params.window_p_high) / g, (1 - params.window_n_low) / g
+    held = sampler.ideal_extrema(waves["ecg_full_range"]).v / 1.8  # fractions of VDD, as _codes converts them
+    reaches = held.min() < starved_below or held.max() > starved_above
+    assert (worst["ecg_full_range"] > 1) == reaches, (corner, worst, starved_below, starved_above)
+
+
+def test_the_flipped_msb_select_is_killed_at_two_of_the_ci_corners(waves):
+    """The brief's flipped MSB select must fail the replay: it does at tt and ss_cold on the full-range case."""
+    for corner in ("tt", "ss_cold"):
+        good = _codes(waves["ecg_full_range"], corner)
+        bad = _codes(waves["ecg_full_range"], corner, "flipped_msb_select")
+        assert int(np.max(np.abs(bad - good))) > 1, corner
 
 
 def test_the_model_without_a_mutant_is_within_one_lsb_of_itself_at_each_corner(waves):

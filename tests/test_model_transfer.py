@@ -1,5 +1,5 @@
 """The SAR's static transfer (slope_pair.model.transfer): exact edges against a ramp, DNL/INL with the endpoint
-fit, input range, Monte Carlo statistics, and the report of today's comparator figures."""
+fit, the hand-over step at code 128, input range, Monte Carlo statistics, and the report of today's figures."""
 import math
 import re
 
@@ -7,15 +7,15 @@ import numpy as np
 import pytest
 
 from slope_pair.errors import SlopePairError
-from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_WINDOWS, SarParams, draw_chip, today
-from slope_pair.model.transfer import (MonteCarlo, code_edges, input_range, linearity, main, monte_carlo,
-                                       offset_only_dnl_yield, report)
+from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, cp_from_g, draw_chip, today
+from slope_pair.model.transfer import (MonteCarlo, code_edges, handover_code, input_range, linearity, main,
+                                       monte_carlo, offset_only_dnl_yield, report)
 from slope_pair.spec import Spec
 
 IDEAL = SarParams()
 LSB = IDEAL.lsb
 CODES = np.arange(256)
-NONIDEAL = SarParams(unit_sigma=0.01, cp_ratio=0.05, vos_n=2e-3, vos_p=-1.5e-3, seed=3)
+NONIDEAL = SarParams(unit_sigma=0.01, top_plate_cp=cp_from_g(0.8463), vos_n=2e-3, vos_p=-1.5e-3, seed=3)
 
 
 def test_exact_edges_of_an_ideal_sar_are_k_lsb():
@@ -25,10 +25,12 @@ def test_exact_edges_of_an_ideal_sar_are_k_lsb():
 
 
 def test_exact_edges_are_the_separating_decisions_threshold():
-    # T_k = Vdac(k) + Vos of the half k's MSB selects (the MSB decision itself, k = 128, is the nFET half's).
+    # T_k = levels(k) + Vos / g of the half that decides k's trial: the nFET half's for k <= 128 (the MSB trial and
+    # every trial below an MSB of 0), the pFET half's above.
     chip = draw_chip(NONIDEAL)
-    half_offset = np.where(CODES >= 128, chip.vos_n, chip.vos_p)
-    np.testing.assert_array_equal(code_edges(chip)[1:], (chip.levels + half_offset)[1:])
+    half_offset = np.where(CODES <= 128, chip.vos_n, chip.vos_p)
+    np.testing.assert_array_equal(code_edges(chip)[1:], (chip.levels + half_offset / chip.g)[1:])
+    assert chip.g == pytest.approx(0.8463, rel=2e-3)  # the two arrays' mismatch moves it a little
 
 
 @pytest.mark.parametrize("params", [
@@ -38,14 +40,17 @@ def test_exact_edges_are_the_separating_decisions_threshold():
     NONIDEAL.with_(vos_n=-0.02, vos_p=0.02),  # 5.7 LSB apart the other way: missing codes at mid-scale
     NONIDEAL.with_(window_n_low=0.3, window_p_high=0.7),
     NONIDEAL.with_(window_n_low=0.45, window_p_high=0.55, vos_n=-0.02, vos_p=0.02),
-    NONIDEAL.with_(window_n_low=0.6),  # the nFET half cannot decide the MSB below vin = 0.6 VDD: timeout 0
-    NONIDEAL.with_(window_p_high=0.4, timeout_decision=1),  # the pFET half stops at 0.4 VDD: timeout 1
-    NONIDEAL.with_(mutant="flipped_msb_select", window_n_low=0.3, window_p_high=0.7),  # codes stick past 0.7 VDD
+    NONIDEAL.with_(window_n_low=0.6),  # the nFET half: the MSB trial (0.58 VDD) never decides: timeout 0
+    NONIDEAL.with_(window_n_low=0.55, timeout_decision=1),  # decides the MSB for vin <= 0.53 VDD: timeout 1 above
+    NONIDEAL.with_(window_p_high=0.4, timeout_decision=1),  # the pFET half only where vhold' <= 0.4 VDD: timeout 1
+    NONIDEAL.with_(window_p_high=0.3),  # the pFET half only where vhold' <= 0.3 VDD: timeout 0
+    NONIDEAL.with_(mutant="flipped_msb_select", window_n_low=0.3, window_p_high=0.7),  # codes stick near the ends
     NONIDEAL.with_(mutant="halved_msb_cap"),
     NONIDEAL.with_(mutant="bit_order_swap"),
     NONIDEAL.with_(mutant="stuck_bit"),
-], ids=["nonideal", "bridge", "mismatch", "offsets", "windows", "narrow_windows", "n_window_binds", "p_window_binds",
-        "flipped_select_windows", "halved_msb_cap", "bit_order_swap", "stuck_bit"])
+], ids=["nonideal", "bridge", "mismatch", "offsets", "windows", "narrow_windows", "n_window_binds",
+        "n_window_binds_timeout_1", "p_window_binds", "p_window_binds_timeout_0", "flipped_select_windows",
+        "halved_msb_cap", "bit_order_swap", "stuck_bit"])
 def test_exact_edges_agree_with_the_ramp(params):
     chip = draw_chip(params)
     exact, ramp = code_edges(chip), code_edges(chip, "ramp", points_per_lsb=64)
@@ -57,39 +62,43 @@ def test_the_ramp_catches_a_swapped_bit_and_a_factor_of_two():
     exact = code_edges(draw_chip(NONIDEAL))
     step = LSB / 64
     for wrong in (NONIDEAL.with_(mutant="bit_order_swap"), NONIDEAL.with_(vos_n=2 * NONIDEAL.vos_n),
-                  NONIDEAL.with_(cp_ratio=2 * NONIDEAL.cp_ratio)):
+                  NONIDEAL.with_(vos_p=2 * NONIDEAL.vos_p), NONIDEAL.with_(mutant="halved_msb_cap")):
         assert np.max(np.abs(code_edges(draw_chip(wrong), "ramp")[1:] - exact[1:])) > 10 * step
 
 
 def test_exact_edges_refuse_a_non_monotonic_transfer():
     with pytest.raises(SlopePairError, match="ramp"):
         code_edges(IDEAL.with_(mutant="comparator_polarity_swap"))
-    # A window edge between a trial's level and its threshold (an offset straddling the edge) splits a decision:
-    with pytest.raises(SlopePairError, match="ramp"):  # pFET half: threshold below 0.4 VDD, level above it
-        code_edges(IDEAL.with_(window_p_high=0.4, vos_p=-0.05))
-    with pytest.raises(SlopePairError, match="ramp"):  # nFET half with timeout 1: level below 0.6 VDD, threshold above
-        code_edges(IDEAL.with_(window_n_low=0.6, vos_n=0.05, timeout_decision=1))
+    # A window edge between a trial's threshold and the node's end (an offset straddling the edge) splits a decision:
+    with pytest.raises(SlopePairError, match="ramp"):  # nFET half, timeout 0: decides 1 from its threshold (7 LSB
+        code_edges(IDEAL.with_(window_n_low=0.6, vos_n=-0.05))  # below the level) up to vin = 0.4 VDD only
+    with pytest.raises(SlopePairError, match="ramp"):  # pFET half, timeout 1: 1 below vin = 0.6 VDD (no decision),
+        code_edges(IDEAL.with_(window_p_high=0.4, vos_p=0.05, timeout_decision=1))  # 0 up to its threshold, 1 above
     with pytest.raises(SlopePairError, match="method"):
         code_edges(IDEAL, "histogram")
     with pytest.raises(SlopePairError):
         code_edges(IDEAL, "ramp", points_per_lsb=0)
 
 
-def test_dnl_of_code_127_is_the_offset_difference():
-    # Code 127's width is LSB + d (d = Vos,n - Vos,p); the endpoint fit's LSB is LSB + d/254 (T_1 = LSB + Vos,p,
-    # T_255 = 255 LSB + Vos,n), so DNL[127] = (253/254) d / (LSB + d/254) exactly, = d/LSB within 0.6 % for
-    # |d| <= 0.5 LSB; every other code is LSB wide: DNL = LSB / (LSB + d/254) - 1 (the fit's share of the step).
-    for vos_n, vos_p in ((1.5e-3, -1.0e-3), (-2.0e-3, 0.5e-3), (0.0, 3.0e-3)):
-        d = vos_n - vos_p
-        lin = linearity(code_edges(IDEAL.with_(vos_n=vos_n, vos_p=vos_p)))
-        assert lin.dnl[127] == pytest.approx((253 / 254) * d / (LSB + d / 254), abs=1e-12)
-        assert lin.dnl[127] == pytest.approx(d / LSB, rel=0.006)
-        others = np.delete(lin.dnl[1:255], 126)
-        np.testing.assert_allclose(others, LSB / (LSB + d / 254) - 1, rtol=0, atol=1e-12)
-        assert lin.lsb_fit == pytest.approx(LSB + d / 254, rel=1e-12)
-        k = np.arange(1, 256)
-        expected_inl = ((k - 1) * LSB + np.where(k >= 128, d, 0.0)) / (LSB + d / 254) - (k - 1)
-        np.testing.assert_allclose(lin.inl[1:], expected_inl, atol=1e-9)
+def test_dnl_of_code_128_is_the_offset_difference():
+    # The halves hand over at code 128: its lower edge is the MSB trial's (nFET half), its upper edge the pFET half's,
+    # so its width is LSB + d with d = (Vos,p - Vos,n) / g. The endpoint fit's LSB is LSB + d/254 (T_1 = LSB +
+    # Vos,n / g, T_255 = 255 LSB + Vos,p / g), so DNL[128] = (253/254) d / (LSB + d/254) exactly, = d/LSB within
+    # 0.6 % for |d| <= 0.5 LSB; every other code is LSB wide: DNL = LSB / (LSB + d/254) - 1 (the fit's share).
+    assert handover_code(8) == 128
+    for cp in (0.0, cp_from_g(0.8463)):
+        for vos_n, vos_p in ((1.5e-3, -1.0e-3), (-2.0e-3, 0.5e-3), (0.0, 3.0e-3)):
+            params = IDEAL.with_(vos_n=vos_n, vos_p=vos_p, top_plate_cp=cp)
+            d = (vos_p - vos_n) / params.g
+            lin = linearity(code_edges(params))
+            assert lin.dnl[128] == pytest.approx((253 / 254) * d / (LSB + d / 254), abs=1e-12)
+            assert lin.dnl[128] == pytest.approx(d / LSB, rel=0.006)
+            others = np.delete(lin.dnl[1:255], 127)
+            np.testing.assert_allclose(others, LSB / (LSB + d / 254) - 1, rtol=0, atol=1e-12)
+            assert lin.lsb_fit == pytest.approx(LSB + d / 254, rel=1e-12)
+            k = np.arange(1, 256)
+            expected_inl = ((k - 1) * LSB + np.where(k >= 129, d, 0.0)) / (LSB + d / 254) - (k - 1)
+            np.testing.assert_allclose(lin.inl[1:], expected_inl, atol=1e-9)
 
 
 def test_linearity_of_a_planted_transfer():
@@ -120,8 +129,11 @@ def test_linearity_of_a_planted_transfer():
 
 def test_input_range():
     assert input_range(code_edges(IDEAL), IDEAL.vdd) == 1.0
-    for cp in (0.05, 0.2):
-        assert input_range(code_edges(IDEAL.with_(cp_ratio=cp)), IDEAL.vdd) == pytest.approx(1 / (1 + cp), abs=1e-12)
+    for cp in (0.05, 0.2, 0.3):  # both top plates' parasitic: no gain term, the full range (issue 8's DAC)
+        assert input_range(code_edges(IDEAL.with_(top_plate_cp=cp)), IDEAL.vdd) == 1.0
+    # Offsets at the comparator's inputs are divided by g on the way to vin: -2 LSB there is -2.36 LSB at g = 0.846.
+    params = IDEAL.with_(vos_p=-2 * LSB, vos_n=-2 * LSB, top_plate_cp=cp_from_g(0.8463))
+    assert input_range(code_edges(params), IDEAL.vdd) == pytest.approx(1 - 2 / 0.8463 / 256, abs=1e-12)
     # A pFET offset of +2 LSB moves T_1 to 3 LSB: the range loses 2 fitted LSB at the bottom.
     edges = code_edges(IDEAL.with_(vos_p=2 * LSB, vos_n=2 * LSB))
     assert input_range(edges, IDEAL.vdd) == pytest.approx(1 - 2 / 256, abs=1e-12)
@@ -130,7 +142,7 @@ def test_input_range():
 
 
 def test_monte_carlo_of_offsets_only():
-    # sigma_n = 0.2 LSB, sigma_p = 0.3 LSB, no DAC mismatch: DNL[127] ~ N(0, 0.3606 * 253/254 LSB) per chip (the
+    # sigma_n = 0.2 LSB, sigma_p = 0.3 LSB, no DAC mismatch: DNL[128] ~ N(0, 0.3606 * 253/254 LSB) per chip (the
     # fit's 1/254 correction); 2000 chips measure a sigma to 1.6 % (1 sigma), so 5 % is about 3 sigma.
     mc = monte_carlo(IDEAL.with_(vos_sigma_n=0.2 * LSB, vos_sigma_p=0.3 * LSB), chips=2000, seed=12)
     sigma_diff_lsb = math.hypot(0.2, 0.3)
@@ -138,8 +150,8 @@ def test_monte_carlo_of_offsets_only():
     assert abs(np.mean(mc.dnl_mid)) < 3 * sigma_diff_lsb / math.sqrt(2000)
     assert np.std(mc.vos_n, ddof=1) == pytest.approx(0.2 * LSB, rel=0.05)
     assert np.std(mc.vos_p, ddof=1) == pytest.approx(0.3 * LSB, rel=0.05)
-    # Only code 127 moves, so the worst DNL is |DNL[127]| and the worst INL is about half of it (the step sits at
-    # mid-scale of the endpoint line); a step below -1 LSB (code 127 missing, DNL -1) leaves the INL at |d|/2.
+    # Only code 128 moves, so the worst DNL is |DNL[128]| and the worst INL is about half of it (the step sits at
+    # mid-scale of the endpoint line); a step below -1 LSB (code 128 missing, DNL -1) leaves the INL at |d|/2.
     np.testing.assert_allclose(mc.dnl_worst, np.abs(mc.dnl_mid), atol=1e-9)
     present = mc.dnl_mid > -1
     assert 0 < np.sum(~present) < 20
@@ -154,11 +166,17 @@ def test_monte_carlo_of_offsets_only():
 
 
 def test_monte_carlo_of_dac_mismatch_only():
-    # Code 127's width is C7 - (C0 + .. + C6 + C_term) + 1 unit: sigma = unit_sigma * sqrt(256) units = 0.16 LSB
-    # at unit_sigma = 1 %.
-    mc = monte_carlo(IDEAL.with_(unit_sigma=0.01), chips=2000, seed=13)
-    assert np.std(mc.dnl_mid, ddof=1) == pytest.approx(0.01 * 16, rel=0.07)
+    # Code 127's width is C7 - (C0 + .. + C6 + C_dummy) + 1 unit of the DAC: sigma = unit_sigma * sqrt(256) units =
+    # 0.16 LSB at unit_sigma = 1 %; the hold array's total scales every width alike (sigma 1 % / 16 of an LSB).
+    # Code 128, the hand-over, is C0 wide: sigma 1 % of an LSB.
+    params = IDEAL.with_(unit_sigma=0.01, top_plate_cp=cp_from_g(0.8463))
+    mc = monte_carlo(params, chips=2000, seed=13)
+    assert np.std(mc.dnl_mid, ddof=1) == pytest.approx(0.01, rel=0.1)
     assert np.all(mc.vos_n == 0) and np.all(mc.vos_p == 0)
+    rng = np.random.default_rng(13)
+    dnl_127 = [linearity(code_edges(draw_chip(params, rng))).dnl[127] for _ in range(2000)]
+    assert np.std(dnl_127, ddof=1) == pytest.approx(0.01 * 16, rel=0.07)
+    np.testing.assert_array_less(np.abs(mc.dnl_mid), mc.dnl_worst + 1e-15)
 
 
 def test_monte_carlo_is_seeded_and_the_ramp_method_agrees():
@@ -213,11 +231,14 @@ def report_table(text):
 
 def independent_figures(corner, view, chips, seed):
     """The report's figures for one corner, computed without slope_pair.model: each chip drawn in draw_chip's
-    order (Vos,n, Vos,p, then the 8 capacitors and the termination) from one generator, all chips at once; the
-    edges in closed form T_k = Vdac(k) + Vos of k's half (today's windows never bind: every nFET trial sits above
-    0.5 VDD - 1 LSB, every pFET trial below 0.5 VDD); DNL, INL (endpoint fit), range and yields by their definitions."""
+    order (Vos,n, Vos,p, the DAC's 8 capacitors and its dummy, then the hold array's 9) from one generator, all chips
+    at once; the edges from the two floating nodes' charge, vin = VDD S (C_H + C_p) / (C_H (C_D + C_p)) + Vos / g
+    with g = C_H / (C_H + C_p) and Vos that of the half deciding k's trial (nFET for k <= 128, pFET above; today's
+    windows never bind: the nFET half sees its inputs at or above VDD (1 - g/2), the pFET half at or below it); DNL,
+    INL (endpoint fit), range and yields by their definitions."""
     window_n_low, window_p_high = TODAY_WINDOWS[corner]
-    assert window_n_low < 0.45 and window_p_high > 0.55
+    g_nominal = TODAY_DAC_G[corner]
+    assert window_n_low < 1 - g_nominal / 2 - 0.01 and window_p_high > 1 - g_nominal / 2 + 0.01
     spec = Spec()
     vdd = spec.corners[corner].vdd
     lsb = spec.lsb(vdd)
@@ -225,13 +246,18 @@ def independent_figures(corner, view, chips, seed):
     s_n, s_p = (TODAY_COMPARATOR[row][corner][view] for row in ("cmp.offset_sigma_n", "cmp.offset_sigma_p"))
     sigma_n = sigma_lsb * lsb * s_n / math.hypot(s_n, s_p)
     sigma_p = sigma_lsb * lsb * s_p / math.hypot(s_n, s_p)
-    z = np.random.default_rng(seed).standard_normal((chips, 11))
+    z = np.random.default_rng(seed).standard_normal((chips, 20))
     nominal = np.array([1, 2, 4, 8, 16, 32, 64, 128, 1.0])
-    caps = nominal + 4.7e-3 / 4 * np.sqrt(nominal) * z[:, 2:]  # MIM 4 x 4 um: 4.7e-3 / sqrt(16) a unit
-    weights = caps[:, :8] / caps.sum(axis=1, keepdims=True)
+    unit_sigma = 4.7e-3 / (1.25 + 0.15)  # the kit's MIM mismatch on the 1.25 um unit's effective area
+    caps = nominal + unit_sigma * np.sqrt(nominal) * z[:, 2:11]
+    hold = nominal + unit_sigma * np.sqrt(nominal) * z[:, 11:20]
+    c_p = (1 / g_nominal - 1) * 256
+    c_d, c_h = caps.sum(axis=1, keepdims=True), hold.sum(axis=1, keepdims=True)
+    g = c_h / (c_h + c_p)
     k = np.arange(1, 256)
-    edges = vdd * weights @ ((k[:, None] >> np.arange(8)) & 1).T
-    edges += np.where(k >= 128, sigma_n * z[:, :1], sigma_p * z[:, 1:2])
+    units = caps[:, :8] @ ((k[:, None] >> np.arange(8)) & 1).T
+    edges = vdd * units * (c_h + c_p) / (c_h * (c_d + c_p))
+    edges += np.where(k <= 128, sigma_n * z[:, :1], sigma_p * z[:, 1:2]) / g
     fit = (edges[:, -1] - edges[:, 0]) / 254
     dnl = np.maximum(np.diff(edges, axis=1) / fit[:, None] - 1, -1)
     inl = (edges - edges[:, :1]) / fit[:, None] - np.arange(255)
@@ -240,12 +266,13 @@ def independent_figures(corner, view, chips, seed):
     d_row, i_row = spec.rows["adc.dnl"], spec.rows["adc.inl"]
     dnl_ok = (dnl.min(axis=1) >= d_row.min) & (dnl.max(axis=1) <= d_row.max)
     inl_ok = (inl.min(axis=1) >= i_row.min) & (inl.max(axis=1) <= i_row.max)
-    return {"VDD": [vdd], "sigma_diff": [sigma_lsb * lsb * 1e3, sigma_lsb],
+    at_vin = sigma_lsb / g_nominal
+    return {"VDD": [vdd], "sigma_diff": [sigma_lsb * lsb * 1e3, sigma_lsb], "at vin": [at_vin],
             "worst |DNL| mean +- 3s": [worst_dnl.mean(), 3 * worst_dnl.std(ddof=1)],
             "worst |INL| mean +- 3s": [worst_inl.mean(), 3 * worst_inl.std(ddof=1)],
             "range worst": [span.min()], "DNL yield": [100 * dnl_ok.mean()],
             "binding yield": [100 * (dnl_ok & inl_ok).mean()],
-            "offset-only": [100 * math.erf(d_row.max / (sigma_lsb * math.sqrt(2)))]}
+            "offset-only": [100 * math.erf(d_row.max / (at_vin * math.sqrt(2)))]}
 
 
 def assert_report_is_recomputed(text, views, chips, seed):
@@ -284,9 +311,10 @@ def test_report_refuses_bad_input_in_one_line(capsys):
 
 
 def test_today_dnl_yield_matches_the_offset_step_alone():
-    # Today's figures: DAC mismatch at 0.12 % a unit adds about 0.02 LSB at mid-scale, so the DNL yield is close to
-    # P(|N(0, sigma_diff)| <= 0.5 LSB) at every corner.
+    # Today's figures: the hand-over code 128 is one DAC unit wide (0.336 % of an LSB of mismatch) plus the offset
+    # difference referred to vin, (Vos,p - Vos,n) / g; the DAC's own worst code (127, sigma 0.054 LSB) stays far from
+    # 0.5 LSB, so the DNL yield is close to P(|N(0, sigma_diff / g)| <= 0.5 LSB) at every corner.
     for corner, sigma_lsb in (("tt", 0.3511), ("ff_hot", 0.2915)):
         mc = monte_carlo(today(corner), chips=1000, seed=1)
-        assert abs(mc.dnl_yield() - offset_only_dnl_yield(sigma_lsb * 253 / 254)) < 0.04
+        assert abs(mc.dnl_yield() - offset_only_dnl_yield(sigma_lsb / TODAY_DAC_G[corner] * 253 / 254)) < 0.04
         assert np.all(mc.input_range > 0.98)

@@ -22,3 +22,5 @@ def test_datasheet_marks_each_figure_and_carries_the_unmet_list():
     assert "- LVS: match" in text
     assert "[BINDING] cmp.offset_sigma_n" in text and "extracted/tt: 3.2 mV" in text
     assert "cmp.decision_time" not in text.split("## Sign-off")[0]  # unmeasured rows get no figure table
+    unmet = text.split("## Unmet list")[1]
+    assert "cmp.decision_time" in unmet and "dac.dnl" not in unmet and "adc.dnl" not in unmet  # this block's rows only

@@ -255,8 +255,9 @@ def test_unmet_list_holds_misses_unmeasured_rows_and_unbuilt_deliverables():
     good = [{"row": row.id, "view": v, "corner": c, "value": 1e-3} for v in row.views for c in row.corners]
     entries = {e.id: e for e in unmet_list(SPEC, good)}
     assert "cmp.offset_sigma_n" not in entries
-    assert "not measured" in entries["adc.dnl"].text and "needs dac.schematic" in entries["adc.dnl"].text
-    assert entries["dac.schematic"].kind == "deliverable" and "not built" in entries["dac.schematic"].text
+    assert "not measured" in entries["adc.dnl"].text and "needs sar_logic.netlist" in entries["adc.dnl"].text
+    assert "dac.schematic" not in entries["adc.dnl"].text  # built (issue 8): no longer among what the row needs
+    assert entries["sar_logic.netlist"].kind == "deliverable" and "not built" in entries["sar_logic.netlist"].text
     bad = good[:-1] + [{**good[-1], "value": 3.0e-3}]  # equal to a `below` limit: a miss
     entries = {e.id: e for e in unmet_list(SPEC, bad)}
     assert "missed" in entries["cmp.offset_sigma_n"].text and "3 mV" in entries["cmp.offset_sigma_n"].text
@@ -317,3 +318,28 @@ def test_only_out_of_reach_rows_may_stand_at_a_release(tmp_path):
 def test_the_table_names_no_release_while_deliverables_are_unbuilt():
     assert release_blockers(SPEC, []) and not SPEC.release
     check_release(SPEC, [])
+
+
+def test_an_unverified_figure_stays_on_the_unmet_list_and_only_a_stretch_row_can_be_one():
+    from slope_pair.spec import mark_unverified
+
+    row = SPEC.rows["cmp.offset_systematic"]
+    good = [{"row": row.id, "view": v, "corner": c, "value": 0.1, "detail": {}} for v in row.views for c in row.corners]
+    assert row.id not in {e.id for e in unmet_list(SPEC, good)}
+    doubted = [dict(r) for r in good]
+    doubted[-1] = {**doubted[-1], "detail": {"unverified": "systematic offset fixed inputs: 18 of 19 agree"}}
+    entry = {e.id: e for e in unmet_list(SPEC, doubted)}[row.id]
+    assert "unverified" in entry.text and f"{doubted[-1]['view']}/{doubted[-1]['corner']}" in entry.text
+    assert not entry.binding
+    with pytest.raises(SlopePairError):
+        mark_unverified(SPEC, "comparator", "extracted", "tt", "cmp.offset_sigma_n", "a binding row")
+
+
+def test_a_figure_taken_outside_the_rows_corners_is_no_verdict_of_the_row():
+    row = SPEC.rows["dac.energy_per_conversion"]  # held at tt only
+    assert tuple(row.corners) == ("tt",)
+    good = [{"row": row.id, "view": v, "corner": "tt", "value": 2e-12, "detail": {}} for v in row.views]
+    elsewhere = good + [{"row": row.id, "view": "extracted", "corner": "ff_hot", "value": 9e-12, "detail": {}}]
+    assert row.id not in {e.id for e in unmet_list(SPEC, elsewhere)}
+    missed = good[:-1] + [{**good[-1], "value": 3.1e-12}]
+    assert "missed" in {e.id: e.text for e in unmet_list(SPEC, missed)}[row.id]

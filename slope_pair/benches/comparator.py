@@ -69,7 +69,12 @@ DECISION_TB = TEMPLATES / "comparator_decision_tb.sch"
 # ---------------------------------------------------------------- method settings (CACE's datasheet uses these too)
 # The SAR's clock: 1 MHz, 50 % (cmp.decision_time's reasoning); every bench runs at it but the second energy run.
 CLOCK = {"t_reset": 500e-9, "t_eval": 500e-9}
-NUMERICS = {"reltol": 3e-5, "t_max_step": 25e-9}
+# The largest time step: at 25 ns and at 10 ns ngspice, stepping over a slow evaluation near a window edge, landed the
+# output latch (bistable while clk is high) in its other state in one step, and the early reset made it stick (the
+# window bench at every CI corner: edges ragged, 16 to 29 of its checks failing; README "The window edges and the
+# simulator's time step"); it also moved ff_hot bisections by 0.1-0.2 mV. At 5 ns and at 2 ns the edges agree to four
+# digits and every check passes; 5 ns costs an offset draw about 31 % more than 25 ns (tt: 35 s against 46 s).
+NUMERICS = {"reltol": 3e-5, "t_max_step": 5e-9}
 # Each output drives SAR logic gates: a few fF.
 LOAD = {"cload": 5e-15}
 # Bisection +-12.8 mV in 9 steps: 50 uV final interval (the estimate is its centre), over 5 sigma of the ~2 mV measured.

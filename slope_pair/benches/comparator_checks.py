@@ -475,6 +475,42 @@ def cross_checks(res: ComparatorResults, spec) -> list:
     return out
 
 
+# The stretch rows each second method confirms. A disagreement of one of these leaves its rows' figures recorded but
+# unverified (slope_pair.spec.mark_unverified): the unmet list holds them until the method agrees. Every other method
+# (those behind the binding offset rows and the shared Monte Carlo draws) must agree, or the run fails.
+VERIFIES = {
+    "systematic offset fixed inputs": ("cmp.offset_systematic",),
+    "systematic offset vs grid rebuilt": ("cmp.offset_systematic",),
+    "systematic offset vs Monte Carlo mean": ("cmp.offset_systematic",),
+    "decision errors vs prediction": ("cmp.decision_errors",),
+    "decision errors figure vs count": ("cmp.decision_errors",),
+    "decision time meas vs waveform": ("cmp.decision_time", "cmp.extraction_ratio"),
+    "decision time worst vs waveform worst": ("cmp.decision_time", "cmp.extraction_ratio"),
+    "energy integral vs trapezoid": ("cmp.energy_per_decision", "cmp.extraction_ratio"),
+    "energy figure vs worst bench cycle": ("cmp.energy_per_decision", "cmp.extraction_ratio"),
+    "energy figure vs worst cycle at twice the period": ("cmp.energy_per_decision", "cmp.extraction_ratio"),
+    "energy p integral vs trapezoid": ("cmp.energy_per_decision_p", "cmp.extraction_ratio"),
+    "energy p figure vs worst bench cycle": ("cmp.energy_per_decision_p", "cmp.extraction_ratio"),
+    "energy p figure vs worst waveform cycle": ("cmp.energy_per_decision_p", "cmp.extraction_ratio"),
+    "static current drawn from VDD is positive": ("cmp.static_current",),
+    "static op vs gmin check": ("cmp.static_current",),
+    "static op vs clocked transient": ("cmp.static_current",),
+    "static figure vs worst transient": ("cmp.static_current",),
+    "trim searches valid": ("cmp.trim_step", "cmp.trim_range"),
+    "trim bit signs": ("cmp.trim_step", "cmp.trim_range"),
+    "trim superposition": ("cmp.trim_step",),
+    "trim step figure vs every code": ("cmp.trim_step",),
+    "trim bench summary vs lines": ("cmp.trim_step", "cmp.trim_range"),
+    "trim steps non-negative": ("cmp.trim_step",),
+    "cin operating points are their states": ("cmp.input_capacitance",),
+    "cin transient vs AC": ("cmp.input_capacitance",),
+    "cin common-mode step vs AC at the balanced point": ("cmp.input_capacitance",),
+    "cin figure vs AC lines": ("cmp.input_capacitance",),
+    "cin bench summary vs AC lines": ("cmp.input_capacitance",),
+    "cin bench summary vs transient lines": ("cmp.input_capacitance",),
+}
+
+
 def check_kind(name: str) -> str:
     """A check's kind: its name without the corner and any [part] ('offset fixed inputs', ...)."""
     return name.split(": ", 1)[1].split(" [", 1)[0]

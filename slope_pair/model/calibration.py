@@ -15,8 +15,11 @@ Conventions (those of sar.py; voltages in V):
               search finds exactly the largest code whose tied-input decision is outn. A table with some
               d_i < sum_{j<i} d_j (truly sub-binary, redundant) keeps the same residual bound, but the code found
               need not be the largest one deciding outn.
-  Calibration Inputs tied (inp - inn = -e_tie: the sample switch and the DAC at mid-code, e_tie their common error),
-              for the nFET half (sel = 1) and then the pFET half (sel = 0):
+  Calibration Inputs tied at the DAC's calibration level: the DAC's tie joins vdac and vhold with code CAL_CODE
+              (255) on the DAC, so both sit at VDD (1 - g 255/512) = 0.58 VDD, the level where the halves hand
+              over (`tie_level`; blocks/dac/README.md, "Calibration path"), not at mid-rail. inp - inn = -e_tie (the
+              tie's residual difference, the same for both halves). For the nFET half (sel = 1) and then the pFET
+              half (sel = 0):
                   code = 0
                   for i = bits - 1 down to 0:
                       code |= 1 << i                      # try the bit
@@ -25,7 +28,9 @@ Conventions (those of sar.py; voltages in V):
                       if the majority is outp: code &= ~(1 << i)   # Vos(code) < -e_tie, too far: drop the bit
                   store code (held until the next calibration)
               bits * (votes + 1) / 2 to bits * votes decisions a half (12 to 18 for 6 bits and 3 votes); the early
-              stop never changes the majority. Noise-free, a decision says
+              stop never changes the majority. A half whose window (sar.in_window) excludes the tie level gives no
+              decision (outp = outn = 0), which the search counts as not outp: it keeps every bit (code 2^bits - 1).
+              Noise-free, a decision says
               outp iff -e_tie > Vos(code), so the search calibrates Vos0 + e_tie: each half's residual is biased by
               +step/2 on average (it lies in [0, step) before e_tie, a tie keeps the bit), and e_tie moves both
               halves alike, so it cancels in Vos,n - Vos,p.
@@ -48,18 +53,27 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from ..errors import SlopePairError
-from .sar import TODAY_COMPARATOR, Chip, SarParams, spec_table
+from .sar import TODAY_COMPARATOR, Chip, SarParams, array_charges, in_window, nominal_caps, spec_table, \
+    top_plate_cp_units
 
 TRIM_BITS = 6
 VOTES = 3
 UNTRIMMED_CODE = 1 << (TRIM_BITS - 1)  # 32: the register's reset value
 HALVES = ("n", "p")
+# The DAC's code during the calibration, with vdac tied to vhold (blocks/dac/README.md, "Calibration path"): the two
+# arrays share the DAC's step, so both inputs sit at VDD (1 - g 255/512), the DAC's mid-code level, measured 0.5802 /
+# 0.5798 / 0.5804 VDD at tt / ss_cold / ff_hot. That is where the halves hand over (the MSB trial at VDD (1 - g/2)),
+# so the calibration nulls each half's offset where the hand-over step is made.
+CAL_CODE = 255
 
 # Trim weights d_i in mV, bit 0 first, one table per CI corner: measured on the schematic by the trim bench
 # (slope_pair.benches.comparator_trim, nominal devices, vcm = VDD/2): half the offset moved by flipping each bit of
 # code 32 alone. The pFET half's bits 0 and 1 are those of its final sizing (A0 0.63/0.185, A1 0.63/0.22), measured the
 # same way by the bench's deck on the sized schematic. The datasheet's trim section prints the bench's current figures;
 # tests/test_model_calibration.py checks every table falls with the code at every step (no gap, no overlap).
+# A known approximation: the SAR calibrates with the inputs at the tie level (0.58 VDD, CAL_CODE), not at the VDD/2
+# these were measured at; a weight follows its half's gm/Id and node capacitance, which move with the common mode,
+# so the tables stand until the trim bench measures them at the tie level.
 TRIM_WEIGHTS_MV_TT = {
     "n": (0.258, 0.418, 0.885, 1.785, 3.576, 7.198),
     "p": (0.216, 0.428, 0.948, 1.890, 3.773, 7.563),
@@ -171,13 +185,14 @@ def _check_level(value, name: str, low: float = 0.0):
 
 
 def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e_tie: float = 0.0, stuck=None,
-              bits: int = TRIM_BITS):
+              bits: int = TRIM_BITS, decides: bool = True):
     """Run the calibration (module docstring) on one half of every chip: vos0 (V, any shape, one a chip).
 
     noise: V rms a decision; rng: its generator (default numpy.random.default_rng(0)), one normal draw a chip and
     decision, bit by bit from the top and vote by vote; no draw at all when noise = 0. e_tie: the tied inputs' error
-    (V, the same for both halves). Returns (code, decisions): the stored codes (int, shape of vos0) and the
-    comparator clocks each chip took (bits * (votes + 1) / 2 without noise, up to bits * votes).
+    (V, the same for both halves). decides: False when the half's window excludes the tie level (no decision: every
+    clock counts as not outp). Returns (code, decisions): the stored codes (int, shape of vos0) and the comparator
+    clocks each chip took (bits * (votes + 1) / 2 without noise, up to bits * votes).
     """
     w = check_weights(weights, bits)
     vos0 = _check_offsets(vos0)
@@ -199,7 +214,7 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
             active = (ups < need) & (downs < need)
             # every chip draws every vote, used or not, so the draws do not depend on which chips stopped early
             z = rng.standard_normal(vos0.shape) if noise > 0 else 0.0
-            outp = (0.0 - e_tie) > vos + noise * z
+            outp = ((0.0 - e_tie) > vos + noise * z) & decides
             ups += outp & active
             downs += ~outp & active
             decisions += active
@@ -208,10 +223,10 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
 
 
 def residual(vos0, cal_weights, run_weights=None, noise: float = 0.0, votes: int = VOTES, rng=None,
-             e_tie: float = 0.0, stuck=None, bits: int = TRIM_BITS) -> np.ndarray:
+             e_tie: float = 0.0, stuck=None, bits: int = TRIM_BITS, decides: bool = True) -> np.ndarray:
     """The offset a half runs with after calibration: calibrated with cal_weights, run with run_weights (default
     the same; another corner's table gives the drift), Vos0 unchanged."""
-    code, _ = calibrate(vos0, cal_weights, noise, votes, rng, e_tie, stuck, bits)
+    code, _ = calibrate(vos0, cal_weights, noise, votes, rng, e_tie, stuck, bits, decides)
     run = cal_weights if run_weights is None else run_weights
     return trim_offset(vos0, code, run, stuck, bits)
 
@@ -261,29 +276,57 @@ TRIM = TrimParams()
 
 def calibrate_pair(vos0_n, vos0_p, corner: str = "tt", run_corner: str = None, trim: TrimParams = TRIM,
                    noise_n: float = 0.0, noise_p: float = 0.0, rng=None, e_tie: float = 0.0, stuck_n=None,
-                   stuck_p=None):
+                   stuck_p=None, decides=(True, True)):
     """(Vos,n, Vos,p) after calibrating both halves at `corner` (nFET half first, then pFET, one rng for both), run
-    at run_corner (default: the same). vos0_n, vos0_p: V, any shapes (one a chip)."""
+    at run_corner (default: the same). vos0_n, vos0_p: V, any shapes (one a chip). decides: (nFET, pFET), whether
+    each half decides at the tie level (`tie_decides`)."""
     run_corner = corner if run_corner is None else run_corner
     if noise_n > 0 or noise_p > 0:
         rng = np.random.default_rng(0) if rng is None else rng
     results = []
-    for half, vos0, noise, stuck in (("n", vos0_n, noise_n, stuck_n), ("p", vos0_p, noise_p, stuck_p)):
+    for half, vos0, noise, stuck, decides_half in (("n", vos0_n, noise_n, stuck_n, decides[0]),
+                                                   ("p", vos0_p, noise_p, stuck_p, decides[1])):
         results.append(residual(vos0, trim.weights(corner, half), trim.weights(run_corner, half), noise,
-                                trim.votes, rng, e_tie, stuck, trim.bits))
+                                trim.votes, rng, e_tie, stuck, trim.bits, bool(decides_half)))
     return results[0], results[1]
 
 
+def tie_level(params: SarParams, caps=None, hold_caps=None, code: int = CAL_CODE) -> float:
+    """The comparator's common mode (V) in calibration: vdac tied to vhold, both top plates reset to VDD with the
+    hold's bottom plate at VSS, then `code` on the DAC. The two nodes share the DAC's step:
+        V = VDD - VDD q_D(code) / (c_D + c_H + 2 C_p)
+    (q, c of sar.array_charges, C_p of sar.top_plate_cp_units); nominal VDD (1 - g code / 2^(bits+1)), 0.578 VDD at
+    g = 0.846. caps, hold_caps: a chip's drawn arrays (default: nominal)."""
+    if not isinstance(params, SarParams):
+        raise SlopePairError(f"tie_level: expected SarParams, not {type(params).__name__}")
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < 2 ** params.bits):
+        raise SlopePairError(f"tie_level: code must be an integer 0..{2 ** params.bits - 1}, not {code!r}")
+    caps = nominal_caps(params, "dac") if caps is None else caps
+    hold_caps = nominal_caps(params, "hold") if hold_caps is None else hold_caps
+    q_dac, c_dac = array_charges(params, caps)
+    _, c_hold = array_charges(params, hold_caps)
+    switched = float(((code >> np.arange(params.bits)) & 1) @ q_dac[:params.bits])
+    return params.vdd - params.vdd * switched / (c_dac + c_hold + 2 * top_plate_cp_units(params))
+
+
+def tie_decides(params: SarParams, level: float):
+    """(nFET, pFET): whether each half decides with both inputs at `level` (V), by its window (sar.in_window)."""
+    return tuple(bool(in_window(params, n_half, level, level)) for n_half in (True, False))
+
+
 def calibrated_offsets(params: SarParams, vos_n, vos_p, corner: str = "tt", run_corner: str = None,
-                       trim: TrimParams = TRIM, rng=None, e_tie: float = 0.0, stuck_n=None, stuck_p=None):
+                       trim: TrimParams = TRIM, rng=None, e_tie: float = 0.0, stuck_n=None, stuck_p=None,
+                       level: float = None):
     """A SAR's calibrated (vos_n, vos_p) from its drawn (untrimmed, Vos0) offsets, with the comparator noise of
-    `params` (noise_n, noise_p; rng default numpy.random.default_rng(params.noise_seed)). Floats for scalar input.
-    Build the chip with dataclasses.replace(chip, vos_n=..., vos_p=...) or use `calibrate_chip`."""
+    `params` (noise_n, noise_p; rng default numpy.random.default_rng(params.noise_seed)), the inputs tied at `level`
+    (V; default the nominal `tie_level`), where a half outside its window keeps every trim bit. Floats for scalar
+    input. Build the chip with dataclasses.replace(chip, vos_n=..., vos_p=...) or use `calibrate_chip`."""
     if not isinstance(params, SarParams):
         raise SlopePairError(f"calibrated_offsets: expected SarParams, not {type(params).__name__}")
     rng = np.random.default_rng(params.noise_seed) if rng is None else rng
+    level = tie_level(params) if level is None else level
     vos_n, vos_p = calibrate_pair(vos_n, vos_p, corner, run_corner, trim, params.noise_n, params.noise_p, rng, e_tie,
-                                  stuck_n, stuck_p)
+                                  stuck_n, stuck_p, tie_decides(params, level))
     if vos_n.ndim == 0 and vos_p.ndim == 0:
         return float(vos_n), float(vos_p)
     return vos_n, vos_p
@@ -291,11 +334,13 @@ def calibrated_offsets(params: SarParams, vos_n, vos_p, corner: str = "tt", run_
 
 def calibrate_chip(chip: Chip, corner: str = "tt", run_corner: str = None, trim: TrimParams = TRIM, rng=None,
                    e_tie: float = 0.0, stuck_n=None, stuck_p=None) -> Chip:
-    """The chip with its offsets calibrated (its drawn vos_n, vos_p taken as Vos0); capacitors and levels kept."""
+    """The chip with its offsets calibrated (its drawn vos_n, vos_p taken as Vos0) with its inputs tied at its own
+    arrays' tie level; capacitors and levels kept."""
     if not isinstance(chip, Chip):
         raise SlopePairError(f"calibrate_chip: expected a Chip, not {type(chip).__name__}")
+    level = tie_level(chip.params, chip.caps, chip.hold_caps)
     vos_n, vos_p = calibrated_offsets(chip.params, chip.vos_n, chip.vos_p, corner, run_corner, trim, rng, e_tie,
-                                      stuck_n, stuck_p)
+                                      stuck_n, stuck_p, level)
     return replace(chip, vos_n=vos_n, vos_p=vos_p)
 
 
@@ -370,6 +415,19 @@ def corner_figures(chips: int = 2000, seed: int = None, sigma: float = REPORT_SI
     return figures
 
 
+def _tie_summary(corner: str) -> str:
+    """'0.5785 VDD at tt (n, p decide)': the nominal tie level of today's converter at a corner, and which halves
+    decide there."""
+    from .sar import TODAY_WINDOWS, today
+
+    if corner not in TODAY_WINDOWS:
+        return f"no converter at {corner}"
+    params = today(corner)
+    level = tie_level(params)
+    deciding = [half for half, ok in zip(HALVES, tie_decides(params, level)) if ok]
+    return f"{level / params.vdd:.4f} VDD at {corner} (deciding: {', '.join(deciding) or 'neither half'})"
+
+
 def _sigma(values: np.ndarray) -> float:
     return float(np.std(values, ddof=1))
 
@@ -393,7 +451,9 @@ def report(chips: int = 2000, seed: int = None, sigma: float = REPORT_SIGMA, noi
         f"seed {seed}: "
         f"Vos0 ~ N(0, {sigma * 1e3:.2f} mV) a half, the same at every corner; comparator noise "
         f"{noise * 1e3:.2f} mV rms a decision; e_tie {e_tie * 1e3:g} mV.",
-        "Weights: TRIM_WEIGHTS_MV (measured on the schematic at each corner by the trim bench).",
+        "Weights: TRIM_WEIGHTS_MV (measured on the schematic at each corner by the trim bench, at VDD/2); inputs "
+        f"tied at the DAC's calibration level (code {CAL_CODE}): "
+        + ", ".join(_tie_summary(fig.corner) for fig in figures) + ".",
         "",
         f"Trim: step = residual bound (cmp.trim_step <= {rows_spec['cmp.trim_step'].max:g} LSB); range = the smaller "
         f"reach from code {UNTRIMMED_CODE} (cmp.trim_range >= {rows_spec['cmp.trim_range'].min:g} sigma), in units of "

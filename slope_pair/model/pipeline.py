@@ -11,8 +11,9 @@ of the decoded times within each unbroken stretch of the time chain (an overflow
 
 Corners: a case is written for the nominal 1.8 V supply; at a corner with another VDD its voltages are scaled by
 VDD / 1.8 (the front end's output is referred to the supply, so the case keeps its place in the range).
-The SAR is today's design at that corner (comparator windows measured, binary DAC) with nominal devices, unless a
-Monte Carlo chip is asked for (`chip_seed`), which draws both comparator offsets and every DAC capacitor.
+The SAR is today's design at that corner (comparator windows measured, the binary DAC and hold arrays of issue 8 with
+the measured top-plate division g) with nominal devices, unless a Monte Carlo chip is asked for (`chip_seed`), which
+draws both comparator offsets and every capacitor of both arrays.
 """
 import dataclasses
 import os

@@ -1,26 +1,44 @@
-"""The 8-bit SAR: MSB-selected comparator half, capacitor DAC, comparator noise, the extrema-enhanced skip, mutants.
+"""The 8-bit SAR: the DAC and the hold array of issue 8, the comparator pair with its selected half, comparator
+noise, the extrema-enhanced skip, mutants.
 
-Conventions (every later transistor bench is compared with these):
-  Comparator  inp = the held input vin, inn = the DAC output vdac. A half decides bit = 1 iff
-              vin - vdac >= Vos_half + noise_half * z  (z ~ N(0, 1), one draw a decision). Vos has the sign of the
-              comparator benches: the differential input inp - inn at which the decision flips. A tie (vin - vdac
-              equal to the threshold exactly) decides 1, so the ideal transfer is code = floor(vin / LSB).
-  Halves      The nFET half decides the MSB; sel = the register's MSB picks the half for the bits below it
-              (sel = 1: nFET half). During the MSB trial that register bit holds its trial value 1, so the same
-              rule sel = bit 7 of the trial word selects the nFET half for the MSB decision.
-  Windows     A half decides only while its stronger input conducts: the nFET half for
-              max(vin, vdac) >= window_n_low * VDD, the pFET half for min(vin, vdac) <= window_p_high * VDD (both
-              inclusive); with inputs close together that is the common mode. Outside, the half gives no decision
-              within the step (outp = outn = done = 0) and the SAR logic's bounded timeout loads the fixed bit
-              `timeout_decision`. Ideal windows are (0, 1): always inside. The transistors follow this rule, not
-              the mean of the inputs, at large differentials too (blocks/comparator/cm_window.md).
-  DAC         Vdac(word) = VDD * sum_n b_n w_n with effective weights w_n (see `dac_weights`). Binary array:
-              C_n = 2^n units and one termination unit (256 units for 8 bits); w_n = C_n / (C_total + C_p) with
-              C_p = cp_ratio * C_total, the top-plate parasitic, which compresses the range to VDD / (1 + cp_ratio).
-              Ideal: the transitions lie at k * LSB, LSB = VDD / 2^bits.
+Conventions (every later transistor bench is compared with these; blocks/dac/README.md, "The input range by
+construction", "The comparator's side", "Ports and behaviour"):
+  Nodes       Two arrays, both top plates reset to VDD: the DAC (every bottom plate at VDD; a bit set puts its
+              bottom plates at VSS) and the hold array (bottom plate at vin while tracking, at VSS after the sample).
+              Each top plate carries the same fixed parasitic C_p = top_plate_cp * C_total (C_total the DAC's nominal
+              capacitance seen from its top plate), so the comparator sees
+                  inp = vdac'  = VDD - VDD q_D(word) / (C_D + C_p)     (q_D: the set bits' capacitance)
+                  inn = vhold' = VDD - vin Q_H / (C_H + C_p)           (Q_H = C_H: every hold unit switches)
+              Nominal: vdac' = VDD - g VDD word / 2^bits and vhold' = VDD - g vin with one g = C_total / (C_total +
+              C_p), so both fall as vin and the code rise and the trial levels, referred to vin, carry NO gain term:
+              the code edges lie at vin = VDD sum_i b_i C_i / C_H (C_H the hold array's own drawn units) and the range
+              is the full 0 .. VDD whatever C_p. Chip.levels[word] is that input-referred trial level (the input at
+              which vhold' = vdac'), Chip.g the hold node's division Q_H / (C_H + C_p), Chip.vdac[word] the DAC
+              node's voltage (vdac' above).
+  Comparator  A half decides outp = 1 iff inp - inn = vdac' - vhold' >= Vos_half + noise_half * z (z ~ N(0, 1), one
+              draw a decision) and outp is the bit. Vos has the sign of the comparator benches: the differential
+              input inp - inn at which the decision flips. Offsets and noise act at the comparator's inputs, so
+              referred to vin they are divided by g: bit = 1 iff vin >= levels[word] + (Vos + noise z) / g. A tie
+              decides 1, so the ideal transfer is code = floor(vin / LSB).
+  Halves      The nFET half decides the MSB (its trial level VDD (1 - g/2) = 0.58 VDD today: sel forced to 1).
+              After it sel = NOT MSB of the register (sel = 1: nFET half): the comparator's inputs fall as vin rises,
+              so the nFET half works the upper half of the voltages the comparator sees, which is the lower half of
+              the input codes (MSB = 0), and the pFET half the lower half of those voltages (MSB = 1).
+  Windows     A half decides only while its stronger input conducts, judged on the comparator's actual input
+              voltages (vdac', vhold') against the measured edges (fractions of VDD at the comparator's inputs): the
+              nFET half for max(vdac', vhold') >= window_n_low * VDD, the pFET half for min(vdac', vhold') <=
+              window_p_high * VDD (both inclusive); with inputs close together that is the common mode. Outside, the
+              half gives no decision within the step (outp = outn = done = 0) and the SAR logic's bounded timeout
+              loads the fixed bit `timeout_decision`. Ideal windows are (0, 1): always inside. The transistors
+              follow this rule, not the mean of the inputs, at large differentials too
+              (blocks/comparator/cm_window.md).
+  DAC         Binary array: C_n = 2^n units and one dummy unit whose bottom plate stays at VDD (256 units for 8
+              bits); the hold array is a second array of the same units, drawn apart, every unit on its bottom plate.
+              The 4+4 bridge (the thesis's) and its hold copy are kept for comparison (see `array_charges`).
   Mismatch    Every capacitor of u unit areas is drawn as u + unit_sigma * sqrt(u) * z (area law: the sum of u
-              independent unit draws), the bridge capacitor likewise at its own area. The kit's MIM model gives
-              unit_sigma = 4.7e-3 / sqrt(W * L / um^2) (see `mim_unit_sigma`).
+              independent unit draws), the bridge capacitor likewise at its own area, the DAC's and the hold array's
+              independently. The kit's MIM model gives unit_sigma = 4.7e-3 / sqrt((W + 0.15) (L + 0.15)), W and L in
+              um (the effective area; see `mim_unit_sigma`). C_p is fixed: the same on both nodes, not drawn.
   Skip        The extrema-enhanced SAR of the thesis (section 7.2.2), its pseudo-code exactly: mode = 1 after a
               minimum (the new extremum is a maximum, >= the previous one), 0 after a maximum; extrema mode starts
               on. In extrema mode a bit whose previous value equals mode is skipped and loaded with mode (no DAC
@@ -50,33 +68,51 @@ STUCK_BIT, STUCK_VALUE = 1, 1
 
 DACS = ("binary", "bridge")
 
-# sky130_fd_pr__cap_mim_m3_1 (models_capacitors.spice): C = Ca*W*L*(1 + AGAUSS*sw_mm_cmim/sqrt(W*L)),
-# sw_mm_cmim = 4.7e-3 (models_global.spice), W and L in um.
+# sky130_fd_pr__cap_mim_m3_1 in the combined library (models_capacitors.spice): C = ca (W + dw)(L + dw)
+# (1 + AGAUSS sw_mm_cmim / sqrt((W + dw)(L + dw))), sw_mm_cmim = 4.7e-3 (models_global.spice), dw = 0.15 um
+# (sw_cap_mim_dw), W and L in um: the mismatch scales with the effective area, edge term included.
 MIM_MISMATCH = 4.7e-3
-UNIT_W_UM = UNIT_L_UM = 4.0  # the DAC unit capacitor's plate, a design parameter (0.12 % per unit)
+MIM_DW_UM = 0.15
+# The DAC's unit (blocks/dac/README.md, "The choice"): 1.25 x 1.25 um, 3.92 fF, 0.336 % a unit (the README's check: 32
+# units, 40 draws of tt_mm gave 0.346 %).
+UNIT_W_UM = UNIT_L_UM = 1.25
+
+# Each top plate's parasitic C_p / C_total per CI corner, from the DAC bench's measured division g = C_total / (C_total
+# + C_p) on the schematic with the comparator's input as a 180 fF capacitor on each node (blocks/dac/README.md,
+# "Results": g = 0.8463 / 0.8462 / 0.8464 at tt / ss_cold / ff_hot). The top-plate wiring over the array adds about
+# 30 fF by estimate (C_p / C_total about 0.21, g 0.83) until the extracted DAC is measured. g sets only where the
+# comparator's inputs sit and how large its offsets and noise are referred to vin; the code edges do not move.
+TODAY_DAC_G = {"tt": 0.8463, "ss_cold": 0.8462, "ff_hot": 0.8464}
 
 
 def mim_unit_sigma(w_um: float = UNIT_W_UM, l_um: float = UNIT_L_UM) -> float:
-    """Relative sigma of one MIM unit capacitor of W x L um (the kit's mismatch model)."""
-    return MIM_MISMATCH / np.sqrt(w_um * l_um)
+    """Relative sigma of one MIM unit capacitor of W x L um (the kit's mismatch model, on the effective area)."""
+    return MIM_MISMATCH / np.sqrt((w_um + MIM_DW_UM) * (l_um + MIM_DW_UM))
 
 
-# Comparator windows per CI corner: (window_n_low, window_p_high) as fractions of VDD, the edges measured at
-# transistor level on the schematic, nominal devices (blocks/comparator/cm_window.md, made by
+def cp_from_g(g: float) -> float:
+    """C_p / C_total of a top plate whose division is g = C_total / (C_total + C_p)."""
+    return 1.0 / g - 1.0
+
+
+# Comparator windows per CI corner: (window_n_low, window_p_high) as fractions of VDD at the comparator's inputs, the
+# edges measured at transistor level on the schematic, nominal devices (blocks/comparator/cm_window.md, made by
 # slope_pair.benches.comparator_window: sel forced, 1/2 LSB inputs, right decision within the 500 ns step; and
 # large-differential points that confirm the stronger-input rule of the module docstring). Past an edge the half
 # gives no decision at all (outp = outn = done = 0). tests/test_model_sar.py reads the report and fails when an
-# edge there differs from this table.
+# edge there differs from this table. The comparator's inputs span VDD (1 - g) .. VDD (0.15 .. 1.0 VDD today), so the
+# nFET half's edge could bind only above vin = (1 - window_n_low) VDD / g and the pFET half's only below
+# (1 - window_p_high) VDD / g; with the halves chosen right neither is reached at any CI corner.
 TODAY_WINDOWS = {
-    "tt": (0.22891, 0.88203),
-    "ss_cold": (0.30859, 0.71953),
-    "ff_hot": (0.16953, 0.99609),
+    "tt": (0.23984, 0.87109),
+    "ss_cold": (0.31953, 0.70859),
+    "ff_hot": (0.18047, 0.98516),
 }
 
 # Today's comparator offsets: blocks/comparator/datasheet_ci_corners_200_draws.md (200 draws a corner, seed 20261216),
 # rows cmp.offset_sigma_n, cmp.offset_sigma_p (mV, worst of the two common modes) and cmp.offset_sigma_diff
-# (LSB, Vos,n - Vos,p at mid-rail), each {corner: {view: figure as printed}}. tests/test_model_sar.py parses the
-# datasheet and fails when a figure there differs from this table.
+# (LSB, Vos,n - Vos,p at mid-rail), each {corner: {view: figure as printed}}, at the comparator's inputs.
+# tests/test_model_sar.py parses the datasheet and fails when a figure there differs from this table.
 TODAY_COMPARATOR = {
     "cmp.offset_sigma_n": {"unit": "mV", "tt": {"schematic": 1.787, "extracted": 1.752},
                            "ss_cold": {"schematic": 1.713, "extracted": 1.565},
@@ -95,20 +131,21 @@ TODAY_VIEWS = ("schematic", "extracted", "worse")
 class SarParams:
     """A SAR design and the spread of its chips. Voltages in V; capacitances in unit capacitors.
 
-    vos_n, vos_p are the offsets' means and vos_sigma_n, vos_sigma_p their chip-to-chip sigmas; unit_sigma the
-    relative sigma of one unit capacitor; `seed` draws one chip (`draw_chip`). noise_n, noise_p: comparator noise,
-    V rms per decision, drawn from noise_seed unless `convert` is given an rng.
-    dac = 'binary' (C_n = 2^n and a termination unit) or 'bridge' (the thesis's 4+4 array, see `dac_weights`);
-    bridge_error: relative error of the bridge capacitor; cp_lsb_ratio: the bridge's LSB-side top-plate parasitic
-    as a fraction of its LSB sub-array (2^(bits/2) units incl. termination). cp_ratio: the output's top-plate
-    parasitic as a fraction of the array's total capacitance seen from the output.
+    vos_n, vos_p are the offsets' means and vos_sigma_n, vos_sigma_p their chip-to-chip sigmas, at the comparator's
+    inputs; unit_sigma the relative sigma of one unit capacitor; `seed` draws one chip (`draw_chip`). noise_n,
+    noise_p: comparator noise at its inputs, V rms per decision, drawn from noise_seed unless `convert` is given an
+    rng. top_plate_cp: C_p / C_total, the fixed parasitic of each top plate (the same on both nodes); it sets
+    g = 1 / (1 + top_plate_cp) and no gain (module docstring).
+    dac = 'binary' (C_n = 2^n and a dummy unit) or 'bridge' (the thesis's 4+4 array, see `array_charges`), the hold
+    array a copy of the same kind; bridge_error: relative error of the bridge capacitor; cp_lsb_ratio: the bridge's
+    LSB-side node parasitic as a fraction of its LSB sub-array (2^(bits/2) units incl. termination).
     mutant: None or one of MUTANTS.
     """
     vdd: float = VDD  # the spec's nominal supply
     bits: int = spec_table().lsb_bits
     dac: str = "binary"
     unit_sigma: float = 0.0
-    cp_ratio: float = 0.0
+    top_plate_cp: float = 0.0
     bridge_error: float = 0.0
     cp_lsb_ratio: float = 0.0
     vos_n: float = 0.0
@@ -133,9 +170,12 @@ class SarParams:
             raise SlopePairError(f"SarParams: unknown mutant {self.mutant!r} (known: {', '.join(MUTANTS)})")
         if not self.vdd > 0:
             raise SlopePairError(f"SarParams: vdd must be positive, not {self.vdd!r}")
-        for name in ("unit_sigma", "cp_ratio", "cp_lsb_ratio", "vos_sigma_n", "vos_sigma_p", "noise_n", "noise_p"):
+        for name in ("unit_sigma", "top_plate_cp", "cp_lsb_ratio", "vos_sigma_n", "vos_sigma_p", "noise_n",
+                     "noise_p"):
             if not getattr(self, name) >= 0:
                 raise SlopePairError(f"SarParams: {name} must be >= 0, not {getattr(self, name)!r}")
+        if not np.isfinite(self.top_plate_cp):
+            raise SlopePairError(f"SarParams: top_plate_cp must be finite, not {self.top_plate_cp!r}")
         if not self.bridge_error > -1:
             raise SlopePairError(f"SarParams: bridge_error must be > -1, not {self.bridge_error!r}")
         if not (0 <= self.window_n_low <= 1 and 0 <= self.window_p_high <= 1):
@@ -148,17 +188,25 @@ class SarParams:
         """The ideal LSB, VDD / 2^bits."""
         return self.vdd / 2 ** self.bits
 
+    @property
+    def g(self) -> float:
+        """The nominal top-plate division C_total / (C_total + C_p) of both nodes."""
+        return 1.0 / (1.0 + self.top_plate_cp)
+
     def with_(self, **changes) -> "SarParams":
         return replace(self, **changes)
 
 
-def nominal_caps(params: SarParams) -> np.ndarray:
-    """The array's nominal capacitors in units, index = bit, then the termination (then, for the bridge, C_b).
+def nominal_caps(params: SarParams, array: str = "dac") -> np.ndarray:
+    """An array's nominal capacitors in units, index = bit, then the termination (then, for the bridge, C_b).
 
-    binary: C_n = 2^n, termination 1. bridge (L = bits // 2 LSB-side bits): LSB side C_n = 2^n (n < L), MSB side
-    C_n = 2^(n - L), termination 1 on the LSB side, C_b = 2^L / (2^L - 1) * (1 + bridge_error).
-    'halved_msb_cap' halves the MSB capacitor (also in every total).
+    binary: C_n = 2^n, termination 1 (the DAC's dummy). bridge (L = bits // 2 LSB-side bits): LSB side C_n = 2^n
+    (n < L), MSB side C_n = 2^(n - L), termination 1 on the LSB side, C_b = 2^L / (2^L - 1) * (1 + bridge_error).
+    array = 'dac' or 'hold' (the hold array: the same capacitors, every one on the hold's bottom plate).
+    'halved_msb_cap' halves the DAC's MSB capacitor (also in its total); the hold array keeps its units.
     """
+    if array not in ("dac", "hold"):
+        raise SlopePairError(f"nominal_caps: array must be 'dac' or 'hold', not {array!r}")
     bits = params.bits
     if params.dac == "binary":
         caps = [2.0 ** n for n in range(bits)] + [1.0]
@@ -167,33 +215,46 @@ def nominal_caps(params: SarParams) -> np.ndarray:
         caps = [2.0 ** (n if n < low else n - low) for n in range(bits)] + [1.0]
         caps.append(2.0 ** low / (2.0 ** low - 1) * (1 + params.bridge_error))
     caps = np.array(caps)
-    if params.mutant == "halved_msb_cap":
+    if params.mutant == "halved_msb_cap" and array == "dac":
         caps[bits - 1] /= 2
     return caps
 
 
-def dac_weights(params: SarParams, caps: np.ndarray) -> np.ndarray:
-    """Effective weight w_n of each bit (fraction of VDD): Vdac = VDD * sum_n b_n w_n.
+def array_charges(params: SarParams, caps: np.ndarray):
+    """(q, c_top): q[n] the charge each capacitor's bottom plate moves onto the top plate per volt (units; index = bit,
+    then the termination), c_top the array's capacitance seen from its top plate (units), parasitic C_p excluded.
 
-    binary: w_n = C_n / ((1 + cp_ratio) * (sum_n C_n + C_term)).
-    bridge: the LSB node sees C_L = sum_{n<L} C_n + C_term + cp_lsb_ratio * 2^L; from the output the LSB array
-    and C_b in series count s = C_b C_L / (C_b + C_L); with C_M = sum_{n>=L} C_n and D = (1 + cp_ratio)(C_M + s):
-        w_n = C_n / D                        (MSB side, n >= L)
-        w_n = C_n * C_b / (C_b + C_L) / D    (LSB side, n < L)
-    Ideal bridge (C_b = 16/15, C_L = 16, s = 1, D = 16): each LSB-side bit weighs 1/16 of its MSB-side twin and
-    w_n = 2^n / 256, the binary array's weights.
+    binary: q_n = C_n, c_top = sum of every capacitor.
+    bridge: the LSB node sees C_L = sum_{n<L} C_n + C_term + cp_lsb_ratio * 2^L; from the top the LSB array and C_b
+    in series count s = C_b C_L / (C_b + C_L), so c_top = C_M + s (C_M = sum_{n>=L} C_n) and
+        q_n = C_n                          (MSB side, n >= L)
+        q_n = C_n * C_b / (C_b + C_L)      (LSB side, n < L, and the termination)
+    Ideal bridge (C_b = 16/15, C_L = 16, s = 1, c_top = 16): each LSB-side bit weighs 1/16 of its MSB-side twin, and
+    q / c_top are the binary array's weights.
     """
     bits = params.bits
     if params.dac == "binary":
-        return caps[:bits] / ((1 + params.cp_ratio) * caps.sum())
+        return caps[:bits + 1].copy(), float(caps.sum())
     low = bits // 2
     c_b = caps[bits + 1]
     c_l = caps[:low].sum() + caps[bits] + params.cp_lsb_ratio * 2.0 ** low
-    c_m = caps[low:bits].sum()
-    denom = (1 + params.cp_ratio) * (c_m + c_b * c_l / (c_b + c_l))
-    weights = caps[:bits] / denom
-    weights[:low] *= c_b / (c_b + c_l)
-    return weights
+    q = caps[:bits + 1].copy()
+    q[:low] *= c_b / (c_b + c_l)
+    q[bits] *= c_b / (c_b + c_l)
+    return q, float(caps[low:bits].sum() + c_b * c_l / (c_b + c_l))
+
+
+def dac_weights(params: SarParams, caps: np.ndarray) -> np.ndarray:
+    """The DAC's own weight w_n of each bit, q_n / c_top (`array_charges`): vdac' = VDD - g VDD sum_n b_n w_n for the
+    nominal g; binary: w_n = C_n / (sum_n C_n + C_dummy)."""
+    q, c_top = array_charges(params, caps)
+    return q[:params.bits] / c_top
+
+
+def top_plate_cp_units(params: SarParams) -> float:
+    """C_p in units: top_plate_cp times the nominal DAC's capacitance seen from its top (mutants aside: the
+    parasitic belongs to the node, not to the array's drawing)."""
+    return params.top_plate_cp * array_charges(params, nominal_caps(params.with_(mutant=None)))[1]
 
 
 def _reverse_bits(words: np.ndarray, bits: int) -> np.ndarray:
@@ -213,20 +274,33 @@ class Conversion:
 
 @dataclass(frozen=True, eq=False)
 class Chip:
-    """One drawn chip: its capacitors (units, layout of `nominal_caps`), its two offsets (V), and the DAC levels."""
+    """One drawn chip: its DAC and hold capacitors (units, layout of `nominal_caps`), its two offsets (V, at the
+    comparator's inputs), the hold node's division g, and per word the register drives (mutants included) the
+    input-referred trial level and the DAC node's voltage (module docstring)."""
     params: SarParams
     caps: np.ndarray
+    hold_caps: np.ndarray
     vos_n: float
     vos_p: float
-    levels: np.ndarray = field(repr=False)  # levels[word] = Vdac for the word the register drives (mutants included)
+    g: float
+    levels: np.ndarray = field(repr=False)  # levels[word]: vin at which vhold' = vdac'(word)
+    vdac: np.ndarray = field(repr=False)  # vdac[word]: the DAC node's voltage vdac' (V), the comparator's inp
 
     @property
     def lsb(self) -> float:
         return self.params.lsb
 
-    def n_half(self, words: np.ndarray) -> np.ndarray:
-        """True where the nFET half decides the trial `words`: sel = the register's MSB (inverted by the mutant)."""
-        sel = (np.asarray(words) >> (self.params.bits - 1)) & 1
+    def vhold(self, vin) -> np.ndarray:
+        """The hold node's voltage vhold' = VDD - g vin (V), the comparator's inn."""
+        return self.params.vdd - self.g * np.asarray(vin, dtype=float)
+
+    def n_half(self, words: np.ndarray, trial_bit) -> np.ndarray:
+        """True where the nFET half decides the trial of bit `trial_bit` (scalar or array) on the register `words`:
+        sel forced to 1 for the MSB trial, sel = NOT the register's MSB after it (the 'flipped_msb_select' mutant
+        chooses every half the other way round)."""
+        top = self.params.bits - 1
+        msb = (np.asarray(words) >> top) & 1
+        sel = np.where(np.asarray(trial_bit) == top, 1, 1 - msb)
         return sel == (0 if self.params.mutant == "flipped_msb_select" else 1)
 
     def force(self, words: np.ndarray) -> np.ndarray:
@@ -258,21 +332,23 @@ class Chip:
         code = np.zeros(vin.size, dtype=np.int64)
         steps = np.zeros(vin.size, dtype=np.int64)
         cap_units = np.zeros(vin.size, dtype=float)
+        vhold = self.vhold(vin)
         # Extrema mode per conversion; mode = 1 after a minimum (the new maximum is >= it), 0 after a maximum.
         extrema = kind != 0
         mode = (kind == MIN).astype(np.int64)
         for step, n in enumerate(range(top, -1, -1)):
             skipped = extrema & (((prev >> n) & 1) == mode)
             word = self.force(code | (1 << n))
-            vdac = self.levels[word]
-            n_half = self.n_half(word)
-            threshold = vdac + np.where(n_half, self.vos_n, self.vos_p)
+            n_half = self.n_half(word, n)
+            # The comparator's offset and noise, at its inputs, referred to vin through the hold node's division.
+            at_inputs = np.where(n_half, self.vos_n, self.vos_p)
             if z is not None:
-                threshold = threshold + np.where(n_half, p.noise_n, p.noise_p) * z[:, step]
-            decided = vin >= threshold
+                at_inputs = at_inputs + np.where(n_half, p.noise_n, p.noise_p) * z[:, step]
+            decided = vin >= self.levels[word] + at_inputs / self.g
             if p.mutant == "comparator_polarity_swap":
                 decided = ~decided  # outp and outn swapped
-            bit = np.where(in_window(p, n_half, vin, vdac), decided.astype(np.int64), p.timeout_decision)
+            bit = np.where(in_window(p, n_half, self.vdac[word], vhold), decided.astype(np.int64),
+                           p.timeout_decision)
             bit = np.where(skipped, mode, bit)
             evaluated = ~skipped
             extrema &= ~(evaluated & (bit == mode))
@@ -283,8 +359,9 @@ class Chip:
 
 
 def in_window(params: SarParams, n_half, a, b) -> np.ndarray:
-    """True where the selected half decides inputs a, b (V): the stronger-input rule of the module docstring, the nFET
-    half while max(a, b) >= window_n_low * VDD, the pFET half while min(a, b) <= window_p_high * VDD."""
+    """True where the selected half decides with its inputs at a, b (V, the comparator's actual input voltages): the
+    stronger-input rule of the module docstring, the nFET half while max(a, b) >= window_n_low * VDD, the pFET half
+    while min(a, b) <= window_p_high * VDD."""
     return np.where(n_half, np.maximum(a, b) >= params.window_n_low * params.vdd,
                     np.minimum(a, b) <= params.window_p_high * params.vdd)
 
@@ -306,22 +383,36 @@ def _previous(params: SarParams, vin: np.ndarray, prev_code, prev_kind):
 
 
 def draw_chip(params: SarParams, rng=None) -> Chip:
-    """One chip of `params`: Vos,n, Vos,p, then every capacitor, drawn in that order from rng
-    (default numpy.random.default_rng(params.seed)). With zero sigmas it is the nominal chip."""
+    """One chip of `params`: Vos,n, Vos,p, every DAC capacitor, then every hold capacitor, drawn in that order from rng
+    (default numpy.random.default_rng(params.seed)). With zero sigmas it is the nominal chip.
+
+    From the charge on the two floating top plates (module docstring), with q, c_top of `array_charges` and C_p of
+    `top_plate_cp_units`:
+        vdac'(word) = VDD - VDD q_D(word) / (c_D + C_p),    g = Q_H / (c_H + C_p),
+        levels(word) = VDD (q_D(word) / Q_H) (c_H + C_p) / (c_D + C_p)
+    written so that equal arrays give levels = VDD q_D(word) / Q_H exactly, whatever C_p.
+    """
     rng = np.random.default_rng(params.seed) if rng is None else rng
     vos_n = params.vos_n + params.vos_sigma_n * rng.standard_normal()
     vos_p = params.vos_p + params.vos_sigma_p * rng.standard_normal()
-    caps = nominal_caps(params)
+    caps = nominal_caps(params, "dac")
     caps = caps + params.unit_sigma * np.sqrt(caps) * rng.standard_normal(caps.size)
-    weights = dac_weights(params, caps)
+    hold_caps = nominal_caps(params, "hold")
+    hold_caps = hold_caps + params.unit_sigma * np.sqrt(hold_caps) * rng.standard_normal(hold_caps.size)
+    c_p = top_plate_cp_units(params)
+    q_dac, c_dac = array_charges(params, caps)
+    q_hold, c_hold = array_charges(params, hold_caps)
+    charge_hold = float(q_hold.sum())
     words = np.arange(2 ** params.bits)
     if params.mutant == "bit_order_swap":
         lines = _reverse_bits(words, params.bits)  # trial bit n drives the capacitor of bit (bits - 1 - n)
     else:
         lines = words
     bit_matrix = (lines[:, None] >> np.arange(params.bits)) & 1
-    levels = params.vdd * (bit_matrix @ weights)
-    return Chip(params, caps, float(vos_n), float(vos_p), levels)
+    switched = bit_matrix @ q_dac[:params.bits]
+    levels = params.vdd * (switched / charge_hold) * ((c_hold + c_p) / (c_dac + c_p))
+    vdac = params.vdd - params.vdd * switched / (c_dac + c_p)
+    return Chip(params, caps, hold_caps, float(vos_n), float(vos_p), charge_hold / (c_hold + c_p), levels, vdac)
 
 
 def as_chip(sar) -> Chip:
@@ -369,13 +460,15 @@ def convert_sequence(sar, v, kind, skip: bool = True, rng=None) -> Conversion:
 
 
 def today(corner: str, view: str = "worse") -> SarParams:
-    """SarParams of today's comparator at a CI corner: that corner's VDD (spec/spec.yaml), offset sigmas from
-    TODAY_COMPARATOR, windows from TODAY_WINDOWS, binary DAC of W x L = UNIT_W_UM x UNIT_L_UM MIM units.
+    """SarParams of today's converter at a CI corner: that corner's VDD (spec/spec.yaml), offset sigmas from
+    TODAY_COMPARATOR, windows from TODAY_WINDOWS, the binary DAC and hold arrays of W x L = UNIT_W_UM x UNIT_L_UM MIM
+    units, each top plate's parasitic from TODAY_DAC_G.
 
     view: 'schematic', 'extracted' or 'worse' (the view with the larger sigma(Vos,n - Vos,p) at that corner).
     sigma(Vos,n - Vos,p) is the datasheet's mid-rail figure, in the spec's LSB at that corner's VDD; it is split into
     sigma_n, sigma_p in the ratio of the per-half rows (the halves are independent: sigma_n^2 + sigma_p^2 =
-    sigma_diff^2). Offset means are 0 (the measured systematic offset is below 0.05 LSB).
+    sigma_diff^2). Offset means are 0 (the measured systematic offset is below 0.05 LSB). The offsets stay at the
+    comparator's inputs: a conversion divides them by g.
     """
     if corner not in TODAY_WINDOWS:
         raise SlopePairError(f"today: unknown corner {corner!r} (known: {', '.join(TODAY_WINDOWS)})")
@@ -387,7 +480,7 @@ def today(corner: str, view: str = "worse") -> SarParams:
     s_n = TODAY_COMPARATOR["cmp.offset_sigma_n"][corner][view]
     s_p = TODAY_COMPARATOR["cmp.offset_sigma_p"][corner][view]
     window_n_low, window_p_high = TODAY_WINDOWS[corner]
-    return SarParams(vdd=vdd, unit_sigma=mim_unit_sigma(),
+    return SarParams(vdd=vdd, unit_sigma=mim_unit_sigma(), top_plate_cp=cp_from_g(TODAY_DAC_G[corner]),
                      vos_sigma_n=sigma_diff * s_n / np.hypot(s_n, s_p),
                      vos_sigma_p=sigma_diff * s_p / np.hypot(s_n, s_p),
                      window_n_low=window_n_low, window_p_high=window_p_high)

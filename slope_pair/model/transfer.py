@@ -15,8 +15,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import SlopePairError
-from .sar import (STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_VIEWS, TODAY_WINDOWS, UNIT_L_UM, UNIT_W_UM, Chip,
-                  SarParams, as_chip, draw_chip, mim_unit_sigma, spec_table, today, today_view)
+from .sar import (STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_DAC_G, TODAY_VIEWS, TODAY_WINDOWS, UNIT_L_UM,
+                  UNIT_W_UM, Chip, SarParams, as_chip, draw_chip, mim_unit_sigma, spec_table, today, today_view)
 
 # Inputs are considered from 32 LSB below ground to 32 LSB above VDD (the held input never leaves the rails by
 # more); both methods report an edge beyond that span at its end.
@@ -27,12 +27,14 @@ METHODS = ("exact", "ramp")
 def code_edges(sar, method: str = "exact", points_per_lsb: int = 64, rng=None) -> np.ndarray:
     """Code edges T_k (V) of a chip (or of the chip SarParams draws), without comparator noise for 'exact'.
 
-    exact: from the decision thresholds, no conversion run. Each trial word w is decided by the half its MSB
-      selects at the threshold vdac(w) + Vos(half), its window and timeout folded in (a single step in vin as long
-      as that is possible; otherwise a SlopePairError asks for 'ramp'). The thresholds split the input axis down
-      the search tree into each code's interval within `input_span`, and T_k = inf{vin : code(vin) >= k}. Where
-      the thresholds are consistent this is T_k = vdac(k) + Vos(half of k's MSB), the threshold of the decision
-      that separates k - 1 from k; missing codes come out with T_(k+1) = T_k.
+    exact: from the decision thresholds, no conversion run. Each trial word w is decided by the half the select
+      rule picks (the nFET half for the MSB trial, sel = NOT MSB after it) at the input-referred threshold
+      levels(w) + Vos(half) / g, its window and timeout folded in (a single step in vin as long as that is
+      possible; otherwise a SlopePairError asks for 'ramp'). The thresholds split the input axis down the search
+      tree into each code's interval within `input_span`, and T_k = inf{vin : code(vin) >= k}. Where the
+      thresholds are consistent this is T_k = levels(k) + Vos(half of k's trial) / g, the threshold of the decision
+      that separates k - 1 from k (the nFET half's for k <= 2^(bits-1), the pFET half's above); missing codes
+      come out with T_(k+1) = T_k.
     ramp: code density of a ramp through `convert` across `input_span` with points_per_lsb points per ideal LSB
       (each at the middle of its step): T_k = start + step * #(points with code < k); within half a step of the
       exact edges for a monotonic transfer. Takes noise (rng) and every mutant.
@@ -45,35 +47,42 @@ def code_edges(sar, method: str = "exact", points_per_lsb: int = 64, rng=None) -
     raise SlopePairError(f"code_edges: method must be one of {', '.join(METHODS)}, not {method!r}")
 
 
-def _decision_thresholds(chip: Chip, word: np.ndarray, lo: np.ndarray, hi: np.ndarray) -> np.ndarray:
+def _decision_thresholds(chip: Chip, word: np.ndarray, trial_bit: int, lo: np.ndarray,
+                         hi: np.ndarray) -> np.ndarray:
     """The threshold theta of each trial word's decision (bit = 1 iff vin >= theta) for vin in its node's [lo, hi).
 
-    The selected half decides vin >= t = vdac + Vos inside its window and the timeout bit outside. The window is the
-    stronger input's (sar module docstring): n: max(vin, vdac) >= W_n, i.e. vin >= b_n = W_n when vdac < W_n and
-    always otherwise (b_n = -inf); p: min(vin, vdac) <= W_p, i.e. vin <= b_p = W_p when vdac > W_p, else always
-    (b_p = +inf). n with timeout 0 and p with timeout 1 stay one step (max(t, b_n), min(t, b_p)); the other two
-    cases are one step only when the window edge lies outside the node.
+    The selected half decides vin >= t = levels + Vos / g inside its window and gives the timeout bit outside. The
+    window is the stronger input's (sar module docstring), judged on the comparator's inputs: vdac' (fixed for the
+    word) and vhold' = VDD - g vin (falling as vin rises). The nFET half decides while max(vdac', vhold') >= W_n:
+    always when vdac' >= W_n, else for vin <= u = (VDD - W_n) / g; the pFET half while min(vdac', vhold') <= W_p:
+    always when vdac' <= W_p, else for vin >= l = (VDD - W_p) / g. With the window [l, u] (the other side infinite):
+      timeout 0: the ones are [max(t, l), u]: one rising step at max(t, l) when u lies at or above the node's top
+        (+inf when the ones miss the node); ones that end inside the node make two steps.
+      timeout 1: the zeros are [l, min(t, u)): one rising step at min(t, u) when l lies at or below the node's
+        bottom (-inf when the zeros miss the node); zeros that start inside the node make two steps.
     """
     p = chip.params
-    vdac = chip.levels[word]
-    n_half = chip.n_half(word)
-    t = vdac + np.where(n_half, chip.vos_n, chip.vos_p)
+    vdac = chip.vdac[word]
+    n_half = chip.n_half(word, trial_bit)
+    t = chip.levels[word] + np.where(n_half, chip.vos_n, chip.vos_p) / chip.g
     w_n, w_p = p.window_n_low * p.vdd, p.window_p_high * p.vdd
-    b_n = np.where(vdac >= w_n, -np.inf, w_n)
-    b_p = np.where(vdac <= w_p, np.inf, w_p)
+    upper = np.where(n_half & (vdac < w_n), (p.vdd - w_n) / chip.g, np.inf)
+    lower = np.where(~n_half & (vdac > w_p), (p.vdd - w_p) / chip.g, -np.inf)
     live = lo < hi
     if p.timeout_decision == 0:
-        theta_n = np.maximum(t, b_n)
-        theta_p = np.where((b_p < lo) | (t > b_p), np.inf, t)
-        split = ~n_half & (t <= b_p) & (lo <= b_p) & (b_p < hi)
+        start = np.maximum(t, lower)
+        missed = (start > upper) | (start >= hi) | (upper < lo)
+        theta = np.where(missed, np.inf, start)
+        split = ~missed & (upper < hi)
     else:
-        theta_n = np.where(b_n <= lo, t, -np.inf)
-        theta_p = np.minimum(t, b_p)
-        split = n_half & (lo < b_n) & (b_n < t) & (b_n < hi)
+        stop = np.minimum(t, upper)
+        missed = (lower >= stop) | (stop <= lo) | (lower >= hi)
+        theta = np.where(missed, -np.inf, stop)
+        split = ~missed & (lower > lo)
     if np.any(split & live):
         raise SlopePairError("code_edges: a comparator window splits a decision into two steps (the transfer is "
                              "not monotonic); use method='ramp'")
-    return np.where(n_half, theta_n, theta_p)
+    return theta
 
 
 def input_span(params: SarParams):
@@ -93,7 +102,7 @@ def _edges_exact(chip: Chip) -> np.ndarray:
         if p.mutant == "stuck_bit" and n == STUCK_BIT:
             theta = np.full(prefix.size, -np.inf if STUCK_VALUE else np.inf)  # the register ignores the decision
         else:
-            theta = _decision_thresholds(chip, chip.force(prefix | (1 << n)), lo, hi)
+            theta = _decision_thresholds(chip, chip.force(prefix | (1 << n)), n, lo, hi)
         prefix = np.concatenate((prefix, prefix | (1 << n)))
         lo, hi = np.concatenate((lo, np.maximum(lo, theta))), np.concatenate((np.minimum(hi, theta), hi))
     order = np.argsort(prefix)
@@ -167,8 +176,8 @@ def linearity(edges: np.ndarray) -> Linearity:
 
 def input_range(edges: np.ndarray, vdd: float) -> float:
     """The fraction of VDD over which the output tracks the input:
-    (min(T_last + LSB_fit, VDD) - max(T_1 - LSB_fit, 0)) / VDD, LSB_fit of the endpoint fit. Ideal: 1.0;
-    a top-plate parasitic cp_ratio alone gives 1 / (1 + cp_ratio)."""
+    (min(T_last + LSB_fit, VDD) - max(T_1 - LSB_fit, 0)) / VDD, LSB_fit of the endpoint fit. Ideal: 1.0, and the
+    top plates' parasitic keeps it there (both nodes share g: no gain term, sar module docstring)."""
     edges = np.asarray(edges, dtype=float)
     lsb_fit = linearity(edges).lsb_fit
     return float((min(edges[-1] + lsb_fit, vdd) - max(edges[1] - lsb_fit, 0.0)) / vdd)
@@ -183,7 +192,7 @@ def spec_limits():
 @dataclass(frozen=True, eq=False)
 class MonteCarlo:
     """Per-chip figures of `chips` chips drawn from `seed` (arrays of length chips). DNL and INL in LSB (endpoint
-    fit), input_range in VDD; vos_n, vos_p in V."""
+    fit), input_range in VDD; vos_n, vos_p in V at the comparator's inputs."""
     params: SarParams
     chips: int
     seed: int
@@ -194,7 +203,7 @@ class MonteCarlo:
     dnl_max: np.ndarray
     inl_min: np.ndarray
     inl_max: np.ndarray
-    dnl_mid: np.ndarray  # DNL of code 2^(bits-1) - 1 (127), where the halves hand over
+    dnl_mid: np.ndarray  # DNL of code 2^(bits-1) (128), where the halves hand over (`handover_code`)
     input_range: np.ndarray
 
     @property
@@ -236,7 +245,7 @@ def monte_carlo(params: SarParams, chips: int = 2000, seed: int = None, method: 
     if not (isinstance(chips, (int, np.integer)) and chips >= 2):
         raise SlopePairError(f"monte_carlo: chips must be an integer >= 2, not {chips!r}")
     rng = np.random.default_rng(seed)
-    mid = 2 ** (params.bits - 1) - 1
+    mid = handover_code(params.bits)
     figures = {name: np.empty(chips) for name in
                ("vos_n", "vos_p", "dnl_min", "dnl_max", "inl_min", "inl_max", "dnl_mid", "input_range")}
     for i in range(chips):
@@ -249,6 +258,13 @@ def monte_carlo(params: SarParams, chips: int = 2000, seed: int = None, method: 
         figures["dnl_mid"][i] = lin.dnl[mid]
         figures["input_range"][i] = input_range(edges, params.vdd)
     return MonteCarlo(params, chips, seed, method, **figures)
+
+
+def handover_code(bits: int) -> int:
+    """The code whose width holds the halves' offset difference: code 2^(bits-1) (128), its lower edge decided by the
+    nFET half (the MSB trial), its upper edge by the pFET half (the first code with MSB = 1 above the trial's):
+    width LSB + (Vos,p - Vos,n) / g."""
+    return 2 ** (bits - 1)
 
 
 def offset_only_dnl_yield(sigma_diff_lsb: float, dnl_limit: float = 0.5) -> float:
@@ -264,32 +280,37 @@ def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse
     lines = [
         f"SAR transfer from today's comparator figures (blocks/comparator/datasheet_ci_corners_200_draws.md), "
         f"{chips} chips a corner, seed {seed}, exact edges (no noise), endpoint fit.",
-        f"DAC: binary, MIM unit {UNIT_W_UM:g} x {UNIT_L_UM:g} um, sigma(dC/C) = {100 * mim_unit_sigma():.3f} % a unit; "
-        f"offset means 0; comparator windows {TODAY_WINDOWS} (blocks/comparator/cm_window.md).",
+        f"DAC and hold: binary, 256 MIM units of {UNIT_W_UM:g} x {UNIT_L_UM:g} um each, drawn apart, sigma(dC/C) = "
+        f"{100 * mim_unit_sigma():.3f} % a unit; top plates divided by g = {TODAY_DAC_G} (blocks/dac/README.md); "
+        f"offsets at the comparator's inputs, means 0, referred to vin by 1/g; comparator windows {TODAY_WINDOWS} "
+        f"(blocks/comparator/cm_window.md).",
         f"Yields: DNL = every DNL within [{d_lo:g}, {d_hi:g}] LSB (adc.dnl); binding = that and every INL within "
         f"[{i_lo:g}, {i_hi:g}] LSB (adc.inl).",
         "",
     ]
-    header = ("corner", "view", "VDD", "sigma_diff", "worst |DNL| mean +- 3s", "worst |INL| mean +- 3s",
+    header = ("corner", "view", "VDD", "sigma_diff", "at vin", "worst |DNL| mean +- 3s", "worst |INL| mean +- 3s",
               "range worst", "DNL yield", "binding yield", "offset-only")
     rows = []
     for corner in corners:
         chosen = today_view(corner) if view == "worse" else view
         params = today(corner, chosen)
         sigma_lsb = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][chosen]
+        at_vin = sigma_lsb / params.g  # the comparator's offset difference referred to vin
         mc = monte_carlo(params, chips, seed)
         dnl_mean, dnl_3s = mc.mean_3sigma(mc.dnl_worst)
         inl_mean, inl_3s = mc.mean_3sigma(mc.inl_worst)
         rows.append((corner, chosen, f"{params.vdd:.2f} V",
-                     f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB",
+                     f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB", f"{at_vin:.4f} LSB",
                      f"{dnl_mean:.3f} +- {dnl_3s:.3f} LSB", f"{inl_mean:.3f} +- {inl_3s:.3f} LSB",
                      f"{mc.input_range.min():.4f} VDD", f"{100 * mc.dnl_yield():.1f} %",
-                     f"{100 * mc.binding_yield():.1f} %", f"{100 * offset_only_dnl_yield(sigma_lsb, d_hi):.1f} %"))
+                     f"{100 * mc.binding_yield():.1f} %", f"{100 * offset_only_dnl_yield(at_vin, d_hi):.1f} %"))
     widths = [max(len(str(r[i])) for r in rows + [header]) for i in range(len(header))]
     for row in [header] + rows:
         lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines.append("")
-    lines.append(f"offset-only = P(|N(0, sigma_diff)| <= {d_hi:g} LSB): the mid-scale step alone, for comparison.")
+    lines.append(f"sigma_diff: sigma(Vos,n - Vos,p) at the comparator's inputs; at vin: divided by g. offset-only = "
+                 f"P(|N(0, sigma_diff / g)| <= {d_hi:g} LSB): the hand-over step (code "
+                 f"{handover_code(spec_table().lsb_bits)}) alone, for comparison.")
     return "\n".join(lines)
 
 

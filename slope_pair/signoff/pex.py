@@ -4,6 +4,16 @@ include in place of the schematic netlist.
 mode "c":  capacitance to substrate and coupling capacitance (extract do capacitance/coupling/adjust, cthresh 0).
 mode "rc": as "c" plus wire resistance: the cell is flattened first (extresist works on one flat cell), then
            extract do resistance, ext2sim, extresist all, ext2spice extresist on.
+
+extresist (Magic 8.3.629) puts a copy of each net's coupling capacitance on the net's resistor nodes as capacitance
+to the substrate, while ext2spice keeps the coupling capacitors and the net's own substrate capacitance as well
+(upstream: RTimothyEdwards/magic issue 550, "coupling capacitance converted to substrate capacitance"): on the DAC's
+top plate vdac the RC netlist had 196.0 fF to VSS against the C netlist's 44.1 fF, the excess (151.8 fF) equal to
+vdac's coupling total (151.9 fF); the resistor-node capacitance of every net summed to its coupling total. So the
+RC mode extracts in one Magic run, rescales each net's resistor-node capacitance in the .res.ext to the net's
+substrate capacitance (keeping extresist's distribution along the net) and moves that capacitance off the net's
+lumped node in the .ext (fix_extresist_caps), then writes the netlist in a second run. Each net then carries the
+C extraction's substrate and coupling capacitance, the substrate part spread over its resistor nodes.
 """
 import os
 import re
@@ -62,8 +72,14 @@ ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
+"""
+        run_magic(body, work, f"pex_{mode}_{cell}_extract")
+        fix_extresist_caps(work / f"{flat}.ext", work / f"{flat}.res.ext")
+        # ext2spice reads the (fixed) .ext and .res.ext files of the flat cell from the folder
+        body = f"""\
+cd {tcl_quote(work)}
 {_SPICE_OPTIONS}ext2spice extresist on
-ext2spice -o {tcl_quote(partial)}
+ext2spice -o {tcl_quote(partial)} {flat}
 """
     run = run_magic(body, work, f"pex_{mode}_{cell}")
     if not partial.is_file():
@@ -81,6 +97,61 @@ ext2spice -o {tcl_quote(partial)}
         raise SlopePairError(f"parasitic netlist of {cell} has ports {got}, not the block's {list(ports)}")
     os.replace(partial, final)
     return final
+
+
+def _unquote(word: str) -> str:
+    return word[1:-1] if len(word) >= 2 and word[0] == word[-1] == '"' else word
+
+
+def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
+    """Undo extresist's double count (see the module text) in place: every net's resistor-node capacitances in
+    res_ext are scaled to sum to the net's substrate capacitance from ext, and that capacitance is taken off the net's
+    node record in ext (ext2spice would put it on the lumped node again). Nets are matched through ext's `equiv`
+    records (a resistor node of an alias belongs to the alias's net). Returns {net: (substrate aF, resistor-node aF
+    before)} of the nets changed. Capacitances in both files are in aF."""
+    ext_lines = ext.read_text().splitlines()
+    canon, ground, node_at = {}, {}, {}
+
+    def find(name):
+        while canon.get(name, name) != name:
+            name = canon[name]
+        return name
+
+    for k, line in enumerate(ext_lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "node" and len(words) > 3:
+            ground[_unquote(words[1])] = float(words[3])
+            node_at[_unquote(words[1])] = k
+        elif words[0] == "equiv" and len(words) >= 3:
+            a, b = find(_unquote(words[1])), find(_unquote(words[2]))
+            if a != b:
+                canon[b] = a
+    res_lines = res_ext.read_text().splitlines()
+    rnode_net, total = {}, {}
+    for k, line in enumerate(res_lines):
+        words = line.split()
+        if words and words[0] == "rnode" and len(words) > 3:
+            base = re.sub(r"\.[tn]\d+$", "", _unquote(words[1]))
+            net = find(base)
+            rnode_net[k] = net
+            total[net] = total.get(net, 0.0) + float(words[3])
+    changed = {}
+    for k, net in rnode_net.items():
+        if net not in ground or total[net] <= 0.0:
+            continue
+        words = res_lines[k].split()
+        words[3] = f"{float(words[3]) * ground[net] / total[net]:.6g}"
+        res_lines[k] = " ".join(words)
+        changed[net] = (ground[net], total[net])
+    for net in changed:
+        words = ext_lines[node_at[net]].split()
+        words[3] = "0"
+        ext_lines[node_at[net]] = " ".join(words)
+    write_atomic(res_ext, "\n".join(res_lines) + "\n")
+    write_atomic(ext, "\n".join(ext_lines) + "\n")
+    return changed
 
 
 def pex_block(block, layout: LayoutBuild, out_dir: Path, mode: str = "c") -> Path:

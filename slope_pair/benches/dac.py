@@ -1,0 +1,1274 @@
+"""The DAC and the input sample-and-hold (blocks/dac, cell dac_sh): the hand analysis's arithmetic and the every-code
+bench with its two methods.
+
+The bench (blocks/dac/cace/templates/dac_codes_tb.sch, CACE-style placeholders) runs, at one corner and per draw:
+  codes    every code k = 0..255 in its own step: both top plates reset with code 0 while the hold array's bottom plate
+           tracks vin_k = k VDD / 256 (an ideal bench source), the sample (rst falls), then the code k; vdac and vhold
+           settled (D_k, H_k), their levels before and after the sample, and each node's settling time
+  droop    five (vin code, DAC code) states held t_droop after settling
+  retrack  the top plate held at VDD while the hold's bottom plate goes from VSS to a full-scale input: the rise
+  cal      the calibration tie closed, code 255: vdac and vhold, 0.5, 1 and 2 us later
+  weights  by AC (every draw; the four above on the first `level_draws` draws): a 1 V AC source on the DUT's VSS
+           moves every bottom plate tied to VSS; per bit the transfers to both nodes with only that bit set, against
+           code 0, over the hold array's (hold minus track): weights_from_ac
+
+DNL and INL of the DAC are those of the converter it makes with an ideal comparator: the code edges T_k, the input at
+which the hold node equals the DAC's level for code k. Two independent methods, compared code by code:
+  method 1 (settled levels, transient): T_k = vin_k + (H_k - D_k) / g_k, g_k = -dH/dvin at vin_k from the hold's own
+           levels; DNL and INL by `endpoint_linearity` (this module)
+  method 2 (capacitor ratios, AC at the operating point): T_k = VDD sum_i b_i(k) w_i; DNL and INL by
+           slope_pair.model.transfer.linearity (the behavioural view's code)
+Both use the endpoint fit of the model (T_1 and T_255). A factor of 2 or 1/2 on a bit's weight, or two adjacent bits
+swapped, moves some code's DNL by 0.5 LSB or more in one method and not in the other; AGREE_LSB is far below that.
+The bench also writes the row CACE reads (SUMMARY_COLUMNS), computed by ngspice itself.
+
+The energy bench (dac_energy_tb.sch): one transient a code of a set, the plain SAR's trial sequence, VDD's charge
+integrated; and a baseline transient without trials.
+
+The block's suite (measure_dac: the rows dac.*, recorded per corner and view; cross_checks; datasheet_notes):
+
+  dac.dnl, dac.inl   reported: mean + 3 sigma over the Monte Carlo draws of each draw's worst |DNL|, |INL| from its
+                     AC weights (method 2). Second: the statistic rebuilt by separate code with the level draw's own
+                     (method 1) value; every code of the level draws and of the nominal run by both methods; ngspice's
+                     own summary.
+  dac.gain_error     reported: the draws' AC gain error of largest magnitude. Second: the settled levels' gain error
+                     on each level draw and the nominal run; the worst rebuilt; ngspice's summary.
+  dac.sh_pedestal    reported: |T_1 / LSB - 1| from code 1's settled levels (nominal devices). Second: T_1 rebuilt
+                     from code 0's levels (the pedestals' difference) and bit 0's AC weight; ngspice's summary.
+  dac.sh_droop       reported: ngspice meas of vhold - vdac at both ends of the hold time, worst of five states.
+                     Second: the written waveform, each case; ngspice's summary.
+  dac.settling_time  reported: ngspice's last point outside half a top-plate LSB, worst of the codes and nodes.
+                     Second: the crossing in the written waveform, every code and node; ngspice's summary.
+  dac.energy_per_    reported: ngspice integ of i(vdd), mean over the code set. Second: a trapezoid of the written
+  conversion         current, each transient; the charge model of the DUT netlist's capacitors (CapNetwork) plus the
+                     measured baseline, each code; the residual the same for every code.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import BLOCKS, ngspice
+from ..agree import Agreement, close, every
+from ..corners import run_all
+from ..errors import SlopePairError
+from ..kit import require_kit
+from ..runs import run_dir
+from ..spec import Corner, Spec
+from ..spec import record as record_result
+from ..xschem import netlist
+from .bench import fmt, run_bench
+
+BLOCK_DIR = BLOCKS / "dac"
+XSCHEM_DIR = BLOCK_DIR / "xschem"
+CELL = "dac_sh"
+CODES_TB = BLOCK_DIR / "cace" / "templates" / "dac_codes_tb.sch"
+ENERGY_TB = BLOCK_DIR / "cace" / "templates" / "dac_energy_tb.sch"
+BITS = 8  # the template's bit sources are drawn for 8 bits (spec lsb_bits)
+
+# ---------------------------------------------------------------- the kit's MIM model (hand analysis)
+# sky130_fd_pr__cap_mim_m3_1 in the combined library (continuous/models_capacitors.spice, parameters_cap_nom.spice,
+# models_global.spice): C = sw_cap_mim_ca (W + dw)(L + dw) (1 + AGAUSS sw_mm_cmim / sqrt((W + dw)(L + dw))),
+# W, L in um. The dw term is the model's only edge term: 0.15 um x 2 fF/um^2 = 0.3 fF/um of (W + L).
+MIM_CA = 2e-15  # F/um^2, sw_cap_mim_ca
+MIM_DW = 0.15  # um, sw_cap_mim_dw
+MIM_MISMATCH = 4.7e-3  # sw_mm_cmim: relative sigma x um
+UNIT_W_UM = UNIT_L_UM = 1.25  # the unit the schematics draw (README: unit size)
+
+
+def mim_capacitance(w_um: float = UNIT_W_UM, l_um: float = UNIT_L_UM) -> float:
+    """Nominal capacitance (F) of one sky130_fd_pr__cap_mim_m3_1 of W x L um."""
+    return MIM_CA * (w_um + MIM_DW) * (l_um + MIM_DW)
+
+
+def mim_sigma(w_um: float = UNIT_W_UM, l_um: float = UNIT_L_UM) -> float:
+    """Relative mismatch sigma of one MIM of W x L um (the kit's model, on the effective area)."""
+    return MIM_MISMATCH / math.sqrt((w_um + MIM_DW) * (l_um + MIM_DW))
+
+
+def conversion_energy(code: int, unit: float, c_p: float, vdd: float, bits: int = BITS) -> float:
+    """Energy (J) drawn from VDD by the binary array of dac8 in one plain SAR conversion ending at `code` and the return
+    to the reset state: top plate reset to VDD with every bottom plate at VDD; a bit set puts its 2^i units at VSS; the
+    trial of bit i sets it, a 0 decision clears it again; at the end every bit is cleared (the top back at VDD by
+    charge, so the reset switch carries nothing). c_p: the top plate's parasitic to a fixed potential; one dummy unit
+    stays at VDD. Charge drawn from VDD at each event = the change of charge on the plates tied to VDD after it."""
+    caps = unit * 2.0 ** np.arange(bits)
+    total = caps.sum() + unit + c_p
+
+    def top(word):
+        # charge conservation from the reset state (top = VDD, bottoms at VDD): top = VDD - VDD sum_set C_i / total
+        return vdd - vdd * caps[word].sum() / total
+
+    word = np.zeros(bits, dtype=bool)
+    events = []
+    for i in reversed(range(bits)):
+        word = word.copy()
+        word[i] = True
+        events.append(word)
+        if not (code >> i) & 1:
+            word = word.copy()
+            word[i] = False
+            events.append(word)
+    events.append(np.zeros(bits, dtype=bool))
+    energy, prev_word, prev_top = 0.0, np.zeros(bits, dtype=bool), vdd
+    for word in events:
+        t = top(word)
+        at_vdd = ~word
+        # plates at VDD now: their charge C (VDD - top) minus what they held before (C (Vb_before - top_before))
+        before = np.where(prev_word, 0.0, vdd) - prev_top
+        energy += vdd * float(np.sum(caps[at_vdd] * ((vdd - t) - before[at_vdd])))
+        energy += vdd * unit * ((vdd - t) - (vdd - prev_top))  # the dummy unit, always at VDD
+        prev_word, prev_top = word, t
+    return energy
+
+
+def average_conversion_energy(unit: float, c_p: float, vdd: float, bits: int = BITS) -> float:
+    """conversion_energy averaged over the 2^bits codes (uniform input)."""
+    return float(np.mean([conversion_energy(k, unit, c_p, vdd, bits) for k in range(2 ** bits)]))
+
+
+# ---------------------------------------------------------------- the energy's charge model on the netlist's capacitors
+# conversion_energy counts the ideal array and one top-plate parasitic. The extracted layout adds capacitance on and
+# between the bottom-plate nets (measured 2.5 pJ a conversion more than that model at tt, the first extraction), so the
+# energy's second method works on the DUT netlist's own capacitors: every MIM device (the kit's C = ca (W + dw)(L + dw)
+# x m) and every capacitor, flattened through the subcircuits, nets named by their last hierarchical component; the top
+# plates' remaining capacitance to ground (the bench's load, the reset devices' junctions) is fitted to the bench's MSB
+# step. During a conversion vin = 0; the supply holds VDD, rstb and trkb (rst = trk = 0) and each bit's bottom plates
+# while the bit is clear; the bench's sources hold the pins; hb and every other net stay at their level.
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "m": 1e-3, "": 1.0}
+_SUPPLY_NETS = ("VDD", "rstb", "trkb")
+_FLOATING = ("vdac", "vhold")
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def _spice_value(text: str) -> float:
+    import re
+
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnuam]?)[a-zA-Z]*", text.strip().strip("'"), re.IGNORECASE)
+    if not m:
+        raise SlopePairError(f"not a SPICE value: {text!r}")
+    suffix = m.group(2).lower()
+    return float(m.group(1)) * (1e6 if suffix == "meg" else _SPICE_SCALE[suffix])
+
+
+def netlist_capacitors(path: Path, top: str = CELL) -> dict:
+    """{(net a, net b) sorted: capacitance (F)} of subckt `top` in a SPICE netlist, flattened: MIM devices and C
+    elements; nets by their last hierarchical component (dac8's `bb7` and the extracted `dac_sh_swb_0.bb7` alike), a
+    subcircuit's port by the net it is connected to. A capacitor between two names of one net is dropped."""
+    lines, joined = Path(path).read_text().splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    subckts, current = {}, None
+    for line in joined:
+        tok = line.split()
+        if tok[0].lower() == ".subckt":
+            current = tok[1]
+            subckts[current] = ([t for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subckts[current][1].append(tok)
+    if top not in subckts:
+        raise SlopePairError(f"{path}: no subckt {top}")
+    caps = {}
+
+    def add(a, b, c):
+        a, b = a.split(".")[-1], b.split(".")[-1]
+        if a != b and c:
+            key = tuple(sorted((a, b)))
+            caps[key] = caps.get(key, 0.0) + c
+
+    def walk(name, nets, depth):
+        if depth > 20:
+            raise SlopePairError(f"{path}: subcircuits nested too deep")
+        ports, body = subckts[name]
+        local = dict(zip(ports, nets))
+        for tok in body:
+            kind = tok[0][0].upper()
+            words = [t for t in tok[1:] if "=" not in t]
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+            if kind == "C":
+                add(local.get(words[0], words[0]), local.get(words[1], words[1]), _spice_value(words[2]))
+            elif kind == "X":
+                sub, pins = words[-1], [local.get(n, n) for n in words[:-1]]
+                if sub == MIM_MODEL:
+                    m = _spice_value(params.get("m", "1")) * _spice_value(params.get("mf", "1"))
+                    add(pins[0], pins[1], m * mim_capacitance(_spice_value(params["w"]), _spice_value(params["l"])))
+                elif sub in subckts:
+                    walk(sub, pins, depth + 1)
+
+    walk(top, subckts[top][0], 0)
+    return caps
+
+
+class CapNetwork:
+    """The DAC's capacitor network during a conversion: caps {(a, b): C} over nets named bb<i> (bit i's bottom plates:
+    VDD while clear, VSS while set), d<i> (the bit's input, the bench's: VDD while set), vdac and vhold (floating, at
+    VDD at the sample: the reset state), the supply's nets VDD, rstb, trkb at VDD, hold at VDD (the bench's), every
+    other net at 0; c_top: each top plate's further capacitance to ground."""
+
+    def __init__(self, caps: dict, vdd: float, c_top: float, bits: int = BITS):
+        self.vdd, self.bits = vdd, bits
+        self.nets = sorted({n for key in caps for n in key} | set(_FLOATING) | {"VDD"})
+        index = {n: i for i, n in enumerate(self.nets)}
+        self.cm = np.zeros((len(self.nets), len(self.nets)))
+        for (a, b), c in caps.items():
+            i, j = index[a], index[b]
+            self.cm[i, j] -= c
+            self.cm[j, i] -= c
+            self.cm[i, i] += c
+            self.cm[j, j] += c
+        self.fl = [index[n] for n in _FLOATING]
+        for i in self.fl:
+            self.cm[i, i] += c_top
+        self.others = [i for i in range(len(self.nets)) if i not in self.fl]
+        self.vdac = index["vdac"]
+        reset = self.levels(np.zeros(bits, dtype=bool))
+        reset[self.fl] = vdd
+        self.q_float = (self.cm @ reset)[self.fl]  # the floating nodes' charge, conserved
+        self.reset = reset
+
+    def _bit(self, net: str, prefix: str):
+        rest = net[len(prefix):]
+        return int(rest) if net.startswith(prefix) and rest.isdigit() and int(rest) < self.bits else None
+
+    def levels(self, word) -> np.ndarray:
+        """Every net's level for the code word (the floating nodes solved)."""
+        v = np.zeros(len(self.nets))
+        for i, n in enumerate(self.nets):
+            if n in _SUPPLY_NETS or n == "hold":
+                v[i] = self.vdd
+            elif self._bit(n, "bb") is not None:
+                v[i] = 0.0 if word[self._bit(n, "bb")] else self.vdd
+            elif self._bit(n, "d") is not None:
+                v[i] = self.vdd if word[self._bit(n, "d")] else 0.0
+        if hasattr(self, "q_float"):
+            rhs = self.q_float - self.cm[np.ix_(self.fl, self.others)] @ v[self.others]
+            v[self.fl] = np.linalg.solve(self.cm[np.ix_(self.fl, self.fl)], rhs)
+        return v
+
+    def supply(self, word) -> list:
+        """The nets the supply holds for the code word."""
+        return [i for i, n in enumerate(self.nets) if n in _SUPPLY_NETS
+                or (self._bit(n, "bb") is not None and not word[self._bit(n, "bb")])]
+
+    def energy(self, code: int) -> float:
+        """Energy (J) drawn from VDD in one plain SAR conversion ending at `code` (conversion_energy's events). The
+        supply's charge at an event is the change of the charge on the plates of the nets it holds after the event
+        (a bottom plate it takes over brings the charge it held before)."""
+        events, word = [], np.zeros(self.bits, dtype=bool)
+        for i in reversed(range(self.bits)):
+            word = word.copy()
+            word[i] = True
+            events.append(word)
+            if not (code >> i) & 1:
+                word = word.copy()
+                word[i] = False
+                events.append(word)
+        events.append(np.zeros(self.bits, dtype=bool))
+        energy, v_prev = 0.0, self.reset
+        for word in events:
+            v_new = self.levels(word)
+            held = self.supply(word)
+            energy += self.vdd * float(np.sum((self.cm @ v_new)[held] - (self.cm @ v_prev)[held]))
+            v_prev = v_new
+        return energy
+
+    def msb_step(self) -> float:
+        """How far vdac falls when the MSB is set from the reset state."""
+        word = np.zeros(self.bits, dtype=bool)
+        word[-1] = True
+        return float(self.vdd - self.levels(word)[self.vdac])
+
+
+def fit_top_capacitance(caps: dict, vdd: float, msb_step: float, bits: int = BITS) -> float:
+    """The top plates' capacitance to ground (besides caps) for which the network's vdac falls by msb_step when the
+    MSB is set from the reset state (the energy bench's vpre - vmsb); bisection over 0 .. 10 pF."""
+    lo, hi = 0.0, 10e-12
+    step = lambda c: CapNetwork(caps, vdd, c, bits).msb_step()  # noqa: E731
+    if not step(lo) >= msb_step >= step(hi):  # more capacitance to ground: a smaller step
+        raise SlopePairError(f"fit_top_capacitance: an MSB step of {msb_step:.4g} V is outside the network's range "
+                             f"({step(hi):.4g} .. {step(lo):.4g} V)")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if step(mid) > msb_step else (lo, mid)
+    return (lo + hi) / 2
+
+
+# ---------------------------------------------------------------- bench settings
+# Step timing (bench placeholders). The hold array's bottom plate swings from VSS to vin_k through the weak gate
+# (MTN/MTP, lvt, L = 1 um on purpose, README) in every step: within 1e-4 of the step after 0.79 us at ss_cold (vin =
+# 0.58 VDD, where both devices are weakest; 0.28 us at tt, 0.19 us at ff_hot), so the track phase before the sample
+# (t_sample - 12 ns) is 1.5 us. The code then settles in under 17 ns (measured); t_step - t_sample - 2 t_gap leaves
+# 0.48 us. t_droop: a conversion's nine SAR cycles of 1 us, plus margin.
+# t_code: the code follows the hold's edge after 50 ns, so that vdac is read with the hold's bottom plate at VSS and
+# the code still 0 (dhold): the extracted layout couples that plate into vdac (e, module notes), which method 1 needs;
+# the hold settles in 2.5 ns (README, settling).
+# f_ac: in the track state the hold's bottom plate is tied to vin through the track gate, weakest at ss_cold near
+# mid-rail (README: hundreds of kOhm); with the extracted layout's 0.4 pF more on that plate, 100 kHz left the AC gain
+# error 1.2e-4 off the settled levels' at ss_cold; 10 kHz and 1 kHz agree within 1e-6 of each other and within 6e-6
+# of the levels. The floating top plates stay floating at 1 kHz (1.3 pF is 120 MOhm against the reset devices' and the
+# tie's off resistance, above 1e12 Ohm).
+STEP = {"t_step": 2e-6, "t_sample": 1.5e-6, "t_gap": 10e-9, "t_code": 50e-9, "t_edge": 1e-9, "t_guard": 5e-9,
+        "t_settle": 200e-9, "t_droop": 10e-6, "f_ac": 1e3}
+# reltol: the top plates float, so their settled levels are known to reltol x 1 V: 1e-4 left 0.015-0.018 LSB of
+# numerical DNL and INL at ss_cold against 0.0019 at 1e-5 (nominal devices). t_max_step fills the flat parts of a step.
+NUMERICS = {"reltol": 1e-5, "t_max_step": 100e-9}
+# The comparator pair's input capacitance in reset on each top plate (blocks/comparator/datasheet.md,
+# cmp.input_capacitance: 127-182 fF in reset, schematic and extracted; the extracted worst, rounded up).
+LOAD = {"cload": 180e-15}
+
+CODE_COLUMNS = ["k", "c", "dpre", "hpre", "dpost", "hpost", "dhold", "hhold", "d", "h", "tsd", "tsh"]
+DROOP_COLUMNS = ["k", "case", "cvin", "cdac", "d1", "h1", "d2", "h2"]
+DROOP_CASES = [(0, 0), (128, 128), (255, 255), (0, 128), (255, 127)]  # (vin code, DAC code): the template's cvin, cdac
+AC_COLUMNS = ["k", "state", "td", "th"]
+RETRACK_COLUMNS = ["k", "rise"]
+CAL_COLUMNS = ["k", "d1", "h1", "d2", "h2", "d3", "h3"]
+# The main .data (the row CACE reads), computed by ngspice: dnl, inl (mean + 3 sample sigmas over the draws of each
+# draw's worst |DNL|, |INL| from its AC weights; the draw's own with one draw), gain_error (the AC gain error of the
+# largest magnitude), pedestal, settling, droop (draw 0's levels; -1 when no draw ran the transient), ndraws.
+SUMMARY_COLUMNS = ["dnl", "inl", "gain_error", "pedestal", "settling", "droop", "ndraws"]
+
+# Method agreement, per code, on DNL and INL (LSB). Measured at reltol 1e-5 (schematic): at most 0.0020 LSB with
+# nominal devices at tt, ss_cold and ff_hot, 0.0030 LSB on Monte Carlo draws at tt; the floor is the transient's
+# convergence on the floating top plates (reltol x 1 V = 10 uV = 0.0015 LSB; at reltol 1e-4 it was 0.018 LSB at
+# ss_cold).
+# A factor of 2 (or 1/2) on any bit's weight, or two adjacent bits swapped, moves some code's DNL by 0.5 LSB or more.
+AGREE_LSB = 0.01
+
+
+def dut_netlist(folder: str = "dac/dut") -> Path:
+    """dac_sh netlisted for simulation into build/runs/<folder>/. Netlist once before running benches in parallel."""
+    return netlist(XSCHEM_DIR / f"{CELL}.sch", run_dir(folder, fresh=False), lvs=False)
+
+
+def corner_values(corner: Corner, mismatch: bool) -> dict:
+    """Placeholders of a corner: model section (with mismatch: <process>_mm), temperature, supply."""
+    return {"corner": corner.mismatch_process if mismatch else corner.process,
+            "temperature": fmt(corner.temp), "vdd": fmt(corner.vdd)}
+
+
+def bench_values(corner: Corner, samples: int, seed: int, level_draws: int = None, settings: dict = None,
+                 write_waves: bool = False) -> dict:
+    """Every placeholder of the codes bench; samples = 0: nominal devices, one pass. level_draws: the first draws
+    that also run the every-code transient and the droop cases (default: all; 0: the AC weights only); every draw
+    runs the AC weights. write_waves: the level draws' transients written for the second methods (settling, droop)."""
+    draws = max(1, int(samples))
+    level_draws = draws if level_draws is None else int(level_draws)
+    if not 0 <= level_draws <= draws:
+        raise SlopePairError(f"level_draws must be 0 .. {draws}, not {level_draws}")
+    values = {**corner_values(corner, mismatch=samples > 0),
+              **{k: fmt(v) for k, v in {**STEP, **NUMERICS, **LOAD, **(settings or {})}.items()},
+              "samples": str(int(samples)), "seed": str(int(seed)), "bits": str(BITS), "level_draws": str(level_draws),
+              "write_waves": "1" if write_waves else "0"}
+    return values
+
+
+# ---------------------------------------------------------------- arithmetic (pure functions of numbers)
+def endpoint_linearity(edges: np.ndarray) -> tuple:
+    """(dnl, inl, lsb_fit) from code edges (edges[k] = T_k, k = 1 .. N - 1, edges[0] unused), endpoint fit:
+    lsb_fit = (T_(N-1) - T_1) / (N - 2); dnl[k] = (T_(k+1) - T_k) / lsb_fit - 1 for k = 1 .. N - 2; inl[k] =
+    (T_k - T_1) / lsb_fit - (k - 1) for k = 1 .. N - 1; NaN elsewhere. Method 1's own code (method 2 uses the
+    behavioural view's)."""
+    t = np.asarray(edges, dtype=float)
+    n = t.size
+    if n < 4 or n & (n - 1):
+        raise SlopePairError(f"endpoint_linearity: {n} edges, expected 2^bits")
+    if not np.all(np.isfinite(t[1:])):
+        raise SlopePairError("endpoint_linearity: an edge is not finite")
+    lsb_fit = (t[n - 1] - t[1]) / (n - 2)
+    if not lsb_fit > 0:
+        raise SlopePairError("endpoint_linearity: the last edge is not above the first")
+    dnl = np.full(n, np.nan)
+    inl = np.full(n, np.nan)
+    for k in range(1, n - 1):
+        dnl[k] = (t[k + 1] - t[k]) / lsb_fit - 1
+    for k in range(1, n):
+        inl[k] = (t[k] - t[1]) / lsb_fit - (k - 1)
+    return dnl, inl, float(lsb_fit)
+
+
+def _falling_slope(vin: np.ndarray, v: np.ndarray) -> np.ndarray:
+    """-dv/dvin at each vin (central difference; one-sided at the ends)."""
+    s = np.empty(vin.size)
+    s[1:-1] = (v[:-2] - v[2:]) / (vin[2:] - vin[:-2])
+    s[0] = (v[0] - v[1]) / (vin[1] - vin[0])
+    s[-1] = (v[-2] - v[-1]) / (vin[-1] - vin[-2])
+    return s
+
+
+def edges_from_levels(vin: np.ndarray, d: np.ndarray, h: np.ndarray, d_hold: np.ndarray = None,
+                      h_hold: np.ndarray = None) -> np.ndarray:
+    """Method 1: the code edges from the settled levels. vin[k] the bench's input of step k, d[k] and h[k] vdac and
+    vhold settled with code k at vin[k]; d_hold[k], h_hold[k] the same after the hold and before the code (None: h
+    for h_hold, no input dependence of vdac). At a fixed code, near vin_k, vhold falls as g_k (vin - vin_k) and vdac as
+    e_k (vin - vin_k) (the hold's bottom plate coupling into vdac): g_k, e_k = -d(h_hold)/dvin, -d(d_hold)/dvin by
+    central differences, taken before the code so that the code's own coupling into vhold (the extracted layout's
+    bottom-plate wiring) does not enter them. T_k = vin_k + (h_k - d_k) / (g_k - e_k): the input at which vhold would
+    equal vdac at code k."""
+    vin, d, h = (np.asarray(a, dtype=float) for a in (vin, d, h))
+    if not (vin.size == d.size == h.size) or vin.size < 3:
+        raise SlopePairError("edges_from_levels: vin, d, h must have the same length (at least 3)")
+    for extra in (d_hold, h_hold):
+        if extra is not None and np.asarray(extra).size != vin.size:
+            raise SlopePairError("edges_from_levels: d_hold and h_hold must have vin's length")
+    g = _falling_slope(vin, h if h_hold is None else np.asarray(h_hold, dtype=float))
+    if d_hold is not None:
+        g = g - _falling_slope(vin, np.asarray(d_hold, dtype=float))
+    if not np.all(g > 0):
+        raise SlopePairError("edges_from_levels: the hold node does not fall against vdac with the input everywhere")
+    edges = vin + (h - d) / g
+    edges[0] = np.nan
+    return edges
+
+
+def weights_from_ac(td: np.ndarray, th: np.ndarray, bits: int = BITS) -> np.ndarray:
+    """Method 2's bit weights from the AC transfers of the states 0 (code 0, hold), 1 (code 0, track) and 2 + i (only
+    bit i, hold): w_i = ((td[2 + i] - td[0]) - (th[2 + i] - th[0])) / ((th[0] - th[1]) - (td[0] - td[1])).
+    The edge is where vhold equals vdac, so each plate's move counts on both nodes: bit i's plates move vdac (its
+    capacitors) and vhold (any coupling from its wiring), and the hold array's bottom plate moves vhold and vdac
+    (coupling) alike; with a_i, b_i the transfers of bit i's plates to vdac, vhold and g_h, e those of the hold's
+    bottom plate, g_h T = VDD sum b_i (a_i - b_i) + e T. In state 2 + i the bench also moves bit i's input d_i in
+    antiphase (a bit set takes its plates to VSS and its input to VDD), so a_i and b_i hold the input's coupling too.
+    The schematic has no coupling (th[2 + i] = th[0], td[0] = td[1]); the extracted layout does."""
+    td, th = np.asarray(td, dtype=float), np.asarray(th, dtype=float)
+    if td.size != bits + 2 or th.size != bits + 2:
+        raise SlopePairError(f"weights_from_ac: {td.size} states, expected {bits + 2}")
+    full = (th[0] - th[1]) - (td[0] - td[1])
+    if not full > 0:
+        raise SlopePairError("weights_from_ac: the hold array's transfer is not positive")
+    return ((td[2:] - td[0]) - (th[2:] - th[0])) / full
+
+
+def edges_from_weights(weights: np.ndarray, vdd: float) -> np.ndarray:
+    """Method 2: T_k = VDD sum_i b_i(k) w_i for k = 1 .. 2^bits - 1 (edges[0] NaN)."""
+    w = np.asarray(weights, dtype=float)
+    codes = np.arange(2 ** w.size)
+    bits = (codes[:, None] >> np.arange(w.size)) & 1
+    edges = vdd * bits @ w
+    edges = edges.astype(float)
+    edges[0] = np.nan
+    return edges
+
+
+def agreement(name: str, edges_1: np.ndarray, edges_2: np.ndarray, tol_lsb: float = AGREE_LSB) -> list:
+    """Method 1 against method 2 on every code's DNL and INL (each by its own code: endpoint_linearity and the
+    behavioural view's linearity), within tol_lsb; and the worst |DNL| and |INL| reported (method 1) against rebuilt
+    (method 2)."""
+    from ..model.transfer import linearity
+
+    edges_1, edges_2 = np.asarray(edges_1, dtype=float), np.asarray(edges_2, dtype=float)
+    if edges_1.size != edges_2.size:
+        return [Agreement(f"{name}: DNL and INL code by code", False, f"{edges_1.size} edges against {edges_2.size}")]
+    try:
+        dnl_1, inl_1, _ = endpoint_linearity(edges_1)
+        lin_2 = linearity(edges_2)
+    except SlopePairError as exc:
+        return [Agreement(f"{name}: DNL and INL code by code", False, str(exc))]
+
+    def pair(label, one, two, k):
+        a, b = float(one[k]), float(two[k])
+        return f"{label}[{k}] {a:+.4f} vs {b:+.4f}", math.isfinite(a) and math.isfinite(b) and abs(a - b) <= tol_lsb
+
+    n = edges_1.size
+    items = [pair("DNL", dnl_1, lin_2.dnl, k) for k in range(1, n - 1)]
+    items += [pair("INL", inl_1, lin_2.inl, k) for k in range(1, n)]
+    return [every(f"{name}: DNL and INL code by code (settled levels vs AC weights, {tol_lsb} LSB)", items),
+            close(f"{name}: worst |DNL|", float(np.nanmax(np.abs(dnl_1))), lin_2.dnl_worst, abs_=tol_lsb, unit=" LSB"),
+            close(f"{name}: worst |INL|", float(np.nanmax(np.abs(inl_1))), lin_2.inl_worst, abs_=tol_lsb, unit=" LSB")]
+
+
+# ---------------------------------------------------------------- second methods (pure functions of numbers)
+# Tolerances, each from a measurement (schematic, reltol 1e-5):
+# The bench prints its meas results with six significant digits (echo), 10 uV on a top plate near VDD: 0.0015 LSB
+# once referred to the input (10 uV / g / LSB at g = 0.846, LSB = 7.03 mV), so a figure taken from printed levels is
+# known to about twice that.
+PRINT_LSB = 0.004
+# ngspice's own summary (CACE's row) is computed from unrounded numbers, ours from the printed AC transfers (six
+# digits, +-5e-7 on transfers up to 0.85): the gain error sums up to ten of them over the hold's transfer, at worst
+# 7e-6 (measured up to 5.1e-6, ff_hot, 30 draws); a draw's worst DNL moves by a few 1e-4 LSB (measured 2e-5 on the
+# statistic at tt).
+SUMMARY_LSB = 1e-3
+SUMMARY_GAIN = 1e-5
+# Gain error, settled levels (endpoint fit of the edges) against AC weights: the INL's agreement (AGREE_LSB) over the
+# 254 LSB between the fit's endpoints. Measured -3.95e-6 against +4.0e-7 (tt, nominal devices), -3.31e-5 against
+# -3.06e-5 (tt, draw 0).
+GAIN_AGREE = AGREE_LSB / 254
+# The pedestal rebuilt from code 0's levels and the AC weight of bit 0 against the edge T_1 from code 1's levels: both
+# from printed levels (PRINT_LSB).
+PEDESTAL_AGREE = PRINT_LSB
+# Settling: ngspice takes the last time point outside the band; the crossing found here in the written waveform lies
+# between that point and the next, so the two agree within that interval (measured up to 2.05 ns: ss_cold, code 66,
+# where the time step has grown after the edge), plus SETTLE_SLACK for the waveform's nine printed digits.
+SETTLE_SLACK = 1e-12
+# Energy: ngspice's integ against a trapezoid of the written i(vdd) (nine digits), per transient: measured at most
+# 0.1 % of a conversion's charge and 1.24 fC on any transient (ff_hot; 0.76 % of the 35 fC baseline).
+ENERGY_INTEG_REL = 2e-3
+ENERGY_INTEG_ABS = 2e-15
+# Energy against the charge model (CapNetwork on the DUT netlist's capacitors, plus the measured baseline of the reset,
+# track and hold inverters): what is left is the bit inverters' own charge (gate, junction and crowbar charge of 16
+# toggles, every bit set once and cleared once in every conversion), nearly the same for every code. Measured 31-34 /
+# 24-27 / 79-85 fJ at tt / ss_cold / ff_hot on the schematic (1.5 / 1.5 / 3.4 % of the model's figure, the most at
+# ff_hot's 1.98 V), 27-30 / 24-26 / 51-54 fJ on the first extraction (0.5-0.9 %); ENERGY_HAND_REL bounds it. Its
+# spread over the code set, 2.7 / 2.3 / 5.9 fJ on the schematic, 3.3 / 2.9 / 2.9 fJ extracted (at most 0.23 % of the
+# model's mean), is bounded by ENERGY_SPREAD_REL: an error of the code-dependent part (a bit's weight, a swapped bit,
+# the trial order) widens it.
+ENERGY_HAND_REL = 0.05
+ENERGY_SPREAD_REL = 0.005
+
+
+def ac_linearity(draw_weights: list, vdd: float) -> list:
+    """Per draw the behavioural view's linearity of the AC weights' edges (method 2)."""
+    from ..model.transfer import linearity
+
+    return [linearity(edges_from_weights(w, vdd)) for w in draw_weights]
+
+
+def mean_3sigma(values) -> float:
+    """mean + 3 sample sigmas (n - 1) of per-draw figures (the rows' statistic); a single value: itself."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        return math.inf
+    if values.size == 1:
+        return float(values[0])
+    return float(np.mean(values) + 3 * np.std(values, ddof=1))
+
+
+def worst_magnitude(values) -> float:
+    """The value of largest magnitude (its sign kept)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        return math.inf
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def statistic_check(name: str, reported: float, per_draw: list, level_worst: dict, tol: float = AGREE_LSB):
+    """The reported mean + 3 sigma (over the draws' AC worst values) against the same statistic rebuilt by separate
+    code (agree.sample_sigma) with each level draw's value from the settled levels (method 1) in place of its AC one.
+    One draw moved by d moves the statistic by at most d (1/n + 3/sqrt(n - 1)) <= d for n >= 12."""
+    from ..agree import sample_sigma
+
+    values = [float(v) for v in per_draw]
+    for k, v in level_worst.items():
+        if not 0 <= k < len(values):
+            return Agreement(name, False, f"level draw {k} outside {len(values)} draws")
+        values[k] = float(v)
+    if not values or not level_worst:
+        return Agreement(name, False, "no draws, or no level draw")
+    rebuilt = sum(values) / len(values) + (3 * sample_sigma(values) if len(values) > 1 else 0.0)
+    return close(name, reported, rebuilt, abs_=tol, unit=" LSB")
+
+
+def worst_gain_check(name: str, reported: float, gains: list):
+    """The reported gain error (largest magnitude over the draws) against a rebuild by separate code; exact."""
+    gains = [float(g) for g in gains]
+    if not gains:
+        return Agreement(name, False, "no draws")
+    rebuilt = sorted(gains, key=lambda g: (abs(g), g))[-1]
+    return close(name, reported, rebuilt, abs_=1e-12)
+
+
+def pedestal_check(name: str, reported: float, vdd: float, w0: float, h0: float, d0: float, g: float,
+                   tol: float = PEDESTAL_AGREE):
+    """|T_1 / LSB - 1| (method 1: code 1's settled levels) against T_1 rebuilt from code 0: at vin = 0 and code 0 the
+    nodes differ by the two pedestals only, and bit 0 moves the DAC's level by VDD w_0 of input (AC weight), so
+    T_1 = VDD w_0 + (h_0 - d_0) / g, g the AC's (g - e) (Draw.ac_gain)."""
+    lsb = vdd / 2 ** BITS
+    if not g > 0:
+        return Agreement(name, False, f"g = {g!r}")
+    rebuilt = abs((vdd * w0 + (h0 - d0) / g) / lsb - 1)
+    return close(name, reported, rebuilt, abs_=tol, unit=" LSB")
+
+
+def droop_from_wave(wave: dict, t1: float, t2: float, g: float, lsb: float) -> float:
+    """The change of vhold - vdac between t1 and t2 in a written droop transient, referred to the input (LSB)."""
+    t, d, h = wave["time"], wave["v(vdac)"], wave["v(vhold)"]
+    if not (t[0] <= t1 < t2 <= t[-1]):
+        return math.inf
+    diff = np.interp([t1, t2], t, h - d)
+    return float(abs(diff[1] - diff[0]) / g / lsb)
+
+
+def droop_checks(name: str, reported: float, rows: list, waves: list, t1: float, t2: float, g: float, lsb: float,
+                 tol: float = PRINT_LSB) -> list:
+    """Each droop case as ngspice measured it (meas find at t1, t2) against the same case from its written waveform;
+    the reported figure (the worst case) against the worst of the waveforms."""
+    if len(rows) != len(waves) or not rows:
+        return [Agreement(f"{name}: droop meas vs waveform", False, f"{len(rows)} cases, {len(waves)} waveforms")]
+    items, from_waves = [], []
+    for r, w in zip(rows, waves):
+        meas = abs((r["h2"] - r["d2"]) - (r["h1"] - r["d1"])) / g / lsb
+        wave = droop_from_wave(w, t1, t2, g, lsb)
+        from_waves.append(wave)
+        items.append((f"case {int(r['case'])}: meas {meas:.5f}, waveform {wave:.5f} LSB",
+                      math.isfinite(wave) and abs(meas - wave) <= tol))
+    return [every(f"{name}: droop meas vs waveform", items),
+            close(f"{name}: droop figure vs worst waveform", reported, max(from_waves), abs_=tol, unit=" LSB")]
+
+
+def settling_from_wave(t: np.ndarray, v: np.ndarray, t_post: float, t_bit: float, t_fin: float, code: int) -> tuple:
+    """(time, interval): the time after t_bit at which node v last leaves the band of half a top-plate LSB
+    ((v(t_post) - final) / (2 code), t_post before the node's step) around its final value, the crossing
+    interpolated between the waveform's points
+    (0 when it never leaves it), and the spacing of the two points the crossing lies between."""
+    post, fin = np.interp([t_post, t_fin], t, v)
+    band = abs(post - fin) / (2 * code)
+    sel = (t >= t_bit) & (t <= t_fin)
+    ts, dev = t[sel], np.abs(v[sel] - fin)
+    outside = np.flatnonzero(dev > band)
+    if outside.size == 0:
+        return 0.0, float(ts[1] - ts[0]) if ts.size > 1 else 0.0
+    i = int(outside[-1])
+    if i + 1 >= ts.size:
+        return float(ts[i] - t_bit), 0.0
+    # linear crossing of |v - fin| = band between points i (outside) and i + 1 (inside)
+    frac = (dev[i] - band) / (dev[i] - dev[i + 1])
+    return float(ts[i] + frac * (ts[i + 1] - ts[i]) - t_bit), float(ts[i + 1] - ts[i])
+
+
+def settling_checks(name: str, reported: float, codes: dict, wave: dict, step: dict,
+                    slack: float = SETTLE_SLACK) -> list:
+    """Every code's settling time of both nodes as ngspice measured it (the last point outside the band) against the
+    crossing found here in the written every-code waveform, within the spacing of the points around the crossing;
+    the reported figure (the worst) against the worst of the waveform's, within its crossing's spacing."""
+    t = wave["time"]
+    items, worst, worst_gap = [], 0.0, 0.0
+    for idx, c in enumerate(codes["c"]):
+        c = int(c)
+        if c == 0:
+            continue
+        t0 = c * step["t_step"]
+        t_post = t0 + step["t_sample"] + step["t_gap"] - 1e-9
+        t_bit = t0 + step["t_sample"] + 2 * step["t_gap"] + step["t_code"]
+        t_fin = t0 + step["t_step"] - step["t_guard"]
+        # the band: vdac's step at the code (from just before it), vhold's at the hold (from before the hold)
+        for node, col, t_from in (("v(vdac)", "tsd", t_bit - 1e-9), ("v(vhold)", "tsh", t_post)):
+            found, gap = settling_from_wave(t, wave[node], t_from, t_bit, t_fin, c)
+            if found > worst:
+                worst, worst_gap = found, gap
+            meas = float(codes[col][idx])
+            items.append((f"code {c} {node}: meas {meas * 1e9:.3f} ns, waveform {found * 1e9:.3f} ns (points "
+                          f"{gap * 1e9:.3f} ns apart)", abs(meas - found) <= gap + slack))
+    return [every(f"{name}: settling meas vs waveform", items),
+            close(f"{name}: settling figure vs worst waveform", reported, worst, abs_=worst_gap + slack, unit=" s")]
+
+
+def trapezoid_charge(wave: dict) -> float:
+    """The charge (C) the supply's current carries over a written transient (trapezoid rule)."""
+    t, i = wave["time"], wave["i(vdd)"]
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+
+
+def energy_checks(name: str, reported: float, rows: list, waves: list, hand: list,
+                  integ_rel: float = ENERGY_INTEG_REL, hand_rel: float = ENERGY_HAND_REL,
+                  spread_rel: float = ENERGY_SPREAD_REL) -> list:
+    """The energy bench's second methods. rows: (code, q, e) of each transient, the baseline (code -1) first; waves:
+    their i(vdd); hand: the charge model's energy of each code of rows[1:] (CapNetwork.energy on the DUT netlist's
+    capacitors, the top plates' capacitance to ground fitted to the bench's MSB step; conversion_energy for an ideal
+    array). (1) integ against the waveform's trapezoid, each transient; (2) the figure against the mean of the code
+    lines; (3) each code's energy less the baseline against the charge model, within hand_rel of it; (4) that
+    residual the same for every code within spread_rel of the mean model figure."""
+    if len(rows) < 2 or len(rows) != len(waves) or int(rows[0]["code"]) != -1 or len(hand) != len(rows) - 1:
+        return [Agreement(f"{name}: energy bench", False, f"{len(rows)} transients, {len(waves)} waveforms")]
+    items = []
+    for r, w in zip(rows, waves):
+        q_trap = trapezoid_charge(w)
+        items.append((f"code {int(r['code'])}: integ {r['q']:.6g} C, trapezoid {q_trap:.6g} C",
+                      math.isfinite(q_trap) and abs(r["q"] - q_trap) <= integ_rel * abs(q_trap) + ENERGY_INTEG_ABS))
+    out = [every(f"{name}: energy integ vs trapezoid", items)]
+    base = float(rows[0]["e"])
+    codes = rows[1:]
+    out.append(close(f"{name}: energy figure vs code lines", reported, sum(r["e"] for r in codes) / len(codes),
+                     rel=2e-5, unit=" J"))
+    residual = [r["e"] - base - h for r, h in zip(codes, hand)]
+    mean_hand = sum(hand) / len(hand)
+    out.append(every(f"{name}: energy vs charge model + baseline",
+                     [(f"code {int(r['code'])}: {r['e']:.5g} J, model {h:.5g} + baseline {base:.3g} J",
+                       abs(res) <= hand_rel * h) for r, h, res in zip(codes, hand, residual)]))
+    spread = max(residual) - min(residual)
+    out.append(Agreement(f"{name}: energy residual the same for every code", spread <= spread_rel * mean_hand,
+                         f"residual {min(residual):.4g} .. {max(residual):.4g} J, spread {spread:.3g} J (tolerance "
+                         f"{spread_rel * mean_hand:.3g} J)"))
+    return out
+
+
+# ---------------------------------------------------------------- results
+@dataclass
+class Draw:
+    """One pass of the bench (nominal devices, or one Monte Carlo draw) at a corner."""
+    corner: Corner
+    index: int
+    codes: dict  # CODE_COLUMNS -> array by code; None for a draw that ran the AC weights only
+    droop: list  # rows of DROOP_COLUMNS
+    ac: dict  # AC_COLUMNS -> array by state
+    retrack: dict = None  # RETRACK_COLUMNS (a level draw)
+    cal: dict = None  # CAL_COLUMNS (a level draw)
+
+    @property
+    def lsb(self) -> float:
+        return self.corner.vdd / 2 ** BITS
+
+    @property
+    def vin(self) -> np.ndarray:
+        return self.codes["c"] * self.lsb
+
+    def edges_levels(self) -> np.ndarray:
+        return edges_from_levels(self.vin, self.codes["d"], self.codes["h"], self.codes["dhold"], self.codes["hhold"])
+
+    def weights(self) -> np.ndarray:
+        return weights_from_ac(self.ac["td"], self.ac["th"])
+
+    def ac_gain(self) -> float:
+        """g - e by AC: the hold's bottom plate's transfer to vhold less its coupling to vdac (weights_from_ac)."""
+        td, th = self.ac["td"], self.ac["th"]
+        return float((th[0] - th[1]) - (td[0] - td[1]))
+
+    def edges_weights(self) -> np.ndarray:
+        return edges_from_weights(self.weights(), self.corner.vdd)
+
+    def gain(self) -> float:
+        """g = C_H / (C_H + C_p) from the hold's levels before the code: the top-plate division both nodes share."""
+        h = self.codes["hhold"]
+        return float((h[0] - h[-1]) / (self.vin[-1] - self.vin[0]))
+
+    def figures(self) -> dict:
+        """Method 1's figures of a level draw: worst |DNL| and |INL| (LSB, endpoint fit); gain_error (LSB_fit / LSB - 1);
+        offset (T_1 / LSB - 1: the sample's pedestal against the DAC's, referred to the input); settling (s, the worst
+        of both nodes over the codes); droop (LSB: the worst change of vhold - vdac over t_droop among the cases,
+        referred to the input by g); pedestal_h, pedestal_d (V: each node's step at its release, read at code 0 where
+        nothing else moves); retrack (V: how far vhold rises above VDD when a full-scale input is re-tracked); cal_diff
+        (V: |vdac - vhold| with the tie closed, at the last read); cal_level (fraction of VDD); g."""
+        if self.codes is None:
+            raise SlopePairError(f"draw {self.index} ran the AC weights only")
+        edges = self.edges_levels()
+        dnl, inl, lsb_fit = endpoint_linearity(edges)
+        g = self.gain()
+        c = self.codes
+        droop = max(abs((r["h2"] - r["d2"]) - (r["h1"] - r["d1"])) for r in self.droop) / g / self.lsb
+        vdd = self.corner.vdd
+        return {"dnl": float(np.nanmax(np.abs(dnl))), "inl": float(np.nanmax(np.abs(inl))),
+                "gain_error": float(lsb_fit / self.lsb - 1), "offset": float(edges[1] / self.lsb - 1),
+                "settling": float(max(np.max(c["tsd"]), np.max(c["tsh"]))), "droop": float(droop),
+                "pedestal_h": float(c["h"][0] - vdd), "pedestal_d": float(c["d"][0] - vdd),
+                "retrack": float(self.retrack["rise"]), "cal_diff": float(abs(self.cal["d3"] - self.cal["h3"])),
+                "cal_level": float(self.cal["d3"] / vdd), "g": g}
+
+
+@dataclass
+class CodesRun:
+    corner: Corner
+    samples: int
+    draws: list
+    run_dir: Path
+    summary: dict = None  # SUMMARY_COLUMNS, as ngspice computed them (CACE's row)
+    waves: list = None  # per level draw: {"time", "v(vdac)", "v(vhold)"} of the every-code transient (write_waves)
+    droop_waves: list = None  # per level draw and droop case, in order
+
+    @property
+    def level_draws(self) -> list:
+        return [d for d in self.draws if d.codes is not None]
+
+    def checks(self) -> list:
+        out = []
+        for draw in self.draws:
+            if draw.codes is None:
+                continue
+            out += agreement(f"{self.corner.name} draw {draw.index}", draw.edges_levels(), draw.edges_weights())
+        return out
+
+
+def codes_bench(dut: Path, corner: Corner, samples: int = 0, seed: int = 1, folder: str = None,
+                level_draws: int = None, settings: dict = None, write_waves: bool = False) -> CodesRun:
+    """One ngspice run of the codes bench at `corner`: nominal devices (samples = 0) or `samples` Monte Carlo draws
+    (mismatch sections, seeded), the first `level_draws` of them (default all; 0: none) with the every-code
+    transient; write_waves: their transients written too."""
+    from .comparator import read_waves
+
+    require_kit()
+    folder = folder or f"dac/codes/{corner.name}_{samples}"
+    values = bench_values(corner, samples, seed, level_draws, settings, write_waves)
+    n_draws, n_level = max(1, samples), int(values["level_draws"])
+    run = run_bench(CODES_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    rows = ngspice.read_table(run.result_file("_codes"), CODE_COLUMNS) if n_level else []
+    droop = ngspice.read_table(run.result_file("_droop"), DROOP_COLUMNS) if n_level else []
+    retrack = ngspice.read_table(run.result_file("_retrack"), RETRACK_COLUMNS) if n_level else []
+    cal = ngspice.read_table(run.result_file("_cal"), CAL_COLUMNS) if n_level else []
+    ac = ngspice.read_table(run.result_file("_ac"), AC_COLUMNS)
+    summary = ngspice.read_table(run.result_file(), SUMMARY_COLUMNS)
+    ncodes = 2 ** BITS
+    if len(summary) != 1 or int(summary[0]["ndraws"]) != n_draws or len(rows) != n_level * ncodes or \
+            len(ac) != n_draws * (BITS + 2) or len(retrack) != n_level or len(cal) != n_level:
+        raise SlopePairError(f"codes bench wrote {len(summary)} summaries, {len(rows)} code rows, {len(ac)} AC rows; "
+                             f"expected 1 ({n_draws} draws), {n_level * ncodes}, {n_draws * (BITS + 2)} "
+                             f"({run.run_dir})")
+    draws = []
+    for k in range(n_draws):
+        states = [r for r in ac if int(r["k"]) == k]
+        if [int(r["state"]) for r in states] != list(range(BITS + 2)):
+            raise SlopePairError(f"codes bench draw {k}: AC states out of order ({run.run_dir})")
+        codes = None
+        if k < n_level:
+            mine = [r for r in rows if int(r["k"]) == k]
+            if [int(r["c"]) for r in mine] != list(range(ncodes)):
+                raise SlopePairError(f"codes bench draw {k}: codes out of order ({run.run_dir})")
+            codes = {col: np.array([r[col] for r in mine]) for col in CODE_COLUMNS}
+        draws.append(Draw(corner, k, codes, [r for r in droop if int(r["k"]) == k],
+                          {col: np.array([r[col] for r in states]) for col in AC_COLUMNS},
+                          retrack[k] if k < n_level else None, cal[k] if k < n_level else None))
+    waves = droop_waves = None
+    if write_waves and n_level:
+        waves = read_waves(run.result_file("_wave"))
+        droop_waves = read_waves(run.result_file("_droopwave"))
+        if len(waves) != n_level or len(droop_waves) != n_level * len(DROOP_CASES):
+            raise SlopePairError(f"codes bench wrote {len(waves)} every-code and {len(droop_waves)} droop waveforms "
+                                 f"for {n_level} level draws ({run.run_dir})")
+    return CodesRun(corner, samples, draws, run.run_dir, summary[0], waves, droop_waves)
+
+
+def codes_corners(dut: Path, corners: list, samples: int = 0, seed: int = 1, folder: str = "dac/codes",
+                  level_draws: int = None) -> dict:
+    """codes_bench at every corner, in parallel (corners.run_all; one ngspice thread each): {corner name: CodesRun}.
+    The DUT netlist must exist already (dut_netlist), so the jobs do not netlist it at the same time."""
+    jobs = list(corners)
+    runs = run_all(jobs, lambda c: codes_bench(dut, c, samples, seed, f"{folder}/{c.name}_{samples}", level_draws))
+    return {c.name: r for c, r in zip(jobs, runs)}
+
+
+# ---------------------------------------------------------------- conversion energy (transistor level)
+# The energy bench (cace/templates/dac_energy_tb.sch): one transient a code, the plain SAR's trial sequence as the hand
+# model conversion_energy counts it (bit i set at its trial, cleared half a trial later on a 0 decision; every bit
+# cleared at the end; then the reset), vin = 0 so the hold array's bottom plate never moves: the DAC alone switches,
+# plus the reset, track and hold inverters, which a baseline transient without trials measures. The code set
+# 8 + 16 j (j < 16): its hand-model mean is 0.085 % below the mean over all 256 codes (every bit 0 and 1 equally
+# often; 17 j gave -0.68 %). t_trial 100 ns: the array settles in under 17 ns (README, settling); the charge does not
+# depend on the timing once settled.
+ENERGY = {"t_start": 100e-9, "t_gap": 10e-9, "t_edge": 1e-9, "t_trial": 100e-9, "t_tail": 200e-9,
+          "code_first": 8, "code_step": 16, "code_count": 16}
+ENERGY_NUMERICS = {"reltol": 1e-5, "t_max_step": 20e-9}
+ENERGY_CODE_COLUMNS = ["code", "q", "e", "vpre", "vmsb"]
+ENERGY_SUMMARY = ["e_mean", "e_base", "ncodes", "vpre", "vmsb"]
+
+
+def energy_codes(settings: dict = None) -> list:
+    """The code set of the energy bench."""
+    s = {**ENERGY, **(settings or {})}
+    return [int(s["code_first"] + j * s["code_step"]) for j in range(int(s["code_count"]))]
+
+
+def energy_values(corner: Corner, settings: dict = None) -> dict:
+    """Every placeholder of the energy bench (nominal devices)."""
+    return {**corner_values(corner, mismatch=False),
+            **{k: fmt(v) for k, v in {**ENERGY, **ENERGY_NUMERICS, **LOAD, **(settings or {})}.items()},
+            "bits": str(BITS)}
+
+
+@dataclass
+class EnergyRun:
+    corner: Corner
+    summary: dict  # ENERGY_SUMMARY
+    codes: list  # rows of ENERGY_CODE_COLUMNS, the baseline (code -1) first
+    waves: list  # per transient (baseline first): {"time", "i(vdd)"}
+    run_dir: Path
+
+    def figure(self) -> float:
+        """dac.energy_per_conversion: the mean over the code set of VDD x the charge drawn in one conversion cycle
+        (ngspice integ), the reset, track and hold inverters included."""
+        return float(self.summary["e_mean"])
+
+    def top_parasitic(self) -> float:
+        """C_p (F) of the DAC's top plate from the bench's own MSB step: g = (vpre - vmsb) / (VDD / 2) =
+        C_total / (C_total + C_p) with C_total = 256 nominal units (255 and the dummy)."""
+        vdd = self.corner.vdd
+        step = self.summary["vpre"] - self.summary["vmsb"]
+        units = 2 ** BITS * mim_capacitance()
+        return float(units * (vdd / 2) / step - units)
+
+
+def energy_bench(dut: Path, corner: Corner, folder: str = None, settings: dict = None) -> EnergyRun:
+    """One ngspice run of the energy bench at `corner` (nominal devices)."""
+    from .comparator import read_waves
+
+    require_kit()
+    folder = folder or f"dac/energy/{corner.name}"
+    values = energy_values(corner, settings)
+    run = run_bench(ENERGY_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    summary = ngspice.read_table(run.result_file(), ENERGY_SUMMARY)
+    codes = ngspice.read_table(run.result_file("_codes"), ENERGY_CODE_COLUMNS)
+    waves = read_waves(run.result_file("_wave"))
+    want = [-1] + energy_codes(settings)
+    if len(summary) != 1 or [int(r["code"]) for r in codes] != want or len(waves) != len(want):
+        raise SlopePairError(f"energy bench wrote {len(summary)} summaries, codes {[int(r['code']) for r in codes]}, "
+                             f"{len(waves)} waveforms; expected 1, {want}, {len(want)} ({run.run_dir})")
+    return EnergyRun(corner, summary[0], codes, waves, run.run_dir)
+
+
+# ---------------------------------------------------------------- the block's suite: every row at a corner set
+BLOCK = "dac"
+# Monte Carlo draws a corner (issue 8): 30 in CI, 200 in the long form. An AC-only draw costs about 0.1 s, so the
+# DAC keeps the issue's 30 where the comparator's CI form holds 12 (spec monte_carlo.samples).
+DAC_SAMPLES = {"ci": 30, "full": 200}
+LEVEL_DRAWS = 1  # Monte Carlo draws that also run the every-code transient (the first): 30 s each
+ROWS = ("dac.dnl", "dac.inl", "dac.gain_error", "dac.sh_pedestal", "dac.sh_droop", "dac.settling_time",
+        "dac.energy_per_conversion")  # dac.area is the layout's (bounding box of the extracted cell)
+
+
+@dataclass
+class DacResults:
+    view: str
+    corner_set: str
+    samples: int
+    nominal: dict  # corner name -> CodesRun, nominal devices, every code, waveforms written
+    mc: dict  # corner name -> CodesRun, `samples` draws, the first LEVEL_DRAWS with the every-code transient
+    energy: dict  # corner name -> EnergyRun
+    verdicts: list  # (corner, Verdict, binding)
+    settings: dict = field(default_factory=dict)  # the codes bench's settings beyond STEP (t_droop)
+    dut: Path = None  # the DUT netlist the benches ran
+
+
+def mc_figures(run: CodesRun) -> dict:
+    """dac.dnl, dac.inl (mean + 3 sigma over the draws of each draw's worst |DNL|, |INL|, AC weights: method 2) and
+    dac.gain_error (the draws' gain error of largest magnitude, AC weights) of a Monte Carlo run."""
+    lins = ac_linearity([d.weights() for d in run.draws], run.corner.vdd)
+    lsb = run.corner.vdd / 2 ** BITS
+    return {"dac.dnl": mean_3sigma([x.dnl_worst for x in lins]), "dac.inl": mean_3sigma([x.inl_worst for x in lins]),
+            "dac.gain_error": worst_magnitude([x.lsb_fit / lsb - 1 for x in lins])}
+
+
+def nominal_figures(run: CodesRun) -> dict:
+    """dac.sh_pedestal, dac.sh_droop, dac.settling_time of a nominal run (its one draw's settled levels: method 1)."""
+    fig = run.draws[0].figures()
+    return {"dac.sh_pedestal": abs(fig["offset"]), "dac.sh_droop": fig["droop"], "dac.settling_time": fig["settling"]}
+
+
+def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: int = None, spec: Spec = None,
+                record: bool = True, folder: str = "dac") -> DacResults:
+    """Every DAC bench at every corner of `corner_set` on the view's DUT netlist: the codes bench with nominal devices
+    (every code, droop, re-track, calibration, AC weights; waveforms for the second methods), the codes bench's
+    Monte Carlo (`samples` draws, default DAC_SAMPLES["ci"]: AC weights every draw, the every-code transient on the
+    first), and the energy bench; one corners.run_all pool. Each row measured is checked with Spec.check and
+    (record=True) stored for the unmet list. Run folders build/runs/<folder>/<view>/..."""
+    from ..spec import VIEWS
+
+    require_kit()
+    if view not in VIEWS:
+        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
+    spec = spec or Spec()
+    dut = Path(dut_netlist).resolve()
+    if not dut.is_file():
+        raise SlopePairError(f"no DUT netlist {dut}")
+    if corner_set not in spec.corner_sets:
+        raise SlopePairError(f"unknown corner set `{corner_set}`")
+    samples = int(samples or DAC_SAMPLES["ci"])
+    if samples < 2:
+        raise SlopePairError(f"the Monte Carlo statistic needs at least 2 draws, not {samples}")
+    corners = spec.corner_set(corner_set)
+    # the droop row's hold time is the spec's condition
+    settings = {"t_droop": float(spec.rows["dac.sh_droop"].conditions["t_hold"])}
+    root = f"{folder}/{view}"
+    jobs = [(kind, c) for kind in ("mc", "nominal", "energy") for c in corners]  # longest first
+
+    def run_job(job):
+        kind, corner = job
+        if kind == "mc":
+            return codes_bench(dut, corner, samples, spec.seed, f"{root}/mc/{corner.name}_{samples}",
+                               min(LEVEL_DRAWS, samples), settings)
+        if kind == "nominal":
+            return codes_bench(dut, corner, 0, spec.seed, f"{root}/nominal/{corner.name}", None, settings,
+                               write_waves=True)
+        return energy_bench(dut, corner, f"{root}/energy/{corner.name}")
+
+    done = run_all(jobs, run_job)
+    by_kind = {"mc": {}, "nominal": {}, "energy": {}}
+    for (kind, corner), result in zip(jobs, done):
+        by_kind[kind][corner.name] = result
+    verdicts = []
+    for corner in corners:
+        figures = {**mc_figures(by_kind["mc"][corner.name]), **nominal_figures(by_kind["nominal"][corner.name]),
+                   "dac.energy_per_conversion": by_kind["energy"][corner.name].figure()}
+        for row_id, value in figures.items():
+            row = spec.rows[row_id]
+            # a row's `corners` are those CI must measure; every corner run is checked (as the comparator's)
+            if view not in row.views:
+                continue
+            verdict = spec.check(row_id, value)
+            verdicts.append((corner.name, verdict, row.binding))
+            if record:
+                record_result(BLOCK, view, corner.name, row_id, value, _detail(row_id, by_kind, corner.name, samples))
+    return DacResults(view, corner_set, samples, by_kind["nominal"], by_kind["mc"], by_kind["energy"], verdicts,
+                      settings, dut)
+
+
+def energy_network(dut: Path, run: "EnergyRun") -> CapNetwork:
+    """The charge model of the DUT netlist's capacitors at the energy run's supply, the top plates' capacitance to
+    ground fitted to the run's own MSB step."""
+    caps = netlist_capacitors(dut)
+    vdd = run.corner.vdd
+    return CapNetwork(caps, vdd, fit_top_capacitance(caps, vdd, run.summary["vpre"] - run.summary["vmsb"]))
+
+
+def _detail(row_id: str, by_kind: dict, corner: str, samples: int) -> dict:
+    if row_id in ("dac.dnl", "dac.inl", "dac.gain_error"):
+        run = by_kind["mc"][corner]
+        lins = ac_linearity([d.weights() for d in run.draws], run.corner.vdd)
+        return {"samples": samples, "level_draws": len(run.level_draws), "run": str(run.run_dir),
+                "dnl_worst_per_draw": [x.dnl_worst for x in lins], "inl_worst_per_draw": [x.inl_worst for x in lins]}
+    if row_id == "dac.energy_per_conversion":
+        run = by_kind["energy"][corner]
+        return {"codes": energy_codes(), "baseline": run.summary["e_base"], "c_p": run.top_parasitic(),
+                "run": str(run.run_dir)}
+    run = by_kind["nominal"][corner]
+    return {"figures": run.draws[0].figures(), "run": str(run.run_dir)}
+
+
+def cross_checks(res: DacResults, spec: Spec = None) -> list:
+    """Every reported figure against its second method (module notes; the tolerances' measurements above)."""
+    out = []
+    for name, mc in res.mc.items():
+        nominal, energy = res.nominal[name], res.energy[name]
+        vdd, lsb = mc.corner.vdd, mc.corner.vdd / 2 ** BITS
+        tag = f"{res.view} {name}"
+        # DNL and INL code by code, settled levels vs AC weights: nominal devices and each Monte Carlo level draw
+        out += agreement(f"{tag} nominal", nominal.draws[0].edges_levels(), nominal.draws[0].edges_weights())
+        for draw in mc.level_draws:
+            out += agreement(f"{tag} draw {draw.index}", draw.edges_levels(), draw.edges_weights())
+        lins = ac_linearity([d.weights() for d in mc.draws], vdd)
+        figures = mc_figures(mc)
+        levels = {d.index: endpoint_linearity(d.edges_levels()) for d in mc.level_draws}
+        for row, col, pos in (("dac.dnl", "dnl", 0), ("dac.inl", "inl", 1)):
+            out.append(statistic_check(f"{tag}: {row} vs the level draws' own", figures[row],
+                                       [getattr(x, f"{col}_worst") for x in lins],
+                                       {k: float(np.nanmax(np.abs(v[pos]))) for k, v in levels.items()}))
+            out.append(close(f"{tag}: {row} vs the bench's summary", figures[row], mc.summary[col],
+                             abs_=SUMMARY_LSB, unit=" LSB"))
+        # gain error: levels vs AC on every level draw; the worst rebuilt; ngspice's summary
+        d_nom = nominal.draws[0]
+        for label, draw in [("nominal", d_nom)] + [(f"draw {d.index}", d) for d in mc.level_draws]:
+            out.append(close(f"{tag} {label}: gain error levels vs AC",
+                             endpoint_linearity(draw.edges_levels())[2] / lsb - 1,
+                             ac_linearity([draw.weights()], vdd)[0].lsb_fit / lsb - 1, abs_=GAIN_AGREE))
+        out.append(worst_gain_check(f"{tag}: dac.gain_error vs the draws", figures["dac.gain_error"],
+                                    [x.lsb_fit / lsb - 1 for x in lins]))
+        out.append(close(f"{tag}: dac.gain_error vs the bench's summary", figures["dac.gain_error"],
+                         mc.summary["gain_error"], abs_=SUMMARY_GAIN))
+        # pedestal, droop, settling (nominal devices)
+        nfig = nominal_figures(nominal)
+        g = d_nom.gain()
+        out.append(pedestal_check(f"{tag}: dac.sh_pedestal vs code 0 and the AC weight", nfig["dac.sh_pedestal"],
+                                  vdd, d_nom.weights()[0], d_nom.codes["h"][0], d_nom.codes["d"][0], d_nom.ac_gain()))
+        step = {**STEP, **res.settings}
+        t1 = step["t_sample"] + 2 * step["t_gap"] + step["t_settle"]
+        out += droop_checks(tag, nfig["dac.sh_droop"], d_nom.droop, nominal.droop_waves[:len(d_nom.droop)], t1,
+                            t1 + step["t_droop"], g, lsb)
+        out += settling_checks(tag, nfig["dac.settling_time"], d_nom.codes, nominal.waves[0], step)
+        for row, col, tol in (("dac.sh_pedestal", "pedestal", PRINT_LSB), ("dac.sh_droop", "droop", PRINT_LSB),
+                              ("dac.settling_time", "settling", 1e-12)):
+            out.append(close(f"{tag}: {row} vs the bench's summary", nfig[row], nominal.summary[col], abs_=tol))
+        # energy: the charge model of the DUT netlist's capacitors
+        network = energy_network(res.dut, energy)
+        out += energy_checks(tag, energy.figure(), energy.codes, energy.waves,
+                             [network.energy(int(r["code"])) for r in energy.codes[1:]])
+    return out
+
+
+def format_results(res: DacResults, spec: Spec) -> str:
+    """A short text table of every measured row per corner."""
+    lines = [f"dac_sh, {res.view} view, corner set {res.corner_set}, {res.samples} Monte Carlo draws a corner"]
+    for corner, verdict, binding in sorted(res.verdicts, key=lambda v: (v[1].row, v[0])):
+        lines.append(f"  {'PASS' if verdict.passed else 'FAIL'} [{'binding' if binding else 'stretch'}] {corner}: "
+                     f"{verdict.text}")
+    return "\n".join(lines)
+
+
+def datasheet_notes(results: dict, spec: Spec) -> str:
+    """Markdown beyond the rows, from {view: DacResults}: per corner and view the nominal devices' linearity by both
+    methods, g and C_p, the re-track and calibration levels, and the energy against the hand model."""
+    from ..spec import VIEWS
+
+    views = [v for v in VIEWS if v in results]
+    if not views:
+        return ""
+    corners = spec.corner_set(results[views[0]].corner_set)
+    out = ["## Nominal devices, both methods, and the energy against the charge model", "",
+           "Method 1: settled levels of every code (transient); method 2: bit weights by AC (the rows' Monte Carlo "
+           "uses method 2 on every draw). g = C_total / (C_total + C_p) from the hold's levels.", "",
+           "| corner | view | DNL / INL, levels | DNL / INL, AC | gain error | g | C_p (MSB step, as an ideal array) | "
+           "re-track | "
+           "calibration level | energy: bench / charge model + baseline |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for view in views:
+            res = results[view]
+            if corner.name not in res.nominal:
+                continue
+            d0 = res.nominal[corner.name].draws[0]
+            f = d0.figures()
+            lin = ac_linearity([d0.weights()], corner.vdd)[0]
+            en = res.energy[corner.name]
+            network = energy_network(res.dut, en)
+            c_p = en.top_parasitic()
+            hand = np.mean([network.energy(c) for c in energy_codes()])
+            out.append(f"| {corner.name} | {view} | {f['dnl']:.4f} / {f['inl']:.4f} LSB | {lin.dnl_worst:.4f} / "
+                       f"{lin.inl_worst:.4f} LSB | {f['gain_error']:+.2e} | {f['g']:.4f} | {c_p * 1e15:.1f} fF | "
+                       f"{f['retrack']:.3f} V | {f['cal_level']:.4f} VDD | {en.figure() * 1e12:.3f} / "
+                       f"{(hand + en.summary['e_base']) * 1e12:.3f} pJ |")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- CACE datasheet (blocks/dac/cace/dac_sh.yaml)
+# Written from spec/spec.yaml (limits, corners) and this module's bench settings, as the comparator's is
+# (slope_pair.benches.cace_datasheet): one parameter a (family, CI corner), stretch rows shown with `fail: false`.
+# CACE runs the quick forms: the codes bench with nominal devices (pedestal, settling, droop), a short Monte Carlo of
+# CACE_SAMPLES draws on the AC weights alone (DNL, INL, gain error: its statistic over 4 draws is a smoke test; the
+# figures of record come from measure_dac), and the energy bench.
+CACE_DIR = BLOCK_DIR / "cace"
+CACE_DATASHEET = CACE_DIR / "dac_sh.yaml"
+CACE_SPICEINIT = CACE_DIR / "spiceinit"  # CACE's own .spiceinit lacks num_threads=1
+CACE_SAMPLES = 4
+CACE_FAMILIES = {
+    "linearity_mc": {
+        "template": CODES_TB, "variables": ["dnl", "inl", "gain_error", None, None, None, None],
+        "rows": {"dnl": "dac.dnl", "inl": "dac.inl", "gain_error": "dac.gain_error"},
+        "what": f"DNL and INL (mean + 3 sigma of each draw's worst code) and the gain error of largest magnitude, from "
+                f"the bit weights by AC, a short Monte Carlo of {CACE_SAMPLES} draws (ours: 30 a corner in CI, 200 in "
+                "the long form)"},
+    "levels": {
+        "template": CODES_TB, "variables": [None, None, None, "pedestal", "settling", "droop", None],
+        "rows": {"pedestal": "dac.sh_pedestal", "settling": "dac.settling_time", "droop": "dac.sh_droop"},
+        "what": "every code's settled levels with nominal devices: the sample's pedestal (|T_1 / LSB - 1|), the worst "
+                "settling time of both nodes, the worst droop of vhold - vdac over the hold time"},
+    "energy": {
+        "template": ENERGY_TB, "variables": ["e_mean", None, None, None, None],
+        "rows": {"e_mean": "dac.energy_per_conversion"},
+        "what": "supply energy of a plain SAR conversion, averaged over the code set, nominal devices"},
+}
+CACE_PINS = {
+    "VDD": ("power", "inout", "supply"), "VSS": ("ground", "inout", "ground"),
+    "vin": ("signal", "input", "the input, 0 .. VDD"),
+    **{f"d{i}": ("signal", "input", f"DAC code bit {i} (1: its bottom plates at VSS)") for i in range(BITS)},
+    "rst": ("signal", "input", "1: both top plates at VDD; the falling edge is the sample"),
+    "trk": ("signal", "input", "1: the hold array's bottom plate follows vin"),
+    "hold": ("signal", "input", "1: the hold array's bottom plate at VSS"),
+    "cal": ("signal", "input", "1: vdac tied to vhold (calibration)"),
+    "vdac": ("signal", "output", "VDD - g VDD code / 256; to the comparator's inp"),
+    "vhold": ("signal", "output", "VDD - g vin; to the comparator's inn"),
+}
+
+
+def cace_values(family: str, corner: Corner, spec: Spec) -> dict:
+    """Every placeholder of the family's bench (not CACE's reserved names), as strings."""
+    settings = {"t_droop": float(spec.rows["dac.sh_droop"].conditions["t_hold"])}
+    if family == "linearity_mc":
+        return bench_values(corner, CACE_SAMPLES, spec.seed, 0, settings)
+    if family == "levels":
+        return bench_values(corner, 0, spec.seed, 1, settings)
+    return energy_values(corner)
+
+
+def cace_datasheet(spec: Spec = None) -> dict:
+    from .cace_datasheet import document, parameter
+
+    spec = spec or Spec()
+    params = {}
+    for family, fam in CACE_FAMILIES.items():
+        for corner in spec.corner_set("ci"):
+            rows = {var: spec.rows[r] for var, r in fam["rows"].items()
+                    if corner.name in spec.rows[r].corners and "schematic" in spec.rows[r].views}
+            if not rows:
+                continue
+            params[f"{family}_{corner.name}"] = parameter(family, fam, corner, rows, CACE_SPICEINIT.name,
+                                                          cace_values(family, corner, spec))
+    return document(CELL, "8-bit MIM charge-redistribution DAC and input sample-and-hold of slope-pair", "dac",
+                    CACE_PINS, params)
+
+
+def cace_text(spec: Spec = None) -> str:
+    from .cace_datasheet import generated_text
+
+    return generated_text("python -m slope_pair.benches.dac --write-cace", "slope_pair/benches/dac.py",
+                          CACE_DATASHEET.name, cace_datasheet(spec))
+
+
+def format_draw(run: CodesRun, draw: Draw) -> str:
+    """One line of a draw's figures: method 1's for a level draw, method 2's worst DNL and INL for every draw."""
+    from ..model.transfer import linearity
+
+    lin = linearity(draw.edges_weights())
+    text = f"{run.corner.name} draw {draw.index}: AC weights DNL {lin.dnl_worst:.4f} INL {lin.inl_worst:.4f} LSB"
+    if draw.codes is not None:
+        f = draw.figures()
+        text += (f"; levels DNL {f['dnl']:.4f} INL {f['inl']:.4f} LSB, gain error {f['gain_error']:+.2e}, offset "
+                 f"{f['offset']:+.4f} LSB, settling {f['settling'] * 1e9:.1f} ns, droop {f['droop']:.4f} LSB, pedestal "
+                 f"H/D {f['pedestal_h'] * 1e3:.2f}/{f['pedestal_d'] * 1e3:.2f} mV, re-track {f['retrack']:.3f} V, "
+                 f"calibration level {f['cal_level']:.4f} VDD (|vdac - vhold| {f['cal_diff'] * 1e6:.1f} uV), g {f['g']:.4f}")
+    return text
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+
+    from ..ngspice import SPICEINIT
+    from ..runs import write_atomic
+
+    parser = argparse.ArgumentParser(prog="python -m slope_pair.benches.dac",
+                                     description="The DAC's benches (dac_sh) at the CI corners, or its CACE datasheet.")
+    parser.add_argument("--suite", action="store_true",
+                        help="every row: measure_dac on the schematic (or --dut), recorded, with its second methods")
+    parser.add_argument("--dut", type=Path, help="DUT netlist for --suite (default: the schematic, netlisted)")
+    parser.add_argument("--view", default="schematic", help="the view --dut is (schematic or extracted)")
+    parser.add_argument("--form", choices=["ci", "full"], default="ci", help="--suite: 30 or 200 draws a corner")
+    parser.add_argument("--no-record", action="store_true", help="--suite: do not store the figures in build/results")
+    parser.add_argument("--samples", type=int, default=0, help="Monte Carlo draws a corner (0: nominal devices)")
+    parser.add_argument("--level-draws", type=int, default=None,
+                        help="draws that also run the every-code transient (default all; the rest: AC weights only)")
+    parser.add_argument("--corners", default="ci", help="corner set of spec/spec.yaml (default ci)")
+    parser.add_argument("--folder", default="dac/codes", help="run folder under build/runs/")
+    group = parser.add_mutually_exclusive_group()
+    group.add_argument("--write-cace", action="store_true", help=f"write {CACE_DATASHEET.name} and its spiceinit")
+    group.add_argument("--check-cace", action="store_true", help="exit 1 when the CACE datasheet is out of date")
+    args = parser.parse_args(argv)
+    try:
+        spec = Spec()
+        if args.write_cace or args.check_cace:
+            wanted = cace_text(spec)
+            if args.write_cace:
+                write_atomic(CACE_DATASHEET, wanted)
+                write_atomic(CACE_SPICEINIT, SPICEINIT)
+                print(f"wrote {CACE_DATASHEET}")
+                return 0
+            stale = [p for p, want in ((CACE_DATASHEET, wanted), (CACE_SPICEINIT, SPICEINIT))
+                     if not p.is_file() or p.read_text() != want]
+            if stale:
+                print(f"out of date: {stale[0]} (run python -m slope_pair.benches.dac --write-cace)", file=sys.stderr)
+                return 1
+            return 0
+        if args.suite:
+            dut = args.dut or dut_netlist(f"{args.folder}/dut")
+            res = measure_dac(args.view, dut, args.corners, DAC_SAMPLES[args.form], spec, record=not args.no_record,
+                              folder=args.folder)
+            print(format_results(res, spec))
+            checks = cross_checks(res, spec)
+            for check in checks:
+                print(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+            return 0 if checks and all(c.ok for c in checks) else 1
+        dut = dut_netlist(f"{args.folder}/dut")
+        runs = codes_corners(dut, spec.corner_set(args.corners), args.samples, spec.seed, args.folder,
+                             args.level_draws)
+        ok = True
+        for run in runs.values():
+            for draw in run.draws:
+                print(format_draw(run, draw))
+            for check in run.checks():
+                ok &= check.ok
+                print(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+        return 0 if ok else 1
+    except SlopePairError as exc:
+        print(str(exc).splitlines()[0], file=sys.stderr)
+        return exc.exit_code
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,583 @@
+"""The DAC and sample-and-hold (blocks/dac): the arithmetic of both linearity methods, every second method's check fed
+planted numbers (just inside and just past its tolerance, a factor of 2, a swapped bit, min for max), the hand
+analysis's energy and mismatch arithmetic, the CACE datasheet against the spec, the planted schematic fault's
+arithmetic; and (slow) the block's suite on each view at the CI corners (every row measured, recorded and agreeing
+with its second method), the MSB capacitor halved failing dac.dnl, and CACE's tt parameters."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from slope_pair import REPO
+from slope_pair.agree import sample_sigma
+from slope_pair.benches import dac as D
+from slope_pair.blocks import load_block
+from slope_pair.model.transfer import linearity
+from slope_pair.ngspice import SPICEINIT
+from slope_pair.spec import Spec, load_results
+
+SPEC = Spec()
+
+VDD = 1.8
+LSB = VDD / 256
+IDEAL_W = 2.0 ** np.arange(8) / 256
+
+
+def _ideal_edges():
+    edges = np.arange(256) * LSB
+    edges[0] = np.nan
+    return edges
+
+
+# ------------------------------------------------------------------------------------------------ arithmetic
+def test_endpoint_linearity_of_ideal_edges_is_zero():
+    dnl, inl, lsb_fit = D.endpoint_linearity(_ideal_edges())
+    assert lsb_fit == pytest.approx(LSB, rel=1e-12)
+    assert np.nanmax(np.abs(dnl)) < 1e-9 and np.nanmax(np.abs(inl)) < 1e-9
+    assert math.isnan(dnl[0]) and math.isnan(dnl[255]) and math.isnan(inl[0])
+
+
+def test_endpoint_linearity_of_one_moved_edge():
+    edges = _ideal_edges()
+    edges[100] += 0.3 * LSB  # an interior edge: the endpoint fit is unchanged
+    dnl, inl, _ = D.endpoint_linearity(edges)
+    assert dnl[99] == pytest.approx(0.3, abs=1e-9) and dnl[100] == pytest.approx(-0.3, abs=1e-9)
+    assert inl[100] == pytest.approx(0.3, abs=1e-9) and abs(inl[99]) < 1e-9 and abs(inl[101]) < 1e-9
+
+
+def test_endpoint_linearity_is_the_behavioural_views_definition():
+    rng = np.random.default_rng(8)
+    edges = _ideal_edges() + rng.normal(0, 0.2 * LSB, 256)
+    dnl, inl, lsb_fit = D.endpoint_linearity(edges)
+    model = linearity(edges)
+    assert lsb_fit == pytest.approx(model.lsb_fit, rel=1e-12)
+    assert np.allclose(dnl[1:255], model.dnl[1:255], atol=1e-12) and np.allclose(inl[1:], model.inl[1:], atol=1e-12)
+
+
+def test_edges_from_levels_recovers_planted_dac_errors():
+    """A hold node falling as VDD - g vin (g = 0.85) and a DAC whose code k sits e_k LSB off: T_k - k LSB = e_k."""
+    g = 0.85
+    vin = np.arange(256) * LSB
+    errors = np.random.default_rng(2).normal(0, 0.05, 256)
+    h = VDD - g * vin + 2e-3  # a pedestal on both nodes cancels
+    d = VDD - g * (vin + errors * LSB) + 2e-3
+    edges = D.edges_from_levels(vin, d, h)
+    assert np.allclose((edges[1:] - vin[1:]) / LSB, errors[1:], atol=1e-9)
+
+
+def test_edges_from_levels_with_the_layouts_couplings():
+    """vdac falling with the input as e vin (the hold's bottom plate coupling into it, e = 0.05) and vhold moved by the
+    code (the bottom-plate wiring's coupling, c_k): method 1 takes both slopes before the code (d_hold, h_hold), g - e;
+    the slope of the settled vhold (after the code) or ignoring d_hold moves the edges."""
+    g, e = 0.85, 0.05
+    vin = np.arange(256) * LSB
+    rng = np.random.default_rng(3)
+    errors = rng.normal(0, 0.05, 256)
+    coupling = -1e-4 * (np.arange(256) >> 7) - 2e-5 * ((np.arange(256) >> 6) & 1)  # bits 7 and 6 pull vhold down
+    d_hold = VDD + 2e-3 - e * vin
+    h_hold = VDD + 2e-3 - g * vin
+    h = h_hold + coupling
+    # code k's level, measured at vin_k: vhold - vdac crosses zero at vin = (k + errors_k) LSB with slope g - e
+    d = h - (g - e) * errors * LSB
+    edges = D.edges_from_levels(vin, d, h, d_hold, h_hold)
+    assert np.allclose((edges[1:] - vin[1:]) / LSB, errors[1:], atol=1e-9)
+    for wrong in (D.edges_from_levels(vin, d, h), D.edges_from_levels(vin, d, h, d_hold)):
+        assert not np.allclose((wrong[1:] - vin[1:]) / LSB, errors[1:], atol=1e-5)
+
+
+def test_weights_with_coupling_between_the_arrays():
+    """Bit i's plates move vdac by a_i and vhold by b_i; the hold's plate moves vhold by g and vdac by e: the edge of
+    code k is where g T - e T = VDD sum_i b_i(k) (a_i - b_i)."""
+    a = 0.846 * IDEAL_W * 1.01
+    b = 0.02 * IDEAL_W[::-1]
+    g, e, p = 0.80, 0.06, 1e-4
+    td = np.concatenate(([p + e, p], p + e + a))  # state 0 hold (the hold's plate moves), 1 track, 2 + i bit i too
+    th = np.concatenate(([p + g, p], p + g + b))
+    w = D.weights_from_ac(td, th)
+    assert np.allclose(w, (a - b) / (g - e), rtol=1e-12)
+
+
+def test_weights_and_edges_from_ac():
+    full = 0.846  # the hold array's transfer
+    td = np.concatenate(([1e-4, 1e-4], 1e-4 + full * IDEAL_W))  # a parasitic to VSS in every state
+    th = np.concatenate(([1e-4 + full, 1e-4], np.full(8, 1e-4 + full)))
+    w = D.weights_from_ac(td, th)
+    assert np.allclose(w, IDEAL_W, rtol=1e-12)
+    edges = D.edges_from_weights(w, VDD)
+    assert np.allclose(edges[1:], np.arange(1, 256) * LSB, rtol=1e-12)
+
+
+def test_bad_inputs_are_one_line_errors():
+    with pytest.raises(D.SlopePairError):
+        D.endpoint_linearity(np.arange(100.0))
+    with pytest.raises(D.SlopePairError):
+        D.weights_from_ac(np.zeros(9), np.zeros(9))
+    vin = np.arange(256) * LSB
+    with pytest.raises(D.SlopePairError):  # a hold node rising with the input
+        D.edges_from_levels(vin, VDD - vin, VDD + 0.0 * vin)
+
+
+# ------------------------------------------------------------------------------------------------ agreement
+def _agree(edges_1, edges_2):
+    return all(a.ok for a in D.agreement("planted", edges_1, edges_2))
+
+
+def test_agreement_passes_just_inside_and_fails_just_past_its_tolerance():
+    base = D.edges_from_weights(IDEAL_W, VDD)
+    for k in (2, 77, 128, 253):  # interior edges: moving one moves two DNLs and one INL by exactly as much
+        inside = base.copy()
+        inside[k] += D.AGREE_LSB * (1 - 1e-6) * LSB
+        past = base.copy()
+        past[k] += D.AGREE_LSB * (1 + 1e-6) * LSB
+        assert _agree(inside, base), k
+        assert not _agree(past, base), k
+
+
+def test_agreement_catches_a_factor_of_two_and_a_swapped_bit():
+    base = D.edges_from_weights(IDEAL_W, VDD)
+    for bit in range(8):
+        doubled = IDEAL_W.copy()
+        doubled[bit] *= 2
+        assert not _agree(base, D.edges_from_weights(doubled, VDD)), bit
+        halved = IDEAL_W.copy()
+        halved[bit] /= 2
+        assert not _agree(base, D.edges_from_weights(halved, VDD)), bit
+    for a in range(7):
+        swapped = IDEAL_W.copy()
+        swapped[[a, a + 1]] = swapped[[a + 1, a]]
+        assert not _agree(base, D.edges_from_weights(swapped, VDD)), a
+
+
+def test_agreement_never_passes_on_nan_or_a_short_set():
+    base = D.edges_from_weights(IDEAL_W, VDD)
+    bad = base.copy()
+    bad[40] = np.nan
+    assert not _agree(bad, base) and not _agree(base, bad)
+    assert not all(a.ok for a in D.agreement("x", base[:100], base[:100]))  # not 2^bits edges
+
+
+# ------------------------------------------------------------------------------------------------ hand analysis
+def test_mim_unit_from_the_kit_model():
+    # C = 2 fF/um^2 (W + 0.15)(L + 0.15); sigma = 0.47 % um / sqrt((W + 0.15)(L + 0.15))
+    assert D.mim_capacitance(1.25, 1.25) == pytest.approx(3.92e-15, rel=1e-12)
+    assert D.mim_sigma(1.25, 1.25) == pytest.approx(4.7e-3 / 1.4, rel=1e-12)
+
+
+def test_conversion_energy_worked_by_hand():
+    """Two bits (C, 2C) and a dummy C, no parasitic: code 0 costs (1 + 3/4) C VDD^2, code 3 (1 + 1/4) C VDD^2
+    (README, switching energy); one bit: C VDD^2 / 2 for either code."""
+    c = 1e-15
+    assert D.conversion_energy(0, c, 0.0, VDD, bits=2) == pytest.approx(1.75 * c * VDD ** 2, rel=1e-12)
+    assert D.conversion_energy(3, c, 0.0, VDD, bits=2) == pytest.approx(1.25 * c * VDD ** 2, rel=1e-12)
+    for code in (0, 1):
+        assert D.conversion_energy(code, c, 0.0, VDD, bits=1) == pytest.approx(0.5 * c * VDD ** 2, rel=1e-12)
+
+
+def test_average_energy_of_the_chosen_array_is_below_the_aim():
+    """The issue's aim: at most 3 pJ at tt; the chosen unit with the bench's top-plate parasitic gives about 2.1 pJ."""
+    energy = D.average_conversion_energy(D.mim_capacitance(), 182e-15, VDD)
+    assert 2.0e-12 < energy < 2.2e-12
+
+
+# ------------------------------------------------------------------------------------------------ the rows' statistics
+def test_mean_3sigma_and_worst_magnitude():
+    values = [0.1, 0.2, 0.3, 0.4]
+    assert D.mean_3sigma(values) == pytest.approx(0.25 + 3 * sample_sigma(values), rel=1e-12)
+    assert D.mean_3sigma([0.07]) == 0.07
+    assert D.mean_3sigma([]) == math.inf and D.mean_3sigma([0.1, math.nan]) == math.inf
+    assert D.worst_magnitude([1e-5, -3e-5, 2e-5]) == -3e-5 and D.worst_magnitude([]) == math.inf
+
+
+def _ok(checks):
+    checks = checks if isinstance(checks, list) else [checks]
+    return bool(checks) and all(c.ok for c in checks)
+
+
+def test_statistic_check_inside_past_factor_two_and_min_for_max():
+    rng = np.random.default_rng(30)
+    ac = list(0.05 + 0.02 * rng.standard_normal(30))
+    reported = D.mean_3sigma(ac)
+    n = len(ac)
+    # draw 0's settled-levels value moved by d moves the rebuilt statistic by d/n + 3 d-derived sigma change;
+    # the check's tolerance is on the statistic itself: find the level value at the edge numerically
+    def rebuilt(level):
+        v = [level] + ac[1:]
+        return sum(v) / n + 3 * sample_sigma(v)
+    for sign in (1, -1):
+        lo, hi = ac[0], ac[0] + sign * 1.0
+        for _ in range(200):  # bisect the level value where |rebuilt - reported| = AGREE_LSB
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if abs(rebuilt(mid) - reported) < D.AGREE_LSB else (lo, mid)
+        inside, past = ac[0] + (lo - ac[0]) * (1 - 1e-6), ac[0] + (lo - ac[0]) * (1 + 1e-6)
+        assert _ok(D.statistic_check("x", reported, ac, {0: inside}))
+        assert not _ok(D.statistic_check("x", reported, ac, {0: past}))
+    assert _ok(D.statistic_check("x", reported, ac, {0: ac[0]}))
+    assert not _ok(D.statistic_check("x", 2 * reported, ac, {0: ac[0]}))  # a factor of 2
+    minus = float(np.mean(ac) - 3 * np.std(ac, ddof=1))
+    assert not _ok(D.statistic_check("x", minus, ac, {0: ac[0]}))  # mean - 3 sigma for + 3 sigma
+    assert not _ok(D.statistic_check("x", float(np.max(ac)), ac, {0: ac[0]}))  # the largest draw for the statistic
+    assert not _ok(D.statistic_check("x", reported, ac, {}))  # no level draw: nothing compared
+    assert not _ok(D.statistic_check("x", reported, ac, {40: 0.1}))
+
+
+def test_worst_gain_check_catches_min_for_max_and_a_sign():
+    gains = [2e-5, -7e-5, 5e-5]
+    assert _ok(D.worst_gain_check("x", D.worst_magnitude(gains), gains))
+    assert not _ok(D.worst_gain_check("x", 2e-5, gains))  # the smallest magnitude
+    assert not _ok(D.worst_gain_check("x", 7e-5, gains))  # the sign lost
+    assert not _ok(D.worst_gain_check("x", 5e-5, gains))  # the largest value, not magnitude
+    assert not _ok(D.worst_gain_check("x", -7e-5, []))
+
+
+def test_pedestal_check_inside_and_past():
+    g, w0 = 0.846, 1 / 256 * (1 + 0.002)
+    h0, d0 = VDD + 2.21e-3, VDD + 2.25e-3
+    true = abs((VDD * w0 + (h0 - d0) / g) / LSB - 1)
+    assert _ok(D.pedestal_check("x", true + D.PEDESTAL_AGREE * (1 - 1e-6), VDD, w0, h0, d0, g))
+    assert not _ok(D.pedestal_check("x", true + D.PEDESTAL_AGREE * (1 + 1e-6), VDD, w0, h0, d0, g))
+    big = abs((VDD * w0 + 0.3 * LSB) / LSB - 1)  # a pedestal difference of 0.3 LSB of input
+    assert _ok(D.pedestal_check("x", big, VDD, w0, d0 + 0.3 * LSB * g, d0, g))
+    assert not _ok(D.pedestal_check("x", 2 * big, VDD, w0, d0 + 0.3 * LSB * g, d0, g))  # a factor of 2
+    assert not _ok(D.pedestal_check("x", big, VDD, w0, d0 + 0.3 * LSB * g, d0, 0.0))
+
+
+# ------------------------------------------------------------------------------------------------ droop
+def _droop_case(case, drift_lsb, g=0.846):
+    """A hold transient whose vhold - vdac drifts linearly by drift_lsb (input-referred) from t1 to t2."""
+    t = np.linspace(0, 12e-6, 601)
+    d = np.full(t.size, 1.0)
+    t1, t2 = 1.72e-6, 11.72e-6
+    h = 1.0 + 0.01 + np.clip((t - t1) / (t2 - t1), 0, 1) * drift_lsb * LSB * g
+    row = {"case": case, "d1": 1.0, "h1": 1.01, "d2": 1.0, "h2": 1.01 + drift_lsb * LSB * g}
+    return row, {"time": t, "v(vdac)": d, "v(vhold)": h}, t1, t2
+
+
+def test_droop_checks_inside_past_and_min_for_max():
+    g = 0.846
+    cases = [_droop_case(k, x) for k, x in enumerate([0.001, 0.004, 0.002])]
+    rows, waves = [c[0] for c in cases], [c[1] for c in cases]
+    t1, t2 = cases[0][2], cases[0][3]
+    assert _ok(D.droop_checks("x", 0.004, rows, waves, t1, t2, g, LSB))
+    assert D.droop_from_wave(waves[1], t1, t2, g, LSB) == pytest.approx(0.004, rel=1e-9)
+    # one case's meas moved just inside / past the tolerance
+    for scale, ok in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        moved = [dict(r) for r in rows]
+        moved[0]["h2"] += D.PRINT_LSB * scale * LSB * g
+        reported = max(abs((r["h2"] - r["d2"]) - (r["h1"] - r["d1"])) / g / LSB for r in moved)
+        assert _ok(D.droop_checks("x", reported, moved, waves, t1, t2, g, LSB)) is ok
+    big = [_droop_case(k, x) for k, x in enumerate([0.01, 0.04, 0.02])]
+    rows, waves = [c[0] for c in big], [c[1] for c in big]
+    assert not _ok(D.droop_checks("x", 0.01, rows, waves, t1, t2, g, LSB))  # the best case for the worst
+    assert not _ok(D.droop_checks("x", 0.08, rows, waves, t1, t2, g, LSB))  # a factor of 2
+    assert not _ok(D.droop_checks("x", 0.04, rows, waves[:2], t1, t2, g, LSB))  # a waveform missing
+
+
+# ------------------------------------------------------------------------------------------------ settling
+STEP_TEST = {"t_step": 2e-6, "t_sample": 1.5e-6, "t_gap": 10e-9, "t_code": 50e-9, "t_guard": 5e-9}
+T_BIT = STEP_TEST["t_sample"] + 2 * STEP_TEST["t_gap"] + STEP_TEST["t_code"]  # the code's edge in a step
+
+
+def _settling_wave(taus, points=4000):
+    """An every-code waveform of len(taus) codes (code c in step c): vdac steps at the code's edge, vhold at the
+    hold's (t_code earlier), each settling exponentially with time constant taus[c] (vdac falls by c x 3 mV, vhold by
+    c x 2 mV)."""
+    t_all, d_all, h_all = [], [], []
+    for c, tau in enumerate(taus):
+        t0 = c * STEP_TEST["t_step"]
+        t = t0 + np.linspace(0, STEP_TEST["t_step"], points, endpoint=False)
+        t_bit = t0 + T_BIT
+        x = 1 - np.exp(-np.maximum(t - t_bit, 0.0) / tau)
+        xh = 1 - np.exp(-np.maximum(t - t_bit + STEP_TEST["t_code"], 0.0) / tau)
+        t_all.append(t)
+        d_all.append(1.8 - c * 3e-3 * x)
+        h_all.append(1.8 - c * 2e-3 * xh)
+    return {"time": np.concatenate(t_all), "v(vdac)": np.concatenate(d_all), "v(vhold)": np.concatenate(h_all)}
+
+
+def test_settling_from_wave_finds_the_exponential_crossing():
+    # band = step / (2 c) for a step of c x 3 mV: exp(-t / tau) = 1 / (2 c) at t = tau ln(2 c)
+    wave = _settling_wave([1e-9, 4e-9, 3e-9])
+    for c, tau in ((1, 4e-9), (2, 3e-9)):
+        t0 = c * STEP_TEST["t_step"]
+        found, gap = D.settling_from_wave(wave["time"], wave["v(vdac)"], t0 + T_BIT - 1e-9, t0 + T_BIT,
+                                          t0 + 2e-6 - 5e-9, c)
+        assert found == pytest.approx(tau * math.log(2 * c), abs=2e-11) and gap == pytest.approx(5e-10, rel=1e-6)
+
+
+def test_settling_checks_inside_past_and_min_for_max():
+    taus = [1e-9, 4e-9, 3e-9, 6e-9]
+    wave = _settling_wave(taus)
+    codes = {"c": np.arange(4.0)}
+    # the meas lines planted as the waveform's own crossings (the exponential's: tau ln(2 c), previous test)
+    found = {}
+    for node in ("v(vdac)", "v(vhold)"):
+        found[node] = [0.0]
+        for c in range(1, 4):
+            t0 = c * STEP_TEST["t_step"]
+            t_from = t0 + T_BIT - 1e-9 if node == "v(vdac)" else t0 + 1.5e-6 + 9e-9
+            found[node].append(D.settling_from_wave(wave["time"], wave[node], t_from, t0 + T_BIT,
+                                                    t0 + 2e-6 - 5e-9, c)[0])
+    exact = {"d": np.array(found["v(vdac)"]), "h": np.array(found["v(vhold)"])}
+    codes["tsd"], codes["tsh"] = exact["d"], exact["h"]
+    worst = float(max(exact["d"]))
+    assert _ok(D.settling_checks("x", worst, codes, wave, STEP_TEST))
+    gap = 2e-6 / 4000  # the synthetic waveform's point spacing: the crossing's interval
+    for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
+        moved = dict(codes, tsd=codes["tsd"].copy())
+        moved["tsd"][2] += (gap + D.SETTLE_SLACK) * scale
+        assert _ok(D.settling_checks("x", worst, moved, wave, STEP_TEST)) is ok
+    assert not _ok(D.settling_checks("x", float(min(exact["d"][1:])), codes, wave, STEP_TEST))  # min for max
+    assert not _ok(D.settling_checks("x", 2 * worst, codes, wave, STEP_TEST))  # a factor of 2
+
+
+# ------------------------------------------------------------------------------------------------ energy
+def _energy_rows(unit=D.mim_capacitance(), c_p=182e-15, base=3.7e-14, per_conversion=3.2e-14, codes=None):
+    """Energy bench lines made of the hand model, the baseline and a constant per-conversion charge of the bit
+    inverters; each waveform a constant current carrying exactly the line's charge over 1 us."""
+    codes = codes if codes is not None else D.energy_codes()
+    rows, waves = [], []
+    for code in [-1] + codes:
+        e = base + (0.0 if code < 0 else D.conversion_energy(code, unit, c_p, VDD) + per_conversion)
+        q = -e / VDD
+        rows.append({"code": float(code), "q": q, "e": e})
+        t = np.linspace(0, 1e-6, 11)
+        waves.append({"time": t, "i(vdd)": np.full(t.size, q / 1e-6)})
+    return rows, waves
+
+
+def _hand(rows, c_p=182e-15):
+    return [D.conversion_energy(int(r["code"]), D.mim_capacitance(), c_p, VDD) for r in rows[1:]]
+
+
+def test_energy_checks_pass_on_the_hand_model_and_catch_each_error():
+    unit, c_p = D.mim_capacitance(), 182e-15
+    rows, waves = _energy_rows()
+    figure = float(np.mean([r["e"] for r in rows[1:]]))
+    assert _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)))
+    assert not _ok(D.energy_checks("x", 2 * figure, rows, waves, _hand(rows)))  # a factor of 2
+    assert not _ok(D.energy_checks("x", min(r["e"] for r in rows[1:]), rows, waves, _hand(rows)))  # min for mean
+    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows, 2 * c_p)))  # C_p doubled in the model
+    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)[::-1]))  # the model's codes reversed
+    # a swapped bit: one code's line from the code with its two top bits swapped
+    swapped = [dict(r) for r in rows]
+    k = next(i for i, r in enumerate(rows) if r["code"] >= 0 and (int(r["code"]) >> 6) & 1 != (int(r["code"]) >> 7) & 1)
+    code = int(swapped[k]["code"])
+    other = (code & 0x3F) | ((code >> 7) & 1) << 6 | ((code >> 6) & 1) << 7
+    swapped[k]["e"] = rows[0]["e"] + D.conversion_energy(other, unit, c_p, VDD) + 3.2e-14
+    swapped[k]["q"] = -swapped[k]["e"] / VDD
+    waves_sw = list(waves)
+    waves_sw[k] = {"time": waves[k]["time"], "i(vdd)": np.full(11, swapped[k]["q"] / 1e-6)}
+    fig_sw = float(np.mean([r["e"] for r in swapped[1:]]))
+    assert not _ok(D.energy_checks("x", fig_sw, swapped, waves_sw, _hand(rows)))
+    # integ against the trapezoid: one line's charge just inside / past its tolerance
+    for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
+        moved = [dict(r) for r in rows]
+        moved[5]["q"] += (D.ENERGY_INTEG_REL * abs(moved[5]["q"]) + D.ENERGY_INTEG_ABS) * scale
+        names = {c.name.split(": ")[-1]: c.ok for c in D.energy_checks("x", figure, moved, waves, _hand(rows))}
+        assert names["energy integ vs trapezoid"] is ok
+    # a residual past the model's tolerance on every code (the same for all: only the model check sees it)
+    rows_big, waves_big = _energy_rows(per_conversion=(D.ENERGY_HAND_REL + 0.01) * 2.33e-12)
+    fig_big = float(np.mean([r["e"] for r in rows_big[1:]]))
+    names = {c.name.split(": ")[-1]: c.ok for c in D.energy_checks("x", fig_big, rows_big, waves_big, _hand(rows))}
+    assert not names["energy vs charge model + baseline"] and names["energy residual the same for every code"]
+    assert not _ok(D.energy_checks("x", figure, rows[1:], waves[1:], _hand(rows)[1:]))  # no baseline
+    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)[1:]))  # a model figure missing
+
+
+def test_charge_network_of_the_ideal_array_is_the_hand_model():
+    """CapNetwork on the ideal array (bit i: 2^i units to vdac, the dummy to VDD, C_p to ground) gives
+    conversion_energy for every code, and the fitted C_p reproduces its MSB step."""
+    unit, c_p = D.mim_capacitance(), 182e-15
+    caps = {(f"bb{i}", "vdac"): unit * 2 ** i for i in range(8)}
+    caps[("VDD", "vdac")] = unit
+    caps[("hb", "vhold")] = 256 * unit
+    network = D.CapNetwork(caps, VDD, c_p)
+    for code in (0, 1, 77, 128, 200, 255):
+        assert network.energy(code) == pytest.approx(D.conversion_energy(code, unit, c_p, VDD), rel=1e-12)
+    step = VDD * 128 * unit / (256 * unit + c_p)
+    assert network.msb_step() == pytest.approx(step, rel=1e-12)
+    assert D.fit_top_capacitance(caps, VDD, step) == pytest.approx(c_p, rel=1e-9)
+    # a coupling from bit 7's plates to ground costs C VDD^2 once a conversion (the clear at the end or after a 0)
+    coupled = dict(caps)
+    coupled[("VSS", "bb7")] = 100e-15
+    more = D.CapNetwork(coupled, VDD, c_p)
+    for code in (0, 200):
+        assert more.energy(code) - network.energy(code) == pytest.approx(100e-15 * VDD ** 2, rel=1e-9)
+
+
+def test_netlist_capacitors_flattens_subcircuits_and_reads_extracted_names(tmp_path):
+    hier = tmp_path / "hier.spice"
+    hier.write_text(".subckt dac_sh VDD VSS vdac vhold\nXA VDD VSS vdac arr\nC1 vdac vhold 2f\n.ends\n"
+                    ".subckt arr VDD VSS top\nXC0 top bb0 sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 MF=1 m=2\n"
+                    "XM top bb0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1\nC9 bb0 VSS 0.5f\n.ends\n")
+    caps = D.netlist_capacitors(hier)
+    assert caps == pytest.approx({("bb0", "vdac"): 2 * D.mim_capacitance(), ("vdac", "vhold"): 2e-15,
+                                  ("VSS", "bb0"): 0.5e-15})
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt dac_sh VDD VSS vdac vhold\nX0 vdac dac_sh_swb_0.bb7 sky130_fd_pr__cap_mim_m3_1 l=1.25 "
+                    "w=1.25\nC0 dac_sh_swb_0.bb7 dac_sh_swb_0.hb 5.0f\nC1 d2 d3 0\n+\n.ends\n")
+    assert D.netlist_capacitors(flat) == pytest.approx({("bb7", "vdac"): D.mim_capacitance(), ("bb7", "hb"): 5e-15})
+
+
+def test_energy_code_set_mean_is_the_uniform_mean():
+    unit = D.mim_capacitance()
+    full = D.average_conversion_energy(unit, 182e-15, VDD)
+    subset = np.mean([D.conversion_energy(c, unit, 182e-15, VDD) for c in D.energy_codes()])
+    assert abs(subset / full - 1) < 1e-3  # module notes: -0.085 %
+    assert D.energy_codes() == list(range(8, 256, 16))
+
+
+# ------------------------------------------------------------------------------------------------ CACE datasheet
+def test_cace_datasheet_is_the_one_the_spec_gives():
+    assert D.CACE_DATASHEET.read_text() == D.cace_text(SPEC), "run: python -m slope_pair.benches.dac --write-cace"
+    assert D.CACE_SPICEINIT.read_text() == SPICEINIT
+    proc = subprocess.run([sys.executable, "-m", "slope_pair.benches.dac", "--check-cace"], cwd=REPO,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+
+
+def test_cace_limits_corners_and_placeholders():
+    sheet = yaml.safe_load(D.CACE_DATASHEET.read_text())
+    covered = set()
+    for name, param in sheet["parameters"].items():
+        family = next(f for f in D.CACE_FAMILIES if name.startswith(f + "_"))
+        corner = SPEC.corners[name[len(family) + 1:]]
+        conditions = {k: str(v["typical"]) for k, v in param["conditions"].items()}
+        mismatch = family == "linearity_mc"
+        assert conditions["corner"] == (corner.mismatch_process if mismatch else corner.process)
+        assert float(conditions["temperature"]) == corner.temp and float(conditions["vdd"]) == corner.vdd
+        assert param["tool"]["ngspice"]["variables"] == D.CACE_FAMILIES[family]["variables"]
+        template = (D.CACE_DIR / "templates" / param["tool"]["ngspice"]["template"]).read_text()
+        used = set(re.findall(r"CACE\\\{([A-Za-z_][A-Za-z0-9_]*)\\\}", template))
+        assert used - {"PDK_ROOT", "PDK", "DUT_path", "simpath", "filename", "N"} == set(param["conditions"]), name
+        for variable, entry in param["spec"].items():
+            row = SPEC.rows[D.CACE_FAMILIES[family]["rows"][variable]]
+            assert entry.get("minimum", {}).get("value") == row.min and entry.get("maximum", {}).get("value") == row.max
+            for side in ("minimum", "maximum"):
+                if side in entry:
+                    assert entry[side].get("fail", True) is row.binding
+            covered.add((row.id, corner.name))
+    wanted = {(r, c) for r in D.ROWS for c in SPEC.rows[r].corners if c in SPEC.corner_sets["ci"]}
+    assert covered == wanted
+
+
+def test_cace_tt_parameters_are_one_of_each_bench_family():
+    names = list(yaml.safe_load(D.CACE_DATASHEET.read_text())["parameters"])
+    assert {n[:-len("_tt")] for n in names if n.endswith("_tt")} == set(D.CACE_FAMILIES)
+
+
+# ------------------------------------------------------------------------------------------------ the planted fault
+def test_halved_msb_fault_halves_each_msb_units_effective_area():
+    from slope_pair.schematic_faults import faulted_size
+
+    fault = load_block("dac").schematic_faults["halved_msb_cap"]
+    assert fault.devices == {"dac8": ("C7[127:0]",)}
+    w, l = faulted_size(1.25, 1.25, "cap_mim_m3_1", fault.sigma_factor)
+    assert D.mim_capacitance(w, l) == pytest.approx(D.mim_capacitance() / 2, rel=1e-12)
+    assert D.mim_sigma(w, l) == pytest.approx(D.mim_sigma() * math.sqrt(2), rel=1e-12)
+
+
+def test_the_flow_knows_the_dac_suite():
+    from slope_pair.flow import _suite
+
+    measure, checks, notes, draws = _suite("dac", long_form=False)
+    assert draws(SPEC) == D.DAC_SAMPLES["ci"] and _suite("dac", long_form=True)[3](SPEC) == D.DAC_SAMPLES["full"]
+    assert checks is D.cross_checks and notes is D.datasheet_notes and callable(measure)
+
+
+# ------------------------------------------------------------------------------------------------ transistor level
+VIEWS = ["schematic", "extracted"]
+LAYOUT_SCRIPT = load_block("dac").layout_script
+
+
+@pytest.fixture(scope="module")
+def dac_results():
+    """dac_results(view) -> measure_dac on that view at the CI corners (the CI form), run once a module, recorded."""
+    import functools
+
+    from slope_pair.flow import BlockViews
+
+    views = BlockViews("dac", "test/dac_benches/views")
+
+    @functools.cache
+    def run(view):
+        if view == "extracted" and not LAYOUT_SCRIPT.is_file():
+            pytest.skip(f"no layout script yet ({LAYOUT_SCRIPT.relative_to(REPO)}): the extracted view waits for it")
+        dut = views.schematic_netlist(False) if view == "schematic" else views.pex("c")
+        res = D.measure_dac(view, dut, "ci", D.DAC_SAMPLES["ci"], SPEC, record=True, folder="test/dac_benches")
+        print("\n" + D.format_results(res, SPEC))
+        return res
+
+    return run
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("view", VIEWS)
+def test_every_dac_row_is_measured_recorded_and_agrees_with_its_second_method(dac_results, view):
+    """The CI form (30 draws a corner, the every-code transient on the first; nominal devices; the energy bench) at
+    the CI corners: every row of the suite measured at every corner and recorded for the unmet list, and every
+    second method agreeing."""
+    res = dac_results(view)
+    measured = {(v.row, c) for c, v, _ in res.verdicts}
+    assert measured == {(r, c) for r in D.ROWS for c in SPEC.corner_sets["ci"]}
+    for c, v, _ in res.verdicts:
+        assert math.isfinite(v.value), v.text
+    recorded = {(r["row"], r["corner"]): r["value"] for r in load_results("dac") if r["view"] == view}
+    for c, v, _ in res.verdicts:
+        assert recorded[(v.row, c)] == pytest.approx(v.value, rel=1e-12), (v.row, c)
+    checks = D.cross_checks(res, SPEC)
+    for check in checks:
+        print(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+    assert checks and all(c.ok for c in checks), [f"{c.name}: {c.detail}" for c in checks if not c.ok]
+    for name, mc in res.mc.items():  # the CI form: 30 draws, the first with every code
+        assert len(mc.draws) == D.DAC_SAMPLES["ci"] and [d.index for d in mc.level_draws] == [0], name
+
+
+@pytest.mark.slow
+def test_halved_msb_capacitor_fails_dac_dnl():
+    """The MSB's 128 units at half their area (block.yaml `halved_msb_cap`): the CI form's Monte Carlo draws (the
+    spec's seed, AC weights) give bit 7 the weight of bit 6 and dac.dnl fails at tt, by our statistic and by the
+    bench's own summary (CACE's row)."""
+    from slope_pair.runs import run_dir
+    from slope_pair.schematic_faults import netlist_schematic_fault
+
+    dut = netlist_schematic_fault("dac", "halved_msb_cap", run_dir("test/dac_benches/fault_halved_msb_cap"))
+    corner = SPEC.corners["tt"]
+    run = D.codes_bench(dut, corner, D.DAC_SAMPLES["ci"], SPEC.seed, "test/dac_benches/fault_halved_msb_cap_codes",
+                        level_draws=0)
+    figures = D.mc_figures(run)
+    verdict = SPEC.check("dac.dnl", figures["dac.dnl"])
+    print(f"  halved_msb_cap: {verdict.text}; the bench's summary {run.summary['dnl']:.4g} LSB")
+    assert not verdict.passed and not SPEC.check("dac.dnl", run.summary["dnl"]).passed
+    for draw in run.draws:  # bit 7 now weighs what bit 6 does (each unit's mismatch apart)
+        w = draw.weights()
+        assert w[7] == pytest.approx(w[6], rel=0.02), draw.index
+
+
+@pytest.mark.slow
+def test_cace_tt_parameters_pass_on_the_schematic():
+    """CACE's tt parameters (one of each bench family: the short AC Monte Carlo, every code's levels, the energy)
+    end to end on the schematic; `python -m cace` on the whole sheet runs the other corners."""
+    from slope_pair.runs import run_dir
+
+    runs = run_dir("test/dac_benches/cace")
+    cace = Path(sys.executable).with_name("cace")
+    proc = subprocess.run([str(cace), D.CACE_DATASHEET.name, "-s", "schematic", "--no-progress-bar", "--no-plot",
+                           "-j", "2", "-p", "*_tt", "--run-path", str(runs)], cwd=D.CACE_DIR, env=dict(os.environ),
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = runs / "cace.log"
+    log.write_text(proc.stdout + proc.stderr)
+    summary = sorted(runs.glob("RUN_*/summary.md"))
+    print(summary[-1].read_text() if summary else proc.stdout[-4000:])
+    assert proc.returncode != 1, f"CACE tool error (log: {log})"
+    assert proc.returncode == 0, f"CACE: a spec failed (exit {proc.returncode}; log: {log})"
+    text = summary[-1].read_text()
+    passed = [line for line in text.splitlines() if "Pass" in line]
+    assert len(passed) == sum(len([r for r in f["rows"].values() if "tt" in SPEC.rows[r].corners])
+                              for f in D.CACE_FAMILIES.values())

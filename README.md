@@ -22,12 +22,33 @@ which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays
 | block | schematic | layout | DRC (Magic full + KLayout FEOL/BEOL/off-grid) | LVS (pins, sizes) | benches after extraction |
 |---|---|---|---|---|---|
 | comparator pair (`blocks/comparator`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
+| DAC and sample-and-hold (`blocks/dac`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
 | behavioural model (`slope_pair/model`) | Python view, tested (below) | | | | |
-| DAC, SAR logic, TDC, buffer | later issues | | | | |
+| SAR logic, the SAR whole, TDC, buffer | later issues | | | | |
 
 The figures per corner, before and after extraction, are in [blocks/comparator/datasheet.md](blocks/comparator/datasheet.md)
-(CI form, 12 draws a corner) and [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
-(`make signoff-long`). `make signoff-full` (45 corners) has not been run yet.
+(CI form, 12 draws a corner), [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
+(`make signoff-long`; from before issue 7's trim, not yet rerun) and [blocks/dac/datasheet.md](blocks/dac/datasheet.md)
+(`make signoff BLOCK=dac`, 30 draws a corner). `make signoff-full` (45 corners) has not been run yet.
+
+## Design decisions
+
+- **The DAC and the held input share their division (issue 8, `blocks/dac/README.md`).** The comparator pair's
+  input capacitance (130–490 fF a side, state-dependent) divides any top-plate DAC output by g = C_total / (C_total +
+  C_p) ≈ 0.85; compared with a held copy of vin, that gain would leave 85 % of VDD, below the binding 90 %. So the
+  hold is a second, equal MIM array sampled through its bottom plate with both top plates reset to VDD: the
+  comparator sees vdac′ = VDD − g·VDD·code/256 and vhold′ = VDD − g·vin, one g on both nodes, and the code edges sit
+  at k·VDD/256 whatever C_p (even a nonlinear one). Bottom-plate sampling always inverts (any such array gives
+  V_reset − g·vin), so the comparator's common mode falls as the input rises.
+- **Which half works where.** The brief's rule, read for the voltages the comparator compares: the nFET half makes
+  the MSB decision (at 0.58 VDD, the hand-over level), and the MSB then selects the nFET half for the upper half of
+  the comparator's input voltages and the pFET half for the lower half. With the inversion that is sel = NOT MSB in
+  terms of the code: input codes below 128 put the comparator's inputs high (nFET half), codes from 128 put them low
+  (pFET half). Each half thus always works inside its measured window (`blocks/comparator/cm_window.md`), which is
+  the point of the thesis's pair (section 6.4.4). The SAR logic (issue 9) carries sel = NOT MSB and runs the trim
+  calibration at the hand-over level, 0.58 VDD (the DAC's tie at code 255), as the behavioural view does; the
+  comparator's own benches calibrate at mid-rail (their rows' condition), and what the 0.08 VDD between the two costs
+  is for the SAR's benches to measure.
 
 ## The spec table and the unmet list
 
@@ -59,6 +80,11 @@ corner); `make signoff-full` runs all 45 (tt ss ff sf fs × −40 27 85 °C × 1
 library, section `sf` gives the faster nFET and the slower pFET (see the flow notes); the corner names follow the
 section names. Monte Carlo: a fixed seed (`monte_carlo.seed`), per-device mismatch from the `<corner>_mm` sections,
 12 draws a corner in CI (30 until issue 7; see "CI time" below), 200 in `make signoff-long`.
+
+**Unverified figures.** Every figure has a second, independent method. Where one that confirms only stretch rows
+disagrees (`slope_pair/benches/comparator_checks.py`, `VERIFIES`), the figure stays recorded but is marked
+unverified, and the unmet list holds the row ("unverified (its second method disagrees)") with the disagreement,
+until the method agrees. A binding row's figure is never marked: its second methods must agree or CI fails.
 
 ## Benches: CACE and plain ngspice
 
@@ -114,8 +140,8 @@ just past its tolerance, and no check passes on an empty set. Tolerances and why
 ## The behavioural view (`slope_pair/model/`)
 
 Every later transistor bench is checked code by code against this model, so it carries what the transistors have:
-per-half comparator offsets, each half's measured common-mode window, DAC weights and MIM mismatch, the top-plate
-parasitic's gain, seeded comparator noise, and the brief's mutants. `make model CASE=<case>` (or
+per-half comparator offsets, each half's measured common-mode window, the DAC and hold arrays of issue 8 with their
+MIM mismatch and the top-plate division g they share, seeded comparator noise, and the brief's mutants. `make model CASE=<case>` (or
 `python -m slope_pair model CASE [--sampler front_end] [--corner ss_cold] [--no-skip] [--mutant NAME] [--chip-seed N]`)
 runs case → sampler → SAR → TDC → buffer → reconstruction and writes `build/model/<case>/` (`events.csv`: time, held
 voltage, type, code, counter, overflow, SAR steps, DAC capacitance switched, stored, lost; `summary.txt`; `plot.png`:
@@ -127,7 +153,7 @@ reconstruction, the SAR's steps and the DAC energy the skip saves.
 | `waveform` | the case format and its reader | CSV, `#` comments, a header naming `time_s` and `vin_V`; every bad input (empty, missing column, non-numeric, NaN/inf, time not increasing, a voltage outside 0..VDD, under 3 samples, over 32 MiB, checked before reading) is one line `file:line: why`, exit 2, nothing written |
 | `ecg` | the seeded generator of `tests/cases/model/` | 7 ECG-like cases (PQRST as Gaussians, HRV, 150–170 bpm runs, a 2.4 s pause and dropped beats, wide ectopic beats, wander, EMG-like bursts, 50 Hz hum, one case from 5 % to 95 % of VDD) and the thesis's two tones; each under 300 kB, regenerated bit for bit by a test (`make cases`); see `tests/cases/model/README.md` |
 | `sampler` | events (time, held voltage, max/min) | ideal: the derivative's zero crossings located by a parabola, with a 50 mV (7 LSB) minimum prominence (below the smallest P wave, above the cases' noise peaks); front end (section 6.3.1, Fig. 6.5): asymmetric envelope (attack 1 ms, decay 100 ms), comparator 50 mV with 10 mV hysteresis, pulse, sample-and-hold, each locator armed by the other (events alternate) |
-| `sar` | the 8-bit SAR | inp = held input, inn = DAC; bit = 1 iff vin − vdac ≥ Vos + noise (the benches' sign); the nFET half decides the MSB, sel = MSB; each half decides only while its stronger input reaches its measured edge (nFET: max(vin, vdac), pFET: min(vin, vdac); `blocks/comparator/cm_window.md`), else it gives no decision and the logic's timeout loads 0; Vdac = VDD·Σ b_i C_i / (C_total + C_p); binary or 4+4 bridge; skip exactly as section 7.2.2's pseudo-code; mutants `flipped_msb_select`, `halved_msb_cap`, `bit_order_swap`, `stuck_bit` (bit 1 at 1), `comparator_polarity_swap` |
+| `sar` | the 8-bit SAR | DAC and hold arrays as built (`blocks/dac`): both top plates reset to VDD; the comparator sees inp = vdac′ = VDD − g·VDD·Σ b_i C_i / C_total and inn = vhold′ = VDD − g·vin (g = C_total / (C_total + C_p); `top_plate_cp` = C_p / C_total, 0.18 from the DAC bench's g = 0.846). The hold array is drawn apart, so the code edges sit at vin = VDD·Σ b_i C_i / C_H: no gain term, the full 0..VDD range. bit = outp = 1 iff vdac′ − vhold′ ≥ Vos + noise (the benches' sign), i.e. vin ≥ level + (Vos + noise)/g. The nFET half decides the MSB (at VDD(1 − g/2) = 0.58 VDD), then sel = NOT MSB: the comparator's inputs fall as vin rises, so the nFET half works the upper half of the voltages the comparator sees (input codes below 128) and the pFET half the lower half (README "Design decisions"). Each half decides only while its stronger input reaches its measured edge (nFET: max(vdac′, vhold′), pFET: min(vdac′, vhold′); `blocks/comparator/cm_window.md`), else it gives no decision and the logic's timeout loads 0. MIM units 1.25 × 1.25 µm, σ = 4.7e-3/(W + 0.15) = 0.336 %; binary or 4+4 bridge; skip exactly as section 7.2.2's pseudo-code; mutants `flipped_msb_select`, `halved_msb_cap` (the DAC array's only), `bit_order_swap`, `stuck_bit` (bit 1 at 1), `comparator_polarity_swap` |
 | `transfer` | code edges, DNL, INL (endpoint fit), input range, Monte Carlo | edges exactly (each decision's threshold) and by a 64-points-an-LSB ramp, compared; range = (min(T255 + LSB, VDD) − max(T1 − LSB, 0)) / VDD |
 | `tdc` | ring counter | 1 kHz at tt (0.62× ss_cold, 1.39× ff_hot: hand estimates until the TDC exists), count = floor(Δt·f), cleared and phase-reset by each event, saturates at 1023 = overflow; decoded at (count + ½)/f |
 | `buffer` | 8 × 18-bit FIFO | drops the newest pair when full (counted; the receiver is told the time chain broke); the radio wakes at full after 2 ms; refresh every 0.5 ms; a word held past the 1 ms retention reads back lost |
@@ -145,13 +171,17 @@ A continuous sine gives 18.40 dB (linear) and 24.66 dB (Bézier) exactly, so the
 thesis's figures sit 0.3–0.6 dB lower, likely from its discretisation.
 
 **The DNL yield today's comparator implies** (`make model-linearity`: 2000 chips a corner, spec seed; offsets from
-the 200-draw comparator datasheet, the worse view; MIM units 4 × 4 µm, 0.12 %): σ(Vos,n − Vos,p) = 0.351 / 0.379 /
-0.292 LSB at tt / ss_cold / ff_hot gives a worst |DNL| of 0.29 ± 0.65 / 0.32 ± 0.70 / 0.24 ± 0.54 LSB (mean ± 3σ),
-so `adc.dnl` fails its statistic at every corner, and a yield on both binding rows of **83.0 / 79.3 / 89.5 %**
-(the statistic is taken over each chip's worst |DNL|; the signed per-chip extremes give mean + 3σ of the largest DNL
-0.79 / 0.85 / 0.66 LSB, so the row fails either way). The code-127 step is the whole story: DAC mismatch adds about
-0.02 LSB, and the worst |INL| stays at 0.47 / 0.51 / 0.39 LSB (mean + 3σ), well inside ±1 LSB. Issue 7's trim is
-the cure.
+the 200-draw comparator datasheet, the worse view, referred to the input by 1/g with g = 0.846; DAC and hold arrays
+of 1.25 × 1.25 µm units, 0.336 %): σ(Vos,n − Vos,p) = 0.351 / 0.379 / 0.292 LSB at the comparator's inputs, 0.415 /
+0.448 / 0.344 LSB at the input (tt / ss_cold / ff_hot), gives a worst |DNL| of 0.33 ± 0.74 / 0.36 ± 0.80 / 0.28 ±
+0.62 LSB (mean ± 3σ), so `adc.dnl` fails its statistic at every corner, and a yield on both binding rows of **76.7 /
+74.2 / 84.5 %**. The statistic is taken over each chip's worst |DNL|; the signed per-chip extremes give mean + 3σ of
+the largest DNL 0.89 / 0.96 / 0.74 LSB, so the row fails either way. The code-128 step is the whole story: it is the
+hand-over (lower edge the nFET half's MSB trial, upper edge the pFET half's), one DAC unit wide plus (Vos,p −
+Vos,n)/g. The DAC's major carry falls on code 127 instead, and the DAC's mismatch alone gives 0.14 / 0.09 LSB of DNL
+/ INL (mean + 3σ), moving the yield by at most 0.2 %. The worst |INL| stays at 0.57 / 0.61 / 0.48 LSB (mean + 3σ),
+inside ±1 LSB. These offsets are the untrimmed ones of the 200-draw report; issue 7's trim is the cure (its residual,
+0.014–0.037 LSB at the comparator, is not yet in this figure).
 
 **The skip** (section 7.2.2), counted as the thesis counts Fig. 7.5 (per evaluated step the capacitance of the bit
 under test): over all consistent (previous, current) pairs of uniform codes, 10 bits save 0.504 steps and **16.7 %**
@@ -170,10 +200,14 @@ Findings the later issues inherit:
   most); its energy will likely dominate the buffer's.
 - **TDC rate:** a 1 kHz ring would need about 0.2 pA of starve current; the TDC should run its ring at 0.1–1 MHz
   behind a prescaler that the event also resets. The 2.4 s pause overflows the 10-bit counter (1.023 s), as intended.
-- **Flipped MSB select:** the halves' measured windows reach far (tt: nFET half down to 0.229 VDD, pFET half up to
-  0.882 VDD; ff_hot pFET to 0.996 VDD), so the mutant moves codes only for extrema near the rails: of the committed
-  cases only `ecg_full_range` (5 %–95 % of VDD) shows it, by more than 1 LSB at every CI corner. The transistor
-  replay must keep that case.
+- **Flipped MSB select:** with the DAC of issue 8 the comparator's inputs span VDD(1 − g) .. VDD (0.15 .. 1.0 VDD)
+  and fall as the input rises, so a half chosen the wrong way round is starved only near the rails: below vin =
+  (1 − W_p)/g and above (1 − W_n)/g, i.e. 0.152 and 0.898 VDD at tt, 0.344 and 0.804 VDD at ss_cold, 0.018 and 0.968
+  VDD at ff_hot. Of the committed cases only `ecg_full_range` (5 %–95 % of VDD) shows it, by 38 / 87 LSB at tt /
+  ss_cold and not at all at ff_hot, where no input inside the binding range can show it (at g = 0.83, not even a
+  full-scale one): there a flipped select converts right, with the other half's offset. The test holds that both ways
+  (killed exactly where the case reaches a starved span). The transistor replay must keep that case and run at tt or
+  ss_cold.
 - **Noise and the prominence:** noise whose peak-to-peak passes the 50 mV prominence floods events (EMG bursts of
   40 mV rms raised `ecg_wander_emg`'s rate from 7.5 to 43 events a second); the front end must band-limit before the extrema locator
   (thesis 7.2.1). The cases carry 10 mV rms bursts and 20 mV hum, which add at most 7 % events.
@@ -258,13 +292,20 @@ cores, over the brief's 60-minute cap once the rest is added, and far over issue
 - Plain ngspice runs read a reduced index of the kit's model library (Benches, above): 6 s less a run.
 The issue's 30-minute target is not met; the measured CI time is in the issue's note and below.
 
+**CI time in issue 8.** The last landing before issue 8 ran CI in 2065 s (34 min) on its two cores. On this project's
+development machine, whose cores are about 2.5 times slower and were shared with other runs, the same suite after the
+extracted view's measurement fixes took 3831 s (64 min; 974 tests). Issue 8 adds the comparator benches' 5 ns time
+step (an offset draw about 31 % longer: about 8 min more on the landing machine's two cores) and the DAC (about 5 min
+on 2 cores here, 2-3 min there); the expected landing time is about 45 minutes, under the 60-minute cap.
+
 Budgets in CI (2 cores), by block:
 
 | block | budget | what it buys |
 |---|---|---|
 | spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
 | behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), calibration, the command and its bad inputs, every mutant on the committed cases |
-| comparator | 45 min | the common-mode window at tt (1.5 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 12 draws, the trim and input-capacitance benches (about 32 min); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
+| comparator | 45 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 12 draws, the trim and input-capacitance benches (about 35 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
+| DAC and sample-and-hold | 6 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling and the energy bench on both views at 3 corners (4.5 min); CACE's tt parameters (0.7 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
 
 ## Repository layout
 

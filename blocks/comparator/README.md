@@ -193,8 +193,11 @@ integration and adds about 2 × 9 fF × VDD² ≈ 60 fJ a decision at most. The 
 ### The calibration the SAR logic runs
 
 Each half's trim code (`tn5..tn0`, `tp5..tp0`; reset value 32) is set after reset and on request, nFET half first
-(`sel = 1`), then the pFET half (`sel = 0`), with the sample switch closed and the DAC at mid-code, so both inputs sit
-at VDD/2:
+(`sel = 1`), then the pFET half (`sel = 0`), with both inputs tied together. This cell's benches tie them at VDD/2 (the
+rows' condition). In the converter the DAC of issue 8 ties its two top plates through its calibration switch at code
+255, which puts both inputs at its hand-over level, 0.58 VDD on the schematic and 0.59 VDD after extraction
+(`blocks/dac/README.md`): the level where the halves hand over is the one to null their difference at, and the SAR's
+benches measure what the 0.08 VDD costs against this cell's mid-rail figures:
 
 ```
 for half in (n: sel = 1, p: sel = 0):
@@ -286,22 +289,39 @@ measurement, not of the circuit, and each is now cured without a tolerance chang
   slowest decision (191 ns at ff_hot, 0.95 VDD, extracted); the common-mode step is 10 µV, integrated with gear over
   a window per half. Transient and AC now agree within −2.4 … +5.4 % (reset), 0 … +1.3 % (decided) and −0.1 … +1.9 %
   (common mode) on both views at the CI corners (module notes of `slope_pair/benches/comparator_trim.py`).
-The systematic offset's fixed-input check at ff_hot, 0.05 VDD, listed here before, passed in the last CI run on
-record (12 draws, both views).
+One disagreement stays, and it is the circuit's: the systematic offset's fixed-input check at ff_hot, 0.05 VDD, on
+the extracted view. The pFET half's nominal offset there is −3.17 mV (the layout's asymmetry, README "Layout"), and
+its threshold carries more than 0.1 mV of memory of the previous decision: after a warm-up at Vos + 0.1 mV (p) the
+input at Vos − 0.1 mV decides n, as it must, but Vos + 0.1 mV then decides n again. The same at a 5 ns and a 25 ns
+time step, so not numerical; it passed on one machine and failed on another, at the edge. A memory-aware second
+method needs the threshold after each decision measured apart (two bisections a point), not done. Until then the
+row cmp.offset_systematic stands **unverified** at extracted/ff_hot: its figure (0.41 LSB) is recorded, and the
+unmet list holds it with the disagreement (slope_pair.spec.mark_unverified; only a stretch row can stand so, and
+only for the second methods `comparator_checks.VERIFIES` lists). The cure is the same as for the decision errors at
+5–15 % VDD after extraction: a mirror-symmetric pFET half.
 
-## Known defect: the pFET half's upper window edge (since issue 7)
+## The window edges and the simulator's time step (after issue 7)
 
-The common-mode window bench (`cm_window.md`, sel forced) finds the pFET half's upper edge ragged at tt: the scan
-fails from 0.760 VDD, works again at 0.773 VDD, and its ramp puts the edge at 0.774 VDD against 0.760 VDD by
-bisection; the two large-differential points 0.01 VDD outside the edge still decide. Before issue 7 the edge was a
-clean 0.882 VDD. The likely mechanism: near its edge the pFET pair barely conducts, op_p and op_n rise together
-before the latch splits them, and the new output latch (set by whichever output NAND trips first) can capture that
-common-mode rise, where the old combinational merge recovered once the latch resolved. Inside the SAR's use the
-pFET half only decides below mid-rail (both inputs below VDD/2 in every lower-half trial), where the decision bench
-finds no wrong decision at any CI corner; the edge matters to the behavioural view's window rule (the flipped-MSB
-mutant) only. The cure is to make the merge ignore a common-mode excursion (skewed op inverters, or a set condition
-that needs the other op node low); not done in issue 7. The window test is marked a strict expected failure, and
-`cm_window.md` and the model's `TODAY_WINDOWS` keep the edges measured before issue 7 until the cure lands.
+After issue 7 the window bench found the pFET half's upper edge ragged (tt: failing from 0.760 VDD, working again up
+to 0.85 VDD; likewise at ss_cold and ff_hot, and the nFET half's ramp at ss_cold), and the window test was marked an
+expected failure. It was first put down to the output latch capturing a common-mode rise of op_p/op_n. The waveforms
+say otherwise: in a failing cycle (tt, 0.7625 VDD), after a 6.6 ns step the next point has outn at 1.16 V and holdnb
+at 0.10 V while op_p = op_n = −0.02 V and op_pb = 1.80 V. Nothing sets the latch: ngspice, allowed steps of up to
+25 ns while the half integrates slowly near its edge, lands the output latch (bistable while clk is high) in its other
+state, and the early reset makes that stick. The combinational merge before issue 7 recovered at the next step.
+
+Every comparator bench now runs with a largest time step of 5 ns (`NUMERICS` in `slope_pair/benches/comparator.py`).
+At 5 ns and at 2 ns both halves' windows are clean at every CI corner and agree to four digits: nFET / pFET edge
+0.2398 / 0.8711 (tt), 0.3195 / 0.7086 (ss_cold), 0.1805 / 0.9852 (ff_hot) VDD (`cm_window.md`). At 10 ns and at
+25 ns, and with method=gear at 25 ns, the artifact remains. The true edges sit about 0.011 VDD inside those before
+issue 7, as the trim capacitors on the integrating nodes predict. The same step bound moved ff_hot bisections by
+0.1–0.2 mV (the nFET half's nominal offsets are flat at −0.167 mV over 0.50–0.85 VDD at 5 ns, where 25 ns scattered
+them from −0.142 to −0.164 mV); it costs an offset draw about 31 % more time.
+
+A set condition that needs the other op node low (op_nb = NAND(op_n, NOT op_p)) was simulated and rejected. At 25 ns
+it hid the artifact in the tt scan but not in the ramp or at ss_cold; at 2 ns it gave the same edge as the plain
+circuit. It costs 8 devices, 2.7–3.9 % decision time and 3–12 % of the pFET half's energy, which would take
+cmp.energy_per_decision_p over 1 pJ at ff_hot (0.990 → 1.107 pJ).
 
 ## Shrinking the pFET pair (issue 7)
 
