@@ -361,7 +361,9 @@ within 1e-6).
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dac.dnl, mean + 3σ of 30 draws (±0.25) | 0.146 → 0.151 LSB | 0.146 → 0.151 | 0.146 → 0.151 |
+| dac.dnl, 200 draws (`make signoff-long BLOCK=dac`, [datasheet_ci_corners_200_draws.md](datasheet_ci_corners_200_draws.md)) | 0.133 → 0.174 LSB | 0.133 → 0.174 | 0.133 → 0.175 |
 | dac.inl (±0.5) | 0.089 → 0.098 LSB | 0.089 → 0.098 | 0.089 → 0.098 |
+| dac.inl, 200 draws | 0.086 → 0.110 LSB | 0.085 → 0.110 | 0.086 → 0.111 |
 | nominal DNL / INL (levels) | 0.0017 / 0.0015 → 0.065 / 0.048 LSB | 0.0019 / 0.0019 → 0.066 / 0.047 | 0.0015 / 0.0015 → 0.065 / 0.048 |
 | dac.gain_error, worst draw (±0.03) | −1.1e-4 → +1.0e-3 | −1.1e-4 → +1.0e-3 | +1.0e-4 → +1.0e-3 |
 | dac.sh_pedestal (≤ 0.5 LSB) | 0.005 → 0.241 LSB | 0.002 → 0.242 | 0.009 → 0.240 |
