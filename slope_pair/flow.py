@@ -64,7 +64,8 @@ class BlockViews:
 def _suite(block_name: str, long_form: bool):
     """The block's bench suite: (measure(view, dut_netlist, corner_set, samples, spec) -> results with verdicts,
     cross_checks(results, spec) -> the second methods' agreements, notes({view: results}, spec) -> the datasheet's
-    own markdown sections, draws(spec) -> the Monte Carlo draws a corner the suite runs in that form)."""
+    own markdown sections, draws(spec) -> the Monte Carlo draws a corner the suite runs in that form, verifies: the
+    stretch rows each second method's kind confirms, whose figures stand unverified where it disagrees)."""
     if block_name == "comparator":
         from .benches.comparator import SHORT_RAMP_SAMPLES, datasheet_notes, measure_comparator
         from .benches.comparator_checks import cross_checks
@@ -75,7 +76,10 @@ def _suite(block_name: str, long_form: bool):
             # sign-off reports the drift figure (calibrated at tt, run at the other corners) in every form
             return measure_comparator(view, dut, corner_set, samples, spec=spec, ramp_samples=ramps, drift=True)
 
-        return measure, cross_checks, datasheet_notes, lambda spec: spec.samples["full" if long_form else "ci"]
+        from .benches.comparator_checks import VERIFIES
+
+        return (measure, cross_checks, datasheet_notes, lambda spec: spec.samples["full" if long_form else "ci"],
+                VERIFIES)
     if block_name == "dac":
         from .benches.dac import DAC_SAMPLES, cross_checks, datasheet_notes, measure_dac
 
@@ -83,7 +87,8 @@ def _suite(block_name: str, long_form: bool):
             # the DAC's own draw counts (issue 8: 30 a corner in CI, 200 in the long form; an AC draw costs 0.1 s)
             return measure_dac(view, dut, corner_set, DAC_SAMPLES["full" if long_form else "ci"], spec=spec)
 
-        return measure, cross_checks, datasheet_notes, lambda spec: DAC_SAMPLES["full" if long_form else "ci"]
+        # every DAC second method must agree: none leaves a figure unverified
+        return measure, cross_checks, datasheet_notes, lambda spec: DAC_SAMPLES["full" if long_form else "ci"], {}
     raise SlopePairError(f"block `{block_name}` has no bench suite yet")
 
 
@@ -94,7 +99,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
-    measure, cross_checks, notes, draws = _suite(block_name, long_form=sample_form == "full")
+    measure, cross_checks, notes, draws, verifies = _suite(block_name, long_form=sample_form == "full")
     samples = draws(spec)
     steps, failures = {}, []
 
@@ -104,7 +109,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
         if not ok:
             failures.append(name)
 
-    results = {}
+    results, unverified = {}, {}
     for view, dut in (("schematic", lambda: views.schematic_netlist(False)), ("extracted", lambda: views.pex("c"))):
         if view == "extracted":
             for fault_free_check in ("magic_drc", "klayout_drc"):
@@ -120,17 +125,30 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
              f"{len(res.verdicts)} figures, {len(misses)} binding misses")
         checks = cross_checks(res, spec)
         disagree = [c for c in checks if not c.ok]
-        step(f"second methods, {view} view", bool(checks) and not disagree,
+        # a disagreement that confirms only stretch rows leaves their figures unverified (on the unmet list); any
+        # other fails the step (tests/test_comparator_benches.py holds the same rule)
+        hard = []
+        for c in disagree:
+            corner, kind = c.name.split(": ", 1)[0], c.name.split(": ", 1)[-1].split(" [", 1)[0]
+            rows = [r for r in verifies.get(kind, ()) if view in spec.rows[r].views and corner in spec.rows[r].corners]
+            for row in rows:
+                unverified[(row, view, corner)] = f"{kind}: {c.detail}"
+            if not rows:
+                hard.append(c)
+        doubted = sorted({f"{row} at {corner}" for row, v, corner in unverified if v == view})
+        step(f"second methods, {view} view", bool(checks) and not hard,
              f"{len(checks) - len(disagree)} of {len(checks)} agree"
-             + (f"; first disagreeing: {disagree[0].name}: {disagree[0].detail}" if disagree else ""))
+             + (f"; first disagreeing: {disagree[0].name}: {disagree[0].detail}" if disagree else "")
+             + (f"; unverified: {', '.join(doubted)}" if doubted else ""))
 
     built = views.layout(NO_FAULT)
     png = render_png(built.gds, block.folder / "layout.png", cell=built.cell, width=900, height=1100)
     step("layout PNG", True, str(png.relative_to(block.folder.parent.parent)))
 
     # The datasheet and its unmet list show this run's figures only (build/results may hold other forms' runs).
-    figures = [{"row": v.row, "view": view, "corner": corner, "value": v.value}
-               for view, res in results.items() for corner, v, _ in res.verdicts]
+    figures = [{"row": v.row, "view": view, "corner": corner, "value": v.value,
+                "detail": {"unverified": unverified[(v.row, view, corner)]} if (v.row, view, corner) in unverified
+                else {}} for view, res in results.items() for corner, v, _ in res.verdicts]
     area_row = f"{block_name}.area"
     if area_row in spec.rows:  # the laid-out cell's bounding box, two readers (slope_pair.signoff.area)
         from .signoff.area import area_um2, mag_bbox_um, magic_bbox_um

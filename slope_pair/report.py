@@ -34,7 +34,8 @@ def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, 
                     cells.append("-")
                     continue
                 verdict = spec.check(row.id, res["value"])
-                cells.append(f"{_fmt(res['value'], row.unit)} {'ok' if verdict.passed else 'MISS'}")
+                doubt = " (unverified)" if (res.get("detail") or {}).get("unverified") else ""
+                cells.append(f"{_fmt(res['value'], row.unit)} {'ok' if verdict.passed else 'MISS'}{doubt}")
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         lines.append("")
     if notes:

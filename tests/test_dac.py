@@ -486,7 +486,8 @@ def test_halved_msb_fault_halves_each_msb_units_effective_area():
 def test_the_flow_knows_the_dac_suite():
     from slope_pair.flow import _suite
 
-    measure, checks, notes, draws = _suite("dac", long_form=False)
+    measure, checks, notes, draws, verifies = _suite("dac", long_form=False)
+    assert verifies == {}  # every DAC second method must agree
     assert draws(SPEC) == D.DAC_SAMPLES["ci"] and _suite("dac", long_form=True)[3](SPEC) == D.DAC_SAMPLES["full"]
     assert checks is D.cross_checks and notes is D.datasheet_notes and callable(measure)
 

@@ -24,3 +24,6 @@ def test_datasheet_marks_each_figure_and_carries_the_unmet_list():
     assert "cmp.decision_time" not in text.split("## Sign-off")[0]  # unmeasured rows get no figure table
     unmet = text.split("## Unmet list")[1]
     assert "cmp.decision_time" in unmet and "dac.dnl" not in unmet and "adc.dnl" not in unmet  # this block's rows only
+    doubted = [dict(r, detail={"unverified": "a second method disagrees"}) if r["row"] == "cmp.static_current" else r
+               for r in results]
+    assert "| ff_hot | 1.3 nA ok (unverified) | - |" in datasheet(SPEC, block, doubted, {}, "ci", 30, "make signoff")

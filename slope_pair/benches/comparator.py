@@ -871,7 +871,7 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
                 by_state[key] = max(by_state.get(key, 0.0), cp, cn)
             f, sel, state, cp, cn = ci.worst()
             out.append(f"| {corner.name} | {view} | {by_state.get('reset', math.nan) * 1e15:.1f} fF | "
-                       f"{by_state.get('balanced', math.nan) * 1e15:.1f} fF | {by_state.get('decided', math.nan) * 1e15:.1f}"
+                       f"{by_state.get('evaluating', math.nan) * 1e15:.1f} fF | {by_state.get('decided', math.nan) * 1e15:.1f}"
                        f" fF | {state}, sel {sel}, vcm {f:.2f} VDD |")
     if "schematic" in results and "extracted" in results:
         out += ["", "Extracted / schematic, per row (cmp.extraction_ratio is the largest):", "",

@@ -604,7 +604,7 @@ equal in the extracted netlist (diagnostic capacitors) takes the pFET half's off
 -2.2 to -0.08 mV (tt); the dp pair's couplings contribute about -0.5 mV more.
 
 Where the extracted/schematic ratio stands (row cmp.extraction_ratio, ≤ 1.5; figures in `datasheet.md`): the
-decision time rose 1.2–1.9× and the energy 1.5–2.2× after extraction (the layout before issue 7: 2.7× and 2.5×).
+decision time rose 1.3–1.9× and the energy 1.7–2.2× after extraction (the layout before issue 7: 2.7× and 2.5×).
 Without its wiring capacitance the extracted netlist matches the schematic (energy ratio 0.92–1.00), so the excess is
 wiring: the channel-routed logic nets carry 8–15 fF each (240–390 fJ of the excess a decision at tt), the core nets
 (dn, on, dp, op, tails) most of the added time. Reaching 1.5 needs standard-cell style logic (shared-poly gates, li1
