@@ -93,7 +93,9 @@ files run two ways:
 - **CACE** (`blocks/comparator/cace/comparator_pair.yaml`, cace 2.13.0): the quick forms on the schematic at the
   three CI corners: static current, decisions (correctness, time, energy) and a 4-draw offset Monte Carlo
   (`tests/test_cace_comparator.py`). The datasheet YAML is generated from `spec/spec.yaml`
-  (`python -m slope_pair.benches.cace_datasheet --write`) and a test fails if it drifts.
+  (`python -m slope_pair.benches.cace_datasheet --write`) and a test fails if it drifts. The DAC's
+  (`blocks/dac/cace/dac_sh.yaml`, `python -m slope_pair.benches.dac --write-cace`, `make cace-dac`) has the same
+  shape (one writer, `cace_datasheet.document`): a 4-draw AC Monte Carlo, every code's levels, the energy.
 - **plain ngspice** (`slope_pair.benches`): netlists the same template with xschem, fills the placeholders from the
   spec's corner and conditions, and runs ngspice (one thread a run, one run folder a job). It runs every form that
   counts: the 12-draw (CI) and 200-draw (make) Monte Carlo, and every bench on the **extracted** netlist, which
@@ -115,6 +117,9 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | calibrated residual σ(n − p) | each half calibrated on every draw by the SAR's procedure (inputs tied, 6-bit search, majority of 3), then the residual offset by bisection | on every draw, the residual held fixed −/+ 0.1 mV decides n, p; the calibrated code c decides n and c + 1 decides p with the inputs tied (−/+ 0.1 mV); the residual is not below −0.1 mV (the search leaves it in [0, step)); the row rebuilt from the verified draws |
 | trim step and range | the offset at code 32 and with each bit flipped (bit weights), codes 0 and 63, by bisection to 20 µV; the step from the weights | superposition: codes 63, 31, 47 measured against the sum of the weights; every bit's sign; the step at every one of the 63 codes non-negative (the offset falls with the code) |
 | input capacitance | AC at the operating point of each state (reset; clk high, inputs equal; decided), sel 0 and 1, three common modes | the charge of ±10 mV steps on one input in a clocked transient (reset, decided); a common-mode step at the balanced point |
+| DAC DNL, INL | AC bit weights on every Monte Carlo draw (mean + 3σ of each draw's worst code) | every code's settled levels in a transient (draw 0 and nominal), code by code within 0.01 LSB; ngspice's summary |
+| DAC gain error, pedestal, droop, settling | the every-code bench (nominal) | levels against AC; rebuilt from code 0 and bit 0; `meas` against the written waveform |
+| DAC energy per conversion | VDD's charge over plain SAR conversions (transistor level) | a trapezoid of the same current; a charge model of the netlist's own capacitors plus a measured baseline (5 %) |
 
 Plain ngspice runs read the kit's combined library through `build/kitlib/sky130.lib.spice` (written by
 `slope_pair.benches.bench.kit_library`): the same sections, including only the kit's FET and MIM model files by
