@@ -301,7 +301,10 @@ The issue's 30-minute target is not met; the measured CI time is in the issue's 
 development machine, whose cores are about 2.5 times slower and were shared with other runs, the same suite after the
 extracted view's measurement fixes took 3831 s (64 min; 974 tests). Issue 8 adds the comparator benches' 5 ns time
 step (an offset draw about 31 % longer: about 8 min more on the landing machine's two cores) and the DAC (about 5 min
-on 2 cores here, 2-3 min there); the expected landing time is about 45 minutes, under the 60-minute cap.
+on 2 cores here, 2-3 min there). Measured with issue 8 on a fresh clone with an empty HOME, two cores of the
+development machine (`taskset -c 0,1`) while the sign-off runs shared its other six: 4582 s (76 min, 1049 tests, all
+passed). Scaled by the two machines' ratio on the same suite (2065 s against 3831 s), that is about 41 minutes on
+the landing machine, under the 60-minute cap.
 
 Budgets in CI (2 cores), by block:
 
