@@ -14,7 +14,7 @@ from .signoff.drc import klayout_drc, magic_drc
 from .signoff.layout import NO_FAULT, build_layout
 from .signoff.lvs import check_lvs
 from .signoff.pex import pex_block
-from .spec import Spec, check_release, format_unmet, load_results, record, unmet_list
+from .spec import Spec, check_release, format_unmet, load_results, record, unmet_list, unverified_figures
 from .xschem import netlist
 
 
@@ -127,15 +127,9 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
         disagree = [c for c in checks if not c.ok]
         # a disagreement that confirms only stretch rows leaves their figures unverified (on the unmet list); any
         # other fails the step (tests/test_comparator_benches.py holds the same rule)
-        hard = []
-        for c in disagree:
-            corner, kind = c.name.split(": ", 1)[0], c.name.split(": ", 1)[-1].split(" [", 1)[0]
-            rows = [r for r in verifies.get(kind, ()) if view in spec.rows[r].views and corner in spec.rows[r].corners]
-            for row in rows:
-                unverified[(row, view, corner)] = f"{kind}: {c.detail}"
-            if not rows:
-                hard.append(c)
-        doubted = sorted({f"{row} at {corner}" for row, v, corner in unverified if v == view})
+        doubted_here, hard = unverified_figures(spec, view, checks, verifies)
+        unverified.update({(row, view, corner): why for (row, corner), why in doubted_here.items()})
+        doubted = sorted({f"{row} at {corner}" for row, corner in doubted_here})
         step(f"second methods, {view} view", bool(checks) and not hard,
              f"{len(checks) - len(disagree)} of {len(checks)} agree"
              + (f"; first disagreeing: {disagree[0].name}: {disagree[0].detail}" if disagree else "")

@@ -290,6 +290,26 @@ def mark_unverified(spec: "Spec", block: str, view: str, corner: str, row_id: st
     return path
 
 
+def unverified_figures(spec: "Spec", view: str, checks, verifies: dict) -> tuple:
+    """Split a view's disagreeing second methods (Agreement named `<corner>: <kind>[ [part]]`): those whose kind
+    `verifies` maps to stretch rows held at that view and corner leave those figures unverified; any other is a
+    failure. Returns ({(row, corner): reason}, [failing Agreement]). A binding row in `verifies` is refused."""
+    doubted, failing = {}, []
+    for check in checks:
+        if check.ok:
+            continue
+        corner, _, rest = check.name.partition(": ")
+        kind = rest.split(" [", 1)[0]
+        rows = [r for r in verifies.get(kind, ()) if view in spec.rows[r].views and corner in spec.rows[r].corners]
+        if any(spec.rows[r].binding for r in rows):
+            raise SlopePairError(f"{kind}: a binding row's figure cannot stand unverified")
+        for row in rows:
+            doubted[(row, corner)] = f"{kind}: {check.detail}"
+        if not rows:
+            failing.append(check)
+    return doubted, failing
+
+
 def load_results(block: str = None) -> list:
     """Every stored result as dicts with block, view, corner, row, value."""
     out = []

@@ -11,7 +11,7 @@ import pytest
 
 from slope_pair.benches import comparator as C
 from slope_pair.benches import comparator_checks as K
-from slope_pair.spec import Spec, load_results, mark_unverified, unmet_list
+from slope_pair.spec import Spec, load_results, mark_unverified, unmet_list, unverified_figures
 
 pytestmark = pytest.mark.slow
 
@@ -148,21 +148,14 @@ def test_second_method_agrees_at_every_corner(view, checks, kind):
     those rows' figures at that corner stand unverified and the unmet list must hold them (never a binding row)."""
     mine = [c for c in checks if K.check_kind(c.name) == kind]
     assert {c.name.split(": ")[0] for c in mine} == set(CI), f"{kind}: not checked at every CI corner"
-    bad = [c for c in mine if not c.ok]
-    if bad and kind not in K.VERIFIES:
-        pytest.fail("\n".join(f"{c.name}: {c.detail}" for c in bad))
-    for c in bad:
-        corner = c.name.split(": ")[0]
-        for row in K.VERIFIES[kind]:
-            if view in SPEC.rows[row].views and corner in SPEC.rows[row].corners:
-                mark_unverified(SPEC, "comparator", view, corner, row, f"{kind}: {c.detail}")
-                print(f"  UNVERIFIED {row} at {view}/{corner}: {kind}: {c.detail}")
+    doubted, failing = unverified_figures(SPEC, view, mine, K.VERIFIES)
+    assert not failing, "\n".join(f"{c.name}: {c.detail}" for c in failing)
+    for (row, corner), why in doubted.items():
+        mark_unverified(SPEC, "comparator", view, corner, row, why)
+        print(f"  UNVERIFIED {row} at {view}/{corner}: {why}")
     listed = {e.id: e.text for e in unmet_list(SPEC, load_results())}
-    for c in bad:
-        corner = c.name.split(": ")[0]
-        for row in K.VERIFIES[kind]:
-            if view in SPEC.rows[row].views and corner in SPEC.rows[row].corners:
-                assert row in listed and f"{view}/{corner}" in listed[row], (row, view, corner)
+    for row, corner in doubted:
+        assert row in listed and f"{view}/{corner}" in listed[row] and "unverified" in listed[row], (row, corner)
 
 
 def test_only_stretch_rows_can_stand_unverified():

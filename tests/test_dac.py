@@ -508,8 +508,6 @@ def dac_results():
 
     @functools.cache
     def run(view):
-        if view == "extracted" and not LAYOUT_SCRIPT.is_file():
-            pytest.skip(f"no layout script yet ({LAYOUT_SCRIPT.relative_to(REPO)}): the extracted view waits for it")
         dut = views.schematic_netlist(False) if view == "schematic" else views.pex("c")
         res = D.measure_dac(view, dut, "ci", D.DAC_SAMPLES["ci"], SPEC, record=True, folder="test/dac_benches")
         print("\n" + D.format_results(res, SPEC))

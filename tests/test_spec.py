@@ -343,3 +343,18 @@ def test_a_figure_taken_outside_the_rows_corners_is_no_verdict_of_the_row():
     assert row.id not in {e.id for e in unmet_list(SPEC, elsewhere)}
     missed = good[:-1] + [{**good[-1], "value": 3.1e-12}]
     assert "missed" in {e.id: e.text for e in unmet_list(SPEC, missed)}[row.id]
+
+
+def test_unverified_figures_routes_only_stretch_rows_it_is_told_of():
+    from slope_pair.agree import Agreement
+    from slope_pair.spec import unverified_figures
+
+    checks = [Agreement("ff_hot: systematic offset fixed inputs", False, "18 of 19 agree"),
+              Agreement("tt: systematic offset fixed inputs", True, "19 of 19 agree"),
+              Agreement("tt: offset fixed inputs", False, "47 of 48 agree")]
+    verifies = {"systematic offset fixed inputs": ("cmp.offset_systematic",)}
+    doubted, failing = unverified_figures(SPEC, "extracted", checks, verifies)
+    assert doubted == {("cmp.offset_systematic", "ff_hot"): "systematic offset fixed inputs: 18 of 19 agree"}
+    assert [c.name for c in failing] == ["tt: offset fixed inputs"]  # not listed: a failure
+    with pytest.raises(SlopePairError):
+        unverified_figures(SPEC, "extracted", checks, {"offset fixed inputs": ("cmp.offset_sigma_n",)})

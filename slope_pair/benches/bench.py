@@ -137,3 +137,20 @@ def fmt(value) -> str:
     if isinstance(value, float):
         return repr(value)
     return str(value)
+
+
+def check_dut(view: str, dut, spec=None, corner_set: str = None) -> Path:
+    """Every block suite's entry check: the kit is there (`nokit` otherwise), the view is known, the DUT netlist
+    exists (returned resolved) and, given a spec, the corner set is one of its sets; one-line errors."""
+    from ..kit import require_kit
+    from ..spec import VIEWS
+
+    require_kit()
+    if view not in VIEWS:
+        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
+    dut = Path(dut).resolve()
+    if not dut.is_file():
+        raise SlopePairError(f"no DUT netlist {dut}")
+    if spec is not None and corner_set not in spec.corner_sets:
+        raise SlopePairError(f"unknown corner set `{corner_set}`")
+    return dut

@@ -58,7 +58,7 @@ from ..kit import require_kit
 from ..runs import run_dir
 from ..spec import VIEWS, Corner, Spec, load_results
 from ..spec import record as record_result
-from .bench import fmt, run_bench
+from .bench import check_dut, fmt, run_bench
 
 BLOCK = "comparator"
 TEMPLATES = BLOCKS / "comparator" / "cace" / "templates"
@@ -571,15 +571,8 @@ def measure_comparator(view: str, dut_netlist: Path, corner_set: str = "ci", sam
     drift=True: also the drift figure (drift(); a reported figure, no spec row), after the pool, from the codes
     calibrated at CALIBRATION_CORNER. The extracted view's cmp.extraction_ratio takes the schematic figures recorded
     in build/results (the schematic view runs first in a session: sign-off and the tests)."""
-    require_kit()
-    if view not in VIEWS:
-        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
     spec = spec or Spec()
-    dut = Path(dut_netlist).resolve()
-    if not dut.is_file():
-        raise SlopePairError(f"no DUT netlist {dut}")
-    if corner_set not in spec.corner_sets:
-        raise SlopePairError(f"unknown corner set `{corner_set}`")
+    dut = check_dut(view, dut_netlist, spec, corner_set)
     samples = samples or spec.samples["ci"]
     corners = spec.corner_set(corner_set)
 

@@ -86,7 +86,7 @@ from ..errors import SlopePairError
 from ..kit import require_kit
 from ..runs import run_dir
 from ..spec import VIEWS, Corner, Spec
-from .bench import fmt, run_bench
+from .bench import check_dut, fmt, run_bench
 from .comparator import BLOCK, CLOCK, LOAD, NUMERICS, corner_values
 
 TEMPLATES = BLOCKS / "comparator" / "cace" / "templates"
@@ -365,13 +365,7 @@ def ac_state_valid(row: dict, vdd: float, phase: dict = None) -> bool:
 
 # ---------------------------------------------------------------- benches
 def _check_view(view: str, dut: Path) -> Path:
-    require_kit()
-    if view not in VIEWS:
-        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
-    dut = Path(dut).resolve()
-    if not dut.is_file():
-        raise SlopePairError(f"no DUT netlist {dut}")
-    return dut
+    return check_dut(view, dut)
 
 
 def measure_trim(view: str, dut: Path, corner: Corner, spec: Spec, folder: str = None) -> TrimResult:

@@ -87,6 +87,21 @@ def mim_sigma(w_um: float = UNIT_W_UM, l_um: float = UNIT_L_UM) -> float:
     return MIM_MISMATCH / math.sqrt((w_um + MIM_DW) * (l_um + MIM_DW))
 
 
+def conversion_events(code: int, bits: int = BITS) -> list:
+    """The DAC words of one plain SAR conversion ending at `code`, in order: the trial of bit i (MSB first) sets it, a
+    0 decision clears it again, and at the end every bit is cleared (the return to the reset state)."""
+    word, events = np.zeros(bits, dtype=bool), []
+    for i in reversed(range(bits)):
+        word = word.copy()
+        word[i] = True
+        events.append(word)
+        if not (code >> i) & 1:
+            word = word.copy()
+            word[i] = False
+            events.append(word)
+    return events + [np.zeros(bits, dtype=bool)]
+
+
 def conversion_energy(code: int, unit: float, c_p: float, vdd: float, bits: int = BITS) -> float:
     """Energy (J) drawn from VDD by the binary array of dac8 in one plain SAR conversion ending at `code` and the return
     to the reset state: top plate reset to VDD with every bottom plate at VDD; a bit set puts its 2^i units at VSS; the
@@ -100,17 +115,7 @@ def conversion_energy(code: int, unit: float, c_p: float, vdd: float, bits: int 
         # charge conservation from the reset state (top = VDD, bottoms at VDD): top = VDD - VDD sum_set C_i / total
         return vdd - vdd * caps[word].sum() / total
 
-    word = np.zeros(bits, dtype=bool)
-    events = []
-    for i in reversed(range(bits)):
-        word = word.copy()
-        word[i] = True
-        events.append(word)
-        if not (code >> i) & 1:
-            word = word.copy()
-            word[i] = False
-            events.append(word)
-    events.append(np.zeros(bits, dtype=bool))
+    events = conversion_events(code, bits)
     energy, prev_word, prev_top = 0.0, np.zeros(bits, dtype=bool), vdd
     for word in events:
         t = top(word)
@@ -260,16 +265,7 @@ class CapNetwork:
         """Energy (J) drawn from VDD in one plain SAR conversion ending at `code` (conversion_energy's events). The
         supply's charge at an event is the change of the charge on the plates of the nets it holds after the event
         (a bottom plate it takes over brings the charge it held before)."""
-        events, word = [], np.zeros(self.bits, dtype=bool)
-        for i in reversed(range(self.bits)):
-            word = word.copy()
-            word[i] = True
-            events.append(word)
-            if not (code >> i) & 1:
-                word = word.copy()
-                word[i] = False
-                events.append(word)
-        events.append(np.zeros(self.bits, dtype=bool))
+        events = conversion_events(code, self.bits)
         energy, v_prev = 0.0, self.reset
         for word in events:
             v_new = self.levels(word)
@@ -951,17 +947,10 @@ def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: i
     Monte Carlo (`samples` draws, default DAC_SAMPLES["ci"]: AC weights every draw, the every-code transient on the
     first), and the energy bench; one corners.run_all pool. Each row measured is checked with Spec.check and
     (record=True) stored for the unmet list. Run folders build/runs/<folder>/<view>/..."""
-    from ..spec import VIEWS
+    from .bench import check_dut
 
-    require_kit()
-    if view not in VIEWS:
-        raise SlopePairError(f"unknown view `{view}` (one of {', '.join(VIEWS)})")
     spec = spec or Spec()
-    dut = Path(dut_netlist).resolve()
-    if not dut.is_file():
-        raise SlopePairError(f"no DUT netlist {dut}")
-    if corner_set not in spec.corner_sets:
-        raise SlopePairError(f"unknown corner set `{corner_set}`")
+    dut = check_dut(view, dut_netlist, spec, corner_set)
     samples = int(samples or DAC_SAMPLES["ci"])
     if samples < 2:
         raise SlopePairError(f"the Monte Carlo statistic needs at least 2 draws, not {samples}")
