@@ -95,7 +95,12 @@ def _suite(block_name: str, long_form: bool):
 def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") -> int:
     """The main job: benches on the schematic, layout, DRC (both decks), LVS, C extraction, the same benches on the
     extracted netlist, then the datasheet and layout PNG in the block's folder and the unmet list. Returns the exit
-    status: non-zero when a sign-off gate fails or a measured binding row misses (Spec.gates)."""
+    status: non-zero when a sign-off gate fails or a measured binding row misses (Spec.gates). The SAR logic, a
+    standard-cell macro, has its own main job (slope_pair.digital.signoff)."""
+    if block_name == "sar_logic":
+        from .digital.signoff import signoff as logic_signoff
+
+        return logic_signoff(corner_set, sample_form)
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block
@@ -162,11 +167,18 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     suffix = "" if (corner_set, sample_form) == ("ci", "ci") else f"_{corner_set}_corners_{samples}_draws"
     sheet = block.folder / f"datasheet{suffix}.md"
     command = f"python -m slope_pair signoff {block_name} --corners {corner_set} --samples {sample_form}"
+    return finish(spec, sheet, figures, step, failures,
+                  lambda: datasheet(spec, block, figures, steps, corner_set, samples, command, notes(results, spec)))
+
+
+def finish(spec: Spec, sheet, figures: list, step, failures: list, sheet_text) -> int:
+    """Every main job's end: the release rule as a step, the datasheet (sheet_text() after that step), the unmet list
+    of this run's figures, and the exit status (non-zero when a step failed)."""
     try:
         check_release(spec, figures)
     except SlopePairError as exc:
         step("release", False, str(exc))
-    write_atomic(sheet, datasheet(spec, block, figures, steps, corner_set, samples, command, notes(results, spec)))
+    write_atomic(sheet, sheet_text())
     print(f"datasheet: {sheet}")
     print(format_unmet(unmet_list(spec, figures)))
     if failures:

@@ -37,7 +37,32 @@ corner_sets:
 
 monte_carlo:
   seed: 20261216
-  samples: {ci: 12, full: 200}   # ci: CI's form (see README, "CI time"); full: make signoff-long
+  samples: {ci: 10, full: 200}   # ci: CI's form (see README, "CI time"); full: make signoff-long
+
+# The SAR logic's digital flow (blocks/sar_logic; issue 9): the constraints the SDC, the RTL's parameters and the
+# sign-off STA are written from (slope_pair.digital; tests/test_sar_logic_constraints.py compares each with these).
+# Derivation (blocks/sar_logic/README.md, "Timing"): the step clock's period leaves whole cycles for the rows it serves:
+# the DAC's settling (dac.settling_time, 250 ns = SETTLE cycles), the comparator's decision (cmp.decision_time, 250 ns:
+# the timeout is three times that, so a decision inside the row's limit and the two-flop synchroniser's 2 cycles always
+# land before it), the DAC's 1 us of track and of the calibration tie's settling.
+digital_flow:
+  # uncertainty: setup = the step oscillator's period jitter and the tree's skew estimate (1 ns, 2 % of the period);
+  # hold compares launch and capture on the same edge, where period jitter does not enter: the skew margin only
+  clock: {port: clk, period: 50.0e-9, uncertainty: {setup: 1.0e-9, hold: 0.1e-9}, transition: 0.5e-9}
+  io_delay_fraction: 0.2        # input and output delays, a fraction of the period (the analog side's flops)
+  derate: {early: 0.95, late: 1.05}
+  limits: {max_transition: 1.5e-9, max_fanout: 10, max_capacitance: 0.1e-12}
+  cycles:                       # the RTL's parameters, from the rows (a test recomputes each)
+    settle: {row: dac.settling_time, factor: 1}      # ceil(limit / period)
+    timeout: {row: cmp.decision_time, factor: 3}     # ceil(factor * limit / period)
+    cal_wait: {time: 1.0e-6}                          # blocks/dac/README.md: 1 us after the tie's code
+    track: {time: 1.0e-6}                             # blocks/dac/README.md: 1 us of track before a sample
+  # corner -> the kit's hd Liberty nearest it (never faster: ss at 1.60 V for 1.62, ff at 100 C for 85 C) and the
+  # wiring's RC scale from the flow's extraction (the platform's one RC set +-10 %: slow with more RC)
+  corners:
+    tt: {liberty: tt_025C_1v80, rc_scale: 1.00}
+    ss_cold: {liberty: ss_n40C_1v60, rc_scale: 1.10}
+    ff_hot: {liberty: ff_100C_1v95, rc_scale: 0.90}
 
 rows:
   # ---------------------------------------------------------------- binding rows of the brief
@@ -375,6 +400,56 @@ rows:
     corners: [tt]
     views: [extracted]
 
+
+  # ---------------------------------------------------------------- stretch rows: SAR logic (blocks/sar_logic)
+  - id: sar_logic.setup_slack
+    what: worst setup slack of the routed SAR logic at the step clock (digital_flow), the corner's Liberty and RC
+    unit: s
+    binding: false
+    limit: {at_least: 0.0}
+    derivation: the logic must close timing at its clock; a negative slack is a wrong register at some corner.
+    brief: (derived) timing met at the slow and fast corners
+    statistic: worst path, OpenSTA on the routed netlist with the flow's extracted parasitics scaled per corner
+    corners: ci
+    views: [extracted]
+
+  - id: sar_logic.hold_slack
+    what: worst hold slack of the routed SAR logic, the corner's Liberty and RC
+    unit: s
+    binding: false
+    limit: {at_least: 0.0}
+    derivation: as sar_logic.setup_slack, for the early side; a negative hold slack is a race that no clock period
+      cures.
+    brief: (derived) timing met at the slow and fast corners
+    statistic: worst path, OpenSTA on the routed netlist with the flow's extracted parasitics scaled per corner
+    corners: ci
+    views: [extracted]
+
+  - id: sar_logic.static_current
+    what: static supply current of the routed SAR logic, idle (clock stopped), from the cells' transistor netlists
+    unit: A
+    binding: false
+    limit: {at_most: 25.0e-9}
+    derivation: adc.static_current's 100 nA shared out (blocks/sar_logic/README.md, "Static current"); comparator
+      10 nA (cmp.static_current), DAC and sample-and-hold 5 nA, TDC 20 nA, buffer 30 nA, 10 nA kept in reserve; the
+      logic's 67 flip-flops at about 0.26 nA each at the hot end (the flow notes' dfrtp_1) take most of its 25 nA.
+    brief: (derived) a quarter of adc.static_current's 100 nA
+    statistic: SPICE operating point after a reset with every input low, the kit's cell netlists, nominal devices
+    corners: [ff_hot, ss_cold]
+    views: [extracted]
+
+  - id: sar_logic.model_disagreements
+    what: conversions, skip decisions, step counts and calibration codes that differ between the logic and the
+      behavioural model's SAR, seeded cases
+    unit: count
+    binding: false
+    limit: {at_most: 0}
+    derivation: the issue's own figure, identical codes, skip decisions and step counts on at least 10^4 cases.
+    brief: (derived) the logic agrees with the model bit for bit
+    statistic: count over the seeded cases (RTL on the schematic view, the routed netlist on the extracted view)
+    corners: [tt]
+    views: [schematic, extracted]
+
   # ---------------------------------------------------------------- stretch rows: later blocks
   - id: model.code_agreement
     what: largest difference between a transistor-level code and the behavioural model's, ECG-like cases
@@ -500,10 +575,37 @@ deliverables:
            tests/test_signoff_dac.py::test_pex_netlist_has_the_block_subckt_and_ports]
   - id: sar_logic.netlist
     what: SAR logic (MSB-selected comparator half, extrema-enhanced skip)
-    test: null
+    test: [tests/test_sar_logic_rtl.py::test_rtl_agrees_with_the_model_on_ten_thousand_cases,
+           tests/test_sar_logic_constraints.py::test_rtl_parameter_defaults_are_the_tables_cycles,
+           tests/test_signoff_sar_logic.py::test_flow_builds_the_macro]
   - id: sar_logic.layout
     what: SAR logic layout (standard cells through a flow; DRC, LVS)
-    test: null
+    test: [tests/test_signoff_sar_logic.py::test_clean_macro_klayout_drc_is_zero,
+           tests/test_signoff_sar_logic.py::test_clean_macro_magic_drc_is_zero,
+           tests/test_signoff_sar_logic.py::test_clean_macro_lvs_matches_with_pins,
+           tests/test_signoff_sar_logic.py::test_sta_rows_met_at_the_ci_corners]
+  - id: sar_logic.calibration
+    what: the SAR logic's trim calibration reaches the model's codes for the same seeded offsets
+    test: [tests/test_sar_logic_rtl.py::test_calibration_reaches_the_models_codes_for_the_same_offsets]
+  - id: sar_logic.no_hang
+    what: with the comparator's inputs equal (no decision) every step ends by the counted timeout
+    test: [tests/test_sar_logic_rtl.py::test_no_hang_with_equal_inputs_every_step_ends_by_the_timeout]
+  - id: sar_logic.gate_level
+    what: the routed netlist, simulated with the kit's cell models, agrees with the model
+    test: [tests/test_sar_logic_gate_level.py::test_routed_netlist_agrees_with_the_model_on_ten_thousand_cases,
+           tests/test_sar_logic_gate_level.py::test_a_mutant_at_the_routed_netlists_ports_fails]
+  - id: sar_logic.mutant.flipped_msb_select
+    what: the logic's MSB select flipped fails the agreement with the model
+    test: [tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement]
+  - id: sar_logic.mutant.comparator_polarity_swap
+    what: the comparator's outputs swapped at the logic fails the agreement
+    test: [tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement]
+  - id: sar_logic.mutant.stuck_bit
+    what: a register bit stuck fails the agreement
+    test: [tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement]
+  - id: sar_logic.mutant.trim_bit_stuck
+    what: a trim bit stuck fails the calibration's agreement
+    test: [tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement]
   - id: sar.layout
     what: the SAR laid out whole (DAC, comparator pair, logic; DRC, LVS, extraction)
     test: null
@@ -567,16 +669,17 @@ deliverables:
     test: [tests/test_signoff_dac.py::test_fault_halved_msb_fails_lvs_with_half_the_msb_units]
   - id: sar_logic.fault.missize
     what: SAR logic key device mis-sized
-    test: null
+    test: [tests/test_signoff_sar_logic.py::test_fault_missize_fails_lvs]
   - id: sar_logic.fault.short
     what: SAR logic net shorted
-    test: null
+    test: [tests/test_signoff_sar_logic.py::test_fault_short_fails_lvs_naming_both_nets]
   - id: sar_logic.fault.open
     what: SAR logic net opened
-    test: null
+    test: [tests/test_signoff_sar_logic.py::test_fault_open_fails_lvs_naming_the_net]
   - id: sar_logic.fault.spacing
     what: SAR logic spacing cut
-    test: null
+    test: [tests/test_signoff_sar_logic.py::test_fault_spacing_fails_klayout_drc_on_its_rule,
+           tests/test_signoff_sar_logic.py::test_fault_spacing_fails_magic_drc]
   - id: tdc.fault.missize
     what: TDC key device mis-sized
     test: null

@@ -14,9 +14,12 @@ def pytest_sessionstart(session):
 
 
 # Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
-# cores, the sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
+# cores, the SAR logic's RTL against the model under a minute, its flow, checks, gate level and leakage about 5, the
+# analog sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
 # benches about 40.
-SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_signoff_dac", "test_comparator_window",
+SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_sar_logic_rtl",
+              "test_sar_logic_constraints", "test_signoff_sar_logic", "test_sar_logic_gate_level",
+              "test_sar_logic_leakage", "test_signoff_dac", "test_comparator_window",
               "test_signoff_comparator", "test_cace_comparator", "test_dac", "test_comparator_benches",
               "test_comparator_schematic_fault")
 
@@ -38,6 +41,16 @@ def comparator_views():
     from slope_pair.flow import BlockViews
 
     return BlockViews("comparator", "test/comparator")
+
+
+@pytest.fixture(scope="session")
+def sar_logic_flow():
+    """The SAR logic through the standard-cell flow (ORFS, slope_pair.digital.orfs), built once a session
+    (build/runs/test/sar_logic/flow/): about 2 to 4 minutes on 2 cores."""
+    from slope_pair.digital.orfs import run_flow
+    from slope_pair.runs import run_dir
+
+    return run_flow(run_dir("test/sar_logic/flow"))
 
 
 @pytest.fixture(scope="session")

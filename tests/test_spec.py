@@ -45,6 +45,10 @@ STRETCH = {
     "dac.settling_time": ("at_most", None, 250e-9),
     "dac.energy_per_conversion": ("at_most", None, 3e-12),
     "dac.area": ("at_most", None, 6000.0),
+    "sar_logic.setup_slack": ("at_least", 0.0, None),
+    "sar_logic.hold_slack": ("at_least", 0.0, None),
+    "sar_logic.static_current": ("at_most", None, 25e-9),
+    "sar_logic.model_disagreements": ("at_most", None, 0.0),
     "model.code_agreement": ("at_most", None, 1.0),
     "tdc.counter_bits": ("at_least", 10.0, None),
     "buffer.words": ("at_least", 8.0, None),
@@ -255,9 +259,10 @@ def test_unmet_list_holds_misses_unmeasured_rows_and_unbuilt_deliverables():
     good = [{"row": row.id, "view": v, "corner": c, "value": 1e-3} for v in row.views for c in row.corners]
     entries = {e.id: e for e in unmet_list(SPEC, good)}
     assert "cmp.offset_sigma_n" not in entries
-    assert "not measured" in entries["adc.dnl"].text and "needs sar_logic.netlist" in entries["adc.dnl"].text
+    assert "not measured" in entries["adc.dnl"].text and "needs sar.layout" in entries["adc.dnl"].text
     assert "dac.schematic" not in entries["adc.dnl"].text  # built (issue 8): no longer among what the row needs
-    assert entries["sar_logic.netlist"].kind == "deliverable" and "not built" in entries["sar_logic.netlist"].text
+    assert "sar_logic.netlist" not in entries["adc.dnl"].text and "sar_logic.netlist" not in entries  # issue 9
+    assert entries["sar.layout"].kind == "deliverable" and "not built" in entries["sar.layout"].text
     bad = good[:-1] + [{**good[-1], "value": 3.0e-3}]  # equal to a `below` limit: a miss
     entries = {e.id: e for e in unmet_list(SPEC, bad)}
     assert "missed" in entries["cmp.offset_sigma_n"].text and "3 mV" in entries["cmp.offset_sigma_n"].text

@@ -1,0 +1,37 @@
+"""The routed SAR logic (the flow's netlist, simulated with the kit's cell models, functional with unit delays)
+against the behavioural model on the RTL's 10^4 cases; a mutant planted at the routed netlist's ports must fail."""
+import functools
+
+import pytest
+
+from slope_pair.digital import rtlsim as R
+from slope_pair.spec import Spec, record
+
+pytestmark = pytest.mark.slow
+
+
+@functools.cache
+def _cases():
+    return R.build_cases()
+
+
+def test_routed_netlist_agrees_with_the_model_on_ten_thousand_cases(sar_logic_flow):
+    design, defines = R.gate_level(sar_logic_flow.netlist)
+    result = R.run_agreement(_cases(), design=design, defines=defines, run_name="test_gate_level",
+                             source="routed netlist")
+    print("\n" + result.summary())
+    assert result.conversions >= 10_000
+    record("sar_logic", "extracted", "tt", "sar_logic.model_disagreements", float(len(result.disagreements)),
+           {"conversions": result.conversions, "chips": result.chips, "violations": result.violations,
+            "hangs": result.hangs, "source": "the flow's routed netlist with the kit's cell models (Icarus, "
+                                              "functional, unit delay)"})
+    assert result.agrees, result.summary()
+    assert Spec().check("sar_logic.model_disagreements", len(result.disagreements)).passed
+
+
+def test_a_mutant_at_the_routed_netlists_ports_fails(sar_logic_flow):
+    design, defines = R.gate_level(sar_logic_flow.netlist)
+    cases = R.build_cases(chips=3, per_chip=40, hang_chips=0)
+    result = R.run_agreement(cases, design=design, defines=defines, mutant="flipped_msb_select",
+                             run_name="test_gate_level_mutant")
+    assert not result.agrees

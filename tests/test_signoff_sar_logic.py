@@ -1,0 +1,231 @@
+"""Sign-off of the SAR logic macro (blocks/sar_logic): the flow's GDS is DRC-clean on both decks and matches its routed
+netlist (transistors of every cell, pins), timing is met at the CI corners with a second method agreeing, and each
+planted fault fails its gate for its cause.
+
+The flow runs once a session (conftest `sar_logic_flow`, build/runs/test/sar_logic/); each check on the clean macro and
+on every fault runs once (slope_pair.digital.macro_signoff.MacroSignoff). On 2 cores: the flow 2 to 4 minutes, STA 2 s,
+KLayout DRC 15 s, Magic DRC 10 s, LVS 7 s a layout. The quick tests at the top (no tool) check the netlist
+converter the LVS reference comes from.
+"""
+from pathlib import Path
+
+import pytest
+
+from slope_pair.digital import macro_signoff as M
+from slope_pair.digital import netlist as N
+from slope_pair.digital import orfs
+from slope_pair.digital import sta as S
+from slope_pair.errors import MissingTool
+from slope_pair.digital.constraints import TOP, flow_corners
+from slope_pair.spec import Spec
+
+SPEC = Spec()
+ROWS = ("sar_logic.setup_slack", "sar_logic.hold_slack")
+
+
+# ------------------------------------------------------------------------------------------------ quick: converter
+NETLIST = r"""
+module sar_logic (clk, code, busy);
+ input clk;
+ output [1:0] code;
+ output busy;
+ wire _01_;
+ wire \acc[0] ;
+ sky130_fd_sc_hd__dfrtp_1 \acc[0]$_DFFE_PN0P_  (.D(_01_),
+    .Q(\acc[0] ),
+    .RESET_B(busy),
+    .CLK(clk));
+ sky130_fd_sc_hd__inv_1 _5_ (.A(\acc[0] ), .Y(code[1]));
+ assign code[0] = _01_;
+ sky130_fd_sc_hd__buf_1 _6_ (.A(code[1]), .X(_01_));
+endmodule
+"""
+
+
+def test_routed_netlist_becomes_a_spice_subckt_with_kit_pin_order():
+    netlist = N.parse_verilog(NETLIST)
+    assert list(netlist.ports.items()) == [("clk", "input"), ("code[1]", "output"), ("code[0]", "output"),
+                                           ("busy", "output")]
+    text, ports = M.reference_spice(netlist, N.kit_cells())
+    assert ports == ["VDD", "VSS", "clk", "code[1]", "code[0]", "busy"]
+    lines = {l.split()[0]: l.split()[1:] for l in text.splitlines() if l.startswith("X")}
+    # kit order: dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q; inv_1 A VGND VNB VPB VPWR Y; buf_1 A VGND VNB VPB VPWR X
+    assert lines["Xacc_0___DFFE_PN0P_"] == ["clk", "code[0]", "busy", "VSS", "VSS", "VDD", "VDD", "n_acc_0_",
+                                           "sky130_fd_sc_hd__dfrtp_1"]
+    assert lines["X_5_"] == ["n_acc_0_", "VSS", "VSS", "VDD", "VDD", "code[1]", "sky130_fd_sc_hd__inv_1"]
+    # `assign code[0] = _01_`: the internal net takes the port's name
+    assert lines["X_6_"] == ["code[1]", "VSS", "VSS", "VDD", "VDD", "code[0]", "sky130_fd_sc_hd__buf_1"]
+    # the reference carries the used cells' SPICE itself
+    assert all(f".subckt sky130_fd_sc_hd__{c} " in text for c in ("dfrtp_1", "inv_1", "buf_1"))
+
+
+def test_converter_refuses_an_unknown_cell_a_constant_and_joined_ports():
+    with pytest.raises(Exception, match="not in the kit"):
+        M.reference_spice(N.parse_verilog(NETLIST.replace("inv_1", "inv_99")), N.kit_cells())
+    with pytest.raises(Exception, match="constant"):
+        M.reference_spice(N.parse_verilog(NETLIST.replace(".A(\\acc[0] )", ".A(1'b0)")), N.kit_cells())
+    with pytest.raises(Exception, match="joins port"):
+        M.reference_spice(N.parse_verilog(NETLIST.replace("assign code[0] = _01_;", "assign code[0] = busy;")),
+                          N.kit_cells())
+
+
+def test_flow_failure_names_its_step():
+    make = ("make[1]: *** [/opt/orfs/flow/Makefile:512: do-4_1_cts] Error 1\n"
+            "make: *** [/opt/orfs/flow/Makefile:512: /x/results/sky130hd/sar_logic/base/4_1_cts.odb] Error 2\n")
+    assert orfs.failed_step(make) == "4_1_cts"
+    assert orfs.failed_step("make: *** [Makefile:9: /x/results/sky130hd/sar_logic/base/5_2_route.odb] Error 2") \
+        == "5_2_route"
+    assert orfs.failed_step("all good") is None
+
+
+def test_flow_without_orfs_or_its_tools_is_a_missing_tool(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(MissingTool, match="OpenROAD-flow-scripts"):
+        orfs.run_flow(tmp_path / "run")
+    real = orfs.DEFAULT_FLOW_HOME
+    if (Path(real) / "Makefile").is_file():  # ORFS present, but no tool on PATH
+        monkeypatch.setenv("FLOW_HOME", real)
+        monkeypatch.setenv("PATH", str(tmp_path))
+        with pytest.raises(MissingTool, match="make"):
+            orfs.run_flow(tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------------------------ the macro
+@pytest.fixture(scope="module")
+def macro(sar_logic_flow):
+    return M.MacroSignoff(sar_logic_flow, sar_logic_flow.run_dir.parent / "signoff")
+
+
+@pytest.fixture(scope="module")
+def timing(sar_logic_flow):
+    results = S.run_sta(sar_logic_flow, sar_logic_flow.run_dir.parent / "sta", record_rows=True)
+    print("\n  SAR logic STA (routed, extracted RC x corner scale):")
+    for result in results.values():
+        print("  " + result.summary())
+    return results
+
+
+@pytest.mark.slow
+def test_flow_builds_the_macro(sar_logic_flow):
+    flow = sar_logic_flow
+    for view in (flow.gds, flow.netlist, flow.def_, flow.odb, flow.spef):
+        assert view.is_file() and view.stat().st_size > 0, view
+    assert flow.cells > 300 and flow.die_area_um2 > 0
+    steps = ", ".join(f"{k} {v:.0f}" for k, v in flow.step_runtimes_s.items() if v >= 5)
+    print(f"\n  SAR logic macro: {flow.cells} cells (+ {sum(flow.physical_cells.values())} fill/tap/diode), die "
+          f"{flow.die_um[0]:.2f} x {flow.die_um[1]:.2f} um = {flow.die_area_um2:.0f} um^2; flow {flow.runtime_s:.0f} s "
+          f"(steps of 5 s or more: {steps})")
+
+
+@pytest.mark.slow
+def test_clean_macro_klayout_drc_is_zero(macro):
+    result = macro.klayout_drc()
+    assert result.count == 0, result.summary()
+
+
+@pytest.mark.slow
+def test_clean_macro_magic_drc_is_zero(macro):
+    result = macro.magic_drc()
+    assert result.count == 0, result.summary()
+
+
+@pytest.mark.slow
+def test_clean_macro_lvs_matches_with_pins(macro, sar_logic_flow):
+    result = macro.lvs()
+    assert result.match, result.summary()
+    text = result.comp_out.read_text()
+    lines = [l.strip() for l in text.splitlines()]
+    assert [l for l in lines if l.startswith("Final result:")][-1] == "Final result: Circuits match uniquely."
+    assert "Property errors were found" not in text and "Cell pin lists are equivalent." in text
+    # the extracted netlist holds the cells' transistors: every cell type is a subckt of devices, compared device by
+    # device, and the top instantiates every cell the flow placed (fill and tap cells hold none and are not written)
+    subckts = extracted_subckts(result.comp_out.parent / f"{TOP}.lvs.spice")
+    top = subckts.pop(TOP)
+    assert subckts and all(any(m.startswith("sky130_fd_pr__") for m in models) for models in subckts.values())
+    placed = sar_logic_flow.cells + sar_logic_flow.physical_cells.get("sky130_fd_sc_hd__diode_2", 0)
+    assert len(top) == placed and set(top) <= set(subckts)
+
+
+def extracted_subckts(spice) -> dict:
+    """{subckt: [model of each X line]} of a SPICE file (continuation lines joined)."""
+    lines = []
+    for raw in spice.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = out.setdefault(words[1], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current is not None and words and words[0].startswith("X"):
+            current.append(next(w for w in reversed(words) if "=" not in w))
+    return out
+
+
+@pytest.mark.slow
+def test_sta_rows_met_at_the_ci_corners(timing):
+    for row in ROWS:
+        for corner in SPEC.rows[row].corners:
+            result = timing[corner]
+            value = result.setup_slack if row.endswith("setup_slack") else result.hold_slack
+            verdict = SPEC.check(row, value)
+            print(f"  {corner}: {verdict.text}")
+            assert verdict.passed, verdict.text
+
+
+@pytest.mark.slow
+def test_sta_second_method_agrees(timing, sar_logic_flow):
+    checks = S.check_timing(timing)
+    for name, result in timing.items():
+        checks += S.check_scaled_spef(sar_logic_flow.spef, result.spef, result.rc_scale)
+    bad = [f"{a.name}: {a.detail}" for a in checks if not a.ok]
+    assert not bad, bad
+    assert set(timing) == set(flow_corners())
+    assert all(result.drv_violations == 0 for result in timing.values()), \
+        {n: r.drv_violations for n, r in timing.items()}
+
+
+# ------------------------------------------------------------------------------------------------ planted faults
+@pytest.mark.slow
+def test_fault_missize_fails_lvs(macro):
+    planted = macro.fault("missize")
+    assert planted.detail["from"] != planted.detail["to"]
+    result = macro.lvs("missize")
+    assert not result.match
+    text = result.comp_out.read_text()
+    # one cell fewer of the strong drive and one more of the weak, or its devices' sizes
+    assert "Netlists do not match" in text or "Property errors were found" in text, result.summary()
+
+
+@pytest.mark.slow
+def test_fault_short_fails_lvs_naming_both_nets(macro):
+    nets = macro.fault("short").detail["nets"]
+    result = macro.lvs("short")
+    assert not result.match
+    assert set(nets) <= set(result.bad_nets), (nets, result.summary())
+
+
+@pytest.mark.slow
+def test_fault_open_fails_lvs_naming_the_net(macro):
+    net = macro.fault("open").detail["net"]
+    result = macro.lvs("open")
+    assert not result.match
+    assert net in result.summary(), (net, result.summary())
+
+
+@pytest.mark.slow
+def test_fault_spacing_fails_klayout_drc_on_its_rule(macro):
+    planted = macro.fault("spacing")
+    result = macro.klayout_drc("spacing")
+    assert result.by_rule.get(planted.detail["rule"], 0) >= 1, result.summary()
+
+
+@pytest.mark.slow
+def test_fault_spacing_fails_magic_drc(macro):
+    rule = macro.fault("spacing").detail["magic_rule"]
+    result = macro.magic_drc("spacing")
+    assert any(rule in found for found in result.by_rule), (rule, result.summary())

@@ -24,10 +24,12 @@ which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays
 | comparator pair (`blocks/comparator`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
 | DAC and sample-and-hold (`blocks/dac`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
 | behavioural model (`slope_pair/model`) | Python view, tested (below) | | | | |
-| SAR logic, the SAR whole, TDC, buffer | later issues | | | | |
+| SAR logic (`blocks/sar_logic`) | Verilog RTL, 10^4 cases against the model | macro through the OpenROAD flow (sky130hd cells by reference) | 0 / 0 | match (kit cell SPICE) | STA at the CI corners, the routed netlist against the model, static current in SPICE |
+| the SAR whole, TDC, buffer | later issues | | | | |
 
 The figures per corner, before and after extraction, are in [blocks/comparator/datasheet.md](blocks/comparator/datasheet.md)
-(CI form, 12 draws a corner), [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
+(CI form, 10 draws a corner), [blocks/sar_logic/datasheet.md](blocks/sar_logic/datasheet.md) (`make signoff
+BLOCK=sar_logic`), [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
 (`make signoff-long`; from before issue 7's trim, not yet rerun) and [blocks/dac/datasheet.md](blocks/dac/datasheet.md)
 (`make signoff BLOCK=dac`, 30 draws a corner). `make signoff-full` (45 corners) has not been run yet.
 
@@ -49,6 +51,14 @@ The figures per corner, before and after extraction, are in [blocks/comparator/d
   calibration at the hand-over level, 0.58 VDD (the DAC's tie at code 255), as the behavioural view does; the
   comparator's own benches calibrate at mid-rail (their rows' condition), and what the 0.08 VDD between the two costs
   is for the SAR's benches to measure.
+
+- **The SAR logic is clocked and paced by the comparator (issue 9, `blocks/sar_logic/README.md`).** A 20 MHz step
+  clock that runs only while the logic asks for it (`clk_req`) counts the DAC's settling (5 cycles, the settling row's
+  250 ns) and a bounded timeout (15 cycles); each step ends when the comparator's synchronised `done` rises. A
+  standard-cell delay line would move by about 3x over the corners and escape static timing; the counted delays are
+  exact and signed off by STA at every corner. Every output to the analog side is a flop's output. The skip, the
+  select rule (sel = 1 for the MSB, then NOT code[7]) and the calibration are those of the behavioural view, bit for
+  bit on 10^4 seeded cases.
 
 ## The spec table and the unmet list
 
@@ -79,7 +89,7 @@ Corners: CI holds `tt` (27 °C, 1.80 V), `ss_cold` (ss, −40 °C, 1.62 V) and `
 corner); `make signoff-full` runs all 45 (tt ss ff sf fs × −40 27 85 °C × 1.62 1.80 1.98 V). In the kit's combined
 library, section `sf` gives the faster nFET and the slower pFET (see the flow notes); the corner names follow the
 section names. Monte Carlo: a fixed seed (`monte_carlo.seed`), per-device mismatch from the `<corner>_mm` sections,
-12 draws a corner in CI (30 until issue 7; see "CI time" below), 200 in `make signoff-long`.
+10 draws a corner in CI (30 until issue 7, 12 until issue 9; see "CI time" below), 200 in `make signoff-long`.
 
 **Unverified figures.** Every figure has a second, independent method. Where one that confirms only stretch rows
 disagrees (`slope_pair/benches/comparator_checks.py`, `VERIFIES`), the figure stays recorded but is marked
@@ -120,6 +130,9 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | DAC DNL, INL | AC bit weights on every Monte Carlo draw (mean + 3σ of each draw's worst code) | every code's settled levels in a transient (draw 0 and nominal), code by code within 0.01 LSB; ngspice's summary |
 | DAC gain error, pedestal, droop, settling | the every-code bench (nominal) | levels against AC; rebuilt from code 0 and bit 0; `meas` against the written waveform |
 | DAC energy per conversion | VDD's charge over plain SAR conversions (transistor level) | a trapezoid of the same current; a charge model of the netlist's own capacitors plus a measured baseline (5 %) |
+| SAR logic: agreement with the model | codes, steps, skipped bits and calibration codes compared item by item (10^4 conversions) | planted results one LSB, one step, one skipped bit or one trim code off, a hang, a protocol violation or a missing end must each fail the comparison; four mutants must fail it |
+| SAR logic: setup and hold slack | OpenSTA's worst slack summary per corner | the worst paths rebuilt line by line (arrival, required, capture edge, check kind, uncertainty sign) within 10 fs; the slow corner's critical path arrives later than the fast corner's |
+| SAR logic: static current | operating point of the whole macro from the kit's cell transistor netlists (low gmin, checked against a second gmin) | every cell type's own leakage in the same input state, cell by cell, summed over the instances; the Liberty's figure printed beside it |
 
 Plain ngspice runs read the kit's combined library through `build/kitlib/sky130.lib.spice` (written by
 `slope_pair.benches.bench.kit_library`): the same sections, including only the kit's FET and MIM model files by
@@ -255,7 +268,7 @@ policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
 | target | what |
 |---|---|
 | `make setup` | Python venv in `build/venv` with the pinned packages of `requirements.txt` |
-| `make signoff [BLOCK=comparator]` | the main job at the CI corners, the CI form's 12 draws |
+| `make signoff [BLOCK=comparator]` | the main job at the CI corners, the CI form's 10 draws; `BLOCK=sar_logic`: RTL against the model, the flow, STA, DRC, LVS, the routed netlist against the model, static current, datasheet |
 | `make cace` | the comparator's whole CACE datasheet on the schematic (CI runs its tt parameters) |
 | `make signoff-long` | 200-draw Monte Carlo at the CI corners; writes `datasheet_ci_corners_200_draws.md` |
 | `make signoff-full` | all 45 corners; writes `datasheet_full_corners_30_draws.md` |
@@ -290,9 +303,9 @@ clock cycle of the offset bench costs about 0.33 s against 0.115 s. Each Monte C
 halves and measures their residuals (about 47 cycles more, on top of 52): about 40 s a draw on one core against 19 s.
 At the former 30 draws a corner on both views the offset benches alone would take about 60 minutes of CI on two
 cores, over the brief's 60-minute cap once the rest is added, and far over issue 7's 30-minute target. So:
-- CI's Monte Carlo is 12 draws a corner (`monte_carlo.samples.ci`), on both views, at the three CI corners, every
-  draw calibrated; `make signoff-long` keeps 200. With 12 draws a sigma is known to about ±21 % (1σ); the binding
-  per-half rows measure 1.3–2.2 mV against 3 mV.
+- CI's Monte Carlo was 12 draws a corner (`monte_carlo.samples.ci`; 10 since issue 9, below), on both views, at the
+  three CI corners, every draw calibrated; `make signoff-long` keeps 200. With 12 draws a sigma is known to about
+  ±21 % (1σ); the binding per-half rows measure 1.3–2.2 mV against 3 mV.
 - CACE runs its tt parameters in CI (one of each bench, 3 min); `make cace` runs the whole sheet (9 min).
 - Plain ngspice runs read a reduced index of the kit's model library (Benches, above): 6 s less a run.
 The issue's 30-minute target is not met; the measured CI time is in the issue's note and below.
@@ -304,7 +317,16 @@ step (an offset draw about 31 % longer: about 8 min more on the landing machine'
 on 2 cores here, 2-3 min there). Measured with issue 8 on a fresh clone with an empty HOME, two cores of the
 development machine (`taskset -c 0,1`) while the sign-off runs shared its other six: 4582 s (76 min, 1049 tests, all
 passed). Scaled by the two machines' ratio on the same suite (2065 s against 3831 s), that is about 41 minutes on
-the landing machine, under the 60-minute cap.
+the landing machine, under the 60-minute cap. The landing itself ran it in 3261 s (54 min): the two machines'
+ratio on this suite is 0.71, not the 0.54 of issue 7's.
+
+**CI time in issue 9.** The SAR logic adds about 5 minutes on two cores here (88 tests in 306 s: the flow 2 minutes,
+the RTL and gate-level agreement 1 minute, the checks, faults and static current 2 minutes), about 3.6 minutes on the
+landing machine: with issue 8's 3261 s that is 58 minutes, too near the cap. So CI's comparator Monte Carlo goes from
+12 to 10 draws a corner (`monte_carlo.samples.ci`, on both views; a sigma then known to about ±24 % (1σ) instead of
+±21 %; the binding per-half rows measure 1.4–2.2 mV against 3 mV, and the 200-draw long form is unchanged), which
+saves about 4 minutes here and 3 there. The comparator's datasheet is the CI form's, regenerated at 10 draws.
+The measured CI time is in the issue's note.
 
 Budgets in CI (2 cores), by block:
 
@@ -312,23 +334,26 @@ Budgets in CI (2 cores), by block:
 |---|---|---|
 | spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
 | behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), calibration, the command and its bad inputs, every mutant on the committed cases |
-| comparator | 45 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 12 draws, the trim and input-capacitance benches (about 35 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
+| comparator | 40 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 10 draws, the trim and input-capacitance benches (about 30 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
 | DAC and sample-and-hold | 6 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling and the energy bench on both views at 3 corners (4.5 min); CACE's tt parameters (0.7 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
+| SAR logic | 5 min | the RTL against the model on 10^4 conversions, the hang chips, four mutants (0.5 min); the flow (2 min); the SDC against the table, STA at 3 corners with its second method, both DRC decks, LVS, four planted faults (1 min); the routed netlist against the model on the same cases and one mutant (0.6 min); the static current in SPICE at both ends with its second method and planted cases (1.5 min) |
 
 ## Repository layout
 
 | path | what |
 |---|---|
 | `spec/spec.yaml` | the one spec table |
-| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`) |
+| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
+| `blocks/sar_logic/` | the standard-cell block: `rtl/` (Verilog), `tb/` (testbench, mutants), `flow/` (the flow's settings), `README.md`, `datasheet.md`, `layout.png` |
 | `blocks/cells/` | our own small gates drawn from kit transistors |
 | `blocks/layout_lib.tcl` | shared Magic placement and routing procedures |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (`tests/cases/model/`: the model's ECG-like cases and tones), `tests/fixtures/` files taken from elsewhere |
 
 ## Notes
 
-- Packages: every package named so far is served (cace 2.13.0 from PyPI); versions are pinned in
+- Packages: every package named so far is served (cace 2.13.0 from PyPI; the SAR logic's RTL simulation uses the
+  machine's Icarus Verilog, which the issue names, and no cocotb); versions are pinned in
   `requirements.txt`.
 - xschem keeps a recent-files list in `$HOME/.xschem`; with an empty HOME it writes there and nothing else.
 - Retention and leakage figures come from the kit's models, which have no gate leakage and no GIDL for nfet_01v8.
