@@ -47,7 +47,7 @@ Limit <= 0 count (brief: (derived) the logic agrees with the model bit for bit);
 ## The macro
 
 - 567 logic cells (2103 fill, tap and antenna cells beside them); die 128.74 x 128.74 um = 16574 um2.
-- Flow: 130 s (1_1_yosys_canonicalize 1 s, 1_2_yosys 2 s, 1_synth 1 s, 2_1_floorplan 2 s, 2_2_floorplan_macro 1 s, 2_3_floorplan_tapcell 2 s, 2_4_floorplan_pdn 2 s, 3_1_place_gp_skip_io 2 s, 3_2_place_iop 2 s, 3_3_place_gp 2 s, 3_4_place_resized 3 s, 3_5_place_dp 2 s, 4_1_cts 8 s, 5_1_grt 15 s, 5_2_route 51 s, 5_3_fillcell 2 s, 6_1_fill 2 s, 6_1_merge 3 s, 6_report 4 s).
+- Flow: 122 s (1_1_yosys_canonicalize 1 s, 1_2_yosys 3 s, 1_synth 1 s, 2_1_floorplan 3 s, 2_2_floorplan_macro 2 s, 2_3_floorplan_tapcell 1 s, 2_4_floorplan_pdn 2 s, 3_1_place_gp_skip_io 1 s, 3_2_place_iop 1 s, 3_3_place_gp 2 s, 3_4_place_resized 3 s, 3_5_place_dp 2 s, 4_1_cts 8 s, 5_1_grt 14 s, 5_2_route 41 s, 5_3_fillcell 2 s, 6_1_fill 2 s, 6_1_merge 3 s, 6_report 5 s).
 - Model agreement: RTL: 26 chips, 10128 conversions, 0 disagreements, 0 protocol violations, 0 hangs, worst conversion 201 cycles; routed netlist: 26 chips, 10128 conversions, 0 disagreements, 0 protocol violations, 0 hangs, worst conversion 201 cycles.
 
 ## Timing per corner (routed, the flow's parasitics scaled per corner)
@@ -70,7 +70,7 @@ The kit's models have no gate leakage and no GIDL for nfet_01v8; the figures are
 ## Sign-off
 
 - RTL against the model (Icarus): RTL: 26 chips, 10128 conversions, 0 disagreements, 0 protocol violations, 0 hangs, worst conversion 201 cycles
-- flow (OpenROAD flow scripts, sky130hd): 567 cells, die 128.74 x 128.74 um, 130 s
+- flow (OpenROAD flow scripts, sky130hd): 567 cells, die 128.74 x 128.74 um, 122 s
 - SDC against spec/spec.yaml digital_flow: every value matches
 - STA at tt (sky130_fd_sc_hd__tt_025C_1v80, RC x1.00): setup 36.588 ns, hold 0.257 ns, 0 slew/cap/fanout violators
 - STA at ss_cold (sky130_fd_sc_hd__ss_n40C_1v60, RC x1.10): setup 33.877 ns, hold 0.659 ns, 0 slew/cap/fanout violators
@@ -80,8 +80,8 @@ The kit's models have no gate leakage and no GIDL for nfet_01v8; the figures are
 - DRC (Magic drc(full)): 0 DRC errors
 - LVS (Magic extraction of the GDS + netgen against the routed netlist, kit cell SPICE): LVS match
 - routed netlist against the model (kit cell models, unit delay): routed netlist: 26 chips, 10128 conversions, 0 disagreements, 0 protocol violations, 0 hangs, worst conversion 201 cycles
-- static current at ff_hot (SPICE, second method, Liberty): 50.284 nA (cell by cell 50.268 nA; Liberty 2713.3 nA)
-- static current at ss_cold (SPICE, second method, Liberty): 0.312 nA (cell by cell 0.304 nA; Liberty 0.2 nA)
+- static current at ff_hot (SPICE, second method, Liberty): 50.284 nA MISS (on the unmet list) (cell by cell 50.268 nA; Liberty 2713.3 nA)
+- static current at ss_cold (SPICE, second method, Liberty): 0.312 nA ok (cell by cell 0.304 nA; Liberty 0.2 nA)
 - layout PNG: blocks/sar_logic/layout.png
 
 ## Unmet list (this block's rows and deliverables; the whole project's: `make unmet`)
