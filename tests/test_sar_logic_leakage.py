@@ -135,7 +135,8 @@ def leakage(sar_logic_flow):
     def one(job):
         corner, plant = job
         folder = run_dir(f"test/sar_logic_leakage/{corner}_{'planted' if plant else 'reported'}")
-        return L.measure(flow.netlist, corner, folder, plant=plant, def_path=flow.def_)
+        # the reported runs record the row (the unmet list reads it); the planted one never does
+        return L.measure(flow.netlist, corner, folder, record=plant is None, plant=plant, def_path=flow.def_)
 
     results = run_all(jobs, one)
     return {**dict(zip(L.CORNERS, results)), PLANTED: results[-1]}

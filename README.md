@@ -326,7 +326,10 @@ landing machine: with issue 8's 3261 s that is 58 minutes, too near the cap. So 
 12 to 10 draws a corner (`monte_carlo.samples.ci`, on both views; a sigma then known to about ±24 % (1σ) instead of
 ±21 %; the binding per-half rows measure 1.4–2.2 mV against 3 mV, and the 200-draw long form is unchanged), which
 saves about 4 minutes here and 3 there. The comparator's datasheet is the CI form's, regenerated at 10 draws.
-The measured CI time is in the issue's note.
+Measured on a fresh clone with an empty HOME, two cores (`taskset -c 0,1`) of this session's machine (another host
+than issue 8's, and loaded by sign-off runs on its other six cores for the first half hour): 5825 s, 1178 tests, all
+passed; the comparator's two bench fixtures took 4038 s of it, the SAR logic's modules about 260 s. Against issue 8's
+landing (3261 s) the change is the logic's 3-4 minutes less a sixth of the comparator's Monte Carlo draws.
 
 Budgets in CI (2 cores), by block:
 
