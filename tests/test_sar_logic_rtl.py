@@ -94,6 +94,14 @@ def test_a_hang_a_violation_or_an_unfinished_run_fails(tmp_path):
     assert not _compare(tmp_path, lambda lines: lines[:-3] + lines[-2:]).agrees  # a conversion missing
 
 
+def test_merged_parts_keep_every_item_sum_violations_and_end_only_if_every_part_ended():
+    part = "cal 32 32\nconv 5 8 255 150\nviolations {}\ndone\n"
+    merged = R.merge_results([part.format(0), part.format(2)]).splitlines()
+    assert merged.count("conv 5 8 255 150") == 2 and "violations 2" in merged and merged[-1] == "done"
+    unfinished = R.merge_results([part.format(0), part.format(0).replace("done\n", "")]).splitlines()
+    assert "done" not in unfinished and "violations 0" in unfinished
+
+
 def test_the_cases_exercise_the_skip_the_saturated_trim_and_every_corner():
     cases = _cases()
     expect = [R.expected(c) for c in cases]

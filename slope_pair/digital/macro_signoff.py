@@ -153,6 +153,10 @@ def pins(layer):
     return found
 
 
+def box_um(box):
+    return [box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu]
+
+
 def drawn(layer):
     region = db.Region(top.begin_shapes_rec(layout.layer(layer, DRAW)))
     region += db.Region(top.begin_shapes_rec(layout.layer(layer, PIN)))
@@ -213,8 +217,7 @@ elif mode == "bridge":
             touched = metal.interacting(db.Region(strap))
             if touched.count() == 2:
                 top.shapes(layout.layer(layer, DRAW)).insert(strap)
-                out = {"layer": lname, "nets": [na, nb], "box_um": [strap.left * layout.dbu, strap.bottom * layout.dbu,
-                                                                    strap.right * layout.dbu, strap.top * layout.dbu]}
+                out = {"layer": lname, "nets": [na, nb], "box_um": box_um(strap)}
                 break
         if out:
             break
@@ -247,8 +250,7 @@ elif mode == "spacing":
             if near.count() == 1 and not metal.interacting(db.Region(square)).count():
                 top.shapes(layout.layer(layer, DRAW)).insert(square)
                 out = {"beside": name, "side": side, "layer": arg["layer"], "gap_um": arg["gap_um"],
-                       "box_um": [square.left * layout.dbu, square.bottom * layout.dbu,
-                                  square.right * layout.dbu, square.top * layout.dbu]}
+                       "box_um": box_um(square)}
                 break
         if out:
             break

@@ -311,8 +311,14 @@ def simulate(cases: list, workdir: Path, binary: Path) -> Path:
             raise SlopePairError(f"the SAR logic testbench did not finish (log: {folder / 'vvp.log'})")
         return results.read_text()
 
-    texts = run_all(range(parts), run)
-    # one results file: every part's items, the violations summed, `done` only if every part finished
+    results = workdir / "results.txt"
+    results.write_text(merge_results(run_all(range(parts), run)))
+    return results
+
+
+def merge_results(texts: list) -> str:
+    """One results file from the parts' (in order): every part's items, the violations summed, `done` only if every
+    part reached its end (a part that stopped early must not be hidden by the others' `done`)."""
     lines, violations = [], 0
     for text in texts:
         for line in text.splitlines():
@@ -321,11 +327,9 @@ def simulate(cases: list, workdir: Path, binary: Path) -> Path:
             elif line.strip() != "done":
                 lines.append(line)
     lines.append(f"violations {violations}")
-    if all("\ndone" in "\n" + text for text in texts):
+    if all("done" in (line.strip() for line in text.splitlines()) for text in texts):
         lines.append("done")
-    results = workdir / "results.txt"
-    results.write_text("\n".join(lines) + "\n")
-    return results
+    return "\n".join(lines) + "\n"
 
 
 def compare(cases: list, results: Path, source: str = "rtl") -> Agreement:
