@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 # figures on every machine.
 export OPENBLAS_NUM_THREADS ?= 1
 
-.PHONY: setup signoff signoff-long signoff-full cace cace-dac test test-fast mutants unmet model bench-model model-linearity cases \
+.PHONY: setup signoff signoff-long signoff-full cace cace-dac cace-sar test test-fast mutants unmet model bench-model model-linearity cases \
         clean
 
 setup: build/venv/.installed
@@ -39,6 +39,13 @@ cace: setup
 cace-dac: setup
 	cd blocks/dac/cace && ../../../$(PYTHON) -m cace dac_sh.yaml -s schematic --no-progress-bar --no-plot \
 		-j 2 --run-path ../../../build/cace/dac/runs_full
+
+# The converter's whole CACE datasheet on the schematic (its conversion bench at every CI corner); the logic's image is
+# built first (CACE cannot compile it). CI runs its tt parameter.
+cace-sar: setup
+	$(PYTHON) -c "from slope_pair.benches.sar import logic_image; logic_image()"
+	cd blocks/sar/cace && ../../../$(PYTHON) -m cace sar_adc.yaml -s schematic --no-progress-bar --no-plot \
+		-j 2 --run-path ../../../build/cace/sar/runs_full
 
 # The test command (CI runs exactly this). pytest's exit 5 (no test ran) is a failure.
 test: setup

@@ -96,11 +96,16 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     """The main job: benches on the schematic, layout, DRC (both decks), LVS, C extraction, the same benches on the
     extracted netlist, then the datasheet and layout PNG in the block's folder and the unmet list. Returns the exit
     status: non-zero when a sign-off gate fails or a measured binding row misses (Spec.gates). The SAR logic, a
-    standard-cell macro, has its own main job (slope_pair.digital.signoff)."""
+    standard-cell macro, has its own main job (slope_pair.digital.signoff), and so has the converter assembled
+    (slope_pair.benches.sar.signoff)."""
     if block_name == "sar_logic":
         from .digital.signoff import signoff as logic_signoff
 
         return logic_signoff(corner_set, sample_form)
+    if block_name == "sar":
+        from .benches.sar import signoff as converter_signoff
+
+        return converter_signoff(corner_set, sample_form)
     spec = Spec()
     views = BlockViews(block_name, f"signoff/{block_name}")
     block = views.block

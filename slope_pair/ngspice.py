@@ -38,12 +38,14 @@ def substitute(text: str, values: dict) -> str:
     return PLACEHOLDER.sub(fill, text)
 
 
-def run(deck: str, run_dir: Path, name: str = "bench") -> str:
-    """Run `deck` in batch mode inside run_dir; return the log text. Raises SlopePairError on any failure."""
+def run(deck: str, run_dir: Path, name: str = "bench", spiceinit: str = SPICEINIT, benign: re.Pattern = None) -> str:
+    """Run `deck` in batch mode inside run_dir (its .spiceinit: `spiceinit`, SPICEINIT or a bench's own extension of
+    it); return the log text. Raises SlopePairError on any failure. `benign`: log lines a bench accounts for itself
+    (matched whole, then left out of the FATAL search): the bench must check what they stand for."""
     ngspice = require_tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    write_atomic(run_dir / ".spiceinit", SPICEINIT)
+    write_atomic(run_dir / ".spiceinit", spiceinit)
     deck_file = run_dir / f"{name}.spice"
     write_atomic(deck_file, deck)
     log_file = run_dir / f"{name}.log"
@@ -52,7 +54,10 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> str:
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     write_atomic(log_file, proc.stdout)
-    fatal = FATAL.search(proc.stdout)
+    searched = proc.stdout
+    if benign is not None:
+        searched = "\n".join(l for l in searched.splitlines() if not benign.fullmatch(l.strip()))
+    fatal = FATAL.search(searched)
     if proc.returncode != 0 or fatal:
         line = fatal.group(0) if fatal else f"exit {proc.returncode}"
         context = next((l.strip() for l in proc.stdout.splitlines() if fatal and fatal.group(0) in l), line)

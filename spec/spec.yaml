@@ -450,6 +450,40 @@ rows:
     corners: [tt]
     views: [schematic, extracted]
 
+  # ---------------------------------------------------------------- stretch rows: the converter assembled (blocks/sar)
+  # The comparator pair, the DAC with its sample-and-hold and the SAR logic (its RTL under ngspice's d_cosim) converting
+  # together (issue 15; blocks/sar/README.md). `extracted` here: the comparator pair and the DAC from their Magic C
+  # extractions, the logic its RTL (the converter's own layout is sar.layout, not yet built).
+  - id: sar.wrong_decision_margin
+    what: largest comparator input difference vdac - vhold (read t_look before the comparator's clock) that a decision
+      of a conversion took against its sign, over every decision of the conversion bench's 24-input table
+    unit: LSB
+    binding: false
+    limit: {at_most: 0.1}
+    derivation: a decision taken against an input difference m moves its code edge by m / g at the input (g = C_total /
+      (C_total + C_p), 0.81 .. 0.85 on both views); a code's width is the difference of its two edges, so it moves by up
+      to 2 m / g. adc.dnl's +-0.5 LSB less the DAC's +-0.25 (dac.dnl) leaves +-0.25 LSB for what the comparator adds to
+      the edges; 2 m / g <= 0.25 with g >= 0.8 gives m <= 0.1 LSB at the comparator's inputs. Kickback, threshold
+      memory and the offset left after the calibration all count.
+    brief: (derived) adc.dnl's +-0.5 LSB less the DAC's half
+    statistic: worst over the bench's decisions, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+    conditions: {t_look: 1.0e-9}
+
+  - id: sar.model_code_agreement
+    what: largest difference between a code of the converter at transistor level and the behavioural view's code for
+      the same chip (its DAC's settled levels, its halves' offsets at the trim codes the logic found), 24-input table
+    unit: LSB
+    binding: false
+    limit: {at_most: 1}
+    derivation: the brief's own figure for the replay (model.code_agreement, every code within 1 LSB of the model), held
+      on the issue's 24-input table before the ECG-like cases are replayed.
+    brief: every code within 1 LSB of the model
+    statistic: worst conversion of the table, nominal devices
+    corners: ci
+    views: [schematic, extracted]
+
   # ---------------------------------------------------------------- stretch rows: later blocks
   - id: model.code_agreement
     what: largest difference between a transistor-level code and the behavioural model's, ECG-like cases
@@ -606,6 +640,20 @@ deliverables:
   - id: sar_logic.mutant.trim_bit_stuck
     what: a trim bit stuck fails the calibration's agreement
     test: [tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement]
+  - id: sar.schematic
+    what: the converter's top cell (comparator pair, DAC and sample-and-hold, the SAR logic as a symbol whose simulation
+      view is its RTL under d_cosim and whose LVS view is the routed netlist)
+    test: [tests/test_sar.py::test_top_cell_wires_the_three_blocks_as_the_ports_say,
+           tests/test_sar.py::test_logic_symbol_pins_are_the_rtl_ports_in_order,
+           tests/test_sar.py::test_the_logic_symbols_lvs_view_is_the_routed_netlist]
+  - id: sar.conversion_bench
+    what: the conversion bench (xschem template, plain ngspice and CACE) - reset, the logic's calibration, conversions;
+      per conversion the code, steps and skipped bits, per decision the half, the decision and the input difference
+    test: [tests/test_sar.py::test_the_table_at_the_ci_corners_is_measured_recorded_and_agrees_with_its_second_methods,
+           tests/test_sar.py::test_cace_runs_the_conversion_bench]
+  - id: sar.step_oscillator
+    what: the logic's step clock from an oscillator of our own (the converter's clk comes from a port for now)
+    test: null
   - id: sar.layout
     what: the SAR laid out whole (DAC, comparator pair, logic; DRC, LVS, extraction)
     test: null

@@ -16,12 +16,12 @@ def pytest_sessionstart(session):
 # Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
 # cores, the SAR logic's RTL against the model under a minute, its flow, checks, gate level and leakage about 5, the
 # analog sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
-# benches about 40.
+# benches about 40; the converter last, as it takes the comparator's and the DAC's results of the session (about 6).
 SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_sar_logic_rtl",
               "test_sar_logic_constraints", "test_signoff_sar_logic", "test_sar_logic_gate_level",
               "test_sar_logic_leakage", "test_signoff_dac", "test_comparator_window",
               "test_signoff_comparator", "test_cace_comparator", "test_dac", "test_comparator_benches",
-              "test_comparator_schematic_fault")
+              "test_comparator_schematic_fault", "test_sar")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -51,6 +51,29 @@ def sar_logic_flow():
     from slope_pair.runs import run_dir
 
     return run_flow(run_dir("test/sar_logic/flow"))
+
+
+@pytest.fixture(scope="session")
+def dac_results():
+    """dac_results(view) -> the DAC's suite (measure_dac) on that view at the CI corners (the CI form), run once a
+    session and recorded; its nominal every-code runs also feed the converter's model of the same chip."""
+    import functools
+
+    from slope_pair.benches import dac as D
+    from slope_pair.flow import BlockViews
+    from slope_pair.spec import Spec
+
+    spec = Spec()
+    views = BlockViews("dac", "test/dac_benches/views")
+
+    @functools.cache
+    def run(view):
+        dut = views.schematic_netlist(False) if view == "schematic" else views.pex("c")
+        res = D.measure_dac(view, dut, "ci", D.DAC_SAMPLES["ci"], spec, record=True, folder="test/dac_benches")
+        print("\n" + D.format_results(res, spec))
+        return res
+
+    return run
 
 
 @pytest.fixture(scope="session")

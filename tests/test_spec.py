@@ -49,6 +49,8 @@ STRETCH = {
     "sar_logic.hold_slack": ("at_least", 0.0, None),
     "sar_logic.static_current": ("at_most", None, 25e-9),
     "sar_logic.model_disagreements": ("at_most", None, 0.0),
+    "sar.wrong_decision_margin": ("at_most", None, 0.1),
+    "sar.model_code_agreement": ("at_most", None, 1.0),
     "model.code_agreement": ("at_most", None, 1.0),
     "tdc.counter_bits": ("at_least", 10.0, None),
     "buffer.words": ("at_least", 8.0, None),

@@ -60,8 +60,10 @@ def netlist_bench(template: Path, run_dir: Path, dut_symbol: Path) -> Path:
     return xschem.netlist(copy, run_dir, lvs=False, testbench=True)
 
 
-def run_bench(template: Path, run_dir: Path, values: dict, dut_netlist: Path, dut_symbol: Path, N: int = 0) -> BenchRun:
-    """Netlist `template` in run_dir, fill its placeholders from `values` (plus the reserved names), run ngspice."""
+def run_bench(template: Path, run_dir: Path, values: dict, dut_netlist: Path, dut_symbol: Path, N: int = 0,
+              spiceinit: str = ngspice.SPICEINIT, benign=None) -> BenchRun:
+    """Netlist `template` in run_dir, fill its placeholders from `values` (plus the reserved names), run ngspice (with
+    `spiceinit` as the run folder's .spiceinit; `benign` log lines as ngspice.run takes them)."""
     kit = require_kit()
     dut_netlist = Path(dut_netlist).resolve()
     if not dut_netlist.is_file():
@@ -77,7 +79,7 @@ def run_bench(template: Path, run_dir: Path, values: dict, dut_netlist: Path, du
         "simpath": run_dir, "filename": name, "N": N, "jobs": 1,
     }
     deck = use_kit_library(ngspice.substitute(text, {**values, **reserved}), kit)
-    log = ngspice.run(deck, run_dir, name=f"{name}_filled")
+    log = ngspice.run(deck, run_dir, name=f"{name}_filled", spiceinit=spiceinit, benign=benign)
     return BenchRun(run_dir, name, N, run_dir / f"{name}_filled.spice", log)
 
 

@@ -7,16 +7,25 @@
 # Writes <dir>/dac_sh.mag (flat) and <dir>/dac_sh.gds.
 #
 # Floor plan (y up):
-#   switch blocks        side by side above the channel: left the bit inverters, XItrk, MTN/MTP (track gate), MH
-#                        (pins d0..d7, trk, hold, vin on its top edge); on the array's axis XIrst, MRD (dac8's MR)
-#                        and MRH (sample_hold's MR) mirror-symmetric about it, MC (the calibration tie) on it (pins rst,
-#                        cal, VDD on its top edge); VDD comes over both blocks on met2 from the VDD trunk
-#   channel              one met1 track a bottom-plate net (hb, bb0..bb7) and VDD, from the left trunks to the left
-#                        block's risers (left of the top block: no track passes under the vdac / vhold jogs)
+#   switch blocks        side by side above the channel: at the strip's left end, just right of the trunks, the bit
+#                        drivers (bit 7's four sp_drv first, then MH's nine fingers, MTN/MTP (track gate), XItrk, the
+#                        drivers of bits 6 down to 0; pins d0..d7, trk, hold, vin on its top edge); on the array's
+#                        axis XIrst, MRD (dac8's MR) and MRH (sample_hold's MR) mirror-symmetric about it, MC (the
+#                        calibration tie) on it (pins rst, cal, VDD on its top edge); VDD comes over both blocks on a
+#                        0.6 um met2 line from the VDD trunk, and each block's VDD riser meets it
+#   channel              one met1 track a bottom-plate net (hb, bb0..bb7), from the left trunks to the left block's
+#                        risers (left of the top block: no track passes under the vdac / vhold jogs); hb's and bb7's
+#                        wider (0.40, 0.30 um)
 #   top shield           met3 VSS plane under the vdac / vhold met4 runs
-#   array                18 x 34 unit positions: 16 x 32 active units (DAC and hold in a checkerboard) inside a
+#   array                18 x 34 unit positions: 16 x 32 active units (DAC and hold in row pairs) inside a
 #                        ring of 100 dummy units (both plates on VSS); met3 VSS shields left, right and below
-#   trunks               met2, left of the array: hb and bb7 under the left shield, the others outside it
+#   trunks               met2, left of the array: hb and bb7 under the left shield (0.44 and 0.36 um wide), the
+#                        others outside it (0.14 um)
+# Issue 15 (the comparator's kickback) set the switch strip: the two top plates must see the same source impedance
+# (blocks/dac/README.md, "Kickback"), and the wiring between a driver and its units adds to it, weighted as the
+# driver's own resistance: by (C_i / C_total)^2 for a DAC bit (bit 7 a quarter), fully for the hold's hb. Hence the
+# drivers beside the trunks, short and wide hb and bb7 tracks and trunks, every source on a met2 supply track (not
+# the rows' li1 tap strips), and VDD from a wide line above the blocks.
 # (layout/AREA.md records the floor plans tried against dac.area.)
 #
 # The unit (sky130_fd_pr__cap_mim_m3_1, 1.25 x 1.25 um, the schematic's W = L = 1.25) is drawn here, not by the
@@ -69,17 +78,28 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. layout_lib.tcl]
 
 # =====================================================================================
-# SIZES (um) -- keep in step with blocks/dac/xschem (dac8, sample_hold, dac_sh) and blocks/cells/xschem/sp_inv.
+# SIZES (um) -- keep in step with blocks/dac/xschem (dac8, sample_hold, dac_sh) and blocks/cells/xschem (sp_inv,
+# sp_drv).
 # =====================================================================================
 set SIZES {
     INVn  {w 0.42 l 0.15 nf 1}
     INVp  {w 0.84 l 0.2  nf 1}
+    DRVn  {w 0.5  l 0.15 nf 1}
+    DRVp  {w 2.35 l 0.2  nf 1}
     MR    {w 2    l 0.35 nf 1}
     MTN   {w 0.42 l 1    nf 1}
     MTP   {w 0.84 l 1    nf 1}
-    MH    {w 0.84 l 0.15 nf 1}
+    MHf   {w 0.5  l 0.15 nf 1}
     MC    {w 2    l 0.5  nf 1}
 }
+# Issue 15 (the comparator's kickback): bits 5, 6 and 7 are driven by 1, 2 and 4 sp_drv (DRVn / DRVp) in parallel, bits
+# 0..4 by one sp_inv each (INVn / INVp); the hold's MH (nfet 4.5/0.15, nf 9 in the schematic) is drawn as nine
+# single-finger 0.5/0.15 devices MH_0..MH_8, the drivers' nFET finger. The row placer draws a multi-finger device only
+# at L >= 0.26 um (gate contacts on one side); netgen merges parallel devices (W added, nf ignored: the kit's
+# sky130A_setup.tcl), so nine fingers match MH and four drawn drivers the four XI7[3:0] instances.
+set MH_FINGERS 9
+# bit -> {cell copies}: the drivers of blocks/dac/xschem/dac8.sch
+set DRIVERS {0 {INV 1} 1 {INV 1} 2 {INV 1} 3 {INV 1} 4 {INV 1} 5 {DRV 1} 6 {DRV 2} 7 {DRV 4}}
 set UNIT_W 1.25
 # The balance of the top plates (C extraction, the row plan below). vhold has five lines to vdac's four, and its two
 # edge lines lie beside the dummy rows (VSS): with equal lines vdac - vhold = -9.3 fF, all of it in the capacitance
@@ -87,9 +107,10 @@ set UNIT_W 1.25
 # (met4 over the ring's met3, no signal under them) make it up: its bus over the left shield widened over TRIM_DH um
 # (kept below the top shield's upper edge: above it the widening reaches over the channel's bottom-plate tracks), and
 # the bus carried down over the bottom bar and along it TRIM_DB um (about 0.2 fF/um). With 48.5 and 38: vdac - vhold
-# -0.05 fF, predicted gain error (each top plate's bottom-plate share over its total, the comparator's 180 fF on both)
-# +1.0e-3. The RC extraction puts more on vdac than the C extraction the longer the bottom-bar trim (+0.03 fF without
-# it, +0.19 at 30 um, +0.40 at 38, +1.57 at 47; not understood; the sign-off test allows 1 fF). Widening vdac's run over
+# -0.05 fF (-0.07 fF with issue 15's switch strip), predicted gain error (each top plate's bottom-plate share over its
+# total, the comparator's 180 fF on both) +1.0e-3. The RC extraction puts more on vdac than the C extraction the longer
+# the bottom-bar trim (+0.03 fF without it, +0.19 at 30 um, +0.40 at 38, +1.57 at 47; +0.30 at 38 with issue 15's
+# switch strip; not understood; the sign-off test allows 1 fF). Widening vdac's run over
 # the top shield (TRIM_DL, +1.7 fF for 45 um) couples it to the channel's tracks above: code 128's DNL +0.027 LSB.
 # Widening the vdac lines instead (VDAC_WIDEN 0.4 um: -0.12 fF) balances the totals but adds bottom-plate share to vdac
 # only: gain error +8.4e-3 (bench, tt). vhold's trims (0 here): its run over the top shield widened over TRIM_L, its
@@ -224,33 +245,69 @@ if {[catch {
     }
 
     # ---------------------------------------------------------------------------------
-    # Left switch block: the bit inverters (sp_inv: MN Y A VSS, MP Y A VDD), XItrk, the track gate, MH.
+    # Left switch block: the bit drivers (sp_inv / sp_drv: MN Y A VSS, MP Y A VDD), XItrk, the track gate, MH.
+    # It sits at the left end of the strip, right of the trunks, so that the channel tracks to the trunks are short;
+    # bit 7's drivers first (nearest the trunks), then MH's nine fingers, then the smaller bits. Every source goes to
+    # a met2 supply track in its channel (direct_tap 0), not along the rows' li1 tap strips (12.8 ohm/sq: a few
+    # hundred ohm over the row, against MH's 0.26 kOhm); VSS leaves at the bottom, straight down onto the top shield,
+    # VDD at the top, onto the VDD line above the blocks.
     # ---------------------------------------------------------------------------------
     set devs [dict create]
     set nrow {}; set prow {}
-    for {set k 0} {$k < 8} {incr k} {
-        dict set devs XI${k}_MN [dev n nfet_01v8 INVn [list bb$k d$k VSS]]
-        dict set devs XI${k}_MP [dev p pfet_01v8 INVp [list bb$k d$k VDD]]
-        lappend nrow XI${k}_MN; lappend prow XI${k}_MP
+    set nsmall {}; set psmall {}
+    dict for {k drv} $DRIVERS {
+        lassign $drv kind copies
+        for {set j 0} {$j < $copies} {incr j} {
+            set nm [expr {$copies > 1 ? "XI${k}_${j}" : "XI${k}"}]
+            dict set devs ${nm}_MN [dev n nfet_01v8 ${kind}n [list bb$k d$k VSS]]
+            dict set devs ${nm}_MP [dev p pfet_01v8 ${kind}p [list bb$k d$k VDD]]
+            if {$k == 7} {
+                lappend nrow ${nm}_MN; lappend prow ${nm}_MP
+            } else {
+                lappend nsmall ${nm}_MN; lappend psmall ${nm}_MP
+            }
+        }
     }
     dict set devs XItrk_MN [dev n nfet_01v8 INVn {trkb trk VSS}]
     dict set devs XItrk_MP [dev p pfet_01v8 INVp {trkb trk VDD}]
     dict set devs MTN [dev n nfet_01v8_lvt MTN {hb trk vin}]
     dict set devs MTP [dev p pfet_01v8_lvt MTP {hb trkb vin}]
-    dict set devs MH  [dev n nfet_01v8 MH {hb hold VSS}]
-    lappend nrow XItrk_MN MTN MH
-    lappend prow XItrk_MP MTP
+    set mh {}
+    for {set j 0} {$j < $MH_FINGERS} {incr j} {
+        # alternate fingers mirrored: neighbours face hb to hb and VSS to VSS
+        dict set devs MH_$j [dev n nfet_01v8 MHf {hb hold VSS}]
+        lappend mh [expr {$j % 2 ? "MH_$j~" : "MH_$j"}]
+    }
+    # n row: bit 7, MH, MTN, XItrk, the other bits (6 down to 0); p row: bit 7, a spacer over MH, MTP, XItrk, the
+    # other bits, so that each bit's pFET stands over its nFET (short gate and drain spans: few channel tracks)
+    proc devw {gen params} {
+        set pr [splay::probe sky130::sky130_fd_pr__$gen [dict merge {nf 1 m 1} $params {guard 0 topc 1 botc 0}]]
+        lassign [dict get $pr diff] a b c d
+        expr {($c - $a) / 200.0}
+    }
+    set DG 0.34 ;# splay's diff_gap
+    set wn7 0.0; set wp7 0.0
+    foreach d $nrow {set wn7 [expr {$wn7 + [devw nfet_01v8 [dict get $devs $d params]] + $DG}]}
+    foreach d $prow {set wp7 [expr {$wp7 + [devw pfet_01v8 [dict get $devs $d params]] + $DG}]}
+    set wmh [expr {$MH_FINGERS * ([devw nfet_01v8 [dict get $sz MHf]] + $DG)}]
+    set gap [expr {round(($wn7 + $wmh - $wp7 - $DG) * 200.0) / 200.0}]
+    if {$gap < 0.3} {error "layout error: no room for the spacer over MH ($gap um)"}
+    set nrow [concat $nrow $mh MTN XItrk_MN [lreverse $nsmall]]
+    set prow [concat $prow _gap:$gap MTP XItrk_MP [lreverse $psmall]]
     set rows [list \
-        [dict create type n gate up direct_tap 1 groups [list [list left $nrow]]] \
-        [dict create type p gate down direct_tap 1 groups [list [list left $prow]]]]
+        [dict create type n gate up direct_tap 0 groups [list [list left $nrow]]] \
+        [dict create type p gate down direct_tap 0 groups [list [list left $prow]]]]
     set ports {}
     set i 1
-    # the block sits above the array, beside the top block: array nets and supplies at its bottom edge
+    # the block sits above the array's left end: array nets and VSS at its bottom edge, the inputs and VDD at its top
     foreach p {d0 d1 d2 d3 d4 d5 d6 d7 trk hold vin} {lappend ports [list $p $i signal top]; incr i}
     foreach p {bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 hb} {lappend ports [list $p $i signal bottom]; incr i}
-    lappend ports [list VDD $i power bottom] [list VSS [incr i] ground bottom]
+    lappend ports [list VDD $i power top] [list VSS [incr i] ground bottom]
+    # the heavy nets' risers beside their drivers (their channel tracks then run straight to the trunks)
+    set near [dict create bb7 XI7_1_MN hb MH_4 VSS MH_4 VDD XI7_1_MP bb6 XI6_0_MN]
     load dac_sh_swb
-    set bstats [splay::build dac_sh_swb $devs $rows [dict create vdd VDD vss VSS ports $ports outputs {}]]
+    set bstats [splay::build dac_sh_swb $devs $rows \
+        [dict create vdd VDD vss VSS ports $ports outputs {} riser_near $near]]
 
     # ---------------------------------------------------------------------------------
     # Top switch block: XIrst, MRD / MRH (mirror images), MC on the axis.
@@ -311,7 +368,11 @@ if {[catch {
     # the trunks (met2), all on the left: every lane, hb's too, runs out to the left. The two busiest lie under the
     # ring (its met3 shields them from the vdac bus above), the others outside it, 0.6 um apart.
     set TRUNKS {hb bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 VDD}
-    set tx [dict create hb -1.70 bb7 -2.30]
+    # hb (the hold's bottom plate, weight 1 in its top plate's source impedance) and bb7 (weight 1/4) are wide: 0.44
+    # and 0.36 um, about 0.28 and 0.35 ohm/um of met2 against 0.9 at 0.14 (issue 15: the wiring adds to the drivers'
+    # resistance); the others stay at the minimum, 0.14 um (their lateral coupling is switched charge)
+    set tx [dict create hb -1.75 bb7 -2.33]
+    set TRW [dict create hb 0.44 bb7 0.36]
     set k 0
     foreach n [lrange $TRUNKS 2 end] {dict set tx $n [expr {-$SH_OUT - 0.40 - 0.60 * $k}]; incr k}
     set trunk_top [dict create]; set trunk_bot [dict create]
@@ -474,15 +535,23 @@ if {[catch {
     }
 
     # ---- the channel above the top shield: one met1 track a net from the left trunks to the switch blocks ----
-    # (the bottom-plate nets and VDD; it lies left of the top block, so no track passes under the vdac / vhold jogs)
-    set CHNETS {hb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 VDD}
-    # trunks and channel tracks at the minimum width, 0.14 um: lateral coupling between the bottom-plate nets is
-    # switched charge (C extraction: 3.62 pJ at 0.30 um, 3.53 at 0.14)
+    # (the bottom-plate nets; it lies left of the top block, so no track passes under the vdac / vhold jogs). VDD no
+    # longer runs here: the left block takes it from the VDD line above the blocks, as the top block does.
+    set CHNETS {hb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7}
+    # trunks and channel tracks at the minimum width, 0.14 um (lateral coupling between the bottom-plate nets is
+    # switched charge, C extraction: 3.62 pJ at 0.30 um, 3.53 at 0.14), but for hb and bb7 (the wide trunks above)
     set TW2 0.07
     set CW2 0.07
-    set CH_P 0.46
-    set CH_Y0 [expr {$TOP2 + 0.60}]
-    set BLK_Y [expr {$CH_Y0 + $CH_P * ([llength $CHNETS] - 1) + 0.60}]
+    set CH_W [dict create hb 0.40 bb7 0.30]
+    set CH_GAP 0.32
+    set CH_Y [dict create]
+    set yb [expr {$TOP2 + 0.60 - $CW2}]
+    foreach n $CHNETS {
+        set w [expr {[dict exists $CH_W $n] ? [dict get $CH_W $n] : 2 * $CW2}]
+        dict set CH_Y $n [expr {$yb + $w / 2.0}]
+        set yb [expr {$yb + $w + $CH_GAP}]
+    }
+    set BLK_Y [expr {$yb - $CH_GAP - $CW2 + 0.60}]
 
     # ---- top switch block: its vdac / vhold risers mirror-symmetric about the array axis ----
     lassign $tbb tx1 ty1 tx2 ty2
@@ -516,19 +585,13 @@ if {[catch {
     # VSS of the top block down onto the top plane
     lassign [tp VSS] x y1 y2
     R metal3 [expr {$x - 0.17}] [expr {$TOP2 - 0.10}] [expr {$x + 0.17}] [expr {$y1 + 0.10}]
-    # VDD: the VDD trunk rises on the left and comes over the blocks on met2
-    lassign [tp VDD] x y1 y2
-    set yv [expr {$y2 + 0.80}]
-    R metal3 [expr {$x - 0.17}] [expr {$y2 - 0.10}] [expr {$x + 0.17}] [expr {$yv + 0.165}]
-    via2 $x $yv
-    set xv [dict get $tx VDD]
-    R metal2 [expr {$xv - 0.15}] [expr {$yv - 0.15}] [expr {$x + 0.185}] [expr {$yv + 0.15}]
-    dict set trunk_top VDD $yv
-
-    # ---- the other switch block, left of the top block, and the channel ----
+    # ---- the other switch block, at the strip's left end (right of the trunks), and the channel ----
     lassign $bbb bx1 by1 bx2 by2
-    set bdx [expr {round(($tx1 + $tdx - 1.00 - $bx2) * 200.0) / 200.0}]
+    # its left edge 0.25 um right of the hb trunk: every riser it brings down lies right of the trunks
+    set BLK_X [expr {[dict get $tx hb] + [dict get $TRW hb] / 2.0 + 0.25}]
+    set bdx [expr {round(($BLK_X - $bx1) * 200.0) / 200.0}]
     set bdy [expr {$BLK_Y - $by1}]
+    if {$bx2 + $bdx > $tx1 + $tdx - 1.00} {error "layout error: the left switch block reaches the top block"}
     box values [U [expr {$bx1 + $bdx}]] [U [expr {$by1 + $bdy}]] [U [expr {$bx1 + $bdx}]] [U [expr {$by1 + $bdy}]]
     getcell dac_sh_swb
     proc bp {n} {
@@ -536,25 +599,39 @@ if {[catch {
         lassign [dict get $bpins $n] x y1 y2
         list [expr {$x + $bdx}] [expr {$y1 + $bdy}] [expr {$y2 + $bdy}]
     }
-    set k 0
     foreach n $CHNETS {
-        set yt [expr {$CH_Y0 + $CH_P * $k}]
-        incr k
+        set yt [dict get $CH_Y $n]
+        set hw [expr {[dict exists $CH_W $n] ? [dict get $CH_W $n] / 2.0 : $CW2}]
         lassign [bp $n] x y1 y2
         R metal3 [expr {$x - 0.17}] [expr {$yt - 0.165}] [expr {$x + 0.17}] [expr {$y1 + 0.10}]
         via2 $x $yt
         R metal2 [expr {$x - 0.185}] [expr {$yt - 0.14}] [expr {$x + 0.185}] [expr {$yt + 0.14}]
         via1_lane $x $yt
         set t [dict get $tx $n]
-        R metal1 [expr {min($x, $t) - 0.20}] [expr {$yt - $CW2}] [expr {max($x, $t) + 0.20}] [expr {$yt + $CW2}]
+        R metal1 [expr {min($x, $t) - 0.20}] [expr {$yt - $hw}] [expr {max($x, $t) + 0.20}] [expr {$yt + $hw}]
         via1_trunk $t $yt
         if {![dict exists $trunk_bot $n]} {error "layout error: net $n has no lane"}
         set ttop [expr {max($yt, [dict exists $trunk_top $n] ? [dict get $trunk_top $n] : $yt)}]
-        R metal2 [expr {$t - $TW2}] [expr {[dict get $trunk_bot $n] - 0.16}] [expr {$t + $TW2}] [expr {$ttop + 0.16}]
+        set thw [expr {[dict exists $TRW $n] ? [dict get $TRW $n] / 2.0 : $TW2}]
+        R metal2 [expr {$t - $thw}] [expr {[dict get $trunk_bot $n] - 0.16}] [expr {$t + $thw}] [expr {$ttop + 0.16}]
     }
     # VSS of the block down onto the top plane
     lassign [bp VSS] x y1 y2
     R metal3 [expr {$x - 0.17}] [expr {$TOP2 - 0.10}] [expr {$x + 0.17}] [expr {$y1 + 0.10}]
+
+    # VDD: a met2 line 0.6 um wide over both blocks, from the VDD trunk (which rises on the left from the dummy CD's
+    # lane) to the top block's VDD pin; each block's VDD riser meets it through a via2 (the drivers' pull-up current
+    # takes this path: 0.2 ohm/um)
+    lassign [tp VDD] x y1 y2
+    lassign [bp VDD] xb yb1 yb2
+    set yv [expr {max($y2, $yb2) + 0.80}]
+    foreach {xr yr} [list $x $y2 $xb $yb2] {
+        R metal3 [expr {$xr - 0.17}] [expr {$yr - 0.10}] [expr {$xr + 0.17}] [expr {$yv + 0.015}]
+        via2 $xr [expr {$yv - 0.15}]
+    }
+    set xv [dict get $tx VDD]
+    R metal2 [expr {$xv - 0.15}] [expr {$yv - 0.45}] [expr {$x + 0.185}] [expr {$yv + 0.15}]
+    R metal2 [expr {$xv - $TW2}] [expr {[dict get $trunk_bot VDD] - 0.16}] [expr {$xv + $TW2}] $yv
 
     # ---- pins ----
     proc pin {name idx use layer x y} {

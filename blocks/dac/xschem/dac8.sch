@@ -10,6 +10,11 @@ T {bit i = 2^i units (vector instances C<i>[2^i-1:0], one mismatch draw each) an
 T {Top plates (c0, capm) on `top`; the bottom plates (c1, met3) of bit i on bb<i>, driven by an inverter: d<i> = 1 puts them at VSS.} -900 -920 0 0 0.3 0.3 {}
 T {Reset: rstb = 0 holds top at VDD (MR, pfet_01v8 2/0.35: under 1 pA off at ff_hot, 0.19 nA at 0.42/0.2; W 2 settles the top in ns).} -900 -895 0 0 0.3 0.3 {}
 T {Released: top = VDD - VDD sum d_i 2^i C_u / (C_total + C_p).} -900 -870 0 0 0.3 0.3 {}
+T {Drivers: bits 0..4 one sp_inv each; bits 5, 6, 7 one, two and four sp_drv in parallel (XI5, XI6[1:0], XI7[3:0]; P 2.35/0.2, N 0.5/0.15,} -900 240 0 0 0.3 0.3 {}
+T {about 2.0 kOhm up and down at tt). Why (issue 15, comparator kickback): the comparator's clock pulls a common-mode charge from both} -900 265 0 0 0.3 0.3 {}
+T {floating top plates; equal capacitance is not enough, both top plates need equal, balanced source impedance. Each looks like C_total} -900 290 0 0 0.3 0.3 {}
+T {in series with R_eff = sum_i R_i (C_i / C_total)^2: bits 5..7 at R_i C_i = 0.25 ns and the same at 0 and at 1 give R_eff ~ 220 Ohm,} -900 315 0 0 0.3 0.3 {}
+T {matched by sample_hold's MH (nfet 4.5/0.15, nine 0.5 um fingers). blocks/dac/README.md, section Kickback.} -900 340 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -760 0 0 {name=p0 lab=d0}
 C {ipin.sym} -900 -720 0 0 {name=p1 lab=d1}
 C {ipin.sym} -900 -680 0 0 {name=p2 lab=d2}
@@ -92,7 +97,7 @@ N -300 70 -300 40 {lab=top}
 C {lab_pin.sym} -300 40 3 1 {name=l29 sig_type=std_logic lab=top}
 N -300 130 -300 160 {lab=bb4}
 C {lab_pin.sym} -300 160 3 0 {name=l30 sig_type=std_logic lab=bb4}
-C {sp_inv.sym} 0 -100 0 0 {name=XI5}
+C {sp_drv.sym} 0 -100 0 0 {name=XI5}
 N -100 -100 -130 -100 {lab=d5}
 C {lab_pin.sym} -130 -100 0 0 {name=l31 sig_type=std_logic lab=d5}
 N 100 -100 130 -100 {lab=bb5}
@@ -106,7 +111,7 @@ N 0 70 0 40 {lab=top}
 C {lab_pin.sym} 0 40 3 1 {name=l35 sig_type=std_logic lab=top}
 N 0 130 0 160 {lab=bb5}
 C {lab_pin.sym} 0 160 3 0 {name=l36 sig_type=std_logic lab=bb5}
-C {sp_inv.sym} 300 -100 0 0 {name=XI6}
+C {sp_drv.sym} 300 -100 0 0 {name=XI6[1:0]}
 N 200 -100 170 -100 {lab=d6}
 C {lab_pin.sym} 170 -100 0 0 {name=l37 sig_type=std_logic lab=d6}
 N 400 -100 430 -100 {lab=bb6}
@@ -120,7 +125,7 @@ N 300 70 300 40 {lab=top}
 C {lab_pin.sym} 300 40 3 1 {name=l41 sig_type=std_logic lab=top}
 N 300 130 300 160 {lab=bb6}
 C {lab_pin.sym} 300 160 3 0 {name=l42 sig_type=std_logic lab=bb6}
-C {sp_inv.sym} 600 -100 0 0 {name=XI7}
+C {sp_drv.sym} 600 -100 0 0 {name=XI7[3:0]}
 N 500 -100 470 -100 {lab=d7}
 C {lab_pin.sym} 470 -100 0 0 {name=l43 sig_type=std_logic lab=d7}
 N 700 -100 730 -100 {lab=bb7}

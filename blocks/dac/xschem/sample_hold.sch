@@ -12,6 +12,9 @@ T {(bottom-plate sampling: MR's injection does not depend on vin and matches the
 T {and top = VDD - vin C_H / (C_H + C_p): the DAC's division. trk and hold are never both 1 (the SAR logic's non-overlap).} -900 -870 0 0 0.3 0.3 {}
 T {MTN/MTP are lvt (standard devices leave a 29 MOhm dead band near 0.55 VDD at ss_cold) and weak on purpose (L 1): re-tracking a} -900 -845 0 0 0.3 0.3 {}
 T {full-scale step with the top held lifts the top above VDD by about g dvin R(MR) / R(gate), 0.21-0.30 V measured.} -900 -820 0 0 0.3 0.3 {}
+T {MH (nfet 4.5/0.15, nine 0.5 um fingers, the DAC drivers' sp_drv nFET finger, so it tracks them over process): about 220 Ohm at tt,} -900 140 0 0 0.3 0.3 {}
+T {the DAC top plate's R_eff = sum_i R_i (C_i / C_total)^2: both top plates see the same source impedance, so the comparator's common kick} -900 165 0 0 0.3 0.3 {}
+T {moves them alike (issue 15; blocks/dac/README.md, section Kickback).} -900 190 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -740 0 0 {name=p0 lab=vin}
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=trk}
 C {ipin.sym} -900 -660 0 0 {name=p2 lab=hold}
@@ -73,9 +76,9 @@ C {lab_pin.sym} 20 -360 3 1 {name=l11 sig_type=std_logic lab=vin}
 N 20 -300 50 -300 {lab=VDD}
 C {lab_pin.sym} 50 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MH
-W=0.84
+W=4.5
 L=0.15
-nf=1
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

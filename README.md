@@ -25,13 +25,16 @@ which run ngspice, CACE, Magic, KLayout or netgen): about 5 s; `make test` stays
 | DAC and sample-and-hold (`blocks/dac`) | yes | yes (script) | 0 / 0 | match | yes, at the CI corners |
 | behavioural model (`slope_pair/model`) | Python view, tested (below) | | | | |
 | SAR logic (`blocks/sar_logic`) | Verilog RTL, 10^4 cases against the model | macro through the OpenROAD flow (sky130hd cells by reference) | 0 / 0 | match (kit cell SPICE) | STA at the CI corners, the routed netlist against the model, static current in SPICE |
-| the SAR whole, TDC, buffer | later issues | | | | |
+| converter assembled (`blocks/sar`) | yes: top cell, the logic as a symbol (RTL under d_cosim to simulate, the routed netlist for LVS) | later issue (`sar.layout`) | | | the 24-input table on the extracted comparator and DAC (the logic its RTL) |
+| TDC, buffer | later issues | | | | |
 
 The figures per corner, before and after extraction, are in [blocks/comparator/datasheet.md](blocks/comparator/datasheet.md)
 (CI form, 10 draws a corner), [blocks/sar_logic/datasheet.md](blocks/sar_logic/datasheet.md) (`make signoff
 BLOCK=sar_logic`), [datasheet_ci_corners_200_draws.md](blocks/comparator/datasheet_ci_corners_200_draws.md)
-(`make signoff-long`; from before issue 7's trim, not yet rerun) and [blocks/dac/datasheet.md](blocks/dac/datasheet.md)
-(`make signoff BLOCK=dac`, 30 draws a corner). `make signoff-full` (45 corners) has not been run yet.
+(`make signoff-long`; from before issue 7's trim, not yet rerun), [blocks/dac/datasheet.md](blocks/dac/datasheet.md)
+(`make signoff BLOCK=dac`, 30 draws a corner) and [blocks/sar/datasheet.md](blocks/sar/datasheet.md) (`make signoff
+BLOCK=sar`: the converter's 24-input table at the CI corners on both views). `make signoff-full` (45 corners) has not
+been run yet.
 
 ## Design decisions
 
@@ -59,6 +62,16 @@ BLOCK=sar_logic`), [datasheet_ci_corners_200_draws.md](blocks/comparator/datashe
   exact and signed off by STA at every corner. Every output to the analog side is a flop's output. The skip, the
   select rule (sel = 1 for the MSB, then NOT code[7]) and the calibration are those of the behavioural view, bit for
   bit on 10^4 seeded cases.
+
+- **The converter assembled, and the kickback that mis-coded it (issue 15, `blocks/sar/README.md`).** The three blocks
+  in one top cell, converting at transistor level with the logic's RTL inside ngspice (d_cosim + Icarus). The first
+  assembly decided wrongly by up to 0.45 LSB: at each comparator clock the selected half's input pair pulls a
+  common-mode charge (20-70 mV) from both floating top plates, and the two plates answered through different source
+  impedances (the DAC's through its bit drivers, code dependent, the hold's through one pull-down), so the common kick
+  became a differential error while the comparator integrated. Equal capacitance is not enough; the cure is equal,
+  code-independent source impedance in the DAC: balanced, binary-scaled drivers on bits 5..7 (`sp_drv`) and the hold's
+  pull-down in nine fingers of the drivers' nFET (blocks/dac/README.md, "Kickback"). After it the worst
+  wrong-decision margin is 0.04-0.06 LSB on both views (the offset the calibration leaves), against 0.25-0.45 before.
 
 ## The spec table and the unmet list
 
@@ -133,6 +146,8 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | SAR logic: agreement with the model | codes, steps, skipped bits and calibration codes compared item by item (10^4 conversions) | planted results one LSB, one step, one skipped bit or one trim code off, a hang, a protocol violation or a missing end must each fail the comparison; four mutants must fail it |
 | SAR logic: setup and hold slack | OpenSTA's worst slack summary per corner | the worst paths rebuilt line by line (arrival, required, capture edge, check kind, uncertainty sign) within 10 fs; the slow corner's critical path arrives later than the fast corner's |
 | SAR logic: static current | operating point of the whole macro from the kit's cell transistor netlists (low gmin, checked against a second gmin) | every cell type's own leakage in the same input state, cell by cell, summed over the instances; the Liberty's figure printed beside it |
+| converter: every decision (half, trial word, dv, outputs) and the wrong-decision margin | the conversion bench's `meas` at each comparator clock (ngspice, also CACE's row) | the written waveform read again in Python (edges by crossing, values interpolated): the same decisions, the margin rebuilt; the bench's summary against its rows |
+| converter: each code | the bench, read as `valid` falls | the waveform's code word; the code against its own decisions bit by bit (the logic and the analog side tell one story); the behavioural view of the same chip (the DAC's levels, the halves' offsets at the trim codes found), row sar.model_code_agreement |
 
 Plain ngspice runs read the kit's combined library through `build/kitlib/sky130.lib.spice` (written by
 `slope_pair.benches.bench.kit_library`): the same sections, including only the kit's FET and MIM model files by
@@ -270,6 +285,8 @@ policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
 | `make setup` | Python venv in `build/venv` with the pinned packages of `requirements.txt` |
 | `make signoff [BLOCK=comparator]` | the main job at the CI corners, the CI form's 10 draws; `BLOCK=sar_logic`: RTL against the model, the flow, STA, DRC, LVS, the routed netlist against the model, static current, datasheet |
 | `make cace` | the comparator's whole CACE datasheet on the schematic (CI runs its tt parameters) |
+| `make cace-dac`, `make cace-sar` | the DAC's, the converter's whole CACE datasheet (CI runs their tt parameters) |
+| `make signoff BLOCK=sar` | the converter: the blocks' netlists and extractions, their figures for the model of the same chip, the 24-input table on both views at the CI corners with its second methods, the datasheet |
 | `make signoff-long` | 200-draw Monte Carlo at the CI corners; writes `datasheet_ci_corners_200_draws.md` |
 | `make signoff-full` | all 45 corners; writes `datasheet_full_corners_30_draws.md` |
 | `make test` | the test suite (pytest); exit 5 (no test ran) is a failure |
@@ -340,6 +357,7 @@ Budgets in CI (2 cores), by block:
 | comparator | 40 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 10 draws, the trim and input-capacitance benches (about 30 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
 | DAC and sample-and-hold | 6 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling and the energy bench on both views at 3 corners (4.5 min); CACE's tt parameters (0.7 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
 | SAR logic | 5 min | the RTL against the model on 10^4 conversions, the hang chips, four mutants (0.5 min); the flow (2 min); the SDC against the table, STA at 3 corners with its second method, both DRC decks, LVS, four planted faults (1 min); the routed netlist against the model on the same cases and one mutant (0.6 min); the static current in SPICE at both ends with its second method and planted cases (1.5 min) |
+| converter assembled | 7 min | the 24-input table on the schematic at the three CI corners and on the extracted comparator and DAC at tt, one pool, with every second method and the model of the same chip (5-6 min); CACE's tt parameter, five conversions (1 min); the routed netlist's pins against the logic's symbol (shares the logic's flow); the quick tests of the cell, the readers and the checks |
 
 ## Repository layout
 

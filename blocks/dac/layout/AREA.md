@@ -12,7 +12,8 @@ Run folders: build/runs/daclayout2/{base,a1,a2,a3,t3}.
 | 2 | 1 + both switch blocks side by side in one strip above the array; the channel above the top VSS shield, left of the top block; hb's lanes out to the left, the right trunk gone | 107.05 x 70.51 | 7548 | +26 % |
 | 3 | 2 + hb and bb7 trunks under the left VSS shield; channel pitch 0.46 um | 105.84 x 70.15 | 7425 | +24 % |
 | 3 + balance trim | vhold's run and bus widened over the VSS shields (inside the box) | 105.84 x 70.15 | 7425 | +24 % |
-| 3 + row plan (the layout now) | the checkerboard replaced by row pairs (hold, DAC, DAC, hold, ...), one lane a row but in the small bits' rows, trunks and channel 0.14 um wide, vdac's trim over the bottom bar (inside the box); run folder build/runs/daclayout3/final4 | 105.84 x 70.15 | 7425 | +24 % |
+| 3 + row plan | the checkerboard replaced by row pairs (hold, DAC, DAC, hold, ...), one lane a row but in the small bits' rows, trunks and channel 0.14 um wide, vdac's trim over the bottom bar (inside the box); run folder build/runs/daclayout3/final4 | 105.84 x 70.15 | 7425 | +24 % |
+| 3 + row plan + issue 15's switch strip (the layout now) | bits 5..7 on 1, 2, 4 sp_drv and MH in nine fingers (kickback); the bit-switch block (29.67 x 10.38 um) at the strip's left end beside the trunks, VDD over the blocks instead of in the channel, hb's and bb7's channel tracks 0.40 and 0.30 um; `pytest tests/test_dac_area.py -s` | 105.84 x 70.09 | 7419 | +24 % |
 
 Where the area goes (attempt 3): the array with its dummy ring and met3 shields is 101.05 x 52.86 um = 5342 um2
 (89 % of the limit by itself: 612 units at 2.8625 x 2.73 um = 4782 um2, the shields 560 um2); the trunks left of it
