@@ -61,6 +61,20 @@ class BlockViews:
         return pex_block(self.block, self.layout(NO_FAULT), self.folder(NO_FAULT) / "pex", mode)
 
 
+class Steps:
+    """A main job's sign-off steps: each printed as it ends (`[ok]` or `[FAIL]`), kept for the datasheet (`steps`:
+    name -> outcome), the failing ones listed (`failures`). Called as step(name, ok, text)."""
+
+    def __init__(self):
+        self.steps, self.failures = {}, []
+
+    def __call__(self, name: str, ok: bool, text: str) -> None:
+        self.steps[name] = text
+        print(f"[{'ok' if ok else 'FAIL'}] {name}: {text}", flush=True)
+        if not ok:
+            self.failures.append(name)
+
+
 def _suite(block_name: str, long_form: bool):
     """The block's bench suite: (measure(view, dut_netlist, corner_set, samples, spec) -> results with verdicts,
     cross_checks(results, spec) -> the second methods' agreements, notes({view: results}, spec) -> the datasheet's
@@ -111,13 +125,8 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     block = views.block
     measure, cross_checks, notes, draws, verifies = _suite(block_name, long_form=sample_form == "full")
     samples = draws(spec)
-    steps, failures = {}, []
-
-    def step(name, ok, text):
-        steps[name] = text
-        print(f"[{'ok' if ok else 'FAIL'}] {name}: {text}", flush=True)
-        if not ok:
-            failures.append(name)
+    step = Steps()
+    steps, failures = step.steps, step.failures
 
     results, unverified = {}, {}
     for view, dut in (("schematic", lambda: views.schematic_netlist(False)), ("extracted", lambda: views.pex("c"))):

@@ -337,13 +337,33 @@ def test_settling_checks_inside_past_and_min_for_max():
 
 
 # ------------------------------------------------------------------------------------------------ energy
-def _energy_rows(unit=D.mim_capacitance(), c_p=182e-15, base=3.7e-14, per_conversion=3.2e-14, codes=None):
-    """Energy bench lines made of the hand model, the baseline and a constant per-conversion charge of the bit
-    inverters; each waveform a constant current carrying exactly the line's charge over 1 us."""
+# Planted drivers' charges (C), of the shape the drivers bench measures at ff_hot on the schematic: a set returns or
+# draws a few fC, a clear draws 4-37 fC, a closing group draws its bits' clears and 2.2 fC more a further bit (the
+# code-dependent part). Their energy is 7-11 % of the capacitors' model at 1.8 V; scaled by 0.4, 3-4.6 % (tt's shape).
+_SET_FC = [1.6, 1.2, 0.7, 0.3, 0.1, -1.2, -2.0, -2.8]
+_CLEAR_FC = [5.9, 5.4, 5.0, 4.5, 4.1, 8.7, 17.7, 36.7]
+_GROUP_EXTRA_FC = 2.2
+
+
+def _driver_charges(scale=1.0, extra=_GROUP_EXTRA_FC, codes=None):
+    charges = {("set", i): scale * q * 1e-15 for i, q in enumerate(_SET_FC)}
+    charges.update({("clear", i): scale * q * 1e-15 for i, q in enumerate(_CLEAR_FC)})
+    for g in D.closing_groups(codes if codes is not None else D.energy_codes()):
+        ones = [i for i in range(8) if (g >> i) & 1]
+        charges[("group", g)] = scale * (sum(_CLEAR_FC[i] for i in ones) + extra * (len(ones) - 1)) * 1e-15
+    return charges
+
+
+def _energy_rows(unit=D.mim_capacitance(), c_p=182e-15, base=3.7e-14, drivers=None, offset=0.0, codes=None):
+    """Energy bench lines made of the hand model, the baseline, the drivers' energy of the planted charges and a
+    further constant offset a conversion; each waveform a constant current carrying exactly the line's charge over
+    1 us."""
     codes = codes if codes is not None else D.energy_codes()
+    drivers = drivers if drivers is not None else _driver_charges()
     rows, waves = [], []
     for code in [-1] + codes:
-        e = base + (0.0 if code < 0 else D.conversion_energy(code, unit, c_p, VDD) + per_conversion)
+        e = base + (0.0 if code < 0 else D.conversion_energy(code, unit, c_p, VDD)
+                    + D.drivers_energy(code, drivers, VDD) + offset)
         q = -e / VDD
         rows.append({"code": float(code), "q": q, "e": e})
         t = np.linspace(0, 1e-6, 11)
@@ -355,39 +375,263 @@ def _hand(rows, c_p=182e-15):
     return [D.conversion_energy(int(r["code"]), D.mim_capacitance(), c_p, VDD) for r in rows[1:]]
 
 
+def _drivers(rows, charges=None):
+    charges = charges if charges is not None else _driver_charges()
+    return [D.drivers_energy(int(r["code"]), charges, VDD) for r in rows[1:]]
+
+
+def _names(checks):
+    return {c.name.split(": ")[-1]: c.ok for c in checks}
+
+
+def _echecks(figure, rows, waves, hand, drivers):
+    return D.energy_checks("x", figure, rows, waves, hand, drivers, vdd=VDD)
+
+
 def test_energy_checks_pass_on_the_hand_model_and_catch_each_error():
     unit, c_p = D.mim_capacitance(), 182e-15
     rows, waves = _energy_rows()
     figure = float(np.mean([r["e"] for r in rows[1:]]))
-    assert _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)))
-    assert not _ok(D.energy_checks("x", 2 * figure, rows, waves, _hand(rows)))  # a factor of 2
-    assert not _ok(D.energy_checks("x", min(r["e"] for r in rows[1:]), rows, waves, _hand(rows)))  # min for mean
-    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows, 2 * c_p)))  # C_p doubled in the model
-    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)[::-1]))  # the model's codes reversed
+    assert _ok(_echecks(figure, rows, waves, _hand(rows), _drivers(rows)))
+    assert not _ok(_echecks(2 * figure, rows, waves, _hand(rows), _drivers(rows)))  # a factor of 2
+    assert not _ok(_echecks(min(r["e"] for r in rows[1:]), rows, waves, _hand(rows), _drivers(rows)))  # min for mean
+    assert not _ok(_echecks(figure, rows, waves, _hand(rows, 2 * c_p), _drivers(rows)))  # C_p doubled in the model
+    assert not _ok(_echecks(figure, rows, waves, _hand(rows)[::-1], _drivers(rows)))  # the model's codes reversed
     # a swapped bit: one code's line from the code with its two top bits swapped
     swapped = [dict(r) for r in rows]
     k = next(i for i, r in enumerate(rows) if r["code"] >= 0 and (int(r["code"]) >> 6) & 1 != (int(r["code"]) >> 7) & 1)
     code = int(swapped[k]["code"])
     other = (code & 0x3F) | ((code >> 7) & 1) << 6 | ((code >> 6) & 1) << 7
-    swapped[k]["e"] = rows[0]["e"] + D.conversion_energy(other, unit, c_p, VDD) + 3.2e-14
+    swapped[k]["e"] = (rows[k]["e"] - D.conversion_energy(code, unit, c_p, VDD)
+                       + D.conversion_energy(other, unit, c_p, VDD))
     swapped[k]["q"] = -swapped[k]["e"] / VDD
     waves_sw = list(waves)
     waves_sw[k] = {"time": waves[k]["time"], "i(vdd)": np.full(11, swapped[k]["q"] / 1e-6)}
     fig_sw = float(np.mean([r["e"] for r in swapped[1:]]))
-    assert not _ok(D.energy_checks("x", fig_sw, swapped, waves_sw, _hand(rows)))
+    assert not _ok(_echecks(fig_sw, swapped, waves_sw, _hand(rows), _drivers(rows)))
     # integ against the trapezoid: one line's charge just inside / past its tolerance
     for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
         moved = [dict(r) for r in rows]
         moved[5]["q"] += (D.ENERGY_INTEG_REL * abs(moved[5]["q"]) + D.ENERGY_INTEG_ABS) * scale
-        names = {c.name.split(": ")[-1]: c.ok for c in D.energy_checks("x", figure, moved, waves, _hand(rows))}
-        assert names["energy integ vs trapezoid"] is ok
-    # a residual past the model's tolerance on every code (the same for all: only the model check sees it)
-    rows_big, waves_big = _energy_rows(per_conversion=(D.ENERGY_HAND_REL + 0.01) * 2.33e-12)
+        assert _names(_echecks(figure, moved, waves, _hand(rows), _drivers(rows)))["energy integ vs trapezoid"] is ok
+    # a residual past the model's tolerance on every code (the same for all: the model check and the drivers' check
+    # see it, the spread does not)
+    rows_big, waves_big = _energy_rows(offset=(D.ENERGY_HAND_REL + 0.01) * 2.33e-12)
     fig_big = float(np.mean([r["e"] for r in rows_big[1:]]))
-    names = {c.name.split(": ")[-1]: c.ok for c in D.energy_checks("x", fig_big, rows_big, waves_big, _hand(rows))}
-    assert not names["energy vs charge model + baseline"] and names["energy residual the same for every code"]
-    assert not _ok(D.energy_checks("x", figure, rows[1:], waves[1:], _hand(rows)[1:]))  # no baseline
-    assert not _ok(D.energy_checks("x", figure, rows, waves, _hand(rows)[1:]))  # a model figure missing
+    names = _names(_echecks(fig_big, rows_big, waves_big, _hand(rows), _drivers(rows)))
+    assert not names["energy vs charge model + drivers + baseline"] and names["energy residual the same for every code"]
+    assert not _ok(_echecks(figure, rows[1:], waves[1:], _hand(rows)[1:], _drivers(rows)[1:]))  # no baseline
+    assert not _ok(_echecks(figure, rows, waves, _hand(rows)[1:], _drivers(rows)))  # a model figure missing
+    assert not _ok(_echecks(figure, rows, waves, _hand(rows), _drivers(rows)[1:]))  # a drivers' figure missing
+
+
+def test_energy_model_check_just_inside_and_past_its_tolerance():
+    """The residual on one code at hand_rel of the capacitors' model, just inside and just past (the drivers' term in
+    the lines and in the model, so that only the planted residual is left)."""
+    rows, waves = _energy_rows()
+    hand, drivers = _hand(rows), _drivers(rows)
+    for scale, ok in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        moved = [dict(r) for r in rows]
+        moved[3]["e"] += D.ENERGY_HAND_REL * hand[2] * scale
+        moved[3]["q"] = -moved[3]["e"] / VDD
+        waves_m = list(waves)
+        waves_m[3] = {"time": waves[3]["time"], "i(vdd)": np.full(11, moved[3]["q"] / 1e-6)}
+        figure = float(np.mean([r["e"] for r in moved[1:]]))
+        assert bool(_names(_echecks(figure, moved, waves_m, hand, drivers))[
+            "energy vs charge model + drivers + baseline"]) is ok
+
+
+def test_energy_spread_check_just_inside_and_past_its_tolerance():
+    rows, waves = _energy_rows()
+    hand, drivers = _hand(rows), _drivers(rows)
+    tol = D.ENERGY_SPREAD_REL * float(np.mean(hand))
+    for scale, ok in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        moved = [dict(r) for r in rows]
+        moved[7]["e"] += tol * scale
+        moved[7]["q"] = -moved[7]["e"] / VDD
+        waves_m = list(waves)
+        waves_m[7] = {"time": waves[7]["time"], "i(vdd)": np.full(11, moved[7]["q"] / 1e-6)}
+        figure = float(np.mean([r["e"] for r in moved[1:]]))
+        names = _names(_echecks(figure, moved, waves_m, hand, drivers))
+        assert bool(names["energy residual the same for every code"]) is ok
+
+
+def test_energy_drivers_check_just_inside_and_past_its_tolerance():
+    rows, waves = _energy_rows()
+    hand, drivers = _hand(rows), _drivers(rows)
+    for k in (1, 9, 16):
+        tol = D.ENERGY_DRIVERS_REL * drivers[k - 1] + VDD * D.ENERGY_INTEG_ABS
+        for sign in (1, -1):
+            for scale, ok in ((1 - 1e-6, True), (1 + 1e-6, False)):
+                moved = [dict(r) for r in rows]
+                moved[k]["e"] += sign * tol * scale
+                moved[k]["q"] = -moved[k]["e"] / VDD
+                waves_m = list(waves)
+                waves_m[k] = {"time": waves[k]["time"], "i(vdd)": np.full(11, moved[k]["q"] / 1e-6)}
+                figure = float(np.mean([r["e"] for r in moved[1:]]))
+                names = _names(_echecks(figure, moved, waves_m, hand, drivers))
+                assert bool(names["energy residual within the drivers' term's tolerance"]) is ok, (k, sign, scale)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.4])  # ff_hot's shape (7-11 % of the model) and tt's (3-4.6 %)
+def test_energy_checks_hold_the_drivers_term(scale):
+    """The drivers' term left out, doubled, halved, of the wrong sign, its codes reversed, or its closing groups priced
+    as their bits' single clears: some check fails, at either size of the term."""
+    charges = _driver_charges(scale)
+    rows, waves = _energy_rows(drivers=charges)
+    figure = float(np.mean([r["e"] for r in rows[1:]]))
+    hand, good = _hand(rows), _drivers(rows, charges)
+    share = [d / h for d, h in zip(good, hand)]
+    assert (min(share) > D.ENERGY_HAND_REL) if scale == 1.0 else (max(share) < D.ENERGY_HAND_REL)
+    assert _ok(_echecks(figure, rows, waves, hand, good))
+    for label, wrong in (("left out", [0.0] * len(good)), ("doubled", [2 * d for d in good]),
+                         ("halved", [d / 2 for d in good]), ("sign", [-d for d in good])):
+        assert not _ok(_echecks(figure, rows, waves, hand, wrong)), label
+        assert not _names(_echecks(figure, rows, waves, hand, wrong))[
+            "energy residual within the drivers' term's tolerance"], label
+    assert not _names(_echecks(figure, rows, waves, hand, good[::-1]))["energy residual the same for every code"]
+    singles = {k: v for k, v in charges.items() if k[0] != "group"}
+    for g in D.closing_groups(D.energy_codes()):
+        singles[("group", g)] = sum(charges[("clear", i)] for i in range(8) if (g >> i) & 1)
+    no_interaction = _drivers(rows, singles)
+    names = _names(_echecks(figure, rows, waves, hand, no_interaction))
+    assert not names["energy residual the same for every code"] or scale != 1.0
+    assert not _ok(_echecks(figure, rows, waves, hand, no_interaction)) or scale != 1.0
+
+
+def test_drivers_energy_worked_by_hand():
+    """Two bits: code 0 sets and clears each bit alone; code 2 sets bit 1, sets bit 0 and clears it (a 0 decision), and
+    its closing clear is bit 1's single clear; code 3 closes with the group {1, 0}."""
+    charges = {("set", 0): 1e-15, ("set", 1): 2e-15, ("clear", 0): 10e-15, ("clear", 1): 20e-15, ("group", 3): 35e-15}
+    assert D.drivers_energy(0, charges, VDD, bits=2) == pytest.approx(VDD * 33e-15, rel=1e-12)
+    assert D.drivers_energy(2, charges, VDD, bits=2) == pytest.approx(VDD * 33e-15, rel=1e-12)
+    assert D.drivers_energy(3, charges, VDD, bits=2) == pytest.approx(VDD * 38e-15, rel=1e-12)
+    assert D.drivers_energy(1, charges, VDD, bits=2) == pytest.approx(VDD * 33e-15, rel=1e-12)
+    del charges[("group", 3)]
+    with pytest.raises(D.SlopePairError):
+        D.drivers_energy(3, charges, VDD, bits=2)
+    # every 8-bit conversion sets each bit once and clears it once (singly or in its closing group)
+    full = _driver_charges(extra=0.0, codes=list(range(256)))
+    for code in (0, 1, 8, 127, 128, 200, 255):
+        assert D.drivers_energy(code, full, VDD) == pytest.approx(VDD * (sum(_SET_FC) + sum(_CLEAR_FC)) * 1e-15,
+                                                                  rel=1e-12)
+
+
+def test_closing_groups_and_the_drivers_schedule():
+    codes = D.energy_codes()
+    assert D.closing_groups(codes) == sorted(c for c in codes if bin(c).count("1") >= 2)
+    assert D.closing_groups([0, 1, 128]) == []
+    s = D.drivers_settings()
+    assert s["t_edge"] == D.ENERGY["t_edge"] and s["t_event"] == D.ENERGY["t_trial"] / 2
+    times, words, t_stop = D.driver_schedule([24, 248], s)
+    assert words == [128, 0, 64, 0, 32, 0, 16, 0, 8, 0, 4, 0, 2, 0, 1, 0, 24, 0, 248, 0]
+    t0 = s["t_start"] + 3 * s["t_gap"] + s["t_quiet"]
+    assert times == pytest.approx([t0 + k * s["t_event"] for k in range(20)])
+    assert t_stop == pytest.approx(t0 + 20 * 50e-9)
+    pwl = D.driver_pwl(times, words, VDD, 1e-9)
+    numbers = [float(x) for x in pwl["pwl_d7"][4:-1].split()]
+    assert numbers == pytest.approx([0, 0, times[0], 0, times[0] + 1e-9, VDD, times[1], VDD, times[1] + 1e-9, 0,
+                                     times[18], 0, times[18] + 1e-9, VDD, times[19], VDD, times[19] + 1e-9, 0])
+    assert "pwl_d4" in pwl and len(pwl) == 8
+
+
+def test_window_charges_recover_planted_pulses_and_the_quiet_current():
+    s = D.drivers_settings()
+    times, words, t_stop = D.driver_schedule([24], s)
+    t = np.linspace(0, t_stop, 200001)
+    quiet = 0.2e-9
+    planted = np.linspace(-5e-15, 40e-15, len(times))
+    i = np.full(t.size, quiet)
+    for tk, q in zip(times, planted):  # a 1 ns square pulse of charge q right after each event
+        i += np.where((t >= tk) & (t < tk + 1e-9), q / 1e-9, 0.0)
+    charges, found = D.window_charges({"time": t, "i(vdd)": -i}, times, s)
+    assert found == pytest.approx(quiet, rel=1e-6)
+    assert np.allclose(charges, planted, atol=2e-18)
+    halved = D.window_charges({"time": t, "i(vdd)": -i / 2}, times, s)[0]
+    assert not np.allclose(halved, planted, atol=1e-16)  # a factor of 2 on the current
+
+
+def test_driver_charges_take_the_network_out_of_each_event():
+    """Measured = the inserted network's charge of each event + a planted own charge: the planted charges come back,
+    for single toggles and for a group; the network's charge left in (or doubled) does not."""
+    unit, c_p = D.mim_capacitance(), 182e-15
+    caps = {(f"bb{i}", "vdac"): unit * 2 ** i for i in range(8)}
+    caps[("VDD", "vdac")] = unit
+    caps[("VSS", "bb7")] = 40e-15
+    caps[("VSS", "vhold")] = 180e-15
+    network = D.CapNetwork(caps, VDD, c_p)
+    s = D.drivers_settings()
+    times, words, _ = D.driver_schedule([24, 248], s)
+    own = _driver_charges(codes=[24, 248])
+    mask = lambda w: np.array([(w >> i) & 1 for i in range(8)], dtype=bool)  # noqa: E731
+    measured, before = [], 0
+    for w in words:
+        up, down = w & ~before, before & ~w
+        key = ("set", up.bit_length() - 1) if up and bin(up).count("1") == 1 else \
+            ("clear", down.bit_length() - 1) if down and bin(down).count("1") == 1 else \
+            ("group", before) if down else None
+        measured.append(network.transition_charge(mask(before), mask(w)) + (own[key] if key else 0.0))
+        before = w
+    got = D.driver_charges(words, measured, network)
+    assert set(got) == set(own)
+    for key in own:
+        assert got[key] == pytest.approx(own[key], abs=1e-20), key
+    # bit 7's clear takes the ideal array's charge plus its 40 fF to VSS at VDD
+    assert network.transition_charge(mask(128), mask(0)) > 40e-15 * VDD
+    doubled = D.CapNetwork({k: 2 * v for k, v in caps.items()}, VDD, c_p)
+    assert abs(D.driver_charges(words, measured, doubled)[("clear", 7)] - own[("clear", 7)]) > 50e-15
+    with pytest.raises(D.SlopePairError):
+        D.driver_charges(words, measured[:-1], network)
+
+
+def _hier_netlist(extra=""):
+    units = "\n".join(f"XC{i} top bb{i} sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 MF=1 m={2 ** i}" for i in range(8))
+    drivers = "\n".join(f"XI{i} d{i} bb{i} VDD VSS inv" for i in range(8))
+    return (".subckt dac_sh VDD VSS d0 d1 d2 d3 d4 d5 d6 d7 vdac vhold\n"
+            "XDAC VDD VSS d0 d1 d2 d3 d4 d5 d6 d7 vdac dac8\n"
+            "XCH vhold hb sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 m=256\n"
+            "C9 vdac vhold 2f\n.ends\n"
+            f".subckt dac8 VDD VSS d0 d1 d2 d3 d4 d5 d6 d7 top\n{units}\n"
+            "XCD top VDD sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 MF=1 m=1\n"
+            f"{drivers}\nXMR top rstb VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2\n{extra}.ends\n"
+            ".subckt inv A Y VDD VSS\nXMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=0.84\n"
+            "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\nC1 Y VSS\n+ 0.1f\n.ends\n")
+
+
+def test_driver_netlist_keeps_the_transistors_and_inserts_the_models_capacitors(tmp_path):
+    dut = tmp_path / "dac_sh.spice"
+    dut.write_text(_hier_netlist())
+    caps = D.netlist_capacitors(dut)
+    out = tmp_path / "drv.spice"
+    inserted = D.driver_netlist(dut, caps, out)
+    text = out.read_text()
+    assert "cap_mim" not in text and not re.search(r"^C(?!drv)", text, re.M)  # every capacitor of the model removed
+    assert text.count("sky130_fd_pr__pfet_01v8") == 2 and "XI7 d7 bb7 VDD VSS inv" in text
+    unit = D.mim_capacitance()
+    want = {(f"bb{i}", "vdac"): unit * 2 ** i for i in range(8)}
+    want[("VDD", "vdac")] = unit
+    want[("VSS", "vdac")] = 2e-15  # vhold's coupling, its far end lumped to VSS
+    want[("VSS", "bb0")] = 0.1e-15  # the inverter's C1 on Y, read through the instance
+    for i in range(1, 8):
+        want[("VSS", f"bb{i}")] = 0.1e-15
+    want[("VSS", "vhold")] = D.LOAD["cload"]
+    assert inserted == pytest.approx(want)
+    dac8 = text[text.index(".subckt dac8"):text.index(".ends", text.index(".subckt dac8"))]
+    assert f"bb7 top {unit * 128!r}" in dac8 and "Cdrv" in dac8  # in the subcircuit that holds the plates, local names
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt dac_sh VDD VSS d3 vdac\n"
+                    + "\n".join(f"X{i} vdac x.bb{i} sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25" for i in range(8))
+                    + "\nC0 x.bb3 d3 0.7f\nC1 x.bb3 x.hb 1.1f\nC2 x.bb2 x.bb3 15f\nC3 d3 d2 0.4f\n"
+                      "X9 VSS d3 x.bb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    got = D.driver_netlist(flat, D.netlist_capacitors(flat), tmp_path / "flat_drv.spice")
+    assert got[("bb3", "d3")] == pytest.approx(0.7e-15) and got[("VSS", "bb3")] == pytest.approx(1.1e-15)
+    assert got[("bb2", "bb3")] == pytest.approx(15e-15) and not any("d2" in k for k in got)  # d2 touches no plate
+    flat_text = (tmp_path / "flat_drv.spice").read_text()
+    assert "Cdrv" in flat_text and "X9 VSS d3 x.bb3" in flat_text
+    broken = tmp_path / "broken.spice"
+    broken.write_text(_hier_netlist().replace("XC5 top bb5", "XC5 top bb4"))
+    with pytest.raises(D.SlopePairError):
+        D.driver_netlist(broken, D.netlist_capacitors(broken), tmp_path / "b.spice")
 
 
 def test_charge_network_of_the_ideal_array_is_the_hand_model():
@@ -495,25 +739,6 @@ def test_the_flow_knows_the_dac_suite():
 # ------------------------------------------------------------------------------------------------ transistor level
 VIEWS = ["schematic", "extracted"]
 LAYOUT_SCRIPT = load_block("dac").layout_script
-
-
-@pytest.fixture(scope="module")
-def dac_results():
-    """dac_results(view) -> measure_dac on that view at the CI corners (the CI form), run once a module, recorded."""
-    import functools
-
-    from slope_pair.flow import BlockViews
-
-    views = BlockViews("dac", "test/dac_benches/views")
-
-    @functools.cache
-    def run(view):
-        dut = views.schematic_netlist(False) if view == "schematic" else views.pex("c")
-        res = D.measure_dac(view, dut, "ci", D.DAC_SAMPLES["ci"], SPEC, record=True, folder="test/dac_benches")
-        print("\n" + D.format_results(res, SPEC))
-        return res
-
-    return run
 
 
 @pytest.mark.slow

@@ -23,7 +23,9 @@ swapped, moves some code's DNL by 0.5 LSB or more in one method and not in the o
 The bench also writes the row CACE reads (SUMMARY_COLUMNS), computed by ngspice itself.
 
 The energy bench (dac_energy_tb.sch): one transient a code of a set, the plain SAR's trial sequence, VDD's charge
-integrated; and a baseline transient without trials.
+integrated; and a baseline transient without trials. The drivers bench (dac_drivers_tb.sch), for the energy's second
+method: the DUT's transistors with the charge model's capacitors inserted as ideal elements, each bit set and cleared
+alone and each closing group cleared at once: the drivers' own charge of each kind of event.
 
 The block's suite (measure_dac: the rows dac.*, recorded per corner and view; cross_checks; datasheet_notes):
 
@@ -41,7 +43,8 @@ The block's suite (measure_dac: the rows dac.*, recorded per corner and view; cr
                      Second: the crossing in the written waveform, every code and node; ngspice's summary.
   dac.energy_per_    reported: ngspice integ of i(vdd), mean over the code set. Second: a trapezoid of the written
   conversion         current, each transient; the charge model of the DUT netlist's capacitors (CapNetwork) plus the
-                     measured baseline, each code; the residual the same for every code.
+                     measured baseline plus the drivers' own charge of the code's events (the drivers bench), each
+                     code; the residual the same for every code, and small against the drivers' term.
 """
 import math
 from dataclasses import dataclass, field
@@ -261,17 +264,20 @@ class CapNetwork:
         return [i for i, n in enumerate(self.nets) if n in _SUPPLY_NETS
                 or (self._bit(n, "bb") is not None and not word[self._bit(n, "bb")])]
 
+    def transition_charge(self, before, after) -> float:
+        """Charge (C) drawn from VDD when the code word goes from `before` (settled) to `after`: the change of the
+        charge on the plates of the nets the supply holds after the event (a bottom plate it takes over brings the
+        charge it held before)."""
+        held = self.supply(after)
+        return float(np.sum((self.cm @ self.levels(after))[held] - (self.cm @ self.levels(before))[held]))
+
     def energy(self, code: int) -> float:
-        """Energy (J) drawn from VDD in one plain SAR conversion ending at `code` (conversion_energy's events). The
-        supply's charge at an event is the change of the charge on the plates of the nets it holds after the event
-        (a bottom plate it takes over brings the charge it held before)."""
-        events = conversion_events(code, self.bits)
-        energy, v_prev = 0.0, self.reset
-        for word in events:
-            v_new = self.levels(word)
-            held = self.supply(word)
-            energy += self.vdd * float(np.sum((self.cm @ v_new)[held] - (self.cm @ v_prev)[held]))
-            v_prev = v_new
+        """Energy (J) drawn from VDD in one plain SAR conversion ending at `code` (conversion_energy's events), from
+        the reset state (every bit clear)."""
+        energy, before = 0.0, np.zeros(self.bits, dtype=bool)
+        for word in conversion_events(code, self.bits):
+            energy += self.vdd * self.transition_charge(before, word)
+            before = word
         return energy
 
     def msb_step(self) -> float:
@@ -293,6 +299,245 @@ def fit_top_capacitance(caps: dict, vdd: float, msb_step: float, bits: int = BIT
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if step(mid) > msb_step else (lo, mid)
     return (lo + hi) / 2
+
+
+# ---------------------------------------------------------------- the bit drivers' own charge (energy, second method)
+# The charge model above holds every capacitor of the netlist; what the energy bench measures beyond it and the
+# baseline is the bit drivers' own charge: gate overlap, junction and crowbar charge, which no capacitor of the netlist
+# holds. Issue 15's drivers (1, 2, 4 sp_drv on bits 5..7) made it 77-79 / 60-61 / 172-188 fJ a conversion on the
+# schematic (tt / ss_cold / ff_hot; energy bench at 1 ns), 3.2-10.3 % of the model, and code dependent at ff_hot (a
+# 16 fJ spread over the code set): the closing clear of a code sets its 1 bits' plates rising together, the top plate
+# follows them and each driver sees another load, so its crowbar charge changes (code 248's closing clear costs 158 fJ
+# of driver charge at ff_hot on the schematic, its five bits cleared one at a time 142 fJ; -1.7 fJ at tt, -4.9 fJ
+# extracted at tt). Every bit is set once and cleared once in every conversion, so single toggles alone would give
+# every code the same figure.
+# The drivers bench (cace/templates/dac_drivers_tb.sch) measures these charges in a separate simulation, independent
+# of the energy bench's code-by-code lines: the DUT's transistors with the charge model's own capacitors inserted again
+# as ideal elements (driver_netlist), so that the charge of every capacitor in it is known exactly and subtracted
+# (CapNetwork.transition_charge on the inserted values): what is left is the transistors' own. Its stimulus is not a
+# conversion: each bit set and cleared alone (MSB first), then each closing group of the code set set and cleared at
+# once (driver_schedule), every event t_event apart, with the energy bench's edges. The model of a code is then
+# CapNetwork.energy + baseline + drivers_energy (its conversion's events, each priced by its measured kind). The
+# capacitors enter the drivers' figure only as load (slew, hence crowbar charge): with every capacitor the model reads
+# doubled / halved (inserted and subtracted alike; build/runs/helper_energy/drv_load.py VIEW CORNER K) the drivers' term
+# of a conversion moved by -7 / +9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot), +4 / -4 % (schematic tt),
+# where the capacitors' own charge moves by 100 %: an error in the capacitors the model reads stays in the model's
+# capacitor term and the checks see it. The extracted view's couplings to the bits' inputs and between bottom plates
+# load the drivers too (lumped to VSS instead, the drivers' figure came out 5-13 fJ high): every capacitor on a bottom
+# plate or the top plate is inserted between the nets the bit plates' subcircuit sees (bb*, the top, VDD, VSS, d*),
+# any other far end lumped to VSS.
+DRIVERS_TB = BLOCK_DIR / "cace" / "templates" / "dac_drivers_tb.sch"
+_DRIVER_NETS = ("VDD", "VSS") + tuple(f"d{i}" for i in range(BITS))
+
+
+def _netlist_lines(path: Path) -> list:
+    """A SPICE netlist's lines with continuation lines joined."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def _is_capacitor(tok: list) -> bool:
+    """A C element, or an instance of the kit's MIM (netlist_capacitors reads exactly these)."""
+    if tok[0][0] in "Cc":
+        return True
+    words = [t for t in tok[1:] if "=" not in t]
+    return tok[0][0] in "Xx" and bool(words) and words[-1] == MIM_MODEL
+
+
+def driver_netlist(dut: Path, caps: dict, out: Path, bits: int = BITS) -> dict:
+    """Write to `out` the DUT netlist with every capacitor netlist_capacitors reads removed (C elements and MIM
+    instances) and the capacitors `caps` (netlist_capacitors' reading, nets by their last component) that touch a
+    bottom plate bb<i> or the top plate vdac inserted again as ideal C elements in the subcircuit that holds the bit
+    plates (found by its MIM instances: one bb<i> net a bit, one top net). Their nets there: bb<i>, the top, and VDD,
+    VSS, d0..d7 when that subcircuit has them; any other net is lumped to VSS. Returns the inserted capacitors by
+    network name ({(a, b): C}, VSS for a lumped end, and the bench's load on vhold, which the drivers bench also
+    carries), for CapNetwork."""
+    import re
+
+    lines = _netlist_lines(dut)
+    plates, where, current = {}, None, None
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            current = tok[1]
+        elif tok[0].lower() == ".ends":
+            current = None
+        elif current is not None and _is_capacitor(tok) and tok[0][0] in "Xx":
+            for a, b in ((tok[1], tok[2]), (tok[2], tok[1])):
+                m = re.fullmatch(r"(?:.*\.)?bb(\d+)", a)
+                if m and int(m.group(1)) < bits:
+                    i = int(m.group(1))
+                    if plates.setdefault(i, (a, b)) != (a, b) or where not in (None, current):
+                        raise SlopePairError(f"{dut}: bit {i}'s MIM units are not on one bottom and one top net of "
+                                             f"one subcircuit ({plates[i]}, {(a, b)}; {where}, {current})")
+                    where = current
+    if sorted(plates) != list(range(bits)) or len({b for _, b in plates.values()}) != 1:
+        raise SlopePairError(f"{dut}: bottom plates bb0..bb{bits - 1} with one top net not found (found {plates})")
+    top = plates[0][1]
+    local = {f"bb{i}": a for i, (a, _) in plates.items()}
+    local["vdac"] = top
+    seen, current = set(), None
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            current = tok[1]
+            if current == where:
+                seen.update(tok[2:])
+        elif tok and tok[0].lower() == ".ends":
+            current = None
+        elif tok and current == where:
+            seen.update(t for t in tok[1:] if "=" not in t)
+    local.update({n: n for n in _DRIVER_NETS if n in seen})
+    if "VSS" not in local:
+        raise SlopePairError(f"{dut}: subcircuit {where} has no VSS net to lump the far ends on")
+    inserted = {}
+    for (a, b), c in caps.items():
+        if not any(n == "vdac" or re.fullmatch(r"bb\d+", n) for n in (a, b)):
+            continue
+        a, b = (n if n in local else "VSS" for n in (a, b))
+        if a != b and c:
+            key = tuple(sorted((a, b)))
+            inserted[key] = inserted.get(key, 0.0) + c
+    text, current = [], None
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            current = tok[1]
+        if tok and current is not None and tok[0].lower() not in (".subckt", ".ends") and _is_capacitor(tok):
+            continue
+        if tok and tok[0].lower() == ".ends" and current == where:
+            text += [f"Cdrv{k} {local[a]} {local[b]} {c!r}" for k, ((a, b), c) in enumerate(sorted(inserted.items()))]
+        if tok and tok[0].lower() == ".ends":
+            current = None
+        text.append(line)
+    from ..runs import write_atomic
+
+    write_atomic(Path(out), "\n".join(text) + "\n")
+    inserted[("VSS", "vhold")] = LOAD["cload"]
+    return inserted
+
+
+def _word(bits_set, bits: int = BITS) -> int:
+    return int(sum(1 << i for i in range(bits) if bits_set[i]))
+
+
+def closing_groups(codes, bits: int = BITS) -> list:
+    """The words of the multi-bit events of the codes' conversions (conversion_events), sorted: each must clear its
+    bits together to the reset state (the plain SAR's closing clear of the code's 1 bits); any other multi-bit event is
+    an error (the drivers bench does not measure it)."""
+    groups = set()
+    for code in codes:
+        before = 0
+        for word in (_word(w, bits) for w in conversion_events(code, bits)):
+            up, down = word & ~before, before & ~word
+            if bin(up | down).count("1") > 1:
+                if up or word:
+                    raise SlopePairError(f"code {code}: a multi-bit event {before:0{bits}b} -> {word:0{bits}b} that is "
+                                         "not a clear to the reset state")
+                groups.add(before)
+            before = word
+    return sorted(groups)
+
+
+def driver_schedule(groups, settings: dict, bits: int = BITS) -> tuple:
+    """(times, words, t_stop) of the drivers bench: from t0 = t_start + 3 t_gap + t_quiet, a word every t_event: each
+    bit set alone and cleared (MSB first), then each group set and cleared."""
+    words = []
+    for i in reversed(range(bits)):
+        words += [1 << i, 0]
+    for group in groups:
+        words += [int(group), 0]
+    t0 = settings["t_start"] + 3 * settings["t_gap"] + settings["t_quiet"]
+    times = [t0 + k * settings["t_event"] for k in range(len(words))]
+    return times, words, times[-1] + settings["t_event"]
+
+
+def driver_pwl(times, words, vdd: float, t_edge: float, bits: int = BITS) -> dict:
+    """The bit sources of the schedule: {pwl_d<i>: 'pwl(...)'}, each edge t_edge long from the word's time."""
+    out = {}
+    for i in range(bits):
+        points, level = ["0 0"], 0
+        for t, word in zip(times, words):
+            bit = (word >> i) & 1
+            if bit != level:
+                points += [f"{t!r} {level * vdd!r}", f"{t + t_edge!r} {bit * vdd!r}"]
+                level = bit
+        out[f"pwl_d{i}"] = f"pwl({' '.join(points)})"
+    return out
+
+
+def _integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Trapezoid integral of y(t) from a to b, the ends interpolated."""
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+
+
+def window_charges(wave: dict, times, settings: dict) -> tuple:
+    """(charges, quiet current): the charge drawn from VDD (-i(vdd)) in each event's window, from t_pre before its time
+    to t_pre before the next event's (the last: t_event long), less the quiet current (the mean over the t_quiet / 2
+    before the first window) times the window's length."""
+    t, i = wave["time"], -np.asarray(wave["i(vdd)"])
+    pre, event = settings["t_pre"], settings["t_event"]
+    q0, q1 = times[0] - settings["t_quiet"] / 2, times[0] - pre
+    quiet = _integral(t, i, q0, q1) / (q1 - q0)
+    out = []
+    for k, tk in enumerate(times):
+        a, b = tk - pre, (times[k + 1] if k + 1 < len(times) else tk + event) - pre
+        out.append(_integral(t, i, a, b) - quiet * (b - a))
+    return out, quiet
+
+
+def driver_charges(words, measured, network: "CapNetwork", bits: int = BITS) -> dict:
+    """The drivers' own charge (C) of each kind of event, {("set", i), ("clear", i), ("group", word)}: each event's
+    measured charge less the inserted network's charge for it (transition_charge). Events from the reset state:
+    a single bit set, a single bit cleared back, a group cleared back (its set is not used)."""
+    if len(words) != len(measured):
+        raise SlopePairError(f"{len(words)} events, {len(measured)} charges")
+    mask = lambda w: np.array([(w >> i) & 1 for i in range(bits)], dtype=bool)  # noqa: E731
+    out, before = {}, 0
+    for word, q in zip(words, measured):
+        own = q - network.transition_charge(mask(before), mask(word))
+        up, down = word & ~before, before & ~word
+        if up and not down and bin(up).count("1") == 1:
+            out[("set", up.bit_length() - 1)] = own
+        elif down and not up and bin(down).count("1") == 1:
+            out[("clear", down.bit_length() - 1)] = own
+        elif down and not up and word == 0:
+            out[("group", before)] = own
+        before = word
+    return out
+
+
+def drivers_energy(code: int, charges: dict, vdd: float, bits: int = BITS) -> float:
+    """The drivers' own energy (J) in one plain SAR conversion ending at `code`: each event of conversion_events priced
+    by its kind's measured charge (driver_charges) times VDD; a kind not measured is an error."""
+    total, before = 0.0, 0
+    for word in (_word(w, bits) for w in conversion_events(code, bits)):
+        up, down = word & ~before, before & ~word
+        if not up and not down:  # the closing clear of a code with no bit set: no toggle
+            continue
+        if up and not down and bin(up).count("1") == 1:
+            key = ("set", up.bit_length() - 1)
+        elif down and not up and bin(down).count("1") == 1:
+            key = ("clear", down.bit_length() - 1)
+        elif down and not up and word == 0:
+            key = ("group", before)
+        else:
+            raise SlopePairError(f"code {code}: event {before:0{bits}b} -> {word:0{bits}b} of no measured kind")
+        if key not in charges:
+            raise SlopePairError(f"code {code}: the drivers' charge of {key} was not measured")
+        total += charges[key]
+        before = word
+    return vdd * total
 
 
 # ---------------------------------------------------------------- bench settings
@@ -505,16 +750,22 @@ SETTLE_SLACK = 1e-12
 # 0.1 % of a conversion's charge and 1.24 fC on any transient (ff_hot; 0.76 % of the 35 fC baseline).
 ENERGY_INTEG_REL = 2e-3
 ENERGY_INTEG_ABS = 2e-15
-# Energy against the charge model (CapNetwork on the DUT netlist's capacitors, plus the measured baseline of the reset,
-# track and hold inverters): what is left is the bit inverters' own charge (gate, junction and crowbar charge of 16
-# toggles, every bit set once and cleared once in every conversion), nearly the same for every code. Measured 31-34 /
-# 24-27 / 79-85 fJ at tt / ss_cold / ff_hot on the schematic (1.5 / 1.5 / 3.4 % of the model's figure, the most at
-# ff_hot's 1.98 V), 27-30 / 24-26 / 51-54 fJ on the first extraction (0.5-0.9 %); ENERGY_HAND_REL bounds it. Its
-# spread over the code set, 2.7 / 2.3 / 5.9 fJ on the schematic, 3.3 / 2.9 / 2.9 fJ extracted (at most 0.23 % of the
-# model's mean), is bounded by ENERGY_SPREAD_REL: an error of the code-dependent part (a bit's weight, a swapped bit,
-# the trial order) widens it.
+# Energy against the charge model: CapNetwork on the DUT netlist's capacitors, plus the measured baseline of the reset,
+# track and hold inverters, plus the bit drivers' own charge measured by the drivers bench (drivers_energy). Without
+# the drivers' term the residual was their charge: 31-34 / 24-27 / 79-85 fJ at tt / ss_cold / ff_hot with issue 8's
+# inverters (1.5 / 1.5 / 3.4 % of the model), 77-79 / 60-61 / 172-188 fJ with issue 15's sp_drv on bits 5..7 (up to
+# 10 % at ff_hot, and code dependent there: module notes above driver_netlist). With it, measured (energy bench at
+# t_max_step 1 ns, drivers bench at 0.5 ns; pytest tests/test_dac.py and make signoff BLOCK=dac): -0.2 .. +4.7 fJ on
+# the schematic, -1.8 .. +1.6 fJ extracted (at most 0.24 % of the model, 3.2 % of the drivers' term).
+# ENERGY_HAND_REL bounds the residual against the capacitors' model (a capacitance misread, C_p, a bit's weight); its
+# spread over the code set against ENERGY_SPREAD_REL (0.9-4.4 fJ measured: the code-dependent part, a swapped bit, the
+# trial order, the closing clear's charge); and, since the drivers' term is 1.9-10.3 % of the model (1.9-5.1 % but at
+# ff_hot on the schematic: ENERGY_HAND_REL alone would pass it doubled or left out there), the residual against
+# ENERGY_DRIVERS_REL of that term plus the integration's floor (VDD x ENERGY_INTEG_ABS; measured at most 3.2 % of the
+# term): the drivers' term doubled, halved, left out or of the wrong sign fails it at every corner.
 ENERGY_HAND_REL = 0.05
 ENERGY_SPREAD_REL = 0.005
+ENERGY_DRIVERS_REL = 0.25
 
 
 def ac_linearity(draw_weights: list, vdd: float) -> list:
@@ -659,17 +910,22 @@ def trapezoid_charge(wave: dict) -> float:
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
 
 
-def energy_checks(name: str, reported: float, rows: list, waves: list, hand: list,
+def energy_checks(name: str, reported: float, rows: list, waves: list, hand: list, drivers: list,
                   integ_rel: float = ENERGY_INTEG_REL, hand_rel: float = ENERGY_HAND_REL,
-                  spread_rel: float = ENERGY_SPREAD_REL) -> list:
+                  spread_rel: float = ENERGY_SPREAD_REL, drivers_rel: float = ENERGY_DRIVERS_REL,
+                  vdd: float = None) -> list:
     """The energy bench's second methods. rows: (code, q, e) of each transient, the baseline (code -1) first; waves:
     their i(vdd); hand: the charge model's energy of each code of rows[1:] (CapNetwork.energy on the DUT netlist's
     capacitors, the top plates' capacitance to ground fitted to the bench's MSB step; conversion_energy for an ideal
-    array). (1) integ against the waveform's trapezoid, each transient; (2) the figure against the mean of the code
-    lines; (3) each code's energy less the baseline against the charge model, within hand_rel of it; (4) that
-    residual the same for every code within spread_rel of the mean model figure."""
-    if len(rows) < 2 or len(rows) != len(waves) or int(rows[0]["code"]) != -1 or len(hand) != len(rows) - 1:
-        return [Agreement(f"{name}: energy bench", False, f"{len(rows)} transients, {len(waves)} waveforms")]
+    array); drivers: the drivers' own energy of each code of rows[1:] (drivers_energy, the drivers bench). (1) integ
+    against the waveform's trapezoid, each transient; (2) the figure against the mean of the code lines; for each code
+    the residual e - baseline - hand - drivers: (3) within hand_rel of the capacitors' model, (4) the same for every
+    code within spread_rel of the mean model figure, (5) within drivers_rel of the drivers' term plus VDD x
+    ENERGY_INTEG_ABS (vdd: the supply; default the baseline's e / -q)."""
+    if len(rows) < 2 or len(rows) != len(waves) or int(rows[0]["code"]) != -1 or len(hand) != len(rows) - 1 or \
+            len(drivers) != len(rows) - 1:
+        return [Agreement(f"{name}: energy bench", False, f"{len(rows)} transients, {len(waves)} waveforms, "
+                                                          f"{len(hand)} model and {len(drivers)} drivers' figures")]
     items = []
     for r, w in zip(rows, waves):
         q_trap = trapezoid_charge(w)
@@ -680,15 +936,21 @@ def energy_checks(name: str, reported: float, rows: list, waves: list, hand: lis
     codes = rows[1:]
     out.append(close(f"{name}: energy figure vs code lines", reported, sum(r["e"] for r in codes) / len(codes),
                      rel=2e-5, unit=" J"))
-    residual = [r["e"] - base - h for r, h in zip(codes, hand)]
+    residual = [r["e"] - base - h - d for r, h, d in zip(codes, hand, drivers)]
     mean_hand = sum(hand) / len(hand)
-    out.append(every(f"{name}: energy vs charge model + baseline",
-                     [(f"code {int(r['code'])}: {r['e']:.5g} J, model {h:.5g} + baseline {base:.3g} J",
-                       abs(res) <= hand_rel * h) for r, h, res in zip(codes, hand, residual)]))
+    out.append(every(f"{name}: energy vs charge model + drivers + baseline",
+                     [(f"code {int(r['code'])}: {r['e']:.5g} J, model {h:.5g} + drivers {d:.4g} + baseline {base:.3g} "
+                       f"J", abs(res) <= hand_rel * h) for r, h, d, res in zip(codes, hand, drivers, residual)]))
     spread = max(residual) - min(residual)
     out.append(Agreement(f"{name}: energy residual the same for every code", spread <= spread_rel * mean_hand,
                          f"residual {min(residual):.4g} .. {max(residual):.4g} J, spread {spread:.3g} J (tolerance "
                          f"{spread_rel * mean_hand:.3g} J)"))
+    supply = vdd if vdd is not None else (-rows[0]["e"] / rows[0]["q"] if rows[0]["q"] else math.nan)
+    floor = abs(supply) * ENERGY_INTEG_ABS
+    out.append(every(f"{name}: energy residual within the drivers' term's tolerance",
+                     [(f"code {int(r['code'])}: residual {res:.4g} J, drivers {d:.4g} J (tolerance "
+                       f"{drivers_rel * abs(d) + floor:.3g} J)", abs(res) <= drivers_rel * abs(d) + floor)
+                      for r, d, res in zip(codes, drivers, residual)]))
     return out
 
 
@@ -844,7 +1106,17 @@ def codes_corners(dut: Path, corners: list, samples: int = 0, seed: int = 1, fol
 # depend on the timing once settled.
 ENERGY = {"t_start": 100e-9, "t_gap": 10e-9, "t_edge": 1e-9, "t_trial": 100e-9, "t_tail": 200e-9,
           "code_first": 8, "code_step": 16, "code_count": 16}
-ENERGY_NUMERICS = {"reltol": 1e-5, "t_max_step": 20e-9}
+# t_max_step: with issue 15's drivers bit 7's plates settle in a fraction of a ns, and after its edges the trapezoidal
+# rule left i(vdd) alternating from point to point at the former 20 ns largest step (about 0.5 uA, extracted tt);
+# ngspice's `meas integ` (Simpson's rule on the points) and the trapezoid of the written current then parted by up to
+# 6.4 fC on the codes with bit 7 set, past ENERGY_INTEG_ABS. Measured on both views at the CI corners, 17 transients
+# each (build/runs/helper_energy/energy_tmax.py VIEW CORNER TMAX), at 20 / 10 / 5 / 2.5 / 1 / 0.5 ns: integ against
+# the trapezoid at most 6.4 / 6.0 / 1.7 / 0.6 / 0.96 / 0.30 fC; each code's residual against the charge model within
+# 11.9 / 10.7 / 4.4 / 1.9 / 3.4 fJ of the 0.5 ns run's (the floor, schematic ff_hot: 2-3 fJ of the drivers' crowbar
+# charge); the figure at 1 ns within 1.7 fJ (0.06 %, schematic ff_hot; 0.1-0.5 fJ elsewhere) of the 0.5 ns figure.
+# 1 ns keeps the integration a factor 2 inside ENERGY_INTEG_ABS (2.5 ns did as well on these runs; 1 ns, the edge
+# time, leaves a margin for faster drivers); a run takes 9-12 s (5-8 s at 20 ns).
+ENERGY_NUMERICS = {"reltol": 1e-5, "t_max_step": 1e-9}
 ENERGY_CODE_COLUMNS = ["code", "q", "e", "vpre", "vmsb"]
 ENERGY_SUMMARY = ["e_mean", "e_base", "ncodes", "vpre", "vmsb"]
 
@@ -902,6 +1174,77 @@ def energy_bench(dut: Path, corner: Corner, folder: str = None, settings: dict =
     return EnergyRun(corner, summary[0], codes, waves, run.run_dir)
 
 
+# The drivers bench (dac_drivers_tb.sch; module notes above driver_netlist): the energy bench's reset, sample and
+# edges (t_start, t_gap, t_edge), then t_quiet (its second half gives the quiet current, 0.03 nA at tt, 0.2 nA at
+# ff_hot) and one event every t_event = half a trial, the shortest interval of the energy bench (a plate settles in
+# under 1 ns). A window starts t_pre before its event. t_max_step 0.5 ns: each event's charge moved by at most 0.16 fJ
+# (schematic ff_hot, extracted tt) against 0.25 ns; the run takes 2-3 s.
+DRIVERS = {"t_quiet": 100e-9, "t_event": ENERGY["t_trial"] / 2, "t_pre": 2e-9}
+DRIVERS_NUMERICS = {"reltol": 1e-5, "t_max_step": 0.5e-9}
+DRIVERS_SUMMARY = ["t_stop", "points"]
+
+
+def drivers_settings(settings: dict = None) -> dict:
+    """The drivers bench's timing: the energy bench's t_start, t_gap, t_edge (so that its edges are the same) and
+    DRIVERS, updated by `settings`."""
+    return {**{k: ENERGY[k] for k in ("t_start", "t_gap", "t_edge")}, **DRIVERS, **(settings or {})}
+
+
+@dataclass
+class DriversRun:
+    corner: Corner
+    inserted: dict  # the ideal capacitors in the drivers bench's DUT, by network name (driver_netlist)
+    times: list
+    words: list
+    wave: dict  # {"time", "i(vdd)", "v(vdac)"}
+    settings: dict
+    run_dir: Path
+
+    def network(self) -> CapNetwork:
+        """The inserted capacitors, the top plates' remaining capacitance to ground (the bench's load, the reset and
+        tie devices' junctions) fitted to this run's own MSB step (vdac before bit 7's set and before its clear)."""
+        vdd, pre = self.corner.vdd, self.settings["t_pre"]
+        t, v = self.wave["time"], self.wave["v(vdac)"]
+        k = self.words.index(1 << (BITS - 1))
+        step = float(np.interp(self.times[k] - pre, t, v) - np.interp(self.times[k + 1] - pre, t, v))
+        return CapNetwork(self.inserted, vdd, fit_top_capacitance(self.inserted, vdd, step))
+
+    def measured(self) -> tuple:
+        """(each event's charge from VDD less the quiet current's, the quiet current): window_charges."""
+        return window_charges(self.wave, self.times, self.settings)
+
+    def charges(self) -> dict:
+        """The drivers' own charge (C) of each kind of event (driver_charges)."""
+        return driver_charges(self.words, self.measured()[0], self.network())
+
+
+def drivers_bench(dut: Path, corner: Corner, folder: str = None, settings: dict = None,
+                  numerics: dict = None) -> DriversRun:
+    """One ngspice run of the drivers bench at `corner` (nominal devices) on the view's DUT netlist: its transistors
+    with the charge model's capacitors inserted again (driver_netlist), the energy bench's closing groups."""
+    from .comparator import read_waves
+
+    require_kit()
+    folder = folder or f"dac/drivers/{corner.name}"
+    s = drivers_settings(settings)
+    times, words, t_stop = driver_schedule(closing_groups(energy_codes()), s)
+    where = run_dir(folder)
+    derived = where / f"{CELL}_drivers.spice"
+    inserted = driver_netlist(dut, netlist_capacitors(dut), derived)
+    values = {**corner_values(corner, mismatch=False),
+              **{k: fmt(v) for k, v in {**s, **DRIVERS_NUMERICS, **(numerics or {}), **LOAD}.items()
+                 if k in ("t_start", "t_gap", "t_edge", "reltol", "t_max_step", "cload")},
+              "t_stop": fmt(t_stop), **driver_pwl(times, words, corner.vdd, s["t_edge"])}
+    run = run_bench(DRIVERS_TB, where, values, derived, XSCHEM_DIR / f"{CELL}.sym")
+    summary = ngspice.read_table(run.result_file(), DRIVERS_SUMMARY)
+    waves = read_waves(run.result_file("_wave"))
+    if len(summary) != 1 or len(waves) != 1 or not {"i(vdd)", "v(vdac)"} <= set(waves[0]) or \
+            abs(waves[0]["time"][-1] - t_stop) > 1e-12 or len(waves[0]["time"]) != int(summary[0]["points"]):
+        raise SlopePairError(f"drivers bench wrote {len(summary)} summaries and {len(waves)} waveforms, or stopped "
+                             f"short of {t_stop:.4g} s ({where})")
+    return DriversRun(corner, inserted, times, words, waves[0], s, where)
+
+
 # ---------------------------------------------------------------- the block's suite: every row at a corner set
 BLOCK = "dac"
 # Monte Carlo draws a corner (issue 8): 30 in CI, 200 in the long form. An AC-only draw costs about 0.1 s, so the
@@ -923,6 +1266,7 @@ class DacResults:
     verdicts: list  # (corner, Verdict, binding)
     settings: dict = field(default_factory=dict)  # the codes bench's settings beyond STEP (t_droop)
     dut: Path = None  # the DUT netlist the benches ran
+    drivers: dict = field(default_factory=dict)  # corner name -> DriversRun (the energy's second method)
 
 
 def mc_figures(run: CodesRun) -> dict:
@@ -945,8 +1289,9 @@ def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: i
     """Every DAC bench at every corner of `corner_set` on the view's DUT netlist: the codes bench with nominal devices
     (every code, droop, re-track, calibration, AC weights; waveforms for the second methods), the codes bench's
     Monte Carlo (`samples` draws, default DAC_SAMPLES["ci"]: AC weights every draw, the every-code transient on the
-    first), and the energy bench; one corners.run_all pool. Each row measured is checked with Spec.check and
-    (record=True) stored for the unmet list. Run folders build/runs/<folder>/<view>/..."""
+    first), the energy bench and the drivers bench (the energy's second method: the drivers' term); one
+    corners.run_all pool. Each row measured is checked with Spec.check and (record=True) stored for the unmet list.
+    Run folders build/runs/<folder>/<view>/..."""
     from .bench import check_dut
 
     spec = spec or Spec()
@@ -958,7 +1303,7 @@ def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: i
     # the droop row's hold time is the spec's condition
     settings = {"t_droop": float(spec.rows["dac.sh_droop"].conditions["t_hold"])}
     root = f"{folder}/{view}"
-    jobs = [(kind, c) for kind in ("mc", "nominal", "energy") for c in corners]  # longest first
+    jobs = [(kind, c) for kind in ("mc", "nominal", "energy", "drivers") for c in corners]  # longest first
 
     def run_job(job):
         kind, corner = job
@@ -968,10 +1313,12 @@ def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: i
         if kind == "nominal":
             return codes_bench(dut, corner, 0, spec.seed, f"{root}/nominal/{corner.name}", None, settings,
                                write_waves=True)
+        if kind == "drivers":
+            return drivers_bench(dut, corner, f"{root}/drivers/{corner.name}")
         return energy_bench(dut, corner, f"{root}/energy/{corner.name}")
 
     done = run_all(jobs, run_job)
-    by_kind = {"mc": {}, "nominal": {}, "energy": {}}
+    by_kind = {"mc": {}, "nominal": {}, "energy": {}, "drivers": {}}
     for (kind, corner), result in zip(jobs, done):
         by_kind[kind][corner.name] = result
     verdicts = []
@@ -988,7 +1335,7 @@ def measure_dac(view: str, dut_netlist: Path, corner_set: str = "ci", samples: i
             if record:
                 record_result(BLOCK, view, corner.name, row_id, value, _detail(row_id, by_kind, corner.name, samples))
     return DacResults(view, corner_set, samples, by_kind["nominal"], by_kind["mc"], by_kind["energy"], verdicts,
-                      settings, dut)
+                      settings, dut, by_kind["drivers"])
 
 
 def energy_network(dut: Path, run: "EnergyRun") -> CapNetwork:
@@ -1006,9 +1353,11 @@ def _detail(row_id: str, by_kind: dict, corner: str, samples: int) -> dict:
         return {"samples": samples, "level_draws": len(run.level_draws), "run": str(run.run_dir),
                 "dnl_worst_per_draw": [x.dnl_worst for x in lins], "inl_worst_per_draw": [x.inl_worst for x in lins]}
     if row_id == "dac.energy_per_conversion":
-        run = by_kind["energy"][corner]
+        run, drivers = by_kind["energy"][corner], by_kind["drivers"][corner]
+        charges = drivers.charges()
         return {"codes": energy_codes(), "baseline": run.summary["e_base"], "c_p": run.top_parasitic(),
-                "run": str(run.run_dir)}
+                "drivers_mean": float(np.mean([drivers_energy(c, charges, run.corner.vdd) for c in energy_codes()])),
+                "run": str(run.run_dir), "drivers_run": str(drivers.run_dir)}
     run = by_kind["nominal"][corner]
     return {"figures": run.draws[0].figures(), "run": str(run.run_dir)}
 
@@ -1056,10 +1405,15 @@ def cross_checks(res: DacResults, spec: Spec = None) -> list:
         for row, col, tol in (("dac.sh_pedestal", "pedestal", PRINT_LSB), ("dac.sh_droop", "droop", PRINT_LSB),
                               ("dac.settling_time", "settling", 1e-12)):
             out.append(close(f"{tag}: {row} vs the bench's summary", nfig[row], nominal.summary[col], abs_=tol))
-        # energy: the charge model of the DUT netlist's capacitors
+        # energy: the charge model of the DUT netlist's capacitors, plus the drivers' own charge (the drivers bench)
         network = energy_network(res.dut, energy)
+        if name not in res.drivers:
+            out.append(Agreement(f"{tag}: energy's drivers bench", False, "not run"))
+            continue
+        charges = res.drivers[name].charges()
         out += energy_checks(tag, energy.figure(), energy.codes, energy.waves,
-                             [network.energy(int(r["code"])) for r in energy.codes[1:]])
+                             [network.energy(int(r["code"])) for r in energy.codes[1:]],
+                             [drivers_energy(int(r["code"]), charges, vdd) for r in energy.codes[1:]], vdd=vdd)
     return out
 
 
@@ -1074,7 +1428,8 @@ def format_results(res: DacResults, spec: Spec) -> str:
 
 def datasheet_notes(results: dict, spec: Spec) -> str:
     """Markdown beyond the rows, from {view: DacResults}: per corner and view the nominal devices' linearity by both
-    methods, g and C_p, the re-track and calibration levels, and the energy against the hand model."""
+    methods, g and C_p, the re-track and calibration levels, and the energy against its charge model (the netlist's
+    capacitors, the drivers' own charge, the baseline)."""
     from ..spec import VIEWS
 
     views = [v for v in VIEWS if v in results]
@@ -1086,7 +1441,8 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
            "uses method 2 on every draw). g = C_total / (C_total + C_p) from the hold's levels.", "",
            "| corner | view | DNL / INL, levels | DNL / INL, AC | gain error | g | C_p (MSB step, as an ideal array) | "
            "re-track | "
-           "calibration level | energy: bench / charge model + baseline |", "|---|---|---|---|---|---|---|---|---|---|"]
+           "calibration level | energy: bench / capacitors + drivers + baseline |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for view in views:
             res = results[view]
@@ -1099,10 +1455,13 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
             network = energy_network(res.dut, en)
             c_p = en.top_parasitic()
             hand = np.mean([network.energy(c) for c in energy_codes()])
+            charges = res.drivers[corner.name].charges()
+            drv = np.mean([drivers_energy(c, charges, corner.vdd) for c in energy_codes()])
             out.append(f"| {corner.name} | {view} | {f['dnl']:.4f} / {f['inl']:.4f} LSB | {lin.dnl_worst:.4f} / "
                        f"{lin.inl_worst:.4f} LSB | {f['gain_error']:+.2e} | {f['g']:.4f} | {c_p * 1e15:.1f} fF | "
                        f"{f['retrack']:.3f} V | {f['cal_level']:.4f} VDD | {en.figure() * 1e12:.3f} / "
-                       f"{(hand + en.summary['e_base']) * 1e12:.3f} pJ |")
+                       f"({hand * 1e12:.3f} + {drv * 1e12:.3f} + {en.summary['e_base'] * 1e12:.3f}) = "
+                       f"{(hand + drv + en.summary['e_base']) * 1e12:.3f} pJ |")
     return "\n".join(out) + "\n"
 
 

@@ -764,7 +764,7 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
     datasheet and the block's unmet list. Non-zero when a step fails or a binding row misses."""
     from types import SimpleNamespace
 
-    from ..flow import BlockViews, finish
+    from ..flow import BlockViews, Steps, finish
     from ..report import datasheet
 
     if sample_form != "ci":
@@ -772,13 +772,8 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
     spec = Spec()
     corners = spec.corner_set(corner_set)
     cmp_views, dac_views = BlockViews("comparator", "signoff/sar/comparator"), BlockViews("dac", "signoff/sar/dac")
-    steps, failures, figures, results = {}, [], [], {}
-
-    def step(name, ok, text):
-        steps[name] = text
-        print(f"[{'ok' if ok else 'FAIL'}] {name}: {text}", flush=True)
-        if not ok:
-            failures.append(name)
+    step, figures, results = Steps(), [], {}
+    steps, failures = step.steps, step.failures
 
     for view in ("schematic", "extracted"):
         if view == "schematic":

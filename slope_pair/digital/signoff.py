@@ -6,7 +6,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from ..errors import SlopePairError
-from ..flow import finish
+from ..flow import Steps, finish
 from ..report import datasheet
 from ..runs import run_dir
 from ..signoff.render import render_png
@@ -60,13 +60,8 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
                              "only: use --corners ci --samples ci")
     spec = Spec()
     root = run_dir("signoff/sar_logic", fresh=True)
-    steps, failures, figures = {}, [], []
-
-    def step(name, ok, text):
-        steps[name] = text
-        print(f"[{'ok' if ok else 'FAIL'}] {name}: {text}", flush=True)
-        if not ok:
-            failures.append(name)
+    step, figures = Steps(), []
+    steps, failures = step.steps, step.failures
 
     cases = rtlsim.build_cases()
     rtl = rtlsim.run_agreement(cases, run_name="signoff_rtl", source="RTL")

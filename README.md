@@ -119,6 +119,9 @@ files run two ways:
   (`python -m slope_pair.benches.cace_datasheet --write`) and a test fails if it drifts. The DAC's
   (`blocks/dac/cace/dac_sh.yaml`, `python -m slope_pair.benches.dac --write-cace`, `make cace-dac`) has the same
   shape (one writer, `cace_datasheet.document`): a 4-draw AC Monte Carlo, every code's levels, the energy.
+  The converter's (`blocks/sar/cace/sar_adc.yaml`, `python -m slope_pair.benches.sar --write-cace`, `make cace-sar`):
+  its conversion bench on five inputs at each CI corner, the worst wrong-decision margin; the logic's RTL image is
+  built before CACE runs (it cannot compile), and the bench defines the logic's simulation view itself.
 - **plain ngspice** (`slope_pair.benches`): netlists the same template with xschem, fills the placeholders from the
   spec's corner and conditions, and runs ngspice (one thread a run, one run folder a job). It runs every form that
   counts: the 12-draw (CI) and 200-draw (make) Monte Carlo, and every bench on the **extracted** netlist, which

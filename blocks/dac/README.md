@@ -2,8 +2,10 @@
 
 Issue 8: the design and its hand analysis, the schematics, the benches with their second methods and a CACE datasheet,
 the layout (common centroid, ring of dummies, shielded top plates) signed off by both DRC decks and LVS, the benches
-again after extraction, and the planted faults. Figures per corner and view: [datasheet.md](datasheet.md); what stays
-open: section "Open after issue 8".
+again after extraction, and the planted faults. Figures per corner and view: [datasheet.md](datasheet.md) (issue 15's);
+what stays open: sections "Open after issue 8" and "Open after issue 15". Issue 15 cured the comparator's kickback:
+equal source impedance on both top plates (balanced bit drivers `sp_drv` on bits 5..7, MH in nine fingers, a new switch
+strip; section "Kickback").
 
 In the thesis (section 6.4, Figs. 6.7 and 6.9) a sample-and-hold outside the converter holds the input and the
 comparator pair compares it with the DAC's output; both comparator inputs therefore sit at the input's level, which is
@@ -16,11 +18,13 @@ it (section "The input range by construction").
 | file | what |
 |---|---|
 | `xschem/dac_sh.sch/.sym` | top cell: `dac8`, `sample_hold`, the shared reset inverter, the calibration tie `MC` |
-| `xschem/dac8.sch/.sym` | the DAC: 256 MIM units (bit i = 2^i units, one dummy), a bottom-plate inverter a bit, top-plate reset `MR` |
-| `xschem/sample_hold.sch/.sym` | the hold array: 256 MIM units, track gate `MTN/MTP`, bottom-plate discharge `MH`, top-plate reset `MR` |
+| `xschem/dac8.sch/.sym` | the DAC: 256 MIM units (bit i = 2^i units, one dummy), the bottom-plate drivers (one `sp_inv` for each of bits 0..4; one, two and four `sp_drv` in parallel for bits 5, 6, 7: issue 15), top-plate reset `MR` |
+| `xschem/sample_hold.sch/.sym` | the hold array: 256 MIM units, track gate `MTN/MTP`, bottom-plate discharge `MH` (nine fingers, issue 15), top-plate reset `MR` |
+| `../cells/xschem/sp_drv.sch/.sym` | the balanced bottom-plate driver of bits 5..7 (issue 15): an inverter, pins as `sp_inv`'s |
 | `xschem/xschemrc` | for CACE: the blocks' rc plus this folder (`blocks/xschemrc` lists it too) |
 | `cace/templates/dac_codes_tb.sch` | the every-code bench (levels, droop, re-track, calibration tie, AC bit weights), run by `slope_pair/benches/dac.py` and CACE |
 | `cace/templates/dac_energy_tb.sch` | the energy bench: plain SAR conversions, VDD's charge integrated, at transistor level |
+| `cace/templates/dac_drivers_tb.sch` | the drivers bench, the energy's second method (not a CACE parameter): the DUT's transistors with the charge model's capacitors inserted as ideal elements; each bit set and cleared alone, each closing group cleared at once |
 | `cace/dac_sh.yaml` | the CACE datasheet, written by `python -m slope_pair.benches.dac --write-cace` from the spec (a test holds it current); `make cace-dac` runs it whole |
 | `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins, the planted faults) |
 | `layout/AREA.md` | the attempts at row dac.area, each with its figure, and where the area and the energy go |
@@ -151,10 +155,13 @@ top plate is back at VDD by charge, so the reset switch carries nothing), worked
 | 212 fF (with wiring) | 2.12 pJ | 1.72 pJ | 2.57 pJ | 2.34 pJ |
 
 0.58 C_total VDD² without parasitic. The thesis's skip (section 7.2.2) leaves out about 17 % of the switched
-capacitance (the behavioural view's count). The bottom-plate inverters' own charge is a few fF a toggle (under 0.05
-pJ a conversion). The hold array's bottom plate swings from vin to VSS and back each conversion: the input's driver,
-not VDD, supplies C_H vin, C_H VDD² / 3 = 1.1 pJ averaged over a uniform input at an ideal source; the reset returns
-C_H (vin_old - vin_new) to VDD, zero on average.
+capacitance (the behavioural view's count). The bottom-plate drivers' own charge (gate overlap, junction and crowbar
+charge of the 16 toggles of a conversion) is what the energy bench measures beyond the charge model of the netlist's
+capacitors: 31-34 / 24-27 / 79-85 fJ a conversion with issue 8's inverters (schematic, tt / ss_cold / ff_hot; then the
+energy second method's residual), 76-78 / 60-61 / 170-186 fJ with issue 15's sp_drv on bits 5..7, measured apart by
+the drivers bench (section "The energy: numerics and the drivers' own charge"). The hold array's bottom plate swings
+from vin to VSS and back each conversion: the input's driver, not VDD, supplies C_H vin, C_H VDD² / 3 = 1.1 pJ averaged
+over a uniform input at an ideal source; the reset returns C_H (vin_old - vin_new) to VDD, zero on average.
 
 ### Sample-and-hold
 
@@ -178,18 +185,76 @@ C_H (vin_old - vin_new) to VDD, zero on average.
   at 0, 128, 255 and the MSB trial's far-apart states).
 - **kT/C.** sqrt(kT / (C_H + C_p)) = 59 uV rms a node at tt (0.008 LSB), frozen at the sample (hold) and at the
   release (DAC).
-- **Kickback.** Both nodes carry the same capacitance by construction, so the common part of the comparator's
-  kickback moves both alike. The differential part appears when the latch has decided, and returns when the pair
-  resets: the nodes float and the gate charge depends only on the terminal voltages (no gate leakage in the models).
-  What can stay is an unequal reset state between decisions (the comparator's threshold memory, about 20 uV at
-  ff_hot); budget 0.05 LSB, to be measured in the SAR bench with the comparator on these nodes.
+- **Kickback (issue 15).** At each comparator clock the pair's input devices pull a common-mode charge from both
+  floating top plates (about 60 mV on each in the converter). Equal capacitance on the two nodes is not enough to keep
+  it common: the charge returns to the supplies through each array's bottom plates and the devices that hold them,
+  and while it flows each top plate lags by the current times its source impedance. To first order a top plate is
+  C_total in series with
+
+      R_eff = sum_i R_i (C_i / C_total)^2     (R_i: the device holding bit i's plates: pFET at d_i = 0, nFET at 1)
+
+  so bit 7 weighs 1/4, bit 6 1/16, bit 5 1/64 and bits 0..4 together 341/65536 (about 1/192); the hold's top plate
+  has all of hb on MH: R_eff = R_MH. The common kick becomes a differential error of about (R_eff,dac - R_MH) x the
+  kick current during the decision, code dependent wherever a bit looks different at 0 and at 1. Equal source
+  impedance, at every code and over process, is what both nodes need.
+  - Issue 8's switches: one sp_inv a bit (P 0.84/0.2 6.38 kOhm, N 0.42/0.15 2.85 kOhm) and MH 0.84/0.15 (1.24 kOhm)
+    give R_eff,dac = 2.12 kOhm at code 0 and 0.95 kOhm at code 255 against 1.24 kOhm; the converter decided wrongly
+    by one LSB (issue 15).
+  - The cure: bits 5, 6 and 7 on one, two and four sp_drv in parallel (P 2.35/0.2 2.15 kOhm, N 0.5/0.15 2.38 kOhm
+    each), so that R_i C_i is the same for the three bits and a bit looks nearly the same at 0 and at 1; bits 0..4
+    keep sp_inv (33 Ohm of R_eff at code 0, 15 Ohm at 255). R_eff,dac = 7/64 of one sp_drv plus the small bits: 268
+    Ohm at code 0, 275 Ohm at code 255. MH is nfet 4.5/0.15 in nine 0.5 um fingers, the drivers' nFET finger, so that
+    it tracks them over process: 264 Ohm. (Device resistances: ngspice op at tt, 27 C, |V_DS| = 50 mV, the schematic's
+    nrd/nrs, `build/runs/helper_dac/ron/ron.cir`.)
+  - Measured on the DAC and hold alone (helper deck `build/runs/helper_dac/kick/kick.py NETLIST TAG`, not in the
+    repository): after the sample (rst falls at 100 ns, trk at 110, hold rises at 120, the code at 170 ns, vin at the
+    code's level), an equal 72 fC is pulled from each top plate by a 1 / 9 / 1 ns trapezoid current source (7.2 uA;
+    about 60 mV on C_total + C_p), each plate loaded with the benches' 180 fF; the figure is the change of vdac -
+    vhold at the middle of the kick from just before it, over codes 0, 1, 31, 64, 127, 128, 191, 255 (divided by the
+    current, in brackets: the hold's source impedance less the DAC's, as the top plates see them):
+
+    | view | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | schematic, issue 8 | -4.27 .. +1.45 mV (-594 .. +202 Ohm) | -6.99 .. +1.16 mV (-971 .. +162) | -3.01 .. +1.52 mV (-418 .. +211) |
+    | schematic, issue 15 | -0.09 .. +0.07 mV (-13 .. +10 Ohm) | -0.34 .. -0.10 mV (-47 .. -14) | -0.02 .. +0.21 mV (-3 .. +29) |
+    | C extraction, issue 8 layout | -3.62 .. +1.14 mV | -5.89 .. +0.88 mV | -2.53 .. +1.20 mV |
+    | C extraction, issue 15 layout | -0.11 .. -0.02 mV | -0.35 .. -0.05 mV | -0.05 .. +0.08 mV |
+    | RC extraction, issue 8 layout | -2.15 .. +2.91 mV (-298 .. +404 Ohm) | -4.27 .. +2.66 mV | -1.14 .. +2.96 mV |
+    | RC extraction, issue 15 layout | -0.03 .. +0.11 mV (-4 .. +15 Ohm) | -0.24 .. +0.01 mV (-33 .. +2) | +0.02 .. +0.21 mV (+3 .. +29) |
+
+    What is left is the pFETs' and nFETs' different tracking over process (ss_cold: the drivers' pFETs slower than
+    MH's nFETs, code 0 worst).
+  - The layout counts as much: the wiring and contacts between a driver and its units add to its resistance with the
+    same weight, and the hold's hb counts fully. Issue 8's layout put 200-300 Ohm more on the hold's side than on the
+    DAC's (the table: -594 .. +202 Ohm on the schematic, -298 .. +404 Ohm with the RC extraction, tt): in its RC
+    extraction MH's source terminal reached the VSS pin through 619 Ohm (the n row's li1 tap strip, 12.8 Ohm/sq,
+    carried it to the row's one tap connection) and hb ran on a 0.14 um trunk and a 30 um channel track (DC solves of
+    the extracted resistor network, `build/runs/helper_dac/wire/`); a source or drain terminal itself (diffusion contacts and their li1 strip) is about 235 Ohm on
+    each 0.5 um nFET finger and 180 Ohm on each 2.35 um pFET (Magic's RC extraction): the same finger on both sides
+    for the nFETs. The switch strip now puts bit 7's drivers and MH's fingers beside the trunks, hb and bb7 on wide
+    trunks and tracks, every source on a met2 supply track and VDD on a 0.6 um line above the blocks (section
+    "Layout"). A DC solve of the RC extraction (each unit sinking its share, the drivers' drain terminals at 0 V) gives
+    hb 55 Ohm (issue 8's layout: 204) and bb7 90 / 78 Ohm through its nFETs / pFETs (321 / 436), from the drivers'
+    terminals to the units' mean, terminals included (`build/runs/helper_dac/wire/wire_r.py PEX_RC_NETLIST`).
+  - What stays: the differential part of the kick appears when the latch has decided and returns when the pair resets
+    (the nodes float and the gate charge depends only on the terminal voltages; no gate leakage in the models); an
+    unequal reset state between decisions (the comparator's threshold memory, about 20 uV at ff_hot) can remain.
+    Issue 15's converter co-simulation (schematic) checked the decisions with the comparator on these nodes; it was
+    not rerun for this layout.
+  - Cost: the drivers' own charge (section "Switching energy": +44 / +33 / +95 fJ a conversion on the schematic) and
+    the idle current (operating point, rst = trk = 1, hold = cal = 0, d = 0, gmin 1e-15 and 1e-18 alike, the reduced
+    kit library; `build/runs/helper_dac/static/run_static.py`): from VDD 0.439 -> 0.468 nA at ff_hot (ff, 85 C, 1.98
+    V) for vin at 0, VDD/2 and VDD alike; from vin 0.035 -> 0.046 nA at vin = VDD (MH's off leakage); 0.2 pA at
+    ss_cold before and after.
 
 ### Settling
 
-Each bit's bottom plates hang on one sp_inv (P 0.84/0.2, N 0.42/0.15, a few kOhm) with at most 0.5 pF of MIM in
-series with the rest of the array: a time constant of a few ns. Measured on every code (the step from code 0 to code
-k, all bits at once), the time after which the node stays within half a top-plate LSB of its final level: vdac 11.7 /
-16.4 / 9.6 ns, vhold 2.3 / 2.5 / 2.1 ns (tt / ss_cold / ff_hot): far inside a 500 ns clock phase.
+Each bit's bottom plates hang on its driver (issue 8: one sp_inv, P 0.84/0.2, N 0.42/0.15, a few kOhm; since issue
+15, bits 5..7 on 1, 2, 4 sp_drv, R_i C_i = 0.27 / 0.30 ns up / down at tt) with at most 0.5 pF of MIM in series with
+the rest of the array. Measured on every code (the step from code 0 to code k, all bits at once), the time after which the node stays
+within half a top-plate LSB of its final level: issue 8 vdac 11.7 / 16.4 / 9.6 ns, vhold 2.3 / 2.5 / 2.1 ns (tt /
+ss_cold / ff_hot; bit 7's pFET set vdac's); issue 15 the worse node 1.9 / 2.9 / 1.8 ns on the schematic, 2.8 / 4.2 /
+2.2 ns extracted (`pytest tests/test_dac.py`, dac.settling_time): far inside a 500 ns clock phase.
 
 ### Calibration path
 
@@ -217,7 +282,8 @@ there at ss_cold (15 MOhm for n 1/0.5); an lvt pFET leaks nA off at ff_hot, so t
 | 16 | vdac | out | VDD - g VDD sum d_i 2^i / 256; to the comparator's inp |
 | 17 | vhold | out | VDD - g vin (after the sample and hold = 1); to the comparator's inn |
 
-Subcells: `dac8 VDD VSS d0..d7 rstb top`, `sample_hold VDD VSS vin trk hold rstb top`, `sp_inv A Y VDD VSS`.
+Subcells: `dac8 VDD VSS d0..d7 rstb top`, `sample_hold VDD VSS vin trk hold rstb top`, `sp_inv A Y VDD VSS`,
+`sp_drv A Y VDD VSS`.
 Nets: `rstb` (top level), `bb0..bb7` (the DAC's bottom plates, in XDAC), `hb`, `trkb` (in XSH).
 
 | phase | rst | trk | hold | cal | d | vdac / vhold |
@@ -237,10 +303,11 @@ calibration wait 1 us after the code before the first decision.
 | device | cell | size | why |
 |---|---|---|---|
 | C<i>[..], CD, CH[255:0] | dac8, sample_hold | cap_mim_m3_1 1.25 x 1.25, 512 units | section "The choice" |
-| XI0..XI7 | dac8 | sp_inv (P 0.84/0.2, N 0.42/0.15) | settles in ns; the pFET's L 0.2 for leakage (cells README) |
+| XI0..XI4 | dac8 | sp_inv (P 0.84/0.2, N 0.42/0.15) | bits 0..4 weigh 1/192 of their driver's resistance in the top plate's source impedance (section "Kickback"); the pFET's L 0.2 for leakage (sp_inv.sch) |
+| XI5, XI6[1:0], XI7[3:0] | dac8 | 1, 2, 4 x sp_drv (P 2.35/0.2, N 0.5/0.15, nf 1) | kickback (issue 15): pull-up and pull-down about equal (2.15 / 2.38 kOhm at tt), R_i C_i equal for bits 5..7, so R_eff,dac is about the same at every code and equals MH's |
 | MR (x2) | dac8, sample_hold | pfet_01v8 2/0.35 | off leakage under 0.1 pA at ff_hot; W 2 settles the top and bounds the re-track rise |
 | MTN / MTP | sample_hold | nfet_01v8_lvt 0.42/1, pfet_01v8_lvt 0.84/1 | rail-to-rail at ss_cold; weak on purpose (re-track) |
-| MH | sample_hold | nfet_01v8 0.84/0.15 | holds hb at VSS against the gate's leakage from vin |
+| MH | sample_hold | nfet_01v8 4.5/0.15, nf 9 (0.5 um fingers) | the hold top plate's source impedance (0.26 kOhm at tt) equal to the DAC's R_eff (section "Kickback"); the drivers' nFET finger, so it tracks them over process; holds hb at VSS |
 | MC | dac_sh | nfet_01v8_lvt 2/0.5 | the tie (calibration path) |
 | XItrk, XIrst | sample_hold, dac_sh | sp_inv | trkb; rstb for both reset devices |
 
@@ -267,6 +334,8 @@ code by 0.5 LSB or more (`tests/test_dac.py` plants each). The floor is numerica
 settled levels are known to reltol x 1 V; reltol 1e-4 left 0.018 LSB at ss_cold, 1e-5 (the bench's) 0.002.
 
 ### Results (schematic, nominal devices, reltol 1e-5)
+
+Issue 8's switches (one sp_inv a bit, MH 0.84/0.15); issue 15's figures are in section "Sign-off".
 
 | corner | DNL / INL, method 1 | DNL / INL, method 2 | agreement (worst code) | gain error | offset | settling vdac / vhold | droop 10 us | g | run time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -319,10 +388,21 @@ DAC's half of adc.dnl's budget.
 - **Bottom plates:** met1 lanes under each row's own plates, met2 trunks left of the array under a VSS shield; bit
   7's lanes on the vdac-line side of their rows, so that bit 7 carries the same coupling to vdac per unit as the
   others (code 128's DNL 0.097 → 0.064 LSB).
-- **Switches:** the bit inverters, the track gate, the hold nFET, the reset inverter, the two reset pFETs and the
-  calibration tie in one strip above the array (blocks/layout_lib.tcl's placer and router).
-- **Size:** 105.84 × 70.15 µm = 7425 µm² (dac.area ≤ 6000 µm²: missed; three attempts and what 6000 would take in
-  `layout/AREA.md`).
+- **Switches:** two blocks in one strip above the array (blocks/layout_lib.tcl's placer and router, unchanged). On
+  the array's axis the reset inverter, the two reset pFETs (mirror images) and the calibration tie. At the strip's
+  left end, just right of the trunks (issue 15: short bottom-plate wiring, section "Kickback"), the bit drivers and
+  the hold's switches in an n row and a p row: bit 7's four sp_drv first (nearest the trunks), MH's nine 0.5 um
+  fingers (alternately mirrored), the track gate MTN / MTP and XItrk, then bits 6 down to 0, each bit's pFETs over
+  its nFETs (a spacer in the p row over MH keeps the columns; few channel tracks). The parallel drivers and fingers
+  are drawn as separate single-finger devices (the placer draws nf > 1 only at L >= 0.26 um); netgen merges parallel
+  devices (W added, nf ignored), so they match XI6[1:0], XI7[3:0] and MH (W 4.5, nf 9). Every source goes to a met2
+  supply track (not along the rows' li1 tap strips): VSS leaves the block's bottom straight onto the top shield, VDD
+  its top onto a 0.6 um met2 line over both blocks from the VDD trunk. hb's and bb7's trunks are 0.44 and 0.36 um
+  wide (under the left shield) and their channel tracks 0.40 and 0.30 um; the others stay at 0.14 um (their lateral
+  coupling is switched charge). Top-plate balance (C extraction, `pytest tests/test_signoff_dac.py`): vdac - vhold
+  -0.07 fF (issue 8's strip -0.05 fF); RC against C on vdac +0.30 fF.
+- **Size:** 105.84 × 70.09 µm = 7419 µm² (issue 8's strip: 105.84 × 70.15 = 7425 µm²; `pytest tests/test_dac_area.py
+  -s`); dac.area ≤ 6000 µm²: missed; three attempts and what 6000 would take in `layout/AREA.md`.
 - **Faults** (`block.yaml`): the MSB's units halved (rows 1 and 14 left out: LVS), a switch mis-sized (LVS property
   error), vdac shorted to vhold (met4 bar, LVS), vhold opened (LVS), a capm spacing cut (capm.2a on both DRC decks);
   in the schematic, the MSB's units at half their area (dac.dnl fails: bit 7 weighs what bit 6 does).
@@ -335,11 +415,11 @@ DAC's half of adc.dnl's budget.
 
 ## The suite and its second methods (`slope_pair/benches/dac.py`, `measure_dac`)
 
-Three jobs a corner: the every-code bench with nominal devices (levels, droop, settling, re-track, the tie), a
-Monte Carlo of 30 draws in CI (200 in `make signoff-long BLOCK=dac`; AC bit weights on every draw, the every-code
-transient on draw 0, the spec's seed) and the energy bench. DNL and INL are mean + 3σ of each draw's worst |DNL| and
-|INL|. Every figure has a second method, each a pure function fed planted numbers just inside and just past its
-tolerance in `tests/test_dac.py`:
+Four jobs a corner: the every-code bench with nominal devices (levels, droop, settling, re-track, the tie), a Monte
+Carlo of 30 draws in CI (200 in `make signoff-long BLOCK=dac`; AC bit weights on every draw, the every-code transient
+on draw 0, the spec's seed), the energy bench and the drivers bench (the energy's second method). DNL and INL are
+mean + 3σ of each draw's worst |DNL| and |INL|. Every figure has a second method, each a pure function fed planted
+numbers just inside and just past its tolerance in `tests/test_dac.py`:
 
 | figure | second method | tolerance |
 |---|---|---|
@@ -348,7 +428,7 @@ tolerance in `tests/test_dac.py`:
 | pedestal | rebuilt from code 0's levels and bit 0's AC weight | 0.004 LSB |
 | droop | ngspice's meas against the written waveform, each of five states | 0.004 LSB |
 | settling | meas against the crossing found in the waveform, 510 code/node pairs | the two time points around it |
-| energy | integral against trapezoid; a charge model of the netlist's own capacitors plus a measured baseline, equal for every code | 0.2 % + 2 fC; 5 %; 0.5 % spread |
+| energy | integral against trapezoid; code by code, a charge model of the netlist's own capacitors plus a measured baseline plus the drivers' own charge of the code's events (the drivers bench, a separate simulation); the residual's spread over the codes; the residual against the drivers' term | 0.2 % + 2 fC; 5 % of the capacitors' model; 0.5 % of its mean; 25 % of the drivers' term + VDD x 2 fC |
 
 The extracted view forced three fixes of the measurement (none moves a schematic figure): the AC weights count each
 plate's move on both top nodes (the layout couples each array into the other's top plate); the code follows the hold
@@ -356,7 +436,104 @@ by 50 ns, and method 1 takes both slopes from the levels before the code; the AC
 gate no longer followed the extracted bottom plate at ss_cold: a 1.2e-4 gap in gain error; 10 kHz and 1 kHz agree
 within 1e-6).
 
+### The energy: numerics and the drivers' own charge (after issue 15)
+
+Issue 15's drivers left the energy bench's second methods apart (2 of 34 tests of `pytest tests/test_dac.py` failed:
+the model without the drivers' charge, and `meas integ` against the trapezoid at a 20 ns step). Both are fixed
+without moving any tolerance; one check was added.
+
+**The largest time step: 1 ns (was 20 ns; `ENERGY_NUMERICS`).** Bit 7's plates now settle in a fraction of a ns; at a
+20 ns largest step the trapezoidal rule left i(vdd) alternating from point to point after bit 7's edges (about
+0.5 uA, extracted tt), and ngspice's `meas integ` (Simpson's rule on the points) and the trapezoid of the written
+current parted by up to 6.4 fC (6 of 17 transients past 0.2 % + 2 fC). The energy bench at each largest step, both
+views, the CI corners, 17 transients each (`build/runs/helper_energy/energy_tmax.py VIEW CORNER TMAX`; "residual" is
+each code's energy less the baseline and the capacitors' model, compared with the same code's at 0.5 ns):
+
+| largest step | integ − trapezoid, worst of 102 transients | figure, schematic tt / ss_cold / ff_hot | figure, extracted tt / ss_cold / ff_hot | residual against the 0.5 ns run, worst code | a run |
+|---|---|---|---|---|---|
+| 20 ns | 6.43 fC | 2.2071 / 1.7839 / 2.7773 pJ | 3.5389 / 2.8623 / 4.3505 pJ | 11.9 fJ | 5-8 s |
+| 10 ns | 5.99 fC | 2.2043 / 1.7822 / 2.7743 | 3.5283 / 2.8603 / 4.3514 | 10.7 fJ | 6-8 s |
+| 5 ns | 1.65 fC | 2.2079 / 1.7825 / 2.7776 | 3.5344 / 2.8637 / 4.3499 | 4.4 fJ | 6-8 s |
+| 2.5 ns | 0.59 fC | 2.2077 / 1.7828 / 2.7808 | 3.5342 / 2.8626 / 4.3507 | 1.9 fJ | 6-9 s |
+| **1 ns** | 0.96 fC | 2.2082 / 1.7830 / 2.7782 | 3.5343 / 2.8629 / 4.3503 | 3.4 fJ | 9-12 s |
+| 0.5 ns | 0.30 fC | 2.2081 / 1.7828 / 2.7799 | 3.5342 / 2.8628 / 4.3507 | | 13-17 s |
+
+At 1 ns the integration stays a factor 2 inside its 2 fC, and the figure is within 1.7 fJ (0.06 %, schematic ff_hot;
+0.1-0.5 fJ elsewhere) of the 0.5 ns figure; the 2-3 fJ floor of the per-code residual at schematic ff_hot is the
+drivers' crowbar charge's sensitivity to the step. 2.5 ns did as well on these runs; 1 ns, the bench's edge time,
+leaves a margin for faster drivers at 3 s a run. The rows move by at most 0.13 % against 20 ns (extracted tt 3.539 →
+3.534 pJ). The CACE datasheet carries the new step (`python -m slope_pair.benches.dac --write-cace`).
+
+**The drivers' own charge in the model.** The energy's model was the netlist's capacitors (`CapNetwork` on
+`netlist_capacitors`) plus the baseline transient; what it did not hold is the bit drivers' own charge (gate overlap,
+junction and crowbar charge), 77-79 / 60-61 / 172-188 fJ a conversion with issue 15's drivers (schematic, tt / ss_cold
+/ ff_hot, energy bench at 1 ns), past 5 % of the model at code 248 at tt and ss_cold and at every code at ff_hot, and code dependent at
+ff_hot (16 fJ over the code set against the spread's 12.7 fJ). Every bit is set once and cleared once in every
+conversion, so priced per toggle the drivers' charge is the same for every code; the code dependence is the closing
+clear, where a code's 1 bits clear together: the top plate follows them, each driver sees another load and its
+crowbar charge changes (schematic ff_hot: code 248's closing clear 158.1 fJ of drivers' charge against 142.0 fJ for
+its five bits cleared one at a time; at tt -1.7 fJ, extracted tt -4.9 fJ).
+
+The drivers bench (`cace/templates/dac_drivers_tb.sch`, `drivers_bench`, a fourth job a corner in `measure_dac`, 2-3 s
+at a 0.5 ns largest step) measures it in a separate simulation on a separate netlist (`driver_netlist`): the view's
+DUT netlist with every capacitor `netlist_capacitors` reads removed, and the capacitors on a bottom or the top plate
+inserted again as ideal elements where the bit plates are, between bb*, the top, VDD, VSS and d* (any other far end
+lumped to VSS). The energy bench's reset, sample and 1 ns edges, then each bit set alone and cleared (MSB first) and
+each closing group of the code set set and cleared at once, 50 ns apart. Each event's charge from VDD, less the
+quiet current's and less the inserted capacitors' own charge for that event (`CapNetwork.transition_charge`, the top
+plates' remaining capacitance fitted to the run's own MSB step), is the transistors' own charge for that kind of
+event. The model of a code is then the capacitors' model + the baseline + each event of its conversion priced by its
+kind (`drivers_energy`). It shares with the code-by-code lines it checks neither their netlist's capacitors nor their
+stimulus; the capacitors enter only as the drivers' load: with every capacitor the model reads doubled / halved
+(inserted and subtracted alike, `build/runs/helper_energy/drv_load.py VIEW CORNER K`) the drivers' term moved by -7 /
++9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot), +4 / -4 % (schematic tt), where the capacitors' own charge
+moves by 100 %. With the extracted couplings to the inputs d* and between bottom plates lumped to VSS instead, the
+drivers' term came out 5-13 fJ high on the extracted view (`build/runs/helper_energy/drv_proto.py`, a first form).
+
+The drivers' charge of each kind of event, fJ (charge x VDD), bit 7 .. bit 0 (`make signoff BLOCK=dac`'s drivers
+runs, re-read by `build/runs/helper_energy/drv_table.py DUT RUN_DIR CORNER`):
+
+| view | corner | set alone | cleared alone | closing groups against their bits' single clears | drivers' term a conversion |
+|---|---|---|---|---|---|
+| schematic | tt | -14.11 / -6.61 / -3.11 / -0.88 / -1.07 / -1.28 / -1.36 / -1.38 | 46.58 / 23.27 / 11.68 / 5.11 / 5.14 / 5.17 / 5.21 / 5.31 | -1.68 .. 0.00 | 76.0-77.7 fJ |
+| schematic | ss_cold | -8.36 / -3.73 / -1.77 / -0.48 / -0.66 / -0.82 / -0.98 / -1.10 | 34.12 / 17.12 / 8.59 / 3.85 / 3.88 / 3.85 / 3.81 / 3.78 | -1.23 .. 0.00 | 59.9-61.1 fJ |
+| schematic | ff_hot | -5.58 / -4.05 / -2.28 / 0.19 / 0.68 / 1.39 / 2.31 / 3.24 | 72.70 / 35.01 / 17.16 / 8.18 / 8.95 / 9.85 / 10.74 / 11.66 | +0.18 .. +16.09 | 170.2-186.2 fJ |
+| extracted | tt | -13.92 / -6.72 / -3.39 / -1.04 / -1.30 / -1.42 / -1.51 / -1.76 | 45.96 / 22.79 / 11.22 / 4.58 / 4.47 / 4.48 / 4.48 / 4.25 | -4.89 .. -0.20 | 66.3-71.2 fJ |
+| extracted | ss_cold | -7.86 / -3.75 / -1.82 / -0.52 / -0.71 / -0.80 / -0.85 / -1.01 | 34.02 / 16.83 / 8.37 / 3.60 / 3.53 / 3.51 / 3.50 / 3.36 | -3.00 .. -0.11 | 56.4-59.4 fJ |
+| extracted | ff_hot | -8.84 / -5.53 / -3.21 / -0.52 / -0.57 / -0.33 / -0.25 / 0.02 | 68.84 / 33.15 / 16.08 / 6.92 / 7.11 / 7.61 / 7.76 / 8.00 | -1.29 .. +5.86 | 135.0-142.1 fJ |
+
+A set draws little or returns charge (the pFETs' gate overlap gives charge back to VDD as the input rises, the
+output falls before much crowbar current flows); a clear draws the crowbar charge of the pull-up and the pull-down
+while the input falls, most on bit 7's four sp_drv. Rising and falling are priced separately.
+
+The energy bench against its model with the drivers' term (`make signoff BLOCK=dac`'s energy and drivers runs,
+re-read by `build/runs/helper_energy/resid_table.py DUT ROOT CORNER`; the 16 codes; the tolerances, unchanged: 5 % of
+the capacitors' model, a spread of 0.5 % of its mean):
+
+| view | corner | residual (bench - baseline - capacitors - drivers) | spread (tolerance) | worst against the capacitors' model / the drivers' term | drivers' term against the model |
+|---|---|---|---|---|---|
+| schematic | tt | -0.08 .. +1.59 fJ | 1.67 fJ (10.5) | 0.11 % / 2.1 % | 3.3-5.1 % |
+| schematic | ss_cold | -0.18 .. +0.71 fJ | 0.89 fJ (8.5) | 0.05 % / 1.2 % | 3.2-5.0 % |
+| schematic | ff_hot | +0.26 .. +4.70 fJ | 4.44 fJ (12.7) | 0.24 % / 2.6 % | 6.1-10.3 % |
+| extracted | tt | -0.45 .. +0.43 fJ | 0.88 fJ (17.0) | 0.01 % / 0.6 % | 1.9-2.5 % |
+| extracted | ss_cold | -0.96 .. +0.40 fJ | 1.36 fJ (13.7) | 0.04 % / 1.7 % | 2.0-2.6 % |
+| extracted | ff_hot | -0.42 .. +1.56 fJ | 1.98 fJ (20.5) | 0.05 % / 1.1 % | 3.1-4.4 % |
+
+Two runs of `SP_JOBS=4 build/venv/bin/python -m pytest tests/test_dac.py -q -s` (their own extraction) printed the same
+schematic residuals and extracted ones within 0.9 fJ of these (worst: extracted ss_cold, -1.82 fJ, 3.2 % of the
+drivers' term).
+
+**The added check.** The drivers' term is 1.9-5.1 % of the model except at ff_hot on the schematic, so the 5 % alone
+would pass the term doubled, halved or left out there. `ENERGY_DRIVERS_REL` (new): each code's residual within 25 % of
+its drivers' term plus VDD x 2 fC (the integration's floor); measured at most 3.2 %. `tests/test_dac.py` plants the
+term left out, doubled, halved and of the wrong sign at both sizes (7-11 % and 3-4.6 % of the model) and each fails;
+the codes reversed and the closing groups priced as single clears fail the spread; each tolerance is planted just
+inside and just past; the bench's events, windows, the netlist transform and the pricing are checked on planted
+numbers.
+
 ## Sign-off (CI form, `make signoff BLOCK=dac`; schematic → extracted)
+
+Issue 8's sign-off (the datasheet until issue 15; issue 15's: the next subsection and [datasheet.md](datasheet.md)):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -382,6 +559,32 @@ a gain error of 1.0e-3 (0.26 LSB at full scale) and the pedestal's 0.24 LSB at t
 LSB, well inside the row) and 38 % of its energy (next section); settling grows 1.2×. The droop is the hold nFET's
 leakage at ff_hot; it fell after extraction because the extracted hold node carries more capacitance.
 
+### After issue 15 (the balanced drivers, MH in nine fingers, the new switch strip)
+
+The same CI form (30 draws a corner, both views), `SP_JOBS=4 make signoff BLOCK=dac` on the issue 15 schematics and
+layout with the energy bench's 1 ns step ([datasheet.md](datasheet.md); `SP_JOBS=4 build/venv/bin/python -m pytest
+tests/test_dac.py -q -s` prints the same figures); the issue 8 figures are the table above. Schematic → extracted,
+issue 8 | issue 15:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dac.dnl (±0.25) | 0.146 → 0.151 \| 0.145 → 0.162 LSB | 0.146 → 0.151 \| 0.145 → 0.162 | 0.146 → 0.151 \| 0.145 → 0.162 |
+| dac.inl (±0.5) | 0.089 → 0.098 \| 0.092 → 0.108 LSB | 0.089 → 0.098 \| 0.092 → 0.108 | 0.089 → 0.098 \| 0.092 → 0.108 |
+| nominal DNL / INL (levels) | 0.0017 / 0.0015 → 0.065 / 0.048 \| 0.0017 / 0.0016 → 0.056 / 0.043 LSB | 0.0019 / 0.0019 → 0.066 / 0.047 \| 0.0019 / 0.0019 → 0.056 / 0.043 | 0.0015 / 0.0015 → 0.065 / 0.048 \| 0.0015 / 0.0015 → 0.056 / 0.043 |
+| dac.gain_error (±0.03) | −1.1e-4 → +1.0e-3 \| −1.1e-4 → +1.0e-3 | −1.1e-4 → +1.0e-3 \| −1.1e-4 → +1.0e-3 | +1.0e-4 → +1.0e-3 \| +1.0e-4 → +1.1e-3 |
+| dac.sh_pedestal (≤ 0.5 LSB) | 0.005 → 0.241 \| 0.012 → 0.244 LSB | 0.002 → 0.242 \| 0.006 → 0.242 | 0.009 → 0.240 \| 0.020 → 0.248 |
+| dac.sh_droop (≤ 0.1 LSB) | 0.0018 → 0.0018 \| 0.0034 → 0.0018 LSB | 0.0034 → 0.0019 \| 0.0034 → 0.0019 | 0.0031 → 0.0016 \| 0.0046 → 0.0016 |
+| dac.settling_time (≤ 250 ns) | 11.9 → 14.1 \| 1.9 → 2.8 ns | 16.4 → 19.6 \| 2.9 → 4.2 | 9.7 → 11.4 \| 1.8 → 2.2 |
+| dac.energy_per_conversion (≤ 3 pJ; held at tt) | 2.163 → 3.505 \| 2.208 → **3.534 pJ** | 1.748 → 2.838 \| 1.783 → 2.863 | 2.683 → 4.283 \| 2.778 → 4.350 |
+
+Energy: +2.1 / +2.0 / +3.5 % on the schematic (the drivers' own charge, section "Switching energy"), +0.8 / +0.9 /
++1.6 % extracted (the switch strip's wiring changed too; not split further); the bench's step (20 → 1 ns) moves these
+figures by at most 0.13 % (section "The energy: numerics and the drivers' own charge"). Second methods: 81 of 81
+agree on each view (78 before: the drivers' check is new). Settling: bit 7
+no longer hangs on one 0.84 um pFET: 6.1 / 5.7 / 5.4 times faster on the schematic, 4.9 / 4.7 / 5.2 times extracted.
+The Monte Carlo figures (dnl, inl) draw per device instance, and the drivers and MH's fingers add instances, so the
+draws are other chips than issue 8's; the nominal DNL / INL (no mismatch) are the like-for-like figures.
+
 ## Open after issue 8
 
 - **dac.energy_per_conversion, 3.51 pJ at tt after extraction (limit 3 pJ).** The charge model of the extracted
@@ -399,5 +602,26 @@ leakage at ff_hot; it fell after extraction because the extracted hold node carr
   quadratic gradient would appear as a small gain error; the benches have no gradient model.
 - **For the SAR (issue 9 and the whole SAR):** sel = NOT MSB (README "Design decisions"), the calibration at the tie
   level (0.58–0.59 VDD), track at least 1 µs before a sample (0.79 µs needed at ss_cold), trk and hold never high
-  together, the bits cleared before the reset; the comparator's kickback into the floating top plates (budgeted at
-  0.05 LSB) is measured in the SAR's bench with the real comparator.
+  together, the bits cleared before the reset; the comparator's kickback into the floating top plates: issue 15
+  (below, and section "Kickback").
+
+## Open after issue 15
+
+- **The energy's second methods: closed** (section "The energy: numerics and the drivers' own charge": the energy
+  bench's largest step 1 ns, the drivers' own charge measured by the drivers bench and priced per event in the model;
+  `datasheet.md` and `layout.png` regenerated by `SP_JOBS=4 make signoff BLOCK=dac`). What stays open there:
+  - `ENERGY_DRIVERS_REL` (25 % of the drivers' term + VDD x 2 fC) is a check added with it, so that the drivers' term
+    doubled or left out fails where the 5 % would not (tt, ss_cold, the extracted view); the lead's to keep or drop.
+  - The drivers bench measures the closing groups of the energy code set only (`closing_groups`); another code set or
+    a conversion with other multi-bit events (the skip) needs them measured (`drivers_energy` refuses an event of a
+    kind not measured).
+  - Not in the model: the drivers' static current while a bit is set against while it is clear (the baseline holds
+    every bit clear): 0.07-0.27 nA more a bit while set at ff_hot (drivers alone with ideal loads,
+    `build/runs/helper_energy/drv_exp.py VIEW CORNER 1 1e-9 TAG`), about 1 fJ at code 248, less at tt and ss_cold.
+  - The drivers bench runs the same simulator and device models as the energy bench; it is independent of its
+    netlist's capacitors and stimulus, not of the transistor models.
+- **The kickback check is a helper deck, not part of the suite** (`build/runs/helper_dac/kick/kick.py`); the
+  converter's co-simulation of issue 15 was not rerun on the new layout.
+- **Process tracking:** the drivers' pFETs and MH's nFETs do not track exactly: the top plates' source-impedance
+  mismatch is -47 Ohm at ss_cold, code 0, on the schematic (-0.34 mV with the helper's kick), +29 Ohm at ff_hot.
+

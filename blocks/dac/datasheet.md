@@ -10,9 +10,9 @@ Limit within +-0.25 LSB (brief: (derived) half of adc.dnl's +-0.5 LSB); statisti
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.146 LSB ok | 0.1506 LSB ok |
-| ss_cold | 0.146 LSB ok | 0.1509 LSB ok |
-| ff_hot | 0.1461 LSB ok | 0.151 LSB ok |
+| tt | 0.1452 LSB ok | 0.162 LSB ok |
+| ss_cold | 0.1453 LSB ok | 0.1622 LSB ok |
+| ff_hot | 0.1454 LSB ok | 0.1623 LSB ok |
 
 ### dac.inl (stretch): INL (endpoint fit) of the DAC and sample-and-hold with an ideal comparator, worst code
 
@@ -20,9 +20,9 @@ Limit within +-0.5 LSB (brief: (derived) half of adc.inl's +-1 LSB); statistic: 
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.0892 LSB ok | 0.09814 LSB ok |
-| ss_cold | 0.0892 LSB ok | 0.09813 LSB ok |
-| ff_hot | 0.08925 LSB ok | 0.09825 LSB ok |
+| tt | 0.09156 LSB ok | 0.1076 LSB ok |
+| ss_cold | 0.09158 LSB ok | 0.1078 LSB ok |
+| ff_hot | 0.09159 LSB ok | 0.1078 LSB ok |
 
 ### dac.gain_error (stretch): full-scale gain error of the DAC against the held input, LSB of the endpoint fit / ideal LSB - 1
 
@@ -30,9 +30,9 @@ Limit within +-0.03 ratio (brief: (derived) input range at least 97 % of VDD); s
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | -0.0001081 ratio ok | 0.001004 ratio ok |
-| ss_cold | -0.00011 ratio ok | 0.001002 ratio ok |
-| ff_hot | 0.0001018 ratio ok | 0.001012 ratio ok |
+| tt | -0.0001072 ratio ok | 0.001021 ratio ok |
+| ss_cold | -0.000106 ratio ok | 0.001023 ratio ok |
+| ff_hot | 0.0001024 ratio ok | 0.00106 ratio ok |
 
 ### dac.sh_pedestal (stretch): offset of the held input against the DAC's levels, |T_1 / LSB - 1| (the reset devices' charge injection at the sample)
 
@@ -40,9 +40,9 @@ Limit <= 0.5 LSB (brief: (derived) half of the model's 1-LSB code agreement); st
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.005042 LSB ok | 0.2406 LSB ok |
-| ss_cold | 0.001867 LSB ok | 0.2416 LSB ok |
-| ff_hot | 0.009167 LSB ok | 0.2399 LSB ok |
+| tt | 0.01176 LSB ok | 0.2442 LSB ok |
+| ss_cold | 0.005602 LSB ok | 0.2416 LSB ok |
+| ff_hot | 0.01986 LSB ok | 0.2478 LSB ok |
 
 ### dac.sh_droop (stretch): change of vhold - vdac over one conversion's hold time, referred to the input, worst of the bench's states
 
@@ -50,9 +50,9 @@ Limit <= 0.1 LSB (brief: (derived) dac.dnl's budget beyond mismatch); statistic:
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.001849 LSB ok | 0.001754 LSB ok |
+| tt | 0.003361 LSB ok | 0.001754 LSB ok |
 | ss_cold | 0.003362 LSB ok | 0.001949 LSB ok |
-| ff_hot | 0.003055 LSB ok | 0.001594 LSB ok |
+| ff_hot | 0.004583 LSB ok | 0.001594 LSB ok |
 
 ### dac.settling_time (stretch): time after a code edge until both top plates stay within half an LSB (at the top plate) of their final level, worst code
 
@@ -60,9 +60,9 @@ Limit <= 250 ns (brief: (derived) settling to 1/2 LSB within the SAR step); stat
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 11.9 ns ok | 14.05 ns ok |
-| ss_cold | 16.38 ns ok | 19.56 ns ok |
-| ff_hot | 9.743 ns ok | 11.38 ns ok |
+| tt | 1.935 ns ok | 2.847 ns ok |
+| ss_cold | 2.887 ns ok | 4.155 ns ok |
+| ff_hot | 1.794 ns ok | 2.21 ns ok |
 
 ### dac.energy_per_conversion (stretch): supply energy of the DAC's switching in one plain SAR conversion (no skip), averaged over codes
 
@@ -70,9 +70,9 @@ Limit <= 3 pJ (brief: (derived) the issue's 3 pJ at tt); statistic: average over
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 2.163 pJ ok | 3.505 pJ MISS |
-| ss_cold | 1.748 pJ ok | 2.838 pJ ok |
-| ff_hot | 2.683 pJ ok | 4.283 pJ MISS |
+| tt | 2.208 pJ ok | 3.534 pJ MISS |
+| ss_cold | 1.783 pJ ok | 2.863 pJ ok |
+| ff_hot | 2.778 pJ ok | 4.35 pJ MISS |
 
 ### dac.area (stretch): area of the DAC and sample-and-hold cell (bounding box)
 
@@ -80,7 +80,7 @@ Limit <= 6000 um2 (brief: (derived) the unit size the DNL and energy rows allow)
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | - | 7425 um2 MISS |
+| tt | - | 7419 um2 MISS |
 | ss_cold | - | - |
 | ff_hot | - | - |
 
@@ -88,31 +88,31 @@ Limit <= 6000 um2 (brief: (derived) the unit size the DNL and energy rows allow)
 
 Method 1: settled levels of every code (transient); method 2: bit weights by AC (the rows' Monte Carlo uses method 2 on every draw). g = C_total / (C_total + C_p) from the hold's levels.
 
-| corner | view | DNL / INL, levels | DNL / INL, AC | gain error | g | C_p (MSB step, as an ideal array) | re-track | calibration level | energy: bench / charge model + baseline |
+| corner | view | DNL / INL, levels | DNL / INL, AC | gain error | g | C_p (MSB step, as an ideal array) | re-track | calibration level | energy: bench / capacitors + drivers + baseline |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 0.0017 / 0.0015 LSB | 0.0003 / 0.0002 LSB | -3.97e-06 | 0.8463 | 182.3 fF | 0.256 V | 0.5802 VDD | 2.163 / 2.130 pJ |
-| tt | extracted | 0.0650 / 0.0478 LSB | 0.0641 / 0.0476 LSB | +9.16e-04 | 0.8109 | 233.3 fF | 0.217 V | 0.5917 VDD | 3.505 / 3.478 pJ |
-| ss_cold | schematic | 0.0019 / 0.0019 LSB | 0.0003 / 0.0002 LSB | -7.37e-07 | 0.8462 | 182.4 fF | 0.211 V | 0.5798 VDD | 1.748 / 1.722 pJ |
-| ss_cold | extracted | 0.0661 / 0.0474 LSB | 0.0642 / 0.0476 LSB | +9.17e-04 | 0.8108 | 233.4 fF | 0.181 V | 0.5913 VDD | 2.838 / 2.815 pJ |
-| ff_hot | schematic | 0.0015 / 0.0015 LSB | 0.0000 / 0.0000 LSB | -5.96e-07 | 0.8464 | 182.1 fF | 0.304 V | 0.5804 VDD | 2.683 / 2.601 pJ |
-| ff_hot | extracted | 0.0645 / 0.0482 LSB | 0.0647 / 0.0481 LSB | +9.16e-04 | 0.8110 | 233.2 fF | 0.256 V | 0.5919 VDD | 4.283 / 4.226 pJ |
+| tt | schematic | 0.0017 / 0.0016 LSB | 0.0003 / 0.0002 LSB | -4.63e-06 | 0.8463 | 182.3 fF | 0.256 V | 0.5802 VDD | 2.208 / (2.093 + 0.077 + 0.037) = 2.208 pJ |
+| tt | extracted | 0.0560 / 0.0428 LSB | 0.0565 / 0.0428 LSB | +8.84e-04 | 0.8109 | 233.3 fF | 0.216 V | 0.5917 VDD | 3.534 / (3.394 + 0.070 + 0.070) = 3.534 pJ |
+| ss_cold | schematic | 0.0019 / 0.0019 LSB | 0.0003 / 0.0002 LSB | +3.68e-06 | 0.8462 | 182.4 fF | 0.211 V | 0.5798 VDD | 1.783 / (1.696 + 0.061 + 0.027) = 1.783 pJ |
+| ss_cold | extracted | 0.0564 / 0.0427 LSB | 0.0562 / 0.0428 LSB | +8.84e-04 | 0.8108 | 233.4 fF | 0.181 V | 0.5913 VDD | 2.863 / (2.750 + 0.058 + 0.055) = 2.863 pJ |
+| ff_hot | schematic | 0.0015 / 0.0015 LSB | 0.0003 / 0.0002 LSB | +1.20e-06 | 0.8464 | 182.1 fF | 0.303 V | 0.5805 VDD | 2.778 / (2.532 + 0.175 + 0.069) = 2.776 pJ |
+| ff_hot | extracted | 0.0560 / 0.0425 LSB | 0.0571 / 0.0431 LSB | +8.87e-04 | 0.8110 | 233.1 fF | 0.255 V | 0.5920 VDD | 4.350 / (4.107 + 0.138 + 0.105) = 4.350 pJ |
 
 ## Sign-off
 
 - benches, schematic view (ci corners, 30 draws): 21 figures, 0 binding misses
-- second methods, schematic view: 78 of 78 agree
+- second methods, schematic view: 81 of 81 agree
 - DRC (Magic drc(full)): 0 DRC errors
 - DRC (KLayout sky130A_mr.drc): 0 DRC errors
 - LVS (Magic extraction + netgen, pins and sizes): LVS match
 - benches, extracted view (ci corners, 30 draws): 21 figures, 0 binding misses
-- second methods, extracted view: 78 of 78 agree
+- second methods, extracted view: 81 of 81 agree
 - layout PNG: blocks/dac/layout.png
-- area (Magic's box of the GDS vs the .mag rectangles): 105.84 x 70.15 um = 7425 um2
+- area (Magic's box of the GDS vs the .mag rectangles): 105.84 x 70.09 um = 7419 um2
 
 ## Unmet list (this block's rows and deliverables; the whole project's: `make unmet`)
 
 ```
 UNMET LIST (rows of spec/spec.yaml not met or not measured, deliverables not built)
-  [stretch] dac.energy_per_conversion: missed (limit <= 3 pJ): extracted/tt: 3.505 pJ
-  [stretch] dac.area: missed (limit <= 6000 um2): extracted/tt: 7425 um2
+  [stretch] dac.energy_per_conversion: missed (limit <= 3 pJ): extracted/tt: 3.534 pJ
+  [stretch] dac.area: missed (limit <= 6000 um2): extracted/tt: 7419 um2
 ```

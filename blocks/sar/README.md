@@ -151,8 +151,8 @@ codes that differ from the ideal quantiser:
 | schematic / ss_cold | 0.438 | 6 (those and 128.10 → 127) | 0.040 | 1 (87.04 → 86) |
 | schematic / ff_hot | 0.253 | 3 (5.12, 54.27, 87.04) | 0.054 | 1 (87.04 → 86) |
 | extracted / tt | 0.275 | 4 (5.12, 87.04 below; 168.96, 250.88 above) | 0.044 | 4 (37.89, 127.90, 168.96, 250.88: each one above) |
-| extracted / ss_cold | BEFORE_EXT_SS | | 0.061 | 2 (127.90, 168.96 above) |
-| extracted / ff_hot | BEFORE_EXT_FF | | 0.043 | 4 (as at tt) |
+| extracted / ss_cold | 0.355 | 4 (5.12, 54.27, 87.04 below; 168.96 above) | 0.061 | 2 (127.90, 168.96 above) |
+| extracted / ff_hot | 0.277 | 5 (5.12, 87.04 below; 168.96, 250.88, 127.90 above) | 0.043 | 4 (as at tt) |
 
 After the cure every wrong decision left is a decision within the offset the calibration leaves (its residual lies in
 [0, one trim step), about 0.5 mV = 0.07 LSB at tt) or the half's common-mode dependence: the worst is conversion 5's
