@@ -14,6 +14,7 @@ of record (the spec's samples.ci or samples.full draws a corner) come from slope
 """
 import argparse
 import sys
+from pathlib import Path
 
 import yaml
 
@@ -133,6 +134,35 @@ def parameter(family: str, fam: dict, corner, rows: dict, spiceinit_name: str, v
     }
 
 
+def held_parameters(families: dict, spec: Spec, values, spiceinit_name: str) -> dict:
+    """{family_corner: parameter} of every bench family at every CI corner where any of its rows is held on the
+    schematic (those rows only); values(family, corner) gives the bench's placeholders."""
+    params = {}
+    for family, fam in families.items():
+        for corner in spec.corner_set("ci"):
+            rows = {var: spec.rows[r] for var, r in fam["rows"].items()
+                    if corner.name in spec.rows[r].corners and "schematic" in spec.rows[r].views}
+            if rows:
+                params[f"{family}_{corner.name}"] = parameter(family, fam, corner, rows, spiceinit_name,
+                                                              values(family, corner))
+    return params
+
+
+def write_or_check(write: bool, files: dict, command: str) -> int:
+    """A generated datasheet and its spiceinit ({path: wanted text}): write them (exit 0), or exit 1 naming the first
+    that is missing or differs, with the command that writes them."""
+    if write:
+        for path, text in files.items():
+            write_atomic(path, text)
+            print(f"wrote {path}")
+        return 0
+    stale = [p for p, want in files.items() if not Path(p).is_file() or Path(p).read_text() != want]
+    if stale:
+        print(f"out of date: {stale[0]} (run {command})", file=sys.stderr)
+        return 1
+    return 0
+
+
 def document(cell: str, description: str, build_name: str, pins: dict, params: dict) -> dict:
     """A block's CACE datasheet: its cell, pins (name -> (type, direction, description)) and parameters; netlists and
     runs under build/cace/<build_name>/."""
@@ -175,17 +205,8 @@ def main(argv=None) -> int:
     except SlopePairError as exc:
         print(str(exc), file=sys.stderr)
         return exc.exit_code
-    if args.write:
-        write_atomic(DATASHEET, wanted)
-        write_atomic(SPICEINIT_FILE, SPICEINIT)
-        print(f"wrote {DATASHEET}")
-        return 0
-    stale = [p for p, want in ((DATASHEET, wanted), (SPICEINIT_FILE, SPICEINIT))
-             if not p.is_file() or p.read_text() != want]
-    if stale:
-        print(f"out of date: {stale[0]} (run python -m slope_pair.benches.cace_datasheet --write)", file=sys.stderr)
-        return 1
-    return 0
+    return write_or_check(args.write, {DATASHEET: wanted, SPICEINIT_FILE: SPICEINIT},
+                          "python -m slope_pair.benches.cace_datasheet --write")
 
 
 if __name__ == "__main__":

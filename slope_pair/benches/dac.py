@@ -1516,18 +1516,11 @@ def cace_values(family: str, corner: Corner, spec: Spec) -> dict:
 
 
 def cace_datasheet(spec: Spec = None) -> dict:
-    from .cace_datasheet import document, parameter
+    from .cace_datasheet import document, held_parameters
 
     spec = spec or Spec()
-    params = {}
-    for family, fam in CACE_FAMILIES.items():
-        for corner in spec.corner_set("ci"):
-            rows = {var: spec.rows[r] for var, r in fam["rows"].items()
-                    if corner.name in spec.rows[r].corners and "schematic" in spec.rows[r].views}
-            if not rows:
-                continue
-            params[f"{family}_{corner.name}"] = parameter(family, fam, corner, rows, CACE_SPICEINIT.name,
-                                                          cace_values(family, corner, spec))
+    params = held_parameters(CACE_FAMILIES, spec, lambda family, corner: cace_values(family, corner, spec),
+                             CACE_SPICEINIT.name)
     return document(CELL, "8-bit MIM charge-redistribution DAC and input sample-and-hold of slope-pair", "dac",
                     CACE_PINS, params)
 
@@ -1559,7 +1552,6 @@ def main(argv=None) -> int:
     import sys
 
     from ..ngspice import SPICEINIT
-    from ..runs import write_atomic
 
     parser = argparse.ArgumentParser(prog="python -m slope_pair.benches.dac",
                                      description="The DAC's benches (dac_sh) at the CI corners, or its CACE datasheet.")
@@ -1581,18 +1573,10 @@ def main(argv=None) -> int:
     try:
         spec = Spec()
         if args.write_cace or args.check_cace:
-            wanted = cace_text(spec)
-            if args.write_cace:
-                write_atomic(CACE_DATASHEET, wanted)
-                write_atomic(CACE_SPICEINIT, SPICEINIT)
-                print(f"wrote {CACE_DATASHEET}")
-                return 0
-            stale = [p for p, want in ((CACE_DATASHEET, wanted), (CACE_SPICEINIT, SPICEINIT))
-                     if not p.is_file() or p.read_text() != want]
-            if stale:
-                print(f"out of date: {stale[0]} (run python -m slope_pair.benches.dac --write-cace)", file=sys.stderr)
-                return 1
-            return 0
+            from .cace_datasheet import write_or_check
+
+            return write_or_check(args.write_cace, {CACE_DATASHEET: cace_text(spec), CACE_SPICEINIT: SPICEINIT},
+                                  "python -m slope_pair.benches.dac --write-cace")
         if args.suite:
             dut = args.dut or dut_netlist(f"{args.folder}/dut")
             res = measure_dac(args.view, dut, args.corners, DAC_SAMPLES[args.form], spec, record=not args.no_record,

@@ -697,17 +697,11 @@ def cace_values(corner: Corner, spec: Spec) -> dict:
 
 
 def cace_datasheet(spec: Spec = None) -> dict:
-    from .cace_datasheet import document, parameter
+    from .cace_datasheet import document, held_parameters
 
     spec = spec or Spec()
-    params = {}
-    for family, fam in CACE_FAMILIES.items():
-        for corner in spec.corner_set("ci"):
-            rows = {var: spec.rows[r] for var, r in fam["rows"].items()
-                    if corner.name in spec.rows[r].corners and "schematic" in spec.rows[r].views}
-            if rows:
-                params[f"{family}_{corner.name}"] = parameter(family, fam, corner, rows, CACE_SPICEINIT.name,
-                                                              cace_values(corner, spec))
+    params = held_parameters(CACE_FAMILIES, spec, lambda family, corner: cace_values(corner, spec),
+                             CACE_SPICEINIT.name)
     return document(CELL, "The slope-pair converter assembled: comparator pair, DAC and sample-and-hold, SAR logic "
                           "(its RTL under d_cosim)", "sar", CACE_PINS, params)
 
@@ -815,22 +809,15 @@ def main(argv=None) -> int:
     group.add_argument("--write-cace", action="store_true", help=f"write {CACE_DATASHEET.name} and its spiceinit")
     group.add_argument("--check-cace", action="store_true", help="exit 1 when the CACE datasheet is out of date")
     args = parser.parse_args(argv)
+    from .cace_datasheet import write_or_check
+
     try:
         wanted = cace_text(Spec())
     except SlopePairError as exc:
         print(str(exc).splitlines()[0], file=sys.stderr)
         return exc.exit_code
-    if args.write_cace:
-        write_atomic(CACE_DATASHEET, wanted)
-        write_atomic(CACE_SPICEINIT, SPICEINIT)
-        print(f"wrote {CACE_DATASHEET}")
-        return 0
-    stale = [p for p, want in ((CACE_DATASHEET, wanted), (CACE_SPICEINIT, SPICEINIT))
-             if not p.is_file() or p.read_text() != want]
-    if stale:
-        print(f"out of date: {stale[0]} (run python -m slope_pair.benches.sar --write-cace)", file=sys.stderr)
-        return 1
-    return 0
+    return write_or_check(args.write_cace, {CACE_DATASHEET: wanted, CACE_SPICEINIT: SPICEINIT},
+                          "python -m slope_pair.benches.sar --write-cace")
 
 
 if __name__ == "__main__":
