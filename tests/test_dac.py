@@ -677,6 +677,168 @@ def test_energy_code_set_mean_is_the_uniform_mean():
     assert D.energy_codes() == list(range(8, 256, 16))
 
 
+# ------------------------------------------------------------------------------------------------ kickback
+# Issue 15's switches at tt (the on-resistance bench on the schematic, Ohm): sp_inv N / P on bits 0..4; one, two and
+# four sp_drv on bits 5, 6, 7; MH in nine fingers. Issue 8's: one sp_inv a bit, MH 0.84/0.15.
+R_SET_15 = [2849.7] * 5 + [2379.4, 1189.7, 594.9]
+R_CLEAR_15 = [6382.9] * 5 + [2149.9, 1075.0, 537.5]
+R_HOLD_15 = 264.4
+R_SET_8, R_CLEAR_8, R_HOLD_8 = [2849.7] * 8, [6382.9] * 8, 1239.9
+G_KICK = 0.8463
+
+
+def test_r_eff_worked_by_hand():
+    """R_eff = sum_i R_i (C_i / C_t)^2: bit 7 weighs 1/4, bit 6 1/16, bit 5 1/64, bits 0..4 together 341/65536; the held
+    resistance is the nFETs' for a set bit, the pFETs' for a clear one (README, "Kickback")."""
+    for bit, weight in ((7, 1 / 4), (6, 1 / 16), (5, 1 / 64), (0, 1 / 65536)):
+        r_set = [0.0] * 8
+        r_set[bit] = 1000.0
+        assert D.r_eff(r_set, [0.0] * 8, 1 << bit) == pytest.approx(1000.0 * weight, rel=1e-12)
+        assert D.r_eff(r_set, [0.0] * 8, 0) == 0.0  # a clear bit holds on its pFETs
+    assert D.r_eff([0.0] * 8, [1.0] * 5 + [0.0] * 3, 0) == pytest.approx(341 / 65536, rel=1e-12)
+    # issue 8: 2.12 kOhm at code 0 (every plate on its pFET), 0.95 kOhm at 255 (every plate on its nFET)
+    assert D.r_eff(R_SET_8, R_CLEAR_8, 0) == pytest.approx(6382.9 * 21845 / 65536, rel=1e-12)
+    assert round(D.r_eff(R_SET_8, R_CLEAR_8, 0)) == 2128 and round(D.r_eff(R_SET_8, R_CLEAR_8, 255)) == 950
+    # issue 15: 268 Ohm at code 0, 275 Ohm at code 255, against MH's 264
+    assert round(D.r_eff(R_SET_15, R_CLEAR_15, 0)) == 268 and round(D.r_eff(R_SET_15, R_CLEAR_15, 255)) == 275
+    # code 128: bit 7 on its nFETs, the rest on their pFETs
+    mixed = 594.9 / 4 + 1075.0 / 16 + 2149.9 / 64 + 6382.9 * 341 / 65536
+    assert D.r_eff(R_SET_15, R_CLEAR_15, 128) == pytest.approx(mixed, rel=1e-12)
+    for bad in ((R_SET_15[:7], R_CLEAR_15, 0), (R_SET_15, R_CLEAR_15, 256), (R_SET_15, R_CLEAR_15, -1)):
+        with pytest.raises(D.SlopePairError):
+            D.r_eff(*bad)
+
+
+def test_kick_hand_ohms_and_current():
+    """dV / I = g^2 (R_hold - R_eff,dac); the bench's figure is its dV over the kick's flat current q / (t_flat +
+    t_edge) = 72 fC / 10 ns = 7.2 uA."""
+    assert D.kick_current() == pytest.approx(7.2e-6, rel=1e-12)
+    assert D.kick_current({"t_kflat": 19e-9}) == pytest.approx(3.6e-6, rel=1e-12)
+    hand = D.kick_hand(R_HOLD_8, R_SET_8, R_CLEAR_8, 0, G_KICK)
+    assert hand == pytest.approx(G_KICK ** 2 * (1239.9 - 6382.9 * 21845 / 65536), rel=1e-12)
+    assert round(hand) == -636  # the issue 8 schematic's bench figure was -594 Ohm: bit 7 not settled (kick_settled)
+    assert D.kick_ohms(-4.2747e-3, 7.2e-6) == pytest.approx(-593.7, abs=0.05)
+    with pytest.raises(D.SlopePairError):
+        D.kick_ohms(1e-3, 0.0)
+
+
+def test_kick_gain_from_the_hold_levels_in_either_order():
+    vin = np.array([0, 31, 128, 255]) * LSB
+    hpre = VDD + 2.2e-3 - G_KICK * vin  # a pedestal moves every level alike
+    assert D.kick_gain(vin, hpre) == pytest.approx(G_KICK, rel=1e-12)
+    assert D.kick_gain(vin[::-1], hpre[::-1]) == pytest.approx(G_KICK, rel=1e-12)
+    with pytest.raises(D.SlopePairError):
+        D.kick_gain([0.5, 0.5], [1.0, 1.0])
+
+
+def test_kick_range_in_either_order():
+    values = [-4.27e-3, 1.45e-3, -0.05e-3, 0.3e-3]
+    assert D.kick_range(values) == (-4.27e-3, 1.45e-3)
+    assert D.kick_range(values[::-1]) == (-4.27e-3, 1.45e-3)
+    assert D.kick_range(sorted(values)) == D.kick_range(sorted(values, reverse=True)) == (-4.27e-3, 1.45e-3)
+    assert D.kick_range([]) == (math.inf, math.inf) and D.kick_range([1.0, math.nan]) == (math.inf, math.inf)
+
+
+def _kick(bench, r_hold=R_HOLD_15, r_set=R_SET_15, r_clear=R_CLEAR_15, code=0, g=G_KICK):
+    return D.kick_check("kick", bench, r_hold, r_set, r_clear, code, g)
+
+
+def test_kick_check_just_inside_and_past_its_tolerance():
+    """|bench - hand| <= 0.05 |hand| + 0.01 g^2 (R_hold + R_eff,dac) + 0.5 Ohm, on both sides, at a balanced code
+    (issue 15) and at a planted imbalance (MH at four fingers: R_hold 594.9 Ohm)."""
+    for r_hold, code in ((R_HOLD_15, 128), (594.9, 0), (R_HOLD_15, 31)):
+        hand = D.kick_hand(r_hold, R_SET_15, R_CLEAR_15, code, G_KICK)
+        tol = 0.05 * abs(hand) + 0.01 * G_KICK ** 2 * (r_hold + D.r_eff(R_SET_15, R_CLEAR_15, code)) + 0.5
+        assert D.kick_tolerance(hand, r_hold, D.r_eff(R_SET_15, R_CLEAR_15, code), G_KICK) == pytest.approx(tol)
+        for sign in (1, -1):
+            assert _kick(hand + sign * (tol - 1e-6), r_hold, code=code).ok
+            assert not _kick(hand + sign * (tol + 1e-6), r_hold, code=code).ok
+    assert not _kick(math.nan).ok and not _kick(math.inf).ok
+
+
+def test_kick_check_catches_a_factor_of_two_and_the_missing_g_squared():
+    """On the planted imbalance (MH at four fingers, the bench's 227 Ohm at tt, code 0, against the formula's 234):
+    R_hold or R_eff,dac doubled or halved, the squares of the weights or g^2 left out, all fail; the measured figure
+    passes."""
+    r_hold, bench = 594.9, 227.1
+    assert _kick(bench, r_hold).ok
+    assert not _kick(bench, 2 * r_hold).ok and not _kick(bench, r_hold / 2).ok
+    for scale in (2.0, 0.5):
+        assert not _kick(bench, r_hold, [scale * r for r in R_SET_15], [scale * r for r in R_CLEAR_15]).ok
+    assert not _kick(bench, r_hold, g=1.0).ok  # g^2 left out
+    unsquared = G_KICK ** 2 * (r_hold - sum(r * 2 ** i / 256 for i, r in enumerate(R_CLEAR_15)))
+    assert not D.close("unsquared", bench, unsquared, abs_=D.kick_tolerance(unsquared, r_hold, 0, G_KICK)).ok
+    # the issue 15 schematic at ss_cold, code 0 (-47.5 Ohm measured against -49.5): a doubled bit 7 fails too
+    r_set = [3167.6] * 5 + [2530.6, 1265.3, 632.6]
+    r_clear = [8381.9] * 5 + [2719.3, 1359.7, 679.8]
+    assert D.kick_check("ss_cold", -47.46, 271.9, r_set, r_clear, 0, 0.8462).ok
+    doubled = r_clear[:7] + [2 * r_clear[7]]
+    assert not D.kick_check("ss_cold", -47.46, 271.9, r_set, doubled, 0, 0.8462).ok
+
+
+def test_kick_settled_compares_issue_15_and_not_issue_8():
+    """The slowest branch's R C against t_kflat / 2 = 4.5 ns at the limit exp(-t / tau) <= 1e-3: issue 15's slowest is
+    a small bit's pFET (6.4 kOhm x 16 units = 0.40 ns at tt), issue 8's bit 7 on one sp_inv (6.4 kOhm x 128 units =
+    3.2 ns) has not settled."""
+    unit = D.mim_capacitance()
+    tau_15 = D.kick_tau(R_HOLD_15, R_SET_15, R_CLEAR_15, 0, unit)
+    assert tau_15 == pytest.approx(6382.9 * 16 * unit, rel=1e-12) and D.kick_settled(tau_15)
+    tau_8 = D.kick_tau(R_HOLD_8, R_SET_8, R_CLEAR_8, 0, unit)
+    assert tau_8 == pytest.approx(6382.9 * 128 * unit, rel=1e-12) and not D.kick_settled(tau_8)
+    assert D.kick_tau(R_HOLD_8, R_SET_8, R_CLEAR_8, 128, unit) == pytest.approx(6382.9 * 64 * unit, rel=1e-12)
+    assert D.kick_tau(5000.0, R_SET_15, R_CLEAR_15, 0, unit) == pytest.approx(5000.0 * 256 * unit, rel=1e-12)
+    limit = 4.5e-9 / math.log(1e3)  # exp(-4.5 ns / tau) = 1e-3
+    assert D.kick_settled(limit * (1 - 1e-9)) and not D.kick_settled(limit * (1 + 1e-9))
+    assert not D.kick_settled(0.0)
+
+
+def test_plate_nodes_hierarchical_flat_and_split(tmp_path):
+    """ngspice's names of the bottom-plate nets inside the bench's x1: the schematic's subcircuit path, the C
+    extraction's flat names; None for an RC extraction (a plate net split by resistors); a missing net is an error."""
+    hier = tmp_path / "hier.spice"
+    hier.write_text(_hier_netlist().replace("XCH vhold hb", "XSH VDD VSS hold vhold sh\nXCH vhold hb0")
+                    .replace("vdac dac8\n", "vdac dac8 scale='1 * 1'\n")  # a quoted parameter with spaces
+                    + ".subckt sh VDD VSS hold top\nXCH top hb sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 m=256\n"
+                      "XMH hb hold VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=9\n.ends\n")
+    nodes = D.plate_nodes(hier)
+    assert nodes == {**{f"bb{i}": f"x1.xdac.bb{i}" for i in range(8)}, "hb": "x1.xsh.hb"}
+    flat = tmp_path / "flat.spice"
+    body = "\n".join(f"X{i} vdac dac_sh_swb_0.bb{i} sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25" for i in range(8))
+    flat.write_text(f".subckt dac_sh VDD VSS hold vdac vhold\n{body}\nX8 vhold dac_sh_swb_0.hb "
+                    "sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25\nX9 dac_sh_swb_0.hb hold VSS VSS "
+                    "sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\nC0 dac_sh_swb_0.bb7 VSS 1f\n.ends\n")
+    assert D.plate_nodes(flat) == {**{f"bb{i}": f"x1.dac_sh_swb_0.bb{i}" for i in range(8)},
+                                   "hb": "x1.dac_sh_swb_0.hb"}
+    split = tmp_path / "rc.spice"
+    split.write_text(flat.read_text().replace("C0 dac_sh_swb_0.bb7 VSS 1f",
+                                              "R0 dac_sh_swb_0.bb7 dac_sh_swb_0.bb7.n1 12.5"))
+    assert D.plate_nodes(split) is None
+    missing = tmp_path / "missing.spice"
+    missing.write_text(flat.read_text().replace("dac_sh_swb_0.bb3", "dac_sh_swb_0.bbx"))
+    with pytest.raises(D.SlopePairError, match="bb3"):
+        D.plate_nodes(missing)
+
+
+def test_kick_and_ron_templates_take_every_placeholder_they_use():
+    """Each placeholder of the two templates is filled by the runner (or is CACE's reserved name), and none is
+    left over; the kick bench is not a CACE parameter."""
+    from slope_pair.benches.bench import RESERVED
+
+    corner = SPEC.corners["tt"]
+    filled = {D.KICK_TB: set(D.kick_values(corner)),
+              D.RON_TB: {"corner", "temperature", "vdd", "v_ds"} | {f"node_bb{i}" for i in range(8)} | {"node_hb"}}
+    for template, values in filled.items():
+        used = set(re.findall(r"CACE\\\{([A-Za-z_][A-Za-z0-9_]*)\\\}", template.read_text()))
+        assert used - set(RESERVED) == values, template.name
+    assert D.kick_values(corner)["codes"] == "0 1 31 64 127 128 191 255"
+    with pytest.raises(D.SlopePairError):
+        D.kick_values(corner, codes=[0, 256])
+    with pytest.raises(D.SlopePairError):
+        D.kick_values(corner, settings={"t_code": 390e-9})
+    sheet = D.CACE_DATASHEET.read_text()
+    assert "dac_kick_tb" not in sheet and "dac_ron_tb" not in sheet
+
+
 # ------------------------------------------------------------------------------------------------ CACE datasheet
 def test_cace_datasheet_is_the_one_the_spec_gives():
     assert D.CACE_DATASHEET.read_text() == D.cace_text(SPEC), "run: python -m slope_pair.benches.dac --write-cace"
@@ -805,3 +967,43 @@ def test_cace_tt_parameters_pass_on_the_schematic():
     passed = [line for line in text.splitlines() if "Pass" in line]
     assert len(passed) == sum(len([r for r in f["rows"].values() if "tt" in SPEC.rows[r].corners])
                               for f in D.CACE_FAMILIES.values())
+
+
+@pytest.mark.slow
+def test_kick_bench_agrees_with_the_hand_formula_at_tt():
+    """`python -m slope_pair.benches.dac --kick` at tt on the schematic (about 10 s on 2 cores): every code's dV / I
+    against g^2 (R_hold - R_eff,dac) on the on-resistance bench's figures, within kick_tolerance (notes above
+    KICK_HAND_REL; planted just inside and past in test_kick_check_just_inside_and_past_its_tolerance), and the same on
+    the schematic with MH at four fingers instead of nine (R_hold 595 Ohm: a 230 Ohm imbalance, where g^2 and a factor
+    of 2 each move the formula far past the tolerance). The balanced design stays within 20 Ohm."""
+    from slope_pair.runs import run_dir
+
+    dut = D.dut_netlist("test/dac_kick/dut")
+    text = dut.read_text()
+    narrow = re.sub(r"^(XMH hb hold VSS VSS sky130_fd_pr__nfet_01v8 L=0\.15) W=4\.5 nf=9 ", r"\1 W=2 nf=4 ", text,
+                    flags=re.M)
+    assert narrow.count("W=2 nf=4 ") == 1, "MH not found in the schematic netlist"
+    narrowed = run_dir("test/dac_kick/narrow") / "dac_sh.spice"
+    narrowed.write_text(narrow)
+    corner = SPEC.corners["tt"]
+    jobs = [(name, kind) for name in ("design", "narrow") for kind in ("kick", "ron")]
+    duts = {"design": dut, "narrow": narrowed}
+
+    def run(job):
+        name, kind = job
+        bench = D.kick_bench if kind == "kick" else D.ron_bench
+        return bench(duts[name], corner, f"test/dac_kick/{name}_{kind}")
+
+    from slope_pair.corners import run_all
+
+    done = dict(zip(jobs, run_all(jobs, run)))
+    for name in duts:
+        runs = {"tt": (done[(name, "kick")], done[(name, "ron")])}
+        print("\n" + D.format_kick(runs, duts[name]))
+        checks = D.kick_checks(runs)
+        for check in checks:
+            print(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+        assert len(checks) == len(D.KICK_CODES) and all(c.ok for c in checks), name
+    design, narrow_run = done[("design", "kick")].ohms(), done[("narrow", "kick")].ohms()
+    assert max(abs(x) for x in design) < 20
+    assert min(narrow_run) > 150 and done[("narrow", "ron")].r_hold > 2 * done[("design", "ron")].r_hold

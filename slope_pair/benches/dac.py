@@ -25,7 +25,10 @@ The bench also writes the row CACE reads (SUMMARY_COLUMNS), computed by ngspice 
 The energy bench (dac_energy_tb.sch): one transient a code of a set, the plain SAR's trial sequence, VDD's charge
 integrated; and a baseline transient without trials. The drivers bench (dac_drivers_tb.sch), for the energy's second
 method: the DUT's transistors with the charge model's capacitors inserted as ideal elements, each bit set and cleared
-alone and each closing group cleared at once: the drivers' own charge of each kind of event.
+alone and each closing group cleared at once: the drivers' own charge of each kind of event. The kick bench
+(dac_kick_tb.sch) and the on-resistance bench (dac_ron_tb.sch), for the kickback (no spec row; `--kick`): an equal
+charge pulled from both top plates per code, and each bottom-plate net's switch resistance, against the hand formula
+g^2 (R_hold - R_eff,dac) (notes above KICK_TB).
 
 The block's suite (measure_dac: the rows dac.*, recorded per corner and view; cross_checks; datasheet_notes):
 
@@ -319,13 +322,12 @@ def fit_top_capacitance(caps: dict, vdd: float, msb_step: float, bits: int = BIT
 # once (driver_schedule), every event t_event apart, with the energy bench's edges. The model of a code is then
 # CapNetwork.energy + baseline + drivers_energy (its conversion's events, each priced by its measured kind). The
 # capacitors enter the drivers' figure only as load (slew, hence crowbar charge): with every capacitor the model reads
-# doubled / halved (inserted and subtracted alike; build/runs/helper_energy/drv_load.py VIEW CORNER K) the drivers' term
-# of a conversion moved by -7 / +9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot), +4 / -4 % (schematic tt),
+# doubled / halved (inserted and subtracted alike; python -m slope_pair.benches.dac --energy --cap-scale K) the drivers'
+# term of a conversion moved by -7 / +9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot), +4 / -4 % (schematic tt),
 # where the capacitors' own charge moves by 100 %: an error in the capacitors the model reads stays in the model's
 # capacitor term and the checks see it. The extracted view's couplings to the bits' inputs and between bottom plates
-# load the drivers too (lumped to VSS instead, the drivers' figure came out 5-13 fJ high): every capacitor on a bottom
-# plate or the top plate is inserted between the nets the bit plates' subcircuit sees (bb*, the top, VDD, VSS, d*),
-# any other far end lumped to VSS.
+# load the drivers too, so they are not lumped to VSS: every capacitor on a bottom plate or the top plate is inserted
+# between the nets the bit plates' subcircuit sees (bb*, the top, VDD, VSS, d*), any other far end lumped to VSS.
 DRIVERS_TB = BLOCK_DIR / "cace" / "templates" / "dac_drivers_tb.sch"
 _DRIVER_NETS = ("VDD", "VSS") + tuple(f"d{i}" for i in range(BITS))
 
@@ -1107,15 +1109,15 @@ def codes_corners(dut: Path, corners: list, samples: int = 0, seed: int = 1, fol
 ENERGY = {"t_start": 100e-9, "t_gap": 10e-9, "t_edge": 1e-9, "t_trial": 100e-9, "t_tail": 200e-9,
           "code_first": 8, "code_step": 16, "code_count": 16}
 # t_max_step: with issue 15's drivers bit 7's plates settle in a fraction of a ns, and after its edges the trapezoidal
-# rule left i(vdd) alternating from point to point at the former 20 ns largest step (about 0.5 uA, extracted tt);
-# ngspice's `meas integ` (Simpson's rule on the points) and the trapezoid of the written current then parted by up to
-# 6.4 fC on the codes with bit 7 set, past ENERGY_INTEG_ABS. Measured on both views at the CI corners, 17 transients
-# each (build/runs/helper_energy/energy_tmax.py VIEW CORNER TMAX), at 20 / 10 / 5 / 2.5 / 1 / 0.5 ns: integ against
-# the trapezoid at most 6.4 / 6.0 / 1.7 / 0.6 / 0.96 / 0.30 fC; each code's residual against the charge model within
-# 11.9 / 10.7 / 4.4 / 1.9 / 3.4 fJ of the 0.5 ns run's (the floor, schematic ff_hot: 2-3 fJ of the drivers' crowbar
-# charge); the figure at 1 ns within 1.7 fJ (0.06 %, schematic ff_hot; 0.1-0.5 fJ elsewhere) of the 0.5 ns figure.
-# 1 ns keeps the integration a factor 2 inside ENERGY_INTEG_ABS (2.5 ns did as well on these runs; 1 ns, the edge
-# time, leaves a margin for faster drivers); a run takes 9-12 s (5-8 s at 20 ns).
+# rule left i(vdd) alternating from point to point at the former 20 ns largest step; ngspice's `meas integ` (Simpson's
+# rule on the points) and the trapezoid of the written current then parted by up to 6.7 fC, past ENERGY_INTEG_ABS.
+# Measured on both views at the CI corners, 17 transients each (python -m slope_pair.benches.dac --energy --max-step S
+# [--dut the C extraction --view extracted]; README, "The energy: numerics and the drivers' own charge"), at 20 / 10 /
+# 5 / 2.5 / 1 / 0.5 ns: integ against the trapezoid at most 6.7 / 6.0 / 1.6 / 0.6 / 0.96 / 0.35 fC; each code's
+# residual against the charge model with the drivers' term -3.8 .. +14.6 / -10.6 .. +3.1 / -1.3 .. +2.6 / -1.1 .. +5.0 /
+# -1.6 .. +4.7 / -0.5 .. +4.1 fJ; the figure at 1 ns within 1.7 fJ (0.06 %, schematic ff_hot; 0.1-0.4 fJ elsewhere) of
+# the 0.5 ns figure. 1 ns keeps the integration a factor 2 inside ENERGY_INTEG_ABS (2.5 ns did as well on these runs;
+# 1 ns, the edge time, leaves a margin for faster drivers); a run takes 9-12 s (6-9 s at 20 ns).
 ENERGY_NUMERICS = {"reltol": 1e-5, "t_max_step": 1e-9}
 ENERGY_CODE_COLUMNS = ["code", "q", "e", "vpre", "vmsb"]
 ENERGY_SUMMARY = ["e_mean", "e_base", "ncodes", "vpre", "vmsb"]
@@ -1219,9 +1221,11 @@ class DriversRun:
 
 
 def drivers_bench(dut: Path, corner: Corner, folder: str = None, settings: dict = None,
-                  numerics: dict = None) -> DriversRun:
+                  numerics: dict = None, cap_scale: float = 1.0) -> DriversRun:
     """One ngspice run of the drivers bench at `corner` (nominal devices) on the view's DUT netlist: its transistors
-    with the charge model's capacitors inserted again (driver_netlist), the energy bench's closing groups."""
+    with the charge model's capacitors inserted again (driver_netlist), the energy bench's closing groups. cap_scale:
+    every capacitor inserted (and so subtracted) scaled by it, to see how much the drivers' own charge depends on its
+    load (1: the netlist's own)."""
     from .comparator import read_waves
 
     require_kit()
@@ -1230,7 +1234,8 @@ def drivers_bench(dut: Path, corner: Corner, folder: str = None, settings: dict 
     times, words, t_stop = driver_schedule(closing_groups(energy_codes()), s)
     where = run_dir(folder)
     derived = where / f"{CELL}_drivers.spice"
-    inserted = driver_netlist(dut, netlist_capacitors(dut), derived)
+    caps = {key: cap_scale * c for key, c in netlist_capacitors(dut).items()}
+    inserted = driver_netlist(dut, caps, derived)
     values = {**corner_values(corner, mismatch=False),
               **{k: fmt(v) for k, v in {**s, **DRIVERS_NUMERICS, **(numerics or {}), **LOAD}.items()
                  if k in ("t_start", "t_gap", "t_edge", "reltol", "t_max_step", "cload")},
@@ -1243,6 +1248,440 @@ def drivers_bench(dut: Path, corner: Corner, folder: str = None, settings: dict 
         raise SlopePairError(f"drivers bench wrote {len(summary)} summaries and {len(waves)} waveforms, or stopped "
                              f"short of {t_stop:.4g} s ({where})")
     return DriversRun(corner, inserted, times, words, waves[0], s, where)
+
+
+# ---------------------------------------------------------------- the energy's second method in figures (README)
+def energy_report(dut: Path, view: str, corners: list, folder: str = "dac/energy_report", max_step: float = None,
+                  cap_scale: float = 1.0) -> tuple:
+    """The energy bench and the drivers bench at each corner (corners.run_all) and their figures as text: the figure,
+    ngspice's integ against the trapezoid, the drivers' own charge of each kind of event, the drivers' term, and the
+    residual of each code against the charge model (the capacitors, the baseline, the drivers' term) with and without
+    the drivers' term; then energy_checks. max_step: the energy bench's largest step (default ENERGY_NUMERICS');
+    cap_scale: the drivers bench's capacitors scaled (drivers_bench). Returns (text, every check agrees)."""
+    import time
+
+    settings = None if max_step is None else {"t_max_step": float(max_step)}
+    jobs = [(kind, c) for c in corners for kind in ("energy", "drivers")]
+
+    def run_job(job):
+        kind, corner = job
+        start = time.monotonic()
+        if kind == "energy":
+            out = energy_bench(dut, corner, f"{folder}/{view}/energy/{corner.name}", settings)
+        else:
+            out = drivers_bench(dut, corner, f"{folder}/{view}/drivers/{corner.name}", cap_scale=cap_scale)
+        return out, time.monotonic() - start
+
+    done = dict(zip(jobs, run_all(jobs, run_job)))
+    step = ENERGY_NUMERICS["t_max_step"] if max_step is None else float(max_step)
+    lines, ok = [f"dac_sh energy, {view} view, DUT {dut}"], True
+    for corner in corners:
+        (energy, t_e), (drivers, t_d) = done[("energy", corner)], done[("drivers", corner)]
+        vdd, fj = corner.vdd, lambda q: q * corner.vdd * 1e15  # noqa: E731
+        trap = [trapezoid_charge(w) for w in energy.waves]
+        dev = [r["q"] - q for r, q in zip(energy.codes, trap)]
+        inside = sum(abs(d) <= ENERGY_INTEG_REL * abs(q) + ENERGY_INTEG_ABS for d, q in zip(dev, trap))
+        lines.append(f"{view} {corner.name}: energy bench (largest step {step * 1e9:g} ns, {t_e:.0f} s): figure "
+                     f"{energy.figure() * 1e12:.4f} pJ; integ - trapezoid worst {max(dev, key=abs) * 1e15:+.2f} fC, "
+                     f"{inside} of {len(dev)} transients within 0.2 % + 2 fC")
+        charges = drivers.charges()
+        groups = closing_groups(energy_codes())
+        excess = {g: charges[("group", g)] - sum(charges[("clear", i)] for i in range(BITS) if (g >> i) & 1)
+                  for g in groups}
+        lines.append(f"  drivers bench ({t_d:.0f} s, capacitors x {cap_scale:g}): quiet current "
+                     f"{drivers.measured()[1] * 1e9:.3f} nA; own charge x VDD, fJ, bit 7 .. 0: set "
+                     + " / ".join(f"{fj(charges[('set', i)]):.2f}" for i in reversed(range(BITS))) + "; cleared "
+                     + " / ".join(f"{fj(charges[('clear', i)]):.2f}" for i in reversed(range(BITS))))
+        top = max(groups, key=lambda g: abs(excess[g]))
+        lines.append(f"  closing groups against their bits' single clears: {fj(min(excess.values())):+.2f} .. "
+                     f"{fj(max(excess.values())):+.2f} fJ (largest: group {top}, {fj(charges[('group', top)]):.1f} "
+                     f"against {fj(charges[('group', top)] - excess[top]):.1f} fJ)")
+        network = energy_network(dut, energy)
+        codes = [int(r["code"]) for r in energy.codes[1:]]
+        hand = [network.energy(c) for c in codes]
+        drv = [drivers_energy(c, charges, vdd) for c in codes]
+        base = float(energy.codes[0]["e"])
+        bare = [r["e"] - base - h for r, h in zip(energy.codes[1:], hand)]
+        res = [b - d for b, d in zip(bare, drv)]
+        past = [c for c, b, h in zip(codes, bare, hand) if abs(b) > ENERGY_HAND_REL * h]
+        lines.append(f"  drivers' term a conversion: {min(drv) * 1e15:.1f} .. {max(drv) * 1e15:.1f} fJ, mean "
+                     f"{np.mean(drv) * 1e15:.1f} fJ ({min(d / h for d, h in zip(drv, hand)) * 100:.1f} .. "
+                     f"{max(d / h for d, h in zip(drv, hand)) * 100:.1f} % of the capacitors' model)")
+        lines.append(f"  residual (bench - baseline - capacitors - drivers): {min(res) * 1e15:+.2f} .. "
+                     f"{max(res) * 1e15:+.2f} fJ, spread {(max(res) - min(res)) * 1e15:.2f} fJ (tolerance "
+                     f"{ENERGY_SPREAD_REL * np.mean(hand) * 1e15:.1f}), worst against the capacitors' model "
+                     f"{max(abs(x) / h for x, h in zip(res, hand)) * 100:.2f} %, against the drivers' term "
+                     f"{max(abs(x) / d for x, d in zip(res, drv)) * 100:.1f} %")
+        lines.append(f"  without the drivers' term: {min(bare) * 1e15:+.1f} .. {max(bare) * 1e15:+.1f} fJ; past "
+                     f"{ENERGY_HAND_REL:.0%} of the capacitors' model at codes {past or 'none'}")
+        for check in energy_checks(f"{view} {corner.name}", energy.figure(), energy.codes, energy.waves, hand, drv,
+                                   vdd=vdd):
+            ok &= check.ok
+            lines.append(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+    return "\n".join(lines), ok
+
+
+# ---------------------------------------------------------------- kickback (issue 15; README "Kickback"): no spec row
+# At each comparator clock the selected half's input pair pulls a common-mode charge from both floating top plates; it
+# returns to the supplies through each array's bottom plates and the devices that hold them, and while it flows each
+# top plate lags by the current times its source impedance. To first order a top plate is its array (C_t) in series
+# with R_eff = sum_i R_i (C_i / C_t)^2 (R_i: the devices holding bit i's plates; the hold's top: R_eff = R_MH), in
+# parallel with its parasitic C_p to a fixed potential. For a current I pulled from the top, once the plates' own
+# time constants have passed, the top sits I R_eff (C_t / (C_t + C_p))^2 = g^2 I R_eff below the ideal capacitive
+# ramp: Z(s) = (1 + s R_eff C_t) / (s (C_t + C_p + s R_eff C_t C_p)) = 1 / (s C) + R_eff g^2 + O(s), C = C_t + C_p.
+# The same current from both tops therefore leaves vdac - vhold moved by g^2 I (R_eff,hold - R_eff,dac): kick_hand.
+# The kick bench (cace/templates/dac_kick_tb.sch) pulls q_kick from each top plate (after the sample, the hold and the
+# code, vin at the code's level, each top loaded with the benches' cload) and reads vdac - vhold at the middle of the
+# kick's flat part against 1 ns before it; the on-resistance bench (cace/templates/dac_ron_tb.sch) holds each bottom-
+# plate net at |V_DS| = v_ds from an ideal source (operating points, every bit set, then every bit clear; hb with MH
+# on) and reads R = v_ds / I. 72 fC is about 60 mV on C_total + C_p, the common-mode kick the converter's co-
+# simulation showed (issue 15).
+KICK_TB = BLOCK_DIR / "cace" / "templates" / "dac_kick_tb.sch"
+RON_TB = BLOCK_DIR / "cace" / "templates" / "dac_ron_tb.sch"
+KICK = {"t_start": 100e-9, "t_gap": 10e-9, "t_edge": 1e-9, "t_code": 170e-9, "t_kick": 400e-9, "t_kedge": 1e-9,
+        "t_kflat": 9e-9, "q_kick": 72e-15, "t_post": 15e-9}
+KICK_CODES = (0, 1, 31, 64, 127, 128, 191, 255)  # both ends, each MSB half's ends, the major carry, bits 5..7 alone
+# t_max_step: the difference mid - pre is what counts. Measured on the schematic at tt, every code of KICK_CODES
+# (python -m slope_pair.benches.dac --kick --corners tt --max-step S, the rows' mid - pre): at 100 ps within 0.005 uV
+# of the 20 ps run's, at 0.5 ns 0.15 uV, at 1 ns 0.37 uV (0.05 Ohm at 7.2 uA). 100 ps: about 1 s a code (20 ps: 3.5 s).
+KICK_NUMERICS = {"reltol": 1e-5, "t_max_step": 100e-12}
+RON = {"v_ds": 0.05}
+KICK_COLUMNS = ["code", "pre", "mid", "dmax", "dmin", "post", "dpre", "hpre"]
+KICK_SUMMARY = ["ncodes", "dvmin", "dvmax"]
+RON_COLUMNS = ["state", "bit", "r"]
+RON_SUMMARY = ["r_hold", "v_ds"]
+KICK_INSTANCE = "x1"  # the DUT's instance name in the on-resistance template
+# The bench's Ohm figure (dV / I) against the hand formula on the resistances at |V_DS| = 50 mV (kick_check):
+#   |bench - hand| <= KICK_HAND_REL |hand| + KICK_SPREAD_REL g^2 (R_hold + R_eff,dac) + KICK_FLOOR_OHM,
+# compared only where the lumped model holds (kick_settled). The terms, each from a measurement:
+#  - KICK_HAND_REL: the kick moves a bottom plate by I g (C_i / C_t) R_i, under 2 mV, where the resistances are taken
+#    at 50 mV; a triode device's resistance grows as 1 / (V_ov - V_DS / 2). Measured with the on-resistance bench
+#    (schematic, every net of both sides; --kick against --kick --v-ds 0.002), R at 50 mV over R at 2 mV:
+#    1.0154-1.0202 (ff_hot), 1.0219-1.0257 (tt), 1.0354-1.0386 (ss_cold). A common factor moves the hand figure by the
+#    same fraction: 0.05 bounds 3.9 %. (With the 2 mV resistances the formula meets the bench within 0.31 Ohm, every
+#    code and CI corner on the schematic; the check keeps the 50 mV resistances and this term.)
+#  - KICK_SPREAD_REL: that factor differs between the device kinds (MH's and the drivers' nFET fingers, the drivers'
+#    pFETs, sp_inv's devices) by up to 0.48 % (ff_hot), 0.38 % (tt), 0.32 % (ss_cold); each side's resistance is then
+#    off by a different fraction, bounded by the spread times both sides' sum: 0.01 (twice the spread).
+#  - KICK_FLOOR_OHM: the numerics (mid - pre within 0.005 uV of a 20 ps step's, 0.001 Ohm at 7.2 uA) and what is left
+#    of the slowest branch's settling at the kick's middle (kick_settled: at most 1e-3 of its share).
+# Measured (python -m slope_pair.benches.dac --kick, schematic and C extraction at the CI corners, every code): the
+# bench against the hand formula within 2.03 Ohm (schematic ss_cold, code 0: -47.5 against -49.5 Ohm, tolerance 7.4)
+# and 1.94 Ohm (C extraction ss_cold, code 0: -48.3 against -50.2 Ohm, tolerance 6.8); nearest its tolerance, C
+# extraction ff_hot, code 31: 11.7 against 13.6 Ohm, tolerance 3.9. On a planted imbalance (MH at four fingers: the
+# bench's 227 Ohm at tt, code 0, tolerance 18.4) the formula without g^2 (327 Ohm), or with a factor of 2 on R_hold
+# (660) or on R_eff,dac (42), misses by 5 to 24 times the tolerance (tests/test_dac.py).
+KICK_HAND_REL = 0.05
+KICK_SPREAD_REL = 0.01
+KICK_FLOOR_OHM = 0.5
+# kick_settled: each branch (bit i's held resistance R_i with its 2^i units; the hold's R_MH with its 2^bits units) an
+# R_i C_i upper bound of its time constant (the rest of the array in series shortens it); the figure is read t_kflat
+# / 2 after the kick's rise, where exp(-t / (R_i C_i)) must be at most KICK_SETTLED of the branch's share. Issue 15's
+# slowest, bits 0..4 on sp_inv at ss_cold, 8.4 kOhm x 62.7 fF = 0.53 ns: 2e-4. Issue 8's bit 7 on one sp_inv, 6.4 kOhm
+# x 0.50 pF = 3.2 ns at tt: 0.25, not settled; its rows are printed and not compared.
+KICK_SETTLED = 1e-3
+
+
+def kick_current(settings: dict = None) -> float:
+    """The kick's current (A) on its flat part: q_kick over the trapezoid's length at full height (t_kflat +
+    t_kedge)."""
+    s = {**KICK, **(settings or {})}
+    return float(s["q_kick"] / (s["t_kflat"] + s["t_kedge"]))
+
+
+def r_eff(r_set, r_clear, code: int, bits: int = BITS) -> float:
+    """R_eff (Ohm) of the DAC's top plate at `code`: sum_i R_i (C_i / C_t)^2, C_i = 2^i units, C_t = 2^bits units (the
+    dummy unit's plate on VDD, R = 0); R_i = r_set[i] (bit i set: its plates at VSS through the nFETs) or r_clear[i]
+    (clear: at VDD through the pFETs)."""
+    r_set, r_clear = np.asarray(r_set, dtype=float), np.asarray(r_clear, dtype=float)
+    if r_set.size != bits or r_clear.size != bits:
+        raise SlopePairError(f"r_eff: {r_set.size} and {r_clear.size} resistances, expected {bits} each")
+    if not 0 <= int(code) < 2 ** bits:
+        raise SlopePairError(f"r_eff: code {code} outside 0 .. {2 ** bits - 1}")
+    weights = (2.0 ** np.arange(bits) / 2 ** bits) ** 2
+    held = np.array([r_set[i] if (int(code) >> i) & 1 else r_clear[i] for i in range(bits)])
+    return float(np.sum(held * weights))
+
+
+def kick_hand(r_hold: float, r_set, r_clear, code: int, g: float, bits: int = BITS) -> float:
+    """The hand formula's dV / I (Ohm): g^2 (R_hold - R_eff,dac(code)) (module notes above KICK)."""
+    return float(g * g * (r_hold - r_eff(r_set, r_clear, code, bits)))
+
+
+def kick_ohms(dv: float, current: float) -> float:
+    """The bench's figure (Ohm): the change of vdac - vhold over the kick's current."""
+    if not current > 0:
+        raise SlopePairError(f"kick_ohms: the kick's current is {current!r}")
+    return float(dv / current)
+
+
+def kick_gain(vin, hpre) -> float:
+    """g from the hold's levels before the kick at the lowest and the highest input: -(dvhold / dvin)."""
+    vin, hpre = np.asarray(vin, dtype=float), np.asarray(hpre, dtype=float)
+    lo, hi = int(np.argmin(vin)), int(np.argmax(vin))
+    if not vin[hi] > vin[lo]:
+        raise SlopePairError("kick_gain: needs two codes with different inputs")
+    return float((hpre[lo] - hpre[hi]) / (vin[hi] - vin[lo]))
+
+
+def kick_tolerance(hand: float, r_hold: float, r_dac: float, g: float, rel: float = KICK_HAND_REL,
+                   spread: float = KICK_SPREAD_REL, floor: float = KICK_FLOOR_OHM) -> float:
+    """The tolerance (Ohm) of the bench's figure against the hand formula: rel |hand| + spread g^2 (R_hold +
+    R_eff,dac) + floor (notes above KICK_HAND_REL)."""
+    return float(rel * abs(hand) + spread * g * g * (abs(r_hold) + abs(r_dac)) + floor)
+
+
+def kick_tau(r_hold: float, r_set, r_clear, code: int, unit: float, bits: int = BITS) -> float:
+    """The slowest branch's R C (s) at `code`: each bit's held resistance (r_set or r_clear) with its 2^i units, the
+    hold's r_hold with its 2^bits units (unit: one unit's capacitance, F)."""
+    r_set, r_clear = np.asarray(r_set, dtype=float), np.asarray(r_clear, dtype=float)
+    held = [r_set[i] if (int(code) >> i) & 1 else r_clear[i] for i in range(bits)]
+    return float(max([r * 2 ** i * unit for i, r in enumerate(held)] + [r_hold * 2 ** bits * unit]))
+
+
+def kick_settled(tau: float, settings: dict = None, limit: float = KICK_SETTLED) -> bool:
+    """Whether a branch of time constant tau has settled to `limit` of its share by the kick's middle (t_kflat / 2
+    after its rise)."""
+    s = {**KICK, **(settings or {})}
+    return bool(tau > 0 and math.exp(-(s["t_kflat"] / 2) / tau) <= limit)
+
+
+def kick_check(name: str, bench: float, r_hold: float, r_set, r_clear, code: int, g: float,
+               rel: float = KICK_HAND_REL, spread: float = KICK_SPREAD_REL,
+               floor: float = KICK_FLOOR_OHM) -> Agreement:
+    """The bench's dV / I at `code` against the hand formula on the measured resistances, within kick_tolerance."""
+    hand = kick_hand(r_hold, r_set, r_clear, code, g)
+    tol = kick_tolerance(hand, r_hold, r_eff(r_set, r_clear, code), g, rel, spread, floor)
+    return close(name, bench, hand, abs_=tol, unit=" Ohm")
+
+
+def kick_range(values) -> tuple:
+    """(least, largest) of a corner's figures; inf when any is not finite or there are none."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        return math.inf, math.inf
+    least = largest = values[0]
+    for v in values[1:]:
+        least, largest = (v if v < least else least), (v if v > largest else largest)
+    return least, largest
+
+
+def plate_nodes(dut: Path, instance: str = KICK_INSTANCE, top: str = CELL, bits: int = BITS):
+    """ngspice's names of the bottom-plate nets inside the DUT instance: {"bb0" .. "bb<bits-1>", "hb": "x1.xdac.bb0",
+    ...} (a net found by its last hierarchical component, inside whichever subcircuit holds it: dac8's bb7 and the
+    extracted dac_sh_swb_0.bb7 alike); None when a plate net is split by resistors (an RC extraction: no one node is
+    the switch's). A net missing or found twice is an error."""
+    import re
+
+    lines = _netlist_lines(dut)
+    subckts, current = {}, None
+    for line in lines:
+        tok = re.sub(r"'[^']*'|\{[^}]*\}", "''", line).split()  # a quoted parameter value may hold spaces
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            current = tok[1]
+            subckts[current] = ([t for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subckts[current][1].append(tok)
+    if top not in subckts:
+        raise SlopePairError(f"{dut}: no subckt {top}")
+    wanted = {f"bb{i}" for i in range(bits)} | {"hb"}
+    found, split = {}, False
+
+    def walk(name, prefix, depth):
+        nonlocal split
+        if depth > 20:
+            raise SlopePairError(f"{dut}: subcircuits nested too deep")
+        ports, body = subckts[name]
+        for tok in body:
+            kind = tok[0][0].upper()
+            words = [t for t in tok[1:] if "=" not in t]
+            if kind == "X" and words and words[-1] in subckts:
+                walk(words[-1], f"{prefix}{tok[0].lower()}.", depth + 1)
+                continue
+            nets = {"X": words[:-1], "R": words[:2], "C": words[:2], "D": words[:2], "M": words[:4]}.get(kind, [])
+            for net in nets:
+                if kind == "R" and wanted & set(net.split(".")):
+                    split = True
+                last = net.split(".")[-1]
+                if last in wanted and net not in ports:
+                    node = f"{prefix}{net.lower()}"
+                    if found.setdefault(last, node) != node:
+                        raise SlopePairError(f"{dut}: net {last} found twice ({found[last]}, {node})")
+
+    walk(top, f"{instance.lower()}.", 0)
+    if split:
+        return None
+    if set(found) != wanted:
+        raise SlopePairError(f"{dut}: bottom-plate nets {', '.join(sorted(wanted - set(found)))} not found")
+    return found
+
+
+def kick_values(corner: Corner, codes=KICK_CODES, settings: dict = None, numerics: dict = None) -> dict:
+    """Every placeholder of the kick bench (nominal devices)."""
+    codes = [int(c) for c in codes]
+    if not codes or any(not 0 <= c < 2 ** BITS for c in codes):
+        raise SlopePairError(f"kick codes must be 0 .. {2 ** BITS - 1}: {codes}")
+    s = {**KICK, **(settings or {})}
+    if not s["t_start"] + 2 * s["t_gap"] + s["t_edge"] < s["t_code"] < s["t_kick"] - 100e-9:
+        raise SlopePairError("kick bench: the code must follow the hold and settle 100 ns before the kick")
+    return {**corner_values(corner, mismatch=False),
+            **{k: fmt(v) for k, v in {**s, **KICK_NUMERICS, **(numerics or {}), **LOAD}.items()},
+            "bits": str(BITS), "codes": " ".join(str(c) for c in codes)}
+
+
+@dataclass
+class KickRun:
+    corner: Corner
+    rows: list  # KICK_COLUMNS, one a code, in the bench's order
+    current: float  # the kick's current on its flat part (A)
+    run_dir: Path
+
+    @property
+    def codes(self) -> list:
+        return [int(r["code"]) for r in self.rows]
+
+    def dv(self) -> list:
+        """Each code's change of vdac - vhold at the kick's middle (V)."""
+        return [float(r["mid"] - r["pre"]) for r in self.rows]
+
+    def ohms(self) -> list:
+        return [kick_ohms(dv, self.current) for dv in self.dv()]
+
+    def gain(self) -> float:
+        lsb = self.corner.vdd / 2 ** BITS
+        return kick_gain([c * lsb for c in self.codes], [r["hpre"] for r in self.rows])
+
+
+@dataclass
+class RonRun:
+    corner: Corner
+    r_set: list  # Ohm, bit 0 .. 7: every bit set, its plates at v_ds against its nFETs
+    r_clear: list  # Ohm: every bit clear, at VDD - v_ds against its pFETs
+    r_hold: float  # Ohm: hb at v_ds against MH
+    v_ds: float
+    run_dir: Path
+
+
+def kick_bench(dut: Path, corner: Corner, folder: str = None, codes=KICK_CODES, settings: dict = None,
+               numerics: dict = None) -> KickRun:
+    """One ngspice run of the kick bench at `corner` (nominal devices), every code of `codes` in its own transient."""
+    require_kit()
+    folder = folder or f"dac/kick/{corner.name}"
+    values = kick_values(corner, codes, settings, numerics)
+    run = run_bench(KICK_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    rows = ngspice.read_table(run.result_file("_kick"), KICK_COLUMNS)
+    summary = ngspice.read_table(run.result_file(), KICK_SUMMARY)
+    want = [int(c) for c in codes]
+    if [int(r["code"]) for r in rows] != want or len(summary) != 1 or int(summary[0]["ncodes"]) != len(want):
+        raise SlopePairError(f"kick bench wrote codes {[int(r['code']) for r in rows]}, expected {want} "
+                             f"({run.run_dir})")
+    out = KickRun(corner, rows, kick_current(settings), run.run_dir)
+    least, largest = kick_range(out.dv())
+    # ngspice's echo prints six significant digits: each printed number is known to 5e-6 of itself
+    digits = 1e-5 * max(max(abs(r["pre"]), abs(r["mid"])) for r in rows)
+    if abs(least - summary[0]["dvmin"]) > digits + 1e-5 * abs(least) or \
+            abs(largest - summary[0]["dvmax"]) > digits + 1e-5 * abs(largest):
+        raise SlopePairError(f"kick bench: its summary ({summary[0]['dvmin']:.6g} .. {summary[0]['dvmax']:.6g} V) is "
+                             f"not its rows' ({least:.6g} .. {largest:.6g} V) ({run.run_dir})")
+    return out
+
+
+def ron_bench(dut: Path, corner: Corner, folder: str = None, v_ds: float = None):
+    """One ngspice run of the on-resistance bench at `corner` on the DUT's bottom-plate nets (plate_nodes); None when
+    the nets are split by an RC extraction."""
+    require_kit()
+    nodes = plate_nodes(dut)
+    if nodes is None:
+        return None
+    folder = folder or f"dac/ron/{corner.name}"
+    v_ds = RON["v_ds"] if v_ds is None else float(v_ds)
+    values = {**corner_values(corner, mismatch=False), "v_ds": fmt(v_ds),
+              **{f"node_{name}": node for name, node in nodes.items()}}
+    run = run_bench(RON_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    rows = ngspice.read_table(run.result_file("_ron"), RON_COLUMNS)
+    summary = ngspice.read_table(run.result_file(), RON_SUMMARY)
+    got = {(int(r["state"]), int(r["bit"])): float(r["r"]) for r in rows}
+    if len(rows) != 2 * BITS or set(got) != {(s, i) for s in (0, 1) for i in range(BITS)} or len(summary) != 1:
+        raise SlopePairError(f"on-resistance bench wrote {len(rows)} rows, expected {2 * BITS} ({run.run_dir})")
+    return RonRun(corner, [got[(1, i)] for i in range(BITS)], [got[(0, i)] for i in range(BITS)],
+                  float(summary[0]["r_hold"]), v_ds, run.run_dir)
+
+
+def kick_corners(dut: Path, corners: list, folder: str = "dac/kick", codes=KICK_CODES, numerics: dict = None,
+                 v_ds: float = None) -> dict:
+    """The kick bench and the on-resistance bench at every corner (corners.run_all, one ngspice thread each):
+    {corner name: (KickRun, RonRun or None)}. numerics: the kick bench's KICK_NUMERICS overridden; v_ds: the
+    on-resistance bench's (default RON's)."""
+    jobs = [(kind, c) for c in corners for kind in ("kick", "ron")]
+
+    def run_job(job):
+        kind, corner = job
+        if kind == "kick":
+            return kick_bench(dut, corner, f"{folder}/{corner.name}", codes, numerics=numerics)
+        return ron_bench(dut, corner, f"{folder}/ron_{corner.name}", v_ds)
+
+    done = run_all(jobs, run_job)
+    out = {}
+    for (kind, corner), result in zip(jobs, done):
+        out.setdefault(corner.name, {})[kind] = result
+    return {name: (pair["kick"], pair["ron"]) for name, pair in out.items()}
+
+
+def kick_corner_list(spec: Spec, names: str) -> list:
+    """A corner set of the spec (ci, full) or corner names joined by commas (tt,ss_cold)."""
+    if names in spec.corner_sets:
+        return spec.corner_set(names)
+    unknown = [n for n in names.split(",") if n not in spec.corners]
+    if unknown or not names:
+        raise SlopePairError(f"unknown corner or corner set `{unknown[0] if unknown else names}`")
+    return [spec.corners[n] for n in names.split(",")]
+
+
+def kick_checks(runs: dict) -> list:
+    """Every code's bench figure against the hand formula, where the resistances were measured and every branch has
+    settled by the kick's middle (kick_settled)."""
+    out = []
+    for name, (kick, ron) in runs.items():
+        if ron is None:
+            continue
+        g = kick.gain()
+        for code, ohm in zip(kick.codes, kick.ohms()):
+            if kick_settled(kick_tau(ron.r_hold, ron.r_set, ron.r_clear, code, mim_capacitance())):
+                out.append(kick_check(f"{name} code {code}: dV / I vs g^2 (R_hold - R_eff,dac)", ohm, ron.r_hold,
+                                      ron.r_set, ron.r_clear, code, g))
+    return out
+
+
+def format_kick(runs: dict, dut: Path) -> str:
+    """The kick table: per corner the switches' resistances, g, and per code dV (mV), dV / I (Ohm) and the hand
+    formula's R_hold - R_eff,dac and g^2 times it (Ohm); each corner's range."""
+    lines = [f"dac_sh kickback, DUT {dut}"]
+    for name, (kick, ron) in runs.items():
+        g = kick.gain()
+        lines.append(f"{name}: kick {kick.current * 1e6:.2f} uA ({KICK['q_kick'] * 1e15:.0f} fC), g = {g:.4f}")
+        if ron is None:
+            lines.append("  on-resistances: not measured (a plate net is split by the RC extraction)")
+        else:
+            lines.append(f"  on-resistance at |V_DS| = {ron.v_ds * 1e3:.0f} mV, Ohm: hold (MH) {ron.r_hold:.1f}; "
+                         "bit 0..7 set (nFETs) " + " / ".join(f"{r:.1f}" for r in ron.r_set) +
+                         "; clear (pFETs) " + " / ".join(f"{r:.1f}" for r in ron.r_clear))
+        for code, dv, ohm in zip(kick.codes, kick.dv(), kick.ohms()):
+            text = f"  code {code:3d}: dV {dv * 1e3:+8.4f} mV  dV/I {ohm:+8.1f} Ohm"
+            if ron is not None:
+                diff = ron.r_hold - r_eff(ron.r_set, ron.r_clear, code)
+                hand = kick_hand(ron.r_hold, ron.r_set, ron.r_clear, code, g)
+                text += f"  hand: R_hold - R_eff,dac {diff:+8.1f} Ohm, x g^2 {hand:+8.1f} Ohm"
+                tau = kick_tau(ron.r_hold, ron.r_set, ron.r_clear, code, mim_capacitance())
+                if not kick_settled(tau):
+                    text += f"  (not compared: slowest R C {tau * 1e9:.2f} ns, not settled at the kick's middle)"
+            lines.append(text)
+        (dlo, dhi), (olo, ohi) = kick_range(kick.dv()), kick_range(kick.ohms())
+        lines.append(f"  {name}: {dlo * 1e3:+.2f} .. {dhi * 1e3:+.2f} mV ({olo:+.0f} .. {ohi:+.0f} Ohm)")
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- the block's suite: every row at a corner set
@@ -1557,15 +1996,33 @@ def main(argv=None) -> int:
                                      description="The DAC's benches (dac_sh) at the CI corners, or its CACE datasheet.")
     parser.add_argument("--suite", action="store_true",
                         help="every row: measure_dac on the schematic (or --dut), recorded, with its second methods")
-    parser.add_argument("--dut", type=Path, help="DUT netlist for --suite (default: the schematic, netlisted)")
-    parser.add_argument("--view", default="schematic", help="the view --dut is (schematic or extracted)")
+    parser.add_argument("--kick", action="store_true",
+                        help="the kickback bench and the switches' on-resistance at each corner: per code the change "
+                             "of vdac - vhold, dV / I and the hand formula's g^2 (R_hold - R_eff,dac); not a spec row")
+    parser.add_argument("--energy", action="store_true",
+                        help="the energy bench and the drivers bench at each corner, with the drivers' charge of each "
+                             "kind of event and every code's residual against the charge model")
+    parser.add_argument("--max-step", type=float, default=None,
+                        help="the largest time step, s, of the energy bench (--energy; default 1 ns) or of the kick "
+                             "bench (--kick; default 100 ps)")
+    parser.add_argument("--v-ds", type=float, default=None,
+                        help="--kick: |V_DS| of the on-resistance bench, V (default 0.05)")
+    parser.add_argument("--cap-scale", type=float, default=1.0,
+                        help="--energy: the drivers bench's capacitors scaled by this (inserted and subtracted alike)")
+    parser.add_argument("--dut", type=Path,
+                        help="DUT netlist for --suite, --kick and --energy (default: the schematic, netlisted)")
+    parser.add_argument("--view", default="schematic",
+                        help="the view --dut is (schematic or extracted; --suite records under it, --energy names it)")
     parser.add_argument("--form", choices=["ci", "full"], default="ci", help="--suite: 30 or 200 draws a corner")
     parser.add_argument("--no-record", action="store_true", help="--suite: do not store the figures in build/results")
     parser.add_argument("--samples", type=int, default=0, help="Monte Carlo draws a corner (0: nominal devices)")
     parser.add_argument("--level-draws", type=int, default=None,
                         help="draws that also run the every-code transient (default all; the rest: AC weights only)")
-    parser.add_argument("--corners", default="ci", help="corner set of spec/spec.yaml (default ci)")
-    parser.add_argument("--folder", default="dac/codes", help="run folder under build/runs/")
+    parser.add_argument("--corners", default="ci",
+                        help="corner set of spec/spec.yaml (default ci); for --kick and --energy also corner names, "
+                             "e.g. tt,ff_hot")
+    parser.add_argument("--folder", default=None,
+                        help="run folder under build/runs/ (default dac/codes; dac/kick, dac/energy_report)")
     group = parser.add_mutually_exclusive_group()
     group.add_argument("--write-cace", action="store_true", help=f"write {CACE_DATASHEET.name} and its spiceinit")
     group.add_argument("--check-cace", action="store_true", help="exit 1 when the CACE datasheet is out of date")
@@ -1577,6 +2034,24 @@ def main(argv=None) -> int:
 
             return write_or_check(args.write_cace, {CACE_DATASHEET: cace_text(spec), CACE_SPICEINIT: SPICEINIT},
                                   "python -m slope_pair.benches.dac --write-cace")
+        if args.kick:
+            folder = args.folder or "dac/kick"
+            dut = args.dut or dut_netlist(f"{folder}/dut")
+            numerics = None if args.max_step is None else {"t_max_step": args.max_step}
+            runs = kick_corners(dut, kick_corner_list(spec, args.corners), folder, numerics=numerics, v_ds=args.v_ds)
+            print(format_kick(runs, dut))
+            checks = kick_checks(runs)
+            for check in checks:
+                print(f"  {'agree' if check.ok else 'DISAGREE'}: {check.name}: {check.detail}")
+            return 0 if all(c.ok for c in checks) else 1
+        if args.energy:
+            folder = args.folder or "dac/energy_report"
+            dut = args.dut or dut_netlist(f"{folder}/dut")
+            text, ok = energy_report(dut, args.view, kick_corner_list(spec, args.corners), folder, args.max_step,
+                                     args.cap_scale)
+            print(text)
+            return 0 if ok else 1
+        args.folder = args.folder or "dac/codes"
         if args.suite:
             dut = args.dut or dut_netlist(f"{args.folder}/dut")
             res = measure_dac(args.view, dut, args.corners, DAC_SAMPLES[args.form], spec, record=not args.no_record,

@@ -25,17 +25,21 @@ it (section "The input range by construction").
 | `cace/templates/dac_codes_tb.sch` | the every-code bench (levels, droop, re-track, calibration tie, AC bit weights), run by `slope_pair/benches/dac.py` and CACE |
 | `cace/templates/dac_energy_tb.sch` | the energy bench: plain SAR conversions, VDD's charge integrated, at transistor level |
 | `cace/templates/dac_drivers_tb.sch` | the drivers bench, the energy's second method (not a CACE parameter): the DUT's transistors with the charge model's capacitors inserted as ideal elements; each bit set and cleared alone, each closing group cleared at once |
+| `cace/templates/dac_kick_tb.sch`, `dac_ron_tb.sch` | the kickback bench (an equal charge pulled from both top plates, per code) and the switches' on-resistance bench; run by `python -m slope_pair.benches.dac --kick`, not CACE parameters (section "Kickback") |
 | `cace/dac_sh.yaml` | the CACE datasheet, written by `python -m slope_pair.benches.dac --write-cace` from the spec (a test holds it current); `make cace-dac` runs it whole |
 | `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins, the planted faults) |
 | `layout/AREA.md` | the attempts at row dac.area, each with its figure, and where the area and the energy go |
 | `block.yaml` | cell, schematic, ports, layout script, CACE datasheet, the layout and schematic faults |
 | `datasheet.md`, `layout.png` | `make signoff BLOCK=dac`: every row per corner and view, the sign-off steps, the block's unmet entries |
-| `../../slope_pair/benches/dac.py` | the suite (`measure_dac`), both linearity methods, every second method, the hand analysis's arithmetic |
-| `../../tests/test_dac.py` | the arithmetic and every check fed planted numbers; (slow) the suite on both views at the CI corners, the halved-MSB fault, CACE's tt parameters |
+| `../../slope_pair/benches/dac.py` | the suite (`measure_dac`), both linearity methods, every second method, the hand analysis's arithmetic; the kickback runner and its hand formula (`--kick`), the energy's figures in full (`--energy`) |
+| `../../tests/test_dac.py` | the arithmetic and every check fed planted numbers; (slow) the suite on both views at the CI corners, the halved-MSB fault, CACE's tt parameters, the kick bench at tt against its hand formula |
 | `../../tests/test_signoff_dac.py`, `test_dac_area.py` | (slow) DRC, LVS, extraction, top-plate balance, RC against C, every layout fault; the area read two ways |
 
 Netlist: `python -c "from slope_pair.benches import dac; print(dac.dut_netlist())"` (xschem with the block's own
-symbol folder ahead of the others). Run: `python -m slope_pair.benches.dac [--samples N --level-draws M]`.
+symbol folder ahead of the others). Run: `python -m slope_pair.benches.dac [--samples N --level-draws M]`; the
+kickback bench `python -m slope_pair.benches.dac --kick [--dut NETLIST] [--corners ci]`; the energy and drivers benches
+with every figure of section "The energy: numerics and the drivers' own charge" `python -m slope_pair.benches.dac
+--energy [--dut NETLIST --view extracted] [--max-step S] [--cap-scale K]`.
 
 ## The choice
 
@@ -145,7 +149,7 @@ pFET half up to 0.72 VDD at ss_cold) and the pFET half never works below 0.15 VD
 
 `slope_pair.benches.dac.conversion_energy`: the charge drawn from VDD at every switching event of a plain SAR
 conversion (trial: set the bit, its plates to VSS; a 0 decision clears it; at the end every bit is cleared and the
-top plate is back at VDD by charge, so the reset switch carries nothing), worked by hand for two bits in
+top plate is back at VDD by charge, so the reset switch carries nothing), worked out for two bits in
 `tests/test_dac.py`. Averaged over the 256 codes:
 
 | C_p | tt (1.80 V) | ss_cold (1.62 V) | ff_hot (1.98 V) | worst code, tt |
@@ -157,11 +161,15 @@ top plate is back at VDD by charge, so the reset switch carries nothing), worked
 0.58 C_total VDD² without parasitic. The thesis's skip (section 7.2.2) leaves out about 17 % of the switched
 capacitance (the behavioural view's count). The bottom-plate drivers' own charge (gate overlap, junction and crowbar
 charge of the 16 toggles of a conversion) is what the energy bench measures beyond the charge model of the netlist's
-capacitors: 31-34 / 24-27 / 79-85 fJ a conversion with issue 8's inverters (schematic, tt / ss_cold / ff_hot; then the
-energy second method's residual), 76-78 / 60-61 / 170-186 fJ with issue 15's sp_drv on bits 5..7, measured apart by
-the drivers bench (section "The energy: numerics and the drivers' own charge"). The hold array's bottom plate swings
-from vin to VSS and back each conversion: the input's driver, not VDD, supplies C_H vin, C_H VDD² / 3 = 1.1 pJ averaged
-over a uniform input at an ideal source; the reset returns C_H (vin_old - vin_new) to VDD, zero on average.
+capacitors: 31-33 / 24-25 / 80-85 fJ a conversion with issue 8's inverters (schematic, tt / ss_cold / ff_hot; the
+energy bench's residual against that model), 33.2 / 25.5 / 81.2 fJ measured apart by the drivers bench (the mean over
+the code set), and 76.0-77.7 / 59.9-61.1 / 170.1-186.2 fJ (mean 77.3 / 60.7 / 174.8) with issue 15's sp_drv on bits
+5..7: +44 / +35 / +94 fJ (section "The energy: numerics and the drivers' own charge"; issue 8's from `python -m
+slope_pair.benches.dac --energy --dut build/runs/dac_readme/e7c9676/build/runs/kick/schematic/dac_sh.spice`, the
+netlist of git commit e7c9676 written out as in section "Kickback", with this tree's benches at their 1 ns step).
+The hold array's bottom plate swings from vin to VSS and back each conversion: the input's driver, not VDD, supplies
+C_H vin, C_H VDD² / 3 = 1.1 pJ averaged over a uniform input at an ideal source; the reset returns C_H (vin_old -
+vin_new) to VDD, zero on average.
 
 ### Sample-and-hold
 
@@ -194,58 +202,90 @@ over a uniform input at an ideal source; the reset returns C_H (vin_old - vin_ne
       R_eff = sum_i R_i (C_i / C_total)^2     (R_i: the device holding bit i's plates: pFET at d_i = 0, nFET at 1)
 
   so bit 7 weighs 1/4, bit 6 1/16, bit 5 1/64 and bits 0..4 together 341/65536 (about 1/192); the hold's top plate
-  has all of hb on MH: R_eff = R_MH. The common kick becomes a differential error of about (R_eff,dac - R_MH) x the
-  kick current during the decision, code dependent wherever a bit looks different at 0 and at 1. Equal source
-  impedance, at every code and over process, is what both nodes need.
+  has all of hb on MH: R_eff = R_MH. With the top plate's parasitic C_p to ground beside it, a current I pulled from
+  the top leaves it g^2 I R_eff below the ideal capacitive ramp (g = C_total / (C_total + C_p)) once each branch's
+  R_i C_i has passed (the impedance's expansion: `slope_pair/benches/dac.py`, notes above `KICK_TB`). The common kick
+  thus becomes a differential error of g^2 I (R_MH - R_eff,dac) during the decision, code dependent wherever a bit
+  looks different at 0 and at 1. Equal source impedance, at every code and over process, is what both nodes need.
   - Issue 8's switches: one sp_inv a bit (P 0.84/0.2 6.38 kOhm, N 0.42/0.15 2.85 kOhm) and MH 0.84/0.15 (1.24 kOhm)
-    give R_eff,dac = 2.12 kOhm at code 0 and 0.95 kOhm at code 255 against 1.24 kOhm; the converter decided wrongly
+    give R_eff,dac = 2.13 kOhm at code 0 and 0.95 kOhm at code 255 against 1.24 kOhm; the converter decided wrongly
     by one LSB (issue 15).
   - The cure: bits 5, 6 and 7 on one, two and four sp_drv in parallel (P 2.35/0.2 2.15 kOhm, N 0.5/0.15 2.38 kOhm
     each), so that R_i C_i is the same for the three bits and a bit looks nearly the same at 0 and at 1; bits 0..4
     keep sp_inv (33 Ohm of R_eff at code 0, 15 Ohm at 255). R_eff,dac = 7/64 of one sp_drv plus the small bits: 268
     Ohm at code 0, 275 Ohm at code 255. MH is nfet 4.5/0.15 in nine 0.5 um fingers, the drivers' nFET finger, so that
-    it tracks them over process: 264 Ohm. (Device resistances: ngspice op at tt, 27 C, |V_DS| = 50 mV, the schematic's
-    nrd/nrs, `build/runs/helper_dac/ron/ron.cir`.)
-  - Measured on the DAC and hold alone (helper deck `build/runs/helper_dac/kick/kick.py NETLIST TAG`, not in the
-    repository): after the sample (rst falls at 100 ns, trk at 110, hold rises at 120, the code at 170 ns, vin at the
-    code's level), an equal 72 fC is pulled from each top plate by a 1 / 9 / 1 ns trapezoid current source (7.2 uA;
-    about 60 mV on C_total + C_p), each plate loaded with the benches' 180 fF; the figure is the change of vdac -
-    vhold at the middle of the kick from just before it, over codes 0, 1, 31, 64, 127, 128, 191, 255 (divided by the
-    current, in brackets: the hold's source impedance less the DAC's, as the top plates see them):
+    it tracks them over process: 264 Ohm.
+  - Device resistances: the on-resistance bench (`cace/templates/dac_ron_tb.sch`, run by `python -m
+    slope_pair.benches.dac --kick` beside the kick bench): operating points at the corner, each bottom-plate net held
+    inside the DUT by an ideal source at |V_DS| = 50 mV, every bit set (its nFETs) and then every bit clear (its
+    pFETs), hb with MH on; R = 50 mV / I of each net's devices in parallel (bit 7: its four sp_drv), the schematic's
+    nrd/nrs. The figures above are its tt lines on the schematic (issue 15) and on issue 8's schematic (below); R_eff
+    from them is `r_eff` (worked in `tests/test_dac.py`).
+  - Measured on the DAC and hold alone: the kick bench (`cace/templates/dac_kick_tb.sch`, `python -m
+    slope_pair.benches.dac --kick [--dut NETLIST] [--corners ci]`, one ngspice run a corner looping over the codes,
+    about 1 s a code on the schematic). After the sample (rst falls at 100 ns, trk at 110, hold rises at 120, the
+    code at 170 ns, vin at the code's level), an equal 72 fC is pulled from each top plate by a 1 / 9 / 1 ns
+    trapezoid current source (7.2 uA; about 60 mV on C_total + C_p), each plate loaded with the benches' 180 fF; the
+    figure is the change of vdac - vhold at the middle of the kick from 1 ns before it, over codes 0, 1, 31, 64,
+    127, 128, 191, 255, and divided by the current (in brackets: the hold's source impedance less the DAC's, as the
+    top plates see them, g^2 included). The runner prints beside each code R_MH - R_eff,dac and g^2 times it from
+    the on-resistance bench's figures (not for an RC extraction, whose plate nets have no single node), and compares
+    the two where every branch has settled by the kick's middle (`kick_settled`: R_i C_i at most 0.65 ns), within
+    5 % of the formula's figure + 1 % of g^2 (R_MH + R_eff,dac) + 0.5 Ohm (the resistances' rise from the kick's
+    under 2 mV to the bench's 50 mV, 1.5-3.9 %, and its spread over the device kinds, under 0.5 %: `--kick --v-ds
+    0.002` against `--kick`; the derivation in the notes above `KICK_HAND_REL`):
 
     | view | tt | ss_cold | ff_hot |
     |---|---|---|---|
     | schematic, issue 8 | -4.27 .. +1.45 mV (-594 .. +202 Ohm) | -6.99 .. +1.16 mV (-971 .. +162) | -3.01 .. +1.52 mV (-418 .. +211) |
     | schematic, issue 15 | -0.09 .. +0.07 mV (-13 .. +10 Ohm) | -0.34 .. -0.10 mV (-47 .. -14) | -0.02 .. +0.21 mV (-3 .. +29) |
-    | C extraction, issue 8 layout | -3.62 .. +1.14 mV | -5.89 .. +0.88 mV | -2.53 .. +1.20 mV |
-    | C extraction, issue 15 layout | -0.11 .. -0.02 mV | -0.35 .. -0.05 mV | -0.05 .. +0.08 mV |
-    | RC extraction, issue 8 layout | -2.15 .. +2.91 mV (-298 .. +404 Ohm) | -4.27 .. +2.66 mV | -1.14 .. +2.96 mV |
+    | C extraction, issue 8 layout | -3.62 .. +1.14 mV (-503 .. +159 Ohm) | -5.89 .. +0.88 mV (-818 .. +122) | -2.53 .. +1.20 mV (-352 .. +167) |
+    | C extraction, issue 15 layout | -0.11 .. -0.02 mV (-16 .. -2 Ohm) | -0.35 .. -0.05 mV (-48 .. -7) | -0.05 .. +0.08 mV (-7 .. +12) |
+    | RC extraction, issue 8 layout | -2.15 .. +2.91 mV (-298 .. +404 Ohm) | -4.27 .. +2.66 mV (-593 .. +369) | -1.14 .. +2.96 mV (-158 .. +411) |
     | RC extraction, issue 15 layout | -0.03 .. +0.11 mV (-4 .. +15 Ohm) | -0.24 .. +0.01 mV (-33 .. +2) | +0.02 .. +0.21 mV (+3 .. +29) |
 
-    What is left is the pFETs' and nFETs' different tracking over process (ss_cold: the drivers' pFETs slower than
-    MH's nFETs, code 0 worst).
+    The runs (SP_JOBS=3, one ngspice thread each):
+    - issue 15: `python -m slope_pair.benches.dac --kick` (the schematic, netlisted into the run folder); the
+      extractions by the flow, `python -c "from slope_pair.flow import BlockViews; v = BlockViews('dac',
+      'dac_readme/views'); print(v.pex('c'), v.pex('rc'))"`, then `--kick --dut
+      build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice` and `... dac_sh.pex_rc.spice` (the RC extraction
+      about 50 s a corner).
+    - issue 8: the tree at git commit e7c9676 (issue 8's last, before the cure) written out with `mkdir -p
+      build/runs/dac_readme/e7c9676 && git archive e7c9676 | tar -x -C build/runs/dac_readme/e7c9676`; in it, its own
+      flow built the schematic netlist and both extractions (`cd build/runs/dac_readme/e7c9676 &&
+      ../../../venv/bin/python -c "from slope_pair.flow import BlockViews; v = BlockViews('dac', 'kick');
+      print(v.schematic_netlist(False), v.pex('c'), v.pex('rc'))"`; the extraction code, `slope_pair/signoff`, is
+      the same in both trees); then this tree's `--kick --dut
+      build/runs/dac_readme/e7c9676/build/runs/kick/schematic/dac_sh.spice`, `.../none/pex/dac_sh.pex_c.spice` and
+      `.../none/pex/dac_sh.pex_rc.spice` (the DUT symbol's pins are the same in both trees).
+
+    Issue 15's rows agree with the formula on the measured resistances within 2.0 Ohm on the schematic (ss_cold, code
+    0: -47.5 against -49.5 Ohm) and 1.9 Ohm on the C extraction (ss_cold, code 0: -48.3 against -50.2; nearest its
+    tolerance ff_hot, code 31: 11.7 against 13.6, tolerance 3.9), every code and CI corner. Issue 8's rows are not
+    compared: bit 7 on one sp_inv (6.4 kOhm x 0.50 pF = 3.2 ns at tt) has not settled by the kick's middle, and the
+    bench's figure is 67-98 % of the formula's (codes where the formula gives more than 50 Ohm). What is left after the
+    cure is the pFETs' and nFETs' different tracking over process (ss_cold: the drivers' pFETs slower than MH's nFETs,
+    680 against 633 Ohm for bit 7's four, code 0 worst). `pytest tests/test_dac.py` runs the kick bench at tt on the
+    schematic and again with MH at four fingers instead of nine (595 Ohm: +217 .. +240 Ohm measured against the
+    formula's +224 .. +247), each code within the tolerance, 9-12 s for both on 2 cores; the formula with g^2 left
+    out, or a factor of 2 on either side, fails there (planted in the quick tests).
   - The layout counts as much: the wiring and contacts between a driver and its units add to its resistance with the
-    same weight, and the hold's hb counts fully. Issue 8's layout put 200-300 Ohm more on the hold's side than on the
-    DAC's (the table: -594 .. +202 Ohm on the schematic, -298 .. +404 Ohm with the RC extraction, tt): in its RC
-    extraction MH's source terminal reached the VSS pin through 619 Ohm (the n row's li1 tap strip, 12.8 Ohm/sq,
-    carried it to the row's one tap connection) and hb ran on a 0.14 um trunk and a 30 um channel track (DC solves of
-    the extracted resistor network, `build/runs/helper_dac/wire/`); a source or drain terminal itself (diffusion contacts and their li1 strip) is about 235 Ohm on
-    each 0.5 um nFET finger and 180 Ohm on each 2.35 um pFET (Magic's RC extraction): the same finger on both sides
-    for the nFETs. The switch strip now puts bit 7's drivers and MH's fingers beside the trunks, hb and bb7 on wide
-    trunks and tracks, every source on a met2 supply track and VDD on a 0.6 um line above the blocks (section
-    "Layout"). A DC solve of the RC extraction (each unit sinking its share, the drivers' drain terminals at 0 V) gives
-    hb 55 Ohm (issue 8's layout: 204) and bb7 90 / 78 Ohm through its nFETs / pFETs (321 / 436), from the drivers'
-    terminals to the units' mean, terminals included (`build/runs/helper_dac/wire/wire_r.py PEX_RC_NETLIST`).
+    same weight, and the hold's hb counts fully. The RC extraction of issue 8's layout moved every code's figure by
+    +194 .. +348 Ohm against its C extraction (the two runs' lines, code by code, at the three corners): resistance
+    on the hold's side. There MH's source reached the VSS pin along the n row's li1 tap strip to the row's one tap
+    connection, and hb ran on a minimum-width (0.14 um) trunk and channel track to its units. The nFET fingers on
+    both sides are the same 0.5 um finger, so their terminals' own resistance matches. The switch strip now puts bit
+    7's drivers and MH's fingers beside the trunks, hb and bb7 on wide trunks and tracks, every source on a met2
+    supply track and VDD on a 0.6 um line above the blocks (section "Layout"); its RC extraction moves the figures
+    by +9 .. +17 Ohm against its C extraction.
   - What stays: the differential part of the kick appears when the latch has decided and returns when the pair resets
     (the nodes float and the gate charge depends only on the terminal voltages; no gate leakage in the models); an
     unequal reset state between decisions (the comparator's threshold memory, about 20 uV at ff_hot) can remain.
     Issue 15's converter co-simulation (schematic) checked the decisions with the comparator on these nodes; it was
     not rerun for this layout.
-  - Cost: the drivers' own charge (section "Switching energy": +44 / +33 / +95 fJ a conversion on the schematic) and
-    the idle current (operating point, rst = trk = 1, hold = cal = 0, d = 0, gmin 1e-15 and 1e-18 alike, the reduced
-    kit library; `build/runs/helper_dac/static/run_static.py`): from VDD 0.439 -> 0.468 nA at ff_hot (ff, 85 C, 1.98
-    V) for vin at 0, VDD/2 and VDD alike; from vin 0.035 -> 0.046 nA at vin = VDD (MH's off leakage); 0.2 pA at
-    ss_cold before and after.
+  - Cost: the drivers' own charge (section "Switching energy": +44 / +35 / +94 fJ a conversion on the schematic,
+    tt / ss_cold / ff_hot) and the wider devices' off leakage in the idle state (not measured in the repository: no
+    bench or row holds the DAC's static current).
 
 ### Settling
 
@@ -443,36 +483,39 @@ the model without the drivers' charge, and `meas integ` against the trapezoid at
 without moving any tolerance; one check was added.
 
 **The largest time step: 1 ns (was 20 ns; `ENERGY_NUMERICS`).** Bit 7's plates now settle in a fraction of a ns; at a
-20 ns largest step the trapezoidal rule left i(vdd) alternating from point to point after bit 7's edges (about
-0.5 uA, extracted tt), and ngspice's `meas integ` (Simpson's rule on the points) and the trapezoid of the written
-current parted by up to 6.4 fC (6 of 17 transients past 0.2 % + 2 fC). The energy bench at each largest step, both
-views, the CI corners, 17 transients each (`build/runs/helper_energy/energy_tmax.py VIEW CORNER TMAX`; "residual" is
-each code's energy less the baseline and the capacitors' model, compared with the same code's at 0.5 ns):
+20 ns largest step the trapezoidal rule left i(vdd) alternating from point to point after bit 7's edges, and ngspice's
+`meas integ` (Simpson's rule on the points) and the trapezoid of the written current parted by up to 6.7 fC (at 20
+ns, 8 of the 102 transients below past 0.2 % + 2 fC). The energy bench at each largest step, both views, the CI
+corners, 17 transients each: `python -m slope_pair.benches.dac --energy --max-step S` on the schematic and with `--dut
+build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice --view extracted` (the C extraction of section "Kickback"),
+S = 20, 10, 5, 2.5, 1 and 0.5 ns, SP_JOBS=3, the drivers bench at its own 0.5 ns in every run; "residual" is each
+code's energy less the baseline, the capacitors' model and the drivers' term, the 96 code lines of the six runs:
 
-| largest step | integ − trapezoid, worst of 102 transients | figure, schematic tt / ss_cold / ff_hot | figure, extracted tt / ss_cold / ff_hot | residual against the 0.5 ns run, worst code | a run |
+| largest step | integ − trapezoid, worst of 102 transients (within 0.2 % + 2 fC) | figure, schematic tt / ss_cold / ff_hot | figure, extracted tt / ss_cold / ff_hot | residual, 96 code lines | the energy bench, a run |
 |---|---|---|---|---|---|
-| 20 ns | 6.43 fC | 2.2071 / 1.7839 / 2.7773 pJ | 3.5389 / 2.8623 / 4.3505 pJ | 11.9 fJ | 5-8 s |
-| 10 ns | 5.99 fC | 2.2043 / 1.7822 / 2.7743 | 3.5283 / 2.8603 / 4.3514 | 10.7 fJ | 6-8 s |
-| 5 ns | 1.65 fC | 2.2079 / 1.7825 / 2.7776 | 3.5344 / 2.8637 / 4.3499 | 4.4 fJ | 6-8 s |
-| 2.5 ns | 0.59 fC | 2.2077 / 1.7828 / 2.7808 | 3.5342 / 2.8626 / 4.3507 | 1.9 fJ | 6-9 s |
-| **1 ns** | 0.96 fC | 2.2082 / 1.7830 / 2.7782 | 3.5343 / 2.8629 / 4.3503 | 3.4 fJ | 9-12 s |
-| 0.5 ns | 0.30 fC | 2.2081 / 1.7828 / 2.7799 | 3.5342 / 2.8628 / 4.3507 | | 13-17 s |
+| 20 ns | -6.65 fC (94 of 102) | 2.2071 / 1.7839 / 2.7773 pJ | 3.5395 / 2.8623 / 4.3510 pJ | -3.8 .. +14.6 fJ | 6-9 s |
+| 10 ns | +5.99 fC (100) | 2.2043 / 1.7822 / 2.7743 | 3.5285 / 2.8602 / 4.3495 | -10.6 .. +3.1 fJ | 6-9 s |
+| 5 ns | -1.56 fC (102) | 2.2079 / 1.7825 / 2.7776 | 3.5344 / 2.8636 / 4.3500 | -1.3 .. +2.6 fJ | 6-10 s |
+| 2.5 ns | +0.59 fC (102) | 2.2077 / 1.7828 / 2.7808 | 3.5343 / 2.8627 / 4.3507 | -1.1 .. +5.0 fJ | 7-12 s |
+| **1 ns** | +0.96 fC (102) | 2.2082 / 1.7830 / 2.7782 | 3.5344 / 2.8629 / 4.3504 | -1.6 .. +4.7 fJ | 9-12 s |
+| 0.5 ns | +0.35 fC (102) | 2.2081 / 1.7828 / 2.7799 | 3.5342 / 2.8628 / 4.3508 | -0.5 .. +4.1 fJ | 14-20 s |
 
-At 1 ns the integration stays a factor 2 inside its 2 fC, and the figure is within 1.7 fJ (0.06 %, schematic ff_hot;
-0.1-0.5 fJ elsewhere) of the 0.5 ns figure; the 2-3 fJ floor of the per-code residual at schematic ff_hot is the
-drivers' crowbar charge's sensitivity to the step. 2.5 ns did as well on these runs; 1 ns, the bench's edge time,
-leaves a margin for faster drivers at 3 s a run. The rows move by at most 0.13 % against 20 ns (extracted tt 3.539 →
-3.534 pJ). The CACE datasheet carries the new step (`python -m slope_pair.benches.dac --write-cace`).
+At 1 ns the integration stays a factor 2 inside its 2 fC, the figure is within 1.7 fJ (0.06 %, schematic ff_hot;
+0.1-0.4 fJ elsewhere) of the 0.5 ns figure, and the residual is as small as at 0.5 ns; at 10 and 20 ns it reaches
+-10.6 and +14.6 fJ. 2.5 ns did as well on these runs; 1 ns, the bench's edge time, leaves a margin for faster drivers
+at a few seconds more a run. The rows move by at most 0.14 % against 20 ns (extracted tt 3.5395 → 3.5344 pJ). The CACE
+datasheet carries the new step (`python -m slope_pair.benches.dac --write-cace`).
 
 **The drivers' own charge in the model.** The energy's model was the netlist's capacitors (`CapNetwork` on
 `netlist_capacitors`) plus the baseline transient; what it did not hold is the bit drivers' own charge (gate overlap,
-junction and crowbar charge), 77-79 / 60-61 / 172-188 fJ a conversion with issue 15's drivers (schematic, tt / ss_cold
-/ ff_hot, energy bench at 1 ns), past 5 % of the model at code 248 at tt and ss_cold and at every code at ff_hot, and code dependent at
-ff_hot (16 fJ over the code set against the spread's 12.7 fJ). Every bit is set once and cleared once in every
-conversion, so priced per toggle the drivers' charge is the same for every code; the code dependence is the closing
-clear, where a code's 1 bits clear together: the top plate follows them, each driver sees another load and its
-crowbar charge changes (schematic ff_hot: code 248's closing clear 158.1 fJ of drivers' charge against 142.0 fJ for
-its five bits cleared one at a time; at tt -1.7 fJ, extracted tt -4.9 fJ).
+junction and crowbar charge): the energy bench's residual without the drivers' term is +76.8 .. +78.8 / +59.8 ..
++61.2 / +171.5 .. +187.7 fJ a conversion with issue 15's drivers (schematic, tt / ss_cold / ff_hot, energy bench at
+1 ns), past 5 % of the capacitors' model at code 248 at tt and at every code at ff_hot, and code dependent at ff_hot
+(the drivers' term 170.1-186.2 fJ, 16 fJ over the code set against the spread's 12.7 fJ). Every bit is set once and
+cleared once in every conversion, so priced per toggle the drivers' charge is the same for every code; the code
+dependence is the closing clear, where a code's 1 bits clear together: the top plate follows them, each driver sees
+another load and its crowbar charge changes (schematic ff_hot: code 248's closing clear 158.1 fJ of drivers' charge
+against 142.0 fJ for its five bits cleared one at a time; at tt -1.7 fJ, extracted tt -4.9 fJ).
 
 The drivers bench (`cace/templates/dac_drivers_tb.sch`, `drivers_bench`, a fourth job a corner in `measure_dac`, 2-3 s
 at a 0.5 ns largest step) measures it in a separate simulation on a separate netlist (`driver_netlist`): the view's
@@ -485,19 +528,21 @@ plates' remaining capacitance fitted to the run's own MSB step), is the transist
 event. The model of a code is then the capacitors' model + the baseline + each event of its conversion priced by its
 kind (`drivers_energy`). It shares with the code-by-code lines it checks neither their netlist's capacitors nor their
 stimulus; the capacitors enter only as the drivers' load: with every capacitor the model reads doubled / halved
-(inserted and subtracted alike, `build/runs/helper_energy/drv_load.py VIEW CORNER K`) the drivers' term moved by -7 /
-+9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot), +4 / -4 % (schematic tt), where the capacitors' own charge
-moves by 100 %. With the extracted couplings to the inputs d* and between bottom plates lumped to VSS instead, the
-drivers' term came out 5-13 fJ high on the extracted view (`build/runs/helper_energy/drv_proto.py`, a first form).
+(inserted and subtracted alike: `--energy --cap-scale 2` and `--cap-scale 0.5`, the drivers' term's mean over the code
+set against `--cap-scale 1`) the drivers' term moved by -7 / +9 % (schematic ff_hot), -15 / +17 % (extracted ff_hot),
++4 / -4 % (schematic tt), where the capacitors' own charge moves by 100 %. The extracted couplings from the bottom
+plates to the inputs d* and between bottom plates load the drivers too, so they are inserted between those nets,
+not lumped to VSS.
 
-The drivers' charge of each kind of event, fJ (charge x VDD), bit 7 .. bit 0 (`make signoff BLOCK=dac`'s drivers
-runs, re-read by `build/runs/helper_energy/drv_table.py DUT RUN_DIR CORNER`):
+The drivers' charge of each kind of event, fJ (charge x VDD), bit 7 .. bit 0 (`python -m slope_pair.benches.dac
+--energy` on the schematic and `--energy --dut build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice --view
+extracted`, the drivers bench's lines):
 
 | view | corner | set alone | cleared alone | closing groups against their bits' single clears | drivers' term a conversion |
 |---|---|---|---|---|---|
 | schematic | tt | -14.11 / -6.61 / -3.11 / -0.88 / -1.07 / -1.28 / -1.36 / -1.38 | 46.58 / 23.27 / 11.68 / 5.11 / 5.14 / 5.17 / 5.21 / 5.31 | -1.68 .. 0.00 | 76.0-77.7 fJ |
 | schematic | ss_cold | -8.36 / -3.73 / -1.77 / -0.48 / -0.66 / -0.82 / -0.98 / -1.10 | 34.12 / 17.12 / 8.59 / 3.85 / 3.88 / 3.85 / 3.81 / 3.78 | -1.23 .. 0.00 | 59.9-61.1 fJ |
-| schematic | ff_hot | -5.58 / -4.05 / -2.28 / 0.19 / 0.68 / 1.39 / 2.31 / 3.24 | 72.70 / 35.01 / 17.16 / 8.18 / 8.95 / 9.85 / 10.74 / 11.66 | +0.18 .. +16.09 | 170.2-186.2 fJ |
+| schematic | ff_hot | -5.58 / -4.05 / -2.28 / 0.19 / 0.68 / 1.39 / 2.31 / 3.24 | 72.70 / 35.01 / 17.16 / 8.18 / 8.95 / 9.85 / 10.74 / 11.66 | +0.18 .. +16.09 | 170.1-186.2 fJ |
 | extracted | tt | -13.92 / -6.72 / -3.39 / -1.04 / -1.30 / -1.42 / -1.51 / -1.76 | 45.96 / 22.79 / 11.22 / 4.58 / 4.47 / 4.48 / 4.48 / 4.25 | -4.89 .. -0.20 | 66.3-71.2 fJ |
 | extracted | ss_cold | -7.86 / -3.75 / -1.82 / -0.52 / -0.71 / -0.80 / -0.85 / -1.01 | 34.02 / 16.83 / 8.37 / 3.60 / 3.53 / 3.51 / 3.50 / 3.36 | -3.00 .. -0.11 | 56.4-59.4 fJ |
 | extracted | ff_hot | -8.84 / -5.53 / -3.21 / -0.52 / -0.57 / -0.33 / -0.25 / 0.02 | 68.84 / 33.15 / 16.08 / 6.92 / 7.11 / 7.61 / 7.76 / 8.00 | -1.29 .. +5.86 | 135.0-142.1 fJ |
@@ -506,30 +551,29 @@ A set draws little or returns charge (the pFETs' gate overlap gives charge back 
 output falls before much crowbar current flows); a clear draws the crowbar charge of the pull-up and the pull-down
 while the input falls, most on bit 7's four sp_drv. Rising and falling are priced separately.
 
-The energy bench against its model with the drivers' term (`make signoff BLOCK=dac`'s energy and drivers runs,
-re-read by `build/runs/helper_energy/resid_table.py DUT ROOT CORNER`; the 16 codes; the tolerances, unchanged: 5 % of
-the capacitors' model, a spread of 0.5 % of its mean):
+The energy bench against its model with the drivers' term (the same two runs, their residual lines; the 16 codes; the
+tolerances, unchanged: 5 % of the capacitors' model, a spread of 0.5 % of its mean):
 
 | view | corner | residual (bench - baseline - capacitors - drivers) | spread (tolerance) | worst against the capacitors' model / the drivers' term | drivers' term against the model |
 |---|---|---|---|---|---|
 | schematic | tt | -0.08 .. +1.59 fJ | 1.67 fJ (10.5) | 0.11 % / 2.1 % | 3.3-5.1 % |
 | schematic | ss_cold | -0.18 .. +0.71 fJ | 0.89 fJ (8.5) | 0.05 % / 1.2 % | 3.2-5.0 % |
 | schematic | ff_hot | +0.26 .. +4.70 fJ | 4.44 fJ (12.7) | 0.24 % / 2.6 % | 6.1-10.3 % |
-| extracted | tt | -0.45 .. +0.43 fJ | 0.88 fJ (17.0) | 0.01 % / 0.6 % | 1.9-2.5 % |
-| extracted | ss_cold | -0.96 .. +0.40 fJ | 1.36 fJ (13.7) | 0.04 % / 1.7 % | 2.0-2.6 % |
-| extracted | ff_hot | -0.42 .. +1.56 fJ | 1.98 fJ (20.5) | 0.05 % / 1.1 % | 3.1-4.4 % |
+| extracted | tt | -0.49 .. +0.51 fJ | 1.00 fJ (17.0) | 0.02 % / 0.7 % | 1.9-2.5 % |
+| extracted | ss_cold | -1.58 .. +0.36 fJ | 1.94 fJ (13.7) | 0.07 % / 2.7 % | 2.0-2.6 % |
+| extracted | ff_hot | -0.41 .. +1.50 fJ | 1.91 fJ (20.5) | 0.05 % / 1.1 % | 3.1-4.4 % |
 
-Two runs of `SP_JOBS=4 build/venv/bin/python -m pytest tests/test_dac.py -q -s` (their own extraction) printed the same
-schematic residuals and extracted ones within 0.9 fJ of these (worst: extracted ss_cold, -1.82 fJ, 3.2 % of the
-drivers' term).
+Every check of `energy_checks` agrees in both runs (the runs print them). The sign-off (`make signoff BLOCK=dac`) runs
+the same two benches in its suite on its own extraction; [datasheet.md](datasheet.md) holds their means per corner
+and view.
 
 **The added check.** The drivers' term is 1.9-5.1 % of the model except at ff_hot on the schematic, so the 5 % alone
 would pass the term doubled, halved or left out there. `ENERGY_DRIVERS_REL` (new): each code's residual within 25 % of
-its drivers' term plus VDD x 2 fC (the integration's floor); measured at most 3.2 %. `tests/test_dac.py` plants the
-term left out, doubled, halved and of the wrong sign at both sizes (7-11 % and 3-4.6 % of the model) and each fails;
-the codes reversed and the closing groups priced as single clears fail the spread; each tolerance is planted just
-inside and just past; the bench's events, windows, the netlist transform and the pricing are checked on planted
-numbers.
+its drivers' term plus VDD x 2 fC (the integration's floor); measured at most 2.7 % (the table above).
+`tests/test_dac.py` plants the term left out, doubled, halved and of the wrong sign at both sizes (7-11 % and 3-4.6 %
+of the model) and each fails; the codes reversed and the closing groups priced as single clears fail the spread; each
+tolerance is planted just inside and just past; the bench's events, windows, the netlist transform and the pricing
+are checked on planted numbers.
 
 ## Sign-off (CI form, `make signoff BLOCK=dac`; schematic → extracted)
 
@@ -579,7 +623,7 @@ issue 8 | issue 15:
 
 Energy: +2.1 / +2.0 / +3.5 % on the schematic (the drivers' own charge, section "Switching energy"), +0.8 / +0.9 /
 +1.6 % extracted (the switch strip's wiring changed too; not split further); the bench's step (20 → 1 ns) moves these
-figures by at most 0.13 % (section "The energy: numerics and the drivers' own charge"). Second methods: 81 of 81
+figures by at most 0.14 % (section "The energy: numerics and the drivers' own charge"). Second methods: 81 of 81
 agree on each view (78 before: the drivers' check is new). Settling: bit 7
 no longer hangs on one 0.84 um pFET: 6.1 / 5.7 / 5.4 times faster on the schematic, 4.9 / 4.7 / 5.2 times extracted.
 The Monte Carlo figures (dnl, inl) draw per device instance, and the drivers and MH's fingers add instances, so the
@@ -611,17 +655,19 @@ draws are other chips than issue 8's; the nominal DNL / INL (no mismatch) are th
   bench's largest step 1 ns, the drivers' own charge measured by the drivers bench and priced per event in the model;
   `datasheet.md` and `layout.png` regenerated by `SP_JOBS=4 make signoff BLOCK=dac`). What stays open there:
   - `ENERGY_DRIVERS_REL` (25 % of the drivers' term + VDD x 2 fC) is a check added with it, so that the drivers' term
-    doubled or left out fails where the 5 % would not (tt, ss_cold, the extracted view); the lead's to keep or drop.
+    doubled or left out fails where the 5 % would not (tt, ss_cold, the extracted view); whether it stays is open.
   - The drivers bench measures the closing groups of the energy code set only (`closing_groups`); another code set or
     a conversion with other multi-bit events (the skip) needs them measured (`drivers_energy` refuses an event of a
     kind not measured).
-  - Not in the model: the drivers' static current while a bit is set against while it is clear (the baseline holds
-    every bit clear): 0.07-0.27 nA more a bit while set at ff_hot (drivers alone with ideal loads,
-    `build/runs/helper_energy/drv_exp.py VIEW CORNER 1 1e-9 TAG`), about 1 fJ at code 248, less at tt and ss_cold.
+  - Not in the model: the drivers' static current while a bit is set against while it is clear (the baseline and the
+    drivers bench's quiet current, 0.034 / 0.032 / 0.194 nA on the schematic at tt / ss_cold / ff_hot, `--energy`,
+    hold every bit clear). The difference, the drivers' leakage with a bit set, is not measured in the repository.
   - The drivers bench runs the same simulator and device models as the energy bench; it is independent of its
     netlist's capacitors and stimulus, not of the transistor models.
-- **The kickback check is a helper deck, not part of the suite** (`build/runs/helper_dac/kick/kick.py`); the
-  converter's co-simulation of issue 15 was not rerun on the new layout.
+- **The kickback bench is a tool, not a spec row** (`python -m slope_pair.benches.dac --kick`, section "Kickback";
+  `pytest tests/test_dac.py` runs it at tt on the schematic against the hand formula); the converter's co-simulation
+  of issue 15 was not rerun on the new layout.
 - **Process tracking:** the drivers' pFETs and MH's nFETs do not track exactly: the top plates' source-impedance
-  mismatch is -47 Ohm at ss_cold, code 0, on the schematic (-0.34 mV with the helper's kick), +29 Ohm at ff_hot.
+  mismatch is -47 Ohm at ss_cold, code 0, on the schematic (-0.34 mV with the kick bench's 72 fC), +29 Ohm at ff_hot
+  (code 31; section "Kickback").
 

@@ -20,7 +20,7 @@ Where the area goes (attempt 3): the array with its dummy ring and met3 shields 
 4.8 um x 52.9 um = 250 um2; the strip above it (top shield, channel, switch blocks, VDD over them) 17.3 um x 105.8 um
 = 1830 um2, of which the two switch blocks themselves use 17.1 x 9.7 + 7.1 x 10.6 = 240 um2.
 
-What 6000 um2 would take (not tried, for the lead to weigh):
+What 6000 um2 would take (not tried):
 - the strip above the array at most about 6.5 um high with the trunks where they are, or the switch blocks beside
   the array within about 6 um of width in all: neither fits the two-row blocks of layout_lib.tcl (9.7 and 10.6 um on
   their short side). A one-block strip across the full array width (every switch in one n row and one p row, the
@@ -28,7 +28,7 @@ What 6000 um2 would take (not tried, for the lead to weigh):
   7 to 8 um high, it would give roughly 105.8 x 62 = 6560 um2.
 - The dummy ring is 100 units (about 780 um2); the top and bottom dummy rows alone are 2 x 2.73 x 101 = 550 um2.
   Dropping them would need the schematic's CDUM[99:0] changed and a measurement that the edge rows' units still
-  match (dac.dnl), so it is the bench helper's and the lead's call, not a layout change alone.
+  match (dac.dnl): a schematic and bench change, not a layout change alone.
 - The vertical pitch 2.73 um is capm 1.25 + 2 x 0.14 + 1.2 um (capm.2b between plates): nothing left there. Pairing
   the rows' via2 margins instead of the columns' gives the same 4.4 % (the margin moves from x to y).
 
