@@ -731,7 +731,7 @@ def notes(results: dict) -> str:
                 f" mV, the DAC's g {fig.g:.4f}); {len(run.decisions)} decisions; worst wrong-decision margin "
                 f"{run.margin():.4f} LSB" + (f" (conversion {worst.j}, clock {worst.k}, word {worst.word}, half "
                                              f"{worst.half(run.vth)})" if worst is not None else "")
-                + f"; {run.time_reversals} time reversals of the co-simulation (TIME_REVERSAL)")
+                + f"; time reversals of the co-simulation (TIME_REVERSAL): {run.time_reversals}")
         lines.append("")
     return "\n".join(lines)
 

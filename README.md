@@ -149,6 +149,7 @@ compared with the figure rebuilt from the second method's own numbers by separat
 | SAR logic: agreement with the model | codes, steps, skipped bits and calibration codes compared item by item (10^4 conversions) | planted results one LSB, one step, one skipped bit or one trim code off, a hang, a protocol violation or a missing end must each fail the comparison; four mutants must fail it |
 | SAR logic: setup and hold slack | OpenSTA's worst slack summary per corner | the worst paths rebuilt line by line (arrival, required, capture edge, check kind, uncertainty sign) within 10 fs; the slow corner's critical path arrives later than the fast corner's |
 | SAR logic: static current | operating point of the whole macro from the kit's cell transistor netlists (low gmin, checked against a second gmin) | every cell type's own leakage in the same input state, cell by cell, summed over the instances; the Liberty's figure printed beside it |
+| DAC: the top plates' source-impedance difference an equal common-mode charge sees (the kickback cure's figure; `python -m slope_pair.benches.dac --kick`, not a row) | the kick bench: vdac - vhold's change while a current pulls 72 fC from each top plate, over the current | the hand formula g^2 (R_MH - sum_i R_i (C_i/C_total)^2) from each switch's on-resistance measured by its own bench |
 | converter: every decision (half, trial word, dv, outputs) and the wrong-decision margin | the conversion bench's `meas` at each comparator clock (ngspice, also CACE's row) | the written waveform read again in Python (edges by crossing, values interpolated): the same decisions, the margin rebuilt; the bench's summary against its rows |
 | converter: each code | the bench, read as `valid` falls | the waveform's code word; the code against its own decisions bit by bit (the logic and the analog side tell one story); the behavioural view of the same chip (the DAC's levels, the halves' offsets at the trim codes found), row sar.model_code_agreement |
 

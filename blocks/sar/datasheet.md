@@ -10,9 +10,9 @@ Limit <= 0.1 LSB (brief: (derived) adc.dnl's +-0.5 LSB less the DAC's half); sta
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.04604 LSB ok | 0.04416 LSB ok |
-| ss_cold | 0.03996 LSB ok | 0.06065 LSB ok |
-| ff_hot | 0.05417 LSB ok | 0.04263 LSB ok |
+| tt | 0.04604 LSB ok | 0.04418 LSB ok |
+| ss_cold | 0.03996 LSB ok | 0.06066 LSB ok |
+| ff_hot | 0.05417 LSB ok | 0.04265 LSB ok |
 
 ### sar.model_code_agreement (stretch): largest difference between a code of the converter at transistor level and the behavioural view's code for the same chip (its DAC's settled levels, its halves' offsets at the trim codes the logic found), 24-input table
 
@@ -103,9 +103,9 @@ Each code against the behavioural view of the same chip (`same_chip`: the DAC's 
 | ff_hot | 128.500 | 128 | 128 | 128 |
 | ff_hot | 128.750 | 128 | 128 | 128 |
 
-- schematic/tt: trim codes found n 31, p 31; 192 decisions; worst wrong-decision margin 0.0460 LSB (conversion 5, clock 8, word 87, half n)
-- schematic/ss_cold: trim codes found n 31, p 31; 192 decisions; worst wrong-decision margin 0.0400 LSB (conversion 5, clock 8, word 87, half n)
-- schematic/ff_hot: trim codes found n 31, p 31; 192 decisions; worst wrong-decision margin 0.0542 LSB (conversion 5, clock 8, word 87, half n)
+- schematic/tt: trim codes found n 31, p 31 (the model's offsets there +0.393 / +0.261 mV, the DAC's g 0.8463); 192 decisions; worst wrong-decision margin 0.0460 LSB (conversion 5, clock 8, word 87, half n); time reversals of the co-simulation (TIME_REVERSAL): 1
+- schematic/ss_cold: trim codes found n 31, p 31 (the model's offsets there +0.165 / +0.411 mV, the DAC's g 0.8462); 192 decisions; worst wrong-decision margin 0.0400 LSB (conversion 5, clock 8, word 87, half n); time reversals of the co-simulation (TIME_REVERSAL): 3
+- schematic/ff_hot: trim codes found n 31, p 31 (the model's offsets there +0.399 / +0.217 mV, the DAC's g 0.8464); 192 decisions; worst wrong-decision margin 0.0542 LSB (conversion 5, clock 8, word 87, half n); time reversals of the co-simulation (TIME_REVERSAL): 0
 
 | corner (extracted) | vin / LSB | code | model | ideal |
 |---|---|---|---|---|
@@ -182,9 +182,9 @@ Each code against the behavioural view of the same chip (`same_chip`: the DAC's 
 | ff_hot | 128.500 | 128 | 128 | 128 |
 | ff_hot | 128.750 | 128 | 128 | 128 |
 
-- extracted/tt: trim codes found n 31, p 30; 192 decisions; worst wrong-decision margin 0.0442 LSB (conversion 15, clock 8, word 251, half p)
-- extracted/ss_cold: trim codes found n 31, p 29; 192 decisions; worst wrong-decision margin 0.0606 LSB (conversion 2, clock 7, word 38, half n)
-- extracted/ff_hot: trim codes found n 31, p 30; 192 decisions; worst wrong-decision margin 0.0426 LSB (conversion 15, clock 8, word 251, half p)
+- extracted/tt: trim codes found n 31, p 30 (the model's offsets there +0.144 / +0.203 mV, the DAC's g 0.8109); 192 decisions; worst wrong-decision margin 0.0442 LSB (conversion 15, clock 8, word 251, half p); time reversals of the co-simulation (TIME_REVERSAL): 0
+- extracted/ss_cold: trim codes found n 31, p 29 (the model's offsets there +0.067 / +0.340 mV, the DAC's g 0.8108); 192 decisions; worst wrong-decision margin 0.0607 LSB (conversion 2, clock 7, word 38, half n); time reversals of the co-simulation (TIME_REVERSAL): 6
+- extracted/ff_hot: trim codes found n 31, p 30 (the model's offsets there +0.144 / +0.106 mV, the DAC's g 0.8110); 192 decisions; worst wrong-decision margin 0.0427 LSB (conversion 15, clock 8, word 251, half p); time reversals of the co-simulation (TIME_REVERSAL): 0
 
 ## Sign-off
 
