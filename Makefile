@@ -41,9 +41,9 @@ cace-dac: setup
 		-j 2 --run-path ../../../build/cace/dac/runs_full
 
 # The converter's whole CACE datasheet on the schematic (its conversion bench at every CI corner); the logic's image is
-# built first (CACE cannot compile it). CI runs its tt parameter.
+# built and put in the run path first (CACE cannot compile it). CI runs its tt parameter.
 cace-sar: setup
-	$(PYTHON) -c "from slope_pair.benches.sar import logic_image; logic_image()"
+	$(PYTHON) -c "from slope_pair.benches.sar import cace_image; cace_image('build/cace/sar/runs_full')"
 	cd blocks/sar/cace && ../../../$(PYTHON) -m cace sar_adc.yaml -s schematic --no-progress-bar --no-plot \
 		-j 2 --run-path ../../../build/cace/sar/runs_full
 

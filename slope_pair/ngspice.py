@@ -18,7 +18,8 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 # Log lines that mean the run did not do what the deck asked, even when ngspice exits 0.
 FATAL = re.compile(
     r"(Timestep too small|simulation\(s\) aborted|no such vector|Error: |error: |could not find a valid modelname"
-    r"|unknown subckt|Unknown model|singular matrix|is not a valid|MIF-ERROR|Fatal error)",
+    r"|unknown subckt|Unknown model|singular matrix|is not a valid|MIF-ERROR|Fatal error"
+    r"|Unable to open input file)",  # a co-simulated logic's image (d_cosim) that did not load: the logic never runs
     re.IGNORECASE,
 )
 PLACEHOLDER = re.compile(r"CACE\{([A-Za-z_][A-Za-z0-9_]*)(?:\|([^}]*))?\}")

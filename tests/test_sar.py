@@ -140,7 +140,7 @@ def test_bench_values_come_from_the_spec_and_refuse_bad_inputs():
     assert float(v["f_clk"]) == pytest.approx(1 / SPEC.raw["digital_flow"]["clock"]["period"], rel=1e-12)
     assert float(v["t_look"]) == SPEC.rows["sar.wrong_decision_margin"].conditions["t_look"]
     assert v["inputs"].split() == ["5.12", "128.1"] and v["kinds"] == "1 0" and v["skip"] == 1
-    assert (Path(v["root"]) / v["logic_vvp"]).resolve() == S.LOGIC_VVP.resolve()
+    assert v["logic_vvp"] == S.RUN_IMAGE == v["logic_vvp"].lower()  # ngspice lowercases the .model line
     for bad in ([], [float("nan")], [256.0], [-0.1]):
         with pytest.raises(SlopePairError, match="levels in 0"):
             S.bench_values(TT, bad, spec=SPEC)
@@ -174,13 +174,14 @@ def test_cace_limits_corners_and_placeholders():
     row = SPEC.rows["sar.wrong_decision_margin"]
     template = S.CONVERT_TB.read_text()
     used = set(re.findall(r"CACE\\\{([A-Za-z_][A-Za-z0-9_]*)\\\}", template))
-    reserved = {"PDK_ROOT", "PDK", "DUT_path", "simpath", "filename", "N", "root"}
+    reserved = {"PDK_ROOT", "PDK", "DUT_path", "simpath", "filename", "N"}
     names = set()
     for name, param in sheet["parameters"].items():
         corner = SPEC.corners[name.split("_", 1)[1]]
         cond = {k: str(v["typical"]) for k, v in param["conditions"].items()}
         assert cond["corner"] == corner.process and float(cond["vdd"]) == corner.vdd
         assert float(cond["temperature"]) == corner.temp
+        assert cond["logic_vvp"] == S.CACE_IMAGE == S.CACE_IMAGE.lower()
         assert param["spec"]["margin"]["maximum"] == {"value": row.max, "fail": False}  # stretch: shown, not gating
         assert used - reserved == set(param["conditions"]), name
         names.add(corner.name)
@@ -557,12 +558,13 @@ def test_the_table_at_the_ci_corners_is_measured_recorded_and_agrees_with_its_se
 
 @pytest.mark.slow
 def test_cace_runs_the_conversion_bench():
-    """CACE's tt parameter end to end on the schematic: its DUT netlisted by CACE, the logic's image built here (CACE
-    cannot compile), the bench's CACE row read and judged (exit 0 all pass; 2 a spec failed; 1 a tool error)."""
+    """CACE's tt parameter end to end on the schematic: its DUT netlisted by CACE, the logic's image built here and put
+    in the run path (CACE cannot compile), the bench's CACE row read and judged (exit 0 all pass; 2 a spec failed; 1 a
+    tool error), and the row's counts: every conversion decided all eight bits (a logic that never ran decides none)."""
     from slope_pair.runs import run_dir
 
-    S.logic_image()
     runs = run_dir("test/sar/cace")
+    S.cace_image(runs)
     cace = Path(sys.executable).with_name("cace")
     proc = subprocess.run([str(cace), S.CACE_DATASHEET.name, "-s", "schematic", "--no-progress-bar", "--no-plot",
                            "-j", "1", "-p", "*_tt", "--run-path", str(runs)], cwd=S.CACE_DIR, env=dict(os.environ),
@@ -578,3 +580,15 @@ def test_cace_runs_the_conversion_bench():
     margin, code_error, conversions, decisions = (float(x) for x in main[0].read_text().split())
     assert conversions == len(S.CACE_INPUTS) and decisions == 8 * len(S.CACE_INPUTS)
     assert proc.returncode == 0  # the row is a stretch row: CACE shows its limit (fail: false) and passes
+
+
+def test_a_logic_that_did_not_load_fails_the_run_and_a_time_reversal_alone_does_not():
+    """vvp's "Unable to open input file" (the image's path lowercased by ngspice, or missing) is fatal for every bench;
+    the shim's time reversal is the converter bench's to account for (TIME_REVERSAL), and nothing else passes with it."""
+    from slope_pair import ngspice
+
+    assert ngspice.FATAL.search("/tmp/x/sar_logic.vvp: Unable to open input file.")
+    line = "Error: time reversal (1.0525e-05->1.052137251e-05) in Icarus Shim VPI!"
+    assert ngspice.FATAL.search(line) and S.TIME_REVERSAL.fullmatch(line)
+    assert not S.TIME_REVERSAL.fullmatch("Error: time reversal in something else")
+    assert not S.TIME_REVERSAL.fullmatch(line + " Error: singular matrix")

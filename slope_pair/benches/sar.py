@@ -25,8 +25,8 @@ extractions (the logic stays its RTL: its routed netlist is signed off by its ow
 (sar.layout) is a later deliverable.
 """
 import math
-import os
 import re
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,9 +52,13 @@ SCHEMATIC = BLOCK_DIR / "xschem" / f"{CELL}.sch"
 SYMBOL = BLOCK_DIR / "xschem" / f"{CELL}.sym"
 CONVERT_TB = BLOCK_DIR / "cace" / "templates" / "sar_convert_tb.sch"
 RTL = BLOCKS / "sar_logic" / "rtl" / "sar_logic.v"
-# The logic's compiled image, written by `logic_image` and read by every run (the bench names it relative to the block
-# folder, CACE{root}, so that CACE's runs find it too).
+# The logic's compiled image, written once by `logic_image`. ngspice lowercases a .model line, its quoted strings too,
+# so the bench names the image by a lowercase path relative to its run folder (CACE{logic_vvp}): a plain run copies it
+# into its own folder (RUN_IMAGE); CACE's run folders lie four levels below the run path given to CACE
+# (RUN_<tag>/parameters/<parameter>/run_<n>), where `cace_image` copies it (CACE_IMAGE).
 LOGIC_VVP = BUILD / "sar" / "logic" / "sar_logic.vvp"
+RUN_IMAGE = "sar_logic.vvp"
+CACE_IMAGE = "../../../../sar_logic.vvp"
 BITS = 8
 
 # Bench timing (s). The logic (blocks/sar_logic/rtl/sar_logic.v, its cycle parameters from spec digital_flow) needs:
@@ -203,7 +207,7 @@ def bench_values(corner: Corner, inputs, kinds=None, skip: int = 0, spec: Spec =
               **{k: fmt(v) for k, v in TIMING.items()}, "f_clk": fmt(1.0 / period), "bits": spec.lsb_bits,
               "t_look": fmt(float(spec.rows[MARGIN_ROW].conditions["t_look"])),
               "inputs": inputs_text(inputs), "kinds": " ".join(str(k) for k in kinds), "skip": skip,
-              "root": BLOCK_DIR, "logic_vvp": os.path.relpath(LOGIC_VVP, BLOCK_DIR)}
+              "logic_vvp": RUN_IMAGE}
     return values
 
 
@@ -302,9 +306,9 @@ def conversion_bench(dut: Path, corner: Corner, inputs, kinds=None, skip: int = 
     """One ngspice run of the conversion bench at `corner` (nominal devices)."""
     spec = spec or Spec()
     values = bench_values(corner, inputs, kinds, skip, spec)
-    logic_image()
-    folder = folder or f"sar/convert/{corner.name}"
-    run = run_bench(CONVERT_TB, run_dir(folder), values, dut, SYMBOL, spiceinit=SPICEINIT, benign=TIME_REVERSAL)
+    folder = run_dir(folder or f"sar/convert/{corner.name}")
+    shutil.copyfile(logic_image(), folder / RUN_IMAGE)
+    run = run_bench(CONVERT_TB, folder, values, dut, SYMBOL, spiceinit=SPICEINIT, benign=TIME_REVERSAL)
     out = read_run(run.run_dir, run.name, run.N, corner, values, spec)
     out.time_reversals = sum(1 for line in run.log.splitlines() if TIME_REVERSAL.fullmatch(line.strip()))
     return out
@@ -690,10 +694,19 @@ CACE_PINS = {
 
 
 def cace_values(corner: Corner, spec: Spec) -> dict:
-    """The bench's placeholders for CACE, CACE's reserved `root` aside (it sets it to the block folder itself)."""
+    """The bench's placeholders for CACE: the image where `cace_image` puts it for CACE's run folders."""
     values = bench_values(corner, CACE_INPUTS, spec=spec)
-    del values["root"]
+    values["logic_vvp"] = CACE_IMAGE
     return {k: str(v) for k, v in values.items()}
+
+
+def cace_image(run_path: Path) -> Path:
+    """The logic's image copied into a CACE run path (`cace --run-path`), where the datasheet's runs look for it."""
+    run_path = Path(run_path)
+    run_path.mkdir(parents=True, exist_ok=True)
+    out = run_path / Path(CACE_IMAGE).name
+    shutil.copyfile(logic_image(), out)
+    return out
 
 
 def cace_datasheet(spec: Spec = None) -> dict:

@@ -103,7 +103,9 @@ Aout [cmp_clk_d sel_d dac_d7_d dac_d6_d dac_d5_d dac_d4_d dac_d3_d dac_d2_d dac_
 .ends
 .model logic_in adc_bridge(in_low=\{vdd/2\} in_high=\{vdd/2\})
 .model logic_out dac_bridge(out_low=0 out_high=\{vdd\} t_rise=CACE\{t_edge\} t_fall=CACE\{t_edge\})
-.model logic_rtl d_cosim simulation=\\"ivlng\\" sim_args=[\\"CACE\{root\}/CACE\{logic_vvp\}\\"]
+** the image's path is relative to the run folder: ngspice lowercases the .model line, quoted strings too,
+** so an absolute path with a capital in it would not open (the runners copy the image where this names it)
+.model logic_rtl d_cosim simulation=\\"ivlng\\" sim_args=[\\"CACE\{logic_vvp\}\\"]
 "}
 C {code_shown.sym} 700 -200 0 0 {name=CONTROL only_toplevel=false value=".control
 * ---- the conditions as vectors
