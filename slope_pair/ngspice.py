@@ -60,8 +60,10 @@ def run(deck: str, run_dir: Path, name: str = "bench", spiceinit: str = SPICEINI
         searched = "\n".join(l for l in searched.splitlines() if not benign.fullmatch(l.strip()))
     fatal = FATAL.search(searched)
     if proc.returncode != 0 or fatal:
-        line = fatal.group(0) if fatal else f"exit {proc.returncode}"
-        context = next((l.strip() for l in proc.stdout.splitlines() if fatal and fatal.group(0) in l), line)
+        context = f"exit {proc.returncode}"
+        if fatal:  # the whole log line the match is on
+            end = searched.find("\n", fatal.end())
+            context = searched[searched.rfind("\n", 0, fatal.start()) + 1:len(searched) if end < 0 else end].strip()
         raise SlopePairError(f"ngspice failed in {deck_file}: {context} (log: {log_file})")
     return proc.stdout
 

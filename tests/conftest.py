@@ -16,7 +16,7 @@ def pytest_sessionstart(session):
 # Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
 # cores, the SAR logic's RTL against the model under a minute, its flow, checks, gate level and leakage about 5, the
 # analog sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
-# benches about 40; the converter last, as it takes the comparator's and the DAC's results of the session (about 6).
+# benches about 40; the converter last, as it takes the comparator's and the DAC's results of the session (about 9).
 SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_sar_logic_rtl",
               "test_sar_logic_constraints", "test_signoff_sar_logic", "test_sar_logic_gate_level",
               "test_sar_logic_leakage", "test_signoff_dac", "test_comparator_window",

@@ -108,7 +108,7 @@ def test_the_logic_symbols_lvs_view_is_the_routed_netlist(sar_logic_flow, tmp_pa
 
 
 # ------------------------------------------------------------------------------------------------ the DUT netlist
-def test_dut_netlist_keeps_a_shared_helper_once_and_refuses_two_different(tmp_path):
+def test_dut_netlist_keeps_a_shared_cell_once_and_refuses_two_different(tmp_path):
     a = tmp_path / "a.spice"
     b = tmp_path / "b.spice"
     inv = ".subckt sp_inv A Y VDD VSS\nXMP Y A VDD VDD p\n.ends\n"
@@ -517,7 +517,8 @@ def test_model_codes_follow_the_skip_when_the_run_has_it():
 @pytest.fixture(scope="module")
 def sar_results(comparator_views, comparator_results, dac_results):
     """{view: SarResults}: the 24-input table on the schematic at the CI corners and on the extracted comparator and
-    DAC at tt, one pool; the model of the same chip from the comparator's and the DAC's own suites of this session."""
+    DAC at tt, one pool; the model of the same chip from the comparator's and the DAC's own suites of the same
+    pytest run."""
     from slope_pair.runs import run_dir
 
     plans = {}
@@ -592,3 +593,26 @@ def test_a_logic_that_did_not_load_fails_the_run_and_a_time_reversal_alone_does_
     assert ngspice.FATAL.search(line) and S.TIME_REVERSAL.fullmatch(line)
     assert not S.TIME_REVERSAL.fullmatch("Error: time reversal in something else")
     assert not S.TIME_REVERSAL.fullmatch(line + " Error: singular matrix")
+
+
+def test_ngspice_run_passes_an_accounted_line_only_where_the_bench_says_so(tmp_path, monkeypatch):
+    """ngspice.run with `benign`: a log holding a time-reversal line passes; the same log fails without `benign`, and
+    a real error beside the accounted line still fails (ngspice itself replaced by its log, planted)."""
+    import subprocess as sp
+
+    from slope_pair import ngspice
+
+    line = "Error: time reversal (1.0e-05->0.9e-05) in Icarus Shim VPI!"
+    logs = {"ok": f"Circuit: * benign\n{line}\nNo. of Data Rows : 1\n",
+            "both": f"Circuit: * benign\n{line}\nError: singular matrix\n"}
+    current = {}
+    monkeypatch.setattr(ngspice, "require_tool", lambda name: name)
+    monkeypatch.setattr(ngspice.subprocess, "run",
+                        lambda *a, **k: sp.CompletedProcess(a, 0, stdout=logs[current["log"]], stderr=None))
+    current["log"] = "ok"
+    assert line in ngspice.run("* deck\n", tmp_path / "ok", benign=S.TIME_REVERSAL)
+    with pytest.raises(SlopePairError, match="time reversal"):
+        ngspice.run("* deck\n", tmp_path / "strict")
+    current["log"] = "both"
+    with pytest.raises(SlopePairError, match="singular matrix"):
+        ngspice.run("* deck\n", tmp_path / "both", benign=S.TIME_REVERSAL)

@@ -151,7 +151,7 @@ def _subckt_blocks(text: str) -> list:
 
 def dut_netlist(comparator: Path, dac: Path, folder: Path) -> Path:
     """The converter's DUT: xschem's subckt of the top cell (sar_adc: the three blocks' instances and its own nets)
-    with the comparator pair's and the DAC's netlists of the view (schematic or extracted) after it. A helper cell both
+    with the comparator pair's and the DAC's netlists of the view (schematic or extracted) after it. A shared cell both
     netlists define (sp_inv) is kept once; the two copies must be the same text, or this refuses. The logic's subckt
     is the bench's (its simulation view)."""
     folder = Path(folder)

@@ -352,6 +352,24 @@ than issue 8's, and loaded by sign-off runs on its other six cores for the first
 passed; the comparator's two bench fixtures took 4038 s of it, the SAR logic's modules about 260 s. Against issue 8's
 landing (3261 s) the change is the logic's 3-4 minutes less a sixth of the comparator's Monte Carlo draws.
 
+**CI time in issue 15.** The converter adds its 24-input table (four co-simulation runs: the schematic at the three
+CI corners, the extracted comparator and DAC at tt; two at a time on two cores), CACE's tt parameter of its bench and
+about 55 quick tests; the DAC's suite adds its drivers bench (a fourth job a corner), the energy bench's 1 ns largest
+step and the kick bench's test. Measured on a fresh clone with an empty HOME, two cores (`taskset -c 0,1`) of the
+development host, its other six cores idle: 5901 s, 1274 tests, all passed. Of that the comparator's two bench
+fixtures took 3633 s (2335 s extracted, 1298 s schematic), the converter's table 475 s and its CACE run 73 s (9.1
+minutes together, the budget below), the DAC's suite 436 s. The same suite before this issue took 5825 s on two cores
+of a host of this kind (issue 9's measurement); on the host whose CI measured issue 9 at 2340 s, the converter's 9
+minutes here come to about 4. All eight cores: ALLCORES.
+
+Where CI could repeat itself, the converter does not: the model of the same chip takes each half's trim weights and
+the DAC's settled levels from the comparator's and the DAC's suites of the same pytest run (`make signoff BLOCK=sar`
+runs those benches itself: about 4 minutes on two cores that CI does not spend twice); its extracted view uses the
+session's extractions; its CACE parameter runs five conversions of the same bench, not the table's 24, so CACE and
+plain ngspice share no more than the path each must prove. Every row keeps its measurement at the CI corners on every
+view CI holds it to; the converter's rows at extracted/ss_cold and extracted/ff_hot are the long form's (its datasheet),
+and CI's unmet list says so.
+
 Budgets in CI (2 cores), by block:
 
 | block | budget | what it buys |
@@ -359,9 +377,9 @@ Budgets in CI (2 cores), by block:
 | spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
 | behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), calibration, the command and its bad inputs, every mutant on the committed cases |
 | comparator | 40 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 10 draws, the trim and input-capacitance benches (about 30 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
-| DAC and sample-and-hold | 6 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling and the energy bench on both views at 3 corners (4.5 min); CACE's tt parameters (0.7 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
+| DAC and sample-and-hold | 8 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling, the energy bench at a 1 ns step and the drivers bench on both views at 3 corners (6.3 min on the development host); CACE's tt parameters (0.8 min); the kick bench at tt with its planted four-finger MH (0.2 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
 | SAR logic | 5 min | the RTL against the model on 10^4 conversions, the hang chips, four mutants (0.5 min); the flow (2 min); the SDC against the table, STA at 3 corners with its second method, both DRC decks, LVS, four planted faults (1 min); the routed netlist against the model on the same cases and one mutant (0.6 min); the static current in SPICE at both ends with its second method and planted cases (1.5 min) |
-| converter assembled | 7 min | the 24-input table on the schematic at the three CI corners and on the extracted comparator and DAC at tt, one pool, with every second method and the model of the same chip (5-6 min); CACE's tt parameter, five conversions (1 min); the routed netlist's pins against the logic's symbol (shares the logic's flow); the quick tests of the cell, the readers and the checks |
+| converter assembled | 10 min | the 24-input table on the schematic at the three CI corners and on the extracted comparator and DAC at tt, one pool, with every second method and the model of the same chip (7.9 min on the development host); CACE's tt parameter, five conversions (1.2 min); the routed netlist's pins against the logic's symbol (shares the logic's flow); the quick tests of the cell, the readers and the checks |
 
 ## Repository layout
 

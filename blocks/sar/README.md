@@ -180,7 +180,8 @@ calibration). sar.model_code_agreement (<= 1 LSB) is the brief's figure for the 
 The converter's short form (`tests/test_sar.py`): the 24-input table on the schematic at tt, ss_cold and ff_hot and on
 the extracted comparator and DAC at tt, one pool (two runs at a time on two cores), the model of the same chip from
 the comparator's and the DAC's own suites of the same session; CACE's tt parameter (five conversions); the routed
-netlist's pins against the symbol; about 50 quick tests. Budget: about 7 minutes on two cores (table 5-6, CACE 1).
+netlist's pins against the symbol; about 55 quick tests. Budget: 10 minutes on two cores; measured on a fresh clone,
+two cores of the development host (`taskset -c 0,1 bash .ci/run`): the table 475 s, CACE 73 s.
 The extracted view at ss_cold and ff_hot runs in `make signoff BLOCK=sar` (the datasheet); CI's unmet list holds
 those pairs as not measured.
 
