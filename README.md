@@ -358,9 +358,10 @@ about 55 quick tests; the DAC's suite adds its drivers bench (a fourth job a cor
 step and the kick bench's test. Measured on a fresh clone with an empty HOME, two cores (`taskset -c 0,1`) of the
 development host, its other six cores idle: 5901 s, 1274 tests, all passed. Of that the comparator's two bench
 fixtures took 3633 s (2335 s extracted, 1298 s schematic), the converter's table 475 s and its CACE run 73 s (9.1
-minutes together, the budget below), the DAC's suite 436 s. The same suite before this issue took 5825 s on two cores
-of a host of this kind (issue 9's measurement); on the host whose CI measured issue 9 at 2340 s, the converter's 9
-minutes here come to about 4. All eight cores: ALLCORES.
+minutes together, the budget below), the DAC's suite 436 s. Issue 9's two-core measurement on its development host
+was 5825 s, and its CI run 2340 s; scaled by that ratio (0.40) the converter's 9 minutes here are about 4 there, and the
+whole suite about 2370 s. All eight cores of the development host (`bash .ci/run` on a fresh clone, empty HOME): 3186 s,
+1275 tests, all passed; the comparator's fixtures 1295 s, the converter's table 356 s (its four runs at once).
 
 Where CI could repeat itself, the converter does not: the model of the same chip takes each half's trim weights and
 the DAC's settled levels from the comparator's and the DAC's suites of the same pytest run (`make signoff BLOCK=sar`
