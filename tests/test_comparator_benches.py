@@ -119,7 +119,7 @@ def test_offset_diff_is_taken_per_draw_over_both_calibrated_halves(results):
 
 
 def test_extraction_ratio_uses_the_sessions_schematic_figures(comparator_results):
-    # the extracted view's row, over the schematic figures this session recorded (the schematic view runs first)
+    # the extracted view's row, over the schematic figures this test run recorded (the schematic view runs first)
     schematic = comparator_results("schematic")
     extracted = comparator_results("extracted")
     stored = {(r["corner"], r["row"]): r["value"] for r in load_results("comparator") if r["view"] == "schematic"}

@@ -172,7 +172,7 @@ def test_pack_refuses_out_of_range(call, message):
 
 
 def manual(**kw):
-    """A buffer whose fill-triggered read-out never comes within a test (the test wakes it by hand)."""
+    """A buffer whose fill-triggered read-out never comes within a test (the test wakes it itself)."""
     return buffer.GainCellBuffer(buffer.BufferPolicy(radio_latency=100.0, refresh_period=None, retention=1e3, **kw))
 
 

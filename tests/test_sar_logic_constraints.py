@@ -110,7 +110,7 @@ def test_rtl_parameter_defaults_are_the_tables_cycles():
     params = C.rtl_parameters()
     spec = project_spec()
     cycles = FLOW["cycles"]
-    # rebuilt here by hand from the rows and times (whole periods, rounded up)
+    # rebuilt here directly from the rows and times (whole periods, rounded up)
     want = {
         "SETTLE": math.ceil(round(spec.rows[cycles["settle"]["row"]].max * cycles["settle"]["factor"] / PERIOD, 6)),
         "TIMEOUT": math.ceil(round(spec.rows[cycles["timeout"]["row"]].max * cycles["timeout"]["factor"] / PERIOD, 6)),

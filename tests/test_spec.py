@@ -14,7 +14,7 @@ SPEC = Spec()
 
 # The brief's binding rows, as the brief words them: DNL within +-0.5 LSB; INL within +-1 LSB; input range at least
 # 90 % of VDD; comparator offset sigma below 3 mV per half; static current below 100 nA; gain-cell retention of at
-# least 1 ms at the hot corner. Written here by hand, not read from spec.yaml, so a limit that moves fails.
+# least 1 ms at the hot corner. Written out here, not read from spec.yaml, so a limit that moves fails.
 BRIEF = {
     "adc.dnl": ("within", -0.5, 0.5),
     "adc.inl": ("within", -1.0, 1.0),

@@ -163,6 +163,21 @@ def _spice_value(text: str) -> float:
     return float(m.group(1)) * (1e6 if suffix == "meg" else _SPICE_SCALE[suffix])
 
 
+def subckt_table(lines: list) -> dict:
+    """{name: (ports, body)} of a netlist given as token lists (continuations joined, comments dropped): each
+    .subckt's ports (its parameters left out) and the token lists of its lines."""
+    subckts, current = {}, None
+    for tok in lines:
+        if tok[0].lower() == ".subckt":
+            current = tok[1]
+            subckts[current] = ([t for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subckts[current][1].append(tok)
+    return subckts
+
+
 def netlist_capacitors(path: Path, top: str = CELL) -> dict:
     """{(net a, net b) sorted: capacitance (F)} of subckt `top` in a SPICE netlist, flattened: MIM devices and C
     elements; nets by their last hierarchical component (dac8's `bb7` and the extracted `dac_sh_swb_0.bb7` alike), a
@@ -173,16 +188,7 @@ def netlist_capacitors(path: Path, top: str = CELL) -> dict:
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line.strip())
-    subckts, current = {}, None
-    for line in joined:
-        tok = line.split()
-        if tok[0].lower() == ".subckt":
-            current = tok[1]
-            subckts[current] = ([t for t in tok[2:] if "=" not in t], [])
-        elif tok[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            subckts[current][1].append(tok)
+    subckts = subckt_table([line.split() for line in joined])
     if top not in subckts:
         raise SlopePairError(f"{path}: no subckt {top}")
     caps = {}
@@ -1473,19 +1479,9 @@ def plate_nodes(dut: Path, instance: str = KICK_INSTANCE, top: str = CELL, bits:
     the switch's). A net missing or found twice is an error."""
     import re
 
-    lines = _netlist_lines(dut)
-    subckts, current = {}, None
-    for line in lines:
-        tok = re.sub(r"'[^']*'|\{[^}]*\}", "''", line).split()  # a quoted parameter value may hold spaces
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt":
-            current = tok[1]
-            subckts[current] = ([t for t in tok[2:] if "=" not in t], [])
-        elif tok[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            subckts[current][1].append(tok)
+    tokens = [re.sub(r"'[^']*'|\{[^}]*\}", "''", line).split()  # a quoted parameter value may hold spaces
+              for line in _netlist_lines(dut)]
+    subckts = subckt_table([tok for tok in tokens if tok and not tok[0].startswith("*")])
     if top not in subckts:
         raise SlopePairError(f"{dut}: no subckt {top}")
     wanted = {f"bb{i}" for i in range(bits)} | {"hb"}

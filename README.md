@@ -80,7 +80,7 @@ brief's words printed beside its limit. `slope_pair.spec.Spec.check` is the one 
 states its sense: `below` is strict (3.000 mV fails "below 3 mV"; datasheets print `< 3 mV`), `at_most`, `at_least`
 and `within` are inclusive; NaN, infinity, a string or a missing figure never passes. A row is **binding** (the
 brief's six) or **stretch**; a stretch row's limit is derived once from the hand analysis in its `derivation`.
-A limit never changes: `tests/test_spec.py` holds every row's sense and figure, written there by hand, and checks the
+A limit never changes: `tests/test_spec.py` holds every row's sense and figure, written out literally (not read from the table), and checks the
 figure itself and one floating-point step to either side of it, so a limit moved by any amount fails. There is no
 revision mechanism and no waiver: the table refuses `unmet:`, `revised:` or a limit without its sense.
 
@@ -331,26 +331,26 @@ cores, over the brief's 60-minute cap once the rest is added, and far over issue
 - Plain ngspice runs read a reduced index of the kit's model library (Benches, above): 6 s less a run.
 The issue's 30-minute target is not met; the measured CI time is in the issue's note and below.
 
-**CI time in issue 8.** The last landing before issue 8 ran CI in 2065 s (34 min) on its two cores. On this project's
+**CI time in issue 8.** The CI host's last run before issue 8 took 2065 s (34 min) on its two cores. On this project's
 development machine, whose cores are about 2.5 times slower and were shared with other runs, the same suite after the
 extracted view's measurement fixes took 3831 s (64 min; 974 tests). Issue 8 adds the comparator benches' 5 ns time
-step (an offset draw about 31 % longer: about 8 min more on the landing machine's two cores) and the DAC (about 5 min
+step (an offset draw about 31 % longer: about 8 min more on the CI host's two cores) and the DAC (about 5 min
 on 2 cores here, 2-3 min there). Measured with issue 8 on a fresh clone with an empty HOME, two cores of the
 development machine (`taskset -c 0,1`) while the sign-off runs shared its other six: 4582 s (76 min, 1049 tests, all
 passed). Scaled by the two machines' ratio on the same suite (2065 s against 3831 s), that is about 41 minutes on
-the landing machine, under the 60-minute cap. The landing itself ran it in 3261 s (54 min): the two machines'
+the CI host, under the 60-minute cap. The CI host itself ran it in 3261 s (54 min): the two hosts'
 ratio on this suite is 0.71, not the 0.54 of issue 7's.
 
 **CI time in issue 9.** The SAR logic adds about 5 minutes on two cores here (88 tests in 306 s: the flow 2 minutes,
 the RTL and gate-level agreement 1 minute, the checks, faults and static current 2 minutes), about 3.6 minutes on the
-landing machine: with issue 8's 3261 s that is 58 minutes, too near the cap. So CI's comparator Monte Carlo goes from
+CI host: with issue 8's 3261 s that is 58 minutes, too near the cap. So CI's comparator Monte Carlo goes from
 12 to 10 draws a corner (`monte_carlo.samples.ci`, on both views; a sigma then known to about ±24 % (1σ) instead of
 ±21 %; the binding per-half rows measure 1.4–2.2 mV against 3 mV, and the 200-draw long form is unchanged), which
 saves about 4 minutes here and 3 there. The comparator's datasheet is the CI form's, regenerated at 10 draws.
-Measured on a fresh clone with an empty HOME, two cores (`taskset -c 0,1`) of this session's machine (another host
+Measured on a fresh clone with an empty HOME, two cores (`taskset -c 0,1`) of issue 9's development host (another host
 than issue 8's, and loaded by sign-off runs on its other six cores for the first half hour): 5825 s, 1178 tests, all
 passed; the comparator's two bench fixtures took 4038 s of it, the SAR logic's modules about 260 s. Against issue 8's
-landing (3261 s) the change is the logic's 3-4 minutes less a sixth of the comparator's Monte Carlo draws.
+CI run (3261 s) the change is the logic's 3-4 minutes less a sixth of the comparator's Monte Carlo draws.
 
 **CI time in issue 15.** The converter adds its 24-input table (four co-simulation runs: the schematic at the three
 CI corners, the extracted comparator and DAC at tt; two at a time on two cores), CACE's tt parameter of its bench and

@@ -367,7 +367,7 @@ A pFET-input StrongARM needs three things at every vcm it serves (5 % … 50 % V
    0.74 V for 10 µA, so it keeps 0.07–0.19 V of drive at ss mid-rail.
 2. **The pair stays saturated until the latch starts.** In the integration phase dp_p/dp_n rise from 0 until
    MP3/MP4 turn on, at dp ≈ |Vth,MP3| (op_p/op_n are still at 0). That phase gives the preamp gain,
-   Av1 ≈ (gm/Id)_in·|Vth,MP3|. The pair is saturated only while dp < vcm + |Vth,in|, so we need
+   Av1 ≈ (gm/Id)_in·|Vth,MP3|. The pair is saturated only while dp < vcm + |Vth,in|, so it needs
    vcm + |Vth,in| > |Vth,MP3| down to the lowest vcm. With the low-Vth pair and the pfet_01v8 latch that fails:
    0.08 V + 0.62 V < 1.19 V at 5 % VDD, ss. The pair is in triode before MP3/MP4 conduct, and the gain collapses.
    A simulation of that mix (lvt 35/1 pair, pfet 2/1 latch) showed it. Decisions took 135 ns at 5 % VDD and

@@ -114,7 +114,7 @@ resettable enable form for): about 17 + 30 nA. What was done, with the measured 
 structural, for the converter's integration: keep only the state that must survive an idle period (the two trim codes,
 the skip's previous code and kind, about 24 flops, 6 nA) powered, and switch the rest of the logic off between events
 behind a header drawn from kit transistors (its wake-up is a few ns, well inside the 1 µs of track before a sample),
-or draw those retention registers by hand with long-channel devices. The binding `adc.static_current` (< 100 nA) is
+or draw those retention registers as full-custom cells with long-channel devices. The binding `adc.static_current` (< 100 nA) is
 what this costs: with the logic at 50 nA, the comparator (cmp.static_current) and the DAC leave about 40 nA for the TDC
 and the buffer.
 
