@@ -64,7 +64,7 @@ MUTANTS = (
            (("spec/spec.yaml", "limit: {at_most: 0.1667}", "limit: {at_most: 0.16670008335}", 1),)),
     Mutant("binding_limit_eased_5e-7", "6. the binding offset limits eased by 5e-7 relative (3 mV per half)",
            (("spec/spec.yaml", "limit: {below: 3.0e-3}", "limit: {below: 3.0000015e-3}", 2),)),
-    Mutant("below_inclusive", "the brief's `below` checked inclusively (a figure equal to the limit passes)",
+    Mutant("below_inclusive", "the specification's `below` checked inclusively (a figure equal to the limit passes)",
            (("slope_pair/spec.py", "            return value < self.max", "            return value <= self.max", 1),)),
     Mutant("lvs_first_final_result", "7. the LVS verdict read from the first `Final result` line, not the last",
            (("slope_pair/signoff/lvs.py", "    elif finals[-1] != MATCH_LINE:\n        reasons.append(f\"final result: {finals[-1]}\")",

@@ -26,7 +26,7 @@ def datasheet(spec: Spec, block, results: list, signoff: dict, corner_set: str, 
     for row in measured_rows:
         kind = "binding" if row.binding else "stretch"
         lines += [f"### {row.id} ({kind}): {row.what}", "",
-                  f"Limit {row.limit_text()} (brief: {row.brief}); statistic: {row.statistic}.", "",
+                  f"Limit {row.limit_text()} (specification: {row.specification}); statistic: {row.statistic}.", "",
                   "| corner | " + " | ".join(VIEWS) + " |", "|---|" + "---|" * len(VIEWS)]
         for corner in corners:
             cells = []

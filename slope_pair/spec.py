@@ -32,9 +32,9 @@ class Corner:
 
 
 SENSES = ("below", "at_most", "at_least", "within")
-ROW_KEYS = {"id", "what", "unit", "binding", "limit", "brief", "statistic", "corners", "views", "conditions",
+ROW_KEYS = {"id", "what", "unit", "binding", "limit", "specification", "statistic", "corners", "views", "conditions",
             "derivation", "needs", "out_of_reach"}
-REQUIRED_ROW_KEYS = {"id", "what", "unit", "binding", "limit", "brief", "statistic", "corners", "views"}
+REQUIRED_ROW_KEYS = {"id", "what", "unit", "binding", "limit", "specification", "statistic", "corners", "views"}
 
 
 @dataclass(frozen=True)
@@ -43,7 +43,7 @@ class Row:
     what: str
     unit: str
     binding: bool
-    brief: str
+    specification: str
     statistic: str
     corners: tuple  # corner names
     views: tuple
@@ -196,7 +196,7 @@ class Spec:
         if not isinstance(binding, bool):
             raise SlopePairError(f"spec row {row_id}: binding must be true or false")
         row = Row(
-            id=row_id, what=item["what"], unit=item["unit"], binding=binding, brief=item["brief"],
+            id=row_id, what=item["what"], unit=item["unit"], binding=binding, specification=item["specification"],
             statistic=item["statistic"], corners=corners, views=views, sense=sense, min=low, max=high,
             derivation=item.get("derivation"), needs=needs, out_of_reach=item.get("out_of_reach"),
             conditions=item.get("conditions") or {},
@@ -224,7 +224,7 @@ class Spec:
         except (TypeError, ValueError):
             return Verdict(row_id, float("nan"), False, f"{row_id}: not a number ({value!r})")
         ok = math.isfinite(value) and row.passes(value)
-        text = f"{row_id}: {_fmt(value, row.unit)} (limit {row.limit_text()}; brief: {row.brief})"
+        text = f"{row_id}: {_fmt(value, row.unit)} (limit {row.limit_text()}; specification: {row.specification})"
         return Verdict(row_id, value, ok, text)
 
     def gates(self, row_id: str) -> bool:

@@ -1,21 +1,21 @@
-# slope-pair specification: the ONE table of limits, corners and deliverables. Every row of the brief stays here.
+# slope-pair specification: the ONE table of limits, corners and deliverables. Every row of the specification stays here.
 #
-# A row:  id, what, unit, binding (the brief's six rows) or stretch, its `limit` with the sense written out, the
+# A row:  id, what, unit, binding (the specification's six rows) or stretch, its `limit` with the sense written out, the
 #         `statistic` the bench reports, the `corners` set it is held at, the `views` it is held on (schematic =
-#         pre-layout, extracted = post-layout C extraction), `brief` = the brief's words, printed beside the limit.
+#         pre-layout, extracted = post-layout C extraction), `specification` = the specification's words, printed beside the limit.
 #         Senses (slope_pair.spec.Spec.check is the one checker):
 #           below: X      value <  X   (strict: a value equal to X fails)
 #           at_most: X    value <= X
 #           at_least: X   value >= X
 #           within: [A,B] A <= value <= B
-#         A limit never changes. A binding row holds the brief's figure; a stretch row's limit is derived once from
+#         A limit never changes. A binding row holds the specification's figure; a stretch row's limit is derived once from
 #         the hand analysis in its `derivation` and is never eased (tests/test_spec.py holds every limit).
 #         `needs: [deliverable ids]` names what must be built before a row can be measured (printed in the unmet
 #         list); a row whose needs are all built must drop `needs` and be measured.
 #         `out_of_reach: {analysis, attempts (three or more, each with its figure), best}` is the only way a row may
 #         stand at a release; nothing else waives a row. A binding row that misses fails CI, always.
 #         A stretch row that misses is printed in the unmet list and gates nothing else.
-# deliverables: every cell, view and fault of the brief. One leaves the unmet list only by naming, in `test`, the
+# deliverables: every cell, view and fault of the specification. One leaves the unmet list only by naming, in `test`, the
 #         test or tests (file::function) that prove it; a test fails when a named test does not exist.
 # release: no release is cut while the unmet list holds any row or deliverable, except out_of_reach rows.
 release: null            # no release cut yet (first release = extracted SAR + matched models)
@@ -65,13 +65,13 @@ digital_flow:
     ff_hot: {liberty: ff_100C_1v95, rc_scale: 0.90}
 
 rows:
-  # ---------------------------------------------------------------- binding rows of the brief
+  # ---------------------------------------------------------------- binding rows of the specification
   - id: adc.dnl
     what: differential non-linearity, worst code
     unit: LSB
     binding: true
     limit: {within: [-0.5, 0.5]}
-    brief: DNL within +-0.5 LSB
+    specification: DNL within +-0.5 LSB
     statistic: worst code over Monte Carlo, mean +- 3 sigma
     corners: full
     views: [schematic, extracted]
@@ -82,7 +82,7 @@ rows:
     unit: LSB
     binding: true
     limit: {within: [-1.0, 1.0]}
-    brief: INL within +-1 LSB
+    specification: INL within +-1 LSB
     statistic: worst code over Monte Carlo, mean +- 3 sigma
     corners: full
     views: [schematic, extracted]
@@ -93,7 +93,7 @@ rows:
     unit: VDD
     binding: true
     limit: {at_least: 0.90}
-    brief: input range at least 90 % of VDD
+    specification: input range at least 90 % of VDD
     statistic: span of codes 0..255 transitions, worst corner
     corners: full
     views: [schematic, extracted]
@@ -104,7 +104,7 @@ rows:
     unit: V
     binding: true
     limit: {below: 3.0e-3}
-    brief: comparator offset sigma below 3 mV per half
+    specification: comparator offset sigma below 3 mV per half
     statistic: sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes
     corners: ci
     views: [schematic, extracted]
@@ -115,7 +115,7 @@ rows:
     unit: V
     binding: true
     limit: {below: 3.0e-3}
-    brief: comparator offset sigma below 3 mV per half
+    specification: comparator offset sigma below 3 mV per half
     statistic: sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes
     corners: ci
     views: [schematic, extracted]
@@ -126,7 +126,7 @@ rows:
     unit: A
     binding: true
     limit: {below: 100.0e-9}
-    brief: static current below 100 nA
+    specification: static current below 100 nA
     statistic: worst corner, nominal devices
     corners: full
     views: [schematic, extracted]
@@ -137,7 +137,7 @@ rows:
     unit: s
     binding: true
     limit: {at_least: 1.0e-3}
-    brief: gain-cell retention of at least 1 ms at the hot corner
+    specification: gain-cell retention of at least 1 ms at the hot corner
     statistic: worst cell, worst stored level
     corners: [ff_hot]
     views: [schematic, extracted]
@@ -152,7 +152,7 @@ rows:
     derivation: the mid-scale code width moves by (Vos,n - Vos,p); holding that step within the +-0.5 LSB DNL row
       at 3 sigma needs sigma <= 0.5/3 LSB. Measured on the residual offsets, each half calibrated per draw by the
       procedure of blocks/comparator/README.md (inputs tied at mid-rail, 6-bit search, 3 votes a step).
-    brief: (derived) DNL within +-0.5 LSB at 3 sigma
+    specification: (derived) DNL within +-0.5 LSB at 3 sigma
     statistic: sample sigma over the Monte Carlo, same samples for both halves, each calibrated at its corner
     corners: ci
     views: [schematic, extracted]
@@ -165,7 +165,7 @@ rows:
     limit: {at_most: 0.5}
     derivation: the systematic offset (layout asymmetry, the pFET/nFET hand-over) moves with the common mode, so it
       adds straight to the converter's INL; it may take half of adc.inl's +-1 LSB, the DAC the other half.
-    brief: (derived) half of adc.inl's +-1 LSB
+    specification: (derived) half of adc.inl's +-1 LSB
     statistic: worst over the vcm grid, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -178,7 +178,7 @@ rows:
     limit: {at_most: 0}
     derivation: every SAR decision above 1 mV (0.14 LSB) must be right over the whole input range, or a code is
       missed.
-    brief: (derived) rail-to-rail decisions
+    specification: (derived) rail-to-rail decisions
     statistic: count over the vcm grid, both signs, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -191,7 +191,7 @@ rows:
     limit: {at_most: 250.0e-9}
     derivation: a 100 kS/s conversion of 9 decisions at a 1 MHz clock leaves a 500 ns high phase; the comparator
       may take half of it.
-    brief: (derived) 100 kS/s with a 1 MHz SAR clock
+    specification: (derived) 100 kS/s with a 1 MHz SAR clock
     statistic: worst over the vcm grid, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -204,7 +204,7 @@ rows:
     limit: {at_most: 1.0e-12}
     derivation: 9 decisions per conversion should stay below an 8-bit MIM DAC's switching energy (about 256 x 8 fF
       x VDD^2, 7 pJ), so at most 1 pJ a decision.
-    brief: (derived) below the DAC's switching energy
+    specification: (derived) below the DAC's switching energy
     statistic: worst of four cycles, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -216,7 +216,7 @@ rows:
     binding: false
     limit: {at_most: 10.0e-9}
     derivation: the comparator may take a tenth of the converter's 100 nA static budget.
-    brief: (derived) a tenth of adc.static_current's 100 nA
+    specification: (derived) a tenth of adc.static_current's 100 nA
     statistic: worst over sel = 0/1 and the inputs at 0.5 VDD, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -229,7 +229,7 @@ rows:
     limit: {at_most: 1.0e-12}
     derivation: the same budget as cmp.energy_per_decision (9 decisions below the DAC's switching energy); the
       pFET half makes every lower-half decision, so it is held to the nFET half's figure.
-    brief: (derived) as cmp.energy_per_decision, for the half that decides the lower half
+    specification: (derived) as cmp.energy_per_decision, for the half that decides the lower half
     statistic: worst of four cycles and of the decision grid's points below mid-rail, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -246,7 +246,7 @@ rows:
       parasitic C_p divides the DAC's output by 1 + C_p/C_total, so an input range of at least 97 % of VDD needs
       C_p <= 3 % of C_total = 61 fF; the top-plate reset switch and routing take about 11 fF, which leaves 50 fF
       for the comparator input on the top plate.
-    brief: (derived) input range at least 97 % of VDD from the DAC plan
+    specification: (derived) input range at least 97 % of VDD from the DAC plan
     statistic: largest small-signal input capacitance over inputs, states and common modes, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -260,7 +260,7 @@ rows:
     derivation: the calibration leaves each half's residual uniform over one step (sigma = step / sqrt(12)); giving
       the quantisation of both halves a quarter of cmp.offset_sigma_diff's variance, 2 step^2 / 12 <= (0.1667 /
       2)^2, needs step <= 0.204 LSB, taken as 0.2 LSB.
-    brief: (derived) a quarter of cmp.offset_sigma_diff's variance
+    specification: (derived) a quarter of cmp.offset_sigma_diff's variance
     statistic: worst over both halves and all 63 code steps, from each bit's measured weight
     corners: ci
     views: [schematic, extracted]
@@ -273,7 +273,7 @@ rows:
     limit: {at_least: 4.0}
     derivation: the trim must cancel any offset within +-4 sigma of the untrimmed spread (all but 6e-5 of the chips);
       a chip beyond the range keeps offset - range as its residual.
-    brief: (derived) +-4 sigma of the untrimmed offset
+    specification: (derived) +-4 sigma of the untrimmed offset
     statistic: min over halves and both directions of |Vos(code 0 or 63) - Vos(code 32)| (nominal devices) divided by
       the half's Monte Carlo sigma at mid-rail, same corner and view
     corners: ci
@@ -286,9 +286,9 @@ rows:
     unit: ratio
     binding: false
     limit: {at_most: 1.5}
-    derivation: the brief asks every ratio above 1.5 to be explained; the layout is held to it (local wiring, no
+    derivation: the specification asks every ratio above 1.5 to be explained; the layout is held to it (local wiring, no
       full-length tracks), so parasitics cost at most half again in speed and energy.
-    brief: (derived) the brief's 1.5 for a figure after extraction
+    specification: (derived) the specification's 1.5 for a figure after extraction
     statistic: largest of decision_time, energy_per_decision and energy_per_decision_p, extracted over schematic, same
       corner
     corners: ci
@@ -306,7 +306,7 @@ rows:
     derivation: adc.dnl's +-0.5 LSB split in halves, the DAC's half and the comparator's (the hand-over step Vos,n - Vos,p
       of row cmp.offset_sigma_diff at code 128, its noise, the droop); the DAC's major carry falls on code 127, next to
       the hand-over, so the halves are a budget each code must keep, not a sum at one code.
-    brief: (derived) half of adc.dnl's +-0.5 LSB
+    specification: (derived) half of adc.dnl's +-0.5 LSB
     statistic: worst code over Monte Carlo, mean + 3 sigma of each draw's worst |DNL| (bit weights every draw, settled
       levels on the first, agreeing code by code)
     corners: ci
@@ -319,7 +319,7 @@ rows:
     limit: {within: [-0.5, 0.5]}
     derivation: adc.inl's +-1 LSB split in halves, the DAC's half and the comparator's systematic offset's half (row
       cmp.offset_systematic, at most 0.5 LSB).
-    brief: (derived) half of adc.inl's +-1 LSB
+    specification: (derived) half of adc.inl's +-1 LSB
     statistic: worst code over Monte Carlo, mean + 3 sigma of each draw's worst |INL|
     corners: ci
     views: [schematic, extracted]
@@ -331,7 +331,7 @@ rows:
     limit: {within: [-0.03, 0.03]}
     derivation: a gain error takes its size off the input range at the top; the issue's goal of an input range of at
       least 97 % of VDD (adc.input_range binds 90 %) leaves 3 %.
-    brief: (derived) input range at least 97 % of VDD
+    specification: (derived) input range at least 97 % of VDD
     statistic: worst over the Monte Carlo draws
     corners: ci
     views: [schematic, extracted]
@@ -345,7 +345,7 @@ rows:
     derivation: the pedestal moves every edge alike, so adc.dnl and adc.inl (endpoint fit) do not see it and
       adc.input_range loses it at one end (0.2 % of VDD); the behavioural view carries none, so it must stay within
       half of model.code_agreement's 1 LSB.
-    brief: (derived) half of the model's 1-LSB code agreement
+    specification: (derived) half of the model's 1-LSB code agreement
     statistic: nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -357,7 +357,7 @@ rows:
     limit: {at_most: 0.1}
     derivation: droop between the MSB and the LSB decisions moves late edges against early ones (DNL at the major
       carries); dac.dnl's 0.25 LSB less the mismatch's 0.13 LSB (hand analysis, mean + 3 sigma) leaves 0.12 LSB.
-    brief: (derived) dac.dnl's budget beyond mismatch
+    specification: (derived) dac.dnl's budget beyond mismatch
     statistic: worst state, nominal devices
     corners: [ff_hot]
     views: [schematic, extracted]
@@ -371,7 +371,7 @@ rows:
     limit: {at_most: 2.5e-7}
     derivation: the SAR clock of cmp.decision_time (1 MHz, 500 ns phases); a trial is set after a decision and must
       settle before the next rising edge; the DAC takes half of that low phase.
-    brief: (derived) settling to 1/2 LSB within the SAR step
+    specification: (derived) settling to 1/2 LSB within the SAR step
     statistic: worst over the 256 codes and both nodes, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -383,7 +383,7 @@ rows:
     limit: {at_most: 3.0e-12}
     derivation: the issue's aim; with nine comparator decisions of at most 1 pJ each (cmp.energy_per_decision) a
       conversion then stays near 12 pJ, the thesis's order for its SAR.
-    brief: (derived) the issue's 3 pJ at tt
+    specification: (derived) the issue's 3 pJ at tt
     statistic: average over codes, nominal devices, transistor level
     corners: [tt]
     views: [schematic, extracted]
@@ -395,7 +395,7 @@ rows:
     limit: {at_most: 6000}
     derivation: 512 units of 1.25 um at the capm rule pitch of 2.73 um with a ring of dummies (34 x 18 positions) take
       4560 um^2; switches and wiring add 30 %.
-    brief: (derived) the unit size the DNL and energy rows allow
+    specification: (derived) the unit size the DNL and energy rows allow
     statistic: layout bounding box
     corners: [tt]
     views: [extracted]
@@ -408,7 +408,7 @@ rows:
     binding: false
     limit: {at_least: 0.0}
     derivation: the logic must close timing at its clock; a negative slack is a wrong register at some corner.
-    brief: (derived) timing met at the slow and fast corners
+    specification: (derived) timing met at the slow and fast corners
     statistic: worst path, OpenSTA on the routed netlist with the flow's extracted parasitics scaled per corner
     corners: ci
     views: [extracted]
@@ -420,7 +420,7 @@ rows:
     limit: {at_least: 0.0}
     derivation: as sar_logic.setup_slack, for the early side; a negative hold slack is a race that no clock period
       cures.
-    brief: (derived) timing met at the slow and fast corners
+    specification: (derived) timing met at the slow and fast corners
     statistic: worst path, OpenSTA on the routed netlist with the flow's extracted parasitics scaled per corner
     corners: ci
     views: [extracted]
@@ -433,7 +433,7 @@ rows:
     derivation: adc.static_current's 100 nA shared out (blocks/sar_logic/README.md, "Static current"); comparator
       10 nA (cmp.static_current), DAC and sample-and-hold 5 nA, TDC 20 nA, buffer 30 nA, 10 nA kept in reserve; the
       logic's 67 flip-flops at about 0.26 nA each at the hot end (the flow notes' dfrtp_1) take most of its 25 nA.
-    brief: (derived) a quarter of adc.static_current's 100 nA
+    specification: (derived) a quarter of adc.static_current's 100 nA
     statistic: SPICE operating point after a reset with every input low, the kit's cell netlists, nominal devices
     corners: [ff_hot, ss_cold]
     views: [extracted]
@@ -445,7 +445,7 @@ rows:
     binding: false
     limit: {at_most: 0}
     derivation: the issue's own figure, identical codes, skip decisions and step counts on at least 10^4 cases.
-    brief: (derived) the logic agrees with the model bit for bit
+    specification: (derived) the logic agrees with the model bit for bit
     statistic: count over the seeded cases (RTL on the schematic view, the routed netlist on the extracted view)
     corners: [tt]
     views: [schematic, extracted]
@@ -465,7 +465,7 @@ rows:
       to 2 m / g. adc.dnl's +-0.5 LSB less the DAC's +-0.25 (dac.dnl) leaves +-0.25 LSB for what the comparator adds to
       the edges; 2 m / g <= 0.25 with g >= 0.8 gives m <= 0.1 LSB at the comparator's inputs. Kickback, threshold
       memory and the offset left after the calibration all count.
-    brief: (derived) adc.dnl's +-0.5 LSB less the DAC's half
+    specification: (derived) adc.dnl's +-0.5 LSB less the DAC's half
     statistic: worst over the bench's decisions, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -477,9 +477,9 @@ rows:
     unit: LSB
     binding: false
     limit: {at_most: 1}
-    derivation: the brief's own figure for the replay (model.code_agreement, every code within 1 LSB of the model), held
+    derivation: the specification's own figure for the replay (model.code_agreement, every code within 1 LSB of the model), held
       on the issue's 24-input table before the ECG-like cases are replayed.
-    brief: every code within 1 LSB of the model
+    specification: every code within 1 LSB of the model
     statistic: worst conversion of the table, nominal devices
     corners: ci
     views: [schematic, extracted]
@@ -490,8 +490,8 @@ rows:
     unit: LSB
     binding: false
     limit: {at_most: 1}
-    derivation: the brief's own figure, every code within 1 LSB of the model.
-    brief: every code within 1 LSB of the model
+    derivation: the specification's own figure, every code within 1 LSB of the model.
+    specification: every code within 1 LSB of the model
     statistic: worst code over tests/cases/
     corners: [tt]
     views: [extracted]
@@ -502,8 +502,8 @@ rows:
     unit: bit
     binding: false
     limit: {at_least: 10}
-    derivation: the brief's own figure, a 10-bit counter (1024 time steps between events).
-    brief: 10-bit counter
+    derivation: the specification's own figure, a 10-bit counter (1024 time steps between events).
+    specification: 10-bit counter
     statistic: design value, checked by a transistor-level count
     corners: ci
     views: [extracted]
@@ -514,8 +514,8 @@ rows:
     unit: word
     binding: false
     limit: {at_least: 8}
-    derivation: the brief's own figure, about 8 words of 18 bits (8-bit code + 10-bit time).
-    brief: about 8 words of 18 bits
+    derivation: the specification's own figure, about 8 words of 18 bits (8-bit code + 10-bit time).
+    specification: about 8 words of 18 bits
     statistic: design value, checked by the write-and-read pattern test
     corners: ci
     views: [extracted]
@@ -526,14 +526,14 @@ rows:
     unit: count
     binding: false
     limit: {at_most: 0}
-    derivation: the brief's own figure, the buffer passes a write-and-read pattern test.
-    brief: the buffer passes a write-and-read pattern test
+    derivation: the specification's own figure, the buffer passes a write-and-read pattern test.
+    specification: the buffer passes a write-and-read pattern test
     statistic: count over the pattern, all corners
     corners: ci
     views: [extracted]
     needs: [buffer.array, buffer.layout, buffer.pattern_test]
 
-# ---------------------------------------------------------------- deliverables: every cell, view and fault of the brief
+# ---------------------------------------------------------------- deliverables: every cell, view and fault of the specification
 # `test: null` = not built yet (printed in the unmet list).
 deliverables:
   # comparator pair (blocks/comparator)

@@ -1,5 +1,5 @@
 """The behavioural view end to end (slope_pair.model.pipeline and `python -m slope_pair model CASE`): the command's
-outputs, its figures rebuilt independently from what it wrote, the brief's mutants on the committed cases, bad input
+outputs, its figures rebuilt independently from what it wrote, the specification's mutants on the committed cases, bad input
 as one-line errors with nothing written, and atomic outputs."""
 import csv
 import dataclasses
@@ -210,7 +210,7 @@ def test_a_slow_radio_drops_pairs_and_keep_time_keeps_the_time_chain(waves):
     assert np.array_equal(keeping.counter[stored], spans) and keeping.figures["time_chain_breaks"] == 0
 
 
-# ---------------------------------------------------------------------------------------------- the brief's mutants
+# ---------------------------------------------------------------------------------------------- the specification's mutants
 def _codes(wave, corner, mutant=None):
     """The SAR's codes for a case's extrema at a corner: the events found on the case as committed, their held
     voltages scaled to the corner's supply (so every corner converts the same events)."""
@@ -247,7 +247,7 @@ def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, 
 
 
 def test_the_flipped_msb_select_is_killed_at_two_of_the_ci_corners(waves):
-    """The brief's flipped MSB select must fail the replay: it does at tt and ss_cold on the full-range case."""
+    """The specification's flipped MSB select must fail the replay: it does at tt and ss_cold on the full-range case."""
     for corner in ("tt", "ss_cold"):
         good = _codes(waves["ecg_full_range"], corner)
         bad = _codes(waves["ecg_full_range"], corner, "flipped_msb_select")

@@ -254,7 +254,7 @@ def test_keep_time_policy_keeps_the_time_chain_through_drops():
     assert not got.breaks.any()
     dec = tdc.decode_times(got.counts, f, breaks=got.breaks)
     assert np.all(np.abs(dec.t - t[run.stored_mask]) <= 0.5 / f * np.arange(1, 15) + 1e-12)
-    # The brief's drop_newest loses the dropped intervals: the first word after the drops decodes the 0.3 ms since
+    # The specification's drop_newest loses the dropped intervals: the first word after the drops decodes the 0.3 ms since
     # the last dropped event (0.35 ms at the midpoint) instead of the 2.1 ms since the last stored one.
     plain = buffer.BufferPolicy()
     lossy = buffer.run_buffer(t, np.arange(20), policy=plain, f=f)

@@ -25,7 +25,7 @@ def test_a_stale_mutant_is_refused(tmp_path):
         apply(Mutant("m", "what", (("x.py", "a = 2", "a = 3", 1),)), tmp_path)
 
 
-def test_the_brief_eight_are_all_there():
+def test_the_specification_eight_are_all_there():
     numbers = {m.what.split(".")[0] for m in MUTANTS if m.what[0].isdigit()}
     assert numbers == {str(n) for n in range(1, 9)}
     assert len({m.name for m in MUTANTS}) == len(MUTANTS)

@@ -12,7 +12,7 @@ from slope_pair.spec import (SENSES, Spec, check_release, format_unmet, release_
 
 SPEC = Spec()
 
-# The brief's binding rows, as the brief words them: DNL within +-0.5 LSB; INL within +-1 LSB; input range at least
+# The specification's binding rows, as the specification words them: DNL within +-0.5 LSB; INL within +-1 LSB; input range at least
 # 90 % of VDD; comparator offset sigma below 3 mV per half; static current below 100 nA; gain-cell retention of at
 # least 1 ms at the hot corner. Written out here, not read from spec.yaml, so a limit that moves fails.
 BRIEF = {
@@ -60,7 +60,7 @@ FROZEN = {**BRIEF, **STRETCH}
 
 
 # ------------------------------------------------------------------------------------------------ limits
-def test_binding_rows_are_exactly_the_brief_rows():
+def test_binding_rows_are_exactly_the_specification_rows():
     assert {r.id for r in SPEC.rows.values() if r.binding} == set(BRIEF)
     assert {r.id for r in SPEC.rows.values() if not r.binding} == set(STRETCH)
 
@@ -109,9 +109,9 @@ def test_non_numbers_never_pass(row_id, bad):
     assert not SPEC.check(row_id, bad).passed
 
 
-def test_every_row_prints_the_brief_and_every_stretch_row_its_derivation():
+def test_every_row_prints_the_specification_and_every_stretch_row_its_derivation():
     for row in SPEC.rows.values():
-        assert row.brief, f"{row.id} prints no brief figure"
+        assert row.specification, f"{row.id} prints no figure of the specification"
         if not row.binding:
             assert len(row.derivation.split()) >= 8, f"{row.id}: the hand analysis must be written out"
 
@@ -218,7 +218,7 @@ BRIEF_DELIVERABLES = {
      for kind in ("missize", "short", "open", "spacing")}
 
 
-def test_the_deliverables_cover_every_cell_view_and_fault_of_the_brief():
+def test_the_deliverables_cover_every_cell_view_and_fault_of_the_specification():
     assert BRIEF_DELIVERABLES <= set(SPEC.deliverables)
 
 

@@ -31,7 +31,7 @@ predictions missed by up to 0.18 mV (ff_hot, 10 uV searches), with either sign f
 grew with the trim's size (W = 0.42 to 0.63 um). The tolerance scales with the smallest weight (SUPERPOSITION_REL).
 
 What superposition can see. With its tolerance scaled by the smallest weight, a factor of 2 on a weight of less than
-about 0.1 mV is within it (the pFET half's d_0 after extraction at ss_cold is 53 uV, 0.008 LSB). The brief asks the
+about 0.1 mV is within it (the pFET half's d_0 after extraction at ss_cold is 53 uV, 0.008 LSB). The specification asks the
 second method to catch a factor of 2 on the reported figure, the largest step, so the check asks exactly that: every
 factor of 2 on one weight must either move a check code's prediction beyond the tolerance or leave the largest step
 strictly within a factor of 2 of itself (d_0 x 2 there takes it to 0.72 of itself, d_0 / 2 to 1.14). A weight error

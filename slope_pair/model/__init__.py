@@ -2,7 +2,7 @@
 
 Every later transistor bench is checked code by code against this model, so it carries the non-idealities the
 transistors have (per-half comparator offsets and common-mode windows, the DAC and hold arrays with their mismatch
-and the top-plate division g they share, comparator noise referred to the input through g) and the brief's mutants.
+and the top-plate division g they share, comparator noise referred to the input through g) and the specification's mutants.
 
 Modules (one job each):
   waveform     Waveform (t, v), the case file format, its reader (every bad input a one-line error) and writer

@@ -5,7 +5,7 @@ Word: code (8 bits, high) << 10 | count (10 bits, low); pack_words / unpack_word
 Full policy (BufferPolicy.full), both drop the NEWEST pair and count it, so the stored words stay a contiguous run
 and the next read-out reports how many pairs were dropped since the previous one. Drops happen only while the FIFO
 is full, i.e. after the last word of a read-out and before the first word of the next, so that is where the gap is.
-  "drop_newest"            the dropped event still clears the TDC (the brief's behaviour): the count stored with
+  "drop_newest"            the dropped event still clears the TDC (the specification's behaviour): the count stored with
                            the next word measures from the dropped event, the interval back to the last stored
                            word is lost, and the receiver's time chain breaks there (received() marks it).
   "drop_newest_keep_time"  a full FIFO also gates the event's clear of the TDC (one gate), so the next stored count

@@ -45,7 +45,7 @@ been run yet.
   comparator sees vdac′ = VDD − g·VDD·code/256 and vhold′ = VDD − g·vin, one g on both nodes, and the code edges sit
   at k·VDD/256 whatever C_p (even a nonlinear one). Bottom-plate sampling always inverts (any such array gives
   V_reset − g·vin), so the comparator's common mode falls as the input rises.
-- **Which half works where.** The brief's rule, read for the voltages the comparator compares: the nFET half makes
+- **Which half works where.** The specification's rule, read for the voltages the comparator compares: the nFET half makes
   the MSB decision (at 0.58 VDD, the hand-over level), and the MSB then selects the nFET half for the upper half of
   the comparator's input voltages and the pFET half for the lower half. With the inversion that is sel = NOT MSB in
   terms of the code: input codes below 128 put the comparator's inputs high (nFET half), codes from 128 put them low
@@ -75,11 +75,11 @@ been run yet.
 
 ## The spec table and the unmet list
 
-`spec/spec.yaml` is the one table of limits, corners and deliverables; every row of the brief is in it, with the
-brief's words printed beside its limit. `slope_pair.spec.Spec.check` is the one checker every gate uses. Each limit
+`spec/spec.yaml` is the one table of limits, corners and deliverables; every row of the specification is in it, with the
+specification's words printed beside its limit. `slope_pair.spec.Spec.check` is the one checker every gate uses. Each limit
 states its sense: `below` is strict (3.000 mV fails "below 3 mV"; datasheets print `< 3 mV`), `at_most`, `at_least`
 and `within` are inclusive; NaN, infinity, a string or a missing figure never passes. A row is **binding** (the
-brief's six) or **stretch**; a stretch row's limit is derived once from the hand analysis in its `derivation`.
+specification's six) or **stretch**; a stretch row's limit is derived once from the hand analysis in its `derivation`.
 A limit never changes: `tests/test_spec.py` holds every row's sense and figure, written out literally (not read from the table), and checks the
 figure itself and one floating-point step to either side of it, so a limit moved by any amount fails. There is no
 revision mechanism and no waiver: the table refuses `unmet:`, `revised:` or a limit without its sense.
@@ -88,7 +88,7 @@ The **unmet list** (`make unmet`, printed at the end of every CI run and in each
 - rows measured and missing their limit, with the corner and view;
 - rows not measured at a corner and view the table holds them to, with what they need that is not built
   (`needs:`, deliverable ids);
-- every deliverable of the brief not built (`deliverables:` in the table: each cell, view, planted fault and mutant,
+- every deliverable of the specification not built (`deliverables:` in the table: each cell, view, planted fault and mutant,
   for every block). A deliverable leaves the list only by naming the test (`file::function`) that proves it, and a
   test fails when a named test does not exist.
 
@@ -178,7 +178,7 @@ just past its tolerance, and no check passes on an empty set. Tolerances and why
 
 Every later transistor bench is checked code by code against this model, so it carries what the transistors have:
 per-half comparator offsets, each half's measured common-mode window, the DAC and hold arrays of issue 8 with their
-MIM mismatch and the top-plate division g they share, seeded comparator noise, and the brief's mutants. `make model CASE=<case>` (or
+MIM mismatch and the top-plate division g they share, seeded comparator noise, and the specification's mutants. `make model CASE=<case>` (or
 `python -m slope_pair model CASE [--sampler front_end] [--corner ss_cold] [--no-skip] [--mutant NAME] [--chip-seed N]`)
 runs case → sampler → SAR → TDC → buffer → reconstruction and writes `build/model/<case>/` (`events.csv`: time, held
 voltage, type, code, counter, overflow, SAR steps, DAC capacitance switched, stored, lost; `summary.txt`; `plot.png`:
@@ -323,7 +323,7 @@ from 383 to 807 circuit equations (the 32 trim capacitors and 12 inverters, the 
 clock cycle of the offset bench costs about 0.33 s against 0.115 s. Each Monte Carlo draw now also calibrates both
 halves and measures their residuals (about 47 cycles more, on top of 52): about 40 s a draw on one core against 19 s.
 At the former 30 draws a corner on both views the offset benches alone would take about 60 minutes of CI on two
-cores, over the brief's 60-minute cap once the rest is added, and far over issue 7's 30-minute target. So:
+cores, over the specification's 60-minute cap once the rest is added, and far over issue 7's 30-minute target. So:
 - CI's Monte Carlo was 12 draws a corner (`monte_carlo.samples.ci`; 10 since issue 9, below), on both views, at the
   three CI corners, every draw calibrated; `make signoff-long` keeps 200. With 12 draws a sigma is known to about
   ±21 % (1σ); the binding per-half rows measure 1.3–2.2 mV against 3 mV.

@@ -13,7 +13,7 @@ Mutants of commit 6bb36d8, each applied to a fresh clone and run through `make t
 | derived_limit_eased_2x | 6. a derived stretch limit eased by 2x (decision time 250 ns -> 500 ns) | killed | FAILED tests/test_cace_comparator.py::test_datasheet_is_the_one_the_spec_gives |
 | derived_limit_eased_5e-7 | 6. a derived stretch limit eased by 5e-7 relative (sigma_diff 0.1667) | killed | FAILED tests/test_cace_comparator.py::test_datasheet_is_the_one_the_spec_gives |
 | binding_limit_eased_5e-7 | 6. the binding offset limits eased by 5e-7 relative (3 mV per half) | killed | FAILED tests/test_cace_comparator.py::test_datasheet_is_the_one_the_spec_gives |
-| below_inclusive | the brief's `below` checked inclusively (a figure equal to the limit passes) | killed | FAILED tests/test_spec.py::test_the_figure_itself_and_one_step_past_it[adc.static_current-1e-07-False] |
+| below_inclusive | the specification's `below` checked inclusively (a figure equal to the limit passes) | killed | FAILED tests/test_spec.py::test_the_figure_itself_and_one_step_past_it[adc.static_current-1e-07-False] |
 | lvs_first_final_result | 7. the LVS verdict read from the first `Final result` line, not the last | killed | FAILED tests/test_signoff_parsers.py::test_netgen_verdict_is_the_last_final_result_line |
 | lvs_port_order_removed | 7. the LVS port-order check removed | killed | FAILED tests/test_signoff_parsers.py::test_check_lvs_fails_on_schematic_ports_in_another_order |
 | klayout_feol_offgrid_off | 8. KLayout's FEOL and off-grid checks switched off | killed | FAILED tests/test_signoff_comparator.py::test_fault_poly_spacing_fails_klayout_feol_check |

@@ -275,7 +275,7 @@ measurement, not of the circuit, and each is now cured without a tolerance chang
   (`tests/test_comparator_schematic_fault.py` checks the trim_stuck fault both ways). Such draws are what row
   cmp.trim_range (range ≥ 4σ) is about, and it stays missed after extraction.
 - **Trim superposition** (ss_cold, pFET): d_0 is 53 µV after extraction, below what superposition resolves, and the
-  check refused itself. The brief asks a second method to catch a factor of 2 on the reported figure, the largest
+  check refused itself. The specification asks a second method to catch a factor of 2 on the reported figure, the largest
   step; the check now asks that every factor of 2 on one weight be either seen by the predictions or unable to move
   the largest step by a factor of 2 (d_0 × 2 takes it to 0.72 of itself, d_0 / 2 to 1.14). A binary trim whose steps
   all equal 2 d_0 below the resolution still fails (tests/test_comparator_trim.py).

@@ -173,7 +173,7 @@ sar.wrong_decision_margin (stretch, <= 0.1 LSB at the comparator's inputs): a de
 difference m moves its code edge by m / g at the input; a code's width moves by up to 2 m / g; adc.dnl's +-0.5 LSB less
 the DAC's +-0.25 (dac.dnl) leaves +-0.25 LSB for what the comparator adds to the edges, so 2 m / g <= 0.25 with g >= 0.8
 (both views) gives m <= 0.1 LSB. It counts every cause alike (kickback, threshold memory, the offset left after the
-calibration). sar.model_code_agreement (<= 1 LSB) is the brief's figure for the replay, held on this table first.
+calibration). sar.model_code_agreement (<= 1 LSB) is the specification's figure for the replay, held on this table first.
 
 ## CI
 
