@@ -57,9 +57,10 @@ test-fast: setup
 	@$(PYTHON) -m pytest -m "not slow"; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "pytest ran no test: failing"; exit 1; fi; exit $$rc
 
-# Every known mutant of the gates, each in a fresh clone of the committed tree through `make test`; writes the report.
+# Every planted bug (tests/patches/), each in a fresh clone's product: the quick tests, then the tests it names;
+# writes which test killed each (tests/mutants_report.md). MUTANTS_ARGS: --only NAME ..., --parallel N.
 mutants: setup
-	$(PYTHON) -m slope_pair.mutants --report tests/mutants_report.md
+	$(PYTHON) tests/mutants.py --report tests/mutants_report.md $(MUTANTS_ARGS)
 
 unmet: setup
 	@$(PYTHON) -m slope_pair unmet

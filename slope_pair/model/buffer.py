@@ -41,9 +41,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from slope_pair.errors import SlopePairError
-from slope_pair.model import tdc
-from slope_pair.spec import project_spec
+from ..errors import SlopePairError
+from . import tdc
+from ..spec import project_spec
 
 _SPEC = project_spec()
 WORDS = 8  # the design's size, the least the spec row buffer.words allows

@@ -45,8 +45,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from slope_pair.errors import SlopePairError
-from slope_pair.spec import project_spec
+from ..errors import SlopePairError
+from ..spec import project_spec
 
 COUNTER_BITS = 10
 COUNT_FULL = 2 ** COUNTER_BITS - 1  # 1023: the saturated code, "1023 periods or more"
