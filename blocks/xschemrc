@@ -1,4 +1,4 @@
-# xschemrc for slope-pair blocks: the kit's sky130 setup plus our own symbol folders.
+# xschemrc for slope-pair blocks: the kit's sky130 setup plus the project's own symbol folders.
 # Use from anywhere:  xschem --rcfile /path/to/blocks/xschemrc ...
 # The kit rc is sourced first (sky130_fd_pr symbols, models path); then blocks/cells/xschem,
 # blocks/comparator/xschem, blocks/dac/xschem, blocks/sar_logic/xschem and blocks/sar/xschem are appended so sp_inv.sym,

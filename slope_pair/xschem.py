@@ -13,7 +13,7 @@ from .kit import require_kit
 from .runs import write_atomic
 from .signoff._proc import last_error_line, run_logged
 
-# Our own symbols (one rc for all blocks); loaded after the kit's rc so it can extend XSCHEM_LIBRARY_PATH.
+# The project's own symbols (one rc for all blocks); loaded after the kit's rc so it can extend XSCHEM_LIBRARY_PATH.
 PROJECT_XSCHEMRC = BLOCKS / "xschemrc"
 
 

@@ -652,7 +652,7 @@ deliverables:
     test: [tests/test_sar.py::test_the_table_at_the_ci_corners_is_measured_recorded_and_agrees_with_its_second_methods,
            tests/test_sar.py::test_cace_runs_the_conversion_bench]
   - id: sar.step_oscillator
-    what: the logic's step clock from an oscillator of our own (the converter's clk comes from a port for now)
+    what: the logic's step clock from an oscillator of the project's own (the converter's clk comes from a port for now)
     test: null
   - id: sar.layout
     what: the SAR laid out whole (DAC, comparator pair, logic; DRC, LVS, extraction)

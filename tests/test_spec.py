@@ -59,6 +59,23 @@ STRETCH = {
 FROZEN = {**BRIEF, **STRETCH}
 
 
+# Each binding row's terms beside its limit, written out here: the corner set, the views, the statistic and the
+# conditions the row is held at. A row whose corners, views, statistic or conditions move is a limit that moved.
+BRIEF_TERMS = {
+    "adc.dnl": ("full", ("schematic", "extracted"), "worst code over Monte Carlo, mean +- 3 sigma", {}),
+    "adc.inl": ("full", ("schematic", "extracted"), "worst code over Monte Carlo, mean +- 3 sigma", {}),
+    "adc.input_range": ("full", ("schematic", "extracted"), "span of codes 0..255 transitions, worst corner", {}),
+    "cmp.offset_sigma_n": ("ci", ("schematic", "extracted"),
+                           "sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes",
+                           {"half": "n", "vcm_fraction": [0.75, 0.5]}),
+    "cmp.offset_sigma_p": ("ci", ("schematic", "extracted"),
+                           "sample sigma over the Monte Carlo (mismatch + corner), worst of the two common modes",
+                           {"half": "p", "vcm_fraction": [0.25, 0.5]}),
+    "adc.static_current": ("full", ("schematic", "extracted"), "worst corner, nominal devices", {}),
+    "buffer.retention": (("ff_hot",), ("schematic", "extracted"), "worst cell, worst stored level", {}),
+}
+
+
 # ------------------------------------------------------------------------------------------------ limits
 def test_binding_rows_are_exactly_the_specification_rows():
     assert {r.id for r in SPEC.rows.values() if r.binding} == set(BRIEF)
@@ -69,6 +86,27 @@ def test_binding_rows_are_exactly_the_specification_rows():
 def test_every_limit_and_sense_is_the_one_written_here(row_id):
     row = SPEC.rows[row_id]
     assert (row.sense, row.min, row.max) == FROZEN[row_id]
+
+
+
+@pytest.mark.parametrize("row_id", sorted(BRIEF_TERMS))
+def test_every_binding_rows_corners_views_statistic_and_conditions_are_the_ones_written_here(row_id):
+    corners, views, statistic, conditions = BRIEF_TERMS[row_id]
+    raw = next(r for r in yaml.safe_load(SPEC.path.read_text())["rows"] if r["id"] == row_id)
+    assert raw["corners"] == (corners if isinstance(corners, str) else list(corners)), row_id
+    row = SPEC.rows[row_id]
+    want = SPEC.corner_sets[corners] if isinstance(corners, str) else list(corners)
+    assert list(row.corners) == list(want), row_id
+    assert tuple(row.views) == views and row.statistic == statistic and dict(row.conditions) == conditions, row_id
+
+
+def test_the_full_and_ci_corner_sets_are_the_ones_written_here():
+    assert list(SPEC.corner_sets["ci"]) == ["tt", "ss_cold", "ff_hot"]
+    full = {(c.process, c.temp, c.vdd) for c in SPEC.corner_set("full")}
+    assert len(full) == 45 and full == {(p, t, v) for p in ("tt", "ss", "ff", "sf", "fs") for t in (-40, 27, 85)
+                                        for v in (1.62, 1.80, 1.98)}
+    assert [(c.process, c.temp, c.vdd) for c in SPEC.corner_set("ci")] == [("tt", 27, 1.80), ("ss", -40, 1.62),
+                                                                             ("ff", 85, 1.98)]
 
 
 def _edges(row_id):
@@ -365,3 +403,9 @@ def test_unverified_figures_routes_only_stretch_rows_it_is_told_of():
     assert [c.name for c in failing] == ["tt: offset fixed inputs"]  # not listed: a failure
     with pytest.raises(SlopePairError):
         unverified_figures(SPEC, "extracted", checks, {"offset fixed inputs": ("cmp.offset_sigma_n",)})
+
+
+def test_the_monte_carlo_seed_and_draw_counts_are_the_ones_written_here():
+    # The draws a statistic is taken over are part of its row: fewer draws is a looser figure.
+    raw = yaml.safe_load(SPEC.path.read_text())["monte_carlo"]
+    assert raw == {"seed": 20261216, "samples": {"ci": 10, "full": 200}}

@@ -9,7 +9,7 @@ C {ipin.sym} -300 -200 0 0 {name=p0 lab=A}
 C {opin.sym} -300 -160 0 0 {name=p1 lab=Y}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p3 lab=VSS}
-T {sp_drv: balanced bottom-plate driver, Y = NOT A (our own, from kit nfet/pfet), issue 15} -320 -300 0 0 0.4 0.4 {}
+T {sp_drv: balanced bottom-plate driver, Y = NOT A (the project's own, from kit nfet/pfet), issue 15} -320 -300 0 0 0.4 0.4 {}
 T {pFET L=0.2: pfet_01v8 at L=0.15 leaks ~50 nA/um off at ff/85C; L=0.2 ~0.1 nA/um} -320 -270 0 0 0.4 0.4 {}
 T {Pull-up and pull-down equal, about 2.0 kOhm each at tt (P 2.35/0.2, N 0.5/0.15): a DAC bit looks the same at 0 and at 1.} -320 -240 0 0 0.3 0.3 {}
 T {Kickback (issue 15): the DAC and hold top plates need equal source impedance, not only equal capacitance (blocks/dac/README.md).} -320 -215 0 0 0.3 0.3 {}

@@ -9,7 +9,7 @@ C {ipin.sym} -300 -200 0 0 {name=p0 lab=A}
 C {opin.sym} -300 -160 0 0 {name=p1 lab=Y}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p3 lab=VSS}
-T {sp_inv: static inverter, Y = NOT A (our own, from kit nfet/pfet)} -320 -300 0 0 0.4 0.4 {}
+T {sp_inv: static inverter, Y = NOT A (the project's own, from kit nfet/pfet)} -320 -300 0 0 0.4 0.4 {}
 T {pFET L=0.2: pfet_01v8 at L=0.15 leaks ~50 nA/um off at ff/85C; L=0.2 ~0.1 nA/um} -320 -270 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MP
 W=0.84

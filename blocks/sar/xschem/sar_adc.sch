@@ -8,7 +8,7 @@ E {}
 T {sar_adc: the converter's top cell (slope-pair, issue 15): the comparator pair, the DAC with its sample-and-hold, and the SAR logic.} -1200 -1150 0 0 0.3 0.3 {}
 T {vdac -> the pair's inp, vhold -> inn: outp = vdac - vhold above the half's offset = the input at or above the trial level (blocks/dac/README.md).} -1200 -1122 0 0 0.3 0.3 {}
 T {The logic (blocks/sar_logic) is a symbol: its simulation view is the RTL under ngspice's d_cosim (the bench defines it), its LVS view the routed netlist.} -1200 -1094 0 0 0.3 0.3 {}
-T {The step clock comes in on clk (an oscillator of our own is a later deliverable). Every net the logic drives is one of its flops' outputs.} -1200 -1066 0 0 0.3 0.3 {}
+T {The step clock comes in on clk (an oscillator of the project's own is a later deliverable). Every net the logic drives is one of its flops' outputs.} -1200 -1066 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 -980 0 0 {name=p0 lab=vin}
 C {ipin.sym} -1200 -950 0 0 {name=p1 lab=clk}
 C {ipin.sym} -1200 -920 0 0 {name=p2 lab=rst_n}

@@ -253,7 +253,7 @@ Findings the later issues inherit:
 
 | step | tool | pass when |
 |---|---|---|
-| layout | Magic Tcl script in the block folder (`layout/<cell>.tcl`, kit device generators, our own routing) | the script writes the .mag and .gds |
+| layout | Magic Tcl script in the block folder (`layout/<cell>.tcl`, kit device generators, the project's own routing) | the script writes the .mag and .gds |
 | DRC | Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` with `feol beol offgrid floating_met` on (density and fill are left for a finished tile) | zero boxes / items counted in each report |
 | LVS | Magic extraction + netgen with the kit setup, against xschem's LVS netlist | final line `Circuits match uniquely.`, no property errors (W, L), pin lists equivalent, ports in block order, empty bad nets/elements in netgen's JSON |
 | extraction | Magic, C (`extract do capacitance/coupling`, `cthresh 0`); RC (`extresist`) is also built and checked | the netlist holds the block's subckt with its ports in order |
@@ -390,7 +390,7 @@ Budgets in CI (2 cores), by block:
 | `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
 | `blocks/sar_logic/` | the standard-cell block: `rtl/` (Verilog), `tb/` (testbench, mutants), `flow/` (the flow's settings), `README.md`, `datasheet.md`, `layout.png` |
-| `blocks/cells/` | our own small gates drawn from kit transistors |
+| `blocks/cells/` | the project's own small gates drawn from kit transistors |
 | `blocks/layout_lib.tcl` | shared Magic placement and routing procedures |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (`tests/cases/model/`: the model's ECG-like cases and tones), `tests/fixtures/` files taken from elsewhere |
 

@@ -16,7 +16,7 @@ the SAR logic sets by a calibration (section "Trim and calibration"), so the han
 | `xschem/comparator_p.sch/.sym` | pFET-input StrongARM half |
 | `xschem/trim_n.sch/.sym`, `xschem/trim_p.sch/.sym` | each half's 6-bit trim: MOS capacitors switched symmetrically onto the integrating nodes, and the inverters for the complements |
 | `cm_window.md` | each half's common-mode window with `sel` forced, per CI corner, and the stronger-input rule at large differentials (`python -m slope_pair.benches.comparator_window --write`; bench template `cace/templates/comparator_window_tb.sch`) |
-| `../cells/xschem/sp_inv, sp_nand2, sp_nand3, sp_nor2 (.sch/.sym)` | our own static gates (pins A, B, (C,) Y, VDD, VSS) |
+| `../cells/xschem/sp_inv, sp_nand2, sp_nand3, sp_nor2 (.sch/.sym)` | the project's own static gates (pins A, B, (C,) Y, VDD, VSS) |
 | `../xschemrc` | sources the kit's xschemrc, then adds `blocks/cells/xschem` and `blocks/comparator/xschem` |
 
 Netlist (from the repo root or any run folder; `<rc>` = absolute path of `blocks/xschemrc`):

@@ -33,7 +33,7 @@ busy cal_busy clk_req`. Every net the logic drives is one of its flops' outputs 
 |---|---|---|---|
 | 1, 2 | VDD, VSS | supply | 1.8 V (1.62-1.98), ground |
 | 3 | vin | in | the held input, 0 .. VDD (the DAC's hold array samples it through its bottom plate) |
-| 4 | clk | in | the logic's step clock, 20 MHz (spec `digital_flow`); enabled by `clk_req` (an oscillator of our own is a later deliverable, `sar.step_oscillator`) |
+| 4 | clk | in | the logic's step clock, 20 MHz (spec `digital_flow`); enabled by `clk_req` (an oscillator of the project's own is a later deliverable, `sar.step_oscillator`) |
 | 5 | rst_n | in | asynchronous reset, active low; the logic calibrates both trims after it |
 | 6, 7 | start, kind | in | an event request (held until busy rises) and its extremum (1 maximum, 0 minimum) |
 | 8 | skip_en | in | 1: the extrema-enhanced skip (section 7.2.2) |

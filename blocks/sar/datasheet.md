@@ -197,7 +197,7 @@ Each code against the behavioural view of the same chip (`same_chip`: the DAC's 
 
 ```
 UNMET LIST (rows of spec/spec.yaml not met or not measured, deliverables not built)
-  [not built] sar.step_oscillator: not built: the logic's step clock from an oscillator of our own (the converter's clk comes from a port for now)
+  [not built] sar.step_oscillator: not built: the logic's step clock from an oscillator of the project's own (the converter's clk comes from a port for now)
   [not built] sar.layout: not built: the SAR laid out whole (DAC, comparator pair, logic; DRC, LVS, extraction)
   [not built] sar.replay: not built: transistor replay of tests/cases/ against the model, every code within 1 LSB
   [not built] sar.mutant.flipped_msb_select: not built: a flipped MSB select fails the replay
