@@ -67,7 +67,7 @@ unmet: setup
 
 # The behavioural view on one case (a file, or a name in tests/cases/model/): sampler, SAR, TDC, buffer,
 # reconstruction; writes build/model/<case>/{events.csv,summary.txt,plot.png}. MODEL_ARGS: --sampler front_end,
-# --corner ss_cold, --no-skip, --mutant NAME, --chip-seed N.
+# --corner ss_cold, --no-skip, --chip-seed N.
 CASE ?= ecg_full_range
 model: setup
 	$(PYTHON) -m slope_pair model $(CASE) $(MODEL_ARGS)

@@ -22,7 +22,6 @@ def main(argv=None) -> int:
                          help="ideal extrema, or the thesis's envelope-detector front end; default ideal")
     p_model.add_argument("--corner", default="tt", help="a CI corner of the spec table; default tt")
     p_model.add_argument("--no-skip", action="store_true", help="full SAR search, without the extrema-enhanced skip")
-    p_model.add_argument("--mutant", default=None, help="a SAR mutant by name (slope_pair.model.sar.MUTANTS)")
     p_model.add_argument("--chip-seed", type=int, default=None,
                          help="a Monte Carlo chip (comparator offsets, DAC capacitors) from this seed; default nominal")
     p_model.add_argument("--out", default=None, help="output folder; default build/model/<case>")
@@ -35,7 +34,7 @@ def main(argv=None) -> int:
         if args.command == "model":
             from .model.pipeline import ModelConfig, model_command
 
-            config = ModelConfig(sampler=args.sampler, corner=args.corner, skip=not args.no_skip, mutant=args.mutant,
+            config = ModelConfig(sampler=args.sampler, corner=args.corner, skip=not args.no_skip,
                                  chip_seed=args.chip_seed)
             return model_command(args.case, config, args.out)
         if args.command == "unmet":

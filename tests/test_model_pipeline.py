@@ -1,6 +1,7 @@
 """The behavioural view end to end (slope_pair.model.pipeline and `python -m slope_pair model CASE`): the command's
-outputs, its figures rebuilt independently from what it wrote, the specification's mutants on the committed cases, bad input
-as one-line errors with nothing written, and atomic outputs."""
+outputs, its figures rebuilt independently from what it wrote, the specification's mutants (patches of
+tests/patches/model/ planted into a copy of the model) on the committed cases, bad input as one-line errors with
+nothing written, and atomic outputs."""
 import csv
 import dataclasses
 import math
@@ -15,6 +16,8 @@ from slope_pair.errors import SlopePairError
 from slope_pair.model import ecg, pipeline, reconstruct, sampler, sar, tdc
 from slope_pair.model.pipeline import ModelConfig, run_case
 from slope_pair.model.waveform import MAX_CASE_BYTES, Waveform, format_case, read_case
+
+from planting import planted_module, planted_package
 
 ECG_CASES = [name for name in ecg.CASES if name.startswith("ecg_")]
 CI_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -211,18 +214,44 @@ def test_a_slow_radio_drops_pairs_and_keep_time_keeps_the_time_chain(waves):
 
 
 # ---------------------------------------------------------------------------------------------- the specification's mutants
-def _codes(wave, corner, mutant=None):
+# Each a patch a test plants into a copy of the model.
+MUTANT_PATCHES = {
+    "flipped_msb_select": "model/mutant_flipped_msb_select",
+    "halved_msb_cap": "model/mutant_halved_msb_cap",
+    "bit_order_swap": "model/mutant_bit_order_swap",
+    "stuck_bit": "model/mutant_stuck_bit",
+    "comparator_polarity_swap": "model/mutant_comparator_polarity_swap",
+}
+
+
+@pytest.fixture(scope="module")
+def mutant_sar(tmp_path_factory):
+    """mutant_sar(name): the sar module of a copy of the model with that mutant's patch planted (one copy a mutant,
+    made on first use); mutant_sar(None): the product's."""
+    planted = {None: sar}
+
+    def get(name):
+        if name not in planted:
+            package = planted_package(MUTANT_PATCHES[name], tmp_path_factory.mktemp(name))
+            planted[name] = planted_module(package, "model.sar")
+        return planted[name]
+
+    return get
+
+
+def _codes(wave, corner, model_sar=sar):
     """The SAR's codes for a case's extrema at a corner: the events found on the case as committed, their held
-    voltages scaled to the corner's supply (so every corner converts the same events)."""
-    params = sar.today(corner).with_(vos_sigma_n=0.0, vos_sigma_p=0.0, unit_sigma=0.0, mutant=mutant)
+    voltages scaled to the corner's supply (so every corner converts the same events). model_sar: the product's sar
+    module or a planted copy's."""
+    params = model_sar.today(corner).with_(vos_sigma_n=0.0, vos_sigma_p=0.0, unit_sigma=0.0)
     events = sampler.ideal_extrema(wave)
     held = events.v * params.vdd / 1.8
-    return sar.convert_sequence(sar.draw_chip(params), held, events.kind).codes.astype(int)
+    return model_sar.convert_sequence(model_sar.draw_chip(params), held, events.kind).codes.astype(int)
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("mutant", sar.MUTANTS)
-def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, mutant, corner):
+@pytest.mark.parametrize("mutant", MUTANT_PATCHES)
+def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, mutant, corner, mutant_sar):
     """Each mutant moves codes on the committed cases by more than the 1 LSB the transistor replay allows. The
     flipped MSB select shows only where the half chosen the wrong way round is starved (past its measured window): the
     comparator sees VDD - g v (0.15 .. 1.0 VDD), so that happens below vin = (1 - W_p) / g and above (1 - W_n) / g only
@@ -232,7 +261,7 @@ def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, 
     ECG case."""
     worst = {}
     for name in ECG_CASES:
-        good, bad = _codes(waves[name], corner), _codes(waves[name], corner, mutant)
+        good, bad = _codes(waves[name], corner), _codes(waves[name], corner, mutant_sar(mutant))
         worst[name] = int(np.max(np.abs(bad - good)))
     if mutant != "flipped_msb_select":
         assert worst["ecg_full_range"] > 1
@@ -246,11 +275,11 @@ def test_each_mutant_fails_a_within_one_lsb_check_on_the_committed_cases(waves, 
     assert (worst["ecg_full_range"] > 1) == reaches, (corner, worst, starved_below, starved_above)
 
 
-def test_the_flipped_msb_select_is_killed_at_two_of_the_ci_corners(waves):
+def test_the_flipped_msb_select_is_killed_at_two_of_the_ci_corners(waves, mutant_sar):
     """The specification's flipped MSB select must fail the replay: it does at tt and ss_cold on the full-range case."""
     for corner in ("tt", "ss_cold"):
         good = _codes(waves["ecg_full_range"], corner)
-        bad = _codes(waves["ecg_full_range"], corner, "flipped_msb_select")
+        bad = _codes(waves["ecg_full_range"], corner, mutant_sar("flipped_msb_select"))
         assert int(np.max(np.abs(bad - good))) > 1, corner
 
 
@@ -319,12 +348,20 @@ def test_a_case_over_the_size_limit_is_refused(tmp_path):
 @pytest.mark.parametrize("args,why", [
     (("no_such_case",), "no_such_case"),
     (("ecg_sinus_hrv", "--corner", "nokit_corner"), "unknown corner `nokit_corner`"),
-    (("ecg_sinus_hrv", "--mutant", "no_such_mutant"), "unknown mutant `no_such_mutant`"),
 ])
-def test_unknown_case_corner_or_mutant_is_a_one_line_error(tmp_path, args, why):
+def test_unknown_case_or_corner_is_a_one_line_error(tmp_path, args, why):
     proc = _cli(*args, "--out", str(tmp_path / "out"))
     assert proc.returncode != 0 and len(proc.stderr.strip().splitlines()) == 1 and why in proc.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_the_command_has_no_mutant_option(tmp_path):
+    """A mutant is a patch planted into a copy (MUTANT_PATCHES), never an option: argparse refuses --mutant and
+    nothing runs."""
+    proc = _cli("ecg_sinus_hrv", "--mutant", "flipped_msb_select", "--out", str(tmp_path / "out"))
+    assert proc.returncode == 2 and "unrecognized arguments: --mutant" in proc.stderr and proc.stdout == ""
+    assert not (tmp_path / "out").exists()
+    assert "mutant" not in {f.name for f in dataclasses.fields(ModelConfig)}
 
 
 def test_a_flat_case_without_extrema_is_a_one_line_error(tmp_path):

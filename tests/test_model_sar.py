@@ -1,6 +1,8 @@
 """The behavioural SAR (slope_pair.model.sar): ideal quantiser, the DAC and hold arrays and their shared top-plate
 division, offsets referred through it, the select rule and the windows on the comparator's inputs, noise, the skip,
-mutants, and today's comparator and DAC figures against the committed reports."""
+the specification's mutants (patches of tests/patches/model/ planted into a copy of the model), and today's comparator
+and DAC figures against the committed reports."""
+import dataclasses
 import re
 
 import numpy as np
@@ -9,15 +11,40 @@ import pytest
 from slope_pair import REPO
 from slope_pair.errors import SlopePairError
 from slope_pair.model.sampler import MAX, MIN
-from slope_pair.model.sar import (MUTANTS, STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS,
-                                  SarParams, array_charges, convert, convert_sequence, cp_from_g, dac_weights,
-                                  draw_chip, in_window, mim_unit_sigma, nominal_caps, today, today_view)
+from slope_pair.model.sar import (TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, array_charges, convert,
+                                  convert_sequence, cp_from_g, dac_weights, draw_chip, in_window, mim_unit_sigma,
+                                  nominal_caps, today, today_view)
 from slope_pair.spec import Spec
+
+from planting import planted_module, planted_package
 
 IDEAL = SarParams()
 LSB = IDEAL.lsb
 TODAY_LIKE_WINDOWS = dict(window_n_low=0.30, window_p_high=0.70)
 TODAY_CP = cp_from_g(0.8463)  # the DAC bench's measured top-plate division at tt (blocks/dac/README.md)
+# The specification's mutants of the SAR, each a patch a test plants into a copy of the model.
+MUTANT_PATCHES = {
+    "flipped_msb_select": "model/mutant_flipped_msb_select",
+    "halved_msb_cap": "model/mutant_halved_msb_cap",
+    "bit_order_swap": "model/mutant_bit_order_swap",
+    "stuck_bit": "model/mutant_stuck_bit",
+    "comparator_polarity_swap": "model/mutant_comparator_polarity_swap",
+}
+
+
+@pytest.fixture(scope="module")
+def mutant_sar(tmp_path_factory):
+    """mutant_sar(name): the sar module of a copy of the model with that mutant's patch planted (one copy a mutant,
+    made on first use). Its SarParams, Chip and functions are the planted copy's own."""
+    planted = {}
+
+    def get(name):
+        if name not in planted:
+            package = planted_package(MUTANT_PATCHES[name], tmp_path_factory.mktemp(name))
+            planted[name] = planted_module(package, "model.sar")
+        return planted[name]
+
+    return get
 
 
 def floor_quantiser(vin, params=IDEAL):
@@ -61,7 +88,7 @@ def test_offset_sign_is_the_comparator_benches_input_at_which_the_decision_flips
         assert chip.vdac[192] - chip.vhold(at) == pytest.approx(vos_p, abs=1e-12)
 
 
-def test_the_halves_follow_sel_not_msb():
+def test_the_halves_follow_sel_not_msb(mutant_sar):
     """The nFET half decides the MSB and every trial below an MSB of 0 (the comparator's inputs high), the pFET half
     every trial below an MSB of 1: an offset on one half moves exactly the edges T_1 .. T_128, or T_129 .. T_255."""
     k = np.arange(256)
@@ -74,7 +101,8 @@ def test_the_halves_follow_sel_not_msb():
     chip = draw_chip(IDEAL)
     assert chip.n_half(words, 7).tolist() == [True] * 6  # the MSB trial: sel forced to 1
     assert chip.n_half(words, 5).tolist() == [False, True, True, False, False, False]  # sel = NOT MSB
-    flipped = draw_chip(IDEAL.with_(mutant="flipped_msb_select"))
+    flipped_sar = mutant_sar("flipped_msb_select")
+    flipped = flipped_sar.draw_chip(flipped_sar.SarParams())
     assert flipped.n_half(words, 7).tolist() == [False] * 6
     assert flipped.n_half(words, 5).tolist() == [True, False, False, True, True, True]
 
@@ -236,7 +264,7 @@ def test_bridge_weights_equal_the_network_solution():
     assert w[3] / w[7] > 1 / 16 * 1.04
 
 
-def test_mismatch_draw_follows_the_area_law_and_the_seed():
+def test_mismatch_draw_follows_the_area_law_and_the_seed(mutant_sar):
     params = IDEAL.with_(unit_sigma=0.01)
     assert np.array_equal(draw_chip(params).caps, draw_chip(params).caps)
     assert not np.array_equal(draw_chip(params).caps, draw_chip(params.with_(seed=1)).caps)
@@ -252,7 +280,8 @@ def test_mismatch_draw_follows_the_area_law_and_the_seed():
     hold_total = np.array([chip.hold_caps.sum() for chip in chips])
     assert abs(np.corrcoef(dac_total, hold_total)[0, 1]) < 0.05
     # The halved MSB mutant halves the DAC's MSB only; the hold array keeps its units.
-    halved = draw_chip(IDEAL.with_(mutant="halved_msb_cap"))
+    halved_sar = mutant_sar("halved_msb_cap")
+    halved = halved_sar.draw_chip(halved_sar.SarParams())
     assert halved.caps[7] == 64 and halved.hold_caps[7] == 128 and halved.hold_caps.sum() == 256
 
 
@@ -293,14 +322,15 @@ def test_noise_is_seeded_and_has_its_rms():
 
 
 @pytest.mark.parametrize("cp", [0.0, TODAY_CP])
-@pytest.mark.parametrize("mutant", MUTANTS)
-def test_each_mutant_changes_codes_on_seeded_inputs(mutant, cp):
+@pytest.mark.parametrize("mutant", MUTANT_PATCHES)
+def test_each_mutant_changes_codes_on_seeded_inputs(mutant, cp, mutant_sar):
     vin = np.random.default_rng(11).uniform(0, IDEAL.vdd, 10_000)
     # The flipped select only shows where a half cannot decide: with windows like today's at ss_cold.
     params = IDEAL.with_(top_plate_cp=cp, **TODAY_LIKE_WINDOWS)
     good = convert(params, vin).codes
     assert np.array_equal(good, floor_quantiser(vin))
-    bad = convert(params.with_(mutant=mutant), vin).codes
+    planted = mutant_sar(mutant)
+    bad = planted.convert(planted.SarParams(top_plate_cp=cp, **TODAY_LIKE_WINDOWS), vin).codes
     errors = np.abs(bad - good)
     # The flipped select starves the pFET half below vin = 0.3 VDD / g and the nFET half above 1 - 0.3 VDD / g: codes
     # move below 0.30 and above 0.70 VDD at g = 1 (60 % of these inputs), below 0.354 and above 0.828 VDD at
@@ -309,41 +339,48 @@ def test_each_mutant_changes_codes_on_seeded_inputs(mutant, cp):
     assert errors.max() >= 2  # beyond a within-1-LSB replay
 
 
-def test_mutant_details():
+def test_mutant_details(mutant_sar):
     vin = (np.arange(256) + 0.5) * LSB
     ideal = np.arange(256)
     # Flipped select without windows or unequal offsets decides the same: it needs the windows to show.
-    assert np.array_equal(convert(IDEAL.with_(mutant="flipped_msb_select"), vin).codes, ideal)
-    flipped = convert(IDEAL.with_(mutant="flipped_msb_select", **TODAY_LIKE_WINDOWS), vin).codes
+    planted = mutant_sar("flipped_msb_select")
+    assert np.array_equal(planted.convert(planted.SarParams(), vin).codes, ideal)
+    flipped = planted.convert(planted.SarParams(**TODAY_LIKE_WINDOWS), vin).codes
     # The pFET half takes the MSB (min(vdac', vhold') <= 0.5 VDD: inside), the nFET half the trials above it, which
     # it decides only while vdac' >= 0.30 VDD (vhold' = 0.02 VDD at code 250): trials above code 179.2 time out (0),
     # and the code sticks at the last level below, 179. At the bottom the pFET half works the trials below the MSB,
     # deciding only while vdac' <= 0.70 VDD (vhold' = 0.98 VDD at code 5): every trial below code 76.8 times out,
     # and the code stays 0.
     assert flipped[250] == 179 and flipped[5] == 0
-    stuck = convert(IDEAL.with_(mutant="stuck_bit"), vin).codes
-    assert np.all((stuck >> STUCK_BIT) & 1 == STUCK_VALUE)
-    swapped = draw_chip(IDEAL.with_(mutant="bit_order_swap"))
+    planted = mutant_sar("stuck_bit")
+    stuck = planted.convert(planted.SarParams(), vin).codes
+    assert np.all((stuck >> planted.STUCK_BIT) & 1 == planted.STUCK_VALUE)
+    planted = mutant_sar("bit_order_swap")
+    swapped = planted.draw_chip(planted.SarParams())
     assert swapped.levels[0b00000001] == 128 * LSB and swapped.levels[0b10000000] == 1 * LSB
-    halved = draw_chip(IDEAL.with_(mutant="halved_msb_cap"))
+    planted = mutant_sar("halved_msb_cap")
+    halved = planted.draw_chip(planted.SarParams())
     assert halved.levels[128] == pytest.approx(IDEAL.vdd * 64 / 256 * 256 / 192)  # C_H keeps 256 units
     # With C_p the hold keeps g, the DAC divides by its smaller total: levels VDD S (C_H + C_p) / (C_H (C_D + C_p)).
     c_p = TODAY_CP * 256  # the parasitic belongs to the node: the halved array does not change it
-    halved = draw_chip(IDEAL.with_(mutant="halved_msb_cap", top_plate_cp=TODAY_CP))
+    halved = planted.draw_chip(planted.SarParams(top_plate_cp=TODAY_CP))
     assert halved.levels[128] == pytest.approx(IDEAL.vdd * 64 * (256 + c_p) / (256 * (192 + c_p)))
     assert halved.g == pytest.approx(1 / (1 + TODAY_CP))
-    polarity = convert(IDEAL.with_(mutant="comparator_polarity_swap"), vin).codes
+    planted = mutant_sar("comparator_polarity_swap")
+    polarity = planted.convert(planted.SarParams(), vin).codes
     assert np.all(polarity[:128] == 255) and np.all(polarity[128:] == 0)
 
 
 def test_bad_parameters_are_refused_in_one_line():
-    for bad in (dict(mutant="no_such_mutant"), dict(dac="ladder"), dict(bits=1), dict(timeout_decision=2),
-                dict(window_n_low=1.5), dict(noise_n=-1e-3), dict(vdd=0.0)):
+    for bad in (dict(dac="ladder"), dict(bits=1), dict(timeout_decision=2), dict(window_n_low=1.5),
+                dict(noise_n=-1e-3), dict(vdd=0.0)):
         with pytest.raises(SlopePairError) as err:
             SarParams(**bad)
         assert "\n" not in str(err.value)
-    with pytest.raises(SlopePairError, match="unknown mutant 'no_such_mutant'"):
-        IDEAL.with_(mutant="no_such_mutant")
+    # No mutant is an option of the product: a mutant is a patch planted into a copy (MUTANT_PATCHES).
+    assert "mutant" not in {f.name for f in dataclasses.fields(SarParams)}
+    with pytest.raises(TypeError):
+        IDEAL.with_(mutant="flipped_msb_select")
     with pytest.raises(SlopePairError):
         convert(IDEAL, 0.5, prev_code=300, prev_kind=MIN)
     with pytest.raises(SlopePairError):

@@ -1,5 +1,6 @@
 """The SAR's static transfer (slope_pair.model.transfer): exact edges against a ramp, DNL/INL with the endpoint
-fit, the hand-over step at code 128, input range, Monte Carlo statistics, and the report of today's figures."""
+fit, the hand-over step at code 128, input range, Monte Carlo statistics, the report of today's figures, and the
+transfer of the specification's mutants (patches of tests/patches/model/ planted into a copy of the model)."""
 import math
 import re
 
@@ -8,14 +9,41 @@ import pytest
 
 from slope_pair.errors import SlopePairError
 from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, cp_from_g, draw_chip, today
+from slope_pair.model import sar, transfer
 from slope_pair.model.transfer import (MonteCarlo, code_edges, handover_code, input_range, linearity, main,
                                        monte_carlo, offset_only_dnl_yield, report)
 from slope_pair.spec import Spec
 
+from planting import planted_module, planted_package
+
 IDEAL = SarParams()
 LSB = IDEAL.lsb
 CODES = np.arange(256)
-NONIDEAL = SarParams(unit_sigma=0.01, top_plate_cp=cp_from_g(0.8463), vos_n=2e-3, vos_p=-1.5e-3, seed=3)
+NONIDEAL_FIELDS = dict(unit_sigma=0.01, top_plate_cp=cp_from_g(0.8463), vos_n=2e-3, vos_p=-1.5e-3, seed=3)
+NONIDEAL = SarParams(**NONIDEAL_FIELDS)
+# The specification's mutants of the SAR, each a patch a test plants into a copy of the model.
+MUTANT_PATCHES = {
+    "flipped_msb_select": "model/mutant_flipped_msb_select",
+    "halved_msb_cap": "model/mutant_halved_msb_cap",
+    "bit_order_swap": "model/mutant_bit_order_swap",
+    "stuck_bit": "model/mutant_stuck_bit",
+    "comparator_polarity_swap": "model/mutant_comparator_polarity_swap",
+}
+
+
+@pytest.fixture(scope="module")
+def model_with(tmp_path_factory):
+    """model_with(mutant): the (sar, transfer) modules of a copy of the model with that mutant's patch planted (one
+    copy a mutant, made on first use), or the product's own for None."""
+    planted = {None: (sar, transfer)}
+
+    def get(name):
+        if name not in planted:
+            package = planted_package(MUTANT_PATCHES[name], tmp_path_factory.mktemp(name))
+            planted[name] = planted_module(package, "model.sar"), planted_module(package, "model.transfer")
+        return planted[name]
+
+    return get
 
 
 def test_exact_edges_of_an_ideal_sar_are_k_lsb():
@@ -33,42 +61,47 @@ def test_exact_edges_are_the_separating_decisions_threshold():
     assert chip.g == pytest.approx(0.8463, rel=2e-3)  # the two arrays' mismatch moves it a little
 
 
-@pytest.mark.parametrize("params", [
-    NONIDEAL,
-    NONIDEAL.with_(dac="bridge", bridge_error=0.02, cp_lsb_ratio=0.05),
-    NONIDEAL.with_(unit_sigma=0.05),  # large mismatch: missing codes
-    NONIDEAL.with_(vos_n=-0.02, vos_p=0.02),  # 5.7 LSB apart the other way: missing codes at mid-scale
-    NONIDEAL.with_(window_n_low=0.3, window_p_high=0.7),
-    NONIDEAL.with_(window_n_low=0.45, window_p_high=0.55, vos_n=-0.02, vos_p=0.02),
-    NONIDEAL.with_(window_n_low=0.6),  # the nFET half: the MSB trial (0.58 VDD) never decides: timeout 0
-    NONIDEAL.with_(window_n_low=0.55, timeout_decision=1),  # decides the MSB for vin <= 0.53 VDD: timeout 1 above
-    NONIDEAL.with_(window_p_high=0.4, timeout_decision=1),  # the pFET half only where vhold' <= 0.4 VDD: timeout 1
-    NONIDEAL.with_(window_p_high=0.3),  # the pFET half only where vhold' <= 0.3 VDD: timeout 0
-    NONIDEAL.with_(mutant="flipped_msb_select", window_n_low=0.3, window_p_high=0.7),  # codes stick near the ends
-    NONIDEAL.with_(mutant="halved_msb_cap"),
-    NONIDEAL.with_(mutant="bit_order_swap"),
-    NONIDEAL.with_(mutant="stuck_bit"),
+@pytest.mark.parametrize("mutant, changes", [
+    (None, {}),
+    (None, dict(dac="bridge", bridge_error=0.02, cp_lsb_ratio=0.05)),
+    (None, dict(unit_sigma=0.05)),  # large mismatch: missing codes
+    (None, dict(vos_n=-0.02, vos_p=0.02)),  # 5.7 LSB apart the other way: missing codes at mid-scale
+    (None, dict(window_n_low=0.3, window_p_high=0.7)),
+    (None, dict(window_n_low=0.45, window_p_high=0.55, vos_n=-0.02, vos_p=0.02)),
+    (None, dict(window_n_low=0.6)),  # the nFET half: the MSB trial (0.58 VDD) never decides: timeout 0
+    (None, dict(window_n_low=0.55, timeout_decision=1)),  # decides the MSB for vin <= 0.53 VDD: timeout 1 above
+    (None, dict(window_p_high=0.4, timeout_decision=1)),  # the pFET half only where vhold' <= 0.4 VDD: timeout 1
+    (None, dict(window_p_high=0.3)),  # the pFET half only where vhold' <= 0.3 VDD: timeout 0
+    ("flipped_msb_select", dict(window_n_low=0.3, window_p_high=0.7)),  # codes stick near the ends
+    ("halved_msb_cap", {}),
+    ("bit_order_swap", {}),
+    ("stuck_bit", {}),
 ], ids=["nonideal", "bridge", "mismatch", "offsets", "windows", "narrow_windows", "n_window_binds",
         "n_window_binds_timeout_1", "p_window_binds", "p_window_binds_timeout_0", "flipped_select_windows",
         "halved_msb_cap", "bit_order_swap", "stuck_bit"])
-def test_exact_edges_agree_with_the_ramp(params):
-    chip = draw_chip(params)
-    exact, ramp = code_edges(chip), code_edges(chip, "ramp", points_per_lsb=64)
+def test_exact_edges_agree_with_the_ramp(mutant, changes, model_with):
+    """NONIDEAL with the changes, on the product or (mutant) on a copy with the mutant's patch planted."""
+    model_sar, model_transfer = model_with(mutant)
+    chip = model_sar.draw_chip(model_sar.SarParams(**{**NONIDEAL_FIELDS, **changes}))
+    exact, ramp = model_transfer.code_edges(chip), model_transfer.code_edges(chip, "ramp", points_per_lsb=64)
     step = LSB / 64
     assert np.max(np.abs(exact[1:] - ramp[1:])) <= step / 2 + 1e-12
 
 
-def test_the_ramp_catches_a_swapped_bit_and_a_factor_of_two():
+def test_the_ramp_catches_a_swapped_bit_and_a_factor_of_two(model_with):
     exact = code_edges(draw_chip(NONIDEAL))
     step = LSB / 64
-    for wrong in (NONIDEAL.with_(mutant="bit_order_swap"), NONIDEAL.with_(vos_n=2 * NONIDEAL.vos_n),
-                  NONIDEAL.with_(vos_p=2 * NONIDEAL.vos_p), NONIDEAL.with_(mutant="halved_msb_cap")):
-        assert np.max(np.abs(code_edges(draw_chip(wrong), "ramp")[1:] - exact[1:])) > 10 * step
+    for mutant, changes in (("bit_order_swap", {}), (None, dict(vos_n=2 * NONIDEAL.vos_n)),
+                            (None, dict(vos_p=2 * NONIDEAL.vos_p)), ("halved_msb_cap", {})):
+        model_sar, model_transfer = model_with(mutant)
+        wrong = model_sar.draw_chip(model_sar.SarParams(**{**NONIDEAL_FIELDS, **changes}))
+        assert np.max(np.abs(model_transfer.code_edges(wrong, "ramp")[1:] - exact[1:])) > 10 * step
 
 
-def test_exact_edges_refuse_a_non_monotonic_transfer():
-    with pytest.raises(SlopePairError, match="ramp"):
-        code_edges(IDEAL.with_(mutant="comparator_polarity_swap"))
+def test_exact_edges_refuse_a_non_monotonic_transfer(model_with):
+    polarity_sar, polarity_transfer = model_with("comparator_polarity_swap")
+    with pytest.raises(polarity_sar.SlopePairError, match="ramp"):
+        polarity_transfer.code_edges(polarity_sar.SarParams())
     # A window edge between a trial's threshold and the node's end (an offset straddling the edge) splits a decision:
     with pytest.raises(SlopePairError, match="ramp"):  # nFET half, timeout 0: decides 1 from its threshold (7 LSB
         code_edges(IDEAL.with_(window_n_low=0.6, vos_n=-0.05))  # below the level) up to vin = 0.4 VDD only

@@ -45,7 +45,6 @@ class ModelConfig:
     sampler: str = "ideal"
     corner: str = "tt"
     skip: bool = True
-    mutant: str = None  # a SAR mutant by name (slope_pair.model.sar.MUTANTS)
     chip_seed: int = None  # None: nominal devices; else a Monte Carlo chip drawn from this seed
     buffer_policy: buf.BufferPolicy = field(default_factory=buf.BufferPolicy)
 
@@ -54,13 +53,11 @@ class ModelConfig:
             raise SlopePairError(f"unknown sampler `{self.sampler}`: expected one of {', '.join(SAMPLERS)}")
         if self.corner not in sar.TODAY_WINDOWS:
             raise SlopePairError(f"unknown corner `{self.corner}`: expected one of {', '.join(sar.TODAY_WINDOWS)}")
-        if self.mutant is not None and self.mutant not in sar.MUTANTS:
-            raise SlopePairError(f"unknown mutant `{self.mutant}`: expected one of {', '.join(sar.MUTANTS)}")
 
 
 def sar_chip(config: ModelConfig) -> sar.Chip:
     """Today's SAR at the config's corner: nominal devices, or the Monte Carlo chip of `chip_seed`."""
-    params = sar.today(config.corner).with_(mutant=config.mutant)
+    params = sar.today(config.corner)
     if config.chip_seed is None:
         return sar.draw_chip(params.with_(vos_sigma_n=0.0, vos_sigma_p=0.0, unit_sigma=0.0))
     return sar.draw_chip(params, np.random.default_rng(config.chip_seed))
@@ -209,7 +206,6 @@ def summary(run: CaseRun) -> str:
     lines = [
         f"case {run.wave.name}: {f['samples']} samples, {f['duration_s']:.3f} s; corner {c.corner} "
         f"(VDD {run.vdd:.2f} V), {c.sampler} sampler, skip {'on' if c.skip else 'off'}"
-        + (f", mutant {c.mutant}" if c.mutant else "")
         + (f", Monte Carlo chip {c.chip_seed}" if c.chip_seed is not None else ", nominal devices"),
         f"events: {f['events']} ({f['maxima']} max, {f['minima']} min), {f['events_per_s']:.2f} per second",
         f"SAR: {f['steps_mean']:.3f} steps a conversion of 8 ({f['steps_skipped_mean']:.3f} skipped); DAC "

@@ -1,5 +1,5 @@
 """The 8-bit SAR: the DAC and the hold array of issue 8, the comparator pair with its selected half, comparator
-noise, the extrema-enhanced skip, mutants.
+noise, the extrema-enhanced skip.
 
 Conventions (every later transistor bench is compared with these; blocks/dac/README.md, "The input range by
 construction", "The comparator's side", "Ports and behaviour"):
@@ -58,13 +58,6 @@ from ..spec import project_spec as spec_table
 from .sampler import MAX, MIN
 from .waveform import VDD
 
-
-MUTANTS = ("flipped_msb_select", "halved_msb_cap", "bit_order_swap", "stuck_bit", "comparator_polarity_swap")
-
-# The 'stuck_bit' mutant: register bit 1 stuck at 1 (its flip-flop and the DAC line both read 1). Bit 1 because it
-# toggles every 2 LSB, so any signal spanning more than a few LSB (tens of mV) crosses codes it corrupts, and the
-# wrong trial levels move the upper decisions too: errors reach 2 LSB, beyond a within-1-LSB replay tolerance.
-STUCK_BIT, STUCK_VALUE = 1, 1
 
 DACS = ("binary", "bridge")
 
@@ -139,7 +132,6 @@ class SarParams:
     dac = 'binary' (C_n = 2^n and a dummy unit) or 'bridge' (the thesis's 4+4 array, see `array_charges`), the hold
     array a copy of the same kind; bridge_error: relative error of the bridge capacitor; cp_lsb_ratio: the bridge's
     LSB-side node parasitic as a fraction of its LSB sub-array (2^(bits/2) units incl. termination).
-    mutant: None or one of MUTANTS.
     """
     vdd: float = VDD  # the spec's nominal supply
     bits: int = spec_table().lsb_bits
@@ -158,7 +150,6 @@ class SarParams:
     window_n_low: float = 0.0
     window_p_high: float = 1.0
     timeout_decision: int = 0
-    mutant: str = None
     seed: int = 0
 
     def __post_init__(self):
@@ -166,8 +157,6 @@ class SarParams:
             raise SlopePairError(f"SarParams: bits must be an integer 2..16, not {self.bits!r}")
         if self.dac not in DACS:
             raise SlopePairError(f"SarParams: dac must be one of {', '.join(DACS)}, not {self.dac!r}")
-        if self.mutant is not None and self.mutant not in MUTANTS:
-            raise SlopePairError(f"SarParams: unknown mutant {self.mutant!r} (known: {', '.join(MUTANTS)})")
         if not self.vdd > 0:
             raise SlopePairError(f"SarParams: vdd must be positive, not {self.vdd!r}")
         for name in ("unit_sigma", "top_plate_cp", "cp_lsb_ratio", "vos_sigma_n", "vos_sigma_p", "noise_n",
@@ -203,7 +192,6 @@ def nominal_caps(params: SarParams, array: str = "dac") -> np.ndarray:
     binary: C_n = 2^n, termination 1 (the DAC's dummy). bridge (L = bits // 2 LSB-side bits): LSB side C_n = 2^n
     (n < L), MSB side C_n = 2^(n - L), termination 1 on the LSB side, C_b = 2^L / (2^L - 1) * (1 + bridge_error).
     array = 'dac' or 'hold' (the hold array: the same capacitors, every one on the hold's bottom plate).
-    'halved_msb_cap' halves the DAC's MSB capacitor (also in its total); the hold array keeps its units.
     """
     if array not in ("dac", "hold"):
         raise SlopePairError(f"nominal_caps: array must be 'dac' or 'hold', not {array!r}")
@@ -214,10 +202,7 @@ def nominal_caps(params: SarParams, array: str = "dac") -> np.ndarray:
         low = bits // 2
         caps = [2.0 ** (n if n < low else n - low) for n in range(bits)] + [1.0]
         caps.append(2.0 ** low / (2.0 ** low - 1) * (1 + params.bridge_error))
-    caps = np.array(caps)
-    if params.mutant == "halved_msb_cap" and array == "dac":
-        caps[bits - 1] /= 2
-    return caps
+    return np.array(caps)
 
 
 def array_charges(params: SarParams, caps: np.ndarray):
@@ -252,16 +237,9 @@ def dac_weights(params: SarParams, caps: np.ndarray) -> np.ndarray:
 
 
 def top_plate_cp_units(params: SarParams) -> float:
-    """C_p in units: top_plate_cp times the nominal DAC's capacitance seen from its top (mutants aside: the
-    parasitic belongs to the node, not to the array's drawing)."""
-    return params.top_plate_cp * array_charges(params, nominal_caps(params.with_(mutant=None)))[1]
-
-
-def _reverse_bits(words: np.ndarray, bits: int) -> np.ndarray:
-    out = np.zeros_like(words)
-    for n in range(bits):
-        out |= ((words >> n) & 1) << (bits - 1 - n)
-    return out
+    """C_p in units: top_plate_cp times the nominal DAC's capacitance seen from its top (the parasitic belongs to the
+    node: a chip's drawn capacitors do not change it)."""
+    return params.top_plate_cp * array_charges(params, nominal_caps(params))[1]
 
 
 @dataclass(frozen=True, eq=False)
@@ -275,8 +253,8 @@ class Conversion:
 @dataclass(frozen=True, eq=False)
 class Chip:
     """One drawn chip: its DAC and hold capacitors (units, layout of `nominal_caps`), its two offsets (V, at the
-    comparator's inputs), the hold node's division g, and per word the register drives (mutants included) the
-    input-referred trial level and the DAC node's voltage (module docstring)."""
+    comparator's inputs), the hold node's division g, and per word the register drives the input-referred trial
+    level and the DAC node's voltage (module docstring)."""
     params: SarParams
     caps: np.ndarray
     hold_caps: np.ndarray
@@ -296,18 +274,11 @@ class Chip:
 
     def n_half(self, words: np.ndarray, trial_bit) -> np.ndarray:
         """True where the nFET half decides the trial of bit `trial_bit` (scalar or array) on the register `words`:
-        sel forced to 1 for the MSB trial, sel = NOT the register's MSB after it (the 'flipped_msb_select' mutant
-        chooses every half the other way round)."""
+        sel forced to 1 for the MSB trial, sel = NOT the register's MSB after it."""
         top = self.params.bits - 1
         msb = (np.asarray(words) >> top) & 1
         sel = np.where(np.asarray(trial_bit) == top, 1, 1 - msb)
-        return sel == (0 if self.params.mutant == "flipped_msb_select" else 1)
-
-    def force(self, words: np.ndarray) -> np.ndarray:
-        """The register as it reads: the 'stuck_bit' mutant forces bit STUCK_BIT to STUCK_VALUE."""
-        if self.params.mutant != "stuck_bit":
-            return words
-        return words | (1 << STUCK_BIT) if STUCK_VALUE else words & ~(1 << STUCK_BIT)
+        return sel == 1
 
     def convert(self, vin, prev_code=None, prev_kind=None, rng=None) -> Conversion:
         """Convert held inputs `vin` (V, any shape); vectorised over all of them.
@@ -338,21 +309,19 @@ class Chip:
         mode = (kind == MIN).astype(np.int64)
         for step, n in enumerate(range(top, -1, -1)):
             skipped = extrema & (((prev >> n) & 1) == mode)
-            word = self.force(code | (1 << n))
+            word = code | (1 << n)
             n_half = self.n_half(word, n)
             # The comparator's offset and noise, at its inputs, referred to vin through the hold node's division.
             at_inputs = np.where(n_half, self.vos_n, self.vos_p)
             if z is not None:
                 at_inputs = at_inputs + np.where(n_half, p.noise_n, p.noise_p) * z[:, step]
             decided = vin >= self.levels[word] + at_inputs / self.g
-            if p.mutant == "comparator_polarity_swap":
-                decided = ~decided  # outp and outn swapped
             bit = np.where(in_window(p, n_half, self.vdac[word], vhold), decided.astype(np.int64),
                            p.timeout_decision)
             bit = np.where(skipped, mode, bit)
             evaluated = ~skipped
             extrema &= ~(evaluated & (bit == mode))
-            code = self.force(code | (bit << n))
+            code = code | (bit << n)
             steps += evaluated
             cap_units += evaluated * 2.0 ** n
         return Conversion(code.reshape(shape), steps.reshape(shape), cap_units.reshape(shape))
@@ -404,11 +373,7 @@ def draw_chip(params: SarParams, rng=None) -> Chip:
     q_hold, c_hold = array_charges(params, hold_caps)
     charge_hold = float(q_hold.sum())
     words = np.arange(2 ** params.bits)
-    if params.mutant == "bit_order_swap":
-        lines = _reverse_bits(words, params.bits)  # trial bit n drives the capacitor of bit (bits - 1 - n)
-    else:
-        lines = words
-    bit_matrix = (lines[:, None] >> np.arange(params.bits)) & 1
+    bit_matrix = (words[:, None] >> np.arange(params.bits)) & 1
     switched = bit_matrix @ q_dac[:params.bits]
     levels = params.vdd * (switched / charge_hold) * ((c_hold + c_p) / (c_dac + c_p))
     vdac = params.vdd - params.vdd * switched / (c_dac + c_p)

@@ -15,8 +15,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import SlopePairError
-from .sar import (STUCK_BIT, STUCK_VALUE, TODAY_COMPARATOR, TODAY_DAC_G, TODAY_VIEWS, TODAY_WINDOWS, UNIT_L_UM,
-                  UNIT_W_UM, Chip, SarParams, as_chip, draw_chip, mim_unit_sigma, spec_table, today, today_view)
+from .sar import (TODAY_COMPARATOR, TODAY_DAC_G, TODAY_VIEWS, TODAY_WINDOWS, UNIT_L_UM, UNIT_W_UM, Chip, SarParams,
+                  as_chip, draw_chip, mim_unit_sigma, spec_table, today, today_view)
 
 # Inputs are considered from 32 LSB below ground to 32 LSB above VDD (the held input never leaves the rails by
 # more); both methods report an edge beyond that span at its end.
@@ -37,7 +37,7 @@ def code_edges(sar, method: str = "exact", points_per_lsb: int = 64, rng=None) -
       come out with T_(k+1) = T_k.
     ramp: code density of a ramp through `convert` across `input_span` with points_per_lsb points per ideal LSB
       (each at the middle of its step): T_k = start + step * #(points with code < k); within half a step of the
-      exact edges for a monotonic transfer. Takes noise (rng) and every mutant.
+      exact edges for a monotonic transfer. Takes noise (rng) and any transfer, monotonic or not.
     """
     chip = as_chip(sar)
     if method == "exact":
@@ -92,17 +92,12 @@ def input_span(params: SarParams):
 
 def _edges_exact(chip: Chip) -> np.ndarray:
     p = chip.params
-    if p.mutant == "comparator_polarity_swap":
-        raise SlopePairError("code_edges: inverted decisions make the transfer fall with vin; use method='ramp'")
     low, high = input_span(p)
     prefix = np.zeros(1, dtype=np.int64)
     lo = np.array([low])
     hi = np.array([high])
     for n in range(p.bits - 1, -1, -1):
-        if p.mutant == "stuck_bit" and n == STUCK_BIT:
-            theta = np.full(prefix.size, -np.inf if STUCK_VALUE else np.inf)  # the register ignores the decision
-        else:
-            theta = _decision_thresholds(chip, chip.force(prefix | (1 << n)), n, lo, hi)
+        theta = _decision_thresholds(chip, prefix | (1 << n), n, lo, hi)
         prefix = np.concatenate((prefix, prefix | (1 << n)))
         lo, hi = np.concatenate((lo, np.maximum(lo, theta))), np.concatenate((np.minimum(hi, theta), hi))
     order = np.argsort(prefix)
