@@ -1,21 +1,28 @@
 """The comparator halves' offset trim and its calibration (slope_pair.model.calibration): the trim formula and tables,
-the search and its majority vote, saturation, the tie's error, drift between corners, a stuck element, the SAR
-hook, the report and bad input."""
+the search and its majority vote, saturation, the tie's error, drift between corners, a stuck element (a patch of
+tests/patches/model/ planted into a copy of the model), the SAR hook, the report and bad input."""
 import dataclasses
+import inspect
 
 import numpy as np
 import pytest
 
 from slope_pair.errors import SlopePairError
-from slope_pair.model.calibration import (CAL_CODE, HALVES, TRIM, TRIM_BITS, TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES,
-                                          TrimParams, calibrate, calibrate_chip, calibrate_pair, calibrated_offsets,
-                                          check_weights, corner_figures, main, out_of_range, report, residual,
-                                          tie_decides, tie_level, trim_levels, trim_offset, trim_range, trim_step)
+from slope_pair.model import calibration
+from slope_pair.model.calibration import (CAL_CODE, HALVES, REPORT_NOISE, REPORT_SIGMA, TRIM, TRIM_BITS,
+                                          TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES, TrimParams, calibrate,
+                                          calibrate_chip, calibrate_pair, calibrated_offsets, check_weights,
+                                          corner_figures, main, out_of_range, report, residual, tie_decides,
+                                          tie_level, trim_levels, trim_offset, trim_range, trim_step)
 from slope_pair.model.sar import TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
 from slope_pair.model.transfer import code_edges
 from slope_pair.spec import Spec
 
+from planting import planted_module, planted_package
+
 SPEC = Spec()
+# The trim's top element (bit 5) stuck at 0 or at 1: patches a test plants into a copy of the model.
+STUCK_PATCHES = {0: "model/trim_top_element_stuck_at_0", 1: "model/trim_top_element_stuck_at_1"}
 CODES = np.arange(2 ** TRIM_BITS)
 TABLES = [(corner, half) for corner in TRIM_WEIGHTS_MV for half in HALVES]
 SIGMA_DIFF_LIMIT = SPEC.rows["cmp.offset_sigma_diff"].max  # 0.1667 LSB
@@ -27,6 +34,14 @@ def largest_outn_code(vos0, weights, e_tie=0.0):
     levels = np.asarray(vos0)[..., None] + trim_levels(weights)  # Vos(c) for every chip and code
     outn = -e_tie <= levels
     return np.where(outn.any(axis=-1), (2 ** TRIM_BITS - 1) - np.argmax(outn[..., ::-1], axis=-1), 0)
+
+
+@pytest.fixture(scope="module")
+def stuck_calibration(tmp_path_factory):
+    """{value: the calibration module of a copy of the model with the top trim element stuck at value}."""
+    return {value: planted_module(planted_package(name, tmp_path_factory.mktemp(f"stuck_at_{value}")),
+                                  "model.calibration")
+            for value, name in STUCK_PATCHES.items()}
 
 
 class ScriptedNoise:
@@ -199,28 +214,70 @@ def test_drift_from_tt_is_larger_than_calibrating_at_the_corner():
     assert np.array_equal(same, np.subtract(*calibrate_pair(vos0_n, vos0_p, "tt")))
 
 
-def test_a_stuck_top_element_corrects_one_sign_only_and_breaks_the_residual_sigma():
+def test_a_stuck_top_element_corrects_one_sign_only_and_breaks_the_residual_sigma(stuck_calibration):
+    """The planted copies of trim_top_element_stuck_at_0 and trim_top_element_stuck_at_1 on the tt nFET table."""
     d = TRIM.weights("tt", "n")
     vos0 = np.random.default_rng(16).normal(0, 2e-3, 2000)
+    at_0, at_1 = stuck_calibration[0], stuck_calibration[1]
     # Stuck at 0: the reachable offsets all lie above Vos0, so a positive Vos0 is left (at least) as it was.
-    left = residual(vos0, d, stuck=(5, 0))
+    left = at_0.residual(vos0, d)
     positive = vos0 > 0
     assert np.all(left[positive] >= vos0[positive])
     assert np.all((left[~positive & (vos0 > -2 * d.sum() + d[5])] < trim_step(d)))
-    stuck_code, _ = calibrate(vos0, d, stuck=(5, 0))
+    stuck_code, _ = at_0.calibrate(vos0, d)
     assert np.all(stuck_code[positive] == 0b111111)  # the register keeps trying; the element does not move
     # Stuck at 1: the mirror image.
-    left = residual(vos0, d, stuck=(5, 1))
+    left = at_1.residual(vos0, d)
     assert np.all(left[~positive] <= vos0[~positive])
-    # The spec statistic: sigma(Vos,n - Vos,p) in the tt LSB, healthy against the nFET half's element stuck at 1.
+    # The spec statistic: sigma(Vos,n - Vos,p) in the tt LSB, healthy against the nFET half's element stuck at 1
+    # (calibrate_pair's order: the nFET half, then the pFET half, from one generator).
     lsb = SPEC.lsb(1.8)
     vos0_p = np.random.default_rng(17).normal(0, 2e-3, 2000)
     healthy = np.subtract(*calibrate_pair(vos0, vos0_p, noise_n=3e-4, noise_p=3e-4, rng=np.random.default_rng(1)))
-    stuck = np.subtract(*calibrate_pair(vos0, vos0_p, noise_n=3e-4, noise_p=3e-4, rng=np.random.default_rng(1),
-                                        stuck_n=(5, 1)))
+    rng = np.random.default_rng(1)
+    stuck_n = at_1.residual(vos0, d, noise=3e-4, rng=rng)
+    clean_p = residual(vos0_p, TRIM.weights("tt", "p"), noise=3e-4, rng=rng)
+    stuck = stuck_n - clean_p
     assert np.std(healthy, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
     assert np.std(stuck, ddof=1) > SIGMA_DIFF_LIMIT * lsb
     assert np.mean(np.abs(stuck) > 0.5 * lsb) > 0.02 and not np.any(np.abs(healthy) > 0.5 * lsb)
+
+
+def one_half_stuck(stuck_calibration, chips, seed, corners=("tt", "ss_cold", "ff_hot")):
+    """{corner: {(half, value): Vos,n - Vos,p}} with that half's top element stuck at value (its calibration run in
+    the planted copy, the other half's in the product), calibrated at the corner: the chips and the generator of
+    corner_figures(chips, seed), which calibrates every corner cleanly first (tt, then the corners in turn) and then,
+    corner by corner, each half stuck at 0 and at 1, nFET half before pFET half each time."""
+    rng = np.random.default_rng(seed)
+    vos0 = {"n": REPORT_SIGMA * rng.standard_normal(chips), "p": REPORT_SIGMA * rng.standard_normal(chips)}
+    for corner in dict.fromkeys(("tt",) + tuple(corners)):
+        for half in HALVES:
+            calibrate(vos0[half], TRIM.weights(corner, half), REPORT_NOISE, TRIM.votes, rng)
+    figures = {}
+    for corner in corners:
+        figures[corner] = {}
+        for stuck_half in HALVES:
+            for value in (0, 1):
+                offset = {}
+                for half in HALVES:
+                    model = stuck_calibration[value] if half == stuck_half else calibration
+                    d = TRIM.weights(corner, half)
+                    code, _ = model.calibrate(vos0[half], d, REPORT_NOISE, TRIM.votes, rng)
+                    offset[half] = model.trim_offset(vos0[half], code, d)
+                figures[corner][(stuck_half, value)] = offset["n"] - offset["p"]
+    return figures
+
+
+def test_a_stuck_top_element_breaks_the_residual_sigma_at_every_corner(stuck_calibration):
+    """The report's chips (2000, seed 3, Vos0 of 2 mV sigma a half, 0.3 mV of noise a decision), calibrated cleanly
+    and with one half's top element stuck (the planted copies): the residual row cmp.offset_sigma_diff passes clean
+    and fails, at every CI corner, with the worse of the four stuck cases (n or p, at 0 or at 1)."""
+    clean = {fig.corner: fig for fig in corner_figures(chips=2000, seed=3)}
+    stuck = one_half_stuck(stuck_calibration, chips=2000, seed=3)
+    for corner, cases in stuck.items():
+        lsb = SPEC.lsb(SPEC.corners[corner].vdd)
+        assert np.std(clean[corner].calibrated, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
+        assert max(np.std(cases[key], ddof=1) for key in cases) > SIGMA_DIFF_LIMIT * lsb, corner
 
 
 def test_the_report_figures():
@@ -232,7 +289,6 @@ def test_the_report_figures():
         assert 0.35 < np.std(fig.untrimmed) / lsb < 0.5  # 2.83 mV untrimmed
         assert np.std(fig.calibrated, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
         assert fig.out_of_range == 0
-        assert max(np.std(fig.stuck[key], ddof=1) for key in fig.stuck) > SIGMA_DIFF_LIMIT * lsb
     tt = by_corner["tt"]
     assert np.array_equal(tt.drift, tt.calibrated)  # at tt the drift is the calibration itself
     for corner in ("ss_cold", "ff_hot"):
@@ -240,7 +296,9 @@ def test_the_report_figures():
     again = corner_figures(chips=2000, seed=3)
     assert all(np.array_equal(a.calibrated, b.calibrated) for a, b in zip(figures, again))
     text = report(chips=200, seed=3)
-    assert "drift from tt" in text and "n bit 5 at 0" in text and len(text.splitlines()) == 20
+    # The report holds no planted fault (a stuck element is a patch a test plants: trim_top_element_stuck_at_0, _1).
+    assert "drift from tt" in text and "Planted" not in text and "stuck" not in text
+    assert len(text.splitlines()) == 14
 
 
 def test_main_prints_the_report_and_refuses_bad_options(capsys):
@@ -332,9 +390,6 @@ def test_bad_input_is_refused_in_one_line():
         lambda: calibrate(0.0, "weights"),
         lambda: calibrate(0.0, d, noise=-1e-3),
         lambda: calibrate(0.0, d, e_tie=np.nan),
-        lambda: calibrate(0.0, d, stuck=(6, 0)),
-        lambda: calibrate(0.0, d, stuck=(5, 2)),
-        lambda: calibrate(0.0, d, stuck=5),
         lambda: trim_offset(0.0, 64, d),
         lambda: trim_offset(0.0, 1.5, d),
         lambda: check_weights(d, bits=0),
@@ -356,3 +411,8 @@ def test_bad_input_is_refused_in_one_line():
         with pytest.raises(SlopePairError) as err:
             call()
         assert "\n" not in str(err.value) and str(err.value)
+    # No fault is an option of the product: a stuck trim element is a patch planted into a copy (STUCK_PATCHES).
+    for function in (trim_offset, calibrate, residual, calibrate_pair, calibrated_offsets, calibrate_chip,
+                     corner_figures):
+        assert not any("stuck" in name for name in inspect.signature(function).parameters), function.__name__
+    assert not any("stuck" in field.name for field in dataclasses.fields(calibration.CornerFigures))

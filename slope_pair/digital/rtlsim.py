@@ -208,7 +208,7 @@ def expected(case: ChipCase, trim: cal.TrimParams = cal.TRIM) -> Expected:
         codes, offsets = [], []
         for half, vos0, z, ok in (("n", vos0_n, z_n, decides[0]), ("p", vos0_p, z_p, decides[1])):
             code, _ = cal.calibrate(vos0, trim.weights(case.corner, half), case.noise, trim.votes, _Draws(z),
-                                    case.e_tie, None, trim.bits, ok)
+                                    case.e_tie, bits=trim.bits, decides=ok)
             codes.append(int(code))
             offsets.append(float(cal.trim_offset(vos0, int(code), trim.weights(case.corner, half))))
         chip = replace(case.chip, vos_n=offsets[0], vos_p=offsets[1])

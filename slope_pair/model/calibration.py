@@ -37,13 +37,9 @@ Conventions (those of sar.py; voltages in V):
   Drift       A chip keeps the codes of its last calibration. Calibrated at one corner and run at another (same Vos0:
               the mismatch is taken as corner-independent), its offset is Vos0 - sum_i (2 b_i - 1) d_i(run corner):
               with weights scaled by k from the calibration corner, (1 - k) Vos0 + k * residual.
-  Stuck       stuck = (bit, value): that trim element is stuck (its switch reads `value` whatever the register
-              holds); the search runs as usual, and every offset (during the search and after) uses the forced code.
-              The planted fault "trim's largest element stuck" is (bits - 1, 0) or (bits - 1, 1): the trim then
-              corrects offsets of one sign only.
 
 `python -m slope_pair.model.calibration` prints the trim's steps and ranges and the residual sigma(Vos,n - Vos,p) per
-CI corner (calibrated there, and calibrated at tt then run there), with the planted stuck element for comparison.
+CI corner (calibrated there, and calibrated at tt then run there).
 """
 import argparse
 import math
@@ -110,26 +106,6 @@ def check_weights(weights, bits: int = TRIM_BITS) -> np.ndarray:
     return w
 
 
-def _check_stuck(stuck, bits: int):
-    if stuck is None:
-        return None
-    try:
-        bit, value = stuck
-    except (TypeError, ValueError):
-        raise SlopePairError(f"trim: stuck must be None or (bit, value), not {stuck!r}") from None
-    if not (isinstance(bit, (int, np.integer)) and 0 <= bit < bits and value in (0, 1)):
-        raise SlopePairError(f"trim: stuck must be (bit 0..{bits - 1}, value 0 or 1), not {stuck!r}")
-    return int(bit), int(value)
-
-
-def _force(code: np.ndarray, stuck) -> np.ndarray:
-    """The code the trim elements see: a stuck element reads its stuck value."""
-    if stuck is None:
-        return code
-    bit, value = stuck
-    return code | (1 << bit) if value else code & ~(1 << bit)
-
-
 def _check_offsets(vos0, name: str = "vos0") -> np.ndarray:
     try:
         vos0 = np.asarray(vos0, dtype=float)
@@ -140,15 +116,14 @@ def _check_offsets(vos0, name: str = "vos0") -> np.ndarray:
     return vos0
 
 
-def trim_offset(vos0, code, weights, stuck=None, bits: int = TRIM_BITS) -> np.ndarray:
-    """Vos(code) = Vos0 - sum_i (2 b_i - 1) d_i, broadcast over vos0 and code; `stuck` forces one element."""
+def trim_offset(vos0, code, weights, bits: int = TRIM_BITS) -> np.ndarray:
+    """Vos(code) = Vos0 - sum_i (2 b_i - 1) d_i, broadcast over vos0 and code."""
     w = check_weights(weights, bits)
     vos0 = _check_offsets(vos0)
-    stuck = _check_stuck(stuck, bits)
     code = np.asarray(code)
     if not (np.issubdtype(code.dtype, np.integer) and np.all((code >= 0) & (code < 2 ** bits))):
         raise SlopePairError(f"trim: a code is an integer 0..{2 ** bits - 1}")
-    b = (_force(code.astype(np.int64), stuck)[..., None] >> np.arange(bits)) & 1
+    b = (code.astype(np.int64)[..., None] >> np.arange(bits)) & 1
     return vos0 - ((2 * b - 1) * w).sum(axis=-1)
 
 
@@ -184,7 +159,7 @@ def _check_level(value, name: str, low: float = 0.0):
         raise SlopePairError(f"calibrate: {name} must be a finite number{bound} (V), not {value!r}")
 
 
-def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e_tie: float = 0.0, stuck=None,
+def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e_tie: float = 0.0, *,
               bits: int = TRIM_BITS, decides: bool = True):
     """Run the calibration (module docstring) on one half of every chip: vos0 (V, any shape, one a chip).
 
@@ -199,14 +174,13 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
     _check_votes(votes)
     _check_level(noise, "noise")
     _check_level(e_tie, "e_tie", low=-math.inf)
-    stuck = _check_stuck(stuck, bits)
     if noise > 0 and rng is None:
         rng = np.random.default_rng(0)
     code = np.zeros(vos0.shape, dtype=np.int64)
     decisions = np.zeros(vos0.shape, dtype=np.int64)
     for i in range(bits - 1, -1, -1):
         trial = code | (1 << i)
-        vos = trim_offset(vos0, trial, w, stuck, bits)
+        vos = trim_offset(vos0, trial, w, bits)
         need = votes // 2 + 1  # a majority: the step ends once one outcome has it (the rest cannot change it)
         ups = np.zeros(vos0.shape, dtype=np.int64)
         downs = np.zeros(vos0.shape, dtype=np.int64)
@@ -223,12 +197,12 @@ def calibrate(vos0, weights, noise: float = 0.0, votes: int = VOTES, rng=None, e
 
 
 def residual(vos0, cal_weights, run_weights=None, noise: float = 0.0, votes: int = VOTES, rng=None,
-             e_tie: float = 0.0, stuck=None, bits: int = TRIM_BITS, decides: bool = True) -> np.ndarray:
+             e_tie: float = 0.0, *, bits: int = TRIM_BITS, decides: bool = True) -> np.ndarray:
     """The offset a half runs with after calibration: calibrated with cal_weights, run with run_weights (default
     the same; another corner's table gives the drift), Vos0 unchanged."""
-    code, _ = calibrate(vos0, cal_weights, noise, votes, rng, e_tie, stuck, bits, decides)
+    code, _ = calibrate(vos0, cal_weights, noise, votes, rng, e_tie, bits=bits, decides=decides)
     run = cal_weights if run_weights is None else run_weights
-    return trim_offset(vos0, code, run, stuck, bits)
+    return trim_offset(vos0, code, run, bits)
 
 
 def out_of_range(vos0, weights, bits: int = TRIM_BITS) -> np.ndarray:
@@ -275,8 +249,7 @@ TRIM = TrimParams()
 
 
 def calibrate_pair(vos0_n, vos0_p, corner: str = "tt", run_corner: str = None, trim: TrimParams = TRIM,
-                   noise_n: float = 0.0, noise_p: float = 0.0, rng=None, e_tie: float = 0.0, stuck_n=None,
-                   stuck_p=None, decides=(True, True)):
+                   noise_n: float = 0.0, noise_p: float = 0.0, rng=None, e_tie: float = 0.0, decides=(True, True)):
     """(Vos,n, Vos,p) after calibrating both halves at `corner` (nFET half first, then pFET, one rng for both), run
     at run_corner (default: the same). vos0_n, vos0_p: V, any shapes (one a chip). decides: (nFET, pFET), whether
     each half decides at the tie level (`tie_decides`)."""
@@ -284,10 +257,9 @@ def calibrate_pair(vos0_n, vos0_p, corner: str = "tt", run_corner: str = None, t
     if noise_n > 0 or noise_p > 0:
         rng = np.random.default_rng(0) if rng is None else rng
     results = []
-    for half, vos0, noise, stuck, decides_half in (("n", vos0_n, noise_n, stuck_n, decides[0]),
-                                                   ("p", vos0_p, noise_p, stuck_p, decides[1])):
+    for half, vos0, noise, decides_half in (("n", vos0_n, noise_n, decides[0]), ("p", vos0_p, noise_p, decides[1])):
         results.append(residual(vos0, trim.weights(corner, half), trim.weights(run_corner, half), noise,
-                                trim.votes, rng, e_tie, stuck, trim.bits, bool(decides_half)))
+                                trim.votes, rng, e_tie, bits=trim.bits, decides=bool(decides_half)))
     return results[0], results[1]
 
 
@@ -315,8 +287,7 @@ def tie_decides(params: SarParams, level: float):
 
 
 def calibrated_offsets(params: SarParams, vos_n, vos_p, corner: str = "tt", run_corner: str = None,
-                       trim: TrimParams = TRIM, rng=None, e_tie: float = 0.0, stuck_n=None, stuck_p=None,
-                       level: float = None):
+                       trim: TrimParams = TRIM, rng=None, e_tie: float = 0.0, level: float = None):
     """A SAR's calibrated (vos_n, vos_p) from its drawn (untrimmed, Vos0) offsets, with the comparator noise of
     `params` (noise_n, noise_p; rng default numpy.random.default_rng(params.noise_seed)), the inputs tied at `level`
     (V; default the nominal `tie_level`), where a half outside its window keeps every trim bit. Floats for scalar
@@ -326,21 +297,21 @@ def calibrated_offsets(params: SarParams, vos_n, vos_p, corner: str = "tt", run_
     rng = np.random.default_rng(params.noise_seed) if rng is None else rng
     level = tie_level(params) if level is None else level
     vos_n, vos_p = calibrate_pair(vos_n, vos_p, corner, run_corner, trim, params.noise_n, params.noise_p, rng, e_tie,
-                                  stuck_n, stuck_p, tie_decides(params, level))
+                                  tie_decides(params, level))
     if vos_n.ndim == 0 and vos_p.ndim == 0:
         return float(vos_n), float(vos_p)
     return vos_n, vos_p
 
 
 def calibrate_chip(chip: Chip, corner: str = "tt", run_corner: str = None, trim: TrimParams = TRIM, rng=None,
-                   e_tie: float = 0.0, stuck_n=None, stuck_p=None) -> Chip:
+                   e_tie: float = 0.0) -> Chip:
     """The chip with its offsets calibrated (its drawn vos_n, vos_p taken as Vos0) with its inputs tied at its own
     arrays' tie level; capacitors and levels kept."""
     if not isinstance(chip, Chip):
         raise SlopePairError(f"calibrate_chip: expected a Chip, not {type(chip).__name__}")
     level = tie_level(chip.params, chip.caps, chip.hold_caps)
     vos_n, vos_p = calibrated_offsets(chip.params, chip.vos_n, chip.vos_p, corner, run_corner, trim, rng, e_tie,
-                                      stuck_n, stuck_p, level)
+                                      level)
     return replace(chip, vos_n=vos_n, vos_p=vos_p)
 
 
@@ -353,7 +324,6 @@ class CornerFigures:
     untrimmed: np.ndarray   # both halves at UNTRIMMED_CODE
     calibrated: np.ndarray  # calibrated at this corner
     drift: np.ndarray       # calibrated at tt, run here (at tt: the calibrated chips themselves)
-    stuck: dict             # (half, value) -> difference with that half's top element stuck, calibrated here
     out_of_range: int       # chips with a half the trim cannot bring into [0, step) (`out_of_range`)
 
     @property
@@ -365,8 +335,7 @@ def corner_figures(chips: int = 2000, seed: int = None, sigma: float = REPORT_SI
                    e_tie: float = 0.0, trim: TrimParams = TRIM, corners=None):
     """Draw Vos0 of both halves for `chips` chips (N(0, sigma) each, nFET half first, from
     numpy.random.default_rng(seed), default the spec's monte_carlo.seed), the same at every corner, and calibrate
-    them with comparator noise `noise` from the same generator: at tt, then at each other corner, then, corner by
-    corner, with each half's top element stuck at 0 and at 1. Returns [CornerFigures] in the order of `corners`
+    them with comparator noise `noise` from the same generator: at tt, then at each other corner. Returns [CornerFigures] in the order of `corners`
     (default: every corner of trim.weights_mv)."""
     seed = spec_table().seed if seed is None else seed
     if not (isinstance(chips, (int, np.integer)) and not isinstance(chips, bool) and chips >= 2):
@@ -382,35 +351,25 @@ def corner_figures(chips: int = 2000, seed: int = None, sigma: float = REPORT_SI
     rng = np.random.default_rng(seed)
     vos0 = {"n": sigma * rng.standard_normal(chips), "p": sigma * rng.standard_normal(chips)}
 
-    def codes_at(corner, stuck_half=None, stuck_value=None):
-        stuck = {half: None for half in HALVES}
-        if stuck_half is not None:
-            stuck[stuck_half] = (trim.bits - 1, stuck_value)
-        return {half: calibrate(vos0[half], trim.weights(corner, half), noise, trim.votes, rng, e_tie, stuck[half],
-                                trim.bits)[0] for half in HALVES}, stuck
+    def codes_at(corner):
+        return {half: calibrate(vos0[half], trim.weights(corner, half), noise, trim.votes, rng, e_tie,
+                                bits=trim.bits)[0] for half in HALVES}
 
-    def difference(codes, corner, stuck=None):
-        stuck = stuck or {half: None for half in HALVES}
-        vos = {half: trim_offset(vos0[half], codes[half], trim.weights(corner, half), stuck[half], trim.bits)
-               for half in HALVES}
+    def difference(codes, corner):
+        vos = {half: trim_offset(vos0[half], codes[half], trim.weights(corner, half), trim.bits) for half in HALVES}
         return vos["n"] - vos["p"]
 
-    codes = {"tt": codes_at("tt")[0]}
+    codes = {"tt": codes_at("tt")}
     for corner in corners:
         if corner not in codes:
-            codes[corner] = codes_at(corner)[0]
+            codes[corner] = codes_at(corner)
     figures = []
     for corner in corners:
-        stuck = {}
-        for half in HALVES:
-            for value in (0, 1):
-                stuck_codes, stuck_elements = codes_at(corner, half, value)
-                stuck[(half, value)] = difference(stuck_codes, corner, stuck_elements)
         untrimmed = {half: np.full(chips, UNTRIMMED_CODE) for half in HALVES}
         out = (out_of_range(vos0["n"] + e_tie, trim.weights(corner, "n"), trim.bits)
                | out_of_range(vos0["p"] + e_tie, trim.weights(corner, "p"), trim.bits))
         figures.append(CornerFigures(corner, spec_table().corners[corner].vdd, difference(untrimmed, corner),
-                                     difference(codes[corner], corner), difference(codes["tt"], corner), stuck,
+                                     difference(codes[corner], corner), difference(codes["tt"], corner),
                                      int(out.sum())))
     return figures
 
@@ -439,8 +398,8 @@ def _table(header, rows):
 
 def report(chips: int = 2000, seed: int = None, sigma: float = REPORT_SIGMA, noise: float = REPORT_NOISE,
            e_tie: float = 0.0, trim: TrimParams = TRIM) -> str:
-    """The trim's steps and ranges, and sigma(Vos,n - Vos,p) untrimmed, calibrated, drifted and with a stuck top
-    element, per CI corner, for the same drawn chips."""
+    """The trim's steps and ranges, and sigma(Vos,n - Vos,p) untrimmed, calibrated and drifted, per CI corner, for the
+    same drawn chips."""
     seed = spec_table().seed if seed is None else seed
     rows_spec = spec_table().rows
     limit = rows_spec[SIGMA_DIFF_ROW].max
@@ -490,16 +449,6 @@ def report(chips: int = 2000, seed: int = None, sigma: float = REPORT_SIGMA, noi
                      beyond(fig.drift), f"{fig.out_of_range} of {chips}"))
     lines += _table(("corner", "untrimmed (code 32)", "> 0.5", "calibrated here", "mean", "> 0.5", "drift from tt",
                      "> 0.5", "out of range"), rows)
-    lines += ["", f"Planted fault: one half's top trim element (bit {trim.bits - 1}) stuck, calibrated at the corner: "
-                  f"sigma(Vos,n - Vos,p) in LSB (chips with |Vos,n - Vos,p| > {dnl_limit:g} LSB):"]
-    rows = []
-    for fig in figures:
-        cells = [fig.corner]
-        for key in (("n", 0), ("n", 1), ("p", 0), ("p", 1)):
-            beyond = np.mean(np.abs(fig.stuck[key]) > dnl_limit * fig.lsb)
-            cells.append(f"{_sigma(fig.stuck[key]) / fig.lsb:.4f} ({100 * beyond:.1f} %)")
-        rows.append(tuple(cells))
-    lines += _table(("corner", f"n bit {trim.bits - 1} at 0", "n at 1", f"p bit {trim.bits - 1} at 0", "p at 1"), rows)
     return "\n".join(lines)
 
 
