@@ -3,6 +3,7 @@ the search and its majority vote, saturation, the tie's error, drift between cor
 tests/patches/model/ planted into a copy of the model), the SAR hook, the report and bad input."""
 import dataclasses
 import inspect
+import re
 
 import numpy as np
 import pytest
@@ -14,7 +15,7 @@ from slope_pair.model.calibration import (CAL_CODE, HALVES, REPORT_NOISE, REPORT
                                           calibrate_chip, calibrate_pair, calibrated_offsets, check_weights,
                                           corner_figures, main, out_of_range, report, residual, tie_decides,
                                           tie_level, trim_levels, trim_offset, trim_range, trim_step)
-from slope_pair.model.sar import TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
+from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
 from slope_pair.model.transfer import code_edges
 from slope_pair.spec import Spec
 
@@ -95,6 +96,41 @@ def test_trim_step_is_the_residual_bound_for_a_redundant_table_too():
     vos0 = np.random.default_rng(21).uniform(-d.sum() + 1e-5, d.sum() - 1e-5, 5000)
     left = residual(vos0, d)
     assert np.all((left >= 0) & (left < trim_step(d)))
+
+
+@pytest.mark.parametrize("weights_mv, largest", [
+    ((0.30, 0.35, 0.70, 1.40, 2.80, 5.60), 0.30),  # the largest gap is code 0 to 1: 2 d0
+    ((0.10, 0.25, 0.80, 1.20, 2.40, 4.80), 0.45),  # bit 2's: 2 (d2 - d0 - d1)
+    ((0.10, 0.25, 0.50, 1.00, 2.00, 4.50), 0.65),  # the top bit's, code 31 to 32: 2 (d5 - d0 - .. - d4)
+], ids=["bottom", "middle", "top"])
+def test_the_worst_residual_is_the_trim_step_wherever_the_largest_gap_lies(weights_mv, largest):
+    """The calibration's worst residual, found by sweeping Vos0 across the trim's reach, is trim_step = twice the
+    largest of d0 and d_i - (d0 + .. + d_(i-1)), whether the largest gap is the first, one in the middle or the last."""
+    d = np.array(weights_mv) * 1e-3
+    step = trim_step(d)
+    assert step == pytest.approx(2 * largest * 1e-3, rel=1e-12)
+    assert np.all(np.diff(trim_levels(d)) < 0)  # monotonic: the search is exact
+    vos0 = np.linspace(-d.sum() + 1e-9, d.sum() - 1e-9, 400_001)
+    left = residual(vos0, d)
+    spacing = vos0[1] - vos0[0]
+    assert np.all(left >= 0) and left.max() < step and left.max() > step - 2 * spacing
+
+
+def test_the_reports_trim_range_is_the_smaller_reach_over_the_larger_datasheet_sigma():
+    """The report's range cell: the smaller of the two reaches from code 32 (up, 2 d5, the smaller for the nFET table
+    here; down, 2 (d0 + .. + d4), for the pFET one), in mV, in the report's sigma and in the datasheet's larger sigma
+    of the two views (at tt the schematic's for the nFET half, the extracted view's for the pFET half)."""
+    n_mv, p_mv = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0), (0.25, 0.5, 1.0, 2.0, 4.0, 9.0)
+    trim = TrimParams(weights_mv={"tt": {"n": n_mv, "p": p_mv}})
+    assert trim_range(trim.weights("tt", "n")) == pytest.approx((20e-3, 31e-3))  # (up, down)
+    assert trim_range(trim.weights("tt", "p")) == pytest.approx((18e-3, 15.5e-3))
+    sheet_n, sheet_p = TODAY_COMPARATOR["cmp.offset_sigma_n"]["tt"], TODAY_COMPARATOR["cmp.offset_sigma_p"]["tt"]
+    assert sheet_n["schematic"] == 1.787 > sheet_n["extracted"] and sheet_p["extracted"] == 1.978 > sheet_p["schematic"]
+    text = report(chips=20, seed=1, trim=trim)
+    row = next(line for line in text.splitlines() if line.startswith("tt ") and "sigma" in line)
+    cells = re.split(r"\s{2,}", row)
+    assert cells[4] == f"+-20.00 mV = {20 / 2.0:.2f} | {20 / 1.787:.2f} sigma"
+    assert cells[6] == f"+-15.50 mV = {15.5 / 2.0:.2f} | {15.5 / 1.978:.2f} sigma"
 
 
 @pytest.mark.parametrize("corner, half", TABLES)

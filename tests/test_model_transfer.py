@@ -10,8 +10,8 @@ import pytest
 from slope_pair.errors import SlopePairError
 from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, cp_from_g, draw_chip, today
 from slope_pair.model import sar, transfer
-from slope_pair.model.transfer import (MonteCarlo, code_edges, handover_code, input_range, linearity, main,
-                                       monte_carlo, offset_only_dnl_yield, report)
+from slope_pair.model.transfer import (REPORT_COLUMNS, MonteCarlo, code_edges, handover_code, input_range, linearity,
+                                       main, monte_carlo, offset_only_dnl_yield, report, report_row)
 from slope_pair.spec import Spec
 
 from planting import planted_module, planted_package
@@ -160,6 +160,23 @@ def test_linearity_of_a_planted_transfer():
         linearity(flat)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("largest_first", [True, False])
+def test_the_worst_dnl_and_inl_are_the_largest_magnitudes_in_either_order(sign, largest_first):
+    """Codes 60, 120 and 180 off by a, b, c LSB with a + b + c = 0 (the endpoints stay put: LSB_fit = 1): one code
+    0.4 off and two 0.2 the other way, the 0.4 first or last, with either sign. The worst |DNL| is 0.4 whichever
+    sign it has and wherever it lies; the worst |INL| too (the INL steps by each code's DNL)."""
+    widened = (-0.4, 0.2, 0.2) if largest_first else (0.2, 0.2, -0.4)
+    edges = np.concatenate(([np.nan], CODES[1:] * 1.0))
+    for code, d in zip((60, 120, 180), widened):
+        edges[code + 1:] += sign * d
+    lin = linearity(edges)
+    assert lin.lsb_fit == pytest.approx(1.0, abs=1e-12)
+    assert [lin.dnl[60], lin.dnl[120], lin.dnl[180]] == pytest.approx([sign * d for d in widened], abs=1e-12)
+    assert lin.dnl_worst == pytest.approx(0.4, abs=1e-12)
+    assert lin.inl_worst == pytest.approx(0.4, abs=1e-12)
+
+
 def test_input_range():
     assert input_range(code_edges(IDEAL), IDEAL.vdd) == 1.0
     for cp in (0.05, 0.2, 0.3):  # both top plates' parasitic: no gain term, the full range (issue 8's DAC)
@@ -240,6 +257,23 @@ def test_monte_carlo_statistics_of_planted_chips():
     assert mean == 2.5 and three_sigma == pytest.approx(3 * math.sqrt(5 / 3), rel=1e-12)  # sample sigma: 5 / (n - 1)
     assert offset_only_dnl_yield(0.5) == pytest.approx(0.6826894921370859, rel=1e-12)  # P(|Z| <= 1)
     assert offset_only_dnl_yield(0.25, 0.5) == pytest.approx(0.9544997361036416, rel=1e-12)  # P(|Z| <= 2)
+
+
+@pytest.mark.parametrize("narrowest_first", [True, False])
+def test_the_reports_worst_range_is_the_narrowest_chips_in_either_order(narrowest_first):
+    """The report's row from planted chips: "range worst" is the narrowest input range of any chip, first or last
+    of them; the worst |DNL| and |INL| columns average each chip's larger magnitude."""
+    ranges = np.array([0.9712, 0.9987, 0.9954])
+    ranges = ranges if narrowest_first else ranges[::-1]
+    zeros = np.zeros(3)
+    mc = MonteCarlo(today("tt"), 3, 0, "exact", vos_n=zeros, vos_p=zeros,
+                    dnl_min=np.array([-0.3, -0.1, -0.2]), dnl_max=np.array([0.1, 0.2, 0.2]),
+                    inl_min=np.array([-0.4, -0.2, -0.1]), inl_max=np.array([0.2, 0.3, 0.1]),
+                    dnl_mid=zeros, input_range=ranges)
+    row = dict(zip(REPORT_COLUMNS, report_row("tt", "extracted", 0.3511, mc)))
+    assert row["range worst"] == "0.9712 VDD"
+    assert row["worst |DNL| mean +- 3s"].startswith(f"{np.mean([0.3, 0.2, 0.2]):.3f} +- ")
+    assert row["worst |INL| mean +- 3s"].startswith(f"{np.mean([0.4, 0.3, 0.1]):.3f} +- ")
 
 
 # The view of the larger sigma(Vos,n - Vos,p) in the committed datasheet, per CI corner.

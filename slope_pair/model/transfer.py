@@ -267,6 +267,25 @@ def offset_only_dnl_yield(sigma_diff_lsb: float, dnl_limit: float = 0.5) -> floa
     return math.erf(dnl_limit / (sigma_diff_lsb * math.sqrt(2)))
 
 
+REPORT_COLUMNS = ("corner", "view", "VDD", "sigma_diff", "at vin", "worst |DNL| mean +- 3s",
+                  "worst |INL| mean +- 3s", "range worst", "DNL yield", "binding yield", "offset-only")
+
+
+def report_row(corner: str, view: str, sigma_lsb: float, mc: MonteCarlo) -> tuple:
+    """One corner's cells of the report (REPORT_COLUMNS) from its chips `mc`: each chip's worst |DNL| and worst |INL|
+    as mean +- 3 sigma over the chips, the narrowest input range of any chip, the yields; sigma_lsb is the
+    comparator's sigma(Vos,n - Vos,p) at its inputs, in LSB."""
+    params = mc.params
+    at_vin = sigma_lsb / params.g  # the comparator's offset difference referred to vin
+    dnl_mean, dnl_3s = mc.mean_3sigma(mc.dnl_worst)
+    inl_mean, inl_3s = mc.mean_3sigma(mc.inl_worst)
+    return (corner, view, f"{params.vdd:.2f} V",
+            f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB", f"{at_vin:.4f} LSB",
+            f"{dnl_mean:.3f} +- {dnl_3s:.3f} LSB", f"{inl_mean:.3f} +- {inl_3s:.3f} LSB",
+            f"{mc.input_range.min():.4f} VDD", f"{100 * mc.dnl_yield():.1f} %",
+            f"{100 * mc.binding_yield():.1f} %", f"{100 * offset_only_dnl_yield(at_vin, spec_limits()[0][1]):.1f} %")
+
+
 def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse") -> str:
     """What today's comparator figures (TODAY_COMPARATOR) imply for the converter, one block per CI corner."""
     seed = spec_table().seed if seed is None else seed
@@ -283,22 +302,13 @@ def report(corners=None, chips: int = 2000, seed: int = None, view: str = "worse
         f"[{i_lo:g}, {i_hi:g}] LSB (adc.inl).",
         "",
     ]
-    header = ("corner", "view", "VDD", "sigma_diff", "at vin", "worst |DNL| mean +- 3s", "worst |INL| mean +- 3s",
-              "range worst", "DNL yield", "binding yield", "offset-only")
+    header = REPORT_COLUMNS
     rows = []
     for corner in corners:
         chosen = today_view(corner) if view == "worse" else view
         params = today(corner, chosen)
         sigma_lsb = TODAY_COMPARATOR["cmp.offset_sigma_diff"][corner][chosen]
-        at_vin = sigma_lsb / params.g  # the comparator's offset difference referred to vin
-        mc = monte_carlo(params, chips, seed)
-        dnl_mean, dnl_3s = mc.mean_3sigma(mc.dnl_worst)
-        inl_mean, inl_3s = mc.mean_3sigma(mc.inl_worst)
-        rows.append((corner, chosen, f"{params.vdd:.2f} V",
-                     f"{sigma_lsb * params.lsb * 1e3:.2f} mV = {sigma_lsb:.4f} LSB", f"{at_vin:.4f} LSB",
-                     f"{dnl_mean:.3f} +- {dnl_3s:.3f} LSB", f"{inl_mean:.3f} +- {inl_3s:.3f} LSB",
-                     f"{mc.input_range.min():.4f} VDD", f"{100 * mc.dnl_yield():.1f} %",
-                     f"{100 * mc.binding_yield():.1f} %", f"{100 * offset_only_dnl_yield(at_vin, d_hi):.1f} %"))
+        rows.append(report_row(corner, chosen, sigma_lsb, monte_carlo(params, chips, seed)))
     widths = [max(len(str(r[i])) for r in rows + [header]) for i in range(len(header))]
     for row in [header] + rows:
         lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
