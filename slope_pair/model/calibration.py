@@ -335,8 +335,8 @@ def corner_figures(chips: int = 2000, seed: int = None, sigma: float = REPORT_SI
                    e_tie: float = 0.0, trim: TrimParams = TRIM, corners=None):
     """Draw Vos0 of both halves for `chips` chips (N(0, sigma) each, nFET half first, from
     numpy.random.default_rng(seed), default the spec's monte_carlo.seed), the same at every corner, and calibrate
-    them with comparator noise `noise` from the same generator: at tt, then at each other corner. Returns [CornerFigures] in the order of `corners`
-    (default: every corner of trim.weights_mv)."""
+    them with comparator noise `noise` from the same generator: at tt, then at each other corner. Returns
+    [CornerFigures] in the order of `corners` (default: every corner of trim.weights_mv)."""
     seed = spec_table().seed if seed is None else seed
     if not (isinstance(chips, (int, np.integer)) and not isinstance(chips, bool) and chips >= 2):
         raise SlopePairError(f"calibration report: chips must be an integer >= 2, not {chips!r}")
