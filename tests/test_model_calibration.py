@@ -1,21 +1,29 @@
 """The comparator halves' offset trim and its calibration (slope_pair.model.calibration): the trim formula and tables,
-the search and its majority vote, saturation, the tie's error, drift between corners, a stuck element, the SAR
-hook, the report and bad input."""
+the search and its majority vote, saturation, the tie's error, drift between corners, a stuck element (a patch of
+tests/patches/model/ planted into a copy of the model), the SAR hook, the report and bad input."""
 import dataclasses
+import inspect
+import re
 
 import numpy as np
 import pytest
 
 from slope_pair.errors import SlopePairError
-from slope_pair.model.calibration import (CAL_CODE, HALVES, TRIM, TRIM_BITS, TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES,
-                                          TrimParams, calibrate, calibrate_chip, calibrate_pair, calibrated_offsets,
-                                          check_weights, corner_figures, main, out_of_range, report, residual,
-                                          tie_decides, tie_level, trim_levels, trim_offset, trim_range, trim_step)
-from slope_pair.model.sar import TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
+from slope_pair.model import calibration
+from slope_pair.model.calibration import (CAL_CODE, HALVES, REPORT_NOISE, REPORT_SIGMA, TRIM, TRIM_BITS,
+                                          TRIM_WEIGHTS_MV, UNTRIMMED_CODE, VOTES, TrimParams, calibrate,
+                                          calibrate_chip, calibrate_pair, calibrated_offsets, check_weights,
+                                          corner_figures, main, out_of_range, report, residual, tie_decides,
+                                          tie_level, trim_levels, trim_offset, trim_range, trim_step)
+from slope_pair.model.sar import TODAY_COMPARATOR, TODAY_DAC_G, TODAY_WINDOWS, SarParams, draw_chip, today
 from slope_pair.model.transfer import code_edges
 from slope_pair.spec import Spec
 
+from planting import planted_module, planted_package
+
 SPEC = Spec()
+# The trim's top element (bit 5) stuck at 0 or at 1: patches a test plants into a copy of the model.
+STUCK_PATCHES = {0: "model/trim_top_element_stuck_at_0", 1: "model/trim_top_element_stuck_at_1"}
 CODES = np.arange(2 ** TRIM_BITS)
 TABLES = [(corner, half) for corner in TRIM_WEIGHTS_MV for half in HALVES]
 SIGMA_DIFF_LIMIT = SPEC.rows["cmp.offset_sigma_diff"].max  # 0.1667 LSB
@@ -27,6 +35,14 @@ def largest_outn_code(vos0, weights, e_tie=0.0):
     levels = np.asarray(vos0)[..., None] + trim_levels(weights)  # Vos(c) for every chip and code
     outn = -e_tie <= levels
     return np.where(outn.any(axis=-1), (2 ** TRIM_BITS - 1) - np.argmax(outn[..., ::-1], axis=-1), 0)
+
+
+@pytest.fixture(scope="module")
+def stuck_calibration(tmp_path_factory):
+    """{value: the calibration module of a copy of the model with the top trim element stuck at value}."""
+    return {value: planted_module(planted_package(name, tmp_path_factory.mktemp(f"stuck_at_{value}")),
+                                  "model.calibration")
+            for value, name in STUCK_PATCHES.items()}
 
 
 class ScriptedNoise:
@@ -80,6 +96,41 @@ def test_trim_step_is_the_residual_bound_for_a_redundant_table_too():
     vos0 = np.random.default_rng(21).uniform(-d.sum() + 1e-5, d.sum() - 1e-5, 5000)
     left = residual(vos0, d)
     assert np.all((left >= 0) & (left < trim_step(d)))
+
+
+@pytest.mark.parametrize("weights_mv, largest", [
+    ((0.30, 0.35, 0.70, 1.40, 2.80, 5.60), 0.30),  # the largest gap is code 0 to 1: 2 d0
+    ((0.10, 0.25, 0.80, 1.20, 2.40, 4.80), 0.45),  # bit 2's: 2 (d2 - d0 - d1)
+    ((0.10, 0.25, 0.50, 1.00, 2.00, 4.50), 0.65),  # the top bit's, code 31 to 32: 2 (d5 - d0 - .. - d4)
+], ids=["bottom", "middle", "top"])
+def test_the_worst_residual_is_the_trim_step_wherever_the_largest_gap_lies(weights_mv, largest):
+    """The calibration's worst residual, found by sweeping Vos0 across the trim's reach, is trim_step = twice the
+    largest of d0 and d_i - (d0 + .. + d_(i-1)), whether the largest gap is the first, one in the middle or the last."""
+    d = np.array(weights_mv) * 1e-3
+    step = trim_step(d)
+    assert step == pytest.approx(2 * largest * 1e-3, rel=1e-12)
+    assert np.all(np.diff(trim_levels(d)) < 0)  # monotonic: the search is exact
+    vos0 = np.linspace(-d.sum() + 1e-9, d.sum() - 1e-9, 400_001)
+    left = residual(vos0, d)
+    spacing = vos0[1] - vos0[0]
+    assert np.all(left >= 0) and left.max() < step and left.max() > step - 2 * spacing
+
+
+def test_the_reports_trim_range_is_the_smaller_reach_over_the_larger_datasheet_sigma():
+    """The report's range cell: the smaller of the two reaches from code 32 (up, 2 d5, the smaller for the nFET table
+    here; down, 2 (d0 + .. + d4), for the pFET one), in mV, in the report's sigma and in the datasheet's larger sigma
+    of the two views (at tt the schematic's for the nFET half, the extracted view's for the pFET half)."""
+    n_mv, p_mv = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0), (0.25, 0.5, 1.0, 2.0, 4.0, 9.0)
+    trim = TrimParams(weights_mv={"tt": {"n": n_mv, "p": p_mv}})
+    assert trim_range(trim.weights("tt", "n")) == pytest.approx((20e-3, 31e-3))  # (up, down)
+    assert trim_range(trim.weights("tt", "p")) == pytest.approx((18e-3, 15.5e-3))
+    sheet_n, sheet_p = TODAY_COMPARATOR["cmp.offset_sigma_n"]["tt"], TODAY_COMPARATOR["cmp.offset_sigma_p"]["tt"]
+    assert sheet_n["schematic"] == 1.787 > sheet_n["extracted"] and sheet_p["extracted"] == 1.978 > sheet_p["schematic"]
+    text = report(chips=20, seed=1, trim=trim)
+    row = next(line for line in text.splitlines() if line.startswith("tt ") and "sigma" in line)
+    cells = re.split(r"\s{2,}", row)
+    assert cells[4] == f"+-20.00 mV = {20 / 2.0:.2f} | {20 / 1.787:.2f} sigma"
+    assert cells[6] == f"+-15.50 mV = {15.5 / 2.0:.2f} | {15.5 / 1.978:.2f} sigma"
 
 
 @pytest.mark.parametrize("corner, half", TABLES)
@@ -199,28 +250,70 @@ def test_drift_from_tt_is_larger_than_calibrating_at_the_corner():
     assert np.array_equal(same, np.subtract(*calibrate_pair(vos0_n, vos0_p, "tt")))
 
 
-def test_a_stuck_top_element_corrects_one_sign_only_and_breaks_the_residual_sigma():
+def test_a_stuck_top_element_corrects_one_sign_only_and_breaks_the_residual_sigma(stuck_calibration):
+    """The planted copies of trim_top_element_stuck_at_0 and trim_top_element_stuck_at_1 on the tt nFET table."""
     d = TRIM.weights("tt", "n")
     vos0 = np.random.default_rng(16).normal(0, 2e-3, 2000)
+    at_0, at_1 = stuck_calibration[0], stuck_calibration[1]
     # Stuck at 0: the reachable offsets all lie above Vos0, so a positive Vos0 is left (at least) as it was.
-    left = residual(vos0, d, stuck=(5, 0))
+    left = at_0.residual(vos0, d)
     positive = vos0 > 0
     assert np.all(left[positive] >= vos0[positive])
     assert np.all((left[~positive & (vos0 > -2 * d.sum() + d[5])] < trim_step(d)))
-    stuck_code, _ = calibrate(vos0, d, stuck=(5, 0))
+    stuck_code, _ = at_0.calibrate(vos0, d)
     assert np.all(stuck_code[positive] == 0b111111)  # the register keeps trying; the element does not move
     # Stuck at 1: the mirror image.
-    left = residual(vos0, d, stuck=(5, 1))
+    left = at_1.residual(vos0, d)
     assert np.all(left[~positive] <= vos0[~positive])
-    # The spec statistic: sigma(Vos,n - Vos,p) in the tt LSB, healthy against the nFET half's element stuck at 1.
+    # The spec statistic: sigma(Vos,n - Vos,p) in the tt LSB, healthy against the nFET half's element stuck at 1
+    # (calibrate_pair's order: the nFET half, then the pFET half, from one generator).
     lsb = SPEC.lsb(1.8)
     vos0_p = np.random.default_rng(17).normal(0, 2e-3, 2000)
     healthy = np.subtract(*calibrate_pair(vos0, vos0_p, noise_n=3e-4, noise_p=3e-4, rng=np.random.default_rng(1)))
-    stuck = np.subtract(*calibrate_pair(vos0, vos0_p, noise_n=3e-4, noise_p=3e-4, rng=np.random.default_rng(1),
-                                        stuck_n=(5, 1)))
+    rng = np.random.default_rng(1)
+    stuck_n = at_1.residual(vos0, d, noise=3e-4, rng=rng)
+    clean_p = residual(vos0_p, TRIM.weights("tt", "p"), noise=3e-4, rng=rng)
+    stuck = stuck_n - clean_p
     assert np.std(healthy, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
     assert np.std(stuck, ddof=1) > SIGMA_DIFF_LIMIT * lsb
     assert np.mean(np.abs(stuck) > 0.5 * lsb) > 0.02 and not np.any(np.abs(healthy) > 0.5 * lsb)
+
+
+def one_half_stuck(stuck_calibration, chips, seed, corners=("tt", "ss_cold", "ff_hot")):
+    """{corner: {(half, value): Vos,n - Vos,p}} with that half's top element stuck at value (its calibration run in
+    the planted copy, the other half's in the product), calibrated at the corner: the chips and the generator of
+    corner_figures(chips, seed), which calibrates every corner cleanly first (tt, then the corners in turn) and then,
+    corner by corner, each half stuck at 0 and at 1, nFET half before pFET half each time."""
+    rng = np.random.default_rng(seed)
+    vos0 = {"n": REPORT_SIGMA * rng.standard_normal(chips), "p": REPORT_SIGMA * rng.standard_normal(chips)}
+    for corner in dict.fromkeys(("tt",) + tuple(corners)):
+        for half in HALVES:
+            calibrate(vos0[half], TRIM.weights(corner, half), REPORT_NOISE, TRIM.votes, rng)
+    figures = {}
+    for corner in corners:
+        figures[corner] = {}
+        for stuck_half in HALVES:
+            for value in (0, 1):
+                offset = {}
+                for half in HALVES:
+                    model = stuck_calibration[value] if half == stuck_half else calibration
+                    d = TRIM.weights(corner, half)
+                    code, _ = model.calibrate(vos0[half], d, REPORT_NOISE, TRIM.votes, rng)
+                    offset[half] = model.trim_offset(vos0[half], code, d)
+                figures[corner][(stuck_half, value)] = offset["n"] - offset["p"]
+    return figures
+
+
+def test_a_stuck_top_element_breaks_the_residual_sigma_at_every_corner(stuck_calibration):
+    """The report's chips (2000, seed 3, Vos0 of 2 mV sigma a half, 0.3 mV of noise a decision), calibrated cleanly
+    and with one half's top element stuck (the planted copies): the residual row cmp.offset_sigma_diff passes clean
+    and fails, at every CI corner, with the worse of the four stuck cases (n or p, at 0 or at 1)."""
+    clean = {fig.corner: fig for fig in corner_figures(chips=2000, seed=3)}
+    stuck = one_half_stuck(stuck_calibration, chips=2000, seed=3)
+    for corner, cases in stuck.items():
+        lsb = SPEC.lsb(SPEC.corners[corner].vdd)
+        assert np.std(clean[corner].calibrated, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
+        assert max(np.std(cases[key], ddof=1) for key in cases) > SIGMA_DIFF_LIMIT * lsb, corner
 
 
 def test_the_report_figures():
@@ -232,7 +325,6 @@ def test_the_report_figures():
         assert 0.35 < np.std(fig.untrimmed) / lsb < 0.5  # 2.83 mV untrimmed
         assert np.std(fig.calibrated, ddof=1) < SIGMA_DIFF_LIMIT / 3 * lsb
         assert fig.out_of_range == 0
-        assert max(np.std(fig.stuck[key], ddof=1) for key in fig.stuck) > SIGMA_DIFF_LIMIT * lsb
     tt = by_corner["tt"]
     assert np.array_equal(tt.drift, tt.calibrated)  # at tt the drift is the calibration itself
     for corner in ("ss_cold", "ff_hot"):
@@ -240,7 +332,9 @@ def test_the_report_figures():
     again = corner_figures(chips=2000, seed=3)
     assert all(np.array_equal(a.calibrated, b.calibrated) for a, b in zip(figures, again))
     text = report(chips=200, seed=3)
-    assert "drift from tt" in text and "n bit 5 at 0" in text and len(text.splitlines()) == 20
+    # The report holds no planted fault (a stuck element is a patch a test plants: trim_top_element_stuck_at_0, _1).
+    assert "drift from tt" in text and "Planted" not in text and "stuck" not in text
+    assert len(text.splitlines()) == 14
 
 
 def test_main_prints_the_report_and_refuses_bad_options(capsys):
@@ -332,9 +426,6 @@ def test_bad_input_is_refused_in_one_line():
         lambda: calibrate(0.0, "weights"),
         lambda: calibrate(0.0, d, noise=-1e-3),
         lambda: calibrate(0.0, d, e_tie=np.nan),
-        lambda: calibrate(0.0, d, stuck=(6, 0)),
-        lambda: calibrate(0.0, d, stuck=(5, 2)),
-        lambda: calibrate(0.0, d, stuck=5),
         lambda: trim_offset(0.0, 64, d),
         lambda: trim_offset(0.0, 1.5, d),
         lambda: check_weights(d, bits=0),
@@ -356,3 +447,8 @@ def test_bad_input_is_refused_in_one_line():
         with pytest.raises(SlopePairError) as err:
             call()
         assert "\n" not in str(err.value) and str(err.value)
+    # No fault is an option of the product: a stuck trim element is a patch planted into a copy (STUCK_PATCHES).
+    for function in (trim_offset, calibrate, residual, calibrate_pair, calibrated_offsets, calibrate_chip,
+                     corner_figures):
+        assert not any("stuck" in name for name in inspect.signature(function).parameters), function.__name__
+    assert not any("stuck" in field.name for field in dataclasses.fields(calibration.CornerFigures))
