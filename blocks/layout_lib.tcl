@@ -249,7 +249,8 @@ proc splay::probe {gen params} {
     }
     set sd [lsort -integer -index 0 $sd]
     set gate [lsort -integer -index 0 $gate]
-    # every poly piece (gates, necks, contact pads): the planted poly_spacing fault measures from it
+    # every poly piece (gates, necks, contact pads): how far poly reaches out on the source/drain side
+    # (a comb's gate contacts) sets the tap strip's distance in splay::build
     set polys {}
     foreach layer {poly polycont nmos pmos nmoslvt pmoslvt} {
         if {![dict exists $rects $layer]} continue
@@ -663,13 +664,6 @@ proc splay::_riser_free {risers x pitch} {
 #   opts  : dict with keys
 #           vdd, vss        : names of the well / substrate nets
 #           ports           : list of {name index use edge}   (edge = bottom | top)
-#           fault           : none | short | open | spacing | poly_spacing
-#           fault_short     : list of preferred net pairs for the short fault (adjacent tracks)
-#           fault_short_risers : {neta netb}: the short fault is a met4 bar across their risers
-#           omit            : devices placed but not drawn (a planted fault: a device left out)
-#           fault_open      : {net kind} terminal whose stub is left out (kind = gate | sd)
-#           fault_poly      : device beside whose gate poly the poly_spacing fault is drawn
-#                             (default: the first device of the first row)
 #           match           : list of net pairs routed alike (equal track spans; not split if avoidable)
 #           mirror          : list of {neta netb anchor}: risers placed mirror-symmetric about the axis
 #                             of the anchored groups named anchor
@@ -691,10 +685,6 @@ proc splay::build {top devs rows opts} {
     variable R
     set vdd [dict get $opts vdd]
     set vss [dict get $opts vss]
-    set fault none
-    if {[dict exists $opts fault]} {set fault [dict get $opts fault]}
-    set omit {}
-    if {[dict exists $opts omit]} {set omit [dict get $opts omit]}
 
     # ---- 1. probe the devices ----
     set geo [dict create]
@@ -915,27 +905,22 @@ proc splay::build {top devs rows opts} {
                 lassign [dict get $pr poly] ppx1 ppy1 ppx2 ppy2
                 set pext [expr {$up ? $b - $ppy1 : $ppy2 - $d}]
                 if {$pext > $sdpoly} {set sdpoly $pext}
-                set omitted [expr {[lsearch -exact $omit $name] >= 0}]
                 if {[dict get $geo $name comb]} {
                     # MOS capacitor comb: one source/drain terminal (the strip at the end away from
                     # the gate connector: its stub clears the gate contacts on the source/drain side)
                     # and one gate terminal (the gate-side contact nearest the middle of the comb)
                     set sds [dict get $pr sd]
                     lassign [lindex $sds [expr {$up ? "end" : 0}]] sx1 sy1 sx2 sy2
-                    if {!$omitted} {
-                        lappend terms [list $nd $k sd [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] \
-                            [expr {$sy2 + $py}] $name]
-                    }
+                    lappend terms [list $nd $k sd [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] \
+                        [expr {$sy2 + $py}] $name]
                     set gs {}
                     foreach g [dict get $pr gate] {
                         lassign $g gx1 gy1 gx2 gy2
                         if {($up && $gy1 >= $d) || (!$up && $gy2 <= $b)} {lappend gs $g}
                     }
                     lassign [lindex $gs [expr {[llength $gs] / 2}]] gx1 gy1 gx2 gy2
-                    if {!$omitted} {
-                        lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] [expr {$gy1 + $py}] \
-                            [expr {$gy2 + $py}] $name]
-                    }
+                    lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] [expr {$gy1 + $py}] \
+                        [expr {$gy2 + $py}] $name]
                     foreach g [concat $sds [dict get $pr gate]] {
                         lassign $g gx1 gy1 gx2 gy2
                         if {$gy1 + $py < $mbot} {set mbot [expr {$gy1 + $py}]}
@@ -950,8 +935,7 @@ proc splay::build {top devs rows opts} {
                 foreach s [dict get $pr sd] {
                     lassign $s sx1 sy1 sx2 sy2
                     set snet [lindex $sdn [expr {$j % 2}]]
-                    if {$omitted} {
-                    } elseif {$direct && $snet eq $tapnet} {
+                    if {$direct && $snet eq $tapnet} {
                         lappend tapstubs [list $k [expr {($sx1 + $sx2) / 2 + $px}] [expr {$sy1 + $py}] [expr {$sy2 + $py}]]
                     } else {
                         lappend terms [list $snet $k sd \
@@ -966,10 +950,8 @@ proc splay::build {top devs rows opts} {
                     if {($up && $gy1 < $d) || (!$up && $gy2 > $b)} {
                         splay::fail "device $name: a gate contact is on the source/drain side"
                     }
-                    if {!$omitted} {
-                        lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] \
-                            [expr {$gy1 + $py}] [expr {$gy2 + $py}] $name]
-                    }
+                    lappend terms [list $ng $k gate [expr {($gx1 + $gx2) / 2 + $px}] \
+                        [expr {$gy1 + $py}] [expr {$gy2 + $py}] $name]
                     if {$gy1 + $py < $mbot} {set mbot [expr {$gy1 + $py}]}
                     if {$gy2 + $py > $mtop} {set mtop [expr {$gy2 + $py}]}
                 }
@@ -1304,10 +1286,6 @@ proc splay::build {top devs rows opts} {
     # ---- 6. paint ----
     # devices
     dict for {name g} $geo {
-        if {[lsearch -exact $omit $name] >= 0} {
-            puts "splay: device $name left out (its place stays empty)"
-            continue
-        }
         set k [dict get $g row]
         set x [dict get $g px]
         set y [expr {[lindex $rowbase $k] + [dict get $g py]}]
@@ -1378,11 +1356,9 @@ proc splay::build {top devs rows opts} {
     set htw [expr {[r trk_w] / 2}]
     set hrw [expr {[r riser_w] / 2}]
     set ov [r sd_overlap]
-    set stubs {}
     set vias1 {}
     set partner [dict create]
     foreach pr $match {lassign $pr na nb; dict set partner $na $nb; dict set partner $nb $na}
-    set open_done 0
     foreach t $tlist {
         lassign $t id net k kind x y1 y2 dev c from
         set base [lindex $rowbase $k]
@@ -1427,15 +1403,6 @@ proc splay::build {top devs rows opts} {
                 }
             }
         }
-        if {$fault eq "open" && !$open_done && $net eq [lindex [dict get $opts fault_open] 0] \
-                && $kind eq [lindex [dict get $opts fault_open] 1]} {
-            set open_done 1
-            # a stump of the stub stays on the terminal (met1 minimum area), short of the track
-            set ye [expr {$from eq "above" ? $ys - [i 0.35] : $ys + [i 0.35]}]
-            splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
-            puts "splay: fault open: stub of $net at [um $x],[um $ty] ($dev $kind) cut short of its track"
-            continue
-        }
         splay::rect metal1 [expr {$x - $hw}] $ys [expr {$x + $hw}] $ye
         # two stubs of one net meeting its track from opposite sides a notch apart: one via, and a
         # met1 bridge over the pad height (a narrow same-net gap would break met1/via1 spacing)
@@ -1451,9 +1418,7 @@ proc splay::build {top devs rows opts} {
             splay::rect via1 [expr {$x - $hv1}] [expr {$ty - $hv1}] [expr {$x + $hv1}] [expr {$ty + $hv1}]
             lappend vias1 [list $c/$tkey $x]
         }
-        lappend stubs [list $net $c $from $x $ys $ye]
     }
-    if {$fault eq "open" && !$open_done} {splay::fail "fault open: no terminal [dict get $opts fault_open]"}
     set labelled [dict create]
     foreach p [dict get $opts ports] {dict set labelled [lindex $p 0] 1}
     for {set c 0} {$c <= $nrows} {incr c} {
@@ -1519,103 +1484,6 @@ proc splay::build {top devs rows opts} {
         if {$use eq "power" || $use eq "ground"} {port class inout} \
         elseif {[lsearch -exact [dict get $opts outputs] $name] >= 0} {port class output} \
         else {port class input}
-    }
-
-    # ---- 8. planted faults ----
-    if {$fault eq "short" && [dict exists $opts fault_short_risers]} {
-        # a met4 bar across the two nets' risers (via3 on each): nothing else is on met4, so it
-        # bridges exactly these two nets wherever their risers are
-        lassign [dict get $opts fault_short_risers] na nb
-        if {![dict exists $risers $na] || ![dict exists $risers $nb]} {
-            splay::fail "fault short: $na or $nb has no riser"
-        }
-        lassign [dict get $risers $na] xa a1 a2
-        lassign [dict get $risers $nb] xb b1 b2
-        set ylo [expr {max($a1, $b1)}]; set yhi [expr {min($a2, $b2)}]
-        if {$yhi - $ylo < [i 0.4]} {splay::fail "fault short: the risers of $na and $nb share no height"}
-        set ym [expr {($ylo + $yhi) / 2}]
-        # Magic's via3 box: 0.20 cut + 2 x 0.06 enclosure; the met3 riser (0.34) and the met4 bar
-        # (0.44) enclose it
-        set hv [i 0.16]
-        foreach x [list $xa $xb] {
-            splay::rect via3 [expr {$x - $hv}] [expr {$ym - $hv}] [expr {$x + $hv}] [expr {$ym + $hv}]
-        }
-        splay::rect metal4 [expr {min($xa, $xb) - [i 0.22]}] [expr {$ym - [i 0.22]}] \
-            [expr {max($xa, $xb) + [i 0.22]}] [expr {$ym + [i 0.22]}]
-        puts "splay: fault short: met4 bar between the risers of $na and $nb at y=[um $ym]"
-    } elseif {$fault eq "short"} {
-        set done 0
-        foreach pair [concat [dict get $opts fault_short] {{* *}}] {
-            lassign $pair na nb
-            for {set c 0} {$c <= $nrows && !$done} {incr c} {
-                set trs [dict get $chtracks $c]
-                dict for {k1 t1} $trs {
-                    dict for {k2 t2} $trs {
-                        if {$done || $t2 != $t1 + 1} continue
-                        set n1 [regsub {@(a|b|[0-9]+)$} $k1 {}]; set n2 [regsub {@(a|b|[0-9]+)$} $k2 {}]
-                        if {$n1 eq $n2} continue
-                        if {[lsearch -exact [list $vdd $vss] $n1] >= 0 || [lsearch -exact [list $vdd $vss] $n2] >= 0} continue
-                        if {!(([string match $na $n1] && [string match $nb $n2]) || ([string match $nb $n1] && [string match $na $n2]))} continue
-                        lassign [dict get $chiv $c $k1] a1 b1
-                        lassign [dict get $chiv $c $k2] a2 b2
-                        set a [expr {max($a1, $a2)}]; set b [expr {min($b1, $b2)}]
-                        if {$b - $a < [i 0.6]} continue
-                        set xm [expr {($a + $b) / 2}]
-                        set ty1 [_tracky $chy $c $t1]; set ty2 [_tracky $chy $c $t2]
-                        splay::rect metal2 [expr {$xm - $htw}] $ty1 [expr {$xm + $htw}] $ty2
-                        puts "splay: fault short: met2 bridge $n1 - $n2 in channel $c at x=[um $xm]"
-                        set done 1
-                    }
-                }
-            }
-            if {$done} break
-        }
-        if {!$done} {splay::fail "fault short: no adjacent signal tracks found"}
-    }
-    if {$fault eq "spacing"} {
-        # narrow the gap between two neighbouring stubs of different nets to 0.12 um (met1.2 = 0.14)
-        set best ""
-        foreach s1 $stubs {
-            lassign $s1 n1 c1 f1 x1 ys1 ye1
-            foreach s2 $stubs {
-                lassign $s2 n2 c2 f2 x2 ys2 ye2
-                if {$c1 != $c2 || $f1 ne $f2 || $n1 eq $n2 || $x2 <= $x1} continue
-                set lo [expr {max(min($ys1,$ye1), min($ys2,$ye2))}]
-                set hi [expr {min(max($ys1,$ye1), max($ys2,$ye2))}]
-                if {$hi - $lo < [i 0.4]} continue
-                set gap [expr {$x2 - $x1 - 2 * $hw}]
-                if {$best eq "" || $gap < [lindex $best 0]} {set best [list $gap $x1 $x2 $lo $hi $n1 $n2]}
-            }
-        }
-        if {$best eq ""} {splay::fail "fault spacing: no stub pair found"}
-        lassign $best gap x1 x2 lo hi n1 n2
-        set xr [expr {$x2 - $hw - [i 0.12]}]
-        splay::rect metal1 [expr {$x1 + $hw - [i 0.01]}] $lo $xr [expr {$lo + [i 0.4]}]
-        puts "splay: fault spacing: met1 of $n1 widened to 0.12 um from $n2 at x=[um $xr]"
-    }
-    if {$fault eq "poly_spacing"} {
-        # A FEOL fault: a floating poly bar 0.17 um from a device's poly (poly.2 = 0.21), on the gate
-        # side in the field just past the diffusion (0.10 um off it: poly.4 = 0.075), so it makes no
-        # transistor and breaks no rule but the poly spacing.
-        if {[dict exists $opts fault_poly]} {
-            set dev [dict get $opts fault_poly]
-        } else {
-            set dev [string trimright [lindex [dict get [lindex $rows 0] groups] 0 1 0] ~]
-        }
-        if {![dict exists $geo $dev]} {splay::fail "fault poly_spacing: no device $dev"}
-        set g [dict get $geo $dev]
-        set dx [dict get $g px]
-        set dy [expr {[lindex $rowbase [dict get $g row]] + [dict get $g py]}]
-        lassign [dict get $g probe poly] px1 py1 px2 py2
-        lassign [dict get $g probe diff] fx1 fy1 fx2 fy2
-        set x1 [expr {$dx + $px2 + [i 0.17]}]
-        if {[dict get [lindex $rows [dict get $g row]] gate] eq "up"} {
-            set y1 [expr {$dy + $fy2 + [i 0.10]}]
-        } else {
-            set y1 [expr {$dy + $fy1 - [i 0.10] - [i 0.30]}]
-        }
-        splay::rect poly $x1 $y1 [expr {$x1 + [i 0.15]}] [expr {$y1 + [i 0.30]}]
-        puts "splay: fault poly_spacing: poly bar 0.17 um right of the poly of $dev at x=[um $x1],y=[um $y1]"
     }
 
     # statistics (the size is the painted bounding box: symmetric tracks may reach past the rows)

@@ -7,23 +7,6 @@ import yaml
 from . import BLOCKS
 from .errors import SlopePairError
 
-FAULT_GATES = ("lvs", "drc")
-DRC_DECKS = ("magic", "klayout")
-# Where a fault is drawn: by the layout script (SP_FAULT), or into the GDS after it (what Magic cannot draw).
-FAULT_STAGES = ("script", "gds")
-
-
-@dataclass(frozen=True)
-class LayoutFault:
-    """One planted layout fault and how its gate must show it (block.yaml `layout_faults`)."""
-
-    name: str
-    gate: str  # lvs | drc
-    nets: tuple = ()  # lvs: nets the fault involves; netgen must name each of them as bad
-    decks: tuple = ()  # drc: the decks that must see it (Magic reads the .mag, KLayout the GDS)
-    klayout_rules: tuple = ()  # drc: KLayout deck categories the report must hold
-    planted_in: str = "script"
-
 
 @dataclass(frozen=True)
 class SchematicFault:
@@ -52,12 +35,12 @@ class Block:
     layout_script: Path
     cace_datasheet: Path
     ports: tuple
-    layout_faults: dict  # fault name -> LayoutFault
     schematic_faults: dict = field(default_factory=dict)  # fault name -> SchematicFault
 
 
-def load_block(name: str) -> Block:
-    folder = BLOCKS / name
+def load_block(name: str, blocks: Path | None = None) -> Block:
+    """The block `name` of the blocks folder `blocks` (the repository's blocks/ by default, or a copy of it)."""
+    folder = Path(blocks or BLOCKS) / name
     cfg_file = folder / "block.yaml"
     if not cfg_file.is_file():
         raise SlopePairError(f"unknown block `{name}`: no {cfg_file}")
@@ -70,7 +53,6 @@ def load_block(name: str) -> Block:
         layout_script=folder / cfg["layout_script"],
         cace_datasheet=folder / cfg["cace_datasheet"],
         ports=tuple(cfg["ports"]),
-        layout_faults=parse_layout_faults(cfg.get("layout_faults") or {}, f"{cfg_file.name} of block {name}"),
         schematic_faults=parse_schematic_faults(cfg.get("schematic_faults") or {}, f"{cfg_file.name} of block {name}"),
     )
 
@@ -101,46 +83,4 @@ def parse_schematic_faults(raw: dict, where: str) -> dict:
         if factor <= 1 or not devices or not all(devices.values()):
             raise SlopePairError(f"{where}: schematic fault `{name}` needs sigma_factor > 1 and named devices")
         faults[str(name)] = SchematicFault(str(name), factor, devices)
-    return faults
-
-
-def parse_layout_faults(raw: dict, where: str) -> dict:
-    """{name: LayoutFault} from block.yaml's `layout_faults`: each value is a gate (`lvs`, `drc`) or a mapping
-    {gate, nets, decks, klayout_rules, planted_in}. A drc fault names its decks (default both); an lvs fault has none."""
-    if not isinstance(raw, dict):
-        raise SlopePairError(f"{where}: layout_faults must be a mapping of fault name to gate")
-    faults = {}
-    for name, spec in raw.items():
-        spec = {"gate": spec} if isinstance(spec, str) else spec
-        if not isinstance(spec, dict):
-            raise SlopePairError(f"{where}: layout fault `{name}` must be a gate name or a mapping")
-        unknown = sorted(set(spec) - {"gate", "nets", "decks", "klayout_rules", "planted_in"})
-        if unknown:
-            raise SlopePairError(f"{where}: layout fault `{name}` has unknown keys {unknown}")
-        gate = spec.get("gate")
-        if gate not in FAULT_GATES:
-            raise SlopePairError(f"{where}: layout fault `{name}` gate `{gate}` is not one of {', '.join(FAULT_GATES)}")
-        lists = {}
-        for key in ("nets", "decks", "klayout_rules"):
-            value = spec.get(key, [])
-            if not isinstance(value, list) or not all(isinstance(v, str) and v for v in value):
-                raise SlopePairError(f"{where}: layout fault `{name}` {key} must be a list of names")
-            lists[key] = tuple(value)
-        decks = lists["decks"] or (DRC_DECKS if gate == "drc" else ())
-        if gate == "lvs" and (lists["decks"] or lists["klayout_rules"]):
-            raise SlopePairError(f"{where}: layout fault `{name}` is an lvs fault: decks and klayout_rules are for drc")
-        if gate == "drc" and lists["nets"]:
-            raise SlopePairError(f"{where}: layout fault `{name}` is a drc fault: nets are for lvs")
-        if not set(decks) <= set(DRC_DECKS):
-            raise SlopePairError(f"{where}: layout fault `{name}` decks {list(decks)} not among {', '.join(DRC_DECKS)}")
-        if lists["klayout_rules"] and "klayout" not in decks:
-            raise SlopePairError(f"{where}: layout fault `{name}` names klayout_rules but not the klayout deck")
-        stage = spec.get("planted_in", "script")
-        if stage not in FAULT_STAGES:
-            raise SlopePairError(f"{where}: layout fault `{name}` planted_in `{stage}` is not one of "
-                                 f"{', '.join(FAULT_STAGES)}")
-        if stage == "gds" and "magic" in decks:
-            raise SlopePairError(f"{where}: layout fault `{name}` is planted in the GDS, which Magic's DRC never reads "
-                                 f"(it checks the .mag): list only the klayout deck")
-        faults[name] = LayoutFault(name, gate, lists["nets"], decks, lists["klayout_rules"], stage)
     return faults

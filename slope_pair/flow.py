@@ -11,7 +11,7 @@ from .kit import require_kit
 from .runs import run_dir
 from .signoff.render import render_png
 from .signoff.drc import klayout_drc, magic_drc
-from .signoff.layout import NO_FAULT, build_layout
+from .signoff.layout import build_layout
 from .signoff.lvs import check_lvs
 from .signoff.pex import pex_block
 from .spec import Spec, check_release, format_unmet, load_results, record, unmet_list, unverified_figures
@@ -19,15 +19,14 @@ from .xschem import netlist
 
 
 class BlockViews:
-    """Lazily built, cached views and check results of one block, one run folder a fault.
-
-    Every cached method takes its key positionally and always gets it: functools.cache keys `f()` and `f("none")`
-    apart, and a second build would wipe the first one's folder.
+    """Lazily built, cached views and check results of one block's layout, in one run folder (build/runs/<run_root>/:
+    layout/, drc/, lvs/, pex/, schematic/). `blocks` is the blocks folder the block is read from: the repository's
+    blocks/ by default, or a copy of it (its own layout script, and the layout_lib.tcl beside it, are then run).
     """
 
-    def __init__(self, block_name: str, run_root: str):
+    def __init__(self, block_name: str, run_root: str, blocks=None):
         require_kit()  # raises NoKit (`nokit`) before anything is built
-        self.block = load_block(block_name)
+        self.block = load_block(block_name, blocks)
         self.run_root = run_root
 
     def folder(self, key):
@@ -35,30 +34,30 @@ class BlockViews:
 
     @functools.cache
     def schematic_netlist(self, lvs):
-        return netlist(self.block.schematic, self.folder("schematic"), lvs=lvs)
+        # one folder a kind: both netlists are named <cell>.spice
+        return netlist(self.block.schematic, self.folder("schematic/lvs" if lvs else "schematic"), lvs=lvs)
 
     @functools.cache
-    def layout(self, fault):
-        run_dir(f"{self.run_root}/{fault}", fresh=True)
-        return build_layout(self.block, f"{self.run_root}/{fault}", fault)
+    def layout(self):
+        return build_layout(self.block, run_dir(f"{self.run_root}/layout", fresh=True))
 
     @functools.cache
-    def magic_drc(self, fault):
-        built = self.layout(fault)
-        return magic_drc(built.mag_dir, built.cell, self.folder(fault) / "drc")
+    def magic_drc(self):
+        built = self.layout()
+        return magic_drc(built.mag_dir, built.cell, self.folder("drc"))
 
     @functools.cache
-    def klayout_drc(self, fault):
-        built = self.layout(fault)
-        return klayout_drc(built.gds, built.cell, self.folder(fault) / "drc")
+    def klayout_drc(self):
+        built = self.layout()
+        return klayout_drc(built.gds, built.cell, self.folder("drc"))
 
     @functools.cache
-    def lvs(self, fault):
-        return check_lvs(self.block, self.layout(fault), self.folder(fault) / "lvs")
+    def lvs(self):
+        return check_lvs(self.block, self.layout(), self.folder("lvs"))
 
     @functools.cache
     def pex(self, mode):
-        return pex_block(self.block, self.layout(NO_FAULT), self.folder(NO_FAULT) / "pex", mode)
+        return pex_block(self.block, self.layout(), self.folder("pex"), mode)
 
 
 class Steps:
@@ -131,11 +130,10 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     results, unverified = {}, {}
     for view, dut in (("schematic", lambda: views.schematic_netlist(False)), ("extracted", lambda: views.pex("c"))):
         if view == "extracted":
-            for fault_free_check in ("magic_drc", "klayout_drc"):
-                res = getattr(views, fault_free_check)(NO_FAULT)
-                step(f"DRC ({'Magic drc(full)' if fault_free_check == 'magic_drc' else 'KLayout sky130A_mr.drc'})",
-                     res.count == 0, res.summary())
-            lvs = views.lvs(NO_FAULT)
+            for deck, check in (("Magic drc(full)", views.magic_drc), ("KLayout sky130A_mr.drc", views.klayout_drc)):
+                res = check()
+                step(f"DRC ({deck})", res.count == 0, res.summary())
+            lvs = views.lvs()
             step("LVS (Magic extraction + netgen, pins and sizes)", lvs.match, lvs.summary())
         res = measure(view, dut(), corner_set, samples, spec)
         results[view] = res
@@ -154,7 +152,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
              + (f"; first disagreeing: {disagree[0].name}: {disagree[0].detail}" if disagree else "")
              + (f"; unverified: {', '.join(doubted)}" if doubted else ""))
 
-    built = views.layout(NO_FAULT)
+    built = views.layout()
     png = render_png(built.gds, block.folder / "layout.png", cell=built.cell, width=900, height=1100)
     step("layout PNG", True, str(png.relative_to(block.folder.parent.parent)))
 
@@ -166,7 +164,7 @@ def signoff(block_name: str, corner_set: str = "ci", sample_form: str = "ci") ->
     if area_row in spec.rows:  # the laid-out cell's bounding box, two readers (slope_pair.signoff.area)
         from .signoff.area import area_um2, mag_bbox_um, magic_bbox_um
 
-        work = views.folder(NO_FAULT) / "area"
+        work = views.folder("area")
         work.mkdir(parents=True, exist_ok=True)
         by_magic, by_mag = magic_bbox_um(built, work), mag_bbox_um(built.mag_dir / f"{built.cell}.mag")
         size = max(by_magic[2] - by_magic[0], by_magic[3] - by_magic[1])

@@ -44,6 +44,36 @@ def comparator_views():
 
 
 @pytest.fixture(scope="session")
+def dac_views():
+    """The DAC and sample-and-hold cell's (dac_sh) layout, checks and extraction, each built once a session
+    (build/runs/test/dac/): the sign-off tests and the DAC's benches on the extracted view share them."""
+    from slope_pair.flow import BlockViews
+
+    return BlockViews("dac", "test/dac")
+
+
+@pytest.fixture(scope="session")
+def planted_views():
+    """planted_views(block, patch) -> the views (slope_pair.flow.BlockViews) of a copy of blocks/ with the deliberate
+    test bug tests/patches/<patch>.patch planted, each built once a session: the copy in
+    build/runs/test/<block>/planted/<patch's name>/tree/blocks/, its layout, checks and extraction beside it. The
+    product code builds and checks the copy as it does the repository's blocks/."""
+    import functools
+
+    from planting import planted_tree
+    from slope_pair.flow import BlockViews
+    from slope_pair.runs import run_dir
+
+    @functools.cache
+    def views(block_name, patch):
+        root = f"test/{block_name}/planted/{patch.rsplit('/', 1)[-1]}"
+        tree = planted_tree(patch, run_dir(f"{root}/tree"), parts=("blocks",))
+        return BlockViews(block_name, root, blocks=tree / "blocks")
+
+    return views
+
+
+@pytest.fixture(scope="session")
 def sar_logic_flow():
     """The SAR logic through the standard-cell flow (ORFS, slope_pair.digital.orfs), built once a session
     (build/runs/test/sar_logic/flow/): about 2 to 4 minutes on 2 cores."""
@@ -54,21 +84,19 @@ def sar_logic_flow():
 
 
 @pytest.fixture(scope="session")
-def dac_results():
+def dac_results(dac_views):
     """dac_results(view) -> the DAC's suite (measure_dac) on that view at the CI corners (the CI form), run once a
     session and recorded; its nominal every-code runs also feed the converter's model of the same chip."""
     import functools
 
     from slope_pair.benches import dac as D
-    from slope_pair.flow import BlockViews
     from slope_pair.spec import Spec
 
     spec = Spec()
-    views = BlockViews("dac", "test/dac_benches/views")
 
     @functools.cache
     def run(view):
-        dut = views.schematic_netlist(False) if view == "schematic" else views.pex("c")
+        dut = dac_views.schematic_netlist(False) if view == "schematic" else dac_views.pex("c")
         res = D.measure_dac(view, dut, "ci", D.DAC_SAMPLES["ci"], spec, record=True, folder="test/dac_benches")
         print("\n" + D.format_results(res, spec))
         return res

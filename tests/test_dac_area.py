@@ -41,8 +41,8 @@ def test_dac_area_is_measured_two_ways_and_recorded():
     from slope_pair.flow import BlockViews
 
     views = BlockViews("dac", "test/dac_area")
-    built = views.layout("none")
-    work = views.folder("none") / "area"
+    built = views.layout()
+    work = views.folder("area")
     work.mkdir(parents=True, exist_ok=True)
     by_magic = A.magic_bbox_um(built, work)
     by_mag = A.mag_bbox_um(built.mag_dir / f"{built.cell}.mag")

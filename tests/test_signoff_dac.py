@@ -1,37 +1,63 @@
-"""Sign-off of the DAC and sample-and-hold cell dac_sh: the clean layout passes every gate, and each planted fault fails
-its gate for its cause; the two top plates' parasitics balance, and the RC extraction keeps the C extraction's
-capacitance.
+"""Sign-off of the DAC and sample-and-hold cell dac_sh: the clean layout passes every gate, and each deliberate layout
+bug fails its gate for its cause; the two top plates' parasitics balance, and the RC extraction keeps the C
+extraction's capacitance.
 
-Each layout (clean and every fault) is built once a session (build/runs/test/dac/), each check on it runs once; the
-tests read the cached results. About 30 s on 2 cores (layout 1 s, Magic DRC 1.5 s, KLayout DRC 6 s, LVS 2 s, each
-extraction 1 s; five faults). Without the kit the run reports `nokit`.
+The clean layout is built once a test run (conftest's dac_views, build/runs/test/dac/), each check on it runs once; each
+layout bug is a patch (tests/patches/dac/layout_<name>.patch) planted in a copy of blocks/ (conftest's planted_views:
+the product builds and checks the copy as it does blocks/). The tests read the cached results. About 30 s on 2 cores
+(layout 1 s, Magic DRC 1.5 s, KLayout DRC 6 s, LVS 2 s, each extraction 1 s; five bugs). Without the kit the run
+reports `nokit`.
 
-The schematic does not list the layout's 100 dummy units yet (the ring round the array, both plates on VSS): until it
-does, the LVS reference is the schematic's netlist with those units added to dac_sh (DUMMY_UNITS below), and the
-reference says so in its name.
+The schematic lists the layout's 100 dummy units (the ring round the array, both plates on VSS: dac_sh's CDUM), so the
+LVS reference is the schematic's own netlist.
 """
 import re
 from collections import Counter, defaultdict
+from dataclasses import dataclass
 
 import pytest
 
-from slope_pair.blocks import load_block
-from slope_pair.signoff.layout import NO_FAULT
-from slope_pair.signoff.lvs import check_lvs, subckt_ports
-from slope_pair.xschem import netlist
+from planting import PATCHES, read_patch
+from slope_pair.signoff.lvs import subckt_ports
 
 pytestmark = pytest.mark.slow
 
+
+@dataclass(frozen=True)
+class LayoutBug:
+    """A deliberate layout bug (tests/patches/<patch>.patch) and how its gate must show it."""
+
+    patch: str
+    gate: str  # lvs | drc
+    nets: tuple = ()  # lvs: nets netgen must name as bad
+    decks: tuple = ()  # drc: the decks that must see it
+    klayout_rules: tuple = ()  # drc: KLayout deck categories the report must hold
+
+
+# The DAC's layout bugs: the gate each must fail, and how it must show.
+LAYOUT_BUGS = {
+    # the MSB halved: 64 of bit 7's 128 units (rows 1 and 14) left without their via2 and stub, their bottom plates
+    # floating; the extracted netlist holds 64 units on bb7, not 128
+    "halved_msb": LayoutBug("dac/layout_halved_msb", "lvs"),
+    # a switch mis-sized: MRD (dac8's top-plate reset pFET) drawn W 2.5 for 2: a property (W) error
+    "missize": LayoutBug("dac/layout_missize", "lvs"),
+    # a met4 bar at the array's axis from the vdac line of gap 6 across rows 6 and 7 to the vhold line of gap 8
+    "short": LayoutBug("dac/layout_short", "lvs", nets=("vdac", "vhold")),
+    # the via3 and met4 jog from the array's vhold run up to MRH and MC left out: the array's vhold (the pin) and the
+    # reset device's drain are two nets
+    "open": LayoutBug("dac/layout_open", "lvs", nets=("vhold",)),
+    # a top-row dummy's capm (and plate) 1.0 um wider: 0.745 um from its neighbour's capm (capm.2a = 0.84)
+    "spacing": LayoutBug("dac/layout_spacing", "drc", decks=("magic", "klayout"), klayout_rules=("capm.2a",)),
+}
 FAULT_EXPECTATIONS = {
     "halved_msb": "lvs fails; the extracted netlist holds 64 units on bb7, not 128",
     "missize": "lvs property error (MRD W 2.5 against 2)",
-    "short": "lvs fails; netgen names vdac and vhold (block.yaml nets)",
-    "open": "lvs fails; netgen names vhold (block.yaml nets)",
+    "short": "lvs fails; netgen names vdac and vhold (LAYOUT_BUGS nets)",
+    "open": "lvs fails; netgen names vhold (LAYOUT_BUGS nets)",
     "spacing": "drc on both decks; capm.2a",
 }
-BLOCK_FAULTS = load_block("dac").layout_faults
-LVS_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "lvs")
-DRC_FAULTS = sorted(name for name, fault in BLOCK_FAULTS.items() if fault.gate == "drc")
+LVS_FAULTS = sorted(name for name, bug in LAYOUT_BUGS.items() if bug.gate == "lvs")
+DRC_FAULTS = sorted(name for name, bug in LAYOUT_BUGS.items() if bug.gate == "drc")
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # The ring of dummies: 18 x 34 unit positions round the 16 x 32 active units (blocks/dac/layout/dac_sh.tcl).
@@ -40,34 +66,15 @@ DUMMY_UNITS = 18 * 34 - 16 * 32
 UNITS_BY_BOTTOM_NET = {**{f"bb{i}": 2 ** i for i in range(8)}, "VDD": 1, "hb": 256}
 
 
-def lvs_reference(block, folder):
-    """The schematic's LVS netlist, with the dummy units added to dac_sh when the schematic does not list them."""
-    spice = netlist(block.schematic, folder, lvs=True)
-    lines = spice.read_text().splitlines()
-    start = lines.index(next(l for l in lines if l.split()[:2] == [".subckt", block.cell]))
-    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower() == ".ends")
-    top = lines[start:end]
-    if any(MIM in l and l.split()[1:3] == ["VSS", "VSS"] for l in top):
-        return spice
-    dummies = [f"XCDUM{k} VSS VSS {MIM} W=1.25 L=1.25 m=1" for k in range(DUMMY_UNITS)]
-    with_dummies = spice.with_name(f"{block.cell}_with_layout_dummies.spice")
-    with_dummies.write_text("\n".join(lines[:end] + dummies + lines[end:]) + "\n")
-    return with_dummies
+@pytest.fixture(scope="module")
+def views(dac_views):
+    return dac_views
 
 
 @pytest.fixture(scope="module")
-def views():
-    import functools
-
-    from slope_pair.flow import BlockViews
-
-    class DacViews(BlockViews):
-        @functools.cache
-        def lvs(self, fault):
-            reference = lvs_reference(self.block, self.folder("schematic") / "lvs_reference")
-            return check_lvs(self.block, self.layout(fault), self.folder(fault) / "lvs", schematic=reference)
-
-    return DacViews("dac", "test/dac")
+def bug(planted_views):
+    """bug(name) -> the views of the layout with that deliberate bug planted (LAYOUT_BUGS)."""
+    return lambda name: planted_views("dac", LAYOUT_BUGS[name].patch)
 
 
 def mim_bottom_nets(lvs_result):
@@ -83,17 +90,17 @@ def mim_bottom_nets(lvs_result):
 
 # ------------------------------------------------------------------------------------------------ clean layout
 def test_clean_layout_magic_drc_is_zero(views):
-    result = views.magic_drc(NO_FAULT)
+    result = views.magic_drc()
     assert result.count == 0, result.summary()
 
 
 def test_clean_layout_klayout_drc_is_zero(views):
-    result = views.klayout_drc(NO_FAULT)
+    result = views.klayout_drc()
     assert result.count == 0, result.summary()
 
 
 def test_clean_layout_lvs_matches_pins_and_sizes(views):
-    result = views.lvs(NO_FAULT)
+    result = views.lvs()
     assert result.match, result.summary()
     text = result.comp_out.read_text()
     assert "Property errors were found" not in text  # FET W, L; MIM W, L (1 %) and unit counts
@@ -101,7 +108,7 @@ def test_clean_layout_lvs_matches_pins_and_sizes(views):
 
 
 def test_layout_array_holds_every_unit_on_its_nets(views):
-    counts = mim_bottom_nets(views.lvs(NO_FAULT))
+    counts = mim_bottom_nets(views.lvs())
     want = {("vdac", net): n for net, n in UNITS_BY_BOTTOM_NET.items() if net != "hb"}
     want[("vhold", "hb")] = 256
     want[("VSS", "VSS")] = DUMMY_UNITS
@@ -175,55 +182,70 @@ def test_rc_extraction_keeps_the_c_extractions_top_plate_capacitance(views):
         assert abs(rc[net] - c[net]) <= 1.0, f"{net}: rc {rc[net]:.2f} fF, c {c[net]:.2f} fF"
 
 
-# ------------------------------------------------------------------------------------------------ planted faults
-def test_every_planted_fault_has_a_test(views):
-    assert set(views.block.layout_faults) == set(FAULT_EXPECTATIONS)
+# ------------------------------------------------------------------------------------------------ planted bugs
+def test_every_planted_fault_has_a_test():
+    assert set(LAYOUT_BUGS) == set(FAULT_EXPECTATIONS)
+    # every DAC layout patch is in the table, and each names its gate
+    on_disk = {f"dac/{p.stem}" for p in (PATCHES / "dac").glob("layout_*.patch")}
+    assert on_disk == {bug.patch for bug in LAYOUT_BUGS.values()}
+    for bug in LAYOUT_BUGS.values():
+        assert read_patch(bug.patch).gate.lower().startswith(bug.gate), bug.patch
 
 
-def test_fault_halved_msb_fails_lvs_with_half_the_msb_units(views):
-    result = views.lvs("halved_msb")
+def test_schematic_lists_the_layouts_dummy_units(views):
+    # the LVS reference is the schematic's own netlist: it must hold the ring's dummies (both plates on VSS)
+    spice = views.schematic_netlist(True)
+    lines = spice.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", views.block.cell])
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().lower() == ".ends")
+    dummies = [l for l in lines[start:end] if MIM in l and l.split()[1:3] == ["VSS", "VSS"]]
+    assert len(dummies) == DUMMY_UNITS, len(dummies)
+
+
+def test_fault_halved_msb_fails_lvs_with_half_the_msb_units(bug):
+    result = bug("halved_msb").lvs()
     assert not result.match, result.summary()
     assert mim_bottom_nets(result)[("vdac", "bb7")] == 64  # 128 in the clean layout
 
 
-def test_fault_missize_fails_lvs_with_a_property_error(views):
-    result = views.lvs("missize")
+def test_fault_missize_fails_lvs_with_a_property_error(bug):
+    result = bug("missize").lvs()
     assert not result.match
     assert any(r.startswith("property errors") for r in result.reasons), result.summary()
     assert re.search(r"w circuit1: 2\.5 circuit2: 2\b", result.summary()), result.summary()
 
 
-def test_fault_short_fails_lvs_naming_both_nets(views):
-    nets = views.block.layout_faults["short"].nets
+def test_fault_short_fails_lvs_naming_both_nets(bug):
+    nets = LAYOUT_BUGS["short"].nets
     assert set(nets) == {"vdac", "vhold"}
-    result = views.lvs("short")
+    result = bug("short").lvs()
     assert not result.match, result.summary()
     assert set(nets) <= set(result.bad_nets), result.summary()
 
 
-def test_fault_open_fails_lvs_naming_the_net(views):
-    nets = views.block.layout_faults["open"].nets
+def test_fault_open_fails_lvs_naming_the_net(bug):
+    nets = LAYOUT_BUGS["open"].nets
     assert nets == ("vhold",)
-    result = views.lvs("open")
+    result = bug("open").lvs()
     assert not result.match, result.summary()
     assert set(nets) <= set(result.bad_nets), result.summary()
 
 
-def test_fault_spacing_fails_both_decks_on_capm_spacing(views):
-    assert any("(capm.2a)" in rule for rule in views.magic_drc("spacing").by_rule), views.magic_drc("spacing").summary()
-    assert "capm.2a" in views.klayout_drc("spacing").by_rule, views.klayout_drc("spacing").summary()
+def test_fault_spacing_fails_both_decks_on_capm_spacing(bug):
+    assert any("(capm.2a)" in rule for rule in bug("spacing").magic_drc().by_rule), bug("spacing").magic_drc().summary()
+    assert "capm.2a" in bug("spacing").klayout_drc().by_rule, bug("spacing").klayout_drc().summary()
 
 
 @pytest.mark.parametrize("fault", DRC_FAULTS)
-def test_drc_fault_shows_on_the_decks_block_yaml_declares(views, fault):
-    declared = BLOCK_FAULTS[fault]
-    magic, klayout = views.magic_drc(fault), views.klayout_drc(fault)
+def test_drc_fault_shows_on_the_decks_the_table_declares(bug, fault):
+    declared = LAYOUT_BUGS[fault]
+    magic, klayout = bug(fault).magic_drc(), bug(fault).klayout_drc()
     assert ("magic" in declared.decks) == (magic.count >= 1), magic.summary()
     assert ("klayout" in declared.decks) == (klayout.count >= 1), klayout.summary()
     assert set(declared.klayout_rules) <= set(klayout.by_rule), klayout.summary()
 
 
 @pytest.mark.parametrize("fault", LVS_FAULTS)
-def test_lvs_faults_are_drc_clean(views, fault):
-    # an LVS fault must be seen by LVS, not hidden behind a DRC error the layout script drew by accident
-    assert views.magic_drc(fault).count == 0, views.magic_drc(fault).summary()
+def test_lvs_faults_are_drc_clean(bug, fault):
+    # an LVS bug must be seen by LVS, not hidden behind a DRC error its patch drew by accident
+    assert bug(fault).magic_drc().count == 0, bug(fault).magic_drc().summary()

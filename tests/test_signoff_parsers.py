@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from slope_pair import REPO
-from slope_pair.blocks import Block, parse_layout_faults
+from slope_pair.blocks import Block
 from slope_pair.errors import SlopePairError
 from slope_pair.runs import run_dir
 from slope_pair.signoff.drc import parse_lyrdb, parse_magic_drc
@@ -16,9 +16,9 @@ from slope_pair.xschem import netlist
 
 CASES = REPO / "tests" / "cases" / "signoff"
 INV_PORTS = ["VDD", "VSS", "A", "Y"]
-# The inverter test cell as a block (it has no datasheet and no declared faults).
+# The inverter test cell as a block (it has no datasheet).
 INV_BLOCK = Block(name="inv_cell", folder=CASES, cell="inv_cell", schematic=CASES / "inv_cell.sch",
-                  layout_script=CASES / "inv_cell.tcl", cace_datasheet=None, ports=tuple(INV_PORTS), layout_faults={})
+                  layout_script=CASES / "inv_cell.tcl", cace_datasheet=None, ports=tuple(INV_PORTS))
 
 
 # ------------------------------------------------------------------------------------------------ Magic DRC report
@@ -178,30 +178,6 @@ def test_subckt_ports_reads_continuation_lines(tmp_path):
     assert subckt_ports(spice, "top") == INV_PORTS
     with pytest.raises(SlopePairError, match="holds no `.subckt other`"):
         subckt_ports(spice, "other")
-
-
-# ------------------------------------------------------------------------------------------------ block.yaml faults
-def test_layout_faults_read_both_forms():
-    faults = parse_layout_faults({"missize": "lvs", "short": {"gate": "lvs", "nets": ["a", "b"]},
-                                  "cut": {"gate": "drc", "klayout_rules": ["poly.2"]}}, "test")
-    assert faults["missize"].gate == "lvs" and faults["missize"].nets == ()
-    assert faults["short"].nets == ("a", "b")
-    assert faults["cut"].decks == ("magic", "klayout") and faults["cut"].planted_in == "script"
-
-
-@pytest.mark.parametrize("raw", [
-    {"f": "erc"},
-    {"f": {"gate": "lvs", "net": ["a"]}},
-    {"f": {"gate": "lvs", "nets": "a"}},
-    {"f": {"gate": "lvs", "klayout_rules": ["m1.2"]}},
-    {"f": {"gate": "drc", "nets": ["a"]}},
-    {"f": {"gate": "drc", "decks": ["calibre"]}},
-    # Magic's DRC reads the .mag, never the GDS: a fault put into the GDS cannot be claimed for it
-    {"f": {"gate": "drc", "decks": ["magic", "klayout"], "planted_in": "gds"}},
-])
-def test_layout_faults_refuse_what_no_gate_can_check(raw):
-    with pytest.raises(SlopePairError, match="layout fault `f`"):
-        parse_layout_faults(raw, "test")
 
 
 # ------------------------------------------------------------------------------------------------ check_lvs (real run)

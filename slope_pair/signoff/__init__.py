@@ -2,8 +2,8 @@
 extraction (Magic) and a layout PNG, each with a parser kept apart from its runner.
 
 One runner per tool: Magic in magic.run_magic, netgen in lvs.run_netgen, KLayout DRC in drc.klayout_drc, the layout
-PNG in render.render_png, faults Magic cannot draw (off-grid) put into the GDS by gds_faults, xschem in
-slope_pair.xschem.netlist; all start processes through _proc.run_logged, which writes every log under the run folder.
+PNG in render.render_png, xschem in slope_pair.xschem.netlist; all start processes through _proc.run_logged, which
+writes every log under the run folder.
 """
 from .drc import DrcResult, klayout_drc, magic_drc, parse_lyrdb, parse_magic_drc
 from .layout import LayoutBuild, build_layout, run_layout_script

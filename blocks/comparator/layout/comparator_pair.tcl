@@ -1,14 +1,10 @@
 # comparator_pair.tcl -- layout of the rail-to-rail clocked comparator pair (sky130A, Magic Tcl).
 #
 # Run (batch):
-#   SP_OUT=<dir> SP_FAULT=<none|missize_input|short|open|spacing|poly_spacing|offgrid|trim_missing> \
-#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#   SP_OUT=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #           blocks/comparator/layout/comparator_pair.tcl
 # Writes <dir>/comparator_pair.mag (flat: the device subcells are flattened into it, see
 # splay::write_outputs) and <dir>/comparator_pair.gds.
-# Fault offgrid draws the clean layout: Magic cannot draw below the 5 nm grid (scalegrid is refused:
-# "Grid scaling is finer than limit set by the process"), so slope_pair.signoff.layout plants it in
-# the GDS after this script (see block.yaml).
 #
 # Every transistor comes from the kit generators (sky130_fd_pr__nfet_01v8 / pfet_01v8, and
 # pfet_01v8_lvt for the pFET half's input units, dummies and latch pair MP3/MP4; no guard ring);
@@ -113,32 +109,20 @@ if {[catch {
     set top comparator_pair
     if {![info exists env(SP_OUT)] || $env(SP_OUT) eq ""} {error "layout error: SP_OUT is not set"}
     set outdir [file normalize $env(SP_OUT)]
-    set fault none
-    if {[info exists env(SP_FAULT)] && $env(SP_FAULT) ne ""} {set fault $env(SP_FAULT)}
-    set known_faults {none missize_input short open spacing poly_spacing offgrid trim_missing}
-    if {[lsearch -exact $known_faults $fault] < 0} {
-        error "layout error: SP_FAULT=$fault is not one of $known_faults"
-    }
     file mkdir $outdir
     cd $outdir
     set t_start [::tcl::clock::milliseconds]
 
-    # missize_input fault: the nFET input units (not the dummies) are drawn 0.5 um wider.
     set sz [dict create {*}$SIZES]
-    if {$fault eq "missize_input"} {
-        dict set sz MNinF [dict merge [dict get $sz MNin] [list w [expr {[dict get $sz MNin w] + 0.5}]]]
-    } else {
-        dict set sz MNinF [dict get $sz MNin]
-    }
 
     # -------------------------------------------------------------------------------------
     # Devices: name {type sizekey {d g s}}  (body: VSS for n, VDD for p)
     # -------------------------------------------------------------------------------------
     set DEVICES {
-        MN1A    {n MNinF  {dn_p inp  ntail}}
-        MN1B    {n MNinF  {dn_p inp  ntail}}
-        MN2A    {n MNinF  {dn_n inn  ntail}}
-        MN2B    {n MNinF  {dn_n inn  ntail}}
+        MN1A    {n MNin   {dn_p inp  ntail}}
+        MN1B    {n MNin   {dn_p inp  ntail}}
+        MN2A    {n MNin   {dn_n inn  ntail}}
+        MN2B    {n MNin   {dn_n inn  ntail}}
         MND1    {n MNin   {VSS  VSS  VSS}}
         MND2    {n MNin   {VSS  VSS  VSS}}
         MNtail  {n MNtail {ntail clkn VSS}}
@@ -241,7 +225,7 @@ if {[catch {
     foreach {name spec} $DEVICES {
         lassign $spec type key nets
         set gen [expr {$type eq "n" ? "sky130::sky130_fd_pr__nfet_01v8" : "sky130::sky130_fd_pr__pfet_01v8"}]
-        if {[lsearch -exact $LVT [string trimright $key F]] >= 0} {
+        if {[lsearch -exact $LVT $key] >= 0} {
             if {$type ne "p"} {error "layout error: $name: only pFETs are drawn low-Vth"}
             append gen _lvt
         }
@@ -354,22 +338,15 @@ if {[catch {
     # Build
     # -------------------------------------------------------------------------------------
     splay::init $outdir
-    set bfault [expr {$fault in {missize_input offgrid trim_missing} ? "none" : $fault}]
-    # trim_missing: the trim's largest element, the pFET half's W = 3.36 um, 8-finger capacitor on
-    # dp_p (TP_MA5X), is left out (its place stays empty); LVS must see a device missing.
-    set omit [expr {$fault eq "trim_missing" ? {TP_MA5X} : {}}]
     cellname rename (UNNAMED) $top
     set stats [splay::build $top $devs $ROWS [dict create vdd VDD vss VSS ports $PORTS \
-        outputs {outp outn done} fault $bfault omit $omit \
-        fault_short_risers {outp outn} \
+        outputs {outp outn done} \
         shield {0 - 1 VSS 2 VSS 3 VDD 4 - 5 VSS 6 VDD 7 VDD 8 -} \
         riser_x {VSS 0.35 VDD 1.05} \
         symspan_in {
             1 {ntail CORE}  2 {clkn CORE}  3 {clkn CORE}
             5 {clkpb CORE}  6 {clkpb CORE}  7 {ptail CORE}} \
         riser_near $RISER_NEAR \
-        fault_open {outp sd} \
-        fault_poly MN3 \
         match {{inp inn} {on_p on_n} {dn_p dn_n} {op_p op_n} {dp_p dp_n}} \
         mirror {{dn_p dn_n CORE} {inp inn CORE} {on_p on_n CORE} {dp_n dp_p CORE} {op_n op_p CORE}
                 {op_nb op_pb CORE} {outp outn CORE} {holdpb holdnb CORE}}]]
@@ -377,7 +354,7 @@ if {[catch {
 
     splay::write_outputs $top $outdir
     set t_ms [expr {[::tcl::clock::milliseconds] - $t_start}]
-    puts "comparator_pair: fault=$fault size [dict get $stats width] x [dict get $stats height] um,\
+    puts "comparator_pair: size [dict get $stats width] x [dict get $stats height] um,\
      [dict get $stats devices] devices, [dict get $stats tracks] tracks, [dict get $stats risers] risers,\
      channels {[dict get $stats channels]}, [expr {$t_ms / 1000.0}] s"
     if {[info exists env(SP_VERBOSE)]} {

@@ -1,8 +1,7 @@
 # dac_sh.tcl -- layout of the DAC and sample-and-hold cell dac_sh (sky130A, Magic Tcl).
 #
 # Run (batch):
-#   SP_OUT=<dir> SP_FAULT=<none|halved_msb|missize|short|open|spacing> \
-#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#   SP_OUT=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #           blocks/dac/layout/dac_sh.tcl
 # Writes <dir>/dac_sh.mag (flat) and <dir>/dac_sh.gds.
 #
@@ -67,12 +66,6 @@
 # and channel tracks are 0.14 um wide.
 # The dummies' plates are bridged (met3) to the VSS ring and their top plates tied to them (mimcc, met4, via3 in the
 # bridge): both plates on VSS (the schematic must list the 100 dummies as MIM units on VSS, VSS).
-#
-# Faults (SP_FAULT): halved_msb (64 of bit 7's 128 units, rows 1 and 14, left without their via2 and stub: their
-# bottom plates float), missize (MRD, dac8's reset pFET, drawn W 2.5 for 2), short (a met4 bar at the array's axis from
-# the vdac line of gap 6 across rows 6 and 7 to the vhold line of gap 8), open (the via3 and jog from the array's vhold
-# run up to MRH and MC left out), spacing (a top-row dummy's capm and plate 1.0 um wider: capm spacing 0.745 < 0.84,
-# capm.2a).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. layout_lib.tcl]
@@ -224,12 +217,6 @@ if {[catch {
     set top dac_sh
     if {![info exists env(SP_OUT)] || $env(SP_OUT) eq ""} {error "layout error: SP_OUT is not set"}
     set outdir [file normalize $env(SP_OUT)]
-    set fault none
-    if {[info exists env(SP_FAULT)] && $env(SP_FAULT) ne ""} {set fault $env(SP_FAULT)}
-    set known_faults {none halved_msb missize short open spacing}
-    if {[lsearch -exact $known_faults $fault] < 0} {
-        error "layout error: SP_FAULT=$fault is not one of $known_faults"
-    }
     file mkdir $outdir
     cd $outdir
     set t_start [::tcl::clock::milliseconds]
@@ -237,8 +224,6 @@ if {[catch {
     cellname rename (UNNAMED) $top
 
     set sz [dict create {*}$SIZES]
-    dict set sz MRD [dict get $sz MR]
-    if {$fault eq "missize"} {dict set sz MRD w 2.5}
     proc dev {type gen key nets} {
         upvar sz sz
         return [dict create type $type gen sky130::sky130_fd_pr__$gen params [dict get $sz $key] nets $nets]
@@ -315,7 +300,7 @@ if {[catch {
     set devs [dict create]
     dict set devs XIrst_MN [dev n nfet_01v8 INVn {rstb rst VSS}]
     dict set devs XIrst_MP [dev p pfet_01v8 INVp {rstb rst VDD}]
-    dict set devs MRD [dev p pfet_01v8 MRD {vdac rstb VDD}]
+    dict set devs MRD [dev p pfet_01v8 MR {vdac rstb VDD}]
     dict set devs MRH [dev p pfet_01v8 MR {vhold rstb VDD}]
     dict set devs MC  [dev n nfet_01v8_lvt MC {vdac cal vhold}]
     set rows [list \
@@ -377,7 +362,6 @@ if {[catch {
     foreach n [lrange $TRUNKS 2 end] {dict set tx $n [expr {-$SH_OUT - 0.40 - 0.60 * $k}]; incr k}
     set trunk_top [dict create]; set trunk_bot [dict create]
 
-    set halved_rows {1 14}
     set gapnets [dict create]
     set cent_n [dict create]; set cent_x [dict create]; set cent_y [dict create]
     for {set k 0} {$k <= $NR} {incr k} {dict set gapnets $k {}}
@@ -390,11 +374,9 @@ if {[catch {
             lassign [plate_lr $gj] pl pr
             set pl [expr {$x0 + $pl}]; set pr [expr {$x0 + $pr}]
             set dummy [expr {$gi == 0 || $gj == 0 || $gi == $GR - 1 || $gj == $GC - 1}]
-            set cw $UNIT_W
-            if {$fault eq "spacing" && $gi == $GR - 1 && $gj == 4} {set cw [expr {$UNIT_W + 1.00}]}
             # plate, tab, capm, mimcc, met4 pad
-            R metal3 $pl [expr {$y0 - 0.14}] [expr {$pr + $cw - $UNIT_W}] [expr {$y0 + $UNIT_W + 0.14}]
-            R mimcap $x0 $y0 [expr {$x0 + $cw}] [expr {$y0 + $UNIT_W}]
+            R metal3 $pl [expr {$y0 - 0.14}] $pr [expr {$y0 + $UNIT_W + 0.14}]
+            R mimcap $x0 $y0 [expr {$x0 + $UNIT_W}] [expr {$y0 + $UNIT_W}]
             C mimcc [expr {$x0 + 0.625}] [expr {$y0 + 0.625}] 0.32
             R metal4 [expr {$x0 + 0.425}] [expr {$y0 + 0.42}] [expr {$x0 + 0.825}] [expr {$y0 + 0.83}]
             incr nunits
@@ -421,7 +403,7 @@ if {[catch {
                     }
                 }
                 if {$gi == $GR - 1} {
-                    R metal3 $pl [expr {$y0 + 1.39}] [expr {$pr + $cw - $UNIT_W}] $TOP1
+                    R metal3 $pl [expr {$y0 + 1.39}] $pr $TOP1
                     if {!$tied} {
                         via3 [expr {$x0 + 0.625}] [expr {$y0 + 1.86}]
                         R metal4 [expr {$x0 + 0.425}] [expr {$y0 + 0.42}] [expr {$x0 + 0.825}] [expr {$y0 + 2.025}]
@@ -445,7 +427,6 @@ if {[catch {
                 R metal4 [expr {$x0 + 0.425}] $ly1 [expr {$x0 + 0.825}] [expr {$y0 + 0.83}]
             }
             dict set gapnets $gap [expr {$net eq "hb" ? "vhold" : "vdac"}] 1
-            if {$fault eq "halved_msb" && $net eq "bb7" && $r in $halved_rows} continue
             # bottom plate: via2 in the tab, met2 stub to the net's lane, via1
             set lk $net
             lassign [lane_y $r $net] ly1 ly2
@@ -528,11 +509,6 @@ if {[catch {
     if {$TRIM_DH > 0} {
         R metal4 [expr {-$SH_OUT + 0.10}] $VBOT [lindex $BUSL 1] [expr {$VBOT + $TRIM_DH}]
     }
-    if {$fault eq "short"} {
-        # a met4 bar across the 0.3 um between the vdac and vhold lines of the gap above grid row 8
-        R metal4 [expr {$XC - 0.2}] [lindex [line_y 6 vdac] 0] [expr {$XC + 0.2}] [lindex [line_y 8 vhold] 1]
-        puts "dac_sh: fault short: met4 bar between the vdac and vhold lines at x=$XC"
-    }
 
     # ---- the channel above the top shield: one met1 track a net from the left trunks to the switch blocks ----
     # (the bottom-plate nets; it lies left of the top block, so no track passes under the vdac / vhold jogs). VDD no
@@ -574,10 +550,6 @@ if {[catch {
             R metal4 [lindex $BUSL 0] $RUN1 [expr {$x + 0.20}] $RUN2
         } else {
             R metal4 [expr {$x - 0.20}] $RUN1 [mir [lindex $BUSL 0]] $RUN2
-        }
-        if {$fault eq "open" && $n eq "vhold"} {
-            puts "dac_sh: fault open: the vhold jog and via3 from the array's run up to MRH and MC left out"
-            continue
         }
         via3 $x [expr {$y1 - 0.17}]
         R metal4 [expr {$x - 0.20}] $RUN1 [expr {$x + 0.20}] [expr {$y1 - 0.005}]
@@ -671,8 +643,8 @@ if {[catch {
     select top cell
     lassign [box values] a b c d
     set t_ms [expr {[::tcl::clock::milliseconds] - $t_start}]
-    puts [format "dac_sh: fault=%s size %.2f x %.2f um (%.0f um2), %d MIM units, switch blocks %s x %s and %s x %s um, %.1f s" \
-        $fault [expr {($c - $a) / 200.0}] [expr {($d - $b) / 200.0}] [expr {($c - $a) * ($d - $b) / 40000.0}] $nunits \
+    puts [format "dac_sh: size %.2f x %.2f um (%.0f um2), %d MIM units, switch blocks %s x %s and %s x %s um, %.1f s" \
+        [expr {($c - $a) / 200.0}] [expr {($d - $b) / 200.0}] [expr {($c - $a) * ($d - $b) / 40000.0}] $nunits \
         [dict get $bstats width] [dict get $bstats height] [dict get $tstats width] [dict get $tstats height] \
         [expr {$t_ms / 1000.0}]]
 } err]} {

@@ -1,18 +1,17 @@
-# Small test cell for the sign-off runners: an inverter from kit gencells (same contract as the block scripts).
+# Small test cell for the sign-off runners: an inverter from kit gencells (same contract as the block scripts:
+# SP_OUT=<dir>; writes <dir>/inv_cell.mag and <dir>/inv_cell.gds).
 set out $env(SP_OUT)
-set fault [expr {[info exists env(SP_FAULT)] ? $env(SP_FAULT) : "none"}]
 cd $out
 foreach f [glob -nocomplain *.mag] { file delete $f }
 load inv_cell
 snap internal
 set wn 1
-if {$fault eq "missize_input"} { set wn 1.5 }
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN w $wn l 0.15 nf 1 topc 1 botc 0
 box 0 3.2um 0 3.2um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MP w 2 l 0.15 nf 1 topc 0 botc 1
 snap user
-# nfet centre (0.79,1.13) for w=1; the w=1.5 device is taller, so measure its centre from the cell
+# the nfet's centre is read from the cell (it moves with its width wn)
 proc um {v} { return "${v}um" }
 # source to guard ring (locali), both devices
 select cell MN
@@ -32,13 +31,9 @@ paint locali
 # gate strip (met1) from the nfet gate contact up to the pfet gate contact
 set ngate_lo [expr {$ncy + $wn/2.0 - 0.0}]
 box [um 0.645] [um [expr {$nsrc_hi + 0.16}]] [um 0.935] [um [expr {$pcy - 1.025}]]
-if {$fault ne "open"} { paint metal1 } else {
-  box [um 0.645] [um [expr {$nsrc_hi + 0.16}]] [um 0.935] [um [expr {$nsrc_hi + 0.4}]]; paint metal1
-}
+paint metal1
 box [um 0.645] [um 2.6] [um 0.935] [um 2.8]
-set alabel A
-if {$fault eq "pin_rename"} { set alabel AIN }
-if {$fault ne "pin_missing"} { label $alabel c metal1 }
+label A c metal1
 port make 3
 port use signal
 # drains: right-hand vertical met1
@@ -51,10 +46,6 @@ paint metal1
 label Y c metal1
 port make 4
 port use signal
-if {$fault eq "short"} { box [um 0.935] [um 2.6] [um 2.0] [um 2.8]; paint metal1 }
-if {$fault eq "one_spacing"} { box [um 0.935] [um 2.6] [um 1.9] [um 2.8]; paint metal1 }
-if {$fault eq "one_width"} { box [um 2.3] [um 2.0] [um 3.0] [um 2.1]; paint metal1 }
-if {$fault eq "spacing"} { box [um 1.0] [um 3.0] [um 1.9] [um 3.3]; paint metal1 }
 # rails labels on the sources
 box [um 0.455] [um [expr {$pcy}]] [um 0.685] [um [expr {$pcy + 0.2}]]
 paint metal1

@@ -258,16 +258,17 @@ Findings the later issues inherit:
 | LVS | Magic extraction + netgen with the kit setup, against xschem's LVS netlist | final line `Circuits match uniquely.`, no property errors (W, L), pin lists equivalent, ports in block order, empty bad nets/elements in netgen's JSON |
 | extraction | Magic, C (`extract do capacitance/coupling`, `cthresh 0`); RC (`extresist`) is also built and checked | the netlist holds the block's subckt with its ports in order |
 
-Planted faults, declared in `blocks/<block>/block.yaml` (each must fail its gate in CI, for its cause):
+Planted faults (each must fail its gate in CI, for its cause); a layout fault is a patch under `tests/patches/<block>/`
+that the block's sign-off test plants in a copy of `blocks/` (`offgrid`: `tests/gds_planting.py`, in a copy of the GDS):
 
 | fault | how | must fail |
 |---|---|---|
 | `missize_input` | nFET input units drawn 0.5 µm wider | LVS, property error |
-| `short` | met2 bridge between the adjacent outp and outn tracks | LVS, naming outp and outn |
-| `open` | outp's met1 stub to a source/drain left out | LVS, naming outp |
+| `short` | a met4 bar across the outp and outn risers | LVS, naming outp and outn |
+| `open` | outp's met1 stub to a source/drain cut short | LVS, naming outp |
 | `spacing` (BEOL) | a met1 stub widened to 0.12 µm from its neighbour | Magic met1.2 and KLayout m1.2 |
 | `poly_spacing` (FEOL) | a poly bar 0.17 µm beside a gate (rule 0.21) | Magic poly.2 and KLayout poly.2 (so `feol` must be on) |
-| `offgrid` | one met2 edge moved 1 nm off the 5 nm grid in the GDS (Magic cannot draw it) | KLayout m2_OFFGRID (so `offgrid` must be on) |
+| `offgrid` | one met2 edge moved 1 nm off the 5 nm grid in a copy of the GDS (Magic cannot draw it) | KLayout m2_OFFGRID (so `offgrid` must be on) |
 | `missize_input_pair` (schematic) | an edited copy of the xschem schematics: both halves' input units at gate area / 16 | both offset rows |
 
 Each parser is also tested on stored tool outputs (`tests/cases/signoff/`), where a single error must fail: among

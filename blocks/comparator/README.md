@@ -612,12 +612,13 @@ outputs, abutted gates) and about a third less core wiring; both are left open, 
 
 Sign-off (`make signoff`, `tests/test_signoff_comparator.py`): Magic drc(full) and the kit KLayout deck (feol,
 beol, offgrid, floating_met) report 0; LVS (Magic extraction + netgen) matches uniquely with no property errors
-and the 21 ports in order; each planted fault of `block.yaml` fails its gate for its cause: `missize_input` widens
-MN1A/MN1B/MN2A/MN2B by 0.5 um (netgen reports w 5.5 against 5); `short` is a met4 bar across the outp and outn
-risers (netgen names both); `open` cuts outp's stub short (netgen names outp); `spacing` cuts a met1 spacing
-(met1.2 / m1.2 on both decks); `poly_spacing` puts a poly bar 0.17 um beside MN3's gate (poly.2 on both decks, a
-FEOL rule); `offgrid` moves one met2 edge 1 nm off the grid in the GDS (KLayout's m2_OFFGRID; Magic cannot draw below
-its 5 nm grid); `trim_missing` leaves out the pFET trim's largest capacitor, MA5X (netgen: 133 devices against 134).
+and the 21 ports in order; each planted layout fault (a patch under `tests/patches/comparator/`, planted in a copy)
+fails its gate for its cause: `missize_input` widens MN1A/MN1B/MN2A/MN2B by 0.5 um (netgen reports w 5.5 against
+5); `short` is a met4 bar across the outp and outn risers (netgen names both); `open` cuts outp's stub short (netgen
+names outp); `spacing` cuts a met1 spacing (met1.2 / m1.2 on both decks); `poly_spacing` puts a poly bar 0.17 um
+beside MN3's gate (poly.2 on both decks, a FEOL rule); `offgrid` moves one met2 edge 1 nm off the grid in a copy of
+the GDS (KLayout's m2_OFFGRID; Magic cannot draw below its 5 nm grid); `trim_missing` leaves out the pFET trim's
+largest capacitor, MA5X (netgen: 133 devices against 134).
 The schematic faults edit a copy of the xschem schematics: `missize_input_pair` (input units at gate area / 16) must
 fail both binding offset rows; `trim_stuck` ties bit 5 of both trims to VDD (the untrimmed rows are those of the good
 cell, but no half can raise its offset any more) and must fail the residual row.

@@ -27,9 +27,9 @@ it (section "The input range by construction").
 | `cace/templates/dac_drivers_tb.sch` | the drivers bench, the energy's second method (not a CACE parameter): the DUT's transistors with the charge model's capacitors inserted as ideal elements; each bit set and cleared alone, each closing group cleared at once |
 | `cace/templates/dac_kick_tb.sch`, `dac_ron_tb.sch` | the kickback bench (an equal charge pulled from both top plates, per code) and the switches' on-resistance bench; run by `python -m slope_pair.benches.dac --kick`, not CACE parameters (section "Kickback") |
 | `cace/dac_sh.yaml` | the CACE datasheet, written by `python -m slope_pair.benches.dac --write-cace` from the spec (a test holds it current); `make cace-dac` runs it whole |
-| `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins, the planted faults) |
+| `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins) |
 | `layout/AREA.md` | the attempts at row dac.area, each with its figure, and where the area and the energy go |
-| `block.yaml` | cell, schematic, ports, layout script, CACE datasheet, the layout and schematic faults |
+| `block.yaml` | cell, schematic, ports, layout script, CACE datasheet, the schematic faults |
 | `datasheet.md`, `layout.png` | `make signoff BLOCK=dac`: every row per corner and view, the sign-off steps, the block's unmet entries |
 | `../../slope_pair/benches/dac.py` | the suite (`measure_dac`), both linearity methods, every second method, the hand analysis's arithmetic; the kickback runner and its hand formula (`--kick`), the energy's figures in full (`--energy`) |
 | `../../tests/test_dac.py` | the arithmetic and every check fed planted numbers; (slow) the suite on both views at the CI corners, the halved-MSB fault, CACE's tt parameters, the kick bench at tt against its hand formula |
@@ -443,9 +443,10 @@ DAC's half of adc.dnl's budget.
   -0.07 fF (issue 8's strip -0.05 fF); RC against C on vdac +0.30 fF.
 - **Size:** 105.84 × 70.09 µm = 7419 µm² (issue 8's strip: 105.84 × 70.15 = 7425 µm²; `pytest tests/test_dac_area.py
   -s`); dac.area ≤ 6000 µm²: missed; three attempts and what 6000 would take in `layout/AREA.md`.
-- **Faults** (`block.yaml`): the MSB's units halved (rows 1 and 14 left out: LVS), a switch mis-sized (LVS property
-  error), vdac shorted to vhold (met4 bar, LVS), vhold opened (LVS), a capm spacing cut (capm.2a on both DRC decks);
-  in the schematic, the MSB's units at half their area (dac.dnl fails: bit 7 weighs what bit 6 does).
+- **Faults** (layout: patches under `tests/patches/dac/`; schematic: `block.yaml`): the MSB's units halved (rows 1
+  and 14 left out: LVS), a switch mis-sized (LVS property error), vdac shorted to vhold (met4 bar, LVS), vhold opened
+  (LVS), a capm spacing cut (capm.2a on both DRC decks); in the schematic, the MSB's units at half their area
+  (dac.dnl fails: bit 7 weighs what bit 6 does).
 - **Extraction:** C (the benches) and RC. Magic's extresist counted each net's coupling capacitance a second time as
   capacitance to the substrate (upstream issue 550): vdac carried 272 fF against the C extraction's 120 fF. The flow
   now rescales the resistor nodes' capacitance to the net's own substrate capacitance (`slope_pair/signoff/pex.py`,

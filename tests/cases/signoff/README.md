@@ -1,8 +1,11 @@
 # Stored sign-off outputs (for tests/test_signoff_parsers.py)
 
 Real tool outputs captured on this machine (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, sky130A) from a small
-test cell: an inverter of two kit gencells (`inv_cell.tcl`, same SP_OUT/SP_FAULT contract as the block layout
-scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope_pair.signoff on that script.
+test cell: an inverter of two kit gencells (`inv_cell.tcl`, same SP_OUT contract as the block layout scripts;
+`inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope_pair.signoff on that script. The damaged
+variants below (`one_width`, `missize_input`, `short`, `open`) were drawn by the script as it stood at commit f1894dc,
+which still held them behind an SP_FAULT switch; the script now draws the clean inverter only (a planted bug is a
+patch a test applies to a copy, tests/planting.py), and these stored outputs stay as they were made.
 
 | file | made from | expected |
 |---|---|---|
@@ -19,8 +22,8 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | netgen/open | LVS of the inverter with fault `open` (the met1 gate strip cut above the nFET gate contact: the pFET gate floats, label A sits on no metal) | fail: "Top level cell failed pin matching."; comp.json badnets name A |
 | netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
 
-netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
-then `run_netgen` (comp.out and comp.json as written).
+netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` (commit f1894dc) built with SP_FAULT=open,
+`xschem.netlist(inv_cell.sch, lvs=True)`, then `run_netgen` (comp.out and comp.json as written).
 
 netgen/two_final_results: netgen writes one `Final result` line an `lvs` command and truncates its log at each
 `lvs`, so the second compare is logged by resuming the first's log. Netlists (not kept): layout side = the extracted
