@@ -15,13 +15,14 @@ def pytest_sessionstart(session):
 
 # Slow modules, cheapest first: the model library check and the comparator's window at tt about a minute each on 2
 # cores, the SAR logic's RTL against the model under a minute, its flow, checks, gate level and leakage about 5, the
-# analog sign-off flows about 2 minutes, CACE's tt parameters about 3, the DAC's suite about 5, the comparator's
-# benches about 40; the converter last, as it takes the comparator's and the DAC's results of the session (about 9).
+# analog sign-off flows about 2 minutes, the LVS damages on their netlists (netgen only) under a minute, CACE's tt
+# parameters about 3, the DAC's suite about 5, the comparator's benches about 40; the converter last, as it takes the
+# comparator's and the DAC's results of the test run (about 9).
 SLOW_ORDER = ("test_signoff_parsers", "test_bench_library", "test_dac_area", "test_sar_logic_rtl",
               "test_sar_logic_constraints", "test_signoff_sar_logic", "test_sar_logic_gate_level",
               "test_sar_logic_leakage", "test_signoff_dac", "test_comparator_window",
-              "test_signoff_comparator", "test_cace_comparator", "test_dac", "test_comparator_benches",
-              "test_comparator_schematic_fault", "test_sar")
+              "test_signoff_comparator", "test_signoff_lvs_damage", "test_cace_comparator", "test_dac",
+              "test_comparator_benches", "test_comparator_schematic_fault", "test_sar")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -37,7 +38,7 @@ def pytest_collection_modifyitems(session, config, items):
 
 @pytest.fixture(scope="session")
 def comparator_views():
-    """The comparator's layout, checks and extraction, each built once a session (build/runs/test/comparator/)."""
+    """The comparator's layout, checks and extraction, each built once a test run (build/runs/test/comparator/)."""
     from slope_pair.flow import BlockViews
 
     return BlockViews("comparator", "test/comparator")
@@ -45,7 +46,7 @@ def comparator_views():
 
 @pytest.fixture(scope="session")
 def dac_views():
-    """The DAC and sample-and-hold cell's (dac_sh) layout, checks and extraction, each built once a session
+    """The DAC and sample-and-hold cell's (dac_sh) layout, checks and extraction, each built once a test run
     (build/runs/test/dac/): the sign-off tests and the DAC's benches on the extracted view share them."""
     from slope_pair.flow import BlockViews
 
@@ -55,7 +56,7 @@ def dac_views():
 @pytest.fixture(scope="session")
 def planted_views():
     """planted_views(block, patch) -> the views (slope_pair.flow.BlockViews) of a copy of blocks/ with the deliberate
-    test bug tests/patches/<patch>.patch planted, each built once a session: the copy in
+    test bug tests/patches/<patch>.patch planted, each built once a test run: the copy in
     build/runs/test/<block>/planted/<patch's name>/tree/blocks/, its layout, checks and extraction beside it. The
     product code builds and checks the copy as it does the repository's blocks/."""
     import functools

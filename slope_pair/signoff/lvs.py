@@ -212,6 +212,15 @@ def check_lvs(block, layout: LayoutBuild, out_dir: Path, schematic: Path | None 
     else:
         schematic_spice = source
     _require_subckt(schematic_spice, block.cell, "schematic netlister")
+    return compare_netlists(block, layout_spice, schematic_spice, out_dir)
+
+
+def compare_netlists(block, layout_spice: Path, schematic_spice: Path, out_dir: Path) -> LvsResult:
+    """The LVS verdict on two netlists of the block's cell (no extraction): netgen, its strict parser, both port
+    orders."""
+    block = as_block(block)
+    for spice, side in ((layout_spice, "layout"), (schematic_spice, "schematic")):
+        _require_subckt(spice, block.cell, f"the {side} netlist")
     comp_out, comp_json = run_netgen(layout_spice, schematic_spice, block.cell, out_dir)
     result = parse_netgen(comp_out, comp_json, block.cell, block.ports)
     reasons = list(result.reasons)
