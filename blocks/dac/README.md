@@ -7,6 +7,17 @@ what stays open: sections "Open after issue 8" and "Open after issue 15". Issue 
 equal source impedance on both top plates (balanced bit drivers `sp_drv` on bits 5..7, MH in nine fingers, a new switch
 strip; section "Kickback").
 
+**Figures and the runs that made them.** `datasheet.md` is `make signoff BLOCK=dac` (`python -m slope_pair signoff dac
+--corners ci --samples ci`): every row on the schematic and on the C-extracted layout at the CI corners (tt, ss_cold,
+ff_hot), the DAC's Monte Carlo 30 draws a corner (its own CI form, `DAC_SAMPLES` in `slope_pair/benches/dac.py`; seed
+20261216), nominal devices for the rest; "(datasheet)" below names that run. `datasheet_ci_corners_200_draws.md` is
+`make signoff-long BLOCK=dac` (200 draws a corner), run on issue 8's design. The other runs are named where their
+figures stand: `python -m slope_pair.benches.dac` (the every-code bench, nominal devices, CI corners) and its `--kick`
+and `--energy` forms. Figures marked *hand analysis* come from the kit's model parameters and formulas (the
+arithmetic of `slope_pair/benches/dac.py` where it says so), not from a simulation. The unit and the array were chosen
+with one-off Monte Carlo scripts over the behavioural view's formulas and one-off device runs that are not in the
+repository; their figures are not kept here, only what they decided.
+
 In the thesis (section 6.4, Figs. 6.7 and 6.9) a sample-and-hold outside the converter holds the input and the
 comparator pair compares it with the DAC's output; both comparator inputs therefore sit at the input's level, which is
 why the pair is rail-to-rail. Here the hold is part of the block and is built as a copy of the DAC's array: the held
@@ -47,8 +58,9 @@ with every figure of section "The energy: numerics and the drivers' own charge" 
 second array of 256 units, both top plates reset to VDD.** The binary array and a 4+4 bridge reach the same DNL with
 the same capacitance seen at the output (so the same energy); the bridge saves about a quarter of the area but adds a
 floating LSB node whose parasitic and a 16/15-unit bridge capacitor each cost more DNL than the whole mismatch budget
-(next section). The unit is the smallest whose DNL stays within the proposed dac.dnl row with margin while the
-energy stays within the issue's 3 pJ aim (2.1 pJ).
+(next section). The unit is the smallest whose DNL stays within the proposed dac.dnl row with margin (dac.dnl 0.145
+LSB on the schematic, datasheet) while the energy stays within the issue's 3 pJ aim (2.1 pJ by the charge arithmetic
+below, hand analysis; 2.21 pJ at transistor level, dac.energy_per_conversion at tt, datasheet).
 
 ## Hand analysis
 
@@ -58,10 +70,10 @@ The benches read the combined library (`libs.tech/combined/continuous/models_cap
 `build/kitlib`): `sky130_fd_pr__cap_mim_m3_1` is C = ca (W + dw)(L + dw) with ca = 2 fF/um² (`sw_cap_mim_ca`) and
 dw = 0.15 um (`sw_cap_mim_dw`). The dw term is the model's only edge term: 0.3 fF per um of W + L, 23 % of a 1.25 um
 unit. Mismatch: one AGAUSS per instance, sigma = 0.47 % um / sqrt((W + dw)(L + dw)) (`sw_mm_cmim` = 4.7e-3, "CBCM
-data"), with `mult`. Checked: 32 units of 1.25 um, 40 draws of `tt_mm`: 0.346 % a unit against 0.336 % by the formula.
-Process variation (ca 2.7 %, dw 24 nm, global) moves every unit alike and keeps the ratios; it moves g (below), which
-the design cancels. Every capacitor is therefore drawn from the same unit, the hold array too: a single 1 pF MIM of
-equal capacitance would move by 0.15 % where the units move by 3.4 % when dw moves by 24 nm (8 LSB of gain error).
+data"), with `mult`: 0.336 % for a 1.25 um unit. Process variation (ca 2.7 %, dw 24 nm, global) moves every unit
+alike and keeps the ratios; it moves g (below), which the design cancels. Every capacitor is therefore drawn from the
+same unit, the hold array too: a single 1 pF MIM of equal capacitance would move by 0.15 % where the units move by
+3.4 % when dw moves by 24 nm (8 LSB of gain error; hand analysis).
 
 The legacy library (`libs.tech/ngspice`, `libs.ref/.../sky130_fd_pr__cap_mim_m3_1.model.spice`) has ca 2 fF/um², a
 perimeter term of 0.19 fF/um and a mismatch of 2.8 % um, six times the combined library's. Should silicon follow it,
@@ -74,19 +86,17 @@ common-centroid array neighbours belong to different bits, so the pitch is 1.25 
 
 ### Binary against the thesis's 4+4 bridge
 
-Worst |DNL| and |INL| of the DAC alone, mean + 3 sigma over 500 chips, arrays and weights of the behavioural view
-(`slope_pair.model.sar.dac_weights`) with the kit's unit sigma:
+Hand analysis: the kit's unit sigma (above), and the DNL where it is worst, at the array's major transition
+(the formula below the table):
 
-| array | unit (um) | sigma a unit | units | C at the output | DNL | INL | area of the units (2.73 um pitch for 1.25 um) |
-|---|---|---|---|---|---|---|---|
-| binary | 1.0 | 0.41 % | 256 | 0.68 pF | 0.173 | 0.111 | |
-| binary | **1.25** | **0.34 %** | **256** | **1.00 pF** | **0.135** | **0.090** | **1910 um²** an array |
-| binary | 2.0 | 0.22 % | 256 | 2.37 pF | 0.091 | 0.059 | |
-| bridge | 2.0 | 0.22 % | 33 | 0.16 pF | 0.359 | 0.217 | |
-| bridge | 4.0 | 0.11 % | 33 | 0.58 pF | 0.185 | 0.109 | |
-| bridge | 5.2 | 0.088 % | 33 | 0.97 pF | 0.142 | 0.088 | 1470 um² an array |
-| bridge 5.2, LSB-side parasitic 3 % of its sub-array | | | | | 0.547 | 0.423 | |
-| bridge 5.2, bridge capacitor 1 % off | | | | | 0.275 | 0.184 | |
+| array | unit (um) | sigma a unit | units | C at the output | 3 sigma of the DNL at the major transition | area of the units (2.73 um pitch for 1.25 um) |
+|---|---|---|---|---|---|---|
+| binary | 1.0 | 0.41 % | 256 | 0.68 pF | 0.20 LSB | |
+| binary | **1.25** | **0.34 %** | **256** | **1.00 pF** | **0.16 LSB** | **1910 um²** an array |
+| binary | 2.0 | 0.22 % | 256 | 2.37 pF | 0.10 LSB | |
+| bridge | 2.0 | 0.22 % | 33 | 0.16 pF | 0.41 LSB | |
+| bridge | 4.0 | 0.11 % | 33 | 0.58 pF | 0.21 LSB | |
+| bridge | 5.2 | 0.088 % | 33 | 0.97 pF | 0.16 LSB | 1470 um² an array |
 
 The bridge's MSB transition is set by 15 units of the MSB array, each worth 16 LSB: sigma(DNL_128) = 16 sqrt(15)
 sigma_u = 62 sigma_u against sqrt(255) sigma_u = 16 sigma_u for the binary array. Equal DNL needs 3.9x the sigma,
@@ -94,10 +104,17 @@ sigma_u = 62 sigma_u against sqrt(255) sigma_u = 16 sigma_u for the binary array
 quarter of the area. Against that: the LSB array's floating node needs its own reset switch and picks up the bridge
 capacitor's plate parasitic, the reset switch's junction and routing (3 % of the LSB array is 12 fF), each LSB-side
 error repeats at all 16 MSB-array boundaries, the 16/15 bridge capacitor is not a unit multiple (its edge term does not
-scale), and the hold copy (below) would need the same bridge. The binary array has none of these.
+scale), and the hold copy (below) would need the same bridge. The binary array has none of these. By hand, a parasitic
+of 3 % of the LSB array on its node shrinks the LSB side's 15 LSB by about 2.8 %, 0.4 LSB of DNL at each boundary, and
+a bridge capacitor 1 % off moves them by about 0.9 %, 0.13 LSB: each more than the whole mismatch budget. One-off Monte
+Carlo runs of the behavioural view's arrays (`slope_pair.model.sar.dac_weights`; not a command of the repository)
+agreed with this ranking. The chosen array's figure of record is dac.dnl (datasheet): 0.145 LSB on the schematic,
+0.162 extracted, mean + 3 sigma of each draw's worst |DNL| over 30 draws (0.133 / 0.174 over 200 draws on issue 8's
+design, `datasheet_ci_corners_200_draws.md`).
 
-What a smaller array would save: a 1.0 um unit (the capm minimum) takes 0.68 pF and 1.49 pJ (-30 %) at a DNL of 0.173
-LSB; a bridge at the DNL limit (about 3.3 um units, 0.45 pF) about 1 pJ, with the sensitivities above.
+What a smaller array would save (hand analysis): a 1.0 um unit (the capm minimum) takes 0.68 pF and 1.49 pJ (-30 %)
+at 1.2x the 1.25 um unit's DNL; a bridge at the DNL limit (about 3.3 um units, 0.45 pF) about 1 pJ, with the
+sensitivities above.
 
 ### Unit, C_total and the top-plate parasitic C_p
 
@@ -105,10 +122,12 @@ LSB; a bridge at the DNL limit (about 3.3 um units, 0.45 pF) about 1 pJ, with th
   The hold array: C_H = 256 units = 1.004 pF.
 - C_p of each top plate: the comparator pair's input in reset, 127-182 fF (blocks/comparator/datasheet.md,
   cmp.input_capacitance; the benches load each top plate with 180 fF); the reset device's drain and the tie's
-  junctions and overlaps, about 2 fF (measured: g = 0.8463 with the 180 fF load gives C_p = 182 fF); the met4 top-plate
-  wiring over the array, about 30 fF by estimate until extraction. C_p / C_total = 0.18 (schematic bench), about 0.21
-  with wiring: g = C_total / (C_total + C_p) = 0.846 (0.83).
-- The comparator's 200-490 fF while it evaluates or after it decided does not enter the transfer: the top plates
+  junctions and overlaps, about 2 fF (measured: g = 0.8463 with the 180 fF load gives C_p = 182 fF at tt on the
+  schematic, datasheet); the met4 top-plate wiring over the array, about 30 fF by estimate until extraction (233 fF in
+  all after extraction, g = 0.811, datasheet). C_p / C_total = 0.18 (schematic bench), about 0.21 with wiring by the
+  estimate: g = C_total / (C_total + C_p) = 0.846 (0.83).
+- The comparator's 190-490 fF while it evaluates or after it decided (cmp.input_capacitance's decided and balanced
+  states, blocks/comparator/datasheet.md) does not enter the transfer: the top plates
   float, their charge is fixed at the sample, and the pair's inputs load both nodes alike (section "Kickback").
 
 ### The input range by construction
@@ -124,11 +143,12 @@ The comparator flips where H = D; with C_H = C_total and the same parasitic func
 device, the tie between them, the comparator's two inputs), subtracting gives **C_H vin = VDD sum_i b_i C_i**,
 whatever C_p, even a nonlinear one. Linear, D = VDD - g VDD sum_i b_i C_i / C_total and H = VDD - g vin with one g.
 The code edges sit at k VDD / 256 and the range is the full 0 .. VDD; the binding row's 90 % and the issue's 97 % hold
-with the margin of the gain error and offset (measured: under 1e-5 and 0.01 LSB nominal; the gain error's sigma over
-200 draws is 4.6e-5, 0.012 LSB at full scale, from the two arrays' independent mismatch).
+with the margin of the gain error and offset (measured on the schematic: under 1e-5 and 0.02 LSB with nominal devices,
+`python -m slope_pair.benches.dac`, CI corners; the worst draw's gain error 1.1e-4 over 30 draws, dac.gain_error in the
+datasheet, 1.4e-4 over 200 draws on issue 8's design, from the two arrays' independent mismatch).
 
-The construction needs the two nodes' fixed parasitics to match: vin = VDD sum b_i C_i / C_H x (C_H + C_p,H) / (C_total +
-C_p,D), so 2 fF of difference (0.2 % of C_total + C_p) is 0.4 LSB of gain at full scale. The layout keeps the two top
+The construction needs the two nodes' fixed parasitics to match: vin = VDD sum b_i C_i / C_H x (C_H + C_p,H) / (C_total
++ C_p,D), so 2 fF of difference (0.2 % of C_total + C_p) is 0.4 LSB of gain at full scale. The layout keeps the two top
 nets' wiring mirror-symmetric; a capacitance between the two nets does no harm (it carries no charge where H = D).
 
 What the behavioural model must carry (`slope_pair/model/sar.py`, not edited here): no gain term on the transfer
@@ -142,15 +162,16 @@ effective area, 4.7e-3 / (W + 0.15) for a square unit (the model uses W x L).
 vdac drives the comparator's inp and vhold its inn: vin >= the trial level makes vhold < vdac, so outp = 1 is the bit.
 The MSB trial (nFET half, forced) sees vdac = VDD (1 - g/2) = 0.58 VDD. After it the lower half of the input range
 (vhold high, 0.58 .. 1.0 VDD) goes to the nFET half and the upper half (vhold 0.15 .. 0.58 VDD) to the pFET half;
-every level lies within the halves' measured windows (blocks/comparator/cm_window.md: nFET half down to 0.31 VDD,
-pFET half up to 0.72 VDD at ss_cold) and the pFET half never works below 0.15 VDD, where its decisions were slowest.
+every level lies within the halves' measured windows (blocks/comparator/cm_window.md, `python -m
+slope_pair.benches.comparator_window --write`, nominal devices: nFET half down to 0.32 VDD, pFET half up to 0.71 VDD
+at ss_cold) and the pFET half never works below 0.15 VDD, where its decisions are slowest.
 
 ### Switching energy
 
-`slope_pair.benches.dac.conversion_energy`: the charge drawn from VDD at every switching event of a plain SAR
-conversion (trial: set the bit, its plates to VSS; a 0 decision clears it; at the end every bit is cleared and the
-top plate is back at VDD by charge, so the reset switch carries nothing), worked out for two bits in
-`tests/test_dac.py`. Averaged over the 256 codes:
+Hand analysis, `slope_pair.benches.dac.conversion_energy`: the charge drawn from VDD at every switching event of a
+plain SAR conversion of ideal capacitors (trial: set the bit, its plates to VSS; a 0 decision clears it; at the end
+every bit is cleared and the top plate is back at VDD by charge, so the reset switch carries nothing), worked out for
+two bits in `tests/test_dac.py`. Averaged over the 256 codes:
 
 | C_p | tt (1.80 V) | ss_cold (1.62 V) | ff_hot (1.98 V) | worst code, tt |
 |---|---|---|---|---|
@@ -158,18 +179,19 @@ top plate is back at VDD by charge, so the reset switch carries nothing), worked
 | 182 fF (bench) | **2.10 pJ** | 1.70 pJ | 2.53 pJ | 2.32 pJ |
 | 212 fF (with wiring) | 2.12 pJ | 1.72 pJ | 2.57 pJ | 2.34 pJ |
 
-0.58 C_total VDD² without parasitic. The thesis's skip (section 7.2.2) leaves out about 17 % of the switched
-capacitance (the behavioural view's count). The bottom-plate drivers' own charge (gate overlap, junction and crowbar
+0.58 C_total VDD² without parasitic. The thesis's skip (section 7.2.2) leaves out 14-22 % of the switched capacitance on
+the ECG-like cases (the behavioural view's count: 14.4 % for `make model CASE=ecg_sinus_hrv`, 22.3 % for `make model
+CASE=ecg_full_range`; tt, nominal devices). The bottom-plate drivers' own charge (gate overlap, junction and crowbar
 charge of the 16 toggles of a conversion) is what the energy bench measures beyond the charge model of the netlist's
-capacitors: 31-33 / 24-25 / 80-85 fJ a conversion with issue 8's inverters (schematic, tt / ss_cold / ff_hot; the
-energy bench's residual against that model), 33.2 / 25.5 / 81.2 fJ measured apart by the drivers bench (the mean over
-the code set), and 76.0-77.7 / 59.9-61.1 / 170.1-186.2 fJ (mean 77.3 / 60.7 / 174.8) with issue 15's sp_drv on bits
-5..7: +44 / +35 / +94 fJ (section "The energy: numerics and the drivers' own charge"; issue 8's from `python -m
-slope_pair.benches.dac --energy --dut build/runs/dac_readme/e7c9676/build/runs/kick/schematic/dac_sh.spice`, the
-netlist of git commit e7c9676 written out as in section "Kickback", with this tree's benches at their 1 ns step).
-The hold array's bottom plate swings from vin to VSS and back each conversion: the input's driver, not VDD, supplies
-C_H vin, C_H VDD² / 3 = 1.1 pJ averaged over a uniform input at an ideal source; the reset returns C_H (vin_old -
-vin_new) to VDD, zero on average.
+capacitors: 31-33 / 24-25 / 80-85 fJ a conversion with issue 8's inverters (schematic, tt / ss_cold / ff_hot; the energy
+bench's residual against that model), 33.2 / 25.5 / 81.2 fJ measured apart by the drivers bench (the mean over the code
+set), and 76.0-77.7 / 59.9-61.1 / 170.1-186.2 fJ (mean 77.3 / 60.7 / 174.8) with issue 15's sp_drv on bits 5..7: +44 /
++35 / +94 fJ (section "The energy: numerics and the drivers' own charge"; nominal devices, CI corners; issue 15's from
+`python -m slope_pair.benches.dac --energy`, issue 8's from `python -m slope_pair.benches.dac --energy --dut
+build/runs/dac_readme/e7c9676/build/runs/kick/schematic/dac_sh.spice`, the netlist of git commit e7c9676 written out as
+in section "Kickback", with this tree's benches at their 1 ns step). The hold array's bottom plate swings from vin to
+VSS and back each conversion: the input's driver, not VDD, supplies C_H vin, C_H VDD² / 3 = 1.1 pJ averaged over a
+uniform input at an ideal source (hand analysis); the reset returns C_H (vin_old - vin_new) to VDD, zero on average.
 
 ### Sample-and-hold
 
@@ -178,26 +200,30 @@ vin_new) to VDD, zero on average.
   hold = 0, then trk = 1.
 - **Charge injection (pedestal).** The reset device releases a top plate at VDD whatever the input (bottom-plate
   sampling), and the DAC's identical device releases its top plate on the same edge: the pedestals cancel. Measured at
-  code 0: vhold +2.21 / +1.58 / +2.82 mV, vdac +2.25 / +1.59 / +2.89 mV (tt / ss_cold / ff_hot); what is left,
-  referred to the input, is the offset of the code edges, -0.005 / -0.002 / -0.009 LSB. The track gate's injection
-  lands on hb, which MH then drives to VSS: it never reaches the held charge.
-- **Track gate.** MTN/MTP are lvt (standard devices at ss_cold leave a dead band near 0.55 VDD: 29 MOhm) and weak on
-  purpose (L = 1 um): when a new input is tracked with the top plate held at VDD, the top rises by about
-  g dvin R(MR) / R(gate) before the reset pulls it back. Measured for a full-scale step: 0.21 / 0.26 / 0.30 V above VDD
-  (ss_cold / tt / ff_hot), the reset device's drain junction barely forward (a strong gate, n 0.84/0.15 + p 1.68/0.2,
-  gave 0.6-0.9 V with a 1/0.35 reset device). Tracking settles within 1e-4 of a full-scale step in 0.79 us at ss_cold (at 0.58 VDD, the weakest
-  point), 0.28 us at tt: the SAR must track at least 1 us before a sample.
-- **Droop over a conversion.** Both top plates leak through their reset devices (pfet 2/0.35: under 0.1 pA off at
-  ff_hot, where 0.42/0.2 leaks 0.19 nA) and the tie (nfet lvt, gate at 0 below both nodes: under 1 pA). Measured over
-  10 us at ff_hot: each node moves by 30 uV at most, vhold - vdac by 0.003 LSB input-referred (five states: equal codes
-  at 0, 128, 255 and the MSB trial's far-apart states).
-- **kT/C.** sqrt(kT / (C_H + C_p)) = 59 uV rms a node at tt (0.008 LSB), frozen at the sample (hold) and at the
-  release (DAC).
+  code 0 (`python -m slope_pair.benches.dac`: the every-code bench on the schematic, nominal devices, CI corners): vhold
+  +2.22 / +1.58 / +2.82 mV, vdac +2.29 / +1.60 / +2.95 mV (tt / ss_cold / ff_hot); what is left, referred to the input,
+  is the offset of the code edges, -0.012 / -0.006 / -0.020 LSB (dac.sh_pedestal, datasheet; issue 8's switches left
+  -0.005 / -0.002 / -0.009, `datasheet_ci_corners_200_draws.md`). The track gate's injection lands on hb, which MH then
+  drives to VSS: it never reaches the held charge.
+- **Track gate.** MTN/MTP are lvt (standard devices at ss_cold leave a dead band near mid-rail) and weak on purpose
+  (L = 1 um): when a new input is tracked with the top plate held at VDD, the top rises by about g dvin R(MR) / R(gate)
+  before the reset pulls it back. Measured for a full-scale step (the same run): 0.21 / 0.26 / 0.30 V above VDD
+  (ss_cold / tt / ff_hot), the reset device's drain junction barely forward (a strong gate with a wider reset device,
+  tried first, drove it well into forward bias). Tracking is slowest at ss_cold near 0.58 VDD, where both track devices
+  are weakest; a one-off run (not in the repository) found it within 1e-4 of a full-scale step after most of a
+  microsecond there: the SAR must track at least 1 us before a sample (the every-code
+  bench tracks 1.5 us a step, and its two methods' code-by-code agreement, below, would show a track error).
+- **Droop over a conversion.** Both top plates leak through their reset devices (pfet 2/0.35, the size chosen for
+  its off leakage at ff_hot) and the tie (nfet lvt, gate at 0 below both nodes). Measured over 10 us (the same run,
+  five states: equal codes at 0, 128, 255 and the MSB trial's far-apart states): vhold - vdac moves by at most 0.0046
+  LSB input-referred at ff_hot, 0.0034 at tt and ss_cold (dac.sh_droop, datasheet).
+- **kT/C.** sqrt(kT / (C_H + C_p)) = 59 uV rms a node at tt (0.008 LSB; hand analysis), frozen at the sample (hold) and
+  at the release (DAC).
 - **Kickback (issue 15).** At each comparator clock the pair's input devices pull a common-mode charge from both
-  floating top plates (about 60 mV on each in the converter). Equal capacitance on the two nodes is not enough to keep
-  it common: the charge returns to the supplies through each array's bottom plates and the devices that hold them,
-  and while it flows each top plate lags by the current times its source impedance. To first order a top plate is
-  C_total in series with
+  floating top plates (tens of mV on each in the converter: blocks/sar/README.md, "Kickback"). Equal capacitance on the
+  two nodes is not enough to keep it common: the charge returns to the supplies through each array's bottom plates and
+  the devices that hold them, and while it flows each top plate lags by the current times its source impedance. To first
+  order a top plate is C_total in series with
 
       R_eff = sum_i R_i (C_i / C_total)^2     (R_i: the device holding bit i's plates: pFET at d_i = 0, nFET at 1)
 
@@ -209,7 +235,7 @@ vin_new) to VDD, zero on average.
   looks different at 0 and at 1. Equal source impedance, at every code and over process, is what both nodes need.
   - Issue 8's switches: one sp_inv a bit (P 0.84/0.2 6.38 kOhm, N 0.42/0.15 2.85 kOhm) and MH 0.84/0.15 (1.24 kOhm)
     give R_eff,dac = 2.13 kOhm at code 0 and 0.95 kOhm at code 255 against 1.24 kOhm; the converter decided wrongly
-    by one LSB (issue 15).
+    by up to 0.45 LSB and coded inputs one code off (issue 15; blocks/sar/README.md, "Kickback").
   - The cure: bits 5, 6 and 7 on one, two and four sp_drv in parallel (P 2.35/0.2 2.15 kOhm, N 0.5/0.15 2.38 kOhm
     each), so that R_i C_i is the same for the three bits and a bit looks nearly the same at 0 and at 1; bits 0..4
     keep sp_inv (33 Ohm of R_eff at code 0, 15 Ohm at 255). R_eff,dac = 7/64 of one sp_drv plus the small bits: 268
@@ -219,7 +245,8 @@ vin_new) to VDD, zero on average.
     slope_pair.benches.dac --kick` beside the kick bench): operating points at the corner, each bottom-plate net held
     inside the DUT by an ideal source at |V_DS| = 50 mV, every bit set (its nFETs) and then every bit clear (its
     pFETs), hb with MH on; R = 50 mV / I of each net's devices in parallel (bit 7: its four sp_drv), the schematic's
-    nrd/nrs. The figures above are its tt lines on the schematic (issue 15) and on issue 8's schematic (below); R_eff
+    nrd/nrs, nominal devices. The figures above are its tt lines on the schematic (issue 15) and on issue 8's
+    schematic (the runs below); R_eff
     from them is `r_eff` (worked in `tests/test_dac.py`).
   - Measured on the DAC and hold alone: the kick bench (`cace/templates/dac_kick_tb.sch`, `python -m
     slope_pair.benches.dac --kick [--dut NETLIST] [--corners ci]`, one ngspice run a corner looping over the codes,
@@ -244,7 +271,7 @@ vin_new) to VDD, zero on average.
     | RC extraction, issue 8 layout | -2.15 .. +2.91 mV (-298 .. +404 Ohm) | -4.27 .. +2.66 mV (-593 .. +369) | -1.14 .. +2.96 mV (-158 .. +411) |
     | RC extraction, issue 15 layout | -0.03 .. +0.11 mV (-4 .. +15 Ohm) | -0.24 .. +0.01 mV (-33 .. +2) | +0.02 .. +0.21 mV (+3 .. +29) |
 
-    The runs (SP_JOBS=3, one ngspice thread each):
+    The runs (nominal devices, CI corners; SP_JOBS=3, one ngspice thread each):
     - issue 15: `python -m slope_pair.benches.dac --kick` (the schematic, netlisted into the run folder); the
       extractions by the flow, `python -c "from slope_pair.flow import BlockViews; v = BlockViews('dac',
       'dac_readme/views'); print(v.pex('c'), v.pex('rc'))"`, then `--kick --dut
@@ -265,8 +292,9 @@ vin_new) to VDD, zero on average.
     compared: bit 7 on one sp_inv (6.4 kOhm x 0.50 pF = 3.2 ns at tt) has not settled by the kick's middle, and the
     bench's figure is 67-98 % of the formula's (codes where the formula gives more than 50 Ohm). What is left after the
     cure is the pFETs' and nFETs' different tracking over process (ss_cold: the drivers' pFETs slower than MH's nFETs,
-    680 against 633 Ohm for bit 7's four, code 0 worst). `pytest tests/test_dac.py` runs the kick bench at tt on the
-    schematic and again with MH at four fingers instead of nine (595 Ohm: +217 .. +240 Ohm measured against the
+    680 against 633 Ohm for bit 7's four, code 0 worst). `pytest
+    tests/test_dac.py::test_kick_bench_agrees_with_the_hand_formula_at_tt` runs the kick bench at tt on the schematic
+    and again with MH at four fingers instead of nine (595 Ohm: +217 .. +240 Ohm measured against the
     formula's +224 .. +247), each code within the tolerance, 9-12 s for both on 2 cores; the formula with g^2 left
     out, or a factor of 2 on either side, fails there (planted in the quick tests).
   - The layout counts as much: the wiring and contacts between a driver and its units add to its resistance with the
@@ -280,7 +308,8 @@ vin_new) to VDD, zero on average.
     by +9 .. +17 Ohm against its C extraction.
   - What stays: the differential part of the kick appears when the latch has decided and returns when the pair resets
     (the nodes float and the gate charge depends only on the terminal voltages; no gate leakage in the models); an
-    unequal reset state between decisions (the comparator's threshold memory, about 20 uV at ff_hot) can remain.
+    unequal reset state between decisions (the comparator's threshold memory, tens of uV at ff_hot:
+    blocks/comparator/README.md, "Benches") can remain.
     Issue 15's converter co-simulation (schematic) checked the decisions with the comparator on these nodes; it was
     not rerun for this layout.
   - Cost: the drivers' own charge (section "Switching energy": +44 / +35 / +94 fJ a conversion on the schematic,
@@ -290,22 +319,23 @@ vin_new) to VDD, zero on average.
 ### Settling
 
 Each bit's bottom plates hang on its driver (issue 8: one sp_inv, P 0.84/0.2, N 0.42/0.15, a few kOhm; since issue
-15, bits 5..7 on 1, 2, 4 sp_drv, R_i C_i = 0.27 / 0.30 ns up / down at tt) with at most 0.5 pF of MIM in series with
-the rest of the array. Measured on every code (the step from code 0 to code k, all bits at once), the time after which the node stays
-within half a top-plate LSB of its final level: issue 8 vdac 11.7 / 16.4 / 9.6 ns, vhold 2.3 / 2.5 / 2.1 ns (tt /
-ss_cold / ff_hot; bit 7's pFET set vdac's); issue 15 the worse node 1.9 / 2.9 / 1.8 ns on the schematic, 2.8 / 4.2 /
-2.2 ns extracted (`pytest tests/test_dac.py`, dac.settling_time): far inside a 500 ns clock phase.
+15, bits 5..7 on 1, 2, 4 sp_drv, R_i C_i = 0.27 / 0.30 ns up / down at tt, hand analysis from the on-resistance
+bench's figures) with at most 0.5 pF of MIM in series with the rest of the array. Measured on every code (the step
+from code 0 to code k, all bits at once), the time after which the node stays within half a top-plate LSB of its final
+level, nominal devices: issue 8 11.9 / 16.4 / 9.7 ns (tt / ss_cold / ff_hot; bit 7's pFET set vdac's;
+`datasheet_ci_corners_200_draws.md`), issue 15 the worse node 1.9 / 2.9 / 1.8 ns on the schematic, 2.8 / 4.2 / 2.2 ns
+extracted (dac.settling_time, datasheet): far inside a 500 ns clock phase.
 
 ### Calibration path
 
-The comparator's trim calibration (blocks/comparator/README.md) needs both inputs equal. cal = 1 closes MC (nfet_01v8_lvt
-2/0.5) between vdac and vhold. Sequence: cal = 1, hold = 1 and trk = 0 through the reset (hb at VSS), rst falls, then
-code 255: the two arrays share the DAC's step, both nodes at VDD (1 - g 255/512), the DAC's mid-code level. Measured:
-0.5802 / 0.5798 / 0.5804 VDD (tt / ss_cold / ff_hot), |vdac - vhold| 19 uV 0.5 us after the code at ss_cold and below
-1 uV after 1 us. This is the level where the halves hand over (code 128's edges), so the calibration nulls
-Vos,n - Vos,p where it matters, not at mid-rail as the comparator's benches assume. A standard-Vt tie does not conduct
-there at ss_cold (15 MOhm for n 1/0.5); an lvt pFET leaks nA off at ff_hot, so the tie is one lvt nFET (1/0.5 measured
-26 / 251 / 12 kOhm at 0.58 VDD at tt / ss_cold / ff_hot; MC is 2/0.5, half that).
+The comparator's trim calibration (blocks/comparator/README.md) needs both inputs equal. cal = 1 closes MC
+(nfet_01v8_lvt 2/0.5) between vdac and vhold. Sequence: cal = 1, hold = 1 and trk = 0 through the reset (hb at VSS),
+rst falls, then code 255: the two arrays share the DAC's step, both nodes at VDD (1 - g 255/512), the DAC's mid-code
+level. Measured (`python -m slope_pair.benches.dac`, nominal devices, CI corners): 0.5802 / 0.5798 / 0.5805 VDD (tt /
+ss_cold / ff_hot), |vdac - vhold| at most 1 uV 2 us after the code. This is the level where the halves hand over (code
+128's edges), so the calibration nulls Vos,n - Vos,p where it matters, not at mid-rail as the comparator's benches
+assume. A standard-Vt tie hardly conducts there at ss_cold, and an lvt pFET leaks off at ff_hot, so the tie is one lvt
+nFET (one-off operating points of single devices chose it; MC is 2/0.5, twice the width they tried).
 
 ## Ports (subckt pin order) and behaviour
 
@@ -344,10 +374,10 @@ calibration wait 1 us after the code before the first decision.
 |---|---|---|---|
 | C<i>[..], CD, CH[255:0] | dac8, sample_hold | cap_mim_m3_1 1.25 x 1.25, 512 units | section "The choice" |
 | XI0..XI4 | dac8 | sp_inv (P 0.84/0.2, N 0.42/0.15) | bits 0..4 weigh 1/192 of their driver's resistance in the top plate's source impedance (section "Kickback"); the pFET's L 0.2 for leakage (sp_inv.sch) |
-| XI5, XI6[1:0], XI7[3:0] | dac8 | 1, 2, 4 x sp_drv (P 2.35/0.2, N 0.5/0.15, nf 1) | kickback (issue 15): pull-up and pull-down about equal (2.15 / 2.38 kOhm at tt), R_i C_i equal for bits 5..7, so R_eff,dac is about the same at every code and equals MH's |
-| MR (x2) | dac8, sample_hold | pfet_01v8 2/0.35 | off leakage under 0.1 pA at ff_hot; W 2 settles the top and bounds the re-track rise |
+| XI5, XI6[1:0], XI7[3:0] | dac8 | 1, 2, 4 x sp_drv (P 2.35/0.2, N 0.5/0.15, nf 1) | kickback (issue 15): pull-up and pull-down about equal (2.15 / 2.38 kOhm at tt: `--kick`'s on-resistance bench), R_i C_i equal for bits 5..7, so R_eff,dac is about the same at every code and equals MH's |
+| MR (x2) | dac8, sample_hold | pfet_01v8 2/0.35 | L 0.35 for a low off leakage at ff_hot; W 2 settles the top and bounds the re-track rise |
 | MTN / MTP | sample_hold | nfet_01v8_lvt 0.42/1, pfet_01v8_lvt 0.84/1 | rail-to-rail at ss_cold; weak on purpose (re-track) |
-| MH | sample_hold | nfet_01v8 4.5/0.15, nf 9 (0.5 um fingers) | the hold top plate's source impedance (0.26 kOhm at tt) equal to the DAC's R_eff (section "Kickback"); the drivers' nFET finger, so it tracks them over process; holds hb at VSS |
+| MH | sample_hold | nfet_01v8 4.5/0.15, nf 9 (0.5 um fingers) | the hold top plate's source impedance (0.26 kOhm at tt, `--kick`'s on-resistance bench) equal to the DAC's R_eff (section "Kickback"); the drivers' nFET finger, so it tracks them over process; holds hb at VSS |
 | MC | dac_sh | nfet_01v8_lvt 2/0.5 | the tie (calibration path) |
 | XItrk, XIrst | sample_hold, dac_sh | sp_inv | trkb; rstb for both reset devices |
 
@@ -368,38 +398,39 @@ which vhold equals vdac(k). Both methods use the endpoint fit of the behavioural
   track), T_k = VDD sum_i b_i(k) w_i; DNL and INL by `slope_pair.model.transfer.linearity` (the behavioural view's
   code).
 
-They are compared code by code on DNL and INL within 0.01 LSB (`AGREE_LSB`). Measured at most 0.0020 LSB with nominal
-devices and 0.0030 LSB on Monte Carlo draws. A factor of 2 or 1/2 on any bit, or two adjacent bits swapped, moves some
-code by 0.5 LSB or more (`tests/test_dac.py` plants each). The floor is numerical: the top plates float, so their
-settled levels are known to reltol x 1 V; reltol 1e-4 left 0.018 LSB at ss_cold, 1e-5 (the bench's) 0.002.
+They are compared code by code on DNL and INL within 0.01 LSB (`AGREE_LSB`): every code agrees on the schematic
+with nominal devices (509 of 509 at each CI corner, the run below), and on each view's Monte Carlo level draw in the
+sign-off (datasheet: every second method agrees). A factor of 2 or 1/2 on any bit, or two adjacent bits swapped, moves
+some code by 0.5 LSB or more (`tests/test_dac.py` plants each). The floor is numerical: the top plates float, so their
+settled levels are known to reltol x 1 V; a one-off run at reltol 1e-4 left several times the bench's numerical DNL at
+ss_cold, so the bench runs at 1e-5.
 
 ### Results (schematic, nominal devices, reltol 1e-5)
 
-Issue 8's switches (one sp_inv a bit, MH 0.84/0.15); issue 15's figures are in section "Sign-off".
+`python -m slope_pair.benches.dac` (the every-code bench on the schematic, issue 15's switches, nominal devices, CI
+corners; `SP_JOBS=1`, 2 min 36 s for the three corners, one ngspice thread):
 
-| corner | DNL / INL, method 1 | DNL / INL, method 2 | agreement (worst code) | gain error | offset | settling vdac / vhold | droop 10 us | g | run time |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0017 / 0.0015 LSB | 0.00023 / 0.00016 | 0.0017 LSB | -4e-6 | -0.0050 LSB | 11.7 / 2.3 ns | 0.0018 LSB | 0.8463 | 33 s |
-| ss_cold | 0.0019 / 0.0019 | 0.00038 / 0.00020 | 0.0020 | -7e-7 | -0.0019 | 16.4 / 2.5 ns | 0.0034 | 0.8462 | 30 s |
-| ff_hot | 0.0015 / 0.0015 | 0.00018 / 0.00012 | 0.0017 | -6e-7 | -0.0092 | 9.6 / 2.1 ns | 0.0031 | 0.8464 | 32 s |
+| corner | DNL / INL, method 1 | DNL / INL, method 2 | the two methods' worst DNL / INL apart | gain error | offset | settling (worse node) | droop 10 us | g |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0017 / 0.0016 LSB | 0.0003 / 0.0002 | 0.0014 / 0.0014 LSB | -4.6e-6 | -0.0118 LSB | 1.9 ns | 0.0034 LSB | 0.8463 |
+| ss_cold | 0.0019 / 0.0019 | 0.0003 / 0.0002 | 0.0015 / 0.0017 | +3.7e-6 | -0.0056 | 2.9 ns | 0.0034 | 0.8462 |
+| ff_hot | 0.0015 / 0.0015 | 0.0003 / 0.0002 | 0.0012 / 0.0013 | +1.2e-6 | -0.0199 | 1.8 ns | 0.0046 | 0.8464 |
 
-Run time: one ngspice thread, two runs at a time (cores 2-3). The every-code transient is most of it: 170-220 time
-points a step, crowded at the step's edges, each costing the 26 transistors' model evaluation.
+The every-code transient is most of the run time: many time points a step, crowded at the step's edges.
 
-### Monte Carlo (tt, `tt_mm`, seed 20261216): the mismatch model is live
+### Monte Carlo (`tt_mm`, `ss_mm`, `ff_mm`, seed 20261216): the mismatch model is live
 
-The draws use the spec's seed at every corner, so each corner sees the same chips (the same units' mismatch).
+The draws use the spec's seed at every corner, so each corner sees the same chips (the same units' mismatch). Each
+draw's worst |DNL| and |INL| from its AC weights, mean + 3 sigma over the draws (dac.dnl and dac.inl):
 
-| draws | DNL (worst code) | INL (worst code) | agreement |
-|---|---|---|---|
-| 5, the first 2 with the transient | 0.036, 0.051 (method 1); 0.036, 0.050 (method 2) | 0.031, 0.041 | 0.0030 / 0.0022 LSB |
-| 200, AC weights | mean 0.055, sigma 0.022, mean + 3 sigma **0.121**, largest 0.121 | mean 0.044, mean + 3 sigma **0.083** | |
-| hand (4000 chips, the same weights) | mean 0.055, sigma 0.026, mean + 3 sigma 0.134 | mean + 3 sigma 0.088 | |
+| run | DNL, schematic / extracted | INL, schematic / extracted |
+|---|---|---|
+| `make signoff BLOCK=dac`, 30 draws a corner (datasheet) | 0.145 / 0.162 LSB | 0.092 / 0.108 LSB |
+| `make signoff-long BLOCK=dac`, 200 draws a corner, issue 8's design (`datasheet_ci_corners_200_draws.md`) | 0.133 / 0.174 LSB | 0.086 / 0.110 LSB |
 
-Per bit, sigma of 256 w_i - 2^i over the 200 draws against the hand Monte Carlo: 0.0031 / 0.0034 (bit 0), 0.0085 /
-0.0094 (3), 0.0128 / 0.0128 (4), 0.0198 / 0.0180 (5), 0.0239 / 0.0232 (6), 0.0256 / 0.0273 (7): within 10 %, as 200
-draws allow. An AC-only draw costs about 0.1 s; a draw with the transient 30 s. A CI form of 30 draws a corner with the
-transient on the first draw costs about 40 s a corner.
+The same figure at every corner (within 0.0003 LSB) is what the same draws of a corner-independent mismatch give. A
+draw of AC weights alone costs a small fraction of one with the every-code transient, so the sign-off runs the
+transient on its first draw only (`level_draws`).
 
 ## Spec rows
 
@@ -417,17 +448,17 @@ DAC's half of adc.dnl's budget.
 - **Row plan:** rows go hold, DAC, DAC, hold, hold, … Each DAC bit's units are placed in rows that map onto rows of
   the same bit under the point reflection through the array's centre, so every bit's centroid is the centre (bit 0
   and the DAC's dummy unit CD, one unit each, half a pitch off). A first layout interleaved the two arrays as a
-  checkerboard: after extraction it had dac.dnl 0.365 LSB and 4.89 pJ a conversion, because every DAC bottom plate
-  then faced the hold array's static bottom plate hb (switched capacitance) and each bit's lanes added a fixed 0.4 fF
-  to vdac. In rows, DAC units face DAC units.
+  checkerboard: after extraction its DNL and energy were far above the row plan's (`layout/AREA.md`), because every
+  DAC bottom plate then faced the hold array's static bottom plate hb (switched capacitance) and each bit's lanes added
+  a fixed capacitance to vdac. In rows, DAC units face DAC units.
 - **Top plates (met4):** a pair of DAC rows shares one vdac line, a pair of hold rows one vhold line; a gap between a
   DAC row and a hold row carries none. The buses run up the left (vdac) and right (vhold) sides over a grounded met3
-  ring to the two reset pFETs, placed as mirror images. Their extracted totals differ by 0.05 fF (a test holds them
-  within 2.19 fF, the 0.5 LSB of gain at full scale that the model's code agreement leaves after the pedestal); the
+  ring to the two reset pFETs, placed as mirror images. Their extracted totals differ by 0.07 fF (below; a test holds
+  them within 2.19 fF, the 0.5 LSB of gain at full scale that the model's code agreement leaves after the pedestal); the
   balance is a metal trim of vdac over VSS metal only.
 - **Bottom plates:** met1 lanes under each row's own plates, met2 trunks left of the array under a VSS shield; bit
   7's lanes on the vdac-line side of their rows, so that bit 7 carries the same coupling to vdac per unit as the
-  others (code 128's DNL 0.097 → 0.064 LSB).
+  others (in one-off layout variants it lowered code 128's DNL).
 - **Switches:** two blocks in one strip above the array (blocks/layout_lib.tcl's placer and router, unchanged). On
   the array's axis the reset inverter, the two reset pFETs (mirror images) and the calibration tie. At the strip's
   left end, just right of the trunks (issue 15: short bottom-plate wiring, section "Kickback"), the bit drivers and
@@ -439,8 +470,11 @@ DAC's half of adc.dnl's budget.
   supply track (not along the rows' li1 tap strips): VSS leaves the block's bottom straight onto the top shield, VDD
   its top onto a 0.6 um met2 line over both blocks from the VDD trunk. hb's and bb7's trunks are 0.44 and 0.36 um
   wide (under the left shield) and their channel tracks 0.40 and 0.30 um; the others stay at 0.14 um (their lateral
-  coupling is switched charge). Top-plate balance (C extraction, `pytest tests/test_signoff_dac.py`): vdac - vhold
-  -0.07 fF (issue 8's strip -0.05 fF); RC against C on vdac +0.30 fF.
+  coupling is switched charge). Top-plate balance: vdac - vhold -0.07 fF in the C extraction, and the RC extraction
+  +0.40 fF on vdac against the C extraction (0.03 fF on vhold): the extractions of `make signoff BLOCK=dac` (the flow's
+  `BlockViews.pex`), each plate's total read by `top_plate_capacitance` of `tests/test_signoff_dac.py`, whose
+  `test_top_plates_parasitics_balance_within_the_gain_share` and
+  `test_rc_extraction_keeps_the_c_extractions_top_plate_capacitance` hold them.
 - **Size:** 105.84 × 70.09 µm = 7419 µm² (issue 8's strip: 105.84 × 70.15 = 7425 µm²; `pytest tests/test_dac_area.py
   -s`); dac.area ≤ 6000 µm²: missed; three attempts and what 6000 would take in `layout/AREA.md`.
 - **Faults** (layout: patches under `tests/patches/dac/`; schematic: `block.yaml`): the MSB's units halved (rows 1
@@ -448,11 +482,12 @@ DAC's half of adc.dnl's budget.
   (LVS), a capm spacing cut (capm.2a on both DRC decks); in the schematic, the MSB's units at half their area
   (dac.dnl fails: bit 7 weighs what bit 6 does).
 - **Extraction:** C (the benches) and RC. Magic's extresist counted each net's coupling capacitance a second time as
-  capacitance to the substrate (upstream issue 550): vdac carried 272 fF against the C extraction's 120 fF. The flow
-  now rescales the resistor nodes' capacitance to the net's own substrate capacitance (`slope_pair/signoff/pex.py`,
-  `fix_extresist_caps`); RC then agrees with C within 0.4 fF on the top plates (a test allows 1 fF). With RC on the top
-  plates the figures move little (tt, nominal: DNL 0.2275 against 0.2255 LSB on the checkerboard layout, settling
-  19.7 against 16.6 ns, energy 4.94 against 4.89 pJ) at 6.6 times the run time, so the benches run on C.
+  capacitance to the substrate (upstream issue 550): vdac carried more than twice the C extraction's capacitance. The
+  flow now rescales the resistor nodes' capacitance to the net's own substrate capacitance
+  (`slope_pair/signoff/pex.py`, `fix_extresist_caps`); RC then agrees with C within a fraction of a fF on the top plates
+  (`tests/test_signoff_dac.py::test_rc_extraction_keeps_the_c_extractions_top_plate_capacitance` allows 1 fF). On the
+  checkerboard layout, one-off runs of the benches on the RC extraction moved DNL, settling and energy little at
+  several times the run time, so the benches run on C.
 
 ## The suite and its second methods (`slope_pair/benches/dac.py`, `measure_dac`)
 
@@ -473,24 +508,24 @@ numbers just inside and just past its tolerance in `tests/test_dac.py`:
 
 The extracted view forced three fixes of the measurement (none moves a schematic figure): the AC weights count each
 plate's move on both top nodes (the layout couples each array into the other's top plate); the code follows the hold
-by 50 ns, and method 1 takes both slopes from the levels before the code; the AC runs at 1 kHz (at 100 kHz the track
-gate no longer followed the extracted bottom plate at ss_cold: a 1.2e-4 gap in gain error; 10 kHz and 1 kHz agree
-within 1e-6).
+by 50 ns, and method 1 takes both slopes from the levels before the code; the AC runs at 1 kHz (in one-off runs at
+100 kHz the track gate no longer followed the extracted bottom plate at ss_cold, and the two methods' gain errors
+parted; at 10 kHz and 1 kHz they agree).
 
 ### The energy: numerics and the drivers' own charge (after issue 15)
 
-Issue 15's drivers left the energy bench's second methods apart (2 of 34 tests of `pytest tests/test_dac.py` failed:
+Issue 15's drivers left the energy bench's second methods apart (two tests of `tests/test_dac.py` failed:
 the model without the drivers' charge, and `meas integ` against the trapezoid at a 20 ns step). Both are fixed
 without moving any tolerance; one check was added.
 
-**The largest time step: 1 ns (was 20 ns; `ENERGY_NUMERICS`).** Bit 7's plates now settle in a fraction of a ns; at a
-20 ns largest step the trapezoidal rule left i(vdd) alternating from point to point after bit 7's edges, and ngspice's
-`meas integ` (Simpson's rule on the points) and the trapezoid of the written current parted by up to 6.7 fC (at 20
-ns, 8 of the 102 transients below past 0.2 % + 2 fC). The energy bench at each largest step, both views, the CI
-corners, 17 transients each: `python -m slope_pair.benches.dac --energy --max-step S` on the schematic and with `--dut
-build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice --view extracted` (the C extraction of section "Kickback"),
-S = 20, 10, 5, 2.5, 1 and 0.5 ns, SP_JOBS=3, the drivers bench at its own 0.5 ns in every run; "residual" is each
-code's energy less the baseline, the capacitors' model and the drivers' term, the 96 code lines of the six runs:
+**The largest time step: 1 ns (was 20 ns; `ENERGY_NUMERICS`).** Bit 7's plates now settle in a fraction of a ns; at a 20
+ns largest step the trapezoidal rule left i(vdd) alternating from point to point after bit 7's edges, and ngspice's
+`meas integ` (Simpson's rule on the points) and the trapezoid of the written current parted by up to 6.7 fC (at 20 ns, 8
+of the 102 transients below past 0.2 % + 2 fC). The energy bench at each largest step, both views, the CI corners,
+nominal devices, 17 transients each: `python -m slope_pair.benches.dac --energy --max-step S` on the schematic and with
+`--dut build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice --view extracted` (the C extraction of section
+"Kickback"), S = 20, 10, 5, 2.5, 1 and 0.5 ns, SP_JOBS=3, the drivers bench at its own 0.5 ns in every run; "residual"
+is each code's energy less the baseline, the capacitors' model and the drivers' term, the 96 code lines of the six runs:
 
 | largest step | integ − trapezoid, worst of 102 transients (within 0.2 % + 2 fC) | figure, schematic tt / ss_cold / ff_hot | figure, extracted tt / ss_cold / ff_hot | residual, 96 code lines | the energy bench, a run |
 |---|---|---|---|---|---|
@@ -537,7 +572,7 @@ not lumped to VSS.
 
 The drivers' charge of each kind of event, fJ (charge x VDD), bit 7 .. bit 0 (`python -m slope_pair.benches.dac
 --energy` on the schematic and `--energy --dut build/runs/dac_readme/views/none/pex/dac_sh.pex_c.spice --view
-extracted`, the drivers bench's lines):
+extracted`, nominal devices, CI corners; the drivers bench's lines):
 
 | view | corner | set alone | cleared alone | closing groups against their bits' single clears | drivers' term a conversion |
 |---|---|---|---|---|---|
@@ -578,7 +613,8 @@ are checked on planted numbers.
 
 ## Sign-off (CI form, `make signoff BLOCK=dac`; schematic → extracted)
 
-Issue 8's sign-off (the datasheet until issue 15; issue 15's: the next subsection and [datasheet.md](datasheet.md)):
+Issue 8's sign-off (`make signoff BLOCK=dac` on issue 8's design: 30 draws a corner, nominal devices for the rows
+without Monte Carlo; the datasheet until issue 15; issue 15's: the next subsection and [datasheet.md](datasheet.md)):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -632,21 +668,24 @@ draws are other chips than issue 8's; the nominal DNL / INL (no mismatch) are th
 
 ## Open after issue 8
 
-- **dac.energy_per_conversion, 3.51 pJ at tt after extraction (limit 3 pJ).** The charge model of the extracted
-  netlist (3.48 pJ, within 1 % of the bench) splits the 1.35 pJ over the schematic: about 0.29 pJ from each DAC
-  unit's bottom plate to the substrate (0.29 fF a unit, the plate itself), about 0.42 pJ from the small bits' six
-  lanes with their trunks and channel tracks, 0.09 pJ from bit 6's rows facing bit 7's, 0.14 pJ from DAC rows facing
-  hold rows. A 1.0 µm unit (the hand analysis: 1.49 pJ on the schematic) or split-capacitor switching would take it
-  under 3 pJ; both change the DNL budget and are the next attempt.
-- **dac.area, 7425 µm² (limit 6000).** The array with its ring and shields is 5342 µm² alone; `layout/AREA.md`.
-- **Pedestal:** 0.24 LSB after extraction (0.005 on the schematic): the top plates part by about 1.3 mV at the
-  release. Within its row; the behavioural view carries no pedestal, so the SAR's replay will see it.
+- **dac.energy_per_conversion, 3.51 pJ at tt after extraction (limit 3 pJ).** The charge model of the extracted netlist
+  (3.48 pJ, within 1 % of the bench; both in the nominal table of `datasheet_ci_corners_200_draws.md`) holds the 1.35 pJ
+  over the schematic; a one-off split of it by net groups put it in each DAC unit's bottom plate to the substrate (the
+  plate itself), the small bits' six lanes with their trunks and channel tracks, bit 6's rows facing bit 7's, and DAC
+  rows facing hold rows, in that order of size. A 1.0 µm unit (the hand analysis: 1.49 pJ on the schematic) or
+  split-capacitor switching would take it under 3 pJ; both change the DNL budget and are the next attempt.
+- **dac.area, 7425 µm² (limit 6000; issue 8's sign-off).** The array with its ring and shields is 5342 µm² alone (its
+  geometry); `layout/AREA.md`.
+- **Pedestal:** 0.24 LSB after extraction (0.005 on the schematic; issue 8's sign-off): the top plates part by about
+  1.3 mV at the release (0.24 LSB times g). Within its row; the behavioural view carries no pedestal, so the SAR's
+  replay will see it.
 - **RC against C:** with vdac's trim over the ring's bottom bar, the RC extraction puts 0.40 fF more on vdac than the
-  C extraction (0.03 fF without it); not explained, held by a test at 1 fF.
-- **Gradients:** the two arrays' spreads about the centre differ (20.25 against 21.25 row pitches², mean square), so a
-  quadratic gradient would appear as a small gain error; the benches have no gradient model.
+  C extraction (section "Layout"); not explained, held by a test at 1 fF.
+- **Gradients:** the two arrays' spreads about the centre differ (20.25 against 21.25 row pitches², mean square, from
+  the row plan's geometry), so a quadratic gradient would appear as a small gain error; the benches have no gradient
+  model.
 - **For the SAR (issue 9 and the whole SAR):** sel = NOT MSB (README "Design decisions"), the calibration at the tie
-  level (0.58–0.59 VDD), track at least 1 µs before a sample (0.79 µs needed at ss_cold), trk and hold never high
+  level (0.58–0.59 VDD), track at least 1 µs before a sample (section "Sample-and-hold"), trk and hold never high
   together, the bits cleared before the reset; the comparator's kickback into the floating top plates: issue 15
   (below, and section "Kickback").
 
