@@ -78,15 +78,16 @@ The step clock and the RTL's parameters come from the spec's rows (`digital_flow
 A step takes 1 (trial) + SETTLE + the decision rounded up to the clock + 2 (synchroniser) + 1 cycles: 15 when the
 decision comes at 250 ns, 22 when it times out; a skipped step 2. With the sample's 3 and the end's 4 cycles, a
 conversion takes at most 127 cycles (6.4 µs) with every decision at the row's limit and 183 cycles (9.2 µs) when every
-step times out: inside the 10 µs of the 100 kS/s the comparator's rows were derived for. The 20 MHz clock is a period ten times a standard cell's
-worst path at ss_cold, so the logic closes timing with margin at every corner; what the period buys is the
-resolution of the counted delays (50 ns), and what it costs is dynamic energy while busy (the clock stops when idle).
+step times out: inside the 10 µs of the 100 kS/s the comparator's rows were derived for. At 20 MHz the logic closes
+timing with margin at every corner (over 33 ns of the 50 ns period left as setup slack: sar_logic.setup_slack in
+`datasheet.md`, `make signoff BLOCK=sar_logic`); what the period buys is the resolution of the counted delays (50 ns),
+and what it costs is dynamic energy while busy (the clock stops when idle).
 
-Why counted delays and a clock rather than a delay line (a truly self-timed loop): a standard-cell delay chain's
-delay moves by about three times between ss_cold and ff_hot, so a settling delay sized for ss_cold wastes two
-thirds of its time at ff_hot, and it cannot be checked by static timing; a counted delay on a gated clock is
-exact, is checked by STA at every corner, and costs only leakage when the clock is stopped. The loop is still paced
-by the comparator: a step ends on `done`, not on a fixed count.
+Why counted delays and a clock rather than a delay line (a truly self-timed loop): a standard-cell delay chain's delay
+moves by a large factor between ss_cold and ff_hot (the kit's Liberty timing at the two corners), so a settling delay
+sized for ss_cold wastes most of its time at ff_hot, and it cannot be checked by static timing; a counted delay on a
+gated clock is exact, is checked by STA at every corner, and costs only leakage when the clock is stopped. The loop is
+still paced by the comparator: a step ends on `done`, not on a fixed count.
 
 ## Static current
 
@@ -94,29 +95,29 @@ The binding `adc.static_current` (< 100 nA, the whole converter, idle) is shared
 derivation: comparator 10 nA, DAC and sample-and-hold 5 nA, TDC 20 nA, buffer 30 nA, 10 nA in reserve, the logic 25 nA.
 The logic's leakage is its flops' and gates' subthreshold current; it is measured in SPICE from the kit's cell
 transistor netlists, idle after a reset with the clock stopped, at the full corner set's hot end (ff, 85 °C, 1.98 V)
-and cold end (ss, −40 °C, 1.62 V), and printed beside the Liberty's figure (about 50 times the models' at the hot
-end; at the cold end the Liberty gives about half the models' figure).
+and cold end (ss, −40 °C, 1.62 V), and printed beside the Liberty's figure (`datasheet.md`, `make signoff
+BLOCK=sar_logic`: the Liberty 54 times the models' at the hot end; 0.2 against 0.31 nA at the cold end).
 
-**The row is missed at the hot end, and why.** The hd cells' idle current at ff, 85 °C, 1.98 V is about 0.26 nA a
-reset flop and 0.05–0.07 nA a small gate (the flow notes; the second method's cell classes agree). The logic needs
-about 70 flops and 400–500 gates (the state machine, the counters, the enable muxes of flops the library has no
-resettable enable form for): about 17 + 30 nA. What was done, with the measured hot-end figure after each step
-(the datasheet has the signed-off one):
+**The row is missed at the hot end, and why.** In the hd cells' idle current at ff, 85 °C, 1.98 V a reset flop
+leaks several times a small gate, and the logic needs about 70 flops and 400–500 gates (the state machine, the
+counters, the enable muxes of flops the library has no resettable enable form for). What was done, step by step, on
+flow configurations of which only the last is in the repository (the earlier ones' cell counts and currents are not
+kept: they cannot be rebuilt from it):
 
 | attempt | cells | idle current, ff_hot |
 |---|---|---|
-| first routed macro: 86 flops, the flow's defaults (23 clkbuf_16 in the clock tree, drives up to _8, a buffer on every port, 1 ns hold uncertainty: 284 delay cells) | 1019 | not measured (smaller macros below already miss) |
-| hold uncertainty 0.1 ns (the skew margin only) | 711 | not measured (the run was stopped: the whole-macro operating point then took 4 minutes) |
-| 67 flops (the decided bits kept in dac_d, the calibration's search in the trim register, the track count in the step counter), clock tree of clkbuf_1..4, no cell of drive 6 and above | 612 | 55.7 nA |
-| no port buffers (the SDC's driving cell and load stand for the neighbours; STA checks them) | 567 | 50.3 nA |
+| first routed macro: 86 flops, the flow's defaults (a clock tree of the largest clock buffers, drives up to _8, a buffer on every port, 1 ns hold uncertainty and the delay cells that brought) | | not measured (smaller macros below already miss) |
+| hold uncertainty 0.1 ns (the skew margin only) | | not measured (the whole-macro operating point then took minutes) |
+| 67 flops (the decided bits kept in dac_d, the calibration's search in the trim register, the track count in the step counter), clock tree of clkbuf_1..4, no cell of drive 6 and above | | above the last row's |
+| no port buffers (the SDC's driving cell and load stand for the neighbours; STA checks them): the macro now | 567 | 50.3 nA (`datasheet.md`, `make signoff BLOCK=sar_logic`) |
 
-25 nA is not within reach of a standard-cell logic that is always powered: the flops alone take 17 nA. The cure is
-structural, for the converter's integration: keep only the state that must survive an idle period (the two trim codes,
-the skip's previous code and kind, about 24 flops, 6 nA) powered, and switch the rest of the logic off between events
-behind a header drawn from kit transistors (its wake-up is a few ns, well inside the 1 µs of track before a sample),
-or draw those retention registers as full-custom cells with long-channel devices. The binding `adc.static_current` (< 100 nA) is
-what this costs: with the logic at 50 nA, the comparator (cmp.static_current) and the DAC leave about 40 nA for the TDC
-and the buffer.
+25 nA is not within reach of a standard-cell logic that is always powered: the flops take most of it. The cure is
+structural, for the converter's integration: keep only the state that must survive an idle period (the two trim
+codes, the skip's previous code and kind, about 24 flops) powered, and switch the rest of the logic off between events
+behind a header drawn from kit transistors (its wake-up, a few ns by estimate, is well inside the 1 µs of track before
+a sample), or draw those retention registers as full-custom cells with long-channel devices. The binding
+`adc.static_current` (< 100 nA) is what this costs: with the logic at 50 nA, the comparator (cmp.static_current) and
+the DAC leave about 40 nA for the TDC and the buffer.
 
 ## Verification
 
@@ -141,18 +142,19 @@ and the buffer.
 | constraints | `constraints.py` writes the SDC from `digital_flow` (clock 50 ns; setup uncertainty 1 ns, hold 0.1 ns; clock transition 0.5 ns; input and output delays 0.2 of the period; derates 0.95 / 1.05; max transition 1.5 ns, fanout 10, capacitance 0.1 pF) and passes the RTL's parameters to the flow | a test reads the SDC back and compares every number, and each corner's Liberty and RC scale, with the table; planted SDCs one step past each value fail |
 | flow | `orfs.py`: the installed OpenROAD flow scripts (sky130hd) in a run folder of its own (`flow/config.mk`; nothing written into `$FLOW_HOME`), every CI corner's kit Liberty given to the flow so its repairs hold at each | the routed GDS, netlist, DEF and SPEF exist |
 | STA | `sta.py`: OpenSTA per corner with the kit's Liberty (ss_n40C_1v60 for ss_cold, tt_025C_1v80, ff_100C_1v95 for ff_hot: each the nearest the kit has, never the faster side) and the flow's OpenRCX parasitics scaled by the corner's RC factor (1.10 / 1.00 / 0.90) | setup and hold slack >= 0, no slew, capacitance or fanout violator, every driver annotated; the worst paths rebuilt from their lines agree |
-| DRC | the kit's KLayout deck (FEOL, BEOL, off-grid, floating metal) on a copy of the GDS with the pin shapes copied from datatype 16 to 20 (flow notes); Magic `drc(full)` on the GDS read into Magic | 0 and 0 |
+| DRC | the kit's KLayout deck (FEOL, BEOL, off-grid, floating metal) on a copy of the GDS with the pin shapes copied from datatype 16 to 20 (the kit's deck checks the drawing datatype); Magic `drc(full)` on the GDS read into Magic | 0 and 0 |
 | LVS | Magic extracts the transistors of every cell from the GDS; netgen compares with a SPICE netlist written from the routed Verilog and the kit's cell SPICE (pins by the kit's order, the power pins on the macro's VDD/VSS), the antenna diode the DEF adds included | `Circuits match uniquely.`, no property errors, every pin matched; every fill and tap cell extracted empty |
 | gate level | the routed netlist with the kit's cell models (functional, unit delay) on the RTL's 10^4 cases | no disagreement |
 | static current | `leakage.py` (module docstring), at ff_hot and ss_cold | the row; the second method agrees |
 
 Choices the layout designer would ask about:
-- **Small clock buffers, no large drivers.** Left to itself the flow built the 20 MHz clock tree from 23 clkbuf_16 and
+- **Small clock buffers, no large drivers.** Left to itself the flow built the 20 MHz clock tree from clkbuf_16 and
   sized some gates to _4 and _8: the idle macro leaks in proportion to its transistors' width, so the tree is built
-  from clkbuf_1..4 and cells of drive 6 and above are not used (the 50 ns period leaves over 30 ns of setup slack).
+  from clkbuf_1..4 and cells of drive 6 and above are not used (the 50 ns period leaves over 33 ns of setup slack:
+  `datasheet.md`).
 - **Hold uncertainty 0.1 ns, setup 1 ns.** Setup takes the step oscillator's period jitter; a hold check compares two
-  edges that are one edge, so only the tree's skew margin applies. With 1 ns on hold too, the flow needed 284 delay
-  cells (31 % of the area) at ff_hot.
+  edges that are one edge, so only the tree's skew margin applies. With 1 ns on hold too, the flow filled a large
+  share of the area with delay cells at ff_hot.
 - **A loose core (25 % utilisation).** Detailed routing converges in a few iterations on two cores; the macro is
   about 130 um on a side. Denser placement would shorten the wires a little; it would not change any figure that
   binds (the clock is 50 ns, the energy is the DAC's and the comparator's).
@@ -169,12 +171,14 @@ met3 pin (KLayout m3.2 and Magic met3.2; met2 0.10 um if the pins are on met2).
 | setup slack (>= 0) | 36.59 ns | 33.88 ns | 37.43 ns |
 | hold slack (>= 0) | 0.257 ns | 0.659 ns | 0.138 ns |
 | static current, SPICE (<= 25 nA) | - | 0.312 nA | **50.3 nA** (missed: "Static current") |
-| static current, Liberty (`when` states) | - | 0.23 nA | 2.71 µA |
+| static current, Liberty (`when` states) | - | 0.2 nA | 2.71 µA |
 | disagreements with the model, RTL / routed (10 128 conversions, 26 chips) | 0 / 0 | | |
 
 The macro: 567 cells (67 flip-flops), die 128.74 × 128.74 µm; KLayout and Magic DRC 0 and 0; LVS matches with every
-pin. The four mutants each fail the agreement (on 360 conversions of 6 chips: 357–368 disagreements for the select,
-the polarity and the stuck bit, 56 for the stuck trim bit, which shows only where the search needs that bit).
+pin. The four mutants each fail the agreement (on 360 conversions of 6 chips, two a CI corner, seeded:
+357–368 disagreements for the select, the polarity and the stuck bit, 56 for the stuck trim bit, which shows only where
+the search needs that bit; each printed by `pytest -s
+tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement`).
 
 "Before and after extraction" for a standard-cell block: the RTL against the routed netlist (both agree with the
 model exactly); timing is signed off only on the routed netlist with its extracted parasitics (the flow's own
