@@ -206,13 +206,13 @@ is part of cmp.static_current (datasheet).
 
 ### The calibration the SAR logic runs
 
-Each half's trim code (`tn5..tn0`, `tp5..tp0`; reset value 32) is set after reset and on request, nFET half first (`sel
-= 1`), then the pFET half (`sel = 0`), with both inputs tied together. This cell's benches tie them at VDD/2 (the rows'
-condition). In the converter the DAC of issue 8 ties its two top plates through its calibration switch at code 255,
-which puts both inputs at its hand-over level, 0.58 VDD on the schematic and 0.59 VDD after extraction (calibration
-level, `blocks/dac/datasheet.md`: `make signoff BLOCK=dac`, nominal devices, CI corners): the level where the halves
-hand over is the one to null their difference at, and the SAR's benches measure what the 0.08 VDD costs against this
-cell's mid-rail figures:
+Each half's trim code (`tn5..tn0`, `tp5..tp0`; reset value 32) is set after reset and on request, nFET half first
+(`sel = 1`), then the pFET half (`sel = 0`), with both inputs tied together. This cell's benches tie them at VDD/2
+(the rows' condition). In the converter the DAC of issue 8 ties its two top plates through its calibration switch at
+code 255, which puts both inputs at its hand-over level, 0.58 VDD on the schematic and 0.59 VDD after extraction
+(calibration level, `blocks/dac/datasheet.md`: `make signoff BLOCK=dac`, nominal devices, CI corners): the level
+where the halves hand over is the one to null their difference at, and the SAR's benches measure what the 0.08 VDD
+costs against this cell's mid-rail figures:
 
 ```
 for half in (n: sel = 1, p: sel = 0):
@@ -429,8 +429,8 @@ in tt_mm, ss_mm and ff_mm, so σVth is the same at every corner.
   (35/1) in the first low-Vth design and 28 µm² since issue 7, against 10 µm² before.
 
 **Input-referred offset.** Vos = Σ k_i·ΔVth_i over every device of the differential structure, so
-σ(Vos)² = Σ k_i²·σVth,i². k_i is the input-referred sensitivity of one device's Vth, estimated here by hand (one-off
-simulations of each device's sensitivity guided the sizing; their deck is not in the repository):
+σ(Vos)² = Σ k_i²·σVth,i². k_i is the input-referred sensitivity of one device's Vth, estimated here in hand analysis
+(one-off simulations of each device's sensitivity guided the sizing; their deck is not in the repository):
 - Input units: k ≈ 0.5 each (two units a side), so the pair contributes σΔVth of one side against the other,
   σVth(unit)·sqrt(4)·0.5.
 - The latch devices are divided by the preamp gain. For MN3/MN4, k = 1/Av1 with Av1 ≈ (gm/Id)₁·Vth,n. The classic
@@ -438,7 +438,7 @@ simulations of each device's sensitivity guided the sizing; their deck is not in
   low-Vth latch (assuming |Vth,MP3| ≈ 0.33–0.4 V) gives Av1 ≈ (gm/Id ≈ 20–25 /V, near weak inversion at the small tail
   current) × 0.33–0.4 V ≈ 7–10; the smallest |Vth,MP3|, at ff_hot, gives the largest k.
 - The second latch pair (MN5/MN6, MP5/MP6) is divided by both stage gains: negligible.
-- The reset and precharge devices are off while the pair integrates; their share is not estimated by hand (the
+- The reset and precharge devices are off while the pair integrates; their share is left out of the hand analysis (the
   Monte Carlo holds every device).
 
 Budget at the final sizes (σVth per device × k × sqrt(count)), hand analysis:

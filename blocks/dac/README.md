@@ -99,18 +99,18 @@ Hand analysis: the kit's unit sigma (above), and the DNL where it is worst, at t
 | bridge | 5.2 | 0.088 % | 33 | 0.97 pF | 0.16 LSB | 1470 um² an array |
 
 The bridge's MSB transition is set by 15 units of the MSB array, each worth 16 LSB: sigma(DNL_128) = 16 sqrt(15)
-sigma_u = 62 sigma_u against sqrt(255) sigma_u = 16 sigma_u for the binary array. Equal DNL needs 3.9x the sigma,
-15x the unit area: the capacitance at the output, the energy and kT/C come out equal, and the bridge keeps about a
+sigma_u = 62 sigma_u against sqrt(255) sigma_u = 16 sigma_u for the binary array. Equal DNL needs 3.9x the sigma, 15x
+the unit area: the capacitance at the output, the energy and kT/C come out equal, and the bridge keeps about a
 quarter of the area. Against that: the LSB array's floating node needs its own reset switch and picks up the bridge
 capacitor's plate parasitic, the reset switch's junction and routing (3 % of the LSB array is 12 fF), each LSB-side
-error repeats at all 16 MSB-array boundaries, the 16/15 bridge capacitor is not a unit multiple (its edge term does not
-scale), and the hold copy (below) would need the same bridge. The binary array has none of these. By hand, a parasitic
-of 3 % of the LSB array on its node shrinks the LSB side's 15 LSB by about 2.8 %, 0.4 LSB of DNL at each boundary, and
-a bridge capacitor 1 % off moves them by about 0.9 %, 0.13 LSB: each more than the whole mismatch budget. One-off Monte
-Carlo runs of the behavioural view's arrays (`slope_pair.model.sar.dac_weights`; not a command of the repository)
-agreed with this ranking. The chosen array's figure of record is dac.dnl (datasheet): 0.145 LSB on the schematic,
-0.162 extracted, mean + 3 sigma of each draw's worst |DNL| over 30 draws (0.133 / 0.174 over 200 draws on issue 8's
-design, `datasheet_ci_corners_200_draws.md`).
+error repeats at all 16 MSB-array boundaries, the 16/15 bridge capacitor is not a unit multiple (its edge term does
+not scale), and the hold copy (below) would need the same bridge. The binary array has none of these. In hand
+analysis, a parasitic of 3 % of the LSB array on its node shrinks the LSB side's 15 LSB by about 2.8 %, 0.4 LSB of
+DNL at each boundary, and a bridge capacitor 1 % off moves them by about 0.9 %, 0.13 LSB: each more than the whole
+mismatch budget. One-off Monte Carlo runs of the behavioural view's arrays (`slope_pair.model.sar.dac_weights`; not a
+command of the repository) agreed with this ranking. The chosen array's figure of record is dac.dnl (datasheet):
+0.145 LSB on the schematic, 0.162 extracted, mean + 3 sigma of each draw's worst |DNL| over 30 draws (0.133 / 0.174
+over 200 draws on issue 8's design, `datasheet_ci_corners_200_draws.md`).
 
 What a smaller array would save (hand analysis): a 1.0 um unit (the capm minimum) takes 0.68 pF and 1.49 pJ (-30 %)
 at 1.2x the 1.25 um unit's DNL; a bridge at the DNL limit (about 3.3 um units, 0.45 pF) about 1 pJ, with the

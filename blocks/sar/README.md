@@ -106,25 +106,25 @@ and their difference swung by -3 to -7 mV in the first nanoseconds (the same run
 decides within nanoseconds at the top of its range.
 
 **Hand analysis.** When a half's clock rises its input pair forms its channel: the tail pulls the common source down,
-then the integrating nodes fall and the pair goes into triode. The channel's charge comes from the gates, i.e. from the
-floating top plates: about Cox W L (V_GS - V_T) a side, 10 um² of nFET gate at 8.5 fF/um² and 0.5-0.8 V, 40-70 fC, 35-60
-mV on C_total + C_p = 1.2 pF (hand analysis; seen: 20-70 mV). The DAC's README had it common because both nodes carry
-the same capacitance. But the charge reaches the supplies through each array's bottom plates and the devices holding
-them, and while it flows a top plate lags by the current times its source impedance. To first order a top plate is
-C_total in series with
+then the integrating nodes fall and the pair goes into triode. The channel's charge comes from the gates, i.e. from
+the floating top plates: about Cox W L (V_GS - V_T) a side, 10 um² of nFET gate at 8.5 fF/um² and 0.5-0.8 V, 40-70 fC,
+35-60 mV on C_total + C_p = 1.2 pF (hand analysis; seen: 20-70 mV). The DAC's README had it common because both nodes
+carry the same capacitance. But the charge reaches the supplies through each array's bottom plates and the devices
+holding them, and while it flows a top plate lags by the current times its source impedance. To first order a top
+plate is C_total in series with
 
     R_eff = sum_i R_i (C_i / C_total)^2        (R_i: the device holding bit i's plates: its pFET at d_i = 0, nFET at 1)
 
-(bit 7 weighs 1/4, bit 6 1/16, bit 5 1/64, bits 0..4 together about 1/192; the hold's top plate has R_eff = R_MH), so
-the common kick i(t) leaves a differential error (R_eff,D - R_eff,H) i(t) while the comparator integrates, and an
-equivalent offset of about (R_eff,D - R_eff,H) Q / T_int. Issue 8's switches (the DAC's on-resistance bench, `python
--m slope_pair.benches.dac --kick` on issue 8's schematic at tt, |V_DS| 50 mV: blocks/dac/README.md, "Kickback"): one
-sp_inv a bit (P 6.38 kOhm, N 2.85 kOhm), MH 1.24 kOhm. For the nFET half's decisions (codes below 128: bit 7 at 0, on
-its pFET) R_eff,D is 2.1 kOhm against 1.24: with Q = 60 fC and T_int = 5 ns that is 10 mV (hand analysis), the order of
-the 3-7 mV seen (part of the charge comes after the decision). The pFET half's decisions (bit 7 on its nFET,
-R_eff,D 0.95 kOhm) and the calibration (code 255, every bit on its nFET) see the other sign, so the calibration nulled
-a kick of the opposite sign to the one most conversions then saw. Only an R_eff that is the same at every code and
-equal on both nodes cures it; equal capacitance does not.
+(bit 7 weighs 1/4, bit 6 1/16, bit 5 1/64, bits 0..4 together about 1/192; the hold's top plate has R_eff = R_MH),
+so the common kick i(t) leaves a differential error (R_eff,D - R_eff,H) i(t) while the comparator integrates, and
+an equivalent offset of about (R_eff,D - R_eff,H) Q / T_int. Issue 8's switches (the DAC's on-resistance bench,
+`python -m slope_pair.benches.dac --kick` on issue 8's schematic at tt, |V_DS| 50 mV: blocks/dac/README.md,
+"Kickback"): one sp_inv a bit (P 6.38 kOhm, N 2.85 kOhm), MH 1.24 kOhm. For the nFET half's decisions (codes below
+128: bit 7 at 0, on its pFET) R_eff,D is 2.1 kOhm against 1.24: with Q = 60 fC and T_int = 5 ns that is 10 mV (hand
+analysis), the order of the 3-7 mV seen (part of the charge comes after the decision). The pFET half's decisions
+(bit 7 on its nFET, R_eff,D 0.95 kOhm) and the calibration (code 255, every bit on its nFET) see the other sign, so
+the calibration nulled a kick of the opposite sign to the one most conversions then saw. Only an R_eff that is the
+same at every code and equal on both nodes cures it; equal capacitance does not.
 
 **The cure (in the DAC, blocks/dac/README.md "Kickback").** Bits 5, 6 and 7 driven by one, two and four `sp_drv`
 (P 2.35/0.2, N 0.5/0.15: pull-up and pull-down 2.15 / 2.38 kOhm at tt), so that a bit looks nearly the same at 0 and at

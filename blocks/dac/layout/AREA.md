@@ -20,9 +20,9 @@ match (pins, sizes) when it was drawn, and attempts 1 to 3 each made the cell sm
 
 Where the area goes (the layout now): the array with its dummy ring and met3 shields is 101.05 x 52.86 um = 5342 um2
 (89 % of the limit by itself: 612 units at 2.8625 x 2.73 um = 4782 um2, the shields 560 um2); the trunks left of it
-4.8 um x 52.9 um = 250 um2; the strip above it (top shield, channel, switch blocks, VDD over them) 17.2 um x 105.8 um
-= 1820 um2, of which the two switch blocks themselves use 29.67 x 10.38 + 7.06 x 10.61 = 383 um2 (the block sizes the
-layout script's line prints; the rest is arithmetic on the drawn pitches and the cell's box).
+4.8 um x 52.9 um = 250 um2; the strip above it (top shield, channel, switch blocks, VDD over them) 17.2 um x 105.8
+um = 1820 um2, of which the two switch blocks themselves use 29.67 x 10.38 + 7.06 x 10.61 = 383 um2 (the block sizes
+the layout script's line prints; the rest is arithmetic on the drawn pitches and the cell's box).
 
 What 6000 um2 would take (not tried; hand analysis on the drawn geometry):
 - the strip above the array at most about 6.5 um high with the trunks where they are, or the switch blocks beside
