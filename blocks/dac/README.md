@@ -39,7 +39,7 @@ it (section "The input range by construction").
 | `cace/templates/dac_kick_tb.sch`, `dac_ron_tb.sch` | the kickback bench (an equal charge pulled from both top plates, per code) and the switches' on-resistance bench; run by `python -m slope_pair.benches.dac --kick`, not CACE parameters (section "Kickback") |
 | `cace/dac_sh.yaml` | the CACE datasheet, written by `python -m slope_pair.benches.dac --write-cace` from the spec (a test holds it current); `make cace-dac` runs it whole |
 | `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins) |
-| `layout/AREA.md` | the attempts at row dac.area, each with its figure, and where the area and the energy go |
+| `layout/AREA.md` | the attempts at row dac.area (what each changed), the layout now with its figure, and where the area and the energy go |
 | `block.yaml` | cell, schematic, ports, layout script, CACE datasheet, the schematic faults |
 | `datasheet.md`, `layout.png` | `make signoff BLOCK=dac`: every row per corner and view, the sign-off steps, the block's unmet entries |
 | `../../slope_pair/benches/dac.py` | the suite (`measure_dac`), both linearity methods, every second method, the hand analysis's arithmetic; the kickback runner and its hand formula (`--kick`), the energy's figures in full (`--energy`) |
