@@ -10,8 +10,9 @@ from slope_pair.blocks import Block, parse_layout_faults
 from slope_pair.errors import SlopePairError
 from slope_pair.runs import run_dir
 from slope_pair.signoff.drc import parse_lyrdb, parse_magic_drc
-from slope_pair.signoff.layout import run_layout_script
-from slope_pair.signoff.lvs import check_lvs, parse_netgen, subckt_ports
+from slope_pair.signoff import lvs
+from slope_pair.signoff.layout import LayoutBuild, run_layout_script
+from slope_pair.signoff.lvs import check_lvs, parse_netgen, port_order_reasons, subckt_ports
 from slope_pair.xschem import netlist
 
 CASES = REPO / "tests" / "cases" / "signoff"
@@ -154,21 +155,131 @@ def test_netgen_verdict_is_the_last_final_result_line():
     assert "final result: Top level cell failed pin matching." in result.reasons, result.reasons
 
 
-def test_netgen_missing_comp_out_fails(tmp_path):
-    result = _netgen(None, folder=tmp_path)
+def test_netgen_device_count_mismatch_fails():
+    # netgen on the two netlists stored beside it: an extra pFET in parallel (merged by netgen) on the layout side, a
+    # MIM capacitor on the schematic side; netgen says so in its final result.
+    result = _netgen("device_mismatch")
     assert not result.match
-    assert result.reasons and "no comp.out" in result.reasons[0]
+    assert "final result: Netlists do not match." in result.reasons, result.reasons
+    assert "top cell inv_cell: Netlists do not match." in result.reasons, result.reasons
 
 
-def test_netgen_missing_json_fails(tmp_path):
-    shutil.copy(CASES / "netgen" / "clean" / "comp.out", tmp_path / "comp.out")
-    result = _netgen(None, folder=tmp_path)
-    assert not result.match and any("no comp.json" in r for r in result.reasons)
+def _one_line_error(case, cell="inv_cell", folder=None) -> str:
+    with pytest.raises(SlopePairError) as info:
+        _netgen(case, cell=cell, folder=folder)
+    message = str(info.value)
+    assert message and "\n" not in message
+    return message
 
 
-def test_netgen_wrong_cell_name_fails():
-    result = _netgen("clean", cell="other_cell")
-    assert not result.match and any("no record for cell other_cell" in r for r in result.reasons)
+def _case_copy(tmp_path, case="clean", out_text=None, json_text=None):
+    """A netgen case copied to tmp_path, its comp.out or comp.json replaced by the text given (None: as stored;
+    False: left out)."""
+    for name, text in (("comp.out", out_text), ("comp.json", json_text)):
+        if text is None:
+            shutil.copy(CASES / "netgen" / case / name, tmp_path / name)
+        elif text is not False:
+            (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+def test_netgen_missing_comp_out_raises_one_line(tmp_path):
+    assert "no comp.out" in _one_line_error(None, folder=_case_copy(tmp_path, out_text=False))
+
+
+def test_netgen_missing_json_raises_one_line(tmp_path):
+    assert "no comp.json" in _one_line_error(None, folder=_case_copy(tmp_path, json_text=False))
+
+
+def test_netgen_wrong_cell_name_raises_one_line():
+    assert "other_cell" in _one_line_error("clean", cell="other_cell")
+
+
+def test_netgen_final_line_alone_beside_a_clean_json_raises(tmp_path):
+    # comp.out cut down to its last line: the verdict without the comparison it is the verdict of.
+    folder = _case_copy(tmp_path, out_text="Final result: Circuits match uniquely.\n")
+    assert "holds no subcircuit summary of cell inv_cell" in _one_line_error(None, folder=folder)
+
+
+def _clean_out_lines() -> list:
+    return (CASES / "netgen" / "clean" / "comp.out").read_text().splitlines(keepends=True)
+
+
+def _cut_before(marker: str) -> str:
+    lines = _clean_out_lines()
+    return "".join(lines[:next(i for i, l in enumerate(lines) if l.startswith(marker))])
+
+
+@pytest.mark.parametrize("out_text, why", [
+    ("", "is empty"),
+    ("\n\n", "is empty"),
+    (lambda: _cut_before("Final result:"), "no `Final result:` line"),
+    (lambda: _cut_before("Number of nets: 4"), "cut inside the summary"),
+    (lambda: _cut_before("Netlists match uniquely."), "no `Final result:` line"),
+    # the top cell's table, its verdict and final line, and nothing before (no subcircuit summary)
+    (lambda: "".join(_clean_out_lines()[-12:]), "holds no subcircuit summary"),
+    (lambda: "".join(_clean_out_lines()).replace("Netlists match uniquely.", "Netlist match uniquely."),
+     "holds no verdict"),
+    (lambda: "".join(_clean_out_lines()).replace("Number of devices: 2                       |",
+                                                 "Number of devices: two                     |"),
+     "unreadable count row"),
+    (lambda: "".join(_clean_out_lines()).replace("Number of nets: 4                          |Number",
+                                                 "Number of nodes: 4                         |Number"),
+     "unreadable count row"),
+    (lambda: "".join(_clean_out_lines()).replace("Number of nets: 4                          |",
+                                                 "Number of nets: 4                           "),
+     "not a row of the summary"),
+    (lambda: "".join(_clean_out_lines()).replace("Circuit 1: inv_cell                        |Circuit 2: inv_cell",
+                                                 "Circuit 1: inv_cell                        |Circuit 2: inv_cel"),
+     "holds no subcircuit summary"),
+], ids=["empty", "blank", "cut_before_final", "cut_in_summary", "cut_before_verdict", "last_lines_only",
+        "verdict_garbled", "device_count_garbled", "net_count_row_garbled", "column_bar_lost", "cell_name_garbled"])
+def test_netgen_cut_or_garbled_comp_out_raises_one_line(tmp_path, out_text, why):
+    text = out_text() if callable(out_text) else out_text
+    assert why in _one_line_error(None, folder=_case_copy(tmp_path, out_text=text))
+
+
+def test_netgen_last_final_line_before_the_top_summary_raises(tmp_path):
+    # two_final_results cut after the first compare's final line and the second's summary: the only final line left
+    # is the subcell's, which says nothing about the top cell.
+    lines = (CASES / "netgen" / "two_final_results" / "comp.out").read_text().splitlines(keepends=True)
+    summary_end = max(i for i, l in enumerate(lines) if l.startswith("Number of nets: 5")) + 2
+    folder = _case_copy(tmp_path, "two_final_results", out_text="".join(lines[:summary_end]))
+    assert "comes before the summary of cell buf" in _one_line_error(None, cell="buf", folder=folder)
+
+
+@pytest.mark.parametrize("json_text, why", [
+    ("", "not JSON"),
+    ("[\n  {\n   \"name\": [", "not JSON"),
+    ("{}", "not netgen's list"),
+    ("[]", "no record for cell inv_cell"),
+    ('[{"name": ["inv_cell", "inv_cell"], "nets": [4, 4]}]', "no readable device list"),
+    ('[{"name": ["inv_cell", "inv_cell"], "devices": [[["n", 1], ["p", 1]], [["n", 1], ["p", 1]]], "nets": [4]}]',
+     "no readable net counts"),
+    ('[{"name": ["inv_cell", "inv_cell"], "devices": [[["n", 1], ["p", "1"]], [["n", 1], ["p", 1]]], '
+     '"nets": [4, 4]}]', "no readable device list"),
+    ('[{"name": ["inv_cell", "inv_cell"], "devices": [[["n", 1], ["p", 1]], [["n", 1], ["p", 1]]], "nets": [4, 4], '
+     '"badnets": 0}]', "`badnets` of cell inv_cell is not a list"),
+], ids=["empty", "cut", "not_a_list", "no_records", "no_devices", "one_net_count", "device_count_text",
+        "badnets_not_a_list"])
+def test_netgen_cut_or_garbled_json_raises_one_line(tmp_path, json_text, why):
+    assert why in _one_line_error(None, folder=_case_copy(tmp_path, json_text=json_text))
+
+
+def test_netgen_out_and_json_of_different_runs_raise(tmp_path):
+    # the clean comp.out beside the short's comp.json (3 layout nets, not 4)
+    folder = _case_copy(tmp_path, json_text=(CASES / "netgen" / "short" / "comp.json").read_text())
+    assert "disagree: nets (4, 4) vs (3, 4)" in _one_line_error(None, folder=folder)
+    # and the clean comp.json beside the device mismatch's comp.out (2 and 3 devices, not 2 and 2)
+    folder = _case_copy(tmp_path, "device_mismatch", json_text=(CASES / "netgen" / "clean" / "comp.json").read_text())
+    assert "disagree: devices (2, 3) vs (2, 2)" in _one_line_error(None, folder=folder)
+
+
+def test_netgen_verdict_against_the_final_line_fails(tmp_path):
+    # a top-cell verdict of no match under a final "Circuits match uniquely." is a failure, not a pass
+    text = "".join(_clean_out_lines()).replace("Netlists match uniquely.", "Netlists do not match.")
+    result = _netgen(None, folder=_case_copy(tmp_path, out_text=text))
+    assert not result.match and result.reasons == ["top cell inv_cell: Netlists do not match."], result.reasons
 
 
 # ------------------------------------------------------------------------------------------------ netlists
@@ -178,6 +289,66 @@ def test_subckt_ports_reads_continuation_lines(tmp_path):
     assert subckt_ports(spice, "top") == INV_PORTS
     with pytest.raises(SlopePairError, match="holds no `.subckt other`"):
         subckt_ports(spice, "other")
+
+
+def test_subckt_ports_of_a_missing_netlist_raises_one_line(tmp_path):
+    with pytest.raises(SlopePairError, match="no netlist absent.spice"):
+        subckt_ports(tmp_path / "absent.spice", "top")
+
+
+# The clean inverter's netlists, as LVS read them: Magic's extraction and xschem's LVS netlist (tests/cases/signoff).
+STORED_LAYOUT = CASES / "netgen" / "clean" / "layout.spice"
+STORED_SCHEMATIC = CASES / "netgen" / "clean" / "schematic.spice"
+INV_HEADER = ".subckt inv_cell VDD VSS A Y"
+INV_SWAPPED = ".subckt inv_cell VDD VSS Y A"  # A and Y trade places
+
+
+def _swapped_copy(netlist, folder):
+    text = netlist.read_text()
+    assert text.count(INV_HEADER) == 1  # the case is what it claims
+    out = folder / f"swapped_{netlist.name}"
+    out.write_text(text.replace(INV_HEADER, INV_SWAPPED))
+    return out
+
+
+def test_port_order_reasons_on_the_stored_layout_netlist(tmp_path):
+    assert port_order_reasons(STORED_LAYOUT, "inv_cell", INV_PORTS, "layout") == []
+    swapped = _swapped_copy(STORED_LAYOUT, tmp_path)
+    assert port_order_reasons(swapped, "inv_cell", INV_PORTS, "layout") == [
+        f"layout subckt ports ['VDD', 'VSS', 'Y', 'A'] are not the block's {INV_PORTS}"]
+
+
+def _check_lvs_on_stored(monkeypatch, tmp_path, layout_spice, schematic_spice):
+    """check_lvs with its two tool steps given their stored outputs: Magic's extraction is `layout_spice`, and netgen's
+    comparison is the clean inverter's comp.out and comp.json. netgen pairs pins by name, so it writes that same
+    match for netlists whose ports stand in another order (test_check_lvs_fails_on_schematic_ports_in_another_order
+    runs it)."""
+    monkeypatch.setattr(lvs, "extract_lvs_netlist", lambda mag_dir, cell, out_dir: layout_spice)
+    clean = CASES / "netgen" / "clean"
+    monkeypatch.setattr(lvs, "run_netgen", lambda layout, schematic, cell, out_dir: (clean / "comp.out",
+                                                                                     clean / "comp.json"))
+    built = LayoutBuild(cell="inv_cell", mag_dir=tmp_path, gds=tmp_path / "inv_cell.gds", log=tmp_path / "x.log",
+                        fault="none")
+    return lvs.check_lvs(INV_BLOCK, built, tmp_path / "lvs", schematic=schematic_spice)
+
+
+def test_check_lvs_passes_the_stored_netlists_in_the_blocks_order(monkeypatch, tmp_path):
+    result = _check_lvs_on_stored(monkeypatch, tmp_path, STORED_LAYOUT, STORED_SCHEMATIC)
+    assert result.match and result.reasons == [], result.summary()
+
+
+def test_check_lvs_fails_a_layout_netlist_with_two_ports_swapped(monkeypatch, tmp_path):
+    result = _check_lvs_on_stored(monkeypatch, tmp_path, _swapped_copy(STORED_LAYOUT, tmp_path), STORED_SCHEMATIC)
+    assert not result.match
+    assert result.reasons == [f"layout subckt ports ['VDD', 'VSS', 'Y', 'A'] are not the block's {INV_PORTS}"], \
+        result.summary()
+
+
+def test_check_lvs_fails_a_schematic_netlist_with_two_ports_swapped(monkeypatch, tmp_path):
+    result = _check_lvs_on_stored(monkeypatch, tmp_path, STORED_LAYOUT, _swapped_copy(STORED_SCHEMATIC, tmp_path))
+    assert not result.match
+    assert result.reasons == [f"schematic subckt ports ['VDD', 'VSS', 'Y', 'A'] are not the block's {INV_PORTS}"], \
+        result.summary()
 
 
 # ------------------------------------------------------------------------------------------------ block.yaml faults

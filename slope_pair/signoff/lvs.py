@@ -4,6 +4,7 @@ netgen exits 0 whatever happens and says "Circuits match uniquely." even when de
 read from comp.out and comp.json (see parse_netgen), and the subcircuit port lists are checked against the block's.
 """
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -69,19 +70,28 @@ def run_netgen(layout_spice: Path, schematic_spice: Path, cell: str, out_dir: Pa
 
 
 def parse_netgen(comp_out: Path, comp_json: Path, cell: str, ports) -> LvsResult:
-    """Pass only when: the last `Final result:` line says exactly `Circuits match uniquely.`; no property errors; no
-    pin list altered or unmatched; the top-cell JSON record has empty badnets, badelements and properties; and both
-    circuits' pins are exactly the block's ports. Every failed condition is one reason."""
+    """Judge a netgen run from its comp.out and comp.json.
+
+    What a real run writes must be there, or the reader raises one SlopePairError line (missing, empty, cut or
+    garbled, or the two files of different runs): comp.out holds the top cell's `Subcircuit summary:` (both sides
+    named `cell`, each with its device and net counts), then netgen's verdict on it (`Netlists ...`), then a
+    `Final result:` line; comp.json holds the top cell's record, whose device and net counts are the summary's.
+
+    The run passes only when: the last `Final result:` line says exactly `Circuits match uniquely.`; the top cell's
+    verdict is a match; no property errors; no pin list altered or unmatched; the top-cell JSON record has empty
+    badnets, badelements and properties; and both circuits' pins are exactly the block's ports. Every failed
+    condition is one reason."""
     comp_out, comp_json = Path(comp_out), Path(comp_json)
-    if not comp_out.is_file():
-        return LvsResult(False, [f"netgen wrote no {comp_out.name} (a wrong cell name or an unreadable netlist)"])
+    lines = _comp_out_lines(comp_out)
+    top = _top_record(comp_json, cell)
+    summary = _top_summary(lines, cell, comp_out.name)
+    verdict, final = _verdict_and_final(lines, summary.end, cell, comp_out.name)
+    _require_agreement(summary, top, comp_out.name, comp_json.name)
     reasons = []
-    lines = [l.strip() for l in comp_out.read_text(errors="replace").splitlines()]
-    finals = [l[len(FINAL_PREFIX):].strip() for l in lines if l.startswith(FINAL_PREFIX)]
-    if not finals:
-        reasons.append("comp.out has no final result line")
-    elif finals[-1] != MATCH_LINE:
-        reasons.append(f"final result: {finals[-1]}")
+    if final != MATCH_LINE:
+        reasons.append(f"final result: {final}")
+    if not verdict.startswith(VERDICT_MATCH):
+        reasons.append(f"top cell {cell}: {verdict}")
     if any("Property errors were found" in l or "with property errors" in l for l in lines):
         reasons.append(f"property errors ({_property_lines(lines)})")
     if any("altered to match" in l for l in lines):
@@ -92,9 +102,120 @@ def parse_netgen(comp_out: Path, comp_json: Path, cell: str, ports) -> LvsResult
     # end once netgen has worked around it.
     reasons += [f"pin mismatch in {owner}: layout {left!r} vs schematic {right!r}"
                 for owner, left, right in _pin_rows(lines) if left.startswith("(no") or right.startswith("(no")]
-    json_reasons, bad_nets = _json_reasons(comp_json, cell, ports)
+    json_reasons, bad_nets = _json_reasons(top, comp_json.name, ports)
     reasons += json_reasons
     return LvsResult(not reasons, reasons, comp_out, bad_nets)
+
+
+# netgen's verdict on one compared cell, printed after the cell's summary ("Netlists match uniquely.", "Netlists match
+# with 2 symmetries.", "Netlists match uniquely with property errors.", "Netlists do not match.").
+VERDICT_PREFIX = "Netlists "
+VERDICT_MATCH = "Netlists match"
+_COUNT = re.compile(r"^Number of (devices|nets): (\d+)(?: \*\*Mismatch\*\*)?$")
+
+
+@dataclass(frozen=True)
+class _Summary:
+    """The top cell's `Subcircuit summary:` table: {"devices": (layout, schematic), "nets": (layout, schematic)}."""
+    counts: dict
+    end: int  # index of the table's closing line
+
+
+def _comp_out_lines(comp_out: Path) -> list:
+    if not comp_out.is_file():
+        raise SlopePairError(f"netgen wrote no {comp_out.name} ({comp_out}): a wrong cell name or an unreadable netlist")
+    lines = [l.strip() for l in comp_out.read_text(errors="replace").splitlines()]
+    if not any(lines):
+        raise SlopePairError(f"{comp_out.name} is empty ({comp_out})")
+    return lines
+
+
+def _two_sides(line: str) -> tuple | None:
+    """(layout, schematic) halves of a two-column comp.out row, or None when the row has no column bar."""
+    left, bar, right = line.partition("|")
+    return (left.strip(), right.strip()) if bar else None
+
+
+def _top_summary(lines: list, cell: str, name: str) -> _Summary:
+    """The last `Subcircuit summary:` table whose both sides name `cell`, with both sides' device and net counts."""
+    heads = []
+    for i, line in enumerate(lines[:-1]):
+        sides = _two_sides(lines[i + 1]) if line == "Subcircuit summary:" else None
+        if sides and [s.lower() for s in sides] == [f"circuit 1: {cell}".lower(), f"circuit 2: {cell}".lower()]:
+            heads.append(i)
+    if not heads:
+        raise SlopePairError(f"{name} holds no subcircuit summary of cell {cell} (cut, or not netgen's comparison "
+                             f"of {cell})")
+    head = heads[-1]
+    counts = {}
+    for i in range(head + 3, len(lines)):
+        row = lines[i]
+        if row.startswith("---") and "|" not in row:
+            missing = sorted({"devices", "nets"} - set(counts))
+            if missing:
+                raise SlopePairError(f"{name}: the summary of cell {cell} has no {' or '.join(missing)} count "
+                                     f"(line {head + 1})")
+            return _Summary(counts, i)
+        sides = _two_sides(row)
+        if sides is None:
+            raise SlopePairError(f"{name}:{i + 1}: not a row of the summary of cell {cell}: {row[:80]!r}")
+        found = [_COUNT.match(s) for s in sides]
+        if any(found):
+            if not all(found) or found[0].group(1) != found[1].group(1):
+                raise SlopePairError(f"{name}:{i + 1}: unreadable count row {row[:80]!r}")
+            counts[found[0].group(1)] = (int(found[0].group(2)), int(found[1].group(2)))
+    raise SlopePairError(f"{name} is cut inside the summary of cell {cell} (line {head + 1})")
+
+
+def _verdict_and_final(lines: list, after: int, cell: str, name: str) -> tuple:
+    """(netgen's verdict on the top cell, the last `Final result:` text); both must follow the top cell's summary."""
+    verdicts = [l for l in lines[after + 1:] if l.startswith(VERDICT_PREFIX)]
+    finals = [(i, l[len(FINAL_PREFIX):].strip()) for i, l in enumerate(lines) if l.startswith(FINAL_PREFIX)]
+    if not finals:
+        raise SlopePairError(f"{name} has no `{FINAL_PREFIX}` line (cut before netgen's verdict)")
+    if finals[-1][0] < after:
+        raise SlopePairError(f"{name}: the last `{FINAL_PREFIX}` line comes before the summary of cell {cell} "
+                             f"(cut after the top cell's comparison)")
+    if not verdicts:
+        raise SlopePairError(f"{name} holds no verdict (`{VERDICT_PREFIX}...`) on cell {cell}")
+    return verdicts[0], finals[-1][1]
+
+
+def _top_record(comp_json: Path, cell: str) -> dict:
+    """The top cell's record of comp.json (the last one naming `cell` on both sides), its counts readable."""
+    if not comp_json.is_file():
+        raise SlopePairError(f"netgen wrote no {comp_json.name} ({comp_json})")
+    try:
+        records = json.loads(comp_json.read_text(errors="replace"))
+    except json.JSONDecodeError as exc:
+        raise SlopePairError(f"{comp_json.name} is not JSON ({exc.msg}, line {exc.lineno})") from None
+    if not isinstance(records, list):
+        raise SlopePairError(f"{comp_json.name} is not netgen's list of cell records")
+    tops = [r for r in records if isinstance(r, dict) and isinstance(r.get("name"), list)
+            and [str(n).lower() for n in r["name"]] == [cell.lower()] * 2]
+    if not tops:
+        raise SlopePairError(f"{comp_json.name} has no record for cell {cell}")
+    top = tops[-1]
+    devices, nets = top.get("devices"), top.get("nets")
+    if not (isinstance(devices, list) and len(devices) == 2 and all(
+            isinstance(side, list) and all(isinstance(d, list) and len(d) == 2 and isinstance(d[1], int) for d in side)
+            for side in devices)):
+        raise SlopePairError(f"{comp_json.name}: the record of cell {cell} has no readable device list")
+    if not (isinstance(nets, list) and len(nets) == 2 and all(isinstance(n, int) for n in nets)):
+        raise SlopePairError(f"{comp_json.name}: the record of cell {cell} has no readable net counts")
+    for key in ("badnets", "badelements", "properties", "pins"):
+        if key in top and not isinstance(top[key], list):
+            raise SlopePairError(f"{comp_json.name}: `{key}` of cell {cell} is not a list")
+    return top
+
+
+def _require_agreement(summary: _Summary, top: dict, out_name: str, json_name: str) -> None:
+    """comp.out's summary and comp.json's record count the same devices and nets on each side (one netgen run)."""
+    from_json = {"devices": tuple(sum(d[1] for d in side) for side in top["devices"]), "nets": tuple(top["nets"])}
+    for key in ("devices", "nets"):
+        if summary.counts[key] != from_json[key]:
+            raise SlopePairError(f"{out_name} and {json_name} disagree: {key} {summary.counts[key]} vs "
+                                 f"{from_json[key]} (not the same netgen run)")
 
 
 def _property_lines(lines: list) -> str:
@@ -123,18 +244,8 @@ def _pin_rows(lines: list) -> list:
     return rows
 
 
-def _json_reasons(comp_json: Path, cell: str, ports) -> tuple[list, tuple]:
+def _json_reasons(top: dict, name: str, ports) -> tuple[list, tuple]:
     """(reasons, bad net names) from the top cell's record of comp.json."""
-    if not comp_json.is_file():
-        return [f"netgen wrote no {comp_json.name}"], ()
-    try:
-        records = json.loads(comp_json.read_text())
-    except json.JSONDecodeError as exc:
-        return [f"{comp_json.name} is not JSON ({exc.msg}, line {exc.lineno})"], ()
-    tops = [r for r in records if isinstance(r, dict) and [str(n).lower() for n in r.get("name", [])] == [cell.lower()] * 2]
-    if not tops:
-        return [f"{comp_json.name} has no record for cell {cell}"], ()
-    top = tops[-1]
     reasons = []
     for key in ("badnets", "badelements", "properties"):
         if top.get(key):
@@ -143,8 +254,8 @@ def _json_reasons(comp_json: Path, cell: str, ports) -> tuple[list, tuple]:
     if bad_nets:
         reasons.append(f"nets netgen reports as bad: {', '.join(bad_nets)}")
     pins = top.get("pins")
-    if not pins or len(pins) != 2:
-        reasons.append("top cell record lists no pins")
+    if not pins or len(pins) != 2 or not all(isinstance(side, list) for side in pins):
+        reasons.append(f"{name}: the top cell record lists no pins")
     else:
         want = sorted(ports)
         for side, names in zip(("layout", "schematic"), pins):
@@ -175,6 +286,8 @@ def _bad_net_names(badnets: list) -> tuple:
 # --------------------------------------------------------------------------------------------- netlist port lists
 def subckt_ports(spice: Path, cell: str) -> list:
     """The port list of `.subckt <cell>` in a SPICE file (continuation lines joined); raises if there is none."""
+    if not Path(spice).is_file():
+        raise SlopePairError(f"no netlist {Path(spice).name} ({spice})")
     joined = []
     for raw in Path(spice).read_text(errors="replace").splitlines():
         if raw.startswith("+") and joined:

@@ -12,11 +12,12 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | klayout_clean.lyrdb.xml | `klayout_drc` (sky130A_mr.drc, feol beol offgrid floating_met) on the clean inverter | 0 |
 | klayout_one_error.lyrdb.xml | same deck, fault `one_width` | exactly 1 (m1.1) |
 | klayout_cut.lyrdb.xml | first 20000 bytes of the one-error report | parse error (malformed XML) |
-| netgen/clean | LVS of the clean inverter | match |
+| netgen/clean | LVS of the clean inverter; `layout.spice` is its Magic extraction (`extract_lvs_netlist`), `schematic.spice` xschem's LVS netlist of inv_cell.sch (its `sch_path` comment made relative), the netlists netgen compared | match |
 | netgen/property_error | fault `missize_input` (nFET W 1.5 vs 1) | fail: property error, final line still "Circuits match uniquely." |
 | netgen/short | fault `short` (A shorted to Y) | fail; comp.json badnets name A and Y |
 | netgen/subcell_pin_mismatch | netgen on two netlists of cell `buf` (two inverters): the extracted clean inverter, and its xschem netlist with an extra unconnected pin EN on the inverter (netlists not kept: no extracted netlist is committed) | fail: subcell pin unmatched, final line still "Circuits match uniquely." |
 | netgen/open | LVS of the inverter with fault `open` (the met1 gate strip cut above the nFET gate contact: the pFET gate floats, label A sits on no metal) | fail: "Top level cell failed pin matching."; comp.json badnets name A |
+| netgen/device_mismatch | netgen on the two netlists stored beside it (`layout.spice`: an extra pFET in parallel, which netgen merges; `schematic.spice`: a MIM capacitor more), `netgen -batch lvs "layout.spice inv_cell" "schematic.spice inv_cell" SETUP comp.out -json` | fail: "Final result: Netlists do not match."; device counts 2 vs 3 in comp.out and comp.json alike |
 | netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
 
 netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
@@ -38,3 +39,6 @@ A instead of mid); schematic side = xschem's LVS netlist of inv_cell.sch followe
 comp.out is as written; comp.json is the second compare's JSON (netgen names it after the log, nolog.json).
 
 The `.lyrdb` reports are stored as `.lyrdb.xml` because the repository ignores `*.lyrdb` build outputs.
+
+The parsers must also refuse what they cannot read: tests/test_signoff_parsers.py makes cut, emptied and garbled copies
+of these files in a temporary folder (never stored) and requires one SlopePairError line for each.
