@@ -164,6 +164,11 @@ def test_netgen_device_count_mismatch_fails():
     assert "top cell inv_cell: Netlists do not match." in result.reasons, result.reasons
 
 
+def test_netgen_reads_a_long_cell_name_cut_in_the_column_header():
+    result = _netgen("long_cell_name", cell="a_rather_long_cell_name_for_the_column_check")
+    assert result.match, result.reasons
+
+
 def _one_line_error(case, cell="inv_cell", folder=None) -> str:
     with pytest.raises(SlopePairError) as info:
         _netgen(case, cell=cell, folder=folder)

@@ -111,6 +111,7 @@ def parse_netgen(comp_out: Path, comp_json: Path, cell: str, ports) -> LvsResult
 # with 2 symmetries.", "Netlists match uniquely with property errors.", "Netlists do not match.").
 VERDICT_PREFIX = "Netlists "
 VERDICT_MATCH = "Netlists match"
+NETGEN_COLUMN = 42  # characters of text a comp.out column holds (then a space and the bar)
 _COUNT = re.compile(r"^Number of (devices|nets): (\d+)(?: \*\*Mismatch\*\*)?$")
 
 
@@ -138,10 +139,12 @@ def _two_sides(line: str) -> tuple | None:
 
 def _top_summary(lines: list, cell: str, name: str) -> _Summary:
     """The last `Subcircuit summary:` table whose both sides name `cell`, with both sides' device and net counts."""
+    # netgen cuts a column's text at NETGEN_COLUMN characters, so a long cell name stands cut in the header.
+    wanted = [f"circuit {n}: {cell}".lower()[:NETGEN_COLUMN] for n in (1, 2)]
     heads = []
     for i, line in enumerate(lines[:-1]):
         sides = _two_sides(lines[i + 1]) if line == "Subcircuit summary:" else None
-        if sides and [s.lower() for s in sides] == [f"circuit 1: {cell}".lower(), f"circuit 2: {cell}".lower()]:
+        if sides and [s.lower() for s in sides] == wanted:
             heads.append(i)
     if not heads:
         raise SlopePairError(f"{name} holds no subcircuit summary of cell {cell} (cut, or not netgen's comparison "

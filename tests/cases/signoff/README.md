@@ -18,6 +18,7 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | netgen/subcell_pin_mismatch | netgen on two netlists of cell `buf` (two inverters): the extracted clean inverter, and its xschem netlist with an extra unconnected pin EN on the inverter (netlists not kept: no extracted netlist is committed) | fail: subcell pin unmatched, final line still "Circuits match uniquely." |
 | netgen/open | LVS of the inverter with fault `open` (the met1 gate strip cut above the nFET gate contact: the pFET gate floats, label A sits on no metal) | fail: "Top level cell failed pin matching."; comp.json badnets name A |
 | netgen/device_mismatch | netgen on the two netlists stored beside it (`layout.spice`: an extra pFET in parallel, which netgen merges; `schematic.spice`: a MIM capacitor more), `netgen -batch lvs "layout.spice inv_cell" "schematic.spice inv_cell" SETUP comp.out -json` | fail: "Final result: Netlists do not match."; device counts 2 vs 3 in comp.out and comp.json alike |
+| netgen/long_cell_name | netgen/clean's two netlists with the cell renamed `a_rather_long_cell_name_for_the_column_check` (sed), compared as that cell | match; comp.out cuts the name at 42 characters in its column headers |
 | netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
 
 netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
