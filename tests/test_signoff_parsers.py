@@ -9,7 +9,7 @@ from slope_pair import REPO
 from slope_pair.blocks import Block, parse_layout_faults
 from slope_pair.errors import SlopePairError
 from slope_pair.runs import run_dir
-from slope_pair.signoff.drc import parse_lyrdb, parse_magic_drc
+from slope_pair.signoff.drc import KLAYOUT_GROUP_CATEGORIES, klayout_groups, parse_lyrdb, parse_magic_drc
 from slope_pair.signoff import lvs
 from slope_pair.signoff.layout import LayoutBuild, run_layout_script
 from slope_pair.signoff.lvs import check_lvs, parse_netgen, port_order_reasons, subckt_ports
@@ -23,44 +23,82 @@ INV_BLOCK = Block(name="inv_cell", folder=CASES, cell="inv_cell", schematic=CASE
 
 
 # ------------------------------------------------------------------------------------------------ Magic DRC report
+def _magic(text, cell="inv_cell"):
+    return parse_magic_drc(text, cell)
+
+
+def _magic_one_line_error(text, cell="inv_cell") -> str:
+    with pytest.raises(SlopePairError) as info:
+        _magic(text, cell)
+    assert "\n" not in str(info.value)
+    return str(info.value)
+
+
 def test_magic_drc_clean_report_counts_zero():
-    result = parse_magic_drc((CASES / "magic_drc_clean.txt").read_text())
+    result = _magic((CASES / "magic_drc_clean.txt").read_text())
     assert result.count == 0 and result.clean and result.by_rule == {}
 
 
 def test_magic_drc_one_error_is_not_clean():
-    result = parse_magic_drc((CASES / "magic_drc_one_error.txt").read_text())
+    result = _magic((CASES / "magic_drc_one_error.txt").read_text())
     assert result.count == 1 and not result.clean
     assert result.by_rule == {"Metal1 width < 0.14um (met1.1)": 1}
 
 
 @pytest.mark.parametrize("text", ["", "Metal1 width < 0.14um (met1.1)\t0 0 1 1\n"])
 def test_magic_drc_report_without_header_raises_one_line(text):
-    with pytest.raises(SlopePairError) as info:
-        parse_magic_drc(text)
-    assert "\n" not in str(info.value)
+    _magic_one_line_error(text)
 
 
 def test_magic_drc_cut_report_raises_one_line():
-    with pytest.raises(SlopePairError, match="cut off") as info:
-        parse_magic_drc((CASES / "magic_drc_cut.txt").read_text())
-    assert "\n" not in str(info.value)
+    assert "cut off" in _magic_one_line_error((CASES / "magic_drc_cut.txt").read_text())
 
 
 def test_magic_drc_end_count_must_agree():
     text = (CASES / "magic_drc_one_error.txt").read_text().replace("# end 1", "# end 0")
-    with pytest.raises(SlopePairError, match="end line says"):
-        parse_magic_drc(text)
+    assert "end line says" in _magic_one_line_error(text)
+
+
+CLEAN_MAGIC = (CASES / "magic_drc_clean.txt").read_text()
+
+
+@pytest.mark.parametrize("text, why", [
+    # a clean report that does not say drc ran on the cell in drc(full): the report format before it said so
+    (CLEAN_MAGIC.replace("# cell inv_cell style drc(full)\n", ""), "drc did not run on inv_cell"),
+    (CLEAN_MAGIC.replace("# cell inv_cell ", "# cell (UNNAMED) "), "drc did not run on inv_cell"),
+    (CLEAN_MAGIC.replace("style drc(full)", "style drc(fast)"), "drc did not run on inv_cell"),
+    (CLEAN_MAGIC.split("\n")[0] + "\n", "drc did not run on inv_cell"),
+    (CLEAN_MAGIC.replace("# end 0", "# end"), "end line says ''"),
+    (CLEAN_MAGIC.replace("# end 0", "# end zero"), "end line says 'zero'"),
+    (CLEAN_MAGIC.replace("# end 0", "# end 0\n# end 0"), "cut off"),
+    ((CASES / "magic_drc_one_error.txt").read_text().replace("\t2.300 2.100", " 2.300 2.100"),
+     "line 3 is not `rule<TAB>llx lly urx ury`"),
+    ((CASES / "magic_drc_one_error.txt").read_text().replace(" 2.140", ""), "line 3 is not"),
+], ids=["no_cell_line", "unnamed_cell", "other_style", "head_only", "end_without_count", "end_count_garbled",
+        "two_end_lines", "box_line_without_tab", "box_of_three_numbers"])
+def test_magic_drc_garbled_report_raises_one_line(text, why):
+    assert why in _magic_one_line_error(text)
+
+
+def test_magic_drc_report_of_another_cell_raises():
+    assert "drc did not run on comparator_pair" in _magic_one_line_error(CLEAN_MAGIC, cell="comparator_pair")
 
 
 # ------------------------------------------------------------------------------------------------ KLayout lyrdb
+def _lyrdb_one_line_error(path, cell="inv_cell", **kwargs) -> str:
+    with pytest.raises(SlopePairError) as info:
+        parse_lyrdb(path, cell, **kwargs)
+    assert "\n" not in str(info.value)
+    return str(info.value)
+
+
 def test_lyrdb_clean_counts_zero():
-    result = parse_lyrdb(CASES / "klayout_clean.lyrdb.xml")
+    result = parse_lyrdb(CASES / "klayout_clean.lyrdb.xml", "inv_cell")
     assert result.count == 0 and result.clean
 
 
 def test_lyrdb_one_error_is_not_clean():
-    result = parse_lyrdb(CASES / "klayout_one_error.lyrdb.xml")
+    result = parse_lyrdb(CASES / "klayout_one_error.lyrdb.xml", "inv_cell")
     assert result.count == 1 and not result.clean
     assert result.by_rule == {"m1.1": 1}
 
@@ -68,27 +106,75 @@ def test_lyrdb_one_error_is_not_clean():
 def test_lyrdb_empty_raises_one_line(tmp_path):
     empty = tmp_path / "empty.lyrdb"
     empty.write_text("")
-    with pytest.raises(SlopePairError) as info:
-        parse_lyrdb(empty)
-    assert "\n" not in str(info.value)
+    assert "malformed" in _lyrdb_one_line_error(empty)
 
 
 def test_lyrdb_cut_raises_one_line():
-    with pytest.raises(SlopePairError, match="malformed") as info:
-        parse_lyrdb(CASES / "klayout_cut.lyrdb.xml")
-    assert "\n" not in str(info.value)
+    assert "malformed" in _lyrdb_one_line_error(CASES / "klayout_cut.lyrdb.xml")
 
 
 def test_lyrdb_other_xml_raises(tmp_path):
     other = tmp_path / "other.lyrdb"
     other.write_text("<?xml version='1.0'?><something/>")
-    with pytest.raises(SlopePairError, match="not a KLayout report database"):
-        parse_lyrdb(other)
+    assert "not a KLayout report database" in _lyrdb_one_line_error(other)
 
 
 def test_lyrdb_missing_raises(tmp_path):
-    with pytest.raises(SlopePairError, match="no such file"):
-        parse_lyrdb(tmp_path / "absent.lyrdb")
+    assert "no such file" in _lyrdb_one_line_error(tmp_path / "absent.lyrdb")
+
+
+def test_lyrdb_without_items_or_categories_is_not_clean(tmp_path):
+    # well formed, the deck and the cell named, no rule category and no item: no check ran
+    bare = tmp_path / "bare.lyrdb"
+    bare.write_text("<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>SKY130 DRC runset"
+                    "</description>\n <generator>drc: script='/opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc'"
+                    "</generator>\n <top-cell>inv_cell</top-cell>\n <categories>\n </categories>\n <cells>\n"
+                    " </cells>\n <items>\n </items>\n</report-database>\n")
+    assert "the deck's feol checks did not run" in _lyrdb_one_line_error(bare)
+
+
+def test_lyrdb_of_a_run_without_feol_and_offgrid_is_not_clean():
+    # the deck run on the clean inverter with feol=0 offgrid=0 (a real report): clean for what it checked
+    stored = CASES / "klayout_feol_offgrid_off.lyrdb.xml"
+    assert "the deck's feol checks did not run" in _lyrdb_one_line_error(stored)
+    assert "the deck's offgrid checks did not run" in _lyrdb_one_line_error(stored, groups=("beol", "offgrid"))
+    assert parse_lyrdb(stored, "inv_cell", groups=("beol", "floating_met")).count == 0
+
+
+@pytest.mark.parametrize("group", sorted(KLAYOUT_GROUP_CATEGORIES))
+def test_lyrdb_clean_report_without_one_groups_category_is_not_clean(tmp_path, group):
+    text = (CASES / "klayout_clean.lyrdb.xml").read_text()
+    rule = KLAYOUT_GROUP_CATEGORIES[group][-1]
+    assert text.count(f"<name>{rule}</name>") == 1
+    path = tmp_path / "r.lyrdb"
+    path.write_text(text.replace(f"<name>{rule}</name>", f"<name>{rule}_</name>"))
+    assert f"the deck's {group} checks did not run (no category {rule})" in _lyrdb_one_line_error(path)
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("<top-cell>inv_cell</top-cell>", "<top-cell>buf</top-cell>", "top cell 'buf', not 'inv_cell'"),
+    ("<top-cell>inv_cell</top-cell>", "", "top cell '', not 'inv_cell'"),
+    ("sky130A_mr.drc", "other.drc", "not written by the sky130A_mr.drc deck"),
+    ("<category>'m1.1'</category>", "<category>'m1.1a'</category>", "category 'm1.1a', which the report does not"),
+    ("<category>'m1.1'</category>", "", "an item has no category"),
+], ids=["other_top_cell", "no_top_cell", "other_deck", "undeclared_category", "item_without_category"])
+def test_lyrdb_garbled_report_raises_one_line(tmp_path, old, new, why):
+    text = (CASES / "klayout_one_error.lyrdb.xml").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "r.lyrdb"
+    path.write_text(text.replace(old, new))
+    assert why in _lyrdb_one_line_error(path)
+
+
+def test_lyrdb_of_another_cell_raises():
+    assert "top cell 'inv_cell', not 'comparator_pair'" in _lyrdb_one_line_error(CASES / "klayout_clean.lyrdb.xml",
+                                                                                  cell="comparator_pair")
+
+
+def test_klayout_deck_is_asked_for_every_group_the_reader_requires():
+    # the deck's groups (FEOL, BEOL, off-grid, floating metal) are all switched on, so the reader requires them all
+    assert klayout_groups() == tuple(KLAYOUT_GROUP_CATEGORIES)
+    assert klayout_groups({"feol": 0, "beol": 1, "offgrid": 0, "floating_met": 1}) == ("beol", "floating_met")
 
 
 # ------------------------------------------------------------------------------------------------ netgen

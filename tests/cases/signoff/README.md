@@ -6,16 +6,17 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 
 | file | made from | expected |
 |---|---|---|
-| magic_drc_clean.txt | `magic_drc` on the clean inverter | 0 |
+| magic_drc_clean.txt | `magic_drc` on the clean inverter (its second line: the cell and DRC style Magic checked) | 0 |
 | magic_drc_one_error.txt | fault `one_width` (a met1 spur 0.10 um wide; rule 0.14) | exactly 1 (met1.1) |
-| magic_drc_cut.txt | first two lines of the one-error report | parse error (no end line) |
+| magic_drc_cut.txt | first three lines of the one-error report | parse error (no end line) |
 | klayout_clean.lyrdb.xml | `klayout_drc` (sky130A_mr.drc, feol beol offgrid floating_met) on the clean inverter | 0 |
 | klayout_one_error.lyrdb.xml | same deck, fault `one_width` | exactly 1 (m1.1) |
+| klayout_feol_offgrid_off.lyrdb.xml | the same deck on the clean inverter with `feol=0 offgrid=0` (beol, floating_met on) | parse error: no FEOL or off-grid category, the checks did not run; 0 when only beol and floating_met are required |
 | klayout_cut.lyrdb.xml | first 20000 bytes of the one-error report | parse error (malformed XML) |
 | netgen/clean | LVS of the clean inverter; `layout.spice` is its Magic extraction (`extract_lvs_netlist`), `schematic.spice` xschem's LVS netlist of inv_cell.sch (its `sch_path` comment made relative), the netlists netgen compared | match |
 | netgen/property_error | fault `missize_input` (nFET W 1.5 vs 1) | fail: property error, final line still "Circuits match uniquely." |
 | netgen/short | fault `short` (A shorted to Y) | fail; comp.json badnets name A and Y |
-| netgen/subcell_pin_mismatch | netgen on two netlists of cell `buf` (two inverters): the extracted clean inverter, and its xschem netlist with an extra unconnected pin EN on the inverter (netlists not kept: no extracted netlist is committed) | fail: subcell pin unmatched, final line still "Circuits match uniquely." |
+| netgen/subcell_pin_mismatch | netgen on two netlists of cell `buf` (two inverters): the extracted clean inverter, and its xschem netlist with an extra unconnected pin EN on the inverter (netlists not kept) | fail: subcell pin unmatched, final line still "Circuits match uniquely." |
 | netgen/open | LVS of the inverter with fault `open` (the met1 gate strip cut above the nFET gate contact: the pFET gate floats, label A sits on no metal) | fail: "Top level cell failed pin matching."; comp.json badnets name A |
 | netgen/device_mismatch | netgen on the two netlists stored beside it (`layout.spice`: an extra pFET in parallel, which netgen merges; `schematic.spice`: a MIM capacitor more), `netgen -batch lvs "layout.spice inv_cell" "schematic.spice inv_cell" SETUP comp.out -json` | fail: "Final result: Netlists do not match."; device counts 2 vs 3 in comp.out and comp.json alike |
 | netgen/long_cell_name | netgen/clean's two netlists with the cell renamed `a_rather_long_cell_name_for_the_column_check` (sed), compared as that cell | match; comp.out cuts the name at 42 characters in its column headers |
