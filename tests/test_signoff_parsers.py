@@ -12,6 +12,7 @@ from slope_pair.runs import run_dir
 from slope_pair.signoff.drc import KLAYOUT_GROUP_CATEGORIES, klayout_groups, parse_lyrdb, parse_magic_drc
 from slope_pair.signoff import lvs
 from slope_pair.signoff.layout import LayoutBuild, run_layout_script
+from slope_pair.signoff.pex import fix_extresist_caps, read_parasitic_netlist
 from slope_pair.signoff.lvs import check_lvs, parse_netgen, port_order_reasons, subckt_ports
 from slope_pair.xschem import netlist
 
@@ -440,6 +441,93 @@ def test_check_lvs_fails_a_schematic_netlist_with_two_ports_swapped(monkeypatch,
     assert not result.match
     assert result.reasons == [f"schematic subckt ports ['VDD', 'VSS', 'Y', 'A'] are not the block's {INV_PORTS}"], \
         result.summary()
+
+
+# ------------------------------------------------------------------------------------------------ parasitic netlists
+PEX = CASES / "pex"
+
+
+@pytest.mark.parametrize("mode, counts", [("c", {"devices": 2, "capacitors": 6, "resistors": 0}),
+                                          ("rc", {"devices": 2, "capacitors": 23, "resistors": 48})])
+def test_stored_parasitic_netlists_read(mode, counts):
+    assert read_parasitic_netlist(PEX / f"inv_cell.pex_{mode}.spice", "inv_cell", INV_PORTS, mode) == counts
+
+
+def _pex_one_line_error(path, mode="c", cell="inv_cell", ports=INV_PORTS) -> str:
+    with pytest.raises(SlopePairError) as info:
+        read_parasitic_netlist(path, cell, ports, mode)
+    assert "\n" not in str(info.value)
+    return str(info.value)
+
+
+def _pex_variant(tmp_path, edit, mode="c"):
+    path = tmp_path / f"inv_cell.pex_{mode}.spice"
+    path.write_text(edit((PEX / path.name).read_text()))
+    return path
+
+
+PEX_C_LINE = "C0 VDD Y 0.60778f"
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: "", "is empty"),
+    (lambda t: "\n \n", "is empty"),
+    (lambda t: t.replace(".subckt inv_cell", ".subckt buf"), "holds no `.subckt inv_cell`"),
+    (lambda t: t.replace(".subckt inv_cell VDD VSS A Y", ".subckt inv_cell VDD VSS Y A"), "has ports"),
+    (lambda t: t + t, "holds 2 `.subckt inv_cell` lines"),
+    (lambda t: t.replace(".ends", ""), "is cut"),
+    (lambda t: t[:t.index("C3 ")], "is cut"),
+    (lambda t: t.replace(PEX_C_LINE, "C0 VDD Y 0.6O778f"), "not `C<n> node node value`"),
+    (lambda t: t.replace(PEX_C_LINE, "C0 VDD 0.60778f"), "not `C<n> node node value`"),
+    (lambda t: t.replace(PEX_C_LINE, "C0 VDD Y nan"), "not `C<n> node node value`"),
+    (lambda t: t.replace(PEX_C_LINE, "V0 VDD Y 1.8"), "an element ext2spice does not write"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("C")), "holds no capacitors"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("X")), "holds no devices"),
+], ids=["empty", "blank", "other_cell", "ports_swapped", "two_subckts", "no_ends", "cut_mid_body", "value_garbled",
+        "node_missing", "nan_value", "unknown_element", "no_capacitors", "no_devices"])
+def test_cut_or_garbled_parasitic_netlist_raises_one_line(tmp_path, edit, why):
+    assert why in _pex_one_line_error(_pex_variant(tmp_path, edit))
+
+
+def test_parasitic_netlist_missing_raises_one_line(tmp_path):
+    assert "magic wrote no parasitic netlist" in _pex_one_line_error(tmp_path / "inv_cell.pex_c.spice")
+
+
+def test_c_netlist_read_as_rc_raises_and_lvs_netlist_read_as_c_raises():
+    assert "holds no resistors (not a rc extraction" in _pex_one_line_error(PEX / "inv_cell.pex_c.spice", mode="rc")
+    # the LVS extraction has subcircuits for the devices and no capacitance: not a parasitic netlist
+    assert "holds no capacitors" in _pex_one_line_error(STORED_LAYOUT)
+
+
+def _extresist_files(folder, node_cap="2036", rnode_cap="500"):
+    ext, res_ext = folder / "x_flat.ext", folder / "x_flat.res.ext"
+    # Magic's records: node <name> <R> <C (aF)> <x> <y> <type> ...; rnode <name> <R> <C (aF)> <x> <y> <type>
+    ext.write_text(f'node "Y" 0 {node_cap} 400 95 m1 0 0\nequiv "Y" "out"\n')
+    res_ext.write_text(f'rnode "Y.n0" 0 {rnode_cap} 158 0 0\nrnode "out.t1" 0 1500 158 0 0\n')
+    return ext, res_ext
+
+
+def test_fix_extresist_caps_moves_the_substrate_capacitance_onto_the_resistor_nodes(tmp_path):
+    ext, res_ext = _extresist_files(tmp_path)
+    assert fix_extresist_caps(ext, res_ext) == {"Y": (2036.0, 2000.0)}
+    assert [l.split()[3] for l in res_ext.read_text().splitlines()] == ["509", "1527"]
+    assert ext.read_text().splitlines()[0].split()[3] == "0"
+
+
+@pytest.mark.parametrize("node_cap, rnode_cap, bad", [("2O36", "500", "2O36"), ("2036", "nan", "nan"),
+                                                      ("2036", "-", "-")], ids=["ext", "res_ext_nan", "res_ext_dash"])
+def test_fix_extresist_caps_on_garbled_files_raises_one_line(tmp_path, node_cap, rnode_cap, bad):
+    ext, res_ext = _extresist_files(tmp_path, node_cap, rnode_cap)
+    before = (ext.read_text(), res_ext.read_text())
+    with pytest.raises(SlopePairError, match=f"capacitance '{bad}' is not a number") as info:
+        fix_extresist_caps(ext, res_ext)
+    assert "\n" not in str(info.value)
+    assert (ext.read_text(), res_ext.read_text()) == before  # nothing written half
+
+
+def test_fix_extresist_caps_without_its_files_raises_one_line(tmp_path):
+    with pytest.raises(SlopePairError, match="wrote no x_flat.res.ext"):
+        fix_extresist_caps(_extresist_files(tmp_path)[0], tmp_path / "x_flat.res.ext.absent")
 
 
 # ------------------------------------------------------------------------------------------------ block.yaml faults

@@ -15,6 +15,7 @@ substrate capacitance (keeping extresist's distribution along the net) and moves
 lumped node in the .ext (fix_extresist_caps), then writes the netlist in a second run. Each net then carries the
 C extraction's substrate and coupling capacitance, the substrate part spread over its resistor nodes.
 """
+import math
 import os
 import re
 from pathlib import Path
@@ -91,16 +92,76 @@ ext2spice -o {tcl_quote(partial)} {flat}
         if renamed != 1:
             raise SlopePairError(f"rc netlist of {cell} holds no `.subckt {flat}` (log: {run.log})")
         write_atomic(partial, text)
-    got = subckt_ports(partial, cell)
-    if got != list(ports):
-        partial.replace(out_dir / f"{cell}.pex_{mode}.failed.spice")
-        raise SlopePairError(f"parasitic netlist of {cell} has ports {got}, not the block's {list(ports)}")
+    try:
+        read_parasitic_netlist(partial, cell, ports, mode)
+    except SlopePairError:
+        partial.replace(out_dir / f"{cell}.pex_{mode}.failed.spice")  # kept to be looked at, never read as the netlist
+        raise
     os.replace(partial, final)
     return final
 
 
+# A SPICE number as ext2spice writes it (0.60778f, 113.797, 1e-15), with an optional scale suffix.
+_SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+
+def read_parasitic_netlist(path: Path, cell: str, ports, mode: str) -> dict:
+    """Check an extracted netlist is what extract_parasitics asked Magic for, and count its elements: one
+    `.subckt <cell>` with the block's ports in order, closed by `.ends`, holding devices and parasitic capacitors (and
+    resistors in mode rc), every C and R line with two nodes and a number. Returns {"devices", "capacitors",
+    "resistors"}. A missing, empty, cut or garbled netlist, or one of another cell, is a one-line error."""
+    path = Path(path)
+    name = path.name
+    if not path.is_file():
+        raise SlopePairError(f"magic wrote no parasitic netlist {name} for {cell} ({mode})")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SlopePairError(f"parasitic netlist {name} is empty")
+    got = subckt_ports(path, cell)
+    if got != list(ports):
+        raise SlopePairError(f"parasitic netlist of {cell} has ports {got}, not the block's {list(ports)}")
+    lines = text.splitlines()
+    heads = [k for k, l in enumerate(lines) if l.split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise SlopePairError(f"parasitic netlist {name} holds {len(heads)} `.subckt {cell}` lines, not one")
+    ends = [k for k in range(heads[0] + 1, len(lines)) if lines[k].split()[:1] == [".ends"]]
+    if not ends:
+        raise SlopePairError(f"parasitic netlist {name} is cut: `.subckt {cell}` has no `.ends`")
+    counts = {"devices": 0, "capacitors": 0, "resistors": 0}
+    for k in range(heads[0] + 1, ends[0]):
+        words = lines[k].split("$")[0].split()  # ext2spice comments a floating node's capacitor after `$`
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            counts["devices"] += 1
+        elif kind in "CR":
+            if len(words) != 4 or not _SPICE_NUMBER.fullmatch(words[3]):
+                raise SlopePairError(f"{name}:{k + 1}: not `{kind}<n> node node value`: {lines[k][:80]!r}")
+            counts["capacitors" if kind == "C" else "resistors"] += 1
+        else:
+            raise SlopePairError(f"{name}:{k + 1}: an element ext2spice does not write: {lines[k][:80]!r}")
+    wanted = ["devices", "capacitors"] + (["resistors"] if mode == "rc" else [])
+    missing = [w for w in wanted if not counts[w]]
+    if missing:
+        raise SlopePairError(f"parasitic netlist {name} holds no {' and no '.join(missing)} (not a {mode} extraction "
+                             f"of {cell})")
+    return counts
+
+
 def _unquote(word: str) -> str:
     return word[1:-1] if len(word) >= 2 and word[0] == word[-1] == '"' else word
+
+
+def _number(word: str, path: Path, k: int) -> float:
+    """A capacitance field of a Magic .ext or .res.ext line (aF), or a one-line error naming the line."""
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SlopePairError(f"{Path(path).name}:{k + 1}: capacitance {word!r} is not a number")
+    return value
 
 
 def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
@@ -109,6 +170,9 @@ def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
     node record in ext (ext2spice would put it on the lumped node again). Nets are matched through ext's `equiv`
     records (a resistor node of an alias belongs to the alias's net). Returns {net: (substrate aF, resistor-node aF
     before)} of the nets changed. Capacitances in both files are in aF."""
+    for needed in (ext, res_ext):
+        if not Path(needed).is_file():
+            raise SlopePairError(f"extresist run wrote no {Path(needed).name}")
     ext_lines = ext.read_text().splitlines()
     canon, ground, node_at = {}, {}, {}
 
@@ -122,7 +186,7 @@ def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
         if not words:
             continue
         if words[0] == "node" and len(words) > 3:
-            ground[_unquote(words[1])] = float(words[3])
+            ground[_unquote(words[1])] = _number(words[3], ext, k)
             node_at[_unquote(words[1])] = k
         elif words[0] == "equiv" and len(words) >= 3:
             a, b = find(_unquote(words[1])), find(_unquote(words[2]))
@@ -136,7 +200,7 @@ def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
             base = re.sub(r"\.[tn]\d+$", "", _unquote(words[1]))
             net = find(base)
             rnode_net[k] = net
-            total[net] = total.get(net, 0.0) + float(words[3])
+            total[net] = total.get(net, 0.0) + _number(words[3], res_ext, k)
     changed = {}
     for k, net in rnode_net.items():
         if net not in ground or total[net] <= 0.0:

@@ -21,6 +21,7 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | netgen/device_mismatch | netgen on the two netlists stored beside it (`layout.spice`: an extra pFET in parallel, which netgen merges; `schematic.spice`: a MIM capacitor more), `netgen -batch lvs "layout.spice inv_cell" "schematic.spice inv_cell" SETUP comp.out -json` | fail: "Final result: Netlists do not match."; device counts 2 vs 3 in comp.out and comp.json alike |
 | netgen/long_cell_name | netgen/clean's two netlists with the cell renamed `a_rather_long_cell_name_for_the_column_check` (sed), compared as that cell | match; comp.out cuts the name at 42 characters in its column headers |
 | netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
+| pex/inv_cell.pex_c.spice, pex/inv_cell.pex_rc.spice | `extract_parasitics` of the clean inverter, modes c and rc | 2 devices; 6 capacitors (c); 23 capacitors and 48 resistors (rc) |
 
 netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
 then `run_netgen` (comp.out and comp.json as written).
