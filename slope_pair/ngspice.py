@@ -68,16 +68,21 @@ def run(deck: str, run_dir: Path, name: str = "bench", spiceinit: str = SPICEINI
     return proc.stdout
 
 
-def read_table(path: Path, columns: list) -> list:
+def read_table(path: Path, columns: list, rows: int = None) -> list:
     """Read a whitespace table written by the bench (one row a line, `columns` numbers each) as dicts.
 
-    An absent, empty or malformed file, or a NaN, is a one-line error: a bench that wrote nothing never passes.
-    """
+    ngspice's `echo ... >> file` and `wrdata` end every row with a newline, so a file whose last row has none was cut
+    mid-row. An absent, empty, cut or malformed file, a row of another width (an `echo` of a measure that failed
+    leaves its value out), a word that is not a number, a NaN or an infinity, or (given `rows`) another number of
+    rows, is a one-line error: a bench that wrote nothing, or not all it should, never passes."""
     path = Path(path)
     if not path.is_file():
         raise SlopePairError(f"bench wrote no result file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    text = path.read_text(errors="replace")
+    if text.strip() and not text.endswith("\n"):
+        raise SlopePairError(f"{path}: cut off mid-row (its last line {text.splitlines()[-1][:60]!r} has no end)")
+    table = []
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith(("#", "*")):
             continue
@@ -89,7 +94,9 @@ def read_table(path: Path, columns: list) -> list:
             raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if any(not math.isfinite(v) for v in values):
             raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
-        rows.append(dict(zip(columns, values)))
-    if not rows:
+        table.append(dict(zip(columns, values)))
+    if not table:
         raise SlopePairError(f"bench result file {path} is empty")
-    return rows
+    if rows is not None and len(table) != rows:
+        raise SlopePairError(f"{path}: {len(table)} rows, the bench writes {rows} (cut short, or written twice)")
+    return table

@@ -33,6 +33,17 @@ class BenchRun:
         """CACE{simpath}/CACE{filename}_CACE{N}<suffix>.data; suffix '' is the file CACE reads."""
         return self.run_dir / f"{self.name}_{self.N}{suffix}.data"
 
+    def table(self, columns: list, suffix: str = "", rows: int = None) -> list:
+        """The rows of result_file(suffix), read by ngspice.read_table (one-line errors; `rows`: how many it holds)."""
+        return ngspice.read_table(self.result_file(suffix), columns, rows)
+
+
+def stale_results(run_dir: Path, name: str, N: int) -> list:
+    """Result files of the bench `name` at index N already in run_dir (<name>_<N>.data and <name>_<N>_<suffix>.data):
+    left from an earlier run, they would be read as this run's."""
+    pattern = re.compile(rf"{re.escape(name)}_{N}(_\w+)?\.data")
+    return sorted(p for p in Path(run_dir).glob(f"{name}_{N}*.data") if pattern.fullmatch(p.name))
+
 
 def primitive_symbol(symbol: Path, dest_dir: Path) -> Path:
     """Copy the DUT symbol into dest_dir as a primitive (CACE's conversion), so netlisting stops at its pins."""
@@ -79,6 +90,9 @@ def run_bench(template: Path, run_dir: Path, values: dict, dut_netlist: Path, du
         "simpath": run_dir, "filename": name, "N": N, "jobs": 1,
     }
     deck = use_kit_library(ngspice.substitute(text, {**values, **reserved}), kit)
+    # A result the bench fails to write must be missing, not an earlier run's file of the same name.
+    for old in stale_results(run_dir, name, N):
+        old.unlink()
     log = ngspice.run(deck, run_dir, name=f"{name}_filled", spiceinit=spiceinit, benign=benign)
     return BenchRun(run_dir, name, N, run_dir / f"{name}_filled.spice", log)
 

@@ -1,7 +1,7 @@
-# Stored sign-off outputs (for tests/test_signoff_parsers.py)
+# Stored sign-off outputs (for tests/test_signoff_parsers.py, test_bench_outputs.py, test_cace_summary.py)
 
-Real tool outputs captured on this machine (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, sky130A) from a small
-test cell: an inverter of two kit gencells (`inv_cell.tcl`, same SP_OUT/SP_FAULT contract as the block layout
+Real tool outputs captured on this machine (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice-45, CACE 2.13.0,
+sky130A); the layout ones from a small test cell: an inverter of two kit gencells (`inv_cell.tcl`, same SP_OUT/SP_FAULT contract as the block layout
 scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope_pair.signoff on that script.
 
 | file | made from | expected |
@@ -22,6 +22,9 @@ scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope
 | netgen/long_cell_name | netgen/clean's two netlists with the cell renamed `a_rather_long_cell_name_for_the_column_check` (sed), compared as that cell | match; comp.out cuts the name at 42 characters in its column headers |
 | netgen/two_final_results | one netgen session comparing cell `inv_cell`, then cell `buf`, both logged into one comp.out (see below) | fail: two `Final result` lines, the first "Circuits match uniquely." (inv_cell), the last "Top level cell failed pin matching." (buf) |
 | pex/inv_cell.pex_c.spice, pex/inv_cell.pex_rc.spice | `extract_parasitics` of the clean inverter, modes c and rc | 2 devices; 6 capacitors (c); 23 capacitors and 48 resistors (rc) |
+| ngspice/comparator_static_tb_0.data, ngspice/comparator_decision_tb_0.data | ngspice's result files of the comparator's static-current and decision benches, run by CACE 2.13 (ngspice-45) for the datasheet's tt parameters (`test_cace_passes_on_the_schematic`) | read_table: 2 rows of 4 numbers; 1 row of 6 |
+| cace/comparator_pair_summary.md | CACE's summary.md of that run (`-p *_tt`: the tt parameters run, the rest skipped) | every tt row Pass, every other row Skip |
+| cace/comparator_pair_datasheet.yaml | the datasheet that run read (blocks/comparator/cace/comparator_pair.yaml as committed with it), cut to what the summary reader compares: its name and each parameter's display, tool and spec | |
 
 netgen/open: `extract_lvs_netlist` of `inv_cell.tcl` built with SP_FAULT=open, `xschem.netlist(inv_cell.sch, lvs=True)`,
 then `run_netgen` (comp.out and comp.json as written).
