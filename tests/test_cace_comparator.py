@@ -56,7 +56,9 @@ def test_every_cace_limit_equals_the_spec_rows_limit_and_corner():
         for variable, entry in param["spec"].items():
             row = SPEC.rows[D.FAMILIES[family]["rows"][variable]]
             assert entry.get("minimum", {}).get("value") == row.min, f"{name} {variable} minimum"
-            assert entry.get("maximum", {}).get("value") == row.max, f"{name} {variable} maximum"
+            # a `below` row's strict limit reaches CACE, whose maximum is inclusive, as the largest float under it
+            cace_max = None if row.max is None else D.cace_maximum(row)
+            assert entry.get("maximum", {}).get("value") == cace_max, f"{name} {variable} maximum"
             assert not ({"minimum", "maximum", "typical"} & set(entry)) - {"minimum", "maximum"}
             for side in ("minimum", "maximum"):  # binding rows gate CACE, stretch rows only show their limit
                 if side in entry:
@@ -145,6 +147,12 @@ def test_cace_passes_on_the_schematic():
     print(summary[-1].read_text() if summary else proc.stdout[-4000:])
     assert proc.returncode != 1, f"CACE tool error (log: {log})"
     assert proc.returncode == 0, f"CACE: a spec failed (exit {proc.returncode}; log: {log})"
+    # and its summary: every row of the tt parameters passed, the others skipped (CACE's exit code alone does not
+    # say a result was evaluated)
+    assert summary, f"CACE wrote no summary.md (log: {log})"
+    sheet = yaml.safe_load(D.DATASHEET.read_text())
+    ran = [name for name in sheet["parameters"] if name.endswith("_tt")]
+    assert D.summary_failures(D.read_cace_summary(summary[-1], sheet), ran) == []
     assert (BUILD / "cace" / "comparator" / "netlist" / "schematic" / "comparator_pair.spice").is_file()
 
 

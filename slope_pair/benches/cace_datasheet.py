@@ -9,11 +9,17 @@ CACE runs the quick forms: static current, decisions, and a short offset Monte C
 ramps, seeded like our first offset job of the corner, so its draws are the first of ours); the Monte Carlo figures
 of record (the spec's samples.ci or samples.full draws a corner) come from slope_pair.benches.comparator.
 
+A `below` row's strict limit reaches CACE, whose maximum is inclusive, as the largest float under it (cace_maximum).
+CACE's summary of a run is read by read_cace_summary (every row of the datasheet, or one clear error line).
+
     python -m slope_pair.benches.cace_datasheet --write   # regenerate blocks/comparator/cace/comparator_pair.yaml
     python -m slope_pair.benches.cace_datasheet --check   # exit 1 when the file is not what the spec gives
 """
 import argparse
+import math
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
@@ -91,12 +97,20 @@ def bench_values(family: str, corner, spec: Spec) -> dict:
     return values
 
 
+def cace_maximum(row) -> float:
+    """The `maximum` CACE is given for a row with an upper limit. CACE 2.13 fails a maximum only when the figure is
+    greater than it (cace/parameter/parameter.py, evaluate_result: `result > value`), so its maximum is inclusive. A
+    `below` row is strict (a figure equal to the limit fails, spec/spec.yaml), so CACE gets the largest float under
+    the limit: a figure equal to the limit is then greater than CACE's maximum and fails, as Row.passes says."""
+    return math.nextafter(row.max, -math.inf) if row.sense == "below" else row.max
+
+
 def limit_entry(row) -> dict:
-    """The row's limits; a stretch row gates nothing (spec.yaml), so CACE shows its limit with `fail: false`.
-    CACE's minimum and maximum are inclusive: a `below` row's strict limit is held by Spec.check in our own benches
-    (a figure exactly at the limit is a measure-zero event for CACE's simulated figures)."""
+    """The row's limits as CACE reads them (minimum inclusive, maximum as cace_maximum gives it); a stretch row gates
+    nothing (spec.yaml), so CACE shows its limit with `fail: false`."""
     entry = {}
-    for side, value in (("minimum", row.min), ("maximum", row.max)):
+    maximum = cace_maximum(row) if row.max is not None else None
+    for side, value in (("minimum", row.min), ("maximum", maximum)):
         if value is not None:
             entry[side] = {"value": value} if row.binding else {"value": value, "fail": False}
     return entry
@@ -192,6 +206,117 @@ def generated_text(command: str, settings: str, yaml_name: str, doc: dict) -> st
 def text(spec: Spec = None) -> str:
     return generated_text("python -m slope_pair.benches.cace_datasheet --write", "slope_pair/benches/comparator.py",
                           DATASHEET.name, datasheet(spec))
+
+
+# --------------------------------------------------------------------------------------- CACE's summary.md
+# The summary CACE 2.13 writes into its run folder (RUN_<tag>/summary.md; cace/common/cace_write.py, markdown_summary):
+# a title naming the datasheet, the netlist source, and a table of one row for each named result of each parameter,
+# in the datasheet's order, a parameter CACE did not run included (status Skip).
+SUMMARY_COLUMNS = ("Parameter", "Tool", "Result", "Min Limit", "Min Value", "Typ Target", "Typ Value", "Max Limit",
+                   "Max Value", "Status")
+# CACE's statuses as the summary prints them (cace/parameter/parameter.py, ResultType.__str__).
+SUMMARY_STATUSES = {"Pass ✅": "pass", "Fail ❌": "fail", "Skip 🟧": "skip", "Error ❗": "error",
+                    "Unknown ❓": "unknown", "Cancel 🟧": "cancel"}
+_EMPTY_CELL = "\u200b"  # CACE writes an empty cell as one zero-width space
+_SIDES = (("minimum", 3, 4), ("typical", 5, 6), ("maximum", 7, 8))  # limit and value cells of each side
+
+
+@dataclass(frozen=True)
+class SummaryRow:
+    parameter: str
+    result: str  # the named result (a bench column)
+    status: str  # a value of SUMMARY_STATUSES
+    values: dict  # {side: figure} of every side the spec limits, when CACE evaluated the row (pass or fail)
+
+
+def read_cace_summary(path: Path, sheet: dict) -> list:
+    """The rows of CACE's summary.md of the datasheet `sheet` (as loaded from its YAML), checked against it: every
+    parameter's every named result in the sheet's order, each row's limits the sheet's, each status one CACE prints,
+    each evaluated row's figures numbers. A missing summary, another datasheet's, a parameter or result absent, an
+    unparsed line or cell is a one-line error, never a pass."""
+    path = Path(path)
+    if not path.is_file():
+        raise SlopePairError(f"CACE wrote no summary {path}")
+    lines = [(n, l.strip()) for n, l in enumerate(path.read_text(errors="replace").splitlines(), 1) if l.strip()]
+    title = f"# CACE Summary for {sheet.get('name')}"
+    if len(lines) < 4 or lines[0][1] != title or not lines[1][1].startswith("**netlist source**:"):
+        raise SlopePairError(f"{path.name}: not CACE's summary of {sheet.get('name')} (no `{title}` and netlist "
+                             f"source at its head)")
+    header = _cells(lines[2], path.name)
+    if tuple(header) != SUMMARY_COLUMNS or not all(re.fullmatch(r":?-+:?", c) for c in _cells(lines[3], path.name)):
+        raise SlopePairError(f"{path.name}:{lines[2][0]}: not CACE's summary table header")
+    expected = [(name, var, entry, param) for name, param in sheet["parameters"].items()
+                for var, entry in param["spec"].items()]
+    body = lines[4:]
+    rows = [_summary_row(line, want, path.name) for line, want in zip(body, expected)]
+    if len(body) < len(expected):
+        name, var = expected[len(body)][:2]
+        raise SlopePairError(f"{path.name}: no row for parameter {name} result {var} (cut, or not this datasheet's "
+                             f"summary)")
+    if len(body) > len(expected):
+        _cells(body[len(expected)], path.name)
+        raise SlopePairError(f"{path.name}:{body[len(expected)][0]}: a row the datasheet does not have")
+    return rows
+
+
+def _cells(line: tuple, name: str) -> list:
+    number, text = line
+    if not (text.startswith("|") and text.endswith("|")):
+        raise SlopePairError(f"{name}:{number}: not a table row: {text[:80]!r}")
+    cells = [c.strip().replace(_EMPTY_CELL, "") for c in text[1:-1].split("|")]
+    if len(cells) != len(SUMMARY_COLUMNS):
+        raise SlopePairError(f"{name}:{number}: {len(cells)} cells, not {len(SUMMARY_COLUMNS)}: {text[:80]!r}")
+    return cells
+
+
+def _summary_row(line: tuple, want: tuple, name: str) -> SummaryRow:
+    number = line[0]
+    cells = _cells(line, name)
+    parameter, result, entry, param = want
+    tool = param["tool"] if isinstance(param["tool"], str) else next(iter(param["tool"]))
+    if cells[:3] != [entry.get("display", param.get("display")), tool, result]:
+        raise SlopePairError(f"{name}:{number}: row {cells[:3]}, not parameter {parameter} result {result}")
+    status = SUMMARY_STATUSES.get(cells[9])
+    if status is None:
+        raise SlopePairError(f"{name}:{number}: unknown status {cells[9]!r} for {parameter} {result}")
+    values = {}
+    for side, limit_cell, value_cell in _SIDES:
+        limit = entry.get(side, {}).get("value") if isinstance(entry.get(side), dict) else None
+        if limit is None:
+            if cells[limit_cell]:
+                raise SlopePairError(f"{name}:{number}: a {side} limit {cells[limit_cell]!r} the datasheet does not "
+                                     f"give {parameter} {result}")
+            continue
+        if _number(cells[limit_cell]) != limit:
+            raise SlopePairError(f"{name}:{number}: {side} limit {cells[limit_cell]!r} of {parameter} {result} is "
+                                 f"not the datasheet's {limit!r}")
+        if status in ("pass", "fail"):
+            value = _number(cells[value_cell])
+            if value is None:
+                raise SlopePairError(f"{name}:{number}: {side} figure {cells[value_cell]!r} of {parameter} {result} "
+                                     f"is not a number")
+            values[side] = value
+        elif status == "skip" and cells[value_cell]:
+            raise SlopePairError(f"{name}:{number}: {parameter} {result} skipped but has a figure "
+                                 f"{cells[value_cell]!r}")
+    return SummaryRow(parameter, result, status, values)
+
+
+def _number(cell: str):
+    try:
+        value = float(cell)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def summary_failures(rows: list, ran) -> list:
+    """What a summary says against a run of the parameters `ran`: each row of a parameter run that did not pass, and
+    each row of a parameter not run that CACE did not skip. Empty: every parameter asked for ran and passed."""
+    ran = set(ran)
+    return ([f"{r.parameter} {r.result}: {r.status}" for r in rows if r.parameter in ran and r.status != "pass"]
+            + [f"{r.parameter} {r.result}: {r.status}, not run" for r in rows
+               if r.parameter not in ran and r.status != "skip"])
 
 
 def main(argv=None) -> int:
