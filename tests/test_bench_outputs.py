@@ -51,8 +51,8 @@ ROW = "1 9.91265E-12 2.34701E-11 9.9064E-12"
     (lambda t: t.replace(ROW, "1 -nan 2.34701E-11 9.9064E-12"), "NaN or infinite"),
     (lambda t: t.replace(ROW, "1 9.91265E-12 inf 9.9064E-12"), "NaN or infinite"),
     (lambda t: t.replace(ROW, "1 9.91265E-12 2.34701E-11 9.9064E-12 1"), "5 fields, expected 4"),
-], ids=["empty", "blank", "last_newline_lost", "cut_mid_row", "cut_in_last_number", "failed_measure_left_out", "garbled_number",
-        "unfilled_measure", "nan", "minus_nan", "inf", "extra_field"])
+], ids=["empty", "blank", "last_newline_lost", "cut_mid_row", "cut_in_last_number", "failed_measure_left_out",
+        "garbled_number", "unfilled_measure", "nan", "minus_nan", "inf", "extra_field"])
 def test_cut_garbled_or_nan_tables_raise_one_line(tmp_path, edit, why):
     path = tmp_path / STATIC.name
     path.write_text(edit(STATIC.read_text()))

@@ -76,7 +76,8 @@ def test_an_inclusive_maximum_would_pass_a_figure_equal_to_the_limit():
     for entry in sheet["parameters"]["offset_mc_tt"]["spec"].values():
         if "maximum" in entry and entry["maximum"]["value"] < 3e-3:
             entry["maximum"]["value"] = 3e-3
-    assert _cace_verdict(sheet, "offset_mc_tt", {"sigma_n": 3e-3, "sigma_p": 0.0, "sigma_diff": 0.0})["sigma_n"] == "pass"
+    verdict = _cace_verdict(sheet, "offset_mc_tt", {"sigma_n": 3e-3, "sigma_p": 0.0, "sigma_diff": 0.0})
+    assert verdict["sigma_n"] == "pass"
 
 
 # ------------------------------------------------------------------------------------------------ the summary
@@ -144,15 +145,16 @@ def _without(index):
     (lambda t: t.replace(SIGMA_P_TT, "| 0.0029999999999999996 | 0.00257554 |   Passed    |"), "unknown status"),
     # a summary of the datasheet before `below` reached CACE strictly: another limit
     (lambda t: t.replace("0.0029999999999999996", "0.003"), "maximum limit '0.003' of offset_mc_tt sigma_n"),
-    (lambda t: t.replace("|        1e-08 | 9.9064e-12 |", "|        1e-08 | 9.9064e-12 |", 1).replace(
+    (lambda t: t.replace(
         "|               \u200b |          \u200b |            \u200b |          \u200b |        1e-08 | 9.91265e-12",
         "|          1e-09 |          \u200b |            \u200b |          \u200b |        1e-08 | 9.91265e-12", 1),
      "a minimum limit '1e-09' the datasheet does not give static_current_tt i_static"),
     (lambda t: "".join(l.replace("|          \u200b |   Skip", "|     1e-12 |   Skip", 1) for l in _lines()),
      "skipped but has a figure '1e-12'"),
 ], ids=["empty", "other_datasheet", "no_netlist_source", "header_garbled", "cut_last_rows", "cut_after_first_row",
-        "row_left_out", "row_added", "line_added", "line_garbled", "traceback_line", "cell_lost", "figure_garbled", "figure_nan",
-        "figure_empty", "status_garbled", "inclusive_limit", "limit_not_in_datasheet", "skipped_with_figure"])
+        "row_left_out", "row_added", "line_added", "line_garbled", "traceback_line", "cell_lost", "figure_garbled",
+        "figure_nan", "figure_empty", "status_garbled", "inclusive_limit", "limit_not_in_datasheet",
+        "skipped_with_figure"])
 def test_cut_or_garbled_summary_raises_one_line(tmp_path, edit, why):
     text = edit(SUMMARY.read_text())
     assert text != SUMMARY.read_text()  # the edit took

@@ -124,7 +124,8 @@ class _Summary:
 
 def _comp_out_lines(comp_out: Path) -> list:
     if not comp_out.is_file():
-        raise SlopePairError(f"netgen wrote no {comp_out.name} ({comp_out}): a wrong cell name or an unreadable netlist")
+        raise SlopePairError(f"netgen wrote no {comp_out.name} ({comp_out}): a wrong cell name or an unreadable "
+                             f"netlist")
     lines = [l.strip() for l in comp_out.read_text(errors="replace").splitlines()]
     if not any(lines):
         raise SlopePairError(f"{comp_out.name} is empty ({comp_out})")

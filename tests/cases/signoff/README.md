@@ -1,8 +1,9 @@
 # Stored sign-off outputs (for tests/test_signoff_parsers.py, test_bench_outputs.py, test_cace_summary.py)
 
 Real tool outputs captured on this machine (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice-45, CACE 2.13.0,
-sky130A); the layout ones from a small test cell: an inverter of two kit gencells (`inv_cell.tcl`, same SP_OUT/SP_FAULT contract as the block layout
-scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate with slope_pair.signoff on that script.
+sky130A); the layout ones from a small test cell: an inverter of two kit gencells (`inv_cell.tcl`, same
+SP_OUT/SP_FAULT contract as the block layout scripts; `inv_cell.sch` its schematic, ports VDD VSS A Y). Regenerate
+with slope_pair.signoff on that script.
 
 | file | made from | expected |
 |---|---|---|
