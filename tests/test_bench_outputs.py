@@ -68,6 +68,12 @@ def test_a_table_cut_at_a_row_boundary_fails_on_its_row_count(tmp_path):
     assert "3 rows, the bench writes 2" in _one_line_error(path, rows=2)
 
 
+def test_a_table_of_binary_garbage_raises_one_line(tmp_path):
+    path = tmp_path / STATIC.name
+    path.write_bytes(b"\xff\xfe\x00\x81 1 2 3\n")
+    assert "not a number" in _one_line_error(path)
+
+
 def test_a_missing_table_raises_one_line(tmp_path):
     assert "bench wrote no result file" in _one_line_error(tmp_path / STATIC.name)
 

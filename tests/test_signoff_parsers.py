@@ -331,6 +331,15 @@ def test_netgen_cut_or_garbled_comp_out_raises_one_line(tmp_path, out_text, why)
     assert why in _one_line_error(None, folder=_case_copy(tmp_path, out_text=text))
 
 
+def test_netgen_binary_garbage_raises_one_line(tmp_path):
+    folder = _case_copy(tmp_path)
+    (folder / "comp.out").write_bytes(b"\xff\xfe\x00\x81\n")
+    assert "holds no subcircuit summary" in _one_line_error(None, folder=folder)
+    folder = _case_copy(tmp_path)
+    (folder / "comp.json").write_bytes(b"\xff\xfe\x00\x81\n")
+    assert "is not JSON" in _one_line_error(None, folder=folder)
+
+
 def test_netgen_last_final_line_before_the_top_summary_raises(tmp_path):
     # two_final_results cut after the first compare's final line and the second's summary: the only final line left
     # is the subcell's, which says nothing about the top cell.

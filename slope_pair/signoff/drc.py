@@ -93,7 +93,7 @@ file rename -force {tcl_quote(partial)} {tcl_quote(report)}
     run_magic(body, out_dir, f"magic_drc_{cell}")
     if not report.is_file():
         raise SlopePairError(f"magic drc wrote no report {report}")
-    return _with_report(parse_magic_drc(report.read_text(), cell), report)
+    return _with_report(parse_magic_drc(report.read_text(errors="replace"), cell), report)
 
 
 def parse_magic_drc(text: str, cell: str) -> DrcResult:

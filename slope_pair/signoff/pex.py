@@ -173,7 +173,7 @@ def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
     for needed in (ext, res_ext):
         if not Path(needed).is_file():
             raise SlopePairError(f"extresist run wrote no {Path(needed).name}")
-    ext_lines = ext.read_text().splitlines()
+    ext_lines = ext.read_text(errors="replace").splitlines()
     canon, ground, node_at = {}, {}, {}
 
     def find(name):
@@ -192,7 +192,7 @@ def fix_extresist_caps(ext: Path, res_ext: Path) -> dict:
             a, b = find(_unquote(words[1])), find(_unquote(words[2]))
             if a != b:
                 canon[b] = a
-    res_lines = res_ext.read_text().splitlines()
+    res_lines = res_ext.read_text(errors="replace").splitlines()
     rnode_net, total = {}, {}
     for k, line in enumerate(res_lines):
         words = line.split()
