@@ -446,12 +446,22 @@ def offset_job(view: str, dut: Path, corner: Corner, samples: int, seed: int, ra
     values = offset_values(corner, spec, samples, seed, samples if ramp_samples is None else ramp_samples,
                            mismatch_probes(dut, strict=False), settings, codes, calibrate)
     run = run_bench(OFFSET_TB, run_dir(folder), values, dut, _symbol())
-    rows = ngspice.read_table(run.result_file("_samples"), OFFSET_COLUMNS)
-    summary = ngspice.read_table(run.result_file(), OFFSET_SUMMARY)[0]
-    if len(rows) != samples or [int(r["k"]) for r in rows] != list(range(samples)):
-        raise SlopePairError(f"offset bench wrote {len(rows)} draws, expected {samples} ({run.result_file('_samples')})")
+    rows, summary = read_offset(run, samples)
     ramped = samples if ramp_samples is None else min(ramp_samples, samples)
     return OffsetJob(corner.name, 0, seed, rows, summary, run.run_dir, ramped)
+
+
+def read_offset(run, samples: int) -> tuple:
+    """(draw lines, summary) of an offset job (run: bench.BenchRun): every draw once in order, one summary line that
+    counts them. A line missing, duplicated or garbled is a one-line error."""
+    rows = ngspice.read_table(run.result_file("_samples"), OFFSET_COLUMNS)
+    summary = one_summary(ngspice.read_table(run.result_file(), OFFSET_SUMMARY), run.result_file())
+    where = run.result_file("_samples")
+    if len(rows) != samples or integer_column(rows, "k", where) != list(range(samples)) or \
+            integer_column([summary], "n_samples", run.result_file()) != [samples]:
+        raise SlopePairError(f"offset bench wrote draws {integer_column(rows, 'k', where)} (summary: "
+                             f"{summary['n_samples']:g}), expected 0 .. {samples - 1} once each ({where})")
+    return rows, summary
 
 
 def offset_bench(view: str, dut: Path, corner: Corner, samples: int, spec: Spec, ramp_samples=SHORT_RAMP_SAMPLES,
@@ -494,10 +504,16 @@ def static_bench(view: str, dut: Path, corner: Corner, spec: Spec) -> StaticResu
     if "Transient op started" in run.log:
         raise SlopePairError(f"static bench at {corner.name}: the operating point did not converge (ngspice fell back "
                              f"to a transient op); raise gmin (log: {run.run_dir})")
+    return StaticResult(corner, read_static(run), run.run_dir)
+
+
+def read_static(run) -> list:
+    """The static bench's lines (run: bench.BenchRun): one for each sel, 0 and 1."""
     rows = ngspice.read_table(run.result_file(), STATIC_COLUMNS)
     if sorted(r["sel"] for r in rows) != [0.0, 1.0]:
-        raise SlopePairError(f"static bench wrote sel {[r['sel'] for r in rows]}, expected 0 and 1")
-    return StaticResult(corner, rows, run.run_dir)
+        raise SlopePairError(f"static bench wrote sel {[r['sel'] for r in rows]}, expected 0 and 1 "
+                             f"({run.result_file()})")
+    return rows
 
 
 def decision_bench(view: str, dut: Path, corner: Corner, spec: Spec, energy_run: bool = False) -> DecisionResult:
@@ -512,23 +528,39 @@ def decision_bench(view: str, dut: Path, corner: Corner, spec: Spec, energy_run:
     values = {**corner_values(corner, mismatch=False), **_values({**clock, **NUMERICS, **LOAD, **method}),
               **_values(conditions), "lsb_bits": str(spec.lsb_bits)}
     run = run_bench(DECISION_TB, run_dir(folder), values, dut, _symbol())
-    summary = ngspice.read_table(run.result_file(), DECISION_SUMMARY)[0]
-    cycles = ngspice.read_table(run.result_file("_cycles"), CYCLE_COLUMNS)
-    points = ngspice.read_table(run.result_file("_points"), POINT_COLUMNS)
-    waves = read_waves(run.result_file("_wave"))
-    if len(points) != conditions["vcm_points"] or len(waves) != len(points) or \
-            len(cycles) != len(points) * DECISION_CYCLES:
-        raise SlopePairError(f"decision bench wrote {len(points)} points, {len(cycles)} cycles, {len(waves)} waveforms")
+    summary, cycles, points, waves = read_decision(run, conditions["vcm_points"])
     return DecisionResult(corner, summary, cycles, points, waves, run.run_dir, spec.lsb_bits, dict(clock))
 
 
+def read_decision(run, n_points: int) -> tuple:
+    """(summary, cycles, points, waveforms) of a decision run (run: bench.BenchRun): one summary line counting the
+    decisions, each grid point once in order, its DECISION_CYCLES cycles once in order, one waveform a point. A line
+    missing, duplicated or garbled is a one-line error."""
+    summary = one_summary(ngspice.read_table(run.result_file(), DECISION_SUMMARY), run.result_file())
+    cycles = ngspice.read_table(run.result_file("_cycles"), CYCLE_COLUMNS)
+    points = ngspice.read_table(run.result_file("_points"), POINT_COLUMNS)
+    waves = read_waves(run.result_file("_wave"))
+    where = run.run_dir
+    order = list(zip(integer_column(cycles, "j", where), integer_column(cycles, "c", where)))
+    want = [(j, c) for j in range(n_points) for c in range(1, DECISION_CYCLES + 1)]
+    if len(points) != n_points or integer_column(points, "j", where) != list(range(n_points)) or \
+            len(waves) != len(points) or sorted(order) != want or len(set(order)) != len(order) or \
+            integer_column([summary], "decisions", where) != [len(cycles)]:
+        raise SlopePairError(f"decision bench wrote {len(points)} points, {len(cycles)} cycles (summary: "
+                             f"{summary['decisions']:g} decisions), {len(waves)} waveforms; expected {n_points}, each "
+                             f"point once with cycles 1 .. {DECISION_CYCLES} ({where})")
+    return summary, cycles, points, waves
+
+
 def read_waves(path: Path) -> list:
-    """The blocks `wrdata` appended (a header line of vector names, then numbers), one a transient."""
+    """The blocks `wrdata` appended (a header line of vector names, then numbers), one a transient. A line that is not
+    one finite number a vector, numbers before a header, a time that runs backwards or a transient of fewer than two
+    points is a one-line error (a cut or garbled file never reads as a shorter waveform)."""
     path = Path(path)
     if not path.is_file():
         raise SlopePairError(f"bench wrote no waveform file {path}")
     blocks, names, rows = [], None, []
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
@@ -536,13 +568,44 @@ def read_waves(path: Path) -> list:
             if names:
                 blocks.append(dict(zip(names, np.array(rows, dtype=float).T)))
             names, rows = fields, []
-        else:
-            rows.append([float(f) for f in fields])
+            continue
+        if names is None:
+            raise SlopePairError(f"{path}:{number}: numbers before the vector names")
+        if len(fields) != len(names):
+            raise SlopePairError(f"{path}:{number}: {len(fields)} fields, expected {len(names)} ({' '.join(names)})")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
+        if rows and values[0] < rows[-1][0]:
+            raise SlopePairError(f"{path}:{number}: time {values[0]!r} before the line above's {rows[-1][0]!r}")
+        rows.append(values)
     if names:
         blocks.append(dict(zip(names, np.array(rows, dtype=float).T)))
-    if not blocks or any(len(b["time"]) < 2 for b in blocks):
-        raise SlopePairError(f"waveform file {path} holds no transient")
+    if not blocks or any(len(b.get("time", ())) < 2 for b in blocks):
+        raise SlopePairError(f"waveform file {path} holds no transient, or one of fewer than two points")
     return blocks
+
+
+def integer_column(rows: list, column: str, where) -> list:
+    """A column of bench lines (ngspice.read_table's rows) as whole numbers: an index, a count or a code that is not
+    a whole number is a garbled line, a one-line error naming `where`."""
+    out = []
+    for row in rows:
+        value = row[column]
+        if value != int(value):
+            raise SlopePairError(f"{where}: {column} = {value!r} is not a whole number")
+        out.append(int(value))
+    return out
+
+
+def one_summary(rows: list, where) -> dict:
+    """The single line of a bench's summary (the row CACE reads): none or two is a one-line error."""
+    if len(rows) != 1:
+        raise SlopePairError(f"{where}: {len(rows)} summary lines, expected 1")
+    return rows[0]
 
 
 # ---------------------------------------------------------------- the whole comparator at a corner set

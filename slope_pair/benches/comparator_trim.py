@@ -87,7 +87,7 @@ from ..kit import require_kit
 from ..runs import run_dir
 from ..spec import VIEWS, Corner, Spec
 from .bench import check_dut, fmt, run_bench
-from .comparator import BLOCK, CLOCK, LOAD, NUMERICS, corner_values
+from .comparator import BLOCK, CLOCK, LOAD, NUMERICS, corner_values, integer_column, one_summary
 
 TEMPLATES = BLOCKS / "comparator" / "cace" / "templates"
 TRIM_TB = TEMPLATES / "comparator_trim_tb.sch"
@@ -374,21 +374,31 @@ def measure_trim(view: str, dut: Path, corner: Corner, spec: Spec, folder: str =
     values = {**corner_values(corner, mismatch=False), **_values({**CLOCK, **NUMERICS, **LOAD, **TRIM}),
               "vcm_fraction": fmt(trim_conditions(spec)), "lsb_bits": str(spec.lsb_bits)}
     run = run_bench(TRIM_TB, run_dir(folder or f"{view}/trim/{corner.name}"), values, dut, _symbol())
+    return read_trim(run, corner, spec.lsb_bits)
+
+
+def read_trim(run, corner: Corner, lsb_bits: int = 8) -> TrimResult:
+    """The trim bench's lines and its one summary line (run: bench.BenchRun), as collect_trim takes them."""
     rows = ngspice.read_table(run.result_file("_codes"), TRIM_COLUMNS)
-    summary = ngspice.read_table(run.result_file(), TRIM_SUMMARY)[0]
-    return collect_trim(corner, rows, summary, run.run_dir, spec.lsb_bits)
+    summary = one_summary(ngspice.read_table(run.result_file(), TRIM_SUMMARY), run.result_file())
+    return collect_trim(corner, rows, summary, run.run_dir, lsb_bits)
 
 
 def collect_trim(corner: Corner, rows: list, summary: dict, folder: Path = None, lsb_bits: int = 8) -> TrimResult:
-    """The bench's lines as halves; every code of TRIM_CODES must appear once a half, in the bench's order."""
+    """The bench's lines as halves; every code of TRIM_CODES must appear once a half, in the bench's order, and no line
+    of another half (a garbled sel)."""
+    sels = integer_column(rows, "sel", folder or "trim bench")
     halves = {}
     for name, sel in HALVES.items():
-        mine = [r for r in rows if int(r["sel"]) == sel]
-        if [int(r["code"]) for r in mine] != list(TRIM_CODES):
-            raise SlopePairError(f"trim bench wrote codes {[int(r['code']) for r in mine]} for the {name}FET half, "
-                                 f"expected {list(TRIM_CODES)}")
+        mine = [r for r, s in zip(rows, sels) if s == sel]
+        codes = integer_column(mine, "code", folder or "trim bench")
+        if codes != list(TRIM_CODES):
+            raise SlopePairError(f"trim bench wrote codes {codes} for the {name}FET half, expected {list(TRIM_CODES)}")
         halves[name] = TrimHalf(name, {int(r["code"]): r["vos"] for r in mine},
                                 {int(r["code"]): r["okb"] > 0.5 for r in mine})
+    if len(rows) != len(HALVES) * len(TRIM_CODES):
+        raise SlopePairError(f"trim bench wrote {len(rows)} lines of sel {sorted(set(sels))}, expected "
+                             f"{len(TRIM_CODES)} for each of sel {sorted(HALVES.values())}")
     return TrimResult(corner, halves, rows, summary, folder, lsb_bits)
 
 
@@ -402,14 +412,41 @@ def measure_cin(view: str, dut: Path, corner: Corner, spec: Spec, folder: str = 
     values = {**corner_values(corner, mismatch=False), **_values({**CLOCK, **NUMERICS, **LOAD, **CIN}),
               "vcm_fractions": " ".join(fmt(f) for f in fractions)}
     run = run_bench(CIN_TB, run_dir(folder or f"{view}/cin/{corner.name}"), values, dut, _symbol())
+    return read_cin(run, corner, fractions)
+
+
+CIN_FRACTION_PRINT = 1e-6  # a common mode as the bench printed it (six digits) against the one it was given
+
+
+def read_cin(run, corner: Corner, fractions: list) -> CinResult:
+    """The input-capacitance bench's lines (run: bench.BenchRun): for every common mode of `fractions` and both halves
+    each AC state once, each transient (cycle, phase) once, one common-mode line; one summary line. A line missing,
+    duplicated or garbled (a common mode not asked, an index not a whole number) is a one-line error."""
     ac = ngspice.read_table(run.result_file("_ac"), CIN_AC_COLUMNS)
     tran = ngspice.read_table(run.result_file("_tran"), CIN_TRAN_COLUMNS)
     cm = ngspice.read_table(run.result_file("_cm"), CIN_CM_COLUMNS)
-    summary = ngspice.read_table(run.result_file(), CIN_SUMMARY)[0]
-    n = len(fractions) * len(HALVES)
-    if len(ac) != 4 * n or len(tran) != 4 * n or len(cm) != n:
-        raise SlopePairError(f"input-capacitance bench wrote {len(ac)} AC, {len(tran)} transient, {len(cm)} "
-                             f"common-mode rows; expected {4 * n}, {4 * n}, {n}")
+    summary = one_summary(ngspice.read_table(run.result_file(), CIN_SUMMARY), run.result_file())
+    where = run.run_dir
+
+    def keys(rows, columns):
+        out = []
+        for row, *idx in zip(rows, *(integer_column(rows, c, where) for c in columns)):
+            near = [i for i, f in enumerate(fractions) if abs(row["f"] - f) <= CIN_FRACTION_PRINT]
+            if len(near) != 1:
+                raise SlopePairError(f"input-capacitance bench wrote a line at vcm {row['f']!r}, not one of "
+                                     f"{list(fractions)} ({where})")
+            out.append((near[0], *idx))
+        return sorted(out)
+
+    sels = sorted(HALVES.values())
+    want = {"AC": [(f, h, st) for f in range(len(fractions)) for h in sels for st in sorted(AC_STATES)],
+            "transient": [(f, h, c, ph) for f in range(len(fractions)) for h in sels for c in (1, 2) for ph in (0, 1)],
+            "common-mode": [(f, h) for f in range(len(fractions)) for h in sels]}
+    got = {"AC": keys(ac, ("sel", "st")), "transient": keys(tran, ("sel", "c", "ph")), "common-mode": keys(cm, ("sel",))}
+    for kind, lines in got.items():
+        if lines != want[kind]:
+            raise SlopePairError(f"input-capacitance bench wrote {len(lines)} {kind} lines, expected {len(want[kind])}, "
+                                 f"each common mode, half and state once ({where})")
     return CinResult(corner, ac, tran, cm, summary, run.run_dir)
 
 

@@ -54,8 +54,8 @@ from ..kit import require_kit
 from ..runs import run_dir, write_atomic
 from ..spec import Corner, Spec
 from .bench import fmt, run_bench
-from .comparator import (CLOCK, LOAD, NUMERICS, TEMPLATES, _symbol, _values, corner_values, read_waves,
-                         schematic_netlist)
+from .comparator import (CLOCK, LOAD, NUMERICS, TEMPLATES, _symbol, _values, corner_values, integer_column,
+                         one_summary, read_waves, schematic_netlist)
 from .comparator_checks import crossings
 
 WINDOW_TB = TEMPLATES / "comparator_window_tb.sch"
@@ -295,13 +295,7 @@ def window_bench(dut: Path, corner: Corner, half: str, spec: Spec, folder: str =
     start = time.perf_counter()
     run = run_bench(WINDOW_TB, run_dir(folder or f"cmwindow/{corner.name}_{half}"), values, dut, _symbol())
     seconds = time.perf_counter() - start
-    summary = ngspice.read_table(run.result_file(), SUMMARY_COLUMNS)[0]
-    points = ngspice.read_table(run.result_file("_points"), POINT_COLUMNS)
-    cycles = ngspice.read_table(run.result_file("_cycles"), CYCLE_COLUMNS)
-    scan = [p for p in points if p["phase"] == 0]
-    if len(scan) != WINDOW["scan_points"] or len(cycles) != len(points) * JUDGED_CYCLES:
-        raise SlopePairError(f"window bench wrote {len(scan)} scan points and {len(cycles)} cycles for {len(points)} "
-                             f"points ({run.run_dir})")
+    summary, points, cycles = read_window(run)
     edges = {"step": Edge(int(summary["ss"]), summary["si"], summary["so"], int(summary["nrs"])),
              "fast": Edge(int(summary["fs"]), summary["fi"], summary["fo"], int(summary["nrf"]))}
     ramp = []
@@ -316,11 +310,33 @@ def window_bench(dut: Path, corner: Corner, half: str, spec: Spec, folder: str =
                         large=points_ld, large_specs=large)
 
 
+def read_window(run) -> tuple:
+    """(summary, points, cycles) of a window run (run: bench.BenchRun): one summary line; the scan's points once each
+    in order; after each point's line, no more and no fewer than its JUDGED_CYCLES cycles, in order, with its phase,
+    index and common mode. A line missing, duplicated or garbled is a one-line error."""
+    where = run.run_dir
+    summary = one_summary(ngspice.read_table(run.result_file(), SUMMARY_COLUMNS), run.result_file())
+    points = ngspice.read_table(run.result_file("_points"), POINT_COLUMNS)
+    cycles = ngspice.read_table(run.result_file("_cycles"), CYCLE_COLUMNS)
+    scan = [j for j, phase in zip(integer_column(points, "j", where), integer_column(points, "phase", where))
+            if phase == 0]
+    made = [(int(p["phase"]), int(p["j"]), int(p["k"]), p["f"], c) for p in points
+            for c in range(1, JUDGED_CYCLES + 1)]
+    read = list(zip(integer_column(cycles, "phase", where), integer_column(cycles, "j", where),
+                    integer_column(cycles, "k", where), (c["f"] for c in cycles), integer_column(cycles, "c", where)))
+    if scan != list(range(WINDOW["scan_points"])) or read != made:
+        raise SlopePairError(f"window bench wrote scan points {scan} and {len(cycles)} cycles for {len(points)} "
+                             f"points; expected 0 .. {WINDOW['scan_points'] - 1} and {JUDGED_CYCLES} cycles a point, "
+                             f"in order ({where})")
+    integer_column([summary], "nlev", where)
+    return summary, points, cycles
+
+
 def large_points(rows: list, specs: list, points: list, cycles: list, half: str, vdd: float) -> list:
     """The large-differential points (phase 3) from the deck's _ld rows (k hi lo go) and their cycles."""
-    if [int(r["k"]) for r in rows] != list(range(len(specs))):
-        raise SlopePairError(f"window bench wrote large-differential points {[int(r['k']) for r in rows]}, "
-                             f"expected 0..{len(specs) - 1}")
+    written = integer_column(rows, "k", "window bench's large-differential lines")
+    if written != list(range(len(specs))):
+        raise SlopePairError(f"window bench wrote large-differential points {written}, expected 0..{len(specs) - 1}")
     ran = {int(p["k"]) for p in points if p["phase"] == 3}
     out = []
     for row, spec in zip(rows, specs):

@@ -743,6 +743,15 @@ PRINT_LSB = 0.004
 # statistic at tt).
 SUMMARY_LSB = 1e-3
 SUMMARY_GAIN = 1e-5
+# The nominal run's summary (pedestal, droop from printed levels: PRINT_LSB; settling, the worst of the printed
+# times: their last digit, 1 ps) against the same figures from the bench's lines. Each row's summary column and its
+# tolerance: summary_check.
+SUMMARY_SETTLING = 1e-12
+SUMMARY_TOLERANCES = {"dac.dnl": ("dnl", SUMMARY_LSB), "dac.inl": ("inl", SUMMARY_LSB),
+                      "dac.gain_error": ("gain_error", SUMMARY_GAIN), "dac.sh_pedestal": ("pedestal", PRINT_LSB),
+                      "dac.sh_droop": ("droop", PRINT_LSB), "dac.settling_time": ("settling", SUMMARY_SETTLING)}
+# The reported gain error (the draws' largest magnitude) against its rebuild by separate code from the same numbers.
+GAIN_EXACT = 1e-12
 # Gain error, settled levels (endpoint fit of the edges) against AC weights: the INL's agreement (AGREE_LSB) over the
 # 254 LSB between the fit's endpoints. Measured -3.95e-6 against +4.0e-7 (tt, nominal devices), -3.31e-5 against
 # -3.06e-5 (tt, draw 0).
@@ -758,6 +767,8 @@ SETTLE_SLACK = 1e-12
 # 0.1 % of a conversion's charge and 1.24 fC on any transient (ff_hot; 0.76 % of the 35 fC baseline).
 ENERGY_INTEG_REL = 2e-3
 ENERGY_INTEG_ABS = 2e-15
+# The figure (ngspice's mean of its unrounded code energies) against the mean of the printed code lines (six digits).
+ENERGY_FIGURE_REL = 2e-5
 # Energy against the charge model: CapNetwork on the DUT netlist's capacitors, plus the measured baseline of the reset,
 # track and hold inverters, plus the bit drivers' own charge measured by the drivers bench (drivers_energy). Without
 # the drivers' term the residual was their charge: 31-34 / 24-27 / 79-85 fJ at tt / ss_cold / ff_hot with issue 8's
@@ -824,7 +835,26 @@ def worst_gain_check(name: str, reported: float, gains: list):
     if not gains:
         return Agreement(name, False, "no draws")
     rebuilt = sorted(gains, key=lambda g: (abs(g), g))[-1]
-    return close(name, reported, rebuilt, abs_=1e-12)
+    return close(name, reported, rebuilt, abs_=GAIN_EXACT)
+
+
+def summary_check(name: str, row: str, figure: float, summary: dict) -> Agreement:
+    """A row's figure from the bench's lines against ngspice's own summary of the same run (the row CACE reads),
+    within the row's SUMMARY_TOLERANCES."""
+    column, tol = SUMMARY_TOLERANCES[row]
+    return close(name, figure, summary.get(column, math.nan), abs_=tol)
+
+
+def gain_levels_vs_ac(name: str, edges_levels, weights, vdd: float, tol: float = GAIN_AGREE) -> Agreement:
+    """A draw's gain error by the settled levels (method 1's edges, endpoint fit) against its AC weights' (method
+    2), within tol."""
+    lsb = vdd / 2 ** BITS
+    try:
+        levels = endpoint_linearity(edges_levels)[2] / lsb - 1
+        ac = ac_linearity([weights], vdd)[0].lsb_fit / lsb - 1
+    except SlopePairError as exc:
+        return Agreement(name, False, str(exc))
+    return close(name, levels, ac, abs_=tol)
 
 
 def pedestal_check(name: str, reported: float, vdd: float, w0: float, h0: float, d0: float, g: float,
@@ -943,7 +973,7 @@ def energy_checks(name: str, reported: float, rows: list, waves: list, hand: lis
     base = float(rows[0]["e"])
     codes = rows[1:]
     out.append(close(f"{name}: energy figure vs code lines", reported, sum(r["e"] for r in codes) / len(codes),
-                     rel=2e-5, unit=" J"))
+                     rel=ENERGY_FIGURE_REL, unit=" J"))
     residual = [r["e"] - base - h - d for r, h, d in zip(codes, hand, drivers)]
     mean_hand = sum(hand) / len(hand)
     out.append(every(f"{name}: energy vs charge model + drivers + baseline",
@@ -1052,47 +1082,83 @@ def codes_bench(dut: Path, corner: Corner, samples: int = 0, seed: int = 1, fold
     """One ngspice run of the codes bench at `corner`: nominal devices (samples = 0) or `samples` Monte Carlo draws
     (mismatch sections, seeded), the first `level_draws` of them (default all; 0: none) with the every-code
     transient; write_waves: their transients written too."""
-    from .comparator import read_waves
-
     require_kit()
     folder = folder or f"dac/codes/{corner.name}_{samples}"
     values = bench_values(corner, samples, seed, level_draws, settings, write_waves)
-    n_draws, n_level = max(1, samples), int(values["level_draws"])
     run = run_bench(CODES_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    return read_codes(run, corner, samples, int(values["level_draws"]), write_waves, settings)
+
+
+def _indices(rows: list, column: str, where) -> list:
+    """A column of bench lines as whole numbers (comparator.integer_column)."""
+    from .comparator import integer_column
+
+    return integer_column(rows, column, where)
+
+
+def read_codes(run, corner: Corner, samples: int, n_level: int, write_waves: bool = False,
+               settings: dict = None) -> CodesRun:
+    """What the codes bench wrote (run: bench.BenchRun, its result_file), every line accounted for: one summary of
+    max(1, samples) draws; per level draw (the first n_level) every code once in order, the droop cases once in
+    DROOP_CASES' order with their codes, one re-track and one calibration line; per draw the AC states once in order;
+    the waveforms one a level draw and case, the every-code one to its last code's read. A line missing, duplicated
+    or garbled is a one-line error, never a figure from the lines that are left."""
+    from .comparator import read_waves
+
+    n_draws, ncodes, ncases = max(1, int(samples)), 2 ** BITS, len(DROOP_CASES)
+    where = run.run_dir
     rows = ngspice.read_table(run.result_file("_codes"), CODE_COLUMNS) if n_level else []
     droop = ngspice.read_table(run.result_file("_droop"), DROOP_COLUMNS) if n_level else []
     retrack = ngspice.read_table(run.result_file("_retrack"), RETRACK_COLUMNS) if n_level else []
     cal = ngspice.read_table(run.result_file("_cal"), CAL_COLUMNS) if n_level else []
     ac = ngspice.read_table(run.result_file("_ac"), AC_COLUMNS)
     summary = ngspice.read_table(run.result_file(), SUMMARY_COLUMNS)
-    ncodes = 2 ** BITS
-    if len(summary) != 1 or int(summary[0]["ndraws"]) != n_draws or len(rows) != n_level * ncodes or \
-            len(ac) != n_draws * (BITS + 2) or len(retrack) != n_level or len(cal) != n_level:
-        raise SlopePairError(f"codes bench wrote {len(summary)} summaries, {len(rows)} code rows, {len(ac)} AC rows; "
-                             f"expected 1 ({n_draws} draws), {n_level * ncodes}, {n_draws * (BITS + 2)} "
-                             f"({run.run_dir})")
+    if len(summary) != 1 or _indices(summary, "ndraws", where) != [n_draws] or len(rows) != n_level * ncodes or \
+            len(ac) != n_draws * (BITS + 2) or len(droop) != n_level * ncases:
+        raise SlopePairError(f"codes bench wrote {len(summary)} summaries, {len(rows)} code rows, {len(droop)} droop "
+                             f"rows, {len(ac)} AC rows; expected 1 ({n_draws} draws), {n_level * ncodes}, "
+                             f"{n_level * ncases}, {n_draws * (BITS + 2)} ({where})")
+    for name, lines in (("re-track", retrack), ("calibration", cal)):
+        if _indices(lines, "k", where) != list(range(n_level)):
+            raise SlopePairError(f"codes bench wrote {name} lines for draws {_indices(lines, 'k', where)}, expected "
+                                 f"0 .. {n_level - 1} once each ({where})")
+    ac_k, row_k, droop_k = (_indices(t, "k", where) for t in (ac, rows, droop))
     draws = []
     for k in range(n_draws):
-        states = [r for r in ac if int(r["k"]) == k]
-        if [int(r["state"]) for r in states] != list(range(BITS + 2)):
-            raise SlopePairError(f"codes bench draw {k}: AC states out of order ({run.run_dir})")
-        codes = None
+        states = [r for r, rk in zip(ac, ac_k) if rk == k]
+        if _indices(states, "state", where) != list(range(BITS + 2)):
+            raise SlopePairError(f"codes bench draw {k}: AC states out of order ({where})")
+        codes, cases = None, []
         if k < n_level:
-            mine = [r for r in rows if int(r["k"]) == k]
-            if [int(r["c"]) for r in mine] != list(range(ncodes)):
-                raise SlopePairError(f"codes bench draw {k}: codes out of order ({run.run_dir})")
+            mine = [r for r, rk in zip(rows, row_k) if rk == k]
+            if _indices(mine, "c", where) != list(range(ncodes)):
+                raise SlopePairError(f"codes bench draw {k}: codes out of order ({where})")
             codes = {col: np.array([r[col] for r in mine]) for col in CODE_COLUMNS}
-        draws.append(Draw(corner, k, codes, [r for r in droop if int(r["k"]) == k],
-                          {col: np.array([r[col] for r in states]) for col in AC_COLUMNS},
+            cases = [r for r, rk in zip(droop, droop_k) if rk == k]
+            written = [(i, r["cvin"], r["cdac"]) for i, r in zip(_indices(cases, "case", where), cases)]
+            if written != [(i, cv, cd) for i, (cv, cd) in enumerate(DROOP_CASES)]:
+                raise SlopePairError(f"codes bench draw {k}: droop cases {written}, expected "
+                                     f"{[(i, cv, cd) for i, (cv, cd) in enumerate(DROOP_CASES)]} ({where})")
+        draws.append(Draw(corner, k, codes, cases, {col: np.array([r[col] for r in states]) for col in AC_COLUMNS},
                           retrack[k] if k < n_level else None, cal[k] if k < n_level else None))
     waves = droop_waves = None
     if write_waves and n_level:
         waves = read_waves(run.result_file("_wave"))
         droop_waves = read_waves(run.result_file("_droopwave"))
-        if len(waves) != n_level or len(droop_waves) != n_level * len(DROOP_CASES):
+        if len(waves) != n_level or len(droop_waves) != n_level * ncases:
             raise SlopePairError(f"codes bench wrote {len(waves)} every-code and {len(droop_waves)} droop waveforms "
-                                 f"for {n_level} level draws ({run.run_dir})")
-    return CodesRun(corner, samples, draws, run.run_dir, summary[0], waves, droop_waves)
+                                 f"for {n_level} level draws ({where})")
+        step = {**STEP, **(settings or {})}
+        end = ncodes * step["t_step"] - step["t_guard"]  # the last code's final read (settling_checks)
+        # the droop's second read (cross_checks: t1 + t_droop)
+        t2 = step["t_sample"] + 2 * step["t_gap"] + step["t_settle"] + step["t_droop"]
+        for kind, found, last in (("every-code", waves, end), ("droop", droop_waves, t2)):
+            short = [i for i, w in enumerate(found) if not w["time"][-1] >= last]
+            if short:
+                raise SlopePairError(f"codes bench: {kind} waveform {short[0]} ends at "
+                                     f"{found[short[0]]['time'][-1]:.6g} s, before its last read at {last:.6g} s "
+                                     f"({where})")
+    return CodesRun(corner, samples, draws, where, summary[0], waves, droop_waves)
 
 
 def codes_corners(dut: Path, corners: list, samples: int = 0, seed: int = 1, folder: str = "dac/codes",
@@ -1166,19 +1232,28 @@ class EnergyRun:
 
 def energy_bench(dut: Path, corner: Corner, folder: str = None, settings: dict = None) -> EnergyRun:
     """One ngspice run of the energy bench at `corner` (nominal devices)."""
-    from .comparator import read_waves
-
     require_kit()
     folder = folder or f"dac/energy/{corner.name}"
     values = energy_values(corner, settings)
     run = run_bench(ENERGY_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    return read_energy(run, corner, settings)
+
+
+def read_energy(run, corner: Corner, settings: dict = None) -> EnergyRun:
+    """What the energy bench wrote (run: bench.BenchRun): one summary counting the code set, the baseline (code -1)
+    and each code of the set once in order, one waveform a transient with the supply's current. A line missing,
+    duplicated or garbled is a one-line error."""
+    from .comparator import read_waves
+
     summary = ngspice.read_table(run.result_file(), ENERGY_SUMMARY)
     codes = ngspice.read_table(run.result_file("_codes"), ENERGY_CODE_COLUMNS)
     waves = read_waves(run.result_file("_wave"))
     want = [-1] + energy_codes(settings)
-    if len(summary) != 1 or [int(r["code"]) for r in codes] != want or len(waves) != len(want):
-        raise SlopePairError(f"energy bench wrote {len(summary)} summaries, codes {[int(r['code']) for r in codes]}, "
-                             f"{len(waves)} waveforms; expected 1, {want}, {len(want)} ({run.run_dir})")
+    got = _indices(codes, "code", run.run_dir)
+    if len(summary) != 1 or _indices(summary, "ncodes", run.run_dir) != [len(want) - 1] or got != want or \
+            len(waves) != len(want) or not all("i(vdd)" in w for w in waves):
+        raise SlopePairError(f"energy bench wrote {len(summary)} summaries, codes {got}, {len(waves)} waveforms; "
+                             f"expected 1 of {len(want) - 1} codes, {want}, {len(want)} with i(vdd) ({run.run_dir})")
     return EnergyRun(corner, summary[0], codes, waves, run.run_dir)
 
 
@@ -1569,21 +1644,38 @@ def kick_bench(dut: Path, corner: Corner, folder: str = None, codes=KICK_CODES, 
     folder = folder or f"dac/kick/{corner.name}"
     values = kick_values(corner, codes, settings, numerics)
     run = run_bench(KICK_TB, run_dir(folder), values, dut, XSCHEM_DIR / f"{CELL}.sym")
+    return read_kick(run, corner, codes, settings)
+
+
+# ngspice's echo prints six significant digits: each printed number is known to 5e-6 of itself, its range's ends
+# (computed from unrounded numbers) to KICK_PRINT of the largest level and of themselves.
+KICK_PRINT = 1e-5
+
+
+def read_kick(run, corner: Corner, codes=KICK_CODES, settings: dict = None) -> KickRun:
+    """What the kick bench wrote (run: bench.BenchRun): each code once in order, one summary counting them whose range
+    is its lines' (kick_summary_agrees)."""
     rows = ngspice.read_table(run.result_file("_kick"), KICK_COLUMNS)
     summary = ngspice.read_table(run.result_file(), KICK_SUMMARY)
     want = [int(c) for c in codes]
-    if [int(r["code"]) for r in rows] != want or len(summary) != 1 or int(summary[0]["ncodes"]) != len(want):
-        raise SlopePairError(f"kick bench wrote codes {[int(r['code']) for r in rows]}, expected {want} "
-                             f"({run.run_dir})")
+    got = _indices(rows, "code", run.run_dir)
+    if got != want or len(summary) != 1 or _indices(summary, "ncodes", run.run_dir) != [len(want)]:
+        raise SlopePairError(f"kick bench wrote codes {got}, expected {want} ({run.run_dir})")
     out = KickRun(corner, rows, kick_current(settings), run.run_dir)
-    least, largest = kick_range(out.dv())
-    # ngspice's echo prints six significant digits: each printed number is known to 5e-6 of itself
-    digits = 1e-5 * max(max(abs(r["pre"]), abs(r["mid"])) for r in rows)
-    if abs(least - summary[0]["dvmin"]) > digits + 1e-5 * abs(least) or \
-            abs(largest - summary[0]["dvmax"]) > digits + 1e-5 * abs(largest):
+    if not kick_summary_agrees(rows, summary[0]):
         raise SlopePairError(f"kick bench: its summary ({summary[0]['dvmin']:.6g} .. {summary[0]['dvmax']:.6g} V) is "
-                             f"not its rows' ({least:.6g} .. {largest:.6g} V) ({run.run_dir})")
+                             f"not its rows' ({' .. '.join(f'{v:.6g}' for v in kick_range(out.dv()))} V) "
+                             f"({run.run_dir})")
     return out
+
+
+def kick_summary_agrees(rows: list, summary: dict, tol: float = KICK_PRINT) -> bool:
+    """The summary's least and largest change (dvmin, dvmax, from unrounded numbers) against the rows' printed ones,
+    within tol of the largest printed level plus tol of the change itself."""
+    least, largest = kick_range([r["mid"] - r["pre"] for r in rows])
+    digits = tol * max(max(abs(r["pre"]), abs(r["mid"])) for r in rows)
+    return abs(least - summary["dvmin"]) <= digits + tol * abs(least) and \
+        abs(largest - summary["dvmax"]) <= digits + tol * abs(largest)
 
 
 def ron_bench(dut: Path, corner: Corner, folder: str = None, v_ds: float = None):
@@ -1815,18 +1907,16 @@ def cross_checks(res: DacResults, spec: Spec = None) -> list:
             out.append(statistic_check(f"{tag}: {row} vs the level draws' own", figures[row],
                                        [getattr(x, f"{col}_worst") for x in lins],
                                        {k: float(np.nanmax(np.abs(v[pos]))) for k, v in levels.items()}))
-            out.append(close(f"{tag}: {row} vs the bench's summary", figures[row], mc.summary[col],
-                             abs_=SUMMARY_LSB, unit=" LSB"))
+            out.append(summary_check(f"{tag}: {row} vs the bench's summary", row, figures[row], mc.summary))
         # gain error: levels vs AC on every level draw; the worst rebuilt; ngspice's summary
         d_nom = nominal.draws[0]
         for label, draw in [("nominal", d_nom)] + [(f"draw {d.index}", d) for d in mc.level_draws]:
-            out.append(close(f"{tag} {label}: gain error levels vs AC",
-                             endpoint_linearity(draw.edges_levels())[2] / lsb - 1,
-                             ac_linearity([draw.weights()], vdd)[0].lsb_fit / lsb - 1, abs_=GAIN_AGREE))
+            out.append(gain_levels_vs_ac(f"{tag} {label}: gain error levels vs AC", draw.edges_levels(),
+                                         draw.weights(), vdd))
         out.append(worst_gain_check(f"{tag}: dac.gain_error vs the draws", figures["dac.gain_error"],
                                     [x.lsb_fit / lsb - 1 for x in lins]))
-        out.append(close(f"{tag}: dac.gain_error vs the bench's summary", figures["dac.gain_error"],
-                         mc.summary["gain_error"], abs_=SUMMARY_GAIN))
+        out.append(summary_check(f"{tag}: dac.gain_error vs the bench's summary", "dac.gain_error",
+                                 figures["dac.gain_error"], mc.summary))
         # pedestal, droop, settling (nominal devices)
         nfig = nominal_figures(nominal)
         g = d_nom.gain()
@@ -1837,9 +1927,8 @@ def cross_checks(res: DacResults, spec: Spec = None) -> list:
         out += droop_checks(tag, nfig["dac.sh_droop"], d_nom.droop, nominal.droop_waves[:len(d_nom.droop)], t1,
                             t1 + step["t_droop"], g, lsb)
         out += settling_checks(tag, nfig["dac.settling_time"], d_nom.codes, nominal.waves[0], step)
-        for row, col, tol in (("dac.sh_pedestal", "pedestal", PRINT_LSB), ("dac.sh_droop", "droop", PRINT_LSB),
-                              ("dac.settling_time", "settling", 1e-12)):
-            out.append(close(f"{tag}: {row} vs the bench's summary", nfig[row], nominal.summary[col], abs_=tol))
+        for row in ("dac.sh_pedestal", "dac.sh_droop", "dac.settling_time"):
+            out.append(summary_check(f"{tag}: {row} vs the bench's summary", row, nfig[row], nominal.summary))
         # energy: the charge model of the DUT netlist's capacitors, plus the drivers' own charge (the drivers bench)
         network = energy_network(res.dut, energy)
         if name not in res.drivers:

@@ -42,7 +42,7 @@ from ..runs import run_dir, write_atomic
 from ..signoff._proc import run_logged
 from ..spec import Corner, Spec, record
 from .bench import check_dut, fmt, run_bench
-from .comparator import NUMERICS, corner_values, read_waves
+from .comparator import NUMERICS, corner_values, integer_column, read_waves
 from .comparator_checks import BENCH_PRINT
 
 BLOCK = "sar"
@@ -329,19 +329,23 @@ def read_run(folder: Path, name: str, N: int, corner: Corner, values: dict, spec
     dec_rows = ngspice.read_table(file("_dec"), DEC_COLUMNS)
     cal = ngspice.read_table(file("_cal"), CAL_COLUMNS)
     summary = ngspice.read_table(file(""), SUMMARY_COLUMNS)
-    if len(conv) != len(inputs) or [int(r["j"]) for r in conv] != list(range(len(inputs))):
+    if len(conv) != len(inputs) or integer_column(conv, "j", folder) != list(range(len(inputs))):
         raise SlopePairError(f"conversion bench wrote {len(conv)} conversions for {len(inputs)} inputs ({folder})")
     if any(abs(r["level"] - v) > 1e-9 for r, v in zip(conv, inputs)):
         raise SlopePairError(f"conversion bench's inputs differ from those asked ({folder})")
     if len(cal) != 1 or len(summary) != 1:
         raise SlopePairError(f"conversion bench wrote {len(cal)} calibration and {len(summary)} summary rows ({folder})")
-    decisions = [Decision(int(r["j"]), int(r["k"]), r["tk"], r["tf"], r["sel"], r["dv"], int(round(r["word"])),
-                          r["outp"], r["outn"], r["done"]) for r in dec_rows]
-    for r in conv:
-        steps = [d for d in decisions if d.j == int(r["j"])]
-        if len(steps) != int(r["steps"]) or [d.k for d in steps] != list(range(1, len(steps) + 1)):
-            raise SlopePairError(f"conversion {int(r['j'])}: {len(steps)} decision rows for {int(r['steps'])} steps "
-                                 f"({folder})")
+    decisions = [Decision(j, k, r["tk"], r["tf"], r["sel"], r["dv"], int(round(r["word"])), r["outp"], r["outn"],
+                          r["done"]) for r, j, k in zip(dec_rows, integer_column(dec_rows, "j", folder),
+                                                        integer_column(dec_rows, "k", folder))]
+    steps_asked = integer_column(conv, "steps", folder)
+    for j, n in enumerate(steps_asked):
+        steps = [d for d in decisions if d.j == j]
+        if len(steps) != n or [d.k for d in steps] != list(range(1, len(steps) + 1)):
+            raise SlopePairError(f"conversion {j}: {len(steps)} decision rows for {n} steps ({folder})")
+    if len(decisions) != sum(steps_asked):
+        raise SlopePairError(f"conversion bench wrote {len(decisions)} decision rows, {sum(steps_asked)} for its "
+                             f"{len(conv)} conversions' steps ({folder})")
     return ConversionRun(corner, inputs, kinds, int(values["skip"]), conv, decisions, cal[0], summary[0],
                          file("_wave"), folder, float(values["t_look"]), spec.lsb_bits)
 
