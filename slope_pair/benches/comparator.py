@@ -921,10 +921,7 @@ def datasheet_notes(results: dict, spec: Spec) -> str:
             ci = results[view].cin.get(corner.name)
             if ci is None or not ci.states():
                 continue
-            by_state = {}
-            for f, sel, state, cp, cn in ci.states():
-                key = state.split()[0]
-                by_state[key] = max(by_state.get(key, 0.0), cp, cn)
+            by_state = ci.by_state()
             f, sel, state, cp, cn = ci.worst()
             out.append(f"| {corner.name} | {view} | {by_state.get('reset', math.nan) * 1e15:.1f} fF | "
                        f"{by_state.get('evaluating', math.nan) * 1e15:.1f} fF | {by_state.get('decided', math.nan) * 1e15:.1f}"

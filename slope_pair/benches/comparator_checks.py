@@ -29,6 +29,9 @@ ENERGY_WINDOW_AGREE = 0.005  # ngspice integ vs trapezoid here over the same win
 ENERGY_SECOND_AGREE = 0.035
 SYSTEMATIC_MC_SIGMAS = 4  # nominal offset vs the Monte Carlo mean: 4 standard errors ...
 SYSTEMATIC_MC_FLOOR = 0.3e-3  # ... plus the two searches' resolutions (V)
+# The systematic offset's figure (ngspice's, in LSB) against the grid's printed offsets: six digits, and a floor for a
+# figure of 0 (LSB).
+SYSTEMATIC_PRINT_FLOOR = 1e-6
 # The calibration leaves Vos(c) in (0, step]: a residual below -check_delta (the fixed-input checks' margin, beyond the
 # threshold's memory of the previous decision) means the search went the wrong way.
 RESIDUAL_FLOOR = -OFFSET["check_delta"]
@@ -375,7 +378,7 @@ def systematic_checks(corner: str, reported_lsb: float, points: list, lsb: float
             size = abs(p["vos"]) / lsb if p["okb"] > 0.5 else 1000.0
             rebuilt = size if size > rebuilt else rebuilt
     out.append(close(f"{corner}: systematic offset vs grid rebuilt", reported_lsb, rebuilt, rel=BENCH_PRINT,
-                     abs_=1e-6, unit=" LSB"))
+                     abs_=SYSTEMATIC_PRINT_FLOOR, unit=" LSB"))
     return out
 
 

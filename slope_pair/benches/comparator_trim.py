@@ -316,6 +316,15 @@ class CinResult:
     def worst(self) -> tuple:
         return max(self.states(), key=lambda s: max(s[3], s[4]))
 
+    def by_state(self) -> dict:
+        """The largest capacitance of either input over common modes and halves of each kind of state (reset,
+        evaluating, decided), as the datasheet's table gives them."""
+        out = {}
+        for f, sel, state, cp, cn in self.states():
+            key = state.split()[0]
+            out[key] = max(out.get(key, 0.0), cp, cn)
+        return out
+
     def figures(self) -> dict:
         return {"cmp.input_capacitance": self.figure()}
 

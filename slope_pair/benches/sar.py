@@ -463,18 +463,30 @@ def run_checks(run: ConversionRun, view: str) -> list:
         codes_read.append(int(round(float(np.interp(after[0], t, wave["out"])))) if after.size else -1)
     out.append(every(f"{name}: codes vs waveform", [(f"conversion {j}: bench {a}, waveform {b}", a == b)
                                                      for j, (a, b) in enumerate(zip(run.codes, codes_read))]))
-    # the summary row (CACE's) against the rows it sums up
-    out.append(close(f"{name}: summary margin vs rows", run.summary["margin"], run.margin(), rel=BENCH_PRINT,
-                     abs_=1e-9, unit=" LSB"))
-    code_error = max(abs(c - i) for c, i in zip(run.codes, run.ideal_codes()))
-    out.append(close(f"{name}: summary code error vs rows", run.summary["code_error"], code_error, abs_=0))
-    out.append(Agreement(f"{name}: summary counts", int(run.summary["conversions"]) == len(run.conversions)
-                         and int(run.summary["decisions"]) == len(run.decisions),
-                         f"summary {int(run.summary['conversions'])} conversions {int(run.summary['decisions'])} "
-                         f"decisions; rows {len(run.conversions)}, {len(run.decisions)}"))
+    out += summary_checks(name, run)
     out.append(code_decisions_check(name, run))
     out.append(every(f"{name}: schedule kept", [(f, False) for f in schedule_faults(run)] or [("all", True)]))
     return out
+
+
+# The summary's margin (ngspice's, from unrounded numbers) against the rows' printed dv: six digits, and a floor for a
+# margin of 0 (no wrong decision). The code error is a whole number of codes either way: exact.
+SUMMARY_MARGIN_ABS = 1e-9
+SUMMARY_CODE_ERROR = 0.0
+
+
+def summary_checks(name: str, run: ConversionRun) -> list:
+    """The summary row (CACE's) against the rows it sums up: the margin, the largest |code - ideal code| and the
+    counts."""
+    code_error = max((abs(c - i) for c, i in zip(run.codes, run.ideal_codes())), default=math.nan)
+    return [close(f"{name}: summary margin vs rows", run.summary["margin"], run.margin(), rel=BENCH_PRINT,
+                  abs_=SUMMARY_MARGIN_ABS, unit=" LSB"),
+            close(f"{name}: summary code error vs rows", run.summary["code_error"], code_error,
+                  abs_=SUMMARY_CODE_ERROR),
+            Agreement(f"{name}: summary counts", int(run.summary["conversions"]) == len(run.conversions)
+                      and int(run.summary["decisions"]) == len(run.decisions),
+                      f"summary {int(run.summary['conversions'])} conversions {int(run.summary['decisions'])} "
+                      f"decisions; rows {len(run.conversions)}, {len(run.decisions)}")]
 
 
 def code_decisions_check(name: str, run: ConversionRun) -> Agreement:
