@@ -165,10 +165,10 @@ def sar(run):
     return S.read_run(run.run_dir, run.name, run.N, TT, S.bench_values(TT, [5.12, 21.504], spec=SPEC), SPEC)
 
 
-READERS = {"dac codes": (dac_codes_files, dac_codes), "dac energy": (dac_energy_files, dac_energy),
-           "dac kick": (dac_kick_files, dac_kick), "comparator offset": (offset_files, offset),
-           "comparator static": (static_files, lambda run: C.read_static(run)),
-           "comparator decision": (decision_files, decision), "trim": (trim_files, trim), "cin": (cin_files, cin),
+READERS = {"dac_codes": (dac_codes_files, dac_codes), "dac_energy": (dac_energy_files, dac_energy),
+           "dac_kick": (dac_kick_files, dac_kick), "comparator_offset": (offset_files, offset),
+           "comparator_static": (static_files, lambda run: C.read_static(run)),
+           "comparator_decision": (decision_files, decision), "trim": (trim_files, trim), "cin": (cin_files, cin),
            "window": (window_files, window), "sar": (sar_files, sar)}
 
 
@@ -277,25 +277,25 @@ def _replace_field(text, line, column, value):
 
 # Whole lines in the right count and format that are not what the bench was asked: each names a line and a field.
 WRONG = [
-    ("dac codes", "_droop", 2, 1, "3", "droop cases"),  # case 2 written as 3: case 3 twice, case 2 never
-    ("dac codes", "_droop", 4, 3, "128", "droop cases"),  # case 4's DAC code not the template's
-    ("dac codes", "_droop", 1, 0, "1", "droop"),  # a line of another draw
-    ("dac codes", "_droop", 1, 1, "1.5", "whole number"),
-    ("dac codes", "_codes", 6, 1, "5", "codes out of order"),
-    ("dac codes", "_retrack", 0, 0, "1", "re-track"),
-    ("dac codes", "_cal", 0, 0, "0.5", "whole number"),
-    ("dac codes", "_ac", 3, 1, "2", "AC states"),
-    ("dac codes", "", 0, 6, "2", "summaries"),
-    ("dac energy", "_codes", 3, 0, "24", "codes"),
-    ("dac energy", "", 0, 2, "15", "codes"),
-    ("dac kick", "_kick", 2, 0, "30", "codes"),
-    ("comparator offset", "_samples", 1, 0, "2", "draws"),
-    ("comparator offset", "", 0, C.OFFSET_SUMMARY.index("n_samples"), "4", "draws"),
-    ("comparator static", "", 1, 0, "0", "sel"),
-    ("comparator decision", "_cycles", 5, 3, "1", "cycles"),
-    ("comparator decision", "_cycles", 5, 0, "2", "cycles"),
-    ("comparator decision", "_points", 1, 0, "2", "points"),
-    ("comparator decision", "", 0, 3, "11", "decisions"),
+    ("dac_codes", "_droop", 2, 1, "3", "droop cases"),  # case 2 written as 3: case 3 twice, case 2 never
+    ("dac_codes", "_droop", 4, 3, "128", "droop cases"),  # case 4's DAC code not the template's
+    ("dac_codes", "_droop", 1, 0, "1", "droop"),  # a line of another draw
+    ("dac_codes", "_droop", 1, 1, "1.5", "whole number"),
+    ("dac_codes", "_codes", 6, 1, "5", "codes out of order"),
+    ("dac_codes", "_retrack", 0, 0, "1", "re-track"),
+    ("dac_codes", "_cal", 0, 0, "0.5", "whole number"),
+    ("dac_codes", "_ac", 3, 1, "2", "AC states"),
+    ("dac_codes", "", 0, 6, "2", "summaries"),
+    ("dac_energy", "_codes", 3, 0, "24", "codes"),
+    ("dac_energy", "", 0, 2, "15", "codes"),
+    ("dac_kick", "_kick", 2, 0, "30", "codes"),
+    ("comparator_offset", "_samples", 1, 0, "2", "draws"),
+    ("comparator_offset", "", 0, C.OFFSET_SUMMARY.index("n_samples"), "4", "draws"),
+    ("comparator_static", "", 1, 0, "0", "sel"),
+    ("comparator_decision", "_cycles", 5, 3, "1", "cycles"),
+    ("comparator_decision", "_cycles", 5, 0, "2", "cycles"),
+    ("comparator_decision", "_points", 1, 0, "2", "points"),
+    ("comparator_decision", "", 0, 3, "11", "decisions"),
     ("trim", "_codes", 4, 0, "2", "codes"),
     ("trim", "_codes", 4, 1, "35", "codes"),
     ("cin", "_ac", 3, 0, "0.3", "vcm"),
@@ -316,6 +316,12 @@ def test_a_line_that_is_not_the_benchs_fails_in_one_line(reader, suffix, line, c
     written = files()
     written[suffix] = _replace_field(written[suffix], line, column, value)
     assert match in _fails_in_one_line(read, _run(tmp_path, written))
+
+
+def test_a_decision_line_of_no_conversion_fails(tmp_path):
+    written = sar_files()
+    written["_dec"] += "2 1 3.2e-05 3.215e-05 1.8 -0.7 128 0 1.8 1.8\n"  # conversion 2 of two
+    assert "decision rows" in _fails_in_one_line(sar, _run(tmp_path, written))
 
 
 def test_a_trim_line_of_no_half_fails(tmp_path):

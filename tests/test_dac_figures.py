@@ -63,7 +63,7 @@ def _ac(scale):
     return {"k": np.zeros(10), "state": np.arange(10.0), "td": td, "th": th}
 
 
-def _hand_dnl_inl(edges):
+def _expected_dnl_inl(edges):
     """Worst |DNL| and |INL| of edges written out code by code (the endpoint fit), for the expectations."""
     fit = (edges[255] - edges[1]) / 254
     dnl = [(edges[k + 1] - edges[k]) / fit - 1 for k in range(1, 255)]
@@ -72,13 +72,13 @@ def _hand_dnl_inl(edges):
 
 
 # ------------------------------------------------------------------------------------------------ Draw.figures
-def test_draw_figures_of_a_planted_draw_are_the_hand_figures():
+def test_draw_figures_of_a_planted_draw_are_its_figures_written_out():
     edges = _edges(gain_error=2e-3, offset=0.3, moves=[(100, 0.2), (101, -0.35)])
     tsd, tsh = np.full(256, 3e-9), np.full(256, 2e-9)
     tsd[40], tsh[90] = 11e-9, 7e-9
     draw = _draw(edges, droop_changes=(0.4e-3, -1.1e-3, 0.7e-3), tsd=tsd, tsh=tsh)
     f = draw.figures()
-    dnl, inl = _hand_dnl_inl(edges)
+    dnl, inl = _expected_dnl_inl(edges)
     assert f["dnl"] == pytest.approx(dnl, rel=1e-9) and f["inl"] == pytest.approx(inl, rel=1e-9)
     assert dnl == pytest.approx(0.55 / 1.002, rel=1e-9) and inl == pytest.approx(0.35 / 1.002, rel=1e-9)
     assert f["dnl"] != f["inl"]
@@ -109,7 +109,7 @@ def test_droop_rising_worst_case_in_every_order(changes):
 def test_draw_dnl_and_inl_are_the_worst_codes_in_both_orders(moves):
     edges = _edges(moves=moves)
     f = _draw(edges).figures()
-    dnl, inl = _hand_dnl_inl(edges)
+    dnl, inl = _expected_dnl_inl(edges)
     assert f["dnl"] == pytest.approx(dnl, rel=1e-9) and f["inl"] == pytest.approx(inl, rel=1e-9)
     worst = max(abs(x) for _, x in moves)
     assert f["inl"] == pytest.approx(worst, rel=1e-9)  # an endpoint fit unmoved: INL at k is the move itself
@@ -154,11 +154,11 @@ def _mc_run(scales, level=None):
     return D.CodesRun(TT, len(draws), draws, Path("none"), {})
 
 
-def _weights_hand(scale):
-    """(worst |DNL|, worst |INL|, gain error) of the AC weights w_i = 2^i / 256 x scale[i], written out by hand."""
+def _weights_expected(scale):
+    """(worst |DNL|, worst |INL|, gain error) of the AC weights w_i = 2^i / 256 x scale[i], written out code by code."""
     w = 2.0 ** np.arange(8) / 256 * np.asarray(scale, dtype=float)
     edges = np.array([VDD * sum(w[i] for i in range(8) if (k >> i) & 1) for k in range(256)])
-    dnl, inl = _hand_dnl_inl(edges)
+    dnl, inl = _expected_dnl_inl(edges)
     return dnl, inl, (edges[255] - edges[1]) / 254 / LSB - 1
 
 
@@ -171,11 +171,11 @@ SCALES = [np.array([1, 1, 1, 1, 1, 1, 1, 1.004]),  # the MSB 0.4 % heavy: gain e
 def test_mc_figures_are_mean_plus_3_sigma_and_the_largest_gain_error_in_every_order(order):
     scales = [SCALES[i] for i in order]
     figures = D.mc_figures(_mc_run(scales))
-    hand = [_weights_hand(s) for s in scales]
+    expected = [_weights_expected(s) for s in scales]
     for row, i in (("dac.dnl", 0), ("dac.inl", 1)):
-        values = [h[i] for h in hand]
+        values = [e[i] for e in expected]
         assert figures[row] == pytest.approx(statistics.mean(values) + 3 * statistics.stdev(values), rel=1e-9)
-    gains = [h[2] for h in hand]
+    gains = [e[2] for e in expected]
     worst = max(gains, key=abs)
     assert worst < 0 < max(gains)  # the largest magnitude is negative: a max() or a dropped sign fails
     assert figures["dac.gain_error"] == pytest.approx(worst, rel=1e-9)

@@ -339,6 +339,14 @@ def test_converter_summary_code_error_is_the_largest_against_the_ideal(codes):
 
 
 @pytest.mark.parametrize("order", orders([0, 1, 2]))
+def test_converter_code_agreement_is_the_largest_difference_from_the_model(order):
+    codes, model = [40, 23, 5], [39, 25, 5]  # differences 1, 2, 0
+    pick = lambda xs: [xs[i] for i in order]  # noqa: E731
+    assert S.worst_code_difference(pick(codes), pick(model)) == 2.0
+    assert S.worst_code_difference(pick(model), pick(codes)) == 2.0
+
+
+@pytest.mark.parametrize("order", orders([0, 1, 2]))
 def test_converter_summary_margin_is_the_largest_wrong_decision(order):
     decisions = [_dec(1e-3, outp=0.0, outn=1.8), _dec(-3e-3), _dec(4e-3)]  # wrong by 1 mV and 3 mV, one right
     decisions = [decisions[i] for i in order]
