@@ -378,3 +378,21 @@ def test_integer_column_and_one_summary():
             C.one_summary(rows, "x")
     assert not math.isnan(C.integer_column([{"k": -1.0}], "k", "x")[0])
     assert np.array_equal(C.integer_column([], "k", "x"), [])
+
+
+def _sar_wave():
+    names = list(S.WAVE_VECTORS)
+    rows = [[t] + [0.9] * (len(names) - 1) for t in (0.0, 1e-9, 2e-9)]
+    return _waves([(names, rows)])
+
+
+@pytest.mark.parametrize("kind", ["garbled", "cut", "empty"])
+def test_the_converters_waveform_reader_fails_in_one_line(kind, tmp_path):
+    path = tmp_path / "tb_0_wave.data"
+    path.write_text(_sar_wave())
+    assert len(S.read_wave(path)["time"]) == 3
+    path.write_text(DAMAGE[kind](_sar_wave()))
+    with pytest.raises(SlopePairError) as info:
+        S.read_wave(path)
+    assert "\n" not in str(info.value)
+
