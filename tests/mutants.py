@@ -5,15 +5,16 @@ not a copy), then the clone's tests: killed when a test fails, SURVIVED when non
 
 Two stages a patch, each `pytest -x` (a killed patch stops at its first failing test):
   1. the quick tests (`-m "not slow"`, no simulator);
-  2. when the quick tests leave it alive, the test files its header names (`Planted by:`; the whole suite for a
-     patch planted only by `make mutants`), slow tests included: in a planted clone the tests that plant it into a
-     copy find it there already and pass, and the clean-design tests beside them must fail.
+  2. when the quick tests leave it alive, the tests its `Gate:` line names and the files of the tests that plant
+     it (`Planted by:`), slow tests included (the whole suite when it names none): in a planted clone the tests that
+     plant it into a copy find it there already and pass, and the clean-design tests beside them must fail.
 The report names the stage and the first failing test. tests/test_patches.py (every patch applies to the product) is
 left out of both: in a planted clone it fails by construction. A patch that does not apply is `stale` and fails the
 run. One clone a worker (build/mutants/<name>/), `--parallel` at a time, each with SP_JOBS ngspice runs; counts only.
 """
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -57,9 +58,11 @@ def run_one(name: str, jobs: int) -> tuple:
         return name, "ERROR", "quick", "pytest ran no test"
     if rc != 0:
         return name, "killed", "quick", first
-    # The whole files of the tests that plant it: in a planted clone those tests find the bug already there and pass,
-    # and the clean-design tests beside them are what must fail.
-    named = sorted({t.split("::")[0] for t in patch.planted_by if t.startswith("tests/")})
+    # The tests its `Gate:` line names (each function with all its parameters), and the whole files of the tests that
+    # plant it: in a planted clone those find the bug already there and pass, and the clean-design tests beside them
+    # are what must fail.
+    gate_tests = re.findall(r"tests/test_\w+\.py::test_\w+", patch.gate)
+    named = sorted(set(gate_tests) | {t.split("::")[0] for t in patch.planted_by if t.startswith("tests/")})
     rc, first = _pytest(clone, named or ["tests"], clone / "build" / "named.log", jobs)
     if rc == 5:
         return name, "ERROR", "named", "pytest ran no test"
