@@ -1,9 +1,9 @@
 """Sign-off of the SAR logic macro (blocks/sar_logic): the flow's GDS is DRC-clean on both decks and matches its routed
 netlist (transistors of every cell, pins), timing is met at the CI corners with a second method agreeing, and each
-planted fault fails its gate for its cause.
+planted fault (tests/macro_faults.py: a copy of the GDS, edited) fails its gate for its cause.
 
-The flow runs once a session (conftest `sar_logic_flow`, build/runs/test/sar_logic/); each check on the clean macro and
-on every fault runs once (slope_pair.digital.macro_signoff.MacroSignoff). On 2 cores: the flow 2 to 4 minutes, STA 2 s,
+The flow runs once a session (conftest `sar_logic_flow`, build/runs/test/sar_logic/); each check on the clean macro
+(slope_pair.digital.macro_signoff.MacroSignoff) and on every planted copy (macro_faults.PlantedMacro) runs once. On 2 cores: the flow 2 to 4 minutes, STA 2 s,
 KLayout DRC 15 s, Magic DRC 10 s, LVS 7 s a layout. The quick tests at the top (no tool) check the netlist
 converter the LVS reference comes from.
 """
@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+import macro_faults
 from slope_pair.digital import macro_signoff as M
 from slope_pair.digital import netlist as N
 from slope_pair.digital import orfs
@@ -94,6 +95,11 @@ def test_flow_without_orfs_or_its_tools_is_a_missing_tool(tmp_path, monkeypatch)
 @pytest.fixture(scope="module")
 def macro(sar_logic_flow):
     return M.MacroSignoff(sar_logic_flow, sar_logic_flow.run_dir.parent / "signoff")
+
+
+@pytest.fixture(scope="module")
+def faults(sar_logic_flow):
+    return macro_faults.PlantedMacro(sar_logic_flow, sar_logic_flow.run_dir.parent / "faults")
 
 
 @pytest.fixture(scope="module")
@@ -191,10 +197,10 @@ def test_sta_second_method_agrees(timing, sar_logic_flow):
 
 # ------------------------------------------------------------------------------------------------ planted faults
 @pytest.mark.slow
-def test_fault_missize_fails_lvs(macro):
-    planted = macro.fault("missize")
+def test_fault_missize_fails_lvs(faults):
+    planted = faults.fault("missize")
     assert planted.detail["from"] != planted.detail["to"]
-    result = macro.lvs("missize")
+    result = faults.lvs("missize")
     assert not result.match
     text = result.comp_out.read_text()
     # one cell fewer of the strong drive and one more of the weak, or its devices' sizes
@@ -202,30 +208,30 @@ def test_fault_missize_fails_lvs(macro):
 
 
 @pytest.mark.slow
-def test_fault_short_fails_lvs_naming_both_nets(macro):
-    nets = macro.fault("short").detail["nets"]
-    result = macro.lvs("short")
+def test_fault_short_fails_lvs_naming_both_nets(faults):
+    nets = faults.fault("short").detail["nets"]
+    result = faults.lvs("short")
     assert not result.match
     assert set(nets) <= set(result.bad_nets), (nets, result.summary())
 
 
 @pytest.mark.slow
-def test_fault_open_fails_lvs_naming_the_net(macro):
-    net = macro.fault("open").detail["net"]
-    result = macro.lvs("open")
+def test_fault_open_fails_lvs_naming_the_net(faults):
+    net = faults.fault("open").detail["net"]
+    result = faults.lvs("open")
     assert not result.match
     assert net in result.summary(), (net, result.summary())
 
 
 @pytest.mark.slow
-def test_fault_spacing_fails_klayout_drc_on_its_rule(macro):
-    planted = macro.fault("spacing")
-    result = macro.klayout_drc("spacing")
+def test_fault_spacing_fails_klayout_drc_on_its_rule(faults):
+    planted = faults.fault("spacing")
+    result = faults.klayout_drc("spacing")
     assert result.by_rule.get(planted.detail["rule"], 0) >= 1, result.summary()
 
 
 @pytest.mark.slow
-def test_fault_spacing_fails_magic_drc(macro):
-    rule = macro.fault("spacing").detail["magic_rule"]
-    result = macro.magic_drc("spacing")
+def test_fault_spacing_fails_magic_drc(faults):
+    rule = faults.fault("spacing").detail["magic_rule"]
+    result = faults.magic_drc("spacing")
     assert any(rule in found for found in result.by_rule), (rule, result.summary())

@@ -13,7 +13,7 @@ from ..signoff.render import render_png
 from ..spec import Spec, record
 from . import constraints as C
 from . import leakage, rtlsim, sta
-from .macro_signoff import MacroSignoff, NO_FAULT
+from .macro_signoff import MacroSignoff
 from .orfs import run_flow
 
 BLOCK_DIR = Path(__file__).resolve().parents[2] / "blocks" / "sar_logic"
@@ -90,10 +90,10 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
          f"{len(checks) - len(bad)} of {len(checks)} agree" + (f"; first: {bad[0].name}: {bad[0].detail}" if bad else ""))
 
     macro = MacroSignoff(flow, root / "checks")
-    for name, res in (("DRC (KLayout sky130A_mr.drc, pins copied to drawing)", macro.klayout_drc(NO_FAULT)),
-                      ("DRC (Magic drc(full))", macro.magic_drc(NO_FAULT))):
+    for name, res in (("DRC (KLayout sky130A_mr.drc, pins copied to drawing)", macro.klayout_drc()),
+                      ("DRC (Magic drc(full))", macro.magic_drc())):
         step(name, res.count == 0, res.summary())
-    lvs = macro.lvs(NO_FAULT)
+    lvs = macro.lvs()
     step("LVS (Magic extraction of the GDS + netgen against the routed netlist, kit cell SPICE)", lvs.match,
          lvs.summary())
 
