@@ -1,9 +1,11 @@
 """The routed SAR logic (the flow's netlist, simulated with the kit's cell models, functional with unit delays)
-against the behavioural model on the RTL's 10^4 cases; a mutant planted at the routed netlist's ports must fail."""
+against the behavioural model on the RTL's 10^4 cases; a mutant planted at the routed netlist's ports (the patch
+sar_logic/ports_flipped_msb_select in a copy of the ports' wrapper) must fail."""
 import functools
 
 import pytest
 
+from planting import planted_tree
 from slope_pair.digital import rtlsim as R
 from slope_pair.spec import Spec, record
 
@@ -29,9 +31,11 @@ def test_routed_netlist_agrees_with_the_model_on_ten_thousand_cases(sar_logic_fl
     assert Spec().check("sar_logic.model_disagreements", len(result.disagreements)).passed
 
 
-def test_a_mutant_at_the_routed_netlists_ports_fails(sar_logic_flow):
-    design, defines = R.gate_level(sar_logic_flow.netlist)
+def test_a_mutant_at_the_routed_netlists_ports_fails(sar_logic_flow, tmp_path):
+    wrapper = "blocks/sar_logic/tb/under_test.v"
+    planted = planted_tree("sar_logic/ports_flipped_msb_select", tmp_path, parts=(wrapper,)) / wrapper
+    design, defines = R.gate_level(sar_logic_flow.netlist, under_test=planted)
     cases = R.build_cases(chips=3, per_chip=40, hang_chips=0)
-    result = R.run_agreement(cases, design=design, defines=defines, mutant="flipped_msb_select",
-                             run_name="test_gate_level_mutant")
+    result = R.run_agreement(cases, design=design, defines=defines, run_name="test_gate_level_mutant",
+                             source="routed netlist with sar_logic/ports_flipped_msb_select")
     assert not result.agrees

@@ -1,16 +1,33 @@
 """The SAR logic's RTL against the behavioural model (slope_pair/digital/rtlsim.py): 10^4 seeded conversions with
-their calibrations, the counted timeout, the mutants; and the comparison itself, fed planted results just past its
-limit (one code, one step, one skipped bit, one calibration code, a hang, a protocol violation, an unfinished run)."""
-import dataclasses
+their calibrations, the counted timeout, the mutants (patches under tests/patches/sar_logic/ planted into a copy of the
+RTL or of its ports' wrapper); and the comparison itself, fed planted results just past its limit (one code, one step,
+one skipped bit, one calibration code, a hang, a protocol violation, an unfinished run) and results it cannot read."""
 import functools
 
 import pytest
 
+from planting import planted_tree
 from slope_pair.digital import rtlsim as R
+from slope_pair.errors import SlopePairError
 from slope_pair.spec import Spec, record
 
 # The mutants run on a smaller set: 6 chips (two a corner) of 60 conversions. Each mutant is seen on most of them.
 MUTANT_CHIPS, MUTANT_PER_CHIP = 6, 60
+# Each mutant: its patch, planted into a copy of the RTL (the select logic itself) or of the ports' wrapper.
+MUTANT_PATCHES = {
+    "flipped_msb_select": "sar_logic/rtl_flipped_msb_select",
+    "comparator_polarity_swap": "sar_logic/rtl_comparator_polarity_swap",
+    "stuck_bit": "sar_logic/rtl_stuck_bit",
+    "trim_bit_stuck": "sar_logic/rtl_trim_bit_stuck",
+}
+DESIGN_PARTS = ("blocks/sar_logic/tb/under_test.v", "blocks/sar_logic/rtl/sar_logic.v")
+
+
+def planted_design(patch: str, dest) -> list:
+    """The design's files (the ports' wrapper, the RTL) copied to dest with the patch planted: run_agreement's
+    `design`."""
+    root = planted_tree(patch, dest, parts=DESIGN_PARTS)
+    return [root / part for part in DESIGN_PARTS]
 
 
 @functools.cache
@@ -94,6 +111,58 @@ def test_a_hang_a_violation_or_an_unfinished_run_fails(tmp_path):
     assert not _compare(tmp_path, lambda lines: lines[:-3] + lines[-2:]).agrees  # a conversion missing
 
 
+@pytest.mark.parametrize("what, edit, words", [
+    ("a word for a number", _replace_first("conv", lambda l: " ".join(["conv", "seven"] + l.split()[2:])),
+     "not a number"),
+    ("a number missing", _replace_first("conv", lambda l: " ".join(l.split()[:-1])), "wants 4 numbers"),
+    ("a number too many", _replace_first("cal", lambda l: l + " 5"), "wants 2 numbers"),
+    ("an unknown line", lambda lines: lines[:2] + ["convert 1 2 3 4"] + lines[2:], "unreadable line"),
+    ("a cut line", lambda lines: lines[:2] + ["con"] + lines[2:], "unreadable line"),
+    ("a violation count not a number", lambda lines: [l if not l.startswith("violations") else "violations x"
+                                                      for l in lines], "not a number"),
+    ("no violation count", lambda lines: [l for l in lines if not l.startswith("violations")], "0 `violations`"),
+    ("two violation counts", lambda lines: lines[:-1] + ["violations 0", "done"], "2 `violations`"),
+])
+def test_a_results_file_it_cannot_read_fails_with_one_line(tmp_path, what, edit, words):
+    with pytest.raises(SlopePairError) as info:
+        _compare(tmp_path, edit)
+    assert words in str(info.value) and "\n" not in str(info.value), (what, str(info.value))
+
+
+def test_a_removed_or_empty_results_file_fails_with_one_line(tmp_path):
+    cases, _ = _small()
+    for path, words in ((tmp_path / "removed.txt", "no results file"), (tmp_path / "empty.txt", "empty")):
+        if words == "empty":
+            path.write_text("\n \n")
+        with pytest.raises(SlopePairError) as info:
+            R.compare(cases, path, "planted")
+        assert words in str(info.value) and "\n" not in str(info.value)
+
+
+def test_an_unknown_value_from_the_logic_is_a_disagreement_not_a_number(tmp_path):
+    # x or z (an undriven output) is read, and no model figure equals it
+    result = _compare(tmp_path, _replace_first("conv", lambda l: " ".join(l.split()[:1] + ["x"] + l.split()[2:])))
+    assert not result.agrees and len(result.disagreements) == 1, result.summary()
+
+
+@pytest.mark.parametrize("cycles", [(150, 201), (201, 150)])
+def test_the_worst_conversion_is_the_longest_in_either_order(tmp_path, cycles):
+    """The datasheet's `worst conversion N cycles`: the greatest of unequal counts, whichever comes first."""
+    def edit(lines):
+        convs = [i for i, l in enumerate(lines) if l.startswith("conv")]
+        out = list(lines)
+        for i, n in zip(convs[:2], cycles):
+            out[i] = " ".join(lines[i].split()[:4] + [str(n)])
+        return out
+    result = _compare(tmp_path, edit)
+    assert result.agrees and result.worst_conversion_cycles == 201, result.summary()
+
+
+def test_merged_parts_refuse_a_line_they_cannot_read():
+    with pytest.raises(SlopePairError, match="part 1, line 2"):
+        R.merge_results(["cal 32 32\nviolations 0\ndone\n", "cal 32 32\nviolations two\ndone\n"])
+
+
 def test_merged_parts_keep_every_item_sum_violations_and_end_only_if_every_part_ended():
     part = "cal 32 32\nconv 5 8 255 150\nviolations {}\ndone\n"
     merged = R.merge_results([part.format(0), part.format(2)]).splitlines()
@@ -166,8 +235,10 @@ def test_the_mutants_cases_agree_without_a_mutant():
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("mutant", R.MUTANTS)
-def test_each_mutant_fails_the_agreement(mutant):
-    result = R.run_agreement(_mutant_cases(), mutant=mutant, run_name=f"test_mutant_{mutant}")
+@pytest.mark.parametrize("mutant", sorted(MUTANT_PATCHES))
+def test_each_mutant_fails_the_agreement(mutant, tmp_path):
+    design = planted_design(MUTANT_PATCHES[mutant], tmp_path)
+    result = R.run_agreement(_mutant_cases(), design=design, run_name=f"test_mutant_{mutant}",
+                             source=f"RTL with {MUTANT_PATCHES[mutant]}")
     print("\n" + result.summary().splitlines()[0])
     assert not result.agrees

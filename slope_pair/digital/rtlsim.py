@@ -17,6 +17,7 @@ timeout must end every step, loading 0 for a conversion bit and keeping a calibr
 not outp), which the model gives with every trial level at +inf and `decides=False`.
 """
 import argparse
+import re
 import shutil
 import sys
 from dataclasses import dataclass, field, replace
@@ -38,10 +39,10 @@ BLOCK_DIR = ROOT / "blocks" / "sar_logic"
 RTL = BLOCK_DIR / "rtl" / "sar_logic.v"
 TESTBENCH = BLOCK_DIR / "tb" / "sar_logic_tb.v"
 UNDER_TEST = BLOCK_DIR / "tb" / "under_test.v"
+# The design the testbench compiles by default: the logic's ports (the wrapper) and the RTL.
+DESIGN = (UNDER_TEST, RTL)
 BUILD = ROOT / "build" / "runs" / "sar_logic_sim"
 
-# The logic's mutants (blocks/sar_logic/tb/under_test.v): each a fault at the logic's ports.
-MUTANTS = ("flipped_msb_select", "comparator_polarity_swap", "stuck_bit", "trim_bit_stuck")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CASES_SEED_OFFSET = 9  # the cases' generator: the spec's seed + this (apart from the benches' draws)
 
@@ -269,21 +270,21 @@ def write_cases(cases: list, path: Path) -> Path:
 
 
 # ------------------------------------------------------------------------------------------------ the simulation
-def compile_testbench(workdir: Path, design: list = None, mutant: str = None, defines: tuple = ()) -> Path:
-    """Compile the testbench with the design (default: the RTL); returns the compiled image.
-
-    design: Verilog files of the logic (the routed netlist and the kit's cell models for the gate level); mutant:
-    one of MUTANTS (planted at the logic's ports)."""
-    if mutant is not None and mutant not in MUTANTS:
-        raise SlopePairError(f"unknown mutant {mutant!r} (known: {', '.join(MUTANTS)})")
+def compile_testbench(workdir: Path, design: list = None, defines: tuple = ()) -> Path:
+    """Compile the testbench with the design's files (default DESIGN: the wrapper of the ports and the RTL); returns
+    the compiled image. design: every Verilog file of the logic as the testbench sees it, the wrapper
+    (module sar_logic_under_test) included: gate_level() gives the routed netlist's, a test a planted copy's."""
     iverilog = require_tool("iverilog")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    sources = [str(TESTBENCH), str(UNDER_TEST)] + [str(Path(p).resolve()) for p in (design or [RTL])]
+    files = [Path(p).resolve() for p in (DESIGN if design is None else design)]
+    missing = [str(p) for p in files if not p.is_file()]
+    if missing:
+        raise SlopePairError(f"no design file {missing[0]}")
+    sources = [str(TESTBENCH)] + [str(p) for p in files]
     flags = [f"-D{d}" for d in defines]
-    if mutant:
-        flags.append(f"-DMUTANT_{mutant.upper()}")
     binary = workdir / "tb.vvp"
+    binary.unlink(missing_ok=True)
     rc, _ = run_logged([iverilog, "-g2005", "-Wno-timescale", "-o", str(binary), *flags, *sources], workdir,
                        workdir / "iverilog.log")
     if rc != 0 or not binary.exists():
@@ -316,44 +317,96 @@ def simulate(cases: list, workdir: Path, binary: Path) -> Path:
     return results
 
 
+# The testbench's results, one item a line (blocks/sar_logic/tb/sar_logic_tb.v): the tag and its count of numbers.
+# A number is decimal; x or z (the logic drove an unknown) reads as UNKNOWN, which no model figure equals.
+RESULT_FIELDS = {"cal": 2, "recal": 2, "conv": 4, "violations": 1}
+UNKNOWN = -1
+
+
+def _number(word: str, where: str) -> int:
+    if word.isdigit():
+        return int(word)
+    if re.fullmatch(r"[0-9xzXZ]+", word):
+        return UNKNOWN
+    raise SlopePairError(f"{where}: {word!r} is not a number")
+
+
+def read_result_line(line: str, where: str) -> tuple | None:
+    """One results line -> (tag, numbers...), ("hang", what), ("viol", rule), ("done",), or None for a blank line;
+    anything else is refused (SlopePairError naming `where`)."""
+    words = line.split()
+    if not words:
+        return None
+    tag = words[0]
+    if tag in RESULT_FIELDS:
+        if len(words) != 1 + RESULT_FIELDS[tag]:
+            raise SlopePairError(f"{where}: `{tag}` wants {RESULT_FIELDS[tag]} numbers, the line is {line.strip()!r}")
+        values = tuple(_number(w, where) for w in words[1:])
+        if tag == "violations" and values[0] == UNKNOWN:
+            raise SlopePairError(f"{where}: the violation count is not a number")
+        return (tag, *values)
+    if tag == "hang" and len(words) == 2 and words[1] in ("calibration", "conversion"):
+        return ("hang", words[1])
+    if tag == "viol" and len(words) == 2:
+        return ("viol", words[1])
+    if tag == "done" and len(words) == 1:
+        return ("done",)
+    raise SlopePairError(f"{where}: unreadable line {line.strip()[:80]!r}")
+
+
 def merge_results(texts: list) -> str:
     """One results file from the parts' (in order): every part's items, the violations summed, `done` only if every
     part reached its end (a part that stopped early must not be hidden by the others' `done`)."""
-    lines, violations = [], 0
-    for text in texts:
-        for line in text.splitlines():
-            if line.startswith("violations"):
-                violations += int(line.split()[1])
-            elif line.strip() != "done":
+    lines, violations, ended = [], 0, []
+    for part, text in enumerate(texts):
+        done = False
+        for number, line in enumerate(text.splitlines(), 1):
+            item = read_result_line(line, f"results of part {part}, line {number}")
+            if item is None:
+                continue
+            if item[0] == "violations":
+                violations += item[1]
+            elif item[0] == "done":
+                done = True
+            else:
                 lines.append(line)
+        ended.append(done)
     lines.append(f"violations {violations}")
-    if all("done" in (line.strip() for line in text.splitlines()) for text in texts):
+    if ended and all(ended):
         lines.append("done")
     return "\n".join(lines) + "\n"
 
 
 def compare(cases: list, results: Path, source: str = "rtl") -> Agreement:
     """Read the testbench's results against the model's figures for the same cases, item by item: a chip's items
-    start at its `cal` line (after its reset)."""
+    start at its `cal` line (after its reset). A results file that is missing, empty or holds a line it cannot read
+    is refused (SlopePairError), never read as fewer items."""
+    results = Path(results)
+    if not results.is_file():
+        raise SlopePairError(f"no results file {results}")
+    text = results.read_text(errors="replace")
+    if not text.strip():
+        raise SlopePairError(f"{results}: the results file is empty")
     expect = [expected(case) for case in cases]
-    got, violations, hangs, finished = [], 0, 0, False
-    for line in Path(results).read_text().splitlines():
-        words = line.split()
-        if not words:
+    got, violations, hangs, finished, counts = [], 0, 0, False, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        item = read_result_line(line, f"{results.name}, line {number}")
+        if item is None:
             continue
-        if words[0] in ("cal", "recal", "conv"):
-            item = (words[0], *(int(w) for w in words[1:]))
-            if words[0] == "cal":
+        if item[0] in ("cal", "recal", "conv"):
+            if item[0] == "cal":
                 got.append([])
             elif not got:
-                raise SlopePairError(f"{results}: `{words[0]}` before any chip's calibration")
+                raise SlopePairError(f"{results.name}, line {number}: `{item[0]}` before any chip's calibration")
             got[-1].append(item)
-        elif words[0] == "hang":
+        elif item[0] == "hang":
             hangs += 1
-        elif words[0] == "violations":
-            violations = int(words[1])
-        elif words[0] == "done":
+        elif item[0] == "violations":
+            violations, counts = item[1], counts + 1
+        elif item[0] == "done":
             finished = True
+    if counts != 1:
+        raise SlopePairError(f"{results.name}: {counts} `violations` lines, want one")
     disagreements = []
     if not finished:
         disagreements.append("the testbench did not reach the end of the cases")
@@ -377,38 +430,37 @@ def compare(cases: list, results: Path, source: str = "rtl") -> Agreement:
     return Agreement(tuple(disagreements), len(got), conversions, violations, hangs, worst, source)
 
 
-def gate_level(netlist: Path) -> tuple:
+def gate_level(netlist: Path, under_test: Path = UNDER_TEST) -> tuple:
     """(design files, defines) that simulate a routed netlist with the kit's cell models (functional, unit delay:
-    the flow notes' route; timing is STA's)."""
+    the flow notes' route; timing is STA's), behind the ports' wrapper `under_test`."""
     from ..kit import require_kit
 
     models = require_kit().pdk / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SlopePairError(f"no routed netlist at {netlist}")
-    return [netlist, models / "primitives.v", models / "sky130_fd_sc_hd.v"], ("FUNCTIONAL", "UNIT_DELAY=#1")
+    return [under_test, netlist, models / "primitives.v", models / "sky130_fd_sc_hd.v"], ("FUNCTIONAL", "UNIT_DELAY=#1")
 
 
-def run_agreement(cases: list = None, design: list = None, mutant: str = None, run_name: str = "rtl",
-                  source: str = None, defines: tuple = ()) -> Agreement:
-    """Cases (default: build_cases()) through the testbench with the design (default: the RTL), compared."""
+def run_agreement(cases: list = None, design: list = None, run_name: str = "rtl", source: str = None,
+                  defines: tuple = ()) -> Agreement:
+    """Cases (default: build_cases()) through the testbench with the design (default DESIGN: the RTL behind its
+    ports' wrapper), compared."""
     cases = build_cases() if cases is None else cases
     workdir = BUILD / run_name
     if workdir.exists():
         shutil.rmtree(workdir)
-    results = simulate(cases, workdir, compile_testbench(workdir, design, mutant, defines))
-    return compare(cases, results, source or (run_name if mutant is None else f"{run_name} ({mutant})"))
+    results = simulate(cases, workdir, compile_testbench(workdir, design, defines))
+    return compare(cases, results, source or run_name)
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m slope_pair.digital.rtlsim", description=__doc__.splitlines()[0])
-    parser.add_argument("--mutant", choices=MUTANTS)
     parser.add_argument("--chips", type=int, default=CHIPS)
     parser.add_argument("--per-chip", type=int, default=CONVERSIONS_PER_CHIP)
     args = parser.parse_args(argv)
     try:
-        result = run_agreement(build_cases(chips=args.chips, per_chip=args.per_chip), mutant=args.mutant,
-                               run_name="cli" if args.mutant is None else f"cli_{args.mutant}")
+        result = run_agreement(build_cases(chips=args.chips, per_chip=args.per_chip), run_name="cli")
     except SlopePairError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return exc.exit_code
