@@ -1,10 +1,13 @@
 """The SAR logic's idle supply current (slope_pair.digital.leakage): the one Verilog reader and SPICE writer
 (slope_pair.digital.netlist) on a hand-written netlist, the Liberty reader and logic evaluation (quick); the SPICE figure
 at ff_hot and ss_cold with its second method on the flow's routed netlist and DEF (the session fixture
-`sar_logic_flow`), and planted faults that must fail it (slow). The two corners and the planted run go through the one
-corner runner together (build/runs/test/sar_logic_leakage/).
+`sar_logic_flow`), and planted faults that must fail it (slow): the patch sar_logic/leakage_flop_at_twice_vdd runs in
+a planted copy of slope_pair (tests/planting.py). The two corners and the planted run go through the one corner runner
+together (build/runs/test/sar_logic_leakage/).
 """
 import pytest
+
+from planting import planted_module, planted_package
 
 from slope_pair.corners import run_all
 from slope_pair.digital import leakage as L
@@ -74,11 +77,6 @@ def test_converter_pin_order_power_and_constants(kit, tiny):
     assert cells[f"{HD}conb_1"].pins == ("VGND", "VNB", "VPB", "VPWR", "HI", "LO")
     assert by["Xu_tie"] == ["0", "0", "vdd", "vdd", "n_bus_0_", "n_bus_1_", f"{HD}conb_1"]
     assert by["Xu_decap"] == ["0", "0", "vdd", "vdd", f"{HD}decap_3"]
-    # the planted faults of the slow tests: copies double every X line, supply_of moves one cell's power pins
-    doubled = N.instance_lines(tiny.instances, cells, nodes, "vdd", "0", copies=2).lines
-    assert len(doubled) == 2 * len(lines)
-    moved = N.instance_lines(tiny.instances, cells, nodes, "vdd", "0", supply_of={"u_inv": "vdd_planted"}).lines
-    assert [l for l in moved if l.startswith("Xu_inv ")][0].split()[1:] == ["n_a", "0", "0", "vdd_planted", "vdd_planted", "n_y", f"{HD}inv_1"]
 
 
 def test_model_includes_add_the_cells_special_models(kit):
@@ -120,23 +118,24 @@ def test_open_cell_input_is_refused(kit):
 
 
 # ------------------------------------------------------------------------------------------------ slow: SPICE
-# A flop of the routed netlist whose supply pins the planted run moves to twice VDD.
-PLANTED = "supply_x"
+# The planted run: the ff_hot corner through a copy of slope_pair with this patch (one flop at twice VDD).
+PLANTED = "sar_logic/leakage_flop_at_twice_vdd"
 
 
 @pytest.fixture(scope="module")
-def leakage(sar_logic_flow):
-    """{corner: CornerResult} of the routed macro at both corners, and under PLANTED the ff_hot run with one flop at
-    twice VDD: the three through the one corner runner in parallel (one ngspice thread each)."""
+def leakage(sar_logic_flow, tmp_path_factory):
+    """{corner: CornerResult} of the routed macro at both corners, and under PLANTED the ff_hot run of the planted
+    copy: the three through the one corner runner in parallel (one ngspice thread each)."""
     flow = sar_logic_flow
-    flop = next(i.name for i in N.read_verilog(flow.netlist).instances if "dfrtp" in i.cell)
-    jobs = [(c, None) for c in L.CORNERS] + [("ff_hot", {PLANTED: (flop, 2.0)})]
+    planted = planted_module(planted_package(PLANTED, tmp_path_factory.mktemp("planted_leakage")), "digital.leakage")
+    jobs = [(c, L) for c in L.CORNERS] + [("ff_hot", planted)]
 
     def one(job):
-        corner, plant = job
-        folder = run_dir(f"test/sar_logic_leakage/{corner}_{'planted' if plant else 'reported'}")
+        corner, module = job
+        is_planted = module is planted
+        folder = run_dir(f"test/sar_logic_leakage/{corner}_{'planted' if is_planted else 'reported'}")
         # the reported runs record the row (the unmet list reads it); the planted one never does
-        return L.measure(flow.netlist, corner, folder, record=plant is None, plant=plant, def_path=flow.def_)
+        return module.measure(flow.netlist, corner, folder, record=not is_planted, def_path=flow.def_)
 
     results = run_all(jobs, one)
     return {**dict(zip(L.CORNERS, results)), PLANTED: results[-1]}

@@ -518,12 +518,11 @@ def second_method(kit, corner: Corner, netlist: Netlist, cells: dict, liberty: L
     return totals[0], totals[1], len(classes), time.monotonic() - start, internals, check
 
 
-def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool = False, plant: dict = None,
-            spec=None, def_path=None, klu: bool = None) -> CornerResult:
+def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool = False, spec=None, def_path=None,
+            klu: bool = None) -> CornerResult:
     """The idle supply current of one corner (spec corner name) with its second method and the Liberty's figures.
     def_path: the routed DEF, whose decaps and antenna diodes (cells with devices the flow leaves out of its Verilog)
-    are counted too. plant: {"copies": 2} or {"supply_x": (instance, factor)} plants a fault in the reported deck
-    (tests). klu: the macro's solver (default MACRO_KLU)."""
+    are counted too. klu: the macro's solver (default MACRO_KLU)."""
     kit = require_kit()
     spec = spec or project_spec()
     if corner_name not in spec.corners:
@@ -544,17 +543,10 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
     netlist = dataclasses.replace(netlist, instances=[*netlist.instances, *physical])
     check_inputs_driven(netlist, liberty)
     nodes = N.node_names(netlist, VDD_NODE, VSS_NODE)
-    plant = plant or {}
-    copies = plant.get("copies", 1)
-    supply_of, planted = {}, {}
-    if "supply_x" in plant:
-        inst, factor = plant["supply_x"]
-        supply_of = {inst: "vdd_planted"}
-        planted["planted"] = ("vdd_planted", corner.vdd * factor, False)
-    spice = N.instance_lines(netlist.instances, cells, nodes, VDD_NODE, VSS_NODE, copies, supply_of)
+    spice = N.instance_lines(netlist.instances, cells, nodes, VDD_NODE, VSS_NODE)
     cells_file = write_cells(spice.used, run_dir)
     models = set().union(*(s.models for s in spice.used.values()))
-    sources = {"dd": (VDD_NODE, corner.vdd, False), **planted}
+    sources = {"dd": (VDD_NODE, corner.vdd, False)}
     for port, direction in netlist.ports.items():
         node = nodes[netlist.bit(port)]
         if direction == "input" and node not in (VDD_NODE, VSS_NODE):
@@ -572,9 +564,7 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
     nodeset = {nodes[b]: corner.vdd * v for b, v in expected.items() if b in nodes and nodes[b] in net_nodes}
     for inst, inside in internals.items():
         label = "x" + spice.labels[inst]
-        for copy in range(copies):  # a planted copy starts in its original's state
-            suffix = f"_copy{copy}" if copy else ""
-            nodeset.update({f"{label}{suffix}.{n}": v for n, v in inside.items()})
+        nodeset.update({f"{label}.{n}": v for n, v in inside.items()})
     op = operating_point(kit, corner, spice.lines, sources, net_nodes, nodeset, cells_file, models, run_dir, "macro",
                          klu=MACRO_KLU if klu is None else klu)
     current = sum(v for s, v in op.currents.items() if not s.startswith("p_"))
@@ -593,7 +583,7 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
     checks.append(Agreement("positive", current > 0 and rebuilt > 0, f"{current:.3g} A, {rebuilt:.3g} A"))
     lib_default, lib_when, matched = liberty_figures(netlist, levels, liberty)
     result = CornerResult(corner_name, current, rebuilt, rebuilt_check, port_current, lib_default, lib_when,
-                          liberty.name, matched, len(spice.lines) // copies, spice.skipped, len(physical), nclasses,
+                          liberty.name, matched, len(spice.lines), spice.skipped, len(physical), nclasses,
                           op.seconds, seconds2, checks)
     if record:
         record_result(result, netlist_path, spec)

@@ -421,12 +421,10 @@ class SpiceInstances:
     skipped: int  # instances of cells without devices (fill, tap): written as none
 
 
-def instance_lines(instances: list, cells: dict, nodes: dict, vdd: str, vss: str, copies: int = 1,
-                   supply_of: dict = None) -> SpiceInstances:
+def instance_lines(instances: list, cells: dict, nodes: dict, vdd: str, vss: str) -> SpiceInstances:
     """X lines for every cell with devices (fill and tap cells have none; decaps and diodes do and stay), pins in the
     kit .subckt's order, power pins to vdd / vss by name, signal pins through nodes {bit: node}. An unconnected pin
-    gets its own node nc_<instance>_<pin> (an output left open). copies > 1 and supply_of {instance: node} plant
-    faults for the tests (every cell twice; one cell's supply pins on another node)."""
+    gets its own node nc_<instance>_<pin> (an output left open)."""
     lines, used, labels, skipped, taken = [], {}, {}, 0, set()
     for inst in instances:
         sub = cells.get(inst.cell)
@@ -444,17 +442,15 @@ def instance_lines(instances: list, cells: dict, nodes: dict, vdd: str, vss: str
             label += "_"
         taken.add(label.lower())
         labels[inst.name] = label
-        supply = (supply_of or {}).get(inst.name, vdd)
         pins = []
         for pin in sub.pins:
             if pin in SUPPLY_PINS:
-                pins.append(supply)
+                pins.append(vdd)
             elif pin in GROUND_PINS:
                 pins.append(vss)
             elif pin in inst.pins:
                 pins.append(nodes[inst.pins[pin]])
             else:
                 pins.append(f"nc_{label}_{pin}")
-        for copy in range(copies):
-            lines.append(f"X{label}{f'_copy{copy}' if copy else ''} {' '.join(pins)} {sub.name}")
+        lines.append(f"X{label} {' '.join(pins)} {sub.name}")
     return SpiceInstances(lines, used, labels, skipped)
