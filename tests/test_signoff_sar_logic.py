@@ -7,6 +7,7 @@ The flow runs once a session (conftest `sar_logic_flow`, build/runs/test/sar_log
 KLayout DRC 15 s, Magic DRC 10 s, LVS 7 s a layout. The quick tests at the top (no tool) check the netlist
 converter the LVS reference comes from.
 """
+import re
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,8 @@ from slope_pair.digital import macro_signoff as M
 from slope_pair.digital import netlist as N
 from slope_pair.digital import orfs
 from slope_pair.digital import sta as S
-from slope_pair.errors import MissingTool
+from slope_pair.errors import MissingTool, SlopePairError
+from slope_pair.digital import constraints as C
 from slope_pair.digital.constraints import TOP, flow_corners
 from slope_pair.spec import Spec
 
@@ -68,6 +70,23 @@ def test_converter_refuses_an_unknown_cell_a_constant_and_joined_ports():
     with pytest.raises(Exception, match="joins port"):
         M.reference_spice(N.parse_verilog(NETLIST.replace("assign code[0] = _01_;", "assign code[0] = busy;")),
                           N.kit_cells())
+
+
+def test_macro_pins_are_in_the_symbols_order_whatever_the_routed_netlists():
+    """The macro's pin order (both LVS netlists' .subckt lines) is its symbol's, not the order the flow writes."""
+    rtl = [p for p in C.rtl_ports()]
+    bits = [p.name if p.width == 1 else f"{p.name}[{i}]" for p in rtl for i in range(p.width - 1, -1, -1)]
+    decls = " ".join(f"{p.direction} {f'[{p.width - 1}:0] ' if p.width > 1 else ''}{p.name};" for p in rtl)
+    routed = N.parse_verilog(f"module sar_logic ({', '.join(sorted(p.name for p in rtl))}); {decls} endmodule")
+    assert list(routed.ports) != bits  # the flow's order (sorted here) is not the symbol's
+    ports = M.macro_ports(routed)
+    symbol = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+)",
+                        (C.RTL.parent.parent / "xschem" / "sar_logic.sym").read_text(), re.M)
+    assert [re.sub(r"\[(\d+)\]$", r"\1", p) for p in ports] == symbol
+    text, written = M.reference_spice(routed, N.kit_cells(), ports=ports)
+    assert written == ports and f".subckt sar_logic {' '.join(ports)}" in text
+    with pytest.raises(SlopePairError, match="not the RTL's"):
+        M.macro_ports(N.parse_verilog("module sar_logic (clk); input clk; endmodule"))
 
 
 def test_flow_failure_names_its_step():
@@ -235,3 +254,98 @@ def test_fault_spacing_fails_magic_drc(faults):
     rule = faults.fault("spacing").detail["magic_rule"]
     result = faults.magic_drc("spacing")
     assert any(rule in found for found in result.by_rule), (rule, result.summary())
+
+
+# ------------------------------------------------------------------------------------------------ LVS-only damages
+# netgen alone on damaged copies of the clean macro's two LVS netlists (no extraction again): about 3 s a compare.
+@pytest.fixture(scope="module")
+def lvs_netlists(macro, sar_logic_flow):
+    """(extracted layout netlist, reference netlist, the macro's pins) of the clean macro's LVS."""
+    result = macro.lvs()
+    assert result.match, result.summary()
+    folder = result.comp_out.parent
+    return folder / f"{TOP}.lvs.spice", folder / f"{TOP}.reference.spice", \
+        M.macro_ports(N.read_verilog(sar_logic_flow.netlist))
+
+
+def _statements(lines: list) -> list:
+    """[(first line index, last line index)] of every SPICE statement (continuation lines joined)."""
+    out = []
+    for i, line in enumerate(lines):
+        if line.startswith("+") and out:
+            out[-1] = (out[-1][0], i)
+        else:
+            out.append((i, i))
+    return out
+
+
+def damage_device_size(src: Path, dst: Path, param: str, factor: float) -> str:
+    """Deliberate test bug: one transistor's W or L in a copy of the extracted layout netlist scaled by factor.
+
+    The device is the nFET of the first cell holding exactly one nFET and one pFET (an inverter: no parallel device
+    for netgen to add its W to). Returns `cell device param old -> new`."""
+    lines = src.read_text().splitlines()
+    cell, devices = None, []
+    for first, last in _statements(lines):
+        words = " ".join(l.lstrip("+") for l in lines[first:last + 1]).split()
+        if words[:1] == [".subckt"]:
+            cell, devices = words[1], []
+        elif words[:1] == [".ends"] and cell:
+            models = sorted(m for _, m, _ in devices)
+            if models == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]:
+                index, _, words = next(d for d in devices if d[1] == "sky130_fd_pr__nfet_01v8")
+                old = next(w for w in words if w.startswith(f"{param}="))
+                new = f"{param}={float(old.split('=')[1]) * factor:.6g}"
+                lines[index] = re.sub(rf"(?<=\s){re.escape(old)}(?=\s|$)", new, lines[index], count=1)
+                assert new in lines[index].split(), "the device's parameter is on its first line"
+                dst.write_text("\n".join(lines) + "\n")
+                return f"{cell} {words[0]} {old} -> {new}"
+            cell = None
+        elif cell and words and words[0].startswith("X"):
+            devices.append((first, next(w for w in reversed(words) if "=" not in w), words))
+    raise AssertionError(f"{src.name}: no cell of one nFET and one pFET")
+
+
+def swap_subckt_ports(src: Path, dst: Path, cell: str, a: str, b: str) -> None:
+    """Deliberate test bug: two pins swapped in the .subckt line of a copy of a netlist (the cell's body as it was)."""
+    lines = src.read_text().splitlines()
+    for first, last in _statements(lines):
+        if lines[first].split()[:2] == [".subckt", cell]:
+            swap = {a: b, b: a}
+            for i in range(first, last + 1):
+                lines[i] = " ".join(swap.get(w, w) for w in lines[i].split())
+            assert a in " ".join(lines[first:last + 1]).split() and b in " ".join(lines[first:last + 1]).split()
+            dst.write_text("\n".join(lines) + "\n")
+            return
+    raise AssertionError(f"{src.name}: no .subckt {cell}")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("param, factor, fails", [("w", 1.011, True), ("w", 1.009, False),
+                                                  ("l", 0.989, True), ("l", 0.991, False)])
+def test_one_device_size_just_past_netgens_one_percent_fails_and_just_inside_passes(lvs_netlists, tmp_path, param,
+                                                                                    factor, fails):
+    layout, reference, ports = lvs_netlists
+    damaged = tmp_path / layout.name
+    what = damage_device_size(layout, damaged, param, factor)
+    result = M.compare_netlists(damaged, reference, ports, tmp_path / "netgen")
+    print(f"\n  {what}: {result.summary()[:200]}")
+    if fails:
+        assert not result.match and any(r.startswith("property errors") for r in result.reasons), (what,
+                                                                                                   result.summary())
+    else:
+        assert result.match, (what, result.summary())
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("side", ["layout", "reference"])
+def test_two_pins_swapped_in_a_subckt_line_fail_by_the_port_order_check(lvs_netlists, tmp_path, side):
+    layout, reference, ports = lvs_netlists
+    a, b = ports[2], ports[3]  # the first two signal pins (clk, rst_n)
+    damaged = tmp_path / (layout if side == "layout" else reference).name
+    swap_subckt_ports(layout if side == "layout" else reference, damaged, TOP, a, b)
+    pair = (damaged, reference) if side == "layout" else (layout, damaged)
+    result = M.compare_netlists(*pair, ports, tmp_path / "netgen")
+    # netgen pairs pins by name and passes; the port-order check alone names the side
+    assert not result.match
+    assert len(result.reasons) == 1 and result.reasons[0].startswith(f"{side} subckt ports "), result.reasons
