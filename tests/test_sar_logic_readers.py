@@ -205,3 +205,16 @@ def test_a_missing_spef_fails_with_one_line(tmp_path):
                       lambda: S.spef_totals(tmp_path / "none.spef")):
         with pytest.raises(SlopePairError, match="no SPEF file"):
             read_spef()
+
+
+@pytest.mark.parametrize("later", [S.SLOW, S.FAST])
+def test_the_slow_corner_must_be_the_one_whose_worst_max_path_arrives_later(later):
+    """Unequal arrivals of the two corners' worst max paths, either corner the later one."""
+    import dataclasses
+
+    timing = read(REPORT)
+    early, late = timing.setup_path, dataclasses.replace(timing.setup_path, arrival=timing.setup_path.arrival + 1.0)
+    results = {name: dataclasses.replace(timing, corner=name, setup_path=late if name == later else early)
+               for name in (S.SLOW, S.FAST)}
+    check = [c for c in S.check_timing(results, C.constraints().period) if c.name.startswith("corners:")]
+    assert len(check) == 1 and check[0].ok is (later == S.SLOW), check

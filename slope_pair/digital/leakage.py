@@ -509,13 +509,24 @@ def second_method(kit, corner: Corner, netlist: Netlist, cells: dict, liberty: L
     # cells). The bound: the sum over classes of instances x |its move from GMIN to GMIN_CHECK| within GMIN_AGREE of
     # the sum of their currents. Each class's own relative move is not the test: a 10 fA class (1 % of it is 0.1 fA,
     # far under ngspice's abstol of 1 pA) moves by 1 % on numerical noise alone (o31ai_1 at ss_cold, measured).
-    moved, total = sum(m for m, _, _ in gmin_checks), sum(t for _, t, _ in gmin_checks)
-    worst = max((c for c in gmin_checks if c[1] > 0), key=lambda c: c[0] / c[1], default=(0, 0, "none"))
-    check = Agreement(f"gmin check, the cell classes at gmin {GMIN:g} and {GMIN_CHECK:g} S",
-                      total > 0 and moved <= GMIN_AGREE * total,
-                      f"{len(gmin_checks)} classes move {moved:.3g} A of {total:.4g} A in all (tolerance "
-                      f"{GMIN_AGREE * total:.3g} A); most in relative terms: {worst[2]}")
-    return totals[0], totals[1], len(classes), time.monotonic() - start, internals, check
+    return totals[0], totals[1], len(classes), time.monotonic() - start, internals, gmin_agreement(gmin_checks)
+
+
+def gmin_agreement(classes: list) -> Agreement:
+    """The gmin check over the cell classes [(instances x |move from GMIN to GMIN_CHECK| A, instances x current at
+    GMIN A, label)]: the moves' sum within GMIN_AGREE of the currents' sum; the detail names the class that moved
+    most in relative terms (the greatest move / current, wherever it stands in the list)."""
+    moved, total = sum(m for m, _, _ in classes), sum(t for _, t, _ in classes)
+    worst = max((c for c in classes if c[1] > 0), key=lambda c: c[0] / c[1], default=(0, 0, "none"))
+    return Agreement(f"gmin check, the cell classes at gmin {GMIN:g} and {GMIN_CHECK:g} S",
+                     total > 0 and moved <= GMIN_AGREE * total,
+                     f"{len(classes)} classes move {moved:.3g} A of {total:.4g} A in all (tolerance "
+                     f"{GMIN_AGREE * total:.3g} A); most in relative terms: {worst[2]}")
+
+
+def second_method_agreement(current: float, rebuilt: float) -> Agreement:
+    """The macro's current against the second method's, within AGREE_REL of the second method's."""
+    return close("second method (cells on their own)", current, rebuilt, rel=AGREE_REL, unit=" A")
 
 
 def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool = False, spec=None, def_path=None,
@@ -579,7 +590,7 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
                     [(f"{n} at {f}, want {e}", f == e) for n, f, e in wrong] or [("all nets", True)])]
     checks += state_checks(netlist, levels, port_levels, liberty)
     checks.append(gmin_check)
-    checks.append(close("second method (cells on their own)", current, rebuilt, rel=AGREE_REL, unit=" A"))
+    checks.append(second_method_agreement(current, rebuilt))
     checks.append(Agreement("positive", current > 0 and rebuilt > 0, f"{current:.3g} A, {rebuilt:.3g} A"))
     lib_default, lib_when, matched = liberty_figures(netlist, levels, liberty)
     result = CornerResult(corner_name, current, rebuilt, rebuilt_check, port_current, lib_default, lib_when,

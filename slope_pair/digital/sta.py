@@ -31,6 +31,9 @@ DIGITS = 6  # decimals OpenSTA prints (ns): 1 fs
 ROUNDING_NS = 0.5e-6
 FLOAT32_NS = 1e-5
 SLACK_TOL_NS = FLOAT32_NS
+# The scaled SPEF's sums against the original's x scale: each value is printed to 9 significant digits (a relative
+# rounding of 5e-9 a value), and a wrong scale (1.0 for 1.1, or 0.9) is 10 %; 0.01 % keeps far from both.
+SPEF_SCALE_REL = 1e-4
 ROWS = {"max": "sar_logic.setup_slack", "min": "sar_logic.hold_slack"}
 SLOW, FAST = "ss_cold", "ff_hot"
 END_MARK = "SP_STA_DONE"
@@ -514,7 +517,12 @@ def check_timing(results: dict, period_s: float = None) -> list:
 
 
 def check_scaled_spef(original: Path, scaled: Path, scale: float) -> list:
-    """The scaled SPEF's totals against the original's x scale (0.01 %: the copy prints 9 digits)."""
+    """The scaled SPEF's totals against the original's x scale, within SPEF_SCALE_REL."""
     base, got = spef_totals(original), spef_totals(scaled)
-    return [agree.close(f"spef x{scale}: {what}", g, b * scale, rel=1e-4)
+    return scaled_totals_agree(base, got, scale)
+
+
+def scaled_totals_agree(base: tuple, got: tuple, scale: float) -> list:
+    """(net totals, capacitances, resistances) of the scaled copy against the original's x scale."""
+    return [agree.close(f"spef x{scale}: {what}", g, b * scale, rel=SPEF_SCALE_REL)
             for what, b, g in zip(("net totals", "capacitances", "resistances"), base, got)]
