@@ -6,7 +6,8 @@
 - LVS: Magic reads the GDS, standard cells included, so the extracted netlist holds their transistors (`extract no
   all`: connectivity only; the parasitic passes cost minutes on a macro and LVS needs none); netgen compares it with
   a SPICE netlist written here from the flow's routed Verilog and the kit's cell SPICE (lvs.run_netgen, parse_netgen
-  with the macro's pins). The flow's fill and well-tap cells hold no devices in the kit's SPICE and in their layout:
+  with the macro's pins). Both .subckt lines carry the pins in the macro's order (macro_ports, its symbol's: Magic's
+  port indices are set so before extraction), checked on each side by lvs.port_order_reasons. The flow's fill and well-tap cells hold no devices in the kit's SPICE and in their layout:
   Magic writes no instance for them, and check_empty_physical_cells proves each extracted one empty, so nothing with a
   device is left out. Decaps and antenna diodes hold devices and are not in the flow's Verilog: each the DEF places
   goes into the reference with its connections from the DEF (this flow places no decap; one diode per unused input).

@@ -9,7 +9,7 @@ reference) into a signed-off macro.
 |---|---|
 | `rtl/sar_logic.v` | the logic (module `sar_logic`), read by yosys and Icarus alike |
 | `tb/sar_logic_tb.v` | the testbench: the comparator pair and the DAC modelled by the behavioural view's own formulas; the DAC's protocol rules checked on every cycle |
-| `tb/under_test.v` | the logic as the testbench sees it, or one of the four mutants planted at its ports |
+| `tb/under_test.v` | the logic as the testbench sees it: each port named once, where a test plants a fault at the ports into a copy |
 | `flow/` | the flow's design configuration (the SDC is written from `spec/spec.yaml`, `digital_flow`) |
 | `datasheet.md` | `make signoff BLOCK=sar_logic`: figures per corner, sign-off, the block's unmet list |
 
@@ -130,9 +130,11 @@ the DAC leave about 40 nA for the TDC and the buffer.
   were clocked (the skip's decisions). Also checked on every cycle: track and hold never together, the DAC's bits
   cleared before its reset, sel and trim steady while the comparator is clocked, the comparator clocked only in hold
   or calibration, and every conversion and calibration bounded in cycles.
-- **Mutants** (`tb/under_test.v`, planted at the logic's ports so they apply to the routed netlist too): the flipped
-  MSB select, the comparator's outputs swapped, register bit 1 stuck at 1, the nFET half's top trim bit stuck at 0;
-  each must make the agreement fail.
+- **Mutants**, each a patch under `tests/patches/sar_logic/` that a test plants into a copy: the flipped MSB select in
+  the RTL's own select logic (`rtl_flipped_msb_select`), and at the ports' wrapper (`tb/under_test.v`) the
+  comparator's outputs swapped, register bit 1 stuck at 1, the nFET half's top trim bit stuck at 0; each must make the
+  agreement fail. The routed netlist takes the select inverted at its ports (`ports_flipped_msb_select`: no new flow
+  run).
 - **Gate level**: the routed netlist with the kit's cell models (functional, unit delay) on the same cases.
 
 ## Flow and sign-off (`slope_pair/digital/`)
@@ -141,9 +143,9 @@ the DAC leave about 40 nA for the TDC and the buffer.
 |---|---|---|
 | constraints | `constraints.py` writes the SDC from `digital_flow` (clock 50 ns; setup uncertainty 1 ns, hold 0.1 ns; clock transition 0.5 ns; input and output delays 0.2 of the period; derates 0.95 / 1.05; max transition 1.5 ns, fanout 10, capacitance 0.1 pF) and passes the RTL's parameters to the flow | a test reads the SDC back and compares every number, and each corner's Liberty and RC scale, with the table; planted SDCs one step past each value fail |
 | flow | `orfs.py`: the installed OpenROAD flow scripts (sky130hd) in a run folder of its own (`flow/config.mk`; nothing written into `$FLOW_HOME`), every CI corner's kit Liberty given to the flow so its repairs hold at each | the routed GDS, netlist, DEF and SPEF exist |
-| STA | `sta.py`: OpenSTA per corner with the kit's Liberty (ss_n40C_1v60 for ss_cold, tt_025C_1v80, ff_100C_1v95 for ff_hot: each the nearest the kit has, never the faster side) and the flow's OpenRCX parasitics scaled by the corner's RC factor (1.10 / 1.00 / 0.90) | setup and hold slack >= 0, no slew, capacitance or fanout violator, every driver annotated; the worst paths rebuilt from their lines agree |
+| STA | `sta.py`: OpenSTA per corner with the kit's Liberty (ss_n40C_1v60 for ss_cold, tt_025C_1v80, ff_100C_1v95 for ff_hot: each the nearest the kit has, never the faster side) and the flow's OpenRCX parasitics scaled by the corner's RC factor (1.10 / 1.00 / 0.90) | setup and hold slack >= 0, no slew, capacitance or fanout violator (OpenSTA's counts, matched with its listing), every driver annotated; the worst paths (least slack wherever printed) rebuilt from their lines agree; a report or SPEF the readers cannot read fails |
 | DRC | the kit's KLayout deck (FEOL, BEOL, off-grid, floating metal) on a copy of the GDS with the pin shapes copied from datatype 16 to 20 (the kit's deck checks the drawing datatype); Magic `drc(full)` on the GDS read into Magic | 0 and 0 |
-| LVS | Magic extracts the transistors of every cell from the GDS; netgen compares with a SPICE netlist written from the routed Verilog and the kit's cell SPICE (pins by the kit's order, the power pins on the macro's VDD/VSS), the antenna diode the DEF adds included | `Circuits match uniquely.`, no property errors, every pin matched; every fill and tap cell extracted empty |
+| LVS | Magic extracts the transistors of every cell from the GDS; netgen compares with a SPICE netlist written from the routed Verilog and the kit's cell SPICE (pins by the kit's order, the power pins on the macro's VDD/VSS), the antenna diode the DEF adds included; both .subckt lines carry the macro's pins in its symbol's order (Magic's port indices set so) | `Circuits match uniquely.`, no property errors (W and L within netgen's 1 %), every pin matched, both pin orders the symbol's (netgen pairs pins by name, so the order is checked apart); every fill and tap cell extracted empty |
 | gate level | the routed netlist with the kit's cell models (functional, unit delay) on the RTL's 10^4 cases | no disagreement |
 | static current | `leakage.py` (module docstring), at ff_hot and ss_cold | the row; the second method agrees |
 
@@ -159,10 +161,12 @@ Choices the layout designer would ask about:
   about 130 um on a side. Denser placement would shorten the wires a little; it would not change any figure that
   binds (the clock is 50 ns, the energy is the DAC's and the comparator's).
 
-Planted faults (each must fail its gate; `tests/test_signoff_sar_logic.py`): one inverter of drive 2 swapped for its
-drive-1 sibling in the GDS (LVS: the devices differ), a metal strap between two neighbouring pins (LVS naming both
-nets), the via that joins an output's route to its pin removed (LVS naming the net), and a metal square 0.2 um from a
-met3 pin (KLayout m3.2 and Magic met3.2; met2 0.10 um if the pins are on met2).
+Planted faults (each must fail its gate; `tests/test_signoff_sar_logic.py`), planted by `tests/macro_faults.py` into
+copies of the GDS: one inverter of drive 2 swapped for its drive-1 sibling (LVS: the devices differ), a metal strap
+between two neighbouring pins (LVS naming both nets), the via that joins an output's route to its pin removed (LVS
+naming the net), and a metal square 0.2 um from a met3 pin (KLayout m3.2 and Magic met3.2; met2 0.10 um if the pins
+are on met2). And on copies of the clean LVS netlists, netgen alone: one FET's W or L 1.1 % off fails (0.9 % passes),
+two pins swapped in either .subckt line fail by the pin-order check.
 
 ## Results (`datasheet.md`, `make signoff BLOCK=sar_logic`)
 
@@ -175,9 +179,9 @@ met3 pin (KLayout m3.2 and Magic met3.2; met2 0.10 um if the pins are on met2).
 | disagreements with the model, RTL / routed (10 128 conversions, 26 chips) | 0 / 0 | | |
 
 The macro: 567 cells (67 flip-flops), die 128.74 × 128.74 µm; KLayout and Magic DRC 0 and 0; LVS matches with every
-pin. The four mutants each fail the agreement (on 360 conversions of 6 chips, two a CI corner, seeded:
-357–368 disagreements for the select, the polarity and the stuck bit, 56 for the stuck trim bit, which shows only where
-the search needs that bit; each printed by `pytest -s
+pin. The four mutants each fail the agreement (on 360 conversions of 6 chips, two a CI corner, seeded: 121
+disagreements for the select in the RTL, 368 for the polarity, 357 for the stuck bit, 56 for the stuck trim bit, which
+shows only where the search needs that bit; each printed by `pytest -s
 tests/test_sar_logic_rtl.py::test_each_mutant_fails_the_agreement`).
 
 "Before and after extraction" for a standard-cell block: the RTL against the routed netlist (both agree with the
