@@ -13,6 +13,7 @@ import yaml
 
 from slope_pair.digital import constraints as C
 from slope_pair.digital import sta as S
+from slope_pair.errors import SlopePairError
 from slope_pair.kit import require_kit
 from slope_pair.spec import Spec, project_spec
 
@@ -97,6 +98,20 @@ def test_planted_sdc_fails_its_check(name):
 def test_sdc_reader_refuses_a_command_given_twice():
     with pytest.raises(Exception, match="twice"):
         C.parse_sdc(SDC + "set_max_fanout 12 [current_design]\n")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: _replace(t, "-period 50 ", "-period 5O "), "cannot read"),
+    (lambda t: _replace(t, "-period 50 ", "-period "), "cannot read"),
+    (lambda t: _replace(t, "set_max_fanout 10 ", "set_max_fanout ten "), "cannot read"),
+    (lambda t: _replace(t, "set_load 0.02 [get_ports valid]", "set_load [get_ports valid]"), "cannot read"),
+    (lambda t: _replace(t, "set_max_fanout 10 ", "set_max_fanot 10 "), "unknown command"),
+    (lambda t: t + "set_false_path -from [get_ports rst_n]\n", "unknown command"),
+])
+def test_an_sdc_line_the_reader_cannot_read_fails_with_one_line(edit, words):
+    with pytest.raises(SlopePairError) as info:
+        C.parse_sdc(edit(SDC))
+    assert words in str(info.value) and "sdc line " in str(info.value) and "\n" not in str(info.value)
 
 
 def test_sdc_limits_in_liberty_units():

@@ -111,6 +111,19 @@ def test_bad_netlists_raise_one_line(text, words):
     assert words in str(info.value) and "\n" not in str(info.value)
 
 
+def test_a_liberty_number_it_cannot_read_fails_with_one_line(tmp_path):
+    head = ('library ("sky130_fd_sc_hd__tt_025C_1v80") {\n  leakage_power_unit : "1nW";\n  nom_voltage : 1.8;\n'
+            '  nom_temperature : 25.0;\n')
+    cell = '\n  cell ("sky130_fd_sc_hd__inv_1") {\n    cell_leakage_power : %s;\n    pin ("A") { direction : input; }\n  }\n}\n'
+    good, bad = tmp_path / "good.lib", tmp_path / "bad.lib"
+    good.write_text(head + cell % "0.0019")
+    bad.write_text(head + cell % "0.00.19")
+    assert L.read_liberty(good).cells[f"{HD}inv_1"].leakage == 0.0019
+    with pytest.raises(SlopePairError) as info:
+        L.read_liberty(bad)
+    assert "cell sky130_fd_sc_hd__inv_1: a number it cannot read" in str(info.value) and "\n" not in str(info.value)
+
+
 def test_open_cell_input_is_refused(kit):
     netlist = N.parse_verilog(f"module sar_logic(a, y); input a; output y; {HD}nand2_1 u (.A(a), .Y(y)); endmodule")
     with pytest.raises(SlopePairError, match="input B is not connected"):

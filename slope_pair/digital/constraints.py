@@ -248,9 +248,15 @@ def _option(words: list, name: str):
     return words[words.index(name) + 1] if name in words and words.index(name) + 1 < len(words) else None
 
 
+SDC_COMMANDS = ("current_design", "create_clock", "set_clock_uncertainty", "set_clock_transition",
+                "set_input_transition", "set_input_delay", "set_output_delay", "set_driving_cell", "set_load",
+                "set_max_transition", "set_max_fanout", "set_max_capacitance", "set_timing_derate")
+
+
 def parse_sdc(text: str) -> SdcValues:
     """Read the commands sdc_text writes back into numbers (SI). A command given twice for the same object is an
-    error: the reader must not silently keep one of two values."""
+    error: the reader must not silently keep one of two values. So is a command it does not know and a line it cannot
+    read (a number that is not one, a value missing): one line naming it (SlopePairError)."""
     out = SdcValues()
     seen = set()
 
@@ -259,53 +265,63 @@ def parse_sdc(text: str) -> SdcValues:
             raise SlopePairError(f"sdc: {key} is given twice")
         seen.add(key)
 
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
-        words = line.split()
-        cmd = words[0]
-        ports = _ports_in(line)
-        bare = _OBJECT_REF.sub(" ", line).split()[1:]
-        if cmd == "create_clock":
-            once("create_clock")
-            out.period = float(_option(words, "-period")) * NS
-            out.clock_port = ports[0] if ports else None
-        elif cmd == "set_clock_uncertainty":
-            sides = [side for side in ("setup", "hold") if f"-{side}" in words] or ["setup", "hold"]
-            for side in sides:  # no -setup / -hold: one value for both
-                once(f"{cmd} {side}")
-                setattr(out, f"uncertainty_{side}", float(bare[-1]) * NS)
-        elif cmd == "set_clock_transition":
-            once(cmd)
-            out.clock_transition = float(bare[-1]) * NS
-        elif cmd == "set_input_transition":
-            once(cmd)
-            out.clock_port_transition = float(bare[-1]) * NS
-        elif cmd in ("set_input_delay", "set_output_delay"):
-            value = float(next(w for w in bare if not w.startswith("-") and w != _option(words, "-clock"))) * NS
-            target = out.input_delays if cmd == "set_input_delay" else out.output_delays
-            for port in ports:
-                once(f"{cmd} {port}")
-                target[port] = value
-        elif cmd == "set_driving_cell":
-            for port in ports:
-                once(f"{cmd} {port}")
-                out.driving_cells[port] = (_option(words, "-lib_cell"), _option(words, "-pin"))
-        elif cmd == "set_load":
-            for port in ports:
-                once(f"{cmd} {port}")
-                out.loads[port] = float(bare[-1]) * PF
-        elif cmd in ("set_max_transition", "set_max_fanout", "set_max_capacitance"):
-            once(cmd)
-            scale = {"set_max_transition": NS, "set_max_fanout": 1.0, "set_max_capacitance": PF}[cmd]
-            setattr(out, cmd[len("set_"):], float(bare[0]) * scale)
-        elif cmd == "set_timing_derate":
-            for side in ("early", "late"):
-                if f"-{side}" in words:
-                    once(f"derate {side}")
-                    setattr(out, f"derate_{side}", float(bare[-1]))
+        if line.split()[0] not in SDC_COMMANDS:
+            raise SlopePairError(f"sdc line {number}: unknown command {line.split()[0]!r}")
+        try:
+            _read_sdc_line(line, out, once)
+        except (ValueError, TypeError, IndexError, StopIteration):
+            raise SlopePairError(f"sdc line {number}: cannot read {line[:80]!r}") from None
     return out
+
+
+def _read_sdc_line(line: str, out: SdcValues, once) -> None:
+    """One SDC command into `out` (parse_sdc)."""
+    words = line.split()
+    cmd = words[0]
+    ports = _ports_in(line)
+    bare = _OBJECT_REF.sub(" ", line).split()[1:]
+    if cmd == "create_clock":
+        once("create_clock")
+        out.period = float(_option(words, "-period")) * NS
+        out.clock_port = ports[0] if ports else None
+    elif cmd == "set_clock_uncertainty":
+        sides = [side for side in ("setup", "hold") if f"-{side}" in words] or ["setup", "hold"]
+        for side in sides:  # no -setup / -hold: one value for both
+            once(f"{cmd} {side}")
+            setattr(out, f"uncertainty_{side}", float(bare[-1]) * NS)
+    elif cmd == "set_clock_transition":
+        once(cmd)
+        out.clock_transition = float(bare[-1]) * NS
+    elif cmd == "set_input_transition":
+        once(cmd)
+        out.clock_port_transition = float(bare[-1]) * NS
+    elif cmd in ("set_input_delay", "set_output_delay"):
+        value = float(next(w for w in bare if not w.startswith("-") and w != _option(words, "-clock"))) * NS
+        target = out.input_delays if cmd == "set_input_delay" else out.output_delays
+        for port in ports:
+            once(f"{cmd} {port}")
+            target[port] = value
+    elif cmd == "set_driving_cell":
+        for port in ports:
+            once(f"{cmd} {port}")
+            out.driving_cells[port] = (_option(words, "-lib_cell"), _option(words, "-pin"))
+    elif cmd == "set_load":
+        for port in ports:
+            once(f"{cmd} {port}")
+            out.loads[port] = float(bare[-1]) * PF
+    elif cmd in ("set_max_transition", "set_max_fanout", "set_max_capacitance"):
+        once(cmd)
+        scale = {"set_max_transition": NS, "set_max_fanout": 1.0, "set_max_capacitance": PF}[cmd]
+        setattr(out, cmd[len("set_"):], float(bare[0]) * scale)
+    elif cmd == "set_timing_derate":
+        for side in ("early", "late"):
+            if f"-{side}" in words:
+                once(f"derate {side}")
+                setattr(out, f"derate_{side}", float(bare[-1]))
 
 
 def _same(a, b) -> bool:

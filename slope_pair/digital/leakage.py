@@ -146,27 +146,35 @@ def read_liberty(path: Path) -> Liberty:
     cells = {}
     for k, (start, name) in enumerate(starts):
         block = text[start:starts[k + 1][0] if k + 1 < len(starts) else len(text)]
-        pins, functions = {}, {}
-        heads = list(re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block))
-        for j, m in enumerate(heads):
-            segment = block[m.end():heads[j + 1].start() if j + 1 < len(heads) else len(block)]
-            d = re.search(r'direction\s*:\s*"?(\w+)"?', segment)
-            pins[m.group(1)] = d.group(1) if d else None
-            f = re.search(r'\bfunction\s*:\s*"([^"]*)"', segment)
-            if f:
-                functions[m.group(1)] = f.group(1)
-        leak = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", block)
-        when = []
-        for m in re.finditer(r"leakage_power\s*\(\s*\)\s*\{([^}]*)\}", block):
-            v = re.search(r"value\s*:\s*([-+0-9.eE]+)", m.group(1))
-            w = re.search(r'when\s*:\s*"([^"]*)"', m.group(1))
-            if v and w:
-                when.append((w.group(1), float(v.group(1))))
-        clear = re.search(r'\bclear\s*:\s*"([^"]*)"', block)
-        preset = re.search(r'\bpreset\s*:\s*"([^"]*)"', block)
-        cells[name] = LibCell(name, pins, float(leak.group(1)) if leak else math.nan, tuple(when),
-                              clear.group(1) if clear else None, preset.group(1) if preset else None, functions)
+        try:
+            cells[name] = _liberty_cell(name, block)
+        except ValueError as exc:
+            raise SlopePairError(f"{path.name}: cell {name}: a number it cannot read ({exc})") from None
     return Liberty(head["name"], head["voltage"], power_unit, cells)
+
+
+def _liberty_cell(name: str, block: str) -> LibCell:
+    """One cell's pins, functions, leakage and clear/preset from its block of a Liberty file (read_liberty)."""
+    pins, functions = {}, {}
+    heads = list(re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block))
+    for j, m in enumerate(heads):
+        segment = block[m.end():heads[j + 1].start() if j + 1 < len(heads) else len(block)]
+        d = re.search(r'direction\s*:\s*"?(\w+)"?', segment)
+        pins[m.group(1)] = d.group(1) if d else None
+        f = re.search(r'\bfunction\s*:\s*"([^"]*)"', segment)
+        if f:
+            functions[m.group(1)] = f.group(1)
+    leak = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", block)
+    when = []
+    for m in re.finditer(r"leakage_power\s*\(\s*\)\s*\{([^}]*)\}", block):
+        v = re.search(r"value\s*:\s*([-+0-9.eE]+)", m.group(1))
+        w = re.search(r'when\s*:\s*"([^"]*)"', m.group(1))
+        if v and w:
+            when.append((w.group(1), float(v.group(1))))
+    clear = re.search(r'\bclear\s*:\s*"([^"]*)"', block)
+    preset = re.search(r'\bpreset\s*:\s*"([^"]*)"', block)
+    return LibCell(name, pins, float(leak.group(1)) if leak else math.nan, tuple(when),
+                   clear.group(1) if clear else None, preset.group(1) if preset else None, functions)
 
 
 def evaluate(expression: str, levels: dict) -> bool:
