@@ -16,7 +16,7 @@ from slope_pair.errors import SlopePairError
 
 CASES = Path(__file__).resolve().parent / "cases" / "sar_logic"
 REPORT = (CASES / "sta_tt.rpt").read_text()
-SPEF = CASES / "two_nets.spef"
+SPEF = CASES / "two_nets.spef.txt"
 TT = C.FlowCorner("tt", "tt_025C_1v80", 1.0)
 LOOSE = ("clkload0/Y", "clkload1/Y", "clkload2/Y")  # the clock tree's dummy loads: no net, so no parasitics
 PERIOD_NS = C.constraints().period / S.NS
