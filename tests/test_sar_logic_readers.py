@@ -200,6 +200,17 @@ def test_a_cut_or_garbled_spef_fails_with_one_line(tmp_path, edit, words):
     _spef_error(edit(text), tmp_path, words)
 
 
+def test_binary_garbage_in_a_spef_fails_with_one_line(tmp_path):
+    data = SPEF.read_bytes()
+    cut = data.index(b"*RES")
+    src = tmp_path / "binary.spef"
+    src.write_bytes(data[:cut] + b"\xff\xfe\x00\x9c garbage\n" + data[cut:])
+    for read_spef in (lambda: S.scale_spef(src, tmp_path / "scaled.spef", 1.1), lambda: S.spef_totals(src)):
+        with pytest.raises(SlopePairError, match="unreadable line") as info:
+            read_spef()
+        assert "\n" not in str(info.value)
+
+
 def test_a_missing_spef_fails_with_one_line(tmp_path):
     for read_spef in (lambda: S.scale_spef(tmp_path / "none.spef", tmp_path / "out.spef", 1.0),
                       lambda: S.spef_totals(tmp_path / "none.spef")):

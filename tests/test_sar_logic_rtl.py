@@ -139,6 +139,15 @@ def test_a_removed_or_empty_results_file_fails_with_one_line(tmp_path):
         assert words in str(info.value) and "\n" not in str(info.value)
 
 
+def test_binary_garbage_in_the_results_file_fails_with_one_line(tmp_path):
+    cases, expect = _small()
+    path = tmp_path / "results.txt"
+    path.write_bytes(_results_text(cases, expect).encode().replace(b"violations", b"\xff\xfe\x00 violations", 1))
+    with pytest.raises(SlopePairError, match="unreadable line") as info:
+        R.compare(cases, path, "planted")
+    assert "\n" not in str(info.value)
+
+
 def test_an_unknown_value_from_the_logic_is_a_disagreement_not_a_number(tmp_path):
     # x or z (an undriven output) is read, and no model figure equals it
     result = _compare(tmp_path, _replace_first("conv", lambda l: " ".join(l.split()[:1] + ["x"] + l.split()[2:])))

@@ -258,7 +258,7 @@ def _read_raw(path: Path) -> list:
     """An ASCII raw file as a list of {vector: value} points (real values)."""
     if not path.is_file():
         raise SlopePairError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").splitlines()
     try:
         nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])

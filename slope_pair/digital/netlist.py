@@ -341,7 +341,7 @@ def cells_spice(used: dict, note: str) -> str:
 # ------------------------------------------------------------------------------------------------ the DEF's cells
 def def_instance_pins(def_path: Path) -> dict:
     """{instance: {pin: net}} from a DEF's NETS section (`- net ( inst PIN ) ...`)."""
-    text = Path(def_path).read_text()
+    text = Path(def_path).read_text(errors="replace")
     nets = re.search(r"^NETS\s+\d+\s*;(.*?)^END NETS", text, flags=re.S | re.M)
     if not nets:
         raise SlopePairError(f"{Path(def_path).name}: no NETS section")

@@ -141,7 +141,7 @@ def read_result(run_dir: Path, sdc: Path, runtime_s: float = 0.0) -> FlowResult:
 
 def def_component_instances(def_path: Path) -> list:
     """(instance, master) of a DEF's COMPONENTS section, in order."""
-    text = Path(def_path).read_text()
+    text = Path(def_path).read_text(errors="replace")
     section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, flags=re.S | re.M)
     if not section:
         raise SlopePairError(f"{Path(def_path).name}: no COMPONENTS section")
@@ -160,7 +160,7 @@ def def_components(def_path: Path) -> dict:
 
 
 def def_die_um(def_path: Path) -> tuple:
-    text = Path(def_path).read_text()
+    text = Path(def_path).read_text(errors="replace")
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, flags=re.M)
     die = re.search(r"^DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text, flags=re.M)
     if not units or not die:

@@ -310,7 +310,7 @@ def simulate(cases: list, workdir: Path, binary: Path) -> Path:
                            folder, folder / "vvp.log")
         if rc != 0 or not results.exists():
             raise SlopePairError(f"the SAR logic testbench did not finish (log: {folder / 'vvp.log'})")
-        return results.read_text()
+        return results.read_text(errors="replace")
 
     results = workdir / "results.txt"
     results.write_text(merge_results(run_all(range(parts), run)))

@@ -72,7 +72,7 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
     flow = run_flow(root / "flow")
     step("flow (OpenROAD flow scripts, sky130hd)", True,
          f"{flow.cells} cells, die {flow.die_um[0]:.2f} x {flow.die_um[1]:.2f} um, {flow.runtime_s:.0f} s")
-    reasons = C.check_sdc(C.parse_sdc(Path(flow.sdc).read_text()))
+    reasons = C.check_sdc(C.parse_sdc(Path(flow.sdc).read_text(errors="replace")))
     step("SDC against spec/spec.yaml digital_flow", not reasons, "; ".join(reasons) or "every value matches")
 
     timing = sta.run_sta(flow, root / "sta", spec, record_rows=True)

@@ -248,7 +248,7 @@ def run_corner(flow, corner: C.FlowCorner, out_dir: Path) -> CornerTiming:
     write_atomic(script, sta_script(liberty, flow.netlist, flow.sdc, spef, report))
     log = out_dir / f"sta_{corner.name}.log"
     code, text = run_logged([*sta_command(), script], out_dir, log)
-    body = report.read_text() if report.is_file() else ""
+    body = report.read_text(errors="replace") if report.is_file() else ""
     if code != 0 or END_MARK not in body:
         raise SlopePairError(f"sta at {corner.name} failed (exit {code}): {last_error_line(text)} (log: {log})")
     if re.search(r"^Error", text, flags=re.M):
