@@ -146,27 +146,35 @@ def read_liberty(path: Path) -> Liberty:
     cells = {}
     for k, (start, name) in enumerate(starts):
         block = text[start:starts[k + 1][0] if k + 1 < len(starts) else len(text)]
-        pins, functions = {}, {}
-        heads = list(re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block))
-        for j, m in enumerate(heads):
-            segment = block[m.end():heads[j + 1].start() if j + 1 < len(heads) else len(block)]
-            d = re.search(r'direction\s*:\s*"?(\w+)"?', segment)
-            pins[m.group(1)] = d.group(1) if d else None
-            f = re.search(r'\bfunction\s*:\s*"([^"]*)"', segment)
-            if f:
-                functions[m.group(1)] = f.group(1)
-        leak = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", block)
-        when = []
-        for m in re.finditer(r"leakage_power\s*\(\s*\)\s*\{([^}]*)\}", block):
-            v = re.search(r"value\s*:\s*([-+0-9.eE]+)", m.group(1))
-            w = re.search(r'when\s*:\s*"([^"]*)"', m.group(1))
-            if v and w:
-                when.append((w.group(1), float(v.group(1))))
-        clear = re.search(r'\bclear\s*:\s*"([^"]*)"', block)
-        preset = re.search(r'\bpreset\s*:\s*"([^"]*)"', block)
-        cells[name] = LibCell(name, pins, float(leak.group(1)) if leak else math.nan, tuple(when),
-                              clear.group(1) if clear else None, preset.group(1) if preset else None, functions)
+        try:
+            cells[name] = _liberty_cell(name, block)
+        except ValueError as exc:
+            raise SlopePairError(f"{path.name}: cell {name}: a number it cannot read ({exc})") from None
     return Liberty(head["name"], head["voltage"], power_unit, cells)
+
+
+def _liberty_cell(name: str, block: str) -> LibCell:
+    """One cell's pins, functions, leakage and clear/preset from its block of a Liberty file (read_liberty)."""
+    pins, functions = {}, {}
+    heads = list(re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block))
+    for j, m in enumerate(heads):
+        segment = block[m.end():heads[j + 1].start() if j + 1 < len(heads) else len(block)]
+        d = re.search(r'direction\s*:\s*"?(\w+)"?', segment)
+        pins[m.group(1)] = d.group(1) if d else None
+        f = re.search(r'\bfunction\s*:\s*"([^"]*)"', segment)
+        if f:
+            functions[m.group(1)] = f.group(1)
+    leak = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", block)
+    when = []
+    for m in re.finditer(r"leakage_power\s*\(\s*\)\s*\{([^}]*)\}", block):
+        v = re.search(r"value\s*:\s*([-+0-9.eE]+)", m.group(1))
+        w = re.search(r'when\s*:\s*"([^"]*)"', m.group(1))
+        if v and w:
+            when.append((w.group(1), float(v.group(1))))
+    clear = re.search(r'\bclear\s*:\s*"([^"]*)"', block)
+    preset = re.search(r'\bpreset\s*:\s*"([^"]*)"', block)
+    return LibCell(name, pins, float(leak.group(1)) if leak else math.nan, tuple(when),
+                   clear.group(1) if clear else None, preset.group(1) if preset else None, functions)
 
 
 def evaluate(expression: str, levels: dict) -> bool:
@@ -250,7 +258,7 @@ def _read_raw(path: Path) -> list:
     """An ASCII raw file as a list of {vector: value} points (real values)."""
     if not path.is_file():
         raise SlopePairError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").splitlines()
     try:
         nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
@@ -509,21 +517,31 @@ def second_method(kit, corner: Corner, netlist: Netlist, cells: dict, liberty: L
     # cells). The bound: the sum over classes of instances x |its move from GMIN to GMIN_CHECK| within GMIN_AGREE of
     # the sum of their currents. Each class's own relative move is not the test: a 10 fA class (1 % of it is 0.1 fA,
     # far under ngspice's abstol of 1 pA) moves by 1 % on numerical noise alone (o31ai_1 at ss_cold, measured).
-    moved, total = sum(m for m, _, _ in gmin_checks), sum(t for _, t, _ in gmin_checks)
-    worst = max((c for c in gmin_checks if c[1] > 0), key=lambda c: c[0] / c[1], default=(0, 0, "none"))
-    check = Agreement(f"gmin check, the cell classes at gmin {GMIN:g} and {GMIN_CHECK:g} S",
-                      total > 0 and moved <= GMIN_AGREE * total,
-                      f"{len(gmin_checks)} classes move {moved:.3g} A of {total:.4g} A in all (tolerance "
-                      f"{GMIN_AGREE * total:.3g} A); most in relative terms: {worst[2]}")
-    return totals[0], totals[1], len(classes), time.monotonic() - start, internals, check
+    return totals[0], totals[1], len(classes), time.monotonic() - start, internals, gmin_agreement(gmin_checks)
 
 
-def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool = False, plant: dict = None,
-            spec=None, def_path=None, klu: bool = None) -> CornerResult:
+def gmin_agreement(classes: list) -> Agreement:
+    """The gmin check over the cell classes [(instances x |move from GMIN to GMIN_CHECK| A, instances x current at
+    GMIN A, label)]: the moves' sum within GMIN_AGREE of the currents' sum; the detail names the class that moved
+    most in relative terms (the greatest move / current, wherever it stands in the list)."""
+    moved, total = sum(m for m, _, _ in classes), sum(t for _, t, _ in classes)
+    worst = max((c for c in classes if c[1] > 0), key=lambda c: c[0] / c[1], default=(0, 0, "none"))
+    return Agreement(f"gmin check, the cell classes at gmin {GMIN:g} and {GMIN_CHECK:g} S",
+                     total > 0 and moved <= GMIN_AGREE * total,
+                     f"{len(classes)} classes move {moved:.3g} A of {total:.4g} A in all (tolerance "
+                     f"{GMIN_AGREE * total:.3g} A); most in relative terms: {worst[2]}")
+
+
+def second_method_agreement(current: float, rebuilt: float) -> Agreement:
+    """The macro's current against the second method's, within AGREE_REL of the second method's."""
+    return close("second method (cells on their own)", current, rebuilt, rel=AGREE_REL, unit=" A")
+
+
+def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool = False, spec=None, def_path=None,
+            klu: bool = None) -> CornerResult:
     """The idle supply current of one corner (spec corner name) with its second method and the Liberty's figures.
     def_path: the routed DEF, whose decaps and antenna diodes (cells with devices the flow leaves out of its Verilog)
-    are counted too. plant: {"copies": 2} or {"supply_x": (instance, factor)} plants a fault in the reported deck
-    (tests). klu: the macro's solver (default MACRO_KLU)."""
+    are counted too. klu: the macro's solver (default MACRO_KLU)."""
     kit = require_kit()
     spec = spec or project_spec()
     if corner_name not in spec.corners:
@@ -544,17 +562,10 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
     netlist = dataclasses.replace(netlist, instances=[*netlist.instances, *physical])
     check_inputs_driven(netlist, liberty)
     nodes = N.node_names(netlist, VDD_NODE, VSS_NODE)
-    plant = plant or {}
-    copies = plant.get("copies", 1)
-    supply_of, planted = {}, {}
-    if "supply_x" in plant:
-        inst, factor = plant["supply_x"]
-        supply_of = {inst: "vdd_planted"}
-        planted["planted"] = ("vdd_planted", corner.vdd * factor, False)
-    spice = N.instance_lines(netlist.instances, cells, nodes, VDD_NODE, VSS_NODE, copies, supply_of)
+    spice = N.instance_lines(netlist.instances, cells, nodes, VDD_NODE, VSS_NODE)
     cells_file = write_cells(spice.used, run_dir)
     models = set().union(*(s.models for s in spice.used.values()))
-    sources = {"dd": (VDD_NODE, corner.vdd, False), **planted}
+    sources = {"dd": (VDD_NODE, corner.vdd, False)}
     for port, direction in netlist.ports.items():
         node = nodes[netlist.bit(port)]
         if direction == "input" and node not in (VDD_NODE, VSS_NODE):
@@ -572,9 +583,7 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
     nodeset = {nodes[b]: corner.vdd * v for b, v in expected.items() if b in nodes and nodes[b] in net_nodes}
     for inst, inside in internals.items():
         label = "x" + spice.labels[inst]
-        for copy in range(copies):  # a planted copy starts in its original's state
-            suffix = f"_copy{copy}" if copy else ""
-            nodeset.update({f"{label}{suffix}.{n}": v for n, v in inside.items()})
+        nodeset.update({f"{label}.{n}": v for n, v in inside.items()})
     op = operating_point(kit, corner, spice.lines, sources, net_nodes, nodeset, cells_file, models, run_dir, "macro",
                          klu=MACRO_KLU if klu is None else klu)
     current = sum(v for s, v in op.currents.items() if not s.startswith("p_"))
@@ -589,11 +598,11 @@ def measure(netlist_path, corner_name: str, run_dir: Path = None, record: bool =
                     [(f"{n} at {f}, want {e}", f == e) for n, f, e in wrong] or [("all nets", True)])]
     checks += state_checks(netlist, levels, port_levels, liberty)
     checks.append(gmin_check)
-    checks.append(close("second method (cells on their own)", current, rebuilt, rel=AGREE_REL, unit=" A"))
+    checks.append(second_method_agreement(current, rebuilt))
     checks.append(Agreement("positive", current > 0 and rebuilt > 0, f"{current:.3g} A, {rebuilt:.3g} A"))
     lib_default, lib_when, matched = liberty_figures(netlist, levels, liberty)
     result = CornerResult(corner_name, current, rebuilt, rebuilt_check, port_current, lib_default, lib_when,
-                          liberty.name, matched, len(spice.lines) // copies, spice.skipped, len(physical), nclasses,
+                          liberty.name, matched, len(spice.lines), spice.skipped, len(physical), nclasses,
                           op.seconds, seconds2, checks)
     if record:
         record_result(result, netlist_path, spec)

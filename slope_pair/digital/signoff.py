@@ -13,7 +13,7 @@ from ..signoff.render import render_png
 from ..spec import Spec, record
 from . import constraints as C
 from . import leakage, rtlsim, sta
-from .macro_signoff import MacroSignoff, NO_FAULT
+from .macro_signoff import MacroSignoff
 from .orfs import run_flow
 
 BLOCK_DIR = Path(__file__).resolve().parents[2] / "blocks" / "sar_logic"
@@ -72,7 +72,7 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
     flow = run_flow(root / "flow")
     step("flow (OpenROAD flow scripts, sky130hd)", True,
          f"{flow.cells} cells, die {flow.die_um[0]:.2f} x {flow.die_um[1]:.2f} um, {flow.runtime_s:.0f} s")
-    reasons = C.check_sdc(C.parse_sdc(Path(flow.sdc).read_text()))
+    reasons = C.check_sdc(C.parse_sdc(Path(flow.sdc).read_text(errors="replace")))
     step("SDC against spec/spec.yaml digital_flow", not reasons, "; ".join(reasons) or "every value matches")
 
     timing = sta.run_sta(flow, root / "sta", spec, record_rows=True)
@@ -90,10 +90,10 @@ def signoff(corner_set: str = "ci", sample_form: str = "ci") -> int:
          f"{len(checks) - len(bad)} of {len(checks)} agree" + (f"; first: {bad[0].name}: {bad[0].detail}" if bad else ""))
 
     macro = MacroSignoff(flow, root / "checks")
-    for name, res in (("DRC (KLayout sky130A_mr.drc, pins copied to drawing)", macro.klayout_drc(NO_FAULT)),
-                      ("DRC (Magic drc(full))", macro.magic_drc(NO_FAULT))):
+    for name, res in (("DRC (KLayout sky130A_mr.drc, pins copied to drawing)", macro.klayout_drc()),
+                      ("DRC (Magic drc(full))", macro.magic_drc())):
         step(name, res.count == 0, res.summary())
-    lvs = macro.lvs(NO_FAULT)
+    lvs = macro.lvs()
     step("LVS (Magic extraction of the GDS + netgen against the routed netlist, kit cell SPICE)", lvs.match,
          lvs.summary())
 
