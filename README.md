@@ -178,8 +178,8 @@ just past its tolerance, and no check passes on an empty set. Tolerances and why
 
 Every later transistor bench is checked code by code against this model, so it carries what the transistors have:
 per-half comparator offsets, each half's measured common-mode window, the DAC and hold arrays of issue 8 with their
-MIM mismatch and the top-plate division g they share, seeded comparator noise, and the specification's mutants. `make model CASE=<case>` (or
-`python -m slope_pair model CASE [--sampler front_end] [--corner ss_cold] [--no-skip] [--mutant NAME] [--chip-seed N]`)
+MIM mismatch and the top-plate division g they share, seeded comparator noise; the specification's mutants are patches of a copy of it (`tests/patches/model/mutant_*`). `make model CASE=<case>` (or
+`python -m slope_pair model CASE [--sampler front_end] [--corner ss_cold] [--no-skip] [--chip-seed N]`)
 runs case → sampler → SAR → TDC → buffer → reconstruction and writes `build/model/<case>/` (`events.csv`: time, held
 voltage, type, code, counter, overflow, SAR steps, DAC capacitance switched, stored, lost; `summary.txt`; `plot.png`:
 input, extrema, Bézier reconstruction from the codes, codes); it prints the events and their rate, SER per
@@ -190,7 +190,7 @@ reconstruction, the SAR's steps and the DAC energy the skip saves.
 | `waveform` | the case format and its reader | CSV, `#` comments, a header naming `time_s` and `vin_V`; every bad input (empty, missing column, non-numeric, NaN/inf, time not increasing, a voltage outside 0..VDD, under 3 samples, over 32 MiB, checked before reading) is one line `file:line: why`, exit 2, nothing written |
 | `ecg` | the seeded generator of `tests/cases/model/` | 7 ECG-like cases (PQRST as Gaussians, HRV, 150–170 bpm runs, a 2.4 s pause and dropped beats, wide ectopic beats, wander, EMG-like bursts, 50 Hz hum, one case from 5 % to 95 % of VDD) and the thesis's two tones; each under 300 kB, regenerated bit for bit by a test (`make cases`); see `tests/cases/model/README.md` |
 | `sampler` | events (time, held voltage, max/min) | ideal: the derivative's zero crossings located by a parabola, with a 50 mV (7 LSB) minimum prominence (below the smallest P wave, above the cases' noise peaks); front end (section 6.3.1, Fig. 6.5): asymmetric envelope (attack 1 ms, decay 100 ms), comparator 50 mV with 10 mV hysteresis, pulse, sample-and-hold, each locator armed by the other (events alternate) |
-| `sar` | the 8-bit SAR | DAC and hold arrays as built (`blocks/dac`): both top plates reset to VDD; the comparator sees inp = vdac′ = VDD − g·VDD·Σ b_i C_i / C_total and inn = vhold′ = VDD − g·vin (g = C_total / (C_total + C_p); `top_plate_cp` = C_p / C_total, 0.18 from the DAC bench's g = 0.846). The hold array is drawn apart, so the code edges sit at vin = VDD·Σ b_i C_i / C_H: no gain term, the full 0..VDD range. bit = outp = 1 iff vdac′ − vhold′ ≥ Vos + noise (the benches' sign), i.e. vin ≥ level + (Vos + noise)/g. The nFET half decides the MSB (at VDD(1 − g/2) = 0.58 VDD), then sel = NOT MSB: the comparator's inputs fall as vin rises, so the nFET half works the upper half of the voltages the comparator sees (input codes below 128) and the pFET half the lower half (README "Design decisions"). Each half decides only while its stronger input reaches its measured edge (nFET: max(vdac′, vhold′), pFET: min(vdac′, vhold′); `blocks/comparator/cm_window.md`), else it gives no decision and the logic's timeout loads 0. MIM units 1.25 × 1.25 µm, σ = 4.7e-3/(W + 0.15) = 0.336 %; binary or 4+4 bridge; skip exactly as section 7.2.2's pseudo-code; mutants `flipped_msb_select`, `halved_msb_cap` (the DAC array's only), `bit_order_swap`, `stuck_bit` (bit 1 at 1), `comparator_polarity_swap` |
+| `sar` | the 8-bit SAR | DAC and hold arrays as built (`blocks/dac`): both top plates reset to VDD; the comparator sees inp = vdac′ = VDD − g·VDD·Σ b_i C_i / C_total and inn = vhold′ = VDD − g·vin (g = C_total / (C_total + C_p); `top_plate_cp` = C_p / C_total, 0.18 from the DAC bench's g = 0.846). The hold array is drawn apart, so the code edges sit at vin = VDD·Σ b_i C_i / C_H: no gain term, the full 0..VDD range. bit = outp = 1 iff vdac′ − vhold′ ≥ Vos + noise (the benches' sign), i.e. vin ≥ level + (Vos + noise)/g. The nFET half decides the MSB (at VDD(1 − g/2) = 0.58 VDD), then sel = NOT MSB: the comparator's inputs fall as vin rises, so the nFET half works the upper half of the voltages the comparator sees (input codes below 128) and the pFET half the lower half (README "Design decisions"). Each half decides only while its stronger input reaches its measured edge (nFET: max(vdac′, vhold′), pFET: min(vdac′, vhold′); `blocks/comparator/cm_window.md`), else it gives no decision and the logic's timeout loads 0. MIM units 1.25 × 1.25 µm, σ = 4.7e-3/(W + 0.15) = 0.336 %; binary or 4+4 bridge; skip exactly as section 7.2.2's pseudo-code; mutants as patches of a copy (`tests/patches/model/`): `mutant_flipped_msb_select`, `mutant_halved_msb_cap` (the DAC array's only), `mutant_bit_order_swap`, `mutant_stuck_bit` (bit 1 at 1), `mutant_comparator_polarity_swap` |
 | `transfer` | code edges, DNL, INL (endpoint fit), input range, Monte Carlo | edges exactly (each decision's threshold) and by a 64-points-an-LSB ramp, compared; range = (min(T255 + LSB, VDD) − max(T1 − LSB, 0)) / VDD |
 | `tdc` | ring counter | 1 kHz at tt (0.62× ss_cold, 1.39× ff_hot: hand estimates until the TDC exists), count = floor(Δt·f), cleared and phase-reset by each event, saturates at 1023 = overflow; decoded at (count + ½)/f |
 | `buffer` | 8 × 18-bit FIFO | drops the newest pair when full (counted; the receiver is told the time chain broke); the radio wakes at full after 2 ms; refresh every 0.5 ms; a word held past the 1 ms retention reads back lost |
@@ -240,11 +240,12 @@ Findings the later issues inherit:
 - **Flipped MSB select:** with the DAC of issue 8 the comparator's inputs span VDD(1 − g) .. VDD (0.15 .. 1.0 VDD)
   and fall as the input rises, so a half chosen the wrong way round is starved only near the rails: below vin =
   (1 − W_p)/g and above (1 − W_n)/g, i.e. 0.152 and 0.898 VDD at tt, 0.344 and 0.804 VDD at ss_cold, 0.018 and 0.968
-  VDD at ff_hot. Of the committed cases only `ecg_full_range` (5 %–95 % of VDD) shows it, by 38 / 87 LSB at tt /
-  ss_cold and not at all at ff_hot, where no input inside the binding range can show it (at g = 0.83, not even a
-  full-scale one): there a flipped select converts right, with the other half's offset. The test holds that both ways
-  (killed exactly where the case reaches a starved span). The transistor replay must keep that case and run at tt or
-  ss_cold.
+  VDD at ff_hot. On the committed cases (`tests/test_model_pipeline.py`, nominal devices, the planted copy
+  `mutant_flipped_msb_select` against the product): at tt only `ecg_full_range` (5 %–95 % of VDD) shows it, by 38
+  LSB; at ss_cold, whose starved spans are wide, every case shows it, by 87–88 LSB; at ff_hot none, and no input
+  inside the binding range can (at g = 0.83, not even a full-scale one): there a flipped select converts right, with
+  the other half's offset. The test holds that both ways (killed exactly where a case reaches a starved span). The
+  transistor replay must run at tt (on `ecg_full_range`) or ss_cold to see it.
 - **Noise and the prominence:** noise whose peak-to-peak passes the 50 mV prominence floods events (EMG bursts of
   40 mV rms raised `ecg_wander_emg`'s rate from 7.5 to 43 events a second); the front end must band-limit before the extrema locator
   (thesis 7.2.1). The cases carry 10 mV rms bursts and 20 mV hum, which add at most 7 % events.
@@ -258,30 +259,45 @@ Findings the later issues inherit:
 | LVS | Magic extraction + netgen with the kit setup, against xschem's LVS netlist | final line `Circuits match uniquely.`, no property errors (W, L), pin lists equivalent, ports in block order, empty bad nets/elements in netgen's JSON |
 | extraction | Magic, C (`extract do capacitance/coupling`, `cthresh 0`); RC (`extresist`) is also built and checked | the netlist holds the block's subckt with its ports in order |
 
-Planted faults (each must fail its gate in CI, for its cause); a layout fault is a patch under `tests/patches/<block>/`
-that the block's sign-off test plants in a copy of `blocks/` (`offgrid`: `tests/gds_planting.py`, in a copy of the GDS):
+### Planted bugs
 
-| fault | how | must fail |
-|---|---|---|
-| `missize_input` | nFET input units drawn 0.5 µm wider | LVS, property error |
-| `short` | a met4 bar across the outp and outn risers | LVS, naming outp and outn |
-| `open` | outp's met1 stub to a source/drain cut short | LVS, naming outp |
-| `spacing` (BEOL) | a met1 stub widened to 0.12 µm from its neighbour | Magic met1.2 and KLayout m1.2 |
-| `poly_spacing` (FEOL) | a poly bar 0.17 µm beside a gate (rule 0.21) | Magic poly.2 and KLayout poly.2 (so `feol` must be on) |
-| `offgrid` | one met2 edge moved 1 nm off the 5 nm grid in a copy of the GDS (Magic cannot draw it) | KLayout m2_OFFGRID (so `offgrid` must be on) |
-| `missize_input_pair` (schematic) | an edited copy of the xschem schematics: both halves' input units at gate area / 16 | both offset rows |
+A planted bug is a patch under `tests/patches/<block>/<name>.patch` (a unified diff; `tests/planting.py` applies it,
+strictly, to a copy of the tree, never to the product) whose first line says that it is a deliberate test bug, then
+the gate that must fail on it and the tests that plant it. Nothing in `slope_pair/`, `blocks/` (layout scripts,
+schematics, RTL, the testbench wrapper) or `spec/` holds a fault or mutant option; `tests/test_patches.py` checks that,
+that every patch applies to the product as it stands, and that each test it names exists and plants it. A damage of a
+generated file (an extracted netlist, a GDS) is made by a test function whose docstring says it is a deliberate test bug
+(`tests/gds_planting.py`, `tests/macro_faults.py`, `tests/test_signoff_lvs_damage.py`).
 
-Each parser is also tested on stored tool outputs (`tests/cases/signoff/`), where a single error must fail: among
-them an opened net, and a netgen log whose first `Final result` says match and whose last does not. A real LVS run
-of a small cell whose schematic lists the same pins in another order must fail on the port order (netgen itself
-pairs pins by name).
+| block | planted into a copy of | patches (or test-side damages) | gate that must fail, for its cause |
+|---|---|---|---|
+| comparator | layout script and `layout_lib.tcl` | `layout_missize_input`, `layout_short`, `layout_open`, `layout_trim_missing`; `layout_spacing` (BEOL), `layout_poly_spacing` (FEOL) | LVS (property error; bad nets outp and outn; outp; a device missing); Magic and KLayout met1.2 / poly.2 |
+| comparator | GDS | `offgrid` (`tests/gds_planting.py`: one met2 edge 1 nm off the 5 nm grid) | KLayout m2_OFFGRID only |
+| comparator | schematics | `schematic_missize_input_pair` (input units at gate area / 16), `schematic_trim_stuck` (t5 tied to VDD) | both offset rows; cmp.offset_sigma_diff |
+| DAC | layout script | `layout_halved_msb`, `layout_missize`, `layout_short`, `layout_open`, `layout_spacing` | LVS (64 units on bb7; property error; vdac and vhold; vhold); Magic and KLayout capm.2a |
+| DAC | schematics | `schematic_halved_msb_cap` (the MSB's 128 MIM units at half their effective area) | dac.dnl |
+| SAR logic | GDS | missize, short, open, spacing (`tests/macro_faults.py`) | LVS (property; both nets; the net); KLayout and Magic DRC |
+| SAR logic | RTL, ports wrapper | `rtl_flipped_msb_select` (the RTL's select itself), `rtl_comparator_polarity_swap`, `rtl_stuck_bit`, `rtl_trim_bit_stuck`, `ports_flipped_msb_select` (gate level) | the logic's agreement with the model |
+| SAR logic | `slope_pair` (leakage bench) | `leakage_flop_at_twice_vdd` | the static current's second method |
+| model | `slope_pair/model` | `mutant_flipped_msb_select`, `mutant_halved_msb_cap`, `mutant_bit_order_swap`, `mutant_stuck_bit`, `mutant_comparator_polarity_swap`, `trim_top_element_stuck_at_0/1` | the within-1-LSB check on the committed cases; the ramp's edges; the residual sigma |
+| gates | the checkers, readers and figure code (`slope_pair/`, bench templates, `spec/spec.yaml`) | `tests/patches/gates/`: a limit eased, `below` inclusive (the project's checker and CACE's), min for max in every judged or reported worst value, a sign or an abs dropped, each tolerance widened 10x, each reader accepting a missing, duplicated, cut or garbled line, the port-order checks removed, the CI draws cut | the quick test its `Gate:` line names |
+| model (code) | `slope_pair/model` | `tests/patches/model/model_*` | the model's own tests |
 
-Known mutants of the gates (`slope_pair/mutants.py`, `make mutants`): each is applied to a fresh clone of the
-committed tree and run through `make test`; every one must be killed. The last run's report is
-[tests/mutants_report.md](tests/mutants_report.md); the behavioural view's eleven (`model_*`: the skip's mode, the
-half select, the Bezier polynomial, SER in dB, the TDC's floor, the prominence, the endpoint fit, the buffer's full
-policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
-[tests/mutants_report_model.md](tests/mutants_report_model.md): 11 of 11 killed.
+LVS-only damages of a copy, on every block with a layout (comparator, DAC, SAR logic; `tests/test_signoff_lvs_damage.py`,
+`tests/test_signoff_sar_logic.py`): one device's W or L 1.1 % off fails netgen (its tolerance is 1 %) and 0.9 % off
+passes; two ports swapped in the `.subckt` line of the layout netlist, and of the schematic netlist, each fail on the
+project's port-order check (netgen alone pairs pins by name and matches).
+
+Each parser is also tested on stored tool outputs (`tests/cases/signoff/`, `tests/cases/sar_logic/`) and on removed,
+empty, cut and garbled variants of them, each of which must fail with one line: netgen's comp.out and comp.json (read
+together, the summary, verdict and final result required), the KLayout report (the deck, the top cell and every rule
+category of each group it was asked to run, so an empty report of a deck that did not run is not clean), Magic's DRC
+report (the cell and style it checked), the extracted netlists, ngspice's result tables and every bench's output,
+the STA report and the SPEF, the RTL comparison file and CACE's summary.
+
+`make mutants` (`tests/mutants.py`) plants every patch into a fresh clone's product and runs the quick tests, then
+the tests its header names; the last run's report, with the test that killed each, is
+[tests/mutants_report.md](tests/mutants_report.md).
 
 ## Make targets
 
@@ -296,7 +312,7 @@ policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
 | `make signoff-full` | all 45 corners; writes `datasheet_full_corners_30_draws.md` |
 | `make test` | the test suite (pytest); exit 5 (no test ran) is a failure |
 | `make test-fast` | the quick subset (not `slow`), for development |
-| `make mutants` | every known mutant in a fresh clone through `make test`; writes `tests/mutants_report.md` |
+| `make mutants [MUTANTS_ARGS='--only NAME']` | every patch of `tests/patches/` in a fresh clone's product: the quick tests, then the tests it names; writes `tests/mutants_report.md` |
 | `make unmet` | the unmet list from the stored results |
 | `make model [CASE=ecg_full_range] [MODEL_ARGS=...]` | the behavioural view on one case; writes `build/model/<case>/` |
 | `make bench-model` | the model's throughput on every committed case, real-time factor on the longest |
@@ -305,7 +321,7 @@ policy, a case's seed, the worst input range, the Monte Carlo's sigma) are in
 
 ## CI
 
-`.ci/run` installs what it uses (`make`, `git` by apt-get when missing; Python packages pinned, into a venv),
+`.ci/run` installs what it uses (`make`, `git`, `python3` and `python3-venv` by apt-get when missing; Python packages pinned, into a venv),
 checks the EDA tools are on PATH, runs `make test`, and prints the unmet list. It passes with an empty HOME.
 A run where the kit is missing reports `nokit` and fails.
 
@@ -388,9 +404,9 @@ Budgets in CI (2 cores), by block:
 | path | what |
 |---|---|
 | `spec/spec.yaml` | the one spec table |
-| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
+| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
-| `blocks/sar_logic/` | the standard-cell block: `rtl/` (Verilog), `tb/` (testbench, mutants), `flow/` (the flow's settings), `README.md`, `datasheet.md`, `layout.png` |
+| `blocks/sar_logic/` | the standard-cell block: `rtl/` (Verilog), `tb/` (testbench and its ports wrapper), `flow/` (the flow's settings), `README.md`, `datasheet.md`, `layout.png` |
 | `blocks/cells/` | the project's own small gates drawn from kit transistors |
 | `blocks/layout_lib.tcl` | shared Magic placement and routing procedures |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (`tests/cases/model/`: the model's ECG-like cases and tones), `tests/fixtures/` files taken from elsewhere |
