@@ -14,12 +14,21 @@ NAMES = all_patches()
 
 def test_there_are_patches_and_no_fault_switch_remains_in_the_product():
     assert len(NAMES) >= 20, NAMES
-    # The product holds no fault or mutant option: a planted bug lives in a patch only.
-    for folder in ("slope_pair", "blocks"):
+    # The product holds no fault or mutant option: a planted bug lives in a patch only. The words below are the
+    # options that stood in the product before (the layout scripts' SP_FAULT and fault/omit options, block.yaml's
+    # fault tables, the model's and the logic's mutant options, the calibration's stuck element, the leakage bench's
+    # plant); a module named for faults or mutants is one too.
+    words = ("SP_FAULT", "MUTANT", "mutant=", "--mutant", "layout_faults", "schematic_faults", "fault_short",
+             "fault_open", "fault_poly", "dict get $opts omit", "stuck=", "stuck_n", "stuck_p", "plant=", "def plant")
+    for folder in ("slope_pair", "blocks", "spec"):
         for path in (REPO / folder).rglob("*"):
-            if path.suffix in (".py", ".tcl", ".v", ".sch", ".yaml") and path.is_file():
+            if not path.is_file():
+                continue
+            stem = path.stem.lower()
+            assert "fault" not in stem and "mutant" not in stem, f"{path.relative_to(REPO)}: a fault module"
+            if path.suffix in (".py", ".tcl", ".v", ".sch", ".sym", ".yaml", ".spice", ".mk"):
                 text = path.read_text(errors="replace")
-                for word in ("SP_FAULT", "MUTANT_", "mutant=", "--mutant"):
+                for word in words:
                     assert word not in text, f"{path.relative_to(REPO)} holds `{word}`"
 
 

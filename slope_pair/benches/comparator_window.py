@@ -91,8 +91,6 @@ LARGE_MARGIN = 0.01
 LARGE_COLUMNS = ["k", "hi", "lo", "go"]
 LARGE_KEY = "cm_window_large_differential"  # the report's yaml key
 LARGE_INPUT_AGREE = 1e-5  # the deck writes the inputs with six digits
-# The pFET input unit's (pfet_01v8_lvt 35/1) Vsg for 1 uA, from README's headroom table, beside the measured edges.
-README_VSG_1UA = {"tt": 0.40, "ss_cold": 0.62, "ff_hot": 0.20}
 
 
 def half_vin(spec: Spec, vdd: float) -> float:
@@ -546,24 +544,21 @@ def format_report(results: list, checks: list, seconds: float, spec: Spec, paral
         "The scan (0.025 VDD steps from the strong rail) found every point between the strong rail and the edge "
         "working, and no point past the edge working again. Past the edge the outputs stay low (see *past the edge*).",
         "",
-        "Hand check (README, headroom): with the tail near the rail, the input pair's |Vgs| at the edge is about vcm "
-        "(nFET half) or VDD - vcm (pFET half):",
+        "Hand check: with the tail near the rail, the input pair's |Vgs| at the edge is about vcm (nFET half) or "
+        "VDD - vcm (pFET half):",
         "",
-        "| corner | nFET half: vcm at edge | pFET half: VDD - vcm at edge | pFET lvt 35/1 Vsg for 1 uA (README) "
-        "| difference |",
-        "|---|---|---|---|---|",
+        "| corner | nFET half: vcm at edge | pFET half: VDD - vcm at edge |",
+        "|---|---|---|",
     ]
     for name in corners:
         n, p = by.get((name, "n")), by.get((name, "p"))
         nv = f"{n.edges['step'].fraction * n.corner.vdd:.3f} V" if n else "-"
         vsg = (1 - p.edges["step"].fraction) * p.corner.vdd if p else math.nan
-        ref = README_VSG_1UA.get(name, math.nan)
-        lines.append(f"| {name} | {nv} | {vsg:.3f} V | {ref:.2f} V | {vsg - ref:+.3f} V |")
+        lines.append(f"| {name} | {nv} | {vsg:.3f} V |")
     lines += [
         "",
-        "The pFET half still decides at a |Vsg| below its pair's 1 uA figure: a 1/2 LSB decision within 500 ns does "
-        "not need 1 uA. At the edge the pair is in weak inversion, which is why the decision time grows "
-        "exponentially there (*time x2 every*).",
+        "At the edge the pair is in weak inversion (|Vgs| near or below its threshold), which is why the decision "
+        "time grows exponentially there (*time x2 every*).",
         "",
         "A flipped MSB select (upper half decided by the pFET half, lower half by the nFET half) gives no decision "
         "only past an edge: "

@@ -17,15 +17,15 @@ Made by `python -m slope_pair.benches.comparator_window --write` (module `slope_
 
 What the model needs: the nFET half decides right for vcm >= its edge, and the pFET half for vcm <= its edge. The scan (0.025 VDD steps from the strong rail) found every point between the strong rail and the edge working, and no point past the edge working again. Past the edge the outputs stay low (see *past the edge*).
 
-Hand check (README, headroom): with the tail near the rail, the input pair's |Vgs| at the edge is about vcm (nFET half) or VDD - vcm (pFET half):
+Hand check: with the tail near the rail, the input pair's |Vgs| at the edge is about vcm (nFET half) or VDD - vcm (pFET half):
 
-| corner | nFET half: vcm at edge | pFET half: VDD - vcm at edge | pFET lvt 35/1 Vsg for 1 uA (README) | difference |
-|---|---|---|---|---|
-| tt | 0.432 V | 0.232 V | 0.40 V | -0.168 V |
-| ss_cold | 0.518 V | 0.472 V | 0.62 V | -0.148 V |
-| ff_hot | 0.357 V | 0.029 V | 0.20 V | -0.171 V |
+| corner | nFET half: vcm at edge | pFET half: VDD - vcm at edge |
+|---|---|---|
+| tt | 0.432 V | 0.232 V |
+| ss_cold | 0.518 V | 0.472 V |
+| ff_hot | 0.357 V | 0.029 V |
 
-The pFET half still decides at a |Vsg| below its pair's 1 uA figure: a 1/2 LSB decision within 500 ns does not need 1 uA. At the edge the pair is in weak inversion, which is why the decision time grows exponentially there (*time x2 every*).
+At the edge the pair is in weak inversion (|Vgs| near or below its threshold), which is why the decision time grows exponentially there (*time x2 every*).
 
 A flipped MSB select (upper half decided by the pFET half, lower half by the nFET half) gives no decision only past an edge: tt: vcm < 0.240 VDD or vcm > 0.871 VDD; ss_cold: vcm < 0.320 VDD or vcm > 0.709 VDD; ff_hot: vcm < 0.180 VDD or vcm > 0.985 VDD.
 
