@@ -26,8 +26,8 @@ def netlist(sch: Path, out_dir: Path, lvs: bool, testbench: bool = False, librar
     rc is read and xschem runs in out_dir, so a DUT symbol copied there as type=primitive resolves ahead of the
     project's subcircuit symbol (the bench then includes the DUT netlist by path).
 
-    library_dirs go AHEAD of every other symbol folder, so an edited copy of a block's schematics (a planted
-    schematic fault) is netlisted instead of the originals: xschem resolves a bare `comparator_n.sym` by
+    library_dirs go AHEAD of every other symbol folder, so an edited copy of a block's schematics (a test's patched
+    copy of blocks/) is netlisted instead of the originals: xschem resolves a bare `comparator_n.sym` by
     XSCHEM_LIBRARY_PATH alone, never from the top schematic's own folder. Without them the rc is as it always was."""
     kit = require_kit()
     sch = Path(sch).resolve()

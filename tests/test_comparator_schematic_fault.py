@@ -1,14 +1,15 @@
-"""Planted schematic faults, each in an edited copy of the xschem schematics (slope_pair.schematic_faults), must fail
-the row they are planted for: the input pair mis-sized (gate area / 16, so mismatch sigma x 4) both offset rows; the
-trim's largest bit stuck the residual row cmp.offset_sigma_diff, while the binding offset rows pass. (The layout's
-mis-sized input pair is LVS's to catch: tests/test_signoff_comparator.py.)"""
+"""Planted schematic faults, each a patch (tests/patches/comparator/schematic_*.patch) planted into a copy of blocks/
+and netlisted from there (tests/planted_schematics.py), must fail the row they are planted for: the input pair
+mis-sized (gate area / 16, so mismatch sigma x 4) both offset rows; the trim's largest bit stuck the residual row
+cmp.offset_sigma_diff, while the binding offset rows pass. (The layout's mis-sized input pair is LVS's to catch:
+tests/test_signoff_comparator.py.)"""
 import numpy as np
 import pytest
 
+from planted_schematics import netlist_planted
 from slope_pair.benches import comparator as C
 from slope_pair.benches import comparator_checks as K
 from slope_pair.runs import run_dir
-from slope_pair.schematic_faults import netlist_schematic_fault
 from slope_pair.spec import Spec
 
 pytestmark = pytest.mark.slow
@@ -24,7 +25,8 @@ def test_missized_input_pair_fails_both_offset_rows(comparator_results):
     calibration (a trim cannot reach offsets of sigma x 4 anyway)."""
     results = comparator_results("schematic")
     corner = SPEC.corners["tt"]
-    dut = netlist_schematic_fault("comparator", "missize_input_pair", run_dir("schematic/fault_missize_input_pair"))
+    dut = netlist_planted("comparator/schematic_missize_input_pair", "comparator",
+                          run_dir("schematic/fault_missize_input_pair"))
     seed = C.job_seed(SPEC.seed, "tt", 0)
     bad = C.offset_bench("schematic", dut, corner, DRAWS, SPEC, ramp_samples=0, condition="missized", seed=seed,
                          settings=C.FAULT_OFFSET, calibrate=False)
@@ -49,7 +51,7 @@ def test_trim_stuck_fails_the_residual_row_and_passes_the_binding_rows(comparato
     corner = SPEC.corners["tt"]
     lsb = SPEC.lsb(corner.vdd)
     good = results.offset["tt"]
-    dut = netlist_schematic_fault("comparator", "trim_stuck", run_dir("schematic/fault_trim_stuck"))
+    dut = netlist_planted("comparator/schematic_trim_stuck", "comparator", run_dir("schematic/fault_trim_stuck"))
     bad = C.offset_bench("schematic", dut, corner, STUCK_DRAWS, SPEC, ramp_samples=0, condition="trim_stuck",
                          seeds=[job.seed for job in good.jobs])
     figures = bad.figures(lsb)

@@ -879,14 +879,39 @@ def test_cace_tt_parameters_are_one_of_each_bench_family():
 
 
 # ------------------------------------------------------------------------------------------------ the planted fault
-def test_halved_msb_fault_halves_each_msb_units_effective_area():
-    from slope_pair.schematic_faults import faulted_size
+HALVED_MSB = "dac/schematic_halved_msb_cap"  # issue 18's MSB capacitor halved, in the schematic
 
-    fault = load_block("dac").schematic_faults["halved_msb_cap"]
-    assert fault.devices == {"dac8": ("C7[127:0]",)}
-    w, l = faulted_size(1.25, 1.25, "cap_mim_m3_1", fault.sigma_factor)
-    assert D.mim_capacitance(w, l) == pytest.approx(D.mim_capacitance() / 2, rel=1e-12)
-    assert D.mim_sigma(w, l) == pytest.approx(D.mim_sigma() * math.sqrt(2), rel=1e-12)
+
+def test_halved_msb_fault_halves_each_msb_units_effective_area(tmp_path):
+    """The patch, planted into a copy: dac8's C7 (the MSB's 128 units) at exactly half the product unit's effective
+    area (W + dw)(L + dw), the area the kit's capacitance and mismatch follow: half the capacitance, sqrt(2) the
+    mismatch sigma. Nothing else in the DAC's schematics changes."""
+    from fractions import Fraction
+
+    from planted_schematics import by_name
+    from planting import planted_tree
+
+    tree = planted_tree(HALVED_MSB, tmp_path, parts=("blocks",))
+    product, copy = REPO / "blocks" / "dac" / "xschem", tree / "blocks" / "dac" / "xschem"
+    assert {p.name for p in copy.iterdir()} == {p.name for p in product.iterdir()}
+    for path in product.iterdir():
+        if path.name != "dac8.sch":
+            assert (copy / path.name).read_text() == path.read_text(), path.name
+    was, now = by_name(product / "dac8.sch"), by_name(copy / "dac8.sch")
+    assert was.keys() == now.keys()
+    changed = [n for n in was if {k: v[0] for k, v in was[n].attributes.items()} !=
+               {k: v[0] for k, v in now[n].attributes.items()}]
+    assert changed == ["C7[127:0]"]  # the MSB's units; C0 to C6 keep the product's unit
+    a = {k: v[0] for k, v in was["C7[127:0]"].attributes.items()}
+    b = {k: v[0] for k, v in now["C7[127:0]"].attributes.items()}
+    assert {k: v for k, v in a.items() if k not in ("W", "L")} == {k: v for k, v in b.items() if k not in ("W", "L")}
+    assert b["model"] == "cap_mim_m3_1" and b["MF"] == "1"
+    assert (float(a["W"]), float(a["L"])) == (D.UNIT_W_UM, D.UNIT_L_UM)
+    dw = Fraction(str(D.MIM_DW))
+    w0, l0, w1, l1 = (Fraction(x) for x in (a["W"], a["L"], b["W"], b["L"]))
+    assert 2 * (w1 + dw) * (l1 + dw) == (w0 + dw) * (l0 + dw), "the MSB unit's effective area is not half"
+    assert D.mim_capacitance(float(w1), float(l1)) == pytest.approx(D.mim_capacitance() / 2, rel=1e-12)
+    assert D.mim_sigma(float(w1), float(l1)) == pytest.approx(D.mim_sigma() * math.sqrt(2), rel=1e-12)
 
 
 def test_the_flow_knows_the_dac_suite():
@@ -927,13 +952,13 @@ def test_every_dac_row_is_measured_recorded_and_agrees_with_its_second_method(da
 
 @pytest.mark.slow
 def test_halved_msb_capacitor_fails_dac_dnl():
-    """The MSB's 128 units at half their area (block.yaml `halved_msb_cap`): the CI form's Monte Carlo draws (the
-    spec's seed, AC weights) give bit 7 the weight of bit 6 and dac.dnl fails at tt, by our statistic and by the
-    bench's own summary (CACE's row)."""
+    """The MSB's 128 units at half their area (the patch dac/schematic_halved_msb_cap planted into a copy of blocks/
+    and netlisted from there): the CI form's Monte Carlo draws (the spec's seed, AC weights) give bit 7 the weight of
+    bit 6 and dac.dnl fails at tt, by our statistic and by the bench's own summary (CACE's row)."""
+    from planted_schematics import netlist_planted
     from slope_pair.runs import run_dir
-    from slope_pair.schematic_faults import netlist_schematic_fault
 
-    dut = netlist_schematic_fault("dac", "halved_msb_cap", run_dir("test/dac_benches/fault_halved_msb_cap"))
+    dut = netlist_planted(HALVED_MSB, "dac", run_dir("test/dac_benches/fault_halved_msb_cap"))
     corner = SPEC.corners["tt"]
     run = D.codes_bench(dut, corner, D.DAC_SAMPLES["ci"], SPEC.seed, "test/dac_benches/fault_halved_msb_cap_codes",
                         level_draws=0)

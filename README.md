@@ -269,7 +269,8 @@ that the block's sign-off test plants in a copy of `blocks/` (`offgrid`: `tests/
 | `spacing` (BEOL) | a met1 stub widened to 0.12 µm from its neighbour | Magic met1.2 and KLayout m1.2 |
 | `poly_spacing` (FEOL) | a poly bar 0.17 µm beside a gate (rule 0.21) | Magic poly.2 and KLayout poly.2 (so `feol` must be on) |
 | `offgrid` | one met2 edge moved 1 nm off the 5 nm grid in a copy of the GDS (Magic cannot draw it) | KLayout m2_OFFGRID (so `offgrid` must be on) |
-| `missize_input_pair` (schematic) | an edited copy of the xschem schematics: both halves' input units at gate area / 16 | both offset rows |
+| `schematic_missize_input_pair` (schematic) | a patch (`tests/patches/comparator/`) planted into a copy of `blocks/`: both halves' input units at gate area / 16 | both offset rows |
+| `schematic_trim_stuck` (schematic) | a patch planted the same way: the trim's bit 5 tied to VDD in both halves | the residual row (the binding rows pass) |
 
 Each parser is also tested on stored tool outputs (`tests/cases/signoff/`), where a single error must fail: among
 them an opened net, and a netgen log whose first `Final result` says match and whose last does not. A real LVS run
@@ -388,7 +389,7 @@ Budgets in CI (2 cores), by block:
 | path | what |
 |---|---|
 | `spec/spec.yaml` | the one spec table |
-| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), schematic faults (`schematic_faults.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
+| `slope_pair/` | the one Python package: spec checker, unmet list and release rule (`spec.py`), agreement checker (`agree.py`), ngspice runner (`ngspice.py`), corner runner (`corners.py`), xschem netlister (`xschem.py`), benches and their second methods (`benches/`), sign-off runners (`signoff/`), the main job (`flow.py`), datasheet (`report.py`), known mutants (`mutants.py`), the behavioural view (`model/`), the digital side (`digital/`: the SAR logic's testbench runner and model comparison, constraints, flow, STA, macro sign-off, static current, main job) |
 | `blocks/<block>/` | one folder a block: `block.yaml`, `xschem/`, `cace/` (datasheet and bench templates), `layout/` (script), `README.md` (design and hand analysis), `datasheet.md`, `layout.png` |
 | `blocks/sar_logic/` | the standard-cell block: `rtl/` (Verilog), `tb/` (testbench, mutants), `flow/` (the flow's settings), `README.md`, `datasheet.md`, `layout.png` |
 | `blocks/cells/` | the project's own small gates drawn from kit transistors |

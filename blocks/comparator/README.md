@@ -597,9 +597,11 @@ names outp); `spacing` cuts a met1 spacing (met1.2 / m1.2 on both decks); `poly_
 beside MN3's gate (poly.2 on both decks, a FEOL rule); `offgrid` moves one met2 edge 1 nm off the grid in a copy of
 the GDS (KLayout's m2_OFFGRID; Magic cannot draw below its 5 nm grid); `trim_missing` leaves out the pFET trim's
 largest capacitor, MA5X (netgen: 133 devices against 134).
-The schematic faults edit a copy of the xschem schematics: `missize_input_pair` (input units at gate area / 16) must
-fail both binding offset rows; `trim_stuck` ties bit 5 of both trims to VDD (the untrimmed rows are those of the good
-cell, but no half can raise its offset any more) and must fail the residual row.
+The schematic faults are patches (`tests/patches/comparator/schematic_*.patch`) that
+`tests/test_comparator_schematic_fault.py` plants into a copy of `blocks/` and netlists from there:
+`schematic_missize_input_pair` (input units at gate area / 16) must fail both binding offset rows; `schematic_trim_stuck`
+ties bit 5 of both trims to VDD (the untrimmed rows are those of the good cell, but no half can raise its offset any
+more) and must fail the residual row.
 
 ## Benches
 

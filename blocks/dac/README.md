@@ -40,7 +40,7 @@ it (section "The input range by construction").
 | `cace/dac_sh.yaml` | the CACE datasheet, written by `python -m slope_pair.benches.dac --write-cace` from the spec (a test holds it current); `make cace-dac` runs it whole |
 | `layout/dac_sh.tcl` | the Magic layout script (array, switches, pins) |
 | `layout/AREA.md` | the attempts at row dac.area (what each changed), the layout now with its figure, and where the area and the energy go |
-| `block.yaml` | cell, schematic, ports, layout script, CACE datasheet, the schematic faults |
+| `block.yaml` | cell, schematic, ports, layout script, CACE datasheet |
 | `datasheet.md`, `layout.png` | `make signoff BLOCK=dac`: every row per corner and view, the sign-off steps, the block's unmet entries |
 | `../../slope_pair/benches/dac.py` | the suite (`measure_dac`), both linearity methods, every second method, the hand analysis's arithmetic; the kickback runner and its hand formula (`--kick`), the energy's figures in full (`--energy`) |
 | `../../tests/test_dac.py` | the arithmetic and every check fed planted numbers; (slow) the suite on both views at the CI corners, the halved-MSB fault, CACE's tt parameters, the kick bench at tt against its hand formula |
@@ -477,10 +477,11 @@ DAC's half of adc.dnl's budget.
   `test_rc_extraction_keeps_the_c_extractions_top_plate_capacitance` hold them.
 - **Size:** 105.84 × 70.09 µm = 7419 µm² (issue 8's strip: 105.84 × 70.15 = 7425 µm²; `pytest tests/test_dac_area.py
   -s`); dac.area ≤ 6000 µm²: missed; three attempts and what 6000 would take in `layout/AREA.md`.
-- **Faults** (layout: patches under `tests/patches/dac/`; schematic: `block.yaml`): the MSB's units halved (rows 1
-  and 14 left out: LVS), a switch mis-sized (LVS property error), vdac shorted to vhold (met4 bar, LVS), vhold opened
-  (LVS), a capm spacing cut (capm.2a on both DRC decks); in the schematic, the MSB's units at half their area
-  (dac.dnl fails: bit 7 weighs what bit 6 does).
+- **Faults** (patches under `tests/patches/dac/`, each planted in a copy by its test): the MSB's units halved
+  (rows 1 and 14 left out: LVS), a switch mis-sized (LVS property error), vdac shorted to vhold (met4 bar, LVS),
+  vhold opened (LVS), a capm spacing cut (capm.2a on both DRC decks); in the schematic, the MSB's units at half
+  their effective area (`schematic_halved_msb_cap`, the schematic's halved MSB capacitor that issue 18 calls for:
+  dac.dnl fails, bit 7 weighs what bit 6 does).
 - **Extraction:** C (the benches) and RC. Magic's extresist counted each net's coupling capacitance a second time as
   capacitance to the substrate (upstream issue 550): vdac carried more than twice the C extraction's capacitance. The
   flow now rescales the resistor nodes' capacitance to the net's own substrate capacitance
