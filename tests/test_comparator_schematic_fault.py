@@ -17,6 +17,8 @@ pytestmark = pytest.mark.slow
 SPEC = Spec()
 DRAWS = 8
 STUCK_DRAWS = 4  # a job a seed of the real tt run (two jobs, one a CI core): its first 4 draws each
+# The mis-sized input pair has sigma x 4 (about 7 mV): its searches need a wider span, the same final interval.
+WIDE_OFFSET = {**C.OFFSET, "bisect_span": 51.2e-3, "bisect_steps": 11}
 
 
 def test_missized_input_pair_fails_both_offset_rows(comparator_results):
@@ -29,7 +31,7 @@ def test_missized_input_pair_fails_both_offset_rows(comparator_results):
                           run_dir("schematic/fault_missize_input_pair"))
     seed = C.job_seed(SPEC.seed, "tt", 0)
     bad = C.offset_bench("schematic", dut, corner, DRAWS, SPEC, ramp_samples=0, condition="missized", seed=seed,
-                         settings=C.FAULT_OFFSET, calibrate=False)
+                         settings=WIDE_OFFSET, calibrate=False)
     good = results.offset["tt"].jobs[0]
     assert good.seed == seed
     figures = bad.figures(SPEC.lsb(corner.vdd))

@@ -83,8 +83,6 @@ LOAD = {"cload": 5e-15}
 # ff_hot (README); a sign swap or a factor of 2 of any offset above 0.1 mV fails it.
 # Ramp +-10 mV in 10 cycles (2 mV a cycle): the decision flips once over the whole span (no second threshold).
 OFFSET = {"bisect_span": 12.8e-3, "bisect_steps": 9, "check_delta": 0.1e-3, "ramp_span": 10e-3, "ramp_cycles": 10}
-# The planted mis-sized input pair has sigma x 4 (about 7 mV): its searches need a wider span.
-FAULT_OFFSET = {**OFFSET, "bisect_span": 51.2e-3, "bisect_steps": 11}
 # Calibration (each half at vcm_mid, inputs tied; cmp.offset_sigma_diff's trim_bits and votes) and the residual it
 # leaves. The search leaves Vos(c) in (0, step], step 0.1 .. 0.5 mV at the CI corners, so the residual is searched
 # around +0.4 mV, +-0.8 mV in 5 cycles: the same 50 uV final interval as the untrimmed search; it is valid within
@@ -439,8 +437,8 @@ class DecisionResult:
 def offset_job(view: str, dut: Path, corner: Corner, samples: int, seed: int, ramp_samples: int, folder: str,
                spec: Spec, settings: dict = None, codes: tuple = None, calibrate: bool = True) -> OffsetJob:
     """One ngspice run of the offset bench: `samples` draws at `corner` (mismatch on), seeded `seed`; `settings`
-    replaces OFFSET (the planted fault's wider search); codes = (codes_n, codes_p): the drift job; calibrate=False:
-    the untrimmed measurements only (offset_values)."""
+    replaces OFFSET (a wider search for a pair of larger mismatch); codes = (codes_n, codes_p): the drift job;
+    calibrate=False: the untrimmed measurements only (offset_values)."""
     if samples < 2:
         raise SlopePairError(f"an offset job needs at least 2 draws for a sigma, got {samples}")
     values = offset_values(corner, spec, samples, seed, samples if ramp_samples is None else ramp_samples,
