@@ -18,7 +18,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from planting import REPO, planted_tree, read_patch
+from planting import planted_tree, read_patch
 from slope_pair import BLOCKS
 from slope_pair.blocks import load_block
 from slope_pair.errors import SlopePairError
@@ -54,10 +54,10 @@ def netlist_planted(name: str, block: str, folder: Path, lvs: bool = False) -> P
     folder = Path(folder).resolve()
     if BLOCKS.resolve() in [folder, *folder.parents]:
         raise SlopePairError(f"a patch is planted in a run folder, not under blocks/: {folder}")
-    schematic = load_block(block).schematic.relative_to(REPO)
+    load_block(block)  # an unknown block fails before anything is copied
     shutil.rmtree(folder / "tree", ignore_errors=True)
     tree = planted_tree(name, folder / "tree", parts=("blocks",))
-    top = tree / schematic
+    top = load_block(block, tree / "blocks").schematic
     symbols = [tree / "blocks" / part / "xschem" for part in SYMBOL_FOLDERS]
     symbols = [path for path in symbols if path.is_dir()]
     spice = netlist(top, folder / "netlist", lvs=lvs, library_dirs=symbols)
