@@ -954,7 +954,7 @@ def test_every_dac_row_is_measured_recorded_and_agrees_with_its_second_method(da
 def test_halved_msb_capacitor_fails_dac_dnl():
     """The MSB's 128 units at half their area (the patch dac/schematic_halved_msb_cap planted into a copy of blocks/
     and netlisted from there): the CI form's Monte Carlo draws (the spec's seed, AC weights) give bit 7 the weight of
-    bit 6 and dac.dnl fails at tt, by our statistic and by the bench's own summary (CACE's row)."""
+    bit 6 and dac.dnl fails at tt, by the suite's statistic and by the bench's own summary (CACE's row)."""
     from planted_schematics import netlist_planted
     from slope_pair.runs import run_dir
 
