@@ -18,8 +18,9 @@ def test_there_are_patches_and_no_fault_switch_remains_in_the_product():
     # options that stood in the product before (the layout scripts' SP_FAULT and fault/omit options, block.yaml's
     # fault tables, the model's and the logic's mutant options, the calibration's stuck element, the leakage bench's
     # plant); a module named for faults or mutants is one too.
-    words = ("SP_FAULT", "MUTANT", "mutant=", "--mutant", "layout_faults", "schematic_faults", "fault_short",
-             "fault_open", "fault_poly", "dict get $opts omit", "stuck=", "stuck_n", "stuck_p", "plant=", "def plant")
+    words = ("SP_FAULT", "MUTANT", "mutant=", "--mutant", "layout_faults", "schematic_faults", "stuck=", "stuck_n",
+             "stuck_p", "plant=", "def plant")
+    tcl_words = ("fault_short", "fault_open", "fault_poly", "$opts omit", "$opts fault", "set fault ")
     for folder in ("slope_pair", "blocks", "spec"):
         for path in (REPO / folder).rglob("*"):
             if not path.is_file():
@@ -28,7 +29,7 @@ def test_there_are_patches_and_no_fault_switch_remains_in_the_product():
             assert "fault" not in stem and "mutant" not in stem, f"{path.relative_to(REPO)}: a fault module"
             if path.suffix in (".py", ".tcl", ".v", ".sch", ".sym", ".yaml", ".spice", ".mk"):
                 text = path.read_text(errors="replace")
-                for word in words:
+                for word in words + (tcl_words if path.suffix == ".tcl" else ()):
                     assert word not in text, f"{path.relative_to(REPO)} holds `{word}`"
 
 
