@@ -752,3 +752,54 @@ deliverables:
   - id: buffer.fault.spacing
     what: buffer spacing cut
     test: null
+  # two LVS-only damages of a copy on every block with a layout: one device's W or L just past netgen's 1 % tolerance
+  # (and just inside it, which must pass), and two ports swapped in the .subckt line of either netlist
+  - id: comparator.fault.lvs_size
+    what: comparator, one device's W 1.1 % off in a copy of the layout netlist fails LVS (0.9 % passes)
+    test: [tests/test_signoff_lvs_damage.py::test_a_device_width_off_by_more_than_netgens_tolerance_fails_lvs]
+  - id: comparator.fault.lvs_ports
+    what: comparator, two ports swapped in the .subckt line of a copy of either netlist fail LVS
+    test: [tests/test_signoff_lvs_damage.py::test_two_ports_swapped_in_a_subckt_line_fail_lvs_on_the_port_order]
+  - id: dac.fault.lvs_size
+    what: DAC, one device's W 1.1 % off in a copy of the layout netlist fails LVS (0.9 % passes)
+    test: [tests/test_signoff_lvs_damage.py::test_a_device_width_off_by_more_than_netgens_tolerance_fails_lvs]
+  - id: dac.fault.lvs_ports
+    what: DAC, two ports swapped in the .subckt line of a copy of either netlist fail LVS
+    test: [tests/test_signoff_lvs_damage.py::test_two_ports_swapped_in_a_subckt_line_fail_lvs_on_the_port_order]
+  - id: sar_logic.fault.lvs_size
+    what: SAR logic, one device's W or L 1.1 % off in a copy of the layout netlist fails LVS (0.9 % passes)
+    test: [tests/test_signoff_sar_logic.py::test_one_device_size_just_past_netgens_one_percent_fails_and_just_inside_passes]
+  - id: sar_logic.fault.lvs_ports
+    what: SAR logic, two pins swapped in the .subckt line of a copy of either netlist fail LVS
+    test: [tests/test_signoff_sar_logic.py::test_two_pins_swapped_in_a_subckt_line_fail_by_the_port_order_check]
+  - id: tdc.fault.lvs_size
+    what: TDC, one device's W or L just past netgen's tolerance in a copy fails LVS
+    test: null
+  - id: tdc.fault.lvs_ports
+    what: TDC, two ports swapped in a copy's .subckt line fail LVS
+    test: null
+  - id: buffer.fault.lvs_size
+    what: buffer, one device's W or L just past netgen's tolerance in a copy fails LVS
+    test: null
+  - id: buffer.fault.lvs_ports
+    what: buffer, two ports swapped in a copy's .subckt line fail LVS
+    test: null
+  # the converter laid out whole (sar.layout) is a block of its own: its faults come with its layout
+  - id: sar.fault.missize
+    what: converter layout, a key device mis-sized
+    test: null
+  - id: sar.fault.short
+    what: converter layout, a net shorted
+    test: null
+  - id: sar.fault.open
+    what: converter layout, a net opened
+    test: null
+  - id: sar.fault.spacing
+    what: converter layout, a spacing cut
+    test: null
+  - id: sar.fault.lvs_size
+    what: converter layout, one device's W or L just past netgen's tolerance in a copy fails LVS
+    test: null
+  - id: sar.fault.lvs_ports
+    what: converter layout, two ports swapped in a copy's .subckt line fail LVS
+    test: null

@@ -252,8 +252,8 @@ BRIEF_DELIVERABLES = {
     "sar.layout", "sar.replay", "sar.mutant.flipped_msb_select", "sar.mutant.halved_msb_cap", "tdc.schematic",
     "tdc.layout", "buffer.gain_cell", "buffer.array", "buffer.layout", "buffer.pattern_test", "view.lef",
     "view.liberty", "view.verilog", "comparator.schematic", "comparator.layout",
-} | {f"{block}.fault.{kind}" for block in ("comparator", "dac", "sar_logic", "tdc", "buffer")
-     for kind in ("missize", "short", "open", "spacing")}
+} | {f"{block}.fault.{kind}" for block in ("comparator", "dac", "sar_logic", "tdc", "buffer", "sar")
+     for kind in ("missize", "short", "open", "spacing", "lvs_size", "lvs_ports")}
 
 
 def test_the_deliverables_cover_every_cell_view_and_fault_of_the_specification():
