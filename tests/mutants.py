@@ -5,8 +5,8 @@ not a copy), then the clone's tests: killed when a test fails, SURVIVED when non
 
 Two stages a patch, each `pytest -x` (a killed patch stops at its first failing test):
   1. the quick tests (`-m "not slow"`, no simulator);
-  2. when the quick tests leave it alive, the tests its `Gate:` line names and the files of the tests that plant
-     it (`Planted by:`), slow tests included (the whole suite when it names none): in a planted clone the tests that
+  2. when the quick tests leave it alive, the tests its `Gate:` line names (with their parameters where it gives
+     them) and the files of the tests that plant it (`Planted by:`), slow tests included (the whole suite when it names none): in a planted clone the tests that
      plant it into a copy find it there already and pass, and the clean-design tests beside them must fail.
 The report names the stage and the first failing test. tests/test_patches.py (every patch applies to the product) is
 left out of both: in a planted clone it fails by construction. A patch that does not apply is `stale` and fails the
@@ -61,7 +61,7 @@ def run_one(name: str, jobs: int) -> tuple:
     # The tests its `Gate:` line names (each function with all its parameters), and the whole files of the tests that
     # plant it: in a planted clone those find the bug already there and pass, and the clean-design tests beside them
     # are what must fail.
-    gate_tests = re.findall(r"tests/test_\w+\.py::test_\w+", patch.gate)
+    gate_tests = re.findall(r"tests/test_\w+\.py::test_\w+(?:\[[^\]]*\])?", patch.gate)
     named = sorted(set(gate_tests) | {t.split("::")[0] for t in patch.planted_by if t.startswith("tests/")})
     rc, first = _pytest(clone, named or ["tests"], clone / "build" / "named.log", jobs)
     if rc == 5:
