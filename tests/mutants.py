@@ -8,7 +8,9 @@ Two stages a patch, each `pytest -x` (a killed patch stops at its first failing 
   2. when the quick tests leave it alive, the tests its `Gate:` line names (with their parameters where it gives
      them) and the files of the tests that plant it (`Planted by:`), slow tests included (the whole suite when it names none): in a planted clone the tests that
      plant it into a copy find it there already and pass, and the clean-design tests beside them must fail.
-The report names the stage and the first failing test. tests/test_patches.py (every patch applies to the product) is
+When both leave it alive, the clone's unmet list: a second method that confirms only stretch rows and disagrees
+leaves them unverified there (listed, not killed: CI prints it, and no release is cut while it stands).
+The report names the stage and the first failing test (or the unmet entry). tests/test_patches.py (every patch applies to the product) is
 left out of both: in a planted clone it fails by construction. A patch that does not apply is `stale` and fails the
 run. One clone a worker (build/mutants/<name>/), `--parallel` at a time, each with SP_JOBS ngspice runs; counts only.
 """
@@ -66,7 +68,18 @@ def run_one(name: str, jobs: int) -> tuple:
     rc, first = _pytest(clone, named or ["tests"], clone / "build" / "named.log", jobs)
     if rc == 5:
         return name, "ERROR", "named", "pytest ran no test"
-    return name, "killed" if rc != 0 else "SURVIVED", "named" if named else "suite", first
+    stage = "named" if named else "suite"
+    if rc != 0:
+        return name, "killed", stage, first
+    # A second method that confirms only stretch rows (slope_pair.benches.comparator_checks.VERIFIES) and disagrees
+    # leaves those rows unverified: the suite passes and the unmet list, which CI prints, holds them (no release while
+    # it does). A clean tree's run leaves none unverified, so one here is the patch's.
+    unmet = subprocess.run([str(REPO / "build" / "venv" / "bin" / "python"), "-m", "slope_pair", "unmet"], cwd=clone,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    listed = [l.strip() for l in unmet.stdout.splitlines() if "unverified" in l]
+    if listed:
+        return name, "listed", "unmet", listed[0]
+    return name, "SURVIVED", stage, first
 
 
 def main(argv=None) -> int:
@@ -94,12 +107,26 @@ def main(argv=None) -> int:
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True).stdout.strip()
     with ThreadPoolExecutor(max_workers=max(1, args.parallel)) as pool:
         rows = list(pool.map(lambda n: run_one(n, args.jobs), chosen))
-    whats = {n: read_patch(n).what for n in chosen}
+    whats = {n: read_patch(n).what for n in names}
+    if args.only and args.report and args.report.is_file():
+        # A rerun of some patches: their rows replace the report's, the others stay as that run left them.
+        old = [l for l in args.report.read_text().splitlines() if l.startswith("| ") and not l.startswith("| patch |")]
+        kept = {}
+        for line in old:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if len(cells) == 5 and cells[0] not in args.only:
+                kept[cells[0]] = (cells[0], cells[2], cells[3], cells[4])
+        rows = sorted(list(kept.values()) + rows)
+        base = next((l for l in args.report.read_text().splitlines() if l.startswith("Patches of commit")), "")
+        base_head = base.split()[3] if base else "?"
+        head = f"{base_head} (rows {', '.join(args.only)} rerun at {head})"
     killed = sum(v == "killed" for _, v, _, _ in rows)
+    listed = sum(v == "listed" for _, v, _, _ in rows)
     quick = sum(v == "killed" and s == "quick" for _, v, s, _ in rows)
     lines = [f"Patches of commit {head} (`make mutants`), each planted into a fresh clone's product; stage quick = "
              f"`pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:", "",
-             f"{killed} of {len(rows)} killed, {quick} of them by a quick test.", "",
+             f"{killed} of {len(rows)} killed, {quick} of them by a quick test; {listed} listed on the unmet list "
+             f"(a stretch row's second method disagreeing: its rows stand unverified).", "",
              "| patch | what | verdict | stage | first failing test |", "|---|---|---|---|---|"]
     lines += [f"| {n} | {whats[n]} | {v} | {s} | {d.replace('|', '/')} |" for n, v, s, d in rows]
     text = "\n".join(lines) + "\n"
@@ -108,7 +135,7 @@ def main(argv=None) -> int:
         tmp = args.report.with_name(args.report.name + ".tmp")
         tmp.write_text(text)
         tmp.replace(args.report)
-    return 0 if killed == len(rows) else 1
+    return 0 if killed + listed == len(rows) else 1
 
 
 if __name__ == "__main__":
