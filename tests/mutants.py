@@ -73,10 +73,13 @@ def run_one(name: str, jobs: int) -> tuple:
         return name, "killed", stage, first
     # A second method that confirms only stretch rows (slope_pair.benches.comparator_checks.VERIFIES) and disagrees
     # leaves those rows unverified: the suite passes and the unmet list, which CI prints, holds them (no release while
-    # it does). A clean tree's run leaves none unverified, so one here is the patch's.
+    # it does). Only the second method its `Gate:` line names counts, on the view it names: a clean tree's run may
+    # leave another unverified (the CI run's list says which).
     unmet = subprocess.run([str(REPO / "build" / "venv" / "bin" / "python"), "-m", "slope_pair", "unmet"], cwd=clone,
                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    listed = [l.strip() for l in unmet.stdout.splitlines() if "unverified" in l]
+    methods = [m.split("-", 1) for m in re.findall(r"\[([^\]]*)\]", " ".join(gate_tests)) if "-" in m]
+    listed = [l.strip() for l in unmet.stdout.splitlines() if "unverified" in l
+              and any(f"{view}/" in l and f"({kind}:" in l for view, kind in methods)]
     if listed:
         return name, "listed", "unmet", listed[0]
     return name, "SURVIVED", stage, first
