@@ -380,6 +380,14 @@ was 5825 s, and its CI run 2340 s; scaled by that ratio (0.40) the converter's 9
 whole suite about 2370 s. All eight cores of the development host (`bash .ci/run` on a fresh clone, empty HOME): 3186 s,
 1275 tests, all passed; the comparator's fixtures 1295 s, the converter's table 356 s (its four runs at once).
 
+**CI time in issue 16.** Issue 16 adds about 1000 quick tests (the readers fed removed, cut and garbled outputs, each
+tolerance held at its value, every worst value in both orders, every patch applied to the product; about 1.5 minutes
+on one core) and a few seconds of netgen (the LVS-only damages); the planted faults now build from planted copies,
+the DAC's sign-off and benches share one layout and extraction. Measured on a fresh clone with an empty HOME, two cores
+(`taskset -c 0,1 bash .ci/run`) of the development host while `make mutants` ran on its other six: 5155 s, 2270 tests,
+all passed (issue 15's 5901 s on the same host); the comparator's two bench fixtures 3148 s of it (2088 s extracted,
+1060 s schematic), the converter's table 454 s. The CI host ran issue 15's suite in 3400 s.
+
 Where CI could repeat itself, the converter does not: the model of the same chip takes each half's trim weights and
 the DAC's settled levels from the comparator's and the DAC's suites of the same pytest run (`make signoff BLOCK=sar`
 runs those benches itself: about 4 minutes on two cores that CI does not spend twice); its extracted view uses the
@@ -392,11 +400,11 @@ Budgets in CI (2 cores), by block:
 
 | block | budget | what it buys |
 |---|---|---|
-| spec, parsers, checks (quick tests) | 1 min | every limit, gate, parser and agreement check with planted numbers |
+| spec, parsers, checks (quick tests) | 2 min | every limit, gate, parser and agreement check with planted numbers; every reader on removed, cut and garbled outputs; each tolerance at its value; every worst value in both orders; every patch applies to the product |
 | behavioural model | 1 min | the cases regenerated bit for bit, sampler, SAR, transfer, TDC, buffer, reconstruction (Table 4.1), calibration, the command and its bad inputs, every mutant on the committed cases |
-| comparator | 40 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 10 draws, the trim and input-capacitance benches (about 30 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (1.5 min) |
-| DAC and sample-and-hold | 8 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling, the energy bench at a 1 ns step and the drivers bench on both views at 3 corners (6.3 min on the development host); CACE's tt parameters (0.8 min); the kick bench at tt with its planted four-finger MH (0.2 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults, the area two ways (0.7 min) |
-| SAR logic | 5 min | the RTL against the model on 10^4 conversions, the hang chips, four mutants (0.5 min); the flow (2 min); the SDC against the table, STA at 3 corners with its second method, both DRC decks, LVS, four planted faults (1 min); the routed netlist against the model on the same cases and one mutant (0.6 min); the static current in SPICE at both ends with its second method and planted cases (1.5 min) |
+| comparator | 40 min | the common-mode window at tt (2 min); CACE's tt parameters (3 min); the model library check (0.5 min); benches, calibration and second methods on both views at 3 corners x 10 draws, the trim and input-capacitance benches (about 30 min, at the 5 ns largest time step); the two schematic faults (5 min); layout, both DRC decks, LVS, C and RC extraction, seven layout faults (patches planted into copies), the two LVS-only damages (1.5 min) |
+| DAC and sample-and-hold | 8 min | the every-code bench, 30 Monte Carlo draws (AC weights, the every-code transient on the first), droop, settling, the energy bench at a 1 ns step and the drivers bench on both views at 3 corners (6.3 min on the development host); CACE's tt parameters (0.8 min); the kick bench at tt with its planted four-finger MH (0.2 min); the halved-MSB schematic fault (0.1 min); layout, both DRC decks, LVS, C and RC extraction, five layout faults (patches), the two LVS-only damages, the area two ways (0.7 min) |
+| SAR logic | 5 min | the RTL against the model on 10^4 conversions, the hang chips, four mutants (0.5 min); the flow (2 min); the SDC against the table, STA at 3 corners with its second method, both DRC decks, LVS, four planted GDS faults and the two LVS-only damages (1 min); the routed netlist against the model on the same cases and one mutant (0.6 min); the static current in SPICE at both ends with its second method and planted cases (1.5 min) |
 | converter assembled | 10 min | the 24-input table on the schematic at the three CI corners and on the extracted comparator and DAC at tt, one pool, with every second method and the model of the same chip (7.9 min on the development host); CACE's tt parameter, five conversions (1.2 min); the routed netlist's pins against the logic's symbol (shares the logic's flow); the quick tests of the cell, the readers and the checks |
 
 ## Repository layout
