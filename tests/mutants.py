@@ -117,8 +117,8 @@ def main(argv=None) -> int:
         kept = {}
         for line in old:
             cells = [c.strip() for c in line.strip().strip("|").split("|")]
-            if len(cells) == 5 and cells[0] not in args.only:
-                kept[cells[0]] = (cells[0], cells[2], cells[3], cells[4])
+            if len(cells) >= 5 and cells[0] not in args.only:  # a `what` written before its bars were escaped
+                kept[cells[0]] = (cells[0], cells[-3], cells[-2], cells[-1])
         rows = sorted(list(kept.values()) + rows)
         base = next((l for l in args.report.read_text().splitlines() if l.startswith("Patches of commit")), "")
         base_head = base.split()[3] if base else "?"
@@ -131,7 +131,10 @@ def main(argv=None) -> int:
              f"{killed} of {len(rows)} killed, {quick} of them by a quick test; {listed} listed on the unmet list "
              f"(a stretch row's second method disagreeing: its rows stand unverified).", "",
              "| patch | what | verdict | stage | first failing test |", "|---|---|---|---|---|"]
-    lines += [f"| {n} | {whats[n]} | {v} | {s} | {d.replace('|', '/')} |" for n, v, s, d in rows]
+    lines += [f"| {n} | {whats[n].replace('|', '/')} | {v} | {s} | {d.replace('|', '/')} |" for n, v, s, d in rows]
+    missing = sorted(set(names) - {n for n, _, _, _ in rows}) if not args.only or args.report else []
+    if missing:
+        lines += ["", f"Not run: {', '.join(missing)}"]
     text = "\n".join(lines) + "\n"
     print(text)
     if args.report:

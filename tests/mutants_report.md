@@ -1,6 +1,6 @@
-Patches of commit ca45fa5 (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
+Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_best_for_worst, gates/static_sign_flipped rerun at 168a456) (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
 
-171 of 174 killed, 153 of them by a quick test.
+170 of 173 killed, 152 of them by a quick test; 3 listed on the unmet list (a stretch row's second method disagreeing: its rows stand unverified).
 
 | patch | what | verdict | stage | first failing test |
 |---|---|---|---|---|
@@ -37,10 +37,10 @@ Patches of commit ca45fa5 (`make mutants`), each planted into a fresh clone's pr
 | gates/dac_mc_gain_error_least_magnitude | the Monte Carlo gain error the draw of least magnitude, not the largest. | killed | quick | FAILED tests/test_dac.py::test_mean_3sigma_and_worst_magnitude - assert (1e-0... |
 | gates/dac_mc_statistic_over_the_level_draws | the Monte Carlo rows taken over the level draws only, not every draw. | killed | quick | FAILED tests/test_dac_figures.py::test_mc_figures_are_mean_plus_3_sigma_and_the_largest_gain_error_in_every_order[order0] |
 | gates/dac_nominal_pedestal_abs_dropped | the pedestal row without its abs: a negative pedestal reads as below every limit. | killed | quick | FAILED tests/test_dac_figures.py::test_nominal_figures_are_the_pedestal_magnitude_worst_droop_and_settling[-0.3] |
-| gates/decision_time_min_for_max | the worst decision time taken as the minimum (reads 0 s). | SURVIVED | named | pytest exit 0 |
+| gates/decision_time_min_for_max | the worst decision time taken as the minimum (reads 0 s). | listed | unmet | [stretch] cmp.decision_time: unverified (its second method disagrees): schematic/ff_hot: 0 s (decision time worst vs waveform worst: reported 0 s, rebuilt 1.77788e-08 s, difference 1.78e-08 s (tolerance 2e-12 s)), schematic/ss_cold: 0 s (decision time worst vs waveform worst: reported 0 s, rebuilt 2.94759e-08 s, difference 2.95e-08 s (tolerance 2e-12 s)), schematic/tt: 0 s (decision time worst vs waveform worst: reported 0 s, rebuilt 2.15395e-08 s, difference 2.15e-08 s (tolerance 2e-12 s)); not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot |
 | gates/derived_limit_eased_2x | a derived stretch limit eased by 2x (decision time 250 ns -> 500 ns). | killed | quick | FAILED tests/test_cace_comparator.py::test_datasheet_is_the_one_the_spec_gives |
 | gates/derived_limit_eased_5e-7 | a derived stretch limit eased by 5e-7 relative (sigma_diff 0.1667). | killed | quick | FAILED tests/test_cace_comparator.py::test_datasheet_is_the_one_the_spec_gives |
-| gates/energy_best_for_worst | the energy window's worst cycle taken as the best. | SURVIVED | named | pytest exit 0 |
+| gates/energy_best_for_worst | the energy window's worst cycle taken as the best. | listed | unmet | [stretch] cmp.energy_per_decision: unverified (its second method disagrees): schematic/ff_hot: 709.9 fJ (energy figure vs worst bench cycle: reported 7.09945e-13 J, rebuilt 7.25664e-13 J, difference 1.57e-14 J (tolerance 1.45e-17 J)), schematic/ss_cold: 362.8 fJ (energy figure vs worst bench cycle: reported 3.62848e-13 J, rebuilt 3.67228e-13 J, difference 4.38e-15 J (tolerance 7.34e-18 J)), schematic/tt: 501.7 fJ (energy figure vs worst bench cycle: reported 5.01672e-13 J, rebuilt 5.10311e-13 J, difference 8.64e-15 J (tolerance 1.02e-17 J)); not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot |
 | gates/gates_false | Spec.gates() returning False. | killed | quick | FAILED tests/test_spec.py::test_every_binding_row_gates_and_no_stretch_row_does |
 | gates/klayout_feol_offgrid_off | KLayout's FEOL and off-grid checks switched off. | killed | quick | FAILED tests/test_signoff_parsers.py::test_lyrdb_without_items_or_categories_is_not_clean |
 | gates/klayout_lyrdb_no_checks_clean | a KLayout report that lists none of the deck's rule categories (no check ran) read as clean when it has no items. | killed | quick | FAILED tests/test_signoff_parsers.py::test_lyrdb_without_items_or_categories_is_not_clean |
@@ -70,7 +70,7 @@ Patches of commit ca45fa5 (`make mutants`), each planted into a fresh clone's pr
 | gates/sta_check_last_printed_path | the STA second method compares the summary with the last printed path, not the worst. | killed | quick | FAILED tests/test_sar_logic_readers.py::test_the_timing_check_takes_the_worst_path_not_the_last_printed[reordered (worst first)] |
 | gates/sta_unreadable_path_line_skipped | the STA report reader skips a line of a path it cannot read. | killed | quick | FAILED tests/test_sar_logic_readers.py::test_a_report_with_a_section_missing_empty_or_unreadable_fails_with_one_line[<lambda>-unreadable line in a path0] |
 | gates/sta_worst_setup_largest_slack | the worst setup path taken as the printed max path of the largest slack. | killed | quick | FAILED tests/test_sar_logic_readers.py::test_the_worst_setup_path_is_the_least_slack_in_either_order[as printed (worst last)] |
-| gates/static_sign_flipped | the static current's sign flipped in the bench (op, gmin check and transient). | SURVIVED | named | pytest exit 0 |
+| gates/static_sign_flipped | the static current's sign flipped in the bench (op, gmin check and transient). | listed | unmet | [stretch] cmp.static_current: unverified (its second method disagrees): schematic/ff_hot: -2.185 nA (static current drawn from VDD is positive: 0 of 4 agree; first disagreeing: sel 0 i_op -2.185e-09 A), schematic/ss_cold: -2.201 pA (static current drawn from VDD is positive: 0 of 4 agree; first disagreeing: sel 0 i_op -2.201e-12 A), schematic/tt: -9.359 pA (static current drawn from VDD is positive: 0 of 4 agree; first disagreeing: sel 0 i_op -9.359e-12 A); not measured at extracted/tt, extracted/ss_cold, extracted/ff_hot |
 | gates/tol_cin_agree | the input capacitance's transient vs AC (CIN_AGREE) widened 10x. | killed | quick | FAILED tests/test_comparator_trim.py::test_cin_transient_check_on_a_whole_run[0.5-False] |
 | gates/tol_cin_cm_agree | the input capacitance's common-mode step (CIN_CM_AGREE) widened 10x. | killed | quick | FAILED tests/test_comparator_trim.py::test_tolerances_are_the_measured_ones |
 | gates/tol_cin_fraction_print | the input-capacitance reader's common mode (CIN_FRACTION_PRINT) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_trim_and_cin_tolerances_hold_their_values |
@@ -128,7 +128,6 @@ Patches of commit ca45fa5 (`make mutants`), each planted into a fresh clone's pr
 | gates/worst_cin_figure_lesser_input | the input capacitance row the lesser input's. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
 | gates/worst_cin_rebuilt_least | the input capacitance check's rebuilt figure the least. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
 | gates/worst_cin_worst_least | the input capacitance's worst state the least. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
-| gates/worst_dac_agreement_best_dnl | the DAC's method agreement compares method 1's best |DNL|. | killed | quick | FAILED tests/test_worst_values.py::test_dac_agreement_compares_the_worst_codes_of_both_methods[moves0] |
 | gates/worst_dac_energy_spread_inverted | the DAC's energy residual spread least less largest. | killed | quick | FAILED tests/test_dac.py::test_energy_checks_pass_on_the_hand_model_and_catch_each_error |
 | gates/worst_dac_kick_range_swapped | the kick's least and largest change swapped. | killed | quick | FAILED tests/test_dac.py::test_kick_range_in_either_order - assert (0.00145, ... |
 | gates/worst_dac_kick_tau_fastest | the kick's slowest branch the fastest. | killed | quick | FAILED tests/test_dac.py::test_kick_settled_compares_issue_15_and_not_issue_8 |
