@@ -121,7 +121,7 @@ def main(argv=None) -> int:
                 kept[cells[0]] = (cells[0], cells[-3], cells[-2], cells[-1])
         rows = sorted(list(kept.values()) + rows)
         base = next((l for l in args.report.read_text().splitlines() if l.startswith("Patches of commit")), "")
-        base_head = base.split()[3] if base else "?"
+        base_head = base[len("Patches of commit "):base.find(" (`make mutants`)")] if base else "?"
         head = f"{base_head} (rows {', '.join(args.only)} rerun at {head})"
     killed = sum(v == "killed" for _, v, _, _ in rows)
     listed = sum(v == "listed" for _, v, _, _ in rows)

@@ -1,6 +1,6 @@
-Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_best_for_worst, gates/static_sign_flipped rerun at 168a456) (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
+Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_best_for_worst, gates/static_sign_flipped rerun at 168a456) (rows gates/worst_dac_agreement_best_dnl rerun at e30253f) (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
 
-170 of 173 killed, 152 of them by a quick test; 3 listed on the unmet list (a stretch row's second method disagreeing: its rows stand unverified).
+171 of 174 killed, 153 of them by a quick test; 3 listed on the unmet list (a stretch row's second method disagreeing: its rows stand unverified).
 
 | patch | what | verdict | stage | first failing test |
 |---|---|---|---|---|
@@ -128,6 +128,7 @@ Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_be
 | gates/worst_cin_figure_lesser_input | the input capacitance row the lesser input's. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
 | gates/worst_cin_rebuilt_least | the input capacitance check's rebuilt figure the least. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
 | gates/worst_cin_worst_least | the input capacitance's worst state the least. | killed | quick | FAILED tests/test_comparator_trim.py::test_every_cin_check_agrees_on_a_consistent_planted_run |
+| gates/worst_dac_agreement_best_dnl | the DAC's method agreement compares method 1's best /DNL/. | killed | quick | FAILED tests/test_worst_values.py::test_dac_agreement_compares_the_worst_codes_of_both_methods[moves0] |
 | gates/worst_dac_energy_spread_inverted | the DAC's energy residual spread least less largest. | killed | quick | FAILED tests/test_dac.py::test_energy_checks_pass_on_the_hand_model_and_catch_each_error |
 | gates/worst_dac_kick_range_swapped | the kick's least and largest change swapped. | killed | quick | FAILED tests/test_dac.py::test_kick_range_in_either_order - assert (0.00145, ... |
 | gates/worst_dac_kick_tau_fastest | the kick's slowest branch the fastest. | killed | quick | FAILED tests/test_dac.py::test_kick_settled_compares_issue_15_and_not_issue_8 |
