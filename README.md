@@ -299,7 +299,7 @@ the STA report and the SPEF, the RTL comparison file and CACE's summary.
 the tests its header names; a patch both leave green is listed when the clone's unmet list holds the stretch row its
 `Gate:` line names as unverified (a second method that confirms only stretch rows disagreeing: CI prints it, and no
 release is cut while it stands). The last run's report, with the test that killed each, is
-[tests/mutants_report.md](tests/mutants_report.md): of 174 patches 171 killed (153 by a quick test), 3 listed (the
+[tests/mutants_report.md](tests/mutants_report.md): of 177 patches 174 killed (156 by a quick test), 3 listed (the
 comparator bench templates' worst decision time taken as the least, the energy window's best cycle for its worst, the
 static current's sign flipped: each leaves its row unverified at every CI corner of the schematic view).
 

@@ -1,6 +1,6 @@
-Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_best_for_worst, gates/static_sign_flipped rerun at 168a456) (rows gates/worst_dac_agreement_best_dnl rerun at e30253f) (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
+Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_best_for_worst, gates/static_sign_flipped rerun at 168a456) (rows gates/worst_dac_agreement_best_dnl rerun at e30253f) (rows gates/tol_leakage_agree_rel, gates/tol_sta_slack, gates/tol_sdc_rel rerun at 5230528) (`make mutants`), each planted into a fresh clone's product; stage quick = `pytest -m 'not slow' -x`, named = the tests its header names, suite = every test:
 
-171 of 174 killed, 153 of them by a quick test; 3 listed on the unmet list (a stretch row's second method disagreeing: its rows stand unverified).
+174 of 177 killed, 156 of them by a quick test; 3 listed on the unmet list (a stretch row's second method disagreeing: its rows stand unverified).
 
 | patch | what | verdict | stage | first failing test |
 |---|---|---|---|---|
@@ -109,9 +109,12 @@ Patches of commit ca45fa5 (rows gates/decision_time_min_for_max, gates/energy_be
 | gates/tol_dac_summary_gain | the DAC's ngspice-summary gain tolerance (SUMMARY_GAIN) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_dac_tolerances_hold_their_values - asse... |
 | gates/tol_dac_summary_lsb | the DAC's ngspice-summary DNL/INL tolerance (SUMMARY_LSB) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_dac_tolerances_hold_their_values - asse... |
 | gates/tol_dac_summary_settling | the DAC's ngspice-summary settling tolerance (SUMMARY_SETTLING) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_dac_tolerances_hold_their_values - asse... |
+| gates/tol_leakage_agree_rel | the static current's second method (AGREE_REL) widened 10x, 5 % to 50 %. | killed | quick | FAILED tests/test_sar_logic_tolerances.py::test_the_tolerances_keep_their_values |
 | gates/tol_sar_dv_floor | the converter's dv floor (DV_FLOOR) widened 10x. | killed | quick | FAILED tests/test_sar.py::test_printed_equal_holds_six_digits_and_no_more - a... |
 | gates/tol_sar_summary_code_error | the converter's summary code error allowed one code off (SUMMARY_CODE_ERROR 0 -> 1). | killed | quick | FAILED tests/test_tolerances.py::test_converter_tolerances_hold_their_values |
 | gates/tol_sar_summary_margin | the converter's summary margin floor (SUMMARY_MARGIN_ABS) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_converter_tolerances_hold_their_values |
+| gates/tol_sdc_rel | the SDC-against-the-specification comparison (SDC_REL_TOL) widened 10x. | killed | quick | FAILED tests/test_sar_logic_tolerances.py::test_the_tolerances_keep_their_values |
+| gates/tol_sta_slack | the STA second method's slack tolerance (SLACK_TOL_NS) widened 10x. | killed | quick | FAILED tests/test_sar_logic_tolerances.py::test_the_tolerances_keep_their_values |
 | gates/tol_trim_bench_print | the trim's printed digits (BENCH_PRINT) widened 10x. | killed | quick | FAILED tests/test_comparator_trim.py::test_tolerances_are_the_measured_ones |
 | gates/tol_trim_bench_print_abs | the trim's printed floor (BENCH_PRINT_ABS) widened 10x. | killed | quick | FAILED tests/test_tolerances.py::test_trim_and_cin_tolerances_hold_their_values |
 | gates/tol_trim_exact | the trim's and input capacitance's exact rebuilds (EXACT) widened 10x. | killed | quick | FAILED tests/test_comparator_trim.py::test_tolerances_are_the_measured_ones |
