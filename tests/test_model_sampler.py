@@ -229,8 +229,9 @@ def test_front_end_holds_the_input_at_the_pulse():
 
 @pytest.mark.parametrize("dip_to,hysteresis,edges", [(0.045, 0.01, 1), (0.045, 0.0, 2), (0.035, 0.01, 2)])
 def test_front_end_comparator_hysteresis(dip_to, hysteresis, edges):
-    # After a peak at 1.2 V the lead (the envelope barely decays) goes to 60 mV, back to `dip_to`, then to 60 mV:
-    # with 10 mV of hysteresis a dip to 45 mV keeps the comparator high; without it, or dipping to 35 mV, it toggles.
+    # After a peak at 1.2 V the envelope-input gap (the envelope barely decays) goes to 60 mV, back to `dip_to`, then
+    # to 60 mV: with 10 mV of hysteresis a dip to 45 mV keeps the comparator high; without it, or dipping to 35 mV, it
+    # toggles.
     t = np.arange(4000) / 10_000.0
     v = np.interp(t, [0.0, 0.05, 0.1, 0.15, 0.2, 0.4], [0.9, 1.2, 1.14, 1.2 - dip_to, 1.14, 1.14])
     _, trace = front_end_extrema(Waveform("dip", t, v), attack_s=1e-4, decay_s=100.0, threshold_v=0.05,

@@ -26,11 +26,11 @@ DEFAULT_MIN_PROMINENCE_V = 0.05
 # attack 1 ms: a QRS upstroke rises ~0.6-1 V in 10-20 ms (up to 60 V/s), so the envelope lags it by tens of mV
 #   while rising and closes on the rounded R peak (sigma ~10 ms) within a few ms;
 # decay 100 ms: slow enough that the slowest wave the sampler must catch, a 75 mV P wave (sigma ~22 ms), builds a
-#   lead of `threshold` before the input turns (at 60 ms the ECG cases lose P waves); fast enough to re-arm: after
-#   an R peak the envelope's lead of ~0.7 V must fall below threshold - hysteresis before the T wave's peak, which
-#   at 170 bpm comes ~0.2 s later (at 150 ms the fast-rhythm case loses events);
+#   gap of `threshold` before the input turns (at 60 ms the ECG cases lose P waves); fast enough to re-arm: after
+#   an R peak the envelope's gap over the input, ~0.7 V, must fall below threshold - hysteresis before the T wave's
+#   peak, which at 170 bpm comes ~0.2 s later (at 150 ms the fast-rhythm case loses events);
 # threshold 50 mV: the comparator plays the ideal sampler's prominence, so the same figure and reasoning;
-# hysteresis 10 mV: above a few mV of comparator noise, so a lead hovering at the threshold fires once;
+# hysteresis 10 mV: above a few mV of comparator noise, so a gap hovering at the threshold fires once;
 # pulse delay 1 us: a pulse generator of a few gates and a sample-and-hold switch at nA-uA bias settle within
 #   about a microsecond, negligible against ECG extrema spaced by milliseconds, but kept so the model can be matched.
 DEFAULT_ATTACK_S = 1e-3
@@ -147,14 +147,14 @@ def front_end_extrema(wave: Waveform, attack_s: float = DEFAULT_ATTACK_S, decay_
 
     Max locator: the envelope follows the input with time constant `attack_s` while the input is above it and
     relaxes toward it with `decay_s` (>> attack_s) while it is below; the comparator goes high when the envelope
-    leads the falling input by more than `threshold_v` and low when the lead drops below threshold_v -
+    stands above the falling input by more than `threshold_v` and low when that gap drops below threshold_v -
     hysteresis_v; its rising edge fires the event pulse `pulse_delay_s` later, and the sample-and-hold takes the
     input at the pulse: the event is (pulse time, held input, max). The min locator is the mirror image.
     Alternation: a locator is armed only after the other has fired, so events alternate max/min; a comparator
     already high when armed must fall and rise again before it fires. Start-up: the first comparator edge fires
     nothing and arms the other locator (it marks the input's first swing away from the record's start).
     The RC envelopes are integrated exactly per step (alpha = 1 - exp(-dt/tau), the input held at the new sample);
-    the comparator's crossing is placed between samples by linear interpolation of the lead.
+    the comparator's crossing is placed between samples by linear interpolation of the envelope-input gap.
 
     Against the ideal sampler, each event is late by the time the input needs to fall (rise) `threshold_v` below
     (above) the envelope, about sqrt(2 threshold / |v''|) after a rounded peak, plus the pulse delay; and the held
