@@ -68,6 +68,21 @@ def run(deck: str, run_dir: Path, name: str = "bench", spiceinit: str = SPICEINI
     return proc.stdout
 
 
+def number_row(path: Path, number: int, line: str, columns: list) -> list:
+    """One line of a bench's numbers (a result table's row, a waveform's point): one finite number a column, else a
+    one-line error naming the file and the line."""
+    fields = line.split()
+    if len(fields) != len(columns):
+        raise SlopePairError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)} ({' '.join(columns)})")
+    try:
+        values = [float(f) for f in fields]
+    except ValueError:
+        raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if any(not math.isfinite(v) for v in values):
+        raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
+    return values
+
+
 def read_table(path: Path, columns: list, rows: int = None) -> list:
     """Read a whitespace table written by the bench (one row a line, `columns` numbers each) as dicts.
 
@@ -86,15 +101,7 @@ def read_table(path: Path, columns: list, rows: int = None) -> list:
         fields = line.split()
         if not fields or fields[0].startswith(("#", "*")):
             continue
-        if len(fields) != len(columns):
-            raise SlopePairError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)} ({' '.join(columns)})")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if any(not math.isfinite(v) for v in values):
-            raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
-        table.append(dict(zip(columns, values)))
+        table.append(dict(zip(columns, number_row(path, number, line, columns))))
     if not table:
         raise SlopePairError(f"bench result file {path} is empty")
     if rows is not None and len(table) != rows:

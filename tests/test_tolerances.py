@@ -19,6 +19,8 @@ from slope_pair.benches.bench import BenchRun
 from slope_pair.errors import SlopePairError
 from slope_pair.spec import Spec
 
+from dac_edges import ideal_edges
+
 SPEC = Spec()
 TT = SPEC.corners["tt"]
 VDD = TT.vdd
@@ -63,17 +65,9 @@ def test_dac_tolerances_hold_their_values():
     assert D.KICK_SETTLED == 1e-3 and D.KICK_PRINT == 1e-5
 
 
-def _edges(moves=()):
-    t = np.arange(256) * LSB
-    for k, x in moves:
-        t[k] += x * LSB
-    t[0] = np.nan
-    return t
-
-
 def test_dac_method_agreement_at_a_hundredth_of_an_lsb():
     # one code edge of method 2 moved: its DNL, INL and worst values differ from method 1's by the move
-    just(lambda x: _ok(D.agreement("x", _edges(), _edges([(100, x)]))), 0.01, eps=1e-3)
+    just(lambda x: _ok(D.agreement("x", ideal_edges(), ideal_edges([(100, x)]))), 0.01, eps=1e-3)
 
 
 def test_dac_statistic_check_at_a_hundredth_of_an_lsb():

@@ -17,6 +17,8 @@ from slope_pair.benches import dac as D
 from slope_pair.benches import sar as S
 from slope_pair.spec import Spec
 
+from dac_edges import ideal_edges
+
 SPEC = Spec()
 TT = SPEC.corners["tt"]
 VDD = TT.vdd
@@ -243,17 +245,9 @@ def test_worst_gain_check_rebuilds_the_largest_magnitude_in_every_order(gains):
         assert not _ok(D.worst_gain_check("x", other, gains))
 
 
-def _ideal_edges(moves=()):
-    t = np.arange(256) * LSB
-    for k, x in moves:
-        t[k] += x * LSB
-    t[0] = np.nan
-    return t
-
-
 @pytest.mark.parametrize("moves", [[(100, 0.3), (180, -0.05)], [(100, -0.05), (180, 0.3)]])
 def test_dac_agreement_compares_the_worst_codes_of_both_methods(moves):
-    edges = _ideal_edges(moves)
+    edges = ideal_edges(moves)
     checks = D.agreement("x", edges, edges)
     assert all(c.ok for c in checks)
     worst = {c.name.split(": ")[1]: c.detail for c in checks}
@@ -378,7 +372,7 @@ def test_chip_figures_take_each_halfs_own_offset_and_weights(swap):
              "okb": 1.0, "nu": 0.0} for sel, vos in ((1, _half_vos(dn, -0.2e-3)), (0, _half_vos(dp, 0.3e-3)))
             for c in T.TRIM_CODES]
     trim = T.collect_trim(TT, rows, {}, None, 8)
-    edges = _ideal_edges([(100, 0.3)])
+    edges = ideal_edges([(100, 0.3)])
     fig = S.chip_figures("tt", "schematic", _codes_run(edges, 0.846), trim)
     assert fig.vos32 == {"n": pytest.approx(-0.2e-3, abs=1e-15), "p": pytest.approx(0.3e-3, abs=1e-15)}
     for half, d in (("n", dn), ("p", dp)):

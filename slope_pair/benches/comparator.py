@@ -569,14 +569,7 @@ def read_waves(path: Path) -> list:
             continue
         if names is None:
             raise SlopePairError(f"{path}:{number}: numbers before the vector names")
-        if len(fields) != len(names):
-            raise SlopePairError(f"{path}:{number}: {len(fields)} fields, expected {len(names)} ({' '.join(names)})")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise SlopePairError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise SlopePairError(f"{path}:{number}: NaN or infinite value in {line.strip()!r}")
+        values = ngspice.number_row(path, number, line, names)
         if rows and values[0] < rows[-1][0]:
             raise SlopePairError(f"{path}:{number}: time {values[0]!r} before the line above's {rows[-1][0]!r}")
         rows.append(values)
